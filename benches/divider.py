@@ -1,0 +1,178 @@
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from lacetank import measure, spice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ["cmldiv4", "tspcdiv8"]
+RATIO = 32
+SETTLE = 1e-9
+PERIODS = 2
+
+# input frequency and tank amplitude (V, single-ended peak) of each run
+RUNS = [(5.0e9, 0.45), (4.6e9, 0.6), (5.45e9, 0.3)]
+FMAX_STEPS = [6e9, 8e9, 10e9]
+FMAX_AMPLITUDE = 0.3
+
+DUT = """
+x1 inp inn en ib d4_p d4_n vcc 0 cmldiv4
+x2 d4_p d4_n en div vdd 0 tspcdiv8
+"""
+
+
+def netlist_text():
+    """Subcircuits of the two cells, as the deck includes them."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        return Path(path).read_text()
+    return "".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS)
+
+
+def divider_deck(frequency, amplitude, steps_per_cycle, saves):
+    stop = SETTLE + (PERIODS + 1.2) * RATIO / frequency
+    step = min(1e-12, 1 / (steps_per_cycle * frequency))
+    deck = spice.Deck(f"lace-tank divider at {frequency / 1e9:g} GHz", cells=CELLS)
+    deck.add(f"""
+* supplies, with the bias current and the load gates apart
+vvcc vcc 0 {{vcc}}
+vvdd vdd 0 {{vdd}}
+vvload vload 0 {{vdd}}
+vvbias bias_supply 0 {{vcc}}
+iib bias_supply ib 100u
+
+* tank stand-in, a differential sine at vcc through 100 ohm of rppd
+vsp sp 0 sin({{vcc}} {amplitude} {frequency:.6e} 0 0 0)
+vsn sn 0 sin({{vcc}} {amplitude} {frequency:.6e} 0 0 180)
+xrsp sp sp_r 0 rppd w=1u l=0.13u
+xrsn sn sn_r 0 rppd w=1u l=0.13u
+vsensep sp_r inp 0
+vsensen sn_r inn 0
+
+* enable from a logic output
+ven en_src 0 {{vdd}}
+xren en_src en 0 rppd w=0.5u l=4u
+{DUT}
+* wires between the blocks and two gates on div
+xwd4p d4_p 0 cparasitic c=15f
+xwd4n d4_n 0 cparasitic c=15f
+xwdiv div 0 cparasitic c=10f
+xlp1 o1 div vload vload sg13_lv_pmos w=0.84u l=0.13u
+xln1 o1 div 0 0 sg13_lv_nmos w=0.42u l=0.13u
+xlp2 o2 div vload vload sg13_lv_pmos w=0.84u l=0.13u
+xln2 o2 div 0 0 sg13_lv_nmos w=0.42u l=0.13u
+xwo1 o1 0 cparasitic c=3f
+xwo2 o2 0 cparasitic c=3f
+
+.options method=trap
+.save v(sp) v(sn) v(inp) v(inn) v(div) i(vvcc) i(vvdd) i(vsensep) i(vsensen)
+{saves}
+.tran {step:.3e} {stop:.4e} 0 {step:.3e}
+""")
+    return deck
+
+
+def div_edges(raw, vdd):
+    t = raw["time"]
+    try:
+        edges = measure.crossings(t, raw["v(div)"], vdd / 2, "rising")
+    except measure.MeasureError:
+        return np.empty(0)
+    return edges[edges > SETTLE]
+
+
+def divides(raw, vdd):
+    """True when every div period after settling holds exactly 32 input cycles."""
+    edges = div_edges(raw, vdd)
+    if len(edges) < PERIODS + 1:
+        return False, edges
+    t = raw["time"]
+    source = measure.crossings(t, raw["v(sp)"] - raw["v(sn)"], 0.0, "rising")
+    counts = np.diff(np.searchsorted(source, edges))
+    return bool(np.all(counts == RATIO)), edges
+
+
+def mean_over(t, values, start, stop):
+    keep = (t >= start) & (t <= stop)
+    return np.trapezoid(values[keep], t[keep]) / (t[keep][-1] - t[keep][0])
+
+
+def input_capacitance(raw, frequency, start, stop):
+    """Capacitance of each input at the fundamental, from the port current."""
+    t = raw["time"]
+    grid = np.linspace(start, stop, 20001)
+    phasor = np.exp(-2j * np.pi * frequency * grid)
+    values = []
+    for side in ("p", "n"):
+        current = np.interp(grid, t, raw[f"i(vsense{side})"])
+        voltage = np.interp(grid, t, raw[f"v(in{side})"])
+        admittance = np.mean(current * phasor) / np.mean((voltage - voltage.mean()) * phasor)
+        values.append(admittance.imag / (2 * np.pi * frequency))
+    return float(np.mean(values))
+
+
+def main():
+    started = time.process_time()
+    vdd, vcc = spice.param("vdd"), spice.param("vcc")
+    folder = spice.run_dir("divider")
+    devices = measure.lv_devices(netlist_text() + DUT, ["x1", "x2"])
+    saves = measure.save_lines(devices)
+    cpu = 0.0
+
+    def log(text):
+        print(f"# {text}", file=sys.stderr, flush=True)
+
+    all_divide = True
+    lv_worst = (0.0, None, None)
+    figures = {}
+    for index, (frequency, amplitude) in enumerate(RUNS):
+        raw = spice.run(divider_deck(frequency, amplitude, 200, saves), f"run{index}",
+                        folder=folder)
+        cpu += raw.cpu_seconds
+        ok, edges = divides(raw, vdd)
+        all_divide &= ok
+        worst = measure.lv_max(raw, devices)
+        lv_worst = max(lv_worst, worst, key=lambda item: item[0])
+        log(f"{frequency / 1e9:g} GHz at {amplitude} V: divides {ok}, "
+            f"{len(edges)} div edges, lv {worst[0]:.3f} V at {worst[1]}, "
+            f"{raw.cpu_seconds:.1f} s")
+        if index == 0:
+            t = raw["time"]
+            start, stop = (edges[0], edges[-1]) if len(edges) >= 2 else (SETTLE, t[-1])
+            figures["power_cml_mw"] = -vcc * mean_over(t, raw["i(vvcc)"], start, stop) * 1e3
+            figures["power_tspc_mw"] = -vdd * mean_over(t, raw["i(vvdd)"], start, stop) * 1e3
+            figures["input_cap_ff"] = input_capacitance(raw, frequency, start, stop) * 1e15
+
+    # highest of a few fixed inputs that still divides, at the smallest tank swing
+    f_max = max(frequency for frequency, _ in RUNS) if all_divide else 0.0
+    for index, frequency in enumerate(FMAX_STEPS):
+        raw = spice.run(divider_deck(frequency, FMAX_AMPLITUDE, 60, ""), f"fmax{index}",
+                        folder=folder)
+        cpu += raw.cpu_seconds
+        ok, _ = divides(raw, vdd)
+        log(f"{frequency / 1e9:g} GHz at {FMAX_AMPLITUDE} V: divides {ok}, "
+            f"{raw.cpu_seconds:.1f} s")
+        if not ok:
+            break
+        f_max = frequency
+
+    print(f"div_ok = {int(all_divide)}")
+    print(f"f_max_ghz = {f_max / 1e9:g}")
+    print(f"power_cml_mw = {figures['power_cml_mw']:.3f}")
+    print(f"power_tspc_mw = {figures['power_tspc_mw']:.3f}")
+    print(f"lv_max_v = {lv_worst[0]:.3f}")
+    print(f"input_cap_ff = {figures['input_cap_ff']:.2f}")
+    print(f"cpu_s = {cpu + time.process_time() - started:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"divider bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,166 @@
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from lacetank import measure, spice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ["refsq"]
+FREF = 156.25e6
+TREF = 1 / FREF
+STEP = 1e-12
+EN_ON = 5e-9
+EN_OFF = 60e-9
+STOP = 75e-9
+MEASURE_FROM = 30e-9
+DUTY_LIMITS = (45.0, 55.0)
+
+# reference power at the pad, dBm, into the matched 50 ohm termination
+LEVELS = {"low": -6.0, "high": 6.0}
+
+DUT = "x1 ref_in en clk vdd 0 refsq\n"
+
+
+def netlist_text():
+    """Subcircuits of the cell, as the deck includes them."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        return Path(path).read_text()
+    return "".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS)
+
+
+def source_amplitude(dbm):
+    """Open-circuit peak voltage of a 50 ohm source that gives dbm into 50 ohm."""
+    return 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
+
+
+def squarer_deck(dbm, vdd, saves):
+    en_points = (f"0 0 {EN_ON:.4e} 0 {EN_ON + 20e-12:.4e} {vdd} "
+                 f"{EN_OFF:.4e} {vdd} {EN_OFF + 20e-12:.4e} 0")
+    deck = spice.Deck(f"lace-tank reference squarer at {dbm:+g} dBm", cells=CELLS)
+    deck.add(f"""
+vvdd vdd 0 {{vdd}}
+vvload vload 0 {{vdd}}
+
+* reference from a 50 ohm source
+vref source 0 sin(0 {source_amplitude(dbm):.5f} {FREF:.6e} 0 0 0)
+rsource source ref_in 50
+
+* enable from a logic output through 2.2 kohm of rppd
+ven en_src 0 pwl({en_points})
+xren en_src en 0 rppd w=0.5u l=4u
+{DUT}
+* pulse generator and deserialiser inputs, about 30 fF, and 20 fF of wire
+xwclk clk 0 cparasitic c=20f
+xlp load_out clk vload vload sg13_lv_pmos w=10u l=0.13u ng=2
+xln load_out clk 0 0 sg13_lv_nmos w=5u l=0.13u
+xwload load_out 0 cparasitic c=5f
+
+.options method=trap
+.save v(source) v(clk) v(en) i(vvdd)
+{saves}
+.tran {STEP:.0e} {STOP:.4e} 0 {STEP:.0e}
+""")
+    return deck
+
+
+def edge_times(t, v, low, high, direction):
+    """20 to 80% (or 80 to 20%) time of each complete edge."""
+    start_level, end_level = (low, high) if direction == "rising" else (high, low)
+    starts = measure.crossings(t, v, start_level, direction)
+    ends = measure.crossings(t, v, end_level, direction)
+    times = []
+    for start in starts:
+        later = ends[ends > start]
+        if len(later):
+            times.append(later[0] - start)
+    if not times:
+        raise measure.MeasureError(f"no complete {direction} edge on clk")
+    return np.array(times)
+
+
+def analyse(raw, vdd):
+    t = np.asarray(raw["time"])
+    clk = np.asarray(raw["v(clk)"])
+    window = (t >= MEASURE_FROM) & (t <= EN_OFF)
+    tw, vw = t[window], clk[window]
+
+    rises = measure.crossings(tw, vw, vdd / 2, "rising")
+    falls = measure.crossings(tw, vw, vdd / 2, "falling")
+    if len(rises) < 3:
+        raise measure.MeasureError("fewer than three clk cycles in the measurement window")
+    widths = np.array([falls[falls > r][0] - r for r in rises[:-1] if np.any(falls > r)])
+    periods = np.diff(rises)[:len(widths)]
+    duty = 100 * widths / periods
+
+    edges = np.concatenate([edge_times(tw, vw, 0.2 * vdd, 0.8 * vdd, "rising"),
+                            edge_times(tw, vw, 0.2 * vdd, 0.8 * vdd, "falling")])
+
+    # delay from the source's rising zero crossing to clk rising at half vdd
+    source = measure.crossings(t, np.asarray(raw["v(source)"]), 0.0, "rising")
+    delay = np.array([r - source[source <= r][-1] for r in rises])
+
+    cycles = (t >= rises[0]) & (t <= rises[-1])
+    supply = -np.trapezoid(np.asarray(raw["i(vvdd)"])[cycles], t[cycles]) / (rises[-1] - rises[0])
+
+    # clk must come back within a cycle of en rising and stay low after en falls
+    first = measure.crossings(t, clk, vdd / 2, "rising")
+    first = first[first > EN_ON]
+    restart = first[0] - EN_ON if len(first) else np.inf
+    stopped = float(np.max(clk[t > EN_OFF + 1e-9])) < 0.1 * vdd
+    held = float(np.max(clk[t < EN_ON])) < 0.1 * vdd
+
+    return dict(duty_min=float(duty.min()), duty_max=float(duty.max()),
+                duty=float(duty.mean()), edge=float(edges.max()),
+                delay=float(delay.mean()), power=supply * vdd, restart=restart,
+                stop_ok=stopped and held)
+
+
+def main():
+    started = time.process_time()
+    vdd = spice.param("vdd")
+    folder = spice.run_dir("refsq")
+    devices = measure.lv_devices(netlist_text() + DUT, ["x1"])
+    saves = measure.save_lines(devices)
+    cpu = 0.0
+
+    results = {}
+    lv_worst = (0.0, None, None)
+    for name, dbm in LEVELS.items():
+        raw = spice.run(squarer_deck(dbm, vdd, saves), name, folder=folder)
+        cpu += raw.cpu_seconds
+        results[name] = analyse(raw, vdd)
+        worst = measure.lv_max(raw, devices)
+        lv_worst = max(lv_worst, worst, key=lambda item: item[0])
+        r = results[name]
+        print(f"# {dbm:+g} dBm: duty {r['duty_min']:.2f} to {r['duty_max']:.2f} %, "
+              f"edge {r['edge'] * 1e12:.1f} ps, lv {worst[0]:.3f} V at {worst[1]} {worst[2]}, "
+              f"{raw.cpu_seconds:.1f} s", file=sys.stderr)
+
+    low, high = results["low"], results["high"]
+    duty_in_limits = all(DUTY_LIMITS[0] <= r[key] <= DUTY_LIMITS[1]
+                         for r in results.values() for key in ("duty_min", "duty_max"))
+    print(f"duty_low_pct = {low['duty']:.2f}")
+    print(f"duty_high_pct = {high['duty']:.2f}")
+    print(f"duty_ok = {int(duty_in_limits)}")
+    print(f"edge_ps = {max(low['edge'], high['edge']) * 1e12:.1f}")
+    print(f"delay_ps = {low['delay'] * 1e12:.1f}")
+    print(f"delay_high_ps = {high['delay'] * 1e12:.1f}")
+    print(f"power_mw = {max(low['power'], high['power']) * 1e3:.3f}")
+    print(f"restart_ns = {max(low['restart'], high['restart']) * 1e9:.2f}")
+    print(f"stop_ok = {int(low['stop_ok'] and high['stop_ok'])}")
+    print(f"lv_max_v = {lv_worst[0]:.3f}")
+    print(f"cpu_s = {cpu + time.process_time() - started:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"refsq bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

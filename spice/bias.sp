@@ -1,0 +1,39 @@
+.subckt bias en lp vb ib_vco ib_div ib_buf vcc vdd vss
+
+* core supply and output mirror supply
+xmcore core vss vcc vcc sg13_hv_pmos w=20u l=0.45u  ; same current density and drop as xmlp
+xmlp mirror lp vcc vcc sg13_hv_pmos w=2u l=0.45u  ; off when lp is at vdd
+
+* delta-vbe core, 20 uA a branch
+xm1 base gate core vcc sg13_hv_pmos w=80u l=1u ng=8
+xm2 gate gate core vcc sg13_hv_pmos w=80u l=1u ng=8
+xq1 base base vss vss npn13G2 Nx=1
+xq2 gate base emit vss npn13G2 Nx=8
+xr1 emit vss vss rsil w=0.5u l=204u  ; silicided poly, its tempco cancels the rise of delta-vbe
+
+* start-up
+xms gate en base vss sg13_hv_nmos w=1u l=1u
+xmpull sense vss vcc vcc sg13_hv_pmos w=0.3u l=10u  ; under 1 uA
+xqsense sense base vss vss npn13G2 Nx=1
+xmkick gate sense kick vss sg13_hv_nmos w=1u l=0.45u
+xmkicken kick en vss vss sg13_hv_nmos w=1u l=0.45u
+
+* disable
+xmdis gate en vcc vcc sg13_hv_pmos w=1u l=0.45u  ; en at vdd leaves 0.3 V of gate drive, well off
+
+* outputs, 100 uA each
+* The outputs hang on their own gate line, so that lp switches a small device
+* and wake-up does not kick the core or vb.
+xmfeed feed gate mirror vcc sg13_hv_pmos w=20u l=1u ng=2  ; 5 uA, small so that its switching hardly kicks the core
+xnfeed feed feed vss vss sg13_hv_nmos w=2u l=1u
+xnout drive feed vss vss sg13_hv_nmos w=10u l=1u ng=5  ; 25 uA
+xmout drive drive vcc vcc sg13_hv_pmos w=10u l=0.5u
+xmvco ib_vco drive vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4
+xmdiv ib_div drive vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4
+xmbuf ib_buf drive vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4
+
+* preset level
+xmvb vb gate core vcc sg13_hv_pmos w=40u l=1u ng=4  ; 10 uA
+xrvb vb vss vss rppd w=0.5u l=68.5u ; 35 kohm
+
+.ends bias

@@ -1,0 +1,228 @@
+.subckt vco tank_p tank_n c0 c1 c2 c3 c4 c5 c6
++ f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
++ f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
++ f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47
++ f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62
++ fd en ib vcc vdd vss
+
+* cross-coupled pair
+xq1 tank_p base_p emitter vss npn13G2 Nx=4
+xq2 tank_n base_n emitter vss npn13G2 Nx=4
+xcb1 tank_n base_p cap_cmim w=8.1u l=8.1u  ; 100 fF, passes 0.75 of the swing
+xcb2 tank_p base_n cap_cmim w=8.1u l=8.1u
+xrb1 base_p base_bias vss rhigh w=0.5u l=1.7u  ; 5 kohm
+xrb2 base_n base_bias vss rhigh w=0.5u l=1.7u
+xce emitter vss cap_cmim w=18u l=18u  ; 0.5 pF, holds the emitters up through the crossings
+
+* base bias
+* The bases sit 0.4 V below the tank, so the collectors stay out of saturation
+* at the top of the band.
+xr4 vcc base_bias vss rhigh w=1u l=1.96u
+xr5 base_bias base_foot vss rhigh w=1u l=5.04u
+xm5 base_foot en vss vss sg13_hv_nmos w=2u l=0.45u  ; hv, its drain rises to vcc when off
+
+* tail, 20 times ib
+xq3 ib ib vss vss npn13G2 Nx=1
+xq4 emitter ib vss vss npn13G2 Nx=4 m=5
+
+* enable
+xm1 en_b en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xm2 en_b en vss vss sg13_lv_nmos w=0.3u l=0.13u
+xm3 ib en_b vss vss sg13_lv_nmos w=1u l=0.13u  ; takes ib when off
+
+* bank bias, 0.76 and 0.3 V
+* The divider is kept near 4 kohm so that the common-mode kick of a fine code
+* step clears in about 0.5 ns.
+xr1 vdd mid vss rppd w=1u l=5.78u
+xr2 mid low vss rppd w=1u l=5.78u
+xr3 low divider_foot vss rppd w=1u l=3.5u
+xm4 divider_foot en vss vss sg13_lv_nmos w=8u l=0.13u  ; 90 ohm
+
+* coarse bank, bit k is 2^k unit cells
+* Each bit has one pull-up pair that does not scale with it, so every bit's
+* capacitor is enlarged by 0.25 fF to keep the major carries binary.
+xc0p tank_p c0p cap_cmim w=1.713u l=1.713u m=1  ; 4.4 fF a unit
+xc0n tank_n c0n cap_cmim w=1.713u l=1.713u m=1
+xs0 c0p c0 c0n vss sg13_lv_nmos w=1.55u l=0.13u m=1  ; q of 30 when on, 1.4 fF off
+xd0p c0p c0 vss vss sg13_lv_nmos w=0.15u l=0.13u m=1  ; holds the plates at vss when on
+xd0n c0n c0 vss vss sg13_lv_nmos w=0.15u l=0.13u m=1
+xu0p c0p c0 mid vdd sg13_lv_pmos w=0.15u l=0.5u  ; 80 kohm to mid when off
+xu0n c0n c0 mid vdd sg13_lv_pmos w=0.15u l=0.5u
+xc1p tank_p c1p cap_cmim w=1.689u l=1.689u m=2
+xc1n tank_n c1n cap_cmim w=1.689u l=1.689u m=2
+xs1 c1p c1 c1n vss sg13_lv_nmos w=1.55u l=0.13u m=2
+xd1p c1p c1 vss vss sg13_lv_nmos w=0.15u l=0.13u m=2
+xd1n c1n c1 vss vss sg13_lv_nmos w=0.15u l=0.13u m=2
+xu1p c1p c1 mid vdd sg13_lv_pmos w=0.15u l=0.5u
+xu1n c1n c1 mid vdd sg13_lv_pmos w=0.15u l=0.5u
+xc2p tank_p c2p cap_cmim w=1.677u l=1.677u m=4
+xc2n tank_n c2n cap_cmim w=1.677u l=1.677u m=4
+xs2 c2p c2 c2n vss sg13_lv_nmos w=1.55u l=0.13u m=4
+xd2p c2p c2 vss vss sg13_lv_nmos w=0.15u l=0.13u m=4
+xd2n c2n c2 vss vss sg13_lv_nmos w=0.15u l=0.13u m=4
+xu2p c2p c2 mid vdd sg13_lv_pmos w=0.15u l=0.5u
+xu2n c2n c2 mid vdd sg13_lv_pmos w=0.15u l=0.5u
+xc3p tank_p c3p cap_cmim w=1.671u l=1.671u m=8
+xc3n tank_n c3n cap_cmim w=1.671u l=1.671u m=8
+xs3 c3p c3 c3n vss sg13_lv_nmos w=1.55u l=0.13u m=8
+xd3p c3p c3 vss vss sg13_lv_nmos w=0.15u l=0.13u m=8
+xd3n c3n c3 vss vss sg13_lv_nmos w=0.15u l=0.13u m=8
+xu3p c3p c3 mid vdd sg13_lv_pmos w=0.15u l=0.5u
+xu3n c3n c3 mid vdd sg13_lv_pmos w=0.15u l=0.5u
+xc4p tank_p c4p cap_cmim w=1.668u l=1.668u m=16
+xc4n tank_n c4n cap_cmim w=1.668u l=1.668u m=16
+xs4 c4p c4 c4n vss sg13_lv_nmos w=1.55u l=0.13u m=16
+xd4p c4p c4 vss vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xd4n c4n c4 vss vss sg13_lv_nmos w=0.15u l=0.13u m=16
+xu4p c4p c4 mid vdd sg13_lv_pmos w=0.15u l=0.5u
+xu4n c4n c4 mid vdd sg13_lv_pmos w=0.15u l=0.5u
+xc5p tank_p c5p cap_cmim w=1.667u l=1.667u m=32
+xc5n tank_n c5n cap_cmim w=1.667u l=1.667u m=32
+xs5 c5p c5 c5n vss sg13_lv_nmos w=1.55u l=0.13u m=32
+xd5p c5p c5 vss vss sg13_lv_nmos w=0.15u l=0.13u m=32
+xd5n c5n c5 vss vss sg13_lv_nmos w=0.15u l=0.13u m=32
+xu5p c5p c5 mid vdd sg13_lv_pmos w=0.15u l=0.5u
+xu5n c5n c5 mid vdd sg13_lv_pmos w=0.15u l=0.5u
+xc6p tank_p c6p cap_cmim w=1.666u l=1.666u m=64
+xc6n tank_n c6n cap_cmim w=1.666u l=1.666u m=64
+xs6 c6p c6 c6n vss sg13_lv_nmos w=1.55u l=0.13u m=64
+xd6p c6p c6 vss vss sg13_lv_nmos w=0.15u l=0.13u m=64
+xd6n c6n c6 vss vss sg13_lv_nmos w=0.15u l=0.13u m=64
+xu6p c6p c6 mid vdd sg13_lv_pmos w=0.15u l=0.5u
+xu6n c6n c6 mid vdd sg13_lv_pmos w=0.15u l=0.5u
+
+* fine bank
+xccp tank_p bank_p cap_cmim w=6.75u l=6.75u  ; 70 fF, keeps the varactor swing near 0.2 V
+xccn tank_n bank_n cap_cmim w=6.75u l=6.75u
+xrbp bank_p low vss rhigh w=1u l=1.3u  ; 2 kohm
+xrbn bank_n low vss rhigh w=1u l=1.3u
+xvf0p bank_p f0 bank_p vss sg13_lv_nmos w=0.46u l=0.13u  ; 40 ppm at 5 GHz
+xvf0n bank_n f0 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf1p bank_p f1 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf1n bank_n f1 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf2p bank_p f2 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf2n bank_n f2 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf3p bank_p f3 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf3n bank_n f3 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf4p bank_p f4 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf4n bank_n f4 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf5p bank_p f5 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf5n bank_n f5 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf6p bank_p f6 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf6n bank_n f6 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf7p bank_p f7 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf7n bank_n f7 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf8p bank_p f8 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf8n bank_n f8 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf9p bank_p f9 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf9n bank_n f9 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf10p bank_p f10 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf10n bank_n f10 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf11p bank_p f11 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf11n bank_n f11 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf12p bank_p f12 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf12n bank_n f12 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf13p bank_p f13 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf13n bank_n f13 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf14p bank_p f14 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf14n bank_n f14 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf15p bank_p f15 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf15n bank_n f15 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf16p bank_p f16 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf16n bank_n f16 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf17p bank_p f17 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf17n bank_n f17 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf18p bank_p f18 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf18n bank_n f18 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf19p bank_p f19 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf19n bank_n f19 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf20p bank_p f20 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf20n bank_n f20 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf21p bank_p f21 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf21n bank_n f21 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf22p bank_p f22 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf22n bank_n f22 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf23p bank_p f23 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf23n bank_n f23 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf24p bank_p f24 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf24n bank_n f24 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf25p bank_p f25 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf25n bank_n f25 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf26p bank_p f26 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf26n bank_n f26 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf27p bank_p f27 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf27n bank_n f27 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf28p bank_p f28 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf28n bank_n f28 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf29p bank_p f29 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf29n bank_n f29 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf30p bank_p f30 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf30n bank_n f30 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf31p bank_p f31 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf31n bank_n f31 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf32p bank_p f32 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf32n bank_n f32 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf33p bank_p f33 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf33n bank_n f33 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf34p bank_p f34 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf34n bank_n f34 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf35p bank_p f35 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf35n bank_n f35 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf36p bank_p f36 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf36n bank_n f36 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf37p bank_p f37 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf37n bank_n f37 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf38p bank_p f38 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf38n bank_n f38 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf39p bank_p f39 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf39n bank_n f39 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf40p bank_p f40 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf40n bank_n f40 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf41p bank_p f41 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf41n bank_n f41 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf42p bank_p f42 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf42n bank_n f42 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf43p bank_p f43 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf43n bank_n f43 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf44p bank_p f44 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf44n bank_n f44 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf45p bank_p f45 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf45n bank_n f45 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf46p bank_p f46 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf46n bank_n f46 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf47p bank_p f47 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf47n bank_n f47 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf48p bank_p f48 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf48n bank_n f48 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf49p bank_p f49 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf49n bank_n f49 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf50p bank_p f50 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf50n bank_n f50 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf51p bank_p f51 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf51n bank_n f51 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf52p bank_p f52 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf52n bank_n f52 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf53p bank_p f53 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf53n bank_n f53 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf54p bank_p f54 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf54n bank_n f54 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf55p bank_p f55 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf55n bank_n f55 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf56p bank_p f56 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf56n bank_n f56 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf57p bank_p f57 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf57n bank_n f57 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf58p bank_p f58 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf58n bank_n f58 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf59p bank_p f59 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf59n bank_n f59 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf60p bank_p f60 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf60n bank_n f60 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf61p bank_p f61 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf61n bank_n f61 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvf62p bank_p f62 bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvf62n bank_n f62 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+xvfdp bank_p fd bank_p vss sg13_lv_nmos w=0.46u l=0.13u
+xvfdn bank_n fd bank_n vss sg13_lv_nmos w=0.46u l=0.13u
+
+.ends vco
