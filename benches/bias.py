@@ -53,7 +53,7 @@ SAVES = (".save i(vvcc) i(vvdd) v(vb) v(vcc) "
 
 
 def operating_deck(lp):
-    deck = spice.Deck(f"lace-tank bias operating point, lp {lp}", cells=CELLS)
+    deck = spice.Deck(f"lace-tank bias operating point, lp {int(lp)}", cells=CELLS)
     deck.add(f"""
 vvcc vcc 0 {{vcc}}
 vvdd vdd 0 {{vdd}}

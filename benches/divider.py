@@ -35,8 +35,8 @@ def netlist_text():
 
 
 def divider_deck(frequency, amplitude, steps_per_cycle, saves):
-    stop = SETTLE + (PERIODS + 1.2) * RATIO / frequency
-    step = min(1e-12, 1 / (steps_per_cycle * frequency))
+    stop = SETTLE + (PERIODS + 2.2) * RATIO / frequency
+    step = 1 / (steps_per_cycle * frequency)
     deck = spice.Deck(f"lace-tank divider at {frequency / 1e9:g} GHz", cells=CELLS)
     deck.add(f"""
 * supplies, with the bias current and the load gates apart
@@ -47,12 +47,12 @@ vvbias bias_supply 0 {{vcc}}
 iib bias_supply ib 100u
 
 * tank stand-in, a differential sine at vcc through 100 ohm of rppd
-vsp sp 0 sin({{vcc}} {amplitude} {frequency:.6e} 0 0 0)
-vsn sn 0 sin({{vcc}} {amplitude} {frequency:.6e} 0 0 180)
-xrsp sp sp_r 0 rppd w=1u l=0.13u
-xrsn sn sn_r 0 rppd w=1u l=0.13u
-vsensep sp_r inp 0
-vsensen sn_r inn 0
+vsp src_p 0 sin({{vcc}} {amplitude} {frequency:.6e} 0 0 0)
+vsn src_n 0 sin({{vcc}} {amplitude} {frequency:.6e} 0 0 180)
+xrsp src_p feed_p 0 rppd w=1u l=0.13u
+xrsn src_n feed_n 0 rppd w=1u l=0.13u
+vsense_p feed_p inp 0
+vsense_n feed_n inn 0
 
 * enable from a logic output
 ven en_src 0 {{vdd}}
@@ -62,15 +62,15 @@ xren en_src en 0 rppd w=0.5u l=4u
 xwd4p d4_p 0 cparasitic c=15f
 xwd4n d4_n 0 cparasitic c=15f
 xwdiv div 0 cparasitic c=10f
-xlp1 o1 div vload vload sg13_lv_pmos w=0.84u l=0.13u
-xln1 o1 div 0 0 sg13_lv_nmos w=0.42u l=0.13u
-xlp2 o2 div vload vload sg13_lv_pmos w=0.84u l=0.13u
-xln2 o2 div 0 0 sg13_lv_nmos w=0.42u l=0.13u
-xwo1 o1 0 cparasitic c=3f
-xwo2 o2 0 cparasitic c=3f
+xlp1 load1 div vload vload sg13_lv_pmos w=0.84u l=0.13u
+xln1 load1 div 0 0 sg13_lv_nmos w=0.42u l=0.13u
+xlp2 load2 div vload vload sg13_lv_pmos w=0.84u l=0.13u
+xln2 load2 div 0 0 sg13_lv_nmos w=0.42u l=0.13u
+xwload1 load1 0 cparasitic c=3f
+xwload2 load2 0 cparasitic c=3f
 
 .options method=trap
-.save v(sp) v(sn) v(inp) v(inn) v(div) i(vvcc) i(vvdd) i(vsensep) i(vsensen)
+.save v(inp) v(inn) v(div) i(vvcc) i(vvdd) i(vsense_p) i(vsense_n)
 {saves}
 .tran {step:.3e} {stop:.4e} 0 {step:.3e}
 """)
@@ -78,23 +78,26 @@ xwo2 o2 0 cparasitic c=3f
 
 
 def div_edges(raw, vdd):
+    """Rising div edges after settling, less the first one.
+
+    The simulation starts with the dividers balanced on their trip points, so
+    the first edge of the last stage comes up to half an input cycle off.
+    """
     t = raw["time"]
     try:
         edges = measure.crossings(t, raw["v(div)"], vdd / 2, "rising")
     except measure.MeasureError:
         return np.empty(0)
-    return edges[edges > SETTLE]
+    return edges[edges > SETTLE][1:]
 
 
-def divides(raw, vdd):
-    """True when every div period after settling holds exactly 32 input cycles."""
+def divides(raw, vdd, frequency):
+    """True when every div period holds exactly 32 input cycles."""
     edges = div_edges(raw, vdd)
     if len(edges) < PERIODS + 1:
         return False, edges
-    t = raw["time"]
-    source = measure.crossings(t, raw["v(sp)"] - raw["v(sn)"], 0.0, "rising")
-    counts = np.diff(np.searchsorted(source, edges))
-    return bool(np.all(counts == RATIO)), edges
+    cycles = np.diff(edges) * frequency
+    return bool(np.all(np.abs(cycles - RATIO) < 0.5)), edges
 
 
 def mean_over(t, values, start, stop):
@@ -109,7 +112,7 @@ def input_capacitance(raw, frequency, start, stop):
     phasor = np.exp(-2j * np.pi * frequency * grid)
     values = []
     for side in ("p", "n"):
-        current = np.interp(grid, t, raw[f"i(vsense{side})"])
+        current = np.interp(grid, t, raw[f"i(vsense_{side})"])
         voltage = np.interp(grid, t, raw[f"v(in{side})"])
         admittance = np.mean(current * phasor) / np.mean((voltage - voltage.mean()) * phasor)
         values.append(admittance.imag / (2 * np.pi * frequency))
@@ -131,10 +134,11 @@ def main():
     lv_worst = (0.0, None, None)
     figures = {}
     for index, (frequency, amplitude) in enumerate(RUNS):
-        raw = spice.run(divider_deck(frequency, amplitude, 200, saves), f"run{index}",
+        steps = 200 if index == 0 else 100
+        raw = spice.run(divider_deck(frequency, amplitude, steps, saves), f"run{index}",
                         folder=folder)
         cpu += raw.cpu_seconds
-        ok, edges = divides(raw, vdd)
+        ok, edges = divides(raw, vdd, frequency)
         all_divide &= ok
         worst = measure.lv_max(raw, devices)
         lv_worst = max(lv_worst, worst, key=lambda item: item[0])
@@ -150,11 +154,11 @@ def main():
 
     # highest of a few fixed inputs that still divides, at the smallest tank swing
     f_max = max(frequency for frequency, _ in RUNS) if all_divide else 0.0
-    for index, frequency in enumerate(FMAX_STEPS):
-        raw = spice.run(divider_deck(frequency, FMAX_AMPLITUDE, 60, ""), f"fmax{index}",
+    for index, frequency in enumerate(FMAX_STEPS if all_divide else []):
+        raw = spice.run(divider_deck(frequency, FMAX_AMPLITUDE, 50, ""), f"fmax{index}",
                         folder=folder)
         cpu += raw.cpu_seconds
-        ok, _ = divides(raw, vdd)
+        ok, _ = divides(raw, vdd, frequency)
         log(f"{frequency / 1e9:g} GHz at {FMAX_AMPLITUDE} V: divides {ok}, "
             f"{raw.cpu_seconds:.1f} s")
         if not ok:

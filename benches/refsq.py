@@ -19,6 +19,7 @@ EN_OFF = 60e-9
 STOP = 75e-9
 MEASURE_FROM = 30e-9
 DUTY_LIMITS = (45.0, 55.0)
+SETTLED_EDGE = 2e-12
 
 # reference power at the pad, dBm, into the matched 50 ohm termination
 LEVELS = {"low": -6.0, "high": 6.0}
@@ -69,6 +70,41 @@ xwload load_out 0 cparasitic c=5f
     return deck
 
 
+def small_signal_deck(analysis):
+    """The first stage at its self-biased point, driven from the 50 ohm source."""
+    deck = spice.Deck("lace-tank reference squarer, small signal", cells=CELLS)
+    deck.add(f"""
+vvdd vdd 0 {{vdd}}
+vvload vload 0 {{vdd}}
+ven en 0 {{vdd}}
+vref source 0 dc 0 ac 1
+rsource source ref_in 50
+{DUT}
+xwclk clk 0 cparasitic c=20f
+xlp load_out clk vload vload sg13_lv_pmos w=10u l=0.13u ng=2
+xln load_out clk 0 0 sg13_lv_nmos w=5u l=0.13u
+xwload load_out 0 cparasitic c=5f
+{analysis}
+""")
+    return deck
+
+
+def jitter_estimate(folder, dbm):
+    """Added jitter an edge from the first stage's noise and its slope at the crossing.
+
+    ngspice's transient is noiseless, so this is an estimate: the noise at the
+    first stage output, integrated over its whole band from .noise at the
+    self-biased point, over the small-signal slope that the reference gives
+    there. Later stages see a slope many times steeper and add little.
+    """
+    gain = spice.run(small_signal_deck(f".ac lin 1 {FREF:.6e} {FREF:.6e}"), "gain", folder=folder)
+    noise = spice.run(small_signal_deck(".noise v(x1.s1) vref dec 50 1meg 100g"), "noise",
+                      folder=folder)
+    slope = abs(np.asarray(gain["v(x1.s1)"])[0]) * 2 * np.pi * FREF * source_amplitude(dbm)
+    sigma = float(np.asarray(noise["v(onoise_total)"])[0]) / slope
+    return sigma, gain.cpu_seconds + noise.cpu_seconds
+
+
 def edge_times(t, v, low, high, direction):
     """20 to 80% (or 80 to 20%) time of each complete edge."""
     start_level, end_level = (low, high) if direction == "rising" else (high, low)
@@ -82,6 +118,29 @@ def edge_times(t, v, low, high, direction):
     if not times:
         raise measure.MeasureError(f"no complete {direction} edge on clk")
     return np.array(times)
+
+
+def returning_edges(t, clk, source, settled_delay, start, vdd):
+    """Error of the first rising edge from start on, and when the errors stay within 2 ps.
+
+    Both are against the settled delay from the source's rising zero crossing,
+    and the time is from en rising.
+    """
+    if not np.isfinite(start):
+        return np.inf, np.inf
+    back = measure.crossings(t, clk, vdd / 2, "rising")
+    back = back[(back > start - 1e-12) & (back < EN_OFF)]
+    if len(back) == 0:
+        raise measure.MeasureError("no clk edge after en rises")
+    error = np.array([edge - source[source <= edge][-1] for edge in back]) - settled_delay
+    late = np.flatnonzero(np.abs(error) > SETTLED_EDGE)
+    if len(late) == 0:
+        settle = back[0] - EN_ON
+    elif late[-1] + 1 < len(back):
+        settle = back[late[-1] + 1] - EN_ON
+    else:
+        settle = np.inf
+    return float(error[0]), settle
 
 
 def analyse(raw, vdd):
@@ -108,17 +167,28 @@ def analyse(raw, vdd):
     cycles = (t >= rises[0]) & (t <= rises[-1])
     supply = -np.trapezoid(np.asarray(raw["i(vvdd)"])[cycles], t[cycles]) / (rises[-1] - rises[0])
 
-    # clk must come back within a cycle of en rising and stay low after en falls
-    first = measure.crossings(t, clk, vdd / 2, "rising")
-    first = first[first > EN_ON]
-    restart = first[0] - EN_ON if len(first) else np.inf
-    stopped = float(np.max(clk[t > EN_OFF + 1e-9])) < 0.1 * vdd
+    # clk must return with whole pulses after en rises
+    centres, pulse_widths = measure.pulses(t, clk, vdd / 2)
+    after = (centres > EN_ON) & (centres < EN_OFF - TREF)
+    duty_after = 100 * pulse_widths[after] / TREF
+    good = (duty_after >= DUTY_LIMITS[0]) & (duty_after <= DUTY_LIMITS[1])
+    bad = np.flatnonzero(~good)
+    first = bad[-1] + 1 if len(bad) else 0
+    restart = (centres[after][first] - pulse_widths[after][first] / 2 - EN_ON
+               if first < len(good) else np.inf)
+
+    step, settle = returning_edges(t, clk, source, delay.mean(), EN_ON + restart, vdd)
+
+    # low before en, and low once a pulse under way when en falls has ended
     held = float(np.max(clk[t < EN_ON])) < 0.1 * vdd
+    stopped = float(np.max(clk[t > EN_OFF + TREF / 2 + 1e-9])) < 0.1 * vdd
+    off = t > EN_OFF + TREF
+    off_supply = -np.trapezoid(np.asarray(raw["i(vvdd)"])[off], t[off]) / (t[off][-1] - t[off][0])
 
     return dict(duty_min=float(duty.min()), duty_max=float(duty.max()),
                 duty=float(duty.mean()), edge=float(edges.max()),
-                delay=float(delay.mean()), power=supply * vdd, restart=restart,
-                stop_ok=stopped and held)
+                delay=float(delay.mean()), power=supply * vdd, restart=restart, step=step, settle=settle,
+                off_power=off_supply * vdd, stop_ok=stopped and held)
 
 
 def main():
@@ -142,6 +212,9 @@ def main():
               f"edge {r['edge'] * 1e12:.1f} ps, lv {worst[0]:.3f} V at {worst[1]} {worst[2]}, "
               f"{raw.cpu_seconds:.1f} s", file=sys.stderr)
 
+    jitter, seconds = jitter_estimate(folder, LEVELS["low"])
+    cpu += seconds
+
     low, high = results["low"], results["high"]
     duty_in_limits = all(DUTY_LIMITS[0] <= r[key] <= DUTY_LIMITS[1]
                          for r in results.values() for key in ("duty_min", "duty_max"))
@@ -153,7 +226,11 @@ def main():
     print(f"delay_high_ps = {high['delay'] * 1e12:.1f}")
     print(f"power_mw = {max(low['power'], high['power']) * 1e3:.3f}")
     print(f"restart_ns = {max(low['restart'], high['restart']) * 1e9:.2f}")
+    print(f"restart_step_ps = {max(abs(low['step']), abs(high['step'])) * 1e12:.1f}")
+    print(f"restart_settle_ns = {max(low['settle'], high['settle']) * 1e9:.1f}")
     print(f"stop_ok = {int(low['stop_ok'] and high['stop_ok'])}")
+    print(f"power_off_uw = {max(low['off_power'], high['off_power']) * 1e6:.1f}")
+    print(f"jitter_low_fs = {jitter * 1e15:.0f}")
     print(f"lv_max_v = {lv_worst[0]:.3f}")
     print(f"cpu_s = {cpu + time.process_time() - started:.1f}")
 

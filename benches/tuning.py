@@ -10,12 +10,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from lacetank import measure, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["coil", "vco"]
+CELLS = ["coil", "vco", "share", "cmldiv4", "cmlbuf", "bias"]
 FINE_UNITS = 63
 
-# Every transient measures fine code 0, then all 63 fine units. The lowest
-# band turns the dither unit on in between, because a 63-unit step kicks the
-# fine bank's bias and leaves a creep of about 10 ppm that would swamp one unit.
+# Every transient measures fine code 0, then all 63 fine units. The lowest band
+# also turns the dither unit on before the fine step, for the lowest frequency,
+# and off after it, for its band edge.
 FINE_0 = (1.3e-9, 2.05e-9)
 STEP = 2.05e-9
 SETTLE = 1.8e-9
@@ -28,6 +28,17 @@ EDGE = 30e-12
 ABSOLUTE = [0, 64, 127]
 LOWEST = 127
 PAIRS = [(0, 1), (31, 32), (63, 64), (95, 96), (126, 127)]
+
+# Half the differential .ic (V). It puts a DC current in the coil, from which
+# the tank rings up to within 3% of its final amplitude at every code in one
+# cycle. The values were found at each corner, and others take the typical one.
+START_OFFSET = {"tt": 0.0137, "ss": 0.0156, "ff": 0.0112}
+
+# Self-heating (K) of the pair and of the tail while the tank oscillates, at
+# the top and the bottom of the range. Starting the thermal nodes there saves
+# a settling of 7 ns that moves the frequency by about 100 ppm/K.
+PAIR_HEATING = (1.99, 2.52)
+TAIL_HEATING = (0.63, 0.54)
 
 PORTS = ("tank_p tank_n " + " ".join(f"c{k}" for k in range(7)) + " "
          + " ".join(f"f{k}" for k in range(FINE_UNITS)) + " fd en ib vcc vdd 0")
@@ -42,47 +53,52 @@ def netlist_text():
     return "".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS)
 
 
-def start_offset(code):
-    """Half the differential .ic that starts the tank near its final amplitude.
-
-    The .ic puts a DC current in the coil, and the tank rings up from it to
-    25 to 31 times the offset within a cycle.
-    """
-    share = code / 127
-    return (0.456 - 0.11 * share) / (31 - 6 * share)
-
-
 def schedule(dither):
     """Switching times of the dither unit and the fine units, and the windows."""
     windows = {"fine0": FINE_0}
-    dither_step = fine_step = None
+    dither_steps = []
     start = STEP
     if dither:
-        dither_step = start
+        dither_steps.append(start)
         windows["dither"] = (start + DITHER_SETTLE, start + DITHER_SETTLE + LENGTH)
         start = windows["dither"][1]
     fine_step = start
     windows["fine63"] = (start + SETTLE, start + SETTLE + LENGTH)
-    return dither_step, fine_step, windows
+    if dither:
+        windows["lowest"] = windows.pop("fine63")
+        start = windows["lowest"][1]
+        dither_steps.append(start)
+        windows["fine63"] = (start + DITHER_SETTLE, start + DITHER_SETTLE + LENGTH)
+    return dither_steps, fine_step, windows
 
 
-def step_source(time):
-    if time is None:
+def step_source(times):
+    """A logic level that toggles at the given times, starting low."""
+    if not times:
         return "dc 0"
-    return f"pwl(0 0 {time:.4e} 0 {time + EDGE:.4e} {{vdd}})"
+    points = ["0 0"]
+    level = 0
+    for time in times:
+        points.append(f"{time:.4e} {{{'vdd' if level else 0}}}")
+        level = 1 - level
+        points.append(f"{time + EDGE:.4e} {{{'vdd' if level else 0}}}")
+    return f"pwl({' '.join(points)})"
 
 
 def tuning_deck(code, dither, step, saves):
-    dither_step, fine_step, windows = schedule(dither)
-    stop = windows["fine63"][1]
+    dither_steps, fine_step, windows = schedule(dither)
+    stop = max(bounds[1] for bounds in windows.values())
     deck = spice.Deck(f"lace-tank oscillator at coarse code {code}", cells=CELLS)
-    fine = step_source(fine_step)
-    dither_drive = step_source(dither_step)
+    fine = step_source([fine_step])
+    dither_drive = step_source(dither_steps)
     coarse = "\n".join(f"vc{k} c{k}_drive 0 {{{'vdd' if code >> k & 1 else 0}}}\n"
                        f"rc{k} c{k}_drive c{k} 250" for k in range(7))
     units = "\n".join(f"rf{k} fine_drive f{k} 1k" for k in range(FINE_UNITS))
     vcc = spice.param("vcc")
-    offset = start_offset(code)
+    offset = START_OFFSET.get(spice.corner(), START_OFFSET["tt"])
+    share = code / 127
+    pair = PAIR_HEATING[0] + share * (PAIR_HEATING[1] - PAIR_HEATING[0])
+    tail = TAIL_HEATING[0] + share * (TAIL_HEATING[1] - TAIL_HEATING[0])
     deck.add(f"""
 * supplies, with ib apart so that vcc carries the oscillator alone
 vvcc vcc 0 {{vcc}}
@@ -102,28 +118,29 @@ rfd fd_drive fd 1k
 
 xcoil tank_p tank_n vcc coil
 {DUT}
-* charge-sharing cell with its switches off, 0.7 pF a side
-* The tap is held at 0.35 V through the kit resistor and decoupled to vss, so
-* the coupling capacitor loads the tank as it will in the cell.
-vtap tap_bias 0 0.35
-xsharep tank_p tap_p cap_cmim w=21.55u l=21.55u
-xsharen tank_n tap_n cap_cmim w=21.55u l=21.55u
-xrtapp tap_p tap_bias 0 rppd w=1u l=4u
-xrtapn tap_n tap_bias 0 rppd w=1u l=4u
-xdtapp tap_p 0 cap_cmim w=115u l=115u
-xdtapn tap_n 0 cap_cmim w=115u l=115u
-
-* CML buffer and CML divider inputs, 40 fF a side each
-xbufp tank_p 0 cap_cmim w=5.1u l=5.1u
-xbufn tank_n 0 cap_cmim w=5.1u l=5.1u
-xdivp tank_p 0 cap_cmim w=5.1u l=5.1u
-xdivn tank_n 0 cap_cmim w=5.1u l=5.1u
+* real loads: charge-sharing cell with its switches off, CML divider and buffer,
+* on a supply of their own so that vcc carries the oscillator alone
+vloads loads 0 {{vcc}}
+xbias bias_on lp vb ib_share ib_div ib_buf loads vdd 0 bias
+vbias_on bias_on 0 {{vdd}}
+vlp lp 0 0
+rib_share ib_share 0 8k
+vwin win 0 0
+vpre pre 0 0
+xshare tank_p tank_n win pre vb res_p res_n tap_p tap_n vdd 0 share
+xdiv4 tank_p tank_n en ib_div d4_p d4_n loads 0 cmldiv4
+xd4p d4_p 0 cap_cmim w=5u l=5u
+xd4n d4_n 0 cap_cmim w=5u l=5u
+xbuf tank_p tank_n en ib_buf clk_p clk_n loads 0 cmlbuf
+cbufp clk_p 0 150f
+cbufn clk_n 0 150f
 
 * estimated wire loads
 xwp tank_p 0 cparasitic c=20f
 xwn tank_n 0 cparasitic c=20f
 
 .ic v(tank_p)={vcc + offset:.4f} v(tank_n)={vcc - offset:.4f}
+.ic v(xvco.xq1.t)={pair:.3f} v(xvco.xq2.t)={pair:.3f} v(xvco.xq4.t)={tail:.3f}
 .options method=trap
 .save v(tank_p) v(tank_n) i(vvcc) i(vvdd)
 {saves}
@@ -199,29 +216,25 @@ def main():
         log(f"coarse {lower} to {upper}: overlap {overlaps[-1]:.3f} of a band")
 
     def unit_ppm(result):
-        first = result.get("dither", result["fine0"])
-        return (first["frequency"] / result["fine63"]["frequency"] - 1) / FINE_UNITS * 1e6
+        return (result["fine0"]["frequency"] / result["fine63"]["frequency"] - 1) / FINE_UNITS * 1e6
 
-    # the lowest band's fine steps all have the dither unit on
     units = [unit_ppm(absolute[code]) for code in (0, LOWEST)]
-    bottom = absolute[LOWEST]
+    bottom = {name: item["frequency"] for name, item in absolute[LOWEST].items()}
     windows = [item for result in absolute.values() for item in result.values()]
     print(f"f_highest_ghz = {absolute[0]['fine0']['frequency'] / 1e9:.5f}")
-    print(f"f_lowest_ghz = {bottom['fine63']['frequency'] / 1e9:.5f}")
+    print(f"f_lowest_ghz = {bottom['lowest'] / 1e9:.5f}")
     print(f"overlap_min = {min(overlaps):.3f}")
     print(f"lv_max_v = {lv_worst[0]:.3f}")
     print(f"unit_ppm_min = {min(units):.1f}")
     print(f"unit_ppm_max = {max(units):.1f}")
     print(f"unit_ppm_mid = {unit_ppm(absolute[64]):.1f}")
-    print(f"dither_ppm = {(bottom['fine0']['frequency'] / bottom['dither']['frequency'] - 1) * 1e6:.1f}")
     print(f"power_mw = {max(item['icc'] for item in windows) * vcc * 1e3:.2f}")
     print(f"power_vdd_mw = {max(item['idd'] for item in windows) * vdd * 1e3:.2f}")
     print(f"amplitude_v = {min(item['amplitude'] for item in windows):.3f}")
     print(f"amplitude_max_v = {max(item['amplitude'] for item in windows):.3f}")
     for code in ABSOLUTE:
         print(f"f_c{code}_fine0_ghz = {absolute[code]['fine0']['frequency'] / 1e9:.5f}")
-        if code != LOWEST:
-            print(f"f_c{code}_fine63_ghz = {absolute[code]['fine63']['frequency'] / 1e9:.5f}")
+        print(f"f_c{code}_fine63_ghz = {absolute[code]['fine63']['frequency'] / 1e9:.5f}")
     print(f"cpu_s = {cpu + time.process_time() - started:.1f}")
 
 

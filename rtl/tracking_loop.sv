@@ -56,9 +56,10 @@ module tracking_loop (
     always_comb begin
         state_next = state;
         state_next.run_count = '0;
-        if (load)
+        if (load) begin
             state_next.code = {preset_fine, preset_frac};
-        else if (enable)
+            state_next.last_slow = 1'b0;
+        end else if (enable)
             state_next = after_newer;
     end
 
@@ -75,8 +76,9 @@ module tracking_loop (
             fine <= ~({63{1'b1}} << MIDDLE[9:4]);
         end else begin
             state <= state_next;
-            accumulator <= accumulator_sum[3:0];
-            dither <= accumulator_sum[4];
+            // a preset restarts the delta-sigma from zero
+            accumulator <= load ? state_next.code[3:0] : accumulator_sum[3:0];
+            dither <= load ? 1'b0 : accumulator_sum[4];
             fine <= ~({63{1'b1}} << state_next.code[9:4]);
         end
     end

@@ -9,9 +9,12 @@ xm1 base gate core vcc sg13_hv_pmos w=80u l=1u ng=8
 xm2 gate gate core vcc sg13_hv_pmos w=80u l=1u ng=8
 xq1 base base vss vss npn13G2 Nx=1
 xq2 gate base emit vss npn13G2 Nx=8
-xr1 emit vss vss rsil w=0.5u l=204u  ; silicided poly, its tempco cancels the rise of delta-vbe
+xr1 emit vss vss rsil w=0.5u l=204u  ; 2.8 kohm of silicided poly, whose tempco cancels the rise of delta-vbe
 
 * start-up
+* xms conducts only while gate and base are far apart. It gives the dc
+* solution a path away from the zero-current state, without which the
+* operating point fails to converge at some corners.
 xms gate en base vss sg13_hv_nmos w=1u l=1u
 xmpull sense vss vcc vcc sg13_hv_pmos w=0.3u l=10u  ; under 1 uA
 xqsense sense base vss vss npn13G2 Nx=1

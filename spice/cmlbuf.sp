@@ -3,15 +3,20 @@
 * enable, level shifted to vcc
 xmenp enb en vcc vcc sg13_hv_pmos w=1u l=0.45u  ; en at vdd leaves 0.3 V of gate drive, well off
 xmenn enb en vss vss sg13_hv_nmos w=1u l=0.45u
-xmoff ib enb vss vss sg13_hv_nmos w=2u l=0.45u
+xmoff ib enb vss vss sg13_hv_nmos w=4u l=0.45u
 
-* tail mirror, 36 times ib
-xmd ib ib vss vss sg13_hv_nmos w=20u l=0.45u
-xmt tail ib vss vss sg13_hv_nmos w=880u l=0.45u ng=88
+* tail mirror, 52 times ib
+xmd ib ib vss vss sg13_hv_nmos w=20u l=0.45u ng=2
+xmt tail ib vss vss sg13_hv_nmos w=1040u l=0.45u ng=104
 
-* base bias, tracks vcc so that the collectors keep their margin
-xmr bias ib vss vss sg13_hv_nmos w=20u l=0.45u
-xrtop vcc bias vss rppd w=1u l=13.5u  ; 3.7 kohm
+* base bias
+* The pair's bases sit a diode and a resistor drop above vss, fed from vcc,
+* so the tail keeps about 0.25 V and the pair's base-collector margin holds
+* over supply and temperature.
+xrtop vcc bias vss rppd w=1u l=11.4u  ; 3 kohm, 130 uA
+xrshift bias replica vss rppd w=1u l=8.6u  ; 2.3 kohm
+xqreplica replica replica replicae vss npn13G2 Nx=1
+xmreplica replicae en vss vss sg13_hv_nmos w=20u l=0.45u ng=2
 
 * input coupling
 xccp inp basep cap_cmim w=4.5u l=4.5u  ; 30 fF

@@ -7,26 +7,26 @@ xmoff ib enb vss vss sg13_hv_nmos w=4u l=0.45u  ; holds ib under 0.1 V with the 
 
 * bias
 * The reference sees the same base-resistor drop as the clock pairs, so the
-* mirror ratio holds while beta moves. Its emitter resistor sets about 6x.
+* mirror ratio holds while beta moves.
 xqref ib bref eref vss npn13G2 Nx=1
-xrref eref vss vss rppd w=1u l=3.2u  ; 890 ohm, 0.6 mA a pair at the crossing
+xrref eref vss vss rppd w=1u l=3.2u  ; 890 ohm, 0.55 mA a first-stage latch at rest
 xrbref ib bref vss rhigh w=0.5u l=9.6u  ; 30 kohm, six times the clock base resistors
-xrb1p ib ck1p vss rhigh w=0.5u l=1.1u  ; 5 kohm, far above the base impedance at 5 GHz
+xrb1p ib ck1p vss rhigh w=0.5u l=1.1u  ; 5 kohm, five times the base impedance at 5 GHz
 xrb1n ib ck1n vss rhigh w=0.5u l=1.1u
 xrb2p ib ck2p vss rhigh w=0.5u l=1.1u
 xrb2n ib ck2n vss rhigh w=0.5u l=1.1u
 
 * input coupling
 * The tank sits at vcc, so it reaches the clock bases through capacitors.
-* 19 fF against about 25 fF of base gives 0.4x of the tank swing and a
-* 9 fF load on each tank node.
+* 19 fF against the base gives half the tank swing and a 9.5 fF load on
+* each tank node.
 xc1p ck1p inp cap_cmim w=3.5u l=3.5u
 xc1n ck1n inn cap_cmim w=3.5u l=3.5u
 
 * first stage
 * The clock pairs have no tail transistor and sit on a 100 ohm emitter
 * resistor, because a cold data pair leaves only about 0.5 V below it.
-xq1 mt1 ck1p t1 vss npn13G2 Nx=1  ; 0.8 to 1.5 mA, near peak ft
+xq1 mt1 ck1p t1 vss npn13G2 Nx=1  ; 1.2 mA on average and 1.8 mA at the peak, near peak ft
 xq2 m1n s1n mt1 vss npn13G2 Nx=1
 xq3 m1p s1p mt1 vss npn13G2 Nx=1
 xq4 mh1 ck1n t1 vss npn13G2 Nx=1
@@ -47,7 +47,7 @@ xrs1p vcc s1p vss rppd w=1u l=0.71u
 xrs1n vcc s1n vss rppd w=1u l=0.71u
 
 * interstage coupling
-xc2p ck2p s1p cap_cmim w=5u l=5u  ; 38 fF, 0.6x of the first stage swing
+xc2p ck2p s1p cap_cmim w=5u l=5u  ; 38 fF, 0.8x of the first-stage swing
 xc2n ck2n s1n cap_cmim w=5u l=5u
 
 * second stage
@@ -57,7 +57,7 @@ xq15 m2p outp mt2 vss npn13G2 Nx=1
 xq16 mh2 ck2n t3 vss npn13G2 Nx=1
 xq17 m2n m2p mh2 vss npn13G2 Nx=1
 xq18 m2p m2n mh2 vss npn13G2 Nx=1
-xrt3 t3 vss vss rppd w=2u l=1.08u  ; 170 ohm, about 0.7 mA at half the rate
+xrt3 t3 vss vss rppd w=2u l=1.08u  ; 170 ohm, 0.65 mA at half the rate
 xrm2p vcc m2p vss rppd w=1u l=1.4u  ; 430 ohm, 0.3 V swing
 xrm2n vcc m2n vss rppd w=1u l=1.4u
 

@@ -5,8 +5,8 @@ xrterm ref_in vss vss rppd w=10u l=1.65u  ; 50 ohm
 xcac ref_in in cap_cmim w=41u l=41u  ; 2.5 pF
 
 * enable
-xpen enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnen enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpen enb en vdd vdd sg13_lv_pmos w=4u l=0.13u
+xnen enb en vss vss sg13_lv_nmos w=2u l=0.13u
 
 * self-biased first stage
 * Its gm sets the added jitter at -6 dBm, and the load capacitor holds its
@@ -22,17 +22,17 @@ xcs1 s1 vss cap_cmim w=13u l=13u  ; 250 fF
 * With the stage off, the input must stay centred, or a +6 dBm reference
 * would take its gates beyond 1.32 V. Holding it at the trip point of the
 * first stage also keeps the first edges after en in place.
-xrtop vdd mid vss rhigh w=0.5u l=33.2u  ; 108 kohm
-xrbottom mid vss vss rhigh w=0.5u l=28.4u  ; 92 kohm, 0.46 vdd
-xnhold s1 enb mid vss sg13_lv_nmos w=1u l=0.13u
+xrtop vdd mid vss rhigh w=0.5u l=13.1u  ; 42 kohm
+xrbottom mid vss vss rhigh w=0.5u l=11.6u  ; 38 kohm, 0.47 vdd
+xnhold in enb mid vss sg13_lv_nmos w=2u l=0.13u
 
 * buffer chain, clk held low while en is low
 xp2 s2 s1 p2 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xp2en p2 enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xn2 s2 s1 vss vss sg13_lv_nmos w=3u l=0.13u
+xn2 s2 s1 vss vss sg13_lv_nmos w=5u l=0.13u
 xn2en s2 enb vss vss sg13_lv_nmos w=1u l=0.13u
-xp3 s3 s2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xn3 s3 s2 vss vss sg13_lv_nmos w=4u l=0.13u
+xp3 s3 s2 vdd vdd sg13_lv_pmos w=4u l=0.13u  ; slow rise keeps the overshoot of a falling clk under 50 mV
+xn3 s3 s2 vss vss sg13_lv_nmos w=2.5u l=0.13u
 xp4 clk s3 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
 xn4 clk s3 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 

@@ -3,69 +3,77 @@
 * enable
 xmenp enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xmenn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmhead head enb vdd vdd sg13_lv_pmos w=4u l=0.13u  ; 30 mV drop at the converter current
-xmstop clkb enb vss vss sg13_lv_nmos w=0.3u l=0.13u  ; holds the clock high while disabled
+xmhead head enb vdd vdd sg13_lv_pmos w=4u l=0.13u  ; 50 mV drop at the converter current
+xmstop clk_pre enb vss vss sg13_lv_nmos w=0.3u l=0.13u  ; holds clk high while disabled
 
 * input coupling
-* The inputs sit at vcc levels. Capacitors move them to the converter's
-* own trip point, so no gate here sees more than vdd and the input swing.
-xcinp gp inp cap_cmim w=7u l=7u  ; 75 fF, 0.8x of the input swing at the gate
-xcinn gn inn cap_cmim w=7u l=7u
-xrfp xp gp vss rhigh w=0.5u l=16u  ; 50 kohm, input corner near 200 MHz
-xrfn xn gn vss rhigh w=0.5u l=16u
+* The inputs sit at vcc levels. The capacitors move them to the converter's
+* own trip point, so no gate here sees more than vdd plus the input swing.
+xcinp sense_p inp cap_cmim w=7u l=7u  ; 75 fF, 0.8x of the input swing at the gate
+xcinn sense_n inn cap_cmim w=7u l=7u
+xrfp amp_p sense_p vss rhigh w=0.5u l=16u  ; 50 kohm, far above the 1.7 kohm of the capacitor at 1.25 GHz
+xrfn amp_n sense_n vss rhigh w=0.5u l=16u
 
 * converter
-* Self-biased inverters on a shared header. The buffer runs from the same
-* header, so its trip point follows theirs.
-xmpp xp gp head vdd sg13_lv_pmos w=4u l=0.13u  ; gain 5 at 1.5 GHz at ss
-xmpn xp gp vss vss sg13_lv_nmos w=2u l=0.13u
-xmnp xn gn head vdd sg13_lv_pmos w=4u l=0.13u
-xmnn xn gn vss vss sg13_lv_nmos w=2u l=0.13u
-xmbp clkb xp head vdd sg13_lv_pmos w=2u l=0.13u
-xmbn clkb xp vss vss sg13_lv_nmos w=1u l=0.13u
-xmcp clk clkb vdd vdd sg13_lv_pmos w=2u l=0.13u  ; drives three clock gates and the wire
-xmcn clk clkb vss vss sg13_lv_nmos w=1u l=0.13u
+* Self-biased inverters share the header with the first buffer, so the
+* buffer's trip point follows theirs. The inn half only balances the load
+* on the divide-by-4 outputs.
+xmpp amp_p sense_p head vdd sg13_lv_pmos w=4u l=0.13u  ; full swing at clk from 0.1 V at 1.5 GHz at ss
+xmpn amp_p sense_p vss vss sg13_lv_nmos w=2u l=0.13u
+xmnp amp_n sense_n head vdd sg13_lv_pmos w=4u l=0.13u
+xmnn amp_n sense_n vss vss sg13_lv_nmos w=2u l=0.13u
+xmbp clk_pre amp_p head vdd sg13_lv_pmos w=2u l=0.13u
+xmbn clk_pre amp_p vss vss sg13_lv_nmos w=1u l=0.13u
+xmcp clk clk_pre vdd vdd sg13_lv_pmos w=1u l=0.13u  ; slow enough to limit overshoot at ff
+xmcn clk clk_pre vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmdp clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmdn clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* first stage, divide by 2 on the rising edge
-xm1 n1 q1 vdd vdd sg13_lv_pmos w=1u l=0.13u  ; 1.5 GHz at ss
-xm2 a1 clk n1 vdd sg13_lv_pmos w=1u l=0.13u
-xm3 a1 q1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm4 b1 clk vdd vdd sg13_lv_pmos w=1u l=0.13u
-xm5 b1 a1 m1 vss sg13_lv_nmos w=1u l=0.13u
-xm6 m1 clk vss vss sg13_lv_nmos w=1u l=0.13u
-xm7 q1 b1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xm8 q1 clk k1 vss sg13_lv_nmos w=1u l=0.13u
-xm9 k1 b1 vss vss sg13_lv_nmos w=1u l=0.13u
+* divide-by-2 stages
+* Dynamic master-slave stages with transmission gates. Each stage's output
+* and its inverse clock the next. Every node left floating is an inverter
+* gate, because the stacked nodes of a TSPC stage swing 0.25 V beyond the
+* rails and put 1.44 V on its devices.
 
-* second stage
-xm10 n2 q2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; half the rate, half the width
-xm11 a2 q1 n2 vdd sg13_lv_pmos w=0.5u l=0.13u
-xm12 a2 q2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xm13 b2 q1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xm14 b2 a2 m2 vss sg13_lv_nmos w=0.5u l=0.13u
-xm15 m2 q1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm16 q2 b2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xm17 q2 q1 k2 vss sg13_lv_nmos w=0.5u l=0.13u
-xm18 k2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* stage 1
+xt1n d1 clkb m1 vss sg13_lv_nmos w=0.3u l=0.13u  ; a tenth of the gate it drives, to hold injection under 70 mV
+xt1p d1 clk m1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xi1p m1b m1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xi1n m1b m1 vss vss sg13_lv_nmos w=1u l=0.13u
+xs1n m1b clk s1 vss sg13_lv_nmos w=0.3u l=0.13u
+xs1p m1b clkb s1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xj1p q1 s1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xj1n q1 s1 vss vss sg13_lv_nmos w=1u l=0.13u
+xk1p d1 q1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xk1n d1 q1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* third stage
-xm19 n3 q3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xm20 a3 q2 n3 vdd sg13_lv_pmos w=0.5u l=0.13u
-xm21 a3 q3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xm22 b3 q2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xm23 b3 a3 m3 vss sg13_lv_nmos w=0.5u l=0.13u
-xm24 m3 q2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm25 q3 b3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xm26 q3 q2 k3 vss sg13_lv_nmos w=0.5u l=0.13u
-xm27 k3 b3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* stage 2
+xt2n d2 d1 m2 vss sg13_lv_nmos w=0.15u l=0.13u  ; minimum width, enough at half the rate
+xt2p d2 q1 m2 vdd sg13_lv_pmos w=0.15u l=0.13u
+xi2p m2b m2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xi2n m2b m2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xs2n m2b q1 s2 vss sg13_lv_nmos w=0.15u l=0.13u
+xs2p m2b d1 s2 vdd sg13_lv_pmos w=0.15u l=0.13u
+xj2p q2 s2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xj2n q2 s2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xk2p d2 q2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xk2n d2 q2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* output
-xmop div q3 vdd vdd sg13_lv_pmos w=2u l=0.13u  ; two gates and 25 fF of wire in 40 ps
-xmon div q3 vss vss sg13_lv_nmos w=1u l=0.13u
+* stage 3
+xt3n div d2 m3 vss sg13_lv_nmos w=0.15u l=0.13u
+xt3p div q2 m3 vdd sg13_lv_pmos w=0.15u l=0.13u
+xi3p m3b m3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xi3n m3b m3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xs3n m3b q2 s3 vss sg13_lv_nmos w=0.15u l=0.13u
+xs3p m3b d2 s3 vdd sg13_lv_pmos w=0.15u l=0.13u
+xj3p q3 s3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xj3n q3 s3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xk3p div q3 vdd vdd sg13_lv_pmos w=2u l=0.13u  ; two gates and 10 fF of wire in 45 ps
+xk3n div q3 vss vss sg13_lv_nmos w=1u l=0.13u
 
 * estimated wire loads
 xwclk clk vss cparasitic c=5f
+xwclkb clkb vss cparasitic c=3f
 xwq1 q1 vss cparasitic c=2f
 xwq2 q2 vss cparasitic c=2f
-xwq3 q3 vss cparasitic c=2f
 .ends tspcdiv8

@@ -5,6 +5,12 @@
 + f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62
 + fd en ib vcc vdd vss
 
+* fixed tank capacitance
+* The charge-sharing cell loads the tank lightly while its switches are off,
+* so the band is set here.
+xcfp tank_p vss cap_cmim w=21.5u l=21.5u  ; 0.71 pF
+xcfn tank_n vss cap_cmim w=21.5u l=21.5u
+
 * cross-coupled pair
 xq1 tank_p base_p emitter vss npn13G2 Nx=4
 xq2 tank_n base_n emitter vss npn13G2 Nx=4
@@ -19,7 +25,7 @@ xce emitter vss cap_cmim w=18u l=18u  ; 0.5 pF, holds the emitters up through th
 * at the top of the band.
 xr4 vcc base_bias vss rhigh w=1u l=1.96u
 xr5 base_bias base_foot vss rhigh w=1u l=5.04u
-xm5 base_foot en vss vss sg13_hv_nmos w=2u l=0.45u  ; hv, its drain rises to vcc when off
+xm5 base_foot en vss vss sg13_hv_nmos w=10u l=0.45u  ; hv, its drain rises to vcc when off
 
 * tail, 20 times ib
 xq3 ib ib vss vss npn13G2 Nx=1
@@ -30,72 +36,85 @@ xm1 en_b en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xm2 en_b en vss vss sg13_lv_nmos w=0.3u l=0.13u
 xm3 ib en_b vss vss sg13_lv_nmos w=1u l=0.13u  ; takes ib when off
 
-* bank bias, 0.76 and 0.3 V
+* bank bias, 0.74 and 0.3 V
 * The divider is kept near 4 kohm so that the common-mode kick of a fine code
-* step clears in about 0.5 ns.
-xr1 vdd mid vss rppd w=1u l=5.78u
+* step clears in about 0.5 ns. It is switched at the top, so that the banks
+* rest at vss in standby and never swing above their bias after a wake-up.
+xm4 divider_top en_b vdd vdd sg13_lv_pmos w=4u l=0.13u  ; 400 ohm
+xcd divider_top vss cap_cmim w=8u l=8u  ; 100 fF, soaks up the kick of the switch's gate
+xr1 divider_top mid vss rppd w=1u l=4.58u
 xr2 mid low vss rppd w=1u l=5.78u
-xr3 low divider_foot vss rppd w=1u l=3.5u
-xm4 divider_foot en vss vss sg13_lv_nmos w=8u l=0.13u  ; 90 ohm
+xr3 low vss vss rppd w=1u l=3.97u
 
 * coarse bank, bit k is 2^k unit cells
-* Each bit has one pull-up pair that does not scale with it, so every bit's
-* capacitor is enlarged by 0.25 fF to keep the major carries binary.
-xc0p tank_p c0p cap_cmim w=1.713u l=1.713u m=1  ; 4.4 fF a unit
-xc0n tank_n c0n cap_cmim w=1.713u l=1.713u m=1
+* The plates of an off bit are held at mid through linear resistors from an
+* inverter on mid, since a MOS pull-up rectifies the swing and drifts them.
+* The capacitors of the small bits are enlarged by 0.3 fF for their unscaled
+* resistor loads, which keeps the major carries binary.
+xc0p tank_p c0p cap_cmim w=1.722u l=1.722u m=1  ; 4.4 fF a unit
+xc0n tank_n c0n cap_cmim w=1.722u l=1.722u m=1
 xs0 c0p c0 c0n vss sg13_lv_nmos w=1.55u l=0.13u m=1  ; q of 30 when on, 1.4 fF off
-xd0p c0p c0 vss vss sg13_lv_nmos w=0.15u l=0.13u m=1  ; holds the plates at vss when on
-xd0n c0n c0 vss vss sg13_lv_nmos w=0.15u l=0.13u m=1
-xu0p c0p c0 mid vdd sg13_lv_pmos w=0.15u l=0.5u  ; 80 kohm to mid when off
-xu0n c0n c0 mid vdd sg13_lv_pmos w=0.15u l=0.5u
-xc1p tank_p c1p cap_cmim w=1.689u l=1.689u m=2
-xc1n tank_n c1n cap_cmim w=1.689u l=1.689u m=2
+xi0p hold0 c0 mid vdd sg13_lv_pmos w=0.15u l=0.13u
+xi0n hold0 c0 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xr0p c0p hold0 vss rhigh w=0.5u l=13.4u  ; 40 kohm
+xr0n c0n hold0 vss rhigh w=0.5u l=13.4u
+xk0 c0 vss cap_cmim w=2.5u l=2.5u m=1  ; 10 fF a unit, holds the gates still at twice the tank frequency
+xc1p tank_p c1p cap_cmim w=1.694u l=1.694u m=2
+xc1n tank_n c1n cap_cmim w=1.694u l=1.694u m=2
 xs1 c1p c1 c1n vss sg13_lv_nmos w=1.55u l=0.13u m=2
-xd1p c1p c1 vss vss sg13_lv_nmos w=0.15u l=0.13u m=2
-xd1n c1n c1 vss vss sg13_lv_nmos w=0.15u l=0.13u m=2
-xu1p c1p c1 mid vdd sg13_lv_pmos w=0.15u l=0.5u
-xu1n c1n c1 mid vdd sg13_lv_pmos w=0.15u l=0.5u
-xc2p tank_p c2p cap_cmim w=1.677u l=1.677u m=4
-xc2n tank_n c2n cap_cmim w=1.677u l=1.677u m=4
+xi1p hold1 c1 mid vdd sg13_lv_pmos w=0.15u l=0.13u
+xi1n hold1 c1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xr1p c1p hold1 vss rhigh w=0.5u l=13.4u
+xr1n c1n hold1 vss rhigh w=0.5u l=13.4u
+xk1 c1 vss cap_cmim w=2.5u l=2.5u m=2
+xc2p tank_p c2p cap_cmim w=1.679u l=1.679u m=4
+xc2n tank_n c2n cap_cmim w=1.679u l=1.679u m=4
 xs2 c2p c2 c2n vss sg13_lv_nmos w=1.55u l=0.13u m=4
-xd2p c2p c2 vss vss sg13_lv_nmos w=0.15u l=0.13u m=4
-xd2n c2n c2 vss vss sg13_lv_nmos w=0.15u l=0.13u m=4
-xu2p c2p c2 mid vdd sg13_lv_pmos w=0.15u l=0.5u
-xu2n c2n c2 mid vdd sg13_lv_pmos w=0.15u l=0.5u
-xc3p tank_p c3p cap_cmim w=1.671u l=1.671u m=8
-xc3n tank_n c3n cap_cmim w=1.671u l=1.671u m=8
+xi2p hold2 c2 mid vdd sg13_lv_pmos w=0.15u l=0.13u
+xi2n hold2 c2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xr2p c2p hold2 vss rhigh w=0.5u l=13.4u
+xr2n c2n hold2 vss rhigh w=0.5u l=13.4u
+xk2 c2 vss cap_cmim w=2.5u l=2.5u m=4
+xc3p tank_p c3p cap_cmim w=1.672u l=1.672u m=8
+xc3n tank_n c3n cap_cmim w=1.672u l=1.672u m=8
 xs3 c3p c3 c3n vss sg13_lv_nmos w=1.55u l=0.13u m=8
-xd3p c3p c3 vss vss sg13_lv_nmos w=0.15u l=0.13u m=8
-xd3n c3n c3 vss vss sg13_lv_nmos w=0.15u l=0.13u m=8
-xu3p c3p c3 mid vdd sg13_lv_pmos w=0.15u l=0.5u
-xu3n c3n c3 mid vdd sg13_lv_pmos w=0.15u l=0.5u
-xc4p tank_p c4p cap_cmim w=1.668u l=1.668u m=16
-xc4n tank_n c4n cap_cmim w=1.668u l=1.668u m=16
+xi3p hold3 c3 mid vdd sg13_lv_pmos w=0.15u l=0.13u
+xi3n hold3 c3 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xr3p c3p hold3 vss rhigh w=0.5u l=13.4u
+xr3n c3n hold3 vss rhigh w=0.5u l=13.4u
+xk3 c3 vss cap_cmim w=2.5u l=2.5u m=8
+xc4p tank_p c4p cap_cmim w=1.669u l=1.669u m=16
+xc4n tank_n c4n cap_cmim w=1.669u l=1.669u m=16
 xs4 c4p c4 c4n vss sg13_lv_nmos w=1.55u l=0.13u m=16
-xd4p c4p c4 vss vss sg13_lv_nmos w=0.15u l=0.13u m=16
-xd4n c4n c4 vss vss sg13_lv_nmos w=0.15u l=0.13u m=16
-xu4p c4p c4 mid vdd sg13_lv_pmos w=0.15u l=0.5u
-xu4n c4n c4 mid vdd sg13_lv_pmos w=0.15u l=0.5u
-xc5p tank_p c5p cap_cmim w=1.667u l=1.667u m=32
-xc5n tank_n c5n cap_cmim w=1.667u l=1.667u m=32
+xi4p hold4 c4 mid vdd sg13_lv_pmos w=0.15u l=0.13u
+xi4n hold4 c4 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xr4p c4p hold4 vss rhigh w=0.5u l=13.4u
+xr4n c4n hold4 vss rhigh w=0.5u l=13.4u
+xk4 c4 vss cap_cmim w=2.5u l=2.5u m=16
+xc5p tank_p c5p cap_cmim w=1.665u l=1.665u m=32
+xc5n tank_n c5n cap_cmim w=1.665u l=1.665u m=32
 xs5 c5p c5 c5n vss sg13_lv_nmos w=1.55u l=0.13u m=32
-xd5p c5p c5 vss vss sg13_lv_nmos w=0.15u l=0.13u m=32
-xd5n c5n c5 vss vss sg13_lv_nmos w=0.15u l=0.13u m=32
-xu5p c5p c5 mid vdd sg13_lv_pmos w=0.15u l=0.5u
-xu5n c5n c5 mid vdd sg13_lv_pmos w=0.15u l=0.5u
-xc6p tank_p c6p cap_cmim w=1.666u l=1.666u m=64
-xc6n tank_n c6n cap_cmim w=1.666u l=1.666u m=64
+xi5p hold5 c5 mid vdd sg13_lv_pmos w=0.15u l=0.13u
+xi5n hold5 c5 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xr5p c5p hold5 vss rhigh w=0.5u l=6.66u  ; 20 kohm, settles the big bits in 8 ns
+xr5n c5n hold5 vss rhigh w=0.5u l=6.66u
+xk5 c5 vss cap_cmim w=2.5u l=2.5u m=32
+xc6p tank_p c6p cap_cmim w=1.665u l=1.665u m=64
+xc6n tank_n c6n cap_cmim w=1.665u l=1.665u m=64
 xs6 c6p c6 c6n vss sg13_lv_nmos w=1.55u l=0.13u m=64
-xd6p c6p c6 vss vss sg13_lv_nmos w=0.15u l=0.13u m=64
-xd6n c6n c6 vss vss sg13_lv_nmos w=0.15u l=0.13u m=64
-xu6p c6p c6 mid vdd sg13_lv_pmos w=0.15u l=0.5u
-xu6n c6n c6 mid vdd sg13_lv_pmos w=0.15u l=0.5u
+xi6p hold6 c6 mid vdd sg13_lv_pmos w=0.15u l=0.13u
+xi6n hold6 c6 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xr6p c6p hold6 vss rhigh w=0.5u l=6.66u
+xr6n c6n hold6 vss rhigh w=0.5u l=6.66u
+xk6 c6 vss cap_cmim w=2.5u l=2.5u m=64
 
 * fine bank
 xccp tank_p bank_p cap_cmim w=6.75u l=6.75u  ; 70 fF, keeps the varactor swing near 0.2 V
 xccn tank_n bank_n cap_cmim w=6.75u l=6.75u
 xrbp bank_p low vss rhigh w=1u l=1.3u  ; 2 kohm
 xrbn bank_n low vss rhigh w=1u l=1.3u
+* Each unit's gate is its control bit, so a high bit inverts the channel
+* under the bank node and adds capacitance.
 xvf0p bank_p f0 bank_p vss sg13_lv_nmos w=0.46u l=0.13u  ; 40 ppm at 5 GHz
 xvf0n bank_n f0 bank_n vss sg13_lv_nmos w=0.46u l=0.13u
 xvf1p bank_p f1 bank_p vss sg13_lv_nmos w=0.46u l=0.13u

@@ -4,10 +4,10 @@
 + f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 fd en ib vcc vdd vss
 * tanh cross-coupled pair, 2 mA tail, 600 ohm across the tank
 bgm tank_p tank_n i = -2m * tanh((v(tank_p) - v(tank_n)) / 0.1) * u(v(en) - 0.6)
-* 1.4 pF a side fixed, 5 fF a coarse step, 0.16 fF a fine unit
+* 0.55 pF a side fixed, 5 fF a coarse step, 0.16 fF a fine unit
 rloss tank_p tank_n 600
-cp tank_p vss 1.4p
-cn tank_n vss 1.4p
+cp tank_p vss 0.55p
+cn tank_n vss 0.55p
 scp0 tank_p bcp0 c0 vss bank
 ccp0 bcp0 vss 5e-15
 scn0 tank_n bcn0 c0 vss bank

@@ -1,0 +1,91 @@
+# lace-tank
+
+lace-tank is the sampling clock of a 5 GS/s RF-sampling ADC in IHP SG13G2. A
+cross-coupled npn13G2 LC oscillator runs at 32 times a 153.125 to 159.375 MHz
+reference, so the output lies between 4.9 and 5.1 GHz. On every rising
+reference edge a preset capacitor is connected to the tank for a window of
+about 25 ps around the expected zero crossing. The charge that moves pulls
+the crossing toward the window centre, so every event removes a fraction beta
+of the timing error. The charge left on the preset capacitor has the sign of
+the frequency error. A StrongARM comparator reads it, and a bang-bang tracking
+loop in the logic moves the oscillator's fine bank until the residue averages
+to zero. A CML buffer drives the ADC sampler from the tank.
+
+The technique is described in A Charge-Sharing Locking Technique With a
+General Phase Noise Theory of Injection Locking (Y. Hu et al., IEEE Journal
+of Solid-State Circuits, 2022), Sections II to IV.
+
+## Block diagram
+
+```
+ ref (50 ohm) --> refsq --+--> pulsegen --win, pre--> share <==taps==> tank --> cmlbuf --> ADC sampler
+                          |        |                   |                |
+                          |        +--rclk, pclk--> strongarm x2        +--> cmldiv4 --> tspcdiv8 --> div
+                          |                          | res, pol              (fout/4)     (fout/32)
+                          +--> deser (clk_half, two decisions a cycle) <-+
+                                     |
+                                   logic (tracking loop) --> fine[62:0], dither --> vco
+               bias (delta-VBE, start-up) --> currents and the preset level vb
+```
+
+Every analog block is one hand-written ngspice subcircuit under `spice/`, with
+the reason for each size beside the device. `spice/lacetank.sp` is the top
+level with estimated wire loads on every net between blocks. Ports and the
+timing within a reference period are in `doc/blocks.rst`. The tracking loop is
+SystemVerilog under `rtl/`, and it runs inside the transistor loop through
+ngspice's d_cosim with Icarus Verilog (`benches/cosim/`).
+
+| block | file | supply | function |
+|---|---|---|---|
+| reference squarer | `refsq.sp` | vdd | 50 ohm termination, AC coupling, self-biased inverter, buffers |
+| pulse generator | `pulsegen.sp` | vdd | window request, preset enable, residue and polarity clocks |
+| charge-sharing cell | `share.sp` | vdd | window former and switch drivers, cap_cmim coupling and preset capacitors, sg13_lv switches |
+| coil | `coil.sp` | | differential pi model, Q 10 at 5 GHz |
+| oscillator | `vco.sp` | vcc | npn13G2 pair, 7-bit cap_cmim coarse bank, 63 MOS varactor fine units and the dither unit |
+| comparator | `strongarm.sp` | vdd | PMOS-input StrongARM with set-reset latch, used for residue and polarity |
+| deserialiser | `deser.sp` | vdd | divide-by-2 for clk_half, two lanes for residue and polarity |
+| CML divider | `cmldiv4.sp` | vcc | two CML divide-by-2 stages |
+| CMOS divider | `tspcdiv8.sp` | vdd | AC-coupled CML to CMOS converter, three dynamic divide-by-2 stages |
+| bias | `bias.sp` | vcc | delta-VBE reference with start-up, 100 uA outputs, vb, low-power mode |
+| output buffer | `cmlbuf.sp` | vcc | npn CML stage into 150 fF a side |
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+The project needs ngspice 45 with XSPICE and the ivlng library for d_cosim,
+Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT` (with its compiled OSDI
+models), Python 3.11 with numpy and pytest (installed by `make`), and the
+sign-off command `signoff`. Only the verdict SIGNOFF PASS on the last line of
+`signoff run` is a sign-off. Today the verdict is SIGNOFF OPEN, and every open
+row and part stands in `signoff/pending`.
+
+    make loop     # the closed loop on transistors at tt, about an hour of CPU
+    make test     # the tests that CI runs, then nothing else
+
+`make loop CORNER=ss` runs another corner. CI runs `.ci/run`, which calls
+`make test` and then `signoff run signoff/lacetank.toml` over every bench at
+tt, ss and ff.
+
+## Benches
+
+Each bench is a Python script under `benches/` that writes its own ngspice
+decks, prints `name = number` lines and exits non-zero when a simulation
+fails. They run by hand from the repository root (`python3 benches/NAME.py`,
+corner from `LACETANK_CORNER`) and as command benches of `signoff`, which
+supplies the corner's models and the cells' netlists.
+
+| bench | cells | what it prints |
+|---|---|---|
+| tuning | coil, vco, with the real share, divider and buffer loads | band ends at codes 0, 64 and 127 at 200 steps a cycle, overlap of adjacent bands at 50 steps a cycle, fine unit, sg13_lv voltage |
+| cell | pulsegen, share, vco, coil | window width, beta over coarse codes, residue gain, sg13_lv voltage |
+| comparator | strongarm | decision time, offset, kickback |
+| deser | deser | word errors against a pattern, setup and hold margins |
+| divider | cmldiv4, tspcdiv8 | division at 4.6, 5.0 and 5.45 GHz, power, sg13_lv voltage |
+| bias, refsq, buffer | one block each | currents, vb, start-up; duty cycle and edges; swing and edges |
+| loop | every block, logic in d_cosim | lock error over the last 16 reference cycles, slips, drift of the window, CPU seconds |
+
+The measurement code (`lacetank/measure.py`) is product code with its own
+tests in `tests/`.
