@@ -1,6 +1,5 @@
 import os
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -58,8 +57,8 @@ def netlist_text():
 def clock_source(rises, vdd):
     """PWL clock, 30 ps 10-90% edges, high for CLK_HIGH after each rise.
 
-    Times are rounded to whole picoseconds, since a breakpoint that falls
-    between two steps can stall the trap integration.
+    Times are rounded to whole picoseconds, since a breakpoint a fraction of
+    a step off the time grid once stopped trap with too small a timestep.
     """
     points = [(0.0, 0.0)]
     for rise in rises:
@@ -198,6 +197,13 @@ def crossing_near(times, t):
     return times[np.argmin(np.abs(times - t))]
 
 
+def first_after(times, t, name):
+    later = times[times > t]
+    if len(later) == 0:
+        raise BenchError(f"no {name} edge after {t * 1e9:.4f} ns")
+    return later[0]
+
+
 def shift(reference, event, centre):
     """Mean shift of the event run's tank crossings before and after the window."""
     near = np.clip(np.searchsorted(reference, event), 1, len(reference) - 1)
@@ -286,7 +292,6 @@ def complex_vector(raw, name):
 
 
 def main():
-    started = time.process_time()
     vdd = spice.param("vdd")
     log = lambda text: print(text, file=sys.stderr)  # noqa: E731
 
@@ -340,7 +345,7 @@ def main():
         results[code] = result
         log(f"code {code}: {1e-9 / result['period']:.4f} GHz, Cosc {result['cosc'] * 1e12:.3f} pF, "
             f"beta {result['beta']:.4f} against {result['ideal']:.4f}, kick {result['kick'] * 1e12:.3f} ps, "
-            f"residue flips at {result['flip'] * 1e12:+.2f} ps")
+            f"residue zero at {result['flip'] * 1e12:+.2f} ps")
 
     betas = [r["beta"] for r in results.values()]
     kicks = [abs(r["kick"]) for r in results.values()]
@@ -355,21 +360,20 @@ def main():
         "beta_margin": min(r["ideal"] - r["beta"] for r in results.values()),
         "residue_mv_per_10ps": min(abs(r["gain"]) for r in results.values()) * 10e-12 * 1e3,
         "kick_ps": max(kicks) * 1e12,
-        "flip_ps": max((r["flip"] for r in results.values()), key=abs) * 1e12,
+        "residue_zero_ps": max((r["flip"] for r in results.values()), key=abs) * 1e12,
         "spur_dbc": 20 * np.log10(abs(worst_kick["kick"]) / worst_kick["period"]),
         "load_pf": c_off * 1e12,
         "cshare_pf": share_c * 1e12,
-        "pclk_after_window_ps": (pclk[pclk > centre][0] - centre) * 1e12,
-        "rclk_after_clk_fall_ps": (rclk[rclk > clk_fall][0] - clk_fall) * 1e12,
-        "pre_after_clk_fall_ps": (pre[pre > clk_fall][0] - clk_fall) * 1e12,
+        "pclk_after_window_ps": (first_after(pclk, centre, "pclk") - centre) * 1e12,
+        "rclk_after_clk_fall_ps": (first_after(rclk, clk_fall, "rclk") - clk_fall) * 1e12,
+        "pre_after_clk_fall_ps": (first_after(pre, clk_fall, "pre") - clk_fall) * 1e12,
         "preset_guard_ps": (centre - width / 2 - preset_off) * 1e12,
         "pre_win_gap_ps": (win - pre_low) * 1e12,
         "lv_max_v": worst[0],
         "pulsegen_lv_max_v": worst_driver[0],
         "cpu_s": cpu,
     }
-    log(f"timing run: window {width * 1e12:.1f} ps, {(centre - clk_rise) * 1e12:.1f} ps after clk; "
-        f"bench {time.process_time() - started:.1f} s of Python")
+    log(f"timing run: window {width * 1e12:.1f} ps, {(centre - clk_rise) * 1e12:.1f} ps after clk")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

@@ -160,6 +160,11 @@ def analyse_decide(raw, vdd):
         kicks.append(max(np.max(np.abs(step_p)), np.max(np.abs(step_n))))
         differential.append(np.max(np.abs(step_p - step_n)))
 
+    # the set-reset latch must hold through the precharge
+    for edge in edges:
+        if np.any((flips > edge + TREF / 2) & (flips < edge + TREF)):
+            raise measure.MeasureError("outp changed while clk was low")
+
     first, last = edges[1], edges[-1]
     span = (t >= first) & (t <= last)
     supply = -np.trapezoid(np.asarray(raw["i(vvdd)"])[span], t[span]) / (last - first)

@@ -30,14 +30,15 @@ TREF = 1 / FREF
 STEP = 2e-12
 CELLS = ["coil", "vco", "share", "pulsegen", "strongarm", "deser",
          "cmldiv4", "tspcdiv8", "bias", "cmlbuf", "refsq"]
-TANK_CELLS = ["bias", "coil", "vco", "share", "cmlbuf", "cmldiv4"]
+TANK_CELLS = ["bias", "coil", "vco", "share", "strongarm", "cmlbuf", "cmldiv4"]
 WINDOW_CELLS = ["bias", "refsq", "pulsegen", "share"]
 
 INITIAL_ERROR = 30e-12
 RESET_RELEASE = 0.1e-9
 SHARE_ON = 3.5e-9
 RUN_LENGTH = 4
-PROBE_WINDOWS = 4
+PROBE_WINDOWS = 5
+BETA_NOMINAL = 0.19
 WINDOWS = int(os.environ.get("LACETANK_LOOP_WINDOWS", "26"))
 LAST = 16
 AMPLITUDE_DBM = 0.0
@@ -45,7 +46,7 @@ WINDOW_NODE = "gate"
 
 # coarse code nearest 32 fref at the middle of the fine range, a starting
 # guess for the band search only
-COARSE_START = {"tt": 56, "ss": 24, "ff": 94}
+COARSE_START = {"tt": 54, "ss": 22, "ff": 92}
 
 
 def oscillator_start():
@@ -131,6 +132,31 @@ def reference(delay):
             "rref ref_src ref_in 50\n")
 
 
+def reference_start(blocks, vdd, vcc, delay, folder):
+    """Settled input node of the squarer, for a reference delayed by delay.
+
+    The squarer's AC coupling settles with a time constant of about 40 ns,
+    which would move the first windows by tens of picoseconds a cycle. Its
+    input node is therefore started where ten reference cycles of the
+    squarer alone leave it, at a rising zero crossing of the reference.
+    """
+    if "refsq" in blocks:
+        return ""
+    cycles = 10
+    stop = cycles * TREF
+    deck = LoopDeck("lace-tank squarer settling", ["refsq"], blocks)
+    deck.add(supplies(vdd, vcc))
+    deck.add(reference(0.0))
+    deck.add(level("en", 1, vdd))
+    deck.add("xrefsq ref_in en clk vdd 0 refsq\ncclk clk 0 45f\n")
+    deck.add(".save v(xrefsq.in)")
+    deck.add(f".tran {STEP:.1e} {stop:.4e} 0 {STEP:.1e}")
+    raw = spice.run(deck, "squarer", folder=folder)
+    # the delayed reference holds at zero, as the settled one does at stop
+    value = float(np.interp(stop, raw["time"], raw["v(xrefsq.in)"]))
+    return f".ic v(xlt.xrefsq.in)={value:.5f}\n"
+
+
 def tank_crossings(raw, prefix, start, stop):
     t = raw["time"]
     v = raw[f"v({prefix}tank_p)"] - raw[f"v({prefix}tank_n)"]
@@ -146,7 +172,7 @@ def frequency(rising):
     return 1 / slope
 
 
-# oscillator with its loads, sharing off
+# oscillator with every load it has in the loop, sharing off
 
 def tank_deck(title, blocks, vdd, vcc, coarse, fine_segments, stop):
     deck = LoopDeck(title, TANK_CELLS, blocks)
@@ -154,7 +180,7 @@ def tank_deck(title, blocks, vdd, vcc, coarse, fine_segments, stop):
     deck.add(code_lines(coarse, fine_segments, vdd))
     for name in ("en", "en_osc", "en_div", "en_buf"):
         deck.add(level(name, 1, vdd))
-    for name in ("lp", "win", "pre"):
+    for name in ("lp", "win", "pre", "pclk"):
         deck.add(level(name, 0, vdd))
     coarse_ports = " ".join(f"c{k}" for k in range(7))
     fine_ports = " ".join(f"f{k}" for k in range(63))
@@ -164,6 +190,7 @@ xcoil tank_p tank_n vcc coil
 xvco tank_p tank_n {coarse_ports}
 + {fine_ports} fd en_osc ib_vco vcc vdd 0 vco
 xshare tank_p tank_n win pre vb res_p res_n tap_p tap_n vdd 0 share
+xpolarity tap_p tap_n pclk pol polb vdd 0 strongarm
 xdiv4 tank_p tank_n en_div ib_div d4_p d4_n vcc 0 cmldiv4
 xbuf tank_p tank_n en_buf ib_buf clk_p clk_n vcc 0 cmlbuf
 cload_p clk_p 0 150f
@@ -174,6 +201,8 @@ xw_tank_p tank_p 0 cparasitic c=20f
 xw_tank_n tank_n 0 cparasitic c=20f
 xw_d4_p d4_p 0 cparasitic c=15f
 xw_d4_n d4_n 0 cparasitic c=15f
+xw_tap_p tap_p 0 cparasitic c=5f
+xw_tap_n tap_n 0 cparasitic c=5f
 """)
     deck.add(start_lines("", coarse, vcc, blocks))
     deck.add(".save v(tank_p) v(tank_n)")
@@ -243,7 +272,7 @@ def tracking_lines(preset, vdd):
     return "".join(lines)
 
 
-def loop_deck(title, blocks, vdd, vcc, coarse, preset, delay, stop, saves):
+def loop_deck(title, blocks, vdd, vcc, coarse, preset, delay, stop, saves, folder):
     deck = LoopDeck(title, CELLS, blocks, parents=["lacetank"])
     deck.add(supplies(vdd, vcc))
     coarse_ports = " ".join(f"c{k}" for k in range(7))
@@ -264,6 +293,7 @@ cdiv div 0 10f
     deck.add("".join(level(f"c{k}", (coarse >> k) & 1, vdd) for k in range(7)))
     deck.add(tracking_lines(preset, vdd))
     deck.add(start_lines("xlt.", coarse, vcc, blocks))
+    deck.add(reference_start(blocks, vdd, vcc, delay, folder))
     # dynamic nodes of the dividers leave the operating point singular
     deck.add(".options rshunt=1e12")
     deck.add(f".save v(xlt.tank_p) v(xlt.tank_n) {' '.join(saves)}")
@@ -307,7 +337,7 @@ def main():
     # first window against the free-running tank, reference undelayed
     stop = SHARE_ON + TREF + 0.3e-9
     raw = spice.run(loop_deck("lace-tank first window", blocks, vdd, vcc, coarse, preset, 0.0,
-                              stop, [probe, "v(half)"]), "first", folder=folder)
+                              stop, [probe, "v(half)"], folder), "first", folder=folder)
     cpu["first window"] = raw.cpu_seconds
     t = raw["time"]
     first = measure.pulses(t, raw[probe], vdd / 2)[0][0]
@@ -331,10 +361,15 @@ def main():
     delay = delay_for(0.0)
     stop = first + delay + (PROBE_WINDOWS - 0.6) * TREF
     raw = spice.run(loop_deck("lace-tank drift probe", blocks, vdd, vcc, coarse, preset, delay,
-                              stop, [probe]), "drift", folder=folder)
+                              stop, [probe], folder), "drift", folder=folder)
     cpu["drift probe"] = raw.cpu_seconds
     errors = windows(raw, probe, vdd)[4]
     slope, drift = np.polyfit(errors[:-1], np.diff(errors), 1)
+    if not 0.05 <= -slope <= 0.6:
+        # errors that barely move give no slope, so beta is taken as the
+        # cell bench's nominal and the drift from where the errors rest
+        slope = -BETA_NOMINAL
+        drift = float(np.mean(np.diff(errors) - slope * errors[:-1]))
     corrected = float(np.clip(preset - drift / TREF / (unit_ppm * 1e-6), 0, 63 + 15 / 16))
     corrected = round(corrected * 16) / 16
     log("drift probe errors " + " ".join(f"{e * 1e12:+.2f}" for e in errors)
@@ -346,7 +381,8 @@ def main():
     delay = delay_for(INITIAL_ERROR, crossing_shift)
     stop = first + delay + (WINDOWS - 0.6) * TREF
     raw = spice.run(loop_deck("lace-tank closed loop", blocks, vdd, vcc, coarse, corrected,
-                              delay, stop, [probe, "v(div)", "v(half)"]), "loop", folder=folder)
+                              delay, stop, [probe, "v(div)", "v(half)"], folder), "loop",
+                    folder=folder)
     cpu["loop"] = raw.cpu_seconds
 
     t, tank, centres, widths, errors, directions = windows(raw, probe, vdd)

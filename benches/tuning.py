@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from lacetank import measure, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["coil", "vco", "share", "cmldiv4", "cmlbuf", "bias"]
+CELLS = ["coil", "vco", "share", "strongarm", "cmldiv4", "cmlbuf", "bias"]
 FINE_UNITS = 63
 
 # Every transient measures fine code 0, then all 63 fine units. The lowest band
@@ -118,7 +118,8 @@ rfd fd_drive fd 1k
 
 xcoil tank_p tank_n vcc coil
 {DUT}
-* real loads: charge-sharing cell with its switches off, CML divider and buffer,
+* real loads: charge-sharing cell with its switches off and the polarity
+* comparator on its taps, CML divider and buffer,
 * on a supply of their own so that vcc carries the oscillator alone
 vloads loads 0 {{vcc}}
 xbias bias_on lp vb ib_share ib_div ib_buf loads vdd 0 bias
@@ -128,6 +129,10 @@ rib_share ib_share 0 8k
 vwin win 0 0
 vpre pre 0 0
 xshare tank_p tank_n win pre vb res_p res_n tap_p tap_n vdd 0 share
+vpclk pclk 0 0
+xpolarity tap_p tap_n pclk pol polb vdd 0 strongarm
+xwtp tap_p 0 cparasitic c=5f
+xwtn tap_n 0 cparasitic c=5f
 xdiv4 tank_p tank_n en ib_div d4_p d4_n loads 0 cmldiv4
 xd4p d4_p 0 cap_cmim w=5u l=5u
 xd4n d4_n 0 cap_cmim w=5u l=5u

@@ -39,9 +39,13 @@ Timing within one reference period
 signal          timing
 =============== ==================================================================
 ``clk``         squared reference, rising edge starts the period
-``win``         sharing window, opens a few gate delays after ``clk`` rises,
-                about T/8 (25 ps) wide at tt
-``pclk``        rises a quarter output period (50 ps) after the window centre
+``win``         window request, a pulse of about 0.45 ns from the rising edge
+                of ``clk``. The cell forms the sharing window from its rising
+                edge in its last two stages, because a pulse under about 60 ps
+                does not survive a buffer chain in this process. The window is
+                51.6 ps wide at tt, 68.3 ps at ss and 37.1 ps at ff (cell bench).
+``pclk``        rises about 50 ps after the window centre at tt (77 ps at ss,
+                31 ps at ff), from a chain that tracks the window path
 ``rclk``        rises with the falling edge of ``clk``
 ``pre``         high from after the residue decision until before the next window,
                 never high together with ``win``

@@ -115,6 +115,52 @@ Squarer jitter
    A first stage at 157 uA gave an estimated 460 fs at -6 dBm. At 560 uA it
    gives 253 fs at tt. At ss it is still 351 fs, which is listed as open.
 
+Charge-sharing cell and pulse generator
+---------------------------------------
+
+A 25 ps window could not be built
+   Pulses under about 60 ps die in buffer chains here (FO4 about 62 ps), and
+   the switch conducts only with its gate above about 1.0 V. The window is
+   formed at the last two stages, a NAND2 and the gate driver, and is 51.6 ps
+   wide at the 50% points with about 28 ps of conduction at tt.
+
+A wide switch lowered beta
+   A 240 um switch (RC 5 ps) loaded the tap with its channel while it
+   conducted, gave lower beta and about 1.4 ps more kick an event. The switch
+   is 76 um, which raised beta and halved the kick.
+
+Window width followed the slew of win
+   The window came out 51 ps with 1 fF on win and vanished with 30 fF. Both
+   the opening and the closing path now start from one buffer, and win became
+   a long request pulse.
+
+MIM trim spread the window over corners
+   A MIM capacitor trimming the closing path let the window spread 2.5 times
+   between ff and ss, and beta at ff and code 127 fell to 0.068. A MOS-gate
+   trim tracks the drivers and gives 0.19 there.
+
+Overvoltage spikes in the pulse generator
+   The inner node of the preset NAND3 was pulled to -0.2 V and put 1.415 V
+   across a device, the en input overshot at ff, and small inverters in the
+   trail chain overshot. The enable moved to the top of the stack, en got an
+   input buffer, and the trail became an RC delay.
+
+Events 2 ns apart biased beta
+   Residue charge stays on the tap for about 4.5 ns, so a second event within
+   that time saw a shifted tap. The cell bench uses one event a run.
+
+A wide preset switch pulled vb
+   An 80 um preset switch pulled vb down by 20 mV as it turned off. It is
+   20 um.
+
+Tank load planned for the cell
+   The plan gave the cell about 0.7 pF a side of load with its switches off,
+   and the oscillator was first sized with that stand-in. The cell presents
+   45 fF, because its tap floats behind the coupling capacitor, and the tank
+   ran at 7.7 GHz in the first loop deck. The oscillator now holds 0.58 pF a
+   side of fixed capacitance, sized with the polarity comparator's load on
+   the taps.
+
 Loop
 ----
 
@@ -133,6 +179,30 @@ Tap bias with a long time constant
    differential offset on the tap nodes that decayed over 34 ns, and a 30 ps
    error took 24 cycles to halve. The tap recovery time constant must stay
    near a nanosecond, at the cost of some tank loss.
+
+Polarity comparator loads the tank through the taps
+   The loop deck's tank ran at 4.76 GHz where the oscillator deck gave
+   5.00 GHz at the same code, and the loop slipped on every cycle. The
+   polarity comparator's input pair, sized for offset, loads each tap with
+   about 100 fF, which the 2 pF coupling capacitor passes to the tank. The
+   oscillator decks of the loop and tuning benches now carry that comparator.
+
+Reference phase changed the squarer's start
+   Moving the reference by a phase in its source changed the squarer's
+   operating point at t = 0, and its AC coupling then shifted the first
+   windows by tens of picoseconds. The loop bench delays the reference
+   instead, so every run starts from the same operating point.
+
+Whole loop too slow at 200 steps a cycle
+   The whole IP costs about 20 ms of CPU a time step here, three Newton
+   iterations of about 500 devices, so 30 reference cycles at 1 ps steps take
+   about an hour and a half. The loop bench runs at 100 steps a cycle, where
+   trap slows the tank by about 330 ppm in every run alike, so the preset that
+   the bench measures at the same step absorbs it.
+
+Operating point of the whole IP did not converge
+   gmin and source stepping both failed on the dynamic nodes of the dividers.
+   The loop decks add a 1 Tohm shunt on every node.
 
 Counting cycles against the window centre
    Counting tank crossings between window centres counted 33 cycles once the

@@ -12,7 +12,7 @@ xmn1p enable_b en vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmn2n enable enable_b vss vss sg13_lv_nmos w=2u l=0.13u
 xmn2p enable enable_b vdd vdd sg13_lv_pmos w=4u l=0.13u
 
-* window request, about 200 ps long
+* window request, about 0.45 ns long
 * The cell forms the sharing window from the rising edge. The two stages
 * ahead of the gate turn the preset switches off well before the sharing
 * switches turn on.
@@ -21,7 +21,7 @@ xmq1p request_b clk_buf vdd vdd sg13_lv_pmos w=4u l=0.13u
 xmq2n request request_b vss vss sg13_lv_nmos w=4u l=0.13u
 xmq2p request request_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xrt request trail vss rppd w=0.5u l=16u  ; 8 kohm
-xct trail vss cap_cmim w=4.4u l=4.4u  ; 30 fF, holds the request high for about 200 ps
+xct trail vss cap_cmim w=4.4u l=4.4u  ; 30 fF
 xmt1n trail_b trail vss vss sg13_lv_nmos w=1u l=0.13u
 xmt1p trail_b trail vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmw1n win_b request win_x vss sg13_lv_nmos w=6u l=0.13u ng=2
@@ -66,6 +66,8 @@ xms1n settle_b settle vss vss sg13_lv_nmos w=1u l=0.13u
 xms1p settle_b settle vdd vdd sg13_lv_pmos w=2u l=0.13u
 xms2n settled settle_b vss vss sg13_lv_nmos w=1u l=0.13u
 xms2p settled settle_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+* enable sits at the top of the stack, so that the falling settled edge
+* cannot pull the inner nodes below ground while pre_b is high.
 xmp1n pre_b enable pre_x vss sg13_lv_nmos w=3u l=0.13u
 xmp2n pre_x clk_b pre_y vss sg13_lv_nmos w=3u l=0.13u
 xmp3n pre_y settled vss vss sg13_lv_nmos w=3u l=0.13u

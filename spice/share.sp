@@ -34,11 +34,16 @@ xmpp1 pre_b pre vdd vdd sg13_lv_pmos w=4u l=0.13u
 xmpn2 preset pre_b vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 xmpp2 preset pre_b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
 
-* coupling capacitors and tap bias
+* coupling capacitors
 * The bottom plates face the tank, where their parasitic does no harm.
 xccp tap_p tank_p cap_cmim w=36.5u l=36.5u  ; 2 pF
 xccn tap_n tank_n cap_cmim w=36.5u l=36.5u
-xrbp tap_p vb vss rppd w=1u l=8.3u  ; 2.2 kohm, 4.6 ns with the tap, 2.4 kohm across the tank side
+
+* tap bias
+* These load each tank side with about 2.3 kohm. A larger value lets the
+* residue charge of one event linger on the tap into the next, which narrows
+* the lock range.
+xrbp tap_p vb vss rppd w=1u l=8.3u  ; 2.2 kohm, 4.5 ns with the coupling capacitor
 xrbn tap_n vb vss rppd w=1u l=8.3u
 
 * sharing switches

@@ -6,15 +6,13 @@ xm2 clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * input stage
 * The pmos pair runs all the time, because the 0.35 V input common mode leaves an
-* nmos pair off. While clk is low the resistors hold fn and fp at 0.2 to 0.4 V,
-* just below the threshold of the nmos pair in the latch stage.
-xm3 tail vss vdd vdd sg13_lv_pmos w=4u l=0.13u  ; about 0.25 mA at tt
+* nmos pair off. While clk is low the resets hold fn and fp near ground, even when
+* a large input steers the whole tail current into one of them.
+xm3 tail vss vdd vdd sg13_lv_pmos w=4u l=0.13u  ; about 0.45 mA at tt while clk is low
 xm4 fn inp tail vdd sg13_lv_pmos w=32u l=0.6u ng=8  ; area and length for 5 mV at 3 sigma
 xm5 fp inn tail vdd sg13_lv_pmos w=32u l=0.6u ng=8
-xm6 fn clkb rn vss sg13_lv_nmos w=3u l=0.13u
-xm7 fp clkb rp vss sg13_lv_nmos w=3u l=0.13u
-xr1 rn vss vss rppd w=1u l=5u  ; rest level below the nmos threshold at every corner
-xr2 rp vss vss rppd w=1u l=5u
+xm6 fn clkb vss vss sg13_lv_nmos w=3u l=0.13u  ; 0.1 V at most with the full tail current
+xm7 fp clkb vss vss sg13_lv_nmos w=3u l=0.13u
 
 * latch stage, precharged high while clk is low
 xm8 latp clk vdd vdd sg13_lv_pmos w=2u l=0.13u  ; recovers the latch while fn is still falling
