@@ -361,7 +361,8 @@ def main():
         "residue_mv_per_10ps": min(abs(r["gain"]) for r in results.values()) * 10e-12 * 1e3,
         "kick_ps": max(kicks) * 1e12,
         "residue_zero_ps": max((r["flip"] for r in results.values()), key=abs) * 1e12,
-        "spur_dbc": 20 * np.log10(abs(worst_kick["kick"]) / worst_kick["period"]),
+        # the per-event kick taken as a sawtooth, not the spur of a tracked loop
+        "kick_spur_dbc": 20 * np.log10(abs(worst_kick["kick"]) / worst_kick["period"]),
         "load_pf": c_off * 1e12,
         "cshare_pf": share_c * 1e12,
         "pclk_after_window_ps": (first_after(pclk, centre, "pclk") - centre) * 1e12,

@@ -46,7 +46,7 @@ WINDOW_NODE = "gate"
 
 # coarse code nearest 32 fref at the middle of the fine range, a starting
 # guess for the band search only
-COARSE_START = {"tt": 54, "ss": 22, "ff": 92}
+COARSE_START = {"tt": 52, "ss": 23, "ff": 85}
 
 
 def oscillator_start():

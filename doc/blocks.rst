@@ -49,6 +49,9 @@ signal          timing
 ``rclk``        rises with the falling edge of ``clk``
 ``pre``         high from after the residue decision until before the next window,
                 never high together with ``win``
+``half``        rises on the falling edge of ``clk``. At its rising edge,
+                ``res0``/``pol0`` hold the older and ``res1``/``pol1`` the newer of
+                the samples taken at the two rising ``clk`` edges before it
 ``res``         residue comparator output, 1 when ``res_p`` > ``res_n``
 ``pol``         polarity comparator output, 1 when ``tap_p`` > ``tap_n`` at ``pclk``
 =============== ==================================================================

@@ -27,25 +27,31 @@ First review
      - serious
      - Window near T/8 from gate delays, switch RC within 5 ps, beta always
        measured.
-     - Cell bench at tt (window_ps, beta_min, beta_max). The window sweep and
-       the spur row are not built yet.
+     - Cell bench at tt, ss and ff: window 51.6, 68.3 and 37.1 ps, beta 0.134
+       to 0.236, all inside the specification's rows. The plan's T/8 window is
+       missed (listed as open), because a shorter pulse does not survive this
+       process's gates. The window sweep and the spur of a tracked loop are not
+       run yet.
    * - R2
      - A 40 ppm fine unit moves the locked timing by 2.1 ps at beta 0.12, so a
        bang-bang loop cannot settle within 2 ps.
      - serious
      - Four fractional bits in the tracking integrator and a first-order
        delta-sigma on the dither unit.
-     - Tracking logic (rtl/tracking_loop.sv) with its Icarus bench, and the
-       loop bench at tt (lock_error_ps). The settle bench and the model's
-       limit-cycle figure are not built yet.
+     - Tracking logic (rtl/tracking_loop.sv) with its Icarus bench and its
+       d_cosim check. The loop bench at tt runs but does not hold lock yet,
+       and the settle bench and the model's limit-cycle figure are not built
+       yet.
    * - R3
      - A polarity read at the window's trailing edge takes a late error for
        the other crossing, and residue XOR polarity then steps the wrong way.
      - serious
      - Polarity strobe a quarter output period after the window centre.
-     - Loop bench at tt, which starts 30 ps late and prints the polarity of
-       every window. Latching at lock and the 8-cycle rule belong to the lock
-       detector, not built yet.
+     - The pulse generator puts pclk 51 ps after the window centre at tt (cell
+       bench). The loop bench is built to start 30 ps late and print the
+       polarity of every window, but its run at tt does not hold lock yet, so
+       the late case is not shown on transistors. Latching at lock and the
+       8-cycle rule belong to the lock detector, not built yet.
    * - R4
      - The lock range is beta/(4 pi N), 300 ppm at beta 0.12, so a 10 C drift
        at 40 ppm/C leaves it.
@@ -67,8 +73,9 @@ First review
      - A CML to CMOS converter on vcc puts 1.5 V on sg13_lv devices.
      - serious
      - The converter sits on vdd at the input of the TSPC divider, AC-coupled.
-     - Rows vco_device_voltage, cell_device_voltage and divider_device_voltage.
-       The bias and the CML buffer hold no sg13_lv device.
+     - Rows vco_device_voltage (1.245 V at tt), cell_device_voltage (1.257 V)
+       and divider_device_voltage (1.284 V at tt, 1.348 V at ff, listed as
+       open). The bias and the CML buffer hold no sg13_lv device.
    * - R8
      - A clk_half sampler sees only the beat of the halved divider output.
      - serious
@@ -83,7 +90,11 @@ First review
      - The CPU budget was low by half.
      - serious
      - Budget from device count times steps, one ngspice a bench at a time.
-     - Every bench prints cpu_s, recorded in the README.
+     - Every bench prints cpu_s. At tt: tuning 310 s, cell 220 s, comparator
+       159 s, deserialiser 145 s, dividers 236 s, squarer 64 s, bias 3 s,
+       buffer 4 s (signoff sim runs), and the loop bench as given in the
+       README. The whole IP costs about 20 ms a time step, so the loop bench
+       runs at 100 steps a cycle (design failure log).
    * - R11
      - The offset bench misses the extremes of beta and the held-code term.
      - serious
@@ -95,7 +106,7 @@ First review
      - minor
      - Absolute frequencies from 200 steps a cycle.
      - Tuning bench (codes 0, 64 and 127 at 200 steps a cycle) and the loop
-       bench, which measures at the loop's own step.
+       bench, which measures the oscillator at the loop's own step.
    * - R13
      - Standby with the squarer, bias and clock running is 3 mW.
      - minor
@@ -141,7 +152,8 @@ Second review
      - The loop bench measures this drift over a few shared cycles and
        corrects the preset. The sequencer must step the fine code with
        sharing on before acquisition, and the model must carry the shift.
-     - Loop bench at tt (drift_ps). Sequencer and model are not built yet.
+     - Seen in the behavioural loop and measured by the loop bench's drift
+       probe on transistors. Sequencer and model are not built yet.
    * - C3
      - A slipping oscillator gives a balanced residue and is declared locked.
      - serious

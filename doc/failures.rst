@@ -80,6 +80,38 @@ TSPC stages overstressed their devices
    stages, 1.284 V at tt. At ff it still reaches 1.348 V, which is listed as
    open.
 
+Comparator and deserialiser
+---------------------------
+
+Single-stage PMOS StrongARM too slow
+   Latch regeneration near mid-rail with about 0.1 V of drive took 400 ps or
+   more at tt. The comparator has a static PMOS input stage and a separate
+   NMOS latch stage.
+
+Output latch gave the comparator memory
+   NAND and NOR gates directly on the latch nodes loaded them by the stored
+   state, which gave several mV of hysteresis. Identical inverters on both
+   latch nodes feed the set-reset latch.
+
+Latch armed before the input stage had gain
+   With a clocked latch tail the latch acted early, 10 mV of latch mismatch
+   looked like 36 mV at the input, and the offset was 7 to 9 mV sigma. The
+   latch now conducts only through the input-gated NMOS devices.
+
+Resistive reset failed with large inputs
+   A 300 mV input sent the whole tail current into one reset resistor and
+   changed the output while clk was low. The input stage resets to ground,
+   at a cost of about 70 ps.
+
+Incomplete reset of the latch nodes
+   About 0.6 mV of alternating-decision memory remained at ss. An equalising
+   PMOS clears it.
+
+Deserialiser hold violation at ss
+   Lanes clocked through NAND-gated clocks captured 62 ps after clk while data
+   changed at 106 ps, and 4 of 8 words were wrong. The lanes are clocked
+   directly from clk with an enable in their stacks.
+
 Bias, squarer and buffer
 ------------------------
 
@@ -198,11 +230,30 @@ Whole loop too slow at 200 steps a cycle
    iterations of about 500 devices, so 30 reference cycles at 1 ps steps take
    about an hour and a half. The loop bench runs at 100 steps a cycle, where
    trap slows the tank by about 330 ppm in every run alike, so the preset that
-   the bench measures at the same step absorbs it.
+   the bench measures at the same step absorbs it. It still takes 2295 CPU s
+   at tt (1682 s for the main run), over the 30 minute aim.
 
 Operating point of the whole IP did not converge
    gmin and source stepping both failed on the dynamic nodes of the dividers.
    The loop decks add a 1 Tohm shunt on every node.
+
+Transistor loop does not hold lock (open)
+   In the loop bench at tt with every block on transistors, the tank runs at
+   5.000 GHz before sharing starts and at 5.009, 5.013, 5.016 and 5.017 GHz
+   between the first four windows, about 3400 ppm fast, so the timing error
+   walks by 11 to 17 ps a cycle and wraps to the other crossing. The window
+   period is 6.400 ns and the squarer is settled, so the shift is in the
+   tank. A run of the same deck that saves vb shows the cause: while sharing
+   is off, pre is low and the preset capacitors float at 0.673 V from the
+   operating point, and the first preset dumps that charge into vb, which
+   jumps from 0.351 V to 0.494 V and recovers through 35 kohm and 5 pF in
+   about 175 ns. The taps follow vb through their bias resistors, and the
+   capacitance that the taps load the tank with changes with their DC level.
+   The fix is to hold the preset switches on while sharing is off, so the
+   preset capacitors rest at vb, and to start the loop bench's preset
+   capacitors at vb. The drift probe's fit also breaks once an error wraps
+   to the other crossing, and it then corrects the preset to the end of the
+   range, so the probe must stop at the first wrap.
 
 Counting cycles against the window centre
    Counting tank crossings between window centres counted 33 cycles once the

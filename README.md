@@ -51,7 +51,52 @@ ngspice's d_cosim with Icarus Verilog (`benches/cosim/`).
 
 ## Results
 
-RESULTS_TABLE
+All figures are from schematic simulations of the blocks on the kit's
+transistors, with estimated wire loads and the kit's junction areas. None is
+from the model (not built yet) or from an extracted layout (nothing is drawn
+yet). The block figures come from `signoff sim signoff/lacetank.toml BENCH
+--corner C` runs of the benches below, and the loop figures from the loop
+bench in a run of `.ci/run` on a clean clone of commit c05a5b5, which took 44
+minutes of wall time on 8 cores. Every row of the specification that is
+not met or not built yet stands in `signoff/pending`.
+
+| figure | tt | ss | ff | limit | run |
+|---|---|---|---|---|---|
+| lowest frequency, GHz | 4.535 | 4.339 | 4.739 | at most 4.9 | tuning bench |
+| highest frequency, GHz | 5.420 | 5.220 | 5.619 | at least 5.1 | tuning bench |
+| smallest overlap of adjacent bands, band | 0.259 | 0.192 | 0.326 | at least 0.25 (missed at ss) | tuning bench |
+| fine unit, ppm (top to bottom of range) | 30.7 to 42.7 | | | plan: 30 to 55 | tuning bench |
+| largest sg13_lv voltage in the oscillator, V | 1.245 | 1.176 | 1.313 | at most 1.32 | tuning bench |
+| oscillator power (vcc), mW | 3.1 | | | plan: 15 | tuning bench |
+| sharing window, ps | 51.6 | 68.3 | 37.1 | under 100 at ss | cell bench |
+| beta, lowest to highest code | 0.171 to 0.215 | 0.134 to 0.168 | 0.189 to 0.236 | 0.12 to 0.40 | cell bench |
+| Cshare/(Cshare+Cosc) less beta, smallest | 0.274 | 0.309 | 0.256 | at least 0 | cell bench |
+| per-event kick as a sawtooth, dBc (not the tracked spur) | -45.2 | -47.3 | -53.8 | row at most -40, open | cell bench |
+| largest sg13_lv voltage in the cell, V | 1.257 | 1.193 | 1.317 | at most 1.32 | cell bench |
+| lock error over the last 16 cycles, ps | 46.6 (not locked) | 46.5 (not locked) | no run | at most 2 | loop bench in CI |
+| cycles with a count other than 32 | 2 | 2 | no run | 0 | loop bench in CI |
+| loop bench CPU, s (main run) | 2295 (1682) | 2329 (1673) | | aim 1800 | loop bench in CI |
+| divider, exact fout/32 | yes | yes | yes | | divider bench |
+| largest sg13_lv voltage in the dividers, V | 1.284 | 1.226 | 1.348 | at most 1.32 (missed at ff) | divider bench |
+| CML divider power, mW | 5.53 | | | plan: 10 | divider bench |
+| buffer swing, Vppd / 20-80% edge, ps | 1.022 / 32.4 | 0.988 / 34.3 | 1.014 / 34.5 | 0.8 / 40 | buffer bench |
+| squarer duty at -6 / +6 dBm, % | 52.0 / 51.1 | 51.4 / 50.7 | 52.0 / 51.2 | 45 to 55 | refsq bench |
+| bias current / vb / low-power mode | 99.4 uA / 0.351 V / 75.6 uW | | | plan: 0.3 mW in standby | bias bench |
+| comparator decision for 1 mV, ps | 571 | | | plan: 300 at ss | comparator bench |
+
+The loop bench runs end to end on transistors with the logic in d_cosim,
+but the loop does not hold lock yet. While sharing is off the preset
+capacitors float at 0.673 V, and the first preset lifts vb from 0.351 V to
+0.494 V, which moves the taps and speeds the tank by about 3400 ppm over the
+first cycles. The drift probe then sets the fine preset to the end of the
+range, and the tank slips. At ff the operating point of the whole IP does not
+converge, so there is no run there. The design failure log gives the detail.
+
+The largest sg13_lv voltage is also printed by the blocks on vdd: 1.281 V in
+the squarer, 1.364 V in the comparator and 1.629 V in the deserialiser at tt.
+The last two exceed the 1.32 V rating through charge injection and
+bootstrapped dynamic nodes, and stand in `signoff/pending` as open items. The
+bias and the buffer hold no sg13_lv device.
 
 ## Using it
 
@@ -62,7 +107,7 @@ sign-off command `signoff`. Only the verdict SIGNOFF PASS on the last line of
 `signoff run` is a sign-off. Today the verdict is SIGNOFF OPEN, and every open
 row and part stands in `signoff/pending`.
 
-    make loop     # the closed loop on transistors at tt, about an hour of CPU
+    make loop     # the closed loop on transistors at tt, about 40 minutes of CPU
     make test     # the tests that CI runs, then nothing else
 
 `make loop CORNER=ss` runs another corner. CI runs `.ci/run`, which calls
