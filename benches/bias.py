@@ -19,7 +19,7 @@ LP_ON = 3e-6
 LP_OFF = 4e-6
 STOP = 5e-6
 
-DUT = "x1 en lp vb ib_vco ib_div ib_buf vcc vdd 0 bias\n"
+DUT = "x1 en lp vb vt ib_vco ib_div ib_buf vcc vdd 0 bias\n"
 
 
 def netlist_text():

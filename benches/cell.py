@@ -36,7 +36,7 @@ VB = 0.35
 VB_SOURCE = "70k"
 
 DUT = """xpulse clk en win pre rclk pclk vdd 0 pulsegen
-xshare tank_p tank_n win pre vb res_p res_n tap_p tap_n vdd 0 share
+xshare tank_p tank_n win pre vb vt res_p res_n tap_p tap_n vdd 0 share
 """
 VCO = ("xvco tank_p tank_n " + " ".join(f"c{k}" for k in range(7)) + " "
        + " ".join(f"f{k}" for k in range(FINE_UNITS)) + " fd en_osc ib vcc vdd 0 vco\n")
@@ -114,6 +114,7 @@ vbias bias_supply 0 {{vcc}}
 iib bias_supply ib 100u
 vvb vb_source 0 {VB}
 rvb vb_source vb {VB_SOURCE}
+rvt vb_source vt {VB_SOURCE}
 
 * control bits from logic outputs
 ven en_drive 0 {{{'vdd' if enable else 0}}}
@@ -149,6 +150,7 @@ vtank_p tank_p 0 {{vcc}}
 vtank_n tank_n 0 {{vcc}}
 vvb vb_source 0 {VB}
 rvb vb_source vb {VB_SOURCE}
+rvt vb_source vt {VB_SOURCE}
 ven en_drive 0 {{vdd}}
 ren en_drive en 1k
 vclk clk_drive 0 pulse(0 {vdd} 100p {CLK_RAMP:.4e} {CLK_RAMP:.4e} {1e-9 - CLK_RAMP:.4e} 2n)
@@ -174,14 +176,15 @@ def capacitance_deck():
     deck.add(f"""
 vvdd vdd 0 {{vdd}}
 vvb vb 0 {VB}
+vvt vt 0 {VB}
 vzero zero 0 0
 voff_p off_p 0 dc {{vcc}} ac 0.5
 voff_n off_n 0 dc {{vcc}} ac -0.5
-xoff off_p off_n zero zero vb off_res_p off_res_n off_tap_p off_tap_n vdd 0 share
+xoff off_p off_n zero zero vb vt off_res_p off_res_n off_tap_p off_tap_n vdd 0 share
 vgate_off xoff.gate 0 0
 von_p on_p 0 dc {{vcc}} ac 0.5
 von_n on_n 0 dc {{vcc}} ac -0.5
-xon on_p on_n zero zero vb on_res_p on_res_n on_tap_p on_tap_n vdd 0 share
+xon on_p on_n zero zero vb vt on_res_p on_res_n on_tap_p on_tap_n vdd 0 share
 vgate_on xon.gate 0 {vdd}
 vcoil_p coil_p 0 dc {{vcc}} ac 0.5
 vcoil_n coil_n 0 dc {{vcc}} ac -0.5

@@ -28,9 +28,9 @@ TREF = 1 / FREF
 # same in every run of the bench, so the measured preset absorbs it. At 200
 # steps a cycle the whole loop would take about two hours at tt.
 STEP = 2e-12
-CELLS = ["coil", "vco", "share", "pulsegen", "strongarm", "deser",
+CELLS = ["coil", "vco", "share", "pulsegen", "strongarm", "polarity", "deser",
          "cmldiv4", "tspcdiv8", "bias", "cmlbuf", "refsq"]
-TANK_CELLS = ["bias", "coil", "vco", "share", "strongarm", "cmlbuf", "cmldiv4"]
+TANK_CELLS = ["bias", "coil", "vco", "share", "polarity", "cmlbuf", "cmldiv4"]
 WINDOW_CELLS = ["bias", "refsq", "pulsegen", "share"]
 
 INITIAL_ERROR = 30e-12
@@ -180,17 +180,18 @@ def tank_deck(title, blocks, vdd, vcc, coarse, fine_segments, stop):
     deck.add(code_lines(coarse, fine_segments, vdd))
     for name in ("en", "en_osc", "en_div", "en_buf"):
         deck.add(level(name, 1, vdd))
-    for name in ("lp", "win", "pre", "pclk"):
+    for name in ("lp", "win", "pclk"):
         deck.add(level(name, 0, vdd))
+    deck.add(level("pre", 1, vdd))
     coarse_ports = " ".join(f"c{k}" for k in range(7))
     fine_ports = " ".join(f"f{k}" for k in range(63))
     deck.add(f"""
-xbias en lp vb ib_vco ib_div ib_buf vcc vdd 0 bias
+xbias en lp vb vt ib_vco ib_div ib_buf vcc vdd 0 bias
 xcoil tank_p tank_n vcc coil
 xvco tank_p tank_n {coarse_ports}
 + {fine_ports} fd en_osc ib_vco vcc vdd 0 vco
-xshare tank_p tank_n win pre vb res_p res_n tap_p tap_n vdd 0 share
-xpolarity tap_p tap_n pclk pol polb vdd 0 strongarm
+xshare tank_p tank_n win pre vb vt res_p res_n tap_p tap_n vdd 0 share
+xpolarity tap_p tap_n pclk pol polb vdd 0 polarity
 xdiv4 tank_p tank_n en_div ib_div d4_p d4_n vcc 0 cmldiv4
 xbuf tank_p tank_n en_buf ib_buf clk_p clk_n vcc 0 cmlbuf
 cload_p clk_p 0 150f

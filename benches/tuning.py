@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from lacetank import measure, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["coil", "vco", "share", "strongarm", "cmldiv4", "cmlbuf", "bias"]
+CELLS = ["coil", "vco", "share", "polarity", "cmldiv4", "cmlbuf", "bias"]
 FINE_UNITS = 63
 
 # Every transient measures fine code 0, then all 63 fine units. The lowest band
@@ -122,15 +122,15 @@ xcoil tank_p tank_n vcc coil
 * comparator on its taps, CML divider and buffer,
 * on a supply of their own so that vcc carries the oscillator alone
 vloads loads 0 {{vcc}}
-xbias bias_on lp vb ib_share ib_div ib_buf loads vdd 0 bias
+xbias bias_on lp vb vt ib_share ib_div ib_buf loads vdd 0 bias
 vbias_on bias_on 0 {{vdd}}
 vlp lp 0 0
 rib_share ib_share 0 8k
 vwin win 0 0
-vpre pre 0 0
-xshare tank_p tank_n win pre vb res_p res_n tap_p tap_n vdd 0 share
+vpre pre 0 {{vdd}}
+xshare tank_p tank_n win pre vb vt res_p res_n tap_p tap_n vdd 0 share
 vpclk pclk 0 0
-xpolarity tap_p tap_n pclk pol polb vdd 0 strongarm
+xpolarity tap_p tap_n pclk pol polb vdd 0 polarity
 xwtp tap_p 0 cparasitic c=5f
 xwtn tap_n 0 cparasitic c=5f
 xdiv4 tank_p tank_n en ib_div d4_p d4_n loads 0 cmldiv4

@@ -39,4 +39,8 @@ xmbuf ib_buf drive vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4
 xmvb vb gate core vcc sg13_hv_pmos w=40u l=1u ng=4  ; 10 uA
 xrvb vb vss vss rppd w=0.5u l=68.5u ; 35 kohm
 
+* tap bias, a copy of the preset level on its own node
+xmvt vt gate core vcc sg13_hv_pmos w=40u l=1u ng=4
+xrvt vt vss vss rppd w=0.5u l=68.5u
+
 .ends bias

@@ -5,7 +5,7 @@
 + en_bias lp en_ref en_osc en_share en_div en_buf vcc vdd vss
 
 * bias and reference
-xbias en_bias lp vb ib_vco ib_div ib_buf vcc vdd vss bias
+xbias en_bias lp vb vt ib_vco ib_div ib_buf vcc vdd vss bias
 xrefsq ref_in en_ref clk vdd vss refsq
 xpulse clk en_share win pre rclk pclk vdd vss pulsegen
 
@@ -17,9 +17,9 @@ xvco tank_p tank_n c0 c1 c2 c3 c4 c5 c6
 + f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 fd en_osc ib_vco vcc vdd vss vco
 
 * charge sharing and comparators
-xshare tank_p tank_n win pre vb res_p res_n tap_p tap_n vdd vss share
+xshare tank_p tank_n win pre vb vt res_p res_n tap_p tap_n vdd vss share
 xresidue res_p res_n rclk res resb vdd vss strongarm
-xpolarity tap_p tap_n pclk pol polb vdd vss strongarm
+xpolarity tap_p tap_n pclk pol polb vdd vss polarity
 xdeser clk res pol half res0 res1 pol0 pol1 vdd vss deser
 
 * dividers and output

@@ -66,14 +66,14 @@ xms1n settle_b settle vss vss sg13_lv_nmos w=1u l=0.13u
 xms1p settle_b settle vdd vdd sg13_lv_pmos w=2u l=0.13u
 xms2n settled settle_b vss vss sg13_lv_nmos w=1u l=0.13u
 xms2p settled settle_b vdd vdd sg13_lv_pmos w=2u l=0.13u
-* enable sits at the top of the stack, so that the falling settled edge
-* cannot pull the inner nodes below ground while pre_b is high.
-xmp1n pre_b enable pre_x vss sg13_lv_nmos w=3u l=0.13u
-xmp2n pre_x clk_b pre_y vss sg13_lv_nmos w=3u l=0.13u
-xmp3n pre_y settled vss vss sg13_lv_nmos w=3u l=0.13u
-xmp1p pre_b clk_b vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmp2p pre_b settled vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmp3p pre_b enable vdd vdd sg13_lv_pmos w=2u l=0.13u
+* The preset switches stay on while sharing is disabled, so the preset
+* capacitors never float away from vb.
+xmp1n pre_b clk_b pre_x vss sg13_lv_nmos w=3u l=0.13u
+xmp2n pre_x settled vss vss sg13_lv_nmos w=3u l=0.13u
+xmp3n pre_b enable_b vss vss sg13_lv_nmos w=2u l=0.13u
+xmp1p pre_b enable_b pre_y vdd sg13_lv_pmos w=4u l=0.13u
+xmp2p pre_y clk_b vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmp3p pre_y settled vdd vdd sg13_lv_pmos w=4u l=0.13u
 xmp4n pre pre_b vss vss sg13_lv_nmos w=2u l=0.13u
 xmp4p pre pre_b vdd vdd sg13_lv_pmos w=4u l=0.13u
 

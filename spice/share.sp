@@ -1,4 +1,4 @@
-.subckt share tank_p tank_n win pre vb res_p res_n tap_p tap_n vdd vss
+.subckt share tank_p tank_n win pre vb vt res_p res_n tap_p tap_n vdd vss
 
 * window start
 xmo1n lead win vss vss sg13_lv_nmos w=12u l=0.13u ng=3
@@ -43,8 +43,8 @@ xccn tap_n tank_n cap_cmim w=36.5u l=36.5u
 * These load each tank side with about 2.3 kohm. A larger value lets the
 * residue charge of one event linger on the tap into the next, which narrows
 * the lock range.
-xrbp tap_p vb vss rppd w=1u l=8.3u  ; 2.2 kohm, 4.5 ns with the coupling capacitor
-xrbn tap_n vb vss rppd w=1u l=8.3u
+xrbp tap_p vt vss rppd w=1u l=8.3u  ; 2.2 kohm, 4.5 ns with the coupling capacitor
+xrbn tap_n vt vss rppd w=1u l=8.3u
 
 * sharing switches
 * The switch channel loads the tap while it conducts, so a wider switch
@@ -60,6 +60,7 @@ xmrn res_n preset vb vss sg13_lv_nmos w=20u l=0.13u ng=5
 
 * preset level decoupling
 xcvb vb vss cap_cmim w=57.7u l=57.7u  ; 5 pF
+xcvt vt vss cap_cmim w=36.5u l=36.5u  ; 2 pF
 
 * estimated wire loads
 xwg gate vss cparasitic c=15f

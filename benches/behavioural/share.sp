@@ -1,8 +1,8 @@
-.subckt share tank_p tank_n win pre vb res_p res_n tap_p tap_n vdd vss
+.subckt share tank_p tank_n win pre vb vt res_p res_n tap_p tap_n vdd vss
 ccp tank_p tap_p 1.5p
 ccn tank_n tap_n 1.5p
-rtp tap_p vb 600
-rtn tap_n vb 600
+rtp tap_p vt 600
+rtn tap_n vt 600
 ctp tap_p vss 0.2p
 ctn tap_n vss 0.2p
 csp res_p vss 0.8p
