@@ -1,4 +1,4 @@
-.subckt bias en lp vb ib_vco ib_div ib_buf vcc vdd vss
+.subckt bias en lp vb vt ib_vco ib_div ib_buf vcc vdd vss
 
 * core supply and output mirror supply
 xmcore core vss vcc vcc sg13_hv_pmos w=20u l=0.45u  ; same current density and drop as xmlp
