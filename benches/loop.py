@@ -2,9 +2,10 @@
 
 The oscillator is measured first at this corner, with its real loads and
 charge sharing off, and the preset codes come from that measurement. A short
-run of the whole IP then shows how far the sharing window itself slows the
-tank, and the preset is corrected for it. The main run starts 30 ps late
-against the first window and goes on until the error has settled.
+run of the whole IP with sharing on then shows how far the sharing window
+slows the tank, and the preset is corrected for it. The main run starts
+30 ps late against the first window and goes on until the error has settled
+and has been held for 16 reference cycles.
 """
 
 import importlib.util
@@ -24,10 +25,10 @@ ROOT = Path(__file__).resolve().parent.parent
 FREF = 156.25e6
 N = 32
 TREF = 1 / FREF
-# 100 steps a cycle: trap runs the tank about 330 ppm slow at this step, the
+# 50 steps a cycle: trap runs the tank about 1300 ppm slow at this step, the
 # same in every run of the bench, so the measured preset absorbs it. At 200
-# steps a cycle the whole loop would take about two hours at tt.
-STEP = 2e-12
+# steps a cycle the whole loop would take about three hours at tt.
+STEP = 4e-12
 CELLS = ["coil", "vco", "share", "pulsegen", "strongarm", "polarity", "deser",
          "cmldiv4", "tspcdiv8", "bias", "cmlbuf", "refsq"]
 TANK_CELLS = ["bias", "coil", "vco", "share", "polarity", "cmlbuf", "cmldiv4"]
@@ -36,17 +37,22 @@ WINDOW_CELLS = ["bias", "refsq", "pulsegen", "share"]
 INITIAL_ERROR = 30e-12
 RESET_RELEASE = 0.1e-9
 SHARE_ON = 3.5e-9
+# The logic samples load on a clk_half edge, and the first one comes near
+# 4 ns, so load is held to just before the first window.
+LOAD_RELEASE = 5.5e-9
 RUN_LENGTH = 4
 PROBE_WINDOWS = 5
-BETA_NOMINAL = 0.19
+PROBE_ATTEMPTS = 2
+PRESET_MARGIN = 2
 WINDOWS = int(os.environ.get("LACETANK_LOOP_WINDOWS", "26"))
 LAST = 16
 AMPLITUDE_DBM = 0.0
 WINDOW_NODE = "gate"
 
-# coarse code nearest 32 fref at the middle of the fine range, a starting
-# guess for the band search only
+# Starting guesses of the band search only: the coarse code nearest 32 fref
+# at mid-range, and the lag of the sharing window, which grows with its width
 COARSE_START = {"tt": 52, "ss": 23, "ff": 85}
+LAG_START_PPM = {"tt": 1400, "ss": 1900, "ff": 1000}
 
 
 def oscillator_start():
@@ -222,16 +228,20 @@ def measure_band(coarse, fine_a, fine_b, blocks, vdd, vcc, name, folder):
     return fa, fb, raw.cpu_seconds
 
 
-def choose_codes(blocks, vdd, vcc, folder, log):
-    """Coarse band that holds 32 fref inside its middle, then the fine code."""
-    target = N * FREF
+def choose_codes(blocks, vdd, vcc, folder, log, lag_ppm, coarse, attempts=5):
+    """Coarse band whose middle holds 32 fref plus the window lag, then the fine code.
+
+    The free-running tank must run fast by the lag, because the sharing
+    window slows it while the loop runs.
+    """
+    target = N * FREF * (1 + lag_ppm * 1e-6)
     cpu = 0.0
-    coarse = COARSE_START[spice.corner()]
     per_code = None
     tried = set()
-    for attempt in range(5):
+    for attempt in range(attempts):
         tried.add(coarse)
-        f0, f63, seconds = measure_band(coarse, 0, 63, blocks, vdd, vcc, f"band{attempt}", folder)
+        f0, f63, seconds = measure_band(coarse, 0, 63, blocks, vdd, vcc,
+                                        f"band{coarse}", folder)
         cpu += seconds
         log(f"coarse {coarse}: fine 0 {f0 / 1e9:.5f} GHz, fine 63 {f63 / 1e9:.5f} GHz")
         position = (f0 - target) / (f0 - f63) * 63
@@ -240,7 +250,8 @@ def choose_codes(blocks, vdd, vcc, folder, log):
         if per_code is None:
             # a second band eight codes away gives the step of one coarse code
             other = coarse + (8 if position > 31 else -8)
-            g0, g63, seconds = measure_band(other, 0, 63, blocks, vdd, vcc, "step", folder)
+            g0, g63, seconds = measure_band(other, 0, 63, blocks, vdd, vcc, f"band{other}",
+                                            folder)
             cpu += seconds
             log(f"coarse {other}: fine 0 {g0 / 1e9:.5f} GHz, fine 63 {g63 / 1e9:.5f} GHz")
             per_code = ((g0 + g63) - (f0 + f63)) / 2 / (other - coarse)
@@ -249,13 +260,12 @@ def choose_codes(blocks, vdd, vcc, folder, log):
         if coarse in tried:
             raise measure.MeasureError("the band search returned to a coarse code it had tried")
     else:
-        raise measure.MeasureError("no coarse band holds 32 fref inside its middle")
+        raise measure.MeasureError(f"no coarse band holds {target / 1e9:.5f} GHz inside its middle")
     # a single unit is too small to measure against the settling of one
     # transient, so the fine code comes from the band's mean unit
     unit_ppm = (f0 - f63) / 63 / target * 1e6
-    preset = float(np.clip(position, 0, 63))
-    log(f"{unit_ppm:.1f} ppm a unit, free-running preset {preset:.3f}")
-    return coarse, preset, unit_ppm, cpu
+    log(f"{unit_ppm:.1f} ppm a unit, preset {position:.3f} for a lag of {lag_ppm:.0f} ppm")
+    return coarse, position, unit_ppm, cpu
 
 
 # the whole IP with the logic
@@ -264,7 +274,8 @@ def tracking_lines(preset, vdd):
     """Fine code from the tracking logic in d_cosim, reset and then preset."""
     lines = [f".include {ROOT / 'benches' / 'cosim' / 'tracking.cir'}\n",
              step("rst_n", RESET_RELEASE, vdd),
-             f"vload_src load_src 0 pwl(0 {vdd} {SHARE_ON:.4e} {vdd} {SHARE_ON + 30e-12:.4e} 0)\n"
+             f"vload_src load_src 0 pwl(0 {vdd} {LOAD_RELEASE:.4e} {vdd} "
+             f"{LOAD_RELEASE + 30e-12:.4e} 0)\n"
              "rload_out load_src load 2k\n",
              step("enable", SHARE_ON, vdd)]
     fine_ports = " ".join(f"f{k}" for k in range(63))
@@ -302,13 +313,128 @@ cdiv div 0 10f
     return deck
 
 
+LOCKED = 1  # the bench starts the tank late against a rising crossing
+DEBUG_SAVES = ["v(xlt.vb)", "v(xlt.vt)", "v(xlt.tap_p)", "v(xlt.tap_n)", "v(xlt.res_p)",
+               "v(xlt.res_n)", "v(xlt.res)", "v(xlt.pol)", "v(xlt.rclk)", "v(xlt.pclk)",
+               "v(fd)"] + [f"v(f{k})" for k in range(63)]
+
+
 def windows(raw, probe, vdd, stop_margin=0.25e-9):
     t = raw["time"]
     centres, widths = measure.pulses(t, raw[probe], vdd / 2)
     keep = centres < t[-1] - stop_margin
     tank = raw["v(xlt.tank_p)"] - raw["v(xlt.tank_n)"]
-    errors, directions = measure.timing_errors(t, tank, centres[keep])
-    return t, tank, centres[keep], widths[keep], errors, directions
+    errors, _ = measure.timing_errors(t, tank, centres[keep], locked=LOCKED)
+    return t, tank, centres[keep], widths[keep], errors
+
+
+def phase_map_fit(errors):
+    """Drift a cycle and beta from successive errors, with their rms fit residual."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < 4:
+        raise measure.MeasureError(f"{len(errors)} windows are too few to fit the phase map")
+    period = 1 / (N * FREF)
+    moves = np.diff(np.unwrap(errors, period=period))
+    pull = period / (4 * np.pi) * np.sin(4 * np.pi * errors[:-1] / period)
+    basis = np.column_stack([np.ones_like(pull), -pull])
+    (drift, beta), *_ = np.linalg.lstsq(basis, moves, rcond=None)
+    residual = float(np.sqrt(np.mean((moves - basis @ [drift, beta]) ** 2)))
+    if not 0.05 <= beta <= 0.6:
+        raise measure.MeasureError(f"the phase map fits beta {beta:.3f}, outside 0.05 to 0.6")
+    if residual > 1e-12:
+        raise measure.MeasureError(f"the phase map fit leaves {residual * 1e12:.2f} ps rms")
+    return float(drift), float(beta), residual
+
+
+def crossing_step(t, tank, centre):
+    """Shift of the rising crossings across one window, from fits on either side."""
+    rises = measure.crossings(t, tank, 0.0, "rising")
+
+    def predicted(start, stop):
+        chosen = rises[(rises > centre + start) & (rises < centre + stop)]
+        if len(chosen) < 3:
+            raise measure.MeasureError(f"too few crossings near the window at {centre * 1e9:.3f} ns")
+        index = np.round((chosen - chosen[0]) * N * FREF)
+        slope, intercept = np.polyfit(index, chosen, 1)
+        k = np.round((centre - intercept) / slope)
+        return intercept + k * slope, slope
+
+    before, period_before = predicted(-1.2e-9, -0.15e-9)
+    after, _ = predicted(0.15e-9, 1.2e-9)
+    return after - before, period_before
+
+
+def window_table(raw, centres, errors, vdd, log):
+    """Per-window figures of the loop: the first place to look when it misbehaves."""
+    t = raw["time"]
+    tank = raw["v(xlt.tank_p)"] - raw["v(xlt.tank_n)"]
+    _, nearest = measure.timing_errors(t, tank, centres)
+    half = vdd / 2
+    rclk = measure.crossings(t, raw["v(xlt.rclk)"], half, "rising")
+    pclk = measure.crossings(t, raw["v(xlt.pclk)"], half, "rising")
+    settled = centres + 0.5 * TREF - 0.6e-9
+    usable = settled < t[-1]
+    fine = [raw[f"v(f{k})"] for k in range(63)]
+    table = dict(
+        code=measure.thermometer(t, fine, centres, half),
+        dither=measure.sample(t, raw["v(fd)"], centres) > half,
+        vb=measure.sample(t, raw["v(xlt.vb)"], centres - 0.3e-9),
+        vt=measure.sample(t, raw["v(xlt.vt)"], centres - 0.3e-9),
+        taps=0.5 * (measure.sample(t, raw["v(xlt.tap_p)"], centres - 0.3e-9)
+                    + measure.sample(t, raw["v(xlt.tap_n)"], centres - 0.3e-9)),
+        pclk=np.array([pclk[np.searchsorted(pclk, c)] - c if np.searchsorted(pclk, c) < len(pclk)
+                       else np.nan for c in centres]),
+        polarity=measure.sample(t, raw["v(xlt.pol)"], centres + 2.0e-9) > half,
+    )
+    residue, decision = [], []
+    for c, ok in zip(centres, usable):
+        after = rclk[rclk > c]
+        if not ok or len(after) == 0 or after[0] > c + TREF:
+            residue.append(np.nan)
+            decision.append(False)
+            continue
+        residue.append(float(measure.sample(t, raw["v(xlt.res_p)"] - raw["v(xlt.res_n)"],
+                                            [after[0]])[0]))
+        decision.append(bool(measure.sample(t, raw["v(xlt.res)"], [c + 0.5 * TREF - 0.6e-9])[0]
+                             > half))
+    table["residue"] = np.array(residue)
+    table["slow"] = np.array(decision) ^ table["polarity"]
+    table["usable"] = usable
+    steps, periods = [], []
+    for c in centres:
+        step_, period_ = crossing_step(t, tank, c)
+        steps.append(step_)
+        periods.append(period_)
+    table["step"] = np.array(steps)
+    table["ppm"] = (np.array(periods) * N * FREF - 1) * 1e6
+    log("window  error ps  dir  period ppm  step ps  code  fd  vb mV  vt-vb mV  taps mV"
+        "  pclk ps  residue mV  pol  slow")
+    for k, c in enumerate(centres):
+        log(f"{k:6d}  {errors[k] * 1e12:+8.2f}  {'r' if nearest[k] > 0 else 'f':>3}  "
+            f"{table['ppm'][k]:+10.0f}  {table['step'][k] * 1e12:+7.2f}  {table['code'][k]:4d}  "
+            f"{int(table['dither'][k]):2d}  {table['vb'][k] * 1e3:5.1f}  "
+            f"{(table['vt'][k] - table['vb'][k]) * 1e3:+8.2f}  {table['taps'][k] * 1e3:7.1f}  "
+            f"{table['pclk'][k] * 1e12:7.1f}  {table['residue'][k] * 1e3:+10.2f}  "
+            f"{int(table['polarity'][k]):3d}  {int(table['slow'][k]):4d}")
+    table["nearest"] = nearest
+    return table
+
+
+def first_window(blocks, vdd, vcc, coarse, preset, probe, folder, cpu, name):
+    """First window against the free-running tank, and the reference delay
+    that puts it the initial error after a rising crossing."""
+    stop = SHARE_ON + 0.75 * TREF
+    raw = spice.run(loop_deck("lace-tank first window", blocks, vdd, vcc, coarse, preset, 0.0,
+                              stop, [probe], folder), name, folder=folder)
+    cpu["probe"] += raw.cpu_seconds
+    first = measure.pulses(raw["time"], raw[probe], vdd / 2)[0][0]
+    if first > stop - 0.3e-9:
+        raise measure.MeasureError(f"the first window at {first * 1e9:.3f} ns ends too near "
+                                   "the end of its run")
+    rising = tank_crossings(raw, "xlt.", first - 2.5e-9, first - 0.05e-9)
+    period, intercept = np.polyfit(np.arange(len(rising)), rising, 1)
+    k = np.ceil((first + INITIAL_ERROR - intercept) / period)
+    return first, intercept + k * period - INITIAL_ERROR - first
 
 
 def build_logic(folder):
@@ -332,84 +458,106 @@ def main():
 
     log(f"corner {corner}, behavioural blocks: {', '.join(blocks) or 'none'}")
     probe = "v(xlt.win)" if "share" in blocks else f"v(xlt.xshare.{WINDOW_NODE})"
-    coarse, preset, unit_ppm, cpu["oscillator"] = choose_codes(blocks, vdd, vcc, folder, log)
-    preset = round(preset * 16) / 16
+    given = os.environ.get("LACETANK_LOOP_PRESET", "")
+    lag_ppm = LAG_START_PPM[corner]
+    if given:
+        # design runs only: codes from an earlier oscillator measurement
+        if os.environ.get("SIGNOFF_DIR"):
+            raise SystemExit("given presets are for design runs only")
+        coarse, preset, unit_ppm, lag_ppm = (float(x) for x in given.split(","))
+        coarse, cpu["oscillator"] = int(coarse), 0.0
+    else:
+        coarse, preset, unit_ppm, cpu["oscillator"] = choose_codes(
+            blocks, vdd, vcc, folder, log, lag_ppm, COARSE_START[corner])
+    cpu["probe"] = 0.0
 
-    # first window against the free-running tank, reference undelayed
-    stop = SHARE_ON + TREF + 0.3e-9
-    raw = spice.run(loop_deck("lace-tank first window", blocks, vdd, vcc, coarse, preset, 0.0,
-                              stop, [probe, "v(half)"], folder), "first", folder=folder)
-    cpu["first window"] = raw.cpu_seconds
-    t = raw["time"]
-    first = measure.pulses(t, raw[probe], vdd / 2)[0][0]
-    loaded = measure.crossings(t, raw["v(half)"], vdd / 2, "rising")
-    loaded = loaded[loaded > RESET_RELEASE]
-    if len(loaded) == 0 or loaded[0] > first - 0.2e-9:
-        raise measure.MeasureError("the preset was not loaded before the first window")
-    loaded = loaded[0]
-    rising = tank_crossings(raw, "xlt.", first - 2.5e-9, first - 0.05e-9)
-    period, intercept = np.polyfit(np.arange(len(rising)), rising, 1)
-
-    def delay_for(error, crossing_shift=0.0):
-        """Reference delay that puts the first window the error ahead of a rising crossing."""
-        k = np.ceil((first + error - intercept - crossing_shift) / period)
-        return intercept + crossing_shift + k * period - error - first
-
-    log(f"first window at {first * 1e9:.4f} ns, preset loaded at {loaded * 1e9:.3f} ns")
-
-    # the window loads the tank and slows it, so the preset is corrected by
-    # the drift seen over a few shared cycles from no error
-    delay = delay_for(0.0)
-    stop = first + delay + (PROBE_WINDOWS - 0.6) * TREF
-    raw = spice.run(loop_deck("lace-tank drift probe", blocks, vdd, vcc, coarse, preset, delay,
-                              stop, [probe], folder), "drift", folder=folder)
-    cpu["drift probe"] = raw.cpu_seconds
-    errors = windows(raw, probe, vdd)[4]
-    slope, drift = np.polyfit(errors[:-1], np.diff(errors), 1)
-    if not 0.05 <= -slope <= 0.6:
-        # errors that barely move give no slope, so beta is taken as the
-        # cell bench's nominal and the drift from where the errors rest
-        slope = -BETA_NOMINAL
-        drift = float(np.mean(np.diff(errors) - slope * errors[:-1]))
-    corrected = float(np.clip(preset - drift / TREF / (unit_ppm * 1e-6), 0, 63 + 15 / 16))
+    # The window slows the tank by a lag that depends on the corner, so a
+    # short run with sharing on, started at the same error as the main run,
+    # measures the drift from the phase map
+    # e' = e + drift - beta (T / 4 pi) sin(4 pi e / T), and the preset is
+    # corrected by it. A correction beyond the band moves the band first.
+    for attempt in range(PROBE_ATTEMPTS):
+        preset = round(preset * 16) / 16
+        first, delay = first_window(blocks, vdd, vcc, coarse, preset, probe, folder, cpu,
+                                    f"first{attempt}")
+        stop = first + delay + (PROBE_WINDOWS - 0.6) * TREF
+        raw = spice.run(loop_deck("lace-tank drift probe", blocks, vdd, vcc, coarse, preset,
+                                  delay, stop, [probe, "v(half)"], folder), f"probe{attempt}",
+                        folder=folder)
+        cpu["probe"] += raw.cpu_seconds
+        t, _, centres, _, errors = windows(raw, probe, vdd)
+        loaded = measure.crossings(t, raw["v(half)"], vdd / 2, "rising")
+        loaded = loaded[loaded > RESET_RELEASE]
+        if len(loaded) == 0 or loaded[0] > LOAD_RELEASE - 0.2e-9:
+            raise measure.MeasureError("no clk_half edge samples the preset load")
+        drift, beta, residual = phase_map_fit(errors)
+        log(f"probe at coarse {coarse}, preset {preset:.4f}: errors "
+            + " ".join(f"{e * 1e12:+.2f}" for e in errors)
+            + f" ps, beta {beta:.3f}, drift {drift * 1e12:+.3f} ps a cycle, "
+            f"fit residual {residual * 1e12:.3f} ps")
+        corrected = preset - drift / TREF / (unit_ppm * 1e-6)
+        if PRESET_MARGIN <= corrected <= 63 - PRESET_MARGIN:
+            break
+        lag_ppm += drift / TREF * 1e6
+        log(f"corrected preset {corrected:.3f} leaves the band, lag now {lag_ppm:.0f} ppm")
+        coarse, preset, unit_ppm, seconds = choose_codes(blocks, vdd, vcc, folder, log,
+                                                         lag_ppm, coarse)
+        cpu["oscillator"] += seconds
+    else:
+        raise measure.MeasureError(f"no band holds the corrected preset after {PROBE_ATTEMPTS} "
+                                   "probes")
     corrected = round(corrected * 16) / 16
-    log("drift probe errors " + " ".join(f"{e * 1e12:+.2f}" for e in errors)
-        + f" ps: beta {-slope:.3f}, drift {drift * 1e12:+.3f} ps a cycle, "
-        f"preset {preset:.4f} -> {corrected:.4f}")
+    log(f"preset {preset:.4f} -> {corrected:.4f}")
 
-    # the new preset, from its load to the first window, moves the crossing
-    crossing_shift = (corrected - preset) * unit_ppm * 1e-6 * (first - loaded)
-    delay = delay_for(INITIAL_ERROR, crossing_shift)
+    # The new preset, from its load to the first window, moves the crossing.
+    # The probe's own first error places the main run, because the window
+    # already pulls the crossing that it measures.
+    crossing_shift = (corrected - preset) * unit_ppm * 1e-6 * (centres[0] - loaded[0])
+    delay = delay + (errors[0] + crossing_shift - INITIAL_ERROR) % (1 / (N * FREF))
     stop = first + delay + (WINDOWS - 0.6) * TREF
     raw = spice.run(loop_deck("lace-tank closed loop", blocks, vdd, vcc, coarse, corrected,
-                              delay, stop, [probe, "v(div)", "v(half)"], folder), "loop",
-                    folder=folder)
+                              delay, stop, [probe, "v(div)", "v(half)"] + DEBUG_SAVES, folder),
+                    "loop", folder=folder)
     cpu["loop"] = raw.cpu_seconds
 
-    t, tank, centres, widths, errors, directions = windows(raw, probe, vdd)
-    # count between points half an output period past the locked crossing,
-    # so a crossing that sits on the window centre is never counted twice
-    locked = directions[-1]
-    half_period = 0.5 / (N * FREF)
-    counts = measure.cycle_counts(t, locked * tank, centres + half_period)
-    for index, (error, direction) in enumerate(zip(errors, directions)):
-        log(f"window {index:2d}: error {error * 1e12:+8.3f} ps "
-            f"({'rising' if direction > 0 else 'falling'})"
-            + (f", {counts[index]} output cycles" if index < len(counts) else ""))
+    t, tank, centres, widths, errors = windows(raw, probe, vdd)
+    table = window_table(raw, centres, errors, vdd, log)
     if len(errors) < LAST + 2:
         raise measure.MeasureError(f"only {len(errors)} windows in the loop run")
+
+    # the applied code must start at the preset
+    units, fraction = int(np.floor(corrected)), corrected % 1
+    if table["code"][0] != units:
+        raise measure.MeasureError(
+            f"the first window sees {table['code'][0]} fine units, not the preset {units}")
+
+    # counts run between points half an output period past the locked
+    # crossing, so a crossing that sits on the window centre is never counted twice
+    half_period = 0.5 / (N * FREF)
+    counts = measure.cycle_counts(t, LOCKED * tank, centres + half_period)
+    held = counts[-(LAST - 1):]
     late = np.flatnonzero(np.abs(errors) >= 2e-12)
     settle = int(late[-1] + 1) if len(late) else 0
+    vb_steps = np.abs(np.diff(table["vb"]))
+    expected_polarity = table["nearest"] > 0
+    polarity_errors = int(np.sum(table["polarity"] != expected_polarity))
+    usable = table["usable"] & (np.abs(errors) > 1e-12)
+    wrong_steps = int(np.sum(table["slow"][usable] != (errors[usable] > 0)))
 
     print(f"initial_error_ps = {errors[0] * 1e12:.3f}")
     print(f"lock_error_ps = {np.max(np.abs(errors[-LAST:])) * 1e12:.4f}")
-    print(f"slips = {int(np.sum(counts != N))}")
+    print(f"slips = {int(np.sum(held != N))}")
     print(f"settle_cycles = {settle}")
     print(f"window_ps = {np.median(widths) * 1e12:.2f}")
+    print(f"vb_step_mv = {np.max(vb_steps) * 1e3:.3f}")
+    print(f"polarity_errors = {polarity_errors}")
+    print(f"wrong_steps = {wrong_steps}")
     print(f"preset_coarse = {coarse}")
     print(f"preset_fine = {corrected:.4f}")
+    print(f"preset_fraction = {fraction:.4f}")
     print(f"drift_ps = {drift * 1e12:.3f}")
-    print(f"probe_beta = {-slope:.3f}")
+    print(f"probe_beta = {beta:.3f}")
+    print(f"lag_ppm = {lag_ppm + drift / TREF * 1e6:.0f}")
     print(f"unit_ppm = {unit_ppm:.2f}")
     for name, seconds in cpu.items():
         log(f"{name}: {seconds:.1f} CPU s")

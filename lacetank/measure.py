@@ -120,14 +120,20 @@ def period(t, v, level=0.0):
     return (rises[-1] - rises[0]) / (len(rises) - 1)
 
 
-def timing_errors(tank_t, tank_v, window_centres):
+def timing_errors(tank_t, tank_v, window_centres, locked=0):
     """Time from each window centre to the nearest tank zero crossing and its direction.
 
     The error is the crossing time minus the centre, so a positive error is a
-    late tank. Directions are +1 for rising and -1 for falling.
+    late tank. Directions are +1 for rising and -1 for falling. With locked
+    set to +1 or -1 only crossings of that direction count, so an error past
+    a quarter period is not folded onto the other crossing.
     """
+    if locked not in (-1, 0, 1):
+        raise MeasureError(f"locked must be -1, 0 or +1, not {locked!r}")
     centres = _centres(window_centres)
     times, directions = _all_crossings(tank_t, tank_v, 0.0)
+    if locked:
+        times, directions = times[directions == locked], directions[directions == locked]
     if len(times) < 2:
         raise MeasureError("the tank record has fewer than two zero crossings")
 
@@ -145,6 +151,33 @@ def timing_errors(tank_t, tank_v, window_centres):
     before = after - 1
     nearest = np.where(centres - times[before] <= times[after] - centres, before, after)
     return times[nearest] - centres, directions[nearest]
+
+
+def sample(t, v, instants):
+    """Signal linearly interpolated at each instant, which must lie inside the record."""
+    t, v = _record(t, v)
+    instants = _centres(instants)
+    if np.any(instants < t[0]) or np.any(instants > t[-1]):
+        raise MeasureError(
+            f"instants from {instants.min() * 1e9:.4f} to {instants.max() * 1e9:.4f} ns lie "
+            f"outside the record ({t[0] * 1e9:.4f} to {t[-1] * 1e9:.4f} ns)")
+    return np.interp(instants, t, v)
+
+
+def thermometer(t, lines, instants, threshold):
+    """Number of thermometer lines above threshold at each instant.
+
+    The lines must form a thermometer code (every high line below every low
+    one), otherwise the code applied to the bank is not a count of units.
+    """
+    if len(lines) == 0:
+        raise MeasureError("no code lines given")
+    high = np.array([sample(t, line, instants) > threshold for line in lines])
+    counts = high.sum(axis=0)
+    broken = np.flatnonzero(np.any(high != (np.arange(len(lines))[:, None] < counts), axis=0))
+    if len(broken):
+        raise MeasureError(f"the lines are not a thermometer code at instant {broken[0]}")
+    return counts
 
 
 def cycle_counts(tank_t, tank_v, window_centres):

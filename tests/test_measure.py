@@ -69,6 +69,39 @@ def test_swapped_edges():
     assert list(directions) == [-1, -1]
 
 
+def test_errors_against_the_locked_direction():
+    t, v = tank(delay=7e-12)
+    late = T_REF + 63e-12
+    errors, directions = measure.timing_errors(t, v, [late], locked=1)
+    assert abs(errors[0] + 56e-12) < BOUND and list(directions) == [1]
+    errors, _ = measure.timing_errors(t, v, [late])
+    assert abs(errors[0] - 44e-12) < BOUND
+    errors, directions = measure.timing_errors(t, -v, [late], locked=-1)
+    assert abs(errors[0] + 56e-12) < BOUND and list(directions) == [-1]
+    with pytest.raises(MeasureError, match="locked"):
+        measure.timing_errors(t, v, [late], locked=2)
+
+
+def test_sample():
+    t = np.linspace(0, 1e-9, 101)
+    assert measure.sample(t, 2 * t / 1e-9, [0.25e-9, 0.5e-9]) == pytest.approx([0.5, 1.0])
+    with pytest.raises(MeasureError, match="outside"):
+        measure.sample(t, t, [1.1e-9])
+
+
+def test_thermometer():
+    t = np.linspace(0, 2e-9, 201)
+    lines = [np.where(t < 1e-9, 1.2, 0.0) if k < 5 else np.where(t < 1e-9, 0.0, 0.0)
+             for k in range(8)]
+    lines[0] = np.full_like(t, 1.2)
+    assert list(measure.thermometer(t, lines, [0.5e-9, 1.5e-9], 0.6)) == [5, 1]
+    lines[6] = np.full_like(t, 1.2)
+    with pytest.raises(MeasureError, match="thermometer"):
+        measure.thermometer(t, lines, [0.5e-9], 0.6)
+    with pytest.raises(MeasureError, match="no code lines"):
+        measure.thermometer(t, [], [0.5e-9], 0.6)
+
+
 def test_cycle_counts():
     t, v = tank()
     counts = measure.cycle_counts(t, v, [T_REF, 2 * T_REF, 2.5 * T_REF])
