@@ -35,6 +35,9 @@ TANK_CELLS = ["bias", "coil", "vco", "share", "polarity", "cmlbuf", "cmldiv4"]
 WINDOW_CELLS = ["bias", "refsq", "pulsegen", "share"]
 
 INITIAL_ERROR = 30e-12
+# The probe starts early, so the pull of sharing spreads its errors even
+# when the preset is right, and drift and beta separate in the fit.
+PROBE_ERROR = -15e-12
 RESET_RELEASE = 0.1e-9
 SHARE_ON = 3.5e-9
 # The logic samples load on a clk_half edge, and the first one comes near
@@ -42,9 +45,11 @@ SHARE_ON = 3.5e-9
 LOAD_RELEASE = 5.5e-9
 RUN_LENGTH = 4
 PROBE_WINDOWS = 5
-PROBE_ATTEMPTS = 2
+PROBE_ATTEMPTS = 4
 PRESET_MARGIN = 2
-WINDOWS = int(os.environ.get("LACETANK_LOOP_WINDOWS", "26"))
+# a unit is about 40 ppm, which leaves a 1 ps error at beta 0.2
+PROBE_SETTLED = 0.75
+WINDOWS = int(os.environ.get("LACETANK_LOOP_WINDOWS", "36"))
 LAST = 16
 AMPLITUDE_DBM = 0.0
 WINDOW_NODE = "gate"
@@ -361,7 +366,14 @@ def crossing_step(t, tank, centre):
 
     before, period_before = predicted(-1.2e-9, -0.15e-9)
     after, _ = predicted(0.15e-9, 1.2e-9)
-    return after - before, period_before
+    return before - centre, after - before, period_before
+
+
+def mean_over(t, v, start, stop):
+    keep = (t >= start) & (t <= stop)
+    if np.count_nonzero(keep) < 10:
+        raise measure.MeasureError(f"too few samples from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    return float(np.trapezoid(v[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
 
 
 def window_table(raw, centres, errors, vdd, log):
@@ -380,8 +392,8 @@ def window_table(raw, centres, errors, vdd, log):
         dither=measure.sample(t, raw["v(fd)"], centres) > half,
         vb=measure.sample(t, raw["v(xlt.vb)"], centres - 0.3e-9),
         vt=measure.sample(t, raw["v(xlt.vt)"], centres - 0.3e-9),
-        taps=0.5 * (measure.sample(t, raw["v(xlt.tap_p)"], centres - 0.3e-9)
-                    + measure.sample(t, raw["v(xlt.tap_n)"], centres - 0.3e-9)),
+        taps=np.array([mean_over(t, 0.5 * (raw["v(xlt.tap_p)"] + raw["v(xlt.tap_n)"]),
+                                 c - 1.0e-9, c - 0.2e-9) for c in centres]),
         pclk=np.array([pclk[np.searchsorted(pclk, c)] - c if np.searchsorted(pclk, c) < len(pclk)
                        else np.nan for c in centres]),
         polarity=measure.sample(t, raw["v(xlt.pol)"], centres + 2.0e-9) > half,
@@ -400,17 +412,14 @@ def window_table(raw, centres, errors, vdd, log):
     table["residue"] = np.array(residue)
     table["slow"] = np.array(decision) ^ table["polarity"]
     table["usable"] = usable
-    steps, periods = [], []
-    for c in centres:
-        step_, period_ = crossing_step(t, tank, c)
-        steps.append(step_)
-        periods.append(period_)
-    table["step"] = np.array(steps)
-    table["ppm"] = (np.array(periods) * N * FREF - 1) * 1e6
-    log("window  error ps  dir  period ppm  step ps  code  fd  vb mV  vt-vb mV  taps mV"
+    free, steps, periods = np.array([crossing_step(t, tank, c) for c in centres]).T
+    table["free"] = free
+    table["step"] = steps
+    table["ppm"] = (periods * N * FREF - 1) * 1e6
+    log("window  free ps  error ps  dir  period ppm  step ps  code  fd  vb mV  vt-vb mV  taps mV"
         "  pclk ps  residue mV  pol  slow")
     for k, c in enumerate(centres):
-        log(f"{k:6d}  {errors[k] * 1e12:+8.2f}  {'r' if nearest[k] > 0 else 'f':>3}  "
+        log(f"{k:6d}  {table['free'][k] * 1e12:+7.2f}  {errors[k] * 1e12:+8.2f}  {'r' if nearest[k] > 0 else 'f':>3}  "
             f"{table['ppm'][k]:+10.0f}  {table['step'][k] * 1e12:+7.2f}  {table['code'][k]:4d}  "
             f"{int(table['dither'][k]):2d}  {table['vb'][k] * 1e3:5.1f}  "
             f"{(table['vt'][k] - table['vb'][k]) * 1e3:+8.2f}  {table['taps'][k] * 1e3:7.1f}  "
@@ -421,8 +430,7 @@ def window_table(raw, centres, errors, vdd, log):
 
 
 def first_window(blocks, vdd, vcc, coarse, preset, probe, folder, cpu, name):
-    """First window against the free-running tank, and the reference delay
-    that puts it the initial error after a rising crossing."""
+    """First window and the free-running tank's rising crossings before it."""
     stop = SHARE_ON + 0.75 * TREF
     raw = spice.run(loop_deck("lace-tank first window", blocks, vdd, vcc, coarse, preset, 0.0,
                               stop, [probe], folder), name, folder=folder)
@@ -433,8 +441,13 @@ def first_window(blocks, vdd, vcc, coarse, preset, probe, folder, cpu, name):
                                    "the end of its run")
     rising = tank_crossings(raw, "xlt.", first - 2.5e-9, first - 0.05e-9)
     period, intercept = np.polyfit(np.arange(len(rising)), rising, 1)
-    k = np.ceil((first + INITIAL_ERROR - intercept) / period)
-    return first, intercept + k * period - INITIAL_ERROR - first
+    return first, period, intercept
+
+
+def delay_for(first, period, intercept, error, crossing_shift=0.0):
+    """Reference delay that puts the first window the error ahead of a rising crossing."""
+    k = np.ceil((first + error - intercept - crossing_shift) / period)
+    return intercept + crossing_shift + k * period - error - first
 
 
 def build_logic(folder):
@@ -478,12 +491,15 @@ def main():
     # corrected by it. A correction beyond the band moves the band first.
     for attempt in range(PROBE_ATTEMPTS):
         preset = round(preset * 16) / 16
-        first, delay = first_window(blocks, vdd, vcc, coarse, preset, probe, folder, cpu,
-                                    f"first{attempt}")
+        free_run = first_window(blocks, vdd, vcc, coarse, preset, probe, folder, cpu,
+                                f"first{attempt}")
+        first = free_run[0]
+        delay = delay_for(*free_run, PROBE_ERROR)
         stop = first + delay + (PROBE_WINDOWS - 0.6) * TREF
         raw = spice.run(loop_deck("lace-tank drift probe", blocks, vdd, vcc, coarse, preset,
-                                  delay, stop, [probe, "v(half)"], folder), f"probe{attempt}",
-                        folder=folder)
+                                  delay, stop, [probe, "v(half)", "v(xlt.vb)", "v(xlt.vt)",
+                                                "v(xlt.tap_p)", "v(xlt.tap_n)"], folder),
+                        f"probe{attempt}", folder=folder)
         cpu["probe"] += raw.cpu_seconds
         t, _, centres, _, errors = windows(raw, probe, vdd)
         loaded = measure.crossings(t, raw["v(half)"], vdd / 2, "rising")
@@ -496,24 +512,25 @@ def main():
             + f" ps, beta {beta:.3f}, drift {drift * 1e12:+.3f} ps a cycle, "
             f"fit residual {residual * 1e12:.3f} ps")
         corrected = preset - drift / TREF / (unit_ppm * 1e-6)
-        if PRESET_MARGIN <= corrected <= 63 - PRESET_MARGIN:
-            break
         lag_ppm += drift / TREF * 1e6
+        if abs(corrected - preset) <= PROBE_SETTLED:
+            break
+        if PRESET_MARGIN <= corrected <= 63 - PRESET_MARGIN:
+            preset = corrected
+            continue
         log(f"corrected preset {corrected:.3f} leaves the band, lag now {lag_ppm:.0f} ppm")
         coarse, preset, unit_ppm, seconds = choose_codes(blocks, vdd, vcc, folder, log,
                                                          lag_ppm, coarse)
         cpu["oscillator"] += seconds
     else:
-        raise measure.MeasureError(f"no band holds the corrected preset after {PROBE_ATTEMPTS} "
-                                   "probes")
+        raise measure.MeasureError(f"the preset still moved by more than {PROBE_SETTLED} units "
+                                   f"after {PROBE_ATTEMPTS} probes")
     corrected = round(corrected * 16) / 16
     log(f"preset {preset:.4f} -> {corrected:.4f}")
 
-    # The new preset, from its load to the first window, moves the crossing.
-    # The probe's own first error places the main run, because the window
-    # already pulls the crossing that it measures.
-    crossing_shift = (corrected - preset) * unit_ppm * 1e-6 * (centres[0] - loaded[0])
-    delay = delay + (errors[0] + crossing_shift - INITIAL_ERROR) % (1 / (N * FREF))
+    # the new preset, from its load to the first window, moves the crossing
+    crossing_shift = (corrected - preset) * unit_ppm * 1e-6 * (first - loaded[0])
+    delay = delay_for(*free_run, INITIAL_ERROR, crossing_shift)
     stop = first + delay + (WINDOWS - 0.6) * TREF
     raw = spice.run(loop_deck("lace-tank closed loop", blocks, vdd, vcc, coarse, corrected,
                               delay, stop, [probe, "v(div)", "v(half)"] + DEBUG_SAVES, folder),
@@ -544,7 +561,7 @@ def main():
     usable = table["usable"] & (np.abs(errors) > 1e-12)
     wrong_steps = int(np.sum(table["slow"][usable] != (errors[usable] > 0)))
 
-    print(f"initial_error_ps = {errors[0] * 1e12:.3f}")
+    print(f"initial_error_ps = {table['free'][0] * 1e12:.3f}")
     print(f"lock_error_ps = {np.max(np.abs(errors[-LAST:])) * 1e12:.4f}")
     print(f"slips = {int(np.sum(held != N))}")
     print(f"settle_cycles = {settle}")
@@ -557,7 +574,7 @@ def main():
     print(f"preset_fraction = {fraction:.4f}")
     print(f"drift_ps = {drift * 1e12:.3f}")
     print(f"probe_beta = {beta:.3f}")
-    print(f"lag_ppm = {lag_ppm + drift / TREF * 1e6:.0f}")
+    print(f"lag_ppm = {lag_ppm:.0f}")
     print(f"unit_ppm = {unit_ppm:.2f}")
     for name, seconds in cpu.items():
         log(f"{name}: {seconds:.1f} CPU s")
