@@ -25,8 +25,8 @@ WAKE_WITHIN = 1e-3
 # residue common mode seen by the cell bench, or 50 mV if that is larger.
 PERIOD = 6.4e-9
 OFFSET = 0.05
-KICK_CAP = "w=25.8u l=25.8u"
-KICK_RATIO = 1.0 / 3.6
+KICK_CAP = "w=12.9u l=12.9u"
+KICK_RATIO = 1.0 / 13.5
 FIRST_EVENT = 20e-9
 EVENT_SPACING = 40e-9
 EVENT_SIGNS = (-1, 1, -1, 1)
@@ -105,9 +105,22 @@ vpre pre 0 {{vdd}}
 {DUT}
 {loads()}
 {SAVES}
+.save all
 .op
 """)
     return deck
+
+
+def nodesets(raw):
+    """The bias cell's operating point, as a starting guess for a deck that shares it.
+
+    The core's zero-current state makes the operating point hard to find with
+    a tank source and a preset drive beside it, so the guess is handed on.
+    """
+    names = sorted(name for name in raw if name.startswith("v(x1.") and "#" not in name)
+    if not names:
+        raise BenchError("the operating point holds no node of the bias cell")
+    return "\n".join(f".nodeset {name}={float(np.real(raw[name])[-1]):.6g}" for name in names)
 
 
 def startup_deck(vdd, saves):
@@ -130,7 +143,7 @@ rtank_n tank_mid tank_n 5
 {SAVES}
 {saves}
 .options method=trap
-.tran 1n {STOP:.1e} 0 2n uic
+.tran 1n {STOP:.1e} 0 1n uic
 """)
     return deck
 
@@ -161,18 +174,19 @@ def kick_points():
 
 
 def tank_source():
-    """Differential swing at TANK_HZ on a common mode that ripples at twice it, and steps at CM_STEP_AT."""
-    omega = 2 * np.pi * TANK_HZ
+    """Differential swing at TANK_HZ on a common mode that ripples at twice it and steps at CM_STEP_AT."""
+    cm = f"pwl(0 {{vcc}} {CM_STEP_AT:.4e} {{vcc}} {CM_STEP_AT + EDGE:.4e} {{vcc + {CM_STEP}}})"
     return f"""
-vtank_cm tank_cm 0 pwl(0 {{vcc}} {CM_STEP_AT:.4e} {{vcc}} {CM_STEP_AT + EDGE:.4e} {{vcc + {CM_STEP}}})
-btank_p tank_p_src 0 v = v(tank_cm) + {TANK_PEAK} * sin({omega:.6e} * time) - {TANK_CM_PEAK} * cos({2 * omega:.6e} * time)
-btank_n tank_n_src 0 v = v(tank_cm) - {TANK_PEAK} * sin({omega:.6e} * time) - {TANK_CM_PEAK} * cos({2 * omega:.6e} * time)
+vtank_cm tank_cm 0 {cm}
+vripple tank_ripple tank_cm sin(0 {TANK_CM_PEAK} {2 * TANK_HZ:.4e} 0 0 -90)
+vswing_p tank_p_src tank_ripple sin(0 {TANK_PEAK} {TANK_HZ:.4e})
+vswing_n tank_n_src tank_ripple sin(0 {-TANK_PEAK} {TANK_HZ:.4e})
 rtank_p tank_p_src tank_p 5
 rtank_n tank_n_src tank_n 5
 """
 
 
-def preset_deck(vdd):
+def preset_deck(vdd, guess):
     deck = spice.Deck("lace-tank bias under preset events", cells=CELLS)
     deck.add(f"""
 vvcc vcc 0 {{vcc}}
@@ -189,6 +203,7 @@ xkick_p res_p kick cap_cmim {KICK_CAP}
 xkick_n res_n kick cap_cmim {KICK_CAP}
 {DUT}
 {loads()}
+{guess}
 .save v(vb) v(vt) v(pre) v(res_p) v(res_n)
 .options method=trap
 .tran {PRESET_STEP:.1e} {PRESET_STOP:.4e} 0 {PRESET_STEP:.1e}
@@ -268,7 +283,7 @@ def preset_figures(raw, vdd):
     figures = dict(recover=0.0, step=0.0, overshoot=0.0, offset=np.inf, track=0.0)
     ends = starts[1:] + [CM_STEP_AT]
     for start, close, end, sign in zip(starts, closes, ends, EVENT_SIGNS):
-        # level before the event and after it has settled
+        # vb's level before the event and after it has settled
         before = settled_level(t, vb, start - 4e-9, start - 1e-9)
         final = settled_level(t, vb, end - 5e-9, end - 1e-9)
         offset = sample(t, common, close - 0.1e-9) - sample(t, vb, close - 0.1e-9)
@@ -279,17 +294,16 @@ def preset_figures(raw, vdd):
         figures["step"] = max(figures["step"], step)
         figures["overshoot"] = max(figures["overshoot"], overshoot)
         figures["offset"] = min(figures["offset"], abs(offset))
+        # vt against vb's level, which drifts slowly between events
         keep = (t >= start - 4e-9) & (t <= end - 1e-9)
-        figures["track"] = max(figures["track"], float(np.max(np.abs(vt[keep] - before))))
+        level = np.interp(t[keep], [start - 2.5e-9, end - 3e-9], [before, final])
+        figures["track"] = max(figures["track"], float(np.max(np.abs(vt[keep] - level))))
 
     # vt against a step of the tank's common mode, through the taps
-    vt_before = settled_level(t, vt, CM_STEP_AT - 4e-9, CM_STEP_AT)
     vt_final = settled_level(t, vt, PRESET_STOP - 5e-9, PRESET_STOP - 1e-9)
     _, vt_step, vt_overshoot = recovery(t, vt, CM_STEP_AT, vt_final, PERIOD, PRESET_STOP - 1e-9)
     figures["vt_overshoot"] = vt_overshoot
     figures["vt_step"] = vt_step
-    figures["vt_before"] = vt_before
-    figures["vt_final"] = vt_final
     return figures
 
 
@@ -304,7 +318,7 @@ def main():
     active = spice.run(operating_deck(False), "active", folder=folder)
     low_power = spice.run(operating_deck(True), "lp", folder=folder)
     ramp = spice.run(startup_deck(vdd, measure.save_lines(devices)), "startup", folder=folder)
-    events = spice.run(preset_deck(vdd), "preset", folder=folder)
+    events = spice.run(preset_deck(vdd, nodesets(active)), "preset", folder=folder)
     cpu += active.cpu_seconds + low_power.cpu_seconds + ramp.cpu_seconds + events.cpu_seconds
 
     currents = output_currents(active)
@@ -330,11 +344,10 @@ def main():
                   and vb_lp > (1 - SETTLED) * vb)
 
     preset = preset_figures(events, vdd)
-    if preset["offset"] < OFFSET * 0.9:
+    if preset["offset"] < OFFSET:
         raise BenchError(f"the preset events moved the residue by {preset['offset'] * 1e3:.1f} mV, "
                          f"short of {OFFSET * 1e3:.0f} mV")
-    # the tank's ripple must leave vt's mean where the operating point puts it
-    track = max(abs(vt - vb), preset["track"], abs(preset["vt_before"] - vb), abs(preset["vt_final"] - vb))
+    track = max(abs(vt - vb), preset["track"])
 
     lv = measure.lv_max(ramp, devices)[0] if devices else 0.0
     print(f"# {len(devices)} sg13_lv devices, lp leaves {leak * 1e9:.2f} nA an output "

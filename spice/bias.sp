@@ -35,35 +35,54 @@ xmvco ib_vco drive vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4
 xmdiv ib_div drive vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4
 xmbuf ib_buf drive vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4
 
-* bias kept in lp, on vcc so that it does not load core
+* follower bias lines
+* The followers draw their bias from vcc rather than core, because the
+* drop of xmcore sets the output currents.
 xmhold hold gate core vcc sg13_hv_pmos w=20u l=1u ng=2  ; 5 uA
 xnhold hold hold vss vss sg13_hv_nmos w=2u l=1u
-xnkeep keep hold vss vss sg13_hv_nmos w=2u l=1u
-xmkeep keep keep vcc vcc sg13_hv_pmos w=2u l=0.5u  ; 2.5 uA/um, as the drive line
+xnkeep keep hold vss vss sg13_hv_nmos w=2u l=1u  ; 5 uA
+xmkeep keep keep vcc vcc sg13_hv_pmos w=5u l=0.5u  ; 1 uA/um leaves the mirrors saturated at ss
+xckeep keep vcc cap_cmim w=18u l=18u  ; 0.5 pF
+
+* follower bias added outside lp
+* The switch feeds the diode and its mirrors alike, so its drop cancels.
+xnboost boost hold vss vss sg13_hv_nmos w=4u l=1u  ; 10 uA
+xmboostsw boosted lp vcc vcc sg13_hv_pmos w=120u l=0.45u ng=12  ; 20 mV at 210 uA
+xmboost boost boost boosted vcc sg13_hv_pmos w=10u l=0.5u
+xcboost boost boosted cap_cmim w=18u l=18u  ; 0.5 pF
 
 * preset level reference
-* The replica runs at the followers' current density, so both outputs sit
-* at the level across xrlevel, about 0.35 V.
-xmlevel replica gate core vcc sg13_hv_pmos w=40u l=1u ng=4  ; 10 uA
-xnreplica replica replica level vss sg13_hv_nmos w=4u l=0.5u  ; a tenth of a follower
-xrlevel level vss vss rppd w=0.5u l=68.5u  ; 35 kohm
-xcreplica replica vss cap_cmim w=51.6u l=51.6u  ; 4 pF, holds the follower gates against a kick on vb
+* The replica sits near the follower's current density, so vb comes out
+* close to the level across xrblevel.
+xmblevel breplica gate core vcc sg13_hv_pmos w=30u l=1u ng=3  ; 10 uA
+xnbreplica breplica breplica blevel vss sg13_hv_nmos w=4u l=0.45u
+xrblevel blevel vss vss rppd w=0.5u l=96u  ; 48 kohm, vb at 0.35 V
+xcblevel blevel vss cap_cmim w=44.7u l=44.7u  ; 4 pF, soaks up the kick of a preset through xnbfollow
+xcbreplica breplica vss cap_cmim w=36.5u l=36.5u  ; 1 pF
 
 * preset level follower
-* A flipped follower: xnbfollow carries a fixed current, so vb follows the
-* replica, and its drain current change is mirrored four times into xnbsink.
-xmbbias bx drive vcc vcc sg13_hv_pmos w=36u l=0.5u ng=4  ; 90 uA, off in lp
-xmbbiaslp bx keep vcc vcc sg13_hv_pmos w=16u l=0.5u ng=2  ; 40 uA
-xnbfollow bx replica vb vss sg13_hv_nmos w=40u l=0.5u ng=4  ; 104 uA
-xnbdiode bx bx vss vss sg13_hv_nmos w=4u l=0.45u  ; 26 uA, sets the pole at bx well above the loop bandwidth
-xnbsink vb bx vss vss sg13_hv_nmos w=16u l=0.45u ng=4  ; loop gain of 4
+* A flipped follower. xnbfollow carries a fixed current, so vb follows
+* breplica, and any load current is mirrored eight times into xnbsink. The
+* cascode keeps the swing of bx off the shared bias lines.
+xmbbias bc boost boosted vcc sg13_hv_pmos w=100u l=0.5u ng=10  ; 100 uA
+xmbbiaslp bc keep vcc vcc sg13_hv_pmos w=30u l=0.5u ng=3  ; 30 uA, all that is left in lp
+xmbcasc bx vss bc vcc sg13_hv_pmos w=20u l=0.45u ng=2  ; bc near 1 V, leaves bx room at every corner
+xnbfollow bx breplica vb vss sg13_hv_nmos w=60u l=0.45u ng=6  ; 115 uA, weak inversion for gm
+xnbdiode bx bx vss vss sg13_hv_nmos w=2u l=0.45u  ; 15 uA, keeps the pole at bx above 1 GHz
+xnbsink vb bx vss vss sg13_hv_nmos w=16u l=0.45u ng=4  ; loop gain of 8, 1.3 ns from a preset at ss
 
-* tap bias follower, a copy on its own node
-xmtbias tx drive vcc vcc sg13_hv_pmos w=36u l=0.5u ng=4
-xmtbiaslp tx keep vcc vcc sg13_hv_pmos w=16u l=0.5u ng=2
-xntfollow tx replica vt vss sg13_hv_nmos w=40u l=0.5u ng=4
-xntdiode tx tx vss vss sg13_hv_nmos w=4u l=0.45u
+* tap bias, a copy of the preset level and its follower on their own nodes
+xmtlevel treplica gate core vcc sg13_hv_pmos w=30u l=1u ng=3
+xntreplica treplica treplica tlevel vss sg13_hv_nmos w=4u l=0.45u
+xrtlevel tlevel vss vss rppd w=0.5u l=96u
+xctlevel tlevel vss cap_cmim w=44.7u l=44.7u
+xctreplica treplica vss cap_cmim w=36.5u l=36.5u
+xmtbias tc boost boosted vcc sg13_hv_pmos w=100u l=0.5u ng=10
+xmtbiaslp tc keep vcc vcc sg13_hv_pmos w=30u l=0.5u ng=3
+xmtcasc tx vss tc vcc sg13_hv_pmos w=20u l=0.45u ng=2
+xntfollow tx treplica vt vss sg13_hv_nmos w=60u l=0.45u ng=6
+xntdiode tx tx vss vss sg13_hv_nmos w=2u l=0.45u
 xntsink vt tx vss vss sg13_hv_nmos w=16u l=0.45u ng=4
-xcvt vt vss cap_cmim w=57.7u l=57.7u  ; 5 pF, gives vt the damping that the preset capacitors give vb
+xcvt vt vss cap_cmim w=57.7u l=57.7u  ; 5 pF, damps vt as the preset capacitors damp vb
 
 .ends bias
