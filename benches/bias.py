@@ -279,6 +279,9 @@ def preset_figures(raw, vdd):
     starts = event_times()
     if len(closes) != len(starts):
         raise BenchError(f"{len(closes)} preset closings for {len(starts)} events")
+    for start, close in zip(starts, closes):
+        if not start + PRESET_OPEN / 2 < close < start + PRESET_OPEN + 1e-9:
+            raise BenchError(f"the preset opened at {start * 1e9:.1f} ns closes at {close * 1e9:.3f} ns")
 
     figures = dict(recover=0.0, step=0.0, overshoot=0.0, offset=np.inf, track=0.0)
     ends = starts[1:] + [CM_STEP_AT]

@@ -57,7 +57,7 @@ xcboost boost boosted cap_cmim w=18u l=18u  ; 0.5 pF
 xmblevel breplica gate core vcc sg13_hv_pmos w=30u l=1u ng=3  ; 10 uA
 xnbreplica breplica breplica blevel vss sg13_hv_nmos w=4u l=0.45u
 xrblevel blevel vss vss rppd w=0.5u l=96u  ; 48 kohm, vb at 0.35 V
-xcblevel blevel vss cap_cmim w=44.7u l=44.7u  ; 4 pF, soaks up the kick of a preset through xnbfollow
+xcblevel blevel vss cap_cmim w=36.5u l=36.5u  ; 4 pF, soaks up the kick of a preset through xnbfollow
 xcbreplica breplica vss cap_cmim w=36.5u l=36.5u  ; 1 pF
 
 * preset level follower
@@ -75,7 +75,7 @@ xnbsink vb bx vss vss sg13_hv_nmos w=16u l=0.45u ng=4  ; loop gain of 8, 1.3 ns 
 xmtlevel treplica gate core vcc sg13_hv_pmos w=30u l=1u ng=3
 xntreplica treplica treplica tlevel vss sg13_hv_nmos w=4u l=0.45u
 xrtlevel tlevel vss vss rppd w=0.5u l=96u
-xctlevel tlevel vss cap_cmim w=44.7u l=44.7u
+xctlevel tlevel vss cap_cmim w=36.5u l=36.5u
 xctreplica treplica vss cap_cmim w=36.5u l=36.5u
 xmtbias tc boost boosted vcc sg13_hv_pmos w=100u l=0.5u ng=10
 xmtbiaslp tc keep vcc vcc sg13_hv_pmos w=30u l=0.5u ng=3
