@@ -52,24 +52,25 @@ xmboost boost boost boosted vcc sg13_hv_pmos w=10u l=0.5u
 xcboost boost boosted cap_cmim w=18u l=18u  ; 0.5 pF
 
 * preset level reference
-* The replica sits near the follower's current density, so vb comes out
-* close to the level across xrblevel.
-xmblevel breplica gate core vcc sg13_hv_pmos w=30u l=1u ng=3  ; 10 uA
-xnbreplica breplica breplica blevel vss sg13_hv_nmos w=4u l=0.45u
+* The replica runs at the follower's current density, so vb comes out at
+* the level across xrblevel, a ptat current on rppd that stays flat over
+* temperature.
+xmblevel breplica gate core vcc sg13_hv_pmos w=30u l=1u ng=3  ; 7.5 uA, with xmtlevel and xmhold brings core back to 60 uA
+xnbreplica breplica breplica blevel vss sg13_hv_nmos w=4u l=0.45u  ; 1.9 uA/um, as xnbfollow
 xrblevel blevel vss vss rppd w=0.5u l=96u  ; 48 kohm, vb at 0.35 V
-xcblevel blevel vss cap_cmim w=36.5u l=36.5u  ; 4 pF, soaks up the kick of a preset through xnbfollow
-xcbreplica breplica vss cap_cmim w=36.5u l=36.5u  ; 1 pF
+xcblevel blevel vss cap_cmim w=36.5u l=36.5u  ; 2 pF, 96 ns with xrblevel, short enough for start-up
+xcbreplica breplica vss cap_cmim w=36.5u l=36.5u  ; 2 pF, takes the kick of a preset through the gate of xnbfollow
 
 * preset level follower
-* A flipped follower. xnbfollow carries a fixed current, so vb follows
-* breplica, and any load current is mirrored eight times into xnbsink. The
-* cascode keeps the swing of bx off the shared bias lines.
+* A flipped follower. xnbfollow carries a nearly fixed current, so vb
+* follows breplica, and a change of that current is mirrored eight times into
+* xnbsink. The cascode keeps the swing of bx off the shared bias lines.
 xmbbias bc boost boosted vcc sg13_hv_pmos w=100u l=0.5u ng=10  ; 100 uA
 xmbbiaslp bc keep vcc vcc sg13_hv_pmos w=30u l=0.5u ng=3  ; 30 uA, all that is left in lp
-xmbcasc bx vss bc vcc sg13_hv_pmos w=20u l=0.45u ng=2  ; bc near 1 V, leaves bx room at every corner
-xnbfollow bx breplica vb vss sg13_hv_nmos w=60u l=0.45u ng=6  ; 115 uA, weak inversion for gm
-xnbdiode bx bx vss vss sg13_hv_nmos w=2u l=0.45u  ; 15 uA, keeps the pole at bx above 1 GHz
-xnbsink vb bx vss vss sg13_hv_nmos w=16u l=0.45u ng=4  ; loop gain of 8, 1.3 ns from a preset at ss
+xmbcasc bx vss bc vcc sg13_hv_pmos w=20u l=0.45u ng=2  ; gate on vss, bc moves 15 times less than bx
+xnbfollow bx breplica vb vss sg13_hv_nmos w=60u l=0.45u ng=6  ; 115 uA, near weak inversion for the most gm
+xnbdiode bx bx vss vss sg13_hv_nmos w=2u l=0.45u  ; 15 uA, a ninth of the bias
+xnbsink vb bx vss vss sg13_hv_nmos w=16u l=0.45u ng=4  ; loop gain of 8, under 2% overshoot into the cell at every corner
 
 * tap bias, a copy of the preset level and its follower on their own nodes
 xmtlevel treplica gate core vcc sg13_hv_pmos w=30u l=1u ng=3
@@ -83,6 +84,6 @@ xmtcasc tx vss tc vcc sg13_hv_pmos w=20u l=0.45u ng=2
 xntfollow tx treplica vt vss sg13_hv_nmos w=60u l=0.45u ng=6
 xntdiode tx tx vss vss sg13_hv_nmos w=2u l=0.45u
 xntsink vt tx vss vss sg13_hv_nmos w=16u l=0.45u ng=4
-xcvt vt vss cap_cmim w=57.7u l=57.7u  ; 5 pF, damps vt as the preset capacitors damp vb
+xcvt vt vss cap_cmim w=57.7u l=57.7u  ; 5 pF, loads vt about as the preset capacitors load vb
 
 .ends bias
