@@ -45,11 +45,13 @@ xmkeep keep keep vcc vcc sg13_hv_pmos w=5u l=0.5u  ; 1 uA/um leaves the mirrors 
 xckeep keep vcc cap_cmim w=18u l=18u  ; 0.5 pF
 
 * follower bias added outside lp
-* The switch feeds the diode and its mirrors alike, so its drop cancels.
+* The diode stays biased in lp, so that wake-up only has to close the switch.
+* Its own always-on copy of the switch matches the drop that the mirrors see.
 xnboost boost hold vss vss sg13_hv_nmos w=4u l=1u  ; 10 uA
-xmboostsw boosted lp vcc vcc sg13_hv_pmos w=120u l=0.45u ng=12  ; 20 mV at 210 uA
-xmboost boost boost boosted vcc sg13_hv_pmos w=10u l=0.5u
-xcboost boost boosted cap_cmim w=18u l=18u  ; 0.5 pF
+xmboostdrop boostsupply vss vcc vcc sg13_hv_pmos w=6u l=0.45u  ; the switch's current density
+xmboost boost boost boostsupply vcc sg13_hv_pmos w=10u l=0.5u
+xcboost boost vcc cap_cmim w=18u l=18u  ; 0.5 pF
+xmboostsw boosted lp vcc vcc sg13_hv_pmos w=120u l=0.45u ng=12  ; 20 mV at 200 uA
 
 * preset level reference
 * The replica runs at the follower's current density, so vb comes out at
