@@ -92,7 +92,7 @@ SAVES = (".save i(vvcc) i(vvdd) v(vb) v(vt) v(vcc) "
          + " ".join(f"i(vsense_{name})" for name in OUTPUTS))
 
 
-def operating_deck(lp):
+def operating_deck(lp, guess=""):
     deck = spice.Deck(f"lace-tank bias operating point, lp {int(lp)}", cells=CELLS)
     deck.add(f"""
 vvcc vcc 0 {{vcc}}
@@ -106,24 +106,33 @@ vpre pre 0 {{vdd}}
 {loads()}
 {SAVES}
 .save all
+{guess}
 .op
 """)
     return deck
 
 
-def nodesets(raw):
-    """The bias cell's operating point, as a starting guess for a deck that shares it.
+def nodesets(raw, at=None):
+    """The state of a run at time at, or of an operating point, as a starting guess.
 
     The core's zero-current state makes the operating point hard to find with
-    a tank source and a preset drive beside it, so the guess is handed on.
+    the charge-sharing cell beside it. Without a guess ss at -40 C fails, and
+    with a guess on the bias cell alone it settles in a state that no
+    transient reaches, so every node is handed on.
     """
-    names = sorted(name for name in raw if name.startswith("v(x1.") and "#" not in name)
-    if not names:
-        raise BenchError("the operating point holds no node of the bias cell")
-    return "\n".join(f".nodeset {name}={float(np.real(raw[name])[-1]):.6g}" for name in names)
+    names = sorted(name for name in raw if name.startswith("v(") and "#" not in name)
+    if not any(name.startswith("v(x1.") for name in names):
+        raise BenchError("the run holds no node of the bias cell")
+    index = -1
+    if at is not None:
+        t = np.asarray(raw["time"])
+        if not t[0] <= at <= t[-1]:
+            raise BenchError(f"no state at {at * 1e9:.1f} ns")
+        index = int(np.searchsorted(t, at))
+    return "\n".join(f".nodeset {name}={float(np.real(raw[name])[index]):.6g}" for name in names)
 
 
-def startup_deck(vdd, saves):
+def startup_deck(vdd):
     # every node starts at 0 V and both supplies ramp together
     lp_points = (f"0 0 {LP_ON:.4e} 0 {LP_ON + 20e-12:.4e} {vdd} "
                  f"{LP_OFF:.4e} {vdd} {LP_OFF + 20e-12:.4e} 0")
@@ -140,8 +149,7 @@ rtank_p tank_mid tank_p 5
 rtank_n tank_mid tank_n 5
 {DUT}
 {loads()}
-{SAVES}
-{saves}
+.save all
 .options method=trap
 .tran 1n {STOP:.1e} 0 1n uic
 """)
@@ -318,9 +326,10 @@ def main():
 
     devices = measure.lv_devices(netlist_text() + DUT, ["x1"])
 
-    active = spice.run(operating_deck(False), "active", folder=folder)
-    low_power = spice.run(operating_deck(True), "lp", folder=folder)
-    ramp = spice.run(startup_deck(vdd, measure.save_lines(devices)), "startup", folder=folder)
+    # the start-up run gives each operating point its starting guess
+    ramp = spice.run(startup_deck(vdd), "startup", folder=folder)
+    active = spice.run(operating_deck(False, nodesets(ramp, LP_ON - 0.1e-6)), "active", folder=folder)
+    low_power = spice.run(operating_deck(True, nodesets(ramp, LP_OFF - 0.1e-6)), "lp", folder=folder)
     events = spice.run(preset_deck(vdd, nodesets(active)), "preset", folder=folder)
     cpu += active.cpu_seconds + low_power.cpu_seconds + ramp.cpu_seconds + events.cpu_seconds
 

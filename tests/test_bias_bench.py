@@ -153,11 +153,25 @@ def test_preset_figures_missing_vector_fails():
 
 # starting guess
 
-def test_nodesets_takes_only_bias_nodes():
-    raw = spice.Raw({"v(x1.gate)": np.array([0.7123456]), "v(x1.base)": np.array([0.8]),
-                     "v(vb)": np.array([0.35]), "v(q.x1.xq1.qnpn13g2#collci)": np.array([0.1])})
+def test_nodesets_of_an_operating_point():
+    raw = spice.Raw({"v(x1.gate)": np.array([0.7123456]), "v(vb)": np.array([0.35]),
+                     "i(vvcc)": np.array([-1e-3]), "v(q.x1.xq1.qnpn13g2#collci)": np.array([0.1])})
     lines = bias.nodesets(raw).splitlines()
-    assert lines == [".nodeset v(x1.base)=0.8", ".nodeset v(x1.gate)=0.712346"]
+    assert lines == [".nodeset v(vb)=0.35", ".nodeset v(x1.gate)=0.712346"]
+
+
+def test_nodesets_at_a_time_of_a_run():
+    t = np.linspace(0, 1e-6, 101)
+    raw = spice.Raw({"time": t, "v(x1.gate)": t * 1e6, "v(vb)": 0.35 - t * 1e5})
+    lines = bias.nodesets(raw, 0.3e-6).splitlines()
+    assert lines == [".nodeset v(vb)=0.32", ".nodeset v(x1.gate)=0.3"]
+
+
+def test_nodesets_outside_the_run_fails():
+    t = np.linspace(0, 1e-6, 101)
+    raw = spice.Raw({"time": t, "v(x1.gate)": t})
+    with pytest.raises(bias.BenchError):
+        bias.nodesets(raw, 2e-6)
 
 
 def test_nodesets_without_the_cell_fails():
