@@ -25,11 +25,9 @@ WAKE_WITHIN = 1e-3
 # residue common mode seen by the cell bench, or 50 mV if that is larger.
 PERIOD = 6.4e-9
 OFFSET = 0.05
-KICK_CAP = "w=12.9u l=12.9u"
-KICK_RATIO = 1.0 / 13.5
 FIRST_EVENT = 20e-9
-EVENT_SPACING = 40e-9
-EVENT_SIGNS = (-1, 1, -1, 1)
+EVENT_SPACING = 32e-9
+EVENT_SIGNS = (-1, 1)
 PRESET_OPEN = 1.8e-9
 KICK_AFTER = 0.5e-9
 EDGE = 50e-12
@@ -37,6 +35,11 @@ CM_STEP = 0.1
 CM_STEP_AT = FIRST_EVENT + len(EVENT_SIGNS) * EVENT_SPACING
 PRESET_STOP = CM_STEP_AT + EVENT_SPACING
 PRESET_STEP = 6e-12
+
+# kick capacitor of 0.25 pF, and its share of a step against the preset
+# capacitor, kept a little low so that the residue moves at least OFFSET
+KICK_CAP = "w=12.9u l=12.9u"
+KICK_RATIO = 1.0 / 13.5
 
 # stand-in tank: differential swing a side, and its common mode at twice the frequency
 TANK_HZ = 5e9
@@ -151,6 +154,7 @@ rtank_n tank_mid tank_n 5
 {loads()}
 .save all
 .options method=trap
+* a 2 ns step lost the start-up at ss to a timestep failure in the npn loads
 .tran 1n {STOP:.1e} 0 1n uic
 """)
     return deck

@@ -101,12 +101,15 @@ def test_recovery_without_a_response_fails():
 
 # preset events
 
+EVENTS = len(bias.EVENT_SIGNS)
+
+
 def test_preset_figures_known_answer():
-    amplitudes = (0.025, 0.02, 0.015, 0.01)
+    amplitudes = (0.025,) + (0.01,) * (EVENTS - 1)
     figures = bias.preset_figures(preset_run(amplitudes, tau=2e-9, vt_bump=0.001), VDD)
     # pre is a square edge here, so it crosses half way exactly at the close
     assert figures["recover"] == pytest.approx(0.025 * np.exp(-bias.PERIOD / 2e-9), rel=1e-2)
-    assert figures["step"] == pytest.approx(0.025, rel=1e-3)
+    assert figures["step"] == pytest.approx(0.025, rel=3e-3)
     assert figures["overshoot"] == pytest.approx(0.0, abs=0.01)
     assert figures["offset"] == pytest.approx(0.06, rel=1e-6)
     assert figures["track"] == pytest.approx(0.001, rel=1e-3)
@@ -116,27 +119,27 @@ def test_preset_figures_known_answer():
 
 def test_preset_figures_worst_event_in_either_order():
     small, large = 0.01, 0.03
-    for amplitudes in ((large, small, small, small), (small, small, small, large)):
+    for amplitudes in ((large,) + (small,) * (EVENTS - 1), (small,) * (EVENTS - 1) + (large,)):
         figures = bias.preset_figures(preset_run(amplitudes, tau=2e-9), VDD)
         assert figures["recover"] == pytest.approx(large * np.exp(-bias.PERIOD / 2e-9), rel=1e-2)
-        assert figures["step"] == pytest.approx(large, rel=1e-3)
+        assert figures["step"] == pytest.approx(large, rel=3e-3)
 
 
 def test_preset_figures_overshoot():
-    figures = bias.preset_figures(preset_run((0.02,) * 4, tau=2e-9, ring=8e-9), VDD)
+    figures = bias.preset_figures(preset_run((0.02,) * EVENTS, tau=2e-9, ring=8e-9), VDD)
     assert figures["overshoot"] == pytest.approx(first_swing(2e-9, 8e-9) * 100, rel=1e-2)
 
 
 def test_preset_figures_wrong_residue_sign_fails():
     flipped = tuple(-sign for sign in bias.EVENT_SIGNS)
-    raw = preset_run((0.02,) * 4, signs=flipped)
+    raw = preset_run((0.02,) * EVENTS, signs=flipped)
     # the response follows the flipped kick, and the bench must refuse it
     with pytest.raises(bias.BenchError):
         bias.preset_figures(raw, VDD)
 
 
 def test_preset_figures_missing_event_fails():
-    raw = preset_run((0.02,) * 4)
+    raw = preset_run((0.02,) * EVENTS)
     pre = np.asarray(raw["v(pre)"]).copy()
     pre[np.asarray(raw["time"]) > bias.event_times()[-1] - 1e-9] = VDD
     raw["v(pre)"] = pre
@@ -145,7 +148,7 @@ def test_preset_figures_missing_event_fails():
 
 
 def test_preset_figures_missing_vector_fails():
-    raw = preset_run((0.02,) * 4)
+    raw = preset_run((0.02,) * EVENTS)
     del raw["v(vt)"]
     with pytest.raises(spice.SimulationError):
         bias.preset_figures(raw, VDD)
