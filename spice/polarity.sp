@@ -1,46 +1,52 @@
 .subckt polarity inp inn clk outp outn vdd vss
 
-* clock phase for the input stage resets
-xm1 clkb clk vss vss sg13_lv_nmos w=1u l=0.13u  ; small, so clk couples little overshoot into clkb
-xm2 clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u
+* clock phase for the resets
+xm1 clkb clk vss vss sg13_lv_nmos w=2u l=0.13u  ; releases the resets about 8 ps after clk
+xm2 clkb clk vdd vdd sg13_lv_pmos w=4u l=0.13u
 
-* input stage
-* The pmos pair runs all the time, because the 0.35 V input common mode leaves an
-* nmos pair off. While clk is low the resets hold fn and fp near ground, even when
-* a large input steers the whole tail current into one of them.
-xm3 tail vss vdd vdd sg13_lv_pmos w=4u l=0.13u  ; about 0.45 mA at tt while clk is low
-xm4 fn inp tail vdd sg13_lv_pmos w=32u l=0.6u ng=8  ; area and length for 5 mV at 3 sigma
-xm5 fp inn tail vdd sg13_lv_pmos w=32u l=0.6u ng=8
-xm6 fn clkb vss vss sg13_lv_nmos w=3u l=0.13u  ; 0.1 V at most with the full tail current
-xm7 fp clkb vss vss sg13_lv_nmos w=3u l=0.13u
+* preamplifier
+* It runs the same way in both clock phases, so the taps see an input
+* capacitance and loss that do not follow the clock. The second stage, whose
+* operating point does follow it, hangs on the resistive loads.
+xm3 ptail vss vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4  ; wide, since the 0.35 V input leaves it 0.1 V at ss
+xm4 prep inn ptail vdd sg13_lv_pmos w=12u l=0.13u ng=4  ; wide for headroom, about 20 fF on each tap
+xm5 pren inp ptail vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xr1 prep vss vss rppd w=0.5u l=1u  ; 650 ohm, 10 ps of delay with the second stage
+xr2 pren vss vss rppd w=0.5u l=1u
 
-* latch stage, precharged high while clk is low
-xm8 latp clk vdd vdd sg13_lv_pmos w=2u l=0.13u  ; recovers the latch while fn is still falling
-xm9 latn clk vdd vdd sg13_lv_pmos w=2u l=0.13u
-xm10 sp fn vss vss sg13_lv_nmos w=8u l=0.4u ng=2  ; its offset reaches the input divided by only about 3
-xm11 sn fp vss vss sg13_lv_nmos w=8u l=0.4u ng=2
-xm28 sp clk sn vdd sg13_lv_pmos w=1u l=0.13u  ; equalises the tails, the last decision left them apart
-xm12 latp latn sp vss sg13_lv_nmos w=8u l=0.4u ng=2
-xm13 latn latp sn vss sg13_lv_nmos w=8u l=0.4u ng=2
-xm14 latp latn vdd vdd sg13_lv_pmos w=6u l=0.3u  ; keeps the latch nodes from sinking below mid-rail
-xm15 latn latp vdd vdd sg13_lv_pmos w=6u l=0.3u
+* input stage, integrating on fn and fp after clk rises
+xm6 tail vss vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4  ; current for a short integration
+xm7 fn prep tail vdd sg13_lv_pmos w=3u l=0.13u
+xm8 fp pren tail vdd sg13_lv_pmos w=3u l=0.13u
+xm9 fn clkb vss vss sg13_lv_nmos w=1.5u l=0.13u
+xm10 fp clkb vss vss sg13_lv_nmos w=1.5u l=0.13u
+
+* latch, every node precharged to vdd while clk is low
+xm11 latp clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm12 latn clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm13 sp fn vss vss sg13_lv_nmos w=1u l=0.13u
+xm14 sn fp vss vss sg13_lv_nmos w=1u l=0.13u
+xm15 sp clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; keeps the latch tails off the floor between reads
+xm16 sn clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xm17 latp latn sp vss sg13_lv_nmos w=1u l=0.13u
+xm18 latn latp sn vss sg13_lv_nmos w=1u l=0.13u
+xm19 latp latn vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm20 latn latp vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * buffers
-* Equal inverters on both latch nodes keep their loads independent of the output
-* state. A set-reset gate there instead gives several mV of hysteresis.
-xm16 set latn vss vss sg13_lv_nmos w=2u l=0.13u
-xm17 set latn vdd vdd sg13_lv_pmos w=2u l=0.13u
-xm18 rst latp vss vss sg13_lv_nmos w=2u l=0.13u
-xm19 rst latp vdd vdd sg13_lv_pmos w=2u l=0.13u
+xm21 set latn vss vss sg13_lv_nmos w=1u l=0.13u
+xm22 set latn vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm23 rst latp vss vss sg13_lv_nmos w=1u l=0.13u
+xm24 rst latp vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * nor set-reset latch, holds the decision through the precharge
-xm20 pu1 rst vdd vdd sg13_lv_pmos w=6u l=0.13u
-xm21 outp outn pu1 vdd sg13_lv_pmos w=6u l=0.13u
-xm22 outp rst vss vss sg13_lv_nmos w=3u l=0.13u
-xm23 outp outn vss vss sg13_lv_nmos w=3u l=0.13u
-xm24 pu2 set vdd vdd sg13_lv_pmos w=6u l=0.13u
-xm25 outn outp pu2 vdd sg13_lv_pmos w=6u l=0.13u
-xm26 outn set vss vss sg13_lv_nmos w=3u l=0.13u
-xm27 outn outp vss vss sg13_lv_nmos w=3u l=0.13u
+xm25 pu1 rst vdd vdd sg13_lv_pmos w=4u l=0.13u
+xm26 outp outn pu1 vdd sg13_lv_pmos w=4u l=0.13u
+xm27 outp rst vss vss sg13_lv_nmos w=2u l=0.13u
+xm28 outp outn vss vss sg13_lv_nmos w=2u l=0.13u
+xm29 pu2 set vdd vdd sg13_lv_pmos w=4u l=0.13u
+xm30 outn outp pu2 vdd sg13_lv_pmos w=4u l=0.13u
+xm31 outn set vss vss sg13_lv_nmos w=2u l=0.13u
+xm32 outn outp vss vss sg13_lv_nmos w=2u l=0.13u
 
 .ends
