@@ -21,13 +21,13 @@ xm8 fp pren tail vdd sg13_lv_pmos w=3u l=0.13u
 xm9 fn clkb vss vss sg13_lv_nmos w=1.5u l=0.13u
 xm10 fp clkb vss vss sg13_lv_nmos w=1.5u l=0.13u
 
-* latch, every node precharged to vdd while clk is low
+* latch, every node reset while clk is low
 xm11 latp clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 xm12 latn clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 xm13 sp fn vss vss sg13_lv_nmos w=1u l=0.13u
 xm14 sn fp vss vss sg13_lv_nmos w=1u l=0.13u
-xm15 sp clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; keeps the latch tails off the floor between reads
-xm16 sn clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xm15 sp clkb vdd vss sg13_lv_nmos w=0.5u l=0.13u  ; tails held a threshold below vdd, so no edge kicks them past a rail
+xm16 sn clkb vdd vss sg13_lv_nmos w=0.5u l=0.13u
 xm17 latp latn sp vss sg13_lv_nmos w=1u l=0.13u
 xm18 latn latp sn vss sg13_lv_nmos w=1u l=0.13u
 xm19 latp latn vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -39,14 +39,17 @@ xm22 set latn vdd vdd sg13_lv_pmos w=1u l=0.13u
 xm23 rst latp vss vss sg13_lv_nmos w=1u l=0.13u
 xm24 rst latp vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* nor set-reset latch, holds the decision through the precharge
-xm25 pu1 rst vdd vdd sg13_lv_pmos w=4u l=0.13u
-xm26 outp outn pu1 vdd sg13_lv_pmos w=4u l=0.13u
+* output latch
+* Each output is driven both ways straight from the latch and its buffer, and
+* the weak cross-coupled pair only holds it through the reset. A nor latch had
+* a floating stack node that edges kicked above vdd.
+xm25 outp latn vdd vdd sg13_lv_pmos w=2u l=0.13u
+xm26 outn latp vdd vdd sg13_lv_pmos w=2u l=0.13u
 xm27 outp rst vss vss sg13_lv_nmos w=2u l=0.13u
-xm28 outp outn vss vss sg13_lv_nmos w=2u l=0.13u
-xm29 pu2 set vdd vdd sg13_lv_pmos w=4u l=0.13u
-xm30 outn outp pu2 vdd sg13_lv_pmos w=4u l=0.13u
-xm31 outn set vss vss sg13_lv_nmos w=2u l=0.13u
-xm32 outn outp vss vss sg13_lv_nmos w=2u l=0.13u
+xm28 outn set vss vss sg13_lv_nmos w=2u l=0.13u
+xm29 outp outn vss vss sg13_lv_nmos w=0.5u l=0.13u  ; weak, overridden by the drivers
+xm30 outp outn vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm31 outn outp vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm32 outn outp vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 .ends
