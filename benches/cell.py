@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from lacetank import measure, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["pulsegen", "share", "vco", "coil"]
+CELLS = ["pulsegen", "share", "strongarm", "polarity", "bias", "vco", "coil"]
 FINE_UNITS = 63
 FINE = 32
 
@@ -19,6 +19,7 @@ CODES = (0, 64, 127)
 ERRORS = (10e-12, -10e-12, 20e-12, -20e-12)
 
 STEP = 1e-12
+TREF = 1 / 156.25e6
 EVENT = 1.1e-9
 STOP = 1.9e-9
 CLK_HIGH = 1e-9
@@ -26,20 +27,44 @@ CLK_RAMP = 37.5e-12
 BEFORE = (0.5e-9, 0.05e-9)
 AFTER = 0.25e-9
 RESIDUE = (0.1e-9, 0.3e-9)
+TIMING_START = 0.25e-9
+TIMING_AFTER = 0.6e-9
 
 # Half the differential .ic (V), a DC current in the coil that rings the tank
 # up within a cycle.
 START_OFFSET = 0.0138
 
-# Preset level and the output resistance of the bias block that sets it.
-VB = 0.35
-VB_SOURCE = "70k"
+# At ff the operating point sometimes fails from a NaN in the bias cell's
+# npn devices in the first Newton steps, with either solver, depending on
+# nothing but the order of the netlist. A deck whose operating point fails is
+# run once more with the other solver.
+SOLVERS = ("", "klu")
+OP_FAILED = "operating point could not be simulated"
 
-DUT = """xpulse clk en win pre rclk pclk vdd 0 pulsegen
+# Differential step on the held tank ahead of the timing run's window, which
+# leaves about 1 mV on the preset capacitors for the residue comparator.
+RESIDUE_STEP = 2.2e-3
+RESIDUE_INPUT = (0.5e-3, 1.05e-3)
+
+# The preset switches must be fully off before the sharing switches start
+# to conduct, both judged at 10% of vdd.
+OFF_LEVEL = 0.1
+
+# Effective sampling instant of the polarity comparator after the 50% rising
+# edge of pclk: the tap zero crossing at which its decision flips, with a
+# 5 GHz sine on the taps, from the comparator bench's bisection transients
+# on the schematic at each corner (commit "Polarity comparator behind a
+# static preamplifier"). It must be measured again when that cell changes.
+POLARITY_INSTANT = {"tt": 18.6e-12, "ss": 26.4e-12, "ff": 13.8e-12}
+
+DUT = """xbias en_bias lp vb vt ib_vco ib_div ib_buf vcc vdd 0 bias
+xpulse clk en win pre rclk pclk vdd 0 pulsegen
 xshare tank_p tank_n win pre vb vt res_p res_n tap_p tap_n vdd 0 share
+xresidue res_p res_n rclk res resb vdd 0 strongarm
+xpolarity tap_p tap_n pclk pol polb vdd 0 polarity
 """
 VCO = ("xvco tank_p tank_n " + " ".join(f"c{k}" for k in range(7)) + " "
-       + " ".join(f"f{k}" for k in range(FINE_UNITS)) + " fd en_osc ib vcc vdd 0 vco\n")
+       + " ".join(f"f{k}" for k in range(FINE_UNITS)) + " fd en_osc ib_vco vcc vdd 0 vco\n")
 
 
 class BenchError(RuntimeError):
@@ -54,8 +79,8 @@ def netlist_text():
     return "".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS)
 
 
-def clock_source(rises, vdd):
-    """PWL clock, 30 ps 10-90% edges, high for CLK_HIGH after each rise.
+def clock_source(rises, vdd, high=CLK_HIGH, stop=STOP):
+    """PWL clock, 30 ps 10-90% edges, high for a given time after each rise.
 
     Times are rounded to whole picoseconds, since a breakpoint a fraction of
     a step off the time grid once stopped trap with too small a timestep.
@@ -63,21 +88,31 @@ def clock_source(rises, vdd):
     points = [(0.0, 0.0)]
     for rise in rises:
         start = round((rise - CLK_RAMP / 2) * 1e12) * 1e-12
-        fall = round((rise + CLK_HIGH - CLK_RAMP / 2) * 1e12) * 1e-12
-        points += [(start, 0.0), (start + CLK_RAMP, vdd), (fall, vdd), (fall + CLK_RAMP, 0.0)]
-    points.append((STOP + 1e-9, 0.0))
+        fall = round((rise + high - CLK_RAMP / 2) * 1e12) * 1e-12
+        points += [(start, 0.0), (start + CLK_RAMP, vdd)]
+        if fall < stop:
+            points += [(fall, vdd), (fall + CLK_RAMP, 0.0)]
+    points.append((stop + 1e-9, points[-1][1]))
     return "pwl(" + " ".join(f"{t * 1e12:.1f}p {v:g}" for t, v in points) + ")"
 
 
-def loads():
+def bias_and_loads():
     return """
-* comparator inputs and clocks, CML divider and buffer inputs
-xlres_p res_p 0 cap_cmim w=2.6u l=2.6u
-xlres_n res_n 0 cap_cmim w=2.6u l=2.6u
-xltap_p tap_p 0 cap_cmim w=2.6u l=2.6u
-xltap_n tap_n 0 cap_cmim w=2.6u l=2.6u
-xlrclk rclk 0 cap_cmim w=3.6u l=3.6u
-xlpclk pclk 0 cap_cmim w=3.6u l=3.6u
+* bias cell, with the receivers of ib_div and ib_buf as resistors
+ven_bias en_bias_drive 0 {vdd}
+ren_bias en_bias_drive en_bias 1k
+vlp lp_drive 0 0
+rlp lp_drive lp 1k
+rib_div ib_div 0 8k
+rib_buf ib_buf 0 8k
+
+* deserialiser flop inputs on the comparator outputs
+xlres_n res_in res 0 0 sg13_lv_nmos w=1u l=0.13u
+xlres_p res_in res vdd vdd sg13_lv_pmos w=2u l=0.13u
+xlpol_n pol_in pol 0 0 sg13_lv_nmos w=1u l=0.13u
+xlpol_p pol_in pol vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* CML divider and buffer inputs
 xlbuf_p tank_p 0 cap_cmim w=5.1u l=5.1u
 xlbuf_n tank_n 0 cap_cmim w=5.1u l=5.1u
 xldiv_p tank_p 0 cap_cmim w=5.1u l=5.1u
@@ -95,11 +130,17 @@ xwres_p res_p 0 cparasitic c=5f
 xwres_n res_n 0 cparasitic c=5f
 xwtap_p tap_p 0 cparasitic c=5f
 xwtap_n tap_n 0 cparasitic c=5f
+xwres res 0 cparasitic c=10f
+xwpol pol 0 cparasitic c=10f
 xwvb vb 0 cparasitic c=20f
+xwvt vt 0 cparasitic c=20f
+xwib_vco ib_vco 0 cparasitic c=20f
+xwib_div ib_div 0 cparasitic c=20f
+xwib_buf ib_buf 0 cparasitic c=20f
 """
 
 
-def tank_deck(title, code, enable, rises, saves):
+def tank_deck(title, code, enable, rises, saves, solver=""):
     vcc, vdd = spice.param("vcc"), spice.param("vdd")
     deck = spice.Deck(title, cells=CELLS)
     coarse = "\n".join(f"vc{k} c{k}_drive 0 {{{'vdd' if code >> k & 1 else 0}}}\n"
@@ -107,14 +148,9 @@ def tank_deck(title, code, enable, rises, saves):
     fine = "\n".join(f"vf{k} f{k}_drive 0 {{{'vdd' if k < FINE else 0}}}\n"
                      f"rf{k} f{k}_drive f{k} 1k" for k in range(FINE_UNITS))
     deck.add(f"""
-* supplies, bias current and preset level
+* supplies
 vvcc vcc 0 {{vcc}}
 vvdd vdd 0 {{vdd}}
-vbias bias_supply 0 {{vcc}}
-iib bias_supply ib 100u
-vvb vb_source 0 {VB}
-rvb vb_source vb {VB_SOURCE}
-rvt vb_source vt {VB_SOURCE}
 
 * control bits from logic outputs
 ven en_drive 0 {{{'vdd' if enable else 0}}}
@@ -130,9 +166,9 @@ vclk clk_drive 0 {clock_source(rises, vdd)}
 rclk clk_drive clk 150
 
 xcoil tank_p tank_n vcc coil
-{VCO}{DUT}{loads()}
+{VCO}{DUT}{bias_and_loads()}
 .ic v(tank_p)={vcc + START_OFFSET:.4f} v(tank_n)={vcc - START_OFFSET:.4f}
-.options method=trap
+.options method=trap {solver}
 .save v(tank_p) v(tank_n) v(res_p) v(res_n) v(xshare.gate) v(clk) v(pclk) v(pre)
 {saves}
 .tran {STEP:.3e} {STOP:.4e} 0 {STEP:.3e}
@@ -140,32 +176,46 @@ xcoil tank_p tank_n vcc coil
     return deck
 
 
-def timing_deck(saves):
-    """Pulse generator and cell alone, tank held at vcc, one clock period."""
-    vdd = spice.param("vdd")
+def timing_deck(saves, solver=""):
+    """Pulse generator, cell and comparators over two reference periods, tank held at vcc.
+
+    The tank steps by RESIDUE_STEP before each window, down before the first
+    and up before the second, so the residue comparator decides on about
+    1 mV and its second decision is a flip of res.
+    """
+    vdd, vcc = spice.param("vdd"), spice.param("vcc")
+    rises = [TIMING_START + k * TREF for k in range(3)]
+    stop = rises[-1] + TIMING_AFTER
+    steps = (TIMING_START / 2, rises[1] - TIMING_START / 2)
+    tank = {}
+    for side, sign in (("p", 1), ("n", -1)):
+        points = [(0.0, vcc)]
+        for at, level in zip(steps, (-1, 1)):
+            points += [(at, points[-1][1]), (at + CLK_RAMP, vcc + sign * level * RESIDUE_STEP / 2)]
+        tank[side] = "pwl(" + " ".join(f"{t * 1e12:.0f}p {v:.5f}" for t, v in points) + ")"
     deck = spice.Deck("lace-tank pulse generator and cell timing", cells=CELLS)
     deck.add(f"""
 vvdd vdd 0 {{vdd}}
-vtank_p tank_p 0 {{vcc}}
-vtank_n tank_n 0 {{vcc}}
-vvb vb_source 0 {VB}
-rvb vb_source vb {VB_SOURCE}
-rvt vb_source vt {VB_SOURCE}
+vvcc vcc 0 {{vcc}}
+vtank_p tank_p 0 {tank["p"]}
+vtank_n tank_n 0 {tank["n"]}
 ven en_drive 0 {{vdd}}
 ren en_drive en 1k
-vclk clk_drive 0 pulse(0 {vdd} 100p {CLK_RAMP:.4e} {CLK_RAMP:.4e} {1e-9 - CLK_RAMP:.4e} 2n)
+vclk clk_drive 0 {clock_source(rises, vdd, TREF / 2, stop)}
 rclk clk_drive clk 150
-{DUT}{loads()}
-.options method=trap
-.save v(clk) v(win) v(pre) v(rclk) v(pclk) v(xshare.gate) v(xshare.preset)
+rib_vco ib_vco 0 8k
+{DUT}{bias_and_loads()}
+.options method=trap {solver}
+.save v(clk) v(win) v(pre) v(rclk) v(pclk) v(res) v(res_p) v(res_n) v(xshare.gate) v(xshare.preset)
 {saves}
-.tran 0.5p 2.3n 0 0.5p
+.tran 0.5p {stop:.4e} 0 0.5p
 """)
     return deck
 
 
-def capacitance_deck():
-    """Cell load on the tank with its switches off and on, and the coil inductance.
+def capacitance_deck(solver=""):
+    """Cell load on the tank with its switches off and on, the coil inductance,
+    and the cell with its polarity comparator in both clock phases.
 
     The switch gate is forced from outside. The on capacitance is read at
     500 MHz, where the switch resistance drops out, and the off capacitance
@@ -173,11 +223,27 @@ def capacitance_deck():
     """
     vdd = spice.param("vdd")
     deck = spice.Deck("lace-tank cell and coil capacitance", cells=CELLS)
+    phases = []
+    for name, level in (("low", 0), ("high", vdd)):
+        phases.append(f"""vclock_{name} clock_{name} 0 {level}
+v{name}_p {name}_p 0 dc {{vcc}} ac 0.5
+v{name}_n {name}_n 0 dc {{vcc}} ac -0.5
+x{name} {name}_p {name}_n zero high_pre vb vt {name}_res_p {name}_res_n {name}_tap_p {name}_tap_n vdd 0 share
+x{name}_polarity {name}_tap_p {name}_tap_n clock_{name} {name}_pol {name}_polb vdd 0 polarity
+xw{name}_p {name}_tap_p 0 cparasitic c=5f
+xw{name}_n {name}_tap_n 0 cparasitic c=5f""")
+    phase_lines = "\n".join(phases)
     deck.add(f"""
 vvdd vdd 0 {{vdd}}
-vvb vb 0 {VB}
-vvt vt 0 {VB}
+vvcc vcc 0 {{vcc}}
+xbias en_bias lp vb vt ib_vco ib_div ib_buf vcc vdd 0 bias
+ven_bias en_bias 0 {vdd}
+vlp lp 0 0
+rib_vco ib_vco 0 8k
+rib_div ib_div 0 8k
+rib_buf ib_buf 0 8k
 vzero zero 0 0
+vpreset high_pre 0 {vdd}
 voff_p off_p 0 dc {{vcc}} ac 0.5
 voff_n off_n 0 dc {{vcc}} ac -0.5
 xoff off_p off_n zero zero vb vt off_res_p off_res_n off_tap_p off_tap_n vdd 0 share
@@ -186,14 +252,28 @@ von_p on_p 0 dc {{vcc}} ac 0.5
 von_n on_n 0 dc {{vcc}} ac -0.5
 xon on_p on_n zero zero vb vt on_res_p on_res_n on_tap_p on_tap_n vdd 0 share
 vgate_on xon.gate 0 {vdd}
+{phase_lines}
 vcoil_p coil_p 0 dc {{vcc}} ac 0.5
 vcoil_n coil_n 0 dc {{vcc}} ac -0.5
 vct ct 0 {{vcc}}
 xcoil coil_p coil_n ct coil
+.options method=trap {solver}
 .ac dec 10 100meg 10g
-.save i(voff_p) i(von_p) i(vcoil_p)
+.save i(voff_p) i(von_p) i(vcoil_p) i(vlow_p) i(vlow_n) i(vhigh_p) i(vhigh_n)
 """)
     return deck
+
+
+def simulate(build, name):
+    """Run the deck that build(solver) writes, with the second solver if its operating point fails."""
+    for solver in SOLVERS:
+        try:
+            return spice.run(build(solver), name, bench="cell")
+        except spice.SimulationError:
+            log = spice.run_dir("cell") / f"{name}.log"
+            if solver == SOLVERS[-1] or OP_FAILED not in log.read_text(errors="replace"):
+                raise
+            print(f"{name}: operating point failed, run again with {SOLVERS[-1]}", file=sys.stderr)
 
 
 def crossing_near(times, t):
@@ -230,11 +310,101 @@ def window_timing(raw, vdd):
     return centres[0], widths[0], centres[0] - before[-1]
 
 
+def overlap(t, first, second, level):
+    """Time during which both signals stand above level."""
+    t = np.asarray(t, dtype=float)
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    if len(t) < 2 or len(first) != len(t) or len(second) != len(t):
+        raise BenchError("overlap needs two signals on the record's time axis")
+    both = (first > level) & (second > level)
+    steps = np.diff(t)
+    return float(np.sum(steps * (both[1:] & both[:-1])))
+
+
+def off_before_on(t, off, on, level):
+    """Smallest time from off falling through level to on rising through it.
+
+    Each rise of on is paired with the last fall of off before it. When off is
+    still above level at that rise, the gap is negative, counted to off's next
+    fall.
+    """
+    rises = measure.crossings(t, on, level, "rising")
+    falls = measure.crossings(t, off, level, "falling")
+    gaps = []
+    for rise in rises:
+        if np.interp(rise, t, off) > level:
+            later = falls[falls > rise]
+            if len(later) == 0:
+                raise BenchError(f"the preset never opens after the window at {rise * 1e9:.4f} ns")
+            gaps.append(rise - later[0])
+        else:
+            earlier = falls[falls < rise]
+            if len(earlier) == 0:
+                raise BenchError(f"no preset opening ahead of the window at {rise * 1e9:.4f} ns")
+            gaps.append(rise - earlier[-1])
+    return min(gaps)
+
+
+def admittance(ac, name, frequency, drive=0.5):
+    """Capacitance and conductance seen by a source of the AC run at one frequency."""
+    points = np.real(ac["frequency"])
+    index = int(np.argmin(np.abs(points - frequency)))
+    if abs(points[index] - frequency) > 0.02 * frequency:
+        raise BenchError(f"the AC run has no point near {frequency / 1e9:g} GHz")
+    value = -complex_vector(ac, name)[index] / drive
+    return np.imag(value) / (2 * np.pi * points[index]), np.real(value)
+
+
+def polarity_instant():
+    corner = spice.corner()
+    if corner not in POLARITY_INSTANT:
+        raise BenchError(f"no polarity comparator instant for corner {corner}")
+    return POLARITY_INSTANT[corner]
+
+
+def clock_timing(raw, vdd):
+    """Window, polarity clock, residue decision and preset timing of the timing run."""
+    t = raw["time"]
+    half, low = vdd / 2, OFF_LEVEL * vdd
+    gate, preset = raw["v(xshare.gate)"], raw["v(xshare.preset)"]
+    centres, widths = measure.pulses(t, gate, half)
+    if len(centres) != 3:
+        raise BenchError(f"{len(centres)} sharing windows in the timing run, 3 expected")
+
+    # the second period, after a decision of the other sign
+    centre, width = centres[1], widths[1]
+    clk_rise = measure.crossings(t, raw["v(clk)"], half, "rising")[1]
+    clk_fall = first_after(measure.crossings(t, raw["v(clk)"], half, "falling"), clk_rise, "falling clk")
+    pclk = first_after(measure.crossings(t, raw["v(pclk)"], half, "rising"), clk_rise, "pclk")
+    pclk_fall = first_after(measure.crossings(t, raw["v(pclk)"], half, "falling"), pclk, "falling pclk")
+    rclk = first_after(measure.crossings(t, raw["v(rclk)"], half, "rising"), clk_fall, "rclk")
+    decision = first_after(measure.crossings(t, raw["v(res)"], half, "rising"), rclk, "res")
+    residue = np.interp(rclk, t, raw["v(res_p)"] - raw["v(res_n)"])
+    if not RESIDUE_INPUT[0] <= residue <= RESIDUE_INPUT[1]:
+        raise BenchError(f"the residue comparator got {residue * 1e3:.3f} mV, not about 1 mV")
+    if np.interp(rclk - 10e-12, t, raw["v(res)"]) > half:
+        raise BenchError("res was already high before the decision")
+    close = first_after(measure.crossings(t, preset, low, "rising"), rclk, "preset closing")
+    if close > centres[2]:
+        raise BenchError("the preset closes only after the next window")
+    pre_rise = first_after(measure.crossings(t, raw["v(pre)"], half, "rising"), clk_fall, "pre")
+    preset_off = first_after(measure.crossings(t, preset, half, "falling"), clk_rise, "preset opening")
+    win = first_after(measure.crossings(t, raw["v(win)"], half, "rising"), clk_rise, "win")
+    pre_low = first_after(measure.crossings(t, raw["v(pre)"], half, "falling"), clk_rise, "pre opening")
+    return dict(
+        centre=centre, width=width, delay=centre - clk_rise,
+        polarity_clock=pclk - centre, pclk_high=pclk_fall - pclk,
+        residue=residue, decision=decision - rclk, preset_close=close - rclk,
+        preset_gap=off_before_on(t, preset, gate, low), preset_overlap=overlap(t, preset, gate, low),
+        rclk_after_fall=rclk - clk_fall, pre_after_fall=pre_rise - clk_fall,
+        preset_guard=centre - width / 2 - preset_off, pre_win_gap=win - pre_low)
+
+
 def measure_code(code, delay, vdd, saves, devices, drivers, log):
     """Beta, residue gain, kick and the free-running period at one coarse code."""
     cpu = 0.0
-    reference = spice.run(tank_deck(f"lace-tank cell at code {code}, sharing off", code, False,
-                                    [EVENT - delay], saves), f"cell_c{code}_off", bench="cell")
+    reference = simulate(lambda solver: tank_deck(f"lace-tank cell at code {code}, sharing off", code, False,
+                                                  [EVENT - delay], saves, solver), f"cell_c{code}_off")
     cpu += reference.cpu_seconds
     t = reference["time"]
     difference = reference["v(tank_p)"] - reference["v(tank_n)"]
@@ -252,8 +422,9 @@ def measure_code(code, delay, vdd, saves, devices, drivers, log):
         raw = None
         for nudge in (0.0, 0.3e-12, 0.7e-12):
             try:
-                raw = spice.run(tank_deck(f"lace-tank cell at code {code}, error {error * 1e12:+.0f} ps",
-                                          code, True, [rise + nudge], saves), f"cell_c{code}_e{k}", bench="cell")
+                raw = simulate(lambda solver: tank_deck(
+                    f"lace-tank cell at code {code}, error {error * 1e12:+.0f} ps", code, True,
+                    [rise + nudge], saves, solver), f"cell_c{code}_e{k}")
                 break
             except spice.SimulationError as failure:
                 if "Timestep too small" not in str(failure) or nudge == 0.7e-12:
@@ -301,42 +472,46 @@ def main():
     devices = measure.lv_devices(netlist_text() + DUT, ["xshare"])
     drivers = measure.lv_devices(netlist_text() + DUT, ["xpulse"])
     saves = measure.save_lines(devices + drivers)
+    instant = polarity_instant()
     cpu = 0.0
 
-    # window placement and clock timing, from a short run without the tank
-    timing = spice.run(timing_deck(saves), "cell_timing", bench="cell")
+    # clocks, window, residue decision and preset over two reference periods
+    timing = simulate(lambda solver: timing_deck(saves, solver), "cell_timing")
     cpu += timing.cpu_seconds
-    t = timing["time"]
-    half = vdd / 2
-    centre, width, delay = window_timing(timing, vdd)
-    clk_rise = measure.crossings(t, timing["v(clk)"], half, "rising")[0]
-    clk_fall = measure.crossings(t, timing["v(clk)"], half, "falling")[0]
-    pclk = measure.crossings(t, timing["v(pclk)"], half, "rising")
-    rclk = measure.crossings(t, timing["v(rclk)"], half, "rising")
-    pre = measure.crossings(t, timing["v(pre)"], half, "rising")
-    preset_off = measure.crossings(t, timing["v(xshare.preset)"], half, "falling")[0]
-    win = measure.crossings(t, timing["v(win)"], half, "rising")[0]
-    pre_low = measure.crossings(t, timing["v(pre)"], half, "falling")[0]
+    clocks = clock_timing(timing, vdd)
     worst = measure.lv_max(timing, devices)
     worst_driver = measure.lv_max(timing, drivers)
+    log(f"timing run: window {clocks['width'] * 1e12:.1f} ps, {clocks['delay'] * 1e12:.1f} ps after clk, "
+        f"pclk {clocks['polarity_clock'] * 1e12:+.1f} ps after its centre and high for "
+        f"{clocks['pclk_high'] * 1e12:.0f} ps, residue decision in {clocks['decision'] * 1e12:.0f} ps "
+        f"on {clocks['residue'] * 1e3:.2f} mV, preset closed {clocks['preset_close'] * 1e12:.0f} ps after rclk")
 
     # capacitances
-    ac = spice.run(capacitance_deck(), "cell_capacitance", bench="cell")
+    ac = simulate(capacitance_deck, "cell_capacitance")
     cpu += ac.cpu_seconds
+    c_off, _ = admittance(ac, "i(voff_p)", 5e9)
+    c_on, _ = admittance(ac, "i(von_p)", 5e8)
     frequency = np.real(ac["frequency"])
-    omega = 2 * np.pi * frequency
-    at = lambda f: int(np.argmin(np.abs(frequency - f)))  # noqa: E731
-    c_off = np.imag(-complex_vector(ac, "i(voff_p)"))[at(5e9)] / omega[at(5e9)] / 0.5
-    c_on = np.imag(-complex_vector(ac, "i(von_p)"))[at(5e8)] / omega[at(5e8)] / 0.5
-    impedance = 1 / -complex_vector(ac, "i(vcoil_p)")[at(1e8)]
-    inductance = np.imag(impedance) / omega[at(1e8)]
+    at = int(np.argmin(np.abs(frequency - 1e8)))
+    impedance = 1 / -complex_vector(ac, "i(vcoil_p)")[at]
+    inductance = np.imag(impedance) / (2 * np.pi * frequency[at])
     share_c = c_on - c_off
     log(f"cell load {c_off * 1e15:.1f} fF off, {c_on * 1e15:.1f} fF on, "
         f"coil {inductance * 1e9:.3f} nH differential")
 
+    # tank load in both pclk phases, per side
+    cap_change, conductance_change = 0.0, 0.0
+    for side in ("p", "n"):
+        c_low, g_low = admittance(ac, f"i(vlow_{side})", 5e9, 0.5 if side == "p" else -0.5)
+        c_high, g_high = admittance(ac, f"i(vhigh_{side})", 5e9, 0.5 if side == "p" else -0.5)
+        log(f"tank_{side} with pclk low {c_low * 1e15:.2f} fF {g_low * 1e3:.3f} mS, "
+            f"high {c_high * 1e15:.2f} fF {g_high * 1e3:.3f} mS")
+        cap_change = max(cap_change, abs(c_high - c_low))
+        conductance_change = max(conductance_change, abs(g_high - g_low))
+
     results = {}
     for code in CODES:
-        result = measure_code(code, delay, vdd, saves, devices, drivers, log)
+        result = measure_code(code, clocks["delay"], vdd, saves, devices, drivers, log)
         cpu += result["cpu"]
         # single-ended tank capacitance from the oscillation and the coil
         result["cosc"] = 2 / ((2 * np.pi / result["period"]) ** 2 * inductance)
@@ -368,16 +543,25 @@ def main():
         "kick_spur_dbc": 20 * np.log10(abs(worst_kick["kick"]) / worst_kick["period"]),
         "load_pf": c_off * 1e12,
         "cshare_pf": share_c * 1e12,
-        "pclk_after_window_ps": (first_after(pclk, centre, "pclk") - centre) * 1e12,
-        "rclk_after_clk_fall_ps": (first_after(rclk, clk_fall, "rclk") - clk_fall) * 1e12,
-        "pre_after_clk_fall_ps": (first_after(pre, clk_fall, "pre") - clk_fall) * 1e12,
-        "preset_guard_ps": (centre - width / 2 - preset_off) * 1e12,
-        "pre_win_gap_ps": (win - pre_low) * 1e12,
+        "pclk_after_window_ps": clocks["polarity_clock"] * 1e12,
+        "polarity_clock_ps": clocks["polarity_clock"] * 1e12,
+        "polarity_read_ps": (clocks["polarity_clock"] + instant) * 1e12,
+        "pclk_high_ps": clocks["pclk_high"] * 1e12,
+        "rclk_after_clk_fall_ps": clocks["rclk_after_fall"] * 1e12,
+        "pre_after_clk_fall_ps": clocks["pre_after_fall"] * 1e12,
+        "residue_decision_ps": clocks["decision"] * 1e12,
+        "preset_close_ps": clocks["preset_close"] * 1e12,
+        "preset_margin_ps": (clocks["preset_close"] - clocks["decision"]) * 1e12,
+        "preset_guard_ps": clocks["preset_guard"] * 1e12,
+        "pre_win_gap_ps": clocks["pre_win_gap"] * 1e12,
+        "preset_window_gap_ps": clocks["preset_gap"] * 1e12,
+        "preset_window_overlap_ps": clocks["preset_overlap"] * 1e12,
+        "tank_cap_change_ff": cap_change * 1e15,
+        "tank_conductance_change_ms": conductance_change * 1e3,
         "lv_max_v": worst[0],
         "pulsegen_lv_max_v": worst_driver[0],
         "cpu_s": cpu,
     }
-    log(f"timing run: window {width * 1e12:.1f} ps, {(centre - clk_rise) * 1e12:.1f} ps after clk")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 
