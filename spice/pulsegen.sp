@@ -47,7 +47,7 @@ xmr2p rclk residue_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 * cycle. The preset switches stay on while sharing is disabled, so the preset
 * capacitors never float away from vb.
 xrd clk_b settle vss rppd w=0.5u l=44u  ; 23 kohm
-xcd settle vss cap_cmim w=4.8u l=4.8u  ; 35 fF, closes the preset 1.25 ns after rclk at tt, 0.55 ns or more after the residue decision
+xcd settle vss cap_cmim w=4.8u l=4.8u  ; 35 fF, closes the preset 1.2 ns after rclk at tt, 0.49 ns or more after the residue decision
 xmd settle clk vss vss sg13_lv_nmos w=2u l=0.13u  ; a wider one kicks settle below ground as clk falls
 xms1n settled_b settle vss vss sg13_lv_nmos w=0.5u l=0.13u  ; weak, so pre does not overshoot vdd at ff
 xms1p settled_b settle vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -13,7 +13,7 @@ xmo2p window_open lead vdd vdd sg13_lv_pmos w=72u l=0.13u ng=18
 * fixed capacitor narrows the window at ff and widens it at ss.
 xmk1n delay1 lead vss vss sg13_lv_nmos w=18u l=0.13u ng=3
 xmk1p delay1 lead vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6
-xct vss delay1 vss vss sg13_lv_nmos w=110u l=0.13u ng=22  ; 51 ps window at tt
+xct vss delay1 vss vss sg13_lv_nmos w=108u l=0.13u ng=18  ; 51 ps window at tt
 xmk2n window_keep delay1 vss vss sg13_lv_nmos w=36u l=0.13u ng=9
 xmk2p window_keep delay1 vdd vdd sg13_lv_pmos w=72u l=0.13u ng=18
 
