@@ -1,10 +1,8 @@
 .subckt pulsegen clk en win pre rclk pclk vdd vss
 
 * input buffer
-xmi1n clk_b clk vss vss sg13_lv_nmos w=2u l=0.13u
-xmi1p clk_b clk vdd vdd sg13_lv_pmos w=4u l=0.13u
-xmi2n clk_buf clk_b vss vss sg13_lv_nmos w=4u l=0.13u
-xmi2p clk_buf clk_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xmi1n clk_b clk vss vss sg13_lv_nmos w=1u l=0.13u  ; small, so request and residue_b do not overshoot vdd at ff
+xmi1p clk_b clk vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * enable buffer
 xmn1n enable_b en vss vss sg13_lv_nmos w=1u l=0.13u
@@ -12,69 +10,50 @@ xmn1p enable_b en vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmn2n enable enable_b vss vss sg13_lv_nmos w=2u l=0.13u
 xmn2p enable enable_b vdd vdd sg13_lv_pmos w=4u l=0.13u
 
-* window request, about 0.45 ns long
-* The cell forms the sharing window from the rising edge. The two stages
-* ahead of the gate turn the preset switches off well before the sharing
-* switches turn on.
-xmq1n request_b clk_buf vss vss sg13_lv_nmos w=2u l=0.13u
-xmq1p request_b clk_buf vdd vdd sg13_lv_pmos w=4u l=0.13u
-xmq2n request request_b vss vss sg13_lv_nmos w=4u l=0.13u
-xmq2p request request_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xrt request trail vss rppd w=0.5u l=16u  ; 8 kohm
-xct trail vss cap_cmim w=4.4u l=4.4u  ; 30 fF
-xmt1n trail_b trail vss vss sg13_lv_nmos w=1u l=0.13u
-xmt1p trail_b trail vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmw1n win_b request win_x vss sg13_lv_nmos w=6u l=0.13u ng=2
-xmw2n win_x trail_b win_y vss sg13_lv_nmos w=6u l=0.13u ng=2
-xmw3n win_y enable vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+* window request
+* win follows clk while sharing is enabled. The cell forms the sharing window
+* from its rising edge alone.
+xmq1n request clk_b vss vss sg13_lv_nmos w=2u l=0.13u  ; drives the 10 um of win_b's gates
+xmq1p request clk_b vdd vdd sg13_lv_pmos w=4u l=0.13u
+xlq vss request vss vss sg13_lv_nmos w=10u l=0.13u ng=2  ; holds the window back until the preset is off, 32 ps at ff
+xmw1n win_b request win_x vss sg13_lv_nmos w=6u l=0.13u ng=2  ; enable at the bottom, so win_x is held while sharing runs
+xmw2n win_x enable vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 xmw1p win_b request vdd vdd sg13_lv_pmos w=4u l=0.13u
-xmw2p win_b trail_b vdd vdd sg13_lv_pmos w=4u l=0.13u
-xmw3p win_b enable vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmw2p win_b enable vdd vdd sg13_lv_pmos w=4u l=0.13u
 xmw4n win win_b vss vss sg13_lv_nmos w=12u l=0.13u ng=3
 xmw4p win win_b vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6
 
-* polarity clock, a quarter output period after the window centre
-* Each stage drives a 6 um gate, so that the chain scales with process and
-* supply like the gate-loaded window path in the cell.
-xmc1n polarity1 request vss vss sg13_lv_nmos w=1u l=0.13u
-xmc1p polarity1 request vdd vdd sg13_lv_pmos w=2u l=0.13u
-xml1 vss polarity1 vss vss sg13_lv_nmos w=6u l=0.13u
-xmc2n polarity2 polarity1 vss vss sg13_lv_nmos w=1u l=0.13u
-xmc2p polarity2 polarity1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xml2 vss polarity2 vss vss sg13_lv_nmos w=6u l=0.13u
-xmc3n polarity3 polarity2 vss vss sg13_lv_nmos w=1u l=0.13u
-xmc3p polarity3 polarity2 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xml3 vss polarity3 vss vss sg13_lv_nmos w=6u l=0.13u
-xmc4n polarity4 polarity3 vss vss sg13_lv_nmos w=1u l=0.13u
-xmc4p polarity4 polarity3 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xml4 vss polarity4 vss vss sg13_lv_nmos w=6u l=0.13u
-xmc5n polarity5 polarity4 vss vss sg13_lv_nmos w=2u l=0.13u
-xmc5p polarity5 polarity4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xmc6n pclk polarity5 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmc6p pclk polarity5 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+* polarity clock
+* pclk is taken from win through an rppd, whose delay moves less over corners
+* than the gate delays of the window path do. pclk therefore comes earlier
+* after the window centre at ss, where the polarity comparator takes longer
+* to sample, and the read stays near 50 ps after the centre at every corner.
+xry win read vss rppd w=0.5u l=20.5u  ; 10.6 kohm, pclk 31 ps after the window centre at tt
+xmy1n read_b read vss vss sg13_lv_nmos w=1u l=0.13u  ; its gate is the capacitance of the delay
+xmy1p read_b read vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmy2n pclk read_b vss vss sg13_lv_nmos w=4u l=0.13u  ; the driver that the comparator's instant was measured with
+xmy2p pclk read_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
 * residue clock
-xmr1n residue_b clk_b vss vss sg13_lv_nmos w=2u l=0.13u
-xmr1p residue_b clk_b vdd vdd sg13_lv_pmos w=4u l=0.13u
-xmr2n rclk residue_b vss vss sg13_lv_nmos w=4u l=0.13u
+xmr1n residue_b clk_b vss vss sg13_lv_nmos w=1u l=0.13u
+xmr1p residue_b clk_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmr2n rclk residue_b vss vss sg13_lv_nmos w=4u l=0.13u  ; residue comparator clock and 8 fF of wire
 xmr2p rclk residue_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
-* preset, from the end of the residue decision to the next rising clk
-xrd clk_b settle vss rppd w=0.5u l=16u
-xcd settle vss cap_cmim w=4.4u l=4.4u  ; 0.5 ns after clk falls, past the residue decision
-xms1n settle_b settle vss vss sg13_lv_nmos w=1u l=0.13u
-xms1p settle_b settle vdd vdd sg13_lv_pmos w=2u l=0.13u
-xms2n settled settle_b vss vss sg13_lv_nmos w=1u l=0.13u
-xms2p settled settle_b vdd vdd sg13_lv_pmos w=2u l=0.13u
-* The preset switches stay on while sharing is disabled, so the preset
+* preset
+* settle charges through the rppd while clk is low and is emptied by xmd as
+* soon as clk rises, so the preset opens a few gate delays after the rising
+* edge and closes a fixed time after the falling one, whatever the duty
+* cycle. The preset switches stay on while sharing is disabled, so the preset
 * capacitors never float away from vb.
-xmp1n pre_b clk_b pre_x vss sg13_lv_nmos w=3u l=0.13u
-xmp2n pre_x settled vss vss sg13_lv_nmos w=3u l=0.13u
-xmp3n pre_b enable_b vss vss sg13_lv_nmos w=2u l=0.13u
-xmp1p pre_b enable_b pre_y vdd sg13_lv_pmos w=4u l=0.13u
-xmp2p pre_y clk_b vdd vdd sg13_lv_pmos w=4u l=0.13u
-xmp3p pre_y settled vdd vdd sg13_lv_pmos w=4u l=0.13u
-xmp4n pre pre_b vss vss sg13_lv_nmos w=2u l=0.13u
-xmp4p pre pre_b vdd vdd sg13_lv_pmos w=4u l=0.13u
+xrd clk_b settle vss rppd w=0.5u l=44u  ; 23 kohm
+xcd settle vss cap_cmim w=4.8u l=4.8u  ; 35 fF, closes the preset 1.2 ns after rclk at tt, 0.49 ns or more after the residue decision
+xmd settle clk vss vss sg13_lv_nmos w=2u l=0.13u  ; a wider one kicks settle below ground as clk falls
+xms1n settled_b settle vss vss sg13_lv_nmos w=0.5u l=0.13u  ; weak, so pre does not overshoot vdd at ff
+xms1p settled_b settle vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmp1n pre settled_b pre_x vss sg13_lv_nmos w=4u l=0.13u  ; enable at the bottom, so pre_x is held while sharing runs
+xmp2n pre_x enable vss vss sg13_lv_nmos w=4u l=0.13u
+xmp1p pre settled_b vdd vdd sg13_lv_pmos w=3u l=0.13u  ; holds pre against the kick of settled_b
+xmp2p pre enable vdd vdd sg13_lv_pmos w=3u l=0.13u
 
 .ends pulsegen
