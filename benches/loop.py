@@ -39,10 +39,12 @@ INITIAL_ERROR = 30e-12
 # when the preset is right, and drift and beta separate in the fit.
 PROBE_ERROR = -15e-12
 RESET_RELEASE = 0.1e-9
-SHARE_ON = 3.5e-9
+# Sharing is enabled while clk is low, as the logic does it, because win
+# follows clk and an enable in the high phase would open a stray window.
+SHARE_ON = 4.8e-9
 # The logic samples load on a clk_half edge, and the first one comes near
 # 4 ns, so load is held to just before the first window.
-LOAD_RELEASE = 5.5e-9
+LOAD_RELEASE = 5.8e-9
 RUN_LENGTH = 4
 PROBE_WINDOWS = 5
 PROBE_ATTEMPTS = 4
@@ -369,6 +371,18 @@ def crossing_step(t, tank, centre):
     return before - centre, after - before, period_before
 
 
+def residue_zero(errors, residues, span=10e-12):
+    """Timing error at which the residue crosses zero, from a line through the
+    windows within span of it. The loop's tracking settles there."""
+    keep = np.isfinite(residues) & (np.abs(errors) < span)
+    if np.count_nonzero(keep) < 4 or np.ptp(errors[keep]) < 1e-12:
+        raise measure.MeasureError("too few windows near lock to place the residue's zero")
+    slope, intercept = np.polyfit(errors[keep], residues[keep], 1)
+    if slope >= 0:
+        raise measure.MeasureError("the residue does not fall with a late error")
+    return -intercept / slope
+
+
 def mean_over(t, v, start, stop):
     keep = (t >= start) & (t <= stop)
     if np.count_nonzero(keep) < 10:
@@ -562,6 +576,7 @@ def main():
     wrong_steps = int(np.sum(table["slow"][usable] != (errors[usable] > 0)))
 
     print(f"initial_error_ps = {table['free'][0] * 1e12:.3f}")
+    print(f"residue_zero_ps = {residue_zero(errors, table['residue']) * 1e12:.3f}")
     print(f"lock_error_ps = {np.max(np.abs(errors[-LAST:])) * 1e12:.4f}")
     print(f"slips = {int(np.sum(held != N))}")
     print(f"settle_cycles = {settle}")

@@ -8,8 +8,8 @@
 * fixed tank capacitance
 * The charge-sharing cell loads the tank lightly while its switches are off,
 * so the band is set here.
-xcfp tank_p vss cap_cmim w=19.5u l=19.5u  ; 0.58 pF
-xcfn tank_n vss cap_cmim w=19.5u l=19.5u
+xcfp tank_p vss cap_cmim w=21.2u l=21.2u  ; 0.69 pF
+xcfn tank_n vss cap_cmim w=21.2u l=21.2u
 
 * cross-coupled pair
 xq1 tank_p base_p emitter vss npn13G2 Nx=4
