@@ -46,7 +46,8 @@ SHARE_ON = 4.8e-9
 # 4 ns, so load is held to just before the first window.
 LOAD_RELEASE = 5.8e-9
 RUN_LENGTH = 4
-PROBE_WINDOWS = 5
+PROBE_WINDOWS = 6
+PROBE_SKIP = 1
 PROBE_ATTEMPTS = 4
 PRESET_MARGIN = 2
 # a unit is about 40 ppm, which leaves a 1 ps error at beta 0.2
@@ -57,9 +58,9 @@ AMPLITUDE_DBM = 0.0
 WINDOW_NODE = "gate"
 
 # Starting guesses of the band search only: the coarse code nearest 32 fref
-# at mid-range, and the lag of the sharing window, which grows with its width
+# at mid-range, and the lag of the sharing window
 COARSE_START = {"tt": 52, "ss": 23, "ff": 85}
-LAG_START_PPM = {"tt": 1400, "ss": 1900, "ff": 1000}
+LAG_START_PPM = {"tt": -300, "ss": 0, "ff": 0}
 
 
 def oscillator_start():
@@ -277,21 +278,22 @@ def choose_codes(blocks, vdd, vcc, folder, log, lag_ppm, coarse, attempts=5):
 
 # the whole IP with the logic
 
-def tracking_lines(preset, vdd):
+def tracking_lines(preset, vdd, tracking):
     """Fine code from the tracking logic in d_cosim, reset and then preset."""
     lines = [f".include {ROOT / 'benches' / 'cosim' / 'tracking.cir'}\n",
              step("rst_n", RESET_RELEASE, vdd),
              f"vload_src load_src 0 pwl(0 {vdd} {LOAD_RELEASE:.4e} {vdd} "
              f"{LOAD_RELEASE + 30e-12:.4e} 0)\n"
              "rload_out load_src load 2k\n",
-             step("enable", SHARE_ON, vdd)]
+             step("enable", SHARE_ON, vdd) if tracking else level("enable", 0, vdd)]
     fine_ports = " ".join(f"f{k}" for k in range(63))
     lines.append(f"xlogic half rst_n res0 res1 pol0 pol1 enable load\n+ {fine_ports} fd vdd 0 "
                  f"tracking preset={preset:.4f} run_length={RUN_LENGTH}\n")
     return "".join(lines)
 
 
-def loop_deck(title, blocks, vdd, vcc, coarse, preset, delay, stop, saves, folder):
+def loop_deck(title, blocks, vdd, vcc, coarse, preset, delay, stop, saves, folder,
+              tracking=True):
     deck = LoopDeck(title, CELLS, blocks, parents=["lacetank"])
     deck.add(supplies(vdd, vcc))
     coarse_ports = " ".join(f"c{k}" for k in range(7))
@@ -310,7 +312,7 @@ cdiv div 0 10f
     deck.add(level("lp", 0, vdd))
     deck.add(step("en_share", SHARE_ON, vdd))
     deck.add("".join(level(f"c{k}", (coarse >> k) & 1, vdd) for k in range(7)))
-    deck.add(tracking_lines(preset, vdd))
+    deck.add(tracking_lines(preset, vdd, tracking))
     deck.add(start_lines("xlt.", coarse, vcc, blocks))
     deck.add(reference_start(blocks, vdd, vcc, delay, folder))
     # dynamic nodes of the dividers leave the operating point singular
@@ -335,22 +337,30 @@ def windows(raw, probe, vdd, stop_margin=0.25e-9):
     return t, tank, centres[keep], widths[keep], errors
 
 
-def phase_map_fit(errors):
-    """Drift a cycle and beta from successive errors, with their rms fit residual."""
-    errors = np.asarray(errors, dtype=float)
-    if len(errors) < 4:
-        raise measure.MeasureError(f"{len(errors)} windows are too few to fit the phase map")
+def phase_map_fit(runs):
+    """Beta shared by every run, each run's drift a cycle, and the rms residual.
+
+    Each run is a sequence of successive window errors at one fine code.
+    """
     period = 1 / (N * FREF)
-    moves = np.diff(np.unwrap(errors, period=period))
-    pull = period / (4 * np.pi) * np.sin(4 * np.pi * errors[:-1] / period)
-    basis = np.column_stack([np.ones_like(pull), -pull])
-    (drift, beta), *_ = np.linalg.lstsq(basis, moves, rcond=None)
-    residual = float(np.sqrt(np.mean((moves - basis @ [drift, beta]) ** 2)))
+    moves, pulls, rows = [], [], []
+    for index, errors in enumerate(runs):
+        errors = np.asarray(errors, dtype=float)
+        if len(errors) < 4:
+            raise measure.MeasureError(f"{len(errors)} windows are too few to fit the phase map")
+        moves.append(np.diff(np.unwrap(errors, period=period)))
+        pulls.append(period / (4 * np.pi) * np.sin(4 * np.pi * errors[:-1] / period))
+        rows += [index] * (len(errors) - 1)
+    moves, pulls, rows = np.concatenate(moves), np.concatenate(pulls), np.array(rows)
+    basis = np.column_stack([rows == k for k in range(len(runs))] + [-pulls]).astype(float)
+    solution, *_ = np.linalg.lstsq(basis, moves, rcond=None)
+    drifts, beta = solution[:-1], float(solution[-1])
+    residual = float(np.sqrt(np.mean((moves - basis @ solution) ** 2)))
     if not 0.05 <= beta <= 0.6:
         raise measure.MeasureError(f"the phase map fits beta {beta:.3f}, outside 0.05 to 0.6")
     if residual > 1e-12:
         raise measure.MeasureError(f"the phase map fit leaves {residual * 1e12:.2f} ps rms")
-    return float(drift), float(beta), residual
+    return drifts, beta, residual
 
 
 def crossing_step(t, tank, centre):
@@ -498,13 +508,16 @@ def main():
             blocks, vdd, vcc, folder, log, lag_ppm, COARSE_START[corner])
     cpu["probe"] = 0.0
 
-    # The window slows the tank by a lag that depends on the corner, so a
-    # short run with sharing on, started at the same error as the main run,
-    # measures the drift from the phase map
+    # The window shifts the tank by a lag that depends on the corner, so short
+    # runs with sharing on measure the drift from the phase map
     # e' = e + drift - beta (T / 4 pi) sin(4 pi e / T), and the preset is
     # corrected by it. A correction beyond the band moves the band first.
+    # Probes hold whole units with tracking off, so the dither and the logic
+    # do not move the code under the fit, and beta is fitted over all of
+    # them at once.
+    probes = []
     for attempt in range(PROBE_ATTEMPTS):
-        preset = round(preset * 16) / 16
+        preset = float(round(preset))
         free_run = first_window(blocks, vdd, vcc, coarse, preset, probe, folder, cpu,
                                 f"first{attempt}")
         first = free_run[0]
@@ -512,7 +525,8 @@ def main():
         stop = first + delay + (PROBE_WINDOWS - 0.6) * TREF
         raw = spice.run(loop_deck("lace-tank drift probe", blocks, vdd, vcc, coarse, preset,
                                   delay, stop, [probe, "v(half)", "v(xlt.vb)", "v(xlt.vt)",
-                                                "v(xlt.tap_p)", "v(xlt.tap_n)"], folder),
+                                                "v(xlt.tap_p)", "v(xlt.tap_n)"], folder,
+                                  tracking=False),
                         f"probe{attempt}", folder=folder)
         cpu["probe"] += raw.cpu_seconds
         t, _, centres, _, errors = windows(raw, probe, vdd)
@@ -520,10 +534,14 @@ def main():
         loaded = loaded[loaded > RESET_RELEASE]
         if len(loaded) == 0 or loaded[0] > LOAD_RELEASE - 0.2e-9:
             raise measure.MeasureError("no clk_half edge samples the preset load")
-        drift, beta, residual = phase_map_fit(errors)
-        log(f"probe at coarse {coarse}, preset {preset:.4f}: errors "
-            + " ".join(f"{e * 1e12:+.2f}" for e in errors)
-            + f" ps, beta {beta:.3f}, drift {drift * 1e12:+.3f} ps a cycle, "
+        log(f"probe at coarse {coarse}, preset {preset:.0f}: errors "
+            + " ".join(f"{e * 1e12:+.2f}" for e in errors) + " ps")
+        # the first shared cycles still carry the taps' start-up, so they are
+        # left out of the fit
+        probes.append(errors[PROBE_SKIP:])
+        drifts, beta, residual = phase_map_fit(probes)
+        drift = drifts[-1]
+        log(f"beta {beta:.3f}, drift {drift * 1e12:+.3f} ps a cycle, "
             f"fit residual {residual * 1e12:.3f} ps")
         corrected = preset - drift / TREF / (unit_ppm * 1e-6)
         lag_ppm += drift / TREF * 1e6
@@ -581,7 +599,7 @@ def main():
     print(f"slips = {int(np.sum(held != N))}")
     print(f"settle_cycles = {settle}")
     print(f"window_ps = {np.median(widths) * 1e12:.2f}")
-    print(f"vb_step_mv = {np.max(vb_steps) * 1e3:.3f}")
+    print(f"vb_change_mv = {np.max(vb_steps) * 1e3:.3f}")
     print(f"polarity_errors = {polarity_errors}")
     print(f"wrong_steps = {wrong_steps}")
     print(f"preset_coarse = {coarse}")
