@@ -53,9 +53,10 @@ OFF_LEVEL = 0.1
 # Effective sampling instant of the polarity comparator after the 50% rising
 # edge of pclk: the tap zero crossing at which its decision flips, with a
 # 5 GHz sine on the taps, from the comparator bench's bisection transients
-# on the schematic at each corner (commit "Polarity comparator behind a
-# static preamplifier"). It must be measured again when that cell changes.
-POLARITY_INSTANT = {"tt": 18.6e-12, "ss": 26.4e-12, "ff": 13.8e-12}
+# on the schematic at each corner (commit "Polarity comparator: latch tails
+# reset below vdd, ratioed output latch"). It must be measured again
+# whenever that cell changes.
+POLARITY_INSTANT = {"tt": 19.7e-12, "ss": 28.5e-12, "ff": 14.6e-12}
 
 DUT = """xbias en_bias lp vb vt ib_vco ib_div ib_buf vcc vdd 0 bias
 xpulse clk en win pre rclk pclk vdd 0 pulsegen
