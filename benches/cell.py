@@ -41,10 +41,11 @@ START_OFFSET = 0.0138
 SOLVERS = ("", "klu")
 OP_FAILED = "operating point could not be simulated"
 
-# Differential step on the held tank ahead of the timing run's window, which
-# leaves about 1 mV on the preset capacitors for the residue comparator.
+# Differential step on the held tank ahead of the timing run's windows. It
+# leaves 0.2 to 1 mV on the preset capacitors, so the residue comparator's
+# decision is never timed on more than 1 mV.
 RESIDUE_STEP = 2.2e-3
-RESIDUE_INPUT = (0.5e-3, 1.05e-3)
+RESIDUE_INPUT = (0.2e-3, 1.05e-3)
 
 # The preset switches must be fully off before the sharing switches start
 # to conduct, both judged at 10% of vdd.
@@ -382,7 +383,7 @@ def clock_timing(raw, vdd):
     decision = first_after(measure.crossings(t, raw["v(res)"], half, "rising"), rclk, "res")
     residue = np.interp(rclk, t, raw["v(res_p)"] - raw["v(res_n)"])
     if not RESIDUE_INPUT[0] <= residue <= RESIDUE_INPUT[1]:
-        raise BenchError(f"the residue comparator got {residue * 1e3:.3f} mV, not about 1 mV")
+        raise BenchError(f"the residue comparator got {residue * 1e3:.3f} mV, not 0.2 to 1 mV")
     if np.interp(rclk - 10e-12, t, raw["v(res)"]) > half:
         raise BenchError("res was already high before the decision")
     close = first_after(measure.crossings(t, preset, low, "rising"), rclk, "preset closing")
