@@ -49,8 +49,8 @@ xrbn tap_n vt vss rppd w=1u l=8.3u
 * sharing switches
 * The switch channel loads the tap while it conducts, so a wider switch
 * lowers beta and adds to the kick on the tank even though its RC falls.
-xmsp tap_p gate res_p vss sg13_lv_nmos w=76u l=0.13u ng=19  ; 19 ohm, 11 ps with the preset and tap capacitance
-xmsn tap_n gate res_n vss sg13_lv_nmos w=76u l=0.13u ng=19
+xmsp tap_p gate res_p vss sg13_lv_nmos w=60u l=0.13u ng=15  ; 24 ohm at tt, beta at ss 0.135 here, 0.131 at 76 um and 0.118 at 96 um
+xmsn tap_n gate res_n vss sg13_lv_nmos w=60u l=0.13u ng=15
 
 * preset capacitors and switches
 xcpp res_p vss cap_cmim w=40u l=40u  ; 2.4 pF
