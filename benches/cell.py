@@ -41,10 +41,11 @@ START_OFFSET = 0.0138
 SOLVERS = ("", "klu")
 OP_FAILED = "operating point could not be simulated"
 
-# Differential step on the held tank ahead of the timing run's window, which
-# leaves about 1 mV on the preset capacitors for the residue comparator.
+# Differential step on the held tank ahead of the timing run's windows. It
+# leaves 0.2 to 1 mV on the preset capacitors, so the residue comparator's
+# decision is never timed on more than 1 mV.
 RESIDUE_STEP = 2.2e-3
-RESIDUE_INPUT = (0.5e-3, 1.05e-3)
+RESIDUE_INPUT = (0.2e-3, 1.05e-3)
 
 # The preset switches must be fully off before the sharing switches start
 # to conduct, both judged at 10% of vdd.
@@ -53,9 +54,10 @@ OFF_LEVEL = 0.1
 # Effective sampling instant of the polarity comparator after the 50% rising
 # edge of pclk: the tap zero crossing at which its decision flips, with a
 # 5 GHz sine on the taps, from the comparator bench's bisection transients
-# on the schematic at each corner (commit "Polarity comparator behind a
-# static preamplifier"). It must be measured again when that cell changes.
-POLARITY_INSTANT = {"tt": 18.6e-12, "ss": 26.4e-12, "ff": 13.8e-12}
+# on the schematic at each corner (commit "Polarity comparator: latch tails
+# reset below vdd, ratioed output latch"). It must be measured again
+# whenever that cell changes.
+POLARITY_INSTANT = {"tt": 19.7e-12, "ss": 28.5e-12, "ff": 14.6e-12}
 
 DUT = """xbias en_bias lp vb vt ib_vco ib_div ib_buf vcc vdd 0 bias
 xpulse clk en win pre rclk pclk vdd 0 pulsegen
@@ -381,7 +383,7 @@ def clock_timing(raw, vdd):
     decision = first_after(measure.crossings(t, raw["v(res)"], half, "rising"), rclk, "res")
     residue = np.interp(rclk, t, raw["v(res_p)"] - raw["v(res_n)"])
     if not RESIDUE_INPUT[0] <= residue <= RESIDUE_INPUT[1]:
-        raise BenchError(f"the residue comparator got {residue * 1e3:.3f} mV, not about 1 mV")
+        raise BenchError(f"the residue comparator got {residue * 1e3:.3f} mV, not 0.2 to 1 mV")
     if np.interp(rclk - 10e-12, t, raw["v(res)"]) > half:
         raise BenchError("res was already high before the decision")
     close = first_after(measure.crossings(t, preset, low, "rising"), rclk, "preset closing")
