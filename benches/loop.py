@@ -356,10 +356,10 @@ def phase_map_fit(runs):
     solution, *_ = np.linalg.lstsq(basis, moves, rcond=None)
     drifts, beta = solution[:-1], float(solution[-1])
     residual = float(np.sqrt(np.mean((moves - basis @ solution) ** 2)))
-    if not 0.05 <= beta <= 0.6:
-        raise measure.MeasureError(f"the phase map fits beta {beta:.3f}, outside 0.05 to 0.6")
     if residual > 1e-12:
         raise measure.MeasureError(f"the phase map fit leaves {residual * 1e12:.2f} ps rms")
+    if not 0.05 <= beta <= 0.6:
+        raise measure.MeasureError(f"the phase map fits beta {beta:.3f}, outside 0.05 to 0.6")
     return drifts, beta, residual
 
 

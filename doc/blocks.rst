@@ -19,15 +19,22 @@ coil        ``p n ct``                                                   differe
 vco         ``tank_p tank_n c0 .. c6 f0 .. f62 fd en ib vcc vdd vss``    ``ck`` high adds coarse capacitance,
                                                                          ``fk`` and ``fd`` high add one fine
                                                                          unit each (lower frequency)
-share       ``tank_p tank_n win pre vb res_p res_n tap_p tap_n vdd vss`` switch drivers inside
+share       ``tank_p tank_n win pre vb vt res_p res_n tap_p tap_n vdd    switch drivers inside, taps biased
+            vss``                                                        from ``vt``
 pulsegen    ``clk en win pre rclk pclk vdd vss``                         ``clk`` is the squared reference
-strongarm   ``inp inn clk outp outn vdd vss``                            evaluates on ``clk`` rising, output
-                                                                         latched until the next evaluation
+strongarm   ``inp inn clk outp outn vdd vss``                            residue comparator, evaluates on
+                                                                         ``clk`` rising, output latched until
+                                                                         the next evaluation
+polarity    ``inp inn clk outp outn vdd vss``                            polarity comparator behind a static
+                                                                         preamplifier, so its input does not
+                                                                         follow ``clk``
 deser       ``clk res pol half res0 res1 pol0 pol1 vdd vss``             ``half`` is clk_half
 cmldiv4     ``inp inn en ib outp outn vcc vss``                          tank in, CML out at fout/4
 tspcdiv8    ``inp inn en div vdd vss``                                   CML in, CMOS out at fout/32
-bias        ``en lp vb ib_vco ib_div ib_buf vcc vdd vss``                ``ib_*`` source 100 uA each into a
-                                                                         diode-connected device of the receiver
+bias        ``en lp vb vt ib_vco ib_div ib_buf vcc vdd vss``             ``ib_*`` source 100 uA each into a
+                                                                         diode-connected device of the
+                                                                         receiver, ``vb`` and ``vt`` (0.35 V)
+                                                                         from followers of their own
 cmlbuf      ``inp inn en ib outp outn vcc vss``                          drives 150 fF a side
 refsq       ``ref_in en clk vdd vss``                                    ``ref_in`` is the pad, 50 ohm source
 =========== ============================================================ =====================================
@@ -39,16 +46,23 @@ Timing within one reference period
 signal          timing
 =============== ==================================================================
 ``clk``         squared reference, rising edge starts the period
-``win``         window request, a pulse of about 0.45 ns from the rising edge
-                of ``clk``. The cell forms the sharing window from its rising
-                edge in its last two stages, because a pulse under about 60 ps
-                does not survive a buffer chain in this process. The window is
-                51.6 ps wide at tt, 68.3 ps at ss and 37.1 ps at ff (cell bench).
-``pclk``        rises about 50 ps after the window centre at tt (77 ps at ss,
-                31 ps at ff), from a chain that tracks the window path
+``en``          sharing enable, changed only while ``clk`` is low, because
+                ``win`` follows ``clk`` and an enable in the high phase opens
+                a stray window
+``win``         follows ``clk`` while sharing is enabled. The cell forms the
+                sharing window from its rising edge in its last two stages,
+                because a pulse under about 60 ps does not survive a buffer
+                chain in this process. The window is 51.4 ps wide at tt,
+                68.2 ps at ss and 36.9 ps at ff (cell bench).
+``pclk``        rises 31 ps after the window centre at tt (21 ps at ss, 36 ps at
+                ff), through an rppd delay from ``win``. With the polarity
+                comparator's own sampling instant the read takes effect 49 to
+                51 ps after the centre at the three corners (cell bench).
 ``rclk``        rises with the falling edge of ``clk``
-``pre``         high from after the residue decision until before the next window,
-                never high together with ``win``
+``pre``         high from 1.2 ns after ``rclk`` at tt (1.5 ns at ss) until
+                before the next window, which leaves at least 480 ps after the
+                residue decision, never high together with the sharing gate,
+                and high whenever sharing is disabled
 ``half``        rises on the falling edge of ``clk``. At its rising edge,
                 ``res0``/``pol0`` hold the older and ``res1``/``pol1`` the newer of
                 the samples taken at the two rising ``clk`` edges before it

@@ -138,6 +138,35 @@ Buffer tail in triode at ss
    The hv tail ran in triode and the swing fell to 0.80 Vppd at ss. A
    replica base bias and a ratio of 52 to ib fixed it.
 
+Follower bias shifted the output currents
+   Taking the bias of the vb and vt followers from the core supply raised
+   the 100 uA outputs to 162 uA, because the drop across the core supply
+   device sets them. The followers now take their bias from vcc, and the
+   load on the core supply stays at 60 uA.
+
+Kicks crossed from vb to vt
+   A shared drive line and a shared replica carried 1 to 1.5 mV of every
+   preset kick from vb to vt. Each follower has its own reference and a bias
+   cascode, and the drive line serves the outputs alone.
+
+vb moved with temperature
+   A reference mirrored through devices of 0.5 um length put vb between
+   0.333 and 0.400 V over the corners. The level current now comes straight
+   from the core's gate line into a replica at the followers' current
+   density, and vb lies between 0.349 and 0.350 V.
+
+Slow start-up and wake-up of the followers
+   A 4 pF replica capacitor charged by 5 uA stretched start-up to 2.6 us,
+   and the boost bias line took 57 to 72 ns to settle after low power. The
+   level and replica capacitors are 2 pF at 7.5 uA (start-up 1.1 to 1.6 us),
+   and the boost diode stays biased in low power (wake-up 23 to 38 ns).
+
+Operating point of the bias bench with the cell
+   At ss and -40 C the operating point of the bias cell beside the
+   charge-sharing cell converged to a state that no transient reaches. The
+   bias bench hands the start-up run's final node voltages to the operating
+   point as a starting guess.
+
 Squarer overstress in standby
    With a weak 200 kohm hold, a +6 dBm reference pushed the squarer's gates
    to 1.305 V while it was off. A stiff 80 kohm hold on the input node keeps
@@ -176,6 +205,38 @@ Overvoltage spikes in the pulse generator
    across a device, the en input overshot at ff, and small inverters in the
    trail chain overshot. The enable moved to the top of the stack, en got an
    input buffer, and the trail became an RC delay.
+
+Preset stack node below ground
+   The bottom device of the preset NAND switched off last and pulled its
+   drain to -0.2 V, which put 1.40 V across a device at tt. The static
+   enable now sits at the bottom of every stack, and clk empties the preset
+   delay node.
+
+Polarity clock spread over corners
+   A gate-delay chain put pclk 29 ps (ff) to 71 ps (ss) after the window
+   centre, because it scaled unlike the window path and the comparator's
+   sampling time. pclk now comes from win through an rppd delay, which moves
+   less than gate delays, and the read takes effect 49 to 51 ps after the
+   centre at the three corners.
+
+Overshoot of lightly loaded stages
+   Stages with a fanout under one, driven by fast edges, overshot vdd and
+   put up to 1.348 V across devices of the pulse generator at ff. They were
+   removed, the edges that fed them slowed, and request carries a 10 um gate
+   load. The worst is now 1.309 V.
+
+Beta at ss with the repaired bias cell
+   With vb at 0.35 V instead of 0.325 V the sharing switches do not finish
+   sharing within the 68 ps window at ss, where the gate pulse reaches only
+   1.09 V. Switches of 96, 76, 60, 52 and 48 um gave beta 0.118, 0.131,
+   0.135, 0.133 and 0.132 at the highest code, and a narrower window lowered
+   beta. The switches are 60 um. Beta at ss is 0.135, inside the
+   specification's 0.12 and short of the plan's 0.14.
+
+Cell bench decks without a tail current
+   After the ideal 100 uA source was removed from the cell bench, the
+   oscillator's ib pin was left on the old net, the tank died, and beta read
+   0.26 to 0.30. The oscillator now takes ib_vco from the bias cell.
 
 Events 2 ns apart biased beta
    Residue charge stays on the tap for about 4.5 ns, so a second event within
@@ -237,23 +298,63 @@ Operating point of the whole IP did not converge
    gmin and source stepping both failed on the dynamic nodes of the dividers.
    The loop decks add a 1 Tohm shunt on every node.
 
-Transistor loop does not hold lock (open)
-   In the loop bench at tt with every block on transistors, the tank runs at
-   5.000 GHz before sharing starts and at 5.009, 5.013, 5.016 and 5.017 GHz
-   between the first four windows, about 3400 ppm fast, so the timing error
-   walks by 11 to 17 ps a cycle and wraps to the other crossing. The window
-   period is 6.400 ns and the squarer is settled, so the shift is in the
-   tank. A run of the same deck that saves vb shows the cause: while sharing
-   is off, pre is low and the preset capacitors float at 0.673 V from the
-   operating point, and the first preset dumps that charge into vb, which
-   jumps from 0.351 V to 0.494 V and recovers through 35 kohm and 5 pF in
-   about 175 ns. The taps follow vb through their bias resistors, and the
-   capacitance that the taps load the tank with changes with their DC level.
-   The fix is to hold the preset switches on while sharing is off, so the
-   preset capacitors rest at vb, and to start the loop bench's preset
-   capacitors at vb. The drift probe's fit also breaks once an error wraps
-   to the other crossing, and it then corrects the preset to the end of the
-   range, so the probe must stop at the first wrap.
+Transistor loop did not hold lock
+   In the first loop bench at tt with every block on transistors, the tank
+   ran about 3400 ppm fast over the first shared cycles and slipped. While
+   sharing was off, pre was low and the preset capacitors floated at 0.673 V,
+   so the first preset dumped their charge into vb, which rose from 0.351 V
+   to 0.494 V and recovered through 35 kohm and 5 pF in about 175 ns. The
+   taps followed vb, and the capacitance that they present to the tank
+   follows their DC level. The preset switches are now on whenever sharing
+   is disabled, and vb and the tap bias vt come from followers of their own
+   in the bias cell. In the loop bench at tt vb now moves by at most
+   1.3 mV between windows and vt stays within 1.8 mV of vb.
+
+The preset code never reached the tank
+   The loop bench released the logic's load at 3.5 ns and the first
+   clk_half edge came at 3.9 ns, so every run tracked from the reset code of
+   32 units. The load is now held to 5.8 ns, and the bench reads the applied
+   thermometer code back at every window and fails when the first one is not
+   the preset.
+
+The drift probe could not tell drift from beta
+   A linear fit of the error moves gave beta from a first window placed at
+   no error, and fell back to a nominal beta when the errors barely moved.
+   Placed at 30 ps, the errors stay near the crest of the phase map, where
+   drift and the pull of sharing cannot be told apart (the fit gave beta
+   -0.43). Probes now start 15 ps early, fit the phase map
+   e' = e + drift - beta (T / 4 pi) sin(4 pi e / T) with one beta over every
+   probe of the run, and a failed fit stops the bench.
+
+One correction left the preset 140 ppm off
+   A single probe corrected the preset by 27 units and left the tank about
+   140 ppm slow, so the loop rested near 5 ps. Probes now repeat at the
+   corrected code until it moves by less than 0.75 units, and they hold
+   whole units with tracking off, because the dither and the logic's steps
+   moved the code under the fit. At tt three probes bring the drift to
+   0.02 ps a cycle.
+
+The window lag differs from the plan's estimate
+   The plan expected the window to slow the tank by 1000 to 1800 ppm. With
+   the first bias cell the probes measured about +2500 ppm, and with the
+   repaired bias cell, the light polarity comparator and the new pulse
+   generator about -80 ppm at tt, because the taps' DC level moves the tank
+   and sharing pulls the taps toward vb. Band search therefore counts with
+   sharing on, and the loop bench places the band for the lag that its
+   probes measure.
+
+Stray window when sharing was enabled
+   The repaired pulse generator passes clk to win while sharing is enabled.
+   The loop bench enabled sharing at 3.5 ns, in the high phase of clk, and
+   the cell formed a window at 3.85 ns at a random tank phase. Sharing is
+   now enabled while clk is low, as the logic must do it.
+
+A lighter polarity comparator moved the band
+   The polarity comparator's input fell from about 100 fF to about 20 fF a
+   side, which the coupling capacitors pass to the tank, and the tank ran
+   5% fast (code 85 held 5.0 GHz at tt instead of 52). The fixed tank
+   capacitance went from 0.58 pF to 0.69 pF a side, which puts the range
+   back at 4.557 to 5.431 GHz at tt.
 
 Counting cycles against the window centre
    Counting tank crossings between window centres counted 33 cycles once the

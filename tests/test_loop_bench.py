@@ -1,0 +1,76 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop  # noqa: E402
+from lacetank.measure import MeasureError  # noqa: E402
+
+T = 1 / (loop.N * loop.FREF)
+
+
+def phase_map(start, drift, beta, cycles=6):
+    errors = [start]
+    for _ in range(cycles - 1):
+        e = errors[-1]
+        errors.append(e + drift - beta * T / (4 * np.pi) * np.sin(4 * np.pi * e / T))
+    return np.array(errors)
+
+
+# phase map fit
+
+def test_fit_recovers_drift_and_beta():
+    drifts, beta, residual = loop.phase_map_fit([phase_map(-15e-12, 1.1e-12, 0.21)])
+    assert drifts[0] == pytest.approx(1.1e-12, abs=1e-16)
+    assert beta == pytest.approx(0.21, abs=1e-6)
+    assert residual < 1e-16
+
+
+def test_fit_shares_beta_over_probes():
+    runs = [phase_map(-15e-12, 1.1e-12, 0.18), phase_map(-15e-12, -0.3e-12, 0.18)]
+    drifts, beta, _ = loop.phase_map_fit(runs)
+    assert np.array(drifts) == pytest.approx([1.1e-12, -0.3e-12], abs=1e-16)
+    assert beta == pytest.approx(0.18, abs=1e-6)
+    drifts, _, _ = loop.phase_map_fit(runs[::-1])
+    assert np.array(drifts) == pytest.approx([-0.3e-12, 1.1e-12], abs=1e-16)
+
+
+def test_fit_across_the_locked_crossing():
+    # a run that walks past the half period wraps, and the fit unwraps it
+    errors = phase_map(90e-12, 9e-12, 0.2)
+    wrapped = (errors + T / 2) % T - T / 2
+    drifts, beta, _ = loop.phase_map_fit([wrapped])
+    assert drifts[0] == pytest.approx(9e-12, abs=1e-15)
+    assert beta == pytest.approx(0.2, abs=1e-4)
+
+
+def test_fit_rejects_short_and_unphysical_runs():
+    with pytest.raises(MeasureError, match="too few"):
+        loop.phase_map_fit([phase_map(-15e-12, 1e-12, 0.2, cycles=3)])
+    with pytest.raises(MeasureError, match="beta"):
+        loop.phase_map_fit([phase_map(-15e-12, 1e-12, -0.2)])
+    noisy = phase_map(-15e-12, 1e-12, 0.2) + np.array([0, 3, -3, 3, -3, 3]) * 1e-12
+    with pytest.raises(MeasureError, match="rms"):
+        loop.phase_map_fit([noisy])
+
+
+# residue zero
+
+def test_residue_zero():
+    errors = np.array([20, 10, 5, 3, 2, 1, 0.5, -0.5]) * 1e-12
+    residues = -3e9 * (errors - 2.5e-12)
+    assert loop.residue_zero(errors, residues) == pytest.approx(2.5e-12, abs=1e-18)
+    assert loop.residue_zero(errors[::-1], residues[::-1]) == pytest.approx(2.5e-12, abs=1e-18)
+
+
+def test_residue_zero_needs_the_right_sign_and_data():
+    errors = np.array([8, 5, 3, 2, 1, 0.5]) * 1e-12
+    with pytest.raises(MeasureError, match="does not fall"):
+        loop.residue_zero(errors, 3e9 * errors)
+    with pytest.raises(MeasureError, match="too few"):
+        loop.residue_zero(errors, np.full(len(errors), np.nan))
