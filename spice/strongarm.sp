@@ -1,46 +1,62 @@
 .subckt strongarm inp inn clk outp outn vdd vss
 
-* clock phase for the input stage resets
-xm1 clkb clk vss vss sg13_lv_nmos w=1u l=0.13u  ; small, so clk couples little overshoot into clkb
-xm2 clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u
+* clock phase for the resets
+xm1 clkb clk vss vss sg13_lv_nmos w=4u l=0.13u  ; releases the resets about 40 ps after clk at ss
+xm2 clkb clk vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
-* input stage
-* The pmos pair runs all the time, because the 0.35 V input common mode leaves an
-* nmos pair off. While clk is low the resets hold fn and fp near ground, even when
-* a large input steers the whole tail current into one of them.
-xm3 tail vss vdd vdd sg13_lv_pmos w=4u l=0.13u  ; about 0.45 mA at tt while clk is low
-xm4 fn inp tail vdd sg13_lv_pmos w=32u l=0.6u ng=8  ; area and length for 5 mV at 3 sigma
-xm5 fp inn tail vdd sg13_lv_pmos w=32u l=0.6u ng=8
-xm6 fn clkb vss vss sg13_lv_nmos w=3u l=0.13u  ; 0.1 V at most with the full tail current
-xm7 fp clkb vss vss sg13_lv_nmos w=3u l=0.13u
+* preamplifier
+* It runs all the time and sets the offset, so the latch stage behind it can
+* be fast. The 0.35 V input common mode leaves an nmos pair off.
+xm3 ptail vss vdd vdd sg13_lv_pmos w=1.6u l=0.3u  ; about 100 uA, so the loads sit near 0.3 V
+xm4 prep inn ptail ptail sg13_lv_pmos w=64u l=0.5u ng=16  ; area for 5 mV at 3 sigma, weak inversion and no body effect for gain
+xm5 pren inp ptail ptail sg13_lv_pmos w=64u l=0.5u ng=16
+xr1 prep vss vss rppd w=2u l=50u  ; 6.5 kohm, a gain of 4 to 6 that divides the latch stage's offset
+xr2 pren vss vss rppd w=2u l=50u
 
-* latch stage, precharged high while clk is low
-xm8 latp clk vdd vdd sg13_lv_pmos w=2u l=0.13u  ; recovers the latch while fn is still falling
-xm9 latn clk vdd vdd sg13_lv_pmos w=2u l=0.13u
-xm10 sp fn vss vss sg13_lv_nmos w=8u l=0.4u ng=2  ; its offset reaches the input divided by only about 3
-xm11 sn fp vss vss sg13_lv_nmos w=8u l=0.4u ng=2
-xm28 sp clk sn vdd sg13_lv_pmos w=1u l=0.13u  ; equalises the tails, the last decision left them apart
-xm12 latp latn sp vss sg13_lv_nmos w=8u l=0.4u ng=2
-xm13 latn latp sn vss sg13_lv_nmos w=8u l=0.4u ng=2
-xm14 latp latn vdd vdd sg13_lv_pmos w=6u l=0.3u  ; keeps the latch nodes from sinking below mid-rail
-xm15 latn latp vdd vdd sg13_lv_pmos w=6u l=0.3u
+* input stage, integrating on fn and fp after clk rises
+xm6 tail vss vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
+xm7 fn prep tail vdd sg13_lv_pmos w=12u l=0.3u  ; longer than minimum, the length spread of short devices adds to the offset
+xm8 fp pren tail vdd sg13_lv_pmos w=12u l=0.3u
+xm9 fn clkb vss vss sg13_lv_nmos w=3u l=0.13u  ; 0.15 V at most with the whole tail current
+xm10 fp clkb vss vss sg13_lv_nmos w=3u l=0.13u
+
+* latch, every node reset while clk is low
+xm11 latp clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; small, since its overlap kicks the latch above vdd when clk rises
+xm12 latn clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xm13 sp fn vss vss sg13_lv_nmos w=6u l=0.3u
+xm14 sn fp vss vss sg13_lv_nmos w=6u l=0.3u
+xm15 sp clkb vdd vss sg13_lv_nmos w=0.5u l=0.13u  ; tails reset a threshold below vdd instead of floating
+xm16 sn clkb vdd vss sg13_lv_nmos w=0.5u l=0.13u
+xm37 sp clkb sn vss sg13_lv_nmos w=1u l=0.13u  ; equalisers, so no trace of the last decision is left
+xm38 latp clk latn vdd sg13_lv_pmos w=1u l=0.13u
+xm17 latp latn sp vss sg13_lv_nmos w=6u l=0.2u
+xm18 latn latp sn vss sg13_lv_nmos w=6u l=0.2u
+xm19 latp latn vdd vdd sg13_lv_pmos w=2u l=0.2u
+xm20 latn latp vdd vdd sg13_lv_pmos w=2u l=0.2u
 
 * buffers
-* Equal inverters on both latch nodes keep their loads independent of the output
-* state. A set-reset gate there instead gives several mV of hysteresis.
-xm16 set latn vss vss sg13_lv_nmos w=2u l=0.13u
-xm17 set latn vdd vdd sg13_lv_pmos w=2u l=0.13u
-xm18 rst latp vss vss sg13_lv_nmos w=2u l=0.13u
-xm19 rst latp vdd vdd sg13_lv_pmos w=2u l=0.13u
+* The latch nodes drive only these equal inverters. Any gate whose load
+* follows the output state gives a millivolt or more of hysteresis.
+xm21 set latn vss vss sg13_lv_nmos w=1u l=0.13u
+xm22 set latn vdd vdd sg13_lv_pmos w=2u l=0.13u
+xm23 rst latp vss vss sg13_lv_nmos w=1u l=0.13u
+xm24 rst latp vdd vdd sg13_lv_pmos w=2u l=0.13u
+xm25 setb set vss vss sg13_lv_nmos w=1u l=0.13u
+xm26 setb set vdd vdd sg13_lv_pmos w=2u l=0.13u
+xm27 rstb rst vss vss sg13_lv_nmos w=1u l=0.13u
+xm28 rstb rst vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* nor set-reset latch, holds the decision through the precharge
-xm20 pu1 rst vdd vdd sg13_lv_pmos w=6u l=0.13u
-xm21 outp outn pu1 vdd sg13_lv_pmos w=6u l=0.13u
-xm22 outp rst vss vss sg13_lv_nmos w=3u l=0.13u
-xm23 outp outn vss vss sg13_lv_nmos w=3u l=0.13u
-xm24 pu2 set vdd vdd sg13_lv_pmos w=6u l=0.13u
-xm25 outn outp pu2 vdd sg13_lv_pmos w=6u l=0.13u
-xm26 outn set vss vss sg13_lv_nmos w=3u l=0.13u
-xm27 outn outp vss vss sg13_lv_nmos w=3u l=0.13u
+* output latch
+* Both outputs are driven both ways, and the weak cross-coupled pair only
+* holds them through the reset. A nor latch took a third of the decision time
+* at ss and had a floating stack node that edges kicked above vdd.
+xm29 outp rst vss vss sg13_lv_nmos w=4u l=0.13u
+xm30 outp setb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xm31 outn set vss vss sg13_lv_nmos w=4u l=0.13u
+xm32 outn rstb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xm33 outp outn vss vss sg13_lv_nmos w=0.5u l=0.13u  ; weak, overridden by the drivers
+xm34 outp outn vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm35 outn outp vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm36 outn outp vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 .ends

@@ -1,0 +1,350 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import comparator  # noqa: E402
+from lacetank.measure import MeasureError  # noqa: E402
+
+VDD = 1.2
+STEP = 1e-12
+
+
+def ramp(t, start, level_from, level_to, width=20e-12):
+    """A level that ramps linearly from level_from to level_to over width from start."""
+    return level_from + (level_to - level_from) * np.clip((t - start) / width, 0, 1)
+
+
+# flip point of a successive approximation
+
+def test_flip_point_known():
+    inputs = [0.0, 8e-3, 4e-3, 2e-3, 3e-3, 2.5e-3]
+    outputs = [-VDD, VDD, VDD, -VDD, VDD, VDD]
+    assert comparator.flip_point(inputs, outputs, VDD) == pytest.approx(2.25e-3)
+
+
+def test_flip_point_order_does_not_matter():
+    inputs = np.array([-3e-3, 1e-3, -1e-3, 0.5e-3, 5e-3])
+    outputs = np.array([-VDD, VDD, -VDD, VDD, VDD])
+    first = comparator.flip_point(inputs, outputs, VDD)
+    second = comparator.flip_point(inputs[::-1], outputs[::-1], VDD)
+    assert first == second == pytest.approx(-0.25e-3)
+
+
+def test_flip_point_sign():
+    # a comparator that needs a negative input to decide high has a negative offset
+    inputs = [-2e-3, -4e-3, -3e-3]
+    outputs = [VDD, -VDD, -VDD]
+    assert comparator.flip_point(inputs, outputs, VDD) == pytest.approx(-2.5e-3)
+
+
+def test_flip_point_leaves_out_undecided_reads():
+    inputs = [1e-3, -1e-3, 0.2e-3, -0.5e-3]
+    outputs = [VDD, -VDD, 0.1, -VDD]
+    assert comparator.flip_point(inputs, outputs, VDD) == pytest.approx(0.25e-3)
+
+
+def test_flip_point_on_a_metastable_read():
+    # every decided read went high, and the one still regenerating lies below them
+    inputs = [0.02e-3, 8e-3, 4e-3, 2e-3, 1e-3]
+    outputs = [0.05, VDD, VDD, VDD, VDD]
+    assert comparator.flip_point(inputs, outputs, VDD) == pytest.approx(0.02e-3)
+    with pytest.raises(MeasureError):
+        comparator.flip_point([9e-3, 8e-3, 4e-3], [0.05, VDD, VDD], VDD)
+
+
+def test_flip_point_without_a_change_fails():
+    with pytest.raises(MeasureError):
+        comparator.flip_point([1e-3, 2e-3, 3e-3], [VDD, VDD, VDD], VDD)
+
+
+def test_flip_point_not_monotonic_fails():
+    with pytest.raises(MeasureError):
+        comparator.flip_point([1e-3, 2e-3], [VDD, -VDD], VDD)
+
+
+def test_flip_point_garbled_input_fails():
+    with pytest.raises(MeasureError):
+        comparator.flip_point([1e-3, 2e-3], [VDD], VDD)
+    with pytest.raises(MeasureError):
+        comparator.flip_point([np.nan, 2e-3], [-VDD, VDD], VDD)
+
+
+# offset spread
+
+def test_offset_spread_known():
+    offsets = np.array([1e-3, -1e-3, 1e-3, -1e-3])
+    assert comparator.offset_spread(offsets) == pytest.approx(3 * np.std(offsets, ddof=1))
+    shifted = offsets + 0.5e-3
+    assert comparator.offset_spread(shifted) == pytest.approx(0.5e-3 + 3 * np.std(offsets, ddof=1))
+    assert comparator.offset_spread(-shifted) == pytest.approx(comparator.offset_spread(shifted))
+
+
+def test_offset_spread_needs_samples():
+    with pytest.raises(MeasureError):
+        comparator.offset_spread([1e-3, 2e-3])
+    with pytest.raises(MeasureError):
+        comparator.offset_spread([1e-3, np.nan, 2e-3])
+
+
+# successive approximation steps
+
+def test_sar_gain_halves_each_cycle():
+    period, width, full = 2e-9, 0.1e-9, 16e-3
+    points = comparator.sar_gain(period, 4, 1e-9, width, full)
+    t = np.array([p[0] for p in points])
+    rate = np.array([p[1] for p in points])
+    steps = []
+    for j in range(4):
+        start = comparator.START + j * period + 1e-9
+        keep = (t >= start - 1e-15) & (t <= start + width + 2e-12)
+        steps.append(np.trapezoid(rate[keep], t[keep]))
+    assert steps == pytest.approx([8e-3, 4e-3, 2e-3, 1e-3], rel=0.02)
+
+
+# residue decisions
+
+def residue_record(inputs, delays, second_delay, close_after, flip_back=None):
+    """rclk edges one reference period apart, outputs following each input's sign.
+
+    The output that leads moves delay after its edge and the other one
+    second_delay later. Each level change takes 20 ps, centred on its time.
+    """
+    period = comparator.TREF
+    t = np.arange(0, len(inputs) * period + 1e-9, STEP)
+    rclk_points, preset_points = [(0, 0)], [(0, 0)]
+    outp_points, outn_points = [(0, 0)], [(0, VDD)]
+    inp = np.full_like(t, 0.35)
+    inn = np.full_like(t, 0.35)
+    state = False
+    for k, (x, delay) in enumerate(zip(inputs, delays)):
+        edge = 0.5e-9 + k * period
+        rclk_points += [(edge - 10e-12, 0), (edge + 10e-12, VDD),
+                        (edge + period / 2, VDD), (edge + period / 2 + 20e-12, 0)]
+        close = edge + close_after
+        preset_points += [(close - 10e-12, 0), (close + 10e-12, VDD),
+                          (edge + period / 2, VDD), (edge + period / 2 + 20e-12, 0)]
+        window = (t > edge - 0.4e-9) & (t < close)
+        inp = np.where(window, 0.35 + x / 2, inp)
+        inn = np.where(window, 0.35 - x / 2, inn)
+        new = x > 0
+        if new != state:
+            lead, lag = (outp_points, outn_points) if new else (outn_points, outp_points)
+            lead += [(edge + delay - 10e-12, 0), (edge + delay + 10e-12, VDD)]
+            lag += [(edge + delay + second_delay - 10e-12, VDD), (edge + delay + second_delay + 10e-12, 0)]
+            state = new
+
+    def level(points):
+        times = np.array([p[0] for p in points])
+        return np.interp(t, times, np.array([p[1] for p in points]))
+
+    outp, outn = level(outp_points), level(outn_points)
+    if flip_back is not None:
+        outp = np.where(t > flip_back, VDD - outp, outp)
+    return t, level(rclk_points), inp, inn, outp, outn, level(preset_points)
+
+
+def test_residue_delay_and_margin():
+    record = residue_record([1e-3, -1e-3, 1e-3, -1e-3], [0, 300e-12, 200e-12, 250e-12], 30e-12, 0.7e-9)
+    result = comparator.analyse_residue(*record, VDD, 4)
+    # the later output counts, and the first edge only sets the state
+    assert result["delay"] == pytest.approx(330e-12, abs=2e-12)
+    assert result["margin"] == pytest.approx(0.7e-9 - 330e-12, abs=3e-12)
+    assert result["wrong"] == 0
+    assert result["inputs"] == pytest.approx([1e-3, -1e-3, 1e-3, -1e-3], abs=1e-9)
+
+
+def test_residue_delay_either_output_first():
+    forward = residue_record([1e-3, -1e-3, 1e-3], [0, 100e-12, 150e-12], 40e-12, 0.7e-9)
+    backward = residue_record([1e-3, -1e-3, 1e-3], [0, 150e-12, 100e-12], 40e-12, 0.7e-9)
+    assert comparator.analyse_residue(*forward, VDD, 3)["delay"] == pytest.approx(190e-12, abs=2e-12)
+    assert comparator.analyse_residue(*backward, VDD, 3)["delay"] == pytest.approx(190e-12, abs=2e-12)
+
+
+def test_residue_wrong_sign_is_counted():
+    record = list(residue_record([1e-3, -1e-3, 1e-3], [0, 100e-12, 100e-12], 20e-12, 0.7e-9))
+    record[2], record[3] = record[3].copy(), record[2].copy()
+    result = comparator.analyse_residue(*record, VDD, 3)
+    assert result["wrong"] == 3
+
+
+def test_residue_repeated_decision_fails():
+    # an input of the other sign that leaves the output where it was
+    with pytest.raises(MeasureError):
+        comparator.analyse_residue(*residue_record([1e-3, 1e-3, -1e-3], [0, 100e-12, 100e-12],
+                                                   20e-12, 0.7e-9), VDD, 3)
+
+
+def test_residue_decision_lost_at_preset_fails():
+    period = comparator.TREF
+    record = residue_record([1e-3, -1e-3], [0, 100e-12], 20e-12, 0.7e-9,
+                            flip_back=0.5e-9 + period + 0.8e-9)
+    with pytest.raises(MeasureError):
+        comparator.analyse_residue(*record, VDD, 2)
+
+
+def test_residue_wrong_edge_count_fails():
+    record = residue_record([1e-3, -1e-3, 1e-3], [0, 100e-12, 100e-12], 20e-12, 0.7e-9)
+    with pytest.raises(MeasureError):
+        comparator.analyse_residue(*record, VDD, 4)
+
+
+# polarity bisection and sampling instant
+
+LOG = """bisection 5.5E-11 1.2 4E-06
+bisection 3.25E-11 1.2 3E-06
+bisection 4.375E-11 -1E-06 1.19
+bisection 3.8125E-11 1.19 2E-06
+flip 3.8125E-11 4.375E-11
+"""
+
+
+def test_bisection_parsed():
+    low, high = comparator.parse_bisection(LOG.replace("5.5E-11 1.2 4E-06", "5.5E-11 -1E-06 1.2"))
+    assert (low, high) == pytest.approx((3.8125e-11, 4.375e-11))
+
+
+def test_bisection_not_monotonic_fails():
+    # 55 ps decided high although 43.75 ps decided low
+    with pytest.raises(MeasureError):
+        comparator.parse_bisection(LOG)
+
+
+def test_bisection_truncated_fails():
+    text = LOG.replace("5.5E-11 1.2 4E-06", "5.5E-11 -1E-06 1.2")
+    with pytest.raises(MeasureError):
+        comparator.parse_bisection(text.replace("flip 3.8125E-11 4.375E-11\n", ""))
+    with pytest.raises(MeasureError):
+        comparator.parse_bisection("")
+
+
+def test_bisection_without_a_flip_fails():
+    text = "bisection 5E-11 1.2 0\nbisection 7E-11 1.2 0\nflip 7E-11 9E-11\n"
+    with pytest.raises(MeasureError):
+        comparator.parse_bisection(text)
+
+
+def tap_record(edge, cross):
+    t = np.arange(0, 1.5e-9, 0.5e-12)
+    pclk = ramp(t, edge - 10e-12, 0, VDD)
+    tap = 0.8 * np.sin(2 * np.pi * comparator.TAP_FREQUENCY * (t - cross))
+    return t, pclk, tap
+
+
+def test_sampling_instant_known():
+    t, pclk, tap = tap_record(0.5e-9, 0.52e-9)
+    instant, edge = comparator.sampling_instant(t, pclk, tap, VDD)
+    assert edge == pytest.approx(0.5e-9, abs=0.1e-12)
+    assert instant == pytest.approx(20e-12, abs=0.1e-12)
+
+
+def test_sampling_instant_before_the_edge():
+    t, pclk, tap = tap_record(0.5e-9, 0.49e-9)
+    instant, _ = comparator.sampling_instant(t, pclk, tap, VDD)
+    assert instant == pytest.approx(-10e-12, abs=0.1e-12)
+
+
+def test_sampling_instant_takes_the_rising_crossing():
+    # a falling crossing comes first, half a tap period before the rising one
+    t, pclk, tap = tap_record(0.5e-9, 0.57e-9)
+    instant, _ = comparator.sampling_instant(t, pclk, tap, VDD)
+    assert instant == pytest.approx(70e-12, abs=0.1e-12)
+
+
+def test_sampling_instant_two_edges_fail():
+    t, pclk, tap = tap_record(0.5e-9, 0.52e-9)
+    pclk = np.where(t > 1.0e-9, 0.0, pclk)
+    pclk = np.where(t > 1.2e-9, VDD, pclk)
+    with pytest.raises(MeasureError):
+        comparator.sampling_instant(t, pclk, tap, VDD)
+
+
+def test_decision_delay_later_output():
+    t = np.arange(0, 1e-9, 0.5e-12)
+    out = ramp(t, 0.59e-9, 0, VDD)
+    other = ramp(t, 0.64e-9, VDD, 0)
+    assert comparator.decision_delay(t, 0.5e-9, out, other, VDD) == pytest.approx(150e-12, abs=0.2e-12)
+    out, other = ramp(t, 0.64e-9, 0, VDD), ramp(t, 0.59e-9, VDD, 0)
+    assert comparator.decision_delay(t, 0.5e-9, out, other, VDD) == pytest.approx(150e-12, abs=0.2e-12)
+
+
+def test_decision_delay_without_a_switch_fails():
+    t = np.arange(0, 1e-9, 0.5e-12)
+    with pytest.raises(MeasureError):
+        comparator.decision_delay(t, 0.5e-9, np.zeros_like(t), ramp(t, 0.6e-9, VDD, 0), VDD)
+
+
+# input admittance in both clock phases
+
+def admittance_case(low, high_p, high_n):
+    cases, states, admittances = [], {}, {}
+    omega = 2 * np.pi * comparator.TAP_FREQUENCY
+    k = 0
+    for side in ("p", "n"):
+        for swing in (-0.3, 0.3):
+            for state, (c, g) in (("low", low), ("high_p", high_p), ("high_n", high_n)):
+                k += 1
+                cases.append((k, side, swing, state))
+                states[k] = (0.1, 0.1) if state == "low" else (VDD, VDD)
+                admittances[k] = complex(g, omega * c)
+    return cases, states, admittances
+
+
+def test_admittance_change_known():
+    cases, states, admittances = admittance_case((20e-15, 0.1e-3), (20.1e-15, 0.12e-3), (19.7e-15, 0.11e-3))
+    cap, conductance, smallest, largest = comparator.admittance_changes(cases, states, admittances, VDD)
+    assert cap == pytest.approx(0.3e-15, rel=1e-6)
+    assert conductance == pytest.approx(0.02e-3, rel=1e-6)
+    assert (smallest, largest) == pytest.approx((19.7e-15, 20.1e-15))
+
+
+def test_admittance_change_both_orders():
+    first = admittance_case((20e-15, 0.1e-3), (20.5e-15, 0.1e-3), (20.2e-15, 0.1e-3))
+    second = admittance_case((20e-15, 0.1e-3), (20.2e-15, 0.1e-3), (20.5e-15, 0.1e-3))
+    assert comparator.admittance_changes(*first, VDD)[0] == pytest.approx(0.5e-15, rel=1e-6)
+    assert comparator.admittance_changes(*second, VDD)[0] == pytest.approx(0.5e-15, rel=1e-6)
+
+
+def test_admittance_wrong_phase_fails():
+    cases, states, admittances = admittance_case((20e-15, 0.1e-3), (20e-15, 0.1e-3), (20e-15, 0.1e-3))
+    k = next(k for k, _, _, state in cases if state == "high_p")
+    states[k] = (VDD, 0.1)
+    with pytest.raises(MeasureError):
+        comparator.admittance_changes(cases, states, admittances, VDD)
+
+
+# mismatch models
+
+HEADER = """* tt
+.lib /kit/cornerMOSlv.lib mos_tt
+.lib /kit/cornerMOShv.lib mos_tt
+.lib /kit/cornerRES.lib res_typ
+.lib /kit/cornerCAP.lib cap_typ
+.temp 27
+"""
+
+
+def test_mismatch_header(monkeypatch, tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text(HEADER)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(path))
+    text = comparator.mismatch_header()
+    assert ".lib /kit/cornerMOSlv.lib mos_tt_mismatch" in text
+    assert ".lib /kit/cornerRES.lib res_typ_mismatch" in text
+    assert ".lib /kit/cornerMOShv.lib mos_tt\n" in text
+    assert f".option seed={comparator.SEED}" in text
+    path.write_text(HEADER + ".option seed=7\n")
+    assert f"seed={comparator.SEED}" not in comparator.mismatch_header()
+
+
+def test_mismatch_header_without_models_fails(monkeypatch, tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text(HEADER.replace(".lib /kit/cornerRES.lib res_typ\n", ""))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(path))
+    with pytest.raises(Exception):
+        comparator.mismatch_header()
