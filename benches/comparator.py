@@ -31,8 +31,8 @@ PRESET_CLOSE = 0.8e-9       # after rclk, the latest decision at ss plus 300 ps
 RESIDUE_STEP = 1e-12
 
 # polarity
-# Tap amplitude (V peak a side) of the cell bench's tank with sharing off, at
-# coarse codes 0 and 64, the smaller of the two.
+# Tap amplitude (V peak a side), half the differential peak of the taps in the
+# cell bench's tank runs with sharing off, the smaller of coarse codes 0 and 64.
 TAP_AMPLITUDE = {"tt": 0.34, "ss": 0.26, "ff": 0.36}
 TAP_FREQUENCY = 5e9
 TAP_SOURCE = 20             # ohm, the tank seen through the 2 pF coupling capacitor
