@@ -10,7 +10,7 @@ xm2 clkb clk vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xm3 ptail vss vdd vdd sg13_lv_pmos w=1.6u l=0.3u  ; about 100 uA, so the loads sit near 0.3 V
 xm4 prep inn ptail ptail sg13_lv_pmos w=64u l=0.5u ng=16  ; area for 5 mV at 3 sigma, weak inversion and no body effect for gain
 xm5 pren inp ptail ptail sg13_lv_pmos w=64u l=0.5u ng=16
-xr1 prep vss vss rppd w=2u l=50u  ; 6.5 kohm, a gain of 4 to 6 that divides the latch stage's offset
+xr1 prep vss vss rppd w=2u l=50u  ; 6.5 kohm, a gain of 3.8 (ss) to 6.3 (ff) that divides the latch stage's offset
 xr2 pren vss vss rppd w=2u l=50u
 
 * input stage, integrating on fn and fp after clk rises
