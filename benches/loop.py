@@ -46,7 +46,7 @@ SHARE_ON = 4.8e-9
 # 4 ns, so load is held to just before the first window.
 LOAD_RELEASE = 5.8e-9
 RUN_LENGTH = 4
-PROBE_WINDOWS = 6
+PROBE_WINDOWS = 8
 PROBE_SKIP = 1
 PROBE_ATTEMPTS = 4
 PRESET_MARGIN = 2
@@ -340,19 +340,23 @@ def windows(raw, probe, vdd, stop_margin=0.25e-9):
 def phase_map_fit(runs):
     """Beta shared by every run, each run's drift a cycle, and the rms residual.
 
-    Each run is a sequence of successive window errors at one fine code.
+    Each run is a sequence of successive window errors at one fine code. The
+    fit takes moves over two cycles, e[n+2] - e[n] = 2 drift - beta (p[n] + p[n+1])
+    with p the pull of the phase map, because the logic's half-rate clock
+    leaves a disturbance that alternates from one cycle to the next.
     """
     period = 1 / (N * FREF)
     moves, pulls, rows = [], [], []
     for index, errors in enumerate(runs):
-        errors = np.asarray(errors, dtype=float)
-        if len(errors) < 4:
+        errors = np.unwrap(np.asarray(errors, dtype=float), period=period)
+        if len(errors) < 5:
             raise measure.MeasureError(f"{len(errors)} windows are too few to fit the phase map")
-        moves.append(np.diff(np.unwrap(errors, period=period)))
-        pulls.append(period / (4 * np.pi) * np.sin(4 * np.pi * errors[:-1] / period))
-        rows += [index] * (len(errors) - 1)
+        pull = period / (4 * np.pi) * np.sin(4 * np.pi * errors / period)
+        moves.append(errors[2:] - errors[:-2])
+        pulls.append(pull[:-2] + pull[1:-1])
+        rows += [index] * (len(errors) - 2)
     moves, pulls, rows = np.concatenate(moves), np.concatenate(pulls), np.array(rows)
-    basis = np.column_stack([rows == k for k in range(len(runs))] + [-pulls]).astype(float)
+    basis = np.column_stack([2.0 * (rows == k) for k in range(len(runs))] + [-pulls])
     solution, *_ = np.linalg.lstsq(basis, moves, rcond=None)
     drifts, beta = solution[:-1], float(solution[-1])
     residual = float(np.sqrt(np.mean((moves - basis @ solution) ** 2)))

@@ -174,3 +174,168 @@ Second review
      - Standby exit on transistors at every corner, fed into the model.
      - Bias wake-up from low power measured at tt (wake_ns). Standby exit of
        the whole IP is not built yet.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first transistor loop ran at tt and ss without holding lock and did not
+converge at ff. Its netlists, benches and first eight windows were read, and
+the plan was changed where the findings touch it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - vb, the tap bias and the polarity comparator's common mode share one
+       node of 35 kohm and 5 pF. The first preset lifts it by 0.14 to
+       0.22 V, and the taps move the tank by 2000 to 3400 ppm.
+     - serious
+     - Preset switches on whenever sharing is off, vb and vt from followers
+       of their own in the bias cell, taps on vt.
+     - Bias bench rows bias_preset_recovery (0.31, 0.39 and 0.30 mV at tt,
+       ss and ff) and bias_tap_tracking (0.26, 0.43 and 0.19 mV). Loop bench
+       at tt: vb moves by at most 1.3 mV between windows and vt stays within
+       1.8 mV of vb. The cell bench's tank capacitance at two vb levels is not
+       built yet.
+   * - L2
+     - The loop bench released the preset load before the first clk_half
+       edge, so every run tracked from 32 units.
+     - serious
+     - Load held to 5.8 ns, applied code read back at every window.
+     - Loop bench, which stops when the first window's code is not the
+       preset.
+   * - L3
+     - The polarity read lands past the next crossing for early errors, and
+       its clock spreads from 29 to 71 ps over corners.
+     - serious
+     - pclk through an rppd delay from win, small polarity comparator.
+     - Cell bench row polarity_read (pclk plus the comparator bench's
+       instant, about 62, 61 and 60 ps at tt, ss and ff), loop bench row
+       loop_polarity (no window of the tt run disagrees with its crossing).
+       The read at the crossings is not run yet.
+   * - L4
+     - The polarity comparator's tail follows its clock, so the tank steps
+       by about 1500 ppm twice a reference period.
+     - serious
+     - Static preamplifier ahead of the latch, small second-stage pair.
+     - Comparator bench rows polarity_cap_change and
+       polarity_conductance_change, cell bench rows tank_cap_change and
+       tank_conductance_change.
+   * - L5
+     - The oscillator's tail is saturated.
+     - serious
+     - Not changed yet.
+     - The tail voltage row of the tuning bench is not built yet (listed).
+   * - L6
+     - The loop decks hide floating nodes behind a 1 Tohm shunt, and the
+       whole IP's operating point fails at ff.
+     - serious
+     - Not changed yet. The deserialiser and divide-by-8 keep their dynamic
+       nodes.
+     - Loop bench at ss and ff (listed).
+   * - L7
+     - Four blocks exceed 1.32 V across an sg13_lv device.
+     - serious
+     - Pulse generator stages reworked (1.309 V at ff), comparator tails
+       reset by followers.
+     - Rows pulsegen_device_voltage, comparator_device_voltage,
+       squarer_device_voltage, deser_device_voltage and
+       divider_device_voltage at every corner. The comparator at ff, the
+       deserialiser and the divide-by-8 at ff are still over (listed).
+   * - L8
+     - The preset closes while the residue comparator regenerates.
+     - serious
+     - Preset closed 1.2 ns after rclk at tt and 1.5 ns at ss, residue
+       comparator behind a preamplifier (318 ps at tt, 455 ps at ss).
+     - Cell bench row preset_margin, comparator bench on the real preset
+       capacitors with the preset erasing the input.
+   * - L9
+     - The loop bench printed defaults where its measurements failed, took
+       errors to either crossing and counted slips over the start-up.
+     - serious
+     - A failed fit or a preset outside the range stops the bench, errors
+       against the locked crossing, slips over the held cycles.
+     - tests/test_loop_bench.py (phase map fit, residue zero) and
+       tests/test_measure.py (locked errors, thermometer code).
+   * - L10
+     - The window spreads 1.85 times over corners.
+     - minor
+     - Window no wider than before (51.4, 68.2 and 36.9 ps), lag taken into
+       the band search.
+     - Cell bench row window, loop bench probes.
+   * - L11
+     - The cell bench loads the blocks with stand-ins.
+     - minor
+     - Both comparators and the bias cell in the cell bench.
+     - Cell bench deck.
+   * - L12
+     - CI takes 44 minutes on 8 cores.
+     - minor
+     - Loop bench at 50 steps a cycle with its presets at the same step.
+     - Loop bench 1094 CPU s at tt, CI's wall time in the README.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - A 68 ps window at ss can leave beta under 0.12.
+     - serious
+     - Switches 60 um. Beta at ss is 0.135, inside the specification's 0.12
+       but short of the plan's 0.14, because the gate pulse reaches only
+       1.09 V at ss and a narrower window lowers beta there.
+     - Cell bench row beta_low, plan row beta_plan_ss (listed).
+   * - P2
+     - Stepping the fine code until the polarity holds stops while the tank
+       slips.
+     - serious
+     - Band search and fine search count with sharing on.
+     - Loop bench probes, which measure the lag with sharing on. The logic
+       is not built yet.
+   * - P3
+     - Acquisition decides before the phase has followed a step.
+     - serious
+     - Follow of 3/beta at cold start and unit steps after 1/beta at
+       relock.
+     - The logic and the model are not built yet.
+   * - P4
+     - The CPU budget is exceeded before the faults and the layout.
+     - serious
+     - Loop bench within 25 CPU minutes a corner.
+     - CPU seconds of each bench in the README.
+   * - P5
+     - The fine range cannot hold a coarse step, the lag and a drift.
+     - serious
+     - Lag inside the band search's count, coarse step within 3/4 of the
+       fine range less 250 ppm.
+     - The tuning bench's margin is not printed yet (listed).
+   * - P6
+     - A 30 ps late error is read at a sixth of the taps' peak.
+     - minor
+     - That signal must be three times the polarity comparator's offset.
+     - Comparator bench row polarity_margin.
+   * - P7
+     - A polarity change that must persist 8 cycles conflicts with counting
+       every change.
+     - minor
+     - Only the count over each lock window stays.
+     - The logic is not built yet.
+   * - P8
+     - The taps must track vb within about 2 mV.
+     - minor
+     - vt from its own follower at vb's level.
+     - Bias bench row bias_tap_tracking, loop bench per-window vt.

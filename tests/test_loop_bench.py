@@ -14,11 +14,12 @@ from lacetank.measure import MeasureError  # noqa: E402
 T = 1 / (loop.N * loop.FREF)
 
 
-def phase_map(start, drift, beta, cycles=6):
+def phase_map(start, drift, beta, cycles=7, alternating=0.0):
     errors = [start]
-    for _ in range(cycles - 1):
+    for n in range(cycles - 1):
         e = errors[-1]
-        errors.append(e + drift - beta * T / (4 * np.pi) * np.sin(4 * np.pi * e / T))
+        errors.append(e + drift + alternating * (-1) ** n
+                      - beta * T / (4 * np.pi) * np.sin(4 * np.pi * e / T))
     return np.array(errors)
 
 
@@ -29,6 +30,13 @@ def test_fit_recovers_drift_and_beta():
     assert drifts[0] == pytest.approx(1.1e-12, abs=1e-16)
     assert beta == pytest.approx(0.21, abs=1e-6)
     assert residual < 1e-16
+
+
+def test_fit_ignores_a_half_rate_disturbance():
+    drifts, beta, _ = loop.phase_map_fit([phase_map(-15e-12, 0.4e-12, 0.2, cycles=9,
+                                                    alternating=0.5e-12)])
+    assert drifts[0] == pytest.approx(0.4e-12, abs=0.03e-12)
+    assert beta == pytest.approx(0.2, abs=0.01)
 
 
 def test_fit_shares_beta_over_probes():
@@ -51,10 +59,10 @@ def test_fit_across_the_locked_crossing():
 
 def test_fit_rejects_short_and_unphysical_runs():
     with pytest.raises(MeasureError, match="too few"):
-        loop.phase_map_fit([phase_map(-15e-12, 1e-12, 0.2, cycles=3)])
+        loop.phase_map_fit([phase_map(-15e-12, 1e-12, 0.2, cycles=4)])
     with pytest.raises(MeasureError, match="beta"):
         loop.phase_map_fit([phase_map(-15e-12, 1e-12, -0.2)])
-    noisy = phase_map(-15e-12, 1e-12, 0.2) + np.array([0, 3, -3, 3, -3, 3]) * 1e-12
+    noisy = phase_map(-15e-12, 1e-12, 0.2) + np.array([0, 3, 0, -3, 0, 3, 0]) * 1e-12
     with pytest.raises(MeasureError, match="rms"):
         loop.phase_map_fit([noisy])
 
