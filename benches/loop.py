@@ -35,9 +35,11 @@ TANK_CELLS = ["bias", "coil", "vco", "share", "polarity", "cmlbuf", "cmldiv4"]
 WINDOW_CELLS = ["bias", "refsq", "pulsegen", "share"]
 
 INITIAL_ERROR = 30e-12
-# The probe starts early, so the pull of sharing spreads its errors even
-# when the preset is right, and drift and beta separate in the fit.
-PROBE_ERROR = -15e-12
+# The first probe starts early, so the pull of sharing spreads its errors
+# even when the preset is right and beta is found. The later ones start on
+# the window, where the main run will rest, because the pull is not the
+# same on both sides of the window and a drift found far off is wrong there.
+PROBE_ERRORS = (-15e-12, 0.0)
 RESET_RELEASE = 0.1e-9
 # Sharing is enabled while clk is low, as the logic does it, because win
 # follows clk and an enable in the high phase would open a stray window.
@@ -48,10 +50,12 @@ LOAD_RELEASE = 5.8e-9
 RUN_LENGTH = 4
 PROBE_WINDOWS = 8
 PROBE_SKIP = 1
-PROBE_ATTEMPTS = 4
+PROBE_ATTEMPTS = 5
 PRESET_MARGIN = 2
-# a unit is about 40 ppm, which leaves a 1 ps error at beta 0.2
-PROBE_SETTLED = 0.75
+# a unit is about 40 ppm, and the last correction comes from a probe within
+# a unit of it, so the measured slope leaves it within about 0.2 units
+PROBE_SETTLED = 1.0
+REST_SPAN = 12e-12
 WINDOWS = int(os.environ.get("LACETANK_LOOP_WINDOWS", "36"))
 LAST = 16
 AMPLITUDE_DBM = 0.0
@@ -367,6 +371,31 @@ def phase_map_fit(runs):
     return drifts, beta, residual
 
 
+def rest_fit(errors):
+    """Drift a cycle at no error, the restoring slope and the rms residual,
+    from a line through two-cycle moves near the window.
+
+    The pull of sharing is not the same on both sides of the window, so a
+    probe that starts on it is fitted locally, e[n+2] - e[n] =
+    2 drift - beta (e[n] + e[n+1]).
+    """
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < 5:
+        raise measure.MeasureError(f"{len(errors)} windows are too few to fit the rest point")
+    if np.max(np.abs(errors)) > REST_SPAN:
+        raise measure.MeasureError(f"an error of {np.max(np.abs(errors)) * 1e12:.1f} ps lies too "
+                                   "far from the window for a local fit")
+    moves = errors[2:] - errors[:-2]
+    basis = np.column_stack([np.full(len(moves), 2.0), -(errors[:-2] + errors[1:-1])])
+    (drift, beta), *_ = np.linalg.lstsq(basis, moves, rcond=None)
+    residual = float(np.sqrt(np.mean((moves - basis @ [drift, beta]) ** 2)))
+    if residual > 1e-12:
+        raise measure.MeasureError(f"the rest fit leaves {residual * 1e12:.2f} ps rms")
+    if not 0.02 <= beta <= 0.8:
+        raise measure.MeasureError(f"the rest fit gives a restoring slope of {beta:.3f} a cycle")
+    return float(drift), float(beta), residual
+
+
 def crossing_step(t, tank, centre):
     """Shift of the rising crossings across one window, from fits on either side."""
     rises = measure.crossings(t, tank, 0.0, "rising")
@@ -519,13 +548,14 @@ def main():
     # Probes hold whole units with tracking off, so the dither and the logic
     # do not move the code under the fit, and beta is fitted over all of
     # them at once.
-    probes = []
+    resting = []
     for attempt in range(PROBE_ATTEMPTS):
         preset = float(round(preset))
         free_run = first_window(blocks, vdd, vcc, coarse, preset, probe, folder, cpu,
                                 f"first{attempt}")
         first = free_run[0]
-        delay = delay_for(*free_run, PROBE_ERROR)
+        aim = PROBE_ERRORS[min(attempt, 1)]
+        delay = delay_for(*free_run, aim)
         stop = first + delay + (PROBE_WINDOWS - 0.6) * TREF
         raw = spice.run(loop_deck("lace-tank drift probe", blocks, vdd, vcc, coarse, preset,
                                   delay, stop, [probe, "v(half)", "v(xlt.vb)", "v(xlt.vt)",
@@ -533,23 +563,38 @@ def main():
                                   tracking=False),
                         f"probe{attempt}", folder=folder)
         cpu["probe"] += raw.cpu_seconds
-        t, _, centres, _, errors = windows(raw, probe, vdd)
+        t, tank, centres, _, errors = windows(raw, probe, vdd)
+        # the free-running crossing before the first window lands a few ps
+        # off the aim of the first-window run, and the main run is placed
+        # with the offset that this probe measures
+        offset = crossing_step(t, tank, centres[0])[0] - aim
         loaded = measure.crossings(t, raw["v(half)"], vdd / 2, "rising")
         loaded = loaded[loaded > RESET_RELEASE]
         if len(loaded) == 0 or loaded[0] > LOAD_RELEASE - 0.2e-9:
             raise measure.MeasureError("no clk_half edge samples the preset load")
         log(f"probe at coarse {coarse}, preset {preset:.0f}: errors "
-            + " ".join(f"{e * 1e12:+.2f}" for e in errors) + " ps")
+            + " ".join(f"{e * 1e12:+.2f}" for e in errors)
+            + f" ps, first crossing {offset * 1e12:+.2f} ps off its aim")
         # the first shared cycles still carry the taps' start-up, so they are
         # left out of the fit
-        probes.append(errors[PROBE_SKIP:])
-        drifts, beta, residual = phase_map_fit(probes)
-        drift = drifts[-1]
-        log(f"beta {beta:.3f}, drift {drift * 1e12:+.3f} ps a cycle, "
-            f"fit residual {residual * 1e12:.3f} ps")
-        corrected = preset - drift / TREF / (unit_ppm * 1e-6)
+        errors = errors[PROBE_SKIP:]
+        slope = TREF * unit_ppm * 1e-6
+        if attempt == 0:
+            drifts, beta, residual = phase_map_fit([errors])
+            drift = drifts[0]
+        else:
+            drift, beta, residual = rest_fit(errors)
+            resting.append((coarse, preset, drift))
+            same = [(p, d) for c, p, d in resting if c == coarse]
+            if len(same) >= 2 and same[-1][0] != same[-2][0]:
+                measured = (same[-1][1] - same[-2][1]) / (same[-1][0] - same[-2][0])
+                if measured > 0:
+                    slope = measured
+        log(f"beta {beta:.3f}, drift {drift * 1e12:+.3f} ps a cycle at no error, "
+            f"fit residual {residual * 1e12:.3f} ps, {slope / TREF * 1e6:.1f} ppm a unit")
+        corrected = preset - drift / slope
         lag_ppm += drift / TREF * 1e6
-        if abs(corrected - preset) <= PROBE_SETTLED:
+        if attempt > 0 and abs(corrected - preset) <= PROBE_SETTLED:
             break
         if PRESET_MARGIN <= corrected <= 63 - PRESET_MARGIN:
             preset = corrected
@@ -566,7 +611,7 @@ def main():
 
     # the new preset, from its load to the first window, moves the crossing
     crossing_shift = (corrected - preset) * unit_ppm * 1e-6 * (first - loaded[0])
-    delay = delay_for(*free_run, INITIAL_ERROR, crossing_shift)
+    delay = delay_for(*free_run, INITIAL_ERROR - offset, crossing_shift)
     stop = first + delay + (WINDOWS - 0.6) * TREF
     raw = spice.run(loop_deck("lace-tank closed loop", blocks, vdd, vcc, coarse, corrected,
                               delay, stop, [probe, "v(div)", "v(half)"] + DEBUG_SAVES, folder),

@@ -107,6 +107,48 @@ Incomplete reset of the latch nodes
    About 0.6 mV of alternating-decision memory remained at ss. An equalising
    PMOS clears it.
 
+Polarity comparator switched the tank's load
+   The polarity comparator's pair sat on the taps with a tail that went
+   into triode with its clock, so each tank side saw 195.0 fF and 0.52 mS
+   with the clock low and 191.5 fF and 1.37 mS with it high. A resistively
+   loaded preamplifier that runs the same way in both phases now faces the
+   taps, and the second stage's pair behind it is 3 um, because a 6 um pair
+   still moved the tap load by 0.21 fF at tt.
+
+NOR output latch too slow
+   The NOR output latch took about a third of the decision time at ss, and
+   its floating stack node was kicked to 1.47 V at ff. Drivers fed from
+   equal buffers now set the output latch in both directions with weak
+   keepers.
+
+Latch tails reset to vdd
+   Tails reset to vdd by PMOS devices were kicked to 1.36 V at ss when fn
+   rose. NMOS followers now reset them to a threshold below vdd.
+
+Double-tail latch offset reached the input
+   fn and fp saturate before the latch regenerates, so the latch devices'
+   offset reached the input with a gain of about 1.3, and the residue
+   comparator's offset was 9.1 mV at 3 sigma. A static preamplifier with a
+   gain of 3.8 (ss) to 6.3 (ff), its pair's bulk tied to its tail, now
+   leads the latch, and the offset is 2.3 to 3.0 mV.
+
+Offset of minimum-length devices
+   The kit's absolute length mismatch adds offset beyond the area term, and
+   estimates from area alone came out about half the simulated offset. The
+   offset-critical devices are longer than minimum.
+
+Decisions left a trace in the latch
+   The follower-reset tails and the latch nodes kept a trace of the last
+   decision, which split the offsets into clusters of +-2.7 mV and
+   +-10.7 mV at ss. Equalisers on the tails and on the latch nodes clear
+   it.
+
+Comparator overstress at ff (open)
+   At -40 C and 1.26 V fast edges push internal nodes 0.05 to 0.12 V past
+   the rails through overlap capacitance, and clkb dips below ground when
+   clk falls. A 0.5 um precharge device, a latch equaliser and rppd in the
+   internal clock gave 1.38, 1.40 and 1.36 to 1.38 V, against 1.32 V.
+
 Deserialiser hold violation at ss
    Lanes clocked through NAND-gated clocks captured 62 ps after clk while data
    changed at 106 ps, and 4 of 8 words were wrong. The lanes are clocked
@@ -287,12 +329,12 @@ Reference phase changed the squarer's start
    instead, so every run starts from the same operating point.
 
 Whole loop too slow at 200 steps a cycle
-   The whole IP costs about 20 ms of CPU a time step here, three Newton
-   iterations of about 500 devices, so 30 reference cycles at 1 ps steps take
-   about an hour and a half. The loop bench runs at 100 steps a cycle, where
-   trap slows the tank by about 330 ppm in every run alike, so the preset that
-   the bench measures at the same step absorbs it. It still takes 2295 CPU s
-   at tt (1682 s for the main run), over the 30 minute aim.
+   The whole IP costs 10 to 20 ms of CPU a time step here, so 30 reference
+   cycles at 1 ps steps take about an hour and a half. The loop bench first
+   ran at 100 steps a cycle and took 2295 CPU s at tt. It now runs at 50
+   steps a cycle, where trap slows the tank by about 1300 ppm in every run
+   alike, so the preset that the bench measures at the same step absorbs it,
+   and a reference cycle of the whole IP costs about 17 CPU s.
 
 Operating point of the whole IP did not converge
    gmin and source stepping both failed on the dynamic nodes of the dividers.
@@ -322,23 +364,42 @@ The drift probe could not tell drift from beta
    no error, and fell back to a nominal beta when the errors barely moved.
    Placed at 30 ps, the errors stay near the crest of the phase map, where
    drift and the pull of sharing cannot be told apart (the fit gave beta
-   -0.43). Probes now start 15 ps early, fit the phase map
-   e' = e + drift - beta (T / 4 pi) sin(4 pi e / T) with one beta over every
-   probe of the run, and a failed fit stops the bench.
+   -0.43). The first probe now starts 15 ps early and is fitted on the phase
+   map e' = e + drift - beta (T / 4 pi) sin(4 pi e / T), and a failed fit
+   stops the bench.
+
+The pull of sharing is not the same on both sides
+   Fits on probes that started 15 ps early gave beta 0.09 to 0.10, while the
+   main run pulled late errors in at about 0.28 a cycle, and the preset that
+   they gave left the loop resting near 3 ps. The later probes now start on
+   the window, where the main run rests, and a line through their two-cycle
+   moves gives the drift at no error. Successive probes also give the drift
+   per unit, 45 to 56 ppm there against the band's mean of 40 ppm.
 
 One correction left the preset 140 ppm off
    A single probe corrected the preset by 27 units and left the tank about
    140 ppm slow, so the loop rested near 5 ps. Probes now repeat at the
-   corrected code until it moves by less than 0.75 units, and they hold
-   whole units with tracking off, because the dither and the logic's steps
-   moved the code under the fit. At tt three probes bring the drift to
-   0.02 ps a cycle.
+   corrected code until it moves by less than a unit, and they hold whole
+   units with tracking off, because the dither and the logic's steps moved
+   the code under the fit.
+
+Errors alternate at half the reference rate
+   Successive error moves alternate by about 0.5 ps, in the probes and in the
+   locked run, a disturbance that follows the logic's half-rate clock. Fits
+   on single moves followed it and misjudged the drift by up to 0.8 ps a
+   cycle, so every fit now takes moves over two cycles.
+
+The main run started 4.5 ps short of its aim
+   The free-running crossing before the first window landed about 5 ps
+   earlier than the first-window run predicted, and the main run started at
+   25.5 ps. The last probe measures that offset on its own first window, and
+   the main run is placed with it.
 
 The window lag differs from the plan's estimate
    The plan expected the window to slow the tank by 1000 to 1800 ppm. With
    the first bias cell the probes measured about +2500 ppm, and with the
    repaired bias cell, the light polarity comparator and the new pulse
-   generator about -80 ppm at tt, because the taps' DC level moves the tank
+   generator about -270 ppm at tt, because the taps' DC level moves the tank
    and sharing pulls the taps toward vb. Band search therefore counts with
    sharing on, and the loop bench places the band for the lag that its
    probes measure.

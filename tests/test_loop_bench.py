@@ -82,3 +82,25 @@ def test_residue_zero_needs_the_right_sign_and_data():
         loop.residue_zero(errors, 3e9 * errors)
     with pytest.raises(MeasureError, match="too few"):
         loop.residue_zero(errors, np.full(len(errors), np.nan))
+
+
+# rest point
+
+def test_rest_fit():
+    errors = [-5e-12]
+    for n in range(7):
+        errors.append(errors[-1] + 0.3e-12 - 0.25 * errors[-1] + 0.4e-12 * (-1) ** n)
+    drift, beta, residual = loop.rest_fit(errors)
+    assert drift == pytest.approx(0.3e-12, abs=0.02e-12)
+    assert beta == pytest.approx(0.25, abs=0.02)
+    drift, _, _ = loop.rest_fit([-e for e in errors])
+    assert drift == pytest.approx(-0.3e-12, abs=0.02e-12)
+
+
+def test_rest_fit_rejects_far_and_unstable_runs():
+    with pytest.raises(MeasureError, match="too far"):
+        loop.rest_fit(np.linspace(-30e-12, -10e-12, 7))
+    with pytest.raises(MeasureError, match="restoring"):
+        loop.rest_fit(np.array([0.1, 0.2, 0.4, 0.8, 1.6, 3.2, 6.4]) * 1e-12)
+    with pytest.raises(MeasureError, match="too few"):
+        loop.rest_fit([0.0, 1e-12, 0.0, 1e-12])
