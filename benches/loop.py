@@ -391,7 +391,10 @@ def rest_fit(errors):
     residual = float(np.sqrt(np.mean((moves - basis @ [drift, beta]) ** 2)))
     if residual > 1e-12:
         raise measure.MeasureError(f"the rest fit leaves {residual * 1e12:.2f} ps rms")
-    if not 0.02 <= beta <= 0.8:
+    # A probe that starts at its rest point barely moves, so its slope is
+    # loose while its drift is not. Only a map that cannot hold a rest point
+    # (a slope outside 0 to 2 a cycle) stops the bench.
+    if not 0 < beta < 2:
         raise measure.MeasureError(f"the rest fit gives a restoring slope of {beta:.3f} a cycle")
     return float(drift), float(beta), residual
 

@@ -200,8 +200,8 @@ the plan was changed where the findings touch it.
        of their own in the bias cell, taps on vt.
      - Bias bench rows bias_preset_recovery (0.31, 0.39 and 0.30 mV at tt,
        ss and ff) and bias_tap_tracking (0.26, 0.43 and 0.19 mV). Loop bench
-       at tt: vb moves by at most 1.3 mV between windows and vt stays within
-       1.8 mV of vb. The cell bench's tank capacitance at two vb levels is not
+       at tt: vb moves by at most 0.77 mV between windows and vt stays within
+       1.2 mV of vb. The cell bench's tank capacitance at two vb levels is not
        built yet.
    * - L2
      - The loop bench released the preset load before the first clk_half
@@ -216,7 +216,7 @@ the plan was changed where the findings touch it.
      - serious
      - pclk through an rppd delay from win, small polarity comparator.
      - Cell bench row polarity_read (pclk plus the comparator bench's
-       instant, about 62, 61 and 60 ps at tt, ss and ff), loop bench row
+       instant, 61.8, 60.5 and 59.9 ps at tt, ss and ff), loop bench row
        loop_polarity (no window of the tt run disagrees with its crossing).
        The read at the crossings is not run yet.
    * - L4
@@ -278,7 +278,9 @@ the plan was changed where the findings touch it.
      - CI takes 44 minutes on 8 cores.
      - minor
      - Loop bench at 50 steps a cycle with its presets at the same step.
-     - Loop bench 1094 CPU s at tt, CI's wall time in the README.
+     - Loop bench 1662 CPU s at tt (685 s in the main run), under the 30
+       minutes first asked of it but over the 25 minutes of the changed plan.
+       CI's wall time and CPU minutes are in the README.
 
 Review of the changed plan
 --------------------------

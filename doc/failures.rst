@@ -350,7 +350,7 @@ Transistor loop did not hold lock
    follows their DC level. The preset switches are now on whenever sharing
    is disabled, and vb and the tap bias vt come from followers of their own
    in the bias cell. In the loop bench at tt vb now moves by at most
-   1.3 mV between windows and vt stays within 1.8 mV of vb.
+   0.77 mV between windows and vt stays within 1.2 mV of vb.
 
 The preset code never reached the tank
    The loop bench released the logic's load at 3.5 ns and the first

@@ -104,3 +104,13 @@ def test_rest_fit_rejects_far_and_unstable_runs():
         loop.rest_fit(np.array([0.1, 0.2, 0.4, 0.8, 1.6, 3.2, 6.4]) * 1e-12)
     with pytest.raises(MeasureError, match="too few"):
         loop.rest_fit([0.0, 1e-12, 0.0, 1e-12])
+
+
+def test_rest_fit_at_the_rest_point():
+    # a probe that starts where it rests only alternates, and its drift is kept
+    errors = [-1.0e-12]
+    for n in range(7):
+        errors.append(errors[-1] + 0.05e-12 - 0.8 * errors[-1] + 0.4e-12 * (-1) ** n)
+    drift, beta, _ = loop.rest_fit(errors)
+    assert beta == pytest.approx(0.8, abs=0.05)
+    assert drift == pytest.approx(0.05e-12, abs=0.02e-12)

@@ -58,9 +58,11 @@ transistors, with estimated wire loads and the kit's junction areas. None is
 from the model (not built yet) or from an extracted layout (nothing is drawn
 yet). The block figures come from a `signoff run signoff/lacetank.toml` of
 commit d7ee281, whose netlists and block benches are those of the landed
-state. The loop figures at tt come from the loop bench in the run of
-`.ci/run` named below the table. Every row of the specification that is not
-met or not built yet stands in `signoff/pending`.
+state, and a `.ci/run` of commit 37ba158 on a clean clone gave the same
+block figures. The loop figures at tt come from the loop bench in that
+`.ci/run`, which took 28.5 minutes of wall time on 8 cores and about 89 CPU
+minutes in all. Every row of the specification that is not met or not built
+yet stands in `signoff/pending`.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
@@ -92,15 +94,15 @@ met or not built yet stands in `signoff/pending`.
 | buffer swing, Vppd / 20-80% edge, ps | 1.022 / 32.4 | 0.988 / 34.3 | 1.014 / 34.5 | 0.8 / 40 | buffer bench |
 | squarer duty at -6 / +6 dBm, % | 52.0 / 51.1 | 51.4 / 50.7 | 52.0 / 51.2 | 45 to 55 | refsq bench |
 | largest sg13_lv voltage in the squarer, V | 1.281 | 1.268 | 1.309 | at most 1.32 | refsq bench |
-| timing error at the start, before the first window, ps | LT_INIT | | | 30 | loop bench |
-| lock error over the last 16 of 36 cycles, ps | LT_LOCK | no figure | no figure | at most 2 | loop bench |
-| cycles to stay within 2 ps | LT_SETTLE | | | | loop bench |
-| held cycles with a count other than 32 | LT_SLIPS | no figure | no figure | 0 | loop bench |
-| windows whose polarity disagrees with the crossing | LT_POL | no figure | no figure | 0 | loop bench |
-| largest vb change between windows, mV | LT_VB | | | | loop bench |
-| error at which the residue balances, ps | LT_RZ | | | static offset at most 3 | loop bench |
-| window lag against the free-running tank, ppm | LT_LAG | | | | loop bench |
-| loop bench CPU, s (main run) | LT_CPU | | | plan: 1500 | loop bench |
+| timing error at the start, before the first window, ps | 30.7 | | | 30 | loop bench |
+| lock error over the last 16 of 36 cycles, ps | 0.88 | no figure | no figure | at most 2 | loop bench |
+| cycles to stay within 2 ps | 13 | | | | loop bench |
+| held cycles with a count other than 32 | 0 | no figure | no figure | 0 | loop bench |
+| windows whose polarity disagrees with the crossing | 0 | no figure | no figure | 0 | loop bench |
+| largest vb change between windows, mV | 0.77 | | | | loop bench |
+| error at which the residue balances, ps | 1.91 | | | static offset at most 3 | loop bench |
+| window lag against the free-running tank, ppm | -257 | | | | loop bench |
+| loop bench CPU, s (main run) | 1662 (685) | | | plan: 1500 | loop bench |
 
 The loop bench measures the oscillator with all its loads at 50 steps a
 cycle and picks the band whose middle holds 32 fref plus a guess of the
@@ -115,16 +117,17 @@ dither bit, vb, vt and the taps' level, pclk's delay, the residue and the two
 decisions.
 
 At tt the loop settles and holds lock with the fine code from the probes,
-and no held cycle slips. The residue balances LT_RZ ps late, so over a run
+and no held cycle slips. The residue balances 1.91 ps late, so over a run
 much longer than the bench's the tracking would move the rest point there.
 That offset belongs to the static offset rows, whose bench is not built yet.
 The errors alternate by about 0.5 ps from one cycle to the next, a
 disturbance at half the reference rate from the logic's clock domain, which
-the probes' two-cycle fit steps around. At ss the loop bench ran to its
-probes in the sign-off run of commit d7ee281 but its older probe fit did not
-converge within four probes, and at ff the whole IP's operating point fails
-in the bias cell's npn devices, so there is no lock figure at either corner
-(both listed). The window's lag came out near -270 ppm at tt, far from the
+the probes' two-cycle fit steps around. In that run the loop bench
+stopped at ss on a probe that started at its own rest point, whose local
+slope came out at 0.82 a cycle, beyond the bound the bench then held. The
+bound now admits any slope that holds a rest point (0 to 2 a cycle). At ff
+the whole IP's operating point fails in the bias cell's npn devices, so
+there is no lock figure at either corner (both listed). The window's lag came out near -270 ppm at tt, far from the
 plan's 1000 to 1800 ppm, because sharing also pulls the taps' level toward
 vb and the taps' level moves the tank (design failure log).
 
