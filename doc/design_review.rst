@@ -278,8 +278,9 @@ the plan was changed where the findings touch it.
      - CI takes 44 minutes on 8 cores.
      - minor
      - Loop bench at 50 steps a cycle with its presets at the same step.
-     - Loop bench 1662 CPU s at tt (685 s in the main run), under the 30
-       minutes first asked of it but over the 25 minutes of the changed plan.
+     - Loop bench 1571 CPU s at tt (775 s in the main run) and 1234 s at ss,
+       under the 30 minutes first asked of it, and at tt over the 25 minutes
+       of the changed plan.
        CI's wall time and CPU minutes are in the README.
 
 Review of the changed plan
