@@ -421,6 +421,35 @@ def sar_start(full_range):
     return full_range / 2 ** (SAR_CYCLES + 2)
 
 
+def sar_deck(title, vdd, sources, clock_node, span, samples, period, clock_at, strobe_at):
+    """Mismatch deck in which every sample's input follows its own
+    successive approximation, split about vb onto nodes sp and sn."""
+    gain = sar_gain(period, SAR_CYCLES, strobe_at, 0.1e-9, span)
+    lines = [f"""{title}, {SAMPLES} mismatch samples
+{mismatch_header()}{cells_include()}
+vvdd vdd 0 {vdd}
+{sources}vgain gain 0 {pwl(gain)}
+"""]
+    for k in range(SAMPLES):
+        lines.append(f"""rck{k} clk_src {clock_node}{k} 200
+xwc{k} {clock_node}{k} 0 cparasitic c=15f
+bsar{k} 0 level{k} i={{v(gain)*(v(outp{k})>v(outn{k}) ? -1 : 1)}}
+csar{k} level{k} 0 1
+rsar{k} level{k} 0 1e12
+bsp{k} sp{k} 0 v={{{VB}+0.5*(v(level{k})+{sar_start(span)})}}
+bsn{k} sn{k} 0 v={{{VB}-0.5*(v(level{k})+{sar_start(span)})}}
+{samples(k)}xwp{k} outp{k} 0 cparasitic c=15f
+xwn{k} outn{k} 0 cparasitic c=15f
+""")
+    saves = " ".join(f"v(inp{k}) v(inn{k}) v(outp{k}) v(outn{k})" for k in range(SAMPLES))
+    lines.append(f""".options method=trap
+.save v({clock_node}0) {saves}
+.tran {SAR_STEP:.0e} {START + SAR_CYCLES * period:.6e} 0 {SAR_STEP:.0e}
+.end
+""")
+    return "".join(lines), [START + j * period + clock_at for j in range(SAR_CYCLES)], strobe_at - clock_at
+
+
 def residue_mismatch_deck(vdd):
     period = RESIDUE_SAR_PERIOD
     open_at, clock_at, strobe_at = 1.2e-9, 1.3e-9, 2.15e-9
@@ -431,37 +460,17 @@ def residue_mismatch_deck(vdd):
                    (begin + period - 0.1e-9, 0), (begin + period - 0.1e-9 + EDGE, vdd)]
         clock += [(begin + clock_at, 0), (begin + clock_at + EDGE, vdd),
                   (begin + period - 0.05e-9, vdd), (begin + period - 0.05e-9 + EDGE, 0)]
-    gain = sar_gain(period, SAR_CYCLES, strobe_at, 0.1e-9, RESIDUE_RANGE)
-    lines = [f"""lace-tank residue comparator offset, {SAMPLES} mismatch samples
-{mismatch_header()}{cells_include()}
-vvdd vdd 0 {vdd}
-vclk clk_src 0 {pwl(clock)}
-vpre preset 0 {pwl(preset)}
-vgain gain 0 {pwl(gain)}
-"""]
-    for k in range(SAMPLES):
-        lines.append(f"""rck{k} clk_src rclk{k} 200
-xwc{k} rclk{k} 0 cparasitic c=15f
-bsar{k} 0 level{k} i={{v(gain)*(v(outp{k})>v(outn{k}) ? -1 : 1)}}
-csar{k} level{k} 0 1
-rsar{k} level{k} 0 1e12
-blp{k} lp{k} 0 v={{{VB}+0.5*(v(level{k})+{sar_start(RESIDUE_RANGE)})}}
-bln{k} ln{k} 0 v={{{VB}-0.5*(v(level{k})+{sar_start(RESIDUE_RANGE)})}}
-xcp{k} inp{k} 0 cap_cmim w=40u l=40u
+
+    def sample(k):
+        return f"""xcp{k} inp{k} 0 cap_cmim w=40u l=40u
 xcn{k} inn{k} 0 cap_cmim w=40u l=40u
-xsp{k} inp{k} preset lp{k} 0 sg13_lv_nmos w=20u l=0.13u ng=5
-xsn{k} inn{k} preset ln{k} 0 sg13_lv_nmos w=20u l=0.13u ng=5
+xsp{k} inp{k} preset sp{k} 0 sg13_lv_nmos w=20u l=0.13u ng=5
+xsn{k} inn{k} preset sn{k} 0 sg13_lv_nmos w=20u l=0.13u ng=5
 xdut{k} inp{k} inn{k} rclk{k} outp{k} outn{k} vdd 0 strongarm
-xwp{k} outp{k} 0 cparasitic c=15f
-xwn{k} outn{k} 0 cparasitic c=15f
-""")
-    saves = " ".join(f"v(inp{k}) v(inn{k}) v(outp{k}) v(outn{k})" for k in range(SAMPLES))
-    lines.append(f""".options method=trap
-.save v(rclk0) {saves}
-.tran {SAR_STEP:.0e} {START + SAR_CYCLES * period:.6e} 0 {SAR_STEP:.0e}
-.end
-""")
-    return "".join(lines), [START + j * period + clock_at for j in range(SAR_CYCLES)], strobe_at - clock_at
+"""
+    sources = f"vclk clk_src 0 {pwl(clock)}\nvpre preset 0 {pwl(preset)}\n"
+    return sar_deck("lace-tank residue comparator offset", vdd, sources, "rclk", RESIDUE_RANGE,
+                    sample, period, clock_at, strobe_at)
 
 
 def polarity_mismatch_deck(vdd):
@@ -472,34 +481,14 @@ def polarity_mismatch_deck(vdd):
         begin = START + j * period
         clock += [(begin + clock_at, 0), (begin + clock_at + EDGE, vdd),
                   (begin + period - 0.9e-9, vdd), (begin + period - 0.9e-9 + EDGE, 0)]
-    gain = sar_gain(period, SAR_CYCLES, strobe_at, 0.1e-9, POLARITY_RANGE)
-    lines = [f"""lace-tank polarity comparator offset, {SAMPLES} mismatch samples
-{mismatch_header()}{cells_include()}
-vvdd vdd 0 {vdd}
-vclk clk_src 0 {pwl(clock)}
-vgain gain 0 {pwl(gain)}
-"""]
-    for k in range(SAMPLES):
-        lines.append(f"""rck{k} clk_src pclk{k} 200
-xwc{k} pclk{k} 0 cparasitic c=15f
-bsar{k} 0 level{k} i={{v(gain)*(v(outp{k})>v(outn{k}) ? -1 : 1)}}
-csar{k} level{k} 0 1
-rsar{k} level{k} 0 1e12
-btp{k} sp{k} 0 v={{{VB}+0.5*(v(level{k})+{sar_start(POLARITY_RANGE)})}}
-btn{k} sn{k} 0 v={{{VB}-0.5*(v(level{k})+{sar_start(POLARITY_RANGE)})}}
-rtp{k} sp{k} inp{k} {TAP_SOURCE}
+
+    def sample(k):
+        return f"""rtp{k} sp{k} inp{k} {TAP_SOURCE}
 rtn{k} sn{k} inn{k} {TAP_SOURCE}
 xdut{k} inp{k} inn{k} pclk{k} outp{k} outn{k} vdd 0 polarity
-xwp{k} outp{k} 0 cparasitic c=15f
-xwn{k} outn{k} 0 cparasitic c=15f
-""")
-    saves = " ".join(f"v(inp{k}) v(inn{k}) v(outp{k}) v(outn{k})" for k in range(SAMPLES))
-    lines.append(f""".options method=trap
-.save v(pclk0) {saves}
-.tran {SAR_STEP:.0e} {START + SAR_CYCLES * period:.6e} 0 {SAR_STEP:.0e}
-.end
-""")
-    return "".join(lines), [START + j * period + clock_at for j in range(SAR_CYCLES)], strobe_at - clock_at
+"""
+    return sar_deck("lace-tank polarity comparator offset", vdd, f"vclk clk_src 0 {pwl(clock)}\n",
+                    "pclk", POLARITY_RANGE, sample, period, clock_at, strobe_at)
 
 
 def flip_point(inputs, outputs, vdd):

@@ -32,7 +32,6 @@ STEP = 4e-12
 CELLS = ["coil", "vco", "share", "pulsegen", "strongarm", "polarity", "deser",
          "cmldiv4", "tspcdiv8", "bias", "cmlbuf", "refsq"]
 TANK_CELLS = ["bias", "coil", "vco", "share", "polarity", "cmlbuf", "cmldiv4"]
-WINDOW_CELLS = ["bias", "refsq", "pulsegen", "share"]
 
 INITIAL_ERROR = 30e-12
 # The first probe starts early, so the pull of sharing spreads its errors
@@ -319,7 +318,9 @@ cdiv div 0 10f
     deck.add(tracking_lines(preset, vdd, tracking))
     deck.add(start_lines("xlt.", coarse, vcc, blocks))
     deck.add(reference_start(blocks, vdd, vcc, delay, folder))
-    # dynamic nodes of the dividers leave the operating point singular
+    # Without the shunt the operating point fails, at tt in the bias cell's
+    # npn devices and with KLU on nodes of the deserialiser and the pulse
+    # generator. The shunt stays until every node has a DC path.
     deck.add(".options rshunt=1e12")
     deck.add(f".save v(xlt.tank_p) v(xlt.tank_n) {' '.join(saves)}")
     deck.add(f".tran {STEP:.1e} {stop:.3e} 0 {STEP:.1e}")

@@ -336,9 +336,16 @@ Whole loop too slow at 200 steps a cycle
    alike, so the preset that the bench measures at the same step absorbs it,
    and a reference cycle of the whole IP costs about 17 CPU s.
 
-Operating point of the whole IP did not converge
-   gmin and source stepping both failed on the dynamic nodes of the dividers.
-   The loop decks add a 1 Tohm shunt on every node.
+Operating point of the whole IP does not converge (open)
+   gmin and source stepping both failed on the dynamic nodes of the dividers,
+   and the loop decks add a 1 Tohm shunt on every node. With the repaired
+   blocks the whole IP still fails without the shunt at tt, in the bias
+   cell's npn devices, and with KLU it reports singular nodes in the
+   deserialiser and the pulse generator. At ff it fails in the bias cell's
+   npn devices even with the shunt, so the loop bench has no figure there.
+   The bias bench converges by taking its start-up run's final state as the
+   starting guess. The fix is a DC path on every node and a bias start-up
+   that converges from zero.
 
 Transistor loop did not hold lock
    In the first loop bench at tt with every block on transistors, the tank
