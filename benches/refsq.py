@@ -186,7 +186,7 @@ def analyse(raw, vdd):
     off_supply = -np.trapezoid(np.asarray(raw["i(vvdd)"])[off], t[off]) / (t[off][-1] - t[off][0])
 
     return dict(duty_min=float(duty.min()), duty_max=float(duty.max()),
-                duty=float(duty.mean()), edge=float(edges.max()),
+                duty=measure.farthest(duty, 50.0), edge=float(edges.max()),
                 delay=float(delay.mean()), power=supply * vdd, restart=restart, step=step, settle=settle,
                 off_power=off_supply * vdd, stop_ok=stopped and held)
 

@@ -153,6 +153,14 @@ def timing_errors(tank_t, tank_v, window_centres, locked=0):
     return times[nearest] - centres, directions[nearest]
 
 
+def farthest(values, centre):
+    """The value farthest from centre, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite values to pick the worst from")
+    return float(values[np.argmax(np.abs(values - centre))])
+
+
 def sample(t, v, instants):
     """Signal linearly interpolated at each instant, which must lie inside the record."""
     t, v = _record(t, v)

@@ -82,6 +82,20 @@ def test_errors_against_the_locked_direction():
         measure.timing_errors(t, v, [late], locked=2)
 
 
+def test_farthest_in_both_orders():
+    assert measure.farthest([49.0, 53.5, 47.0], 50.0) == 53.5
+    assert measure.farthest([47.0, 53.5, 49.0], 50.0) == 53.5
+    assert measure.farthest([52.0, 45.5, 51.0], 50.0) == 45.5
+    assert measure.farthest([51.0, 45.5, 52.0], 50.0) == 45.5
+
+
+def test_farthest_needs_finite_values():
+    with pytest.raises(MeasureError):
+        measure.farthest([], 50.0)
+    with pytest.raises(MeasureError):
+        measure.farthest([50.0, np.nan], 50.0)
+
+
 def test_sample():
     t = np.linspace(0, 1e-9, 101)
     assert measure.sample(t, 2 * t / 1e-9, [0.25e-9, 0.5e-9]) == pytest.approx([0.5, 1.0])
