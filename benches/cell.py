@@ -24,6 +24,7 @@ EVENT = 1.1e-9
 STOP = 1.9e-9
 CLK_HIGH = 1e-9
 CLK_RAMP = 37.5e-12
+LEVEL_STEP = 10e-3
 BEFORE = (0.5e-9, 0.05e-9)
 AFTER = 0.25e-9
 RESIDUE = (0.1e-9, 0.3e-9)
@@ -234,6 +235,16 @@ x{name} {name}_p {name}_n zero high_pre vb vt {name}_res_p {name}_res_n {name}_t
 x{name}_polarity {name}_tap_p {name}_tap_n clock_{name} {name}_pol {name}_polb vdd 0 polarity
 xw{name}_p {name}_tap_p 0 cparasitic c=5f
 xw{name}_n {name}_tap_n 0 cparasitic c=5f""")
+    # the low phase again with vb and vt 10 mV up, for the taps' level dependence
+    phases.append(f"""vshift_vb vb_up vb {LEVEL_STEP}
+vshift_vt vt_up vt {LEVEL_STEP}
+vclock_level clock_level 0 0
+vlevel_p level_p 0 dc {{vcc}} ac 0.5
+vlevel_n level_n 0 dc {{vcc}} ac -0.5
+xlevel level_p level_n zero high_pre vb_up vt_up level_res_p level_res_n level_tap_p level_tap_n vdd 0 share
+xlevel_polarity level_tap_p level_tap_n clock_level level_pol level_polb vdd 0 polarity
+xwlevel_p level_tap_p 0 cparasitic c=5f
+xwlevel_n level_tap_n 0 cparasitic c=5f""")
     phase_lines = "\n".join(phases)
     deck.add(f"""
 vvdd vdd 0 {{vdd}}
@@ -261,7 +272,7 @@ vct ct 0 {{vcc}}
 xcoil coil_p coil_n ct coil
 .options method=trap {solver}
 .ac dec 10 100meg 10g
-.save i(voff_p) i(von_p) i(vcoil_p) i(vlow_p) i(vlow_n) i(vhigh_p) i(vhigh_n)
+.save i(voff_p) i(von_p) i(vcoil_p) i(vlow_p) i(vlow_n) i(vhigh_p) i(vhigh_n) i(vlevel_p) i(vlevel_n)
 """)
     return deck
 
@@ -511,6 +522,13 @@ def main():
         cap_change = max(cap_change, abs(c_high - c_low))
         conductance_change = max(conductance_change, abs(g_high - g_low))
 
+    level_change = 0.0
+    for side in ("p", "n"):
+        c_low, _ = admittance(ac, f"i(vlow_{side})", 5e9, 0.5 if side == "p" else -0.5)
+        c_level, _ = admittance(ac, f"i(vlevel_{side})", 5e9, 0.5 if side == "p" else -0.5)
+        level_change = max(level_change, abs(c_level - c_low) / (LEVEL_STEP * 1e3))
+    log(f"tank load moves {level_change * 1e18:.2f} aF/mV with the level of vb and vt")
+
     results = {}
     for code in CODES:
         result = measure_code(code, clocks["delay"], vdd, saves, devices, drivers, log)
@@ -560,6 +578,9 @@ def main():
         "preset_window_overlap_ps": clocks["preset_overlap"] * 1e12,
         "tank_cap_change_ff": cap_change * 1e15,
         "tank_conductance_change_ms": conductance_change * 1e3,
+        "tap_level_ff_per_mv": level_change * 1e15,
+        # half the relative capacitance change, on the smallest tank
+        "tap_level_ppm_per_mv": level_change / (2 * min(r["cosc"] for r in results.values())) * 1e6,
         "lv_max_v": worst[0],
         "pulsegen_lv_max_v": worst_driver[0],
         "cpu_s": cpu,
