@@ -1,0 +1,122 @@
+import math
+
+import pytest
+
+from model.locking import (LockingError, LockingPlant, correct, lock_range_ppm, rest_error)
+
+REFERENCE = 156.25e6
+PERIOD = 1 / (32 * REFERENCE)
+T_REF = 1 / REFERENCE
+
+
+def plant(**settings):
+    values = dict(reference_hz=REFERENCE, beta=0.12, lag_ppm=0.0, top_ppm=0.0, drift_ppm_per_c=0.0)
+    values.update(settings)
+    return LockingPlant(**values)
+
+
+def late(seconds):
+    return -seconds / PERIOD
+
+
+# the map alone
+
+def test_small_error_decays_by_one_less_beta():
+    error = 0.2e-12
+    for n in range(1, 30):
+        error = correct(error, 0.12, PERIOD)
+        assert error == pytest.approx(0.2e-12 * 0.88 ** n, rel=1e-4)
+
+
+def test_large_error_corrects_less_than_beta():
+    error = 40e-12
+    assert 40e-12 - correct(error, 0.12, PERIOD) < 0.12 * 40e-12 * 0.7
+    assert correct(-error, 0.12, PERIOD) == pytest.approx(-correct(error, 0.12, PERIOD))
+
+
+def test_lock_range():
+    assert lock_range_ppm(0.12) == pytest.approx(298.4, abs=0.1)
+    with pytest.raises(LockingError):
+        rest_error(1.01 * 0.12 * PERIOD / (4 * math.pi), 0.12, PERIOD)
+
+
+# the plant
+
+def test_held_error_decays_in_the_plant():
+    tank = plant(top_ppm=64 * 1400 + 32 * 36, phase=late(0.3e-12))
+    for n in range(1, 20):
+        tank.event(64, 32)
+        assert tank.error() == pytest.approx(0.3e-12 * 0.88 ** n, rel=1e-3)
+
+
+def test_lag_sets_the_rest_point():
+    tank = plant(lag_ppm=150.0)
+    for _ in range(400):
+        tank.event(0, 0)
+    drift = 150e-6 * T_REF
+    assert tank.error() == pytest.approx(rest_error(drift, 0.12, PERIOD), rel=1e-6)
+    assert tank.error() == pytest.approx(drift / 0.12, rel=0.05)
+    assert tank.error() > 0
+
+
+def test_slow_tank_reads_slow_on_both_crossings():
+    for start in (0.0, 0.5):
+        tank = plant(top_ppm=-100.0, phase=start)
+        for _ in range(300):
+            residue, polarity, _ = tank.event(0, 0)
+        assert residue ^ polarity == 1
+        assert polarity == int(start == 0.0)
+
+
+def test_fast_tank_reads_fast_on_both_crossings():
+    for start in (0.0, 0.5):
+        tank = plant(top_ppm=100.0, phase=start)
+        for _ in range(300):
+            residue, polarity, _ = tank.event(0, 0)
+        assert residue ^ polarity == 0
+        assert polarity == int(start == 0.0)
+
+
+def test_polarity_read_past_the_next_crossing_inverts():
+    tank = plant(top_ppm=-100.0, read_delay=0.6 * PERIOD)
+    for _ in range(300):
+        residue, polarity, _ = tank.event(0, 0)
+    assert residue ^ polarity == 0
+
+
+def test_cycles_count_the_locked_and_the_free_running_tank():
+    locked = plant(top_ppm=200.0, lag_ppm=150.0)
+    counts = [locked.event(0, 0)[2] for _ in range(500)]
+    assert sum(counts[100:]) == pytest.approx(32 * 400, abs=1e-6)
+
+    slipping = plant(top_ppm=3000.0, lag_ppm=1000.0)
+    counts = [slipping.event(0, 0)[2] for _ in range(4000)]
+    assert sum(counts) / 4000 == pytest.approx(32 * (1 + 2000e-6), rel=3e-5)
+
+    free = plant(top_ppm=3000.0, lag_ppm=1000.0)
+    counts = [free.event(0, 0, sharing=False)[2] for _ in range(100)]
+    assert sum(counts) / 100 == pytest.approx(32 * (1 + 3000e-6), rel=1e-9)
+
+
+def test_codes_temperature_and_gaps():
+    tank = plant(top_ppm=5000.0, coarse_step_ppm=1400.0, unit_ppm=36.0, drift_ppm_per_c=-12.0)
+    assert tank.offset_ppm(2, 10) == pytest.approx(5000 - 2800 - 360)
+    assert tank.offset_ppm(3, 10) < tank.offset_ppm(2, 10) < tank.offset_ppm(2, 9)
+    tank.temperature = 37.0
+    assert tank.offset_ppm(2, 10) == pytest.approx(5000 - 2800 - 360 - 120)
+    gapped = plant(top_ppm=5000.0, gaps={4: 900.0})
+    assert gapped.offset_ppm(4, 0) - gapped.offset_ppm(5, 0) == pytest.approx(1400 + 900)
+    assert gapped.offset_ppm(3, 0) - gapped.offset_ppm(4, 0) == pytest.approx(1400)
+
+
+def test_bad_inputs_fail():
+    with pytest.raises(LockingError):
+        plant(beta=0.0)
+    with pytest.raises(LockingError):
+        plant(beta=1.5)
+    with pytest.raises(LockingError):
+        plant(lag_ppm=float("nan"))
+    with pytest.raises(LockingError):
+        plant().event(128, 0)
+    with pytest.raises(LockingError):
+        plant().event(0, -1)
