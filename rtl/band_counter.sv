@@ -1,0 +1,32 @@
+`timescale 1ns / 1ps
+
+// Counts cycles of the halved divider output while the window is open. It
+// runs on div with an enable on every other edge, so the divider domain keeps
+// one clock and the count equals the halved clock's edges.
+module band_counter (
+    input  logic        div,
+    input  logic        rst_n,
+    input  logic        window,
+    output logic [16:0] count
+);
+
+    logic window_sync, window_last, half;
+
+    synchroniser window_synchroniser (.clk(div), .rst_n, .d(window), .q(window_sync));
+
+    always_ff @(posedge div or negedge rst_n)
+        if (!rst_n) begin
+            window_last <= 1'b0;
+            half <= 1'b0;
+            count <= '0;
+        end else begin
+            window_last <= window_sync;
+            half <= ~half;
+            if (window_sync && !window_last) begin
+                count <= '0;
+                half <= 1'b1;
+            end else if (window_sync && half && count != '1)
+                count <= count + 17'd1;
+        end
+
+endmodule

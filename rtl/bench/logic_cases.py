@@ -1,0 +1,429 @@
+import random
+
+import cocotb
+from cocotb.triggers import Event, FallingEdge, First, RisingEdge, Timer
+
+from model.locking import LockingPlant, lock_range_ppm
+
+REFERENCE = 156.25e6
+T_REF_NS = 1e9 / REFERENCE
+COARSE_STEP = 1400.0
+UNIT = 36.0
+HOME = 60
+KNOWN_STEP = round(COARSE_STEP / UNIT)
+
+OFF, WAKE, BAND, FINE, STEP, ACQUIRE, TRACK, ENTER, SLEEP, FAIL, FORCED = range(11)
+
+CONTROL, STATUS, COARSE, FINE_CODE, GAIN, LOCK, BAND_STEP, COUNT_WINDOW, LOSS_COUNT = range(9)
+
+# Band search at 2^10 and fine search at 2^12 cycles keep the bench within its time. Most
+# cases start with the band step written and kept, and one case measures it.
+SHORT_WINDOWS = (12 << 4) | 10
+PLAN_WINDOWS = (13 << 4) | 11
+
+
+def plant_for(position, lag, beta=0.15, temperature=27.0, **settings):
+    """A plant whose target lies at coarse HOME + position with the fine code at mid-range."""
+    top = lag + COARSE_STEP * (HOME + position) + UNIT * 32
+    return LockingPlant(reference_hz=REFERENCE, beta=beta, lag_ppm=lag, top_ppm=top,
+                        coarse_step_ppm=COARSE_STEP, unit_ppm=UNIT, drift_ppm_per_c=-12.0,
+                        temperature=temperature, **settings)
+
+
+class Loop:
+    """The plant closed around the logic, two reference events for each clk_half cycle."""
+
+    def __init__(self, dut, plant, seed):
+        self.dut = dut
+        self.plant = plant
+        self.random = random.Random(seed)
+        self.cycle = 0
+        self.oscillating = False
+        self.state = OFF
+        self.lock = 0
+        self.coarse = 0
+        self.units = 0
+        self.errors = []
+        self.false_locks = 0
+        self.broken_codes = 0
+        self.states = []
+        self.condition = None
+        self.deadline = 0
+        self.met = False
+        self.done = Event()
+
+    async def run(self):
+        while True:
+            await FallingEdge(self.dut.clk_half)
+            self.step()
+
+    def step(self):
+        dut = self.dut
+        self.cycle += 1
+        enables = int(dut.enables.value)
+        self.state = int(dut.dut.state.value)
+        self.lock = int(dut.lock.value)
+        self.coarse = int(dut.coarse.value)
+        self.units = int(dut.units.value)
+        if not int(dut.thermometer.value):
+            self.broken_codes += 1
+        if not self.states or self.states[-1] != self.state:
+            self.states.append(self.state)
+
+        running = enables & 0x30 == 0x30
+        comparators = bool(enables & 0x02)
+        sharing = bool(enables & 0x01)
+        if not running:
+            self.oscillating = False
+            dut.decisions.value = 0
+        else:
+            if not self.oscillating:
+                self.plant.phase = self.random.random()
+                self.oscillating = True
+            word = 0
+            total = 0.0
+            for lane in (0, 1):
+                error = self.plant.error()
+                residue, polarity, cycles = self.plant.event(self.coarse, self.units, sharing)
+                total += cycles
+                word |= (residue << lane) | (polarity << (2 + lane))
+                self.errors.append(error if sharing else None)
+            dut.decisions.value = word if comparators else 0
+            dut.div_half.value = T_REF_NS * 32 / total
+            if self.lock and not self.holdable():
+                self.false_locks += 1
+
+        if self.condition is not None:
+            if self.condition(self):
+                self.met = True
+                self.condition = None
+                self.done.set()
+            elif self.cycle >= self.deadline:
+                self.met = False
+                self.condition = None
+                self.done.set()
+
+    def holdable(self):
+        """True when the tank can be held at its present codes."""
+        drift = self.plant.offset_ppm(self.coarse, self.units) - self.plant.lag_ppm
+        return abs(drift) <= lock_range_ppm(self.plant.beta)
+
+    def drift_ppm(self, coarse=None, units=None):
+        coarse = self.coarse if coarse is None else coarse
+        units = self.units if units is None else units
+        return self.plant.offset_ppm(coarse, units) - self.plant.lag_ppm
+
+    async def until(self, condition, limit):
+        self.condition = condition
+        self.deadline = self.cycle + limit
+        self.done.clear()
+        # a stopped clk_half must not hang the case
+        await First(self.done.wait(), Timer(4 * limit * 2 * T_REF_NS + 100, "ns"))
+        if not self.done.is_set():
+            raise AssertionError(f"clk_half stopped at cycle {self.cycle}, states {self.states}")
+        return self.met
+
+    async def cycles(self, count):
+        target = self.cycle + count
+        await self.until(lambda loop: loop.cycle >= target, count + 1)
+
+    def mean_error_ps(self, events):
+        recent = [abs(error) for error in self.errors[-events:] if error is not None]
+        if len(recent) < events:
+            raise AssertionError("sharing was off during the held cycles")
+        return 1e12 * sum(recent) / len(recent)
+
+
+async def write(dut, address, value):
+    await FallingEdge(dut.clk_half)
+    dut.reg_addr.value = address
+    dut.reg_wdata.value = value
+    dut.reg_we.value = 1
+    await FallingEdge(dut.clk_half)
+    dut.reg_we.value = 0
+
+
+async def read(dut, address):
+    await FallingEdge(dut.clk_half)
+    dut.reg_addr.value = address
+    await Timer(1, "ns")
+    return int(dut.reg_rdata.value)
+
+
+async def power_up(dut, plant, seed, windows=SHORT_WINDOWS, start=True, keep_step=True):
+    dut.reference_period.value = T_REF_NS
+    dut.div_half.value = T_REF_NS / 2
+    dut.reference_on.value = 1
+    dut.standby.value = 0
+    dut.reg_we.value = 0
+    await Timer(1, "ns")
+    dut.rst_n.value = 0
+    await Timer(30, "ns")
+    dut.rst_n.value = 1
+    loop = Loop(dut, plant, seed)
+    cocotb.start_soon(loop.run())
+    await loop.cycles(4)
+    await write(dut, COUNT_WINDOW, windows)
+    if keep_step:
+        await write(dut, BAND_STEP, KNOWN_STEP)
+    if start:
+        await write(dut, CONTROL, 0x11 if keep_step else 0x01)
+    return loop
+
+
+async def settle_in_lock(loop, cycles=300):
+    """Hold lock for a while and return the mean timing error over the last 64 events."""
+    held = await loop.until(lambda loop: loop.lock == 0, cycles)
+    assert not held, f"lock lost at cycle {loop.cycle}"
+    return loop.mean_error_ps(64)
+
+
+async def cold_lock(dut, loop, limit=90000):
+    locked = await loop.until(lambda loop: loop.lock == 1 or loop.state == FAIL, limit)
+    assert locked and loop.lock == 1, f"no lock after {loop.cycle} cycles, states {loop.states}"
+    assert loop.false_locks == 0
+    assert loop.broken_codes == 0
+
+
+# cold start
+
+COLD_STARTS = [(0.0, 1800), (0.2, 1800), (0.4, 1800), (0.6, 1800), (0.8, 1800),
+               (0.3, 1000), (0.7, 1000), (0.3, 2440), (0.7, 2440)]
+
+
+@cocotb.test()
+@cocotb.parametrize(case=COLD_STARTS)
+async def cold_start(dut, case):
+    position, lag = case
+    loop = await power_up(dut, plant_for(position, lag), seed=int(100 * position) + lag)
+    await cold_lock(dut, loop)
+    assert await read(dut, STATUS) & 0x02 == 0, "cal_fail set"
+    error = await settle_in_lock(loop)
+    assert error < 3.0, f"mean error {error:.2f} ps in lock"
+    assert abs(loop.drift_ppm()) < lock_range_ppm(0.15)
+
+
+@cocotb.test()
+async def band_step_measured(dut):
+    loop = await power_up(dut, plant_for(0.5, 1800), seed=12, keep_step=False)
+    await cold_lock(dut, loop, limit=200000)
+    assert STEP in loop.states
+    step = await read(dut, BAND_STEP)
+    assert abs(step - COARSE_STEP / UNIT) <= 2, f"band step {step} units"
+
+
+@cocotb.test()
+async def cold_start_plan_windows(dut):
+    """With the plan's windows the fine search ends within 150 ppm."""
+    loop = await power_up(dut, plant_for(0.5, 1800), seed=11, windows=PLAN_WINDOWS)
+    found = await loop.until(lambda loop: loop.state == STEP, 80000)
+    assert found, f"no band step after {loop.cycle} cycles, states {loop.states}"
+    fine_found = int(dut.dut.fine_found.value)
+    drift = loop.drift_ppm(units=fine_found)
+    assert abs(drift) <= 150, f"fine search ended {drift:.0f} ppm off"
+    await cold_lock(dut, loop, limit=120000)
+
+
+# calibration that can't succeed
+
+@cocotb.test()
+async def unreachable_above_range(dut):
+    plant = plant_for(0.0, 1800)
+    plant.top_ppm = plant.lag_ppm - 3000.0
+    loop = await power_up(dut, plant, seed=21)
+    failed = await loop.until(lambda loop: loop.state == FAIL, 90000)
+    assert failed, f"no cal_fail after {loop.cycle} cycles, states {loop.states}"
+    status = await read(dut, STATUS)
+    assert status & 0x03 == 0x02
+    assert dut.en_osc.value == 0 and dut.en_share.value == 0
+    await loop.cycles(200)
+    assert loop.state == FAIL and loop.lock == 0
+
+
+@cocotb.test()
+async def unreachable_in_a_gap(dut):
+    # a gap of 2500 ppm after code 60 leaves the target 600 ppm beyond the bottom of band 60
+    # and 1032 ppm above the top of band 61
+    plant = plant_for(0.0, 1800, gaps={HOME: 2500.0})
+    plant.top_ppm += UNIT * 31 + 600.0
+    loop = await power_up(dut, plant, seed=22)
+    failed = await loop.until(lambda loop: loop.state == FAIL or loop.lock == 1, 90000)
+    assert failed and loop.state == FAIL, f"states {loop.states}, lock {loop.lock}"
+    assert await read(dut, STATUS) & 0x02 == 0x02
+
+
+# standby
+
+async def sleep(dut, loop, cycles=50):
+    # the acknowledge stops clk_half, so it is awaited on its own edge
+    dut.standby.value = 1
+    await First(RisingEdge(dut.standby_ack), Timer(20 * 2 * T_REF_NS, "ns"))
+    await Timer(1, "ns")
+    assert dut.standby_ack.value == 1, "standby not acknowledged"
+    assert dut.en_osc.value == 0 and dut.en_share.value == 0 and dut.bias_low_power.value == 1
+    await Timer(cycles * 2 * T_REF_NS, "ns")
+    assert dut.en_squarer.value == 0 and int(dut.dut.state.value) == SLEEP
+
+
+async def wake(dut, loop):
+    dut.standby.value = 0
+    await Timer(1, "ns")
+    assert dut.en_squarer.value == 1 and dut.bias_low_power.value == 0
+
+
+@cocotb.test()
+async def wake_from_cold_to_hot(dut):
+    loop = await power_up(dut, plant_for(0.4, 1800, temperature=-30.0), seed=31)
+    await cold_lock(dut, loop)
+    await settle_in_lock(loop, 100)
+    await sleep(dut, loop)
+    loop.plant.temperature = 90.0
+    loop.states = []
+    await wake(dut, loop)
+    back = await loop.until(lambda loop: loop.state == BAND or loop.lock == 1, 2000)
+    assert back and loop.state == BAND, f"states {loop.states} after waking 120 C away"
+    assert loop.false_locks == 0
+    await cold_lock(dut, loop)
+    await settle_in_lock(loop, 200)
+
+
+@cocotb.test()
+async def relock_after_small_drift(dut):
+    loop = await power_up(dut, plant_for(0.5, 1800), seed=32)
+    await cold_lock(dut, loop)
+    await settle_in_lock(loop, 100)
+    coarse = loop.coarse
+    await sleep(dut, loop)
+    loop.plant.temperature += 10.0
+    loop.states = []
+    await wake(dut, loop)
+    woke = loop.cycle
+    relocked = await loop.until(lambda loop: loop.lock == 1 or loop.state == BAND, 400)
+    assert relocked and loop.lock == 1, f"states {loop.states}"
+    assert BAND not in loop.states and loop.coarse == coarse
+    dut._log.info("relock took %d reference cycles", 2 * (loop.cycle - woke))
+    error = await settle_in_lock(loop, 100)
+    assert error < 3.0
+
+
+async def lock_at(dut, loop, units, target):
+    """Move the target to the fine code given, force the codes near it and lock again."""
+    loop.plant.top_ppm -= loop.drift_ppm(units=target)
+    await write(dut, CONTROL, 0x04)
+    await write(dut, FINE_CODE, units)
+    await write(dut, CONTROL, 0x00)
+    locked = await loop.until(lambda loop: loop.lock == 1, 3000)
+    assert locked, f"no lock at fine {units}, states {loop.states}"
+
+
+@cocotb.test()
+@cocotb.parametrize(end=["high", "low"])
+async def standby_hop(dut, end):
+    loop = await power_up(dut, plant_for(0.5, 1800), seed=41 if end == "high" else 42)
+    await cold_lock(dut, loop)
+    step = await read(dut, BAND_STEP)
+    coarse = loop.coarse
+    # one unit beyond the hop threshold, and clear of the end codes during acquisition
+    far = 32 + step // 2 + 3 if end == "high" else 32 - step // 2 - 3
+    await lock_at(dut, loop, far, far + (0.5 if end == "high" else -0.5))
+    assert loop.coarse == coarse, "hopped before standby"
+    codes = []
+    for _ in range(4):
+        await sleep(dut, loop, 20)
+        await wake(dut, loop)
+        relocked = await loop.until(lambda loop: loop.lock == 1, 1500)
+        assert relocked, f"no relock, states {loop.states}"
+        await settle_in_lock(loop, 60)
+        codes.append((loop.coarse, loop.units))
+    hopped = coarse + (1 if end == "high" else -1)
+    assert [code[0] for code in codes] == [hopped] * 4, f"coarse codes {codes} from {coarse}"
+    assert all(abs(code[1] - 32) <= step // 2 + 2 for code in codes)
+
+
+# acquisition
+
+@cocotb.test()
+async def acquisition_from_six_units_off(dut):
+    plant = plant_for(0.0, 1800, beta=0.12)
+    plant.top_ppm += 6.25 * UNIT
+    loop = await power_up(dut, plant, seed=51, start=False)
+    await write(dut, CONTROL, 0x04)
+    await write(dut, COARSE, HOME)
+    await write(dut, FINE_CODE, 32)
+    await loop.cycles(4)
+    assert loop.coarse == HOME and loop.units == 32
+    await write(dut, CONTROL, 0x00)
+    released = loop.cycle
+    locked = await loop.until(lambda loop: loop.lock == 1, 600)
+    assert locked, f"no lock, states {loop.states}"
+    dut._log.info("acquisition took %d reference cycles", 2 * (loop.cycle - released))
+    assert loop.false_locks == 0
+    error = await settle_in_lock(loop, 200)
+    assert error < 2.0, f"mean error {error:.2f} ps"
+    assert abs(loop.units - 38.25) <= 2
+
+
+# reference
+
+@cocotb.test()
+async def reference_stopped(dut):
+    loop = await power_up(dut, plant_for(0.3, 1800), seed=61)
+    await cold_lock(dut, loop)
+    await settle_in_lock(loop, 50)
+    assert dut.ref_lost.value == 0
+    dut.div_half.value = T_REF_NS * 32 / (64 + 64e-6 * loop.plant.offset_ppm(loop.coarse, loop.units))
+    dut.reference_on.value = 0
+    await Timer(200, "ns")
+    assert dut.lock.value == 0, "lock held with the reference stopped"
+    assert dut.ref_lost.value == 1
+    await Timer(500, "ns")
+    assert dut.lock.value == 0 and dut.ref_lost.value == 1
+    loop.plant.phase = 0.37
+    dut.reference_on.value = 1
+    await loop.cycles(10)
+    status = await read(dut, STATUS)
+    assert status & 0x04, "reference lost not in status"
+    assert await read(dut, LOSS_COUNT) == 1
+    relocked = await loop.until(lambda loop: loop.lock == 1, 3000)
+    assert relocked, f"no relock, states {loop.states}"
+    await write(dut, STATUS, 0x04)
+    assert await read(dut, STATUS) & 0x04 == 0
+
+
+# registers
+
+@cocotb.test()
+async def register_access(dut):
+    loop = await power_up(dut, plant_for(0.0, 1800), seed=71, windows=PLAN_WINDOWS, start=False)
+    expected = {CONTROL: 0x00, GAIN: 0x44, LOCK: 0x19, BAND_STEP: 40, COUNT_WINDOW: PLAN_WINDOWS,
+                LOSS_COUNT: 0, COARSE: 64, FINE_CODE: 32}
+    for address, value in expected.items():
+        got = await read(dut, address)
+        assert got == value, f"register {address} reads {got:#x} after reset, not {value:#x}"
+    assert await read(dut, STATUS) == 0
+    for address, value in ((GAIN, 0x53), (LOCK, 0x6a), (BAND_STEP, 37), (COUNT_WINDOW, 0xca)):
+        await write(dut, address, value)
+        got = await read(dut, address)
+        assert got == value, f"register {address} reads {got:#x} after writing {value:#x}"
+    # codes are written only when forced
+    await write(dut, COARSE, 17)
+    assert await read(dut, COARSE) == 64
+    await write(dut, CONTROL, 0x04)
+    await write(dut, COARSE, 17)
+    await write(dut, FINE_CODE, 50)
+    await loop.cycles(2)
+    assert await read(dut, COARSE) == 17 and await read(dut, FINE_CODE) == 50
+    assert (await read(dut, STATUS)) >> 4 == FORCED
+    assert dut.en_osc.value == 1 and dut.en_share.value == 1
+    # status and unused addresses ignore writes
+    await write(dut, STATUS, 0xff)
+    await write(dut, 12, 0xff)
+    assert await read(dut, 12) == 0
+    assert (await read(dut, STATUS)) & 0x0f == 0
+    await write(dut, CONTROL, 0x02)
+    assert await read(dut, CONTROL) == 0x02
+    await loop.cycles(8)
+    assert (await read(dut, STATUS)) >> 4 == SLEEP
+    await write(dut, CONTROL, 0x00)
+    await loop.cycles(2)
+    assert (await read(dut, STATUS)) >> 4 != SLEEP
