@@ -592,8 +592,11 @@ module lacetank_logic (
                             collected <= '0;
                             slow_sum <= '0;
                         end else if (reg_we && (reg_addr == 4'd2 || reg_addr == 4'd3)) begin
-                            coarse_pending <= (reg_addr == 4'd2) ? reg_wdata[6:0] : coarse;
-                            code_pending <= (reg_addr == 4'd3) ? {reg_wdata[5:0], 4'd0} : code;
+                            // a write on the cycle after another must build on its pending codes
+                            coarse_pending <= (reg_addr == 4'd2) ? reg_wdata[6:0]
+                                              : load_pending ? coarse_pending : coarse;
+                            code_pending <= (reg_addr == 4'd3) ? {reg_wdata[5:0], 4'd0}
+                                            : load_pending ? code_pending : code;
                             load_pending <= 1'b1;
                         end
 

@@ -47,6 +47,7 @@ class Loop:
         self.false_locks = 0
         self.broken_codes = 0
         self.states = []
+        self.flips = []
         self.condition = None
         self.deadline = 0
         self.met = False
@@ -86,6 +87,8 @@ class Loop:
                 error = self.plant.error()
                 residue, polarity, cycles = self.plant.event(self.coarse, self.units, sharing)
                 total += cycles
+                if self.flips and self.flips.pop(0):
+                    polarity ^= 1
                 word |= (residue << lane) | (polarity << (2 + lane))
                 self.errors.append(error if sharing else None)
             dut.decisions.value = word if comparators else 0
@@ -118,7 +121,7 @@ class Loop:
         self.deadline = self.cycle + limit
         self.done.clear()
         # a stopped clk_half must not hang the case
-        await First(self.done.wait(), Timer(4 * limit * 2 * T_REF_NS + 100, "ns"))
+        await First(self.done.wait(), Timer(round(8 * limit * T_REF_NS) + 100, "ns"))
         if not self.done.is_set():
             raise AssertionError(f"clk_half stopped at cycle {self.cycle}, states {self.states}")
         return self.met
@@ -216,10 +219,9 @@ async def band_step_measured(dut):
 async def cold_start_plan_windows(dut):
     """With the plan's windows the fine search ends within 150 ppm."""
     loop = await power_up(dut, plant_for(0.5, 1800), seed=11, windows=PLAN_WINDOWS)
-    found = await loop.until(lambda loop: loop.state == STEP, 80000)
-    assert found, f"no band step after {loop.cycle} cycles, states {loop.states}"
-    fine_found = int(dut.dut.fine_found.value)
-    drift = loop.drift_ppm(units=fine_found)
+    found = await loop.until(lambda loop: loop.state == ACQUIRE, 80000)
+    assert found, f"no fine code after {loop.cycle} cycles, states {loop.states}"
+    drift = loop.drift_ppm()
     assert abs(drift) <= 150, f"fine search ended {drift:.0f} ppm off"
     await cold_lock(dut, loop, limit=120000)
 
@@ -257,11 +259,11 @@ async def unreachable_in_a_gap(dut):
 async def sleep(dut, loop, cycles=50):
     # the acknowledge stops clk_half, so it is awaited on its own edge
     dut.standby.value = 1
-    await First(RisingEdge(dut.standby_ack), Timer(20 * 2 * T_REF_NS, "ns"))
+    await First(RisingEdge(dut.standby_ack), Timer(round(40 * T_REF_NS), "ns"))
     await Timer(1, "ns")
     assert dut.standby_ack.value == 1, "standby not acknowledged"
     assert dut.en_osc.value == 0 and dut.en_share.value == 0 and dut.bias_low_power.value == 1
-    await Timer(cycles * 2 * T_REF_NS, "ns")
+    await Timer(round(2 * cycles * T_REF_NS), "ns")
     assert dut.en_squarer.value == 0 and int(dut.dut.state.value) == SLEEP
 
 
@@ -363,6 +365,24 @@ async def acquisition_from_six_units_off(dut):
     assert abs(loop.units - 38.25) <= 2
 
 
+@cocotb.test()
+async def polarity_glitch(dut):
+    loop = await power_up(dut, plant_for(0.3, 1800), seed=55)
+    await cold_lock(dut, loop)
+    await settle_in_lock(loop, 50)
+    # one inverted read is two changes, within the limit
+    loop.flips = [True]
+    await settle_in_lock(loop, 100)
+    assert await read(dut, LOSS_COUNT) == 0
+    # four alternate inverted reads are eight changes
+    loop.flips = [True, False] * 4
+    lost = await loop.until(lambda loop: loop.lock == 0, 100)
+    assert lost, "lock held through eight polarity changes"
+    assert await read(dut, LOSS_COUNT) == 1
+    relocked = await loop.until(lambda loop: loop.lock == 1, 3000)
+    assert relocked, f"no relock, states {loop.states}"
+
+
 # reference
 
 @cocotb.test()
@@ -394,7 +414,8 @@ async def reference_stopped(dut):
 
 @cocotb.test()
 async def register_access(dut):
-    loop = await power_up(dut, plant_for(0.0, 1800), seed=71, windows=PLAN_WINDOWS, start=False)
+    loop = await power_up(dut, plant_for(0.0, 1800), seed=71, windows=PLAN_WINDOWS, start=False,
+                          keep_step=False)
     expected = {CONTROL: 0x00, GAIN: 0x44, LOCK: 0x19, BAND_STEP: 40, COUNT_WINDOW: PLAN_WINDOWS,
                 LOSS_COUNT: 0, COARSE: 64, FINE_CODE: 32}
     for address, value in expected.items():
