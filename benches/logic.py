@@ -16,11 +16,15 @@ SOURCES = [RTL / name for name in ("synchroniser.sv", "band_counter.sv", "refere
 SEED = 1
 
 # cases of the cocotb bench, each of which must report once
-CASES = ["cold_start"] * 9 + ["band_step_measured", "cold_start_plan_windows", "unreachable_above_range",
-                              "unreachable_in_a_gap", "wake_from_cold_to_hot",
-                              "relock_after_small_drift"] + ["standby_hop"] * 2 + [
-    "acquisition_from_six_units_off", "polarity_glitch", "reference_stopped", "register_access"]
-UNREACHABLE = ("unreachable_above_range", "unreachable_in_a_gap")
+CASES = (["cold_start"] * 9
+         + ["band_step_measured", "cold_start_plan_windows", "unreachable_above_range",
+            "unreachable_below_range", "lock_never_declared", "unreachable_in_a_gap",
+            "wake_from_cold_to_hot", "relock_after_small_drift"]
+         + ["standby_hop"] * 2
+         + ["acquisition_from_six_units_off", "polarity_glitch", "reference_stopped",
+            "register_access"])
+UNREACHABLE = ("unreachable_above_range", "unreachable_below_range", "lock_never_declared",
+               "unreachable_in_a_gap")
 
 
 class BenchError(RuntimeError):
@@ -99,10 +103,10 @@ def cocotb_bench(folder):
     return case_results(results)
 
 
-def reset_test(folder):
+def reset_test(folder, sources=SOURCES):
     image = folder / "reset.vvp"
     build = subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-o", str(image),
-                            *map(str, SOURCES), str(BENCH / "lacetank_logic_reset.sv")],
+                            *map(str, sources), str(BENCH / "lacetank_logic_reset.sv")],
                            capture_output=True, text=True)
     if build.returncode != 0:
         raise BenchError(f"reset test does not build: {build.stderr}")

@@ -243,6 +243,27 @@ async def unreachable_above_range(dut):
 
 
 @cocotb.test()
+async def unreachable_below_range(dut):
+    plant = plant_for(0.0, 1800)
+    plant.top_ppm = plant.lag_ppm + COARSE_STEP * 127 + UNIT * 63 + 3000.0
+    loop = await power_up(dut, plant, seed=23)
+    failed = await loop.until(lambda loop: loop.state == FAIL, 90000)
+    assert failed, f"no cal_fail after {loop.cycle} cycles, states {loop.states}"
+    assert await read(dut, STATUS) & 0x03 == 0x02
+    assert loop.coarse == 127
+
+
+@cocotb.test()
+async def lock_never_declared(dut):
+    # a polarity read past the next crossing steps every decision the wrong way
+    loop = await power_up(dut, plant_for(0.5, 1800, read_delay=0.6 / (32 * REFERENCE)), seed=24)
+    failed = await loop.until(lambda loop: loop.state == FAIL or loop.lock == 1, 120000)
+    assert failed and loop.state == FAIL, f"states {loop.states}, lock {loop.lock}"
+    assert loop.states.count(BAND) == 2, f"states {loop.states}"
+    assert await read(dut, STATUS) & 0x03 == 0x02
+
+
+@cocotb.test()
 async def unreachable_in_a_gap(dut):
     # a gap of 2500 ppm after code 60 leaves the target 600 ppm beyond the bottom of band 60
     # and 1032 ppm above the top of band 61

@@ -1,0 +1,90 @@
+import os
+import resource
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+COSIM = ROOT / "benches" / "cosim"
+
+PERIOD = 12.8e-9
+SAMPLE = 6.0e-9
+VDD = 1.2
+FLAGS = ["lock", "ref_lost", "standby_ack", "en_squarer", "bias_lp", "en_osc", "en_div", "en_buf",
+         "en_pulse", "en_comp", "en_share"]
+
+
+def need(tool):
+    path = shutil.which(tool)
+    if path is None:
+        pytest.fail(f"{tool} is not installed, so this check can't run")
+    return path
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def states(table):
+    """Fine units, dither, coarse code and flags at each cycle of half."""
+    time = table[:, 0]
+    cycles = int((time[-1] - SAMPLE) // PERIOD) + 1
+    levels = np.array([[np.interp(k * PERIOD + SAMPLE, time, table[:, 1 + j])
+                        for j in range(table.shape[1] - 1)] for k in range(cycles)])
+    assert np.all((levels < 0.1 * VDD) | (levels > 0.9 * VDD)), "output between levels"
+    bits = levels > VDD / 2
+    units = bits[:, :63].sum(axis=1)
+    for row, count in zip(bits, units):
+        assert row[:count].all() and not row[count:63].any(), "bank not thermometer coded"
+    coarse = (bits[:, 64:71] * (1 << np.arange(7))).sum(axis=1)
+    flags = {name: bits[:, 71 + k].astype(int) for k, name in enumerate(FLAGS)}
+    return units, bits[:, 63].astype(int), coarse, flags
+
+
+@pytest.mark.ngspice
+def test_logic_cosim(tmp_path):
+    need("iverilog")
+    ngspice = need("ngspice")
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        pytest.fail("PDK_ROOT is not set, so the kit's resistor models can't load")
+
+    build = subprocess.run(["sh", str(COSIM / "build_logic.sh"), str(tmp_path)],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+
+    spiceinit = Path(kit, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit").read_text()
+    (tmp_path / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+
+    start = cpu_seconds()
+    run = subprocess.run([ngspice, "-b", str(COSIM / "logic_bench.cir")], cwd=tmp_path,
+                         env=environment, capture_output=True, text=True, timeout=600)
+    print(f"logic cosim ngspice cpu_s = {cpu_seconds() - start:.1f}")
+    output = tmp_path / "logic_bench.txt"
+    assert run.returncode == 0 and output.exists(), run.stdout[-2000:] + run.stderr[-2000:]
+
+    units, dither, coarse, flags = states(np.loadtxt(output, skiprows=1))
+    assert len(units) == 80
+
+    # after reset, mid-range codes with only the squarer on
+    assert list(units[2:5]) == [32] * 3 and list(coarse[2:5]) == [64] * 3
+    assert not dither[2:5].any() and flags["en_squarer"][2:5].all()
+    assert not any(flags[name][2:5].any() for name in FLAGS if name != "en_squarer")
+
+    # forced codes with every block on, and no lock
+    assert list(units[10:12]) == [40, 40] and list(coarse[10:80]) == [45] * 70
+    for name in ("en_osc", "en_div", "en_buf", "en_pulse", "en_comp", "en_share"):
+        assert flags[name][10:80].all(), name
+    assert not flags["lock"].any() and not flags["standby_ack"].any()
+
+    # 64 slow decisions at run length 4 lower the code by one unit, 64 fast ones restore it
+    hold = slice(46, 76)
+    assert units[44] == 39 and not dither[44]
+    assert np.all(np.diff(units[12:45]) <= 0)
+    assert list(units[76:80]) == [40] * 4 and not dither[76:80].any()
+    assert np.all(np.diff(units[hold]) >= 0)
