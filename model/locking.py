@@ -7,6 +7,7 @@ oscillator's phase at the centre of each sharing window, and one call of
 """
 
 import math
+import random
 from dataclasses import dataclass, field
 
 RATIO = 32
@@ -46,6 +47,8 @@ class LockingPlant:
 
     top_ppm is the free-running offset from 32 fref at coarse 0, fine 0 and
     27 C. gaps maps a coarse code to extra ppm between it and the next one.
+    jitter is the rms timing noise added to the tank at each event, drawn from
+    a generator seeded with seed.
     """
 
     reference_hz: float = 156.25e6
@@ -59,6 +62,8 @@ class LockingPlant:
     read_delay: float | None = None
     residue_offset: float = 0.0
     gaps: dict = field(default_factory=dict)
+    jitter: float = 0.0
+    seed: int = 1
     phase: float = 0.0
 
     def __post_init__(self):
@@ -69,8 +74,11 @@ class LockingPlant:
         for value in (self.lag_ppm, self.top_ppm, self.temperature, self.phase):
             if not math.isfinite(value):
                 raise LockingError("plant parameters must be finite")
+        if not 0 <= self.jitter < self.period:
+            raise LockingError(f"jitter {self.jitter} s is negative or beyond a period")
         if self.read_delay is None:
             self.read_delay = self.period / 4
+        self.noise = random.Random(self.seed)
 
     @property
     def period(self):
@@ -118,6 +126,8 @@ class LockingPlant:
             offset -= self.lag_ppm
 
         self.phase += RATIO * offset * 1e-6
+        if self.jitter:
+            self.phase += self.noise.gauss(0.0, self.jitter) / self.period
         cycles = RATIO + self.phase - start
         self.phase %= 1.0
         return residue, polarity, cycles

@@ -49,7 +49,7 @@ module lacetank_logic (
     } measure_t;
 
     localparam int SETTLE_CYCLES = 8;
-    localparam int WAKE_CYCLES = 16;
+    localparam int WAKE_CYCLES = 5;
     localparam int SAR_STEPS = 6;
     localparam logic [9:0] MIDDLE = 10'd512;
 

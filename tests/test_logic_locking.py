@@ -59,6 +59,23 @@ def test_lag_sets_the_rest_point():
     assert tank.error() > 0
 
 
+def test_jitter_is_filtered_as_a_first_order_loop():
+    tank = plant(jitter=0.1e-12, seed=5)
+    errors = []
+    for _ in range(40000):
+        errors.append(tank.error())
+        tank.event(0, 0)
+    rms = math.sqrt(sum(error * error for error in errors[1000:]) / len(errors[1000:]))
+    assert rms == pytest.approx(0.1e-12 / math.sqrt(1 - 0.88 ** 2), rel=0.05)
+    repeat = plant(jitter=0.1e-12, seed=5)
+    for _ in range(100):
+        repeat.event(0, 0)
+    again = plant(jitter=0.1e-12, seed=5)
+    for _ in range(100):
+        again.event(0, 0)
+    assert repeat.phase == again.phase
+
+
 def test_slow_tank_reads_slow_on_both_crossings():
     for start in (0.0, 0.5):
         tank = plant(top_ppm=-100.0, phase=start)
@@ -116,6 +133,8 @@ def test_bad_inputs_fail():
         plant(beta=1.5)
     with pytest.raises(LockingError):
         plant(lag_ppm=float("nan"))
+    with pytest.raises(LockingError):
+        plant(jitter=-1e-12)
     with pytest.raises(LockingError):
         plant().event(128, 0)
     with pytest.raises(LockingError):

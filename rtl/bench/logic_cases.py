@@ -11,6 +11,7 @@ COARSE_STEP = 1400.0
 UNIT = 36.0
 HOME = 60
 KNOWN_STEP = round(COARSE_STEP / UNIT)
+JITTER = 0.2e-12
 
 OFF, WAKE, BAND, FINE, STEP, ACQUIRE, TRACK, ENTER, SLEEP, FAIL, FORCED = range(11)
 
@@ -27,7 +28,7 @@ def plant_for(position, lag, beta=0.15, temperature=27.0, **settings):
     top = lag + COARSE_STEP * (HOME + position) + UNIT * 32
     return LockingPlant(reference_hz=REFERENCE, beta=beta, lag_ppm=lag, top_ppm=top,
                         coarse_step_ppm=COARSE_STEP, unit_ppm=UNIT, drift_ppm_per_c=-12.0,
-                        temperature=temperature, **settings)
+                        temperature=temperature, jitter=JITTER, **settings)
 
 
 class Loop:
@@ -163,6 +164,7 @@ async def power_up(dut, plant, seed, windows=SHORT_WINDOWS, start=True, keep_ste
     dut.rst_n.value = 0
     await Timer(30, "ns")
     dut.rst_n.value = 1
+    plant.noise.seed(seed + 1000)
     loop = Loop(dut, plant, seed)
     cocotb.start_soon(loop.run())
     await loop.cycles(4)
