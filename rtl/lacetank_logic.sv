@@ -670,20 +670,24 @@ module lacetank_logic (
     assign ref_lost = ref_lost_seen | lost;
 
     // enables
+    // They are registered because en_div also arms the watchdog through a
+    // synchroniser. Standby entry waits two cycles, so they are off before the
+    // acknowledge stops clk_half.
     logic running, counting, sharing;
 
     assign running = state == WAKE || state == BAND || state == FINE || state == STEP
-                     || state == ACQUIRE || state == TRACK || state == FORCED || state == ENTER;
-    assign counting = running && state != WAKE && state != ENTER;
+                     || state == ACQUIRE || state == TRACK || state == FORCED;
+    assign counting = running && state != WAKE;
     assign sharing = counting && state != STEP;
+
+    always_ff @(posedge clk_half or negedge rst_half_n)
+        if (!rst_half_n)
+            {en_osc, en_div, en_buf, en_pulse, en_comp, en_share} <= '0;
+        else
+            {en_osc, en_div, en_buf, en_pulse, en_comp, en_share}
+                <= {running, running, running, counting, counting, sharing};
 
     assign en_squarer = ~(standby_ack & standby);
     assign bias_low_power = standby_ack & (standby | standby_bit);
-    assign en_osc = running;
-    assign en_div = running;
-    assign en_buf = running;
-    assign en_pulse = counting;
-    assign en_comp = counting;
-    assign en_share = sharing;
 
 endmodule
