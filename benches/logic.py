@@ -20,7 +20,7 @@ CASES = (["cold_start"] * 9
          + ["band_step_measured", "cold_start_plan_windows", "unreachable_above_range",
             "unreachable_below_range", "lock_never_declared", "unreachable_in_a_gap",
             "wake_from_cold_to_hot", "relock_after_small_drift"]
-         + ["standby_hop"] * 2
+         + ["standby_hop"] * 2 + ["end_code_hop"]
          + ["acquisition_from_six_units_off", "polarity_glitch", "reference_stopped",
             "register_access"])
 UNREACHABLE = ("unreachable_above_range", "unreachable_below_range", "lock_never_declared",

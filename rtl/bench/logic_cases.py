@@ -49,6 +49,7 @@ class Loop:
         self.broken_codes = 0
         self.states = []
         self.flips = []
+        self.ramp_ppm = 0.0
         self.condition = None
         self.deadline = 0
         self.met = False
@@ -72,6 +73,7 @@ class Loop:
         if not self.states or self.states[-1] != self.state:
             self.states.append(self.state)
 
+        self.plant.top_ppm += self.ramp_ppm
         running = enables & 0x30 == 0x30
         comparators = bool(enables & 0x02)
         sharing = bool(enables & 0x01)
@@ -363,6 +365,30 @@ async def standby_hop(dut, end):
     hopped = coarse + (1 if end == "high" else -1)
     assert [code[0] for code in codes] == [hopped] * 4, f"coarse codes {codes} from {coarse}"
     assert all(abs(code[1] - 32) <= step // 2 + 2 for code in codes)
+
+
+@cocotb.test()
+async def end_code_hop(dut):
+    loop = await power_up(dut, plant_for(0.5, 1800), seed=43)
+    await cold_lock(dut, loop)
+    coarse = loop.coarse
+    # a tank slowing by 2400 ppm over 6000 cycles, which tracking can follow, drives the
+    # fine code to its lower end
+    loop.ramp_ppm = -2400.0 / 6000
+    codes = []
+    for _ in range(60):
+        await loop.cycles(100)
+        codes.append((loop.coarse, loop.units, loop.lock))
+    loop.ramp_ppm = 0.0
+    dut._log.info("coarse, fine and lock every 100 cycles: %s", codes)
+    assert [code[0] for code in codes].count(coarse - 1) > 0, f"no hop: {codes}"
+    hops = sum(1 for before, after in zip(codes, codes[1:]) if before[0] != after[0])
+    assert hops == 1, f"codes {codes}"
+    assert loop.false_locks == 0
+    relocked = await loop.until(lambda loop: loop.lock == 1, 3000)
+    assert relocked and await read(dut, LOSS_COUNT) <= 1
+    error = await settle_in_lock(loop, 200)
+    assert error < 3.0
 
 
 # acquisition
