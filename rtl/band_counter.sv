@@ -1,8 +1,5 @@
 `timescale 1ns / 1ps
 
-// Counts cycles of the halved divider output while the window is open. It
-// runs on div with an enable on every other edge, so the divider domain keeps
-// one clock and the count equals the halved clock's edges.
 module band_counter (
     input  logic        div,
     input  logic        rst_n,
@@ -14,6 +11,8 @@ module band_counter (
 
     synchroniser window_synchroniser (.clk(div), .rst_n, .d(window), .q(window_sync));
 
+    // The counter runs on div and counts on every other edge, which equals the
+    // halved divider clock's edges and keeps one clock in this domain.
     always_ff @(posedge div or negedge rst_n)
         if (!rst_n) begin
             window_last <= 1'b0;

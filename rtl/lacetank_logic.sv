@@ -139,6 +139,10 @@ module lacetank_logic (
     // decision helpers
     logic [1:0] slow_bits;
     logic [1:0] slow_pair;
+    logic       keep;
+    logic [6:0] coarse_kept;
+    logic [5:0] fine_kept;
+    logic [7:0] cold_follow;
     logic [2:0] lane_changes;
     logic [5:0] fine_units;
     logic [6:0] hop_reach;
@@ -148,6 +152,14 @@ module lacetank_logic (
     assign slow_pair = {1'b0, slow_bits[0]} + {1'b0, slow_bits[1]};
     assign lane_changes = {2'b0, pol[0] != pol_last} + {2'b0, pol[1] != pol[0]};
     assign fine_units = code[9:4];
+
+    // successive approximation keeps a trial bit when the count reaches its goal
+    assign keep = measured >= goal;
+    assign coarse_kept = keep ? trial : trial & ~(7'd1 << sar_bit);
+    assign fine_kept = keep ? fine_units : fine_units & ~(6'd1 << sar_bit);
+
+    // the phase follows a step with a time constant of 1/beta
+    assign cold_follow = 8'd3 * {4'b0, follow} + 8'd1;
     assign hop_reach = {1'b0, band_step[5:1]} + 7'd2;
     assign at_end = fine_units == 6'd0 || fine_units == 6'd63;
     assign hop_up = {1'b0, fine_units} > 7'd32 + hop_reach && coarse < 7'd127;
@@ -329,7 +341,7 @@ module lacetank_logic (
                         else if (resume) begin
                             state <= ACQUIRE;
                             acquisition_index <= 3'(SAR_STEPS);
-                            timer <= {2'b0, follow, 2'b0} - {4'b0, follow} + 8'd1;
+                            timer <= cold_follow;
                             collected <= '0;
                             slow_sum <= '0;
                         end else if (band_searches == 2'd2) begin
@@ -354,21 +366,20 @@ module lacetank_logic (
                             case (stage)
                                 3'd0: begin
                                     if (sar_bit == '0) begin
-                                        trial <= (measured >= goal) ? trial : trial & ~7'd1;
-                                        coarse_pending <= (measured >= goal) ? trial : trial & ~7'd1;
+                                        trial <= coarse_kept;
+                                        coarse_pending <= coarse_kept;
                                         stage <= 3'd1;
                                     end else begin
-                                        trial <= ((measured >= goal) ? trial : trial & ~(7'd1 << sar_bit))
-                                                 | (7'd1 << (sar_bit - 3'd1));
-                                        coarse_pending <= ((measured >= goal) ? trial : trial & ~(7'd1 << sar_bit))
-                                                          | (7'd1 << (sar_bit - 3'd1));
+                                        trial <= coarse_kept | (7'd1 << (sar_bit - 3'd1));
+                                        coarse_pending <= coarse_kept | (7'd1 << (sar_bit - 3'd1));
                                         sar_bit <= sar_bit - 3'd1;
                                     end
                                     load_pending <= 1'b1;
                                     measure_go <= 1'b1;
                                 end
                                 3'd1: begin
-                                    // the last bit leaves the code on one side, so the next is counted too
+                                    // the last bit leaves the code on one side, so the next is
+                                    // counted too
                                     best_count <= measured;
                                     coarse_found <= trial;
                                     if (measured >= goal && trial != 7'd127) begin
@@ -408,13 +419,12 @@ module lacetank_logic (
                     FINE:
                         if (measure_done) begin
                             if (stage == 3'd0 && measured != goal && sar_bit != '0) begin
-                                code_pending[9:4] <= ((measured >= goal) ? code[9:4] : code[9:4] & ~(6'd1 << sar_bit))
-                                                     | (6'd1 << (sar_bit - 3'd1));
+                                code_pending[9:4] <= fine_kept | (6'd1 << (sar_bit - 3'd1));
                                 sar_bit <= sar_bit - 3'd1;
                                 load_pending <= 1'b1;
                                 measure_go <= 1'b1;
                             end else if (stage == 3'd0 && measured != goal) begin
-                                code_pending[9:4] <= (measured >= goal) ? code[9:4] : code[9:4] & ~6'd1;
+                                code_pending[9:4] <= fine_kept;
                                 stage <= 3'd1;
                                 load_pending <= 1'b1;
                                 measure_go <= 1'b1;
@@ -426,7 +436,7 @@ module lacetank_logic (
                                 calibrated <= 1'b1;
                                 state <= ACQUIRE;
                                 acquisition_index <= '0;
-                                timer <= {2'b0, follow, 2'b0} - {4'b0, follow} + 8'd1;
+                                timer <= cold_follow;
                                 collected <= '0;
                                 slow_sum <= '0;
                             end else begin
@@ -455,20 +465,16 @@ module lacetank_logic (
                                 load_pending <= 1'b1;
                                 measure_go <= 1'b1;
                             end else if (measured != goal && sar_bit != '0) begin
-                                code_pending[9:4] <= ((measured >= goal) ? code[9:4] : code[9:4] & ~(6'd1 << sar_bit))
-                                                     | (6'd1 << (sar_bit - 3'd1));
+                                code_pending[9:4] <= fine_kept | (6'd1 << (sar_bit - 3'd1));
                                 sar_bit <= sar_bit - 3'd1;
                                 load_pending <= 1'b1;
                                 measure_go <= 1'b1;
                             end else begin
-                                if (coarse_found != 7'd127)
-                                    band_step <= 6'd63 - ((measured >= goal || sar_bit != '0) ? code[9:4] : code[9:4] & ~6'd1);
-                                else
-                                    band_step <= (measured >= goal || sar_bit != '0) ? code[9:4] : code[9:4] & ~6'd1;
+                                band_step <= (coarse_found != 7'd127) ? 6'd63 - fine_kept : fine_kept;
                                 calibrated <= 1'b1;
                                 state <= ACQUIRE;
                                 acquisition_index <= '0;
-                                timer <= {2'b0, follow, 2'b0} - {4'b0, follow} + 8'd1;
+                                timer <= cold_follow;
                                 collected <= '0;
                                 slow_sum <= '0;
                                 coarse_pending <= coarse_found;
@@ -487,7 +493,8 @@ module lacetank_logic (
                                 // eight residue bits decide one step
                                 if (slow_sum + {2'b0, slow_pair} != 4'd4) begin
                                     code_pending <= move(code, slow_sum + {2'b0, slow_pair} > 4'd4,
-                                                         {2'b0, acquisition_step(acquisition_index), 4'd0});
+                                                         {2'b0, acquisition_step(acquisition_index),
+                                                          4'd0});
                                     coarse_pending <= coarse;
                                     load_pending <= 1'b1;
                                 end
@@ -499,13 +506,14 @@ module lacetank_logic (
                                 if (acquisition_index < 3'(SAR_STEPS))
                                     acquisition_index <= acquisition_index + 3'd1;
                                 timer <= (acquisition_index + 3'd1 < 3'(SAR_STEPS))
-                                         ? {2'b0, follow, 2'b0} - {4'b0, follow} + 8'd1
+                                         ? cold_follow
                                          : {4'b0, follow};
                             end
                         end
 
                         // lock detection and the loss window run once unit steps begin
-                        if (timer == '0 && collected == '0 && acquisition_index == 3'(SAR_STEPS) && !detect) begin
+                        if (timer == '0 && collected == '0 && acquisition_index == 3'(SAR_STEPS)
+                            && !detect) begin
                             detect <= 1'b1;
                             lock_timer <= 8'd16 << window_exponent;
                             loss_timer <= 10'd64 << window_exponent;
@@ -546,12 +554,13 @@ module lacetank_logic (
 
                     TRACK:
                         if ((lost_sync && !lost_last)
-                            || (lock_timer == 8'd1 && changes + {2'b0, lane_changes} > {3'b0, change_limit})) begin
+                            || (lock_timer == 8'd1
+                                && changes + {2'b0, lane_changes} > {3'b0, change_limit})) begin
                             state <= ACQUIRE;
                             lock_held <= 1'b0;
                             detect <= 1'b0;
                             acquisition_index <= '0;
-                            timer <= {2'b0, follow, 2'b0} - {4'b0, follow} + 8'd1;
+                            timer <= cold_follow;
                             collected <= '0;
                             slow_sum <= '0;
                             if (loss_count != 8'hff)
@@ -588,7 +597,7 @@ module lacetank_logic (
                             state <= ACQUIRE;
                             calibrated <= 1'b1;
                             acquisition_index <= '0;
-                            timer <= {2'b0, follow, 2'b0} - {4'b0, follow} + 8'd1;
+                            timer <= cold_follow;
                             collected <= '0;
                             slow_sum <= '0;
                         end else if (reg_we && (reg_addr == 4'd2 || reg_addr == 4'd3)) begin

@@ -1,7 +1,5 @@
 `timescale 1ns / 1ps
 
-// heartbeat toggles on every clk_half edge; lost rises after 15 divider
-// cycles without a toggle and falls after 8 toggles have come back
 module reference_watchdog (
     input  logic div,
     input  logic rst_n,
@@ -17,6 +15,9 @@ module reference_watchdog (
     synchroniser #(.WIDTH(2)) beat_synchroniser (
         .clk(div), .rst_n, .d({armed, heartbeat}), .q({armed_sync, beat_sync}));
 
+    // heartbeat toggles on every clk_half edge, so 15 divider cycles without a
+    // toggle mean clk_half has stopped, and lost stays up for 8 toggles after
+    // it returns so that the clk_half domain sees it
     always_ff @(posedge div or negedge rst_n)
         if (!rst_n) begin
             beat_last <= 1'b0;

@@ -206,6 +206,7 @@ async def cold_start(dut, case):
     await cold_lock(dut, loop)
     assert await read(dut, STATUS) & 0x02 == 0, "cal_fail set"
     error = await settle_in_lock(loop)
+    dut._log.info("locked at cycle %d, mean error %.2f ps", loop.cycle, error)
     assert error < 3.0, f"mean error {error:.2f} ps in lock"
     assert abs(loop.drift_ppm()) < lock_range_ppm(0.15)
 
@@ -216,6 +217,7 @@ async def band_step_measured(dut):
     await cold_lock(dut, loop, limit=200000)
     assert STEP in loop.states
     step = await read(dut, BAND_STEP)
+    dut._log.info("band step %d units against %.2f", step, COARSE_STEP / UNIT)
     assert abs(step - COARSE_STEP / UNIT) <= 2, f"band step {step} units"
 
 
@@ -226,6 +228,7 @@ async def cold_start_plan_windows(dut):
     found = await loop.until(lambda loop: loop.state == ACQUIRE, 80000)
     assert found, f"no fine code after {loop.cycle} cycles, states {loop.states}"
     drift = loop.drift_ppm()
+    dut._log.info("fine search ended %.0f ppm off", drift)
     assert abs(drift) <= 150, f"fine search ended {drift:.0f} ppm off"
     await cold_lock(dut, loop, limit=120000)
 
