@@ -23,10 +23,10 @@ SHORT_WINDOWS = (12 << 4) | 10
 PLAN_WINDOWS = (13 << 4) | 11
 
 
-def plant_for(position, lag, beta=0.15, temperature=27.0, **settings):
+def plant_for(position, lag, beta=0.15, temperature=27.0, reference=REFERENCE, **settings):
     """A plant whose target lies at coarse HOME + position with the fine code at mid-range."""
     top = lag + COARSE_STEP * (HOME + position) + UNIT * 32
-    return LockingPlant(reference_hz=REFERENCE, beta=beta, lag_ppm=lag, top_ppm=top,
+    return LockingPlant(reference_hz=reference, beta=beta, lag_ppm=lag, top_ppm=top,
                         coarse_step_ppm=COARSE_STEP, unit_ppm=UNIT, drift_ppm_per_c=-12.0,
                         temperature=temperature, jitter=JITTER, **settings)
 
@@ -95,7 +95,7 @@ class Loop:
                 word |= (residue << lane) | (polarity << (2 + lane))
                 self.errors.append(error if sharing else None)
             dut.decisions.value = word if comparators else 0
-            dut.div_half.value = T_REF_NS * 32 / total
+            dut.div_half.value = 32e9 / self.plant.reference_hz / total
             if self.lock and not self.holdable():
                 self.false_locks += 1
 
@@ -157,8 +157,8 @@ async def read(dut, address):
 
 
 async def power_up(dut, plant, seed, windows=SHORT_WINDOWS, start=True, keep_step=True):
-    dut.reference_period.value = T_REF_NS
-    dut.div_half.value = T_REF_NS / 2
+    dut.reference_period.value = 1e9 / plant.reference_hz
+    dut.div_half.value = 0.5e9 / plant.reference_hz
     dut.reference_on.value = 1
     dut.standby.value = 0
     dut.reg_we.value = 0
@@ -209,6 +209,15 @@ async def cold_start(dut, case):
     dut._log.info("locked at cycle %d, mean error %.2f ps", loop.cycle, error)
     assert error < 3.0, f"mean error {error:.2f} ps in lock"
     assert abs(loop.drift_ppm()) < lock_range_ppm(0.15)
+
+
+@cocotb.test()
+@cocotb.parametrize(reference=[153.125e6, 159.375e6])
+async def cold_start_reference_ends(dut, reference):
+    loop = await power_up(dut, plant_for(0.5, 1800, reference=reference), seed=int(reference / 1e5))
+    await cold_lock(dut, loop)
+    error = await settle_in_lock(loop)
+    assert error < 3.0, f"mean error {error:.2f} ps in lock"
 
 
 @cocotb.test()
