@@ -34,7 +34,7 @@ def lock_range_ppm(beta, ratio=RATIO):
 
 
 def rest_error(drift, beta, period):
-    """Error at which the map's correction equals a steady drift D per event."""
+    """Error at which the correction equals a steady drift D per event, the locking condition (2)."""
     reach = beta * period / (4 * math.pi)
     if abs(drift) > reach:
         raise LockingError(f"drift {drift:.3e} s per event is beyond the lock range {reach:.3e} s")
@@ -47,8 +47,9 @@ class LockingPlant:
 
     top_ppm is the free-running offset from 32 fref at coarse 0, fine 0 and
     27 C. gaps maps a coarse code to extra ppm between it and the next one.
-    jitter is the rms timing noise added to the tank at each event, drawn from
-    a generator seeded with seed.
+    residue_offset is the comparator's offset as a timing error, at which the
+    residue flips. jitter is the rms timing noise added to the tank at each
+    event, drawn from a generator seeded with seed.
     """
 
     reference_hz: float = 156.25e6
@@ -101,9 +102,6 @@ class LockingPlant:
         """Timing error of the nearest crossing against the window centre, late positive."""
         nearest = (self.phase + 0.25) % 0.5 - 0.25
         return -nearest * self.period
-
-    def rising(self, phase):
-        return (phase + 0.25) % 1.0 < 0.5
 
     # one reference event
 

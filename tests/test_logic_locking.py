@@ -94,6 +94,13 @@ def test_fast_tank_reads_fast_on_both_crossings():
         assert polarity == int(start == 0.0)
 
 
+def test_residue_flips_at_its_offset():
+    for offset, expected in ((0.0, 0), (0.5e-12, 0), (2e-12, 1)):
+        tank = plant(residue_offset=offset, phase=late(1e-12))
+        residue, polarity, _ = tank.event(0, 0)
+        assert (residue, polarity) == (expected, 1)
+
+
 def test_polarity_read_past_the_next_crossing_inverts():
     tank = plant(top_ppm=-100.0, read_delay=0.6 * PERIOD)
     for _ in range(300):
