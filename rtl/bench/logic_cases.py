@@ -194,21 +194,23 @@ async def cold_lock(dut, loop, limit=90000):
 
 # cold start
 
-COLD_STARTS = [(0.0, 1800), (0.2, 1800), (0.4, 1800), (0.6, 1800), (0.8, 1800),
-               (0.3, 1000), (0.7, 1000), (0.3, 2440), (0.7, 2440)]
+# position across a coarse step, window lag in ppm and beta
+COLD_STARTS = [(0.0, 1800, 0.15), (0.2, 1800, 0.15), (0.4, 1800, 0.15), (0.6, 1800, 0.15),
+               (0.8, 1800, 0.15), (0.3, 1000, 0.15), (0.7, 1000, 0.12), (0.3, 2440, 0.12),
+               (0.7, 2440, 0.15)]
 
 
 @cocotb.test()
 @cocotb.parametrize(case=COLD_STARTS)
 async def cold_start(dut, case):
-    position, lag = case
-    loop = await power_up(dut, plant_for(position, lag), seed=int(100 * position) + lag)
+    position, lag, beta = case
+    loop = await power_up(dut, plant_for(position, lag, beta), seed=int(100 * position) + lag)
     await cold_lock(dut, loop)
     assert await read(dut, STATUS) & 0x02 == 0, "cal_fail set"
     error = await settle_in_lock(loop)
     dut._log.info("locked at cycle %d, mean error %.2f ps", loop.cycle, error)
     assert error < 3.0, f"mean error {error:.2f} ps in lock"
-    assert abs(loop.drift_ppm()) < lock_range_ppm(0.15)
+    assert abs(loop.drift_ppm()) < lock_range_ppm(beta)
 
 
 @cocotb.test()
@@ -337,10 +339,14 @@ async def relock_after_small_drift(dut):
     loop.states = []
     await wake(dut, loop)
     woke = loop.cycle
+    events = len(loop.errors)
     relocked = await loop.until(lambda loop: loop.lock == 1 or loop.state == BAND, 400)
     assert relocked and loop.lock == 1, f"states {loop.states}"
     assert BAND not in loop.states and loop.coarse == coarse
-    dut._log.info("relock took %d reference cycles", 2 * (loop.cycle - woke))
+    late = [n for n, error in enumerate(loop.errors[events:]) if error is None or abs(error) > 2e-12]
+    dut._log.info("lock declared %d reference cycles after waking, error within 2 ps from %d",
+                  2 * (loop.cycle - woke), 2 * (loop.cycle - woke) - len(loop.errors[events:])
+                  + (late[-1] + 1 if late else 0))
     error = await settle_in_lock(loop, 100)
     assert error < 3.0
 
