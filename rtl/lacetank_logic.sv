@@ -120,7 +120,7 @@ module lacetank_logic (
     logic       measure_go, measure_done, window;
     logic [15:0] window_timer;
     logic [16:0] count, count_first, count_sync, count_seen, measured;
-    logic       still;
+    logic       still, state_step;
     logic [3:0] exponent;
 
     // tracking gear
@@ -177,7 +177,9 @@ module lacetank_logic (
             count_seen <= '0;
             measured <= '0;
             still <= 1'b0;
+            state_step <= 1'b0;
         end else begin
+            state_step <= state == STEP;
             count_first <= count;
             count_sync <= count_first;
             measure_done <= 1'b0;
@@ -220,7 +222,7 @@ module lacetank_logic (
             endcase
         end
 
-    band_counter counter (.div, .rst_n(rst_div_n), .window, .count);
+    band_counter counter (.div, .rst_n(rst_div_n), .window, .every(state_step), .count);
 
     reference_watchdog watchdog (.div, .rst_n(rst_div_n), .armed(en_div), .heartbeat, .lost);
 
@@ -441,8 +443,9 @@ module lacetank_logic (
                                 slow_sum <= '0;
                             end else begin
                                 // The band step is counted on the free-running tank in the
-                                // neighbouring band, at four times the fine window, because one
-                                // count of the fine window is several units.
+                                // neighbouring band, on every divider cycle and over four times
+                                // the fine window, because one count of the fine window is
+                                // several units.
                                 state <= STEP;
                                 stage <= '0;
                                 fine_found <= fine_units;

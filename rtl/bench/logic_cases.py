@@ -18,7 +18,8 @@ OFF, WAKE, BAND, FINE, STEP, ACQUIRE, TRACK, ENTER, SLEEP, FAIL, FORCED = range(
 CONTROL, STATUS, COARSE, FINE_CODE, GAIN, LOCK, BAND_STEP, COUNT_WINDOW, LOSS_COUNT = range(9)
 
 # Band search at 2^10 and fine search at 2^12 cycles keep the bench within its time. Most
-# cases start with the band step written and kept, and one case measures it.
+# cases start with the band step written and kept, and the case that measures it runs
+# at the plan's windows.
 SHORT_WINDOWS = (12 << 4) | 10
 PLAN_WINDOWS = (13 << 4) | 11
 
@@ -224,8 +225,9 @@ async def cold_start_reference_ends(dut, reference):
 
 @cocotb.test()
 async def band_step_measured(dut):
-    loop = await power_up(dut, plant_for(0.5, 1800), seed=12, keep_step=False)
-    await cold_lock(dut, loop, limit=200000)
+    loop = await power_up(dut, plant_for(0.5, 1800), seed=12, windows=PLAN_WINDOWS,
+                          keep_step=False)
+    await cold_lock(dut, loop, limit=400000)
     assert STEP in loop.states
     step = await read(dut, BAND_STEP)
     dut._log.info("band step %d units against %.2f", step, COARSE_STEP / UNIT)
