@@ -1,0 +1,125 @@
+Logic
+=====
+
+The logic (``lacetank_logic`` in ``rtl/``) runs on clk_half, with a second
+clock domain on the divider output (``div``) for the band counter and the
+reference watchdog. One asynchronous reset, ``rst_n``, is released through a
+two-flop synchroniser in each domain. Signals between the domains pass
+two-flop synchronisers, and the count of the band counter is read in the
+clk_half domain only once it has been still for two cycles.
+
+Ports
+-----
+
+=================================================== ========= =====================================================
+port                                                direction description
+=================================================== ========= =====================================================
+``clk_half``, ``div``                               input     half reference clock, divider output at fout/32
+``rst_n``, ``standby``                              input     reset (low active), standby pin
+``res[1:0]``, ``pol[1:0]``                          input     residue and polarity decisions, lane 0 the older
+``reg_addr[3:0]``, ``reg_wdata[7:0]``, ``reg_we``             register port, clk_half domain
+``reg_rdata[7:0]``                                  output    register read data
+``lock``                                            output    lock, cleared by the watchdog without clk_half
+``ref_lost``, ``standby_ack``                       output    reference lost, standby acknowledge
+``coarse[6:0]``, ``fine[62:0]``, ``dither``         output    coarse code, thermometer fine code, dither unit
+``en_squarer``, ``bias_low_power``                  output    follow the standby pin at once
+``en_osc``, ``en_div``, ``en_buf``, ``en_pulse``,   output    registered enables of the analog blocks
+``en_comp``, ``en_share``
+=================================================== ========= =====================================================
+
+A residue XOR polarity of 1 means a slow oscillator, which needs a lower fine
+code, because a fine bit adds capacitance. A higher coarse code is a lower
+frequency.
+
+Registers
+---------
+
+======= ============ ============================================================================ =======
+address name         bits                                                                         reset
+======= ============ ============================================================================ =======
+0       control      0 start (reads 0), 1 standby request, 2 force codes, 3 tracking gear while   0x00
+                     forced, 4 keep band step
+1       status       0 lock, 1 cal_fail, 2 reference lost (write 1 to clear), 3 latched          0x00
+                     polarity, 7:4 state
+2       coarse       6:0, written only while forced                                               64
+3       fine         5:0 whole units, written only while forced                                   32
+4       gain         3:0 follow of 1/beta in clk_half cycles (3F+1 at cold start), 7:4 tracking   0x44
+                     run length
+5       lock         1:0 window of 16 x 2^n clk_half cycles, 3:2 polarity changes tolerated in    0x19
+                     lock, 7:4 largest difference of up and down unit steps for lock
+6       band step    5:0 fine units of one coarse step                                            40
+7       count window 3:0 band search 2^n, 7:4 fine search 2^n clk_half cycles                      0xdb
+8       loss count   loss-of-lock events, saturating, cleared by any write                        0
+======= ============ ============================================================================ =======
+
+The states read in the status register are 0 off, 1 wake, 2 band search,
+3 fine search, 4 band step, 5 acquisition, 6 tracking, 7 standby entry,
+8 standby, 9 cal_fail and 10 forced.
+
+Operation
+---------
+
+Start enables the oscillator and the dividers and, after a wait, sharing and
+both comparators, so every count includes the window lag. Each count waits 8
+cycles before its window opens. The coarse code is found by successive
+approximation with the fine code at 32, and the neighbouring code is counted
+too, the closer one being kept. The fine code follows by successive
+approximation and stops early on an exact count. The band step is measured
+with sharing off: the frequency at fine code 63 of one band is matched in the
+next band by successive approximation, and the step is 63 less the code
+found. It counts every divider cycle over four times the fine window, because
+one count of the fine window alone is several units.
+
+Acquisition holds the fine code for capture, then steps it by overlapping
+successive approximation (8, 4, 2, 2, 1 and 1 units), each step decided by 8
+residue bits after a follow of 3F+1 cycles. Relock after standby takes unit
+steps after a follow of F. Lock is declared only on a lock window with no
+polarity change and with the unit steps cancelling (up and down steps within
+register 5's bound), and the polarity is latched then. In tracking, a window
+with more polarity changes than register 5 allows is a loss of lock, which
+returns the loop to acquisition. If lock has not come within four lock
+windows of the first unit step, band search runs again, and a second band
+search without lock sets cal_fail. Band search also sets cal_fail when code 0
+or 127 is still off by more than 1/512 of the window, and fine search when
+code 0 or 63 is off by more than one count.
+
+A fine code more than S/2 + 2 units from mid-range, with S the band step,
+hops one coarse step at standby entry, and a code at 0 or 63 hops at once.
+Standby entry freezes every code, turns off the enables, waits two cycles so
+that they are off, and acknowledges. The standby pin then stops the squarer
+and clk_half and puts the bias in its low-power mode. On exit the logic waits
+5 clk_half cycles for the restart and relocks from the retained codes.
+
+The watchdog, clocked by ``div``, raises reference lost after 15 divider
+cycles without a clk_half heartbeat and clears lock at once.
+
+Verification
+------------
+
+The logic bench (``benches/logic.py``) closes the logic's loops around the
+locking map of the model (``model/locking.py``) in cocotb with Icarus, and
+runs a reset test in Icarus that counts unknown output bits. Most cases run
+band search at 2^10 and fine search at 2^12 cycles, set through register 7,
+and start with the band step written, to keep the bench short. The cases
+``cold_start_plan_windows`` and ``band_step_measured`` run at the windows of
+the reset values.
+
+======================================= ==========================================================
+case                                    what it checks
+======================================= ==========================================================
+cold starts                             targets across a coarse step, window lags of 1000, 1800
+                                        and 2440 ppm, beta 0.15 and 0.12, both reference ends
+unreachable cases                       a gap between bands, targets above and below the range,
+                                        lock never declared: cal_fail set
+wake-up from -30 C to 90 C              back to band search, no lock declared on a slipping tank
+acquisition 6.25 units off, beta 0.12   lock from acquisition
+relock after a small drift              relock by unit steps after standby, 10 C drift
+standby hop, end-code hop               one hop and no hop back, at both ends of the fine code
+polarity glitch                         one inverted read holds lock, eight changes lose it
+reference stopped                       lock cleared, reference lost set
+register access                         reset values, writes read back, codes written only while
+                                        forced, status and unused addresses ignore writes
+======================================= ==========================================================
+
+``make logic`` runs the bench, and ``make logic_synth`` synthesises the logic
+with Yosys and fails on any latch.
