@@ -1,0 +1,565 @@
+import importlib.util
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+# This script shares its name with the model package, so its own folder must
+# not come first on the path, and the other benches are loaded by file.
+ROOT = Path(__file__).resolve().parent.parent
+sys.path = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
+
+from lacetank import measure, spice  # noqa: E402
+from model import noise, oscillator, tracking  # noqa: E402
+
+
+def bench_module(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+cell = bench_module("cell")
+refsq = bench_module("refsq")
+tuning = bench_module("tuning")
+
+FREF = 156.25e6
+N = 32
+TREF = 1 / FREF
+FINE_UNITS = 63
+FINE = 32
+
+# beta and the window lag at the band ends, each from a run with sharing off
+# and one run per timing error
+CODES = (0, 127)
+ERRORS = (12e-12, -12e-12)
+PLACEMENT = 4e-12
+
+# delay from the clock edge to the window centre at tt, a first guess at
+# every corner
+WINDOW_DELAY = 338e-12
+
+# oscillator at mid-band
+OSCILLATOR_CODE = 64
+FINE_STEP = 8
+SHORT_STEP = 4e-12
+SHORT_STOP = 3.3e-9
+SHORT_WINDOW = (1.3e-9, 3.3e-9)
+DRIFT = 10.0
+HOT_LIMIT = 95.0
+
+# Kicks of 10 fC into tank_p, each 8 ps long, five cycles apart. The phase
+# advances by a golden share of a cycle from kick to kick, so any number of
+# kicks spreads over the cycle. Crossings within 0.35 ns of a kick are left
+# out while the amplitude recovers.
+KICK_STEP = 4e-12
+KICK_CHARGE = 10e-15
+KICK_WIDTH = 8e-12
+KICK_EDGE = 2e-12
+KICKS = 24
+KICK_START = 1.6e-9
+KICK_CYCLES = 5
+KICK_SETTLE = 0.35e-9
+PERIOD_GUESS = 200e-12
+GOLDEN = (np.sqrt(5) - 1) / 2
+
+# bias points of the noise runs over one cycle
+PHASES = 16
+SENSE = 1e-3
+CHOKE = 1e3
+NOISE_SWEEP = "dec 2 1k 10g"
+FLICKER_AT = (1e3, 1e6)
+
+# reference path
+REFERENCE_DBC = -145.0
+REFERENCE_DBM = -6.0
+PULSE_STAGES = (("clk", "xpulse.clk_b", "falling"), ("xpulse.clk_b", "xpulse.request", "rising"),
+                ("xpulse.request", "xpulse.win_b", "falling"), ("xpulse.win_b", "win", "rising"))
+FORMER_STAGES = (("win", "xshare.lead", "falling"), ("xshare.lead", "xshare.window_open", "rising"),
+                 ("xshare.window_open", "xshare.window_b", "falling"), ("xshare.window_b", "xshare.gate", "rising"))
+
+# jitter
+BAND = (10e3, 100e6)
+OFFSETS = np.geomspace(1e3, 1.2e8, 2000)
+RUN_LENGTH = 4
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log(text):
+    print(f"# {text}", file=sys.stderr, flush=True)
+
+
+def start_lines(code, vcc):
+    offset = tuning.START_OFFSET.get(spice.corner(), tuning.START_OFFSET["tt"])
+    share = code / 127
+    pair = tuning.PAIR_HEATING[0] + share * (tuning.PAIR_HEATING[1] - tuning.PAIR_HEATING[0])
+    tail = tuning.TAIL_HEATING[0] + share * (tuning.TAIL_HEATING[1] - tuning.TAIL_HEATING[0])
+    return (f".ic v(tank_p)={vcc + offset:.4f} v(tank_n)={vcc - offset:.4f}\n"
+            f".ic v(xvco.xq1.t)={pair:.3f} v(xvco.xq2.t)={pair:.3f} v(xvco.xq4.t)={tail:.3f}\n")
+
+
+def oscillator_lines(code, fine):
+    coarse = "\n".join(f"vc{k} c{k}_drive 0 {{{'vdd' if code >> k & 1 else 0}}}\n"
+                       f"rc{k} c{k}_drive c{k} 250" for k in range(7))
+    units = "\n".join(f"vf{k} f{k}_drive 0 {{{'vdd' if k < fine else 0}}}\n"
+                      f"rf{k} f{k}_drive f{k} 1k" for k in range(FINE_UNITS))
+    return f"""
+* supplies
+vvcc vcc 0 {{vcc}}
+vvdd vdd 0 {{vdd}}
+
+* control bits from logic outputs
+vosc osc_drive 0 {{vdd}}
+rosc osc_drive en_osc 1k
+vfd fd 0 0
+{coarse}
+{units}
+
+xcoil tank_p tank_n vcc coil
+{cell.VCO}
+* bias cell, with the receivers of ib_div and ib_buf as resistors
+xbias en_bias lp vb vt ib_vco ib_div ib_buf vcc vdd 0 bias
+ven_bias en_bias_drive 0 {{vdd}}
+ren_bias en_bias_drive en_bias 1k
+vlp lp_drive 0 0
+rlp lp_drive lp 1k
+rib_div ib_div 0 8k
+rib_buf ib_buf 0 8k
+
+* charge-sharing cell with sharing off and the preset on, polarity comparator on its taps
+vwin win_drive 0 0
+rwin win_drive win 1k
+vpre pre_drive 0 {{vdd}}
+rpre pre_drive pre 1k
+xshare tank_p tank_n win pre vb vt res_p res_n tap_p tap_n vdd 0 share
+vpclk pclk_drive 0 0
+rpclk pclk_drive pclk 1k
+xpolarity tap_p tap_n pclk pol polb vdd 0 polarity
+
+* CML divider and buffer inputs
+xlbuf_p tank_p 0 cap_cmim w=5.1u l=5.1u
+xlbuf_n tank_n 0 cap_cmim w=5.1u l=5.1u
+xldiv_p tank_p 0 cap_cmim w=5.1u l=5.1u
+xldiv_n tank_n 0 cap_cmim w=5.1u l=5.1u
+
+* estimated wire loads
+xwtank_p tank_p 0 cparasitic c=20f
+xwtank_n tank_n 0 cparasitic c=20f
+xwtap_p tap_p 0 cparasitic c=5f
+xwtap_n tap_n 0 cparasitic c=5f
+xwres_p res_p 0 cparasitic c=5f
+xwres_n res_n 0 cparasitic c=5f
+xwvb vb 0 cparasitic c=20f
+xwvt vt 0 cparasitic c=20f
+xwib_vco ib_vco 0 cparasitic c=20f
+"""
+
+
+OSCILLATOR_CELLS = ["coil", "vco", "bias", "share", "polarity"]
+
+
+def kick_times():
+    step = (KICK_CYCLES + GOLDEN) * PERIOD_GUESS
+    return KICK_START + step * np.arange(KICKS)
+
+
+def kick_source(times):
+    rate = KICK_CHARGE / (KICK_WIDTH - KICK_EDGE)
+    points = ["0 0"]
+    for centre in times:
+        start = centre - KICK_WIDTH / 2
+        points += [f"{start * 1e12:.1f}p 0", f"{(start + KICK_EDGE) * 1e12:.1f}p {rate:.5g}",
+                   f"{(start + KICK_WIDTH - KICK_EDGE) * 1e12:.1f}p {rate:.5g}",
+                   f"{(start + KICK_WIDTH) * 1e12:.1f}p 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def oscillator_deck(title, code, fine, step, stop, extra=""):
+    vcc = spice.param("vcc")
+    deck = spice.Deck(title, cells=OSCILLATOR_CELLS)
+    deck.add(oscillator_lines(code, fine))
+    deck.add(f"""{extra}
+{start_lines(code, vcc)}
+.options method=trap
+.save v(tank_p) v(tank_n) v(xvco.base_p) v(xvco.base_n) v(xvco.emitter)
+.tran {step:.3e} {stop:.4e} 0 {step:.3e}
+""")
+    return deck
+
+
+def rising(raw, start=0.0, stop=np.inf):
+    t = raw["time"]
+    times = measure.crossings(t, raw["v(tank_p)"] - raw["v(tank_n)"], 0.0, "rising")
+    return times[(times >= start) & (times <= stop)]
+
+
+def frequency(raw, window):
+    times = rising(raw, *window)
+    if len(times) < 4:
+        raise BenchError(f"only {len(times)} rising crossings in {window}")
+    return (len(times) - 1) / (times[-1] - times[0])
+
+
+class Cpu:
+    def __init__(self):
+        self.seconds = 0.0
+
+    def run(self, deck, name, folder):
+        raw = spice.run(deck, name, folder=folder)
+        self.seconds += raw.cpu_seconds
+        log(f"{name}: {raw.cpu_seconds:.1f} s")
+        return raw
+
+
+# oscillator gain, drift and impulse sensitivity
+
+def gain_and_drift(cpu, folder):
+    temperature = spice.temperature()
+    other = temperature + DRIFT if temperature + DRIFT <= HOT_LIMIT else temperature - DRIFT
+    base = cpu.run(oscillator_deck("lace-tank oscillator, fine at mid-range", OSCILLATOR_CODE, FINE,
+                                   SHORT_STEP, SHORT_STOP), "osc_base", folder)
+    stepped = cpu.run(oscillator_deck(f"lace-tank oscillator, fine {FINE_STEP} units up", OSCILLATOR_CODE,
+                                      FINE + FINE_STEP, SHORT_STEP, SHORT_STOP), "osc_fine", folder)
+    moved = cpu.run(oscillator_deck(f"lace-tank oscillator at {other:g} C", OSCILLATOR_CODE, FINE,
+                                    SHORT_STEP, SHORT_STOP, f".temp {other:g}"), "osc_drift", folder)
+    f_base, f_fine, f_moved = (frequency(raw, SHORT_WINDOW) for raw in (base, stepped, moved))
+    unit = (f_base / f_fine - 1) / FINE_STEP
+    drift = (f_moved / f_base - 1) * DRIFT / (other - temperature)
+    if unit <= 0:
+        raise BenchError(f"the fine bank raises the frequency ({unit * 1e6:.1f} ppm a unit)")
+    return dict(f_base=f_base, unit=unit, drift=drift)
+
+
+def sensitivity(cpu, folder):
+    kicks = kick_times()
+    stop = kicks[-1] + (KICK_CYCLES + 2) * PERIOD_GUESS
+    raw = cpu.run(oscillator_deck("lace-tank oscillator with charge kicks", OSCILLATOR_CODE, FINE,
+                                  KICK_STEP, stop, f"ikick 0 tank_p {kick_source(kicks)}"),
+                  "osc_kicks", folder)
+    crossings = rising(raw, 0.8e-9)
+    shifts, period, phases = oscillator.kick_shifts(crossings, kicks, KICK_SETTLE)
+    fit = oscillator.fit_sensitivity(phases, shifts, KICK_CHARGE)
+    return raw, fit, period, crossings
+
+
+def bias_points(raw, crossings, period):
+    """Node voltages at evenly spaced phases of the last cycle before the first kick."""
+    first = crossings[crossings < kick_times()[0] - period][-1]
+    instants = first + period * np.arange(PHASES) / PHASES
+    t = raw["time"]
+    names = ("v(tank_p)", "v(tank_n)", "v(xvco.base_p)", "v(xvco.base_n)", "v(xvco.emitter)")
+    return [dict(zip(("tank_p", "tank_n", "base_p", "base_n", "emitter"),
+                     (float(measure.sample(t, raw[name], [instant])[0]) for name in names)))
+            for instant in instants]
+
+
+def noise_deck(point, name):
+    """The oscillator held at one bias point of its cycle.
+
+    The tank nodes are held through a noiseless sense resistor, so the noise
+    across it is each node's short-circuit noise current. The bases and the
+    emitter are held through chokes, which set their DC level and leave them
+    free at the noise frequencies.
+    """
+    vcc = spice.param("vcc")
+    deck = spice.Deck("lace-tank oscillator noise at one bias point", cells=OSCILLATOR_CELLS)
+    deck.add(oscillator_lines(OSCILLATOR_CODE, FINE))
+    deck.add(f"""
+vhold_p hold_p 0 dc {point['tank_p']:.6f} ac 1
+rsense_p tank_p hold_p {SENSE} noisy=0
+vhold_n hold_n 0 dc {point['tank_n']:.6f}
+rsense_n tank_n hold_n {SENSE} noisy=0
+lbase_p xvco.base_p choke_base_p {CHOKE}
+vbase_p choke_base_p 0 dc {point['base_p']:.6f}
+lbase_n xvco.base_n choke_base_n {CHOKE}
+vbase_n choke_base_n 0 dc {point['base_n']:.6f}
+lemitter xvco.emitter choke_emitter {CHOKE}
+vemitter choke_emitter 0 dc {point['emitter']:.6f}
+.noise v(tank_p) vhold_p {NOISE_SWEEP}
+.control
+run
+setplot noise1
+write {name}_spectrum.raw onoise_spectrum
+.endc
+""")
+    return deck
+
+
+def noise_sources(cpu, folder, points, f_osc):
+    """Short-circuit noise of tank_p at each bias point, white near f_osc and flicker below 1 MHz."""
+    white, flicker = [], []
+    for k, point in enumerate(points):
+        name = f"noise_{k:02d}"
+        cpu.run(noise_deck(point, name), name, folder)
+        raw = spice.Raw(spice.read_raw(folder / f"{name}_spectrum.raw"))
+        frequencies = np.real(raw["frequency"])
+        current = (np.abs(raw["onoise_spectrum"]) / SENSE) ** 2
+        if len(frequencies) < 4 or frequencies[-1] < f_osc or not np.all(np.isfinite(current)):
+            raise BenchError(f"{name} does not reach {f_osc / 1e9:.2f} GHz or holds NaN")
+        white.append(float(np.exp(np.interp(np.log(f_osc), np.log(frequencies), np.log(current)))))
+        low, high = (float(np.exp(np.interp(np.log(f), np.log(frequencies), np.log(current))))
+                     for f in FLICKER_AT)
+        flicker.append(max(low - high, 0.0) * FLICKER_AT[0])
+    return oscillator.Sources(np.array(white), np.array(flicker))
+
+
+# beta and the window lag
+
+def simulate(cpu, build, name, folder):
+    """Run the deck that build(solver) writes, with KLU if its operating point fails."""
+    for solver in cell.SOLVERS:
+        try:
+            return cpu.run(build(solver), name, folder)
+        except spice.SimulationError:
+            text = (Path(folder) / f"{name}.log").read_text(errors="replace")
+            if solver == cell.SOLVERS[-1] or cell.OP_FAILED not in text:
+                raise
+            log(f"{name}: operating point failed, run again with {cell.SOLVERS[-1]}")
+
+
+def beta_at(code, cpu, folder, placement):
+    """Beta and the correction at zero error from one free-running run and one run per error."""
+    reference = simulate(cpu, lambda solver: cell.tank_deck(
+        f"lace-tank cell at code {code}, sharing off", code, False, [cell.EVENT - WINDOW_DELAY], "", solver),
+        f"beta_c{code}_off", folder)
+    t = reference["time"]
+    difference = reference["v(tank_p)"] - reference["v(tank_n)"]
+    crossings = measure.crossings(t, difference, 0.0, "both")
+    rises = measure.crossings(t, difference, 0.0, "rising")
+    target = cell.crossing_near(rises, cell.EVENT)
+
+    errors, corrections = [], []
+    for k, error in enumerate(ERRORS):
+        # a window placed with a wrong delay is placed once more with the one it showed
+        for attempt in range(2):
+            rise = target - error - placement["delay"]
+            raw = simulate(cpu, lambda solver: cell.tank_deck(
+                f"lace-tank cell at code {code}, error {error * 1e12:+.0f} ps", code, True, [rise], "", solver),
+                f"beta_c{code}_e{k}", folder)
+            centre, width, placement["delay"] = cell.window_timing(raw, spice.param("vdd"))
+            late, direction = measure.timing_errors(t, difference, [centre])
+            if abs(late[0] - error) < PLACEMENT:
+                break
+        if direction[0] != 1 or abs(late[0] - error) > PLACEMENT:
+            raise BenchError(f"the window at code {code} lands {late[0] * 1e12:+.1f} ps from a "
+                             f"{'rising' if direction[0] == 1 else 'falling'} crossing, not {error * 1e12:+.0f} ps")
+        event = measure.crossings(raw["time"], raw["v(tank_p)"] - raw["v(tank_n)"], 0.0, "both")
+        before, after = cell.shift(crossings, event, centre)
+        errors.append(late[0] + before)
+        corrections.append(before - after)
+    return line_fit(errors, corrections)
+
+
+def line_fit(errors, corrections):
+    """Slope and intercept of the corrections against the errors, which must differ by 5 ps or more."""
+    errors = np.asarray(errors, dtype=float)
+    corrections = np.asarray(corrections, dtype=float)
+    if len(errors) < 2 or errors.shape != corrections.shape:
+        raise BenchError("beta needs at least two errors with a correction each")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(corrections))):
+        raise BenchError("an error or a correction is NaN")
+    if np.ptp(errors) < 5e-12:
+        raise BenchError(f"the errors span only {np.ptp(errors) * 1e12:.2f} ps")
+    slope, intercept = np.polyfit(errors, corrections, 1)
+    if not 0 < slope < 1:
+        raise BenchError(f"beta {slope:.3f} lies outside 0 to 1")
+    return float(slope), float(intercept)
+
+
+# reference path
+
+def pulse_deck(title, analysis, force="", clock="dc 0"):
+    """Pulse generator with the cell, both comparators and the bias, tank held at vcc."""
+    deck = spice.Deck(title, cells=cell.CELLS)
+    drive = "" if force else " ac 1"
+    deck.add(f"""
+vvdd vdd 0 {{vdd}}
+vvcc vcc 0 {{vcc}}
+vtank_p tank_p 0 {{vcc}}
+vtank_n tank_n 0 {{vcc}}
+ven en_drive 0 {{vdd}}
+ren en_drive en 1k
+vclk clk_drive 0 {clock}{drive}
+rclk clk_drive clk 150 noisy=0
+rib_vco ib_vco 0 8k
+{force}
+{cell.DUT}{cell.bias_and_loads()}
+.options method=trap
+{analysis}
+""")
+    return deck
+
+
+def pulse_slopes(cpu, folder, vdd, stages):
+    """Slope of each window stage's output at half vdd, on the edge that starts a window."""
+    clock = cell.clock_source([0.3e-9], vdd, high=1e-9, stop=0.8e-9)
+    saves = " ".join(f"v({output})" for _, output, _ in stages)
+    raw = cpu.run(pulse_deck("lace-tank pulse generator edge", f".save {saves}\n.tran 0.5p 0.8n 0 0.5p",
+                             clock=clock), "pulse_edge", folder)
+    t = raw["time"]
+    slopes = []
+    for _, output, direction in stages:
+        v = raw[f"v({output})"]
+        at = measure.crossings(t, v, vdd / 2, direction)
+        at = at[at > 0.2e-9]
+        if len(at) == 0:
+            raise BenchError(f"no {direction} edge of {output}")
+        slopes.append(abs(np.interp(at[0], t, np.gradient(v, t))))
+    return slopes
+
+
+def trip_level(raw, output, vdd):
+    """Input level at which the output passes half vdd, from a DC sweep."""
+    sweep = np.real(raw["v(v-sweep)"])
+    v = np.real(raw[f"v({output})"])
+    above = v >= vdd / 2
+    crossing = np.flatnonzero(above[1:] != above[:-1])
+    if len(crossing) != 1:
+        raise BenchError(f"{output} passes half vdd {len(crossing)} times over the sweep")
+    k = crossing[0]
+    return float(np.interp(vdd / 2, sorted([v[k], v[k + 1]]),
+                           [sweep[k], sweep[k + 1]] if v[k] < v[k + 1] else [sweep[k + 1], sweep[k]]))
+
+
+def pulse_jitter(cpu, folder, vdd, stages, slopes):
+    """Edge jitter of the window path, each stage at its trip point, in quadrature.
+
+    Each stage's input is held at the level that puts its output at half vdd,
+    so its own noise alone reaches the output, and the rms noise there over
+    the slope of its edge is its jitter. The window's end follows its start
+    from the cell's first stage on, so the start edge stands for the centre.
+    """
+    total = 0.0
+    for k, ((node, output, _), slope) in enumerate(zip(stages, slopes)):
+        source = "vclk" if node == "clk" else "vforce"
+        force = "" if node == "clk" else f"vforce {node} 0 dc 0 ac 1"
+        name = output.replace("xpulse.", "").replace("xshare.", "")
+        sweep = cpu.run(pulse_deck(f"lace-tank window stage {name} trip",
+                                   f".save v({output})\n.dc {source} 0 {vdd:.4f} 5m", force), f"trip_{name}", folder)
+        level = trip_level(sweep, output, vdd)
+        force = "" if node == "clk" else f"vforce {node} 0 dc {level:.5f} ac 1"
+        result = cpu.run(pulse_deck(f"lace-tank window stage {name} noise",
+                                    f".noise v({output}) {source} dec 10 1meg 100g", force,
+                                    clock=f"dc {level:.5f}" if node == "clk" else "dc 0"),
+                         f"noise_{name}", folder)
+        sigma = float(np.real(result["v(onoise_total)"])[0]) / slope
+        log(f"window stage {name}: trip {level:.4f} V, slope {slope * 1e-9:.2f} V/ns, "
+            f"{sigma * 1e15:.1f} fs")
+        total += sigma ** 2
+    return float(np.sqrt(total))
+
+
+# jitter
+
+def jitter_terms(beta, f_osc, oscillator_noise, external, path):
+    """Rms jitter over BAND of the locked output and of each of its sources (s)."""
+    loop = noise.Loop(FREF, N, beta)
+    total_reference = np.hypot(external, path)
+    terms = noise.locked_noise(OFFSETS, loop, oscillator_noise,
+                               lambda offsets: noise.reference_noise(offsets, FREF, total_reference))
+
+    def rms(density):
+        return noise.integrated_jitter(OFFSETS, density, f_osc, *BAND)
+
+    share = (external / total_reference) ** 2
+    return dict(total=rms(terms.total), reference=rms(terms.reference * share),
+                path=rms(terms.reference * (1 - share)), oscillator=rms(terms.oscillator + terms.folded),
+                oscillator_filtered=rms(terms.oscillator), folded=rms(terms.folded),
+                free_running=rms(oscillator_noise(OFFSETS)))
+
+
+def worst_beta(results):
+    """The beta whose total jitter is largest."""
+    if not results:
+        raise BenchError("no beta to judge")
+    return max(results, key=lambda beta: results[beta]["total"])
+
+
+def main():
+    started = time.process_time()
+    vdd = spice.param("vdd")
+    folder = spice.run_dir("model")
+    cpu = Cpu()
+
+    # beta and the window lag at the band ends
+    betas, lags = {}, {}
+    placement = dict(delay=WINDOW_DELAY)
+    for code in CODES:
+        beta, intercept = beta_at(code, cpu, folder, placement)
+        betas[code], lags[code] = beta, -intercept / TREF
+        log(f"code {code}: beta {beta:.4f}, window lag {lags[code] * 1e6:+.0f} ppm")
+
+    # oscillator
+    tuned = gain_and_drift(cpu, folder)
+    raw, fit, period, crossings = sensitivity(cpu, folder)
+    sources = noise_sources(cpu, folder, bias_points(raw, crossings, period), 1 / period)
+    jitter = oscillator.period_jitter(fit, sources, period)
+    flicker = oscillator.flicker_coefficient(fit, sources)
+    f_osc = N * FREF
+
+    def oscillator_noise(offsets):
+        return oscillator.free_running(offsets, f_osc, jitter, flicker)
+
+    log(f"impulse sensitivity {fit.mean:+.2f} s/C mean, first harmonic "
+        f"{np.hypot(fit.cosines[0], fit.sines[0]):.2f} s/C, period jitter {jitter * 1e15:.3f} fs")
+
+    # reference path
+    squarer, seconds = refsq.jitter_estimate(folder, REFERENCE_DBM)
+    cpu.seconds += seconds
+    slopes = pulse_slopes(cpu, folder, vdd, PULSE_STAGES + FORMER_STAGES)
+    pulse = pulse_jitter(cpu, folder, vdd, PULSE_STAGES, slopes[:len(PULSE_STAGES)])
+    former = pulse_jitter(cpu, folder, vdd, FORMER_STAGES, slopes[len(PULSE_STAGES):])
+    path = float(np.sqrt(squarer ** 2 + pulse ** 2 + former ** 2))
+    external = noise.reference_jitter(REFERENCE_DBC, FREF)
+
+    # random jitter at both band ends, and the deterministic term apart
+    results = {beta: jitter_terms(beta, f_osc, oscillator_noise, external, path) for beta in betas.values()}
+    worst = worst_beta(results)
+    balances = FINE + np.arange(32) / 32 + 0.013
+    dither = max(tracking.deterministic_jitter(tracking.Tracking(beta, N, TREF, tuned["unit"], RUN_LENGTH),
+                                               balances)[0] for beta in betas.values())
+
+    figures = {
+        "jitter_fs": results[worst]["total"] * 1e15,
+        "jitter_reference_fs": results[worst]["reference"] * 1e15,
+        "jitter_path_fs": results[worst]["path"] * 1e15,
+        "jitter_oscillator_fs": results[worst]["oscillator"] * 1e15,
+        "jitter_oscillator_filtered_fs": results[worst]["oscillator_filtered"] * 1e15,
+        "jitter_folded_fs": results[worst]["folded"] * 1e15,
+        "jitter_free_running_fs": results[worst]["free_running"] * 1e15,
+        "jitter_beta_low_fs": results[min(betas.values())]["total"] * 1e15,
+        "jitter_beta_high_fs": results[max(betas.values())]["total"] * 1e15,
+        "dither_jitter_fs": dither * 1e15,
+        "beta_worst": worst,
+        "beta_low": min(betas.values()),
+        "beta_high": max(betas.values()),
+        "window_lag_ppm_low": lags[CODES[0]] * 1e6,
+        "window_lag_ppm_high": lags[CODES[-1]] * 1e6,
+        "unit_ppm": tuned["unit"] * 1e6,
+        "drift_ppm_per_10c": tuned["drift"] * 1e6,
+        "f_osc_ghz": tuned["f_base"] * 1e-9,
+        "period_jitter_fs": jitter * 1e15,
+        "flicker_c0sq": flicker,
+        "phase_noise_1mhz_dbc": 10 * np.log10(oscillator_noise(np.array([1e6]))[0]),
+        "squarer_jitter_fs": squarer * 1e15,
+        "pulsegen_jitter_fs": pulse * 1e15,
+        "former_jitter_fs": former * 1e15,
+        "path_jitter_fs": path * 1e15,
+        "reference_jitter_fs": external * 1e15,
+        "cpu_s": cpu.seconds + time.process_time() - started,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, noise.ModelError, BenchError, cell.BenchError) as failure:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,103 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+from model import plot_noise  # noqa: E402
+from model.noise import ModelError  # noqa: E402
+
+
+# beta from the corrections
+
+def test_line_fit_of_a_known_beta():
+    errors = np.array([12e-12, -12e-12, 3e-12])
+    beta, intercept = bench.line_fit(errors, 0.18 * errors - 1.4e-12)
+    assert beta == pytest.approx(0.18, rel=1e-9)
+    assert intercept == pytest.approx(-1.4e-12, rel=1e-9)
+
+
+def test_line_fit_refuses_a_reversed_or_garbled_fit():
+    with pytest.raises(bench.BenchError):
+        bench.line_fit([12e-12, -12e-12], [-2e-12, 2e-12])
+    with pytest.raises(bench.BenchError):
+        bench.line_fit([12e-12, 10e-12], [2e-12, 1.8e-12])
+    with pytest.raises(bench.BenchError):
+        bench.line_fit([12e-12, np.nan], [2e-12, 1e-12])
+    with pytest.raises(bench.BenchError):
+        bench.line_fit([12e-12], [2e-12])
+
+
+# trip point of a stage
+
+def sweep(levels, outputs):
+    return {"v(v-sweep)": np.asarray(levels), "v(out)": np.asarray(outputs)}
+
+
+def test_trip_level_of_an_inverter_and_a_buffer():
+    levels = np.linspace(0, 1.2, 241)
+    inverter = 1.2 / (1 + np.exp((levels - 0.55) / 0.02))
+    assert bench.trip_level(sweep(levels, inverter), "out", 1.2) == pytest.approx(0.55, abs=1e-3)
+    assert bench.trip_level(sweep(levels, 1.2 - inverter), "out", 1.2) == pytest.approx(0.55, abs=1e-3)
+
+
+def test_trip_level_needs_exactly_one_crossing():
+    levels = np.linspace(0, 1.2, 241)
+    with pytest.raises(bench.BenchError):
+        bench.trip_level(sweep(levels, np.full(241, 1.1)), "out", 1.2)
+    with pytest.raises(bench.BenchError):
+        bench.trip_level(sweep(levels, 0.6 + 0.5 * np.sin(10 * levels)), "out", 1.2)
+
+
+# worst beta
+
+def test_worst_beta_in_both_orders():
+    low, high = {"total": 500e-15}, {"total": 420e-15}
+    assert bench.worst_beta({0.13: low, 0.2: high}) == 0.13
+    assert bench.worst_beta({0.2: high, 0.13: low}) == 0.13
+    assert bench.worst_beta({0.13: high, 0.2: low}) == 0.2
+    with pytest.raises(bench.BenchError):
+        bench.worst_beta({})
+
+
+def test_kicks_spread_over_the_cycle():
+    phases = np.mod((bench.kick_times() - bench.KICK_START) / bench.PERIOD_GUESS, 1)
+    assert np.max(np.diff(np.sort(np.concatenate([phases, [1 + phases.min()]])))) < 0.1
+
+
+# jitter terms add up
+
+def test_jitter_terms_add_in_quadrature():
+    def free(offsets):
+        return bench.oscillator.free_running(offsets, 5e9, 3e-15, 0.0)
+
+    terms = bench.jitter_terms(0.2, 5e9, free, 60e-15, 200e-15)
+    parts = terms["reference"] ** 2 + terms["path"] ** 2 + terms["oscillator"] ** 2
+    assert np.sqrt(parts) == pytest.approx(terms["total"], rel=1e-9)
+    assert terms["path"] > 3 * terms["reference"]
+
+
+# plot generator
+
+def test_plot_figures_from_a_bench_output():
+    figures = plot_noise.read_figures(CASES / "model_figures.txt")
+    assert figures["beta_worst"] == pytest.approx(0.2078)
+    offsets = np.geomspace(1e4, 7e7, 50)
+    curves = plot_noise.curves(figures, offsets)
+    parts = sum(value for key, value in curves.items() if key not in ("total", "oscillator, free-running"))
+    assert np.allclose(parts, curves["total"], rtol=1e-12)
+
+
+def test_plot_figures_refuse_a_truncated_output(tmp_path):
+    text = (CASES / "model_figures.txt").read_text().splitlines()
+    truncated = tmp_path / "truncated.txt"
+    truncated.write_text("\n".join(text[:3]) + "\n")
+    with pytest.raises(ModelError):
+        plot_noise.read_figures(truncated)
