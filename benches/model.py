@@ -47,6 +47,9 @@ FINE_STEP = 8
 SHORT_STEP = 4e-12
 SHORT_STOP = 3.3e-9
 SHORT_WINDOW = (1.3e-9, 3.3e-9)
+
+# The drift is taken 10 C downward where upward would leave the specified
+# temperature range.
 DRIFT = 10.0
 HOT_LIMIT = 95.0
 
@@ -302,10 +305,22 @@ def noise_sources(cpu, folder, points, f_osc):
         if len(frequencies) < 4 or frequencies[-1] < f_osc or not np.all(np.isfinite(current)):
             raise BenchError(f"{name} does not reach {f_osc / 1e9:.2f} GHz or holds NaN")
         white.append(float(np.exp(np.interp(np.log(f_osc), np.log(frequencies), np.log(current)))))
-        low, high = (float(np.exp(np.interp(np.log(f), np.log(frequencies), np.log(current))))
-                     for f in FLICKER_AT)
-        flicker.append(max(low - high, 0.0) * FLICKER_AT[0])
+        flicker.append(flicker_fit(frequencies, current, name))
     return oscillator.Sources(np.array(white), np.array(flicker))
+
+
+def flicker_fit(frequencies, current, name):
+    """K of a density W + K/f fitted over FLICKER_AT, which must not come out negative."""
+    keep = (frequencies >= FLICKER_AT[0] * 0.99) & (frequencies <= FLICKER_AT[1] * 1.01)
+    if keep.sum() < 3:
+        raise BenchError(f"{name} has fewer than three points from {FLICKER_AT[0]:g} to {FLICKER_AT[1]:g} Hz")
+    design = np.vstack([np.ones(keep.sum()), 1 / frequencies[keep]]).T
+    (floor, coefficient), *_ = np.linalg.lstsq(design, current[keep], rcond=None)
+
+    # A density flat within 0.1% has no flicker that the fit can resolve.
+    if coefficient < 0 and -coefficient / FLICKER_AT[0] > 1e-3 * floor:
+        raise BenchError(f"{name} falls toward low frequencies, so its flicker fit is negative")
+    return float(max(coefficient, 0.0))
 
 
 # beta and the window lag
@@ -506,7 +521,8 @@ def main():
         return oscillator.free_running(offsets, f_osc, jitter, flicker)
 
     log(f"impulse sensitivity {fit.mean:+.2f} s/C mean, first harmonic "
-        f"{np.hypot(fit.cosines[0], fit.sines[0]):.2f} s/C, period jitter {jitter * 1e15:.3f} fs")
+        f"{np.hypot(fit.cosines[0], fit.sines[0]):.2f} s/C, {fit.dropped} of {KICKS} kicks left out, "
+        f"period jitter {jitter * 1e15:.3f} fs")
 
     # reference path
     squarer, seconds = refsq.jitter_estimate(folder, REFERENCE_DBM)
@@ -544,6 +560,7 @@ def main():
         "drift_ppm_per_10c": tuned["drift"] * 1e6,
         "f_osc_ghz": tuned["f_base"] * 1e-9,
         "period_jitter_fs": jitter * 1e15,
+        "kicks_left_out": fit.dropped,
         "flicker_c0sq": flicker,
         "phase_noise_1mhz_dbc": 10 * np.log10(oscillator_noise(np.array([1e6]))[0]),
         "squarer_jitter_fs": squarer * 1e15,

@@ -17,6 +17,7 @@ from model.noise import ModelError, oscillator_noise
 # an impulse sensitivity whose fit leaves more than this share of its rms is
 # not a smooth function of the phase
 FIT_RESIDUE = 0.2
+OUTLIER = 8
 
 
 def kick_shifts(crossings, kicks, settle):
@@ -63,6 +64,7 @@ class Sensitivity(NamedTuple):
     mean: float
     cosines: np.ndarray
     sines: np.ndarray
+    dropped: int = 0
 
     def __call__(self, phase):
         phase = np.asarray(phase, dtype=float)
@@ -72,13 +74,17 @@ class Sensitivity(NamedTuple):
         return value
 
 
-def fit_sensitivity(phases, shifts, charge, harmonics=3):
-    """Impulse sensitivity from the shifts of kicks of one charge at known phases."""
+def fit_sensitivity(phases, shifts, charge, harmonics=3, outliers=3):
+    """Impulse sensitivity from the shifts of kicks of one charge at known phases.
+
+    A kick whose shift lies more than OUTLIER times the median residue off
+    the fit is left out, at most outliers of them, one at a time.
+    """
     phases = np.asarray(phases, dtype=float)
     shifts = np.asarray(shifts, dtype=float)
     if phases.shape != shifts.shape or phases.ndim != 1:
         raise ModelError("phases and shifts must be one-dimensional and of one length")
-    if len(phases) < 2 * harmonics + 3:
+    if len(phases) < 2 * harmonics + 3 + outliers:
         raise ModelError(f"{len(phases)} kicks are too few for {harmonics} harmonics")
     if charge == 0 or not np.isfinite(charge):
         raise ModelError("the kick charge must be finite and not zero")
@@ -88,11 +94,20 @@ def fit_sensitivity(phases, shifts, charge, harmonics=3):
     for k in range(1, harmonics + 1):
         columns += [np.cos(2 * np.pi * k * phases), np.sin(2 * np.pi * k * phases)]
     design = np.vstack(columns).T
-    solution, *_ = np.linalg.lstsq(design, shifts / charge, rcond=None)
-    residue = shifts / charge - design @ solution
-    if np.sqrt(np.mean(residue ** 2)) > FIT_RESIDUE * np.sqrt(np.mean((shifts / charge) ** 2)):
+    values = shifts / charge
+    keep = np.ones(len(phases), dtype=bool)
+    while True:
+        solution, *_ = np.linalg.lstsq(design[keep], values[keep], rcond=None)
+        residue = values - design @ solution
+        worst = int(np.argmax(np.where(keep, np.abs(residue), -1.0)))
+        if (np.abs(residue[worst]) <= OUTLIER * np.median(np.abs(residue[keep]))
+                or (~keep).sum() == outliers):
+            break
+        keep[worst] = False
+    spread = np.sqrt(np.mean(residue[keep] ** 2))
+    if spread > FIT_RESIDUE * np.sqrt(np.mean(values[keep] ** 2)):
         raise ModelError("the kicks' shifts do not follow a smooth impulse sensitivity")
-    return Sensitivity(solution[0], solution[1::2], solution[2::2])
+    return Sensitivity(solution[0], solution[1::2], solution[2::2], int((~keep).sum()))
 
 
 class Sources(NamedTuple):

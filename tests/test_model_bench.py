@@ -101,3 +101,20 @@ def test_plot_figures_refuse_a_truncated_output(tmp_path):
     truncated.write_text("\n".join(text[:3]) + "\n")
     with pytest.raises(ModelError):
         plot_noise.read_figures(truncated)
+
+
+# flicker of the bias-point noise
+
+def test_flicker_fit_of_a_known_density():
+    frequencies = np.geomspace(1e3, 1e10, 15)
+    density = 1e-20 + 3e-16 / frequencies
+    assert bench.flicker_fit(frequencies, density, "case") == pytest.approx(3e-16, rel=1e-6)
+    assert bench.flicker_fit(frequencies, np.full(15, 1e-20), "flat") == pytest.approx(0.0, abs=1e-30)
+
+
+def test_flicker_fit_refuses_a_falling_or_short_density():
+    frequencies = np.geomspace(1e3, 1e10, 15)
+    with pytest.raises(bench.BenchError):
+        bench.flicker_fit(frequencies, 1e-20 + 1e-32 * frequencies ** 2, "rising")
+    with pytest.raises(bench.BenchError):
+        bench.flicker_fit(np.array([1e3, 1e9, 1e10]), np.full(3, 1e-20), "short")

@@ -71,13 +71,29 @@ def test_fit_of_a_sine_sensitivity():
     assert fit(np.array([0.0]))[0] == pytest.approx(-40.5, rel=1e-9)
 
 
+def test_fit_leaves_out_a_stray_kick():
+    phases = (np.arange(24) * 0.618) % 1
+    charge = 10e-15
+    rng = np.random.default_rng(5)
+    shifts = charge * (-40 * np.cos(2 * np.pi * phases) + rng.normal(0, 0.5, 24))
+    shifts[7] += charge * 30
+    fit = oscillator.fit_sensitivity(phases, shifts, charge)
+    assert fit.dropped == 1
+    assert fit.cosines[0] == pytest.approx(-40, abs=0.5)
+    # more strays than may be left out must fail
+    for k in (3, 11, 15, 19):
+        shifts[k] += charge * 30 * (-1) ** k
+    with pytest.raises(ModelError):
+        oscillator.fit_sensitivity(phases, shifts, charge)
+
+
 def test_fit_rejects_scattered_shifts_and_too_few_kicks():
     rng = np.random.default_rng(3)
     phases = rng.uniform(0, 1, 24)
     with pytest.raises(ModelError):
         oscillator.fit_sensitivity(phases, rng.normal(0, 1e-13, 24), 1e-15)
     with pytest.raises(ModelError):
-        oscillator.fit_sensitivity(phases[:6], np.cos(phases[:6]), 1e-15)
+        oscillator.fit_sensitivity(phases[:11], np.cos(phases[:11]), 1e-15)
     with pytest.raises(ModelError):
         oscillator.fit_sensitivity(phases, np.cos(phases), 0.0)
 
