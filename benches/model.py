@@ -37,9 +37,9 @@ CODES = (0, 127)
 ERRORS = (12e-12, -12e-12)
 PLACEMENT = 4e-12
 
-# delay from the clock edge to the window centre at tt, a first guess at
-# every corner
-WINDOW_DELAY = 338e-12
+# delay from the clock edge to the window centre, from this bench's runs, a
+# first guess that a window landing off its error corrects
+WINDOW_DELAY = {"tt": 338e-12, "ss": 450e-12, "ff": 254e-12}
 
 # oscillator at mid-band
 OSCILLATOR_CODE = 64
@@ -61,7 +61,7 @@ KICK_STEP = 4e-12
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 8e-12
 KICK_EDGE = 2e-12
-KICKS = 24
+KICKS = 20
 KICK_START = 1.6e-9
 KICK_CYCLES = 5
 KICK_SETTLE = 0.35e-9
@@ -69,7 +69,7 @@ PERIOD_GUESS = 200e-12
 GOLDEN = (np.sqrt(5) - 1) / 2
 
 # bias points of the noise runs over one cycle
-PHASES = 16
+PHASES = 12
 SENSE = 1e-3
 CHOKE = 1e3
 NOISE_SWEEP = "dec 2 1k 10g"
@@ -106,7 +106,7 @@ def start_lines(code, vcc):
             f".ic v(xvco.xq1.t)={pair:.3f} v(xvco.xq2.t)={pair:.3f} v(xvco.xq4.t)={tail:.3f}\n")
 
 
-def oscillator_lines(code, fine):
+def oscillator_lines(code, fine, bias_last=False):
     coarse = "\n".join(f"vc{k} c{k}_drive 0 {{{'vdd' if code >> k & 1 else 0}}}\n"
                        f"rc{k} c{k}_drive c{k} 250" for k in range(7))
     units = "\n".join(f"vf{k} f{k}_drive 0 {{{'vdd' if k < fine else 0}}}\n"
@@ -125,16 +125,7 @@ vfd fd 0 0
 
 xcoil tank_p tank_n vcc coil
 {cell.VCO}
-* bias cell, with the receivers of ib_div and ib_buf as resistors
-xbias en_bias lp vb vt ib_vco ib_div ib_buf vcc vdd 0 bias
-ven_bias en_bias_drive 0 {{vdd}}
-ren_bias en_bias_drive en_bias 1k
-vlp lp_drive 0 0
-rlp lp_drive lp 1k
-rib_div ib_div 0 8k
-rib_buf ib_buf 0 8k
-
-* charge-sharing cell with sharing off and the preset on, polarity comparator on its taps
+{"" if bias_last else BIAS}* charge-sharing cell with sharing off and the preset on, polarity comparator on its taps
 vwin win_drive 0 0
 rwin win_drive win 1k
 vpre pre_drive 0 {{vdd}}
@@ -160,10 +151,25 @@ xwres_n res_n 0 cparasitic c=5f
 xwvb vb 0 cparasitic c=20f
 xwvt vt 0 cparasitic c=20f
 xwib_vco ib_vco 0 cparasitic c=20f
-"""
+{BIAS if bias_last else ""}"""
 
 
 OSCILLATOR_CELLS = ["coil", "vco", "bias", "share", "polarity"]
+
+# At ff the operating point can fail from a NaN in the bias cell's npn
+# devices, depending on the netlist's order alone, and KLU, the cell
+# bench's way out, breaks .noise. A noise deck whose operating point fails is
+# run once more with the bias cell last.
+BIAS = """* bias cell, with the receivers of ib_div and ib_buf as resistors
+xbias en_bias lp vb vt ib_vco ib_div ib_buf vcc vdd 0 bias
+ven_bias en_bias_drive 0 {vdd}
+ren_bias en_bias_drive en_bias 1k
+vlp lp_drive 0 0
+rlp lp_drive lp 1k
+rib_div ib_div 0 8k
+rib_buf ib_buf 0 8k
+
+"""
 
 
 def kick_times():
@@ -261,7 +267,7 @@ def bias_points(raw, crossings, period):
             for instant in instants]
 
 
-def noise_deck(point, name):
+def noise_deck(point, name, bias_last=False):
     """The oscillator held at one bias point of its cycle.
 
     The tank nodes are held through a noiseless sense resistor, so the noise
@@ -271,7 +277,7 @@ def noise_deck(point, name):
     """
     vcc = spice.param("vcc")
     deck = spice.Deck("lace-tank oscillator noise at one bias point", cells=OSCILLATOR_CELLS)
-    deck.add(oscillator_lines(OSCILLATOR_CODE, FINE))
+    deck.add(oscillator_lines(OSCILLATOR_CODE, FINE, bias_last))
     deck.add(f"""
 vhold_p hold_p 0 dc {point['tank_p']:.6f} ac 1
 rsense_p tank_p hold_p {SENSE} noisy=0
@@ -298,7 +304,7 @@ def noise_sources(cpu, folder, points, f_osc):
     white, flicker = [], []
     for k, point in enumerate(points):
         name = f"noise_{k:02d}"
-        cpu.run(noise_deck(point, name), name, folder)
+        noise_run(cpu, lambda bias_last: noise_deck(point, name, bias_last), name, folder)
         raw = spice.Raw(spice.read_raw(folder / f"{name}_spectrum.raw"))
         frequencies = np.real(raw["frequency"])
         current = (np.abs(raw["onoise_spectrum"]) / SENSE) ** 2
@@ -323,6 +329,18 @@ def flicker_fit(frequencies, current, name):
     return float(max(coefficient, 0.0))
 
 
+def noise_run(cpu, build, name, folder):
+    """Run the deck that build(bias_last) writes, with the bias cell last if its operating point fails."""
+    for bias_last in (False, True):
+        try:
+            return cpu.run(build(bias_last), name, folder)
+        except spice.SimulationError:
+            text = (Path(folder) / f"{name}.log").read_text(errors="replace")
+            if bias_last or cell.OP_FAILED not in text:
+                raise
+            log(f"{name}: operating point failed, run again with the bias cell last")
+
+
 # beta and the window lag
 
 def simulate(cpu, build, name, folder):
@@ -340,7 +358,7 @@ def simulate(cpu, build, name, folder):
 def beta_at(code, cpu, folder, placement):
     """Beta and the correction at zero error from one free-running run and one run per error."""
     reference = simulate(cpu, lambda solver: cell.tank_deck(
-        f"lace-tank cell at code {code}, sharing off", code, False, [cell.EVENT - WINDOW_DELAY], "", solver),
+        f"lace-tank cell at code {code}, sharing off", code, False, [cell.EVENT - placement["delay"]], "", solver),
         f"beta_c{code}_off", folder)
     t = reference["time"]
     difference = reference["v(tank_p)"] - reference["v(tank_n)"]
@@ -388,9 +406,11 @@ def line_fit(errors, corrections):
 
 # reference path
 
-def pulse_deck(title, analysis, force="", clock="dc 0"):
+def pulse_deck(title, analysis, force="", clock="dc 0", bias_last=False):
     """Pulse generator with the cell, both comparators and the bias, tank held at vcc."""
     deck = spice.Deck(title, cells=cell.CELLS)
+    lines = cell.DUT.splitlines(keepends=True)
+    dut = "".join(lines[1:] + lines[:1]) if bias_last else cell.DUT
     drive = "" if force else " ac 1"
     deck.add(f"""
 vvdd vdd 0 {{vdd}}
@@ -403,7 +423,7 @@ vclk clk_drive 0 {clock}{drive}
 rclk clk_drive clk 150 noisy=0
 rib_vco ib_vco 0 8k
 {force}
-{cell.DUT}{cell.bias_and_loads()}
+{dut}{cell.bias_and_loads()}
 .options method=trap
 {analysis}
 """)
@@ -455,13 +475,12 @@ def pulse_jitter(cpu, folder, vdd, stages, slopes):
         force = "" if node == "clk" else f"vforce {node} 0 dc 0 ac 1"
         name = output.replace("xpulse.", "").replace("xshare.", "")
         sweep = cpu.run(pulse_deck(f"lace-tank window stage {name} trip",
-                                   f".save v({output})\n.dc {source} 0 {vdd:.4f} 5m", force), f"trip_{name}", folder)
+                                   f".save v({output})\n.dc {source} 0 {vdd:.4f} 10m", force), f"trip_{name}", folder)
         level = trip_level(sweep, output, vdd)
         force = "" if node == "clk" else f"vforce {node} 0 dc {level:.5f} ac 1"
-        result = cpu.run(pulse_deck(f"lace-tank window stage {name} noise",
-                                    f".noise v({output}) {source} dec 10 1meg 100g", force,
-                                    clock=f"dc {level:.5f}" if node == "clk" else "dc 0"),
-                         f"noise_{name}", folder)
+        result = noise_run(cpu, lambda bias_last: pulse_deck(
+            f"lace-tank window stage {name} noise", f".noise v({output}) {source} dec 10 1meg 100g", force,
+            clock=f"dc {level:.5f}" if node == "clk" else "dc 0", bias_last=bias_last), f"noise_{name}", folder)
         sigma = float(np.real(result["v(onoise_total)"])[0]) / slope
         log(f"window stage {name}: trip {level:.4f} V, slope {slope * 1e-9:.2f} V/ns, "
             f"{sigma * 1e15:.1f} fs")
@@ -503,11 +522,12 @@ def main():
 
     # beta and the window lag at the band ends
     betas, lags = {}, {}
-    placement = dict(delay=WINDOW_DELAY)
+    placement = dict(delay=WINDOW_DELAY.get(spice.corner(), WINDOW_DELAY["tt"]))
     for code in CODES:
         beta, intercept = beta_at(code, cpu, folder, placement)
         betas[code], lags[code] = beta, -intercept / TREF
-        log(f"code {code}: beta {beta:.4f}, window lag {lags[code] * 1e6:+.0f} ppm")
+        log(f"code {code}: beta {beta:.4f}, window lag {lags[code] * 1e6:+.0f} ppm, "
+            f"window {placement['delay'] * 1e12:.0f} ps after the clock edge")
 
     # oscillator
     tuned = gain_and_drift(cpu, folder)
