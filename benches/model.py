@@ -39,7 +39,7 @@ PLACEMENT = 4e-12
 
 # delay from the clock edge to the window centre, from this bench's runs, a
 # first guess that a window landing off its error corrects
-WINDOW_DELAY = {"tt": 338e-12, "ss": 450e-12, "ff": 254e-12}
+WINDOW_DELAY = {"tt": 338e-12, "ss": 465e-12, "ff": 254e-12}
 
 # oscillator at mid-band
 OSCILLATOR_CODE = 64
@@ -576,6 +576,7 @@ def main():
         "beta_high": max(betas.values()),
         "window_lag_ppm_low": lags[CODES[0]] * 1e6,
         "window_lag_ppm_high": lags[CODES[-1]] * 1e6,
+        "window_delay_ps": placement["delay"] * 1e12,
         "unit_ppm": tuned["unit"] * 1e6,
         "drift_ppm_per_10c": tuned["drift"] * 1e6,
         "f_osc_ghz": tuned["f_base"] * 1e-9,
