@@ -4,7 +4,10 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+# benches/model.py shares its name with the model package, so this folder
+# must not come first on the path.
+ROOT = Path(__file__).resolve().parent.parent
+sys.path = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
 
 from model import noise, technique  # noqa: E402
 
