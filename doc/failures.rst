@@ -446,3 +446,76 @@ Parameters do not reach the co-simulation
    .param values are not substituted in the sim_args of d_cosim. Each preset
    and run-length bit is an adc_bridge that reads vss with a threshold set by
    the parameter.
+
+Band step too coarse
+   Counted on the fine search's window, the band step read 31, 47 and 43
+   units against 38.9, because one count of 2^12 cycles is 6.8 units. It now
+   counts every divider cycle over four times the fine window, 0.42 unit a
+   count at the reset windows, and reads 39 to 40.
+
+Band step by tracking in two adjacent bands
+   The target lies in a neighbouring band only when the fine code is at least
+   the band step, or at most 63 less it, so near mid-range it lies in
+   neither. The frequency at fine code 63 of one band, with sharing off, is
+   now matched in the next band by successive approximation.
+
+Lock never declared after a relock
+   A residue balance of 16 in 64 failed at 22 against 42, because a tank held
+   near a code leaves a one-sided residue between unit steps. The residue now
+   counts as balanced when the unit steps cancel over the lock window.
+
+Forced codes lost
+   A fine-code write in the cycle after a coarse-code write restored the old
+   coarse code. Back-to-back writes now build on the pending codes.
+
+Bias held in low-power mode after standby
+   The bias followed the synchronised standby request, which waits for
+   clk_half, which the pin itself restarts. The bias low-power mode now
+   follows the pin directly.
+
+Glitches into the watchdog's synchroniser
+   The divider enable fed the watchdog's synchroniser straight from state
+   decoding. The enables are registered, and standby entry waits two cycles
+   so that they are off before the acknowledge stops clk_half.
+
+Model
+-----
+
+Model bench's first window misplaced
+   A guessed clock-to-window delay of 60 ps put the window 46 ps off at code
+   127 (the delay is 338 ps at tt), and beta read -0.022. The bench now starts
+   from each corner's measured delay, places the window once more with the
+   delay that it showed, and stops if it is still more than 4 ps off or met a
+   falling crossing.
+
+Kicks below the solver's noise
+   Kicks of 1.5 fC moved the crossings by at most 80 fs, under the 15 to
+   50 fs of cycle-to-cycle crossing noise of the trap solver. The kicks are
+   now 10 fC (about 2% of the tank charge), five cycles apart.
+
+Stray kick at ff
+   One kick lay 17 s/C off a fit whose median residue was 1.5 s/C. Up to 3
+   kicks more than 8 times the median residue off the fit are left out, and
+   their count is printed.
+
+Noise deck operating point at ff
+   The bias cell's npn devices gave a NaN at the operating point of a noise
+   deck, and KLU, the cell bench's way out, breaks .noise. The deck is run
+   again with the bias cell last in the netlist.
+
+Noise spectrum deleted
+   ngspice with -b -r deletes a rawfile of the same name that the control
+   block wrote. The spectrum is written under its own name.
+
+Bench script shadowed the model package
+   benches/model.py hid the model package wherever the benches folder came
+   first on the path. The benches and tests keep it behind the package.
+
+Flicker clipped at zero
+   Flicker was taken from two points and clipped at zero. It is now a fit of
+   W + K/f over 1 kHz to 1 MHz that stops on a falling density.
+
+Oscillator drift over 25 ppm/C (open)
+   The model bench measures -37 ppm/C at ss near 105 C and +39 ppm/C at ff
+   near -40 C, with an ideal bias current as well, so the tank itself drifts.
+   A 10 C drift at ss is then about the lock range.
