@@ -12,22 +12,39 @@ from lacetank import measure, spice  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["coil", "vco", "share", "polarity", "cmldiv4", "cmlbuf", "bias"]
 FINE_UNITS = 63
+CODES = 128
+BITS = 7
 
-# Every transient measures fine code 0, then all 63 fine units. The lowest band
-# also turns the dither unit on before the fine step, for the lowest frequency,
-# and off after it, for its band edge.
+# Each relative run measures fine code 0, then all 63 fine units.
 FINE_0 = (1.3e-9, 2.05e-9)
 STEP = 2.05e-9
 SETTLE = 1.8e-9
 LENGTH = 0.75e-9
-DITHER_SETTLE = 0.35e-9
 EDGE = 30e-12
 
-# Absolute frequencies come from 200 steps a cycle. The adjacent bands only
-# give ratios, so 50 steps a cycle serve there.
-ABSOLUTE = [0, 64, 127]
-LOWEST = 127
-PAIRS = [(0, 1), (31, 32), (63, 64), (95, 96), (126, 127)]
+# Relative runs at 50 steps a cycle, each from its own operating point.
+# A coarse step inside a run takes 5 to 30 ns to settle, because the off
+# plates recharge through their 20 to 40 kohm holds, so the codes are not
+# stepped within one transient. The bank is a sum of independent branches, so
+# the tank's inverse squared frequency is fitted as a sum of bit weights over
+# these codes and the fit gives every code. The codes hold every bit alone and
+# the ends of the major carries, on which the fit's residual is judged.
+RELATIVE = (0, 1, 2, 4, 8, 16, 32, 64, 15, 31, 63, 95, 96, 126, 127)
+RESIDUAL_LIMIT_PPM = 50.0
+
+# Absolute frequencies from 200 steps a cycle at a fixed code and fine state:
+# the top of the range, the bottom with the dither unit on, and the middle,
+# which the loop's presets start from.
+ABSOLUTE = {"highest": (0, 0, False), "lowest": (127, FINE_UNITS, True), "middle": (64, 32, False)}
+
+# The fine range must hold 3/4 of a coarse step less a 10 C drift.
+DRIFT_PPM = 250.0
+USABLE_RANGE = 0.75
+
+# The tail carries 20 times the ib that it receives, 2 mA from the bias
+# cell's 100 uA.
+MIRROR = 20
+TAIL_INTENT = 2e-3
 
 # Half the differential .ic (V). It puts a DC current in the coil, from which
 # the tank rings up to within 3% of its final amplitude at every code in one
@@ -37,12 +54,16 @@ START_OFFSET = {"tt": 0.0137, "ss": 0.0156, "ff": 0.0112}
 # Self-heating (K) of the pair and of the tail while the tank oscillates, at
 # the top and the bottom of the range. Starting the thermal nodes there saves
 # a settling of 7 ns that moves the frequency by about 100 ppm/K.
-PAIR_HEATING = (1.99, 2.52)
-TAIL_HEATING = (0.63, 0.54)
+PAIR_HEATING = (1.75, 2.2)
+TAIL_HEATING = (0.87, 0.79)
 
-PORTS = ("tank_p tank_n " + " ".join(f"c{k}" for k in range(7)) + " "
+PORTS = ("tank_p tank_n " + " ".join(f"c{k}" for k in range(BITS)) + " "
          + " ".join(f"f{k}" for k in range(FINE_UNITS)) + " fd en ib vcc vdd 0")
 DUT = f"xvco {PORTS} vco\n"
+TAIL_SAVES = ("v(xvco.emitter) @q.xvco.xq4.qnpn13g2[ic] @q.xvco.xq4.qnpn13g2[ib] "
+              "@q.xvco.xq3.qnpn13g2[ic] @q.xvco.xq3.qnpn13g2[ib]")
+TAIL = "i(@q.xvco.xq4.qnpn13g2[ic])"
+REFERENCE = ("i(@q.xvco.xq4.qnpn13g2[ib])", "i(@q.xvco.xq3.qnpn13g2[ic])", "i(@q.xvco.xq3.qnpn13g2[ib])")
 
 
 def netlist_text():
@@ -51,25 +72,6 @@ def netlist_text():
     if path:
         return Path(path).read_text()
     return "".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS)
-
-
-def schedule(dither):
-    """Switching times of the dither unit and the fine units, and the windows."""
-    windows = {"fine0": FINE_0}
-    dither_steps = []
-    start = STEP
-    if dither:
-        dither_steps.append(start)
-        windows["dither"] = (start + DITHER_SETTLE, start + DITHER_SETTLE + LENGTH)
-        start = windows["dither"][1]
-    fine_step = start
-    windows["fine63"] = (start + SETTLE, start + SETTLE + LENGTH)
-    if dither:
-        windows["lowest"] = windows.pop("fine63")
-        start = windows["lowest"][1]
-        dither_steps.append(start)
-        windows["fine63"] = (start + DITHER_SETTLE, start + DITHER_SETTLE + LENGTH)
-    return dither_steps, fine_step, windows
 
 
 def step_source(times):
@@ -85,47 +87,47 @@ def step_source(times):
     return f"pwl({' '.join(points)})"
 
 
-def tuning_deck(code, dither, step, saves):
-    dither_steps, fine_step, windows = schedule(dither)
-    stop = max(bounds[1] for bounds in windows.values())
+def tuning_deck(code, units, dither, fine_steps, stop, step, saves):
+    """Oscillator at one coarse code with its real loads, the fine code stepped as given."""
     deck = spice.Deck(f"lace-tank oscillator at coarse code {code}", cells=CELLS)
-    fine = step_source([fine_step])
-    dither_drive = step_source(dither_steps)
     coarse = "\n".join(f"vc{k} c{k}_drive 0 {{{'vdd' if code >> k & 1 else 0}}}\n"
-                       f"rc{k} c{k}_drive c{k} 250" for k in range(7))
-    units = "\n".join(f"rf{k} fine_drive f{k} 1k" for k in range(FINE_UNITS))
+                       f"rc{k} c{k}_drive c{k} 250" for k in range(BITS))
+    held = "\n".join(f"rf{k} {'fine_high' if k < units else 'fine_low'} f{k} 1k"
+                     for k in range(FINE_UNITS))
+    stepped = "\n".join(f"rf{k} fine_drive f{k} 1k" for k in range(FINE_UNITS))
+    fine = stepped if fine_steps else held
     vcc = spice.param("vcc")
     offset = START_OFFSET.get(spice.corner(), START_OFFSET["tt"])
-    share = code / 127
+    share = code / (CODES - 1)
     pair = PAIR_HEATING[0] + share * (PAIR_HEATING[1] - PAIR_HEATING[0])
     tail = TAIL_HEATING[0] + share * (TAIL_HEATING[1] - TAIL_HEATING[0])
     deck.add(f"""
-* supplies, with ib apart so that vcc carries the oscillator alone
+* oscillator supply, which carries the oscillator alone
 vvcc vcc 0 {{vcc}}
 vvdd vdd 0 {{vdd}}
-vbias bias_supply 0 {{vcc}}
-iib bias_supply ib 100u
 
 * control bits from logic outputs, 250 ohm for the wide coarse switch gates
 * and 1 kohm elsewhere
 ven en_drive 0 {{vdd}}
 ren en_drive en 1k
 {coarse}
-vfine fine_drive 0 {fine}
-{units}
-vdither fd_drive 0 {dither_drive}
+vfine fine_drive 0 {step_source(fine_steps)}
+vfine_high fine_high 0 {{vdd}}
+vfine_low fine_low 0 0
+{fine}
+vdither fd_drive 0 {{{'vdd' if dither else 0}}}
 rfd fd_drive fd 1k
 
 xcoil tank_p tank_n vcc coil
 {DUT}
-* real loads: charge-sharing cell with its switches off and the polarity
-* comparator on its taps, CML divider and buffer,
-* on a supply of their own so that vcc carries the oscillator alone
+* bias cell, which feeds ib, and the real loads: charge-sharing cell with its
+* switches off and the polarity comparator on its taps, CML divider and
+* buffer, on a supply of their own
 vloads loads 0 {{vcc}}
-xbias bias_on lp vb vt ib_share ib_div ib_buf loads vdd 0 bias
+xbias bias_on lp vb vt ib ib_div ib_buf loads vdd 0 bias
 vbias_on bias_on 0 {{vdd}}
 vlp lp 0 0
-rib_share ib_share 0 8k
+xwib ib 0 cparasitic c=20f
 vwin win 0 0
 vpre pre 0 {{vdd}}
 xshare tank_p tank_n win pre vb vt res_p res_n tap_p tap_n vdd 0 share
@@ -147,7 +149,7 @@ xwn tank_n 0 cparasitic c=20f
 .ic v(tank_p)={vcc + offset:.4f} v(tank_n)={vcc - offset:.4f}
 .ic v(xvco.xq1.t)={pair:.3f} v(xvco.xq2.t)={pair:.3f} v(xvco.xq4.t)={tail:.3f}
 .options method=trap
-.save v(tank_p) v(tank_n) i(vvcc) i(vvdd)
+.save v(tank_p) v(tank_n) i(vvcc) i(vvdd) {TAIL_SAVES}
 {saves}
 .tran {step:.3e} {stop:.4e} 0 {step:.3e}
 """)
@@ -155,7 +157,7 @@ xwn tank_n 0 cparasitic c=20f
 
 
 def window(raw, bounds):
-    """Frequency, single-ended amplitude and supply currents over one window."""
+    """Frequency, amplitude, supply currents and tail figures over one window."""
     t = raw["time"]
     difference = raw["v(tank_p)"] - raw["v(tank_n)"]
     rises = measure.crossings(t, difference, 0.0, "rising")
@@ -166,12 +168,102 @@ def window(raw, bounds):
     keep = (t >= rises[0]) & (t <= rises[-1])
     span = t[keep][-1] - t[keep][0]
     tank = raw["v(tank_p)"][keep]
+
+    def mean(name):
+        return np.trapezoid(raw[name][keep], t[keep]) / span
+
     return dict(
         frequency=(len(rises) - 1) / (rises[-1] - rises[0]),
         amplitude=(tank.max() - tank.min()) / 2,
-        icc=-np.trapezoid(raw["i(vvcc)"][keep], t[keep]) / span,
-        idd=-np.trapezoid(raw["i(vvdd)"][keep], t[keep]) / span,
+        icc=-mean("i(vvcc)"),
+        idd=-mean("i(vvdd)"),
+        tail_vce=float(raw["v(xvco.emitter)"][keep].min()),
+        tail_current=mean(TAIL),
+        ib=sum(mean(name) for name in REFERENCE),
     )
+
+
+# bit-weight fit of the coarse bank
+
+def code_bits(codes):
+    codes = np.asarray(codes)
+    return (codes[:, None] >> np.arange(BITS)) & 1
+
+
+def bank_fit(codes, frequencies):
+    """Inverse squared frequency as a sum of bit weights, fitted over the measured codes.
+
+    A term in the square of the bank's sum takes up the amplitude, which falls
+    as capacitance is added and moves the tank's nonlinear capacitance with it.
+    Returns the frequency at every code and the largest misfit (ppm) at the
+    measured ones. Every bit must be both set and clear somewhere in the set,
+    with more codes than unknowns, so that the misfit says something.
+    """
+    codes = np.asarray(codes)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if codes.ndim != 1 or codes.shape != frequencies.shape:
+        raise measure.MeasureError("codes and frequencies must be two lists of equal length")
+    if len(set(codes.tolist())) != len(codes):
+        raise measure.MeasureError("a code is measured twice")
+    if np.any((codes < 0) | (codes >= CODES)):
+        raise measure.MeasureError(f"codes must lie from 0 to {CODES - 1}")
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise measure.MeasureError("frequencies must be positive and finite")
+    bits = code_bits(codes)
+    if np.any(bits.min(axis=0) == bits.max(axis=0)):
+        raise measure.MeasureError("every bit must be both set and clear among the codes")
+    if len(codes) <= BITS + 2:
+        raise measure.MeasureError(f"{len(codes)} codes leave no check on {BITS + 2} unknowns")
+
+    # linear weights first, then again with the square of their sum
+    scale = frequencies[0]
+    inverse = (scale / frequencies) ** 2
+    every_bits = code_bits(np.arange(CODES))
+    linear = np.linalg.lstsq(np.hstack([np.ones((len(codes), 1)), bits]), inverse, rcond=None)[0]
+    bank = every_bits @ linear[1:]
+    design = np.hstack([np.ones((CODES, 1)), every_bits, bank[:, None] ** 2])
+    weights = np.linalg.lstsq(design[codes], inverse, rcond=None)[0]
+    every = design @ weights
+    if np.any(every <= 0):
+        raise measure.MeasureError("the fit gives a negative capacitance at some code")
+    fitted = scale / np.sqrt(every)
+    misfit = np.max(np.abs(fitted[codes] / frequencies - 1)) * 1e6
+    return fitted, misfit
+
+
+def band_figures(top, bottom):
+    """Overlap, fine range, coarse margin and unit of every band.
+
+    top and bottom are each code's frequency at fine code 0 and 63, with
+    frequency falling as the code rises. The overlap of a pair is taken over
+    the wider of its two bands. The coarse margin of a pair is 3/4 of the
+    narrower fine range, less the drift, less the coarse step (ppm).
+    """
+    top = np.asarray(top, dtype=float)
+    bottom = np.asarray(bottom, dtype=float)
+    if top.ndim != 1 or top.shape != bottom.shape or len(top) < 2:
+        raise measure.MeasureError("two equal lists of at least two band edges are needed")
+    if not (np.all(np.isfinite(top)) and np.all(np.isfinite(bottom))):
+        raise measure.MeasureError("band edges hold NaN or infinite values")
+    if np.any(bottom >= top):
+        raise measure.MeasureError("a band's fine units do not lower its frequency")
+    if np.any(np.diff(top) >= 0):
+        raise measure.MeasureError("the coarse code does not lower the frequency at every step")
+    width = top - bottom
+    overlap = (top[1:] - bottom[:-1]) / np.maximum(width[:-1], width[1:])
+    fine_range = (top / bottom - 1) * 1e6
+    step = (top[:-1] / top[1:] - 1) * 1e6
+    margin = USABLE_RANGE * np.minimum(fine_range[:-1], fine_range[1:]) - DRIFT_PPM - step
+    return dict(overlap=overlap, fine_range=fine_range, step=step, margin=margin,
+                unit=fine_range / FINE_UNITS)
+
+
+def farthest(values, intent):
+    """The value furthest from its intent, in either direction."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) == 0 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("no finite values to judge")
+    return float(values[np.argmax(np.abs(values / intent - 1))])
 
 
 def main():
@@ -182,64 +274,82 @@ def main():
     saves = measure.save_lines(devices)
     cpu = 0.0
     lv_worst = (0.0, None, None)
+    windows = []
 
     def log(text):
         print(f"# {text}", file=sys.stderr, flush=True)
 
-    def simulate(code, dither, steps_per_cycle):
+    def simulate(name, code, units, dither, fine_steps, spans, steps_per_cycle):
         nonlocal cpu, lv_worst
-        step = 1 / (steps_per_cycle * 5e9)
-        raw = spice.run(tuning_deck(code, dither, step, saves),
-                        f"c{code}_{steps_per_cycle}", folder=folder)
+        stop = max(bounds[1] for bounds in spans.values())
+        deck = tuning_deck(code, units, dither, fine_steps, stop, 1 / (steps_per_cycle * 5e9), saves)
+        raw = spice.run(deck, name, folder=folder)
         cpu += raw.cpu_seconds
         worst = measure.lv_max(raw, devices)
         lv_worst = max(lv_worst, worst, key=lambda item: item[0])
-        windows = schedule(dither)[2]
-        result = {name: window(raw, bounds) for name, bounds in windows.items()}
-        log(f"coarse {code} at {steps_per_cycle} steps a cycle: " + ", ".join(
-            f"{name} {item['frequency'] / 1e9:.5f} GHz" for name, item in result.items())
-            + f", {result['fine0']['amplitude']:.3f} V, lv {worst[0]:.3f} V at {worst[1]}, "
-            f"{raw.cpu_seconds:.1f} s")
+        result = {key: window(raw, bounds) for key, bounds in spans.items()}
+        windows.extend(result.values())
+        log(f"{name}: " + ", ".join(f"{key} {item['frequency'] / 1e9:.5f} GHz"
+                                    for key, item in result.items())
+            + f", tail {min(item['tail_vce'] for item in result.values()):.3f} V, "
+            f"lv {worst[0]:.3f} V at {worst[1]}, {raw.cpu_seconds:.1f} s")
         return result
 
-    # band ends and the middle at 200 steps a cycle
-    absolute = {code: simulate(code, code == LOWEST, 200) for code in ABSOLUTE}
+    # band edges at 50 steps a cycle
+    fine63 = (STEP + SETTLE, STEP + SETTLE + LENGTH)
+    relative = {code: simulate(f"c{code}_50", code, 0, False, [STEP],
+                               {"fine0": FINE_0, "fine63": fine63}, 50) for code in RELATIVE}
+    top, top_misfit = bank_fit(RELATIVE, [relative[c]["fine0"]["frequency"] for c in RELATIVE])
+    bottom, bottom_misfit = bank_fit(RELATIVE, [relative[c]["fine63"]["frequency"] for c in RELATIVE])
+    misfit = max(top_misfit, bottom_misfit)
+    log(f"bit-weight fit misfit {top_misfit:.1f} ppm at fine 0, {bottom_misfit:.1f} ppm at fine 63")
+    if misfit > RESIDUAL_LIMIT_PPM:
+        raise measure.MeasureError(
+            f"the bit-weight fit misses a measured code by {misfit:.1f} ppm, over {RESIDUAL_LIMIT_PPM} ppm")
+    bands = band_figures(top, bottom)
+    worst_pair = int(np.argmin(bands["overlap"]))
+    worst_margin = int(np.argmin(bands["margin"]))
+    log(f"smallest overlap {bands['overlap'][worst_pair]:.3f} between codes {worst_pair} and "
+        f"{worst_pair + 1}, smallest coarse margin {bands['margin'][worst_margin]:.0f} ppm "
+        f"between codes {worst_margin} and {worst_margin + 1}")
 
-    # adjacent bands at 50 steps a cycle
-    relative = {}
-    for pair in PAIRS:
-        for code in pair:
-            if code not in relative:
-                relative[code] = simulate(code, False, 50)
-    overlaps = []
-    for lower, upper in PAIRS:
-        top_band, next_band = relative[lower], relative[upper]
-        widths = [top_band["fine0"]["frequency"] - top_band["fine63"]["frequency"],
-                  next_band["fine0"]["frequency"] - next_band["fine63"]["frequency"]]
-        shared = next_band["fine0"]["frequency"] - top_band["fine63"]["frequency"]
-        overlaps.append(shared / max(widths))
-        log(f"coarse {lower} to {upper}: overlap {overlaps[-1]:.3f} of a band")
+    # pairs measured directly, which the fit must not hide
+    codes = sorted(relative)
+    direct = band_figures([relative[code]["fine0"]["frequency"] for code in codes],
+                          [relative[code]["fine63"]["frequency"] for code in codes])
+    pairs = [index for index in range(len(codes) - 1) if codes[index + 1] == codes[index] + 1]
+    direct_overlap = direct["overlap"][pairs].min()
+    direct_margin = direct["margin"][pairs].min()
+    log(f"measured pairs from codes {[codes[index] for index in pairs]}: overlap down to "
+        f"{direct_overlap:.3f}, coarse margin down to {direct_margin:.0f} ppm")
 
-    def unit_ppm(result):
-        return (result["fine0"]["frequency"] / result["fine63"]["frequency"] - 1) / FINE_UNITS * 1e6
+    # absolute frequencies at 200 steps a cycle
+    absolute = {key: simulate(f"{key}_200", code, units, dither, [], {"held": FINE_0}, 200)["held"]
+                for key, (code, units, dither) in ABSOLUTE.items()}
 
-    units = [unit_ppm(absolute[code]) for code in (0, LOWEST)]
-    bottom = {name: item["frequency"] for name, item in absolute[LOWEST].items()}
-    windows = [item for result in absolute.values() for item in result.values()]
-    print(f"f_highest_ghz = {absolute[0]['fine0']['frequency'] / 1e9:.5f}")
-    print(f"f_lowest_ghz = {bottom['lowest'] / 1e9:.5f}")
-    print(f"overlap_min = {min(overlaps):.3f}")
+    tail_current = farthest([item["tail_current"] for item in windows], TAIL_INTENT)
+    mirror = farthest([item["tail_current"] / item["ib"] for item in windows], MIRROR)
+    ib = [item["ib"] for item in windows]
+    print(f"f_highest_ghz = {absolute['highest']['frequency'] / 1e9:.5f}")
+    print(f"f_lowest_ghz = {absolute['lowest']['frequency'] / 1e9:.5f}")
+    print(f"f_c64_fine32_ghz = {absolute['middle']['frequency'] / 1e9:.5f}")
+    print(f"overlap_min = {min(bands['overlap'].min(), direct_overlap):.3f}")
+    print(f"coarse_margin_ppm = {min(bands['margin'].min(), direct_margin):.0f}")
+    print(f"coarse_step_max_ppm = {bands['step'].max():.0f}")
+    print(f"fit_misfit_ppm = {misfit:.1f}")
+    print(f"unit_ppm_min = {bands['unit'].min():.1f}")
+    print(f"unit_ppm_max = {bands['unit'].max():.1f}")
+    print(f"tail_vce_v = {min(item['tail_vce'] for item in windows):.3f}")
+    print(f"tail_current_ma = {tail_current * 1e3:.3f}")
+    print(f"tail_current_error_pct = {abs(tail_current / TAIL_INTENT - 1) * 100:.1f}")
+    print(f"tail_mirror_error_pct = {abs(mirror / MIRROR - 1) * 100:.1f}")
+    print(f"ib_min_ua = {min(ib) * 1e6:.1f}")
+    print(f"ib_max_ua = {max(ib) * 1e6:.1f}")
     print(f"lv_max_v = {lv_worst[0]:.3f}")
-    print(f"unit_ppm_min = {min(units):.1f}")
-    print(f"unit_ppm_max = {max(units):.1f}")
-    print(f"unit_ppm_mid = {unit_ppm(absolute[64]):.1f}")
     print(f"power_mw = {max(item['icc'] for item in windows) * vcc * 1e3:.2f}")
     print(f"power_vdd_mw = {max(item['idd'] for item in windows) * vdd * 1e3:.2f}")
     print(f"amplitude_v = {min(item['amplitude'] for item in windows):.3f}")
     print(f"amplitude_max_v = {max(item['amplitude'] for item in windows):.3f}")
-    for code in ABSOLUTE:
-        print(f"f_c{code}_fine0_ghz = {absolute[code]['fine0']['frequency'] / 1e9:.5f}")
-        print(f"f_c{code}_fine63_ghz = {absolute[code]['fine63']['frequency'] / 1e9:.5f}")
     print(f"cpu_s = {cpu + time.process_time() - started:.1f}")
 
 

@@ -21,10 +21,12 @@ xrb2 base_n base_bias vss rhigh w=0.5u l=1.7u
 xce emitter vss cap_cmim w=18u l=18u  ; 0.5 pF, holds the emitters up through the crossings
 
 * base bias
-* The bases sit 0.4 V below the tank, so the collectors stay out of saturation
-* at the top of the band.
-xr4 vcc base_bias vss rhigh w=1u l=1.96u
-xr5 base_bias base_foot vss rhigh w=1u l=5.04u
+* The bases sit at 0.85 vcc, 0.2 V below the tank's centre, which leaves the
+* tail at least 0.45 V of collector-emitter voltage at every corner. At the
+* peaks of the swing the pair's collector-base junctions are then forward
+* biased by up to 0.5 V at tt and 0.7 V at ff, still far from conducting.
+xr4 vcc base_bias vss rhigh w=1u l=0.98u  ; 0.15 of the divider
+xr5 base_bias base_foot vss rhigh w=1u l=6.02u  ; 0.85, about 10 kohm with xr4
 xm5 base_foot en vss vss sg13_hv_nmos w=10u l=0.45u  ; hv, its drain rises to vcc when off
 
 * tail, 20 times ib
