@@ -15,11 +15,14 @@ FINE_UNITS = 63
 CODES = 128
 BITS = 7
 
-# Each relative run measures fine code 0, then all 63 fine units.
-FINE_0 = (1.3e-9, 2.05e-9)
-STEP = 2.05e-9
-SETTLE = 1.8e-9
-LENGTH = 0.75e-9
+# Each relative run measures fine code 0, then all 63 fine units. The first
+# window opens once the start-up drift has fallen to about 20 ppm over a
+# window. The fine step overshoots by about 350 ppm and settles with a time
+# constant of 0.4 ns, so the second window opens 1.5 ns after it.
+FINE_0 = (1.6e-9, 2.3e-9)
+STEP = 2.3e-9
+SETTLE = 1.5e-9
+LENGTH = 0.7e-9
 EDGE = 30e-12
 
 # Relative runs at 50 steps a cycle, each from its own operating point.
