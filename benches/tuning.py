@@ -26,12 +26,12 @@ LENGTH = 0.7e-9
 EDGE = 30e-12
 
 # Relative runs at 50 steps a cycle, each from its own operating point.
-# A coarse step inside a run takes 5 to 30 ns to settle, because the off
-# plates recharge through their 20 to 40 kohm holds, so the codes are not
-# stepped within one transient. The bank is a sum of independent branches, so
-# the tank's inverse squared frequency is fitted as a sum of bit weights over
-# these codes and the fit gives every code. The codes hold every bit alone and
-# the ends of the major carries, on which the fit's residual is judged.
+# A coarse step inside a run takes 5 to 30 ns to settle, because the plates
+# recharge through their 20 to 40 kohm holds, so the codes are not stepped
+# within one transient. The bank is a sum of independent branches, so the
+# tank's inverse squared frequency is fitted as a sum of bit weights over
+# these codes, and the fit gives every code. The codes hold every bit alone
+# and both sides of six carries, and the fit's residual is judged on all.
 RELATIVE = (0, 1, 2, 4, 8, 16, 32, 64, 15, 31, 63, 95, 96, 126, 127)
 RESIDUAL_LIMIT_PPM = 50.0
 
@@ -262,7 +262,7 @@ def band_figures(top, bottom):
 
 
 def farthest(values, intent):
-    """The value furthest from its intent, in either direction."""
+    """The value farthest from its intent, in either direction."""
     values = np.asarray(values, dtype=float)
     if values.ndim != 1 or len(values) == 0 or not np.all(np.isfinite(values)):
         raise measure.MeasureError("no finite values to judge")

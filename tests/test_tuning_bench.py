@@ -188,7 +188,7 @@ def test_window_without_the_tail_vectors_fails(vector):
         tuning.window(raw, (0.2e-9, 2.1e-9))
 
 
-# tail current furthest from its intent
+# tail current farthest from its intent
 
 @pytest.mark.parametrize("currents", [(1.9e-3, 2.25e-3, 2.05e-3), (2.05e-3, 2.25e-3, 1.9e-3)])
 def test_farthest_current_above(currents):
