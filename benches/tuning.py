@@ -31,7 +31,8 @@ EDGE = 30e-12
 # within one transient. The bank is a sum of independent branches, so the
 # tank's inverse squared frequency is fitted as a sum of bit weights over
 # these codes, and the fit gives every code. The codes hold every bit alone
-# and both sides of six carries, and the fit's residual is judged on all.
+# and seven adjacent pairs, among them the carries into bits 1, 4, 5 and 6,
+# and the fit's residual is judged on all of them.
 RELATIVE = (0, 1, 2, 4, 8, 16, 32, 64, 15, 31, 63, 95, 96, 126, 127)
 RESIDUAL_LIMIT_PPM = 50.0
 
