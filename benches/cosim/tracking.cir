@@ -58,8 +58,7 @@ adrive [f0_d f1_d f2_d f3_d f4_d f5_d f6_d f7_d f8_d f9_d f10_d f11_d f12_d f13_
 .model driver dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
 
 * output impedance of the logic drivers, 2.2 kohm
-* A plain resistor stands for each driver, which is not drawn. Kit resistors
-* here would cost the loop bench a fifth of its time.
+* A plain resistor stands for each driver, which is not drawn.
 rf0  f0_o f0 2.2k
 rf1  f1_o f1 2.2k
 rf2  f2_o f2 2.2k
