@@ -57,71 +57,70 @@ adrive [f0_d f1_d f2_d f3_d f4_d f5_d f6_d f7_d f8_d f9_d f10_d f11_d f12_d f13_
 + f48_o f49_o f50_o f51_o f52_o f53_o f54_o f55_o f56_o f57_o f58_o f59_o f60_o f61_o f62_o fd_o] driver
 .model driver dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
 
-* output impedance of the logic drivers, 2.2 kohm
-* A plain resistor stands for each driver, which is not drawn.
-rf0  f0_o f0 2.2k
-rf1  f1_o f1 2.2k
-rf2  f2_o f2 2.2k
-rf3  f3_o f3 2.2k
-rf4  f4_o f4 2.2k
-rf5  f5_o f5 2.2k
-rf6  f6_o f6 2.2k
-rf7  f7_o f7 2.2k
-rf8  f8_o f8 2.2k
-rf9  f9_o f9 2.2k
-rf10 f10_o f10 2.2k
-rf11 f11_o f11 2.2k
-rf12 f12_o f12 2.2k
-rf13 f13_o f13 2.2k
-rf14 f14_o f14 2.2k
-rf15 f15_o f15 2.2k
-rf16 f16_o f16 2.2k
-rf17 f17_o f17 2.2k
-rf18 f18_o f18 2.2k
-rf19 f19_o f19 2.2k
-rf20 f20_o f20 2.2k
-rf21 f21_o f21 2.2k
-rf22 f22_o f22 2.2k
-rf23 f23_o f23 2.2k
-rf24 f24_o f24 2.2k
-rf25 f25_o f25 2.2k
-rf26 f26_o f26 2.2k
-rf27 f27_o f27 2.2k
-rf28 f28_o f28 2.2k
-rf29 f29_o f29 2.2k
-rf30 f30_o f30 2.2k
-rf31 f31_o f31 2.2k
-rf32 f32_o f32 2.2k
-rf33 f33_o f33 2.2k
-rf34 f34_o f34 2.2k
-rf35 f35_o f35 2.2k
-rf36 f36_o f36 2.2k
-rf37 f37_o f37 2.2k
-rf38 f38_o f38 2.2k
-rf39 f39_o f39 2.2k
-rf40 f40_o f40 2.2k
-rf41 f41_o f41 2.2k
-rf42 f42_o f42 2.2k
-rf43 f43_o f43 2.2k
-rf44 f44_o f44 2.2k
-rf45 f45_o f45 2.2k
-rf46 f46_o f46 2.2k
-rf47 f47_o f47 2.2k
-rf48 f48_o f48 2.2k
-rf49 f49_o f49 2.2k
-rf50 f50_o f50 2.2k
-rf51 f51_o f51 2.2k
-rf52 f52_o f52 2.2k
-rf53 f53_o f53 2.2k
-rf54 f54_o f54 2.2k
-rf55 f55_o f55 2.2k
-rf56 f56_o f56 2.2k
-rf57 f57_o f57 2.2k
-rf58 f58_o f58 2.2k
-rf59 f59_o f59 2.2k
-rf60 f60_o f60 2.2k
-rf61 f61_o f61 2.2k
-rf62 f62_o f62 2.2k
-rfd  fd_o fd 2.2k
+* output impedance of the logic drivers, 2.2 kohm in rppd
+xrf0 f0_o f0 vss rppd w=0.5u l=4.05u
+xrf1 f1_o f1 vss rppd w=0.5u l=4.05u
+xrf2 f2_o f2 vss rppd w=0.5u l=4.05u
+xrf3 f3_o f3 vss rppd w=0.5u l=4.05u
+xrf4 f4_o f4 vss rppd w=0.5u l=4.05u
+xrf5 f5_o f5 vss rppd w=0.5u l=4.05u
+xrf6 f6_o f6 vss rppd w=0.5u l=4.05u
+xrf7 f7_o f7 vss rppd w=0.5u l=4.05u
+xrf8 f8_o f8 vss rppd w=0.5u l=4.05u
+xrf9 f9_o f9 vss rppd w=0.5u l=4.05u
+xrf10 f10_o f10 vss rppd w=0.5u l=4.05u
+xrf11 f11_o f11 vss rppd w=0.5u l=4.05u
+xrf12 f12_o f12 vss rppd w=0.5u l=4.05u
+xrf13 f13_o f13 vss rppd w=0.5u l=4.05u
+xrf14 f14_o f14 vss rppd w=0.5u l=4.05u
+xrf15 f15_o f15 vss rppd w=0.5u l=4.05u
+xrf16 f16_o f16 vss rppd w=0.5u l=4.05u
+xrf17 f17_o f17 vss rppd w=0.5u l=4.05u
+xrf18 f18_o f18 vss rppd w=0.5u l=4.05u
+xrf19 f19_o f19 vss rppd w=0.5u l=4.05u
+xrf20 f20_o f20 vss rppd w=0.5u l=4.05u
+xrf21 f21_o f21 vss rppd w=0.5u l=4.05u
+xrf22 f22_o f22 vss rppd w=0.5u l=4.05u
+xrf23 f23_o f23 vss rppd w=0.5u l=4.05u
+xrf24 f24_o f24 vss rppd w=0.5u l=4.05u
+xrf25 f25_o f25 vss rppd w=0.5u l=4.05u
+xrf26 f26_o f26 vss rppd w=0.5u l=4.05u
+xrf27 f27_o f27 vss rppd w=0.5u l=4.05u
+xrf28 f28_o f28 vss rppd w=0.5u l=4.05u
+xrf29 f29_o f29 vss rppd w=0.5u l=4.05u
+xrf30 f30_o f30 vss rppd w=0.5u l=4.05u
+xrf31 f31_o f31 vss rppd w=0.5u l=4.05u
+xrf32 f32_o f32 vss rppd w=0.5u l=4.05u
+xrf33 f33_o f33 vss rppd w=0.5u l=4.05u
+xrf34 f34_o f34 vss rppd w=0.5u l=4.05u
+xrf35 f35_o f35 vss rppd w=0.5u l=4.05u
+xrf36 f36_o f36 vss rppd w=0.5u l=4.05u
+xrf37 f37_o f37 vss rppd w=0.5u l=4.05u
+xrf38 f38_o f38 vss rppd w=0.5u l=4.05u
+xrf39 f39_o f39 vss rppd w=0.5u l=4.05u
+xrf40 f40_o f40 vss rppd w=0.5u l=4.05u
+xrf41 f41_o f41 vss rppd w=0.5u l=4.05u
+xrf42 f42_o f42 vss rppd w=0.5u l=4.05u
+xrf43 f43_o f43 vss rppd w=0.5u l=4.05u
+xrf44 f44_o f44 vss rppd w=0.5u l=4.05u
+xrf45 f45_o f45 vss rppd w=0.5u l=4.05u
+xrf46 f46_o f46 vss rppd w=0.5u l=4.05u
+xrf47 f47_o f47 vss rppd w=0.5u l=4.05u
+xrf48 f48_o f48 vss rppd w=0.5u l=4.05u
+xrf49 f49_o f49 vss rppd w=0.5u l=4.05u
+xrf50 f50_o f50 vss rppd w=0.5u l=4.05u
+xrf51 f51_o f51 vss rppd w=0.5u l=4.05u
+xrf52 f52_o f52 vss rppd w=0.5u l=4.05u
+xrf53 f53_o f53 vss rppd w=0.5u l=4.05u
+xrf54 f54_o f54 vss rppd w=0.5u l=4.05u
+xrf55 f55_o f55 vss rppd w=0.5u l=4.05u
+xrf56 f56_o f56 vss rppd w=0.5u l=4.05u
+xrf57 f57_o f57 vss rppd w=0.5u l=4.05u
+xrf58 f58_o f58 vss rppd w=0.5u l=4.05u
+xrf59 f59_o f59 vss rppd w=0.5u l=4.05u
+xrf60 f60_o f60 vss rppd w=0.5u l=4.05u
+xrf61 f61_o f61 vss rppd w=0.5u l=4.05u
+xrf62 f62_o f62 vss rppd w=0.5u l=4.05u
+xrfd fd_o fd vss rppd w=0.5u l=4.05u
 
 .ends tracking
