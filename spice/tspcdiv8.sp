@@ -30,16 +30,22 @@ xmdp clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmdn clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * divide-by-2 stages
-* Dynamic master-slave stages with transmission gates. Each stage's output
-* and its inverse clock the next. Every node left floating is an inverter
-* gate, because the stacked nodes of a TSPC stage swing 0.25 V beyond the
-* rails and put 1.44 V on its devices.
+* Static master-slave stages with transmission gates and clocked keepers.
+* Each stage's output and its inverse clock the next. No stacked node is
+* left, because those of a TSPC stage swing 0.25 V beyond the rails and put
+* 1.44 V on its devices.
 
 * stage 1
 xt1n d1 clkb m1 vss sg13_lv_nmos w=0.3u l=0.13u  ; a tenth of the gate it drives, to hold injection under 70 mV
 xt1p d1 clk m1 vdd sg13_lv_pmos w=0.3u l=0.13u
 xi1p m1b m1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xi1n m1b m1 vss vss sg13_lv_nmos w=1u l=0.13u
+xf1n m1f m1b vss vss sg13_lv_nmos w=0.15u l=0.13u  ; keepers, opened while their latch is written
+xf1p m1f m1b vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xg1n m1f clk m1 vss sg13_lv_nmos w=0.3u l=0.13u
+xg1p m1f clkb m1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xh1n d1 clkb s1 vss sg13_lv_nmos w=0.3u l=0.13u
+xh1p d1 clk s1 vdd sg13_lv_pmos w=0.3u l=0.13u
 xs1n m1b clk s1 vss sg13_lv_nmos w=0.3u l=0.13u
 xs1p m1b clkb s1 vdd sg13_lv_pmos w=0.3u l=0.13u
 xj1p q1 s1 vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -52,6 +58,12 @@ xt2n d2 d1 m2 vss sg13_lv_nmos w=0.15u l=0.13u  ; minimum width, enough at half 
 xt2p d2 q1 m2 vdd sg13_lv_pmos w=0.15u l=0.13u
 xi2p m2b m2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xi2n m2b m2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xf2n m2f m2b vss vss sg13_lv_nmos w=0.15u l=0.13u
+xf2p m2f m2b vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xg2n m2f q1 m2 vss sg13_lv_nmos w=0.15u l=0.13u
+xg2p m2f d1 m2 vdd sg13_lv_pmos w=0.15u l=0.13u
+xh2n d2 d1 s2 vss sg13_lv_nmos w=0.15u l=0.13u
+xh2p d2 q1 s2 vdd sg13_lv_pmos w=0.15u l=0.13u
 xs2n m2b q1 s2 vss sg13_lv_nmos w=0.15u l=0.13u
 xs2p m2b d1 s2 vdd sg13_lv_pmos w=0.15u l=0.13u
 xj2p q2 s2 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -64,6 +76,12 @@ xt3n div d2 m3 vss sg13_lv_nmos w=0.15u l=0.13u
 xt3p div q2 m3 vdd sg13_lv_pmos w=0.15u l=0.13u
 xi3p m3b m3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xi3n m3b m3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xf3n m3f m3b vss vss sg13_lv_nmos w=0.15u l=0.13u
+xf3p m3f m3b vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xg3n m3f q2 m3 vss sg13_lv_nmos w=0.15u l=0.13u
+xg3p m3f d2 m3 vdd sg13_lv_pmos w=0.15u l=0.13u
+xh3n div d2 s3 vss sg13_lv_nmos w=0.15u l=0.13u
+xh3p div q2 s3 vdd sg13_lv_pmos w=0.15u l=0.13u
 xs3n m3b q2 s3 vss sg13_lv_nmos w=0.15u l=0.13u
 xs3p m3b d2 s3 vdd sg13_lv_pmos w=0.15u l=0.13u
 xj3p q3 s3 vdd vdd sg13_lv_pmos w=1u l=0.13u
