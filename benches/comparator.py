@@ -37,7 +37,7 @@ TAP_AMPLITUDE = {"tt": 0.34, "ss": 0.26, "ff": 0.36}
 TAP_FREQUENCY = 5e9
 TAP_SOURCE = 20             # ohm, the tank seen through the 2 pF coupling capacitor
 LATE_READ = 5e-12           # a 30 ps late tank read 35 ps after the window centre
-BISECTION = (30e-12, 150e-12, 9)
+BISECTION = (50e-12, 250e-12, 10)
 POLARITY_EDGE = 0.5e-9
 POLARITY_HIGH = 1.0e-9
 POLARITY_STEP = 1e-12
@@ -69,17 +69,36 @@ def pwl(points):
 
 
 def deserialiser_load(node, supply):
-    """Two deserialiser flop inputs and wire."""
-    return (f"x{node}_ln {node}_l {node} 0 0 sg13_lv_nmos w=1u l=0.13u\n"
-            f"x{node}_lp {node}_l {node} {supply} {supply} sg13_lv_pmos w=2u l=0.13u\n"
+    """The deserialiser's input, its rppd and first inverter, and the wire."""
+    return (f"x{node}_lr {node} {node}_g 0 rppd w=0.5u l=24u\n"
+            f"x{node}_ln {node}_l {node}_g 0 0 sg13_lv_nmos w=1u l=0.13u\n"
+            f"x{node}_lp {node}_l {node}_g {supply} {supply} sg13_lv_pmos w=2u l=0.13u\n"
             f"x{node}_w {node} 0 cparasitic c=10f\n")
 
 
-def clock_driver(name, source, supply):
-    """The pulse generator's last two inverters and the wire."""
-    return (f"x{name}_an {name}_b {source} 0 0 sg13_lv_nmos w=2u l=0.13u\n"
-            f"x{name}_ap {name}_b {source} {supply} {supply} sg13_lv_pmos w=4u l=0.13u ng=2\n"
-            f"x{name}_bn {name} {name}_b 0 0 sg13_lv_nmos w=4u l=0.13u ng=2\n"
+def residue_clock_driver(name, source, supply):
+    """The pulse generator's rclk path from the squared reference, with the wire.
+
+    Its first inverter also drives the window request, whose gates are the
+    third pair here. The path inverts, so the source carries clk.
+    """
+    return (f"x{name}_an {name}_a {source} 0 0 sg13_lv_nmos w=1u l=0.13u\n"
+            f"x{name}_ap {name}_a {source} {supply} {supply} sg13_lv_pmos w=2u l=0.13u\n"
+            f"x{name}_qn {name}_q {name}_a 0 0 sg13_lv_nmos w=2u l=0.13u\n"
+            f"x{name}_qp {name}_q {name}_a {supply} {supply} sg13_lv_pmos w=4u l=0.13u\n"
+            f"x{name}_bn {name}_b {name}_a 0 0 sg13_lv_nmos w=1u l=0.13u\n"
+            f"x{name}_bp {name}_b {name}_a {supply} {supply} sg13_lv_pmos w=2u l=0.13u\n"
+            f"x{name}_cn {name} {name}_b 0 0 sg13_lv_nmos w=4u l=0.13u\n"
+            f"x{name}_cp {name} {name}_b {supply} {supply} sg13_lv_pmos w=8u l=0.13u ng=2\n"
+            f"x{name}_w {name} 0 cparasitic c=8f\n")
+
+
+def polarity_clock_driver(name, source, supply):
+    """The pulse generator's pclk path from the window, its rppd delay and two inverters, with the wire."""
+    return (f"x{name}_r {source} {name}_r 0 rppd w=0.5u l=20.5u\n"
+            f"x{name}_an {name}_b {name}_r 0 0 sg13_lv_nmos w=1u l=0.13u\n"
+            f"x{name}_ap {name}_b {name}_r {supply} {supply} sg13_lv_pmos w=2u l=0.13u\n"
+            f"x{name}_bn {name} {name}_b 0 0 sg13_lv_nmos w=4u l=0.13u\n"
             f"x{name}_bp {name} {name}_b {supply} {supply} sg13_lv_pmos w=8u l=0.13u ng=2\n"
             f"x{name}_w {name} 0 cparasitic c=8f\n")
 
@@ -114,15 +133,15 @@ def cells_include():
 # residue comparator
 
 def residue_sources(vdd, cycles):
-    """rclk source, preset request and the injection level."""
-    clock, preset, inject = [(0, 0)], [(0, vdd)], [(0, 0)]
+    """Squared reference, preset request and the injection level."""
+    clock, preset, inject = [(0, vdd)], [(0, vdd)], [(0, 0)]
     for k in range(cycles):
         edge = START + k * TREF
         rclk = edge + TREF / 2
         sign = (-1) ** k
         preset += [(edge + PRESET_OPEN, vdd), (edge + PRESET_OPEN + EDGE, 0),
                    (rclk + PRESET_CLOSE, 0), (rclk + PRESET_CLOSE + EDGE, vdd)]
-        clock += [(rclk, 0), (rclk + EDGE, vdd), (rclk + TREF / 2, vdd), (rclk + TREF / 2 + EDGE, 0)]
+        clock += [(rclk, vdd), (rclk + EDGE, 0), (rclk + TREF / 2, 0), (rclk + TREF / 2 + EDGE, vdd)]
         # the injection returns to zero while the preset switches are on
         back = rclk + PRESET_CLOSE + 0.5e-9
         inject += [(edge + INJECT_AT, 0), (edge + INJECT_AT + EDGE, sign),
@@ -138,8 +157,9 @@ vvdd vdd 0 {{vdd}}
 vvdrive vdrive 0 {{vdd}}
 
 * rclk and the preset switch drive
-vrclk rclk_src 0 {clock}
-{clock_driver("rclk", "rclk_src", "vdrive")}
+vclk clk_source 0 {clock}
+rsource clk_source clk_src 150
+{residue_clock_driver("rclk", "clk_src", "vdrive")}
 vpre pre 0 {preset}
 xpre1n pre_b pre 0 0 sg13_lv_nmos w=2u l=0.13u
 xpre1p pre_b pre vdrive vdrive sg13_lv_pmos w=4u l=0.13u
@@ -242,7 +262,7 @@ xwtp tap_p 0 cparasitic c=5f
 xwtn tap_n 0 cparasitic c=5f
 
 vpclk pclk_src 0 {clock}
-{clock_driver("pclk", "pclk_src", "vdrive")}
+{polarity_clock_driver("pclk", "pclk_src", "vdrive")}
 {POLARITY_DUT}
 {deserialiser_load("pol", "vdrive")}
 {deserialiser_load("polb", "vdrive")}
