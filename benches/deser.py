@@ -99,6 +99,43 @@ xwpol1 pol1 0 cparasitic c=5f
     return deck
 
 
+def stopped_deck(vdd, clock_level):
+    """Operating point with the clock stopped at one level and the data held, without a shunt."""
+    deck = spice.Deck(f"lace-tank deserialiser with clk stopped {'high' if clock_level else 'low'}",
+                      cells=CELLS)
+    deck.add(f"""
+.include {STDCELLS}
+vvdd vdd 0 {{vdd}}
+vvlogic vlogic 0 {{vdd}}
+vclk clk_src 0 {vdd - clock_level}
+vres res_src 0 0
+vpol pol_src 0 {vdd}
+xdclk clk clk_src vlogic 0 sg13g2_inv_4
+xdres res res_src vlogic 0 sg13g2_inv_1
+xdpol pol pol_src vlogic 0 sg13g2_inv_1
+{DUT}
+xq0 q_res0 qn_res0 half res0 vlogic vlogic 0 sg13g2_dfrbp_1
+xq1 q_res1 qn_res1 half res1 vlogic vlogic 0 sg13g2_dfrbp_1
+xq2 q_pol0 qn_pol0 half pol0 vlogic vlogic 0 sg13g2_dfrbp_1
+xq3 q_pol1 qn_pol1 half pol1 vlogic vlogic 0 sg13g2_dfrbp_1
+.op
+""")
+    return deck
+
+
+def off_rail(raw, nodes, vdd, margin=0.1):
+    """Nodes that the operating point leaves more than margin times vdd from both rails."""
+    found = []
+    for node in nodes:
+        values = np.real(np.asarray(raw[f"v({node})"], dtype=complex))
+        if values.ndim != 1 or len(values) != 1 or not np.isfinite(values[0]):
+            raise measure.MeasureError(f"v({node}) is not one finite operating-point value")
+        value = float(values[0])
+        if min(abs(value), abs(value - vdd)) > margin * vdd:
+            found.append((node, value))
+    return found
+
+
 def analyse(raw, vdd, res, pol):
     t = np.asarray(raw["time"])
     wave = {name: np.asarray(raw[f"v({name})"]) for name in
@@ -156,6 +193,18 @@ def main():
     raw = spice.run(deser_deck(vdd, res, pol, measure.save_lines(devices)), "deser", folder=folder)
     result = analyse(raw, vdd, res, pol)
     worst = measure.lv_max(raw, devices)
+    cpu = raw.cpu_seconds
+
+    # every node must be held by a gate or a closed keeper with the clock stopped
+    nodes = sorted({node for device in devices for node in device.nodes} - {"0"})
+    stopped = []
+    for level in (0.0, vdd):
+        record = spice.run(stopped_deck(vdd, level), f"stopped_{'high' if level else 'low'}", folder=folder)
+        cpu += record.cpu_seconds
+        stopped += off_rail(record, nodes, vdd)
+    for node, value in stopped:
+        print(f"# {node} at {value:.3f} V with the clock stopped", file=sys.stderr)
+
     print(f"# {result['words']} words checked, half rises {result['half_delay'] * 1e12:.0f} ps "
           f"after clk rises, lv {worst[0]:.3f} V at {worst[1]} {worst[2]}, "
           f"{raw.cpu_seconds:.1f} s", file=sys.stderr)
@@ -165,7 +214,8 @@ def main():
     print(f"hold_margin_ps = {result['hold'] * 1e12:.0f}")
     print(f"power_uw = {result['power'] * 1e6:.1f}")
     print(f"lv_max_v = {worst[0]:.3f}")
-    print(f"cpu_s = {raw.cpu_seconds + time.process_time() - started:.1f}")
+    print(f"stopped_off_rail = {len(stopped)}")
+    print(f"cpu_s = {cpu + time.process_time() - started:.1f}")
 
 
 if __name__ == "__main__":
