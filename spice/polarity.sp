@@ -22,14 +22,14 @@ xm9 fn clkb vss vss sg13_lv_nmos w=2u l=0.13u  ; weak, fn and fp rest near 0.15 
 xm10 fp clkb vss vss sg13_lv_nmos w=2u l=0.13u
 
 * latch, every node reset while clk is low
-xm11 latp clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u  ; small, since its charge kicks the latch above vdd when clk rises
-xm12 latn clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xm11 latp clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; small, since its overlap kicks the latch above vdd when clk rises
+xm12 latn clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xm13 sp fn vss vss sg13_lv_nmos w=6u l=0.3u  ; a large offset term, so longer than minimum
 xm14 sn fp vss vss sg13_lv_nmos w=6u l=0.3u
 xm15 sp clkb vdd vss sg13_lv_nmos w=0.5u l=0.13u  ; tails reset a threshold below vdd instead of floating
 xm16 sn clkb vdd vss sg13_lv_nmos w=0.5u l=0.13u
 xm37 sp clkb sn vss sg13_lv_nmos w=1u l=0.13u  ; equalisers, so no trace of the last decision is left
-xm38 latp clk latn vdd sg13_lv_pmos w=0.3u l=0.13u  ; minimum for the same reason
+xm38 latp clk latn vdd sg13_lv_pmos w=1u l=0.13u
 xm17 latp latn sp vss sg13_lv_nmos w=6u l=0.26u
 xm18 latn latp sn vss sg13_lv_nmos w=6u l=0.26u
 xm19 latp latn vdd vdd sg13_lv_pmos w=3u l=0.26u

@@ -1,8 +1,12 @@
 .subckt strongarm inp inn clk outp outn vdd vss
 
 * clock phase for the resets
-xm1 clkb clk vss vss sg13_lv_nmos w=4u l=0.13u  ; releases the resets about 40 ps after clk at ss
-xm2 clkb clk vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+* The inverter sees clk through an rppd, whose slower edge keeps clkb within
+* the rails at ff. The decision comes 45 ps later at ss, well inside the
+* preset margin.
+xr3 clk clkf vss rppd w=0.5u l=4u  ; 2 kohm
+xm1 clkb clkf vss vss sg13_lv_nmos w=4u l=0.13u  ; releases the resets about 90 ps after clk at ss
+xm2 clkb clkf vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
 * preamplifier
 * It runs all the time and sets the offset, so the latch stage behind it can
