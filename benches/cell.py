@@ -56,9 +56,10 @@ OFF_LEVEL = 0.1
 # edge of pclk: the tap zero crossing at which its decision flips, with a
 # 5 GHz sine on the taps, from the comparator bench's bisection transients
 # on the schematic at each corner (polarity_instant_ps of the comparator
-# bench on the cell of commit "Comparator bench: name the runs behind the
-# tap amplitude"). It must be measured again whenever that cell changes.
-POLARITY_INSTANT = {"tt": 30.5e-12, "ss": 39.8e-12, "ff": 23.6e-12}
+# bench, with pclk through a copy of the pulse generator's own path, on the
+# cells of commit "Residue comparator: reset clock through an rppd"). It must
+# be measured again whenever the comparator or the pclk path changes.
+POLARITY_INSTANT = {"tt": 36.0e-12, "ss": 47.7e-12, "ff": 25.4e-12}
 
 DUT = """xbias en_bias lp vb vt ib_vco ib_div ib_buf vcc vdd 0 bias
 xpulse clk en win pre rclk pclk vdd 0 pulsegen
@@ -109,11 +110,13 @@ rlp lp_drive lp 1k
 rib_div ib_div 0 8k
 rib_buf ib_buf 0 8k
 
-* deserialiser flop inputs on the comparator outputs
-xlres_n res_in res 0 0 sg13_lv_nmos w=1u l=0.13u
-xlres_p res_in res vdd vdd sg13_lv_pmos w=2u l=0.13u
-xlpol_n pol_in pol 0 0 sg13_lv_nmos w=1u l=0.13u
-xlpol_p pol_in pol vdd vdd sg13_lv_pmos w=2u l=0.13u
+* deserialiser inputs on the comparator outputs
+xlres_r res res_f 0 rppd w=0.5u l=24u
+xlres_n res_in res_f 0 0 sg13_lv_nmos w=1u l=0.13u
+xlres_p res_in res_f vdd vdd sg13_lv_pmos w=2u l=0.13u
+xlpol_r pol pol_f 0 rppd w=0.5u l=24u
+xlpol_n pol_in pol_f 0 0 sg13_lv_nmos w=1u l=0.13u
+xlpol_p pol_in pol_f vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * CML divider and buffer inputs
 xlbuf_p tank_p 0 cap_cmim w=5.1u l=5.1u
