@@ -48,10 +48,11 @@ First review
      - serious
      - Polarity strobe a quarter output period after the window centre.
      - The pulse generator puts pclk 51 ps after the window centre at tt (cell
-       bench). The loop bench is built to start 30 ps late and print the
-       polarity of every window, but its run at tt does not hold lock yet, so
-       the late case is not shown on transistors. Latching at lock and the
-       8-cycle rule belong to the lock detector, not built yet.
+       bench). The loop bench starts 30 ps late and counts windows whose
+       polarity disagrees with the crossing (row loop_polarity). The logic
+       latches the polarity at lock, and the logic bench's case
+       polarity_glitch shows that one inverted read holds lock and eight
+       changes lose it.
    * - R4
      - The lock range is beta/(4 pi N), 300 ppm at beta 0.12, so a 10 C drift
        at 40 ppm/C leaves it.
@@ -63,12 +64,15 @@ First review
      - One unit per decision limit-cycles around the charge-sharing lag.
      - serious
      - Capture, then a successive approximation over 16 units, then tracking.
-     - Acquisition belongs to the sequencer, not built yet.
+     - Logic bench cases acquisition_from_six_units_off and
+       relock_after_small_drift. The model's relock row is not met yet
+       (listed).
    * - R6
      - The recentring hop ping-pongs between bands.
      - serious
      - Hop only beyond S/2 + 2 units from mid-range, S measured.
-     - Not built yet.
+     - Logic bench cases standby_hop (both ends, four standby cycles each,
+       one hop and no hop back) and end_code_hop.
    * - R7
      - A CML to CMOS converter on vcc puts 1.5 V on sg13_lv devices.
      - serious
@@ -80,12 +84,13 @@ First review
      - A clk_half sampler sees only the beat of the halved divider output.
      - serious
      - Counter in the divider's own domain.
-     - Band search is not built yet.
+     - Logic bench case cold_start_reference_ends at 153.125 and
+       159.375 MHz. The flow's slack on both clocks is not run yet.
    * - R9
      - With the reference gone, lock stays high.
      - serious
      - Watchdog on the divider clock.
-     - Not built yet.
+     - Logic bench case reference_stopped.
    * - R10
      - The CPU budget was low by half.
      - serious
@@ -122,7 +127,9 @@ First review
        was never set.
      - minor
      - cal_fail on an end code with the count off.
-     - Not built yet.
+     - Logic bench cases unreachable_in_a_gap, unreachable_above_range,
+       unreachable_below_range and lock_never_declared (row
+       logic_cal_fail).
 
 Second review
 -------------
@@ -143,7 +150,7 @@ Second review
      - serious
      - After the last bit, also count the adjacent coarse code and keep the
        smaller error. The logic bench sweeps the target across a coarse step.
-     - Band search is not built yet.
+     - Logic bench cold starts at targets across a coarse step.
    * - C2
      - The sharing window loads the tank and slows it by about b W / 2 each
        reference period, which can exceed the lock range, so a code found with
@@ -153,20 +160,25 @@ Second review
        corrects the preset. The sequencer must step the fine code with
        sharing on before acquisition, and the model must carry the shift.
      - Seen in the behavioural loop and measured by the loop bench's drift
-       probe on transistors. Sequencer and model are not built yet.
+       probe on transistors. Band search counts with sharing on, and the
+       logic bench's cold starts run at lags of 1000, 1800 and 2440 ppm.
    * - C3
      - A slipping oscillator gives a balanced residue and is declared locked.
      - serious
      - Lock only with polarity constant over the lock window, and every
        polarity change counts toward loss of lock.
-     - Lock detection is not built yet.
+     - Logic bench cases wake_from_cold_to_hot (back to band search, no lock
+       declared) and polarity_glitch.
    * - C4
      - Acquisition decides before the phase has settled, and the relock budget
        has no room to wait.
      - serious
      - Overlapping steps or discarded decisions after each step, budget
        recomputed at beta 0.12.
-     - Acquisition is not built yet.
+     - Logic bench case acquisition_from_six_units_off at beta 0.12. The
+       relock budget counts 8 cycles a unit step, while a follow of 1/beta
+       and 8 residue bits take about 16, so the relock row is at risk
+       (listed).
    * - C5
      - The relock row assumes the analog wake-up time, which no bench
        measures.
@@ -201,8 +213,8 @@ the plan was changed where the findings touch it.
      - Bias bench rows bias_preset_recovery (0.31, 0.39 and 0.30 mV at tt,
        ss and ff) and bias_tap_tracking (0.26, 0.43 and 0.19 mV). Loop bench
        at tt: vb moves by at most 0.77 mV between windows and vt stays within
-       1.2 mV of vb. The cell bench's tank capacitance at two vb levels is not
-       built yet.
+       1.2 mV of vb. Cell bench row tap_level_sensitivity, the tank's
+       frequency against the level of vb and vt (9.0 ppm/mV at tt).
    * - L2
      - The loop bench released the preset load before the first clk_half
        edge, so every run tracked from 32 units.
@@ -230,8 +242,11 @@ the plan was changed where the findings touch it.
    * - L5
      - The oscillator's tail is saturated.
      - serious
-     - Not changed yet.
-     - The tail voltage row of the tuning bench is not built yet (listed).
+     - Pair bases at 0.85 vcc, tail current from the bias cell in the
+       tuning bench.
+     - Tuning bench rows tail_headroom (0.535, 0.489 and 0.604 V at tt, ss
+       and ff) and tail_current. The tail current's spread with the bias
+       cell's current is listed.
    * - L6
      - The loop decks hide floating nodes behind a 1 Tohm shunt, and the
        whole IP's operating point fails at ff.
@@ -307,14 +322,15 @@ Review of the changed plan
        slips.
      - serious
      - Band search and fine search count with sharing on.
-     - Loop bench probes, which measure the lag with sharing on. The logic
-       is not built yet.
+     - Loop bench probes, which measure the lag with sharing on, and the
+       logic bench's cold starts at lags of 1000, 1800 and 2440 ppm.
    * - P3
      - Acquisition decides before the phase has followed a step.
      - serious
      - Follow of 3/beta at cold start and unit steps after 1/beta at
        relock.
-     - The logic and the model are not built yet.
+     - Logic bench cases acquisition_from_six_units_off and
+       relock_after_small_drift. The model's relock row is not met yet.
    * - P4
      - The CPU budget is exceeded before the faults and the layout.
      - serious
@@ -324,8 +340,9 @@ Review of the changed plan
      - The fine range cannot hold a coarse step, the lag and a drift.
      - serious
      - Lag inside the band search's count, coarse step within 3/4 of the
-       fine range less 250 ppm.
-     - The tuning bench's margin is not printed yet (listed).
+       fine range less 250 ppm. Coarse unit 3.9 fF, fine coupling 74 fF.
+     - Tuning bench row coarse_margin over every adjacent pair (368, 108 and
+       684 ppm at tt, ss and ff).
    * - P6
      - A 30 ps late error is read at a sixth of the taps' peak.
      - minor
@@ -336,9 +353,10 @@ Review of the changed plan
        every change.
      - minor
      - Only the count over each lock window stays.
-     - The logic is not built yet.
+     - Logic bench case polarity_glitch.
    * - P8
      - The taps must track vb within about 2 mV.
      - minor
      - vt from its own follower at vb's level.
-     - Bias bench row bias_tap_tracking, loop bench per-window vt.
+     - Bias bench row bias_tap_tracking, loop bench per-window vt, cell
+       bench row tap_level_sensitivity (9.0 ppm/mV at tt).
