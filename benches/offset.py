@@ -27,7 +27,7 @@ FINE_STEP = 16
 EVENT = 1.1e-9
 AIM_EDGE = EVENT - 0.15e-9
 AIM_STEP = 4e-12
-AIM_AFTER = 0.55e-9
+AIM_AFTER = 0.5e-9
 # Both windows are aimed either side of the flip, which lies near +2 ps. The
 # second is placed from the error that the first one met, since the aim
 # from the coarse run lands a few picoseconds off.
@@ -213,7 +213,7 @@ def code_drive(code, fine):
     return coarse + "\n" + units
 
 
-def tank_deck(title, code, fine, rise, step, stop, saves=""):
+def tank_deck(title, code, fine, rise, step, stop, saves="", high=cell.CLK_HIGH):
     """The cell bench's tank with sharing enabled and one clock edge."""
     vcc, vdd = spice.param("vcc"), spice.param("vdd")
     deck = spice.Deck(title, cells=cell.CELLS)
@@ -231,7 +231,7 @@ vfd fd 0 0
 {code_drive(code, fine)}
 
 * squared reference from a driver of about 150 ohm
-vclk clk_drive 0 {cell.clock_source([rise], vdd, stop=stop)}
+vclk clk_drive 0 {cell.clock_source([rise], vdd, high, stop)}
 rclk clk_drive clk 150
 
 xcoil tank_p tank_n vcc coil
