@@ -1,0 +1,134 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import power  # noqa: E402
+from lacetank.measure import MeasureError  # noqa: E402
+
+
+# supply power
+
+def test_power_of_a_square_current():
+    # 3 mA for the first quarter of each 4 ns period and 1 mA for the rest
+    t = np.arange(0, 20e-9 + 1e-13, 1e-12)
+    current = -np.where((t % 4e-9) < 1e-9, 3e-3, 1e-3)
+    assert power.supply_power(t, current, 1.2, 4e-9, 12e-9) == pytest.approx(1.5e-3 * 1.2, rel=1e-3)
+
+
+def test_power_counts_only_its_span():
+    t = np.linspace(0, 10e-9, 1001)
+    current = -np.where(t < 5e-9, 10e-3, 1e-3)
+    assert power.supply_power(t, current, 1.5, 6e-9, 9e-9) == pytest.approx(1.5e-3, rel=1e-6)
+    assert power.supply_power(t, current, 1.5, 1e-9, 4e-9) == pytest.approx(15e-3, rel=1e-6)
+
+
+def test_supply_that_absorbs_fails():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        power.supply_power(t, np.full(len(t), 1e-3), 1.2, 1e-9, 9e-9)
+
+
+def test_span_outside_the_record_fails():
+    t = np.linspace(0, 10e-9, 101)
+    current = np.full(len(t), -1e-3)
+    with pytest.raises(MeasureError):
+        power.supply_power(t, current, 1.2, 5e-9, 12e-9)
+    with pytest.raises(MeasureError):
+        power.supply_power(t, current, 1.2, 6e-9, 5e-9)
+
+
+def test_garbled_current_fails():
+    t = np.linspace(0, 10e-9, 101)
+    current = np.full(len(t), -1e-3)
+    current[50] = np.nan
+    with pytest.raises(MeasureError):
+        power.supply_power(t, current, 1.2, 1e-9, 9e-9)
+    with pytest.raises(MeasureError):
+        power.supply_power(t, current[:-1], 1.2, 1e-9, 9e-9)
+
+
+# settling
+
+TOLERANCES = {"vb": 1e-3, "amplitude": 0.01}
+
+
+def test_first_settled_window_is_the_latest_of_every_quantity():
+    vb = [0.30, 0.34, 0.3495, 0.3501, 0.3500, 0.3500]
+    amplitude = [0.2, 0.5, 0.7, 0.78, 0.805, 0.80]
+    assert power.first_settled({"vb": vb, "amplitude": amplitude}, TOLERANCES) == 4
+    assert power.first_settled({"amplitude": amplitude, "vb": vb}, TOLERANCES) == 4
+    # the vb series now settles later than the amplitude
+    late_vb = [0.30, 0.34, 0.3495, 0.3480, 0.3470, 0.3500, 0.3500]
+    early_amplitude = [0.2, 0.75, 0.80, 0.80, 0.80, 0.80, 0.80]
+    assert power.first_settled({"vb": late_vb, "amplitude": early_amplitude}, TOLERANCES) == 5
+    assert power.first_settled({"amplitude": early_amplitude, "vb": late_vb}, TOLERANCES) == 5
+
+
+def test_settled_from_the_start():
+    assert power.first_settled({"vb": [0.35] * 4, "amplitude": [0.8] * 4}, TOLERANCES) == 0
+
+
+def test_excursion_after_settling_counts():
+    vb = [0.35, 0.35, 0.36, 0.35, 0.35]
+    assert power.first_settled({"vb": vb, "amplitude": [0.8] * 5}, TOLERANCES) == 3
+
+
+def test_still_moving_at_the_end_fails():
+    with pytest.raises(MeasureError):
+        power.first_settled({"vb": [0.30, 0.32, 0.34, 0.35], "amplitude": [0.8] * 4}, TOLERANCES)
+
+
+def test_garbled_settling_input_fails():
+    with pytest.raises(MeasureError):
+        power.first_settled({"vb": [0.35, np.nan, 0.35], "amplitude": [0.8] * 3}, TOLERANCES)
+    with pytest.raises(MeasureError):
+        power.first_settled({"vb": [0.35] * 3, "amplitude": [0.8] * 4}, TOLERANCES)
+    with pytest.raises(MeasureError):
+        power.first_settled({"vb": [0.35] * 3}, TOLERANCES)
+
+
+# window quantities
+
+def test_amplitude_ahead_of_each_window():
+    t = np.arange(0, 12e-9, 1e-12)
+    envelope = np.where(t < 5e-9, 0.4, 0.8)
+    tank = envelope * np.sin(2 * np.pi * 5e9 * t)
+    peaks = power.amplitude_before(t, tank, [3e-9, 9e-9])
+    assert peaks == pytest.approx([0.4, 0.8], rel=1e-3)
+
+
+def test_amplitude_of_a_window_at_the_record_start_fails():
+    t = np.arange(0, 12e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        power.amplitude_before(t, np.sin(2 * np.pi * 5e9 * t), [0.05e-9])
+
+
+def test_reference_rises():
+    rises = power.reference_rises(power.REFERENCE_DELAY + 0.1e-9, power.REFERENCE_DELAY + 3.05 * power.TREF)
+    assert rises == pytest.approx(power.REFERENCE_DELAY + power.TREF * np.array([1, 2, 3]))
+
+
+def test_window_cycles_count_from_the_first_rising_crossing():
+    centres = power.REFERENCE_DELAY + power.TREF * np.array([0.05, 1.12, 2.12, 3.11])
+    assert list(power.window_cycles(centres)) == [0, 1, 2, 3]
+
+
+def test_missing_or_doubled_window_fails():
+    with pytest.raises(MeasureError):
+        power.window_cycles(power.REFERENCE_DELAY + power.TREF * np.array([0.1, 1.1, 3.1]))
+    with pytest.raises(MeasureError):
+        power.window_cycles(power.REFERENCE_DELAY + power.TREF * np.array([0.1, 1.1, 1.6]))
+
+
+def test_restart_deck_keeps_only_its_own_nodes():
+    assert power.restart_node("xlt.xbias.base") == "xbias.base"
+    assert power.restart_node("xlt.vb") == "vb"
+    assert power.restart_node("xlt.xvco.xq1.t") is None
+    assert power.restart_node("xlt.tank_p") is None
+    assert power.restart_node("ref_in") is None
