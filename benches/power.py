@@ -14,18 +14,20 @@ TREF = loop.TREF
 CELLS = loop.CELLS
 PRESET = 32.0
 
+# Each run powers the IP up into standby from every node at 0 V, with both
+# supplies ramped, since the operating point of the whole IP fails in the
+# npn devices of the bias core, which cannot leave their zero-current state.
+# It leaves standby once the bias has settled. The steps are large until the
+# exit, and the reference, a sine sampled at the step, holds them short after it.
+RAMP = 10e-9
+POWER_UP_STEP = 1e-9
+EXIT = 2e-6
+REFERENCE_DELAY = 0.3e-9
+STANDBY_CYCLES = 2
+
 # 50 steps a tank cycle, as in the loop bench
 STEP = 4e-12
-STANDBY_STEP = 50e-12
-STANDBY_CYCLES = 2
-RAMP = 10e-9
-BIAS_RAMP_STOP = 2.5e-6
-
-# Standby is left while the reference is still held at zero, so the
-# squarer's first edge comes after every enable has risen.
-WAKE = 0.2e-9
-REFERENCE_DELAY = 0.5e-9
-WAKE_CYCLES = 4
+WAKE_CYCLES = 6
 AVERAGED_CYCLES = 2
 RESTART_CYCLES = 16
 RESTART_STEP = 10e-12
@@ -137,40 +139,6 @@ def amplitude_before(t, tank, centres, span=(1.0e-9, 0.1e-9)):
 
 # decks
 
-def bias_ramp_deck(vdd):
-    """The bias cell alone powering up into its low-power mode, every node from 0 V."""
-    deck = spice.Deck("lace-tank bias power-up into standby", cells=["bias"])
-    deck.add(f"""
-vvcc vcc 0 pwl(0 0 {RAMP:.1e} {{vcc}})
-vvdd vdd 0 pwl(0 0 {RAMP:.1e} {{vdd}})
-{drive("en_bias", [(0.0, 0), (RAMP - 30e-12, 1)], vdd)}
-{drive("lp", [(0.0, 0), (RAMP - 30e-12, 1)], vdd)}
-xbias en_bias lp vb vt ib_vco ib_div ib_buf vcc vdd 0 bias
-rib_vco ib_vco 0 8k
-rib_div ib_div 0 8k
-rib_buf ib_buf 0 8k
-.options method=trap
-.save all
-.tran 1n {BIAS_RAMP_STOP:.1e} 0 1n uic
-""")
-    return deck
-
-
-def bias_nodesets(raw):
-    """The powered-up bias cell's nodes as a starting guess for the whole IP.
-
-    Without it the operating point fails in the npn devices of the bias core,
-    whose zero-current state the solver cannot leave.
-    """
-    lines = []
-    for name in raw:
-        if name.startswith("v(xbias.") or name in ("v(vb)", "v(vt)"):
-            lines.append(f".nodeset v(xlt.{name[2:-1]})={float(raw[name][-1]):.6g}")
-    if len(lines) < 10:
-        raise BenchError("the bias power-up run holds too few nodes")
-    return "\n".join(lines)
-
-
 def drive(name, value, vdd):
     """A logic output through a kit resistor of about 2 kohm, static or a
     list of (time, level) steps with 30 ps edges."""
@@ -178,21 +146,23 @@ def drive(name, value, vdd):
         source = f"{value * vdd:.3f}"
     else:
         points = [f"0 {value[0][1] * vdd:.3f}"]
-        for (at, before), (_, after) in zip(value, value[1:]):
+        for (_, before), (at, after) in zip(value, value[1:]):
             points.append(f"{at:.4e} {before * vdd:.3f} {at + 30e-12:.4e} {after * vdd:.3f}")
         source = f"pwl({' '.join(points)})"
     return (f"v{name}_src {name}_src 0 {source}\n"
             f"xr{name}_out {name}_src {name} 0 rppd w=0.5u l=3.9u\n")
 
 
-def ip_deck(title, enables, coarse, step, stop, saves, guess, start=""):
-    vdd, vcc = spice.param("vdd"), spice.param("vcc")
+def ip_deck(title, enables, coarse, stop, saves):
+    """The whole IP with the tracking logic, from power-up through standby
+    into the given state."""
+    vdd = spice.param("vdd")
     deck = spice.Deck(title, cells=CELLS, parents=["lacetank"])
     coarse_ports = " ".join(f"c{k}" for k in range(7))
     fine_ports = " ".join(f"f{k}" for k in range(63))
     deck.add(f"""
-vvcc vcc 0 {{vcc}}
-vvdd vdd 0 {{vdd}}
+vvcc vcc 0 pwl(0 0 {RAMP:.1e} {{vcc}})
+vvdd vdd 0 pwl(0 0 {RAMP:.1e} {{vdd}})
 xlt ref_in clk_p clk_n half res0 res1 pol0 pol1 div {coarse_ports}
 + {fine_ports} fd
 + en_bias lp en_ref en_osc en_share en_div en_buf vcc vdd 0 lacetank
@@ -200,29 +170,28 @@ cload_p clk_p 0 150f
 cload_n clk_n 0 150f
 cdiv div 0 10f
 """)
-    deck.add(loop.reference(REFERENCE_DELAY))
-    for name in ENABLES:
-        deck.add(drive(name, enables[name], vdd))
-    deck.add("".join(drive(f"c{k}", (coarse >> k) & 1, vdd) for k in range(7)))
+    deck.add(reference(STEP, stop))
+    deck.add(levels(enables, vdd))
+    deck.add("".join(drive(f"c{k}", [(0.0, 0), (RAMP - 30e-12, (coarse >> k) & 1)], vdd)
+                     for k in range(7)))
     deck.add(loop.tracking_lines(PRESET, vdd, True))
-    deck.add(guess)
-    deck.add(start)
     deck.add(".options method=trap")
     deck.add(f".save i(vvdd) i(vvcc) {' '.join(saves)}")
-    deck.add(f".tran {step:.1e} {stop:.4e} 0 {step:.1e}")
+    kept = EXIT - (STANDBY_CYCLES + 0.5) * TREF
+    deck.add(f".tran {STEP:.1e} {stop:.4e} {kept:.4e} {POWER_UP_STEP:.1e} uic")
     return deck
 
 
-def restart_deck(enables, stop, guess):
+def restart_deck(stop):
     """The reference path, the cell, the comparators and the bias cell from
-    standby, with the tank at rest on vcc."""
+    power-up through standby to the exit, with the tank at rest on vcc."""
     vdd = spice.param("vdd")
     deck = spice.Deck("lace-tank restart of the reference path and vb", cells=RESTART_CELLS)
     deck.add(f"""
-vvcc vcc 0 {{vcc}}
-vvdd vdd 0 {{vdd}}
-vtank_p tank_p 0 {{vcc}}
-vtank_n tank_n 0 {{vcc}}
+vvcc vcc 0 pwl(0 0 {RAMP:.1e} {{vcc}})
+vvdd vdd 0 pwl(0 0 {RAMP:.1e} {{vdd}})
+vtank_p tank_p 0 pwl(0 0 {RAMP:.1e} {{vcc}})
+vtank_n tank_n 0 pwl(0 0 {RAMP:.1e} {{vcc}})
 xbias en_bias lp vb vt ib_vco ib_div ib_buf vcc vdd 0 bias
 xrefsq ref_in en_ref clk vdd 0 refsq
 xpulse clk en_share win pre rclk pclk vdd 0 pulsegen
@@ -234,52 +203,48 @@ rib_vco ib_vco 0 8k
 rib_div ib_div 0 8k
 rib_buf ib_buf 0 8k
 """)
-    deck.add(loop.reference(REFERENCE_DELAY))
-    for name in ("en_bias", "lp", "en_ref", "en_share"):
-        deck.add(drive(name, enables[name], vdd))
+    deck.add(reference(RESTART_STEP, stop))
+    deck.add(levels({name: ACTIVE[name] for name in ("en_bias", "lp", "en_ref", "en_share")}, vdd))
     deck.add(WIRES)
-    deck.add(guess)
     deck.add(".options method=trap")
     deck.add(".save v(vb) v(xshare.gate) v(clk)")
-    deck.add(f".tran {RESTART_STEP:.1e} {stop:.4e} 0 {RESTART_STEP:.1e}")
+    deck.add(f".tran {RESTART_STEP:.1e} {stop:.4e} {EXIT - 1e-9:.4e} {POWER_UP_STEP:.1e} uic")
     return deck
-
-
-def state_nodesets(raw, keep=lambda name: name):
-    """Every node of a run's first point as a starting guess, renamed by keep
-    (which returns None for a node to leave out)."""
-    lines = []
-    for name in raw:
-        if not name.startswith("v(") or "#" in name:
-            continue
-        node = keep(name[2:-1])
-        if node:
-            lines.append(f".nodeset v({node})={float(np.real(raw[name])[0]):.6g}")
-    if not lines:
-        raise BenchError("the standby run holds no node voltages")
-    return "\n".join(lines)
-
-
-def restart_node(name):
-    """A node of the whole IP as it is named in the restart deck."""
-    if not name.startswith("xlt."):
-        return None
-    inner = name[4:]
-    if inner.split(".")[0] in RESTART_INSTANCES or inner in RESTART_NETS:
-        return inner
-    return None
 
 
 def reference_rises(start, stop):
     """Rising zero crossings of the reference between start and stop."""
-    first = int(np.ceil((start - REFERENCE_DELAY) / TREF))
-    last = int(np.floor((stop - REFERENCE_DELAY) / TREF))
-    return REFERENCE_DELAY + TREF * np.arange(max(first, 0), last + 1)
+    origin = EXIT + REFERENCE_DELAY
+    first = int(np.ceil((start - origin) / TREF))
+    last = int(np.floor((stop - origin) / TREF))
+    return origin + TREF * np.arange(max(first, 0), last + 1)
+
+
+def reference(step, stop):
+    """Sine from 50 ohm, held at zero until the exit's delay and then sampled
+    at the step, so that its corners hold the simulator's steps short."""
+    peak = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (loop.AMPLITUDE_DBM / 10))
+    start = EXIT + REFERENCE_DELAY
+    times = start + np.arange(0, stop - start + step, step)
+    values = peak * np.sin(2 * np.pi * (times - start) / TREF)
+    points = " ".join(f"{t:.6e} {v:.4f}" for t, v in zip(times, values))
+    return f"vref ref_src 0 pwl(0 0 {points})\nrref ref_src ref_in 50\n"
+
+
+def levels(enables, vdd):
+    """Enable drives: off during the supply ramp, standby after it, and the
+    given state after the exit."""
+    lines = []
+    for name in enables:
+        steps = [(0.0, 0), (RAMP - 30e-12, STANDBY[name]), (EXIT, enables[name])]
+        lines.append(drive(name, [step for k, step in enumerate(steps)
+                                  if k == 0 or step[1] != steps[k - 1][1]], vdd))
+    return "".join(lines)
 
 
 def window_cycles(centres):
     """Reference cycle of each window, counted from the first rising crossing."""
-    cycles = np.floor((np.asarray(centres) - REFERENCE_DELAY) / TREF).astype(int)
+    cycles = np.floor((np.asarray(centres) - EXIT - REFERENCE_DELAY) / TREF).astype(int)
     if np.any(np.diff(cycles) != 1):
         raise measure.MeasureError("the windows are not one a reference cycle")
     return cycles
@@ -295,72 +260,52 @@ def main():
     log = lambda text: print(f"# {text}", file=sys.stderr, flush=True)  # noqa: E731
     cpu = {}
 
-    ramp = spice.run(bias_ramp_deck(vdd), "bias_ramp", folder=folder)
-    cpu["bias ramp"] = ramp.cpu_seconds
-
-    # standby, with the reference still running into the stopped squarer
-    stop = REFERENCE_DELAY + (STANDBY_CYCLES + 0.5) * TREF
-    raw = spice.run(ip_deck("lace-tank standby", STANDBY, coarse, STANDBY_STEP, stop, ["all"],
-                            bias_nodesets(ramp)), "standby", folder=folder)
-    cpu["standby"] = raw.cpu_seconds
-    end = float(raw["time"][-1])
-    span = (end - STANDBY_CYCLES * TREF, end)
-    standby = {name: supply_power(raw["time"], raw[f"i(v{name})"], volts, *span)
-               for name, volts in (("vdd", vdd), ("vcc", vcc))}
-    ip_guess = state_nodesets(raw)
-    restart_guess = state_nodesets(raw, restart_node)
-
-    # Wake into tracking. The oscillator's start from noise can't be
-    # simulated, so the tank is rung as in every other bench and the bias
-    # leaves its low-power mode ahead of the exit, so that the tail current
-    # is there before the ring dies. The restart run covers the bias's own
-    # wake-up.
-    stop = REFERENCE_DELAY + WAKE_CYCLES * TREF
-    enables = {name: [(0.0, STANDBY[name]), (WAKE, ACTIVE[name])] for name in ENABLES}
-    early = dict(enables, lp=ACTIVE["lp"])
-    offset = loop.oscillator_start().START_OFFSET[corner]
-    ring = f".ic v(xlt.tank_p)={vcc + offset:.4f} v(xlt.tank_n)={vcc - offset:.4f}"
+    # Standby, then the exit into tracking. The oscillator starts from the
+    # simulator's own imbalance, which is far smaller than device noise, so
+    # its start is late and is left out of the wake-up time.
+    stop = EXIT + REFERENCE_DELAY + WAKE_CYCLES * TREF
     window = "v(xlt.xshare.gate)"
-    raw = spice.run(ip_deck("lace-tank wake and tracking", early, coarse, STEP, stop,
-                            ["v(xlt.tank_p)", "v(xlt.tank_n)", "v(xlt.vb)", window], ip_guess, ring),
-                    "wake", folder=folder)
-    cpu["wake"] = raw.cpu_seconds
+    raw = spice.run(ip_deck("lace-tank standby and tracking", ACTIVE, coarse, stop,
+                            ["v(xlt.tank_p)", "v(xlt.tank_n)", "v(xlt.vb)", window]),
+                    "tracking", folder=folder)
+    cpu["tracking"] = raw.cpu_seconds
     t = raw["time"]
-    span = (t[-1] - AVERAGED_CYCLES * TREF, t[-1])
-    active = {name: supply_power(t, raw[f"i(v{name})"], volts, *span)
-              for name, volts in (("vdd", vdd), ("vcc", vcc))}
+    supplies = (("vdd", vdd), ("vcc", vcc))
+    standby = {name: supply_power(t, raw[f"i(v{name})"], volts, EXIT - STANDBY_CYCLES * TREF, EXIT)
+               for name, volts in supplies}
+    active = {name: supply_power(t, raw[f"i(v{name})"], volts, t[-1] - AVERAGED_CYCLES * TREF, t[-1])
+              for name, volts in supplies}
     centres, _ = measure.pulses(t, raw[window], vdd / 2)
-    centres = centres[centres < t[-1] - 0.05e-9]
+    centres = centres[(centres > EXIT) & (centres < t[-1] - 0.05e-9)]
     tank = raw["v(xlt.tank_p)"] - raw["v(xlt.tank_n)"]
     amplitude = amplitude_before(t, tank, centres)
     for k, c in enumerate(centres):
-        log(f"tracking window {k} at {c * 1e9:.3f} ns: amplitude {amplitude[k]:.4f} V, vb "
-            f"{float(measure.sample(t, raw['v(xlt.vb)'], [c - 0.3e-9])[0]) * 1e3:.2f} mV")
-    amplitude_cycles = window_cycles(centres)
+        log(f"tracking window {k} at {(c - EXIT) * 1e9:.3f} ns after the exit: amplitude "
+            f"{amplitude[k]:.4f} V, vb {float(measure.sample(t, raw['v(xlt.vb)'], [c - 0.3e-9])[0]) * 1e3:.2f} mV")
+    # the averaged cycles must see the oscillator settled
     oscillator = first_settled({"amplitude": amplitude},
                                {"amplitude": SETTLED["amplitude"] * amplitude[-1]})
+    if centres[oscillator] > t[-1] - AVERAGED_CYCLES * TREF:
+        raise measure.MeasureError("the oscillator settles inside the averaged cycles")
 
     # vb and the window's place against the reference over more cycles
-    stop = REFERENCE_DELAY + RESTART_CYCLES * TREF
-    raw = spice.run(restart_deck(enables, stop, restart_guess), "restart", folder=folder)
+    stop = EXIT + REFERENCE_DELAY + RESTART_CYCLES * TREF
+    raw = spice.run(restart_deck(stop), "restart", folder=folder)
     cpu["restart"] = raw.cpu_seconds
     t = raw["time"]
     centres, _ = measure.pulses(t, raw["v(xshare.gate)"], vdd / 2)
-    centres = centres[centres < t[-1] - 0.05e-9]
-    rises = reference_rises(WAKE, t[-1])
+    centres = centres[(centres > EXIT) & (centres < t[-1] - 0.05e-9)]
+    rises = reference_rises(EXIT, t[-1])
     after = np.searchsorted(rises, centres) - 1
     if np.any(after < 0):
         raise measure.MeasureError("a window comes before the reference's first rising crossing")
     values = dict(vb=measure.sample(t, raw["v(vb)"], centres - 0.3e-9), placement=centres - rises[after])
     for k, c in enumerate(centres):
-        log(f"restart window {k} at {c * 1e9:.3f} ns: vb {values['vb'][k] * 1e3:.2f} mV, "
+        log(f"restart window {k} at {(c - EXIT) * 1e9:.3f} ns after the exit: vb {values['vb'][k] * 1e3:.2f} mV, "
             f"{values['placement'][k] * 1e12:.2f} ps after the reference")
     cycles = window_cycles(centres)
-    path = first_settled(values, {name: SETTLED[name] for name in values})
-    settled = max(cycles[path], amplitude_cycles[oscillator])
-    if settled not in cycles:
-        raise measure.MeasureError("the restart run ends before the oscillator settles")
-    wake = centres[list(cycles).index(settled)] - WAKE
+    settled = first_settled(values, {name: SETTLED[name] for name in values})
+    wake = centres[settled] - EXIT
 
     for name, power in active.items():
         print(f"active_{name}_mw = {power * 1e3:.3f}")
@@ -369,7 +314,8 @@ def main():
         print(f"standby_{name}_uw = {power * 1e6:.2f}")
     print(f"standby_uw = {sum(standby.values()) * 1e6:.2f}")
     print(f"wake_ns = {wake * 1e9:.3f}")
-    print(f"wake_cycles = {settled}")
+    print(f"wake_cycles = {cycles[settled]}")
+    print(f"oscillator_settled_window = {oscillator}")
     for name, seconds in cpu.items():
         log(f"{name}: {seconds:.1f} CPU s")
     print(f"cpu_s = {sum(cpu.values()) + time.process_time() - started:.1f}")

@@ -109,26 +109,47 @@ def test_amplitude_of_a_window_at_the_record_start_fails():
         power.amplitude_before(t, np.sin(2 * np.pi * 5e9 * t), [0.05e-9])
 
 
+ORIGIN = power.EXIT + power.REFERENCE_DELAY
+
+
 def test_reference_rises():
-    rises = power.reference_rises(power.REFERENCE_DELAY + 0.1e-9, power.REFERENCE_DELAY + 3.05 * power.TREF)
-    assert rises == pytest.approx(power.REFERENCE_DELAY + power.TREF * np.array([1, 2, 3]))
+    rises = power.reference_rises(ORIGIN + 0.1e-9, ORIGIN + 3.05 * power.TREF)
+    assert rises == pytest.approx(ORIGIN + power.TREF * np.array([1, 2, 3]))
+
+
+def test_reference_is_a_sine_after_the_exit():
+    text = power.reference(1e-12, ORIGIN + 2 * power.TREF)
+    points = np.array(text.split("pwl(")[1].split(")")[0].split(), dtype=float).reshape(-1, 2)
+    assert points[0] == pytest.approx([0.0, 0.0])
+    t, v = points[1:, 0], points[1:, 1]
+    assert t[0] == pytest.approx(ORIGIN)
+    quarter = np.argmin(np.abs(t - ORIGIN - power.TREF / 4))
+    assert v[quarter] == pytest.approx(0.6325, abs=1e-3)
+    assert np.all(np.diff(t) > 0)
+
+
+def test_enables_step_at_the_ramp_and_the_exit():
+    text = power.levels({"lp": 0, "en_osc": 1, "en_bias": 1}, 1.2)
+    lines = dict(line.split(" ", 1) for line in text.splitlines() if line.startswith("v"))
+    assert f"{power.EXIT:.4e} 1.200 {power.EXIT + 30e-12:.4e} 0.000" in lines["vlp_src"]
+    assert f"{power.EXIT:.4e} 0.000 {power.EXIT + 30e-12:.4e} 1.200" in lines["ven_osc_src"]
+    assert str(f"{power.EXIT:.4e}") not in lines["ven_bias_src"]
 
 
 def test_window_cycles_count_from_the_first_rising_crossing():
-    centres = power.REFERENCE_DELAY + power.TREF * np.array([0.05, 1.12, 2.12, 3.11])
+    centres = ORIGIN + power.TREF * np.array([0.05, 1.12, 2.12, 3.11])
     assert list(power.window_cycles(centres)) == [0, 1, 2, 3]
 
 
 def test_missing_or_doubled_window_fails():
     with pytest.raises(MeasureError):
-        power.window_cycles(power.REFERENCE_DELAY + power.TREF * np.array([0.1, 1.1, 3.1]))
+        power.window_cycles(ORIGIN + power.TREF * np.array([0.1, 1.1, 3.1]))
     with pytest.raises(MeasureError):
-        power.window_cycles(power.REFERENCE_DELAY + power.TREF * np.array([0.1, 1.1, 1.6]))
+        power.window_cycles(ORIGIN + power.TREF * np.array([0.1, 1.1, 1.6]))
 
 
-def test_restart_deck_keeps_only_its_own_nodes():
-    assert power.restart_node("xlt.xbias.base") == "xbias.base"
-    assert power.restart_node("xlt.vb") == "vb"
-    assert power.restart_node("xlt.xvco.xq1.t") is None
-    assert power.restart_node("xlt.tank_p") is None
-    assert power.restart_node("ref_in") is None
+def test_drive_steps_at_the_given_times():
+    text = power.drive("en", [(0.0, 0), (1e-9, 1), (3e-9, 0)], 1.2)
+    assert "pwl(0 0.000 1.0000e-09 0.000 1.0300e-09 1.200 3.0000e-09 1.200 3.0300e-09 0.000)" in text
+    assert "rppd" in text
+    assert power.drive("lp", 1, 1.2).startswith("vlp_src lp_src 0 1.200\n")
