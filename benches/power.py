@@ -17,24 +17,20 @@ PRESET = 32.0
 # Each run powers the IP up into standby from every node at 0 V, with both
 # supplies ramped, since the operating point of the whole IP fails in the
 # npn devices of the bias core, which cannot leave their zero-current state.
-# It leaves standby once the bias has settled. The steps are large until the
-# exit, and the reference, a sine sampled at the step, holds them short after it.
+# It leaves standby once the bias has settled. The steps are as long as 1 ns
+# until the exit, and the reference's samples hold them short after it.
 RAMP = 10e-9
 POWER_UP_STEP = 1e-9
 EXIT = 2e-6
 REFERENCE_DELAY = 0.3e-9
 STANDBY_CYCLES = 2
 
-# 50 steps a tank cycle, as in the loop bench
-STEP = 4e-12
+STEP = 8e-12
 WAKE_CYCLES = 6
 AVERAGED_CYCLES = 2
 RESTART_CYCLES = 16
-RESTART_STEP = 10e-12
+RESTART_STEP = 20e-12
 RESTART_CELLS = ["bias", "refsq", "pulsegen", "share", "strongarm", "polarity", "deser"]
-RESTART_INSTANCES = {"xbias", "xrefsq", "xpulse", "xshare", "xresidue", "xpolarity", "xdeser"}
-RESTART_NETS = {"vb", "vt", "clk", "win", "pre", "rclk", "pclk", "res_p", "res_n", "tap_p", "tap_n",
-                "res", "resb", "pol", "polb", "ib_vco", "ib_div", "ib_buf"}
 
 # the top level's estimated wire loads on the nets of the restart deck
 WIRES = """xw_clk clk 0 cparasitic c=15f
@@ -66,10 +62,6 @@ SETTLED = {"vb": 1e-3, "amplitude": 0.02, "placement": 1e-12}
 ENABLES = ("en_bias", "lp", "en_ref", "en_osc", "en_share", "en_div", "en_buf")
 STANDBY = dict(en_bias=1, lp=1, en_ref=0, en_osc=0, en_share=0, en_div=0, en_buf=0)
 ACTIVE = dict(en_bias=1, lp=0, en_ref=1, en_osc=1, en_share=1, en_div=1, en_buf=1)
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 # measurements
@@ -222,7 +214,8 @@ def reference_rises(start, stop):
 
 def reference(step, stop):
     """Sine from 50 ohm, held at zero until the exit's delay and then sampled
-    at the step, so that its corners hold the simulator's steps short."""
+    at the step. Its corners hold the simulator's steps short after the exit,
+    where error control alone lets the oscillator's start fail."""
     peak = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (loop.AMPLITUDE_DBM / 10))
     start = EXIT + REFERENCE_DELAY
     times = start + np.arange(0, stop - start + step, step)
@@ -324,6 +317,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError, BenchError) as failure:
+    except (spice.SimulationError, measure.MeasureError) as failure:
         print(f"power bench failed: {failure}", file=sys.stderr)
         sys.exit(1)
