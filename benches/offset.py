@@ -1,4 +1,3 @@
-import os
 import sys
 import time
 from pathlib import Path
@@ -28,12 +27,15 @@ EVENT = 1.1e-9
 AIM_EDGE = EVENT - 0.15e-9
 AIM_STEP = 4e-12
 AIM_AFTER = 0.6e-9
+
 # Both windows are aimed either side of the flip, which lies near +2 ps. The
 # second is placed from the error that the first one met, since the aim
 # from the coarse run lands a few picoseconds off.
 FIRST_ERROR = -2e-12
 SECOND_ERROR = 7e-12
 
+# The residue is read soon after the window rather than at rclk 3 ns later.
+# Reading it at rclk moved the zero by 0.01 ps at tt and doubles the run.
 STEP = 2e-12
 BEFORE = (0.6e-9, 0.06e-9)
 AFTER = (0.1e-9, 0.42e-9)
@@ -44,7 +46,9 @@ STOP_AFTER = 0.45e-9
 # distance before the line through them is no longer trusted.
 EXTRAPOLATION = 0.5
 
-# residue comparator offset run
+# Residue comparator offset run. Under a mismatch sample this deck and the
+# tank runs each draw their own devices, and the comparator's devices are
+# not in the cell, so the sum keeps the sample's spread.
 SAR_CYCLES = 8
 SAR_RANGE = 16e-3
 SAR_PERIOD = 2.4e-9
@@ -53,8 +57,6 @@ SAR_STEP = 5e-12
 START = 1e-9
 EDGE = 30e-12
 COMPARATOR_DUT = "xresidue inp inn rclk res resb vdd 0 strongarm\n"
-
-SHARE_DEVICES = ["xshare"]
 
 
 class BenchError(RuntimeError):
