@@ -145,7 +145,7 @@ def drive(name, value, vdd):
             f"xr{name}_out {name}_src {name} 0 rppd w=0.5u l=3.9u\n")
 
 
-def ip_deck(title, enables, coarse, stop, saves):
+def ip_deck(title, enables, coarse, stop, saves, step=STEP):
     """The whole IP with the tracking logic, from power-up through standby
     into the given state."""
     vdd = spice.param("vdd")
@@ -162,7 +162,7 @@ cload_p clk_p 0 150f
 cload_n clk_n 0 150f
 cdiv div 0 10f
 """)
-    deck.add(reference(STEP, stop))
+    deck.add(reference(step, stop))
     deck.add(levels(enables, vdd))
     deck.add("".join(drive(f"c{k}", [(0.0, 0), (RAMP - 30e-12, (coarse >> k) & 1)], vdd)
                      for k in range(7)))
@@ -170,7 +170,7 @@ cdiv div 0 10f
     deck.add(".options method=trap")
     deck.add(f".save i(vvdd) i(vvcc) {' '.join(saves)}")
     kept = EXIT - (STANDBY_CYCLES + 0.5) * TREF
-    deck.add(f".tran {STEP:.1e} {stop:.4e} {kept:.4e} {POWER_UP_STEP:.1e} uic")
+    deck.add(f".tran {step:.1e} {stop:.4e} {kept:.4e} {POWER_UP_STEP:.1e} uic")
     return deck
 
 
@@ -258,10 +258,19 @@ def main():
     # its start is late and is left out of the wake-up time.
     stop = EXIT + REFERENCE_DELAY + WAKE_CYCLES * TREF
     window = "v(xlt.xshare.gate)"
-    raw = spice.run(ip_deck("lace-tank standby and tracking", ACTIVE, coarse, stop,
-                            ["v(xlt.tank_p)", "v(xlt.tank_n)", "v(xlt.vb)", window]),
-                    "tracking", folder=folder)
-    cpu["tracking"] = raw.cpu_seconds
+    cpu["tracking"] = 0.0
+    for step in (STEP, STEP / 2):
+        try:
+            raw = spice.run(ip_deck("lace-tank standby and tracking", ACTIVE, coarse, stop,
+                                    ["v(xlt.tank_p)", "v(xlt.tank_n)", "v(xlt.vb)", window], step),
+                            "tracking", folder=folder)
+            cpu["tracking"] += raw.cpu_seconds
+            break
+        except spice.SimulationError as failure:
+            # the oscillator's start at ff once stopped the 8 ps run
+            if "Timestep too small" not in str(failure) or step < STEP:
+                raise
+            log(f"tracking run failed at a {step * 1e12:.0f} ps step, run again at half of it")
     t = raw["time"]
     supplies = (("vdd", vdd), ("vcc", vcc))
     standby = {name: supply_power(t, raw[f"i(v{name})"], volts, EXIT - STANDBY_CYCLES * TREF, EXIT)
