@@ -1,3 +1,4 @@
+import resource
 import sys
 import time
 from pathlib import Path
@@ -258,19 +259,21 @@ def main():
     # its start is late and is left out of the wake-up time.
     stop = EXIT + REFERENCE_DELAY + WAKE_CYCLES * TREF
     window = "v(xlt.xshare.gate)"
-    cpu["tracking"] = 0.0
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     for step in (STEP, STEP / 2):
         try:
             raw = spice.run(ip_deck("lace-tank standby and tracking", ACTIVE, coarse, stop,
                                     ["v(xlt.tank_p)", "v(xlt.tank_n)", "v(xlt.vb)", window], step),
                             "tracking", folder=folder)
-            cpu["tracking"] += raw.cpu_seconds
             break
         except spice.SimulationError as failure:
             # the oscillator's start at ff once stopped the 8 ps run
             if "Timestep too small" not in str(failure) or step < STEP:
                 raise
             log(f"tracking run failed at a {step * 1e12:.0f} ps step, run again at half of it")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # a stopped attempt counts too
+    cpu["tracking"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     t = raw["time"]
     supplies = (("vdd", vdd), ("vcc", vcc))
     standby = {name: supply_power(t, raw[f"i(v{name})"], volts, EXIT - STANDBY_CYCLES * TREF, EXIT)
