@@ -104,7 +104,9 @@ First review
      - The offset bench misses the extremes of beta and the held-code term.
      - serious
      - Lowest and highest beta codes, held-code term, row at every corner.
-     - Offset bench is not built yet.
+     - Offset bench rows static_offset_corners (2.51, 1.79 and 2.54 ps at
+       tt, ss and ff) and static_offset (3.86 ps worst of 20 samples at tt,
+       listed).
    * - R12
      - Trap at 50 steps a cycle runs the tank 1300 ppm slow, so presets from
        such runs start outside the lock range.
@@ -116,7 +118,9 @@ First review
      - Standby with the squarer, bias and clock running is 3 mW.
      - minor
      - The pin stops the squarer and clk_half, bias in low power.
-     - Bias bench (power_lp_uw). The power bench is not built yet.
+     - Bias bench (power_lp_uw) and power bench (standby 1349, 897 and
+       2108 uW at tt, ss and ff). The comparators have no enable yet
+       (listed).
    * - R14
      - A fixed varactor step scales with f squared.
      - minor

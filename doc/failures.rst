@@ -519,3 +519,39 @@ Oscillator drift over 25 ppm/C (open)
    The model bench measures -37 ppm/C at ss near 105 C and +39 ppm/C at ff
    near -40 C, with an ideal bias current as well, so the tank itself drifts.
    A 10 C drift at ss is then about the lock range.
+
+Offset and power
+----------------
+
+Offset aiming run too short at ss
+   The offset bench's aiming run ended inside the window, which comes
+   0.47 ns after its clock edge at ss. It now lasts 0.6 ns after the edge.
+
+Whole-IP operating point in the power bench
+   The bias core's npn devices hit a NaN in the temperature limiter.
+   Nodesets from the bias alone worked at tt and ff but not at ss, and
+   nodesets on every node failed at ss and ff. Every power run now powers
+   the IP up from 0 V with uic and the supplies ramped.
+
+Tank ring died before the oscillator ran
+   A tank rung by .ic at the exit from standby died before the bias left its
+   low-power mode, and the oscillator started 8 to 20 ns later from the
+   simulator's own imbalance. Power is averaged only once the amplitude has
+   settled, and the oscillator is left out of the restart time.
+
+Oscillator start stopped the run
+   With steps of up to 1 ns after the exit, the oscillator's start stopped
+   the run on a time step too small in an npn. The reference is sampled
+   every 8 ps, with a retry at 4 ps (needed at ff).
+
+Residue balances late (open)
+   With nominal devices the residue balances 2.3 to 2.5 ps late at every
+   corner and at both ends of beta. Mismatch of the sharing window's width
+   (40 to 58 ps, 4.5 ps rms) moves the balance by 0.175 ps a ps of width,
+   and the worst of 20 samples is 3.86 ps against 3 ps. A width that does
+   not hang on the difference of two small gate delays would mend it.
+
+Comparators without an enable (open)
+   In standby the polarity comparator rests in its reset phase with its
+   tail current flowing (0.78 mA), and the residue comparator's preamplifier
+   stays on, so standby is 1.35 mW at tt against the plan's 0.5 mW.
