@@ -1,4 +1,6 @@
 import importlib.util
+import json
+import resource
 import sys
 import time
 from pathlib import Path
@@ -11,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
 
 from lacetank import measure, spice  # noqa: E402
-from model import noise, oscillator, tracking  # noqa: E402
+from model import locking, noise, oscillator, tracking  # noqa: E402
 
 
 def bench_module(name):
@@ -89,6 +91,35 @@ OFFSETS = np.geomspace(1e3, 1.2e8, 2000)
 RUN_LENGTH = 4
 
 
+# Standby exit. The bias sleeps in its low-power mode for SLEEP_STOP, as in
+# the bias bench, and the wake run starts from that state. The squarer, the
+# bias and the oscillator are all released at WAKE_AT.
+SLEEP_AT = 5e-9
+SLEEP_STEP = 1e-9
+SLEEP_STOP = 1e-6
+WAKE_AT = 1e-9
+WAKE_STEP = 10e-12
+# a stop on the step grid once ended the run with too small a timestep
+WAKE_STOP = 69.995e-9
+LEVEL_SPAN = 2e-9
+LEVEL_BEFORE = 10e-9
+WAKE_SEED = 5
+NOISE_STEP = 25e-12
+NOISE_FOR = 20e-9
+VB_WITHIN = 1e-3
+AMPLITUDE_WITHIN = 0.02
+EDGE_WITHIN = 2e-12
+PEAKS_KEPT = 8
+
+# relock from standby, the logic closed around the locking map
+RTL = ROOT / "rtl"
+LOGIC_SOURCES = [RTL / name for name in ("synchroniser.sv", "band_counter.sv", "reference_watchdog.sv",
+                                         "tracking_loop.sv", "lacetank_logic.sv")]
+RELOCK_HARNESS = RTL / "bench" / "lacetank_relock_harness.sv"
+RELOCK_PHASES = 8
+RELOCK_SEED = 7
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -106,7 +137,7 @@ def start_lines(code, vcc):
             f".ic v(xvco.xq1.t)={pair:.3f} v(xvco.xq2.t)={pair:.3f} v(xvco.xq4.t)={tail:.3f}\n")
 
 
-def oscillator_lines(code, fine, bias_last=False):
+def oscillator_lines(code, fine, bias_last=False, osc_drive="{vdd}", lp_drive="0"):
     coarse = "\n".join(f"vc{k} c{k}_drive 0 {{{'vdd' if code >> k & 1 else 0}}}\n"
                        f"rc{k} c{k}_drive c{k} 250" for k in range(7))
     units = "\n".join(f"vf{k} f{k}_drive 0 {{{'vdd' if k < fine else 0}}}\n"
@@ -117,7 +148,7 @@ vvcc vcc 0 {{vcc}}
 vvdd vdd 0 {{vdd}}
 
 * control bits from logic outputs
-vosc osc_drive 0 {{vdd}}
+vosc osc_drive 0 {osc_drive}
 rosc osc_drive en_osc 1k
 vfd fd 0 0
 {coarse}
@@ -125,7 +156,7 @@ vfd fd 0 0
 
 xcoil tank_p tank_n vcc coil
 {cell.VCO}
-{"" if bias_last else BIAS}* charge-sharing cell with sharing off and the preset on, polarity comparator on its taps
+{"" if bias_last else bias_lines(lp_drive)}* charge-sharing cell with sharing off and the preset on, polarity comparator on its taps
 vwin win_drive 0 0
 rwin win_drive win 1k
 vpre pre_drive 0 {{vdd}}
@@ -151,7 +182,7 @@ xwres_n res_n 0 cparasitic c=5f
 xwvb vb 0 cparasitic c=20f
 xwvt vt 0 cparasitic c=20f
 xwib_vco ib_vco 0 cparasitic c=20f
-{BIAS if bias_last else ""}"""
+{bias_lines(lp_drive) if bias_last else ""}"""
 
 
 OSCILLATOR_CELLS = ["coil", "vco", "bias", "share", "polarity"]
@@ -160,11 +191,13 @@ OSCILLATOR_CELLS = ["coil", "vco", "bias", "share", "polarity"]
 # devices, depending on the netlist's order alone, and KLU, the cell
 # bench's way out, breaks .noise. A noise deck whose operating point fails is
 # run once more with the bias cell last.
-BIAS = """* bias cell, with the receivers of ib_div and ib_buf as resistors
+def bias_lines(lp_drive="0"):
+    """The bias cell, with the receivers of ib_div and ib_buf as resistors."""
+    return f"""* bias cell, with the receivers of ib_div and ib_buf as resistors
 xbias en_bias lp vb vt ib_vco ib_div ib_buf vcc vdd 0 bias
-ven_bias en_bias_drive 0 {vdd}
+ven_bias en_bias_drive 0 {{vdd}}
 ren_bias en_bias_drive en_bias 1k
-vlp lp_drive 0 0
+vlp lp_drive 0 {lp_drive}
 rlp lp_drive lp 1k
 rib_div ib_div 0 8k
 rib_buf ib_buf 0 8k
@@ -514,6 +547,236 @@ def worst_beta(results):
     return max(results, key=lambda beta: results[beta]["total"])
 
 
+# standby exit
+
+def logic_edge(vdd, at, rising=True):
+    """A logic level stepping at a given time with a 20 ps edge."""
+    before, after = (0, vdd) if rising else (vdd, 0)
+    return f"pwl(0 {before} {at:.4e} {before} {at + 20e-12:.4e} {after})"
+
+
+def noise_current(name, node, density, seed):
+    """White noise current of a given density (A^2/Hz) into node, as a PWL from a fixed seed.
+
+    The noise stops NOISE_FOR after the wake, once it has started the
+    oscillator, because every PWL point is a breakpoint that shortens the step.
+    """
+    generator = np.random.default_rng(seed)
+    times = np.arange(0.0, WAKE_AT + NOISE_FOR, NOISE_STEP)
+    values = generator.normal(0.0, np.sqrt(density / (2 * NOISE_STEP)), len(times))
+    values[-1] = 0.0
+    points = " ".join(f"{t * 1e12:.0f}p {v:.4e}" for t, v in zip(times, values))
+    return f"i{name} 0 {node} pwl({points})\n"
+
+
+def wake_deck(title, stage, vdd, bias_last, guess="", density=0.0):
+    """Squarer, bias and oscillator going into standby (sleep) or leaving it (wake)."""
+    if stage == "sleep":
+        osc, lp, squarer = "0", logic_edge(vdd, SLEEP_AT), "0"
+        analysis = f".save all\n.tran {SLEEP_STEP:.1e} {SLEEP_STOP:.1e} 0 {SLEEP_STEP:.1e}"
+    else:
+        osc, lp = logic_edge(vdd, WAKE_AT), logic_edge(vdd, WAKE_AT, rising=False)
+        squarer = logic_edge(vdd, WAKE_AT)
+        analysis = (f".save v(tank_p) v(tank_n) v(vb) v(vt) v(clk) v(ref_source)\n"
+                    f".tran {WAKE_STEP:.1e} {WAKE_STOP:.4e} 0 {WAKE_STEP:.1e}")
+    deck = spice.Deck(title, cells=OSCILLATOR_CELLS + ["refsq"])
+    deck.add(oscillator_lines(OSCILLATOR_CODE, FINE, bias_last, osc_drive=osc, lp_drive=lp))
+    noise_lines = ""
+    if density:
+        # the tank's own noise starts the oscillator
+        noise_lines = (noise_current("noise_p", "tank_p", density, WAKE_SEED)
+                       + noise_current("noise_n", "tank_n", density, WAKE_SEED + 1))
+    deck.add(f"""
+* reference squarer from a 50 ohm source, its enable from a logic output
+vref ref_source 0 sin(0 {refsq.source_amplitude(REFERENCE_DBM):.5f} {FREF:.6e} 0 0 0)
+rref ref_source ref_in 50
+vsquarer squarer_drive 0 {squarer}
+xrsquarer squarer_drive en_squarer 0 rppd w=0.5u l=4u
+xrefsq ref_in en_squarer clk vdd 0 refsq
+
+* pulse generator and deserialiser inputs on clk
+xwclk clk 0 cparasitic c=20f
+xlclk_p clk_load clk vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xlclk_n clk_load clk 0 0 sg13_lv_nmos w=5u l=0.13u
+xwclk_load clk_load 0 cparasitic c=5f
+{noise_lines}{guess}
+.options method=trap
+{analysis}
+""")
+    return deck
+
+
+def final_state(raw):
+    """Every node voltage at the end of a run, as nodesets for the next."""
+    names = sorted(name for name in raw if name.startswith("v(") and "#" not in name)
+    if not any(name.startswith("v(xbias.") for name in names):
+        raise BenchError("the sleep run holds no node of the bias cell")
+    return "\n".join(f".nodeset {name}={float(np.real(raw[name])[-1]):.6g}" for name in names)
+
+
+def settled_at(t, values, target, tolerance, start):
+    """First time from start after which values stay within tolerance of target."""
+    t, values = np.asarray(t, dtype=float), np.asarray(values, dtype=float)
+    keep = t >= start
+    if not np.any(keep):
+        raise BenchError(f"no sample after {start * 1e9:.2f} ns")
+    t, values = t[keep], values[keep]
+    if not np.all(np.isfinite(values)):
+        raise BenchError("a settling trace holds NaN")
+    outside = np.flatnonzero(np.abs(values - target) > tolerance)
+    if len(outside) == 0:
+        return float(t[0])
+    if outside[-1] == len(t) - 1:
+        raise BenchError(f"still {values[-1] - target:+.4g} from {target:.4g} at the end of the run")
+    return float(t[outside[-1] + 1])
+
+
+def final_level(t, values, tolerance):
+    """Mean over the last LEVEL_SPAN of a run, still within a quarter tolerance of LEVEL_BEFORE earlier.
+
+    The level is taken from the run itself, because the running oscillator
+    moves vb by about 1 mV from the operating point of a still tank.
+    """
+    t, values = np.asarray(t, dtype=float), np.asarray(values, dtype=float)
+    end = t[-1]
+    last = values[t >= end - LEVEL_SPAN]
+    earlier = values[(t >= end - LEVEL_BEFORE - LEVEL_SPAN) & (t <= end - LEVEL_BEFORE)]
+    if len(last) == 0 or len(earlier) == 0 or t[0] > end - LEVEL_BEFORE - LEVEL_SPAN:
+        raise BenchError(f"the run is shorter than {(LEVEL_BEFORE + LEVEL_SPAN) * 1e9:.0f} ns")
+    if not (np.all(np.isfinite(last)) and np.all(np.isfinite(earlier))):
+        raise BenchError("a level trace holds NaN")
+    final, before = float(np.mean(last)), float(np.mean(earlier))
+    if abs(final - before) > tolerance / 4:
+        raise BenchError(f"the level still moves {(final - before) * 1e3:+.2f} mV over the last "
+                         f"{LEVEL_BEFORE * 1e9:.0f} ns")
+    return final
+
+
+def peaks(t, values, start):
+    """Times and heights of the positive peaks after start, each from a parabola through three samples."""
+    t, values = np.asarray(t, dtype=float), np.asarray(values, dtype=float)
+    inner = np.arange(1, len(values) - 1)
+    top = inner[(values[inner] > values[inner - 1]) & (values[inner] >= values[inner + 1])
+                & (values[inner] > 0) & (t[inner] >= start)]
+    times, heights = [], []
+    for k in top:
+        left, middle, right = values[k - 1], values[k], values[k + 1]
+        curve = left - 2 * middle + right
+        shift = 0.5 * (left - right) / curve if curve < 0 else 0.0
+        step = 0.5 * (t[k + 1] - t[k - 1])
+        times.append(t[k] + shift * step)
+        heights.append(middle - 0.25 * (left - right) * shift)
+    return np.array(times), np.array(heights)
+
+
+def amplitude_settled(t, difference, start, within=AMPLITUDE_WITHIN, least=0.05):
+    """Time from which the peaks of a started oscillation stay within a share of their final height."""
+    times, heights = peaks(t, difference, start)
+    if len(heights) < 2 * PEAKS_KEPT:
+        raise BenchError(f"only {len(heights)} peaks after {start * 1e9:.2f} ns")
+    final = float(np.mean(heights[-PEAKS_KEPT:]))
+    if final < least:
+        raise BenchError(f"the oscillator did not start ({final * 1e3:.1f} mV peaks)")
+    moved = final - float(np.mean(heights[-2 * PEAKS_KEPT:-PEAKS_KEPT]))
+    if abs(moved) > within * final / 4:
+        raise BenchError(f"the amplitude still moves {moved * 1e3:+.1f} mV from one {PEAKS_KEPT} peaks to the next")
+    outside = np.flatnonzero(np.abs(heights - final) > within * final)
+    return float(times[0] if len(outside) == 0 else times[outside[-1] + 1]), final
+
+
+def edges_settled(t, clk, source, start, vdd, within=EDGE_WITHIN):
+    """Time from which every rising clk edge lies within a tolerance of its final delay after the source."""
+    rises = measure.crossings(t, clk, vdd / 2, "rising")
+    rises = rises[rises >= start]
+    crossings = measure.crossings(t, source, 0.0, "rising")
+    rises = rises[rises > crossings[0]] if len(crossings) else rises[:0]
+    if len(rises) < 4:
+        raise BenchError(f"only {len(rises)} clk edges after {start * 1e9:.2f} ns")
+    delays = np.array([edge - crossings[crossings < edge][-1] for edge in rises])
+    final = float(np.mean(delays[-3:]))
+    if np.ptp(delays[-3:]) > within:
+        raise BenchError(f"the last clk edges still move {np.ptp(delays[-3:]) * 1e12:.1f} ps")
+    outside = np.flatnonzero(np.abs(delays - final) > within)
+    return float(rises[0] if len(outside) == 0 else rises[outside[-1] + 1])
+
+
+def standby_exit(cpu, folder, density):
+    """Squarer, bias and oscillator released together after a sleep, each one's time to settle."""
+    vdd = spice.param("vdd")
+    asleep = noise_run(cpu, lambda bias_last: wake_deck(
+        "lace-tank squarer, bias and oscillator into standby", "sleep", vdd, bias_last), "sleep", folder)
+    guess = final_state(asleep)
+    raw = noise_run(cpu, lambda bias_last: wake_deck(
+        "lace-tank squarer, bias and oscillator out of standby", "wake", vdd, bias_last, guess, density),
+        "wake", folder)
+    t = np.asarray(raw["time"])
+    amplitude, peak = amplitude_settled(t, raw["v(tank_p)"] - raw["v(tank_n)"], WAKE_AT)
+    levels = {name: final_level(t, raw[f"v({name})"], VB_WITHIN) for name in ("vb", "vt")}
+    times = dict(squarer=edges_settled(t, raw["v(clk)"], raw["v(ref_source)"], WAKE_AT, vdd),
+                 vb=settled_at(t, raw["v(vb)"], levels["vb"], VB_WITHIN, WAKE_AT),
+                 vt=settled_at(t, raw["v(vt)"], levels["vt"], VB_WITHIN, WAKE_AT),
+                 oscillator=amplitude)
+    log("standby exit: " + ", ".join(f"{name} {(at - WAKE_AT) * 1e9:.1f} ns" for name, at in times.items())
+        + f", {peak:.3f} V peaks")
+    return {name: at - WAKE_AT for name, at in times.items()}
+
+
+# relock
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def relock_run(folder, settings):
+    """Relocks of the logic around the locking map, one record each, and the simulator's CPU seconds."""
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(folder).resolve()
+    results = folder / "relock_results.jsonl"
+    if results.exists():
+        results.unlink()
+    before = child_cpu_seconds()
+    runner = get_runner("icarus")
+    build = folder / "relock_cocotb"
+    runner.build(sources=LOGIC_SOURCES + [RELOCK_HARNESS], hdl_toplevel="lacetank_relock_harness",
+                 build_dir=build, always=True, build_args=["-g2012"], log_file=folder / "relock_build.log")
+    # the runner passes its own sys.path to the simulator's Python
+    for path in (str(ROOT), str(RTL / "bench")):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    runner.test(test_module="relock_cases", hdl_toplevel="lacetank_relock_harness", build_dir=build,
+                test_dir=folder, results_xml=str(folder / "relock_cases.xml"), seed=RELOCK_SEED,
+                extra_env={"LACETANK_RELOCK": json.dumps(dict(settings, results=str(results)))},
+                log_file=folder / "relock_cocotb.log")
+    records = relock_records(results, len(settings["cases"]) * 2 * settings["phases"])
+    return records, child_cpu_seconds() - before
+
+
+def relock_records(path, expected):
+    """The relock records of a run, which must all be there and all have settled."""
+    if not Path(path).exists():
+        raise BenchError(f"{path} was not written")
+    try:
+        records = [json.loads(line) for line in Path(path).read_text().splitlines() if line.strip()]
+    except json.JSONDecodeError as error:
+        raise BenchError(f"{path} is garbled: {error}") from error
+    if len(records) != expected:
+        raise BenchError(f"{len(records)} relocks recorded, not {expected}")
+    for entry in records:
+        if entry.get("relock_ns") is None:
+            raise BenchError(f"no relock at beta {entry.get('beta')}, drift {entry.get('direction')}, "
+                             f"phase {entry.get('phase')}: {entry.get('reason', 'no reason given')}")
+    return records
+
+
+def worst_relock(records):
+    """The record with the longest relock."""
+    if not records:
+        raise BenchError("no relock to judge")
+    return max(records, key=lambda entry: entry["relock_ns"])
+
+
 def main():
     started = time.process_time()
     vdd = spice.param("vdd")
@@ -560,7 +823,32 @@ def main():
     dither = max(tracking.deterministic_jitter(tracking.Tracking(beta, N, TREF, tuned["unit"], RUN_LENGTH),
                                                balances)[0] for beta in betas.values())
 
+    # standby exit on transistors, then relock of the logic around the locking map
+    wake = standby_exit(cpu, folder, float(np.mean(sources.white)))
+    wake_ns = max(wake.values()) * 1e9
+    # The plant takes the tank's own jitter over one reference period. The
+    # reference's jitter moves the window, not the tank, and is counted in the
+    # jitter figures alone.
+    settings = dict(reference_hz=FREF, unit_ppm=tuned["unit"] * 1e6,
+                    drift_ppm_per_c=tuned["drift"] * 1e6 / DRIFT, drift_c=DRIFT,
+                    jitter_s=float(np.sqrt(N)) * jitter, wake_ns=wake_ns, squarer_ns=wake["squarer"] * 1e9,
+                    phases=RELOCK_PHASES, seed=RELOCK_SEED,
+                    cases=[[betas[code], lags[code] * 1e6] for code in CODES])
+    records, seconds = relock_run(folder, settings)
+    cpu.seconds += seconds
+    slowest = worst_relock(records)
+    log(f"slowest relock at beta {slowest['beta']:.4f}, drift {DRIFT * slowest['direction']:+g} C, "
+        f"start phase {slowest['phase']:.3f}, lock declared after {slowest['lock_ns']:.0f} ns")
+
     figures = {
+        "relock_ns": slowest["relock_ns"],
+        "relock_lock_ns": max(entry["lock_ns"] for entry in records),
+        "relocks": len(records),
+        "wake_ns": wake_ns,
+        "wake_squarer_ns": wake["squarer"] * 1e9,
+        "wake_vb_ns": wake["vb"] * 1e9,
+        "wake_vt_ns": wake["vt"] * 1e9,
+        "wake_oscillator_ns": wake["oscillator"] * 1e9,
         "jitter_fs": results[worst]["total"] * 1e15,
         "jitter_reference_fs": results[worst]["reference"] * 1e15,
         "jitter_path_fs": results[worst]["path"] * 1e15,

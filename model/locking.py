@@ -129,3 +129,26 @@ class LockingPlant:
         cycles = RATIO + self.phase - start
         self.phase %= 1.0
         return residue, polarity, cycles
+
+
+def settle_time(times, errors, start, tolerance=2e-12):
+    """Time from start to the first event after which every error stays within tolerance.
+
+    An event whose error is None had no valid tank, so it counts as outside.
+    The last event must be within tolerance, since otherwise the error never
+    settled over the events given.
+    """
+    if len(times) != len(errors):
+        raise LockingError("every event needs a time and an error")
+    if any(not math.isfinite(time) for time in times):
+        raise LockingError("an event time is not finite")
+    later = [(time, error) for time, error in zip(times, errors) if time >= start]
+    if not later:
+        raise LockingError("no event after the start")
+    outside = [n for n, (_, error) in enumerate(later)
+               if error is None or not math.isfinite(error) or abs(error) > tolerance]
+    if not outside:
+        return later[0][0] - start
+    if outside[-1] == len(later) - 1:
+        raise LockingError(f"the error is still beyond {tolerance * 1e12:g} ps at the last event")
+    return later[outside[-1] + 1][0] - start
