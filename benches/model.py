@@ -632,24 +632,34 @@ def settled_at(t, values, target, tolerance, start):
 
 
 def final_level(t, values, tolerance):
-    """Mean over the last LEVEL_SPAN of a run, still within a quarter tolerance of LEVEL_BEFORE earlier.
+    """Level that a run's tail settles to, from the means over LEVEL_SPAN at three instants LEVEL_BEFORE apart.
 
     The level is taken from the run itself, because the running oscillator
-    moves vb by about 1 mV from the operating point of a still tank.
+    moves vb by about 1 mV from the operating point of a still tank. A tail
+    still moving is taken as a geometric decay, which must be one and must
+    leave less than half the tolerance to go.
     """
     t, values = np.asarray(t, dtype=float), np.asarray(values, dtype=float)
     end = t[-1]
-    last = values[t >= end - LEVEL_SPAN]
-    earlier = values[(t >= end - LEVEL_BEFORE - LEVEL_SPAN) & (t <= end - LEVEL_BEFORE)]
-    if len(last) == 0 or len(earlier) == 0 or t[0] > end - LEVEL_BEFORE - LEVEL_SPAN:
-        raise BenchError(f"the run is shorter than {(LEVEL_BEFORE + LEVEL_SPAN) * 1e9:.0f} ns")
-    if not (np.all(np.isfinite(last)) and np.all(np.isfinite(earlier))):
-        raise BenchError("a level trace holds NaN")
-    final, before = float(np.mean(last)), float(np.mean(earlier))
-    if abs(final - before) > tolerance / 4:
-        raise BenchError(f"the level still moves {(final - before) * 1e3:+.2f} mV over the last "
-                         f"{LEVEL_BEFORE * 1e9:.0f} ns")
-    return final
+    if t[0] > end - 2 * LEVEL_BEFORE - LEVEL_SPAN:
+        raise BenchError(f"the run is shorter than {(2 * LEVEL_BEFORE + LEVEL_SPAN) * 1e9:.0f} ns")
+    means = []
+    for back in (2 * LEVEL_BEFORE, LEVEL_BEFORE, 0.0):
+        span = values[(t >= end - back - LEVEL_SPAN) & (t <= end - back)]
+        if len(span) == 0 or not np.all(np.isfinite(span)):
+            raise BenchError("a level trace is empty or holds NaN")
+        means.append(float(np.mean(span)))
+    first, second = np.diff(means)
+    if abs(second) < tolerance / 20:
+        return means[-1]
+    ratio = second / first if first else np.inf
+    if not 0 < ratio < 0.9:
+        raise BenchError(f"the level moves {first * 1e3:+.2f} mV and then {second * 1e3:+.2f} mV, "
+                         f"not a settling tail")
+    remaining = second * ratio / (1 - ratio)
+    if abs(remaining) > tolerance / 2:
+        raise BenchError(f"the level has {remaining * 1e3:+.2f} mV still to go at the end of the run")
+    return means[-1] + remaining
 
 
 def peaks(t, values, start):

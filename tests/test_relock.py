@@ -167,10 +167,21 @@ def test_final_level_of_a_settled_and_a_moving_trace():
     settled = 0.349 + 0.05 * np.exp(-t / 5e-9)
     assert bench.final_level(t, settled, 1e-3) == pytest.approx(0.349, abs=1e-6)
     assert bench.final_level(t, 0.7 - settled, 1e-3) == pytest.approx(0.351, abs=1e-6)
+    # a tail 0.3 mV from its level at the end, as vb at ss
+    tail = 0.348 + 0.05 * np.exp(-t / 12e-9)
+    assert bench.final_level(t, tail, 1e-3) == pytest.approx(0.348, abs=2e-5)
+    assert bench.final_level(t, 0.7 - tail, 1e-3) == pytest.approx(0.352, abs=2e-5)
+
+
+def test_final_level_refuses_a_slow_short_or_broken_trace():
+    t = np.linspace(0, 70e-9, 7001)
     with pytest.raises(bench.BenchError):
         bench.final_level(t, 0.349 + 0.05 * np.exp(-t / 40e-9), 1e-3)
     with pytest.raises(bench.BenchError):
-        bench.final_level(t[-500:], settled[-500:], 1e-3)
+        bench.final_level(t, 0.349 + 1e-3 * t / 70e-9, 1e-3)
+    settled = 0.349 + 0.05 * np.exp(-t / 5e-9)
+    with pytest.raises(bench.BenchError):
+        bench.final_level(t[-1500:], settled[-1500:], 1e-3)
     broken = settled.copy()
     broken[-3] = np.nan
     with pytest.raises(bench.BenchError):
