@@ -116,7 +116,7 @@ RTL = ROOT / "rtl"
 LOGIC_SOURCES = [RTL / name for name in ("synchroniser.sv", "band_counter.sv", "reference_watchdog.sv",
                                          "tracking_loop.sv", "lacetank_logic.sv")]
 RELOCK_HARNESS = RTL / "bench" / "lacetank_relock_harness.sv"
-RELOCK_PHASES = 8
+RELOCK_PHASES = 16
 RELOCK_SEED = 7
 
 

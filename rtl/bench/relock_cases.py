@@ -23,15 +23,16 @@ FRACTION = 0.3
 BAND_STEP_UNITS = 40
 TOLERANCE = 2e-12
 
-BAND, ACQUIRE, TRACK, SLEEP = 2, 5, 6, 8
+BAND, SLEEP = 2, 8
 CONTROL, BAND_STEP, COUNT_WINDOW = 0, 6, 7
 
-# band search at 2^10 and fine search at 2^12 cycles
-SHORT_WINDOWS = (12 << 4) | 10
+# band search at 2^11 and fine search at 2^13 cycles, as the plan sets them,
+# since a relock that fails goes through band search again
+PLAN_WINDOWS = (13 << 4) | 11
 
-# clk_half cycles allowed for lock after waking, and held after it so that
-# the error is seen to stay within the tolerance
-LOCK_LIMIT = 1500
+# clk_half cycles allowed for lock after waking, band search included, and
+# held after it so that the error is seen to stay within the tolerance
+LOCK_LIMIT = 150000
 HOLD = 150
 
 
@@ -185,11 +186,11 @@ async def relock_from_standby(dut, index):
     cocotb.start_soon(loop.run())
     await loop.cycles(4)
 
-    # cold start with the band step kept, and band and fine search at short windows
-    await write(dut, COUNT_WINDOW, SHORT_WINDOWS)
+    # cold start with the band step kept
+    await write(dut, COUNT_WINDOW, PLAN_WINDOWS)
     await write(dut, BAND_STEP, BAND_STEP_UNITS)
     await write(dut, CONTROL, 0x11)
-    locked = await loop.until(lambda loop: loop.lock == 1, 90000)
+    locked = await loop.until(lambda loop: loop.lock == 1, LOCK_LIMIT)
     assert locked, f"no first lock, states {loop.states}"
     lost = await loop.until(lambda loop: loop.lock == 0, 200)
     assert not lost, "first lock lost"
@@ -206,10 +207,11 @@ async def relock_from_standby(dut, index):
         loop.states = []
         exit_ns = get_sim_time("ns")
         dut.standby.value = 0
-        relocked = await loop.until(lambda loop: loop.lock == 1 or loop.state == BAND, LOCK_LIMIT)
+        relocked = await loop.until(lambda loop: loop.lock == 1, LOCK_LIMIT)
         lock_ns = get_sim_time("ns") - exit_ns
         entry = dict(beta=beta, lag_ppm=lag, direction=direction, phase=phase, lock_ns=lock_ns,
-                     relock_ns=None, states=loop.states[:], code=int(dut.units.value))
+                     relock_ns=None, band_search=BAND in loop.states, states=loop.states[:],
+                     code=int(dut.units.value))
         if relocked and loop.lock == 1:
             await loop.cycles(HOLD)
             entry["late"] = [(round(time * 1e9 - exit_ns, 1), None if error is None else round(error * 1e12, 2))
@@ -224,8 +226,4 @@ async def relock_from_standby(dut, index):
         record(entry)
         dut._log.info("relock %d: drift %+d, phase %.3f, lock after %.0f ns, within 2 ps after %s ns",
                       k, direction, phase, lock_ns, entry["relock_ns"])
-        if entry["relock_ns"] is None:
-            # the loop is started again from its codes, so the next phase begins from lock
-            locked = await loop.until(lambda loop: loop.lock == 1, 4 * LOCK_LIMIT)
-            assert locked, f"no lock after a failed relock, states {loop.states}"
-            await loop.cycles(HOLD)
+        assert entry["relock_ns"] is not None, f"relock {k} failed: {entry['reason']}"
