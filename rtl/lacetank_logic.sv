@@ -109,7 +109,7 @@ module lacetank_logic (
     logic [3:0] slow_sum;
     logic       detect;
     logic [7:0] lock_timer;
-    logic [9:0] loss_timer;
+    logic [10:0] loss_timer;
     logic [4:0] changes;
     logic [2:0] ups, downs;
     logic       started;
@@ -519,7 +519,9 @@ module lacetank_logic (
                             && !detect) begin
                             detect <= 1'b1;
                             lock_timer <= 8'd16 << window_exponent;
-                            loss_timer <= 10'd64 << window_exponent;
+                            // The loss window holds eight lock windows, so that a relock of
+                            // 12 unit steps after a 10 C drift is not sent back to band search.
+                            loss_timer <= 11'd128 << window_exponent;
                             changes <= '0;
                             ups <= '0;
                             downs <= '0;
@@ -535,7 +537,7 @@ module lacetank_logic (
                             lock_held <= 1'b1;
                             pol_latched <= pol[1];
                             band_searches <= '0;
-                        end else if (detect && loss_timer == 10'd1) begin
+                        end else if (detect && loss_timer == 11'd1) begin
                             detect <= 1'b0;
                             if (band_searches == 2'd2) begin
                                 state <= FAIL;
@@ -546,7 +548,7 @@ module lacetank_logic (
                                 timer <= '0;
                             end
                         end else if (detect)
-                            loss_timer <= loss_timer - 10'd1;
+                            loss_timer <= loss_timer - 11'd1;
 
                         if (at_end && !load_pending && (hop_up || hop_down)) begin
                             coarse_pending <= hop_up ? coarse + 7'd1 : coarse - 7'd1;
