@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
 
 from lacetank import measure, spice  # noqa: E402
-from model import locking, noise, oscillator, tracking  # noqa: E402
+from model import noise, oscillator, tracking  # noqa: E402
 
 
 def bench_module(name):
