@@ -4,10 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-# benches/model.py shares its name with the model package, so this folder
-# must not come first on the path.
 ROOT = Path(__file__).resolve().parent.parent
-sys.path = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
+sys.path.insert(0, str(ROOT))
 
 from model import noise, technique  # noqa: E402
 

@@ -508,8 +508,10 @@ Noise spectrum deleted
    block wrote. The spectrum is written under its own name.
 
 Bench script shadowed the model package
-   benches/model.py hid the model package wherever the benches folder came
-   first on the path. The benches and tests keep it behind the package.
+   The model bench's script, first named benches/model.py, hid the model
+   package wherever the benches folder came first on the path, and the
+   whole test suite failed to collect the locking map's tests. The script is
+   now benches/model_bench.py.
 
 Flicker clipped at zero
    Flicker was taken from two points and clipped at zero. It is now a fit of

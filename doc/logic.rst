@@ -77,7 +77,7 @@ steps after a follow of F. Lock is declared only on a lock window with no
 polarity change and with the unit steps cancelling (up and down steps within
 register 5's bound), and the polarity is latched then. In tracking, a window
 with more polarity changes than register 5 allows is a loss of lock, which
-returns the loop to acquisition. If lock has not come within four lock
+returns the loop to acquisition. If lock has not come within eight lock
 windows of the first unit step, band search runs again, and a second band
 search without lock sets cal_fail. Band search also sets cal_fail when code 0
 or 127 is still off by more than 1/512 of the window, and fine search when

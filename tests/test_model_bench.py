@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 
-spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model_bench.py")
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 

@@ -4,9 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-# benches/model.py would shadow the model package
 ROOT = Path(__file__).resolve().parent.parent
-sys.path = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
+sys.path.insert(0, str(ROOT))
 
 from model import noise  # noqa: E402
 from model.noise import ModelError  # noqa: E402

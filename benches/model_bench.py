@@ -7,10 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-# This script shares its name with the model package, so its own folder must
-# not come first on the path, and the other benches are loaded by file.
 ROOT = Path(__file__).resolve().parent.parent
-sys.path = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
+sys.path.insert(0, str(ROOT))
 
 from lacetank import measure, spice  # noqa: E402
 from model import noise, oscillator, tracking  # noqa: E402
