@@ -41,6 +41,10 @@ RESIDUAL_LIMIT_PPM = 50.0
 # which the loop's presets start from.
 ABSOLUTE = {"highest": (0, 0, False), "lowest": (127, FINE_UNITS, True), "middle": (64, 32, False)}
 
+# drift taken 10 C toward the nearer end of the temperature range
+DRIFT_SPAN = 10.0
+HOT_LIMIT = 105.0
+
 # The fine range must hold 3/4 of a coarse step less a 10 C drift.
 DRIFT_PPM = 250.0
 USABLE_RANGE = 0.75
@@ -91,7 +95,7 @@ def step_source(times):
     return f"pwl({' '.join(points)})"
 
 
-def tuning_deck(code, units, dither, fine_steps, stop, step, saves):
+def tuning_deck(code, units, dither, fine_steps, stop, step, saves, extra=""):
     """Oscillator at one coarse code with its real loads, the fine code stepped as given."""
     deck = spice.Deck(f"lace-tank oscillator at coarse code {code}", cells=CELLS)
     coarse = "\n".join(f"vc{k} c{k}_drive 0 {{{'vdd' if code >> k & 1 else 0}}}\n"
@@ -150,6 +154,7 @@ cbufn clk_n 0 150f
 xwp tank_p 0 cparasitic c=20f
 xwn tank_n 0 cparasitic c=20f
 
+{extra}
 .ic v(tank_p)={vcc + offset:.4f} v(tank_n)={vcc - offset:.4f}
 .ic v(xvco.xq1.t)={pair:.3f} v(xvco.xq2.t)={pair:.3f} v(xvco.xq4.t)={tail:.3f}
 .options method=trap
@@ -185,6 +190,11 @@ def window(raw, bounds):
         tail_current=mean(TAIL),
         ib=sum(mean(name) for name in REFERENCE),
     )
+
+
+def drift_temperature(temperature):
+    """The temperature 10 C away, upward unless that leaves the range."""
+    return temperature + DRIFT_SPAN if temperature + DRIFT_SPAN <= HOT_LIMIT else temperature - DRIFT_SPAN
 
 
 # bit-weight fit of the coarse bank
@@ -283,16 +293,18 @@ def main():
     def log(text):
         print(f"# {text}", file=sys.stderr, flush=True)
 
-    def simulate(name, code, units, dither, fine_steps, spans, steps_per_cycle):
+    def simulate(name, code, units, dither, fine_steps, spans, steps_per_cycle, extra="", corner_figures=True):
         nonlocal cpu, lv_worst
         stop = max(bounds[1] for bounds in spans.values())
-        deck = tuning_deck(code, units, dither, fine_steps, stop, 1 / (steps_per_cycle * 5e9), saves)
+        deck = tuning_deck(code, units, dither, fine_steps, stop, 1 / (steps_per_cycle * 5e9), saves,
+                           extra=extra)
         raw = spice.run(deck, name, folder=folder)
         cpu += raw.cpu_seconds
         worst = measure.lv_max(raw, devices)
         lv_worst = max(lv_worst, worst, key=lambda item: item[0])
         result = {key: window(raw, bounds) for key, bounds in spans.items()}
-        windows.extend(result.values())
+        if corner_figures:
+            windows.extend(result.values())
         log(f"{name}: " + ", ".join(f"{key} {item['frequency'] / 1e9:.5f} GHz"
                                     for key, item in result.items())
             + f", tail {min(item['tail_vce'] for item in result.values()):.3f} V, "
@@ -331,6 +343,15 @@ def main():
     absolute = {key: simulate(f"{key}_200", code, units, dither, [], {"held": FINE_0}, 200)["held"]
                 for key, (code, units, dither) in ABSOLUTE.items()}
 
+    # The drift run repeats the middle one at the other temperature with the
+    # same thermal start, and its figures stay out of the corner's own.
+    temperature = spice.temperature()
+    other = drift_temperature(temperature)
+    code, units, dither = ABSOLUTE["middle"]
+    moved = simulate(f"middle_200_at_{other:g}c", code, units, dither, [], {"held": FINE_0}, 200,
+                     extra=f".temp {other:g}", corner_figures=False)["held"]["frequency"]
+    drift = (moved / absolute["middle"]["frequency"] - 1) * DRIFT_SPAN / (other - temperature)
+
     tail_current = farthest([item["tail_current"] for item in windows], TAIL_INTENT)
     mirror = farthest([item["tail_current"] / item["ib"] for item in windows], MIRROR)
     ib = [item["ib"] for item in windows]
@@ -349,6 +370,7 @@ def main():
     print(f"tail_mirror_error_pct = {abs(mirror / MIRROR - 1) * 100:.1f}")
     print(f"ib_min_ua = {min(ib) * 1e6:.1f}")
     print(f"ib_max_ua = {max(ib) * 1e6:.1f}")
+    print(f"drift_ppm_per_10c = {drift * 1e6:.0f}")
     print(f"lv_max_v = {lv_worst[0]:.3f}")
     print(f"power_mw = {max(item['icc'] for item in windows) * vcc * 1e3:.2f}")
     print(f"power_vdd_mw = {max(item['idd'] for item in windows) * vdd * 1e3:.2f}")

@@ -204,3 +204,10 @@ def test_farthest_current_below(currents):
 def test_farthest_of_garbled_currents_fails(currents):
     with pytest.raises(MeasureError):
         tuning.farthest(currents, 2e-3)
+
+
+# drift temperature
+
+@pytest.mark.parametrize("temperature, other", [(27, 37), (-40, -30), (95, 105), (96, 86), (105, 95)])
+def test_drift_goes_toward_the_nearer_end(temperature, other):
+    assert tuning.drift_temperature(temperature) == other
