@@ -56,6 +56,50 @@ Off plates overshot on wake-up
    to 1.33 V on wake-up. The switch moved to the top of the divider, with a
    100 fF capacitor on its node.
 
+Oscillator tail in saturation
+   With the pair's bases at 0.72 vcc the emitters, which are the tail's
+   collector, sat at 0.29 to 0.42 V in oscillation with the tail's
+   base-collector junction forward biased. The bases now sit at 0.85 vcc,
+   and the tail keeps at least 0.49 V at ss and 0.41 V at the slow and cold
+   crossing.
+
+Larger emitter capacitor overstressed the coarse switches
+   A 1 pF emitter capacitor moved the tank by about 2800 ppm, raised the
+   amplitude and put 1.323 V on the coarse switches at ff. It stays at
+   0.5 pF.
+
+Ideal tail reference hid the bias cell's spread
+   The tuning bench fed ib from an ideal 100 uA. The bias cell gives 94.5 uA
+   at ss and 121 uA at ff, so the tail runs from 1.76 to 2.41 mA. The bench
+   now takes ib from the bias cell, and the spread is listed.
+
+Coarse step beyond the fine range at ss
+   The coarse margin was -248 ppm at ss, where the fine range is about 13%
+   smaller against the coarse step, and bit 0 was 0.11 unit light. The
+   coarse unit is now 3.9 fF with bits 0 and 1 trimmed, the fixed
+   capacitance 25 fF larger and the fine coupling 74 fF (margin 108 ppm at
+   ss).
+
+Wider fine varactors gave no more range
+   Varactors 5% and 9% wider gave 2.4% and then no further range, because
+   the bank's own capacitance shrinks the share that its coupling capacitors
+   pass to the tank. The coupling capacitors were raised instead.
+
+Coarse bank settles slowly (open)
+   An off coarse plate charges through a minimum hold inverter on a 0.74 V
+   level, about 1 uA, so after the oscillator's enable or a coarse step the
+   tank stays 2000 to 3400 ppm off for over 50 ns. Wider hold devices, a
+   pulsed boost divider and a transmission gate from the hold node were
+   tried, and none passes enough current at that level. A linear hold
+   network fast enough would cost three times the bank's loss, which its Q
+   rules out.
+
+Oscillator drift (open)
+   The tuning bench gives -21, -461 and +306 ppm over 10 C at tt, ss and ff.
+   With the pair held at the corner's temperature the rest of the oscillator
+   gives +287, -55 and +536 ppm, so the pair's own share is -230 to -400 ppm
+   and the two parts do not track over corners.
+
 Dividers
 --------
 
@@ -79,6 +123,12 @@ TSPC stages overstressed their devices
    sg13_lv devices. The divide-by-8 now uses dynamic transmission-gate
    stages, 1.284 V at tt. At ff it still reaches 1.348 V, which is listed as
    open.
+
+Divide-by-8 latch nodes over the rating at ff
+   Clocked keepers alone left latch nodes at 1.333 V at ff, because clkb
+   lagged clk by 32 to 36 ps and d lagged q by 22 ps. Each latch's clocks
+   and each stage's outputs now come from one slow and two fast inverters
+   behind rppd filters, so they cross together.
 
 Comparator and deserialiser
 ---------------------------
@@ -153,6 +203,32 @@ Deserialiser hold violation at ss
    Lanes clocked through NAND-gated clocks captured 62 ps after clk while data
    changed at 106 ps, and 4 of 8 words were wrong. The lanes are clocked
    directly from clk with an enable in their stacks.
+
+Deserialiser clock phases one inverter apart
+   The first static transmission-gate deserialiser kicked latch nodes to
+   1.394 V at ff, because ck lagged ckb by one inverter and each latch
+   floated between them. ck and ckb now come from one slow and two fast
+   inverters.
+
+Fast input edges into the deserialiser
+   The bench's input edges put 1.33 to 1.36 V on the first inverters. Every
+   input now passes a 12 kohm rppd.
+
+Idle lane captured new data
+   Reloading a lane from the master's keeper while half changed with the
+   master open gave 4 word errors. The lanes reload from the slave output.
+
+Comparator bench clocks faster than the pulse generator
+   The comparator bench's clock stand-ins gave 24 ps edges at ff against the
+   pulse generator's 46 ps, which overstated the device voltage and
+   understated the polarity instant. The bench now copies the pulse
+   generator's own clock paths, and the polarity instant moved to 36.0,
+   47.7 and 25.4 ps at tt, ss and ff. The read then lands past 65 ps at tt
+   and ss (listed).
+
+Residue comparator latch kicked past vdd
+   The reset devices xm11, xm12 and xm38 kicked the latch nodes to 1.354 V at
+   ff. They are now 0.3 um, and clkb's inverter sees rclk through 2 kohm.
 
 Bias, squarer and buffer
 ------------------------
@@ -557,3 +633,28 @@ Comparators without an enable (open)
    In standby the polarity comparator rests in its reset phase with its
    tail current flowing (0.78 mA), and the residue comparator's preamplifier
    stays on, so standby is 1.35 mW at tt against the plan's 0.5 mW.
+
+Relock slower than its budget (open)
+   Each relock unit step takes a follow of 1/beta and 8 residue bits, 16
+   reference cycles, against the 8 of the plan's budget. With the drift of
+   -37 ppm/C at ss a 10 C drift is 11 units, and relock takes 1817 ns at ss
+   and 1279 ns at ff against 1000 ns. Votes of 4 bits alone gave 1650 ns at
+   ss, and with a drift of 25 ppm/C as well 901 ns.
+
+Relock sent back to band search
+   At ss, 11 to 13 unit steps ran past a loss window of four lock windows,
+   and 9 of 64 relocks went back to band search. The loss window is now
+   eight lock windows.
+
+Wake-up noise points cost the run
+   A seeded noise current at the tank, with a point every 10 ps, forced a
+   1.6 ps median step. Its points are now 25 ps apart and stop 20 ns after
+   the exit.
+
+Whole logic in the loop bench (open)
+   With the whole logic driving the loop's codes and enables, the force
+   write was first lost in reset (the first clk_half edge comes near 10 ns
+   once the logic enables the squarer), and then the tank ran about
+   3000 ppm slow at the first window, because the coarse bank had not
+   settled 16 ns after the logic loaded it. The loop bench keeps the
+   tracking loop alone in d_cosim until the bank settles.
