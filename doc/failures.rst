@@ -634,6 +634,9 @@ Comparators without an enable (open)
    tail current flowing (0.78 mA), and the residue comparator's preamplifier
    stays on, so standby is 1.35 mW at tt against the plan's 0.5 mW.
 
+Relock and the whole logic
+--------------------------
+
 Relock slower than its budget (open)
    Each relock unit step takes a follow of 1/beta and 8 residue bits, 16
    reference cycles, against the 8 of the plan's budget. With the drift of
