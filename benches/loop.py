@@ -10,6 +10,7 @@ and has been held for 16 reference cycles.
 
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 import time
@@ -42,10 +43,10 @@ PROBE_ERRORS = (-15e-12, 0.0)
 RESET_RELEASE = 0.1e-9
 # Sharing is enabled while clk is low, as the logic does it, because win
 # follows clk and an enable in the high phase would open a stray window.
-SHARE_ON = 4.8e-9
+SHARE_ON = 3.2e-9
 # The logic samples load on a clk_half edge, and the first one comes near
-# 4 ns, so load is held to just before the first window.
-LOAD_RELEASE = 5.8e-9
+# 2.2 ns, so load is held to just before the first window near 5.1 ns.
+LOAD_RELEASE = 4.2e-9
 RUN_LENGTH = 4
 PROBE_WINDOWS = 8
 PROBE_SKIP = 1
@@ -58,12 +59,13 @@ REST_SPAN = 12e-12
 WINDOWS = int(os.environ.get("LACETANK_LOOP_WINDOWS", "36"))
 LAST = 16
 AMPLITUDE_DBM = 0.0
+SQUARER_CYCLES = 30
 WINDOW_NODE = "gate"
 
 # Starting guesses of the band search only: the coarse code nearest 32 fref
 # at mid-range, and the lag of the sharing window
-COARSE_START = {"tt": 52, "ss": 23, "ff": 85}
-LAG_START_PPM = {"tt": -300, "ss": 0, "ff": 0}
+COARSE_START = {"tt": 54, "ss": 23, "ff": 90}
+LAG_START_PPM = {"tt": -300, "ss": 0, "ff": -200}
 
 
 def oscillator_start():
@@ -143,35 +145,69 @@ def supplies(vdd, vcc):
 
 
 def reference(delay):
-    """Sine from 50 ohm, held at zero until the delay so every run starts alike."""
+    """Sine from 50 ohm, held at its crest until the delay so every run starts alike."""
     peak = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (AMPLITUDE_DBM / 10))
-    return (f"vref ref_src 0 sin(0 {peak:.4f} {FREF:.6e} {delay:.5e} 0 0)\n"
+    return (f"vref ref_src 0 sin(0 {peak:.4f} {FREF:.6e} {delay:.5e} 0 90)\n"
             "rref ref_src ref_in 50\n")
 
 
-def reference_start(blocks, vdd, vcc, delay, folder):
-    """Settled input node of the squarer, for a reference delayed by delay.
+def squarer_deck(blocks, vdd, vcc, delay, stop, start=""):
+    deck = LoopDeck("lace-tank squarer start", ["refsq"], blocks)
+    deck.add(supplies(vdd, vcc))
+    deck.add(reference(delay))
+    deck.add(level("en", 1, vdd))
+    deck.add("xrefsq ref_in en clk vdd 0 refsq\ncclk clk 0 45f\n")
+    deck.add(start)
+    deck.add(".save v(xrefsq.in) v(xrefsq.s1)")
+    deck.add(f".tran {STEP:.1e} {stop:.4e} 0 {STEP:.1e}")
+    return deck
 
-    The squarer's AC coupling settles with a time constant of about 40 ns,
-    which would move the first windows by tens of picoseconds a cycle. Its
-    input node is therefore started where ten reference cycles of the
-    squarer alone leave it, at a rising zero crossing of the reference.
+
+# squarer runs of this bench run, by their arguments, with their CPU seconds
+squarer_runs = {}
+
+
+def squarer_settled(blocks, vdd, vcc, folder):
+    """Input and first-stage nodes of the squarer after 30 reference cycles,
+    at the reference's crest."""
+    key = ("settled", blocks, vdd, vcc, folder)
+    if key not in squarer_runs:
+        stop = SQUARER_CYCLES * TREF
+        raw = spice.run(squarer_deck(blocks, vdd, vcc, 0.0, stop), "squarer", folder=folder)
+        values = tuple(float(np.interp(stop, raw["time"], raw[f"v(xrefsq.{node})"]))
+                       for node in ("in", "s1"))
+        squarer_runs[key] = (values, raw.cpu_seconds)
+    return squarer_runs[key][0]
+
+
+def squarer_state(blocks, vdd, vcc, folder, delay):
+    """Initial conditions that start the squarer settled once the delayed
+    reference leaves its crest.
+
+    The squarer's AC coupling settles with a time constant of 14 to 40 ns,
+    so an input node a millivolt off moves the first windows by a few
+    picoseconds a cycle. The settled nodes alone are not enough: while the
+    reference is held, the feedback resistor pulls the input node toward the
+    first stage's output by about 2 mV every 30 ps. A short run measures
+    that move, and the input node starts as far on the other side of its
+    settled value.
     """
     if "refsq" in blocks:
         return ""
-    cycles = 10
-    stop = cycles * TREF
-    deck = LoopDeck("lace-tank squarer settling", ["refsq"], blocks)
-    deck.add(supplies(vdd, vcc))
-    deck.add(reference(0.0))
-    deck.add(level("en", 1, vdd))
-    deck.add("xrefsq ref_in en clk vdd 0 refsq\ncclk clk 0 45f\n")
-    deck.add(".save v(xrefsq.in)")
-    deck.add(f".tran {STEP:.1e} {stop:.4e} 0 {STEP:.1e}")
-    raw = spice.run(deck, "squarer", folder=folder)
-    # the delayed reference holds at zero, as the settled one does at stop
-    value = float(np.interp(stop, raw["time"], raw["v(xrefsq.in)"]))
-    return f".ic v(xlt.xrefsq.in)={value:.5f}\n"
+    key = ("start", blocks, vdd, vcc, folder, delay)
+    if key not in squarer_runs:
+        settled_in, settled_s1 = squarer_settled(blocks, vdd, vcc, folder)
+
+        def start(prefix, value):
+            return (f".ic v({prefix}xrefsq.in)={value:.6f} "
+                    f"v({prefix}xrefsq.s1)={settled_s1:.6f}")
+
+        raw = spice.run(squarer_deck(blocks, vdd, vcc, delay, delay + 20e-12,
+                                     start("", settled_in)),
+                        "squarer_hold", folder=folder)
+        jump = float(np.interp(delay, raw["time"], raw["v(xrefsq.in)"])) - settled_in
+        squarer_runs[key] = (start("xlt.", settled_in - jump), raw.cpu_seconds)
+    return squarer_runs[key][0]
 
 
 def tank_crossings(raw, prefix, start, stop):
@@ -317,14 +353,30 @@ cdiv div 0 10f
     deck.add("".join(level(f"c{k}", (coarse >> k) & 1, vdd) for k in range(7)))
     deck.add(tracking_lines(preset, vdd, tracking))
     deck.add(start_lines("xlt.", coarse, vcc, blocks))
-    deck.add(reference_start(blocks, vdd, vcc, delay, folder))
-    # Without the shunt the operating point fails, at tt in the bias cell's
-    # npn devices and with KLU on nodes of the deserialiser and the pulse
-    # generator. The shunt stays until every node has a DC path.
-    deck.add(".options rshunt=1e12")
+    deck.add(squarer_state(tuple(blocks), vdd, vcc, folder, delay))
+    deck.add(divider_state(blocks))
     deck.add(f".save v(xlt.tank_p) v(xlt.tank_n) {' '.join(saves)}")
     deck.add(f".tran {STEP:.1e} {stop:.3e} 0 {STEP:.1e}")
     return deck
+
+
+def divider_state(blocks):
+    """Held nodes of a stopped dynamic divide-by-8, as initial conditions.
+
+    Each dynamic stage is a loop of three inverters closed through two
+    transmission gates, one of which is off while its clock stands still, so
+    the stopped divider has no DC state of its own and the operating point of
+    the whole IP fails on it. A static divider holds its state and gets none.
+    """
+    if "tspcdiv8" in blocks:
+        return ""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    text = Path(path).read_text() if path else (ROOT / "spice" / "tspcdiv8.sp").read_text()
+    if not re.search(r"^xt1n\s+d1\s+clkb\s+m1\s", text, re.I | re.M):
+        return ""
+    # clk low, so stage 1 holds s1, stage 2 m2 and stage 3 s3
+    held = dict(clk=0.0, s1=0.0, m2=0.0, s3=0.0)
+    return ".ic " + " ".join(f"v(xlt.xdiv8.{node})={value:g}" for node, value in held.items())
 
 
 LOCKED = 1  # the bench starts the tank late against a rising crossing
@@ -553,13 +605,21 @@ def main():
     # do not move the code under the fit, and beta is fitted over all of
     # them at once.
     resting = []
+    free_coarse = None
     for attempt in range(PROBE_ATTEMPTS):
         preset = float(round(preset))
-        free_run = first_window(blocks, vdd, vcc, coarse, preset, probe, folder, cpu,
-                                f"first{attempt}")
+        # the free-running tank before the first window is run again only in
+        # a new band, and a new fine code in the same band shifts it from the
+        # preset's load onward
+        if coarse != free_coarse:
+            free_run = first_window(blocks, vdd, vcc, coarse, preset, probe, folder, cpu,
+                                    f"first{attempt}")
+            free_coarse, free_preset, free_shift = coarse, preset, 0.0
+        else:
+            free_shift = (preset - free_preset) * unit_ppm * 1e-6 * (first - loaded[0])
         first = free_run[0]
         aim = PROBE_ERRORS[min(attempt, 1)]
-        delay = delay_for(*free_run, aim)
+        delay = delay_for(*free_run, aim, free_shift)
         stop = first + delay + (PROBE_WINDOWS - 0.6) * TREF
         raw = spice.run(loop_deck("lace-tank drift probe", blocks, vdd, vcc, coarse, preset,
                                   delay, stop, [probe, "v(half)", "v(xlt.vb)", "v(xlt.vt)",
@@ -614,7 +674,7 @@ def main():
     log(f"preset {preset:.4f} -> {corrected:.4f}")
 
     # the new preset, from its load to the first window, moves the crossing
-    crossing_shift = (corrected - preset) * unit_ppm * 1e-6 * (first - loaded[0])
+    crossing_shift = (corrected - free_preset) * unit_ppm * 1e-6 * (first - loaded[0])
     delay = delay_for(*free_run, INITIAL_ERROR - offset, crossing_shift)
     stop = first + delay + (WINDOWS - 0.6) * TREF
     raw = spice.run(loop_deck("lace-tank closed loop", blocks, vdd, vcc, coarse, corrected,
@@ -662,6 +722,7 @@ def main():
     print(f"probe_beta = {beta:.3f}")
     print(f"lag_ppm = {lag_ppm:.0f}")
     print(f"unit_ppm = {unit_ppm:.2f}")
+    cpu["squarer"] = sum(seconds for _, seconds in squarer_runs.values())
     for name, seconds in cpu.items():
         log(f"{name}: {seconds:.1f} CPU s")
     print(f"loop_cpu_s = {cpu['loop']:.1f}")

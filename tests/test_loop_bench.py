@@ -114,3 +114,25 @@ def test_rest_fit_at_the_rest_point():
     drift, beta, _ = loop.rest_fit(errors)
     assert beta == pytest.approx(0.8, abs=0.05)
     assert drift == pytest.approx(0.05e-12, abs=0.02e-12)
+
+
+# state of a stopped dynamic divider
+
+def test_divider_state_for_dynamic_stages(monkeypatch, tmp_path):
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text(".subckt tspcdiv8 inp inn en div vdd vss\n"
+                       "xt1n d1 clkb m1 vss sg13_lv_nmos w=0.3u l=0.13u\n.ends tspcdiv8\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    lines = loop.divider_state([])
+    assert lines.startswith(".ic ")
+    assert "v(xlt.xdiv8.clk)=0" in lines and "v(xlt.xdiv8.s1)=0" in lines
+    assert "v(xlt.xdiv8.m2)=0" in lines and "v(xlt.xdiv8.s3)=0" in lines
+
+
+def test_divider_state_for_static_or_behavioural_stages(monkeypatch, tmp_path):
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text(".subckt tspcdiv8 inp inn en div vdd vss\n"
+                       "xl1 d1 clk m1 vss sg13_lv_nmos w=0.3u l=0.13u\n.ends tspcdiv8\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert loop.divider_state([]) == ""
+    assert loop.divider_state(["tspcdiv8"]) == ""
