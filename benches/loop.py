@@ -424,13 +424,16 @@ def phase_map_fit(runs):
     return drifts, beta, residual
 
 
-def rest_fit(errors):
-    """Drift a cycle at no error, the restoring slope and the rms residual,
-    from a line through two-cycle moves near the window.
+def rest_fit(errors, beta):
+    """Drift a cycle at no error and the rms residual, from two-cycle moves
+    near the window with the restoring slope beta,
+    e[n+2] - e[n] = 2 drift - beta (e[n] + e[n+1]).
 
-    The pull of sharing is not the same on both sides of the window, so a
-    probe that starts on it is fitted locally, e[n+2] - e[n] =
-    2 drift - beta (e[n] + e[n+1]).
+    A probe that starts at its rest point moves by a few tenths of a
+    picosecond, less than the half-rate disturbance, so a slope fitted on it
+    is loose and came out negative at tt. The slope is therefore the beta
+    that the phase map of the first probe gives, and only the drift is
+    fitted.
     """
     errors = np.asarray(errors, dtype=float)
     if len(errors) < 5:
@@ -438,18 +441,15 @@ def rest_fit(errors):
     if np.max(np.abs(errors)) > REST_SPAN:
         raise measure.MeasureError(f"an error of {np.max(np.abs(errors)) * 1e12:.1f} ps lies too "
                                    "far from the window for a local fit")
+    if not 0 < beta < 2:
+        raise measure.MeasureError(f"a restoring slope of {beta:.3f} a cycle holds no rest point")
     moves = errors[2:] - errors[:-2]
-    basis = np.column_stack([np.full(len(moves), 2.0), -(errors[:-2] + errors[1:-1])])
-    (drift, beta), *_ = np.linalg.lstsq(basis, moves, rcond=None)
-    residual = float(np.sqrt(np.mean((moves - basis @ [drift, beta]) ** 2)))
+    corrected = moves + beta * (errors[:-2] + errors[1:-1])
+    drift = float(np.mean(corrected)) / 2
+    residual = float(np.sqrt(np.mean((corrected - 2 * drift) ** 2)))
     if residual > 1e-12:
         raise measure.MeasureError(f"the rest fit leaves {residual * 1e12:.2f} ps rms")
-    # A probe that starts at its rest point barely moves, so its slope is
-    # loose while its drift is not. Only a map that cannot hold a rest point
-    # (a slope outside 0 to 2 a cycle) stops the bench.
-    if not 0 < beta < 2:
-        raise measure.MeasureError(f"the rest fit gives a restoring slope of {beta:.3f} a cycle")
-    return float(drift), float(beta), residual
+    return drift, residual
 
 
 def crossing_step(t, tank, centre):
@@ -614,12 +614,13 @@ def main():
         if coarse != free_coarse:
             free_run = first_window(blocks, vdd, vcc, coarse, preset, probe, folder, cpu,
                                     f"first{attempt}")
-            free_coarse, free_preset, free_shift = coarse, preset, 0.0
+            free_coarse, free_preset, free_shift, offset = coarse, preset, 0.0, 0.0
         else:
             free_shift = (preset - free_preset) * unit_ppm * 1e-6 * (first - loaded[0])
         first = free_run[0]
         aim = PROBE_ERRORS[min(attempt, 1)]
-        delay = delay_for(*free_run, aim, free_shift)
+        requested = aim - offset
+        delay = delay_for(*free_run, requested, free_shift)
         stop = first + delay + (PROBE_WINDOWS - 0.6) * TREF
         raw = spice.run(loop_deck("lace-tank drift probe", blocks, vdd, vcc, coarse, preset,
                                   delay, stop, [probe, "v(half)", "v(xlt.vb)", "v(xlt.vt)",
@@ -629,16 +630,17 @@ def main():
         cpu["probe"] += raw.cpu_seconds
         t, tank, centres, _, errors = windows(raw, probe, vdd)
         # the free-running crossing before the first window lands a few ps
-        # off the aim of the first-window run, and the main run is placed
-        # with the offset that this probe measures
-        offset = crossing_step(t, tank, centres[0])[0] - aim
+        # off the aim of the first-window run, and the next probe and the
+        # main run are placed with the offset that this probe measures
+        landed = crossing_step(t, tank, centres[0])[0]
+        offset = landed - requested
         loaded = measure.crossings(t, raw["v(half)"], vdd / 2, "rising")
         loaded = loaded[loaded > RESET_RELEASE]
         if len(loaded) == 0 or loaded[0] > LOAD_RELEASE - 0.2e-9:
             raise measure.MeasureError("no clk_half edge samples the preset load")
         log(f"probe at coarse {coarse}, preset {preset:.0f}: errors "
             + " ".join(f"{e * 1e12:+.2f}" for e in errors)
-            + f" ps, first crossing {offset * 1e12:+.2f} ps off its aim")
+            + f" ps, first crossing {landed * 1e12:+.2f} ps for an aim of {aim * 1e12:+.2f} ps")
         # the first shared cycles still carry the taps' start-up, so they are
         # left out of the fit
         errors = errors[PROBE_SKIP:]
@@ -647,7 +649,7 @@ def main():
             drifts, beta, residual = phase_map_fit([errors])
             drift = drifts[0]
         else:
-            drift, beta, residual = rest_fit(errors)
+            drift, residual = rest_fit(errors, beta)
             resting.append((coarse, preset, drift))
             same = [(p, d) for c, p, d in resting if c == coarse]
             if len(same) >= 2 and same[-1][0] != same[-2][0]:

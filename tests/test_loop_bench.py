@@ -86,33 +86,41 @@ def test_residue_zero_needs_the_right_sign_and_data():
 
 # rest point
 
+def rest_map(start, drift, beta, cycles=8, alternating=0.4e-12):
+    errors = [start]
+    for n in range(cycles - 1):
+        errors.append(errors[-1] + drift - beta * errors[-1] + alternating * (-1) ** n)
+    return np.array(errors)
+
+
 def test_rest_fit():
-    errors = [-5e-12]
-    for n in range(7):
-        errors.append(errors[-1] + 0.3e-12 - 0.25 * errors[-1] + 0.4e-12 * (-1) ** n)
-    drift, beta, residual = loop.rest_fit(errors)
+    errors = rest_map(-5e-12, 0.3e-12, 0.25)
+    drift, residual = loop.rest_fit(errors, 0.25)
     assert drift == pytest.approx(0.3e-12, abs=0.02e-12)
-    assert beta == pytest.approx(0.25, abs=0.02)
-    drift, _, _ = loop.rest_fit([-e for e in errors])
+    assert residual < 0.1e-12
+    drift, _ = loop.rest_fit(-errors, 0.25)
     assert drift == pytest.approx(-0.3e-12, abs=0.02e-12)
+    # a beta twice the true one moves the drift by beta times the errors
+    drift, _ = loop.rest_fit(errors, 0.5)
+    assert drift < 0.2e-12
 
 
-def test_rest_fit_rejects_far_and_unstable_runs():
+def test_rest_fit_rejects_far_unstable_and_short_runs():
     with pytest.raises(MeasureError, match="too far"):
-        loop.rest_fit(np.linspace(-30e-12, -10e-12, 7))
-    with pytest.raises(MeasureError, match="restoring"):
-        loop.rest_fit(np.array([0.1, 0.2, 0.4, 0.8, 1.6, 3.2, 6.4]) * 1e-12)
+        loop.rest_fit(np.linspace(-30e-12, -10e-12, 7), 0.25)
+    with pytest.raises(MeasureError, match="no rest point"):
+        loop.rest_fit(rest_map(-1e-12, 0.1e-12, 0.25), -0.1)
     with pytest.raises(MeasureError, match="too few"):
-        loop.rest_fit([0.0, 1e-12, 0.0, 1e-12])
+        loop.rest_fit([0.0, 1e-12, 0.0, 1e-12], 0.25)
+    noisy = rest_map(-1e-12, 0.1e-12, 0.25) + np.array([0, 3, 0, -3, 0, 3, 0, -3]) * 1e-12
+    with pytest.raises(MeasureError, match="rms"):
+        loop.rest_fit(noisy, 0.25)
 
 
 def test_rest_fit_at_the_rest_point():
     # a probe that starts where it rests only alternates, and its drift is kept
-    errors = [-1.0e-12]
-    for n in range(7):
-        errors.append(errors[-1] + 0.05e-12 - 0.8 * errors[-1] + 0.4e-12 * (-1) ** n)
-    drift, beta, _ = loop.rest_fit(errors)
-    assert beta == pytest.approx(0.8, abs=0.05)
+    errors = rest_map(1.0e-12, 0.05e-12, 0.25, alternating=0.5e-12)
+    drift, _ = loop.rest_fit(errors, 0.25)
     assert drift == pytest.approx(0.05e-12, abs=0.02e-12)
 
 
