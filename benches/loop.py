@@ -48,7 +48,7 @@ SHARE_ON = 3.2e-9
 # 2.2 ns, so load is held to just before the first window near 5.1 ns.
 LOAD_RELEASE = 4.2e-9
 RUN_LENGTH = 4
-PROBE_WINDOWS = 8
+PROBE_WINDOWS = 7
 PROBE_SKIP = 1
 PROBE_ATTEMPTS = 5
 PRESET_MARGIN = 2
@@ -56,7 +56,7 @@ PRESET_MARGIN = 2
 # a unit of it, so the measured slope leaves it within about 0.2 units
 PROBE_SETTLED = 1.0
 REST_SPAN = 12e-12
-WINDOWS = int(os.environ.get("LACETANK_LOOP_WINDOWS", "36"))
+WINDOWS = int(os.environ.get("LACETANK_LOOP_WINDOWS", "32"))
 LAST = 16
 AMPLITUDE_DBM = 0.0
 SQUARER_CYCLES = 30
@@ -65,7 +65,7 @@ WINDOW_NODE = "gate"
 # Starting guesses of the band search only: the coarse code nearest 32 fref
 # at mid-range, and the lag of the sharing window
 COARSE_START = {"tt": 54, "ss": 23, "ff": 90}
-LAG_START_PPM = {"tt": -300, "ss": 0, "ff": -200}
+LAG_START_PPM = {"tt": -310, "ss": -120, "ff": -115}
 
 
 def oscillator_start():
