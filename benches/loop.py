@@ -56,7 +56,6 @@ PRESET_MARGIN = 2
 # a unit of it, so the measured slope leaves it within about 0.2 units
 PROBE_SETTLED = 1.0
 REST_SPAN = 12e-12
-WINDOWS = int(os.environ.get("LACETANK_LOOP_WINDOWS", "32"))
 LAST = 16
 AMPLITUDE_DBM = 0.0
 SQUARER_CYCLES = 30
@@ -66,6 +65,10 @@ WINDOW_NODE = "gate"
 # at mid-range, and the lag of the sharing window
 COARSE_START = {"tt": 54, "ss": 23, "ff": 90}
 LAG_START_PPM = {"tt": -310, "ss": -120, "ff": -115}
+
+# Windows of the main run. At ss the error stays above 2 ps for 15 windows,
+# against 9 to 11 elsewhere, so the held 16 come later.
+WINDOWS = {"tt": 32, "ss": 36, "ff": 32}
 
 
 def oscillator_start():
@@ -678,7 +681,8 @@ def main():
     # the new preset, from its load to the first window, moves the crossing
     crossing_shift = (corrected - free_preset) * unit_ppm * 1e-6 * (first - loaded[0])
     delay = delay_for(*free_run, INITIAL_ERROR - offset, crossing_shift)
-    stop = first + delay + (WINDOWS - 0.6) * TREF
+    windows_run = int(os.environ.get("LACETANK_LOOP_WINDOWS", WINDOWS[corner]))
+    stop = first + delay + (windows_run - 0.6) * TREF
     raw = spice.run(loop_deck("lace-tank closed loop", blocks, vdd, vcc, coarse, corrected,
                               delay, stop, [probe, "v(div)", "v(half)"] + DEBUG_SAVES, folder),
                     "loop", folder=folder)
