@@ -63,7 +63,7 @@ WINDOW_NODE = "gate"
 
 # Starting guesses of the band search only: the coarse code nearest 32 fref
 # at mid-range, and the lag of the sharing window
-COARSE_START = {"tt": 54, "ss": 23, "ff": 90}
+COARSE_START = {"tt": 58, "ss": 23, "ff": 100}
 LAG_START_PPM = {"tt": -310, "ss": -120, "ff": -115}
 
 # Windows of the main run. At ss the error stays above 2 ps for 15 windows,
