@@ -59,6 +59,23 @@ OFF_LEVEL = 0.1
 # tap amplitude"). It must be measured again whenever that cell changes.
 POLARITY_INSTANT = {"tt": 30.5e-12, "ss": 39.8e-12, "ff": 23.6e-12}
 
+# Fine-unit gain, one run a code with sharing off, the fine code at 0 and
+# then at 63 units. Trap slows both codes alike at 50 steps a cycle, so their
+# ratio holds.
+GAIN_STEP = 4e-12
+GAIN_SWITCH = 3.5e-9
+GAIN_WINDOWS = ((1.0e-9, 3.5e-9), (5.3e-9, 6.8e-9))
+
+# Tracked loop behind the spur: the logic's run length, its latency from a
+# decision to the applied code, and the record, a whole number of periods of
+# every dither pattern.
+RUN_LENGTH = 4
+LATENCY = 4
+SPUR_SETTLE = 512
+SPUR_CYCLES = 2048
+SPUR_POSITIONS = 32
+SUBHARMONICS = 32
+
 DUT = """xbias en_bias lp vb vt ib_vco ib_div ib_buf vcc vdd 0 bias
 xpulse clk en win pre rclk pclk vdd 0 pulsegen
 xshare tank_p tank_n win pre vb vt res_p res_n tap_p tap_n vdd 0 share
@@ -142,13 +159,17 @@ xwib_buf ib_buf 0 cparasitic c=20f
 """
 
 
-def tank_deck(title, code, enable, rises, saves, solver=""):
+def tank_deck(title, code, enable, rises, saves, solver="", fine_switch=None, step=STEP, stop=STOP):
     vcc, vdd = spice.param("vcc"), spice.param("vdd")
     deck = spice.Deck(title, cells=CELLS)
     coarse = "\n".join(f"vc{k} c{k}_drive 0 {{{'vdd' if code >> k & 1 else 0}}}\n"
                        f"rc{k} c{k}_drive c{k} 250" for k in range(7))
-    fine = "\n".join(f"vf{k} f{k}_drive 0 {{{'vdd' if k < FINE else 0}}}\n"
-                     f"rf{k} f{k}_drive f{k} 1k" for k in range(FINE_UNITS))
+    if fine_switch is None:
+        levels = [f"{{{'vdd' if k < FINE else 0}}}" for k in range(FINE_UNITS)]
+    else:
+        levels = [f"pwl(0 0 {fine_switch:.4e} 0 {fine_switch + 30e-12:.4e} {vdd})"] * FINE_UNITS
+    fine = "\n".join(f"vf{k} f{k}_drive 0 {level}\n"
+                     f"rf{k} f{k}_drive f{k} 1k" for k, level in enumerate(levels))
     deck.add(f"""
 * supplies
 vvcc vcc 0 {{vcc}}
@@ -164,7 +185,7 @@ vfd fd 0 0
 {fine}
 
 * squared reference from a driver of about 150 ohm
-vclk clk_drive 0 {clock_source(rises, vdd)}
+vclk clk_drive 0 {clock_source(rises, vdd, stop=stop)}
 rclk clk_drive clk 150
 
 xcoil tank_p tank_n vcc coil
@@ -173,7 +194,7 @@ xcoil tank_p tank_n vcc coil
 .options method=trap {solver}
 .save v(tank_p) v(tank_n) v(res_p) v(res_n) v(xshare.gate) v(clk) v(pclk) v(pre)
 {saves}
-.tran {STEP:.3e} {STOP:.4e} 0 {STEP:.3e}
+.tran {step:.3e} {stop:.4e} 0 {step:.3e}
 """)
     return deck
 
@@ -460,6 +481,110 @@ def measure_code(code, delay, vdd, saves, devices, drivers, log):
                 width=np.mean(widths), delay=np.mean(delays), lv=worst, cpu=cpu)
 
 
+def unit_gain(raw):
+    """Fractional frequency step of one fine unit, from the gain run."""
+    t = raw["time"]
+    difference = raw["v(tank_p)"] - raw["v(tank_n)"]
+    rises = measure.crossings(t, difference, 0.0, "rising")
+    frequencies = []
+    for start, stop in GAIN_WINDOWS:
+        chosen = rises[(rises >= start) & (rises <= stop)]
+        if len(chosen) < 5:
+            raise BenchError(f"only {len(chosen)} tank cycles from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+        frequencies.append((len(chosen) - 1) / (chosen[-1] - chosen[0]))
+    unit = (frequencies[0] / frequencies[1] - 1) / FINE_UNITS
+    if unit <= 0:
+        raise BenchError(f"the fine bank moves the tank by {unit * 1e6:+.2f} ppm a unit, up instead of down")
+    return unit
+
+
+def tracked_loop(beta, offset, flip, unit_drift, position, cycles=SPUR_CYCLES, settle=SPUR_SETTLE,
+                 run_length=RUN_LENGTH, latency=LATENCY):
+    """Errors after each event and drifts over each cycle of the tracked loop.
+
+    Each event moves the error e by the correction beta e + offset, and the
+    residue's sign flips at the error flip. The logic steps a code of 1/16
+    units after run_length equal decisions, two decisions a clk_half cycle,
+    and its dither unit carries the fraction. One unit drifts the tank by
+    unit_drift a cycle, and position is the fraction of a unit above a whole
+    code at which the tank runs exactly at 32 times the reference.
+    """
+    if not 0 < beta < 2 or unit_drift <= 0 or run_length < 1 or latency < 2 or latency % 2:
+        raise BenchError("the tracked loop needs beta in 0 to 2, a positive unit drift, "
+                         "a run length of 1 or more and an even latency of 2 or more")
+    # the code whose drift balances the correction at the residue's zero
+    balance = (beta * flip + offset) / unit_drift
+    free = 32 + position - balance
+    code = int(round((free + balance) * 16))
+    accumulator, run, last_slow = 0, 0, False
+    applied = [free] * latency
+    error = flip
+    after, drifts, decisions = [], [], []
+    for n in range(settle + cycles):
+        decisions = (decisions + [error > flip])[-2:]
+        corrected = error - (beta * error + offset)
+        drift = unit_drift * (applied[n % 2] - free)
+        if n >= settle:
+            after.append(corrected)
+            drifts.append(drift)
+        error = corrected + drift
+        if n % 2 == 1:
+            # the pair's decisions reach the code latency cycles after the first
+            for slow in decisions:
+                run = run + 1 if slow == last_slow else 1
+                last_slow = slow
+                if run >= run_length:
+                    run = 0
+                    code = code - 1 if slow else code + 1
+            total = accumulator + code % 16
+            accumulator, dither = total % 16, total // 16
+            units = code // 16 + dither
+            applied = applied[2:] + [units, units]
+    return np.array(after), np.array(drifts)
+
+
+def line_amplitudes(after, drifts, frequencies):
+    """Fourier amplitude (s) of a timing error that jumps to after[n] at each
+    event and ramps by drifts[n] over the cycle, at frequencies in units of
+    the reference."""
+    after, drifts = np.asarray(after, dtype=float), np.asarray(drifts, dtype=float)
+    if len(after) == 0 or len(after) != len(drifts):
+        raise BenchError("the tracked loop gave no cycles or unequal records")
+    if not (np.all(np.isfinite(after)) and np.all(np.isfinite(drifts))):
+        raise BenchError("the tracked loop's record holds NaN or infinite values")
+    cycles = np.arange(len(after))
+    amplitudes = []
+    for nu in np.atleast_1d(frequencies):
+        # means over one cycle of e^(-a u) and of u e^(-a u), u from 0 to 1
+        a = 2j * np.pi * nu
+        if nu == 0:
+            flat, ramp = 1.0, 0.5
+        elif abs(nu - round(nu)) < 1e-12:
+            flat, ramp = 0.0, -1 / a
+        else:
+            flat = (1 - np.exp(-a)) / a
+            ramp = -np.exp(-a) / a + (1 - np.exp(-a)) / a ** 2
+        turns = np.exp(-a * cycles)
+        amplitudes.append(2 * abs(np.mean(turns * (after * flat + drifts * ramp))))
+    return np.array(amplitudes)
+
+
+def tracked_spur(beta, offset, flip, unit_drift, output_period):
+    """Reference spur and the largest subharmonic line of the tracked loop,
+    in dBc, the worst over the tank's position within a fine unit."""
+    if output_period <= 0:
+        raise BenchError("the output period must be positive")
+    subharmonics = np.arange(1, SUBHARMONICS) / SUBHARMONICS
+    worst = [-np.inf, -np.inf]
+    for position in np.arange(SPUR_POSITIONS) / SPUR_POSITIONS:
+        after, drifts = tracked_loop(beta, offset, flip, unit_drift, position)
+        lines = line_amplitudes(after, drifts, np.concatenate([[1.0], subharmonics]))
+        # a phase line of amplitude a rad gives two sidebands of a/2
+        spurs = 20 * np.log10(np.maximum(np.pi * lines / output_period, 1e-30))
+        worst = [max(worst[0], spurs[0]), max(worst[1], spurs[1:].max())]
+    return worst[0], worst[1]
+
+
 def complex_vector(raw, name):
     value = raw[name]
     if not np.iscomplexobj(value):
@@ -522,6 +647,15 @@ def main():
             worst = result["lv"][0]
         if result["lv"][1][0] > worst_driver[0]:
             worst_driver = result["lv"][1]
+        gain = simulate(lambda solver: tank_deck(f"lace-tank fine unit at code {code}", code, False, [],
+                                                 "", solver, GAIN_SWITCH, GAIN_STEP, GAIN_WINDOWS[1][1]),
+                        f"cell_c{code}_gain")
+        cpu += gain.cpu_seconds
+        result["unit"] = unit_gain(gain)
+        result["spur"], result["subharmonic"] = tracked_spur(
+            result["beta"], -result["offset"], result["flip"], TREF * result["unit"], result["period"])
+        log(f"code {code}: {result['unit'] * 1e6:.2f} ppm a fine unit, tracked spur "
+            f"{result['spur']:.1f} dBc, largest subharmonic line {result['subharmonic']:.1f} dBc")
         results[code] = result
         log(f"code {code}: {1e-9 / result['period']:.4f} GHz, Cosc {result['cosc'] * 1e12:.3f} pF, "
             f"beta {result['beta']:.4f} against {result['ideal']:.4f}, kick {result['kick'] * 1e12:.3f} ps, "
@@ -543,6 +677,10 @@ def main():
         "residue_zero_ps": max((r["flip"] for r in results.values()), key=abs) * 1e12,
         # the per-event kick taken as a sawtooth, not the spur of a tracked loop
         "kick_spur_dbc": 20 * np.log10(abs(worst_kick["kick"]) / worst_kick["period"]),
+        "spur_dbc": max(r["spur"] for r in results.values()),
+        "subharmonic_spur_dbc": max(r["subharmonic"] for r in results.values()),
+        "unit_ppm_min": min(r["unit"] for r in results.values()) * 1e6,
+        "unit_ppm_max": max(r["unit"] for r in results.values()) * 1e6,
         "load_pf": c_off * 1e12,
         "cshare_pf": share_c * 1e12,
         "pclk_after_window_ps": clocks["polarity_clock"] * 1e12,

@@ -1,0 +1,605 @@
+"""Settling of a 30 ps timing error, with the oscillator and dividers behavioural.
+
+The oscillator and both dividers are first simulated on transistors at this
+corner, and behavioural blocks are fitted to them: the band's capacitance,
+the fine unit, the tank loss and pair current that hold the amplitude, the
+dividers' input load and delays. Every other block stays on transistors and
+the tracking loop runs in d_cosim. Probes with tracking off find the fine
+code at which the window's lag is balanced, and the main run starts in lock
+with the tank 30 ps late.
+"""
+
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import loop  # noqa: E402
+from lacetank import measure, spice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+FREF = loop.FREF
+N = loop.N
+TREF = loop.TREF
+STEP = loop.STEP
+BOLTZMANN_OVER_Q = 8.617333e-5
+
+CELLS = ["coil", "share", "pulsegen", "strongarm", "polarity", "deser", "bias", "cmlbuf", "refsq"]
+FIT_CELLS = ["bias", "coil", "vco", "share", "polarity", "cmlbuf", "cmldiv4"]
+DIVIDER_CELLS = ["bias", "cmldiv4", "tspcdiv8"]
+FITTED = {"xvco": ("vco", "vco_fitted"), "xdiv4": ("cmldiv4", "cmldiv4_fitted"),
+          "xdiv8": ("tspcdiv8", "tspcdiv8_fitted")}
+BEHAVIOURAL = ["vco", "cmldiv4", "tspcdiv8"]
+
+# fit run: fine code 0, then all 63 units
+FIT_SWITCH = 4.0e-9
+FIT_STOP = 7.5e-9
+FIT_WINDOWS = ((1.0e-9, 4.0e-9), (5.8e-9, 7.5e-9))
+FINE_UNITS = 63
+
+# The behavioural tank must run within this of the transistor one at the
+# same code and step, or the fit is taken as failed.
+FIT_TOLERANCE_PPM = 300
+
+INITIAL_ERROR = 30e-12
+SETTLED = 2e-12
+PROBE_WINDOWS = 7
+PROBE_SKIP = 1
+PROBE_ATTEMPTS = 3
+PROBE_SETTLED = 0.5
+PRESET_MARGIN = 2
+WINDOWS = 26
+HELD = 6
+
+
+# describing functions
+
+def rising_between(t, v, start, stop):
+    rises = measure.crossings(t, v, 0.0, "rising")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if len(rises) < 3:
+        raise measure.MeasureError(f"only {len(rises)} rising crossings from {start * 1e9:.3f} "
+                                   f"to {stop * 1e9:.3f} ns")
+    return rises
+
+
+def phasor(t, v, rises):
+    """Complex amplitude of v at the mean frequency of rises, over the cycles
+    from the first rise to the last."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if len(t) != len(v):
+        raise measure.MeasureError("time and signal differ in length")
+    if len(rises) < 2:
+        raise measure.MeasureError("a phasor needs at least one whole cycle")
+    span = rises[-1] - rises[0]
+    omega = 2 * np.pi * (len(rises) - 1) / span
+    grid = np.linspace(rises[0], rises[-1], 64 * (len(rises) - 1) + 1)
+    if grid[0] < t[0] or grid[-1] > t[-1]:
+        raise measure.MeasureError("the cycles lie outside the record")
+    values = np.interp(grid, t, v) * np.exp(-1j * omega * grid)
+    return 2 * np.trapezoid(values, grid) / span, omega
+
+
+def admittance(t, voltage, current, start, stop):
+    """Admittance I1/V1 at the fundamental of voltage, its angular frequency
+    and the voltage's amplitude."""
+    rises = rising_between(t, voltage, start, stop)
+    v1, omega = phasor(t, voltage, rises)
+    i1, _ = phasor(t, current, rises)
+    if abs(v1) == 0:
+        raise measure.MeasureError("the voltage has no fundamental")
+    return i1 / v1, omega, abs(v1)
+
+
+def trap_capacitance(susceptance, omega, step):
+    """Capacitance whose trapezoidal integration at this step shows the given
+    susceptance at omega."""
+    half = omega * step / 2
+    if not 0 < half < 1:
+        raise measure.MeasureError(f"{step * 1e12:.2f} ps is too long a step for "
+                                   f"{omega / 2 / np.pi / 1e9:.3f} GHz")
+    return susceptance / omega * half / np.tan(half)
+
+
+def tanh_fundamental(current, amplitude, knee):
+    """Fundamental of current * tanh(amplitude cos(x) / knee)."""
+    if amplitude <= 0 or knee <= 0 or current <= 0:
+        raise measure.MeasureError("the pair's current, knee and amplitude must be positive")
+    x = np.linspace(0, np.pi, 4001)
+    return 2 / np.pi * np.trapezoid(current * np.tanh(amplitude * np.cos(x) / knee) * np.cos(x), x)
+
+
+def fit_oscillator(points, step, temperature):
+    """Behavioural oscillator from two measured fine codes.
+
+    Each point holds the fine units, the oscillator's differential admittance
+    at its tank, its angular frequency, the differential amplitude and the
+    pair's DC current. The band capacitance and the unit come from the
+    susceptance, and the loss is what leaves the tanh pair, at the measured
+    current, holding the measured amplitude.
+    """
+    if len(points) != 2 or points[0]["units"] == points[1]["units"]:
+        raise measure.MeasureError("the fit needs two points at different fine codes")
+    low, high = sorted(points, key=lambda point: point["units"])
+    sides = [2 * trap_capacitance(point["admittance"].imag, point["omega"], step)
+             for point in (low, high)]
+    unit = (sides[1] - sides[0]) / (high["units"] - low["units"])
+    if unit <= 0:
+        raise measure.MeasureError(f"the fine unit fits {unit * 1e15:.4f} fF, not a positive value")
+    side = sides[0] - unit * low["units"]
+    if side <= 0:
+        raise measure.MeasureError(f"the band capacitance fits {side * 1e15:.1f} fF a side")
+    knee = 2 * BOLTZMANN_OVER_Q * (temperature + 273.15)
+    current = np.mean([point["current"] for point in (low, high)])
+    losses = [tanh_fundamental(current, point["amplitude"], knee) / point["amplitude"]
+              + point["admittance"].real for point in (low, high)]
+    loss = float(np.mean(losses))
+    if loss <= 0:
+        raise measure.MeasureError(
+            f"a pair of {current * 1e3:.3f} mA cannot hold the measured amplitude on the "
+            f"tank's loss ({loss * 1e3:.3f} mS left for the oscillator)")
+    return dict(side_c=side, unit_c=unit, pair_i=current, knee=knee, loss_g=loss)
+
+
+def fit_load(admittances, omegas, step):
+    """Series resistance and capacitance a side from differential admittances."""
+    values = []
+    for value, omega in zip(admittances, omegas):
+        corrected = complex(value.real, omega * trap_capacitance(value.imag, omega, step))
+        impedance = 1 / (2 * corrected)
+        if impedance.real <= 0 or impedance.imag >= 0:
+            raise measure.MeasureError(f"a divider input of {value * 1e3:.4f} mS is not a "
+                                       "series resistance and capacitance")
+        values.append((impedance.real, -1 / (omega * impedance.imag)))
+    resistance, capacitance = np.mean(values, axis=0)
+    return dict(load_r=float(resistance), load_c=float(capacitance))
+
+
+def edge_delay(inputs, outputs, period):
+    """Mean delay from each output edge back to the latest input edge, modulo
+    the input period."""
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    outputs = outputs[outputs > inputs[0]] if len(inputs) else outputs
+    if len(inputs) < 2 or len(outputs) == 0:
+        raise measure.MeasureError("too few edges to time the divider")
+    before = inputs[np.searchsorted(inputs, outputs) - 1]
+    delays = (outputs - before) % period
+    # delays that wrap near the period belong to the same edge
+    delays = np.where(delays > 0.9 * period, delays - period, delays)
+    if np.ptp(delays) > 0.2 * period:
+        raise measure.MeasureError(f"the divider's delays spread over {np.ptp(delays) * 1e12:.1f} ps")
+    return float(np.mean(delays))
+
+
+# top level with the fitted blocks
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def wrapped(line, width=100):
+    words = line.split()
+    out, current = [], words[0]
+    for word in words[1:]:
+        if len(current) + len(word) + 1 > width:
+            out.append(current)
+            current = "+"
+        current += " " + word
+    out.append(current)
+    return "\n".join(out)
+
+
+def fitted_top(text, models):
+    """The top level with the named instances switched to other subcircuits.
+
+    models maps an instance name to (the model it must have, the new model,
+    its parameters). An instance that is missing or has another model stops
+    the bench, so a change of the top level is never run half fitted.
+    """
+    lines = logical_lines(text)
+    found = set()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0].lower() not in models:
+            continue
+        name = words[0].lower()
+        original, model, parameters = models[name]
+        if words[-1].lower() != original:
+            raise measure.MeasureError(f"{name} is a {words[-1]}, not a {original}")
+        words[-1] = model
+        words += [f"{key}={value:.6g}" for key, value in parameters.items()]
+        lines[index] = wrapped(" ".join(words))
+        found.add(name)
+    missing = sorted(set(models) - found)
+    if missing:
+        raise measure.MeasureError(f"the top level has no {', '.join(missing)}")
+    return "\n".join(lines) + "\n"
+
+
+# transistor oscillator and dividers
+
+def fit_deck(coarse, vdd, vcc):
+    deck = spice.Deck(f"lace-tank oscillator and dividers at coarse {coarse}", cells=FIT_CELLS)
+    deck.add(loop.supplies(vdd, vcc))
+    deck.add(loop.code_lines(coarse, [(0, 0), (FIT_SWITCH, FINE_UNITS)], vdd))
+    for name in ("en", "en_osc", "en_div", "en_buf"):
+        deck.add(loop.level(name, 1, vdd))
+    for name in ("lp", "win", "pclk"):
+        deck.add(loop.level(name, 0, vdd))
+    deck.add(loop.level("pre", 1, vdd))
+    coarse_ports = " ".join(f"c{k}" for k in range(7))
+    fine_ports = " ".join(f"f{k}" for k in range(FINE_UNITS))
+    deck.add(f"""
+xbias en lp vb vt ib_vco ib_div ib_buf vcc vdd 0 bias
+xcoil tank_p tank_n vcc coil
+xvco osc_p osc_n {coarse_ports}
++ {fine_ports} fd en_osc ib_vco vcc vdd 0 vco
+xshare tank_p tank_n win pre vb vt res_p res_n tap_p tap_n vdd 0 share
+xpolarity tap_p tap_n pclk pol polb vdd 0 polarity
+xdiv4 div_p div_n en_div ib_div d4_p d4_n vcc 0 cmldiv4
+xd4_p d4_p 0 cap_cmim w=5u l=5u
+xd4_n d4_n 0 cap_cmim w=5u l=5u
+xbuf tank_p tank_n en_buf ib_buf clk_p clk_n vcc 0 cmlbuf
+cload_p clk_p 0 150f
+cload_n clk_n 0 150f
+xw_tank_p tank_p 0 cparasitic c=20f
+xw_tank_n tank_n 0 cparasitic c=20f
+xw_tap_p tap_p 0 cparasitic c=5f
+xw_tap_n tap_n 0 cparasitic c=5f
+xw_res_p res_p 0 cparasitic c=5f
+xw_res_n res_n 0 cparasitic c=5f
+xw_d4_p d4_p 0 cparasitic c=15f
+xw_d4_n d4_n 0 cparasitic c=15f
+xw_vb vb 0 cparasitic c=20f
+xw_ib_vco ib_vco 0 cparasitic c=20f
+xw_ib_div ib_div 0 cparasitic c=20f
+xw_ib_buf ib_buf 0 cparasitic c=20f
+""")
+    deck.add("vosc_p tank_p osc_p 0\nvosc_n tank_n osc_n 0\n"
+             "vdiv_p tank_p div_p 0\nvdiv_n tank_n div_n 0")
+    deck.add(loop.start_lines("", coarse, vcc, []))
+    deck.add(".save v(tank_p) v(tank_n) i(vosc_p) i(vosc_n) i(vdiv_p) i(vdiv_n) "
+             "v(d4_p) v(d4_n)")
+    deck.add(f".tran {STEP:.1e} {FIT_STOP:.3e} 0 {STEP:.1e}")
+    return deck
+
+
+def measure_oscillator(raw):
+    """Oscillator and divider input figures of the fit run at both fine codes."""
+    t = raw["time"]
+    tank = raw["v(tank_p)"] - raw["v(tank_n)"]
+    oscillator = (raw["i(vosc_p)"] - raw["i(vosc_n)"]) / 2
+    divider = (raw["i(vdiv_p)"] - raw["i(vdiv_n)"]) / 2
+    pair = raw["i(vosc_p)"] + raw["i(vosc_n)"]
+    points, loads = [], []
+    for units, (start, stop) in zip((0, FINE_UNITS), FIT_WINDOWS):
+        value, omega, amplitude = admittance(t, tank, oscillator, start, stop)
+        load, _, _ = admittance(t, tank, divider, start, stop)
+        keep = (t >= start) & (t <= stop)
+        current = float(np.trapezoid(pair[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
+        points.append(dict(units=units, admittance=value, omega=omega, amplitude=amplitude,
+                           current=current))
+        loads.append(load)
+
+    # the divide-by-4 delay from the tank's rising crossings
+    start, stop = FIT_WINDOWS[0]
+    tank_rises = rising_between(t, tank, 0, stop)
+    quarter = rising_between(t, raw["v(d4_p)"] - raw["v(d4_n)"], start, stop)
+    keep = (t >= start) & (t <= stop)
+    levels = raw["v(d4_p)"][keep]
+    divider = dict(quarter_delay=edge_delay(tank_rises, quarter, 2 * np.pi / points[0]["omega"]),
+                   low=float(np.min(levels)), high=float(np.max(levels)))
+    return points, loads, divider
+
+
+def divider_deck(frequency, amplitude, low, high, stop):
+    """The divide-by-8 driven at its input frequency between the CML levels
+    of the divide-by-4, through the divide-by-4's 250 ohm loads."""
+    vdd = spice.param("vdd")
+    middle, swing = (low + high) / 2, (high - low) / 2
+    quarter = frequency / 4
+    deck = spice.Deck(f"lace-tank divide-by-8 at {quarter / 1e9:.4f} GHz", cells=["tspcdiv8"])
+    deck.add(f"""
+vvdd vdd 0 {vdd}
+vsource_p source_p 0 sin({middle:.4f} {swing:.4f} {quarter:.6e} 0 0 0)
+vsource_n source_n 0 sin({middle:.4f} {swing:.4f} {quarter:.6e} 0 0 180)
+xrsource_p source_p d4_p 0 rppd w=1u l=0.71u
+xrsource_n source_n d4_n 0 rppd w=1u l=0.71u
+{loop.level("en", 1, vdd)}
+xdiv8 d4_p d4_n en div vdd 0 tspcdiv8
+xw_d4_p d4_p 0 cparasitic c=15f
+xw_d4_n d4_n 0 cparasitic c=15f
+xw_div div 0 cparasitic c=10f
+cdiv div 0 10f
+.save v(d4_p) v(d4_n) v(div)
+.tran {STEP:.1e} {stop:.3e} 0 {STEP:.1e}
+""")
+    return deck
+
+
+def divider_delay(raw, frequency, vdd):
+    """Delay of the divide-by-8 from its input's rising crossing, after its first edge."""
+    t = raw["time"]
+    inputs = measure.crossings(t, raw["v(d4_p)"] - raw["v(d4_n)"], 0.0, "rising")
+    outputs = measure.crossings(t, raw["v(div)"], vdd / 2, "rising")
+    if len(outputs) < 2:
+        raise measure.MeasureError(f"{len(outputs)} divider edges, at least 2 are needed")
+    cycles = (outputs[-1] - outputs[-2]) * frequency
+    if abs(cycles - N) > 0.5 and len(outputs) > 2:
+        raise measure.MeasureError(f"the divider gives {cycles:.2f} input cycles, not {N}")
+    return edge_delay(inputs, outputs[1:], 4 / frequency)
+
+
+# loop with the fitted blocks
+
+def settle_deck(title, top, vdd, vcc, coarse, preset, delay, stop, saves, squarer,
+                tracking=True):
+    deck = spice.Deck(title, cells=CELLS)
+    for name in BEHAVIOURAL:
+        deck.add(f".include {ROOT / 'benches' / 'behavioural' / (name + '_fitted.sp')}")
+    deck.add(f".include {top}")
+    deck.add(loop.supplies(vdd, vcc))
+    coarse_ports = " ".join(f"c{k}" for k in range(7))
+    fine_ports = " ".join(f"f{k}" for k in range(FINE_UNITS))
+    deck.add(f"""
+xlt ref_in clk_p clk_n half res0 res1 pol0 pol1 div {coarse_ports}
++ {fine_ports} fd
++ en_bias lp en_ref en_osc en_share en_div en_buf vcc vdd 0 lacetank
+cload_p clk_p 0 150f
+cload_n clk_n 0 150f
+cdiv div 0 10f
+""")
+    deck.add(loop.reference(delay))
+    for name in ("en_bias", "en_ref", "en_osc", "en_div", "en_buf"):
+        deck.add(loop.level(name, 1, vdd))
+    deck.add(loop.level("lp", 0, vdd))
+    deck.add(loop.step("en_share", loop.SHARE_ON, vdd))
+    deck.add("".join(loop.level(f"c{k}", (coarse >> k) & 1, vdd) for k in range(7)))
+    deck.add(loop.tracking_lines(preset, vdd, tracking))
+    deck.add(loop.start_lines("xlt.", coarse, vcc, BEHAVIOURAL))
+    deck.add(squarer)
+    deck.add(f".save v(xlt.tank_p) v(xlt.tank_n) {' '.join(saves)}")
+    deck.add(f".tran {STEP:.1e} {stop:.3e} 0 {STEP:.1e}")
+    return deck
+
+
+def free_running(raw, first, start=1.2e-9, stop=0.05e-9):
+    """Period and a rising crossing of the free-running tank ahead of the first window."""
+    t = raw["time"]
+    tank = raw["v(xlt.tank_p)"] - raw["v(xlt.tank_n)"]
+    rising = loop.tank_crossings(raw, "xlt.", first - start, first - stop)
+    period, intercept = np.polyfit(np.arange(len(rising)), rising, 1)
+    keep = (t >= rising[0]) & (t <= rising[-1])
+    amplitude = abs(phasor(t[keep], tank[keep], rising)[0])
+    return period, intercept, amplitude
+
+
+def load_time(raw, vdd):
+    """First clk_half edge that samples the preset load."""
+    loaded = measure.crossings(raw["time"], raw["v(half)"], vdd / 2, "rising")
+    loaded = loaded[loaded > loop.RESET_RELEASE]
+    if len(loaded) == 0 or loaded[0] > loop.LOAD_RELEASE - 0.2e-9:
+        raise measure.MeasureError("no clk_half edge samples the preset load")
+    return float(loaded[0])
+
+
+def placement(probe, target, preset, unit, frequency):
+    """Reference delay that puts the main run's first window the target error
+    ahead of a rising crossing.
+
+    probe holds the probe's delay, preset, first window, load time and the
+    free-running grid before its window. Until the load the tank runs at the
+    reset code of 32 units, so a later load and another preset both move the
+    crossings that the probe measured. unit is the fractional frequency step
+    of one fine unit.
+    """
+    shift = 0.0
+    moved = None
+    for _ in range(5):
+        extra = loop.delay_for(probe["first"], probe["period"], probe["intercept"], target, shift)
+        if moved is not None and abs(extra - moved) < 1e-15:
+            break
+        moved = extra
+        # phase of the main run's tank ahead of the probe's, in cycles
+        ahead = (extra * (probe["preset"] - 32) * unit
+                 + (probe["preset"] - preset) * unit * (probe["first"] - probe["load"])) * frequency
+        shift = -ahead / frequency
+    else:
+        raise measure.MeasureError("the placement of the first window does not converge")
+    return probe["delay"] + extra
+
+
+def settle_cycles(errors, within=SETTLED, held=HELD):
+    """Windows before the error stays within the bound to the end of the run."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) == 0 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("the run has no usable window errors")
+    late = np.flatnonzero(np.abs(errors) >= within)
+    cycles = int(late[-1] + 1) if len(late) else 0
+    if len(errors) - cycles < held:
+        raise measure.MeasureError(
+            f"the error is within {within * 1e12:.1f} ps for only {len(errors) - cycles} of "
+            f"{len(errors)} windows at the end of the run, {held} are needed")
+    return cycles
+
+
+def main():
+    started = time.process_time()
+    corner = spice.corner()
+    vdd, vcc = spice.param("vdd"), spice.param("vcc")
+    folder = spice.run_dir("settle").resolve()
+    loop.build_logic(folder)
+    cpu = {"fit": 0.0, "probe": 0.0, "settle": 0.0}
+
+    def log(text):
+        print(f"# {text}", file=sys.stderr, flush=True)
+
+    # transistor oscillator in a band whose middle holds the lag's frequency
+    lag_ppm = loop.LAG_START_PPM[corner]
+    coarse = loop.COARSE_START[corner]
+    tried = {}
+    while True:
+        raw = spice.run(fit_deck(coarse, vdd, vcc), f"oscillator{coarse}", folder=folder)
+        cpu["fit"] += raw.cpu_seconds
+        points, loads, quarter = measure_oscillator(raw)
+        frequencies = [point["omega"] / 2 / np.pi for point in points]
+        tried[coarse] = frequencies
+        target = N * FREF * (1 + lag_ppm * 1e-6)
+        position = (frequencies[0] - target) / (frequencies[0] - frequencies[1]) * FINE_UNITS
+        log(f"coarse {coarse}: fine 0 {frequencies[0] / 1e9:.5f} GHz, fine 63 "
+            f"{frequencies[1] / 1e9:.5f} GHz, {target / 1e9:.5f} GHz at {position:.2f} units")
+        if 8 <= position <= FINE_UNITS - 8:
+            break
+        if len(tried) >= 3:
+            raise measure.MeasureError(f"no coarse band holds {target / 1e9:.5f} GHz in its middle")
+        if len(tried) == 1:
+            other = coarse + (8 if position > FINE_UNITS / 2 else -8)
+        else:
+            (a, fa), (b, fb) = list(tried.items())[-2:]
+            per_code = (sum(fb) - sum(fa)) / 2 / (b - a)
+            other = coarse + int(round((target - sum(frequencies) / 2) / per_code))
+        coarse = min(max(other, 0), 127)
+        if coarse in tried:
+            raise measure.MeasureError("the band search returned to a coarse code it had tried")
+
+    oscillator = fit_oscillator(points, STEP, spice.temperature())
+    load = fit_load(loads, [point["omega"] for point in points], STEP)
+    unit = (frequencies[0] / frequencies[1] - 1) / FINE_UNITS
+    raw = spice.run(divider_deck(frequencies[0], points[0]["amplitude"] / 2, quarter["low"],
+                                 quarter["high"], 1.0e-9 + 2.2 * N / frequencies[0]),
+                    "divider", folder=folder)
+    cpu["fit"] += raw.cpu_seconds
+    eighth_delay = divider_delay(raw, frequencies[0], vdd)
+    fitted = {
+        "xvco": ("vco", "vco_fitted", oscillator),
+        "xdiv4": ("cmldiv4", "cmldiv4_fitted",
+                  dict(load, delay=quarter["quarter_delay"], low=quarter["low"],
+                       high=quarter["high"], edge=30e-12)),
+        "xdiv8": ("tspcdiv8", "tspcdiv8_fitted", dict(load_c=40e-15, delay=eighth_delay, edge=40e-12)),
+    }
+    top = folder / "top.sp"
+    top.write_text(fitted_top((ROOT / "spice" / "lacetank.sp").read_text(), fitted))
+    log("fitted oscillator: " + ", ".join(f"{k} {v:.4g}" for k, v in oscillator.items()))
+    log(f"fitted dividers: input {load['load_r']:.0f} ohm and {load['load_c'] * 1e15:.2f} fF a "
+        f"side, delays {quarter['quarter_delay'] * 1e12:.1f} and {eighth_delay * 1e12:.1f} ps")
+    squarer = loop.reference_start(BEHAVIOURAL, vdd, vcc, 0.0, folder)
+    probe_saves = ["v(xlt.xshare.gate)", "v(half)", "v(xlt.xvco.units)"]
+    gate = "v(xlt.xshare.gate)"
+
+    # probes with tracking off find the code at which the lag is balanced
+    preset = float(round(position))
+    delay, aim = 0.0, None
+    for attempt in range(PROBE_ATTEMPTS):
+        if not PRESET_MARGIN <= preset <= FINE_UNITS - PRESET_MARGIN:
+            raise measure.MeasureError(f"the preset {preset:.2f} leaves the band at coarse {coarse}")
+        stop = loop.SHARE_ON + delay + (PROBE_WINDOWS + 0.6) * TREF
+        raw = spice.run(settle_deck("lace-tank settling probe", top, vdd, vcc, coarse, preset,
+                                    delay, stop, probe_saves, squarer, tracking=False),
+                        f"probe{attempt}", folder=folder)
+        cpu["probe"] += raw.cpu_seconds
+        t, tank, centres, _, errors = loop.windows(raw, gate, vdd)
+        period, intercept, amplitude = free_running(raw, centres[0])
+        probe = dict(delay=delay, preset=preset, first=centres[0], load=load_time(raw, vdd),
+                     period=period, intercept=intercept)
+        log(f"probe {attempt} at preset {preset:.0f}: errors "
+            + " ".join(f"{e * 1e12:+.2f}" for e in errors))
+        expected = frequencies[0] * (1 - unit * preset)
+        fit_error_ppm = (1 / period / expected - 1) * 1e6
+        amplitude_error = amplitude / points[0]["amplitude"] - 1
+        log(f"behavioural tank {fit_error_ppm:+.0f} ppm from the transistor one, amplitude "
+            f"{amplitude_error * 100:+.1f}%")
+        if abs(fit_error_ppm) > FIT_TOLERANCE_PPM:
+            raise measure.MeasureError(f"the behavioural tank runs {fit_error_ppm:+.0f} ppm off the "
+                                       "transistor one at the same code")
+        errors = errors[PROBE_SKIP:]
+        if aim is None:
+            drifts, beta, residual = loop.phase_map_fit([errors])
+            drift = drifts[0]
+        else:
+            drift, beta, residual = loop.rest_fit(errors)
+        correction = -drift / (TREF * unit)
+        lag_ppm += drift / TREF * 1e6
+        log(f"beta {beta:.3f}, drift {drift * 1e12:+.3f} ps a cycle, residual "
+            f"{residual * 1e12:.3f} ps, correction {correction:+.3f} units")
+        if aim is not None and abs(correction) <= PROBE_SETTLED:
+            break
+        preset = float(round(preset + correction))
+        aim = 0.0
+        delay = placement(probe, aim, preset, unit, frequencies[0])
+    else:
+        raise measure.MeasureError(f"the preset still moved by more than {PROBE_SETTLED} units "
+                                   f"after {PROBE_ATTEMPTS} probes")
+    fine = round((preset + correction) * 16) / 16
+
+    # the main run, started in lock with the tank late
+    delay = placement(probe, INITIAL_ERROR, fine, unit, frequencies[0])
+    stop = probe["first"] - probe["delay"] + delay + (WINDOWS - 0.6) * TREF
+    raw = spice.run(settle_deck("lace-tank settling", top, vdd, vcc, coarse, fine, delay, stop,
+                                [gate, "v(half)", "v(div)", "v(xlt.xvco.units)"] + loop.DEBUG_SAVES,
+                                squarer), "settle", folder=folder)
+    cpu["settle"] = raw.cpu_seconds
+    t, tank, centres, widths, errors = loop.windows(raw, gate, vdd)
+    table = loop.window_table(raw, centres, errors, vdd, log)
+    if table["code"][0] != int(np.floor(fine)):
+        raise measure.MeasureError(f"the first window sees {table['code'][0]} fine units, "
+                                   f"not the preset {fine:.4f}")
+    initial = table["free"][0]
+    if abs(initial - INITIAL_ERROR) > 3e-12:
+        raise measure.MeasureError(f"the run starts {initial * 1e12:.2f} ps late, not "
+                                   f"{INITIAL_ERROR * 1e12:.0f} ps")
+    cycles = settle_cycles(errors)
+    counts = measure.cycle_counts(t, tank, centres + 0.5 / (N * FREF))
+    divided = measure.crossings(t, raw["v(div)"], vdd / 2, "rising")
+    divided = divided[divided > centres[0]]
+    div_cycles = np.diff(measure.crossings(t, tank, 0.0, "rising").searchsorted(divided))
+
+    print(f"cycles = {cycles}")
+    print(f"initial_error_ps = {initial * 1e12:.3f}")
+    print(f"final_error_ps = {np.max(np.abs(errors[cycles:])) * 1e12:.4f}")
+    print(f"slips = {int(np.sum(counts != N))}")
+    print(f"div_errors = {int(np.sum(div_cycles != N))}")
+    print(f"window_ps = {np.median(widths) * 1e12:.2f}")
+    print(f"preset_coarse = {coarse}")
+    print(f"preset_fine = {fine:.4f}")
+    print(f"probe_beta = {beta:.3f}")
+    print(f"drift_ps = {drift * 1e12:.3f}")
+    print(f"lag_ppm = {lag_ppm:.0f}")
+    print(f"unit_ppm = {unit * 1e6:.2f}")
+    print(f"fit_error_ppm = {fit_error_ppm:.1f}")
+    print(f"fit_amplitude_pct = {amplitude_error * 100:.2f}")
+    print(f"vco_band_pf = {oscillator['side_c'] * 1e12:.5f}")
+    print(f"vco_unit_af = {oscillator['unit_c'] * 1e18:.3f}")
+    print(f"vco_loss_ms = {oscillator['loss_g'] * 1e3:.4f}")
+    print(f"vco_pair_ma = {oscillator['pair_i'] * 1e3:.4f}")
+    print(f"vco_knee_mv = {oscillator['knee'] * 1e3:.2f}")
+    print(f"vco_amplitude_v = {points[0]['amplitude']:.4f}")
+    print(f"vco_f_fine0_ghz = {frequencies[0] / 1e9:.5f}")
+    print(f"vco_f_fine63_ghz = {frequencies[1] / 1e9:.5f}")
+    print(f"div4_load_ohm = {load['load_r']:.1f}")
+    print(f"div4_load_ff = {load['load_c'] * 1e15:.3f}")
+    print(f"div4_delay_ps = {quarter['quarter_delay'] * 1e12:.2f}")
+    print(f"div8_delay_ps = {eighth_delay * 1e12:.2f}")
+    for name, seconds in cpu.items():
+        print(f"{name}_cpu_s = {seconds:.1f}")
+    print(f"cpu_s = {sum(cpu.values()) + time.process_time() - started:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"settle bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
