@@ -1,15 +1,3 @@
-"""Settling of a 30 ps timing error, with the oscillator and dividers behavioural.
-
-The oscillator and both dividers are first simulated on transistors at this
-corner, and behavioural blocks are fitted to them: the band's capacitance,
-the fine unit, the tank loss and pair current that hold the amplitude, the
-dividers' input load and delays. Every other block stays on transistors and
-the tracking loop runs in d_cosim. Probes with tracking off find the fine
-code at which the window's lag is balanced, and the main run starts in lock
-with the tank 30 ps late.
-"""
-
-import math
 import sys
 import time
 from pathlib import Path
@@ -31,9 +19,6 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 
 CELLS = ["coil", "share", "pulsegen", "strongarm", "polarity", "deser", "bias", "cmlbuf", "refsq"]
 FIT_CELLS = ["bias", "coil", "vco", "share", "polarity", "cmlbuf", "cmldiv4"]
-DIVIDER_CELLS = ["bias", "cmldiv4", "tspcdiv8"]
-FITTED = {"xvco": ("vco", "vco_fitted"), "xdiv4": ("cmldiv4", "cmldiv4_fitted"),
-          "xdiv8": ("tspcdiv8", "tspcdiv8_fitted")}
 BEHAVIOURAL = ["vco", "cmldiv4", "tspcdiv8"]
 
 # fit run: fine code 0, then all 63 units
@@ -42,16 +27,26 @@ FIT_STOP = 7.5e-9
 FIT_WINDOWS = ((1.0e-9, 4.0e-9), (5.8e-9, 7.5e-9))
 FINE_UNITS = 63
 
-# The behavioural tank must run within this of the transistor one at the
-# same code and step, or the fit is taken as failed.
+# The fitted tank must run within CALIBRATED_PPM of the transistor one in the
+# oscillator's own bench, and within FIT_TOLERANCE_PPM in the loop at the
+# preset's code, or the fit is taken as failed. The loop's many breakpoints
+# shorten some steps, which takes up to about a tenth off trap's 1300 ppm.
+CALIBRATIONS = 3
+CALIBRATED_PPM = 30
 FIT_TOLERANCE_PPM = 300
+AMPLITUDE_TOLERANCE = 0.05
+
+# Starting guesses of the band search only: the coarse code and the lag of
+# the sharing window against the free-running tank
+COARSE_START = {"tt": 54, "ss": 23, "ff": 85}
+LAG_START_PPM = {"tt": 150, "ss": 0, "ff": 0}
 
 INITIAL_ERROR = 30e-12
 SETTLED = 2e-12
 PROBE_WINDOWS = 7
 PROBE_SKIP = 1
-PROBE_ATTEMPTS = 3
-PROBE_SETTLED = 0.5
+PROBE_ATTEMPTS = 4
+REST_SETTLED = 0.5e-12
 PRESET_MARGIN = 2
 WINDOWS = 26
 HELD = 6
@@ -107,27 +102,25 @@ def trap_capacitance(susceptance, omega, step):
     return susceptance / omega * half / np.tan(half)
 
 
-def tanh_fundamental(current, amplitude, knee):
-    """Fundamental of current * tanh(amplitude cos(x) / knee)."""
-    if amplitude <= 0 or knee <= 0 or current <= 0:
-        raise measure.MeasureError("the pair's current, knee and amplitude must be positive")
-    x = np.linspace(0, np.pi, 4001)
-    return 2 / np.pi * np.trapezoid(current * np.tanh(amplitude * np.cos(x) / knee) * np.cos(x), x)
+def pair_current(t, tank, current, knee):
+    """Current of the behavioural pair into the tank, for the given tank voltage."""
+    return -current * np.tanh(np.asarray(tank, dtype=float) / knee)
 
 
-def fit_oscillator(points, step, temperature):
+def fit_oscillator(points, step):
     """Behavioural oscillator from two measured fine codes.
 
     Each point holds the fine units, the oscillator's differential admittance
-    at its tank, its angular frequency, the differential amplitude and the
-    pair's DC current. The band capacitance and the unit come from the
-    susceptance, and the loss is what leaves the tanh pair, at the measured
-    current, holding the measured amplitude.
+    at its tank, its angular frequency and amplitude, the pair's DC current
+    and knee, and the admittance that a tanh pair of that current shows on
+    the same tank waveform. The pair's own share is taken off, because the
+    tank's harmonics move its fundamental off the voltage's, and the rest
+    gives the band capacitance, the unit and the loss.
     """
     if len(points) != 2 or points[0]["units"] == points[1]["units"]:
         raise measure.MeasureError("the fit needs two points at different fine codes")
     low, high = sorted(points, key=lambda point: point["units"])
-    sides = [2 * trap_capacitance(point["admittance"].imag, point["omega"], step)
+    sides = [2 * trap_capacitance(point["admittance"].imag - point["pair"].imag, point["omega"], step)
              for point in (low, high)]
     unit = (sides[1] - sides[0]) / (high["units"] - low["units"])
     if unit <= 0:
@@ -135,16 +128,42 @@ def fit_oscillator(points, step, temperature):
     side = sides[0] - unit * low["units"]
     if side <= 0:
         raise measure.MeasureError(f"the band capacitance fits {side * 1e15:.1f} fF a side")
-    knee = 2 * BOLTZMANN_OVER_Q * (temperature + 273.15)
-    current = np.mean([point["current"] for point in (low, high)])
-    losses = [tanh_fundamental(current, point["amplitude"], knee) / point["amplitude"]
-              + point["admittance"].real for point in (low, high)]
-    loss = float(np.mean(losses))
-    if loss <= 0:
+    current = float(np.mean([point["current"] for point in (low, high)]))
+    loss = float(np.mean([point["admittance"].real - point["pair"].real for point in (low, high)]))
+    if current <= 0 or loss <= 0:
         raise measure.MeasureError(
-            f"a pair of {current * 1e3:.3f} mA cannot hold the measured amplitude on the "
-            f"tank's loss ({loss * 1e3:.3f} mS left for the oscillator)")
-    return dict(side_c=side, unit_c=unit, pair_i=current, knee=knee, loss_g=loss)
+            f"a pair of {current * 1e3:.3f} mA leaves {loss * 1e3:.3f} mS of loss in the "
+            "oscillator, and both must be positive")
+    return dict(side_c=side, unit_c=unit, pair_i=current, knee=low["knee"], loss_g=loss)
+
+
+def calibrate(oscillator, transistor, behavioural):
+    """Band capacitance and unit moved so the behavioural tank runs at the
+    transistor one's frequencies at fine codes 0 and 63.
+
+    A tanh pair switches harder than the transistor pair, and the tank's
+    harmonics then pull its frequency by a few thousand ppm, so the fit is
+    run once in the transistor oscillator's place and corrected by what it
+    missed. The tank's whole capacitance comes from the behavioural unit and
+    the ratio of its two frequencies.
+    """
+    transistor = np.asarray(transistor, dtype=float)
+    behavioural = np.asarray(behavioural, dtype=float)
+    if transistor.shape != (2,) or behavioural.shape != (2,) or np.any(transistor <= 0) \
+            or np.any(behavioural <= 0):
+        raise measure.MeasureError("calibration needs two positive frequencies of each tank")
+    ratio = (behavioural[0] / behavioural[1]) ** 2 - 1
+    if ratio <= 0:
+        raise measure.MeasureError("the behavioural tank does not slow down with the fine code")
+    total = FINE_UNITS * oscillator["unit_c"] / ratio
+    totals = np.array([total, total + FINE_UNITS * oscillator["unit_c"]])
+    moves = totals * ((behavioural / transistor) ** 2 - 1)
+    calibrated = dict(oscillator)
+    calibrated["side_c"] = oscillator["side_c"] + moves[0]
+    calibrated["unit_c"] = oscillator["unit_c"] + (moves[1] - moves[0]) / FINE_UNITS
+    if calibrated["side_c"] <= 0 or calibrated["unit_c"] <= 0:
+        raise measure.MeasureError("the calibration leaves no band capacitance or unit")
+    return calibrated
 
 
 def fit_load(admittances, omegas, step):
@@ -231,8 +250,14 @@ def fitted_top(text, models):
 
 # transistor oscillator and dividers
 
-def fit_deck(coarse, vdd, vcc):
-    deck = spice.Deck(f"lace-tank oscillator and dividers at coarse {coarse}", cells=FIT_CELLS)
+def fit_deck(coarse, vdd, vcc, oscillator=None):
+    """Oscillator on transistors, or the fitted one in its place, with every load."""
+    cells = FIT_CELLS if oscillator is None else [c for c in FIT_CELLS if c != "vco"]
+    deck = spice.Deck(f"lace-tank oscillator and dividers at coarse {coarse}", cells=cells)
+    model = "vco"
+    if oscillator is not None:
+        deck.add(f".include {ROOT / 'benches' / 'behavioural' / 'vco_fitted.sp'}")
+        model = "vco_fitted " + " ".join(f"{key}={value:.6g}" for key, value in oscillator.items())
     deck.add(loop.supplies(vdd, vcc))
     deck.add(loop.code_lines(coarse, [(0, 0), (FIT_SWITCH, FINE_UNITS)], vdd))
     for name in ("en", "en_osc", "en_div", "en_buf"):
@@ -246,7 +271,7 @@ def fit_deck(coarse, vdd, vcc):
 xbias en lp vb vt ib_vco ib_div ib_buf vcc vdd 0 bias
 xcoil tank_p tank_n vcc coil
 xvco osc_p osc_n {coarse_ports}
-+ {fine_ports} fd en_osc ib_vco vcc vdd 0 vco
++ {fine_ports} fd en_osc ib_vco vcc vdd 0 {model}
 xshare tank_p tank_n win pre vb vt res_p res_n tap_p tap_n vdd 0 share
 xpolarity tap_p tap_n pclk pol polb vdd 0 polarity
 xdiv4 div_p div_n en_div ib_div d4_p d4_n vcc 0 cmldiv4
@@ -270,28 +295,30 @@ xw_ib_buf ib_buf 0 cparasitic c=20f
 """)
     deck.add("vosc_p tank_p osc_p 0\nvosc_n tank_n osc_n 0\n"
              "vdiv_p tank_p div_p 0\nvdiv_n tank_n div_n 0")
-    deck.add(loop.start_lines("", coarse, vcc, []))
+    deck.add(loop.start_lines("", coarse, vcc, [] if oscillator is None else ["vco"]))
     deck.add(".save v(tank_p) v(tank_n) i(vosc_p) i(vosc_n) i(vdiv_p) i(vdiv_n) "
              "v(d4_p) v(d4_n)")
     deck.add(f".tran {STEP:.1e} {FIT_STOP:.3e} 0 {STEP:.1e}")
     return deck
 
 
-def measure_oscillator(raw):
+def measure_oscillator(raw, temperature):
     """Oscillator and divider input figures of the fit run at both fine codes."""
     t = raw["time"]
     tank = raw["v(tank_p)"] - raw["v(tank_n)"]
     oscillator = (raw["i(vosc_p)"] - raw["i(vosc_n)"]) / 2
     divider = (raw["i(vdiv_p)"] - raw["i(vdiv_n)"]) / 2
     pair = raw["i(vosc_p)"] + raw["i(vosc_n)"]
+    knee = 2 * BOLTZMANN_OVER_Q * (temperature + 273.15)
     points, loads = [], []
     for units, (start, stop) in zip((0, FINE_UNITS), FIT_WINDOWS):
         value, omega, amplitude = admittance(t, tank, oscillator, start, stop)
         load, _, _ = admittance(t, tank, divider, start, stop)
         keep = (t >= start) & (t <= stop)
         current = float(np.trapezoid(pair[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
+        model, _, _ = admittance(t, tank, pair_current(t, tank, current, knee), start, stop)
         points.append(dict(units=units, admittance=value, omega=omega, amplitude=amplitude,
-                           current=current))
+                           current=current, knee=knee, pair=model))
         loads.append(load)
 
     # the divide-by-4 delay from the tank's rising crossings
@@ -382,8 +409,7 @@ def free_running(raw, first, start=1.2e-9, stop=0.05e-9):
     tank = raw["v(xlt.tank_p)"] - raw["v(xlt.tank_n)"]
     rising = loop.tank_crossings(raw, "xlt.", first - start, first - stop)
     period, intercept = np.polyfit(np.arange(len(rising)), rising, 1)
-    keep = (t >= rising[0]) & (t <= rising[-1])
-    amplitude = abs(phasor(t[keep], tank[keep], rising)[0])
+    amplitude = abs(phasor(t, tank, rising)[0])
     return period, intercept, amplitude
 
 
@@ -448,13 +474,13 @@ def main():
         print(f"# {text}", file=sys.stderr, flush=True)
 
     # transistor oscillator in a band whose middle holds the lag's frequency
-    lag_ppm = loop.LAG_START_PPM[corner]
-    coarse = loop.COARSE_START[corner]
+    lag_ppm = LAG_START_PPM[corner]
+    coarse = COARSE_START[corner]
     tried = {}
     while True:
         raw = spice.run(fit_deck(coarse, vdd, vcc), f"oscillator{coarse}", folder=folder)
         cpu["fit"] += raw.cpu_seconds
-        points, loads, quarter = measure_oscillator(raw)
+        points, loads, quarter = measure_oscillator(raw, spice.temperature())
         frequencies = [point["omega"] / 2 / np.pi for point in points]
         tried[coarse] = frequencies
         target = N * FREF * (1 + lag_ppm * 1e-6)
@@ -475,7 +501,26 @@ def main():
         if coarse in tried:
             raise measure.MeasureError("the band search returned to a coarse code it had tried")
 
-    oscillator = fit_oscillator(points, STEP, spice.temperature())
+    oscillator = fit_oscillator(points, STEP)
+    for attempt in range(CALIBRATIONS + 1):
+        raw = spice.run(fit_deck(coarse, vdd, vcc, oscillator), f"fitted{coarse}_{attempt}",
+                        folder=folder)
+        cpu["fit"] += raw.cpu_seconds
+        check, _, _ = measure_oscillator(raw, spice.temperature())
+        fitted_frequencies = [point["omega"] / 2 / np.pi for point in check]
+        errors_ppm = [(b / a - 1) * 1e6 for a, b in zip(frequencies, fitted_frequencies)]
+        amplitude_error = max(abs(b["amplitude"] / a["amplitude"] - 1) for a, b in zip(points, check))
+        log("fitted tank " + ", ".join(f"{error:+.0f} ppm" for error in errors_ppm)
+            + f" from the transistor one, amplitude within {amplitude_error * 100:.1f}%")
+        if max(abs(error) for error in errors_ppm) <= CALIBRATED_PPM:
+            break
+        if attempt == CALIBRATIONS:
+            raise measure.MeasureError(f"the fitted tank is still {max(errors_ppm, key=abs):+.0f} ppm "
+                                       f"off after {CALIBRATIONS} calibrations")
+        oscillator = calibrate(oscillator, frequencies, fitted_frequencies)
+    if amplitude_error > AMPLITUDE_TOLERANCE:
+        raise measure.MeasureError(f"the fitted tank's amplitude is {amplitude_error * 100:.1f}% off "
+                                   "the transistor one")
     load = fit_load(loads, [point["omega"] for point in points], STEP)
     unit = (frequencies[0] / frequencies[1] - 1) / FINE_UNITS
     raw = spice.run(divider_deck(frequencies[0], points[0]["amplitude"] / 2, quarter["low"],
@@ -499,49 +544,73 @@ def main():
     probe_saves = ["v(xlt.xshare.gate)", "v(half)", "v(xlt.xvco.units)"]
     gate = "v(xlt.xshare.gate)"
 
-    # probes with tracking off find the code at which the lag is balanced
+    # the free-running tank ahead of the first window places the first probe
     preset = float(round(position))
-    delay, aim = 0.0, None
+    if not PRESET_MARGIN <= preset <= FINE_UNITS - PRESET_MARGIN:
+        raise measure.MeasureError(f"the preset {preset:.0f} leaves the band at coarse {coarse}")
+    stop = loop.SHARE_ON + 0.75 * TREF
+    raw = spice.run(settle_deck("lace-tank first window", top, vdd, vcc, coarse, preset, 0.0, stop,
+                                probe_saves, squarer, tracking=False), "first", folder=folder)
+    cpu["probe"] += raw.cpu_seconds
+    first = measure.pulses(raw["time"], raw[gate], vdd / 2)[0][0]
+    if first > stop - 0.3e-9:
+        raise measure.MeasureError(f"the first window at {first * 1e9:.3f} ns ends too near the "
+                                   "end of its run")
+    period, intercept, _ = free_running(raw, first)
+    probe = dict(delay=0.0, preset=preset, first=first, load=load_time(raw, vdd), period=period,
+                 intercept=intercept)
+    expected = frequencies[0] * (1 - unit * preset)
+    fit_error_ppm = (1 / period / expected - 1) * 1e6
+    log(f"fitted tank {fit_error_ppm:+.0f} ppm from the transistor one in the loop at fine {preset:.0f}")
+    if abs(fit_error_ppm) > FIT_TOLERANCE_PPM:
+        raise measure.MeasureError(f"the fitted tank runs {fit_error_ppm:+.0f} ppm off the transistor "
+                                   "one at the same code")
+
+    # Probes with tracking off start on the window and move the preset until
+    # the tank rests within REST_SETTLED of it. The rest point moves by less
+    # than the fitted unit suggests, because the window's pull is not the
+    # same on both sides, so later probes step on the slope between the last
+    # two.
+    resting = []
     for attempt in range(PROBE_ATTEMPTS):
         if not PRESET_MARGIN <= preset <= FINE_UNITS - PRESET_MARGIN:
-            raise measure.MeasureError(f"the preset {preset:.2f} leaves the band at coarse {coarse}")
-        stop = loop.SHARE_ON + delay + (PROBE_WINDOWS + 0.6) * TREF
+            raise measure.MeasureError(f"the preset {preset:.0f} leaves the band at coarse {coarse}")
+        delay = placement(probe, 0.0, preset, unit, frequencies[0])
+        stop = probe["first"] - probe["delay"] + delay + (PROBE_WINDOWS - 0.6) * TREF
         raw = spice.run(settle_deck("lace-tank settling probe", top, vdd, vcc, coarse, preset,
                                     delay, stop, probe_saves, squarer, tracking=False),
                         f"probe{attempt}", folder=folder)
         cpu["probe"] += raw.cpu_seconds
         t, tank, centres, _, errors = loop.windows(raw, gate, vdd)
-        period, intercept, amplitude = free_running(raw, centres[0])
+        period, intercept, _ = free_running(raw, centres[0])
         probe = dict(delay=delay, preset=preset, first=centres[0], load=load_time(raw, vdd),
                      period=period, intercept=intercept)
         log(f"probe {attempt} at preset {preset:.0f}: errors "
             + " ".join(f"{e * 1e12:+.2f}" for e in errors))
-        expected = frequencies[0] * (1 - unit * preset)
-        fit_error_ppm = (1 / period / expected - 1) * 1e6
-        amplitude_error = amplitude / points[0]["amplitude"] - 1
-        log(f"behavioural tank {fit_error_ppm:+.0f} ppm from the transistor one, amplitude "
-            f"{amplitude_error * 100:+.1f}%")
-        if abs(fit_error_ppm) > FIT_TOLERANCE_PPM:
-            raise measure.MeasureError(f"the behavioural tank runs {fit_error_ppm:+.0f} ppm off the "
-                                       "transistor one at the same code")
         errors = errors[PROBE_SKIP:]
-        if aim is None:
+        if np.max(np.abs(errors)) > loop.REST_SPAN:
             drifts, beta, residual = loop.phase_map_fit([errors])
             drift = drifts[0]
         else:
             drift, beta, residual = loop.rest_fit(errors)
-        correction = -drift / (TREF * unit)
+        rest = drift / beta
+        resting.append((preset, rest))
+        slope = TREF * unit / beta
+        if len(resting) >= 2 and resting[-1][0] != resting[-2][0]:
+            measured = (resting[-1][1] - resting[-2][1]) / (resting[-1][0] - resting[-2][0])
+            if 0 < measured < 3 * slope:
+                slope = measured
+        correction = -rest / slope
         lag_ppm += drift / TREF * 1e6
-        log(f"beta {beta:.3f}, drift {drift * 1e12:+.3f} ps a cycle, residual "
-            f"{residual * 1e12:.3f} ps, correction {correction:+.3f} units")
-        if aim is not None and abs(correction) <= PROBE_SETTLED:
+        log(f"beta {beta:.3f}, drift {drift * 1e12:+.3f} ps a cycle, rest {rest * 1e12:+.2f} ps, "
+            f"residual {residual * 1e12:.3f} ps, {slope * 1e12:.3f} ps a unit, correction "
+            f"{correction:+.3f} units")
+        if abs(rest) <= REST_SETTLED:
             break
         preset = float(round(preset + correction))
-        aim = 0.0
-        delay = placement(probe, aim, preset, unit, frequencies[0])
     else:
-        raise measure.MeasureError(f"the preset still moved by more than {PROBE_SETTLED} units "
-                                   f"after {PROBE_ATTEMPTS} probes")
+        raise measure.MeasureError(f"the tank still rested more than {REST_SETTLED * 1e12:.1f} ps off "
+                                   f"the window after {PROBE_ATTEMPTS} probes")
     fine = round((preset + correction) * 16) / 16
 
     # the main run, started in lock with the tank late
@@ -578,7 +647,9 @@ def main():
     print(f"drift_ps = {drift * 1e12:.3f}")
     print(f"lag_ppm = {lag_ppm:.0f}")
     print(f"unit_ppm = {unit * 1e6:.2f}")
-    print(f"fit_error_ppm = {fit_error_ppm:.1f}")
+    print(f"fit_error_ppm = {max(errors_ppm, key=abs):.1f}")
+    print(f"loop_fit_error_ppm = {fit_error_ppm:.1f}")
+    print(f"probe_rest_ps = {rest * 1e12:.3f}")
     print(f"fit_amplitude_pct = {amplitude_error * 100:.2f}")
     print(f"vco_band_pf = {oscillator['side_c'] * 1e12:.5f}")
     print(f"vco_unit_af = {oscillator['unit_c'] * 1e18:.3f}")

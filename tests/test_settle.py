@@ -66,54 +66,85 @@ def test_trap_capacitance_rejects_a_long_step():
         settle.trap_capacitance(1e-3, OMEGA, 100e-12)
 
 
-# tanh pair
+# behavioural pair
 
-def test_tanh_fundamental_limits():
-    assert settle.tanh_fundamental(2e-3, 5.0, 0.05) == pytest.approx(4 / np.pi * 2e-3, rel=2e-3)
-    assert settle.tanh_fundamental(2e-3, 1e-4, 0.05) == pytest.approx(2e-3 * 1e-4 / 0.05, rel=1e-5)
-    with pytest.raises(MeasureError):
-        settle.tanh_fundamental(2e-3, 0.0, 0.05)
+def test_pair_current_limits_and_sign():
+    tank = np.array([-1.0, -1e-4, 0.0, 1e-4, 1.0])
+    current = settle.pair_current(None, tank, 2e-3, 0.05)
+    assert current[0] == pytest.approx(2e-3)
+    assert current[-1] == pytest.approx(-2e-3)
+    assert current[3] == pytest.approx(-2e-3 * 1e-4 / 0.05, rel=1e-5)
+    assert current[2] == 0
 
 
 # oscillator fit
 
-def point(units, side, unit, loss, current, knee, amplitude, step=4e-12):
+def point(units, side, unit, loss, current, knee, amplitude, step=4e-12, skew=0.0):
     capacitance = side + unit * units
     omega = 1 / np.sqrt(1.2e-9 * capacitance)
     half = omega * step / 2
     susceptance = omega * capacitance / 2 * np.tan(half) / half
-    conductance = loss - settle.tanh_fundamental(current, amplitude, knee) / amplitude
-    return dict(units=units, admittance=complex(conductance, susceptance), omega=omega,
-                amplitude=amplitude, current=current)
+    pair = complex(-4 / np.pi * current / amplitude, skew)
+    return dict(units=units, admittance=complex(loss, susceptance) + pair, omega=omega,
+                amplitude=amplitude, current=current, knee=knee, pair=pair)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_fit_oscillator_recovers_its_parameters(order):
-    knee = 2 * settle.BOLTZMANN_OVER_Q * 300.15
-    points = [point(0, 1.0e-12, 0.1e-15, 1.6e-3, 2e-3, knee, 0.70),
-              point(63, 1.0e-12, 0.1e-15, 1.6e-3, 2e-3, knee, 0.71)][::order]
-    fit = settle.fit_oscillator(points, 4e-12, 27)
+    points = [point(0, 1.0e-12, 0.1e-15, 1.6e-3, 2e-3, 0.0517, 0.70, skew=1e-4),
+              point(63, 1.0e-12, 0.1e-15, 1.6e-3, 2e-3, 0.0517, 0.71, skew=2e-4)][::order]
+    fit = settle.fit_oscillator(points, 4e-12)
     assert fit["side_c"] == pytest.approx(1.0e-12, rel=1e-9)
     assert fit["unit_c"] == pytest.approx(0.1e-15, rel=1e-6)
     assert fit["loss_g"] == pytest.approx(1.6e-3, rel=1e-9)
     assert fit["pair_i"] == pytest.approx(2e-3)
-    assert fit["knee"] == pytest.approx(knee)
+    assert fit["knee"] == pytest.approx(0.0517)
 
 
-def test_fit_oscillator_fails_on_a_rising_bank_or_too_little_current():
-    knee = 0.0517
-    rising = [point(0, 1.0e-12, 0.0, 1.6e-3, 2e-3, knee, 0.7),
-              point(63, 0.99e-12, 0.0, 1.6e-3, 2e-3, knee, 0.7)]
+def test_fit_oscillator_fails_on_a_rising_bank_or_a_negative_loss():
+    rising = [point(0, 1.0e-12, 0.0, 1.6e-3, 2e-3, 0.0517, 0.7),
+              point(63, 0.99e-12, 0.0, 1.6e-3, 2e-3, 0.0517, 0.7)]
     with pytest.raises(MeasureError):
-        settle.fit_oscillator(rising, 4e-12, 27)
-    weak = [point(0, 1.0e-12, 0.1e-15, 1.6e-3, 2e-3, knee, 0.7),
-            point(63, 1.0e-12, 0.1e-15, 1.6e-3, 2e-3, knee, 0.7)]
-    for item in weak:
-        item["current"] = 0.2e-3
+        settle.fit_oscillator(rising, 4e-12)
+    lossless = [point(0, 1.0e-12, 0.1e-15, -0.2e-3, 2e-3, 0.0517, 0.7),
+                point(63, 1.0e-12, 0.1e-15, -0.2e-3, 2e-3, 0.0517, 0.7)]
     with pytest.raises(MeasureError):
-        settle.fit_oscillator(weak, 4e-12, 27)
+        settle.fit_oscillator(lossless, 4e-12)
     with pytest.raises(MeasureError):
-        settle.fit_oscillator(weak[:1], 4e-12, 27)
+        settle.fit_oscillator(lossless[:1], 4e-12)
+
+
+# calibration against the transistor tank
+
+def lc_frequencies(side, unit, load=0.2e-12, inductance=1.74e-9):
+    totals = np.array([side + load, side + load + 63 * unit])
+    return 1 / (2 * np.pi * np.sqrt(inductance * totals / 2))
+
+
+def test_calibration_moves_an_lc_tank_onto_its_target():
+    fit = dict(side_c=1.0e-12, unit_c=0.1e-15, pair_i=2e-3, knee=0.05, loss_g=1.6e-3)
+    target = lc_frequencies(0.99e-12, 0.096e-15)
+    calibrated = settle.calibrate(fit, target, lc_frequencies(1.0e-12, 0.1e-15))
+    assert calibrated["side_c"] == pytest.approx(0.99e-12, rel=1e-6)
+    assert calibrated["unit_c"] == pytest.approx(0.096e-15, rel=1e-4)
+    assert calibrated["loss_g"] == fit["loss_g"]
+    on_target = lc_frequencies(1.0e-12, 0.1e-15)
+    assert settle.calibrate(fit, on_target, on_target)["side_c"] == pytest.approx(1.0e-12)
+
+
+def test_calibration_of_a_slow_tank_lowers_its_capacitance_and_of_a_fast_one_raises_it():
+    fit = dict(side_c=1.0e-12, unit_c=0.1e-15, pair_i=2e-3, knee=0.05, loss_g=1.6e-3)
+    fitted = lc_frequencies(1.0e-12, 0.1e-15)
+    assert settle.calibrate(fit, fitted * 1.002, fitted)["side_c"] < 1.0e-12
+    assert settle.calibrate(fit, fitted / 1.002, fitted)["side_c"] > 1.0e-12
+
+
+def test_calibration_rejects_garbled_frequencies():
+    fit = dict(side_c=1.0e-12, unit_c=0.1e-15, pair_i=2e-3, knee=0.05, loss_g=1.6e-3)
+    with pytest.raises(MeasureError):
+        settle.calibrate(fit, [5e9], [5e9, 4.99e9])
+    with pytest.raises(MeasureError):
+        settle.calibrate(fit, [5e9, 4.99e9], [4.99e9, 5e9])
 
 
 # divider load
