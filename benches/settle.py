@@ -1,3 +1,4 @@
+import resource
 import sys
 import time
 from pathlib import Path
@@ -39,14 +40,15 @@ AMPLITUDE_TOLERANCE = 0.05
 # Starting guesses of the band search only: the coarse code and the lag of
 # the sharing window against the free-running tank
 COARSE_START = {"tt": 54, "ss": 23, "ff": 85}
-LAG_START_PPM = {"tt": 150, "ss": 0, "ff": 0}
+LAG_START_PPM = {"tt": 100, "ss": 0, "ff": 0}
 
 INITIAL_ERROR = 30e-12
 SETTLED = 2e-12
 PROBE_WINDOWS = 7
 PROBE_SKIP = 1
 PROBE_ATTEMPTS = 4
-REST_SETTLED = 0.5e-12
+REST_SETTLED = 1e-12
+REST_WINDOWS = 4
 PRESET_MARGIN = 2
 WINDOWS = 26
 HELD = 6
@@ -448,6 +450,32 @@ def placement(probe, target, preset, unit, frequency):
     return probe["delay"] + extra
 
 
+def rest_point(errors, windows=REST_WINDOWS):
+    """Mean of the last windows' errors, an even number to step over the
+    alternation at half the reference rate."""
+    errors = np.asarray(errors, dtype=float)
+    if windows % 2 or len(errors) < windows + 2 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError(f"a rest point needs {windows + 2} finite errors and an even "
+                                   "count to average")
+    return float(np.mean(errors[-windows:]))
+
+
+def preset_for_rest(resting, model_slope):
+    """Preset at which a line through (preset, rest point) pairs crosses zero,
+    and its slope. With one preset, or a line that does not rise within a
+    factor of 3 of the model, the model's slope goes through the last probe."""
+    presets, rests = (np.array(values, dtype=float) for values in zip(*resting))
+    if model_slope <= 0:
+        raise measure.MeasureError("the model's rest slope must be positive")
+    slope = model_slope
+    if len(set(presets)) >= 2:
+        fitted = np.polyfit(presets, rests, 1)[0]
+        if model_slope / 3 < fitted < 3 * model_slope:
+            slope = fitted
+            return float(np.mean(presets) - np.mean(rests) / slope), float(slope)
+    return float(presets[-1] - rests[-1] / slope), float(slope)
+
+
 def settle_cycles(errors, within=SETTLED, held=HELD):
     """Windows before the error stays within the bound to the end of the run."""
     errors = np.asarray(errors, dtype=float)
@@ -567,10 +595,10 @@ def main():
                                    "one at the same code")
 
     # Probes with tracking off start on the window and move the preset until
-    # the tank rests within REST_SETTLED of it. The rest point moves by less
-    # than the fitted unit suggests, because the window's pull is not the
-    # same on both sides, so later probes step on the slope between the last
-    # two.
+    # the tank rests within REST_SETTLED of it. The rest point is the mean of
+    # the last four errors, which steps over the half-rate disturbance, and
+    # the preset moves along a line through every probe so far, because the
+    # taps' level is still settling and scatters single probes by about 1 ps.
     resting = []
     for attempt in range(PROBE_ATTEMPTS):
         if not PRESET_MARGIN <= preset <= FINE_UNITS - PRESET_MARGIN:
@@ -587,31 +615,22 @@ def main():
                      period=period, intercept=intercept)
         log(f"probe {attempt} at preset {preset:.0f}: errors "
             + " ".join(f"{e * 1e12:+.2f}" for e in errors))
-        errors = errors[PROBE_SKIP:]
-        if np.max(np.abs(errors)) > loop.REST_SPAN:
-            drifts, beta, residual = loop.phase_map_fit([errors])
-            drift = drifts[0]
-        else:
-            drift, beta, residual = loop.rest_fit(errors)
-        rest = drift / beta
+        drift, beta, residual = loop.rest_fit(errors[PROBE_SKIP:])
+        rest = rest_point(errors)
         resting.append((preset, rest))
-        slope = TREF * unit / beta
-        if len(resting) >= 2 and resting[-1][0] != resting[-2][0]:
-            measured = (resting[-1][1] - resting[-2][1]) / (resting[-1][0] - resting[-2][0])
-            if 0 < measured < 3 * slope:
-                slope = measured
-        correction = -rest / slope
+        preset_zero, slope = preset_for_rest(resting, TREF * unit / beta)
         lag_ppm += drift / TREF * 1e6
         log(f"beta {beta:.3f}, drift {drift * 1e12:+.3f} ps a cycle, rest {rest * 1e12:+.2f} ps, "
-            f"residual {residual * 1e12:.3f} ps, {slope * 1e12:.3f} ps a unit, correction "
-            f"{correction:+.3f} units")
+            f"residual {residual * 1e12:.3f} ps, {slope * 1e12:.3f} ps a unit, zero at "
+            f"{preset_zero:.3f} units")
         if abs(rest) <= REST_SETTLED:
             break
-        preset = float(round(preset + correction))
+        step = int(round(preset_zero)) - preset
+        preset = float(preset + (step or (1 if preset_zero > preset else -1)))
     else:
         raise measure.MeasureError(f"the tank still rested more than {REST_SETTLED * 1e12:.1f} ps off "
                                    f"the window after {PROBE_ATTEMPTS} probes")
-    fine = round((preset + correction) * 16) / 16
+    fine = round(preset_zero * 16) / 16
 
     # the main run, started in lock with the tank late
     delay = placement(probe, INITIAL_ERROR, fine, unit, frequencies[0])
@@ -665,7 +684,9 @@ def main():
     print(f"div8_delay_ps = {eighth_delay * 1e12:.2f}")
     for name, seconds in cpu.items():
         print(f"{name}_cpu_s = {seconds:.1f}")
-    print(f"cpu_s = {sum(cpu.values()) + time.process_time() - started:.1f}")
+    # every child counts, the squarer's settling run and the logic build too
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {children.ru_utime + children.ru_stime + time.process_time() - started:.1f}")
 
 
 if __name__ == "__main__":

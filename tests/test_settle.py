@@ -257,3 +257,66 @@ def test_placement_follows_a_slower_preset():
     same = settle.placement(probe(20, 4e-9), 30e-12, 20, 40e-6, 5e9)
     slower = settle.placement(probe(20, 4e-9), 30e-12, 22, 40e-6, 5e9)
     assert slower - same == pytest.approx(2 * 40e-6 * 4e-9, rel=0.02)
+
+
+# free-running tank and the preset load
+
+def tank_record(frequency=4.99e9, amplitude=0.35, stop=8e-9):
+    t = np.arange(0, stop, 1e-12)
+    swing = amplitude * np.sin(2 * np.pi * frequency * t)
+    return t, {"time": t, "v(xlt.tank_p)": 1.5 + swing, "v(xlt.tank_n)": 1.5 - swing}
+
+
+def test_free_running_period_crossing_and_amplitude():
+    t, raw = tank_record()
+    period, intercept, amplitude = settle.free_running(raw, 7e-9)
+    assert period == pytest.approx(1 / 4.99e9, rel=1e-6)
+    cycles = intercept * 4.99e9
+    assert cycles == pytest.approx(round(cycles), abs=1e-4)
+    assert 7e-9 - 1.2e-9 <= intercept < 7e-9
+    assert amplitude == pytest.approx(0.7, rel=1e-3)
+
+
+def test_free_running_needs_cycles_before_the_window():
+    t, raw = tank_record()
+    with pytest.raises(MeasureError):
+        settle.free_running(raw, 0.3e-9)
+
+
+def test_load_time_is_the_first_half_clock_edge_after_reset():
+    t = np.arange(0, 8e-9, 1e-12)
+    half = np.where((t > 3.9e-9) & (t < 7.1e-9), 1.2, 0.0)
+    assert settle.load_time({"time": t, "v(half)": half}, 1.2) == pytest.approx(3.9e-9, abs=2e-12)
+    late = np.where(t > 6.5e-9, 1.2, 0.0)
+    with pytest.raises(MeasureError):
+        settle.load_time({"time": t, "v(half)": late}, 1.2)
+
+
+# rest point and the preset that centres it
+
+def test_rest_point_steps_over_the_alternation():
+    errors = np.array([-6, -1, 2.5, 1.5, 2.5, 1.5]) * 1e-12
+    assert settle.rest_point(errors) == pytest.approx(2e-12)
+    with pytest.raises(MeasureError):
+        settle.rest_point(errors[:4])
+    with pytest.raises(MeasureError):
+        settle.rest_point(np.append(errors, np.nan))
+
+
+def test_preset_for_rest_on_a_line_through_every_probe():
+    resting = [(16, -2e-12), (19, 1e-12), (18, 0.2e-12)]
+    zero, slope = settle.preset_for_rest(resting, 0.5e-12)
+    presets, rests = np.array(resting).T
+    line = np.polyfit(presets, rests, 1)
+    assert slope == pytest.approx(line[0])
+    assert zero == pytest.approx(-line[1] / line[0])
+    assert settle.preset_for_rest(resting[::-1], 0.5e-12)[0] == pytest.approx(zero)
+
+
+def test_preset_for_rest_falls_back_on_the_model_slope():
+    # one probe, then a line that falls, both use the model through the last probe
+    assert settle.preset_for_rest([(20, 1e-12)], 0.5e-12) == pytest.approx((18, 0.5e-12))
+    zero, slope = settle.preset_for_rest([(20, 1e-12), (18, 2e-12)], 0.5e-12)
+    assert (zero, slope) == pytest.approx((14, 0.5e-12))
+    with pytest.raises(MeasureError):
+        settle.preset_for_rest([(20, 1e-12)], 0.0)
