@@ -104,7 +104,7 @@ def trap_capacitance(susceptance, omega, step):
     return susceptance / omega * half / np.tan(half)
 
 
-def pair_current(t, tank, current, knee):
+def pair_current(tank, current, knee):
     """Current of the behavioural pair into the tank, for the given tank voltage."""
     return -current * np.tanh(np.asarray(tank, dtype=float) / knee)
 
@@ -318,7 +318,7 @@ def measure_oscillator(raw, temperature):
         load, _, _ = admittance(t, tank, divider, start, stop)
         keep = (t >= start) & (t <= stop)
         current = float(np.trapezoid(pair[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
-        model, _, _ = admittance(t, tank, pair_current(t, tank, current, knee), start, stop)
+        model, _, _ = admittance(t, tank, pair_current(tank, current, knee), start, stop)
         points.append(dict(units=units, admittance=value, omega=omega, amplitude=amplitude,
                            current=current, knee=knee, pair=model))
         loads.append(load)

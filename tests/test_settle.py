@@ -70,7 +70,7 @@ def test_trap_capacitance_rejects_a_long_step():
 
 def test_pair_current_limits_and_sign():
     tank = np.array([-1.0, -1e-4, 0.0, 1e-4, 1.0])
-    current = settle.pair_current(None, tank, 2e-3, 0.05)
+    current = settle.pair_current(tank, 2e-3, 0.05)
     assert current[0] == pytest.approx(2e-3)
     assert current[-1] == pytest.approx(-2e-3)
     assert current[3] == pytest.approx(-2e-3 * 1e-4 / 0.05, rel=1e-5)
@@ -320,3 +320,42 @@ def test_preset_for_rest_falls_back_on_the_model_slope():
     assert (zero, slope) == pytest.approx((14, 0.5e-12))
     with pytest.raises(MeasureError):
         settle.preset_for_rest([(20, 1e-12)], 0.0)
+
+
+# oscillator run
+
+def oscillator_record(delay=60e-12):
+    t = np.arange(0, settle.FIT_STOP, 1e-12)
+    frequency = np.where(t < settle.FIT_SWITCH, 5.0e9, 4.99e9)
+    phase = 2 * np.pi * np.cumsum(frequency) * 1e-12
+    swing = 0.35 * np.sin(phase)
+    slope = np.gradient(swing, t)
+    oscillator = 0.5e-12 * slope - 2.1e-3 * swing
+    divider = 5e-15 * slope
+    quarter = np.tanh(8 * np.sin((phase - 2 * np.pi * 5e9 * delay) / 4))
+    return {"time": t, "v(tank_p)": 1.5 + swing, "v(tank_n)": 1.5 - swing,
+            "i(vosc_p)": 1e-3 + oscillator, "i(vosc_n)": 1e-3 - oscillator,
+            "i(vdiv_p)": divider, "i(vdiv_n)": -divider,
+            "v(d4_p)": 1.35 + 0.15 * quarter, "v(d4_n)": 1.35 - 0.15 * quarter}
+
+
+def test_measure_oscillator_on_a_known_record():
+    points, loads, divider = settle.measure_oscillator(oscillator_record(), 27)
+    assert [point["units"] for point in points] == [0, 63]
+    assert points[0]["omega"] / 2 / np.pi == pytest.approx(5.0e9, rel=1e-5)
+    assert points[1]["omega"] / 2 / np.pi == pytest.approx(4.99e9, rel=1e-4)
+    # the differential current is half the side's, and the voltage twice it
+    assert points[0]["admittance"].real == pytest.approx(-2.1e-3 / 2, rel=1e-3)
+    assert points[0]["admittance"].imag == pytest.approx(points[0]["omega"] * 0.5e-12 / 2, rel=2e-3)
+    assert points[0]["current"] == pytest.approx(2e-3, rel=1e-6)
+    assert points[0]["amplitude"] == pytest.approx(0.7, rel=1e-3)
+    assert loads[0].imag == pytest.approx(points[0]["omega"] * 5e-15 / 2, rel=2e-3)
+    assert divider["quarter_delay"] == pytest.approx(60e-12, abs=1e-12)
+    assert divider["low"] == pytest.approx(1.2, abs=0.01)
+
+
+def test_measure_oscillator_fails_on_a_short_record():
+    raw = oscillator_record()
+    keep = raw["time"] < 5e-9
+    with pytest.raises(MeasureError):
+        settle.measure_oscillator({name: value[keep] for name, value in raw.items()}, 27)
