@@ -63,8 +63,8 @@ POLARITY_INSTANT = {"tt": 30.5e-12, "ss": 39.8e-12, "ff": 23.6e-12}
 # then at 63 units. Trap slows both codes alike at 50 steps a cycle, so their
 # ratio holds.
 GAIN_STEP = 4e-12
-GAIN_SWITCH = 3.5e-9
-GAIN_WINDOWS = ((1.0e-9, 3.5e-9), (5.3e-9, 6.8e-9))
+GAIN_SWITCH = 2.3e-9
+GAIN_WINDOWS = ((0.8e-9, 2.3e-9), (3.8e-9, 4.8e-9))
 
 # Tracked loop behind the spur: the logic's run length, its latency from a
 # decision to the applied code, and the record, a whole number of periods of
