@@ -46,8 +46,8 @@ INITIAL_ERROR = 30e-12
 SETTLED = 2e-12
 PROBE_WINDOWS = 7
 PROBE_SKIP = 1
-PROBE_ATTEMPTS = 4
-REST_SETTLED = 1e-12
+PROBE_ATTEMPTS = 3
+PROBE_SPAN = 3
 REST_WINDOWS = 4
 PRESET_MARGIN = 2
 WINDOWS = 26
@@ -462,18 +462,17 @@ def rest_point(errors, windows=REST_WINDOWS):
 
 def preset_for_rest(resting, model_slope):
     """Preset at which a line through (preset, rest point) pairs crosses zero,
-    and its slope. With one preset, or a line that does not rise within a
-    factor of 3 of the model, the model's slope goes through the last probe."""
+    its slope, and whether the line was fitted. With one preset, or a line
+    that does not rise within a factor of 3 of the model, the model's slope
+    goes through the last probe."""
     presets, rests = (np.array(values, dtype=float) for values in zip(*resting))
     if model_slope <= 0:
         raise measure.MeasureError("the model's rest slope must be positive")
-    slope = model_slope
     if len(set(presets)) >= 2:
-        fitted = np.polyfit(presets, rests, 1)[0]
-        if model_slope / 3 < fitted < 3 * model_slope:
-            slope = fitted
-            return float(np.mean(presets) - np.mean(rests) / slope), float(slope)
-    return float(presets[-1] - rests[-1] / slope), float(slope)
+        slope = np.polyfit(presets, rests, 1)[0]
+        if model_slope / 3 < slope < 3 * model_slope:
+            return float(np.mean(presets) - np.mean(rests) / slope), float(slope), True
+    return float(presets[-1] - rests[-1] / model_slope), float(model_slope), False
 
 
 def settle_cycles(errors, within=SETTLED, held=HELD):
@@ -594,11 +593,12 @@ def main():
         raise measure.MeasureError(f"the fitted tank runs {fit_error_ppm:+.0f} ppm off the transistor "
                                    "one at the same code")
 
-    # Probes with tracking off start on the window and move the preset until
-    # the tank rests within REST_SETTLED of it. The rest point is the mean of
-    # the last four errors, which steps over the half-rate disturbance, and
-    # the preset moves along a line through every probe so far, because the
-    # taps' level is still settling and scatters single probes by about 1 ps.
+    # Probes with tracking off start on the window, and the preset for the
+    # main run is where a line through their rest points crosses zero. The
+    # rest point is the mean of the last four errors, which steps over the
+    # half-rate disturbance. A single probe's rest scatters by about 1 ps
+    # with the reference delay, because the taps' level is still settling,
+    # so the probes are PROBE_SPAN units or more apart.
     resting = []
     for attempt in range(PROBE_ATTEMPTS):
         if not PRESET_MARGIN <= preset <= FINE_UNITS - PRESET_MARGIN:
@@ -618,18 +618,20 @@ def main():
         drift, beta, residual = loop.rest_fit(errors[PROBE_SKIP:])
         rest = rest_point(errors)
         resting.append((preset, rest))
-        preset_zero, slope = preset_for_rest(resting, TREF * unit / beta)
+        preset_zero, slope, fitted = preset_for_rest(resting, TREF * unit / beta)
         lag_ppm += drift / TREF * 1e6
         log(f"beta {beta:.3f}, drift {drift * 1e12:+.3f} ps a cycle, rest {rest * 1e12:+.2f} ps, "
             f"residual {residual * 1e12:.3f} ps, {slope * 1e12:.3f} ps a unit, zero at "
             f"{preset_zero:.3f} units")
-        if abs(rest) <= REST_SETTLED:
+        if fitted:
             break
-        step = int(round(preset_zero)) - preset
-        preset = float(preset + (step or (1 if preset_zero > preset else -1)))
+        step = int(round(preset_zero - preset))
+        if abs(step) < PROBE_SPAN:
+            step = PROBE_SPAN if preset_zero > preset else -PROBE_SPAN
+        preset = float(preset + step)
     else:
-        raise measure.MeasureError(f"the tank still rested more than {REST_SETTLED * 1e12:.1f} ps off "
-                                   f"the window after {PROBE_ATTEMPTS} probes")
+        raise measure.MeasureError(f"the probes' rest points give no rising line after "
+                                   f"{PROBE_ATTEMPTS} probes")
     fine = round(preset_zero * 16) / 16
 
     # the main run, started in lock with the tank late
@@ -668,7 +670,7 @@ def main():
     print(f"unit_ppm = {unit * 1e6:.2f}")
     print(f"fit_error_ppm = {max(errors_ppm, key=abs):.1f}")
     print(f"loop_fit_error_ppm = {fit_error_ppm:.1f}")
-    print(f"probe_rest_ps = {rest * 1e12:.3f}")
+    print(f"probe_rest_slope_ps = {slope * 1e12:.3f}")
     print(f"fit_amplitude_pct = {amplitude_error * 100:.2f}")
     print(f"vco_band_pf = {oscillator['side_c'] * 1e12:.5f}")
     print(f"vco_unit_af = {oscillator['unit_c'] * 1e18:.3f}")

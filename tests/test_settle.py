@@ -305,9 +305,10 @@ def test_rest_point_steps_over_the_alternation():
 
 def test_preset_for_rest_on_a_line_through_every_probe():
     resting = [(16, -2e-12), (19, 1e-12), (18, 0.2e-12)]
-    zero, slope = settle.preset_for_rest(resting, 0.5e-12)
+    zero, slope, fitted = settle.preset_for_rest(resting, 0.5e-12)
     presets, rests = np.array(resting).T
     line = np.polyfit(presets, rests, 1)
+    assert fitted
     assert slope == pytest.approx(line[0])
     assert zero == pytest.approx(-line[1] / line[0])
     assert settle.preset_for_rest(resting[::-1], 0.5e-12)[0] == pytest.approx(zero)
@@ -315,9 +316,9 @@ def test_preset_for_rest_on_a_line_through_every_probe():
 
 def test_preset_for_rest_falls_back_on_the_model_slope():
     # one probe, then a line that falls, both use the model through the last probe
-    assert settle.preset_for_rest([(20, 1e-12)], 0.5e-12) == pytest.approx((18, 0.5e-12))
-    zero, slope = settle.preset_for_rest([(20, 1e-12), (18, 2e-12)], 0.5e-12)
-    assert (zero, slope) == pytest.approx((14, 0.5e-12))
+    assert settle.preset_for_rest([(20, 1e-12)], 0.5e-12) == pytest.approx((18, 0.5e-12, False))
+    zero, slope, fitted = settle.preset_for_rest([(20, 1e-12), (18, 2e-12)], 0.5e-12)
+    assert (zero, slope, fitted) == pytest.approx((14, 0.5e-12, False))
     with pytest.raises(MeasureError):
         settle.preset_for_rest([(20, 1e-12)], 0.0)
 
