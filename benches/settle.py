@@ -50,6 +50,8 @@ PROBE_ATTEMPTS = 3
 PROBE_SPAN = 3
 REST_WINDOWS = 4
 PRESET_MARGIN = 2
+AIM_ATTEMPTS = 3
+AIMED = 0.5e-12
 WINDOWS = 26
 HELD = 6
 
@@ -405,14 +407,22 @@ cdiv div 0 10f
     return deck
 
 
-def free_running(raw, first, start=1.2e-9, stop=0.05e-9):
-    """Period and a rising crossing of the free-running tank ahead of the first window."""
+def free_running(raw, first, start=1.2e-9, stop=0.15e-9):
+    """Period and a rising crossing of the free-running tank ahead of the first
+    window, from crossings that the window does not reach yet."""
     t = raw["time"]
     tank = raw["v(xlt.tank_p)"] - raw["v(xlt.tank_n)"]
     rising = loop.tank_crossings(raw, "xlt.", first - start, first - stop)
     period, intercept = np.polyfit(np.arange(len(rising)), rising, 1)
     amplitude = abs(phasor(t, tank, rising)[0])
     return period, intercept, amplitude
+
+
+def grid_error(centre, period, intercept):
+    """Time from the centre to the nearest crossing of a free-running grid."""
+    if period <= 0:
+        raise measure.MeasureError("the grid's period must be positive")
+    return intercept + np.round((centre - intercept) / period) * period - centre
 
 
 def load_time(raw, vdd):
@@ -613,8 +623,12 @@ def main():
         period, intercept, _ = free_running(raw, centres[0])
         probe = dict(delay=delay, preset=preset, first=centres[0], load=load_time(raw, vdd),
                      period=period, intercept=intercept)
+        # the free-running error that the window table reports, against the grid's
+        offset = (loop.crossing_step(t, tank, centres[0])[0]
+                  - grid_error(centres[0], period, intercept))
         log(f"probe {attempt} at preset {preset:.0f}: errors "
-            + " ".join(f"{e * 1e12:+.2f}" for e in errors))
+            + " ".join(f"{e * 1e12:+.2f}" for e in errors)
+            + f" ps, first crossing {offset * 1e12:+.2f} ps off the grid")
         drift, beta, residual = loop.rest_fit(errors[PROBE_SKIP:])
         rest = rest_point(errors)
         resting.append((preset, rest))
@@ -634,9 +648,29 @@ def main():
                                    f"{PROBE_ATTEMPTS} probes")
     fine = round(preset_zero * 16) / 16
 
+    # The squarer's input holds its start level while the reference is
+    # delayed, so the first window moves a few percent more than the delay.
+    # Short runs of the main deck check the first window's free-running error
+    # and move the delay by what is left.
+    delay = placement(probe, INITIAL_ERROR - offset, fine, unit, frequencies[0])
+    for attempt in range(AIM_ATTEMPTS):
+        stop = loop.SHARE_ON + delay + 0.75 * TREF
+        raw = spice.run(settle_deck("lace-tank first window", top, vdd, vcc, coarse, fine, delay,
+                                    stop, probe_saves, squarer), f"aim{attempt}", folder=folder)
+        cpu["probe"] += raw.cpu_seconds
+        first = measure.pulses(raw["time"], raw[gate], vdd / 2)[0][0]
+        period, intercept, _ = free_running(raw, first)
+        missed = grid_error(first, period, intercept) + offset - INITIAL_ERROR
+        log(f"main run placed {missed * 1e12:+.2f} ps off its start")
+        if abs(missed) <= AIMED:
+            break
+        delay += missed
+    else:
+        raise measure.MeasureError(f"the first window is still {missed * 1e12:+.2f} ps off after "
+                                   f"{AIM_ATTEMPTS} placements")
+
     # the main run, started in lock with the tank late
-    delay = placement(probe, INITIAL_ERROR, fine, unit, frequencies[0])
-    stop = probe["first"] - probe["delay"] + delay + (WINDOWS - 0.6) * TREF
+    stop = first + (WINDOWS - 0.6) * TREF
     raw = spice.run(settle_deck("lace-tank settling", top, vdd, vcc, coarse, fine, delay, stop,
                                 [gate, "v(half)", "v(div)", "v(xlt.xvco.units)"] + loop.DEBUG_SAVES,
                                 squarer), "settle", folder=folder)

@@ -360,3 +360,10 @@ def test_measure_oscillator_fails_on_a_short_record():
     keep = raw["time"] < 5e-9
     with pytest.raises(MeasureError):
         settle.measure_oscillator({name: value[keep] for name, value in raw.items()}, 27)
+
+
+def test_grid_error_to_the_nearest_crossing():
+    assert settle.grid_error(8e-9, 200e-12, 7.03e-9) == pytest.approx(30e-12)
+    assert settle.grid_error(8.06e-9, 200e-12, 7.03e-9) == pytest.approx(-30e-12)
+    with pytest.raises(MeasureError):
+        settle.grid_error(8e-9, 0.0, 7.03e-9)
