@@ -52,6 +52,8 @@ REST_WINDOWS = 4
 PRESET_MARGIN = 2
 AIM_ATTEMPTS = 3
 AIMED = 0.5e-12
+MAIN_RUNS = 2
+REST_HELD = 1e-12
 WINDOWS = 26
 HELD = 6
 
@@ -648,42 +650,55 @@ def main():
                                    f"{PROBE_ATTEMPTS} probes")
     fine = round(preset_zero * 16) / 16
 
-    # The squarer's input holds its start level while the reference is
-    # delayed, so the first window moves a few percent more than the delay.
-    # Short runs of the main deck check the first window's free-running error
-    # and move the delay by what is left.
-    delay = placement(probe, INITIAL_ERROR - offset, fine, unit, frequencies[0])
-    for attempt in range(AIM_ATTEMPTS):
-        stop = loop.SHARE_ON + delay + 0.75 * TREF
-        raw = spice.run(settle_deck("lace-tank first window", top, vdd, vcc, coarse, fine, delay,
-                                    stop, probe_saves, squarer), f"aim{attempt}", folder=folder)
-        cpu["probe"] += raw.cpu_seconds
-        first = measure.pulses(raw["time"], raw[gate], vdd / 2)[0][0]
-        period, intercept, _ = free_running(raw, first)
-        missed = grid_error(first, period, intercept) + offset - INITIAL_ERROR
-        log(f"main run placed {missed * 1e12:+.2f} ps off its start")
-        if abs(missed) <= AIMED:
-            break
-        delay += missed
-    else:
-        raise measure.MeasureError(f"the first window is still {missed * 1e12:+.2f} ps off after "
-                                   f"{AIM_ATTEMPTS} placements")
+    # A main run whose tank comes to rest more than REST_HELD off the window
+    # stands as a long probe, and the next starts from the code corrected on
+    # the probes' slope. The taps' level follows the approach from 30 ps, so
+    # the short probes can miss the rest point by a few ps.
+    for main_run in range(MAIN_RUNS):
+        # The squarer's input holds its start level while the reference is
+        # delayed, so the first window moves a few percent more than the
+        # delay. Short runs of the main deck check the first window's
+        # free-running error and move the delay by what is left.
+        delay = placement(probe, INITIAL_ERROR - offset, fine, unit, frequencies[0])
+        for attempt in range(AIM_ATTEMPTS):
+            stop = loop.SHARE_ON + delay + 0.75 * TREF
+            raw = spice.run(settle_deck("lace-tank first window", top, vdd, vcc, coarse, fine,
+                                        delay, stop, probe_saves, squarer),
+                            f"aim{main_run}_{attempt}", folder=folder)
+            cpu["probe"] += raw.cpu_seconds
+            first = measure.pulses(raw["time"], raw[gate], vdd / 2)[0][0]
+            period, intercept, _ = free_running(raw, first)
+            missed = grid_error(first, period, intercept) + offset - INITIAL_ERROR
+            log(f"main run placed {missed * 1e12:+.2f} ps off its start")
+            if abs(missed) <= AIMED:
+                break
+            delay += missed
+        else:
+            raise measure.MeasureError(f"the first window is still {missed * 1e12:+.2f} ps off "
+                                       f"after {AIM_ATTEMPTS} placements")
 
-    # the main run, started in lock with the tank late
-    stop = first + (WINDOWS - 0.6) * TREF
-    raw = spice.run(settle_deck("lace-tank settling", top, vdd, vcc, coarse, fine, delay, stop,
-                                [gate, "v(half)", "v(div)", "v(xlt.xvco.units)"] + loop.DEBUG_SAVES,
-                                squarer), "settle", folder=folder)
-    cpu["settle"] = raw.cpu_seconds
-    t, tank, centres, widths, errors = loop.windows(raw, gate, vdd)
-    table = loop.window_table(raw, centres, errors, vdd, log)
-    if table["code"][0] != int(np.floor(fine)):
-        raise measure.MeasureError(f"the first window sees {table['code'][0]} fine units, "
-                                   f"not the preset {fine:.4f}")
-    initial = table["free"][0]
-    if abs(initial - INITIAL_ERROR) > 3e-12:
-        raise measure.MeasureError(f"the run starts {initial * 1e12:.2f} ps late, not "
-                                   f"{INITIAL_ERROR * 1e12:.0f} ps")
+        # the main run, started in lock with the tank late
+        stop = first + (WINDOWS - 0.6) * TREF
+        saves = [gate, "v(half)", "v(div)", "v(xlt.xvco.units)"] + loop.DEBUG_SAVES
+        raw = spice.run(settle_deck("lace-tank settling", top, vdd, vcc, coarse, fine, delay, stop,
+                                    saves, squarer), f"settle{main_run}", folder=folder)
+        cpu["settle"] += raw.cpu_seconds
+        t, tank, centres, widths, errors = loop.windows(raw, gate, vdd)
+        table = loop.window_table(raw, centres, errors, vdd, log)
+        if table["code"][0] != int(np.floor(fine)):
+            raise measure.MeasureError(f"the first window sees {table['code'][0]} fine units, "
+                                       f"not the preset {fine:.4f}")
+        initial = table["free"][0]
+        if abs(initial - INITIAL_ERROR) > 3e-12:
+            raise measure.MeasureError(f"the run starts {initial * 1e12:.2f} ps late, not "
+                                       f"{INITIAL_ERROR * 1e12:.0f} ps")
+        final = rest_point(errors)
+        log(f"main run {main_run} at fine {fine:.4f} rests at {final * 1e12:+.2f} ps")
+        if abs(final) <= REST_HELD or main_run == MAIN_RUNS - 1:
+            break
+        fine = round((fine - final / slope) * 16) / 16
+        if not PRESET_MARGIN <= fine <= FINE_UNITS - PRESET_MARGIN:
+            raise measure.MeasureError(f"the corrected preset {fine:.4f} leaves the band")
     cycles = settle_cycles(errors)
     counts = measure.cycle_counts(t, tank, centres + 0.5 / (N * FREF))
     divided = measure.crossings(t, raw["v(div)"], vdd / 2, "rising")
@@ -698,6 +713,7 @@ def main():
     print(f"window_ps = {np.median(widths) * 1e12:.2f}")
     print(f"preset_coarse = {coarse}")
     print(f"preset_fine = {fine:.4f}")
+    print(f"main_runs = {main_run + 1}")
     print(f"probe_beta = {beta:.3f}")
     print(f"drift_ps = {drift * 1e12:.3f}")
     print(f"lag_ppm = {lag_ppm:.0f}")
