@@ -17,6 +17,7 @@ N = loop.N
 TREF = loop.TREF
 STEP = loop.STEP
 BOLTZMANN_OVER_Q = 8.617333e-5
+KNEE_SHARE = 0.25
 
 CELLS = ["coil", "share", "pulsegen", "strongarm", "polarity", "deser", "bias", "cmlbuf", "refsq"]
 FIT_CELLS = ["bias", "coil", "vco", "share", "polarity", "cmlbuf", "cmldiv4"]
@@ -315,17 +316,24 @@ def measure_oscillator(raw, temperature):
     oscillator = (raw["i(vosc_p)"] - raw["i(vosc_n)"]) / 2
     divider = (raw["i(vdiv_p)"] - raw["i(vdiv_n)"]) / 2
     pair = raw["i(vosc_p)"] + raw["i(vosc_n)"]
-    knee = 2 * BOLTZMANN_OVER_Q * (temperature + 273.15)
     points, loads = [], []
     for units, (start, stop) in zip((0, FINE_UNITS), FIT_WINDOWS):
         value, omega, amplitude = admittance(t, tank, oscillator, start, stop)
         load, _, _ = admittance(t, tank, divider, start, stop)
         keep = (t >= start) & (t <= stop)
         current = float(np.trapezoid(pair[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
-        model, _, _ = admittance(t, tank, pair_current(tank, current, knee), start, stop)
         points.append(dict(units=units, admittance=value, omega=omega, amplitude=amplitude,
-                           current=current, knee=knee, pair=model))
+                           current=current))
         loads.append(load)
+
+    # The pair's bases and emitters follow the tank through capacitors, so it
+    # turns over far more softly than a bare pair's 2 kT/q. A bare knee also
+    # switches within one 4 ps step at ff and jitters the period.
+    knee = max(KNEE_SHARE * points[0]["amplitude"], 2 * BOLTZMANN_OVER_Q * (temperature + 273.15))
+    for point, (start, stop) in zip(points, FIT_WINDOWS):
+        point["knee"] = knee
+        point["pair"], _, _ = admittance(t, tank, pair_current(tank, point["current"], knee),
+                                         start, stop)
 
     # the divide-by-4 delay from the tank's rising crossings
     start, stop = FIT_WINDOWS[0]
