@@ -64,7 +64,7 @@ POLARITY_INSTANT = {"tt": 30.5e-12, "ss": 39.8e-12, "ff": 23.6e-12}
 # ratio holds.
 GAIN_STEP = 4e-12
 GAIN_SWITCH = 2.3e-9
-GAIN_WINDOWS = ((0.8e-9, 2.3e-9), (3.8e-9, 4.8e-9))
+GAIN_WINDOWS = ((0.8e-9, 2.3e-9), (3.7e-9, 5.1e-9))
 
 # Tracked loop behind the spur: the logic's run length, its latency from a
 # decision to the applied code, and the record, a whole number of periods of
