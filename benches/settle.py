@@ -188,20 +188,27 @@ def fit_load(admittances, omegas, step):
 
 
 def edge_delay(inputs, outputs, period):
-    """Mean delay from each output edge back to the latest input edge, modulo
-    the input period."""
+    """Delay from the input edges to the output edges, modulo the input
+    period, as the circular mean over every output edge."""
     inputs = np.asarray(inputs, dtype=float)
     outputs = np.asarray(outputs, dtype=float)
-    outputs = outputs[outputs > inputs[0]] if len(inputs) else outputs
-    if len(inputs) < 2 or len(outputs) == 0:
+    if len(inputs) < 2 or len(outputs) == 0 or period <= 0:
         raise measure.MeasureError("too few edges to time the divider")
-    before = inputs[np.searchsorted(inputs, outputs) - 1]
-    delays = (outputs - before) % period
-    # delays that wrap near the period belong to the same edge
-    delays = np.where(delays > 0.9 * period, delays - period, delays)
-    if np.ptp(delays) > 0.2 * period:
-        raise measure.MeasureError(f"the divider's delays spread over {np.ptp(delays) * 1e12:.1f} ps")
-    return float(np.mean(delays))
+    turns = np.exp(2j * np.pi * (outputs - inputs[0]) / period)
+    mean = np.mean(turns)
+    # a spread of about a tenth of the period leaves 0.8 of the mean's length
+    if abs(mean) < 0.8:
+        raise measure.MeasureError("the divider's edges scatter over its input period")
+    return float(np.angle(mean) / (2 * np.pi) % 1 * period)
+
+
+def digital_delay(delay, edge, period):
+    """Delay of a behavioural divider, a period later when it would leave the
+    digital stage less than a picosecond after half the output edge. A divider
+    starts in any phase, so only the delay modulo its input period shows."""
+    if not 0 <= delay < period or edge <= 0:
+        raise measure.MeasureError("the delay must lie within one input period")
+    return delay + period if delay < edge / 2 + 1e-12 else delay
 
 
 # top level with the fitted blocks
@@ -578,9 +585,12 @@ def main():
     fitted = {
         "xvco": ("vco", "vco_fitted", oscillator),
         "xdiv4": ("cmldiv4", "cmldiv4_fitted",
-                  dict(load, delay=quarter["quarter_delay"], low=quarter["low"],
+                  dict(load, delay=digital_delay(quarter["quarter_delay"], 30e-12,
+                                                 1 / frequencies[0]), low=quarter["low"],
                        high=quarter["high"], edge=30e-12)),
-        "xdiv8": ("tspcdiv8", "tspcdiv8_fitted", dict(load_c=40e-15, delay=eighth_delay, edge=40e-12)),
+        "xdiv8": ("tspcdiv8", "tspcdiv8_fitted",
+                  dict(load_c=40e-15, delay=digital_delay(eighth_delay, 40e-12, 4 / frequencies[0]),
+                       edge=40e-12)),
     }
     top = folder / "top.sp"
     top.write_text(fitted_top((ROOT / "spice" / "lacetank.sp").read_text(), fitted))

@@ -169,9 +169,13 @@ def test_fit_load_rejects_a_negative_resistance():
 
 def test_edge_delay_modulo_the_input_period():
     inputs = np.arange(20) * 200e-12
-    outputs = inputs[3::4] + 350e-12
-    assert settle.edge_delay(inputs, outputs, 200e-12) == pytest.approx(150e-12)
+    assert settle.edge_delay(inputs, inputs[3::4] + 350e-12, 200e-12) == pytest.approx(150e-12)
     assert settle.edge_delay(inputs, inputs[3::4] + 40e-12, 200e-12) == pytest.approx(40e-12)
+    # edges just before an input edge stay a delay near the period, never negative
+    assert settle.edge_delay(inputs, inputs[3::4] + 190e-12, 200e-12) == pytest.approx(190e-12)
+    scattered = inputs[3:7] + np.array([199, 1, 198, 2]) * 1e-12
+    assert settle.edge_delay(inputs, scattered, 200e-12) == pytest.approx(0.0, abs=1e-15) or \
+        settle.edge_delay(inputs, scattered, 200e-12) == pytest.approx(200e-12, abs=1e-15)
 
 
 def test_edge_delay_fails_on_missing_or_scattered_edges():
@@ -179,7 +183,14 @@ def test_edge_delay_fails_on_missing_or_scattered_edges():
     with pytest.raises(MeasureError):
         settle.edge_delay(inputs, np.array([]), 200e-12)
     with pytest.raises(MeasureError):
-        settle.edge_delay(inputs, np.array([410e-12, 900e-12]), 200e-12)
+        settle.edge_delay(inputs, np.array([410e-12, 500e-12]), 200e-12)
+
+
+def test_digital_delay_stays_after_half_the_edge():
+    assert settle.digital_delay(120e-12, 30e-12, 200e-12) == pytest.approx(120e-12)
+    assert settle.digital_delay(10e-12, 30e-12, 200e-12) == pytest.approx(210e-12)
+    with pytest.raises(MeasureError):
+        settle.digital_delay(-5e-12, 30e-12, 200e-12)
 
 
 def test_divider_delay_from_waveforms():
