@@ -46,8 +46,6 @@ LAG_START_PPM = {"tt": 100, "ss": 0, "ff": 0}
 INITIAL_ERROR = 30e-12
 SETTLED = 2e-12
 PROBE_WINDOWS = 7
-PROBE_SKIP = 1
-PROBE_ATTEMPTS = 3
 PROBE_SPAN = 3
 REST_WINDOWS = 4
 PRESET_MARGIN = 2
@@ -487,19 +485,20 @@ def rest_point(errors, windows=REST_WINDOWS):
     return float(np.mean(errors[-windows:]))
 
 
-def preset_for_rest(resting, model_slope):
+def preset_for_rest(resting, drift_per_unit):
     """Preset at which a line through (preset, rest point) pairs crosses zero,
-    its slope, and whether the line was fitted. With one preset, or a line
-    that does not rise within a factor of 3 of the model, the model's slope
-    goes through the last probe."""
+    and its slope. A unit moves the rest point by its drift a cycle over the
+    window's restoring slope, which must lie between 0.05 and 2 a cycle, so a
+    line outside that range is no fit."""
     presets, rests = (np.array(values, dtype=float) for values in zip(*resting))
-    if model_slope <= 0:
-        raise measure.MeasureError("the model's rest slope must be positive")
-    if len(set(presets)) >= 2:
-        slope = np.polyfit(presets, rests, 1)[0]
-        if model_slope / 3 < slope < 3 * model_slope:
-            return float(np.mean(presets) - np.mean(rests) / slope), float(slope), True
-    return float(presets[-1] - rests[-1] / model_slope), float(model_slope), False
+    if drift_per_unit <= 0 or len(set(presets)) < 2:
+        raise measure.MeasureError("a rest line needs two presets and a positive unit")
+    slope = np.polyfit(presets, rests, 1)[0]
+    if not drift_per_unit / 2 <= slope <= drift_per_unit / 0.05:
+        raise measure.MeasureError(f"the rest point moves {slope * 1e12:+.3f} ps a unit, outside "
+                                   f"{drift_per_unit / 2 * 1e12:.3f} to "
+                                   f"{drift_per_unit / 0.05 * 1e12:.3f} ps")
+    return float(np.mean(presets) - np.mean(rests) / slope), float(slope)
 
 
 def settle_cycles(errors, within=SETTLED, held=HELD):
@@ -623,14 +622,14 @@ def main():
         raise measure.MeasureError(f"the fitted tank runs {fit_error_ppm:+.0f} ppm off the transistor "
                                    "one at the same code")
 
-    # Probes with tracking off start on the window, and the preset for the
-    # main run is where a line through their rest points crosses zero. The
-    # rest point is the mean of the last four errors, which steps over the
-    # half-rate disturbance. A single probe's rest scatters by about 1 ps
-    # with the reference delay, because the taps' level is still settling,
-    # so the probes are PROBE_SPAN units or more apart.
+    # Two probes with tracking off start on the window, PROBE_SPAN units
+    # apart on the side of zero rest, and the preset for the main run is
+    # where the line through their rest points crosses zero. The rest point
+    # is the mean of the last four errors, which steps over the half-rate
+    # disturbance. A single probe's rest scatters by about 1 ps with the
+    # reference delay, because the taps' level is still settling.
     resting = []
-    for attempt in range(PROBE_ATTEMPTS):
+    for attempt in range(2):
         if not PRESET_MARGIN <= preset <= FINE_UNITS - PRESET_MARGIN:
             raise measure.MeasureError(f"the preset {preset:.0f} leaves the band at coarse {coarse}")
         delay = placement(probe, 0.0, preset, unit, frequencies[0])
@@ -649,23 +648,14 @@ def main():
         log(f"probe {attempt} at preset {preset:.0f}: errors "
             + " ".join(f"{e * 1e12:+.2f}" for e in errors)
             + f" ps, first crossing {offset * 1e12:+.2f} ps off the grid")
-        drift, beta, residual = loop.rest_fit(errors[PROBE_SKIP:])
         rest = rest_point(errors)
         resting.append((preset, rest))
-        preset_zero, slope, fitted = preset_for_rest(resting, TREF * unit / beta)
-        lag_ppm += drift / TREF * 1e6
-        log(f"beta {beta:.3f}, drift {drift * 1e12:+.3f} ps a cycle, rest {rest * 1e12:+.2f} ps, "
-            f"residual {residual * 1e12:.3f} ps, {slope * 1e12:.3f} ps a unit, zero at "
-            f"{preset_zero:.3f} units")
-        if fitted:
+        log(f"rest {rest * 1e12:+.2f} ps")
+        if len(resting) >= 2:
+            preset_zero, slope = preset_for_rest(resting, TREF * unit)
+            log(f"{slope * 1e12:.3f} ps a unit, zero at {preset_zero:.3f} units")
             break
-        step = int(round(preset_zero - preset))
-        if abs(step) < PROBE_SPAN:
-            step = PROBE_SPAN if preset_zero > preset else -PROBE_SPAN
-        preset = float(preset + step)
-    else:
-        raise measure.MeasureError(f"the probes' rest points give no rising line after "
-                                   f"{PROBE_ATTEMPTS} probes")
+        preset = float(preset + (PROBE_SPAN if rest < 0 else -PROBE_SPAN))
     fine = round(preset_zero * 16) / 16
 
     # A main run whose tank comes to rest more than REST_HELD off the window
@@ -732,9 +722,9 @@ def main():
     print(f"preset_coarse = {coarse}")
     print(f"preset_fine = {fine:.4f}")
     print(f"main_runs = {main_run + 1}")
-    print(f"probe_beta = {beta:.3f}")
-    print(f"drift_ps = {drift * 1e12:.3f}")
-    print(f"lag_ppm = {lag_ppm:.0f}")
+    # the free-running tank at the lock code, from the transistor band
+    lag = frequencies[0] * (1 - unit * fine) / (N * FREF) - 1
+    print(f"lag_ppm = {lag * 1e6:.0f}")
     print(f"unit_ppm = {unit * 1e6:.2f}")
     print(f"fit_error_ppm = {max(errors_ppm, key=abs):.1f}")
     print(f"loop_fit_error_ppm = {fit_error_ppm:.1f}")

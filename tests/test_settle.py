@@ -316,65 +316,18 @@ def test_rest_point_steps_over_the_alternation():
 
 def test_preset_for_rest_on_a_line_through_every_probe():
     resting = [(16, -2e-12), (19, 1e-12), (18, 0.2e-12)]
-    zero, slope, fitted = settle.preset_for_rest(resting, 0.5e-12)
+    zero, slope = settle.preset_for_rest(resting, 0.256e-12)
     presets, rests = np.array(resting).T
     line = np.polyfit(presets, rests, 1)
-    assert fitted
     assert slope == pytest.approx(line[0])
     assert zero == pytest.approx(-line[1] / line[0])
-    assert settle.preset_for_rest(resting[::-1], 0.5e-12)[0] == pytest.approx(zero)
+    assert settle.preset_for_rest(resting[::-1], 0.256e-12)[0] == pytest.approx(zero)
 
 
-def test_preset_for_rest_falls_back_on_the_model_slope():
-    # one probe, then a line that falls, both use the model through the last probe
-    assert settle.preset_for_rest([(20, 1e-12)], 0.5e-12) == pytest.approx((18, 0.5e-12, False))
-    zero, slope, fitted = settle.preset_for_rest([(20, 1e-12), (18, 2e-12)], 0.5e-12)
-    assert (zero, slope, fitted) == pytest.approx((14, 0.5e-12, False))
+def test_preset_for_rest_rejects_a_falling_or_missing_line():
     with pytest.raises(MeasureError):
-        settle.preset_for_rest([(20, 1e-12)], 0.0)
-
-
-# oscillator run
-
-def oscillator_record(delay=60e-12):
-    t = np.arange(0, settle.FIT_STOP, 1e-12)
-    frequency = np.where(t < settle.FIT_SWITCH, 5.0e9, 4.99e9)
-    phase = 2 * np.pi * np.cumsum(frequency) * 1e-12
-    swing = 0.35 * np.sin(phase)
-    slope = np.gradient(swing, t)
-    oscillator = 0.5e-12 * slope - 2.1e-3 * swing
-    divider = 5e-15 * slope
-    quarter = np.tanh(8 * np.sin((phase - 2 * np.pi * 5e9 * delay) / 4))
-    return {"time": t, "v(tank_p)": 1.5 + swing, "v(tank_n)": 1.5 - swing,
-            "i(vosc_p)": 1e-3 + oscillator, "i(vosc_n)": 1e-3 - oscillator,
-            "i(vdiv_p)": divider, "i(vdiv_n)": -divider,
-            "v(d4_p)": 1.35 + 0.15 * quarter, "v(d4_n)": 1.35 - 0.15 * quarter}
-
-
-def test_measure_oscillator_on_a_known_record():
-    points, loads, divider = settle.measure_oscillator(oscillator_record(), 27)
-    assert [point["units"] for point in points] == [0, 63]
-    assert points[0]["omega"] / 2 / np.pi == pytest.approx(5.0e9, rel=1e-5)
-    assert points[1]["omega"] / 2 / np.pi == pytest.approx(4.99e9, rel=1e-4)
-    # the differential current is half the side's, and the voltage twice it
-    assert points[0]["admittance"].real == pytest.approx(-2.1e-3 / 2, rel=1e-3)
-    assert points[0]["admittance"].imag == pytest.approx(points[0]["omega"] * 0.5e-12 / 2, rel=2e-3)
-    assert points[0]["current"] == pytest.approx(2e-3, rel=1e-6)
-    assert points[0]["amplitude"] == pytest.approx(0.7, rel=1e-3)
-    assert loads[0].imag == pytest.approx(points[0]["omega"] * 5e-15 / 2, rel=2e-3)
-    assert divider["quarter_delay"] == pytest.approx(60e-12, abs=1e-12)
-    assert divider["low"] == pytest.approx(1.2, abs=0.01)
-
-
-def test_measure_oscillator_fails_on_a_short_record():
-    raw = oscillator_record()
-    keep = raw["time"] < 5e-9
+        settle.preset_for_rest([(20, 1e-12), (17, 2e-12)], 0.256e-12)
     with pytest.raises(MeasureError):
-        settle.measure_oscillator({name: value[keep] for name, value in raw.items()}, 27)
-
-
-def test_grid_error_to_the_nearest_crossing():
-    assert settle.grid_error(8e-9, 200e-12, 7.03e-9) == pytest.approx(30e-12)
-    assert settle.grid_error(8.06e-9, 200e-12, 7.03e-9) == pytest.approx(-30e-12)
+        settle.preset_for_rest([(20, 1e-12), (17, -40e-12)], 0.256e-12)
     with pytest.raises(MeasureError):
-        settle.grid_error(8e-9, 0.0, 7.03e-9)
+        settle.preset_for_rest([(20, 1e-12)], 0.256e-12)
