@@ -412,16 +412,38 @@ Whole loop too slow at 200 steps a cycle
    alike, so the preset that the bench measures at the same step absorbs it,
    and a reference cycle of the whole IP costs about 17 CPU s.
 
-Operating point of the whole IP does not converge (open)
-   gmin and source stepping both failed on the dynamic nodes of the dividers,
-   and the loop decks add a 1 Tohm shunt on every node. With the repaired
-   blocks the whole IP still fails without the shunt at tt, in the bias
-   cell's npn devices, and with KLU it reports singular nodes in the
-   deserialiser and the pulse generator. At ff it fails in the bias cell's
-   npn devices even with the shunt, so the loop bench has no figure there.
-   The bias bench converges by taking its start-up run's final state as the
-   starting guess. The fix is a DC path on every node and a bias start-up
-   that converges from zero.
+Operating point of the whole IP did not converge
+   Without the 1 Tohm shunt the whole IP's operating point failed at tt and
+   ff, and at ff it failed with the shunt too. The listing began with the
+   bias cell only because it is the first instance. The cause was the
+   dynamic divide-by-8: with its clock stopped each stage is a loop of three
+   inverters closed through an off transmission gate, with no DC state of
+   its own, and Newton's iterations diverged. Without that divider, or with
+   its held nodes set, the operating point converged at every corner. The
+   loop decks carry no shunt option now, the divide-by-8 is static, and the
+   loop bench sets the held nodes only of a dynamic divider.
+
+Squarer start moved the windows at ff
+   With only the squarer's input set at a held zero crossing, its first
+   stage settled during the first cycle and kicked the input by about 3 mV,
+   so successive windows came 2.2, 1.5, 1.3 and 0.3 ps late and the first
+   probe's fit gave beta -0.50. The reference is now held at its crest, the
+   input and first stage start where 30 cycles of the squarer alone leave
+   them, and a 20 ps run measures and removes the input's move during the
+   hold. Holding at the trough instead left clk_half's first edge falling,
+   so the preset load was never sampled.
+
+Rest probe slope negative
+   A probe started on the window moved less than the half-rate disturbance,
+   and its fitted slope came out -0.11. The rest probes now take beta from
+   the first probe's phase-map fit and fit the drift alone.
+
+Loop bench over its CPU budget at ff
+   A reference cycle costs about 30 CPU s at ff against 21 at tt, because a
+   step takes 4.4 Newton iterations rather than 3, and the bench took
+   1910 s. The first-window deck runs once a band, the main run has 32
+   windows (36 at ss, where the error settles later), the probes 7, and the
+   lag guesses start from measured values.
 
 Transistor loop did not hold lock
    In the first loop bench at tt with every block on transistors, the tank
@@ -661,3 +683,32 @@ Whole logic in the loop bench (open)
    3000 ppm slow at the first window, because the coarse bank had not
    settled 16 ns after the logic loaded it. The loop bench keeps the
    tracking loop alone in d_cosim until the bank settles.
+
+Settling with fitted blocks
+---------------------------
+
+Fitted oscillator ran slow
+   The first tanh fit of the oscillator ran 2700 to 4700 ppm slow at every
+   corner, because the pair's square current doubled the tank's third
+   harmonic. Calibration runs of the fitted oscillator in the transistor
+   oscillator's place now correct it to within 30 ppm.
+
+Calibration diverged at ff
+   A bare 2kT/q knee switched within one 4 ps step and the period jittered
+   about 0.2 ps from cycle to cycle. The knee is now a quarter of the tank's
+   amplitude.
+
+Divide-by-8 delay wrapped negative
+   A real delay of 763 ps at ff came out as -36 ps. Divider delays are now
+   circular means within the input period.
+
+Single probes scattered
+   A rest point scattered by 1 to 2 ps between runs that differed only in
+   the reference delay. Two probes 3 units apart now give a line through
+   their rest points, and short runs of the main deck correct the first
+   window's place, which moves 2.7% more than the delay.
+
+Rest point drifts at ss (open)
+   Over the settle bench's ss run vb falls from 349.6 to 347.7 mV and the
+   taps from 352.7 to 350.0 mV, so the rest point keeps moving by 3 to 4 ps,
+   and the error leaves 2 ps after window 16.
