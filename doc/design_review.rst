@@ -27,11 +27,11 @@ First review
      - serious
      - Window near T/8 from gate delays, switch RC within 5 ps, beta always
        measured.
-     - Cell bench at tt, ss and ff: window 51.6, 68.3 and 37.1 ps, beta 0.134
-       to 0.236, all inside the specification's rows. The plan's T/8 window is
-       missed (listed as open), because a shorter pulse does not survive this
-       process's gates. The window sweep and the spur of a tracked loop are not
-       run yet.
+     - Cell bench at tt, ss and ff: window 51.4, 68.1 and 36.9 ps, beta inside
+       the specification's rows, and the tracked spur (row ref_spur, -50.6,
+       -49.7 and -55.5 dBc). The plan's T/8 window is missed, because a
+       shorter pulse does not survive this process's gates. The window sweep
+       is not run.
    * - R2
      - A 40 ppm fine unit moves the locked timing by 2.1 ps at beta 0.12, so a
        bang-bang loop cannot settle within 2 ps.
@@ -39,9 +39,9 @@ First review
      - Four fractional bits in the tracking integrator and a first-order
        delta-sigma on the dither unit.
      - Tracking logic (rtl/tracking_loop.sv) with its Icarus bench and its
-       d_cosim check. The loop bench at tt runs but does not hold lock yet,
-       and the settle bench and the model's limit-cycle figure are not built
-       yet.
+       d_cosim check, the loop bench's lock rows at tt, ss and ff, the settle
+       bench (15 and 13 cycles at tt and ff, ss listed) and the model's
+       dither and limit-cycle figure, printed apart from the jitter.
    * - R3
      - A polarity read at the window's trailing edge takes a late error for
        the other crossing, and residue XOR polarity then steps the wrong way.
@@ -58,8 +58,9 @@ First review
        at 40 ppm/C leaves it.
      - serious
      - Oscillator drift at most 25 ppm/C, fine search to 150 ppm.
-     - Drift measured by hand at tt (10.6 ppm/C at the top of the range). The
-       drift row at every corner and the relock row are not built yet.
+     - Tuning bench row oscillator_drift (-21, -461 and +306 ppm over 10 C at
+       tt, ss and ff, listed) and the model bench's relock row (met at tt,
+       listed at ss and ff).
    * - R5
      - One unit per decision limit-cycles around the charge-sharing lag.
      - serious
@@ -77,9 +78,9 @@ First review
      - A CML to CMOS converter on vcc puts 1.5 V on sg13_lv devices.
      - serious
      - The converter sits on vdd at the input of the TSPC divider, AC-coupled.
-     - Rows vco_device_voltage (1.245 V at tt), cell_device_voltage (1.257 V)
-       and divider_device_voltage (1.284 V at tt, 1.348 V at ff, listed as
-       open). The bias and the CML buffer hold no sg13_lv device.
+     - Rows vco_device_voltage, cell_device_voltage and
+       divider_device_voltage (1.272, 1.214 and 1.320 V at tt, ss and ff).
+       The bias and the CML buffer hold no sg13_lv device.
    * - R8
      - A clk_half sampler sees only the beat of the halved divider output.
      - serious
@@ -188,8 +189,9 @@ Second review
        measures.
      - serious
      - Standby exit on transistors at every corner, fed into the model.
-     - Bias wake-up from low power measured at tt (wake_ns). Standby exit of
-       the whole IP is not built yet.
+     - The model bench's wake run of the squarer, bias and oscillator at
+       every corner (31 to 49 ns), which its relock figure includes, and the
+       power bench's restart row standby_restart (listed).
 
 Review of the first transistor loop
 -----------------------------------
@@ -232,8 +234,9 @@ the plan was changed where the findings touch it.
      - serious
      - pclk through an rppd delay from win, small polarity comparator.
      - Cell bench row polarity_read (pclk plus the comparator bench's
-       instant, 61.8, 60.5 and 59.9 ps at tt, ss and ff), loop bench row
-       loop_polarity (no window of the tt run disagrees with its crossing).
+       instant, now measured with the pulse generator's own pclk path, which
+       puts the read past 65 ps at tt and ss, listed), loop bench row
+       loop_polarity (no window disagrees with its crossing at tt, ss or ff).
        The read at the crossings is not run yet.
    * - L4
      - The polarity comparator's tail follows its clock, so the tank steps
@@ -255,18 +258,19 @@ the plan was changed where the findings touch it.
      - The loop decks hide floating nodes behind a 1 Tohm shunt, and the
        whole IP's operating point fails at ff.
      - serious
-     - Not changed yet. The deserialiser and divide-by-8 keep their dynamic
-       nodes.
-     - Loop bench at ss and ff (listed).
+     - No shunt option in any deck. The deserialiser and the divide-by-8 are
+       static, and the loop bench sets a dynamic divider's held nodes only.
+     - Loop bench at tt, ss and ff, deser bench row deser_static.
    * - L7
      - Four blocks exceed 1.32 V across an sg13_lv device.
      - serious
-     - Pulse generator stages reworked (1.309 V at ff), comparator tails
-       reset by followers.
+     - Pulse generator stages reworked, comparator tails reset by
+       followers, static deserialiser behind rppd input filters, divide-by-8
+       latches with phase-aligned clocks.
      - Rows pulsegen_device_voltage, comparator_device_voltage,
        squarer_device_voltage, deser_device_voltage and
-       divider_device_voltage at every corner. The comparator at ff, the
-       deserialiser and the divide-by-8 at ff are still over (listed).
+       divider_device_voltage at every corner. The polarity comparator at ff
+       is still over (1.350 V, listed).
    * - L8
      - The preset closes while the residue comparator regenerates.
      - serious
@@ -297,10 +301,9 @@ the plan was changed where the findings touch it.
      - CI takes 44 minutes on 8 cores.
      - minor
      - Loop bench at 50 steps a cycle with its presets at the same step.
-     - Loop bench 1571 CPU s at tt (775 s in the main run) and 1234 s at ss,
-       under the 30 minutes first asked of it, and at tt over the 25 minutes
-       of the changed plan.
-       CI's wall time and CPU minutes are in the README.
+     - Each bench's CPU seconds, and CI's wall time and CPU minutes, are in
+       the README. The loop bench stays near the plan's 25 minutes a corner
+       only on a lightly loaded machine.
 
 Review of the changed plan
 --------------------------
@@ -339,7 +342,8 @@ Review of the changed plan
      - The CPU budget is exceeded before the faults and the layout.
      - serious
      - Loop bench within 25 CPU minutes a corner.
-     - CPU seconds of each bench in the README.
+     - CPU seconds of each bench in the README. The settle, power and model
+       benches are over their lines (listed).
    * - P5
      - The fine range cannot hold a coarse step, the lag and a drift.
      - serious
