@@ -358,6 +358,7 @@ cdiv div 0 10f
     deck.add(start_lines("xlt.", coarse, vcc, blocks))
     deck.add(squarer_state(tuple(blocks), vdd, vcc, folder, delay))
     deck.add(divider_state(blocks))
+    deck.add(deserialiser_state(blocks))
     deck.add(f".save v(xlt.tank_p) v(xlt.tank_n) {' '.join(saves)}")
     deck.add(f".tran {STEP:.1e} {stop:.3e} 0 {STEP:.1e}")
     return deck
@@ -380,6 +381,25 @@ def divider_state(blocks):
     # clk low, so stage 1 holds s1, stage 2 m2 and stage 3 s3
     held = dict(clk=0.0, s1=0.0, m2=0.0, s3=0.0)
     return ".ic " + " ".join(f"v(xlt.xdiv8.{node})={value:g}" for node, value in held.items())
+
+
+def deserialiser_state(blocks):
+    """clk_half low at the start, so that the first falling clk edge raises it.
+
+    The static divide-by-2 of the deserialiser settles either way at the
+    operating point, and clk_half high at the start would make its first
+    edge fall and leave the preset load unsampled. clk is high at the start,
+    so the master follows hf and the slave holds hq low.
+    """
+    if "deser" in blocks:
+        return ""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    text = Path(path).read_text() if path else (ROOT / "spice" / "deser.sp").read_text()
+    if not re.search(r"^xhman\s+hf\s+ck\s+hm\s", text, re.I | re.M):
+        return ""
+    vdd = spice.param("vdd")
+    held = dict(hq=0.0, hs=vdd, hf=vdd, hm=vdd, hmo=0.0, halfb=vdd)
+    return ".ic " + " ".join(f"v(xlt.xdeser.{node})={value:g}" for node, value in held.items())
 
 
 LOCKED = 1  # the bench starts the tank late against a rising crossing

@@ -144,3 +144,24 @@ def test_divider_state_for_static_or_behavioural_stages(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     assert loop.divider_state([]) == ""
     assert loop.divider_state(["tspcdiv8"]) == ""
+
+
+def test_deserialiser_state_starts_half_low(monkeypatch, tmp_path):
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text(".subckt deser clk res pol half res0 res1 pol0 pol1 vdd vss\n"
+                       "xhman hf ck hm vss sg13_lv_nmos w=0.15u l=0.13u\n.ends deser\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setattr(loop.spice, "param", lambda name: 1.2)
+    lines = loop.deserialiser_state([])
+    assert lines.startswith(".ic ")
+    assert "v(xlt.xdeser.hq)=0" in lines and "v(xlt.xdeser.hs)=1.2" in lines
+    assert "v(xlt.xdeser.hf)=1.2" in lines and "v(xlt.xdeser.hmo)=0" in lines
+    assert loop.deserialiser_state(["deser"]) == ""
+
+
+def test_deserialiser_state_needs_the_static_divider(monkeypatch, tmp_path):
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text(".subckt deser clk res pol half res0 res1 pol0 pol1 vdd vss\n"
+                       "xh1 hq ck hn vss sg13_lv_nmos w=0.15u l=0.13u\n.ends deser\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert loop.deserialiser_state([]) == ""

@@ -25,16 +25,21 @@ of Solid-State Circuits, 2022), Sections II to IV.
                           |                          | res, pol              (fout/4)     (fout/32)
                           +--> deser (clk_half, two decisions a cycle) <-+
                                      |
-                                   logic (tracking loop) --> fine[62:0], dither --> vco
+                                   logic <-------------------------------- div ------------------------+
+                                     +--> coarse[6:0], fine[62:0], dither, enables --> vco and blocks
                bias (delta-VBE, start-up) --> currents, preset level vb, tap bias vt
 ```
 
 Every analog block is one hand-written ngspice subcircuit under `spice/`, with
 the reason for each size beside the device. `spice/lacetank.sp` is the top
 level with estimated wire loads on every net between blocks. Ports and the
-timing within a reference period are in `doc/blocks.rst`. The tracking loop is
-SystemVerilog under `rtl/`, and it runs inside the transistor loop through
-ngspice's d_cosim with Icarus Verilog (`benches/cosim/`).
+timing within a reference period are in `doc/blocks.rst`. The logic is
+SystemVerilog under `rtl/` (`doc/logic.rst`): start-up sequencer, band search
+by counting with sharing on, acquisition, relock, the tracking gear, lock
+detection, the band hop, standby, the reference watchdog and the register
+block. Its tracking gear runs inside the transistor loop through ngspice's
+d_cosim with Icarus Verilog (`benches/cosim/`), and the whole logic has a
+d_cosim wrapper of its own.
 
 | block | file | supply | function |
 |---|---|---|---|
@@ -45,9 +50,9 @@ ngspice's d_cosim with Icarus Verilog (`benches/cosim/`).
 | oscillator | `vco.sp` | vcc | npn13G2 pair, 7-bit cap_cmim coarse bank, 63 MOS varactor fine units and the dither unit |
 | residue comparator | `strongarm.sp` | vdd | static PMOS preamplifier, double-tail latch with reset tails, output latch |
 | polarity comparator | `polarity.sp` | vdd | small static preamplifier on the taps, so their load does not follow the clock, and a latch |
-| deserialiser | `deser.sp` | vdd | divide-by-2 for clk_half, two lanes for residue and polarity |
+| deserialiser | `deser.sp` | vdd | static flip-flops behind rppd input filters, divide-by-2 for clk_half, two lanes for residue and polarity |
 | CML divider | `cmldiv4.sp` | vcc | two CML divide-by-2 stages |
-| CMOS divider | `tspcdiv8.sp` | vdd | AC-coupled CML to CMOS converter, three dynamic divide-by-2 stages |
+| CMOS divider | `tspcdiv8.sp` | vdd | AC-coupled CML to CMOS converter, three static divide-by-2 stages with phase-aligned clocks |
 | bias | `bias.sp` | vcc | delta-VBE reference with start-up, 100 uA outputs, vb and vt from followers of their own, low-power mode |
 | output buffer | `cmlbuf.sp` | vcc | npn CML stage into 150 fF a side |
 
