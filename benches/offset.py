@@ -265,9 +265,9 @@ def sar_deck(vdd, vb):
 vvdd vdd 0 {{vdd}}
 vvdrive vdrive 0 {{vdd}}
 
-* rclk and the preset switch drive as the pulse generator and cell give them
-vrclk rclk_src 0 {comparator.pwl(clock)}
-{comparator.clock_driver("rclk", "rclk_src", "vdrive")}
+* rclk through the pulse generator's inverting path, and the preset switch drive as the cell gives it
+vrclk rclk_src 0 {comparator.pwl([(time, vdd - level) for time, level in clock])}
+{comparator.residue_clock_driver("rclk", "rclk_src", "vdrive")}
 vpre pre 0 {comparator.pwl(preset)}
 xpre1n pre_b pre 0 0 sg13_lv_nmos w=2u l=0.13u
 xpre1p pre_b pre vdrive vdrive sg13_lv_pmos w=4u l=0.13u
@@ -291,11 +291,8 @@ xwp inp 0 cparasitic c=5f
 xwn inn 0 cparasitic c=5f
 
 {COMPARATOR_DUT}
-* deserialiser flop input on res, as in the top level
-xlres_n res_in res 0 0 sg13_lv_nmos w=1u l=0.13u
-xlres_p res_in res vdrive vdrive sg13_lv_pmos w=2u l=0.13u
-xwres res 0 cparasitic c=10f
-.options method=trap
+* deserialiser input on res, as in the top level
+{comparator.deserialiser_load("res", "vdrive")}.options method=trap
 .save v(rclk) v(inp) v(inn) v(res) v(resb)
 .tran {SAR_STEP:.0e} {START + SAR_CYCLES * period:.6e} 0 {SAR_STEP:.0e}
 """)

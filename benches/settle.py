@@ -417,6 +417,7 @@ cdiv div 0 10f
     deck.add(loop.tracking_lines(preset, vdd, tracking))
     deck.add(loop.start_lines("xlt.", coarse, vcc, BEHAVIOURAL))
     deck.add(squarer)
+    deck.add(loop.deserialiser_state(BEHAVIOURAL))
     deck.add(f".save v(xlt.tank_p) v(xlt.tank_n) {' '.join(saves)}")
     deck.add(f".tran {STEP:.1e} {stop:.3e} 0 {STEP:.1e}")
     return deck
@@ -596,7 +597,7 @@ def main():
     log("fitted oscillator: " + ", ".join(f"{k} {v:.4g}" for k, v in oscillator.items()))
     log(f"fitted dividers: input {load['load_r']:.0f} ohm and {load['load_c'] * 1e15:.2f} fF a "
         f"side, delays {quarter['quarter_delay'] * 1e12:.1f} and {eighth_delay * 1e12:.1f} ps")
-    squarer = loop.reference_start(BEHAVIOURAL, vdd, vcc, 0.0, folder)
+    squarer = loop.squarer_state(tuple(BEHAVIOURAL), vdd, vcc, folder, 0.0)
     probe_saves = ["v(xlt.xshare.gate)", "v(half)", "v(xlt.xvco.units)"]
     gate = "v(xlt.xshare.gate)"
 
