@@ -302,8 +302,8 @@ the plan was changed where the findings touch it.
      - minor
      - Loop bench at 50 steps a cycle with its presets at the same step.
      - Each bench's CPU seconds, and CI's wall time and CPU minutes, are in
-       the README. The loop bench stays near the plan's 25 minutes a corner
-       only on a lightly loaded machine.
+       the README. The loop bench took 1617, 1653 and 2018 CPU s at tt, ss
+       and ff, over the plan's 25 minutes a corner (listed).
 
 Review of the changed plan
 --------------------------
@@ -342,8 +342,9 @@ Review of the changed plan
      - The CPU budget is exceeded before the faults and the layout.
      - serious
      - Loop bench within 25 CPU minutes a corner.
-     - CPU seconds of each bench in the README. The settle, power and model
-       benches are over their lines (listed).
+     - CPU seconds of each bench in the README. The loop and settle benches
+       are over their lines (listed), and the power and model benches run 5
+       to 10 minutes a corner against 5 and 4.
    * - P5
      - The fine range cannot hold a coarse step, the lag and a drift.
      - serious

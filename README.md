@@ -58,114 +58,170 @@ d_cosim wrapper of its own.
 
 ## Results
 
-All figures are from schematic simulations of the blocks on the kit's
-transistors, with estimated wire loads and the kit's junction areas. None is
-from the model (not built yet) or from an extracted layout (nothing is drawn
-yet). The block figures come from a `signoff run signoff/lacetank.toml` of
-commit d7ee281, and a `.ci/run` of commit 947de15 on a clean clone gave the
-same block figures. The loop figures come from the loop bench in that
-`.ci/run`, which took 26.8 minutes of wall time on 8 cores and about 87 CPU
-minutes in all. Every row of the specification that is not met or not built
-yet stands in `signoff/pending`.
+Every figure below is from a simulation of the schematic on the kit's
+transistors, with estimated wire loads and the kit's junction areas, except
+the rows marked model, which come from the model under `model/` with
+parameters that its bench measures on the schematic at that corner. Nothing
+is drawn yet, so no figure comes from an extracted layout. Unless a row names
+another run, the figures come from `.ci/run` on a clean clone of commit
+d6bdc96 (SIGNOFF FAIL, because its loop and offset benches stopped on faults
+that later commits mend). The loop rows come from `signoff sim
+signoff/lacetank.toml loop --corner C` of commit 53314d6, and the nominal
+offset at tt from `signoff sim ... offset --corner tt --samples 0` of commit
+b27d169. Every row of the specification that is not met or not built yet
+stands in `signoff/pending`.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| lowest frequency, GHz | 4.552 | 4.338 | 4.780 | at most 4.9 | tuning bench |
-| highest frequency, GHz | 5.424 | 5.198 | 5.667 | at least 5.1 | tuning bench |
-| smallest overlap of adjacent bands, band | 0.408 | 0.268 | 0.499 | at least 0.25 | tuning bench |
-| fine unit, ppm (top to bottom of range) | 32.2 to 46.0 | 28.8 to 41.2 | 36.9 to 50.6 | plan: 30 to 55 | tuning bench |
-| largest sg13_lv voltage in the oscillator, V | 1.243 | 1.174 | 1.311 | at most 1.32 | tuning bench |
-| oscillator power (vcc), mW | 3.10 | 2.81 | 3.34 | plan: 15 | tuning bench |
+| lowest frequency, GHz | 4.620 | 4.398 | 4.853 | at most 4.9 | tuning bench |
+| highest frequency, GHz | 5.403 | 5.169 | 5.651 | at least 5.1 | tuning bench |
+| smallest overlap of adjacent bands, every pair, band | 0.518 | 0.425 | 0.576 | at least 0.25 | tuning bench |
+| coarse step under 3/4 of the fine range less 250 ppm, margin, ppm | 368 | 108 | 684 | at least 0 | tuning bench |
+| fine unit, ppm | 36.5 to 49.1 | 31.6 to 43.6 | 42.7 to 54.5 | plan: 30 to 55 | tuning bench |
+| tail collector-emitter voltage, V | 0.535 | 0.489 | 0.604 | at least 0.35 | tuning bench |
+| tail current, mA (against 2 mA) | 2.081 (4.0%) | 1.761 (11.9%) | 2.410 (20.5%) | 10%, missed at ss and ff | tuning bench |
+| oscillator drift over 10 C, ppm | -21 | -461 | +306 | at most 250, missed at ss and ff | tuning bench |
+| largest sg13_lv voltage in the oscillator, V | 1.244 | 1.173 | 1.315 | at most 1.32 | tuning bench |
+| oscillator power (vcc), mW | 3.30 | 2.68 | 4.03 | plan: 15 | tuning bench |
 | sharing window, ps | 51.4 | 68.3 | 36.9 | under 100 at ss | cell bench |
-| beta, lowest to highest code | 0.166 to 0.204 | 0.131 to 0.157 | 0.182 to 0.224 | 0.12 to 0.40, plan 0.14 at ss | cell bench |
-| Cshare/(Cshare+Cosc) less beta, smallest | 0.260 | 0.292 | 0.244 | at least 0 | cell bench |
-| per-event kick as a sawtooth, dBc (not the tracked spur) | -51.5 | -50.1 | -56.3 | row at most -40, open | cell bench |
-| largest sg13_lv voltage in the cell / pulse generator, V | 1.257 / 1.257 | 1.193 / 1.202 | 1.317 / 1.309 | at most 1.32 | cell bench |
-| polarity read after the window centre, ps | 61.8 | 60.5 | 59.9 | 35 to 65 | cell bench |
-| preset closed after the residue decision, ps | 868 | 1044 | 701 | at least 300 | cell bench |
+| beta, lowest to highest code | 0.172 to 0.201 | 0.133 to 0.156 | 0.185 to 0.221 | 0.12 to 0.40, plan 0.14 at ss (missed) | cell bench |
+| Cshare/(Cshare+Cosc) less beta, smallest | 0.261 | 0.296 | 0.247 | at least 0 | cell bench |
+| reference spur once tracked, dBc | -51.5 | -50.1 | -57.7 | at most -40 | cell bench |
+| polarity read after the window centre, ps | 67.3 | 68.4 | 61.7 | 35 to 65, missed at tt and ss | cell bench |
+| preset closed after the residue decision, ps | 836 | 1014 | 668 | at least 300 | cell bench |
 | tank capacitance change between pclk phases, fF | 0.087 | 0.066 | 0.114 | at most 0.2 | cell bench |
-| residue decision for 1 mV, ps | 318 | 455 | 232 | | comparator bench |
-| residue / polarity offset at 3 sigma, mV | 2.26 / 19.2 | 2.97 / 24.2 | 2.06 / 16.1 | plan: 5 / margin 3 | comparator bench |
+| tank frequency against the level of vb and vt, ppm/mV | 8.9 | 8.2 | 10.5 | at most 24 | cell bench |
+| largest sg13_lv voltage in the cell / pulse generator, V | 1.257 / 1.257 | 1.193 / 1.202 | 1.317 / 1.309 | at most 1.32 | cell bench |
+| residue decision for 1 mV, ps | 363 | 502 | 274 | | comparator bench |
+| residue / polarity offset at 3 sigma, mV | 2.90 / 19.2 | 3.34 / 24.2 | 2.67 / 16.1 | plan: 5 / margin 3 | comparator bench |
 | polarity signal of a 30 ps late read over its offset | 5.55 | 3.37 | 7.00 | at least 3 | comparator bench |
-| largest sg13_lv voltage in the comparators, V | 1.314 | 1.241 | 1.382 | at most 1.32 (missed at ff) | comparator bench |
+| largest sg13_lv voltage in the comparators, V | 1.282 | 1.209 | 1.350 | at most 1.32, missed at ff | comparator bench |
+| static offset, nominal devices, ps | 2.52 | 1.79 | 2.54 | at most 3 | offset bench (ss and ff from its runs of commit 40682c9, before its rclk path followed the comparator bench) |
+| static offset, worst of 20 mismatch samples at tt, ps | 3.86 | | | at most 3, missed | offset bench, `signoff sim` of commit 40682c9 |
 | vb, V / recovery one period after a preset, mV | 0.350 / 0.31 | 0.349 / 0.39 | 0.350 / 0.30 | 1 mV | bias bench |
 | vt against vb, mV | 0.26 | 0.43 | 0.19 | at most 2 | bias bench |
 | bias current / power / low-power mode | 106 uA / 0.98 mW / 197 uW | 95 uA / 0.84 mW / 167 uW | 121 uA / 1.16 mW / 234 uW | plan: 1 mW, 0.3 mW in standby | bias bench |
-| divider, exact fout/32 | yes | yes | yes | | divider bench |
-| largest sg13_lv voltage in the dividers, V | 1.284 | 1.226 | 1.348 | at most 1.32 (missed at ff) | divider bench |
-| CML divider power, mW | 5.53 | 4.23 | 6.90 | plan: 10 | divider bench |
-| largest sg13_lv voltage in the deserialiser, V | 1.629 | 1.539 | 1.708 | at most 1.32 (missed) | deser bench |
+| divider, exact fout/32, and highest input, GHz | yes, 10 | yes, 6 | yes, 10 | 6 | divider bench |
+| largest sg13_lv voltage in the dividers, V | 1.272 | 1.214 | 1.320 | at most 1.32 | divider bench |
+| largest sg13_lv voltage in the deserialiser, V | 1.274 | 1.208 | 1.318 | at most 1.32 | deser bench |
+| deserialiser nodes off the rails with the clock stopped | 0 | 0 | 0 | 0 | deser bench |
 | buffer swing, Vppd / 20-80% edge, ps | 1.022 / 32.4 | 0.988 / 34.3 | 1.014 / 34.5 | 0.8 / 40 | buffer bench |
-| squarer duty at -6 / +6 dBm, % | 52.0 / 51.1 | 51.4 / 50.7 | 52.0 / 51.2 | 45 to 55 | refsq bench |
-| largest sg13_lv voltage in the squarer, V | 1.281 | 1.268 | 1.309 | at most 1.32 | refsq bench |
-| timing error at the start, before the first window, ps | 30.7 | 30.4 | no figure | 30 | loop bench |
-| lock error over the last 16 of 36 cycles, ps | 0.88 | 1.65 | no figure | at most 2 | loop bench |
-| cycles to stay within 2 ps | 13 | 15 | | | loop bench |
-| held cycles with a count other than 32 | 0 | 0 | no figure | 0 | loop bench |
-| windows whose polarity disagrees with the crossing | 0 | 0 | no figure | 0 | loop bench |
-| largest vb change between windows, mV | 0.77 | 1.28 | | | loop bench |
-| error at which the residue balances, ps | 1.91 | 1.90 | | static offset at most 3 | loop bench |
-| window lag against the free-running tank, ppm | -257 | -117 | | | loop bench |
-| loop bench CPU, s (main run) | 1571 (775) | 1234 (686) | | plan: 1500 | loop bench |
+| squarer duty, worst cycle at -6 / +6 dBm, % | 52.0 / 51.1 | 51.5 / 50.7 | 52.0 / 51.2 | 45 to 55 | refsq bench |
+| power in tracking, mW | 18.96 | 13.95 | 25.66 | at most 90 at tt | power bench |
+| power in standby, uW | 1239 | 841 | 1895 | stretch: 1000 | power bench |
+| restart from standby to a settled window, ns | 84.2 | 90.9 | 71.2 | 64 (10 cycles), missed | power bench |
+| random jitter, 10 kHz to 100 MHz, fs (model) | 295.7 | 298.4 | 294.0 | at most 1000, stretch 700 | model bench |
+| dither and limit cycle, printed apart, fs (model) | 174.5 | 174.1 | 187.1 | | model bench |
+| wake-up of squarer, bias and oscillator, ns | 39.0 | 49.0 | 31.2 | | model bench |
+| relock from standby after 10 C, worst of 64, ns (model) | 1081 | 1522 | 1394 | at most 1000, missed | model bench |
+| timing error at the start, before the first window, ps | 29.8 | 29.9 | 29.6 | 30 | loop bench |
+| lock error over the last 16 cycles, ps | 0.29 | 0.69 | 0.35 | at most 2 | loop bench |
+| cycles to stay within 2 ps | 10 | 15 | 8 | | loop bench |
+| held cycles with a count other than 32 | 0 | 0 | 0 | 0 | loop bench |
+| windows whose polarity disagrees with the crossing | 0 | 0 | 0 | 0 | loop bench |
+| largest vb change between windows, mV | 0.78 | 1.36 | 0.52 | | loop bench |
+| error at which the residue balances, ps | 1.93 | 1.85 | 1.83 | | loop bench |
+| window lag against the free-running tank, ppm | -295 | -89 | -156 | | loop bench |
+
+The clean-clone `.ci/run` of d6bdc96 took 2101 s of wall time on 8 cores,
+against the 30 minute aim, and its benches printed 108 CPU minutes. Its loop,
+offset and settle benches stopped within their first runs, and in a whole
+run they add about 75, 15 and 45 CPU minutes, for about 245 against the
+plan's 200. The loop bench at tt is the longest single run.
+
+| bench | CPU s at tt / ss / ff in that run |
+|---|---|
+| tuning | 261 / 269 / 321 |
+| cell | 386 / 390 / 417 |
+| comparator | 255 / 242 / 237 |
+| deser | 102 / 101 / 113 |
+| divider | 159 / 147 / 180 |
+| bias | 36 / 33 / 37 |
+| buffer | 3 / 3 / 3 |
+| refsq | 41 / 42 / 39 |
+| model | 290 / 283 / 359 |
+| power | 530 / 536 / 611 |
+| logic, technique | 62, 1 |
+| loop, in the runs of 53314d6 (main run) | 1617 (1126) / 1653 (1167) / 2018 (1416), against the plan's 1500 |
+
+The technique bench reproduces the numerical check of A Charge-Sharing
+Locking Technique With a General Phase Noise Theory of Injection Locking,
+Section III: a 10 GHz oscillator at -140 dBc/Hz at 10 MHz, locked with N = 50
+and beta = 1, shows its noise 3 dB above free-running first at 0.509 fref,
+2.97 dB above it far out, and formula and timestamp simulation within
+0.30 dB (model, limits 0.45 to 0.75, 2.5 to 3.5 and 1 dB). The logic bench
+runs its cases with no failure, flags 4 cases that calibration can't meet,
+and the reset test finds no unknown output.
 
 The loop bench measures the oscillator with all its loads at 50 steps a
 cycle and picks the band whose middle holds 32 fref plus a guess of the
 window's lag. Short runs of the whole IP with sharing on then measure the
-drift a cycle with the code held: the first from 15 ps early, on the phase
-map of the technique, and the later ones from the window, on a line through
-their two-cycle moves, until the preset moves by less than a unit. The main
-run starts 30 ps late and lasts 36 reference cycles, with the logic tracking
-in d_cosim. Its log holds a table of every window: the error before and
-during the window, the tank's period between windows, the applied code and
-dither bit, vb, vt and the taps' level, pclk's delay, the residue and the two
-decisions.
+drift a cycle with the code held, the first from 15 ps early on the phase
+map of the technique and the next from the window, until the preset moves by
+less than a unit. The main run starts 30 ps late and lasts 32 reference
+cycles (36 at ss), with the tracking loop of the logic in d_cosim. Its log
+holds a table of every window. The whole IP's operating point converges at
+every corner with no shunt option. The residue balances about 2 ps late, so
+over a run much longer than the bench's the tracking would move the rest
+point there (static offset rows).
 
-At tt and ss the loop settles and holds lock with the fine code from the
-probes, and no held cycle slips. The residue balances 1.9 ps late, so over a
-run much longer than the bench's the tracking would move the rest point there.
-That offset belongs to the static offset rows, whose bench is not built yet.
-The errors alternate by about 0.5 ps from one cycle to the next, a
-disturbance at half the reference rate from the logic's clock domain, which
-the probes' two-cycle fit steps around. At ff the whole IP's operating point
-fails in the bias cell's npn devices, so there is no loop figure there
-(listed). The window's lag came out near -270 ppm at tt, far from the
-plan's 1000 to 1800 ppm, because sharing also pulls the taps' level toward
-vb and the taps' level moves the tank (design failure log).
+The model (`model/`) is the multirate timestamp model of the technique.
+Its closed formula gives the locked phase noise from the reference, the
+oscillator and the oscillator's folded replicas, and a timestamp simulation
+of the same loop runs the oscillator cycle by cycle with its own period
+jitter. The model bench measures its parameters at its corner: beta and the
+window lag at the band ends, the fine unit, the drift, the oscillator's
+impulse sensitivity from 20 charge kicks in one transient and its noise
+sources from .noise at 12 bias points of the cycle, and the noise of the
+squarer and the pulse generator. ngspice's devices are silent in transient,
+so the jitter is an estimate from these sensitivities and sources. The same
+bench simulates the wake-up from standby on transistors, and then runs the
+logic in cocotb around the locking map with the corner's parameters for its
+relock figure.
 
 ## Using it
 
 The project needs ngspice 45 with XSPICE and the ivlng library for d_cosim,
 Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT` (with its compiled OSDI
-models), Python 3.11 with numpy and pytest (installed by `make`), and the
-sign-off command `signoff`. Only the verdict SIGNOFF PASS on the last line of
-`signoff run` is a sign-off. Today the verdict is SIGNOFF OPEN, and every open
-row and part stands in `signoff/pending`.
+models), Python 3.11 with numpy, scipy, cocotb and pytest (installed by
+`make` from `requirements.txt`), and the sign-off command `signoff`, which
+the project needs as its sign-off tool. Only the verdict SIGNOFF PASS on the
+last line of `signoff run` is a sign-off. Today the verdict is SIGNOFF OPEN,
+and every open row and part stands in `signoff/pending`.
 
-    make loop     # the closed loop on transistors at tt, about 28 minutes of CPU
-    make test     # the tests that CI runs, then nothing else
+    make test         # the tests that CI runs, then nothing else
+    make loop         # the closed loop on transistors at tt, about 25 minutes of CPU
+    make logic        # the logic bench and the reset test
+    make logic_synth  # the logic through Yosys, failing on any latch
 
 `make loop CORNER=ss` runs another corner. CI runs `.ci/run`, which calls
 `make test` and then `signoff run signoff/lacetank.toml` over every bench at
-tt, ss and ff.
+tt, ss and ff, and over 20 mismatch samples where a row asks for them.
 
 ## Benches
 
 Each bench is a Python script under `benches/` that writes its own ngspice
-decks, prints `name = number` lines and exits non-zero when a simulation
-fails. They run by hand from the repository root (`python3 benches/NAME.py`,
-corner from `LACETANK_CORNER`) and as command benches of `signoff`, which
-supplies the corner's models and the cells' netlists.
+decks, prints `name = number` lines and exits non-zero when a simulation or a
+measurement fails. They run by hand from the repository root (`python3
+benches/NAME.py`, corner from `LACETANK_CORNER`) and as command benches of
+`signoff`, which supplies the corner's models and the cells' netlists.
 
 | bench | cells | what it prints |
 |---|---|---|
-| tuning | coil, vco, with the real share, divider and buffer loads | band ends at codes 0, 64 and 127 at 200 steps a cycle, overlap of adjacent bands at 50 steps a cycle, fine unit, sg13_lv voltage |
-| cell | pulsegen, share, both comparators, bias, vco, coil | window width, beta over coarse codes, preset timing against the residue decision, polarity read, tank load in both pclk phases, sg13_lv voltage |
-| comparator | strongarm, polarity | residue decision on the real preset capacitors, polarity sampling instant, input load in both clock phases, offsets over 20 mismatch samples, sg13_lv voltage |
-| deser | deser | word errors against a pattern, setup and hold margins |
-| divider | cmldiv4, tspcdiv8 | division at 4.6, 5.0 and 5.45 GHz, power, sg13_lv voltage |
+| tuning | coil, vco and bias, with the real share, polarity, divider and buffer loads | band edges of 15 coarse codes and a bit-weight fit for every code, overlap and coarse margin over every adjacent pair, range ends at 200 steps a cycle, fine unit, tail voltage and current, drift over 10 C, sg13_lv voltage |
+| cell | pulsegen, share, both comparators, bias, vco, coil | window width, beta over coarse codes, tracked spur, preset timing against the residue decision, polarity read, tank load in both pclk phases and at two levels of vb and vt, sg13_lv voltage |
+| comparator | strongarm, polarity, with the pulse generator's clock paths | residue decision on the real preset capacitors, polarity sampling instant, input load in both clock phases, offsets over 20 mismatch samples, sg13_lv voltage |
+| deser | deser | word errors against a pattern, setup and hold margins, nodes off the rails with the clock stopped, sg13_lv voltage |
+| divider | cmldiv4, tspcdiv8 | division from 4.6 to 10 GHz, power, sg13_lv voltage |
 | bias | bias, with the real share cell on vb and vt | currents, vb and vt, recovery after a preset, start-up, wake-up |
-| refsq, buffer | one block each | duty cycle and edges; swing and edges |
-| loop | every block, logic in d_cosim | lock error over the last 16 reference cycles, slips, the window's lag, polarity against the crossing, vb between windows, CPU seconds |
+| refsq, buffer | one block each | worst duty cycle and edges; swing and edges |
+| offset | as the cell bench | the residue's zero at the lowest and highest beta codes with the comparator's flip and the held-code term |
+| power | every block, tracking loop in d_cosim | power in tracking and in standby, restart from standby to a settled window |
+| settle | oscillator and dividers fitted at the corner, every other block on transistors, tracking loop in d_cosim | cycles for a 30 ps step to settle within 2 ps, the fitted parameters |
+| loop | every block, tracking loop in d_cosim | lock error over the last 16 reference cycles, slips, the window's lag, polarity against the crossing, vb between windows, CPU seconds |
+| model | blocks of the cell and the oscillator, squarer, then the model and the logic in cocotb | beta, lag, unit, drift, impulse sensitivity and noise, jitter by source, wake-up, relock |
+| technique | none | the technique's numerical check |
+| logic | none | cocotb cases around the locking map, Icarus reset test |
 
-The measurement code (`lacetank/measure.py`) is product code with its own
-tests in `tests/`.
+The measurement code (`lacetank/measure.py`) and the model are product code
+with their own tests in `tests/`.
