@@ -113,7 +113,7 @@ PEAKS_KEPT = 8
 RTL = ROOT / "rtl"
 LOGIC_SOURCES = [RTL / name for name in ("synchroniser.sv", "band_counter.sv", "reference_watchdog.sv",
                                          "tracking_loop.sv", "lacetank_logic.sv")]
-RELOCK_HARNESS = RTL / "bench" / "lacetank_relock_harness.sv"
+RELOCK_HARNESS = RTL / "bench" / "lacetank_logic_harness.sv"
 RELOCK_PHASES = 16
 RELOCK_SEED = 7
 
@@ -747,13 +747,13 @@ def relock_run(folder, settings):
     before = child_cpu_seconds()
     runner = get_runner("icarus")
     build = folder / "relock_cocotb"
-    runner.build(sources=LOGIC_SOURCES + [RELOCK_HARNESS], hdl_toplevel="lacetank_relock_harness",
+    runner.build(sources=LOGIC_SOURCES + [RELOCK_HARNESS], hdl_toplevel="lacetank_logic_harness",
                  build_dir=build, always=True, build_args=["-g2012"], log_file=folder / "relock_build.log")
     # the runner passes its own sys.path to the simulator's Python
     for path in (str(ROOT), str(RTL / "bench")):
         if path not in sys.path:
             sys.path.insert(0, path)
-    runner.test(test_module="relock_cases", hdl_toplevel="lacetank_relock_harness", build_dir=build,
+    runner.test(test_module="relock_cases", hdl_toplevel="lacetank_logic_harness", build_dir=build,
                 test_dir=folder, results_xml=str(folder / "relock_cases.xml"), seed=RELOCK_SEED,
                 extra_env={"LACETANK_RELOCK": json.dumps(dict(settings, results=str(results)))},
                 log_file=folder / "relock_cocotb.log")

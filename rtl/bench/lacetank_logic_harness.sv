@@ -18,9 +18,11 @@ module lacetank_logic_harness;
     logic        dither;
     logic        en_squarer, bias_low_power, en_osc, en_div, en_buf, en_pulse, en_comp, en_share;
 
-    // reference period and divider half period in ns, set by the testbench
+    // reference period, divider half period and squarer restart in ns, set by the testbench
     real         reference_period = 6.4;
     real         div_half = 3.2;
+    real         squarer_restart = 0.0;
+    real         squarer_on_at = 0.0;
     bit          reference_on = 1'b1;
 
     logic [3:0]  decisions = 4'd0;
@@ -35,10 +37,14 @@ module lacetank_logic_harness;
 
     lacetank_logic dut (.*);
 
-    // each phase of clk_half is one reference period
+    always @(posedge en_squarer)
+        squarer_on_at = $realtime;
+
+    // each phase of clk_half is one reference period, and the squarer gives
+    // no edge until it has restarted
     always begin
         #(reference_period);
-        if (reference_on && en_squarer)
+        if (reference_on && en_squarer && $realtime - squarer_on_at >= squarer_restart)
             clk_half = ~clk_half;
     end
 
