@@ -712,3 +712,22 @@ Rest point drifts at ss (open)
    Over the settle bench's ss run vb falls from 349.6 to 347.7 mV and the
    taps from 352.7 to 350.0 mV, so the rest point keeps moving by 3 to 4 ps,
    and the error leaves 2 ps after window 16.
+
+Integration
+-----------
+
+Static deserialiser started with clk_half high
+   The static divide-by-2 of the deserialiser settles either way at the
+   operating point. In the whole IP it settled with clk_half high, so its
+   first edge fell, no clk_half edge sampled the preset load, and the loop
+   bench stopped at every corner. The loop bench now starts the divide-by-2
+   with clk_half low, so the first falling clk edge raises it, and the settle
+   bench does the same.
+
+Benches on renamed helpers
+   The offset bench called the comparator bench's old clock driver, and the
+   settle bench the loop bench's old squarer start, both renamed when those
+   benches changed, so both stopped in the clean-clone run. The offset bench
+   now drives rclk through the comparator bench's inverting copy of the pulse
+   generator's path, with the deserialiser's filtered input as its load, and
+   the settle bench takes the loop bench's squarer start.
