@@ -40,21 +40,26 @@ AMPLITUDE_TOLERANCE = 0.05
 
 # Starting guesses of the band search only: the coarse code and the lag of
 # the sharing window against the free-running tank
-COARSE_START = {"tt": 54, "ss": 23, "ff": 85}
+COARSE_START = {"tt": 57, "ss": 22, "ff": 98}
 LAG_START_PPM = {"tt": 100, "ss": 0, "ff": 0}
 
 INITIAL_ERROR = 30e-12
-SETTLED = 2e-12
-PROBE_WINDOWS = 7
-PROBE_SPAN = 3
-REST_WINDOWS = 4
-PRESET_MARGIN = 2
-AIM_ATTEMPTS = 3
+# aimed a little late, so the placement's scatter never starts the run short of 30 ps
+AIM_MARGIN = 0.5e-12
 AIMED = 0.5e-12
+AIM_ATTEMPTS = 3
+SETTLED = 2e-12
+PROBE_ERROR = 15e-12
+PROBE_WINDOWS = 7
+PROBE_SKIP = 1
+PRESET_MARGIN = 2
+REST_WINDOWS = 4
 MAIN_RUNS = 2
 REST_HELD = 1e-12
-WINDOWS = 26
-HELD = 6
+# the row's 30 reference cycles after the start, and the held windows
+LIMIT = 30
+HELD = 4
+WINDOWS = LIMIT + HELD
 
 
 # describing functions
@@ -391,7 +396,7 @@ def divider_delay(raw, frequency, vdd):
 
 # loop with the fitted blocks
 
-def settle_deck(title, top, vdd, vcc, coarse, preset, delay, stop, saves, squarer,
+def settle_deck(title, top, vdd, vcc, coarse, preset, delay, stop, saves, folder,
                 tracking=True):
     deck = spice.Deck(title, cells=CELLS)
     for name in BEHAVIOURAL:
@@ -416,7 +421,10 @@ cdiv div 0 10f
     deck.add("".join(loop.level(f"c{k}", (coarse >> k) & 1, vdd) for k in range(7)))
     deck.add(loop.tracking_lines(preset, vdd, tracking))
     deck.add(loop.start_lines("xlt.", coarse, vcc, BEHAVIOURAL))
-    deck.add(squarer)
+    # The squarer starts settled for this run's own delay, because its input
+    # node moves while the reference is held, and a start measured for
+    # another delay shifts the windows by a few ps a cycle for 20 ns.
+    deck.add(loop.squarer_state(tuple(BEHAVIOURAL), vdd, vcc, folder, delay))
     deck.add(loop.deserialiser_state(BEHAVIOURAL))
     deck.add(f".save v(xlt.tank_p) v(xlt.tank_n) {' '.join(saves)}")
     deck.add(f".tran {STEP:.1e} {stop:.3e} 0 {STEP:.1e}")
@@ -486,20 +494,16 @@ def rest_point(errors, windows=REST_WINDOWS):
     return float(np.mean(errors[-windows:]))
 
 
-def preset_for_rest(resting, drift_per_unit):
-    """Preset at which a line through (preset, rest point) pairs crosses zero,
-    and its slope. A unit moves the rest point by its drift a cycle over the
-    window's restoring slope, which must lie between 0.05 and 2 a cycle, so a
-    line outside that range is no fit."""
-    presets, rests = (np.array(values, dtype=float) for values in zip(*resting))
-    if drift_per_unit <= 0 or len(set(presets)) < 2:
-        raise measure.MeasureError("a rest line needs two presets and a positive unit")
-    slope = np.polyfit(presets, rests, 1)[0]
-    if not drift_per_unit / 2 <= slope <= drift_per_unit / 0.05:
-        raise measure.MeasureError(f"the rest point moves {slope * 1e12:+.3f} ps a unit, outside "
-                                   f"{drift_per_unit / 2 * 1e12:.3f} to "
-                                   f"{drift_per_unit / 0.05 * 1e12:.3f} ps")
-    return float(np.mean(presets) - np.mean(rests) / slope), float(slope)
+def corrected_preset(preset, drift, drift_per_unit):
+    """Preset that cancels a drift a cycle, in sixteenths of a unit as the
+    logic takes it. One more unit slows the tank, so a late drift takes
+    units off."""
+    if drift_per_unit <= 0 or not np.isfinite(drift) or not np.isfinite(preset):
+        raise measure.MeasureError("a preset correction needs a finite drift and a positive unit")
+    corrected = round((preset - drift / drift_per_unit) * 16) / 16
+    if not PRESET_MARGIN <= corrected <= FINE_UNITS - PRESET_MARGIN:
+        raise measure.MeasureError(f"the corrected preset {corrected:.4f} leaves the band")
+    return corrected
 
 
 def settle_cycles(errors, within=SETTLED, held=HELD):
@@ -597,17 +601,20 @@ def main():
     log("fitted oscillator: " + ", ".join(f"{k} {v:.4g}" for k, v in oscillator.items()))
     log(f"fitted dividers: input {load['load_r']:.0f} ohm and {load['load_c'] * 1e15:.2f} fF a "
         f"side, delays {quarter['quarter_delay'] * 1e12:.1f} and {eighth_delay * 1e12:.1f} ps")
-    squarer = loop.squarer_state(tuple(BEHAVIOURAL), vdd, vcc, folder, 0.0)
     probe_saves = ["v(xlt.xshare.gate)", "v(half)", "v(xlt.xvco.units)"]
     gate = "v(xlt.xshare.gate)"
 
-    # the free-running tank ahead of the first window places the first probe
+    def deck(title, preset, delay, stop, saves, tracking=True):
+        return settle_deck(title, top, vdd, vcc, coarse, preset, delay, stop, saves, folder,
+                           tracking)
+
+    # the free-running tank ahead of the first window places the probe
     preset = float(round(position))
     if not PRESET_MARGIN <= preset <= FINE_UNITS - PRESET_MARGIN:
         raise measure.MeasureError(f"the preset {preset:.0f} leaves the band at coarse {coarse}")
     stop = loop.SHARE_ON + 0.75 * TREF
-    raw = spice.run(settle_deck("lace-tank first window", top, vdd, vcc, coarse, preset, 0.0, stop,
-                                probe_saves, squarer, tracking=False), "first", folder=folder)
+    raw = spice.run(deck("lace-tank first window", preset, 0.0, stop, probe_saves, tracking=False),
+                    "first", folder=folder)
     cpu["probe"] += raw.cpu_seconds
     first = measure.pulses(raw["time"], raw[gate], vdd / 2)[0][0]
     if first > stop - 0.3e-9:
@@ -623,61 +630,47 @@ def main():
         raise measure.MeasureError(f"the fitted tank runs {fit_error_ppm:+.0f} ppm off the transistor "
                                    "one at the same code")
 
-    # Two probes with tracking off start on the window, PROBE_SPAN units
-    # apart on the side of zero rest, and the preset for the main run is
-    # where the line through their rest points crosses zero. The rest point
-    # is the mean of the last four errors, which steps over the half-rate
-    # disturbance. A single probe's rest scatters by about 1 ps with the
-    # reference delay, because the taps' level is still settling.
-    resting = []
-    for attempt in range(2):
-        if not PRESET_MARGIN <= preset <= FINE_UNITS - PRESET_MARGIN:
-            raise measure.MeasureError(f"the preset {preset:.0f} leaves the band at coarse {coarse}")
-        delay = placement(probe, 0.0, preset, unit, frequencies[0])
-        stop = probe["first"] - probe["delay"] + delay + (PROBE_WINDOWS - 0.6) * TREF
-        raw = spice.run(settle_deck("lace-tank settling probe", top, vdd, vcc, coarse, preset,
-                                    delay, stop, probe_saves, squarer, tracking=False),
-                        f"probe{attempt}", folder=folder)
-        cpu["probe"] += raw.cpu_seconds
-        t, tank, centres, _, errors = loop.windows(raw, gate, vdd)
-        period, intercept, _ = free_running(raw, centres[0])
-        probe = dict(delay=delay, preset=preset, first=centres[0], load=load_time(raw, vdd),
-                     period=period, intercept=intercept)
-        # the free-running error that the window table reports, against the grid's
-        offset = (loop.crossing_step(t, tank, centres[0])[0]
-                  - grid_error(centres[0], period, intercept))
-        log(f"probe {attempt} at preset {preset:.0f}: errors "
-            + " ".join(f"{e * 1e12:+.2f}" for e in errors)
-            + f" ps, first crossing {offset * 1e12:+.2f} ps off the grid")
-        rest = rest_point(errors)
-        resting.append((preset, rest))
-        log(f"rest {rest * 1e12:+.2f} ps")
-        if len(resting) >= 2:
-            preset_zero, slope = preset_for_rest(resting, TREF * unit)
-            log(f"{slope * 1e12:.3f} ps a unit, zero at {preset_zero:.3f} units")
-            break
-        preset = float(preset + (PROBE_SPAN if rest < 0 else -PROBE_SPAN))
-    fine = round(preset_zero * 16) / 16
+    # One probe with tracking off starts PROBE_ERROR late and relaxes toward
+    # its rest point. The phase map fitted to its windows gives beta and the
+    # drift a cycle at no error, and the preset is moved until that drift
+    # is gone. A rest point read off a short probe is no use, because the
+    # approach from the start error takes longer than the probe.
+    delay = placement(probe, PROBE_ERROR, preset, unit, frequencies[0])
+    stop = probe["first"] + delay + (PROBE_WINDOWS - 0.6) * TREF
+    raw = spice.run(deck("lace-tank settling probe", preset, delay, stop, probe_saves,
+                         tracking=False), "probe", folder=folder)
+    cpu["probe"] += raw.cpu_seconds
+    t, tank, centres, _, errors = loop.windows(raw, gate, vdd)
+    period, intercept, _ = free_running(raw, centres[0])
+    probe = dict(delay=delay, preset=preset, first=centres[0], load=load_time(raw, vdd),
+                 period=period, intercept=intercept)
+    # the free-running error that the window table reports, against the grid's
+    offset = (loop.crossing_step(t, tank, centres[0])[0]
+              - grid_error(centres[0], period, intercept))
+    log(f"probe at preset {preset:.0f}: errors " + " ".join(f"{e * 1e12:+.2f}" for e in errors)
+        + f" ps, first crossing {offset * 1e12:+.2f} ps off the grid")
+    drifts, beta, residual = loop.phase_map_fit([errors[PROBE_SKIP:]])
+    drift = float(drifts[0])
+    drift_per_unit = TREF * unit
+    fine = corrected_preset(preset, drift, drift_per_unit)
+    log(f"beta {beta:.3f}, drift {drift * 1e12:+.3f} ps a cycle at no error, fit residual "
+        f"{residual * 1e12:.3f} ps, preset {preset:.0f} -> {fine:.4f}")
 
     # A main run whose tank comes to rest more than REST_HELD off the window
-    # stands as a long probe, and the next starts from the code corrected on
-    # the probes' slope. The taps' level follows the approach from 30 ps, so
-    # the short probes can miss the rest point by a few ps.
+    # is taken as a long probe, and the next one starts from the code moved
+    # by its rest point times beta.
     for main_run in range(MAIN_RUNS):
-        # The squarer's input holds its start level while the reference is
-        # delayed, so the first window moves a few percent more than the
-        # delay. Short runs of the main deck check the first window's
-        # free-running error and move the delay by what is left.
-        delay = placement(probe, INITIAL_ERROR - offset, fine, unit, frequencies[0])
+        # Short runs of the main deck check the first window's free-running
+        # error and move the delay by what is left.
+        delay = placement(probe, INITIAL_ERROR + AIM_MARGIN - offset, fine, unit, frequencies[0])
         for attempt in range(AIM_ATTEMPTS):
             stop = loop.SHARE_ON + delay + 0.75 * TREF
-            raw = spice.run(settle_deck("lace-tank first window", top, vdd, vcc, coarse, fine,
-                                        delay, stop, probe_saves, squarer),
+            raw = spice.run(deck("lace-tank first window", fine, delay, stop, probe_saves),
                             f"aim{main_run}_{attempt}", folder=folder)
             cpu["probe"] += raw.cpu_seconds
             first = measure.pulses(raw["time"], raw[gate], vdd / 2)[0][0]
             period, intercept, _ = free_running(raw, first)
-            missed = grid_error(first, period, intercept) + offset - INITIAL_ERROR
+            missed = grid_error(first, period, intercept) + offset - INITIAL_ERROR - AIM_MARGIN
             log(f"main run placed {missed * 1e12:+.2f} ps off its start")
             if abs(missed) <= AIMED:
                 break
@@ -689,8 +682,8 @@ def main():
         # the main run, started in lock with the tank late
         stop = first + (WINDOWS - 0.6) * TREF
         saves = [gate, "v(half)", "v(div)", "v(xlt.xvco.units)"] + loop.DEBUG_SAVES
-        raw = spice.run(settle_deck("lace-tank settling", top, vdd, vcc, coarse, fine, delay, stop,
-                                    saves, squarer), f"settle{main_run}", folder=folder)
+        raw = spice.run(deck("lace-tank settling", fine, delay, stop, saves),
+                        f"settle{main_run}", folder=folder)
         cpu["settle"] += raw.cpu_seconds
         t, tank, centres, widths, errors = loop.windows(raw, gate, vdd)
         table = loop.window_table(raw, centres, errors, vdd, log)
@@ -698,16 +691,14 @@ def main():
             raise measure.MeasureError(f"the first window sees {table['code'][0]} fine units, "
                                        f"not the preset {fine:.4f}")
         initial = table["free"][0]
-        if abs(initial - INITIAL_ERROR) > 3e-12:
+        if not INITIAL_ERROR - AIMED <= initial <= INITIAL_ERROR + 3e-12:
             raise measure.MeasureError(f"the run starts {initial * 1e12:.2f} ps late, not "
                                        f"{INITIAL_ERROR * 1e12:.0f} ps")
         final = rest_point(errors)
         log(f"main run {main_run} at fine {fine:.4f} rests at {final * 1e12:+.2f} ps")
         if abs(final) <= REST_HELD or main_run == MAIN_RUNS - 1:
             break
-        fine = round((fine - final / slope) * 16) / 16
-        if not PRESET_MARGIN <= fine <= FINE_UNITS - PRESET_MARGIN:
-            raise measure.MeasureError(f"the corrected preset {fine:.4f} leaves the band")
+        fine = corrected_preset(fine, final * beta, drift_per_unit)
     cycles = settle_cycles(errors)
     counts = measure.cycle_counts(t, tank, centres + 0.5 / (N * FREF))
     divided = measure.crossings(t, raw["v(div)"], vdd / 2, "rising")
@@ -729,7 +720,8 @@ def main():
     print(f"unit_ppm = {unit * 1e6:.2f}")
     print(f"fit_error_ppm = {max(errors_ppm, key=abs):.1f}")
     print(f"loop_fit_error_ppm = {fit_error_ppm:.1f}")
-    print(f"probe_rest_slope_ps = {slope * 1e12:.3f}")
+    print(f"probe_beta = {beta:.3f}")
+    print(f"probe_drift_ps = {drift * 1e12:.3f}")
     print(f"fit_amplitude_pct = {amplitude_error * 100:.2f}")
     print(f"vco_band_pf = {oscillator['side_c'] * 1e12:.5f}")
     print(f"vco_unit_af = {oscillator['unit_c'] * 1e18:.3f}")

@@ -314,20 +314,38 @@ def test_rest_point_steps_over_the_alternation():
         settle.rest_point(np.append(errors, np.nan))
 
 
-def test_preset_for_rest_on_a_line_through_every_probe():
-    resting = [(16, -2e-12), (19, 1e-12), (18, 0.2e-12)]
-    zero, slope = settle.preset_for_rest(resting, 0.256e-12)
-    presets, rests = np.array(resting).T
-    line = np.polyfit(presets, rests, 1)
-    assert slope == pytest.approx(line[0])
-    assert zero == pytest.approx(-line[1] / line[0])
-    assert settle.preset_for_rest(resting[::-1], 0.256e-12)[0] == pytest.approx(zero)
+def probe_errors(drift, beta=0.25, start=15e-12, windows=7):
+    period = 1 / (loop.N * loop.FREF)
+    errors = [start]
+    for _ in range(windows - 1):
+        e = errors[-1]
+        errors.append(e + drift - beta * period / (4 * np.pi) * np.sin(4 * np.pi * e / period))
+    return np.array(errors)
 
 
-def test_preset_for_rest_rejects_a_falling_or_missing_line():
+def test_corrected_preset_cancels_the_probe_drift():
+    per_unit = 0.256e-12
+    drift_at = lambda preset: (preset - 27.3) * per_unit  # noqa: E731
+    drifts, beta, _ = loop.phase_map_fit([probe_errors(drift_at(24))[1:]])
+    assert beta == pytest.approx(0.25, abs=1e-3)
+    assert settle.corrected_preset(24, drifts[0], per_unit) == pytest.approx(27.3, abs=1 / 32)
+    drifts, _, _ = loop.phase_map_fit([probe_errors(drift_at(31))[1:]])
+    assert settle.corrected_preset(31, drifts[0], per_unit) == pytest.approx(27.3, abs=1 / 32)
+
+
+def test_corrected_preset_takes_units_off_a_late_drift():
+    assert settle.corrected_preset(20, 0.5e-12, 0.25e-12) == 18
+    assert settle.corrected_preset(20, -0.5e-12, 0.25e-12) == 22
+    assert settle.corrected_preset(20, 0.5e-12, 0.5e-12) == 19
+    assert settle.corrected_preset(20, 0.03e-12, 0.25e-12) == 19.875
+
+
+def test_corrected_preset_rejects_a_garbled_drift_or_a_code_off_the_band():
     with pytest.raises(MeasureError):
-        settle.preset_for_rest([(20, 1e-12), (17, 2e-12)], 0.256e-12)
+        settle.corrected_preset(20, np.nan, 0.25e-12)
     with pytest.raises(MeasureError):
-        settle.preset_for_rest([(20, 1e-12), (17, -40e-12)], 0.256e-12)
+        settle.corrected_preset(20, 0.5e-12, 0.0)
     with pytest.raises(MeasureError):
-        settle.preset_for_rest([(20, 1e-12)], 0.256e-12)
+        settle.corrected_preset(20, 5e-12, 0.25e-12)
+    with pytest.raises(MeasureError):
+        settle.corrected_preset(58, -3e-12, 0.25e-12)
