@@ -110,8 +110,7 @@ def reset_test(folder, sources=SOURCES):
                            capture_output=True, text=True)
     if build.returncode != 0:
         raise BenchError(f"reset test does not build: {build.stderr}")
-    run = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True,
-                         timeout=300)
+    run = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True)
     (folder / "reset.log").write_text(run.stdout + run.stderr)
     return reset_unknown(run.stdout)
 

@@ -40,7 +40,7 @@ First review
        delta-sigma on the dither unit.
      - Tracking logic (rtl/tracking_loop.sv) with its Icarus bench and its
        d_cosim check, the loop bench's lock rows at tt, ss and ff, the settle
-       bench (15 and 13 cycles at tt and ff, ss listed) and the model's
+       bench (10, 15 and 11 cycles at tt, ss and ff) and the model's
        dither and limit-cycle figure, printed apart from the jitter.
    * - R3
      - A polarity read at the window's trailing edge takes a late error for

@@ -708,10 +708,27 @@ Single probes scattered
    their rest points, and short runs of the main deck correct the first
    window's place, which moves 2.7% more than the delay.
 
-Rest point drifts at ss (open)
-   Over the settle bench's ss run vb falls from 349.6 to 347.7 mV and the
-   taps from 352.7 to 350.0 mV, so the rest point keeps moving by 3 to 4 ps,
-   and the error leaves 2 ps after window 16.
+Rest point drifts at ss
+   Over the settle bench's ss run the rest point kept moving by 3 to 4 ps,
+   and the error left 2 ps after window 16. Falling vb and taps were first
+   taken for the cause. The run held the reference 0.43 ns with a squarer
+   start computed for no delay, and the input's coupling recovered over
+   about 20 ns. With the start below, vb and the taps move 0.9 mV over the
+   last 16 windows and the rest point stays within 0.42 to 0.79 ps.
+
+Squarer start reused at another delay
+   The squarer's start was computed for a reference delay of 0 and reused in
+   probes that held the reference 0.2 to 0.4 ns. The held input moves about
+   2 mV every 30 ps, so the first window moved by about 22 ps and the
+   coupling's recovery moved later windows by 2 to 4 ps a cycle. The probes'
+   rest line then read -0.49 ps a unit at tt, and the bench stopped on its
+   bound. Each run now starts its squarer for its own delay.
+
+Short probes short of their rest point
+   The mean of the last 4 of 7 windows still carried the approach, whose
+   time constant is about 1/beta. One probe now starts 15 ps late with
+   tracking off, and the phase map fitted to it (residual 0.006 to 0.031 ps)
+   gives beta and the drift at no error, from which the preset is corrected.
 
 Integration
 -----------

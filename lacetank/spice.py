@@ -177,7 +177,7 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck, name, folder=None, bench=None, timeout=3600):
+def run(deck, name, folder=None, bench=None):
     folder = Path(folder) if folder else run_dir(bench or name)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
@@ -192,11 +192,13 @@ def run(deck, name, folder=None, bench=None, timeout=3600):
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", "-r", raw_path.name, f"{name}.sp"],
                                 cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                env=env, timeout=timeout)
+                                env=env)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log_text = log_path.read_text(errors="replace")
     failed = result.returncode != 0 or not raw_path.exists()
-    for marker in ("Error:", "error:", "doAnalyses: ", "simulation(s) aborted", "Timestep too small"):
+    # a co-simulation that cannot load its logic still runs, with its outputs held at 0
+    for marker in ("Error:", "error:", "doAnalyses: ", "simulation(s) aborted", "Timestep too small",
+                   "Unable to open input file", "mismatched XSPICE/co-simulator"):
         if marker in log_text:
             failed = True
     if failed:

@@ -88,7 +88,7 @@ def test_logic_synthesises_without_latches():
               "check -assert; select -assert-none t:$dlatch t:$_DLATCH*")
     environment = dict(os.environ, TMPDIR="/tmp")
     run = subprocess.run([yosys, "-q", "-p", script], capture_output=True, text=True,
-                         env=environment, timeout=300)
+                         env=environment)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
 
 

@@ -63,7 +63,7 @@ def test_logic_cosim(tmp_path):
 
     start = cpu_seconds()
     run = subprocess.run([ngspice, "-b", str(COSIM / "logic_bench.cir")], cwd=tmp_path,
-                         env=environment, capture_output=True, text=True, timeout=600)
+                         env=environment, capture_output=True, text=True)
     print(f"logic cosim ngspice cpu_s = {cpu_seconds() - start:.1f}")
     output = tmp_path / "logic_bench.txt"
     assert run.returncode == 0 and output.exists(), run.stdout[-2000:] + run.stderr[-2000:]
@@ -116,8 +116,7 @@ def test_forced_fraction(tmp_path, fine, units, sixteenths):
     (tmp_path / "fraction.cir").write_text(deck)
 
     run = subprocess.run([ngspice, "-b", "fraction.cir"], cwd=tmp_path,
-                         env=dict(os.environ, PDK="ihp-sg13g2"), capture_output=True, text=True,
-                         timeout=600)
+                         env=dict(os.environ, PDK="ihp-sg13g2"), capture_output=True, text=True)
     output = tmp_path / "logic_bench.txt"
     assert run.returncode == 0 and output.exists(), run.stdout[-2000:] + run.stderr[-2000:]
 

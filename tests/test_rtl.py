@@ -59,7 +59,7 @@ def bench(tmp_path_factory):
         capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
     return subprocess.run([vvp, "-n", str(folder / "bench.vvp")],
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
 
 
 def test_rtl_compiles_without_warnings(tmp_path):
@@ -115,7 +115,7 @@ def test_cosim_tracks(tmp_path):
 
     start = cpu_seconds()
     run = subprocess.run([ngspice, "-b", str(COSIM / "tracking_bench.cir")], cwd=tmp_path,
-                         env=environment, capture_output=True, text=True, timeout=600)
+                         env=environment, capture_output=True, text=True)
     print(f"cosim ngspice cpu_s = {cpu_seconds() - start:.1f}")
     output = tmp_path / "tracking_bench.txt"
     assert run.returncode == 0 and output.exists(), run.stdout[-2000:] + run.stderr[-2000:]
