@@ -15,16 +15,21 @@ xp1 s1 in p1 vdd sg13_lv_pmos w=54u l=0.26u ng=9
 xp1en p1 enb vdd vdd sg13_lv_pmos w=72u l=0.13u ng=12
 xn1 s1 in n1 vss sg13_lv_nmos w=18u l=0.26u ng=3
 xn1en n1 en vss vss sg13_lv_nmos w=28u l=0.13u ng=7
-xrfb s1 in vss rhigh w=0.5u l=5u  ; 15 kohm
+xrfb s1 in vss rhigh w=0.5u l=1.5u  ; about 5 kohm, so the input's level settles within 6 cycles of en
 xcs1 s1 vss cap_cmim w=13u l=13u  ; 250 fF
 
-* standby hold at the trip point
-* With the stage off, the input must stay centred, or a +6 dBm reference
-* would take its gates beyond 1.32 V. Holding it at the trip point of the
-* first stage also keeps the first edges after en in place.
-xrtop vdd mid vss rhigh w=0.5u l=13.1u  ; 42 kohm
-xrbottom mid vss vss rhigh w=0.5u l=11.6u  ; 38 kohm, 0.47 vdd
-xnhold in enb mid vss sg13_lv_nmos w=2u l=0.13u
+* standby hold at a replica of the trip point
+* The replica takes s1, and through xrfb the input, to the level that the
+* first stage self-biases at, so the input's coupling capacitor keeps its
+* charge through standby. A hold on the input itself rectified a running
+* reference and moved the first edges by up to 150 ps. The switch is wide so
+* that s1's charge goes to xctrip when en falls and the input stays inside
+* the gate rating at +6 dBm.
+xpr trip trip vdd vdd sg13_lv_pmos w=2u l=0.26u  ; about 20 uA in standby
+xnr trip trip vss vss sg13_lv_nmos w=0.67u l=0.26u  ; the first stage's 3:1 ratio
+xctrip trip vss cap_cmim w=36.5u l=36.5u  ; 2 pF, takes s1's charge with a 50 mV step
+xnhold s1 enb trip vss sg13_lv_nmos w=4u l=0.13u  ; a transmission gate, linear on the swing that xrfb passes
+xphold s1 en trip vdd sg13_lv_pmos w=8u l=0.13u  ; twice the nmos for equal conductance
 
 * buffer chain, clk held low while en is low
 xp2 s2 s1 p2 vdd sg13_lv_pmos w=8u l=0.13u ng=2
