@@ -47,9 +47,9 @@ xckeep keep vcc cap_cmim w=18u l=18u  ; 0.5 pF
 * follower bias added outside lp
 * The diode stays biased in lp, so that wake-up only has to close the switch.
 * Its own always-on copy of the switch matches the drop that the mirrors see.
-xnboost boost hold vss vss sg13_hv_nmos w=4u l=1u  ; 10 uA
-xmboostdrop boostsupply vss vcc vcc sg13_hv_pmos w=6u l=0.45u  ; the switch's current density
-xmboost boost boost boostsupply vcc sg13_hv_pmos w=10u l=0.5u
+xnboost boost hold vss vss sg13_hv_nmos w=16u l=1u ng=4  ; 40 uA, so the line is back within 10 ns of the switch's kick
+xmboostdrop boostsupply vss vcc vcc sg13_hv_pmos w=24u l=0.45u ng=4  ; the switch's current density
+xmboost boost boost boostsupply vcc sg13_hv_pmos w=40u l=0.5u ng=4
 xcboost boost vcc cap_cmim w=18u l=18u  ; 0.5 pF
 xmboostsw boosted lp vcc vcc sg13_hv_pmos w=120u l=0.45u ng=12  ; 20 mV at 200 uA
 
