@@ -105,6 +105,30 @@ def jitter_estimate(folder, dbm):
     return sigma, gain.cpu_seconds + noise.cpu_seconds
 
 
+def edge_delays(source, edges, period):
+    """Delay of each edge from the source's nearest rising zero crossing,
+    between -period/2 and period/2.
+
+    The first stage's coupling leads the reference by up to a few hundred
+    picoseconds, so at ff an edge can come just before its crossing.
+    """
+    source = np.asarray(source, dtype=float)
+    edges = np.atleast_1d(np.asarray(edges, dtype=float))
+    if source.ndim != 1 or len(source) < 2 or edges.ndim != 1 or len(edges) == 0:
+        raise measure.MeasureError("two or more source crossings and one or more edges are needed")
+    if not (np.all(np.isfinite(source)) and np.all(np.isfinite(edges))):
+        raise measure.MeasureError("the crossings hold NaN or infinite values")
+    spacing = np.diff(source)
+    if np.any(np.abs(spacing - period) > 0.01 * period):
+        raise measure.MeasureError("the source crossings are not one period apart")
+    nearest = np.clip(np.searchsorted(source, edges), 1, len(source) - 1)
+    nearest = np.where(edges - source[nearest - 1] < source[nearest] - edges, nearest - 1, nearest)
+    delays = edges - source[nearest]
+    if np.any(np.abs(delays) > period / 2):
+        raise measure.MeasureError("an edge lies more than half a period outside the source's crossings")
+    return delays
+
+
 def edge_times(t, v, low, high, direction):
     """20 to 80% (or 80 to 20%) time of each complete edge."""
     start_level, end_level = (low, high) if direction == "rising" else (high, low)
@@ -132,7 +156,7 @@ def returning_edges(t, clk, source, settled_delay, start, vdd):
     back = back[(back > start - 1e-12) & (back < EN_OFF)]
     if len(back) == 0:
         raise measure.MeasureError("no clk edge after en rises")
-    error = np.array([edge - source[source <= edge][-1] for edge in back]) - settled_delay
+    error = edge_delays(source, back, TREF) - settled_delay
     late = np.flatnonzero(np.abs(error) > SETTLED_EDGE)
     if len(late) == 0:
         settle = back[0] - EN_ON
@@ -162,7 +186,7 @@ def analyse(raw, vdd):
 
     # delay from the source's rising zero crossing to clk rising at half vdd
     source = measure.crossings(t, np.asarray(raw["v(source)"]), 0.0, "rising")
-    delay = np.array([r - source[source <= r][-1] for r in rises])
+    delay = edge_delays(source, rises, TREF)
 
     cycles = (t >= rises[0]) & (t <= rises[-1])
     supply = -np.trapezoid(np.asarray(raw["i(vvdd)"])[cycles], t[cycles]) / (rises[-1] - rises[0])
