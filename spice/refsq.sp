@@ -25,9 +25,9 @@ xcs1 s1 vss cap_cmim w=13u l=13u  ; 250 fF
 * reference and moved the first edges by up to 150 ps. The switch is wide so
 * that s1's charge goes to xctrip when en falls and the input stays inside
 * the gate rating at +6 dBm.
-xpr trip trip vdd vdd sg13_lv_pmos w=2u l=0.26u  ; about 20 uA in standby
+xpr trip trip vdd vdd sg13_lv_pmos w=2u l=0.26u  ; about 20 uA, always on
 xnr trip trip vss vss sg13_lv_nmos w=0.67u l=0.26u  ; the first stage's 3:1 ratio
-xctrip trip vss cap_cmim w=36.5u l=36.5u  ; 2 pF, takes s1's charge with a 50 mV step
+xctrip trip vss cap_cmim w=36.5u l=36.5u  ; 2 pF, takes the charge of s1 with a step of about 60 mV
 xnhold s1 enb trip vss sg13_lv_nmos w=4u l=0.13u  ; a transmission gate, linear on the swing that xrfb passes
 xphold s1 en trip vdd sg13_lv_pmos w=8u l=0.13u  ; twice the nmos for equal conductance
 
