@@ -279,6 +279,15 @@ Slow start-up and wake-up of the followers
    level and replica capacitors are 2 pF at 7.5 uA (start-up 1.1 to 1.6 us),
    and the boost diode stays biased in low power (wake-up 23 to 38 ns).
 
+Boost line kicked at the exit from low power
+   Once the squarer restarted quickly, vb set the restart time (45.6, 58.8
+   and 38.9 ns at tt, ss and ff), because closing the boost switch kicked the
+   boost line up 41 mV and its 10 uA diode took about 30 ns to recover.
+   Followers always on at 64 uA missed the preset recovery (1.37 mV at tt),
+   vb always on at 108 uA missed vt's tracking (2.44 mV), and vb always on
+   at 86 uA drew 330 uW in low power at ff. The boost diode now runs at
+   40 uA at the same current density, and vb and vt wake in 9 to 19 ns.
+
 Operating point of the bias bench with the cell
    At ss and -40 C the operating point of the bias cell beside the
    charge-sharing cell converged to a state that no transient reaches. The
@@ -287,8 +296,34 @@ Operating point of the bias bench with the cell
 
 Squarer overstress in standby
    With a weak 200 kohm hold, a +6 dBm reference pushed the squarer's gates
-   to 1.305 V while it was off. A stiff 80 kohm hold on the input node keeps
-   it well inside the rating.
+   to 1.305 V while it was off. A stiff 80 kohm hold on the input node kept
+   it inside the rating, but see the restart below.
+
+Squarer input kicked at the exit
+   With the input held by 80 kohm in standby, the windows came 73 to 95 ps
+   late after the exit and took 13 cycles to come within 1 ps (84.2 ns at
+   tt). Enabling the first stage pulled the input down about 17 mV through
+   its gate charge, the self-bias level under signal sits 7 mV above the
+   quiescent one, and with a loop gain of about 1.3 under a large signal the
+   level recovered with a 19 ns time constant.
+
+Input hold rectified a running reference
+   With the reference running through standby, the nmos hold conducted
+   unequally on the two half cycles and the first edge came 157 ps early.
+
+Squarer restart attempts
+   Each is given as the cycle from which edges stay within 1 ps at 0 dBm.
+   Split drains with a replica bias through 5 kohm gave cycle 14 and a
+   12.6 mV kick. Replicas of 37 and 78 uA gave cycles 8 and 6, but drew
+   that current in standby. The old hold with a 7.5, 4 or 2.5 kohm feedback
+   gave cycles 9, 5 and 3, but the 4 kohm case put 1.331 V on the input pair
+   and raised the jitter estimate to 292 fs. A replica hold on the input
+   through 40 or 12 kohm reached 1.36 V at ff, because s1's charge drove the
+   input below ground when the enable fell. A replica on s1 through a small
+   transmission gate reached 1.335 V at ff, and 1.328 V with 2 pF on the
+   replica. The squarer now holds s1 at an always-on replica of the trip
+   point through a wide transmission gate, with a 5 kohm feedback, and
+   reaches 1.311 V at ff and cycle 5 to 7 in the power bench.
 
 Squarer jitter
    A first stage at 157 uA gave an estimated 460 fs at -6 dBm. At 560 uA it
