@@ -1,9 +1,9 @@
 .subckt share tank_p tank_n win pre vb vt res_p res_n tap_p tap_n vdd vss
 
 * window start
-xmo1n lead win vss vss sg13_lv_nmos w=12u l=0.13u ng=3
-xmo1p lead win vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6
-xmo2n window_open lead vss vss sg13_lv_nmos w=36u l=0.13u ng=9
+xmo1n lead win vss vss sg13_lv_nmos w=6u l=0.13u ng=2  ; sets the window centre, 331 ps after the clk edge at tt
+xmo1p lead win vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
+xmo2n window_open lead vss vss sg13_lv_nmos w=8u l=0.13u ng=2  ; resets only, so it adds little gate to lead
 xmo2p window_open lead vdd vdd sg13_lv_pmos w=72u l=0.13u ng=18
 
 * window end
@@ -11,11 +11,11 @@ xmo2p window_open lead vdd vdd sg13_lv_pmos w=72u l=0.13u ng=18
 * the load on delay1. Both paths start from lead, so the edge of win moves
 * them alike. The trim is a MOS gate rather than a MIM capacitor, because a
 * fixed capacitor narrows the window at ff and widens it at ss.
-xmk1n delay1 lead vss vss sg13_lv_nmos w=18u l=0.13u ng=3
+xmk1n delay1 lead vss vss sg13_lv_nmos w=4u l=0.13u  ; resets only
 xmk1p delay1 lead vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6
-xct vss delay1 vss vss sg13_lv_nmos w=108u l=0.13u ng=18  ; 51 ps window at tt
+xct vss delay1 vss vss sg13_lv_nmos w=108u l=0.13u ng=18  ; 51 ps window at tt, 67 ps at ss
 xmk2n window_keep delay1 vss vss sg13_lv_nmos w=36u l=0.13u ng=9
-xmk2p window_keep delay1 vdd vdd sg13_lv_pmos w=72u l=0.13u ng=18
+xmk2p window_keep delay1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2  ; resets only, so delay1 carries xct alone
 
 * window former and gate driver
 * The pulse is formed only at the last two stages, because a pulse this short
@@ -23,7 +23,7 @@ xmk2p window_keep delay1 vdd vdd sg13_lv_pmos w=72u l=0.13u ng=18
 * reaches vdd.
 xmwn1 window_b window_open stack vss sg13_lv_nmos w=60u l=0.13u ng=15
 xmwn2 stack window_keep vss vss sg13_lv_nmos w=60u l=0.13u ng=15
-xmwp1 window_b window_open vdd vdd sg13_lv_pmos w=60u l=0.13u ng=15
+xmwp1 window_b window_open vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2  ; acts only after the window has closed
 xmwp2 window_b window_keep vdd vdd sg13_lv_pmos w=60u l=0.13u ng=15
 xmgn gate window_b vss vss sg13_lv_nmos w=100u l=0.13u ng=25
 xmgp gate window_b vdd vdd sg13_lv_pmos w=200u l=0.13u ng=50
@@ -47,10 +47,13 @@ xrbp tap_p vt vss rppd w=1u l=8.3u  ; 2.2 kohm, 4.5 ns with the coupling capacit
 xrbn tap_n vt vss rppd w=1u l=8.3u
 
 * sharing switches
-* The switch channel loads the tap while it conducts, so a wider switch
-* lowers beta and adds to the kick on the tank even though its RC falls.
-xmsp tap_p gate res_p vss sg13_lv_nmos w=60u l=0.13u ng=15  ; 24 ohm at tt, beta at ss 0.135 here, 0.131 at 76 um and 0.118 at 96 um
-xmsn tap_n gate res_n vss sg13_lv_nmos w=60u l=0.13u ng=15
+* The preset capacitor follows the tap through the switch, so the residue
+* weights the late part of the window more and balances on a crossing after
+* the window centre. A narrower switch follows more slowly and moves that
+* balance toward the centre, at the cost of beta at tt. At ss beta rises
+* as the switch narrows, because its channel loads the tap less.
+xmsp tap_p gate res_p vss sg13_lv_nmos w=36u l=0.13u ng=9  ; residue balances 1.7 ps late at 40 um and 2.4 ps at 60 um
+xmsn tap_n gate res_n vss sg13_lv_nmos w=36u l=0.13u ng=9
 
 * preset capacitors and switches
 xcpp res_p vss cap_cmim w=40u l=40u  ; 2.4 pF
