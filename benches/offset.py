@@ -28,7 +28,7 @@ AIM_EDGE = EVENT - 0.15e-9
 AIM_STEP = 4e-12
 AIM_AFTER = 0.6e-9
 
-# Both windows are aimed either side of the flip, which lies near +2 ps. The
+# Both windows are aimed either side of the flip, which lies 1 to 2 ps late. The
 # second is placed from the error that the first one met, since the aim
 # from the coarse run lands a few picoseconds off.
 FIRST_ERROR = -2e-12
