@@ -19,8 +19,8 @@ xmk2p window_keep delay1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2  ; resets only, 
 
 * window former and gate driver
 * The pulse is formed only at the last two stages, because a pulse this short
-* does not survive a buffer chain in this process. At tt its top barely
-* reaches vdd.
+* does not survive a buffer chain in this process. Its top reaches 1.13 V
+* at ss.
 xmwn1 window_b window_open stack vss sg13_lv_nmos w=60u l=0.13u ng=15
 xmwn2 stack window_keep vss vss sg13_lv_nmos w=60u l=0.13u ng=15
 xmwp1 window_b window_open vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2  ; acts only after the window has closed
@@ -50,9 +50,8 @@ xrbn tap_n vt vss rppd w=1u l=8.3u
 * The preset capacitor follows the tap through the switch, so the residue
 * weights the late part of the window more and balances on a crossing after
 * the window centre. A narrower switch follows more slowly and moves that
-* balance toward the centre, at the cost of beta at tt. At ss beta rises
-* as the switch narrows, because its channel loads the tap less.
-xmsp tap_p gate res_p vss sg13_lv_nmos w=40u l=0.13u ng=10  ; residue balances 2.4 ps late at 60 um, beta at ss 0.129 at 44 um and 0.121 at 36 um
+* balance toward the centre, at the cost of beta, most of all at ss.
+xmsp tap_p gate res_p vss sg13_lv_nmos w=40u l=0.13u ng=10  ; balance 1.8 ps late at tt and beta 0.126 at ss, against 2.5 ps and 0.131 at 60 um
 xmsn tap_n gate res_n vss sg13_lv_nmos w=40u l=0.13u ng=10
 
 * preset capacitors and switches
