@@ -383,8 +383,8 @@ Beta at ss with the repaired bias cell
    sharing within the 68 ps window at ss, where the gate pulse reaches only
    1.09 V. Switches of 96, 76, 60, 52 and 48 um gave beta 0.118, 0.131,
    0.135, 0.133 and 0.132 at the highest code, and a narrower window lowered
-   beta. The switches are 60 um. Beta at ss is 0.135, inside the
-   specification's 0.12 and short of the plan's 0.14.
+   beta. The switches were 60 um, with beta at ss 0.135. They are now 40 um
+   (see Residue balances late), and beta at ss is 0.126.
 
 Cell bench decks without a tail current
    After the ideal 100 uA source was removed from the cell bench, the
@@ -679,12 +679,18 @@ Oscillator start stopped the run
    the run on a time step too small in an npn. The reference is sampled
    every 8 ps, with a retry at 4 ps (needed at ff).
 
-Residue balances late (open)
-   With nominal devices the residue balances 2.3 to 2.5 ps late at every
-   corner and at both ends of beta. Mismatch of the sharing window's width
-   (40 to 58 ps, 4.5 ps rms) moves the balance by 0.175 ps a ps of width,
-   and the worst of 20 samples is 3.86 ps against 3 ps. A width that does
-   not hang on the difference of two small gate delays would mend it.
+Residue balances late
+   The preset capacitor follows the tap through the sharing switch, so the
+   residue weights the late part of the window, and with 60 um switches it
+   balanced 2.3 to 2.5 ps after the window centre. Dummy switches on the
+   preset capacitors loaded the window driver and shrank the window (beta
+   0.107 at ss). A long-L width-setting PMOS cut the width's spread from
+   3.25 to 1.05 ps rms but narrowed the window at ss to 57.7 ps (beta 0.099).
+   A skewed gate pulse collapsed at ss (beta 0.022). Switches of 30, 36, 40
+   and 44 um gave 1.26, 1.59, 1.81 and 1.99 ps at tt. The switches are 40 um
+   and the reset-only devices of the window path are small. The balance is
+   1.8, 1.2 and 2.2 ps late at tt, ss and ff, the worst of 20 samples is
+   2.55 ps, and beta at ss is 0.126. The width still spreads 3.3 ps rms.
 
 Comparators without an enable (open)
    In standby the polarity comparator rests in its reset phase with its
