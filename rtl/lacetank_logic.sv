@@ -53,14 +53,18 @@ module lacetank_logic (
     localparam int SAR_STEPS = 6;
     localparam logic [9:0] MIDDLE = 10'd512;
 
+    // search steps in sixteenths of a unit
+    localparam logic [6:0] UNIT_PACE = 7'd16;
+    localparam logic [6:0] FLOOR_PACE = 7'd4;
+
     // acquisition steps in units, each no larger than the sum of those after
     // it plus one, so a wrong decision can be undone
-    function automatic logic [3:0] acquisition_step(input logic [2:0] index);
+    function automatic logic [3:0] acquisition_step(input logic [2:0] index, input logic quick);
         case (index)
             3'd0:    acquisition_step = 4'd8;
             3'd1:    acquisition_step = 4'd4;
             3'd2:    acquisition_step = 4'd2;
-            3'd3:    acquisition_step = 4'd2;
+            3'd3:    acquisition_step = quick ? 4'd1 : 4'd2;
             default: acquisition_step = 4'd1;
         endcase
     endfunction
@@ -107,6 +111,8 @@ module lacetank_logic (
     logic [2:0] acquisition_index;
     logic [1:0] collected;
     logic [3:0] slow_sum;
+    logic [6:0] pace;
+    logic       quick, captured, headed, heading, dormant, slipped, slip_sign;
     logic       detect;
     logic [7:0] lock_timer;
     logic [10:0] loss_timer;
@@ -143,6 +149,11 @@ module lacetank_logic (
     logic [6:0] coarse_kept;
     logic [5:0] fine_kept;
     logic [7:0] cold_follow;
+    logic [3:0] vote;
+    logic       searching, vote_done, vote_down, vote_held, reversal;
+    logic [6:0] pace_next;
+    logic [3:0] step_units;
+    logic [7:0] quick_follow, slip_follow;
     logic [2:0] lane_changes;
     logic [5:0] fine_units;
     logic [6:0] hop_reach;
@@ -164,6 +175,34 @@ module lacetank_logic (
     assign at_end = fine_units == 6'd0 || fine_units == 6'd63;
     assign hop_up = {1'b0, fine_units} > 7'd32 + hop_reach && coarse < 7'd127;
     assign hop_down = {1'b0, fine_units} + hop_reach < 7'd32 && coarse > 7'd0;
+
+    // Relock and the unit steps after acquisition decide on four residue bits
+    // when they all agree, and otherwise on eight, where a tie moves nothing.
+    assign searching = acquisition_index == 3'(SAR_STEPS);
+    assign vote = slow_sum + {2'b0, slow_pair};
+    assign vote_done = collected == 2'd3
+                       || ((quick || searching) && collected == 2'd1 && (vote == 4'd0 || vote == 4'd4));
+    assign vote_down = (collected == 2'd1) ? vote == 4'd4 : vote > 4'd4;
+    assign vote_held = collected == 2'd3 && vote == 4'd4;
+
+    // After the successive approximation the step halves at every reversal,
+    // down to a quarter unit.
+    assign reversal = headed && vote_down != heading;
+    assign pace_next = (reversal && pace > FLOOR_PACE) ? {1'b0, pace[6:1]} : pace;
+    assign step_units = acquisition_step(acquisition_index, quick);
+
+    // Relock follows a step of 4 units or more for twice the follow and one of
+    // 2 units for one and a half, so that a step past the target by about a
+    // unit shows in the vote.
+    assign quick_follow = {4'b0, follow}
+                          + ((step_units > 4'd1) ? {5'b0, follow[3:1]} : 8'd0)
+                          + ((step_units > 4'd2) ? {5'b0, follow[3:1]} : 8'd0);
+
+    // A polarity change is a slip to the other crossing, whose residue votes
+    // the wrong way until the phase has come round to its stable side. The
+    // vote waits until the residue turns, or for four times the follow when
+    // the stable side is the one that the slip left.
+    assign slip_follow = {2'b0, follow, 2'b0};
 
     // measurement engine
     always_ff @(posedge clk_half or negedge rst_half_n)
@@ -258,6 +297,14 @@ module lacetank_logic (
             acquisition_index <= '0;
             collected <= '0;
             slow_sum <= '0;
+            pace <= UNIT_PACE;
+            quick <= 1'b0;
+            captured <= 1'b0;
+            slipped <= 1'b0;
+            slip_sign <= 1'b0;
+            headed <= 1'b0;
+            heading <= 1'b0;
+            dormant <= 1'b0;
             detect <= 1'b0;
             lock_timer <= '0;
             loss_timer <= '0;
@@ -276,6 +323,8 @@ module lacetank_logic (
             measure_go <= 1'b0;
             load_pending <= 1'b0;
             lost_last <= lost_sync;
+            if (state != SLEEP && state != ENTER)
+                dormant <= 1'b0;
             pol_last <= pol[1];
             if (load_pending)
                 coarse <= coarse_pending;
@@ -340,13 +389,7 @@ module lacetank_logic (
                     WAKE:
                         if (timer != '0)
                             timer <= timer - 8'd1;
-                        else if (resume) begin
-                            state <= ACQUIRE;
-                            acquisition_index <= 3'(SAR_STEPS);
-                            timer <= cold_follow;
-                            collected <= '0;
-                            slow_sum <= '0;
-                        end else if (band_searches == 2'd2) begin
+                        else if (band_searches == 2'd2) begin
                             state <= FAIL;
                             cal_fail <= 1'b1;
                         end else begin
@@ -441,6 +484,11 @@ module lacetank_logic (
                                 timer <= cold_follow;
                                 collected <= '0;
                                 slow_sum <= '0;
+                                pace <= UNIT_PACE;
+                                quick <= 1'b0;
+                                captured <= 1'b0;
+                                slipped <= 1'b0;
+                                headed <= 1'b0;
                             end else begin
                                 // The band step is counted on the free-running tank in the
                                 // neighbouring band, on every divider cycle and over four times
@@ -480,6 +528,11 @@ module lacetank_logic (
                                 timer <= cold_follow;
                                 collected <= '0;
                                 slow_sum <= '0;
+                                pace <= UNIT_PACE;
+                                quick <= 1'b0;
+                                captured <= 1'b0;
+                                slipped <= 1'b0;
+                                headed <= 1'b0;
                                 coarse_pending <= coarse_found;
                                 code_pending <= {fine_found, 4'd0};
                                 load_pending <= 1'b1;
@@ -487,31 +540,53 @@ module lacetank_logic (
                         end
 
                     ACQUIRE: begin
-                        if (timer != '0)
+                        if (captured && lane_changes != '0) begin
+                            timer <= (timer > slip_follow) ? timer : slip_follow;
+                            slipped <= 1'b1;
+                            slip_sign <= slow_bits[1];
+                            collected <= '0;
+                            slow_sum <= '0;
+                        end else if (slipped && slow_bits != {2{slip_sign}}) begin
+                            timer <= '0;
+                            slipped <= 1'b0;
+                        end else if (timer != '0)
                             timer <= timer - 8'd1;
-                        else begin
-                            slow_sum <= slow_sum + {2'b0, slow_pair};
+                        else if (!vote_done) begin
+                            captured <= 1'b1;
+                            slipped <= 1'b0;
+                            slow_sum <= vote;
                             collected <= collected + 2'd1;
-                            if (collected == 2'd3) begin
-                                // eight residue bits decide one step
-                                if (slow_sum + {2'b0, slow_pair} != 4'd4) begin
-                                    code_pending <= move(code, slow_sum + {2'b0, slow_pair} > 4'd4,
-                                                         {2'b0, acquisition_step(acquisition_index),
-                                                          4'd0});
-                                    coarse_pending <= coarse;
-                                    load_pending <= 1'b1;
-                                end
-                                if (detect && slow_sum + {2'b0, slow_pair} > 4'd4 && downs != 3'd7)
+                        end else begin
+                            captured <= 1'b1;
+                            slipped <= 1'b0;
+                            collected <= '0;
+                            slow_sum <= '0;
+                            if (!vote_held) begin
+                                coarse_pending <= coarse;
+                                load_pending <= 1'b1;
+                                if (searching)
+                                    code_pending <= move(code, vote_down, {3'b0, pace_next});
+                                else
+                                    code_pending <= move(code, vote_down, {2'b0, step_units, 4'd0});
+                                if (detect && vote_down && downs != 3'd7)
                                     downs <= downs + 3'd1;
-                                if (detect && slow_sum + {2'b0, slow_pair} < 4'd4 && ups != 3'd7)
+                                if (detect && !vote_down && ups != 3'd7)
                                     ups <= ups + 3'd1;
-                                slow_sum <= '0;
-                                if (acquisition_index < 3'(SAR_STEPS))
-                                    acquisition_index <= acquisition_index + 3'd1;
+                                headed <= 1'b1;
+                                heading <= vote_down;
+                                if (searching)
+                                    pace <= pace_next;
+                            end
+                            if (!searching)
+                                acquisition_index <= acquisition_index + 3'd1;
+                            if (searching || (quick && vote_held))
+                                timer <= {4'b0, follow};
+                            else if (quick)
+                                timer <= quick_follow;
+                            else
                                 timer <= (acquisition_index + 3'd1 < 3'(SAR_STEPS))
                                          ? cold_follow
                                          : {4'b0, follow};
-                            end
                         end
 
                         // lock detection and the loss window run once unit steps begin
@@ -568,6 +643,11 @@ module lacetank_logic (
                             timer <= cold_follow;
                             collected <= '0;
                             slow_sum <= '0;
+                            pace <= UNIT_PACE;
+                            quick <= 1'b0;
+                            captured <= 1'b0;
+                            slipped <= 1'b0;
+                            headed <= 1'b0;
                             if (loss_count != 8'hff)
                                 loss_count <= loss_count + 8'd1;
                         end else if (at_end && !load_pending && (hop_up || hop_down)) begin
@@ -582,6 +662,7 @@ module lacetank_logic (
                         else begin
                             state <= SLEEP;
                             standby_ack <= 1'b1;
+                            dormant <= resume && !cal_fail;
                         end
 
                     SLEEP:
@@ -591,7 +672,20 @@ module lacetank_logic (
                                 state <= FAIL;
                             else if (!started)
                                 state <= OFF;
-                            else begin
+                            else if (resume) begin
+                                // the oscillator has run since the pin fell, so relock begins
+                                // with the capture
+                                state <= ACQUIRE;
+                                acquisition_index <= '0;
+                                timer <= cold_follow;
+                                collected <= '0;
+                                slow_sum <= '0;
+                                pace <= UNIT_PACE;
+                                quick <= 1'b1;
+                                captured <= 1'b0;
+                                slipped <= 1'b0;
+                                headed <= 1'b0;
+                            end else begin
                                 state <= WAKE;
                                 timer <= 8'(WAKE_CYCLES - 1);
                             end
@@ -605,6 +699,11 @@ module lacetank_logic (
                             timer <= cold_follow;
                             collected <= '0;
                             slow_sum <= '0;
+                            pace <= UNIT_PACE;
+                            quick <= 1'b0;
+                            captured <= 1'b0;
+                            slipped <= 1'b0;
+                            headed <= 1'b0;
                         end else if (reg_we && (reg_addr == 4'd2 || reg_addr == 4'd3)) begin
                             // a write on the cycle after another must build on its pending codes
                             coarse_pending <= (reg_addr == 4'd2) ? reg_wdata[6:0]
@@ -687,19 +786,26 @@ module lacetank_logic (
     // They are registered because en_div also arms the watchdog through a
     // synchroniser. Standby entry waits two cycles, so they are off before the
     // acknowledge stops clk_half.
-    logic running, counting, sharing;
+    logic running, counting, sharing, waking, en_osc_held;
 
     assign running = state == WAKE || state == BAND || state == FINE || state == STEP
                      || state == ACQUIRE || state == TRACK || state == FORCED;
     assign counting = running && state != WAKE;
     assign sharing = counting && state != STEP;
+    assign waking = state == SLEEP && !request && dormant;
 
     always_ff @(posedge clk_half or negedge rst_half_n)
         if (!rst_half_n)
-            {en_osc, en_div, en_buf, en_pulse, en_comp, en_share} <= '0;
+            {en_osc_held, en_div, en_buf, en_pulse, en_comp, en_share} <= '0;
         else
-            {en_osc, en_div, en_buf, en_pulse, en_comp, en_share}
-                <= {running, running, running, counting, counting, sharing};
+            {en_osc_held, en_div, en_buf, en_pulse, en_comp, en_share}
+                <= {running || waking, running, running, counting, counting, sharing};
+
+    // A loop that resumes by relock starts its oscillator as soon as the pin
+    // falls, with the squarer and the bias, rather than after the squarer's
+    // restart and the synchroniser. The held enable rises on the exit edge
+    // and dormant falls one edge later, so the two overlap.
+    assign en_osc = en_osc_held | (dormant & ~standby & ~standby_bit);
 
     assign en_squarer = ~(standby_ack & standby);
     assign bias_low_power = standby_ack & (standby | standby_bit);
