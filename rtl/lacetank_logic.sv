@@ -54,7 +54,7 @@ module lacetank_logic (
     localparam logic [9:0] MIDDLE = 10'd512;
 
     // search steps in sixteenths of a unit
-    localparam logic [6:0] UNIT_PACE = 7'd16;
+    localparam logic [6:0] HALF_PACE = 7'd8;
     localparam logic [6:0] FLOOR_PACE = 7'd4;
 
     // acquisition steps in units, each no larger than the sum of those after
@@ -112,7 +112,7 @@ module lacetank_logic (
     logic [1:0] collected;
     logic [3:0] slow_sum;
     logic [6:0] pace;
-    logic       quick, captured, headed, heading, dormant, slipped, slip_sign;
+    logic       quick, captured, headed, heading, dormant, slipped, slip_sign, leapt;
     logic       detect;
     logic [7:0] lock_timer;
     logic [10:0] loss_timer;
@@ -181,7 +181,7 @@ module lacetank_logic (
     assign searching = acquisition_index == 3'(SAR_STEPS);
     assign vote = slow_sum + {2'b0, slow_pair};
     assign vote_done = collected == 2'd3
-                       || ((quick || searching) && collected == 2'd1 && (vote == 4'd0 || vote == 4'd4));
+                       || (quick && !searching && collected == 2'd1 && (vote == 4'd0 || vote == 4'd4));
     assign vote_down = (collected == 2'd1) ? vote == 4'd4 : vote > 4'd4;
     assign vote_held = collected == 2'd3 && vote == 4'd4;
 
@@ -202,7 +202,7 @@ module lacetank_logic (
     // the wrong way until the phase has come round to its stable side. The
     // vote waits until the residue turns, or for four times the follow when
     // the stable side is the one that the slip left.
-    assign slip_follow = {2'b0, follow, 2'b0};
+    assign slip_follow = {1'b0, follow, 3'b0};
 
     // measurement engine
     always_ff @(posedge clk_half or negedge rst_half_n)
@@ -297,11 +297,12 @@ module lacetank_logic (
             acquisition_index <= '0;
             collected <= '0;
             slow_sum <= '0;
-            pace <= UNIT_PACE;
+            pace <= HALF_PACE;
             quick <= 1'b0;
             captured <= 1'b0;
             slipped <= 1'b0;
             slip_sign <= 1'b0;
+            leapt <= 1'b0;
             headed <= 1'b0;
             heading <= 1'b0;
             dormant <= 1'b0;
@@ -340,6 +341,7 @@ module lacetank_logic (
                     changes <= '0;
                     ups <= '0;
                     downs <= '0;
+                    leapt <= 1'b0;
                 end
             end
 
@@ -484,7 +486,7 @@ module lacetank_logic (
                                 timer <= cold_follow;
                                 collected <= '0;
                                 slow_sum <= '0;
-                                pace <= UNIT_PACE;
+                                pace <= HALF_PACE;
                                 quick <= 1'b0;
                                 captured <= 1'b0;
                                 slipped <= 1'b0;
@@ -528,7 +530,7 @@ module lacetank_logic (
                                 timer <= cold_follow;
                                 collected <= '0;
                                 slow_sum <= '0;
-                                pace <= UNIT_PACE;
+                                pace <= HALF_PACE;
                                 quick <= 1'b0;
                                 captured <= 1'b0;
                                 slipped <= 1'b0;
@@ -572,6 +574,8 @@ module lacetank_logic (
                                     downs <= downs + 3'd1;
                                 if (detect && !vote_down && ups != 3'd7)
                                     ups <= ups + 3'd1;
+                                if (!searching && step_units > 4'd1)
+                                    leapt <= 1'b1;
                                 headed <= 1'b1;
                                 heading <= vote_down;
                                 if (searching)
@@ -589,23 +593,24 @@ module lacetank_logic (
                                          : {4'b0, follow};
                         end
 
-                        // lock detection and the loss window run once unit steps begin
-                        if (timer == '0 && collected == '0 && acquisition_index == 3'(SAR_STEPS)
-                            && !detect) begin
+                        // Lock detection and the loss window run from the end of the capture,
+                        // so that a tank that slips too often to finish a vote still goes back
+                        // to band search.
+                        if (timer == '0 && !captured && !detect) begin
                             detect <= 1'b1;
                             lock_timer <= 8'd16 << window_exponent;
-                            // The loss window holds eight lock windows, so that a relock of
-                            // 12 unit steps after a 10 C drift is not sent back to band search.
                             loss_timer <= 11'd128 << window_exponent;
                             changes <= '0;
                             ups <= '0;
                             downs <= '0;
+                            leapt <= 1'b0;
                         end
 
-                        // The residue counts as balanced when the unit steps that it decides
-                        // cancel over the window, because a tank held near a code leaves a
-                        // one-sided residue between steps.
-                        if (detect && lock_timer == 8'd1
+                        // The residue counts as balanced when the steps that it decides cancel
+                        // over the window, because a tank held near a code leaves a one-sided
+                        // residue between steps. A window with a step of more than a unit is
+                        // still searching.
+                        if (detect && lock_timer == 8'd1 && !leapt
                             && changes + {2'b0, lane_changes} == 5'd0
                             && distance({14'b0, ups}, {14'b0, downs}) <= {13'b0, balance}) begin
                             state <= TRACK;
@@ -643,7 +648,7 @@ module lacetank_logic (
                             timer <= cold_follow;
                             collected <= '0;
                             slow_sum <= '0;
-                            pace <= UNIT_PACE;
+                            pace <= HALF_PACE;
                             quick <= 1'b0;
                             captured <= 1'b0;
                             slipped <= 1'b0;
@@ -680,7 +685,7 @@ module lacetank_logic (
                                 timer <= cold_follow;
                                 collected <= '0;
                                 slow_sum <= '0;
-                                pace <= UNIT_PACE;
+                                pace <= HALF_PACE;
                                 quick <= 1'b1;
                                 captured <= 1'b0;
                                 slipped <= 1'b0;
@@ -699,7 +704,7 @@ module lacetank_logic (
                             timer <= cold_follow;
                             collected <= '0;
                             slow_sum <= '0;
-                            pace <= UNIT_PACE;
+                            pace <= HALF_PACE;
                             quick <= 1'b0;
                             captured <= 1'b0;
                             slipped <= 1'b0;

@@ -46,6 +46,7 @@ class Loop:
         self.coarse = 0
         self.units = 0
         self.errors = []
+        self.instants = []
         self.false_locks = 0
         self.broken_codes = 0
         self.states = []
@@ -95,6 +96,7 @@ class Loop:
                     polarity ^= 1
                 word |= (residue << lane) | (polarity << (2 + lane))
                 self.errors.append(error if sharing else None)
+                self.instants.append(2 * self.cycle + lane)
             dut.decisions.value = word if comparators else 0
             dut.div_half.value = 32e9 / self.plant.reference_hz / total
             if self.lock and not self.holdable():
@@ -314,43 +316,73 @@ async def wake(dut, loop):
     assert dut.en_squarer.value == 1 and dut.bias_low_power.value == 0
 
 
+# Temperatures before and after the sleep, drift in ppm/C, and whether the
+# loop must fall back to band search. A wake 120 C away at -12 ppm/C moves the
+# tank by about a coarse step, which relock may follow through the band hop
+# or leave to band search, while one 145 C away at -35 ppm/C moves it by
+# nearly four.
+WAKES = [(-30.0, 90.0, -12.0, None), (-40.0, 105.0, -35.0, True)]
+
+
 @cocotb.test()
-async def wake_from_cold_to_hot(dut):
-    loop = await power_up(dut, plant_for(0.4, 1800, temperature=-30.0), seed=31)
+@cocotb.parametrize(case=WAKES)
+async def wake_from_cold_to_hot(dut, case):
+    cold, hot, drift, band = case
+    loop = await power_up(dut, plant_for(0.4, 1800, temperature=cold), seed=31)
+    loop.plant.drift_ppm_per_c = drift
     await cold_lock(dut, loop)
     await settle_in_lock(loop, 100)
     await sleep(dut, loop)
-    loop.plant.temperature = 90.0
+    loop.plant.temperature = hot
     loop.states = []
     await wake(dut, loop)
-    back = await loop.until(lambda loop: loop.state == BAND or loop.lock == 1, 2000)
-    assert back and loop.state == BAND, f"states {loop.states} after waking 120 C away"
+    # the tank slips at first, so no lock may be declared until it can be held
+    back = await loop.until(lambda loop: loop.lock == 1, 20000)
+    assert back, f"no lock again, states {loop.states}"
     assert loop.false_locks == 0
-    await cold_lock(dut, loop)
+    if band is not None:
+        assert (BAND in loop.states) == band, f"states {loop.states} after waking {hot - cold:g} C away"
+    dut._log.info("lock again through states %s", loop.states)
+    assert loop.holdable()
     await settle_in_lock(loop, 200)
 
 
+# Temperature step over the sleep and drift in ppm/C. At -40 ppm/C a 10 C step
+# is 11 units, beyond the lock range at beta 0.15, so the tank slips at first.
+DRIFTS = [(10.0, -12.0), (-10.0, -12.0), (10.0, -40.0), (-10.0, -40.0)]
+
+# the specification's relock time, as reference cycles from the exit
+RELOCK_CYCLES = 156
+
+
 @cocotb.test()
-async def relock_after_small_drift(dut):
-    loop = await power_up(dut, plant_for(0.5, 1800), seed=32)
+@cocotb.parametrize(case=DRIFTS)
+async def relock_after_small_drift(dut, case):
+    step, drift = case
+    loop = await power_up(dut, plant_for(0.0, 1800), seed=32 + int(step))
+    loop.plant.drift_ppm_per_c = drift
     await cold_lock(dut, loop)
     await settle_in_lock(loop, 100)
     coarse = loop.coarse
     await sleep(dut, loop)
-    loop.plant.temperature += 10.0
+    loop.plant.temperature += step
     loop.states = []
     await wake(dut, loop)
     woke = loop.cycle
     events = len(loop.errors)
-    relocked = await loop.until(lambda loop: loop.lock == 1 or loop.state == BAND, 400)
+    relocked = await loop.until(lambda loop: loop.lock == 1 or loop.state == BAND, 800)
     assert relocked and loop.lock == 1, f"states {loop.states}"
     assert BAND not in loop.states and loop.coarse == coarse
-    late = [n for n, error in enumerate(loop.errors[events:]) if error is None or abs(error) > 2e-12]
-    dut._log.info("lock declared %d reference cycles after waking, error within 2 ps from %d",
-                  2 * (loop.cycle - woke), 2 * (loop.cycle - woke) - len(loop.errors[events:])
-                  + (late[-1] + 1 if late else 0))
+    assert loop.false_locks == 0
     error = await settle_in_lock(loop, 100)
     assert error < 3.0
+
+    # every reference cycle before the first window with sharing counts as late
+    late = [n for n, error in enumerate(loop.errors[events:]) if error is None or abs(error) > 2e-12]
+    first = loop.instants[events + late[-1] + 1] if late else loop.instants[events]
+    within = first - 2 * woke
+    dut._log.info("error within 2 ps %d reference cycles after waking", within)
+    assert within <= RELOCK_CYCLES, f"error beyond 2 ps until {within} reference cycles after waking"
 
 
 async def lock_at(dut, loop, units, target):
