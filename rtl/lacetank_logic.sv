@@ -53,9 +53,8 @@ module lacetank_logic (
     localparam int SAR_STEPS = 6;
     localparam logic [9:0] MIDDLE = 10'd512;
 
-    // search steps in sixteenths of a unit
-    localparam logic [6:0] HALF_PACE = 7'd8;
-    localparam logic [6:0] FLOOR_PACE = 7'd4;
+    // step after the successive approximation, in sixteenths of a unit
+    localparam logic [9:0] HALF_UNIT = 10'd8;
 
     // acquisition steps in units, each no larger than the sum of those after
     // it plus one, so a wrong decision can be undone
@@ -111,8 +110,7 @@ module lacetank_logic (
     logic [2:0] acquisition_index;
     logic [1:0] collected;
     logic [3:0] slow_sum;
-    logic [6:0] pace;
-    logic       quick, captured, headed, heading, dormant, slipped, slip_sign, leapt;
+    logic       quick, captured, dormant, slipped, slip_sign, leapt;
     logic       detect;
     logic [7:0] lock_timer;
     logic [10:0] loss_timer;
@@ -150,8 +148,8 @@ module lacetank_logic (
     logic [5:0] fine_kept;
     logic [7:0] cold_follow;
     logic [3:0] vote;
-    logic       searching, vote_done, vote_down, vote_held, reversal;
-    logic [6:0] pace_next;
+    logic       searching, vote_done, vote_down, vote_held;
+    logic       window_end;
     logic [3:0] step_units;
     logic [7:0] quick_follow, slip_follow;
     logic [2:0] lane_changes;
@@ -176,19 +174,21 @@ module lacetank_logic (
     assign hop_up = {1'b0, fine_units} > 7'd32 + hop_reach && coarse < 7'd127;
     assign hop_down = {1'b0, fine_units} + hop_reach < 7'd32 && coarse > 7'd0;
 
-    // Relock and the unit steps after acquisition decide on four residue bits
-    // when they all agree, and otherwise on eight, where a tie moves nothing.
+    // Relock decides a step of 2 units or more on four residue bits when they
+    // all agree, and otherwise on eight, where a tie moves nothing. Its unit
+    // steps and the half-unit steps after every acquisition move only on seven
+    // of eight, so that a tank held close to its target, whose residue is
+    // mixed, is left there.
     assign searching = acquisition_index == 3'(SAR_STEPS);
+    assign window_end = detect && lock_timer == 8'd1;
     assign vote = slow_sum + {2'b0, slow_pair};
     assign vote_done = collected == 2'd3
-                       || (quick && !searching && collected == 2'd1 && (vote == 4'd0 || vote == 4'd4));
+                       || (quick && !searching && step_units > 4'd1 && collected == 2'd1
+                           && (vote == 4'd0 || vote == 4'd4));
     assign vote_down = (collected == 2'd1) ? vote == 4'd4 : vote > 4'd4;
-    assign vote_held = collected == 2'd3 && vote == 4'd4;
+    assign vote_held = collected == 2'd3 && ((searching || (quick && step_units == 4'd1))
+                                             ? vote > 4'd1 && vote < 4'd7 : vote == 4'd4);
 
-    // After the successive approximation the step halves at every reversal,
-    // down to a quarter unit.
-    assign reversal = headed && vote_down != heading;
-    assign pace_next = (reversal && pace > FLOOR_PACE) ? {1'b0, pace[6:1]} : pace;
     assign step_units = acquisition_step(acquisition_index, quick);
 
     // Relock follows a step of 4 units or more for twice the follow and one of
@@ -200,8 +200,9 @@ module lacetank_logic (
 
     // A polarity change is a slip to the other crossing, whose residue votes
     // the wrong way until the phase has come round to its stable side. The
-    // vote waits until the residue turns, or for four times the follow when
-    // the stable side is the one that the slip left.
+    // vote waits until the residue turns, or for eight times the follow if the
+    // phase settles on the side where it landed. Changes in the first follow
+    // of the capture are the comparators starting, and are left out.
     assign slip_follow = {1'b0, follow, 3'b0};
 
     // measurement engine
@@ -297,14 +298,11 @@ module lacetank_logic (
             acquisition_index <= '0;
             collected <= '0;
             slow_sum <= '0;
-            pace <= HALF_PACE;
             quick <= 1'b0;
             captured <= 1'b0;
             slipped <= 1'b0;
             slip_sign <= 1'b0;
             leapt <= 1'b0;
-            headed <= 1'b0;
-            heading <= 1'b0;
             dormant <= 1'b0;
             detect <= 1'b0;
             lock_timer <= '0;
@@ -486,11 +484,9 @@ module lacetank_logic (
                                 timer <= cold_follow;
                                 collected <= '0;
                                 slow_sum <= '0;
-                                pace <= HALF_PACE;
                                 quick <= 1'b0;
                                 captured <= 1'b0;
                                 slipped <= 1'b0;
-                                headed <= 1'b0;
                             end else begin
                                 // The band step is counted on the free-running tank in the
                                 // neighbouring band, on every divider cycle and over four times
@@ -530,11 +526,9 @@ module lacetank_logic (
                                 timer <= cold_follow;
                                 collected <= '0;
                                 slow_sum <= '0;
-                                pace <= HALF_PACE;
                                 quick <= 1'b0;
                                 captured <= 1'b0;
                                 slipped <= 1'b0;
-                                headed <= 1'b0;
                                 coarse_pending <= coarse_found;
                                 code_pending <= {fine_found, 4'd0};
                                 load_pending <= 1'b1;
@@ -542,7 +536,8 @@ module lacetank_logic (
                         end
 
                     ACQUIRE: begin
-                        if (captured && lane_changes != '0) begin
+                        if ((captured || timer + {4'b0, follow} < cold_follow)
+                            && lane_changes != '0) begin
                             timer <= (timer > slip_follow) ? timer : slip_follow;
                             slipped <= 1'b1;
                             slip_sign <= slow_bits[1];
@@ -567,19 +562,16 @@ module lacetank_logic (
                                 coarse_pending <= coarse;
                                 load_pending <= 1'b1;
                                 if (searching)
-                                    code_pending <= move(code, vote_down, {3'b0, pace_next});
+                                    code_pending <= move(code, vote_down, HALF_UNIT);
                                 else
                                     code_pending <= move(code, vote_down, {2'b0, step_units, 4'd0});
-                                if (detect && vote_down && downs != 3'd7)
-                                    downs <= downs + 3'd1;
-                                if (detect && !vote_down && ups != 3'd7)
-                                    ups <= ups + 3'd1;
+                                // a step on the last cycle of a lock window counts in the next
+                                if (detect && vote_down)
+                                    downs <= window_end ? 3'd1 : (downs != 3'd7) ? downs + 3'd1 : downs;
+                                if (detect && !vote_down)
+                                    ups <= window_end ? 3'd1 : (ups != 3'd7) ? ups + 3'd1 : ups;
                                 if (!searching && step_units > 4'd1)
                                     leapt <= 1'b1;
-                                headed <= 1'b1;
-                                heading <= vote_down;
-                                if (searching)
-                                    pace <= pace_next;
                             end
                             if (!searching)
                                 acquisition_index <= acquisition_index + 3'd1;
@@ -593,10 +585,10 @@ module lacetank_logic (
                                          : {4'b0, follow};
                         end
 
-                        // Lock detection and the loss window run from the end of the capture,
-                        // so that a tank that slips too often to finish a vote still goes back
-                        // to band search.
-                        if (timer == '0 && !captured && !detect) begin
+                        // Lock detection and the loss window run from the start, so that a
+                        // tank that slips too often to finish a vote still goes back to band
+                        // search.
+                        if (!detect) begin
                             detect <= 1'b1;
                             lock_timer <= 8'd16 << window_exponent;
                             loss_timer <= 11'd128 << window_exponent;
@@ -610,7 +602,7 @@ module lacetank_logic (
                         // over the window, because a tank held near a code leaves a one-sided
                         // residue between steps. A window with a step of more than a unit is
                         // still searching.
-                        if (detect && lock_timer == 8'd1 && !leapt
+                        if (detect && captured && lock_timer == 8'd1 && !leapt
                             && changes + {2'b0, lane_changes} == 5'd0
                             && distance({14'b0, ups}, {14'b0, downs}) <= {13'b0, balance}) begin
                             state <= TRACK;
@@ -648,11 +640,9 @@ module lacetank_logic (
                             timer <= cold_follow;
                             collected <= '0;
                             slow_sum <= '0;
-                            pace <= HALF_PACE;
                             quick <= 1'b0;
                             captured <= 1'b0;
                             slipped <= 1'b0;
-                            headed <= 1'b0;
                             if (loss_count != 8'hff)
                                 loss_count <= loss_count + 8'd1;
                         end else if (at_end && !load_pending && (hop_up || hop_down)) begin
@@ -685,11 +675,9 @@ module lacetank_logic (
                                 timer <= cold_follow;
                                 collected <= '0;
                                 slow_sum <= '0;
-                                pace <= HALF_PACE;
                                 quick <= 1'b1;
                                 captured <= 1'b0;
                                 slipped <= 1'b0;
-                                headed <= 1'b0;
                             end else begin
                                 state <= WAKE;
                                 timer <= 8'(WAKE_CYCLES - 1);
@@ -704,11 +692,9 @@ module lacetank_logic (
                             timer <= cold_follow;
                             collected <= '0;
                             slow_sum <= '0;
-                            pace <= HALF_PACE;
                             quick <= 1'b0;
                             captured <= 1'b0;
                             slipped <= 1'b0;
-                            headed <= 1'b0;
                         end else if (reg_we && (reg_addr == 4'd2 || reg_addr == 4'd3)) begin
                             // a write on the cycle after another must build on its pending codes
                             coarse_pending <= (reg_addr == 4'd2) ? reg_wdata[6:0]
