@@ -657,7 +657,7 @@ module lacetank_logic (
                         else begin
                             state <= SLEEP;
                             standby_ack <= 1'b1;
-                            dormant <= resume && !cal_fail;
+                            dormant <= resume && started && !cal_fail;
                         end
 
                     SLEEP:

@@ -137,3 +137,49 @@ def test_cosim_tracks(tmp_path):
     fast_code = 16 * units[FAST_HOLD.start] + dither[FAST_HOLD].sum()
     assert np.all(units[FAST_HOLD] == units[FAST_HOLD.start])
     assert fast_code == PRESET_CODE - 8 + 5
+
+
+# standby exit of the whole logic
+
+LOGIC = [RTL / name for name in ("synchroniser.sv", "band_counter.sv", "reference_watchdog.sv",
+                                 "tracking_loop.sv", "lacetank_logic.sv")]
+EXIT_CHECKS = [
+    "asleep_off",
+    "idle_stays_off",
+    "idle_wakes_off",
+    "running",
+    "asleep",
+    "pin_starts_oscillator",
+    "relock_without_wake_wait",
+    "oscillator_held",
+    "register_sleep_off",
+    "register_wake_on",
+    "register_wake_held",
+]
+
+
+@pytest.fixture(scope="module")
+def exit_bench(tmp_path_factory):
+    iverilog = need("iverilog")
+    vvp = need("vvp")
+    folder = tmp_path_factory.mktemp("standby_exit")
+    build = subprocess.run(
+        [iverilog, "-g2012", "-Wall", "-o", str(folder / "bench.vvp"), *map(str, LOGIC),
+         str(RTL / "bench" / "standby_exit_bench.sv")],
+        capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    return subprocess.run([vvp, "-n", str(folder / "bench.vvp")],
+                          capture_output=True, text=True, timeout=120)
+
+
+@pytest.mark.parametrize("check", EXIT_CHECKS)
+def test_standby_exit_check(exit_bench, check):
+    results = dict(re.findall(r"^check (\w+) = (pass|fail)$", exit_bench.stdout, re.M))
+    assert results.get(check) == "pass", exit_bench.stdout + exit_bench.stderr
+
+
+def test_standby_exit_runs_every_check(exit_bench):
+    results = re.findall(r"^check (\w+) = ", exit_bench.stdout, re.M)
+    assert exit_bench.returncode == 0, exit_bench.stderr
+    assert sorted(results) == sorted(EXIT_CHECKS)
+    assert re.search(r"^failures = 0$", exit_bench.stdout, re.M), exit_bench.stdout
