@@ -379,6 +379,7 @@ async def relock_after_small_drift(dut, case):
 
     # every reference cycle before the first window with sharing counts as late
     late = [n for n, error in enumerate(loop.errors[events:]) if error is None or abs(error) > 2e-12]
+    assert not late or events + late[-1] + 1 < len(loop.errors), "error beyond 2 ps at the last event"
     first = loop.instants[events + late[-1] + 1] if late else loop.instants[events]
     within = first - 2 * woke
     dut._log.info("error within 2 ps %d reference cycles after waking", within)
