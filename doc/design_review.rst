@@ -59,15 +59,14 @@ First review
      - serious
      - Oscillator drift at most 25 ppm/C, fine search to 150 ppm.
      - Tuning bench row oscillator_drift (-21, -461 and +306 ppm over 10 C at
-       tt, ss and ff, listed) and the model bench's relock row (met at tt,
-       listed at ss and ff).
+       tt, ss and ff, listed) and the model bench's relock row (556, 665 and 665 ns at tt, ss and ff,
+       model bench of the relock sequence below).
    * - R5
      - One unit per decision limit-cycles around the charge-sharing lag.
      - serious
      - Capture, then a successive approximation over 16 units, then tracking.
      - Logic bench cases acquisition_from_six_units_off and
-       relock_after_small_drift. The model's relock row is not met yet
-       (listed).
+       relock_after_small_drift, and the model's relock row.
    * - R6
      - The recentring hop ping-pongs between bands.
      - serious
@@ -172,18 +171,18 @@ Second review
      - serious
      - Lock only with polarity constant over the lock window, and every
        polarity change counts toward loss of lock.
-     - Logic bench cases wake_from_cold_to_hot (back to band search, no lock
-       declared) and polarity_glitch.
+     - Logic bench cases wake_from_cold_to_hot (no lock declared while the
+       tank slips, band search for 145 C) and polarity_glitch.
    * - C4
      - Acquisition decides before the phase has settled, and the relock budget
        has no room to wait.
      - serious
      - Overlapping steps or discarded decisions after each step, budget
        recomputed at beta 0.12.
-     - Logic bench case acquisition_from_six_units_off at beta 0.12. The
-       relock budget counts 8 cycles a unit step, while a follow of 1/beta
-       and 8 residue bits take about 16, so the relock row is at risk
-       (listed).
+     - Logic bench case acquisition_from_six_units_off at beta 0.12. Relock
+       by unit steps took 16 cycles a step against the budget's 8, so relock
+       now takes an overlapping successive approximation with a follow
+       scaled to the step, and the model's relock row is met.
    * - C5
      - The relock row assumes the analog wake-up time, which no bench
        measures.
@@ -334,10 +333,12 @@ Review of the changed plan
    * - P3
      - Acquisition decides before the phase has followed a step.
      - serious
-     - Follow of 3/beta at cold start and unit steps after 1/beta at
-       relock.
+     - Follow of 3/beta at cold start. At relock, an overlapping successive
+       approximation of 8, 4, 2, 1, 1 and 1 units with a follow of 1/beta to
+       2/beta scaled to the step, then half-unit steps.
      - Logic bench cases acquisition_from_six_units_off and
-       relock_after_small_drift. The model's relock row is not met yet.
+       relock_after_small_drift, the standby exit bench, and the model's
+       relock row (556, 665 and 665 ns).
    * - P4
      - The CPU budget is exceeded before the faults and the layout.
      - serious

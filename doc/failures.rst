@@ -700,12 +700,61 @@ Comparators without an enable (open)
 Relock and the whole logic
 --------------------------
 
-Relock slower than its budget (open)
-   Each relock unit step takes a follow of 1/beta and 8 residue bits, 16
-   reference cycles, against the 8 of the plan's budget. With the drift of
-   -37 ppm/C at ss a 10 C drift is 11 units, and relock takes 1817 ns at ss
-   and 1279 ns at ff against 1000 ns. Votes of 4 bits alone gave 1650 ns at
-   ss, and with a drift of 25 ppm/C as well 901 ns.
+Relock slower than its budget
+   Each relock unit step took a follow of 1/beta and 8 residue bits, 16
+   reference cycles, against the 8 of the plan's budget. With drifts of 77,
+   -366 and +390 ppm over 10 C (2, 10 and 9 units) relock took 1081, 1522
+   and 1394 ns at tt, ss and ff. Votes of 4 bits alone gave 1650 ns at ss.
+   Relock now takes an overlapping successive approximation of 8, 4, 2, 1, 1
+   and 1 units with a follow scaled to the step, then half-unit steps, and
+   the standby pin starts the oscillator: 556, 665 and 665 ns.
+
+Galloping steps overshot
+   Steps that doubled from 1 to 4 units while votes agreed and halved after
+   a reversal gave 997 ns at ss, because a 4-unit step that landed just short
+   was followed by another, and the residue cannot tell a small remainder
+   from a large one. Follows of 1.5 and 2 times 1/beta after the larger
+   steps gave 1202 ns at ss, and a schedule of 1, 2, 4, 4, 2, 1 gave 985 ns.
+
+Start phase near the unstable point
+   A start that lingered near the unstable point, or slipped at the edge of
+   the lock range, left the first votes on the old side. Voiding a vote for
+   2F after a polarity change gave 914 ns at ss, waiting until the residue
+   turns (at most 4F) 812 ns, and a first step of 6 units 818 ns. A slip at
+   the end of the capture still went unseen and sent 3 of 64 relocks back to
+   band search. Slips are now watched during the capture, and the wait is 8F.
+
+Unit steps after the search overshot
+   Unit steps with 8-bit votes stepped past the target on the tail of the
+   previous step (1036 ns at ss). Half-unit steps gave 665 ns, and letting
+   the step grow back to 2 units while votes agreed 933 ns.
+
+Lock declared late
+   With half and quarter units the tank wandered near its target on dither,
+   so up and down steps rarely balanced, and lock came up to 3.4 us after
+   the exit. A step on the last cycle of a lock window also left that
+   window's counts uncleared. With a dead band of 7 of 8 bits and the
+   counting fixed, lock comes 1.7 us after the exit at every corner.
+
+Lock during the search
+   In a locking-map model, up and down steps of the successive
+   approximation balanced within a window and declared lock 4.5 units off
+   target. A window with a step of more than a unit no longer declares lock.
+
+Loss window never opened
+   With votes restarting on every slip, a tank 5000 ppm off never finished
+   the successive approximation, and the loss window, which opened at its
+   end, never ran. It now runs from the start of acquisition.
+
+Oscillator enabled for a loop never started
+   Raising en_osc at the fall of the standby pin left the oscillator of a
+   loop whose codes were forced without a start running after standby. The
+   pin now starts it only for a started, calibrated loop, and the standby
+   exit bench checks it.
+
+Relock at low beta (open)
+   At beta 0.12 to 0.13, below the 0.15 of every corner today, relock takes
+   1017 to 1420 ns for drifts of 130 to 250 ppm.
 
 Relock sent back to band search
    At ss, 11 to 13 unit steps ran past a loss window of four lock windows,

@@ -23,8 +23,11 @@ port                                                direction description
 ``ref_lost``, ``standby_ack``                       output    reference lost, standby acknowledge
 ``coarse[6:0]``, ``fine[62:0]``, ``dither``         output    coarse code, thermometer fine code, dither unit
 ``en_squarer``, ``bias_low_power``                  output    follow the standby pin at once
-``en_osc``, ``en_div``, ``en_buf``, ``en_pulse``,   output    registered enables of the analog blocks
-``en_comp``, ``en_share``
+``en_osc``                                          output    oscillator enable, registered, and raised at once by
+                                                              the fall of the standby pin when a calibrated loop
+                                                              resumes
+``en_div``, ``en_buf``, ``en_pulse``, ``en_comp``,  output    registered enables of the analog blocks
+``en_share``
 =================================================== ========= =====================================================
 
 A residue XOR polarity of 1 means a slow oscillator, which needs a lower fine
@@ -70,16 +73,33 @@ next band by successive approximation, and the step is 63 less the code
 found. It counts every divider cycle over four times the fine window, because
 one count of the fine window alone is several units.
 
-Acquisition holds the fine code for capture, then steps it by overlapping
-successive approximation (8, 4, 2, 2, 1 and 1 units), each step decided by 8
-residue bits after a follow of 3F+1 cycles. Relock after standby takes unit
-steps after a follow of F. Lock is declared only on a lock window with no
-polarity change and with the unit steps cancelling (up and down steps within
-register 5's bound), and the polarity is latched then. In tracking, a window
-with more polarity changes than register 5 allows is a loss of lock, which
-returns the loop to acquisition. If lock has not come within eight lock
-windows of the first unit step, band search runs again, and a second band
-search without lock sets cal_fail. Band search also sets cal_fail when code 0
+Acquisition holds the fine code for a capture of 3F+1 cycles and then steps
+it by overlapping successive approximation. After a cold start the steps are
+8, 4, 2, 2, 1 and 1 units, each decided by 8 residue bits after a follow of
+3F+1 cycles, and a tie moves nothing. Relock after standby steps 8, 4, 2, 1,
+1 and 1 units with a follow scaled to the step (F cycles after a unit step,
+3F/2 after 2 units and 2F after 4 or 8 units), so that a step that passes
+the target by about a unit shows in the next vote. A relock step of 2 units
+or more is decided as soon as four residue bits agree, and otherwise on
+eight. After the successive approximation the code moves in half units. The
+unit steps of relock and every half-unit step move only when at least seven
+of eight bits agree, because a tank held close to its target gives a mixed
+residue and is left in place.
+
+A polarity change during acquisition is taken as a slip to the other
+crossing, whose residue votes the wrong way until the phase has come round.
+The vote then restarts once the residue has turned, or after 8F cycles if it
+does not turn. Changes in the first F cycles of the capture come from the
+comparators starting and are ignored.
+
+Lock windows and the loss window run from the start of acquisition. Lock is
+declared at the end of a window after the capture that held no polarity
+change and no step of more than a unit, and whose up and down steps are
+within register 5's bound. The polarity is latched then. In tracking, a
+window with more polarity changes than register 5 allows is a loss of lock,
+which returns the loop to acquisition. If lock has not come within eight lock
+windows of the start of acquisition, band search runs again, and a second
+band search without lock sets cal_fail. Band search also sets cal_fail when code 0
 or 127 is still off by more than 1/512 of the window, and fine search when
 code 0 or 63 is off by more than one count.
 
@@ -87,8 +107,13 @@ A fine code more than S/2 + 2 units from mid-range, with S the band step,
 hops one coarse step at standby entry, and a code at 0 or 63 hops at once.
 Standby entry freezes every code, turns off the enables, waits two cycles so
 that they are off, and acknowledges. The standby pin then stops the squarer
-and clk_half and puts the bias in its low-power mode. On exit the logic waits
-5 clk_half cycles for the restart and relocks from the retained codes.
+and clk_half and puts the bias in its low-power mode. When the pin falls, a
+loop that was started and calibrated before standby raises en_osc at once, so
+that the oscillator restarts together with the squarer and the bias, and it
+enters relock from the retained codes as soon as the pin has passed the
+synchroniser. The registered enable rises on the exit edge and the pin's term
+falls one edge later, so en_osc does not drop. Every other exit waits 5
+clk_half cycles in wake.
 
 The watchdog, clocked by ``div``, raises reference lost after 15 divider
 cycles without a clk_half heartbeat and clears lock at once.
@@ -111,15 +136,25 @@ cold starts                             targets across a coarse step, window lag
                                         and 2440 ppm, beta 0.15 and 0.12, both reference ends
 unreachable cases                       a gap between bands, targets above and below the range,
                                         lock never declared: cal_fail set
-wake-up from -30 C to 90 C              back to band search, no lock declared on a slipping tank
+wake-up 120 C and 145 C away            no lock declared while the tank slips, back through
+                                        relock and the band hop or through band search at
+                                        -12 ppm/C, through band search at -35 ppm/C
 acquisition 6.25 units off, beta 0.12   lock from acquisition
-relock after a small drift              relock by unit steps after standby, 10 C drift
+relock after a drift                    10 C either way at -12 and -40 ppm/C (3 and 11 units,
+                                        the larger beyond the lock range at beta 0.15), no band
+                                        search, error within 2 ps within 156 reference cycles
 standby hop, end-code hop               one hop and no hop back, at both ends of the fine code
 polarity glitch                         one inverted read holds lock, eight changes lose it
 reference stopped                       lock cleared, reference lost set
 register access                         reset values, writes read back, codes written only while
                                         forced, status and unused addresses ignore writes
 ======================================= ==========================================================
+
+The standby exit bench (``rtl/bench/standby_exit_bench.sv``) runs the logic
+in Icarus from ``tests/test_rtl.py``. It checks that the fall of the pin
+raises en_osc before clk_half returns for a calibrated loop, that en_osc does
+not drop across the exit into relock, and that it stays low for a loop that
+was never started and during a standby requested by register.
 
 ``make logic`` runs the bench, and ``make logic_synth`` synthesises the logic
 with Yosys and fails on any latch.
