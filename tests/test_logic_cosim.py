@@ -88,3 +88,41 @@ def test_logic_cosim(tmp_path):
     assert np.all(np.diff(units[12:45]) <= 0)
     assert list(units[76:80]) == [40] * 4 and not dither[76:80].any()
     assert np.all(np.diff(units[hold]) >= 0)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("fine, units, sixteenths", [(40.3125, 40, 5), (39.75, 39, 12)])
+def test_forced_fraction(tmp_path, fine, units, sixteenths):
+    need("iverilog")
+    ngspice = need("ngspice")
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        pytest.fail("PDK_ROOT is not set, so the kit's resistor models can't load")
+
+    build = subprocess.run(["sh", str(COSIM / "build_logic.sh"), str(tmp_path)],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    spiceinit = Path(kit, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit").read_text()
+    (tmp_path / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+
+    # the logic bench with tracking off and a fractional fine preset
+    deck = (COSIM / "logic_bench.cir").read_text()
+    changes = [(".include logic.cir", f".include {COSIM / 'logic.cir'}"),
+               ("vtrack track 0 pwl(0 0 51.2n 0 51.25n {vdd})", "vtrack track 0 0"),
+               ("coarse=45 fine=40", f"coarse=45 fine={fine}")]
+    for old, new in changes:
+        assert old in deck, old
+        deck = deck.replace(old, new)
+    (tmp_path / "fraction.cir").write_text(deck)
+
+    run = subprocess.run([ngspice, "-b", "fraction.cir"], cwd=tmp_path,
+                         env=dict(os.environ, PDK="ihp-sg13g2"), capture_output=True, text=True,
+                         timeout=600)
+    output = tmp_path / "logic_bench.txt"
+    assert run.returncode == 0 and output.exists(), run.stdout[-2000:] + run.stderr[-2000:]
+
+    found, dither, coarse, _ = states(np.loadtxt(output, skiprows=1))
+    held = slice(12, 76)
+    assert list(found[held]) == [units] * 64 and list(coarse[held]) == [45] * 64
+    # the dither unit adds the fraction over every 16 cycles
+    assert [int(dither[k:k + 16].sum()) for k in range(12, 61)] == [sixteenths] * 49

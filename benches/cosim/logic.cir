@@ -12,6 +12,8 @@ areceive [half div rst_n standby res0 res1 pol0 pol1 start force track]
 .model receiver adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
 * preset codes
+.param code={min(max(floor(fine*16 + 0.5), 0), 1023)}
+
 * a bridge reading vss, with its threshold half a volt below or above it,
 * turns each bit of a parameter into a logic constant
 .subckt logic_level out vss value=0
@@ -26,17 +28,21 @@ xcoarse3 coarse3_d vss logic_level value={floor(coarse/8) - 2*floor(coarse/16)}
 xcoarse2 coarse2_d vss logic_level value={floor(coarse/4) - 2*floor(coarse/8)}
 xcoarse1 coarse1_d vss logic_level value={floor(coarse/2) - 2*floor(coarse/4)}
 xcoarse0 coarse0_d vss logic_level value={floor(coarse/1) - 2*floor(coarse/2)}
-xfine5 fine5_d vss logic_level value={floor(fine/32) - 2*floor(fine/64)}
-xfine4 fine4_d vss logic_level value={floor(fine/16) - 2*floor(fine/32)}
-xfine3 fine3_d vss logic_level value={floor(fine/8) - 2*floor(fine/16)}
-xfine2 fine2_d vss logic_level value={floor(fine/4) - 2*floor(fine/8)}
-xfine1 fine1_d vss logic_level value={floor(fine/2) - 2*floor(fine/4)}
-xfine0 fine0_d vss logic_level value={floor(fine/1) - 2*floor(fine/2)}
+xfine5 fine5_d vss logic_level value={floor(code/512) - 2*floor(code/1024)}
+xfine4 fine4_d vss logic_level value={floor(code/256) - 2*floor(code/512)}
+xfine3 fine3_d vss logic_level value={floor(code/128) - 2*floor(code/256)}
+xfine2 fine2_d vss logic_level value={floor(code/64) - 2*floor(code/128)}
+xfine1 fine1_d vss logic_level value={floor(code/32) - 2*floor(code/64)}
+xfine0 fine0_d vss logic_level value={floor(code/16) - 2*floor(code/32)}
+xfraction3 fraction3_d vss logic_level value={floor(code/8) - 2*floor(code/16)}
+xfraction2 fraction2_d vss logic_level value={floor(code/4) - 2*floor(code/8)}
+xfraction1 fraction1_d vss logic_level value={floor(code/2) - 2*floor(code/4)}
+xfraction0 fraction0_d vss logic_level value={floor(code/1) - 2*floor(code/2)}
 
 * logic
 alogic [half_d div_d rst_n_d standby_d res0_d res1_d pol0_d pol1_d start_d force_d track_d
 + coarse6_d coarse5_d coarse4_d coarse3_d coarse2_d coarse1_d coarse0_d fine5_d fine4_d
-+ fine3_d fine2_d fine1_d fine0_d]
++ fine3_d fine2_d fine1_d fine0_d fraction3_d fraction2_d fraction1_d fraction0_d]
 + [f0_d f1_d f2_d f3_d f4_d f5_d f6_d f7_d f8_d f9_d f10_d f11_d f12_d f13_d f14_d f15_d
 + f16_d f17_d f18_d f19_d f20_d f21_d f22_d f23_d f24_d f25_d f26_d f27_d f28_d f29_d f30_d
 + f31_d f32_d f33_d f34_d f35_d f36_d f37_d f38_d f39_d f40_d f41_d f42_d f43_d f44_d f45_d

@@ -1,7 +1,7 @@
 `timescale 1ps / 1ps
 
 module logic_cosim (
-    input  logic [0:23] inputs,
+    input  logic [0:27] inputs,
     output logic [0:31] fine_low,
     output logic [0:31] fine_high,
     output logic [0:21] status
@@ -11,6 +11,7 @@ module logic_cosim (
     logic [1:0]  res, pol;
     logic [6:0]  preset_coarse;
     logic [5:0]  preset_fine;
+    logic [3:0]  preset_fraction;
     logic [3:0]  reg_addr;
     logic [7:0]  reg_wdata, reg_rdata;
     logic        reg_we;
@@ -24,6 +25,7 @@ module logic_cosim (
             start, force_pin, track_pin} = inputs[0:10];
     assign preset_coarse = inputs[11:17];
     assign preset_fine = inputs[18:23];
+    assign preset_fraction = inputs[24:27];
 
     lacetank_logic logic_top (.*);
 
@@ -65,6 +67,15 @@ module logic_cosim (
             end else if (writes != '0)
                 writes <= writes - 3'd1;
         end
+
+    // The fine register takes whole units, so the fraction of the fine preset
+    // is forced onto the gear's preset input for as long as the codes are
+    // forced. Only the preset loads of the forced state read that input.
+    always @(logic_top.state or preset_fraction)
+        if (logic_top.state == 4'd10)
+            force logic_top.gear.preset_frac = preset_fraction;
+        else
+            release logic_top.gear.preset_frac;
 
     // ivlng puts node k of a d_cosim vector on index k of an ascending port,
     // and it carries at most 32 bits a port
