@@ -3,9 +3,11 @@
 The oscillator is measured first at this corner, with its real loads and
 charge sharing off, and the preset codes come from that measurement. A short
 run of the whole IP with sharing on then shows how far the sharing window
-slows the tank, and the preset is corrected for it. The main run starts
-30 ps late against the first window and goes on until the error has settled
-and has been held for 16 reference cycles.
+slows the tank, and the preset is corrected for it. In every run of the
+whole IP the logic leaves reset, is forced to the preset codes and turns the
+blocks on itself. The main run starts 30 ps late against the first window
+with the forced codes, with the tracking gear on, and goes on until the error
+has settled and has been held for 16 reference cycles.
 """
 
 import importlib.util
@@ -40,13 +42,23 @@ INITIAL_ERROR = 30e-12
 # same on both sides of the window and a drift found far off is wrong there.
 PROBE_ERRORS = (-15e-12, 0.0)
 RESET_RELEASE = 0.1e-9
-# Sharing is enabled while clk is low, as the logic does it, because win
-# follows clk and an enable in the high phase would open a stray window.
-SHARE_ON = 4.8e-9
-# The logic samples load on a clk_half edge, and the first one comes near
-# 4 ns, so load is held to just before the first window.
-LOAD_RELEASE = 5.8e-9
-RUN_LENGTH = 4
+# Force rises between the first two clk_half edges, near 10 and 23 ns, because
+# the logic leaves reset on the second. Of the edges after it, the fourth
+# turns every block on, the fifth applies the coarse code and the sixth the
+# fine code, and the loop is measured from the first window after that.
+FORCE_ON = 16e-9
+LOAD_EDGE = 6
+LOAD_SETTLE = 1.0e-9
+# Track rises once the oscillator has started, still in time for the gear to
+# run from the first window. Until the tank has grown from its balanced state
+# the smallest change of a deck moves its phase, so every run matches the
+# first-window run up to here.
+TRACK_ON = FORCE_ON + 8 * TREF
+# The oscillator starts from the logic's enable at a balanced tank, so its
+# phase at the first window is not set by the reference. Before that window
+# the reference phase is moved by the aim, on a raised-cosine ramp centred on
+# the trough, which keeps the squarer's coupling capacitor undisturbed.
+RAMP = (-0.45 * TREF, -0.1 * TREF)
 PROBE_WINDOWS = 8
 PROBE_SKIP = 1
 PROBE_ATTEMPTS = 5
@@ -142,15 +154,23 @@ def supplies(vdd, vcc):
     return f"vvcc vcc 0 {vcc}\nvvdd vdd 0 {vdd}\n"
 
 
-def reference(delay):
-    """Sine from 50 ohm, held at zero until the delay so every run starts alike."""
+def reference(delay=0.0, first=None):
+    """Sine from 50 ohm, delayed by delay on a ramp that ends before the first window.
+
+    Every run evaluates the same expression, so runs match exactly until the
+    ramp begins.
+    """
     peak = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (AMPLITUDE_DBM / 10))
-    return (f"vref ref_src 0 sin(0 {peak:.4f} {FREF:.6e} {delay:.5e} 0 0)\n"
+    start, stop = (0.0, 1.0) if first is None else (first + RAMP[0], first + RAMP[1])
+    ramp = (f"(time < {start:.6e} ? 0 : (time > {stop:.6e} ? 1 : "
+            f"0.5 - 0.5 * cos({np.pi / (stop - start):.6e} * (time - {start:.6e}))))")
+    return (f"bref ref_src 0 v = {peak:.4f} * sin({2 * np.pi * FREF:.8e} * "
+            f"(time - {delay:.6e} * {ramp}))\n"
             "rref ref_src ref_in 50\n")
 
 
-def reference_start(blocks, vdd, vcc, delay, folder):
-    """Settled input node of the squarer, for a reference delayed by delay.
+def reference_start(blocks, vdd, vcc, folder):
+    """Settled input node of the squarer at a rising zero crossing of the reference.
 
     The squarer's AC coupling settles with a time constant of about 40 ns,
     which would move the first windows by tens of picoseconds a cycle. Its
@@ -163,13 +183,12 @@ def reference_start(blocks, vdd, vcc, delay, folder):
     stop = cycles * TREF
     deck = LoopDeck("lace-tank squarer settling", ["refsq"], blocks)
     deck.add(supplies(vdd, vcc))
-    deck.add(reference(0.0))
+    deck.add(reference())
     deck.add(level("en", 1, vdd))
     deck.add("xrefsq ref_in en clk vdd 0 refsq\ncclk clk 0 45f\n")
     deck.add(".save v(xrefsq.in)")
     deck.add(f".tran {STEP:.1e} {stop:.4e} 0 {STEP:.1e}")
     raw = spice.run(deck, "squarer", folder=folder)
-    # the delayed reference holds at zero, as the settled one does at stop
     value = float(np.interp(stop, raw["time"], raw["v(xrefsq.in)"]))
     return f".ic v(xlt.xrefsq.in)={value:.5f}\n"
 
@@ -281,43 +300,48 @@ def choose_codes(blocks, vdd, vcc, folder, log, lag_ppm, coarse, attempts=5):
 
 # the whole IP with the logic
 
-def tracking_lines(preset, vdd, tracking):
-    """Fine code from the tracking logic in d_cosim, reset and then preset."""
-    lines = [f".include {ROOT / 'benches' / 'cosim' / 'tracking.cir'}\n",
-             step("rst_n", RESET_RELEASE, vdd),
-             f"vload_src load_src 0 pwl(0 {vdd} {LOAD_RELEASE:.4e} {vdd} "
-             f"{LOAD_RELEASE + 30e-12:.4e} 0)\n"
-             "rload_out load_src load 2k\n",
-             step("enable", SHARE_ON, vdd) if tracking else level("enable", 0, vdd)]
+def logic_lines(coarse, preset, vdd, tracking):
+    """The whole logic in d_cosim, reset and then forced to the preset codes.
+
+    Its outputs drive the codes and the enables. The bench drives only the
+    pins of the IP: rst_n, standby, and force and track in place of the
+    register writes.
+    """
     fine_ports = " ".join(f"f{k}" for k in range(63))
-    lines.append(f"xlogic half rst_n res0 res1 pol0 pol1 enable load\n+ {fine_ports} fd vdd 0 "
-                 f"tracking preset={preset:.4f} run_length={RUN_LENGTH}\n")
-    return "".join(lines)
+    coarse_ports = " ".join(f"c{k}" for k in range(7))
+    return "".join([
+        f".include {ROOT / 'benches' / 'cosim' / 'logic.cir'}\n",
+        step("rst_n", RESET_RELEASE, vdd),
+        level("standby", 0, vdd),
+        level("start", 0, vdd),
+        step("force", FORCE_ON, vdd),
+        step("track", TRACK_ON, vdd) if tracking else level("track", 0, vdd),
+        f"xlogic half div rst_n standby res0 res1 pol0 pol1 start force track\n"
+        f"+ {fine_ports} fd\n+ {coarse_ports}\n"
+        "+ lock ref_lost standby_ack en_squarer bias_lp en_osc en_div en_buf en_pulse en_comp\n"
+        f"+ en_share vdd 0 lacetank_logic coarse={coarse} fine={preset:.4f}\n",
+    ])
 
 
-def loop_deck(title, blocks, vdd, vcc, coarse, preset, delay, stop, saves, folder,
+def loop_deck(title, blocks, vdd, vcc, coarse, preset, delay, first, stop, saves, folder,
               tracking=True):
     deck = LoopDeck(title, CELLS, blocks, parents=["lacetank"])
     deck.add(supplies(vdd, vcc))
     coarse_ports = " ".join(f"c{k}" for k in range(7))
     fine_ports = " ".join(f"f{k}" for k in range(63))
+    # the logic has no bias enable, so the bias cell is tied on
     deck.add(f"""
 xlt ref_in clk_p clk_n half res0 res1 pol0 pol1 div {coarse_ports}
 + {fine_ports} fd
-+ en_bias lp en_ref en_osc en_share en_div en_buf vcc vdd 0 lacetank
++ vdd bias_lp en_squarer en_osc en_share en_div en_buf vcc vdd 0 lacetank
 cload_p clk_p 0 150f
 cload_n clk_n 0 150f
 cdiv div 0 10f
 """)
-    deck.add(reference(delay))
-    for name in ("en_bias", "en_ref", "en_osc", "en_div", "en_buf"):
-        deck.add(level(name, 1, vdd))
-    deck.add(level("lp", 0, vdd))
-    deck.add(step("en_share", SHARE_ON, vdd))
-    deck.add("".join(level(f"c{k}", (coarse >> k) & 1, vdd) for k in range(7)))
-    deck.add(tracking_lines(preset, vdd, tracking))
+    deck.add(reference(delay, first))
+    deck.add(logic_lines(coarse, preset, vdd, tracking))
     deck.add(start_lines("xlt.", coarse, vcc, blocks))
-    deck.add(reference_start(blocks, vdd, vcc, delay, folder))
+    deck.add(reference_start(blocks, vdd, vcc, folder))
     # Without the shunt the operating point fails, at tt in the bias cell's
     # npn devices and with KLU on nodes of the deserialiser and the pulse
     # generator. The shunt stays until every node has a DC path.
@@ -330,13 +354,23 @@ cdiv div 0 10f
 LOCKED = 1  # the bench starts the tank late against a rising crossing
 DEBUG_SAVES = ["v(xlt.vb)", "v(xlt.vt)", "v(xlt.tap_p)", "v(xlt.tap_n)", "v(xlt.res_p)",
                "v(xlt.res_n)", "v(xlt.res)", "v(xlt.pol)", "v(xlt.rclk)", "v(xlt.pclk)",
-               "v(fd)"] + [f"v(f{k})" for k in range(63)]
+               "v(fd)"] + [f"v(f{k})" for k in range(63)] + [f"v(c{k})" for k in range(7)]
+
+
+def fine_load(raw, vdd):
+    """Time of the clk_half edge on which the logic applies the forced fine code."""
+    edges = measure.crossings(raw["time"], raw["v(half)"], vdd / 2, "rising")
+    edges = edges[edges > FORCE_ON]
+    if len(edges) < LOAD_EDGE:
+        raise measure.MeasureError(f"only {len(edges)} clk_half edges after force rises")
+    return edges[LOAD_EDGE - 1]
 
 
 def windows(raw, probe, vdd, stop_margin=0.25e-9):
+    """Windows from the first one that sees the forced codes."""
     t = raw["time"]
     centres, widths = measure.pulses(t, raw[probe], vdd / 2)
-    keep = centres < t[-1] - stop_margin
+    keep = (centres > fine_load(raw, vdd) + LOAD_SETTLE) & (centres < t[-1] - stop_margin)
     tank = raw["v(xlt.tank_p)"] - raw["v(xlt.tank_n)"]
     errors, _ = measure.timing_errors(t, tank, centres[keep], locked=LOCKED)
     return t, tank, centres[keep], widths[keep], errors
@@ -490,19 +524,30 @@ def window_table(raw, centres, errors, vdd, log):
     return table
 
 
+def applied_coarse(raw, times, vdd):
+    """Coarse code on the logic's outputs at each of the times."""
+    bits = [measure.sample(raw["time"], raw[f"v(c{k})"], times) > vdd / 2 for k in range(7)]
+    return sum(bit.astype(int) << k for k, bit in enumerate(bits))
+
+
 def first_window(blocks, vdd, vcc, coarse, preset, probe, folder, cpu, name):
-    """First window and the free-running tank's rising crossings before it."""
-    stop = SHARE_ON + 0.75 * TREF
+    """First window with the forced codes, the tank's rising crossings before
+    it, and the fine code's load."""
+    stop = FORCE_ON + (LOAD_EDGE + 1) * 2 * TREF
     raw = spice.run(loop_deck("lace-tank first window", blocks, vdd, vcc, coarse, preset, 0.0,
-                              stop, [probe], folder), name, folder=folder)
+                              None, stop, [probe, "v(half)"], folder, tracking=False),
+                    name, folder=folder)
     cpu["probe"] += raw.cpu_seconds
-    first = measure.pulses(raw["time"], raw[probe], vdd / 2)[0][0]
-    if first > stop - 0.3e-9:
-        raise measure.MeasureError(f"the first window at {first * 1e9:.3f} ns ends too near "
+    load = fine_load(raw, vdd)
+    centres = measure.pulses(raw["time"], raw[probe], vdd / 2)[0]
+    centres = centres[centres > load + LOAD_SETTLE]
+    if len(centres) == 0 or centres[0] > stop - 0.3e-9:
+        raise measure.MeasureError("the first window with the forced codes ends too near "
                                    "the end of its run")
+    first = centres[0]
     rising = tank_crossings(raw, "xlt.", first - 2.5e-9, first - 0.05e-9)
     period, intercept = np.polyfit(np.arange(len(rising)), rising, 1)
-    return first, period, intercept
+    return first, period, intercept, load
 
 
 def delay_for(first, period, intercept, error, crossing_shift=0.0):
@@ -512,7 +557,8 @@ def delay_for(first, period, intercept, error, crossing_shift=0.0):
 
 
 def build_logic(folder):
-    result = subprocess.run(["sh", str(ROOT / "benches" / "cosim" / "build.sh"), str(folder)],
+    result = subprocess.run(["sh", str(ROOT / "benches" / "cosim" / "build_logic.sh"),
+                             str(folder)],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise spice.SimulationError(f"logic build failed\n{result.stdout}{result.stderr}")
@@ -553,29 +599,34 @@ def main():
     # do not move the code under the fit, and beta is fitted over all of
     # them at once.
     resting = []
+    first_runs = {}
     for attempt in range(PROBE_ATTEMPTS):
         preset = float(round(preset))
-        free_run = first_window(blocks, vdd, vcc, coarse, preset, probe, folder, cpu,
-                                f"first{attempt}")
-        first = free_run[0]
+        # Every run matches the first-window run of its coarse code until the
+        # fine code is loaded, and the code's own pull from there to the first
+        # window is added to the aim.
+        if coarse not in first_runs:
+            first_runs[coarse] = (preset, first_window(blocks, vdd, vcc, coarse, preset, probe,
+                                                       folder, cpu, f"first{coarse}"))
+        measured_preset, (first, period, intercept, load) = first_runs[coarse]
+        pull = unit_ppm * 1e-6 * (first - load)
         aim = PROBE_ERRORS[min(attempt, 1)]
-        delay = delay_for(*free_run, aim)
+        delay = delay_for(first, period, intercept, aim, (preset - measured_preset) * pull)
         stop = first + delay + (PROBE_WINDOWS - 0.6) * TREF
         raw = spice.run(loop_deck("lace-tank drift probe", blocks, vdd, vcc, coarse, preset,
-                                  delay, stop, [probe, "v(half)", "v(xlt.vb)", "v(xlt.vt)",
-                                                "v(xlt.tap_p)", "v(xlt.tap_n)"], folder,
+                                  delay, first, stop, [probe, "v(half)", "v(xlt.vb)",
+                                                       "v(xlt.vt)", "v(xlt.tap_p)",
+                                                       "v(xlt.tap_n)"], folder,
                                   tracking=False),
                         f"probe{attempt}", folder=folder)
         cpu["probe"] += raw.cpu_seconds
         t, tank, centres, _, errors = windows(raw, probe, vdd)
-        # the free-running crossing before the first window lands a few ps
-        # off the aim of the first-window run, and the main run is placed
-        # with the offset that this probe measures
+        if abs(centres[0] - first - delay) > 0.1 * TREF:
+            raise measure.MeasureError(f"the probe's first window at {centres[0] * 1e9:.3f} ns "
+                                       "is not the one that was aimed")
+        # the crossing before the first window lands a few ps off the aim,
+        # and the main run is placed with the offset that this probe measures
         offset = crossing_step(t, tank, centres[0])[0] - aim
-        loaded = measure.crossings(t, raw["v(half)"], vdd / 2, "rising")
-        loaded = loaded[loaded > RESET_RELEASE]
-        if len(loaded) == 0 or loaded[0] > LOAD_RELEASE - 0.2e-9:
-            raise measure.MeasureError("no clk_half edge samples the preset load")
         log(f"probe at coarse {coarse}, preset {preset:.0f}: errors "
             + " ".join(f"{e * 1e12:+.2f}" for e in errors)
             + f" ps, first crossing {offset * 1e12:+.2f} ps off its aim")
@@ -614,11 +665,14 @@ def main():
     log(f"preset {preset:.4f} -> {corrected:.4f}")
 
     # the new preset, from its load to the first window, moves the crossing
-    crossing_shift = (corrected - preset) * unit_ppm * 1e-6 * (first - loaded[0])
-    delay = delay_for(*free_run, INITIAL_ERROR - offset, crossing_shift)
+    measured_preset, (first, period, intercept, load) = first_runs[coarse]
+    pull = unit_ppm * 1e-6 * (first - load)
+    delay = delay_for(first, period, intercept, INITIAL_ERROR - offset,
+                      (corrected - measured_preset) * pull)
     stop = first + delay + (WINDOWS - 0.6) * TREF
     raw = spice.run(loop_deck("lace-tank closed loop", blocks, vdd, vcc, coarse, corrected,
-                              delay, stop, [probe, "v(div)", "v(half)"] + DEBUG_SAVES, folder),
+                              delay, first, stop, [probe, "v(div)", "v(half)"] + DEBUG_SAVES,
+                              folder),
                     "loop", folder=folder)
     cpu["loop"] = raw.cpu_seconds
 
@@ -627,11 +681,14 @@ def main():
     if len(errors) < LAST + 2:
         raise measure.MeasureError(f"only {len(errors)} windows in the loop run")
 
-    # the applied code must start at the preset
+    # the applied codes must start at the preset
     units, fraction = int(np.floor(corrected)), corrected % 1
     if table["code"][0] != units:
         raise measure.MeasureError(
             f"the first window sees {table['code'][0]} fine units, not the preset {units}")
+    applied = applied_coarse(raw, centres[:1], vdd)[0]
+    if applied != coarse:
+        raise measure.MeasureError(f"the first window sees coarse {applied}, not the preset {coarse}")
 
     # counts run between points half an output period past the locked
     # crossing, so a crossing that sits on the window centre is never counted twice

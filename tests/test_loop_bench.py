@@ -114,3 +114,48 @@ def test_rest_fit_at_the_rest_point():
     drift, beta, _ = loop.rest_fit(errors)
     assert beta == pytest.approx(0.8, abs=0.05)
     assert drift == pytest.approx(0.05e-12, abs=0.02e-12)
+
+
+# forced codes
+
+def half_clock(first, edges, vdd=1.2, period=12.8e-9):
+    t = np.arange(0.0, first + edges * period, 10e-12)
+    phase = (t - first) % period
+    v = np.where((t >= first) & (phase < period / 2), vdd, 0.0)
+    raw = loop.spice.Raw()
+    raw["time"], raw["v(half)"] = t, v
+    return raw
+
+
+def test_fine_load_counts_the_edges_after_force():
+    # the sixth rising edge after force rises, not counting the one before it
+    early, late = loop.FORCE_ON - 6e-9, loop.FORCE_ON + 1e-9
+    assert loop.fine_load(half_clock(early, 9), 1.2) == pytest.approx(early + 6 * 12.8e-9,
+                                                                      abs=20e-12)
+    assert loop.fine_load(half_clock(late, 9), 1.2) == pytest.approx(late + 5 * 12.8e-9,
+                                                                     abs=20e-12)
+
+
+def test_fine_load_needs_its_edge():
+    with pytest.raises(MeasureError, match="only 5"):
+        loop.fine_load(half_clock(loop.FORCE_ON - 6e-9, 6), 1.2)
+    raw = half_clock(loop.FORCE_ON - 6e-9, 9)
+    raw["v(half)"] = np.zeros(len(raw["time"]))
+    with pytest.raises(MeasureError, match="no rising crossing"):
+        loop.fine_load(raw, 1.2)
+
+
+def test_applied_coarse():
+    t = np.linspace(0, 10e-9, 101)
+    raw = loop.spice.Raw()
+    raw["time"] = t
+    for k in range(7):
+        before, after = (52 >> k) & 1, (83 >> k) & 1
+        raw[f"v(c{k})"] = np.where(t < 5e-9, before, after) * 1.2
+    assert list(loop.applied_coarse(raw, [2e-9, 8e-9], 1.2)) == [52, 83]
+    assert list(loop.applied_coarse(raw, [8e-9, 2e-9], 1.2)) == [83, 52]
+    with pytest.raises(MeasureError, match="outside"):
+        loop.applied_coarse(raw, [12e-9], 1.2)
+    del raw["v(c6)"]
+    with pytest.raises(loop.spice.SimulationError, match="c6"):
+        loop.applied_coarse(raw, [2e-9], 1.2)
