@@ -50,14 +50,14 @@ FORCE_ON = 16e-9
 LOAD_EDGE = 6
 LOAD_SETTLE = 1.0e-9
 # Track rises once the oscillator has started, still in time for the gear to
-# run from the first window. Until the tank has grown from its balanced state
-# the smallest change of a deck moves its phase, so every run matches the
-# first-window run up to here.
+# run from the first window, so every run matches the first-window run while
+# the tank grows from its balanced state.
 TRACK_ON = FORCE_ON + 8 * TREF
-# The oscillator starts from the logic's enable at a balanced tank, so its
-# phase at the first window is not set by the reference. Before that window
-# the reference phase is moved by the aim, on a raised-cosine ramp centred on
-# the trough, which keeps the squarer's coupling capacitor undisturbed.
+# The oscillator starts on the logic's enable, which follows the reference,
+# so a delayed reference would delay the tank as well. The reference phase is
+# therefore moved by the aim just before the first window, on a raised-cosine
+# ramp centred on the trough, which leaves the squarer's coupling capacitor
+# undisturbed.
 RAMP = (-0.45 * TREF, -0.1 * TREF)
 PROBE_WINDOWS = 8
 PROBE_SKIP = 1
