@@ -3,7 +3,9 @@
 The oscillator is measured first at this corner, with its real loads and
 charge sharing off, and the preset codes come from that measurement. A short
 run of the whole IP with sharing on then shows how far the sharing window
-slows the tank, and the preset is corrected for it. The main run starts
+slows the tank, and the preset is corrected for it. Every run of the whole
+IP has the whole logic in d_cosim, which starts in its forced state on the
+preset codes and drives the codes and the enables. The main run starts
 30 ps late against the first window and goes on until the error has settled
 and has been held for 16 reference cycles.
 """
@@ -41,13 +43,16 @@ INITIAL_ERROR = 30e-12
 # same on both sides of the window and a drift found far off is wrong there.
 PROBE_ERRORS = (-15e-12, 0.0)
 RESET_RELEASE = 0.1e-9
-# Sharing is enabled while clk is low, as the logic does it, because win
-# follows clk and an enable in the high phase would open a stray window.
+# The tracking loop alone, in other benches: sharing is enabled while clk is
+# low, as the logic does it, because win follows clk and an enable in the
+# high phase would open a stray window. The logic samples load on a clk_half
+# edge, and the first one comes near 2.2 ns, so load is held to just before
+# the first window near 5.1 ns.
 SHARE_ON = 3.2e-9
-# The logic samples load on a clk_half edge, and the first one comes near
-# 2.2 ns, so load is held to just before the first window near 5.1 ns.
 LOAD_RELEASE = 4.2e-9
 RUN_LENGTH = 4
+# the first window comes near 5.1 ns
+FIRST_STOP = 8.0e-9
 PROBE_WINDOWS = 7
 PROBE_SKIP = 1
 PROBE_ATTEMPTS = 5
@@ -321,7 +326,7 @@ def choose_codes(blocks, vdd, vcc, folder, log, lag_ppm, coarse, attempts=5):
 # the whole IP with the logic
 
 def tracking_lines(preset, vdd, tracking):
-    """Fine code from the tracking logic in d_cosim, reset and then preset."""
+    """Fine code from the tracking logic alone in d_cosim, reset and then preset."""
     lines = [f".include {ROOT / 'benches' / 'cosim' / 'tracking.cir'}\n",
              step("rst_n", RESET_RELEASE, vdd),
              f"vload_src load_src 0 pwl(0 {vdd} {LOAD_RELEASE:.4e} {vdd} "
@@ -334,27 +339,49 @@ def tracking_lines(preset, vdd, tracking):
     return "".join(lines)
 
 
+def logic_lines(coarse, preset, vdd, tracking):
+    """The whole logic in d_cosim, started in its forced state on the preset codes.
+
+    The logic holds the register image of a controller that has written
+    force, track and both codes (the image parameter) while rst_n is low, so
+    the codes and every enable but sharing are in place at the operating
+    point, and the fine load is taken on the first clk_half edge. The pins
+    stay still, because a change of force or track would write the control
+    register.
+    """
+    fine_ports = " ".join(f"f{k}" for k in range(63))
+    coarse_ports = " ".join(f"c{k}" for k in range(7))
+    return "".join([
+        f".include {ROOT / 'benches' / 'cosim' / 'logic.cir'}\n",
+        step("rst_n", RESET_RELEASE, vdd),
+        level("standby", 0, vdd),
+        level("start", 0, vdd),
+        level("force", 1, vdd),
+        level("track", int(tracking), vdd),
+        f"xlogic half div rst_n standby res0 res1 pol0 pol1 start force track\n"
+        f"+ {fine_ports} fd\n+ {coarse_ports}\n"
+        "+ lock ref_lost standby_ack en_squarer bias_lp en_osc en_div en_buf en_pulse en_comp\n"
+        f"+ en_share vdd 0 lacetank_logic coarse={coarse} fine={preset:.4f} image=1\n",
+    ])
+
+
 def loop_deck(title, blocks, vdd, vcc, coarse, preset, delay, stop, saves, folder,
               tracking=True):
     deck = LoopDeck(title, CELLS, blocks, parents=["lacetank"])
     deck.add(supplies(vdd, vcc))
     coarse_ports = " ".join(f"c{k}" for k in range(7))
     fine_ports = " ".join(f"f{k}" for k in range(63))
+    # the logic has no bias enable, so the bias cell is tied on
     deck.add(f"""
 xlt ref_in clk_p clk_n half res0 res1 pol0 pol1 div {coarse_ports}
 + {fine_ports} fd
-+ en_bias lp en_ref en_osc en_share en_div en_buf vcc vdd 0 lacetank
++ vdd bias_lp en_squarer en_osc en_share en_div en_buf vcc vdd 0 lacetank
 cload_p clk_p 0 150f
 cload_n clk_n 0 150f
 cdiv div 0 10f
 """)
     deck.add(reference(delay))
-    for name in ("en_bias", "en_ref", "en_osc", "en_div", "en_buf"):
-        deck.add(level(name, 1, vdd))
-    deck.add(level("lp", 0, vdd))
-    deck.add(step("en_share", SHARE_ON, vdd))
-    deck.add("".join(level(f"c{k}", (coarse >> k) & 1, vdd) for k in range(7)))
-    deck.add(tracking_lines(preset, vdd, tracking))
+    deck.add(logic_lines(coarse, preset, vdd, tracking))
     deck.add(start_lines("xlt.", coarse, vcc, blocks))
     deck.add(squarer_state(tuple(blocks), vdd, vcc, folder, delay))
     deck.add(divider_state(blocks))
@@ -405,7 +432,7 @@ def deserialiser_state(blocks):
 LOCKED = 1  # the bench starts the tank late against a rising crossing
 DEBUG_SAVES = ["v(xlt.vb)", "v(xlt.vt)", "v(xlt.tap_p)", "v(xlt.tap_n)", "v(xlt.res_p)",
                "v(xlt.res_n)", "v(xlt.res)", "v(xlt.pol)", "v(xlt.rclk)", "v(xlt.pclk)",
-               "v(fd)"] + [f"v(f{k})" for k in range(63)]
+               "v(fd)"] + [f"v(f{k})" for k in range(63)] + [f"v(c{k})" for k in range(7)]
 
 
 def windows(raw, probe, vdd, stop_margin=0.25e-9):
@@ -512,6 +539,17 @@ def mean_over(t, v, start, stop):
     return float(np.trapezoid(v[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
 
 
+def applied_coarse(raw, times, vdd):
+    """Coarse code on the logic's outputs at each of the times."""
+    code = 0
+    for k in range(7):
+        line = measure.sample(raw["time"], raw[f"v(c{k})"], times)
+        if np.any((line > 0.1 * vdd) & (line < 0.9 * vdd)):
+            raise measure.MeasureError(f"coarse line c{k} lies between the logic levels")
+        code = code + ((line > vdd / 2).astype(int) << k)
+    return code
+
+
 def window_table(raw, centres, errors, vdd, log):
     """Per-window figures of the loop: the first place to look when it misbehaves."""
     t = raw["time"]
@@ -525,6 +563,7 @@ def window_table(raw, centres, errors, vdd, log):
     fine = [raw[f"v(f{k})"] for k in range(63)]
     table = dict(
         code=measure.thermometer(t, fine, centres, half),
+        coarse=applied_coarse(raw, centres, vdd),
         dither=measure.sample(t, raw["v(fd)"], centres) > half,
         vb=measure.sample(t, raw["v(xlt.vb)"], centres - 0.3e-9),
         vt=measure.sample(t, raw["v(xlt.vt)"], centres - 0.3e-9),
@@ -552,11 +591,12 @@ def window_table(raw, centres, errors, vdd, log):
     table["free"] = free
     table["step"] = steps
     table["ppm"] = (periods * N * FREF - 1) * 1e6
-    log("window  free ps  error ps  dir  period ppm  step ps  code  fd  vb mV  vt-vb mV  taps mV"
-        "  pclk ps  residue mV  pol  slow")
+    log("window  free ps  error ps  dir  period ppm  step ps  coarse  code  fd  vb mV  vt-vb mV"
+        "  taps mV  pclk ps  residue mV  pol  slow")
     for k, c in enumerate(centres):
         log(f"{k:6d}  {table['free'][k] * 1e12:+7.2f}  {errors[k] * 1e12:+8.2f}  {'r' if nearest[k] > 0 else 'f':>3}  "
-            f"{table['ppm'][k]:+10.0f}  {table['step'][k] * 1e12:+7.2f}  {table['code'][k]:4d}  "
+            f"{table['ppm'][k]:+10.0f}  {table['step'][k] * 1e12:+7.2f}  {table['coarse'][k]:6d}  "
+            f"{table['code'][k]:4d}  "
             f"{int(table['dither'][k]):2d}  {table['vb'][k] * 1e3:5.1f}  "
             f"{(table['vt'][k] - table['vb'][k]) * 1e3:+8.2f}  {table['taps'][k] * 1e3:7.1f}  "
             f"{table['pclk'][k] * 1e12:7.1f}  {table['residue'][k] * 1e3:+10.2f}  "
@@ -567,7 +607,7 @@ def window_table(raw, centres, errors, vdd, log):
 
 def first_window(blocks, vdd, vcc, coarse, preset, probe, folder, cpu, name):
     """First window and the free-running tank's rising crossings before it."""
-    stop = SHARE_ON + 0.75 * TREF
+    stop = FIRST_STOP
     raw = spice.run(loop_deck("lace-tank first window", blocks, vdd, vcc, coarse, preset, 0.0,
                               stop, [probe], folder), name, folder=folder)
     cpu["probe"] += raw.cpu_seconds
@@ -587,10 +627,12 @@ def delay_for(first, period, intercept, error, crossing_shift=0.0):
 
 
 def build_logic(folder):
-    result = subprocess.run(["sh", str(ROOT / "benches" / "cosim" / "build.sh"), str(folder)],
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise spice.SimulationError(f"logic build failed\n{result.stdout}{result.stderr}")
+    """The whole logic and the tracking loop alone, for d_cosim."""
+    for script in ("build_logic.sh", "build.sh"):
+        result = subprocess.run(["sh", str(ROOT / "benches" / "cosim" / script), str(folder)],
+                                capture_output=True, text=True)
+        if result.returncode != 0:
+            raise spice.SimulationError(f"logic build failed\n{result.stdout}{result.stderr}")
 
 
 def main():
@@ -633,14 +675,13 @@ def main():
         preset = float(round(preset))
         # the free-running tank before the first window is run again only in
         # a new band, and a new fine code in the same band shifts it from the
-        # preset's load onward
+        # start, where the logic already drives the preset
         if coarse != free_coarse:
             free_run = first_window(blocks, vdd, vcc, coarse, preset, probe, folder, cpu,
                                     f"first{attempt}")
             free_coarse, free_preset, free_shift, offset = coarse, preset, 0.0, 0.0
-        else:
-            free_shift = (preset - free_preset) * unit_ppm * 1e-6 * (first - loaded[0])
         first = free_run[0]
+        free_shift = (preset - free_preset) * unit_ppm * 1e-6 * first
         aim = PROBE_ERRORS[min(attempt, 1)]
         requested = aim - offset
         delay = delay_for(*free_run, requested, free_shift)
@@ -657,10 +698,6 @@ def main():
         # main run are placed with the offset that this probe measures
         landed = crossing_step(t, tank, centres[0])[0]
         offset = landed - requested
-        loaded = measure.crossings(t, raw["v(half)"], vdd / 2, "rising")
-        loaded = loaded[loaded > RESET_RELEASE]
-        if len(loaded) == 0 or loaded[0] > LOAD_RELEASE - 0.2e-9:
-            raise measure.MeasureError("no clk_half edge samples the preset load")
         log(f"probe at coarse {coarse}, preset {preset:.0f}: errors "
             + " ".join(f"{e * 1e12:+.2f}" for e in errors)
             + f" ps, first crossing {landed * 1e12:+.2f} ps for an aim of {aim * 1e12:+.2f} ps")
@@ -698,8 +735,8 @@ def main():
     corrected = round(corrected * 16) / 16
     log(f"preset {preset:.4f} -> {corrected:.4f}")
 
-    # the new preset, from its load to the first window, moves the crossing
-    crossing_shift = (corrected - free_preset) * unit_ppm * 1e-6 * (first - loaded[0])
+    # the new preset, from the start to the first window, moves the crossing
+    crossing_shift = (corrected - free_preset) * unit_ppm * 1e-6 * first
     delay = delay_for(*free_run, INITIAL_ERROR - offset, crossing_shift)
     windows_run = int(os.environ.get("LACETANK_LOOP_WINDOWS", WINDOWS[corner]))
     stop = first + delay + (windows_run - 0.6) * TREF
@@ -713,11 +750,14 @@ def main():
     if len(errors) < LAST + 2:
         raise measure.MeasureError(f"only {len(errors)} windows in the loop run")
 
-    # the applied code must start at the preset
+    # the applied codes must start at the preset
     units, fraction = int(np.floor(corrected)), corrected % 1
     if table["code"][0] != units:
         raise measure.MeasureError(
             f"the first window sees {table['code'][0]} fine units, not the preset {units}")
+    if table["coarse"][0] != coarse:
+        raise measure.MeasureError(
+            f"the first window sees coarse {table['coarse'][0]}, not the preset {coarse}")
 
     # counts run between points half an output period past the locked
     # crossing, so a crossing that sits on the window centre is never counted twice

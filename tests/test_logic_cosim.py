@@ -126,3 +126,53 @@ def test_forced_fraction(tmp_path, fine, units, sixteenths):
     assert list(found[held]) == [units] * 64 and list(coarse[held]) == [45] * 64
     # the dither unit adds the fraction over every 16 cycles
     assert [int(dither[k:k + 16].sum()) for k in range(12, 61)] == [sixteenths] * 49
+
+
+@pytest.mark.ngspice
+def test_preset_image(tmp_path):
+    need("iverilog")
+    ngspice = need("ngspice")
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        pytest.fail("PDK_ROOT is not set, so the kit's resistor models can't load")
+
+    build = subprocess.run(["sh", str(COSIM / "build_logic.sh"), str(tmp_path)],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    spiceinit = Path(kit, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit").read_text()
+    (tmp_path / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+
+    # the logic bench with force and track high from the start and the image set
+    deck = (COSIM / "logic_bench.cir").read_text()
+    changes = [(".include logic.cir", f".include {COSIM / 'logic.cir'}"),
+               ("vforce force 0 pwl(0 0 51.2n 0 51.25n {vdd})", "vforce force 0 {vdd}"),
+               ("vtrack track 0 pwl(0 0 51.2n 0 51.25n {vdd})", "vtrack track 0 {vdd}"),
+               ("coarse=45 fine=40", "coarse=45 fine=40 image=1")]
+    for old, new in changes:
+        assert old in deck, old
+        deck = deck.replace(old, new)
+    (tmp_path / "image.cir").write_text(deck)
+
+    run = subprocess.run([ngspice, "-b", "image.cir"], cwd=tmp_path,
+                         env=dict(os.environ, PDK="ihp-sg13g2"), capture_output=True, text=True,
+                         timeout=600)
+    output = tmp_path / "logic_bench.txt"
+    assert run.returncode == 0 and output.exists(), run.stdout[-2000:] + run.stderr[-2000:]
+    table = np.loadtxt(output, skiprows=1)
+
+    # the operating point already holds the image: coarse 45, fine 40, every block but sharing on
+    start = table[0, 1:] > VDD / 2
+    assert table[0, 0] == 0 and start[:40].all() and not start[40:64].any()
+    assert list(start[64:71]) == [bool((45 >> k) & 1) for k in range(7)]
+    flags = dict(zip(FLAGS, start[71:]))
+    assert not flags["en_share"] and not flags["lock"] and not flags["bias_lp"]
+    assert all(flags[name] for name in ("en_squarer", "en_osc", "en_div", "en_buf", "en_pulse",
+                                        "en_comp"))
+
+    # held through reset, sharing from the first edge after it, then tracking as forced
+    units, dither, coarse, flags = states(table)
+    assert list(units[:12]) == [40] * 12 and list(coarse) == [45] * 80 and not dither[:12].any()
+    # rst_n rises at 25.6 ns, and the edge at 32 ns turns sharing on
+    assert list(flags["en_share"][:4]) == [0, 0, 0, 1] and flags["en_share"][3:].all()
+    assert flags["en_osc"].all() and not flags["lock"].any()
+    assert units[44] == 39 and list(units[76:80]) == [40] * 4
