@@ -747,8 +747,6 @@ def main():
 
     t, tank, centres, widths, errors = windows(raw, probe, vdd)
     table = window_table(raw, centres, errors, vdd, log)
-    if len(errors) < LAST + 2:
-        raise measure.MeasureError(f"only {len(errors)} windows in the loop run")
 
     # the applied codes must start at the preset
     units, fraction = int(np.floor(corrected)), corrected % 1
@@ -758,6 +756,8 @@ def main():
     if table["coarse"][0] != coarse:
         raise measure.MeasureError(
             f"the first window sees coarse {table['coarse'][0]}, not the preset {coarse}")
+    if len(errors) < LAST + 2:
+        raise measure.MeasureError(f"only {len(errors)} windows in the loop run")
 
     # counts run between points half an output period past the locked
     # crossing, so a crossing that sits on the window centre is never counted twice
