@@ -165,3 +165,45 @@ def test_deserialiser_state_needs_the_static_divider(monkeypatch, tmp_path):
                        "xh1 hq ck hn vss sg13_lv_nmos w=0.15u l=0.13u\n.ends deser\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     assert loop.deserialiser_state([]) == ""
+
+
+# applied codes
+
+def coarse_lines(before, after, switch=5e-9, vdd=1.2):
+    raw = loop.spice.Raw()
+    raw["time"] = np.linspace(0, 10e-9, 101)
+    for k in range(7):
+        raw[f"v(c{k})"] = np.where(raw["time"] < switch, (before >> k) & 1,
+                                   (after >> k) & 1) * vdd
+    return raw
+
+
+def test_applied_coarse_reads_each_window():
+    raw = coarse_lines(52, 83)
+    assert list(loop.applied_coarse(raw, [2e-9, 8e-9], 1.2)) == [52, 83]
+    assert list(loop.applied_coarse(raw, [8e-9, 2e-9], 1.2)) == [83, 52]
+    assert list(loop.applied_coarse(coarse_lines(1, 64), [2e-9, 8e-9], 1.2)) == [1, 64]
+
+
+def test_applied_coarse_fails_on_a_bad_line():
+    raw = coarse_lines(52, 83)
+    with pytest.raises(MeasureError, match="outside"):
+        loop.applied_coarse(raw, [12e-9], 1.2)
+    raw["v(c3)"] = np.full(len(raw["time"]), 0.6)
+    with pytest.raises(MeasureError, match="c3"):
+        loop.applied_coarse(raw, [2e-9], 1.2)
+    raw = coarse_lines(52, 83)
+    del raw["v(c6)"]
+    with pytest.raises(loop.spice.SimulationError, match="c6"):
+        loop.applied_coarse(raw, [2e-9], 1.2)
+
+
+# the whole logic in the deck
+
+def test_logic_lines_start_the_image():
+    lines = loop.logic_lines(45, 40.3125, 1.2, True)
+    assert "logic.cir" in lines and "coarse=45 fine=40.3125 image=1" in lines
+    # force and track stay still, since a change writes the control register
+    assert "vforce_src force_src 0 1.200" in lines and "vtrack_src track_src 0 1.200" in lines
+    assert "vtrack_src track_src 0 0.000" in loop.logic_lines(45, 40.0, 1.2, False)
+    assert "pwl(0 0 1.0000e-10 0" in lines
