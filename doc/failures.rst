@@ -766,13 +766,26 @@ Wake-up noise points cost the run
    1.6 ps median step. Its points are now 25 ps apart and stop 20 ns after
    the exit.
 
-Whole logic in the loop bench (open)
+Whole logic in the loop bench
    With the whole logic driving the loop's codes and enables, the force
    write was first lost in reset (the first clk_half edge comes near 10 ns
    once the logic enables the squarer), and then the tank ran about
    3000 ppm slow at the first window, because the coarse bank had not
-   settled 16 ns after the logic loaded it. The loop bench keeps the
-   tracking loop alone in d_cosim until the bank settles.
+   settled 16 ns after the logic loaded it. The loop bench now starts the
+   logic in its forced state on the preset codes, as a controller leaves it
+   after writing the registers, so the bank holds its code from the
+   operating point.
+
+Logic outputs at zero at the operating point
+   d_cosim holds every output at 0 through the operating point and for its
+   delay, so a forced start would have put the whole IP's operating point at
+   coarse 0 with every block off. The outputs that the preset image sets
+   pass an XOR with their image bit, and the wrapper sends them inverted.
+
+Preset image left flops unknown
+   Forcing the clk_half reset synchroniser high from time 0 left that domain
+   unreset, and en_share and the dither stayed unknown. The reset now clears
+   first, and the synchroniser is set when rst_n rises.
 
 Settling with fitted blocks
 ---------------------------
