@@ -21,6 +21,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lacetank import measure, spice  # noqa: E402
+from model.step import StepError, decay_cycles, phase_step  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FREF = 156.25e6
@@ -35,11 +36,13 @@ CELLS = ["coil", "vco", "share", "pulsegen", "strongarm", "polarity", "deser",
 TANK_CELLS = ["bias", "coil", "vco", "share", "polarity", "cmlbuf", "cmldiv4"]
 
 INITIAL_ERROR = 30e-12
-# The first probe starts early, so the pull of sharing spreads its errors
-# even when the preset is right and beta is found. The later ones start on
-# the window, where the main run will rest, because the pull is not the
-# same on both sides of the window and a drift found far off is wrong there.
-PROBE_ERRORS = (-15e-12, 0.0)
+# The first probe starts 10 ps late, so the pull of sharing spreads its
+# errors even when the preset is right, and beta and the drift come from the
+# side where the main run's step decays. It stays within a third of a
+# quarter period, because the pull is not the same on both sides of the
+# window and a drift found far off is wrong near it. Later probes start on
+# the window, where the main run will rest.
+PROBE_ERRORS = (10e-12, 0.0)
 RESET_RELEASE = 0.1e-9
 # Sharing is enabled while clk is low, as the logic does it, because win
 # follows clk and an enable in the high phase would open a stray window.
@@ -48,7 +51,9 @@ SHARE_ON = 3.2e-9
 # 2.2 ns, so load is held to just before the first window near 5.1 ns.
 LOAD_RELEASE = 4.2e-9
 RUN_LENGTH = 4
-PROBE_WINDOWS = 7
+# the phase map fits beta and the drift on six windows, the rest fit the
+# drift alone on five
+PROBE_WINDOWS = (7, 6)
 PROBE_SKIP = 1
 PROBE_ATTEMPTS = 5
 PRESET_MARGIN = 2
@@ -66,9 +71,10 @@ WINDOW_NODE = "gate"
 COARSE_START = {"tt": 58, "ss": 23, "ff": 100}
 LAG_START_PPM = {"tt": -310, "ss": -120, "ff": -115}
 
-# Windows of the main run. At ss the error stays above 2 ps for 15 windows,
-# against 9 to 11 elsewhere, so the held 16 come later.
-WINDOWS = {"tt": 32, "ss": 36, "ff": 32}
+# Windows of the main run: the settling seen at each corner (10, 15 and 8
+# windows to stay within 2 ps), the held 16 and two to spare, one at ff,
+# where a reference cycle costs the most
+WINDOWS = {"tt": 28, "ss": 33, "ff": 25}
 
 
 def oscillator_start():
@@ -565,9 +571,22 @@ def window_table(raw, centres, errors, vdd, log):
     return table
 
 
+def decay_agreement(transistor, model, held=LAST):
+    """Decay time constants of the step on transistors and in the model, in
+    reference cycles, and their difference in percent of the model's."""
+    decays = []
+    for name, errors in (("transistor", transistor), ("model", model)):
+        try:
+            decays.append(decay_cycles(errors, held))
+        except StepError as error:
+            raise measure.MeasureError(f"{name} decay: {error}") from None
+    measured, modelled = decays
+    return measured, modelled, 100 * abs(measured - modelled) / modelled
+
+
 def first_window(blocks, vdd, vcc, coarse, preset, probe, folder, cpu, name):
     """First window and the free-running tank's rising crossings before it."""
-    stop = SHARE_ON + 0.75 * TREF
+    stop = SHARE_ON + 0.5 * TREF
     raw = spice.run(loop_deck("lace-tank first window", blocks, vdd, vcc, coarse, preset, 0.0,
                               stop, [probe], folder), name, folder=folder)
     cpu["probe"] += raw.cpu_seconds
@@ -644,7 +663,8 @@ def main():
         aim = PROBE_ERRORS[min(attempt, 1)]
         requested = aim - offset
         delay = delay_for(*free_run, requested, free_shift)
-        stop = first + delay + (PROBE_WINDOWS - 0.6) * TREF
+        # the run ends just past its last window's crossing, as the fits need no more
+        stop = first + delay + (PROBE_WINDOWS[min(attempt, 1)] - 1) * TREF + 0.4e-9
         raw = spice.run(loop_deck("lace-tank drift probe", blocks, vdd, vcc, coarse, preset,
                                   delay, stop, [probe, "v(half)", "v(xlt.vb)", "v(xlt.vt)",
                                                 "v(xlt.tap_p)", "v(xlt.tap_n)"], folder,
@@ -683,7 +703,7 @@ def main():
             f"fit residual {residual * 1e12:.3f} ps, {slope / TREF * 1e6:.1f} ppm a unit")
         corrected = preset - drift / slope
         lag_ppm += drift / TREF * 1e6
-        if attempt > 0 and abs(corrected - preset) <= PROBE_SETTLED:
+        if abs(corrected - preset) <= PROBE_SETTLED:
             break
         if PRESET_MARGIN <= corrected <= 63 - PRESET_MARGIN:
             preset = corrected
@@ -695,6 +715,7 @@ def main():
     else:
         raise measure.MeasureError(f"the preset still moved by more than {PROBE_SETTLED} units "
                                    f"after {PROBE_ATTEMPTS} probes")
+    balance = corrected
     corrected = round(corrected * 16) / 16
     log(f"preset {preset:.4f} -> {corrected:.4f}")
 
@@ -731,9 +752,21 @@ def main():
     polarity_errors = int(np.sum(table["polarity"] != expected_polarity))
     usable = table["usable"] & (np.abs(errors) > 1e-12)
     wrong_steps = int(np.sum(table["slow"][usable] != (errors[usable] > 0)))
+    zero = residue_zero(errors, table["residue"])
+
+    # the same step in the timestamp model, with what this bench measured
+    events = len(errors) + len(errors) % 2
+    try:
+        modelled = phase_step(beta, 1 / (N * FREF), slope, balance, int(round(corrected * 16)),
+                              table["free"][0], events, RUN_LENGTH,
+                              decision_offset=zero)[:len(errors)]
+    except StepError as error:
+        raise measure.MeasureError(f"model step: {error}") from None
+    log("model errors " + " ".join(f"{e * 1e12:+.2f}" for e in modelled) + " ps")
+    decay, decay_model, decay_error = decay_agreement(table["free"], modelled)
 
     print(f"initial_error_ps = {table['free'][0] * 1e12:.3f}")
-    print(f"residue_zero_ps = {residue_zero(errors, table['residue']) * 1e12:.3f}")
+    print(f"residue_zero_ps = {zero * 1e12:.3f}")
     print(f"lock_error_ps = {np.max(np.abs(errors[-LAST:])) * 1e12:.4f}")
     print(f"slips = {int(np.sum(held != N))}")
     print(f"settle_cycles = {settle}")
@@ -748,6 +781,9 @@ def main():
     print(f"probe_beta = {beta:.3f}")
     print(f"lag_ppm = {lag_ppm:.0f}")
     print(f"unit_ppm = {unit_ppm:.2f}")
+    print(f"decay_transistor_cycles = {decay:.3f}")
+    print(f"decay_model_cycles = {decay_model:.3f}")
+    print(f"decay_error_pct = {decay_error:.2f}")
     cpu["squarer"] = sum(seconds for _, seconds in squarer_runs.values())
     for name, seconds in cpu.items():
         log(f"{name}: {seconds:.1f} CPU s")

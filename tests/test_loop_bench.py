@@ -165,3 +165,32 @@ def test_deserialiser_state_needs_the_static_divider(monkeypatch, tmp_path):
                        "xh1 hq ck hn vss sg13_lv_nmos w=0.15u l=0.13u\n.ends deser\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     assert loop.deserialiser_state([]) == ""
+
+
+# decay of the step against the model
+
+def decay(ratio, windows=40, start=30e-12):
+    return start * ratio ** np.arange(windows)
+
+
+def test_decay_agreement_against_the_model():
+    measured, modelled, error = loop.decay_agreement(decay(0.75), decay(0.8))
+    assert measured == pytest.approx(-1 / np.log(0.75), rel=0.01)
+    assert modelled == pytest.approx(-1 / np.log(0.8), rel=0.01)
+    assert error == pytest.approx(100 * (modelled - measured) / modelled, rel=1e-9)
+    # the model's decay is the reference, so the two orders differ
+    _, _, swapped = loop.decay_agreement(decay(0.8), decay(0.75))
+    assert swapped == pytest.approx(100 * (modelled - measured) / measured, rel=1e-9)
+    assert swapped > error
+
+
+def test_decay_agreement_catches_a_factor_of_two():
+    _, _, error = loop.decay_agreement(decay(np.sqrt(0.8), windows=70), decay(0.8, windows=70))
+    assert error == pytest.approx(100, abs=2)
+
+
+def test_decay_agreement_names_the_failing_run():
+    with pytest.raises(MeasureError, match="transistor decay"):
+        loop.decay_agreement(decay(0.8)[:12], decay(0.8))
+    with pytest.raises(MeasureError, match="model decay"):
+        loop.decay_agreement(decay(0.8), -decay(0.8)[::-1])
