@@ -68,13 +68,13 @@ WINDOW_NODE = "gate"
 
 # Starting guesses of the band search only: the coarse code nearest 32 fref
 # at mid-range, and the lag of the sharing window
-COARSE_START = {"tt": 58, "ss": 23, "ff": 100}
+COARSE_START = {"tt": 57, "ss": 23, "ff": 100}
 LAG_START_PPM = {"tt": -310, "ss": -120, "ff": -115}
 
 # Windows of the main run: the settling seen at each corner (10, 15 and 8
-# windows to stay within 2 ps), the held 16 and two to spare, one at ff,
-# where a reference cycle costs the most
-WINDOWS = {"tt": 28, "ss": 33, "ff": 25}
+# windows to stay within 2 ps), then four more, so that the held 16 see the
+# rest point rather than the tail of the step
+WINDOWS = {"tt": 30, "ss": 35, "ff": 28}
 
 
 def oscillator_start():
