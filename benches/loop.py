@@ -5,7 +5,9 @@ charge sharing off, and the preset codes come from that measurement. A short
 run of the whole IP with sharing on then shows how far the sharing window
 slows the tank, and the preset is corrected for it. The main run starts
 30 ps late against the first window and goes on until the error has settled
-and has been held for 16 reference cycles.
+and has been held for 16 reference cycles. The timestamp model then runs the
+same step with the beta, drift and unit measured here, and the two decays
+are compared.
 """
 
 import importlib.util
@@ -68,7 +70,7 @@ WINDOW_NODE = "gate"
 
 # Starting guesses of the band search only: the coarse code nearest 32 fref
 # at mid-range, and the lag of the sharing window
-COARSE_START = {"tt": 57, "ss": 23, "ff": 100}
+COARSE_START = {"tt": 57, "ss": 21, "ff": 98}
 LAG_START_PPM = {"tt": -310, "ss": -120, "ff": -115}
 
 # Windows of the main run: the settling seen at each corner (10, 15 and 8
