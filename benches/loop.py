@@ -646,8 +646,8 @@ def main():
     # e' = e + drift - beta (T / 4 pi) sin(4 pi e / T), and the preset is
     # corrected by it. A correction beyond the band moves the band first.
     # Probes hold whole units with tracking off, so the dither and the logic
-    # do not move the code under the fit, and beta is fitted over all of
-    # them at once.
+    # do not move the code under the fit. Beta comes from the first probe
+    # alone, and a correction within PROBE_SETTLED ends the probes.
     resting = []
     free_coarse = None
     for attempt in range(PROBE_ATTEMPTS):
