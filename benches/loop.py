@@ -7,7 +7,9 @@ slows the tank, and the preset is corrected for it. Every run of the whole
 IP has the whole logic in d_cosim, which starts in its forced state on the
 preset codes and drives the codes and the enables. The main run starts
 30 ps late against the first window and goes on until the error has settled
-and has been held for 16 reference cycles.
+and has been held for 16 reference cycles. The timestamp model then runs the
+same step with the beta, drift and unit measured here, and the two decays
+are compared.
 """
 
 import importlib.util
@@ -23,6 +25,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lacetank import measure, spice  # noqa: E402
+from model.step import StepError, decay_cycles, phase_step  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FREF = 156.25e6
@@ -37,11 +40,13 @@ CELLS = ["coil", "vco", "share", "pulsegen", "strongarm", "polarity", "deser",
 TANK_CELLS = ["bias", "coil", "vco", "share", "polarity", "cmlbuf", "cmldiv4"]
 
 INITIAL_ERROR = 30e-12
-# The first probe starts early, so the pull of sharing spreads its errors
-# even when the preset is right and beta is found. The later ones start on
-# the window, where the main run will rest, because the pull is not the
-# same on both sides of the window and a drift found far off is wrong there.
-PROBE_ERRORS = (-15e-12, 0.0)
+# The first probe starts 10 ps late, so the pull of sharing spreads its
+# errors even when the preset is right, and beta and the drift come from the
+# side where the main run's step decays. It stays within a third of a
+# quarter period, because the pull is not the same on both sides of the
+# window and a drift found far off is wrong near it. Later probes start on
+# the window, where the main run will rest.
+PROBE_ERRORS = (10e-12, 0.0)
 RESET_RELEASE = 0.1e-9
 # The tracking loop alone, in other benches: sharing is enabled while clk is
 # low, as the logic does it, because win follows clk and an enable in the
@@ -53,7 +58,9 @@ LOAD_RELEASE = 4.2e-9
 RUN_LENGTH = 4
 # the first window comes near 5.1 ns
 FIRST_STOP = 8.0e-9
-PROBE_WINDOWS = 7
+# the phase map fits beta and the drift on six windows, the rest fit the
+# drift alone on five
+PROBE_WINDOWS = (7, 6)
 PROBE_SKIP = 1
 PROBE_ATTEMPTS = 5
 PRESET_MARGIN = 2
@@ -68,12 +75,13 @@ WINDOW_NODE = "gate"
 
 # Starting guesses of the band search only: the coarse code nearest 32 fref
 # at mid-range, and the lag of the sharing window
-COARSE_START = {"tt": 58, "ss": 23, "ff": 100}
+COARSE_START = {"tt": 57, "ss": 21, "ff": 98}
 LAG_START_PPM = {"tt": -310, "ss": -120, "ff": -115}
 
-# Windows of the main run. At ss the error stays above 2 ps for 15 windows,
-# against 9 to 11 elsewhere, so the held 16 come later.
-WINDOWS = {"tt": 32, "ss": 36, "ff": 32}
+# Windows of the main run: the settling seen at each corner (10, 15 and 8
+# windows to stay within 2 ps), then four more, so that the held 16 see the
+# rest point rather than the tail of the step
+WINDOWS = {"tt": 30, "ss": 35, "ff": 28}
 
 
 def oscillator_start():
@@ -605,6 +613,19 @@ def window_table(raw, centres, errors, vdd, log):
     return table
 
 
+def decay_agreement(transistor, model, held=LAST):
+    """Decay time constants of the step on transistors and in the model, in
+    reference cycles, and their difference in percent of the model's."""
+    decays = []
+    for name, errors in (("transistor", transistor), ("model", model)):
+        try:
+            decays.append(decay_cycles(errors, held))
+        except StepError as error:
+            raise measure.MeasureError(f"{name} decay: {error}") from None
+    measured, modelled = decays
+    return measured, modelled, 100 * abs(measured - modelled) / modelled
+
+
 def first_window(blocks, vdd, vcc, coarse, preset, probe, folder, cpu, name):
     """First window and the free-running tank's rising crossings before it."""
     stop = FIRST_STOP
@@ -667,8 +688,8 @@ def main():
     # e' = e + drift - beta (T / 4 pi) sin(4 pi e / T), and the preset is
     # corrected by it. A correction beyond the band moves the band first.
     # Probes hold whole units with tracking off, so the dither and the logic
-    # do not move the code under the fit, and beta is fitted over all of
-    # them at once.
+    # do not move the code under the fit. Beta comes from the first probe
+    # alone, and a correction within PROBE_SETTLED ends the probes.
     resting = []
     free_coarse = None
     for attempt in range(PROBE_ATTEMPTS):
@@ -685,7 +706,8 @@ def main():
         aim = PROBE_ERRORS[min(attempt, 1)]
         requested = aim - offset
         delay = delay_for(*free_run, requested, free_shift)
-        stop = first + delay + (PROBE_WINDOWS - 0.6) * TREF
+        # the run ends just past its last window's crossing, as the fits need no more
+        stop = first + delay + (PROBE_WINDOWS[min(attempt, 1)] - 1) * TREF + 0.4e-9
         raw = spice.run(loop_deck("lace-tank drift probe", blocks, vdd, vcc, coarse, preset,
                                   delay, stop, [probe, "v(half)", "v(xlt.vb)", "v(xlt.vt)",
                                                 "v(xlt.tap_p)", "v(xlt.tap_n)"], folder,
@@ -720,7 +742,7 @@ def main():
             f"fit residual {residual * 1e12:.3f} ps, {slope / TREF * 1e6:.1f} ppm a unit")
         corrected = preset - drift / slope
         lag_ppm += drift / TREF * 1e6
-        if attempt > 0 and abs(corrected - preset) <= PROBE_SETTLED:
+        if abs(corrected - preset) <= PROBE_SETTLED:
             break
         if PRESET_MARGIN <= corrected <= 63 - PRESET_MARGIN:
             preset = corrected
@@ -732,6 +754,7 @@ def main():
     else:
         raise measure.MeasureError(f"the preset still moved by more than {PROBE_SETTLED} units "
                                    f"after {PROBE_ATTEMPTS} probes")
+    balance = corrected
     corrected = round(corrected * 16) / 16
     log(f"preset {preset:.4f} -> {corrected:.4f}")
 
@@ -771,9 +794,21 @@ def main():
     polarity_errors = int(np.sum(table["polarity"] != expected_polarity))
     usable = table["usable"] & (np.abs(errors) > 1e-12)
     wrong_steps = int(np.sum(table["slow"][usable] != (errors[usable] > 0)))
+    zero = residue_zero(errors, table["residue"])
+
+    # the same step in the timestamp model, with what this bench measured
+    events = len(errors) + len(errors) % 2
+    try:
+        modelled = phase_step(beta, 1 / (N * FREF), slope, balance, int(round(corrected * 16)),
+                              table["free"][0], events, RUN_LENGTH,
+                              decision_offset=zero)[:len(errors)]
+    except StepError as error:
+        raise measure.MeasureError(f"model step: {error}") from None
+    log("model errors " + " ".join(f"{e * 1e12:+.2f}" for e in modelled) + " ps")
+    decay, decay_model, decay_error = decay_agreement(table["free"], modelled)
 
     print(f"initial_error_ps = {table['free'][0] * 1e12:.3f}")
-    print(f"residue_zero_ps = {residue_zero(errors, table['residue']) * 1e12:.3f}")
+    print(f"residue_zero_ps = {zero * 1e12:.3f}")
     print(f"lock_error_ps = {np.max(np.abs(errors[-LAST:])) * 1e12:.4f}")
     print(f"slips = {int(np.sum(held != N))}")
     print(f"settle_cycles = {settle}")
@@ -788,6 +823,9 @@ def main():
     print(f"probe_beta = {beta:.3f}")
     print(f"lag_ppm = {lag_ppm:.0f}")
     print(f"unit_ppm = {unit_ppm:.2f}")
+    print(f"decay_transistor_cycles = {decay:.3f}")
+    print(f"decay_model_cycles = {decay_model:.3f}")
+    print(f"decay_error_pct = {decay_error:.2f}")
     cpu["squarer"] = sum(seconds for _, seconds in squarer_runs.values())
     for name, seconds in cpu.items():
         log(f"{name}: {seconds:.1f} CPU s")

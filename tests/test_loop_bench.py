@@ -207,3 +207,32 @@ def test_logic_lines_start_the_image():
     assert "vforce_src force_src 0 1.200" in lines and "vtrack_src track_src 0 1.200" in lines
     assert "vtrack_src track_src 0 0.000" in loop.logic_lines(45, 40.0, 1.2, False)
     assert "pwl(0 0 1.0000e-10 0" in lines
+
+
+# decay of the step against the model
+
+def decay(ratio, windows=40, start=30e-12):
+    return start * ratio ** np.arange(windows)
+
+
+def test_decay_agreement_against_the_model():
+    measured, modelled, error = loop.decay_agreement(decay(0.75), decay(0.8))
+    assert measured == pytest.approx(-1 / np.log(0.75), rel=0.01)
+    assert modelled == pytest.approx(-1 / np.log(0.8), rel=0.01)
+    assert error == pytest.approx(100 * (modelled - measured) / modelled, rel=1e-9)
+    # the model's decay is the reference, so the two orders differ
+    _, _, swapped = loop.decay_agreement(decay(0.8), decay(0.75))
+    assert swapped == pytest.approx(100 * (modelled - measured) / measured, rel=1e-9)
+    assert swapped > error
+
+
+def test_decay_agreement_catches_a_factor_of_two():
+    _, _, error = loop.decay_agreement(decay(np.sqrt(0.8), windows=70), decay(0.8, windows=70))
+    assert error == pytest.approx(100, abs=2)
+
+
+def test_decay_agreement_names_the_failing_run():
+    with pytest.raises(MeasureError, match="transistor decay"):
+        loop.decay_agreement(decay(0.8)[:12], decay(0.8))
+    with pytest.raises(MeasureError, match="model decay"):
+        loop.decay_agreement(decay(0.8), -decay(0.8)[::-1])
