@@ -480,6 +480,26 @@ Loop bench over its CPU budget at ff
    windows (36 at ss, where the error settles later), the probes 7, and the
    lag guesses start from measured values.
 
+Held windows caught the step's tail
+   With the main run cut to the settling and the 16 held windows, the lock
+   error at tt rose from 0.29 to 1.05 ps, because the first held windows
+   still carried the decay. The main run now lasts four windows past the
+   settling seen at each corner (30, 35 and 28 windows at tt, ss and ff).
+
+Every preset needed two probes
+   The first probe started 15 ps early and its drift was never trusted, so a
+   rest probe of about 200 CPU s always followed. It now starts 10 ps late,
+   on the side where the main run's step decays, and a correction within a
+   unit ends the probes. One probe was enough at every corner, and with a
+   band search that starts on the band each corner ends in, the bench takes
+   921, 943 and 1156 CPU s at tt, ss and ff.
+
+The sine map pulls less than the transistors at 30 ps
+   At a 30 ps error the first move of the model is 3.7 ps against 5.1 ps on
+   transistors at tt, and 4.3 against 6.7 ps at ff, so a decay fitted from
+   the first window differs by up to 15%. The decay is compared as a time
+   constant fitted between 0.6 and 0.12 of the step.
+
 Transistor loop did not hold lock
    In the first loop bench at tt with every block on transistors, the tank
    ran about 3400 ppm fast over the first shared cycles and slipped. While
