@@ -81,8 +81,8 @@ SUBHARMONICS = 32
 DUT = """xbias en_bias lp vb vt ib_vco ib_div ib_buf vcc vdd 0 bias
 xpulse clk en win pre rclk pclk vdd 0 pulsegen
 xshare tank_p tank_n win pre vb vt res_p res_n tap_p tap_n vdd 0 share
-xresidue res_p res_n rclk res resb vdd 0 strongarm
-xpolarity tap_p tap_n pclk pol polb vdd 0 polarity
+xresidue res_p res_n rclk en_comp res resb vdd 0 strongarm
+xpolarity tap_p tap_n pclk en_comp pol polb vdd 0 polarity
 """
 VCO = ("xvco tank_p tank_n " + " ".join(f"c{k}" for k in range(7)) + " "
        + " ".join(f"f{k}" for k in range(FINE_UNITS)) + " fd en_osc ib_vco vcc vdd 0 vco\n")
@@ -122,6 +122,8 @@ def bias_and_loads():
 * bias cell, with the receivers of ib_div and ib_buf as resistors
 ven_bias en_bias_drive 0 {vdd}
 ren_bias en_bias_drive en_bias 1k
+ven_comp en_comp_drive 0 {vdd}
+ren_comp en_comp_drive en_comp 1k
 vlp lp_drive 0 0
 rlp lp_drive lp 1k
 rib_div ib_div 0 8k
@@ -256,7 +258,7 @@ def capacitance_deck(solver=""):
 v{name}_p {name}_p 0 dc {{vcc}} ac 0.5
 v{name}_n {name}_n 0 dc {{vcc}} ac -0.5
 x{name} {name}_p {name}_n zero high_pre vb vt {name}_res_p {name}_res_n {name}_tap_p {name}_tap_n vdd 0 share
-x{name}_polarity {name}_tap_p {name}_tap_n clock_{name} {name}_pol {name}_polb vdd 0 polarity
+x{name}_polarity {name}_tap_p {name}_tap_n clock_{name} en_comp {name}_pol {name}_polb vdd 0 polarity
 xw{name}_p {name}_tap_p 0 cparasitic c=5f
 xw{name}_n {name}_tap_n 0 cparasitic c=5f""")
     # the low phase again with vb and vt 10 mV up, for the taps' level dependence
@@ -266,7 +268,7 @@ vclock_level clock_level 0 0
 vlevel_p level_p 0 dc {{vcc}} ac 0.5
 vlevel_n level_n 0 dc {{vcc}} ac -0.5
 xlevel level_p level_n zero high_pre vb_up vt_up level_res_p level_res_n level_tap_p level_tap_n vdd 0 share
-xlevel_polarity level_tap_p level_tap_n clock_level level_pol level_polb vdd 0 polarity
+xlevel_polarity level_tap_p level_tap_n clock_level en_comp level_pol level_polb vdd 0 polarity
 xwlevel_p level_tap_p 0 cparasitic c=5f
 xwlevel_n level_tap_n 0 cparasitic c=5f""")
     phase_lines = "\n".join(phases)
@@ -276,6 +278,8 @@ vvcc vcc 0 {{vcc}}
 xbias en_bias lp vb vt ib_vco ib_div ib_buf vcc vdd 0 bias
 ven_bias en_bias 0 {vdd}
 vlp lp 0 0
+ven_comp en_comp_drive 0 {vdd}
+ren_comp en_comp_drive en_comp 1k
 rib_vco ib_vco 0 8k
 rib_div ib_div 0 8k
 rib_buf ib_buf 0 8k

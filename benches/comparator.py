@@ -53,8 +53,8 @@ RESIDUE_SAR_PERIOD = 2.4e-9
 POLARITY_SAR_PERIOD = 2.4e-9
 SAR_STEP = 5e-12
 
-RESIDUE_DUT = "xresidue inp inn rclk outp outn vdd 0 strongarm\n"
-POLARITY_DUT = "xpolarity tap_p tap_n pclk pol polb vdd 0 polarity\n"
+RESIDUE_DUT = "xresidue inp inn rclk en outp outn vdd 0 strongarm\n"
+POLARITY_DUT = "xpolarity tap_p tap_n pclk en pol polb vdd 0 polarity\n"
 
 
 def netlist_text():
@@ -95,10 +95,10 @@ def residue_clock_driver(name, source, supply):
 
 def polarity_clock_driver(name, source, supply):
     """The pulse generator's pclk path from the window, its rppd delay and two inverters, with the wire."""
-    return (f"x{name}_r {source} {name}_r 0 rppd w=0.5u l=20.5u\n"
+    return (f"x{name}_r {source} {name}_r 0 rppd w=0.5u l=22u\n"
             f"x{name}_an {name}_b {name}_r 0 0 sg13_lv_nmos w=1u l=0.13u\n"
             f"x{name}_ap {name}_b {name}_r {supply} {supply} sg13_lv_pmos w=2u l=0.13u\n"
-            f"x{name}_bn {name} {name}_b 0 0 sg13_lv_nmos w=4u l=0.13u\n"
+            f"x{name}_bn {name} {name}_b 0 0 sg13_lv_nmos w=1u l=0.13u\n"
             f"x{name}_bp {name} {name}_b {supply} {supply} sg13_lv_pmos w=8u l=0.13u ng=2\n"
             f"x{name}_w {name} 0 cparasitic c=8f\n")
 
@@ -155,6 +155,8 @@ def residue_deck(vdd, saves):
     deck.add(f"""
 vvdd vdd 0 {{vdd}}
 vvdrive vdrive 0 {{vdd}}
+ven en_drive 0 {{vdd}}
+ren en_drive en 1k
 
 * rclk and the preset switch drive
 vclk clk_source 0 {clock}
@@ -252,6 +254,8 @@ def polarity_instant_deck(vdd, amplitude, saves):
 .param cross=0 start=0
 vvdd vdd 0 {vdd}
 vvdrive vdrive 0 {vdd}
+ven en_drive 0 {vdd}
+ren en_drive en 1k
 
 * taps, a 5 GHz sine whose rising zero crossing is placed by cross
 vtp tank_p 0 sin({VB} {amplitude} {TAP_FREQUENCY} 0 0 {phase})
@@ -360,7 +364,7 @@ def admittance_deck(vdd, analysis):
     """Each tap level and clock state as its own instance, the swept side with an AC source."""
     deck = spice.Deck(f"lace-tank polarity comparator input {analysis}", cells=CELLS)
     cases = []
-    lines = [f"vvdd vdd 0 {{vdd}}"]
+    lines = [f"vvdd vdd 0 {{vdd}}", f"ven en_drive 0 {{vdd}}", "ren en_drive en 1k"]
     k = 0
     for side in ("p", "n"):
         for swing in SWING:
@@ -372,7 +376,7 @@ def admittance_deck(vdd, analysis):
                 lines.append(f"vtp{k} tp{k} 0 dc {VB + swing:.4f}{acp}")
                 lines.append(f"vtn{k} tn{k} 0 dc {VB - swing:.4f}{acn}")
                 lines.append(f"vck{k} ck{k} 0 {clock}")
-                lines.append(f"x{k} tp{k} tn{k} ck{k} op{k} on{k} vdd 0 polarity")
+                lines.append(f"x{k} tp{k} tn{k} ck{k} en op{k} on{k} vdd 0 polarity")
                 if state != "low":
                     up, down = (vdd, 0) if state == "high_p" else (0, vdd)
                     lines.append(f".nodeset v(op{k})={up} v(on{k})={down} v(x{k}.latp)={up} "
@@ -416,6 +420,51 @@ def admittance_changes(cases, states, admittances, vdd):
     return worst_c, worst_g, min(capacitance), max(capacitance)
 
 
+# disabled state
+
+def disabled_deck(vdd):
+    """Both comparators disabled, each with its own supply, its clock held low and high."""
+    deck = spice.Deck("lace-tank comparators disabled", cells=CELLS)
+    lines = ["ven en_drive 0 0", "ren en_drive en 1k"]
+    cases = []
+    for kind in ("strongarm", "polarity"):
+        for clock in (0, 1):
+            name = f"{kind}_{'high' if clock else 'low'}"
+            lines += [f"vvdd_{name} vdd_{name} 0 {vdd}",
+                      f"vck_{name} ck_{name} 0 {clock * vdd}",
+                      f"vip_{name} ip_{name} 0 {VB + 0.01}",
+                      f"vin_{name} in_{name} 0 {VB - 0.01}",
+                      f"x_{name} ip_{name} in_{name} ck_{name} en op_{name} on_{name} vdd_{name} 0 {kind}",
+                      f"xwp_{name} op_{name} 0 cparasitic c=10f",
+                      f"xwn_{name} on_{name} 0 cparasitic c=10f"]
+            cases.append(name)
+    deck.add("\n".join(lines))
+    deck.add(".op")
+    return deck, cases
+
+
+def disabled_power(cases, outputs, currents, vdd):
+    """Largest supply power of a disabled comparator over the cases.
+
+    outputs holds outp and outn of each case, which must rest low and high,
+    and currents the supply source's current, negative while it delivers.
+    """
+    if not cases:
+        raise measure.MeasureError("no disabled cases")
+    worst = 0.0
+    for name in cases:
+        if name not in outputs or name not in currents:
+            raise measure.MeasureError(f"the disabled case {name} has no operating point")
+        high, low = outputs[name]
+        values = [high, low, currents[name]]
+        if not all(np.isfinite(value) for value in values):
+            raise measure.MeasureError(f"the disabled case {name} holds NaN or infinite values")
+        if high > 0.1 * vdd or low < 0.9 * vdd:
+            raise measure.MeasureError(f"disabled, {name} rests with outp at {high:.3f} V and outn at {low:.3f} V")
+        worst = max(worst, -currents[name] * vdd)
+    return worst
+
+
 # mismatch runs
 
 def sar_gain(period, cycles, strobe_at, strobe_width, full_range):
@@ -448,6 +497,8 @@ def sar_deck(title, vdd, sources, clock_node, span, samples, period, clock_at, s
     lines = [f"""{title}, {SAMPLES} mismatch samples
 {mismatch_header()}{cells_include()}
 vvdd vdd 0 {vdd}
+ven en_drive 0 {vdd}
+ren en_drive en 1k
 {sources}vgain gain 0 {pwl(gain)}
 """]
     for k in range(SAMPLES):
@@ -486,7 +537,7 @@ def residue_mismatch_deck(vdd):
 xcn{k} inn{k} 0 cap_cmim w=40u l=40u
 xsp{k} inp{k} preset sp{k} 0 sg13_lv_nmos w=20u l=0.13u ng=5
 xsn{k} inn{k} preset sn{k} 0 sg13_lv_nmos w=20u l=0.13u ng=5
-xdut{k} inp{k} inn{k} rclk{k} outp{k} outn{k} vdd 0 strongarm
+xdut{k} inp{k} inn{k} rclk{k} en outp{k} outn{k} vdd 0 strongarm
 """
     sources = f"vclk clk_src 0 {pwl(clock)}\nvpre preset 0 {pwl(preset)}\n"
     return sar_deck("lace-tank residue comparator offset", vdd, sources, "rclk", RESIDUE_RANGE,
@@ -505,7 +556,7 @@ def polarity_mismatch_deck(vdd):
     def sample(k):
         return f"""rtp{k} sp{k} inp{k} {TAP_SOURCE}
 rtn{k} sn{k} inn{k} {TAP_SOURCE}
-xdut{k} inp{k} inn{k} pclk{k} outp{k} outn{k} vdd 0 polarity
+xdut{k} inp{k} inn{k} pclk{k} en outp{k} outn{k} vdd 0 polarity
 """
     return sar_deck("lace-tank polarity comparator offset", vdd, f"vclk clk_src 0 {pwl(clock)}\n",
                     "pclk", POLARITY_RANGE, sample, period, clock_at, strobe_at)
@@ -622,6 +673,14 @@ def main():
         admittances[k] = -complex(np.asarray(raw[f"i(vt{side}{k})"])[0])
     cap_change, conductance_change, cap_low, cap_high = admittance_changes(cases, states, admittances, vdd)
 
+    # both comparators disabled
+    deck, cases = disabled_deck(vdd)
+    raw = spice.run(deck, "disabled", folder=folder)
+    cpu += raw.cpu_seconds
+    outputs = {name: (float(raw[f"v(op_{name})"][0]), float(raw[f"v(on_{name})"][0])) for name in cases}
+    currents = {name: float(raw[f"i(vvdd_{name})"][0]) for name in cases}
+    disabled = disabled_power(cases, outputs, currents, vdd)
+
     # offsets from the mismatch samples
     text, reads_at, wait = residue_mismatch_deck(vdd)
     raw = spice.run(text, "residue_mismatch", folder=folder)
@@ -650,6 +709,7 @@ def main():
     print(f"polarity_conductance_change_ms = {conductance_change * 1e3:.4f}")
     print(f"polarity_offset_mv = {polarity_offset * 1e3:.3f}")
     print(f"polarity_margin = {late_signal / polarity_offset:.3f}")
+    print(f"disabled_nw = {disabled * 1e9:.1f}")
     print(f"lv_max_v = {device[0]:.3f}")
     print(f"cpu_s = {cpu + time.process_time() - started:.1f}")
 

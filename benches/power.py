@@ -60,9 +60,9 @@ xw_ib_buf ib_buf 0 cparasitic c=20f
 # place against the reference are as close to the last window's as these.
 SETTLED = {"vb": 1e-3, "amplitude": 0.02, "placement": 1e-12}
 
-ENABLES = ("en_bias", "lp", "en_ref", "en_osc", "en_share", "en_div", "en_buf")
-STANDBY = dict(en_bias=1, lp=1, en_ref=0, en_osc=0, en_share=0, en_div=0, en_buf=0)
-ACTIVE = dict(en_bias=1, lp=0, en_ref=1, en_osc=1, en_share=1, en_div=1, en_buf=1)
+ENABLES = ("en_bias", "lp", "en_ref", "en_osc", "en_share", "en_div", "en_buf", "en_comp")
+STANDBY = dict(en_bias=1, lp=1, en_ref=0, en_osc=0, en_share=0, en_div=0, en_buf=0, en_comp=0)
+ACTIVE = dict(en_bias=1, lp=0, en_ref=1, en_osc=1, en_share=1, en_div=1, en_buf=1, en_comp=1)
 
 
 # measurements
@@ -158,7 +158,7 @@ vvcc vcc 0 pwl(0 0 {RAMP:.1e} {{vcc}})
 vvdd vdd 0 pwl(0 0 {RAMP:.1e} {{vdd}})
 xlt ref_in clk_p clk_n half res0 res1 pol0 pol1 div {coarse_ports}
 + {fine_ports} fd
-+ en_bias lp en_ref en_osc en_share en_div en_buf vcc vdd 0 lacetank
++ en_bias lp en_ref en_osc en_share en_div en_buf en_comp vcc vdd 0 lacetank
 cload_p clk_p 0 150f
 cload_n clk_n 0 150f
 cdiv div 0 10f

@@ -403,7 +403,7 @@ def settle_deck(title, top, vdd, vcc, coarse, preset, delay, stop, saves, square
     deck.add(f"""
 xlt ref_in clk_p clk_n half res0 res1 pol0 pol1 div {coarse_ports}
 + {fine_ports} fd
-+ en_bias lp en_ref en_osc en_share en_div en_buf vcc vdd 0 lacetank
++ en_bias lp en_ref en_osc en_share en_div en_buf en_comp vcc vdd 0 lacetank
 cload_p clk_p 0 150f
 cload_n clk_n 0 150f
 cdiv div 0 10f
@@ -411,6 +411,7 @@ cdiv div 0 10f
     deck.add(loop.reference(delay))
     for name in ("en_bias", "en_ref", "en_osc", "en_div", "en_buf"):
         deck.add(loop.level(name, 1, vdd))
+    deck.add(loop.level("en_comp", 1, vdd))
     deck.add(loop.level("lp", 0, vdd))
     deck.add(loop.step("en_share", loop.SHARE_ON, vdd))
     deck.add("".join(loop.level(f"c{k}", (coarse >> k) & 1, vdd) for k in range(7)))

@@ -2,7 +2,7 @@
 + c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20
 + f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43
 + f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 fd
-+ en_bias lp en_ref en_osc en_share en_div en_buf vcc vdd vss
++ en_bias lp en_ref en_osc en_share en_div en_buf en_comp vcc vdd vss
 
 * bias and reference
 xbias en_bias lp vb vt ib_vco ib_div ib_buf vcc vdd vss bias
@@ -18,8 +18,8 @@ xvco tank_p tank_n c0 c1 c2 c3 c4 c5 c6
 
 * charge sharing and comparators
 xshare tank_p tank_n win pre vb vt res_p res_n tap_p tap_n vdd vss share
-xresidue res_p res_n rclk res resb vdd vss strongarm
-xpolarity tap_p tap_n pclk pol polb vdd vss polarity
+xresidue res_p res_n rclk en_comp res resb vdd vss strongarm
+xpolarity tap_p tap_n pclk en_comp pol polb vdd vss polarity
 xdeser clk res pol half res0 res1 pol0 pol1 vdd vss deser
 
 * dividers and output

@@ -28,10 +28,10 @@ xmw4p win win_b vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6
 * than the gate delays of the window path do. pclk therefore comes earlier
 * after the window centre at ss, where the polarity comparator takes longer
 * to sample, and the read stays near 50 ps after the centre at every corner.
-xry win read vss rppd w=0.5u l=20.5u  ; 10.6 kohm, pclk 31 ps after the window centre at tt
+xry win read vss rppd w=0.5u l=22u  ; 11.3 kohm, pclk 16 ps after the window centre at tt
 xmy1n read_b read vss vss sg13_lv_nmos w=1u l=0.13u  ; its gate is the capacitance of the delay
 xmy1p read_b read vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmy2n pclk read_b vss vss sg13_lv_nmos w=4u l=0.13u  ; the driver that the comparator's instant was measured with
+xmy2n pclk read_b vss vss sg13_lv_nmos w=1u l=0.13u  ; a slow fall keeps the comparator's clkb and fn within the rails at ff
 xmy2p pclk read_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
 * residue clock

@@ -1,4 +1,4 @@
-.subckt strongarm inp inn clk outp outn vdd vss
+.subckt strongarm inp inn clk en outp outn vdd vss
 
 * clock phase for the resets
 * The inverter sees clk through an rppd, whose slower edge keeps clkb within
@@ -11,14 +11,14 @@ xm2 clkb clkf vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 * preamplifier
 * It runs all the time and sets the offset, so the latch stage behind it can
 * be fast. The 0.35 V input common mode leaves an nmos pair off.
-xm3 ptail vss vdd vdd sg13_lv_pmos w=1.6u l=0.3u  ; about 100 uA, so the loads sit near 0.3 V
+xm3 ptail enb vdd vdd sg13_lv_pmos w=1.6u l=0.3u  ; about 100 uA, so the loads sit near 0.3 V
 xm4 prep inn ptail ptail sg13_lv_pmos w=64u l=0.5u ng=16  ; area for 5 mV at 3 sigma, weak inversion and no body effect for gain
 xm5 pren inp ptail ptail sg13_lv_pmos w=64u l=0.5u ng=16
 xr1 prep vss vss rppd w=2u l=50u  ; 6.5 kohm, a gain of 3.8 (ss) to 6.3 (ff) that divides the latch stage's offset
 xr2 pren vss vss rppd w=2u l=50u
 
 * input stage, integrating on fn and fp after clk rises
-xm6 tail vss vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
+xm6 tail enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
 xm7 fn prep tail vdd sg13_lv_pmos w=12u l=0.3u  ; longer than minimum, the length spread of short devices adds to the offset
 xm8 fp pren tail vdd sg13_lv_pmos w=12u l=0.3u
 xm9 fn clkb vss vss sg13_lv_nmos w=3u l=0.13u  ; 0.15 V at most with the whole tail current
@@ -62,5 +62,19 @@ xm33 outp outn vss vss sg13_lv_nmos w=1u l=0.13u  ; overridden by the drivers, s
 xm34 outp outn vdd vdd sg13_lv_pmos w=2u l=0.13u
 xm35 outn outp vss vss sg13_lv_nmos w=1u l=0.13u
 xm36 outn outp vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* enable
+* Disabled, both current sources are off and every internal node is held,
+* whatever the clock does, with the outputs resting at outp low.
+xm39 enb en vss vss sg13_lv_nmos w=2u l=0.13u  ; holds the source gates at ground against the tail's kick
+xm40 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm41 ptail enb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum, these only hold nodes that carry no current
+xm42 tail enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm43 fn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm44 fp enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm45 latp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  ; as the latch reset, whose job it takes over
+xm46 latn en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xm47 outp enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm48 outn en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 .ends

@@ -348,3 +348,47 @@ def test_mismatch_header_without_models_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(path))
     with pytest.raises(Exception):
         comparator.mismatch_header()
+
+
+# disabled state
+
+CASES = ["strongarm_low", "strongarm_high", "polarity_low", "polarity_high"]
+
+
+def disabled_case(currents):
+    outputs = {name: (0.0, VDD) for name in CASES}
+    return outputs, dict(zip(CASES, currents))
+
+
+def test_disabled_power_known():
+    outputs, currents = disabled_case([-5e-9, -2e-9, -1e-9, -3e-9])
+    assert comparator.disabled_power(CASES, outputs, currents, VDD) == pytest.approx(6e-9)
+
+
+def test_disabled_power_worst_in_both_orders():
+    outputs, currents = disabled_case([-1e-9, -8e-9, -2e-9, -2e-9])
+    assert comparator.disabled_power(CASES, outputs, currents, VDD) == pytest.approx(9.6e-9)
+    outputs, currents = disabled_case([-8e-9, -1e-9, -2e-9, -2e-9])
+    assert comparator.disabled_power(CASES, outputs, currents, VDD) == pytest.approx(9.6e-9)
+
+
+def test_disabled_outputs_must_rest():
+    outputs, currents = disabled_case([-1e-9] * 4)
+    outputs["polarity_high"] = (VDD, 0.0)
+    with pytest.raises(MeasureError):
+        comparator.disabled_power(CASES, outputs, currents, VDD)
+    outputs["polarity_high"] = (0.0, 0.6)
+    with pytest.raises(MeasureError):
+        comparator.disabled_power(CASES, outputs, currents, VDD)
+
+
+def test_disabled_missing_or_garbled_fails():
+    outputs, currents = disabled_case([-1e-9] * 4)
+    del currents["strongarm_high"]
+    with pytest.raises(MeasureError):
+        comparator.disabled_power(CASES, outputs, currents, VDD)
+    outputs, currents = disabled_case([-1e-9, np.nan, -1e-9, -1e-9])
+    with pytest.raises(MeasureError):
+        comparator.disabled_power(CASES, outputs, currents, VDD)
+    with pytest.raises(MeasureError):
+        comparator.disabled_power([], {}, {}, VDD)
