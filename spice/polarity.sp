@@ -1,5 +1,19 @@
 .subckt polarity inp inn clk en outp outn vdd vss
 
+* enable
+* Disabled, both current sources are off and every internal node is held,
+* whatever the clock does, with the outputs resting at outp low.
+xm39 enb en vss vss sg13_lv_nmos w=4u l=0.13u  ; holds enb at ground against the kicks of tail, fn and fp
+xm40 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm41 ptail enb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum, these only hold nodes that carry no current
+xm42 tail enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm43 fn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm44 fp enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm45 latp en vdd vdd sg13_lv_pmos w=1u l=0.13u  ; its fixed capacitance damps the clock's kick on the latch
+xm46 latn en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm47 outp enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm48 outn en vdd vdd sg13_lv_pmos w=1u l=0.13u
+
 * clock phase for the resets
 xm1 clkb clk vss vss sg13_lv_nmos w=2u l=0.13u
 xm2 clkb clk vdd vdd sg13_lv_pmos w=4u l=0.13u
@@ -59,19 +73,5 @@ xm33 outp outn vss vss sg13_lv_nmos w=0.5u l=0.13u  ; weak, overridden by the dr
 xm34 outp outn vdd vdd sg13_lv_pmos w=1u l=0.13u
 xm35 outn outp vss vss sg13_lv_nmos w=0.5u l=0.13u
 xm36 outn outp vdd vdd sg13_lv_pmos w=1u l=0.13u
-
-* enable
-* Disabled, both current sources are off and every internal node is held,
-* whatever the clock does, with the outputs resting at outp low.
-xm39 enb en vss vss sg13_lv_nmos w=4u l=0.13u  ; holds enb at ground against the kicks of tail, fn and fp
-xm40 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xm41 ptail enb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum, these only hold nodes that carry no current
-xm42 tail enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm43 fn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm44 fp enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm45 latp en vdd vdd sg13_lv_pmos w=1u l=0.13u  ; its fixed capacitance damps the clock's kick on the latch
-xm46 latn en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xm47 outp enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm48 outn en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 .ends

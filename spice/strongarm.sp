@@ -1,5 +1,19 @@
 .subckt strongarm inp inn clk en outp outn vdd vss
 
+* enable
+* Disabled, both current sources are off and every internal node is held,
+* whatever the clock does, with the outputs resting at outp low.
+xm39 enb en vss vss sg13_lv_nmos w=2u l=0.13u  ; holds the source gates at ground against the tail's kick
+xm40 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm41 ptail enb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum, these only hold nodes that carry no current
+xm42 tail enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm43 fn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm44 fp enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm45 latp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  ; as the latch reset, whose job it takes over
+xm46 latn en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xm47 outp enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm48 outn en vdd vdd sg13_lv_pmos w=1u l=0.13u
+
 * clock phase for the resets
 * The inverter sees clk through an rppd, whose slower edge keeps clkb within
 * the rails at ff. The decision comes 45 ps later at ss, well inside the
@@ -62,19 +76,5 @@ xm33 outp outn vss vss sg13_lv_nmos w=1u l=0.13u  ; overridden by the drivers, s
 xm34 outp outn vdd vdd sg13_lv_pmos w=2u l=0.13u
 xm35 outn outp vss vss sg13_lv_nmos w=1u l=0.13u
 xm36 outn outp vdd vdd sg13_lv_pmos w=2u l=0.13u
-
-* enable
-* Disabled, both current sources are off and every internal node is held,
-* whatever the clock does, with the outputs resting at outp low.
-xm39 enb en vss vss sg13_lv_nmos w=2u l=0.13u  ; holds the source gates at ground against the tail's kick
-xm40 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xm41 ptail enb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum, these only hold nodes that carry no current
-xm42 tail enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm43 fn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm44 fp enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm45 latp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  ; as the latch reset, whose job it takes over
-xm46 latn en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xm47 outp enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm48 outn en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 .ends
