@@ -57,9 +57,10 @@ OFF_LEVEL = 0.1
 # 5 GHz sine on the taps, from the comparator bench's bisection transients
 # on the schematic at each corner (polarity_instant_ps of the comparator
 # bench, with pclk through a copy of the pulse generator's own path, on the
-# cells of commit "Residue comparator: reset clock through an rppd"). It must
-# be measured again whenever the comparator or the pclk path changes.
-POLARITY_INSTANT = {"tt": 36.0e-12, "ss": 47.7e-12, "ff": 25.4e-12}
+# cells of commit "Polarity comparator: smaller latch resets and a slower
+# pclk fall against overstress at ff"). It must be measured again whenever
+# the comparator or the pclk path changes.
+POLARITY_INSTANT = {"tt": 34.7e-12, "ss": 47.5e-12, "ff": 24.5e-12}
 
 # Fine-unit gain, one run a code with sharing off, the fine code at 0 and
 # then at 63 units. Trap slows both codes alike at 50 steps a cycle, so their
