@@ -260,7 +260,7 @@ xcoil tank_p tank_n vcc coil
 xvco tank_p tank_n {coarse_ports}
 + {fine_ports} fd en_osc ib_vco vcc vdd 0 vco
 xshare tank_p tank_n win pre vb vt res_p res_n tap_p tap_n vdd 0 share
-xpolarity tap_p tap_n pclk pol polb vdd 0 polarity
+xpolarity tap_p tap_n pclk en pol polb vdd 0 polarity
 xdiv4 tank_p tank_n en_div ib_div d4_p d4_n vcc 0 cmldiv4
 xbuf tank_p tank_n en_buf ib_buf clk_p clk_n vcc 0 cmlbuf
 cload_p clk_p 0 150f
@@ -383,7 +383,7 @@ def loop_deck(title, blocks, vdd, vcc, coarse, preset, delay, stop, saves, folde
     deck.add(f"""
 xlt ref_in clk_p clk_n half res0 res1 pol0 pol1 div {coarse_ports}
 + {fine_ports} fd
-+ vdd bias_lp en_squarer en_osc en_share en_div en_buf vcc vdd 0 lacetank
++ vdd bias_lp en_squarer en_osc en_share en_div en_buf en_comp vcc vdd 0 lacetank
 cload_p clk_p 0 150f
 cload_n clk_n 0 150f
 cdiv div 0 10f

@@ -162,7 +162,7 @@ rpre pre_drive pre 1k
 xshare tank_p tank_n win pre vb vt res_p res_n tap_p tap_n vdd 0 share
 vpclk pclk_drive 0 0
 rpclk pclk_drive pclk 1k
-xpolarity tap_p tap_n pclk pol polb vdd 0 polarity
+xpolarity tap_p tap_n pclk vdd pol polb vdd 0 polarity
 
 * CML divider and buffer inputs
 xlbuf_p tank_p 0 cap_cmim w=5.1u l=5.1u

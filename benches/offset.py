@@ -56,7 +56,7 @@ SAR_OPEN, SAR_CLOCK, SAR_STROBE = 1.2e-9, 1.3e-9, 2.15e-9
 SAR_STEP = 5e-12
 START = 1e-9
 EDGE = 30e-12
-COMPARATOR_DUT = "xresidue inp inn rclk res resb vdd 0 strongarm\n"
+COMPARATOR_DUT = "xresidue inp inn rclk vdrive res resb vdd 0 strongarm\n"
 
 
 class BenchError(RuntimeError):

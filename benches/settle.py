@@ -290,7 +290,7 @@ xcoil tank_p tank_n vcc coil
 xvco osc_p osc_n {coarse_ports}
 + {fine_ports} fd en_osc ib_vco vcc vdd 0 {model}
 xshare tank_p tank_n win pre vb vt res_p res_n tap_p tap_n vdd 0 share
-xpolarity tap_p tap_n pclk pol polb vdd 0 polarity
+xpolarity tap_p tap_n pclk en pol polb vdd 0 polarity
 xdiv4 div_p div_n en_div ib_div d4_p d4_n vcc 0 cmldiv4
 xd4_p d4_p 0 cap_cmim w=5u l=5u
 xd4_n d4_n 0 cap_cmim w=5u l=5u
@@ -408,7 +408,7 @@ def settle_deck(title, top, vdd, vcc, coarse, preset, delay, stop, saves, folder
     deck.add(f"""
 xlt ref_in clk_p clk_n half res0 res1 pol0 pol1 div {coarse_ports}
 + {fine_ports} fd
-+ en_bias lp en_ref en_osc en_share en_div en_buf vcc vdd 0 lacetank
++ en_bias lp en_ref en_osc en_share en_div en_buf en_comp vcc vdd 0 lacetank
 cload_p clk_p 0 150f
 cload_n clk_n 0 150f
 cdiv div 0 10f
@@ -416,6 +416,7 @@ cdiv div 0 10f
     deck.add(loop.reference(delay))
     for name in ("en_bias", "en_ref", "en_osc", "en_div", "en_buf"):
         deck.add(loop.level(name, 1, vdd))
+    deck.add(loop.level("en_comp", 1, vdd))
     deck.add(loop.level("lp", 0, vdd))
     deck.add(loop.step("en_share", loop.SHARE_ON, vdd))
     deck.add("".join(loop.level(f"c{k}", (coarse >> k) & 1, vdd) for k in range(7)))

@@ -140,7 +140,7 @@ vwin win 0 0
 vpre pre 0 {{vdd}}
 xshare tank_p tank_n win pre vb vt res_p res_n tap_p tap_n vdd 0 share
 vpclk pclk 0 0
-xpolarity tap_p tap_n pclk pol polb vdd 0 polarity
+xpolarity tap_p tap_n pclk vdd pol polb vdd 0 polarity
 xwtp tap_p 0 cparasitic c=5f
 xwtn tap_n 0 cparasitic c=5f
 xdiv4 tank_p tank_n en ib_div d4_p d4_n loads 0 cmldiv4

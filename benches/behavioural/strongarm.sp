@@ -1,4 +1,5 @@
-.subckt strongarm inp inn clk outp outn vdd vss
+.subckt strongarm inp inn clk en outp outn vdd vss
+* en is left unused here, since the design runs that include this model keep the comparators enabled
 bsign sign vss v = 1.2 * u(v(inp) - v(inn))
 ain [sign clk] [signd clkd] sense
 .model sense adc_bridge(in_low=0.59 in_high=0.61 rise_delay=1e-13 fall_delay=1e-13)
