@@ -198,6 +198,12 @@ Comparator overstress at ff (open)
    the rails through overlap capacitance, and clkb dips below ground when
    clk falls. A 0.5 um precharge device, a latch equaliser and rppd in the
    internal clock gave 1.38, 1.40 and 1.36 to 1.38 V, against 1.32 V.
+   A 1 um pclk pull-down slowed pclk's fall and removed clkb's dip below
+   ground, and the latch then kicked at pclk's rise (1.334 V). Smaller latch
+   resets and equaliser bring it to 1.321 V. A slower pclk rise gave
+   1.326 V, a smaller clkb pmos 1.331 V (fp went below ground), a smaller
+   clkb nmos 1.3245 V, and rppd ahead of clkb 1.321 V with the instant 12 ps
+   later. Kicks of about 60 mV above vdd on fn and the latch nodes remain.
 
 Deserialiser hold violation at ss
    Lanes clocked through NAND-gated clocks captured 62 ps after clk while data
@@ -712,10 +718,26 @@ Residue balances late
    1.8, 1.2 and 2.2 ps late at tt, ss and ff, the worst of 20 samples is
    2.55 ps, and beta at ss is 0.126. The width still spreads 3.3 ps rms.
 
-Comparators without an enable (open)
-   In standby the polarity comparator rests in its reset phase with its
+Comparators without an enable
+   In standby the polarity comparator rested in its reset phase with its
    tail current flowing (0.78 mA), and the residue comparator's preamplifier
-   stays on, so standby is 1.35 mW at tt against the plan's 0.5 mW.
+   stayed on, so standby was 1.35 mW at tt against the plan's 0.5 mW. Both
+   comparators now take en_comp, which turns off both current sources and
+   holds every node, and standby is 215 uW at tt and 257 uW at ff.
+
+Polarity read late
+   The 10.6 kohm read delay on top of a comparator instant of 36 to 48 ps
+   put the read 67 to 68 ps after the window centre at tt and ss. A smaller
+   pclk pull-down, fitted against overstress, moved pclk's rise about 20 ps
+   earlier, because it no longer fought the slow edge of read_b, and the
+   read delay was lengthened to 11.3 kohm. The read is now 47 to 51 ps after
+   the centre at every corner.
+
+Comparator offsets follow the order of the mismatch draws
+   Any added device reorders the mismatch draws, so each change gets new
+   samples. The polarity comparator's 20-sample offset at tt moves between
+   19 and 27.5 mV for an identical circuit with its devices in another
+   order, so the polarity margin of 3.36 at ss rests on one draw.
 
 Relock and the whole logic
 --------------------------
