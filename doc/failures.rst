@@ -96,9 +96,41 @@ Coarse bank settles slowly (open)
 
 Oscillator drift (open)
    The tuning bench gives -21, -461 and +306 ppm over 10 C at tt, ss and ff.
-   With the pair held at the corner's temperature the rest of the oscillator
-   gives +287, -55 and +536 ppm, so the pair's own share is -230 to -400 ppm
-   and the two parts do not track over corners.
+   Each part heated alone by 10 C at code 64 gives, at tt, ss and ff, -299,
+   -415 and -227 ppm for the npn pair, +140, -95 and +294 for the coil
+   (lower Q pulls the frequency up, since the loop runs about 7000 ppm above
+   resonance, while the falling amplitude pulls it down, most at ss), +77 to
+   +93 for the base resistors, +25 to +111 for the tail and 60 or less for
+   each other block. The frequency peaks near room temperature and splits
+   over process as well: at 27 C the ss and ff models give -178 and +113, so
+   ss and ff differ by about 770 ppm against a window of 500. Base resistors
+   in rppd gave -104, -535 and +214. A 70 fF coupling capacitor gave -84,
+   -504 and +288. A pair of Nx=3 gave +13, -419 and +329. Base bias at
+   0.80 vcc gave -450 at ss and +311 at ff. Tail sizes from m=4 to 7 moved
+   every corner positive together (ss -461 to -311, ff +238 to +405). A tail
+   current proportional to (T/300)^n gave -87, -548 and +248 for n=0 and
+   +173, -163 and +443 for n=1. A pair of Nx=2 with a VBE bleed on the tail
+   diode gave +136, -243 and +453, so ff got worse. No change tried brought
+   the ss to ff spread under 500 ppm, and the oscillator is unchanged.
+
+Emitter capacitor rang after a start
+   A 2.5 pF tail emitter capacitor gave the amplitude a ring of 3000 ppm
+   over about 4 ns after a start or a fine step. Drift probes that read
+   1.6 ns after the start recorded the ring as drift, and the tuning bench's
+   bit-weight fit missed by 57 to 180 ppm. The capacitor stays at 0.5 pF,
+   with which early and late windows agree within 17 ppm.
+
+Tail current spread (open)
+   ib_vco is the delta-VBE over an rsil resistor, whose temperature
+   coefficient cancels the PTAT slope, so what remains is rsil's sheet
+   spread of 14%. The tail mirror loses about 4% more at ss. rppd, the
+   kit's tightest resistor, still spreads 10%, so no resistor-defined
+   current without a trim stays within 10% once the mirror's error is added.
+   A VBE bleed on the tail diode met the row at the three corners (4.2% low
+   at ss, 2.1% high at ff), but only because ss pairs the low resistor with
+   105 C and ff the high one with -40 C. At 27 C it gave 17.5% low and 23%
+   high, and a bleed ratio chosen to cancel process against temperature
+   gave -438 ppm at -30 C. It was not taken.
 
 Dividers
 --------
