@@ -126,13 +126,18 @@ def log(text):
     print(f"# {text}", file=sys.stderr, flush=True)
 
 
-def start_lines(code, vcc):
-    offset = tuning.START_OFFSET.get(spice.corner(), tuning.START_OFFSET["tt"])
+def heating(code):
+    """Temperature rise of the oscillator's pair and tail while it runs."""
     share = code / 127
     pair = tuning.PAIR_HEATING[0] + share * (tuning.PAIR_HEATING[1] - tuning.PAIR_HEATING[0])
     tail = tuning.TAIL_HEATING[0] + share * (tuning.TAIL_HEATING[1] - tuning.TAIL_HEATING[0])
+    return f"v(xvco.xq1.t)={pair:.3f} v(xvco.xq2.t)={pair:.3f} v(xvco.xq4.t)={tail:.3f}"
+
+
+def start_lines(code, vcc):
+    offset = tuning.START_OFFSET.get(spice.corner(), tuning.START_OFFSET["tt"])
     return (f".ic v(tank_p)={vcc + offset:.4f} v(tank_n)={vcc - offset:.4f}\n"
-            f".ic v(xvco.xq1.t)={pair:.3f} v(xvco.xq2.t)={pair:.3f} v(xvco.xq4.t)={tail:.3f}\n")
+            f".ic {heating(code)}\n")
 
 
 def oscillator_lines(code, fine, bias_last=False, osc_drive="{vdd}", lp_drive="0"):
@@ -185,10 +190,8 @@ xwib_vco ib_vco 0 cparasitic c=20f
 
 OSCILLATOR_CELLS = ["coil", "vco", "bias", "share", "polarity"]
 
-# At ff the operating point can fail from a NaN in the bias cell's npn
-# devices, depending on the netlist's order alone, and KLU, the cell
-# bench's way out, breaks .noise. A noise deck whose operating point fails is
-# run once more with the bias cell last.
+# A noise deck whose operating point fails is run once more with the bias
+# cell last, because KLU, the cell bench's way out, breaks .noise.
 def bias_lines(lp_drive="0"):
     """The bias cell, with the receivers of ib_div and ib_buf as resistors."""
     return f"""* bias cell, with the receivers of ib_div and ib_buf as resistors
@@ -250,9 +253,18 @@ class Cpu:
         self.seconds = 0.0
 
     def run(self, deck, name, folder):
-        raw = spice.run(deck, name, folder=folder)
-        self.seconds += raw.cpu_seconds
-        log(f"{name}: {raw.cpu_seconds:.1f} s")
+        # a failed run's CPU is counted before its error goes on
+        before = child_cpu_seconds()
+        try:
+            raw = spice.run(deck, name, folder=folder)
+        except spice.SimulationError:
+            seconds = child_cpu_seconds() - before
+            self.seconds += seconds
+            log(f"{name}: failed after {seconds:.1f} s")
+            raise
+        seconds = child_cpu_seconds() - before
+        self.seconds += seconds
+        log(f"{name}: {seconds:.1f} s")
         return raw
 
 
@@ -320,6 +332,11 @@ lbase_n xvco.base_n choke_base_n {CHOKE}
 vbase_n choke_base_n 0 dc {point['base_n']:.6f}
 lemitter xvco.emitter choke_emitter {CHOKE}
 vemitter choke_emitter 0 dc {point['emitter']:.6f}
+
+* The pair and the tail start from their running temperature rise, since
+* from no rise at -40 C their self-heating can reach a NaN and fail the
+* operating point.
+.nodeset {heating(OSCILLATOR_CODE)}
 .noise v(tank_p) vhold_p {NOISE_SWEEP}
 .control
 run
@@ -693,14 +710,18 @@ def amplitude_settled(t, difference, start, within=AMPLITUDE_WITHIN, least=0.05)
 
 
 def edges_settled(t, clk, source, start, vdd, within=EDGE_WITHIN):
-    """Time from which every rising clk edge lies within a tolerance of its final delay after the source."""
-    rises = measure.crossings(t, clk, vdd / 2, "rising")
-    rises = rises[rises >= start]
+    """Time from which every rising clk edge lies within a tolerance of its final delay from the source.
+
+    Each delay is taken from the source's nearest rising crossing, because at
+    ff the squarer's edge comes a few picoseconds ahead of its crossing. Edges
+    more than half a period outside the run's crossings are not judged.
+    """
     crossings = measure.crossings(t, source, 0.0, "rising")
-    rises = rises[rises > crossings[0]] if len(crossings) else rises[:0]
+    rises = measure.crossings(t, clk, vdd / 2, "rising")
+    rises = rises[(rises >= start) & (rises >= crossings[0] - TREF / 2) & (rises <= crossings[-1] + TREF / 2)]
     if len(rises) < 4:
         raise BenchError(f"only {len(rises)} clk edges after {start * 1e9:.2f} ns")
-    delays = np.array([edge - crossings[crossings < edge][-1] for edge in rises])
+    delays = refsq.edge_delays(crossings, rises, TREF)
     final = float(np.mean(delays[-3:]))
     if np.ptp(delays[-3:]) > within:
         raise BenchError(f"the last clk edges still move {np.ptp(delays[-3:]) * 1e12:.1f} ps")

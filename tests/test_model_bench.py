@@ -1,4 +1,6 @@
 import importlib.util
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -118,3 +120,26 @@ def test_flicker_fit_refuses_a_falling_or_short_density():
         bench.flicker_fit(frequencies, 1e-20 + 1e-32 * frequencies ** 2, "rising")
     with pytest.raises(bench.BenchError):
         bench.flicker_fit(np.array([1e3, 1e9, 1e10]), np.full(3, 1e-20), "short")
+
+
+# CPU of every run
+
+def busy_run(fails):
+    def run(deck, name, folder=None):
+        subprocess.run([sys.executable, "-c", "import time\nstop = time.process_time() + 0.3\n"
+                        "while time.process_time() < stop: pass"], check=True)
+        if fails:
+            raise bench.spice.SimulationError(f"{name} failed")
+        return bench.spice.Raw()
+    return run
+
+
+def test_cpu_counts_a_failed_run(monkeypatch, tmp_path):
+    cpu = bench.Cpu()
+    monkeypatch.setattr(bench.spice, "run", busy_run(True))
+    with pytest.raises(bench.spice.SimulationError):
+        cpu.run("", "failing", tmp_path)
+    assert 0.25 < cpu.seconds < 1.0
+    monkeypatch.setattr(bench.spice, "run", busy_run(False))
+    cpu.run("", "passing", tmp_path)
+    assert 0.5 < cpu.seconds < 2.0

@@ -12,6 +12,7 @@ spec = importlib.util.spec_from_file_location("model_bench_relock", ROOT / "benc
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
+from lacetank.measure import MeasureError  # noqa: E402
 from model.locking import LockingError, settle_time  # noqa: E402
 
 
@@ -99,13 +100,13 @@ def test_amplitude_settled_refuses_a_dead_or_unsettled_oscillator():
         bench.amplitude_settled(t[:50], difference[:50], 0.0)
 
 
-def clock_and_source(delays, period=6.4e-9, step=1e-12):
+def clock_and_source(delays, period=6.4e-9, step=1e-12, first=0, source_period=None):
     """A square clk whose rising edges follow the source's rising crossings by the delays given."""
-    t = np.arange(0, period * (len(delays) + 1), step)
-    source = np.sin(2 * np.pi * t / period)
+    t = np.arange(0, period * (len(delays) + first + 1), step)
+    source = np.sin(2 * np.pi * t / (source_period or period))
     clk = np.zeros_like(t)
     for k, delay in enumerate(delays):
-        rise = k * period + delay
+        rise = (k + first) * period + delay
         clk[(t >= rise) & (t < rise + period / 2)] = 1.2
     return t, clk, source
 
@@ -125,6 +126,46 @@ def test_edges_settled_refuses_few_or_moving_edges():
         bench.edges_settled(t, clk, source, 0.0, 1.2)
     t, clk, source = clock_and_source([300e-12, 280e-12, 260e-12, 240e-12, 220e-12])
     with pytest.raises(bench.BenchError):
+        bench.edges_settled(t, clk, source, 0.0, 1.2)
+
+
+def test_edges_settled_of_leading_edges():
+    leading = [-40e-12, -20e-12, -8e-12, -4e-12, -3e-12, -3e-12, -3e-12, -3e-12]
+    t, clk, source = clock_and_source(leading, first=1, step=0.25e-12)
+    assert bench.edges_settled(t, clk, source, 0.0, 1.2) == pytest.approx(4 * 6.4e-9 - 4e-12, abs=1e-12)
+
+
+def test_edges_settled_of_edges_straddling_the_crossing():
+    # the old measure took +6.4 ns for an edge just ahead of its crossing
+    from_late = [30e-12, 12e-12, 5e-12, -0.8e-12, 0.8e-12, -0.8e-12, 0.8e-12, -0.8e-12]
+    t, clk, source = clock_and_source(from_late, first=1, step=0.25e-12)
+    assert bench.edges_settled(t, clk, source, 0.0, 1.2) == pytest.approx(4 * 6.4e-9 - 0.8e-12, abs=1e-12)
+    from_early = [-30e-12, -12e-12, -5e-12, 0.8e-12, -0.8e-12, 0.8e-12, -0.8e-12, 0.8e-12]
+    t, clk, source = clock_and_source(from_early, first=1, step=0.25e-12)
+    assert bench.edges_settled(t, clk, source, 0.0, 1.2) == pytest.approx(4 * 6.4e-9 + 0.8e-12, abs=1e-12)
+
+
+def test_edges_settled_sees_a_late_step_of_either_sign():
+    late = [0.5e-12] * 5 + [6e-12, 0.5e-12, 0.5e-12, 0.5e-12, 0.5e-12]
+    t, clk, source = clock_and_source(late, first=1, step=0.25e-12)
+    assert bench.edges_settled(t, clk, source, 0.0, 1.2) == pytest.approx(7 * 6.4e-9 + 0.5e-12, abs=1e-12)
+    early = [0.5e-12] * 5 + [-6e-12, 0.5e-12, 0.5e-12, 0.5e-12, 0.5e-12]
+    t, clk, source = clock_and_source(early, first=1, step=0.25e-12)
+    assert bench.edges_settled(t, clk, source, 0.0, 1.2) == pytest.approx(7 * 6.4e-9 + 0.5e-12, abs=1e-12)
+
+
+def test_edges_settled_refuses_a_garbled_source_or_clock():
+    delays = [-2e-12] * 8
+    t, clk, source = clock_and_source(delays, first=1, source_period=5e-9)
+    with pytest.raises(MeasureError):
+        bench.edges_settled(t, clk, source, 0.0, 1.2)
+    t, clk, source = clock_and_source(delays, first=1)
+    with pytest.raises(MeasureError):
+        bench.edges_settled(t, clk, np.zeros_like(t), 0.0, 1.2)
+    with pytest.raises((MeasureError, bench.BenchError)):
+        bench.edges_settled(t, np.zeros_like(t), source, 0.0, 1.2)
+    clk[(t > 2 * 6.4e-9) & (t < 3 * 6.4e-9)] = np.nan
+    with pytest.raises((MeasureError, bench.BenchError)):
         bench.edges_settled(t, clk, source, 0.0, 1.2)
 
 
