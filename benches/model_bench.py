@@ -509,6 +509,22 @@ def trip_level(raw, output, vdd):
                            [sweep[k], sweep[k + 1]] if v[k] < v[k + 1] else [sweep[k + 1], sweep[k]]))
 
 
+def sweep_state(raw, level):
+    """Every node voltage of a DC sweep at one level of its source, as nodesets."""
+    sweep = np.real(raw["v(v-sweep)"])
+    if len(sweep) < 2 or not np.all(np.diff(sweep) > 0):
+        raise BenchError("the sweep does not rise from point to point")
+    if not sweep[0] <= level <= sweep[-1]:
+        raise BenchError(f"{level:.4f} V lies outside the sweep from {sweep[0]:.4f} to {sweep[-1]:.4f} V")
+    names = sorted(name for name in raw if name.startswith("v(") and "#" not in name and name != "v(v-sweep)")
+    if not names:
+        raise BenchError("the sweep holds no node voltage")
+    values = {name: float(np.interp(level, sweep, np.real(raw[name]))) for name in names}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise BenchError("the sweep holds NaN")
+    return "\n".join(f".nodeset {name}={value:.6g}" for name, value in values.items())
+
+
 def pulse_jitter(cpu, folder, vdd, stages, slopes):
     """Edge jitter of the window path, each stage at its trip point, in quadrature.
 
@@ -523,12 +539,16 @@ def pulse_jitter(cpu, folder, vdd, stages, slopes):
         force = "" if node == "clk" else f"vforce {node} 0 dc 0 ac 1"
         name = output.replace("xpulse.", "").replace("xshare.", "")
         sweep = cpu.run(pulse_deck(f"lace-tank window stage {name} trip",
-                                   f".save v({output})\n.dc {source} 0 {vdd:.4f} 10m", force), f"trip_{name}", folder)
+                                   f".save all\n.dc {source} 0 {vdd:.4f} 10m", force), f"trip_{name}", folder)
         level = trip_level(sweep, output, vdd)
         force = "" if node == "clk" else f"vforce {node} 0 dc {level:.5f} ac 1"
+
+        # The operating point starts from the sweep at the trip level. From
+        # scratch the bias cell's npn devices can reach a NaN at ff.
+        guess = sweep_state(sweep, level)
         result = noise_run(cpu, lambda bias_last: pulse_deck(
-            f"lace-tank window stage {name} noise", f".noise v({output}) {source} dec 10 1meg 100g", force,
-            clock=f"dc {level:.5f}" if node == "clk" else "dc 0", bias_last=bias_last), f"noise_{name}", folder)
+            f"lace-tank window stage {name} noise", f"{guess}\n.noise v({output}) {source} dec 10 1meg 100g",
+            force, clock=f"dc {level:.5f}" if node == "clk" else "dc 0", bias_last=bias_last), f"noise_{name}", folder)
         sigma = float(np.real(result["v(onoise_total)"])[0]) / slope
         log(f"window stage {name}: trip {level:.4f} V, slope {slope * 1e-9:.2f} V/ns, "
             f"{sigma * 1e15:.1f} fs")

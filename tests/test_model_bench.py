@@ -58,6 +58,33 @@ def test_trip_level_needs_exactly_one_crossing():
         bench.trip_level(sweep(levels, 0.6 + 0.5 * np.sin(10 * levels)), "out", 1.2)
 
 
+# starting guess from a sweep
+
+def test_sweep_state_at_a_level_between_points():
+    levels = np.linspace(0, 1.2, 121)
+    raw = sweep(levels, 1.2 - levels)
+    raw["v(xbias.base)"] = 0.8 + 0.1 * levels
+    raw["i(vvdd)"] = levels
+    lines = bench.sweep_state(raw, 0.605).splitlines()
+    assert lines == [".nodeset v(out)=0.595", ".nodeset v(xbias.base)=0.8605"]
+
+
+def test_sweep_state_refuses_a_level_outside_or_a_garbled_sweep():
+    levels = np.linspace(0, 1.2, 121)
+    with pytest.raises(bench.BenchError):
+        bench.sweep_state(sweep(levels, levels), 1.3)
+    with pytest.raises(bench.BenchError):
+        bench.sweep_state(sweep(levels, levels), -0.01)
+    with pytest.raises(bench.BenchError):
+        bench.sweep_state(sweep(levels[::-1], levels), 0.6)
+    with pytest.raises(bench.BenchError):
+        bench.sweep_state({"v(v-sweep)": levels}, 0.6)
+    broken = levels.copy()
+    broken[60] = np.nan
+    with pytest.raises(bench.BenchError):
+        bench.sweep_state(sweep(levels, broken), 0.6)
+
+
 # worst beta
 
 def test_worst_beta_in_both_orders():
