@@ -126,13 +126,18 @@ def log(text):
     print(f"# {text}", file=sys.stderr, flush=True)
 
 
-def start_lines(code, vcc):
-    offset = tuning.START_OFFSET.get(spice.corner(), tuning.START_OFFSET["tt"])
+def heating(code):
+    """Temperature rise of the oscillator's pair and tail while it runs."""
     share = code / 127
     pair = tuning.PAIR_HEATING[0] + share * (tuning.PAIR_HEATING[1] - tuning.PAIR_HEATING[0])
     tail = tuning.TAIL_HEATING[0] + share * (tuning.TAIL_HEATING[1] - tuning.TAIL_HEATING[0])
+    return f"v(xvco.xq1.t)={pair:.3f} v(xvco.xq2.t)={pair:.3f} v(xvco.xq4.t)={tail:.3f}"
+
+
+def start_lines(code, vcc):
+    offset = tuning.START_OFFSET.get(spice.corner(), tuning.START_OFFSET["tt"])
     return (f".ic v(tank_p)={vcc + offset:.4f} v(tank_n)={vcc - offset:.4f}\n"
-            f".ic v(xvco.xq1.t)={pair:.3f} v(xvco.xq2.t)={pair:.3f} v(xvco.xq4.t)={tail:.3f}\n")
+            f".ic {heating(code)}\n")
 
 
 def oscillator_lines(code, fine, bias_last=False, osc_drive="{vdd}", lp_drive="0"):
@@ -185,10 +190,8 @@ xwib_vco ib_vco 0 cparasitic c=20f
 
 OSCILLATOR_CELLS = ["coil", "vco", "bias", "share", "polarity"]
 
-# At ff the operating point can fail from a NaN in the bias cell's npn
-# devices, depending on the netlist's order alone, and KLU, the cell
-# bench's way out, breaks .noise. A noise deck whose operating point fails is
-# run once more with the bias cell last.
+# A noise deck whose operating point fails is run once more with the bias
+# cell last, because KLU, the cell bench's way out, breaks .noise.
 def bias_lines(lp_drive="0"):
     """The bias cell, with the receivers of ib_div and ib_buf as resistors."""
     return f"""* bias cell, with the receivers of ib_div and ib_buf as resistors
@@ -250,9 +253,18 @@ class Cpu:
         self.seconds = 0.0
 
     def run(self, deck, name, folder):
-        raw = spice.run(deck, name, folder=folder)
-        self.seconds += raw.cpu_seconds
-        log(f"{name}: {raw.cpu_seconds:.1f} s")
+        # a failed run's CPU is counted before its error goes on
+        before = child_cpu_seconds()
+        try:
+            raw = spice.run(deck, name, folder=folder)
+        except spice.SimulationError:
+            seconds = child_cpu_seconds() - before
+            self.seconds += seconds
+            log(f"{name}: failed after {seconds:.1f} s")
+            raise
+        seconds = child_cpu_seconds() - before
+        self.seconds += seconds
+        log(f"{name}: {seconds:.1f} s")
         return raw
 
 
@@ -320,6 +332,11 @@ lbase_n xvco.base_n choke_base_n {CHOKE}
 vbase_n choke_base_n 0 dc {point['base_n']:.6f}
 lemitter xvco.emitter choke_emitter {CHOKE}
 vemitter choke_emitter 0 dc {point['emitter']:.6f}
+
+* The pair and the tail start from their running temperature rise, since
+* from no rise at -40 C their self-heating can reach a NaN and fail the
+* operating point.
+.nodeset {heating(OSCILLATOR_CODE)}
 .noise v(tank_p) vhold_p {NOISE_SWEEP}
 .control
 run
@@ -492,6 +509,22 @@ def trip_level(raw, output, vdd):
                            [sweep[k], sweep[k + 1]] if v[k] < v[k + 1] else [sweep[k + 1], sweep[k]]))
 
 
+def sweep_state(raw, level):
+    """Every node voltage of a DC sweep at one level of its source, as nodesets."""
+    sweep = np.real(raw["v(v-sweep)"])
+    if len(sweep) < 2 or not np.all(np.diff(sweep) > 0):
+        raise BenchError("the sweep does not rise from point to point")
+    if not sweep[0] <= level <= sweep[-1]:
+        raise BenchError(f"{level:.4f} V lies outside the sweep from {sweep[0]:.4f} to {sweep[-1]:.4f} V")
+    names = sorted(name for name in raw if name.startswith("v(") and "#" not in name and name != "v(v-sweep)")
+    if not names:
+        raise BenchError("the sweep holds no node voltage")
+    values = {name: float(np.interp(level, sweep, np.real(raw[name]))) for name in names}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise BenchError("the sweep holds NaN")
+    return "\n".join(f".nodeset {name}={value:.6g}" for name, value in values.items())
+
+
 def pulse_jitter(cpu, folder, vdd, stages, slopes):
     """Edge jitter of the window path, each stage at its trip point, in quadrature.
 
@@ -506,12 +539,16 @@ def pulse_jitter(cpu, folder, vdd, stages, slopes):
         force = "" if node == "clk" else f"vforce {node} 0 dc 0 ac 1"
         name = output.replace("xpulse.", "").replace("xshare.", "")
         sweep = cpu.run(pulse_deck(f"lace-tank window stage {name} trip",
-                                   f".save v({output})\n.dc {source} 0 {vdd:.4f} 10m", force), f"trip_{name}", folder)
+                                   f".save all\n.dc {source} 0 {vdd:.4f} 10m", force), f"trip_{name}", folder)
         level = trip_level(sweep, output, vdd)
         force = "" if node == "clk" else f"vforce {node} 0 dc {level:.5f} ac 1"
+
+        # The operating point starts from the sweep at the trip level. From
+        # scratch the bias cell's npn devices can reach a NaN at ff.
+        guess = sweep_state(sweep, level)
         result = noise_run(cpu, lambda bias_last: pulse_deck(
-            f"lace-tank window stage {name} noise", f".noise v({output}) {source} dec 10 1meg 100g", force,
-            clock=f"dc {level:.5f}" if node == "clk" else "dc 0", bias_last=bias_last), f"noise_{name}", folder)
+            f"lace-tank window stage {name} noise", f"{guess}\n.noise v({output}) {source} dec 10 1meg 100g",
+            force, clock=f"dc {level:.5f}" if node == "clk" else "dc 0", bias_last=bias_last), f"noise_{name}", folder)
         sigma = float(np.real(result["v(onoise_total)"])[0]) / slope
         log(f"window stage {name}: trip {level:.4f} V, slope {slope * 1e-9:.2f} V/ns, "
             f"{sigma * 1e15:.1f} fs")
@@ -693,14 +730,18 @@ def amplitude_settled(t, difference, start, within=AMPLITUDE_WITHIN, least=0.05)
 
 
 def edges_settled(t, clk, source, start, vdd, within=EDGE_WITHIN):
-    """Time from which every rising clk edge lies within a tolerance of its final delay after the source."""
-    rises = measure.crossings(t, clk, vdd / 2, "rising")
-    rises = rises[rises >= start]
+    """Time from which every rising clk edge lies within a tolerance of its final delay from the source.
+
+    Each delay is taken from the source's nearest rising crossing, because at
+    ff the squarer's edge comes a few picoseconds ahead of its crossing. Edges
+    more than half a period outside the run's crossings are not judged.
+    """
     crossings = measure.crossings(t, source, 0.0, "rising")
-    rises = rises[rises > crossings[0]] if len(crossings) else rises[:0]
+    rises = measure.crossings(t, clk, vdd / 2, "rising")
+    rises = rises[(rises >= start) & (rises >= crossings[0] - TREF / 2) & (rises <= crossings[-1] + TREF / 2)]
     if len(rises) < 4:
         raise BenchError(f"only {len(rises)} clk edges after {start * 1e9:.2f} ns")
-    delays = np.array([edge - crossings[crossings < edge][-1] for edge in rises])
+    delays = refsq.edge_delays(crossings, rises, TREF)
     final = float(np.mean(delays[-3:]))
     if np.ptp(delays[-3:]) > within:
         raise BenchError(f"the last clk edges still move {np.ptp(delays[-3:]) * 1e12:.1f} ps")

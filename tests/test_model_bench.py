@@ -1,4 +1,6 @@
 import importlib.util
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -54,6 +56,33 @@ def test_trip_level_needs_exactly_one_crossing():
         bench.trip_level(sweep(levels, np.full(241, 1.1)), "out", 1.2)
     with pytest.raises(bench.BenchError):
         bench.trip_level(sweep(levels, 0.6 + 0.5 * np.sin(10 * levels)), "out", 1.2)
+
+
+# starting guess from a sweep
+
+def test_sweep_state_at_a_level_between_points():
+    levels = np.linspace(0, 1.2, 121)
+    raw = sweep(levels, 1.2 - levels)
+    raw["v(xbias.base)"] = 0.8 + 0.1 * levels
+    raw["i(vvdd)"] = levels
+    lines = bench.sweep_state(raw, 0.605).splitlines()
+    assert lines == [".nodeset v(out)=0.595", ".nodeset v(xbias.base)=0.8605"]
+
+
+def test_sweep_state_refuses_a_level_outside_or_a_garbled_sweep():
+    levels = np.linspace(0, 1.2, 121)
+    with pytest.raises(bench.BenchError):
+        bench.sweep_state(sweep(levels, levels), 1.3)
+    with pytest.raises(bench.BenchError):
+        bench.sweep_state(sweep(levels, levels), -0.01)
+    with pytest.raises(bench.BenchError):
+        bench.sweep_state(sweep(levels[::-1], levels), 0.6)
+    with pytest.raises(bench.BenchError):
+        bench.sweep_state({"v(v-sweep)": levels}, 0.6)
+    broken = levels.copy()
+    broken[60] = np.nan
+    with pytest.raises(bench.BenchError):
+        bench.sweep_state(sweep(levels, broken), 0.6)
 
 
 # worst beta
@@ -118,3 +147,26 @@ def test_flicker_fit_refuses_a_falling_or_short_density():
         bench.flicker_fit(frequencies, 1e-20 + 1e-32 * frequencies ** 2, "rising")
     with pytest.raises(bench.BenchError):
         bench.flicker_fit(np.array([1e3, 1e9, 1e10]), np.full(3, 1e-20), "short")
+
+
+# CPU of every run
+
+def busy_run(fails):
+    def run(deck, name, folder=None):
+        subprocess.run([sys.executable, "-c", "import time\nstop = time.process_time() + 0.3\n"
+                        "while time.process_time() < stop: pass"], check=True)
+        if fails:
+            raise bench.spice.SimulationError(f"{name} failed")
+        return bench.spice.Raw()
+    return run
+
+
+def test_cpu_counts_a_failed_run(monkeypatch, tmp_path):
+    cpu = bench.Cpu()
+    monkeypatch.setattr(bench.spice, "run", busy_run(True))
+    with pytest.raises(bench.spice.SimulationError):
+        cpu.run("", "failing", tmp_path)
+    assert 0.25 < cpu.seconds < 1.0
+    monkeypatch.setattr(bench.spice, "run", busy_run(False))
+    cpu.run("", "passing", tmp_path)
+    assert 0.5 < cpu.seconds < 2.0
