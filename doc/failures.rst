@@ -690,9 +690,13 @@ Stray kick at ff
    their count is printed.
 
 Noise deck operating point at ff
-   The bias cell's npn devices gave a NaN at the operating point of a noise
-   deck, and KLU, the cell bench's way out, breaks .noise. The deck is run
-   again with the bias cell last in the netlist.
+   At -40 C the self-heating of the npn devices, started from no temperature
+   rise, reached a NaN, and the operating point of most of the oscillator's
+   noise decks and of a window stage deck failed. Each failed attempt cost 30
+   to 40 CPU s that the bench's CPU figure did not count. The oscillator's
+   pair and tail now start from their running temperature rise, and each
+   window stage deck starts from its trip sweep at the trip level, so every
+   deck converges on its first attempt. A failed run's CPU is now counted.
 
 Noise spectrum deleted
    ngspice with -b -r deletes a rawfile of the same name that the control
