@@ -62,6 +62,10 @@ FIRST_STOP = 8.0e-9
 # drift alone on five
 PROBE_WINDOWS = (7, 6)
 PROBE_SKIP = 1
+# The first crossing lands up to 6 ps off its aim, and a probe that lands
+# near the rest point leaves beta to a fit over a ps or two, so its fitted
+# errors must span this much or it is run again from the corrected aim.
+PROBE_SPAN = 5e-12
 PROBE_ATTEMPTS = 5
 PRESET_MARGIN = 2
 # a unit is about 40 ppm, and the last correction comes from a probe within
@@ -692,6 +696,7 @@ def main():
     # alone, and a correction within PROBE_SETTLED ends the probes.
     resting = []
     free_coarse = None
+    beta = None
     for attempt in range(PROBE_ATTEMPTS):
         preset = float(round(preset))
         # the free-running tank before the first window is run again only in
@@ -703,11 +708,12 @@ def main():
             free_coarse, free_preset, free_shift, offset = coarse, preset, 0.0, 0.0
         first = free_run[0]
         free_shift = (preset - free_preset) * unit_ppm * 1e-6 * first
-        aim = PROBE_ERRORS[min(attempt, 1)]
+        mapping = beta is None
+        aim = PROBE_ERRORS[0 if mapping else 1]
         requested = aim - offset
         delay = delay_for(*free_run, requested, free_shift)
         # the run ends just past its last window's crossing, as the fits need no more
-        stop = first + delay + (PROBE_WINDOWS[min(attempt, 1)] - 1) * TREF + 0.4e-9
+        stop = first + delay + (PROBE_WINDOWS[0 if mapping else 1] - 1) * TREF + 0.4e-9
         raw = spice.run(loop_deck("lace-tank drift probe", blocks, vdd, vcc, coarse, preset,
                                   delay, stop, [probe, "v(half)", "v(xlt.vb)", "v(xlt.vt)",
                                                 "v(xlt.tap_p)", "v(xlt.tap_n)"], folder,
@@ -727,7 +733,11 @@ def main():
         # left out of the fit
         errors = errors[PROBE_SKIP:]
         slope = TREF * unit_ppm * 1e-6
-        if attempt == 0:
+        if mapping:
+            if np.ptp(errors) < PROBE_SPAN:
+                log(f"probe errors span {np.ptp(errors) * 1e12:.2f} ps, too little for beta, "
+                    f"so the probe runs again from the corrected aim")
+                continue
             drifts, beta, residual = phase_map_fit([errors])
             drift = drifts[0]
         else:
