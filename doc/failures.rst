@@ -532,6 +532,14 @@ Every preset needed two probes
    band search that starts on the band each corner ends in, the bench takes
    921, 943 and 1156 CPU s at tt, ss and ff.
 
+A probe that landed near the rest point misled the model
+   With the 40 um sharing switches the phase-map probe at tt landed 5 ps
+   short of its 10 ps aim, so its fitted errors spanned only 2.2 ps and beta
+   came out at 0.168, while the main run decayed as with 0.22. The model's
+   decay was then 5.75 cycles against 4.04 on transistors (29.6%). A
+   phase-map probe whose errors span under 5 ps now runs again from the
+   corrected aim.
+
 The sine map pulls less than the transistors at 30 ps
    At a 30 ps error the first move of the model is 3.7 ps against 5.1 ps on
    transistors at tt, and 4.3 against 6.7 ps at ff, so a decay fitted from
