@@ -64,8 +64,10 @@ PROBE_WINDOWS = (7, 6)
 PROBE_SKIP = 1
 # The first crossing lands up to 6 ps off its aim, and a probe that lands
 # near the rest point leaves beta to a fit over a ps or two, so its fitted
-# errors must span this much or it is run again from the corrected aim.
-PROBE_SPAN = 5e-12
+# errors must span this much or it is run again from the corrected aim. A
+# probe on its aim spans 3.6 ps at tt, where the first window already
+# removes a third of the error.
+PROBE_SPAN = 3e-12
 PROBE_ATTEMPTS = 5
 PRESET_MARGIN = 2
 # a unit is about 40 ppm, and the last correction comes from a probe within

@@ -537,7 +537,7 @@ A probe that landed near the rest point misled the model
    short of its 10 ps aim, so its fitted errors spanned only 2.2 ps and beta
    came out at 0.168, while the main run decayed as with 0.22. The model's
    decay was then 5.75 cycles against 4.04 on transistors (29.6%). A
-   phase-map probe whose errors span under 5 ps now runs again from the
+   phase-map probe whose errors span under 3 ps now runs again from the
    corrected aim.
 
 The sine map pulls less than the transistors at 30 ps
