@@ -1,5 +1,6 @@
 import importlib.util
 import json
+import math
 import resource
 import sys
 import time
@@ -116,6 +117,10 @@ LOGIC_SOURCES = [RTL / name for name in ("synchroniser.sv", "band_counter.sv", "
 RELOCK_HARNESS = RTL / "bench" / "lacetank_logic_harness.sv"
 RELOCK_PHASES = 16
 RELOCK_SEED = 7
+RELOCK_SEEDS = [7, 8, 9]
+# relock is slowest at the lowest reference, and the plan's design drift is 250 ppm
+RELOCK_REFERENCE = 153.125e6
+RELOCK_DESIGN_DRIFT_PPM = 250.0
 
 
 class BenchError(RuntimeError):
@@ -757,7 +762,8 @@ def relock_run(folder, settings):
                 test_dir=folder, results_xml=str(folder / "relock_cases.xml"), seed=RELOCK_SEED,
                 extra_env={"LACETANK_RELOCK": json.dumps(dict(settings, results=str(results)))},
                 log_file=folder / "relock_cocotb.log")
-    records = relock_records(results, len(settings["cases"]) * 2 * settings["phases"])
+    expected = len(settings["cases"]) * len(settings["seeds"]) * len(settings["drifts_ppm"]) * 2 * settings["phases"]
+    records = relock_records(results, expected)
     return records, child_cpu_seconds() - before
 
 
@@ -776,6 +782,18 @@ def relock_records(path, expected):
             raise BenchError(f"no relock at beta {entry.get('beta')}, drift {entry.get('direction')}, "
                              f"phase {entry.get('phase')}: {entry.get('reason', 'no reason given')}")
     return records
+
+
+def relock_drifts(unit_ppm, drift_ppm, least_ppm=RELOCK_DESIGN_DRIFT_PPM):
+    """Drift magnitudes in half units from zero to the measured drift or least_ppm, whichever is larger."""
+    if not (math.isfinite(unit_ppm) and math.isfinite(drift_ppm)) or unit_ppm <= 0:
+        raise BenchError(f"no drift sweep for a unit of {unit_ppm} ppm and a drift of {drift_ppm} ppm")
+    top = max(abs(drift_ppm), least_ppm)
+    steps = int(np.floor(top / (unit_ppm / 2) + 1e-9))
+    drifts = [k * unit_ppm / 2 for k in range(steps + 1)]
+    if top - drifts[-1] > 1e-6:
+        drifts.append(top)
+    return drifts
 
 
 def worst_relock(records):
@@ -837,16 +855,22 @@ def main():
     # The plant takes the tank's own jitter over one reference period. The
     # reference's jitter moves the window, not the tank, and is counted in the
     # jitter figures alone.
-    settings = dict(reference_hz=FREF, unit_ppm=tuned["unit"] * 1e6,
-                    drift_ppm_per_c=tuned["drift"] * 1e6 / DRIFT, drift_c=DRIFT,
+    settings = dict(reference_hz=RELOCK_REFERENCE, unit_ppm=tuned["unit"] * 1e6,
+                    drift_ppm_per_c=tuned["drift"] * 1e6 / DRIFT,
+                    drifts_ppm=relock_drifts(tuned["unit"] * 1e6, tuned["drift"] * 1e6),
                     jitter_s=float(np.sqrt(N)) * jitter, wake_ns=wake_ns, squarer_ns=wake["squarer"] * 1e9,
-                    phases=RELOCK_PHASES, seed=RELOCK_SEED,
+                    phases=RELOCK_PHASES, seeds=RELOCK_SEEDS,
                     cases=[[betas[code], lags[code] * 1e6] for code in CODES])
     records, seconds = relock_run(folder, settings)
     cpu.seconds += seconds
     slowest = worst_relock(records)
-    log(f"slowest relock at beta {slowest['beta']:.4f}, drift {DRIFT * slowest['direction']:+g} C, "
-        f"start phase {slowest['phase']:.3f}, lock declared after {slowest['lock_ns']:.0f} ns")
+    log(f"relock at {RELOCK_REFERENCE * 1e-6:.3f} MHz over drifts of 0 to "
+        f"{settings['drifts_ppm'][-1]:.0f} ppm either way, seeds {RELOCK_SEEDS}, {RELOCK_PHASES} start phases, "
+        f"{len(records)} relocks in {seconds:.1f} CPU s")
+    log(f"slowest relock at beta {slowest['beta']:.4f}, window lag {slowest['lag_ppm']:+.0f} ppm, "
+        f"drift {slowest['drift_ppm']:+.1f} ppm, seed {slowest['seed']}, start phase {slowest['phase']:.5f}, "
+        f"lock declared after {slowest['lock_ns']:.0f} ns")
+    log(f"its codes (ns from the exit, coarse, fine with dither): {slowest['codes'][:60]}")
 
     figures = {
         "relock_ns": slowest["relock_ns"],

@@ -106,7 +106,8 @@ module lacetank_logic (
     logic [16:0] goal, best_count;
     logic [9:0] code_pending;
     logic       load_pending;
-    logic [7:0] timer;
+    logic [7:0] timer, slip_timer;
+    logic       deciding;
     logic [2:0] acquisition_index;
     logic [1:0] collected;
     logic [3:0] slow_sum;
@@ -174,17 +175,21 @@ module lacetank_logic (
     assign hop_up = {1'b0, fine_units} > 7'd32 + hop_reach && coarse < 7'd127;
     assign hop_down = {1'b0, fine_units} + hop_reach < 7'd32 && coarse > 7'd0;
 
-    // Relock decides a step of 2 units or more on four residue bits when they
-    // all agree, and otherwise on eight, where a tie moves nothing. Its unit
-    // steps and the half-unit steps after every acquisition move only on seven
+    // Relock ends its successive approximation after the unit step, because a
+    // second unit step overshoots from a remainder of a few tenths of a unit
+    // that still gives seven of eight bits. Its first step is decided on
+    // eight bits, where a tie moves nothing, since the capture may still be
+    // on the wrong side of the unstable point. The steps of 4 and 2 units are
+    // decided as soon as four bits agree, and otherwise on eight. Its unit
+    // step and the half-unit steps after every acquisition move only on seven
     // of eight, so that a tank held close to its target, whose residue is
     // mixed, is left there.
-    assign searching = acquisition_index == 3'(SAR_STEPS);
+    assign searching = acquisition_index == (quick ? 3'd4 : 3'(SAR_STEPS));
     assign window_end = detect && lock_timer == 8'd1;
     assign vote = slow_sum + {2'b0, slow_pair};
     assign vote_done = collected == 2'd3
-                       || (quick && !searching && step_units > 4'd1 && collected == 2'd1
-                           && (vote == 4'd0 || vote == 4'd4));
+                       || (quick && !searching && acquisition_index != 3'd0 && step_units > 4'd1
+                           && collected == 2'd1 && (vote == 4'd0 || vote == 4'd4));
     assign vote_down = (collected == 2'd1) ? vote == 4'd4 : vote > 4'd4;
     assign vote_held = collected == 2'd3 && ((searching || (quick && step_units == 4'd1))
                                              ? vote > 4'd1 && vote < 4'd7 : vote == 4'd4);
@@ -196,13 +201,15 @@ module lacetank_logic (
     // unit shows in the vote.
     assign quick_follow = {4'b0, follow}
                           + ((step_units > 4'd1) ? {5'b0, follow[3:1]} : 8'd0)
-                          + ((step_units > 4'd2) ? {5'b0, follow[3:1]} : 8'd0);
+                          + ((step_units > 4'd4) ? {5'b0, follow[3:1]} : 8'd0);
 
     // A polarity change is a slip to the other crossing, whose residue votes
     // the wrong way until the phase has come round to its stable side. The
     // vote waits until the residue turns, or for eight times the follow if the
-    // phase settles on the side where it landed. Changes in the first follow
-    // of the capture are the comparators starting, and are left out.
+    // phase settles on the side where it landed, and never ends before the
+    // follow of the last step. The first decisions after the comparators and
+    // sharing are enabled are compared with the zeros given while off, so
+    // changes count from the second.
     assign slip_follow = {1'b0, follow, 3'b0};
 
     // measurement engine
@@ -295,6 +302,8 @@ module lacetank_logic (
             code_pending <= MIDDLE;
             load_pending <= 1'b0;
             timer <= '0;
+            slip_timer <= '0;
+            deciding <= 1'b0;
             acquisition_index <= '0;
             collected <= '0;
             slow_sum <= '0;
@@ -325,6 +334,7 @@ module lacetank_logic (
             if (state != SLEEP && state != ENTER)
                 dormant <= 1'b0;
             pol_last <= pol[1];
+            deciding <= en_comp & en_share;
             if (load_pending)
                 coarse <= coarse_pending;
             if (lost_sync)
@@ -536,19 +546,26 @@ module lacetank_logic (
                         end
 
                     ACQUIRE: begin
-                        if ((captured || timer + {4'b0, follow} < cold_follow)
-                            && lane_changes != '0) begin
-                            timer <= (timer > slip_follow) ? timer : slip_follow;
+                        // the follow of a step counts from the edge that applies its code
+                        if (deciding && lane_changes != '0) begin
+                            slip_timer <= slip_follow;
                             slipped <= 1'b1;
                             slip_sign <= slow_bits[1];
                             collected <= '0;
                             slow_sum <= '0;
-                        end else if (slipped && slow_bits != {2{slip_sign}}) begin
-                            timer <= '0;
-                            slipped <= 1'b0;
-                        end else if (timer != '0)
-                            timer <= timer - 8'd1;
-                        else if (!vote_done) begin
+                            if (timer != '0 && !load_pending)
+                                timer <= timer - 8'd1;
+                        end else if (slipped) begin
+                            if (slow_bits != {2{slip_sign}} || slip_timer == '0)
+                                slipped <= 1'b0;
+                            else
+                                slip_timer <= slip_timer - 8'd1;
+                            if (timer != '0 && !load_pending)
+                                timer <= timer - 8'd1;
+                        end else if (timer != '0) begin
+                            if (!load_pending)
+                                timer <= timer - 8'd1;
+                        end else if (!vote_done) begin
                             captured <= 1'b1;
                             slipped <= 1'b0;
                             slow_sum <= vote;
@@ -622,10 +639,14 @@ module lacetank_logic (
                         end else if (detect)
                             loss_timer <= loss_timer - 11'd1;
 
+                        // the hop moves the tank, so the vote restarts after a follow
                         if (at_end && !load_pending && (hop_up || hop_down)) begin
                             coarse_pending <= hop_up ? coarse + 7'd1 : coarse - 7'd1;
                             code_pending <= move(code, hop_up, {band_step, 4'd0});
                             load_pending <= 1'b1;
+                            timer <= {4'b0, follow};
+                            collected <= '0;
+                            slow_sum <= '0;
                         end
                     end
 

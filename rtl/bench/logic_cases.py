@@ -52,6 +52,13 @@ class Loop:
         self.states = []
         self.flips = []
         self.ramp_ppm = 0.0
+        self.start_phase = None
+        self.applied = (None, None)
+        self.applied_at = 0
+        self.collected = 0
+        self.follows = []
+        self.pending_follow = False
+        self.slip_after_step = False
         self.condition = None
         self.deadline = 0
         self.met = False
@@ -74,6 +81,7 @@ class Loop:
             self.broken_codes += 1
         if not self.states or self.states[-1] != self.state:
             self.states.append(self.state)
+        self.watch_follow()
 
         self.plant.top_ppm += self.ramp_ppm
         running = enables & 0x30 == 0x30
@@ -84,7 +92,7 @@ class Loop:
             dut.decisions.value = 0
         else:
             if not self.oscillating:
-                self.plant.phase = self.random.random()
+                self.plant.phase = self.random.random() if self.start_phase is None else self.start_phase
                 self.oscillating = True
             word = 0
             total = 0.0
@@ -111,6 +119,22 @@ class Loop:
                 self.met = False
                 self.condition = None
                 self.done.set()
+
+    def watch_follow(self):
+        """Cycles from each code change in acquisition to the first residue bit counted after it."""
+        codes = (self.coarse, int(self.dut.dut.code.value))
+        collected = int(self.dut.dut.collected.value)
+        if codes != self.applied:
+            self.applied = codes
+            self.applied_at = self.cycle
+            self.pending_follow = self.state == ACQUIRE
+            # an inverted polarity in the second lane two cycles on ends as a slip at once
+            if self.slip_after_step and self.state == ACQUIRE:
+                self.flips = [False, False, False, True]
+        elif collected == 1 and self.collected == 0 and self.state == ACQUIRE and self.pending_follow:
+            self.follows.append(self.cycle - self.applied_at)
+            self.pending_follow = False
+        self.collected = collected
 
     def holdable(self):
         """True when the tank can be held at its present codes."""
@@ -347,33 +371,54 @@ async def wake_from_cold_to_hot(dut, case):
     await settle_in_lock(loop, 200)
 
 
-# Temperature step over the sleep and drift in ppm/C. At -40 ppm/C a 10 C step
-# is 11 units, beyond the lock range at beta 0.15, so the tank slips at first.
-DRIFTS = [(10.0, -12.0), (-10.0, -12.0), (10.0, -40.0), (-10.0, -40.0)]
+# Temperature step over the sleep, drift in ppm/C, beta and the tank's start
+# phase. At -40 ppm/C a 10 C step is 11 units, beyond the lock range at beta
+# 0.15, so the tank slips at first. The last cases start 5 units away at beta
+# 0.12 near both unstable points, which the tank may cross during the capture.
+DRIFTS = [(10.0, -12.0, 0.15, None), (-10.0, -12.0, 0.15, None), (10.0, -40.0, 0.15, None),
+          (-10.0, -40.0, 0.15, None)] + [(15.0, -12.0, 0.12, start)
+                                         for start in (0.22, 0.25, 0.28, 0.72, 0.75, 0.78)]
 
 # the specification's relock time, as reference cycles from the exit
 RELOCK_CYCLES = 156
+
+# The follow register's reset value, and the cycles from a code change to the
+# first residue bit counted after a full follow, and after the 3F+1 cycles that
+# follow each step of a cold acquisition but the last.
+FOLLOW = 4
+FOLLOWED = FOLLOW + 1
+COLD_FOLLOWED = 3 * FOLLOW + 2
 
 
 @cocotb.test()
 @cocotb.parametrize(case=DRIFTS)
 async def relock_after_small_drift(dut, case):
-    step, drift = case
-    loop = await power_up(dut, plant_for(0.0, 1800), seed=32 + int(step))
+    step, drift, beta, start = case
+    loop = await power_up(dut, plant_for(0.0, 1800, beta=beta), seed=32 + int(step))
     loop.plant.drift_ppm_per_c = drift
     await cold_lock(dut, loop)
     await settle_in_lock(loop, 100)
     coarse = loop.coarse
+    code = int(dut.dut.code.value)
     await sleep(dut, loop)
     loop.plant.temperature += step
+    loop.start_phase = start
     loop.states = []
+    loop.follows = []
+    up = loop.drift_ppm() > 0
     await wake(dut, loop)
     woke = loop.cycle
     events = len(loop.errors)
+    moved = await loop.until(lambda loop: int(loop.dut.dut.code.value) != code, 400)
+    assert moved, "relock never stepped"
+    first = int(dut.dut.code.value)
+    if start is not None:
+        assert (first > code) == up, f"first relock step from {code} to {first} with the target {'up' if up else 'down'}"
     relocked = await loop.until(lambda loop: loop.lock == 1 or loop.state == BAND, 800)
     assert relocked and loop.lock == 1, f"states {loop.states}"
     assert BAND not in loop.states and loop.coarse == coarse
     assert loop.false_locks == 0
+    assert min(loop.follows) >= FOLLOWED, f"cycles from a step to its first vote: {loop.follows}"
     error = await settle_in_lock(loop, 100)
     assert error < 3.0
 
@@ -446,8 +491,12 @@ async def end_code_hop(dut):
 
 # acquisition
 
+# The second run inverts one polarity read two cycles after every step in
+# acquisition, which the residue contradicts at once, so the slip wait ends
+# before the step's follow.
 @cocotb.test()
-async def acquisition_from_six_units_off(dut):
+@cocotb.parametrize(slips=[False, True])
+async def acquisition_from_six_units_off(dut, slips):
     plant = plant_for(0.0, 1800, beta=0.12)
     plant.top_ppm += 6.25 * UNIT
     loop = await power_up(dut, plant, seed=51, start=False)
@@ -456,8 +505,14 @@ async def acquisition_from_six_units_off(dut):
     await write(dut, FINE_CODE, 32)
     await loop.cycles(4)
     assert loop.coarse == HOME and loop.units == 32
+    loop.slip_after_step = slips
     await write(dut, CONTROL, 0x00)
     released = loop.cycle
+    stepped = await loop.until(lambda loop: len(loop.follows) >= 4, 600)
+    loop.slip_after_step = False
+    assert stepped, f"states {loop.states}, follows {loop.follows}"
+    dut._log.info("cycles from each step to its first vote: %s", loop.follows)
+    assert min(loop.follows[:4]) >= COLD_FOLLOWED, f"follows {loop.follows}"
     locked = await loop.until(lambda loop: loop.lock == 1, 600)
     assert locked, f"no lock, states {loop.states}"
     dut._log.info("acquisition took %d reference cycles", 2 * (loop.cycle - released))

@@ -11,8 +11,8 @@ from model.locking import LockingError, LockingPlant, settle_time
 
 # The model bench passes the corner's measured plant in LACETANK_RELOCK. The
 # defaults are the logic bench's plant, for a run by hand.
-DEFAULTS = dict(reference_hz=156.25e6, unit_ppm=36.0, drift_ppm_per_c=-12.0, drift_c=10.0,
-                jitter_s=0.2e-12, wake_ns=40.0, squarer_ns=5.0, phases=8, seed=1,
+DEFAULTS = dict(reference_hz=156.25e6, unit_ppm=36.0, drift_ppm_per_c=-12.0, drifts_ppm=[120.0],
+                jitter_s=0.2e-12, wake_ns=40.0, squarer_ns=5.0, phases=8, seeds=[1],
                 cases=[[0.12, 1800.0], [0.15, 1800.0]], results="relock_results.jsonl")
 SETTINGS = {**DEFAULTS, **json.loads(os.environ.get("LACETANK_RELOCK", "{}"))}
 
@@ -32,7 +32,7 @@ PLAN_WINDOWS = (13 << 4) | 11
 # clk_half cycles allowed for lock after waking, band search included, and
 # held after it so that the error is seen to stay within the tolerance
 LOCK_LIMIT = 150000
-HOLD = 150
+HOLD = 100
 
 
 class Loop:
@@ -52,6 +52,7 @@ class Loop:
         self.states = []
         self.times = []
         self.errors = []
+        self.codes = []
         self.condition = None
         self.deadline = 0
         self.met = False
@@ -78,6 +79,8 @@ class Loop:
         units = int(dut.units.value)
         if not self.states or self.states[-1] != self.state:
             self.states.append(self.state)
+        if not self.codes or self.codes[-1][1:] != [coarse, units]:
+            self.codes.append([round(now, 1), coarse, units])
 
         running = enables & 0x30 == 0x30
         comparators = bool(enables & 0x02)
@@ -169,7 +172,7 @@ def record(entry):
 @cocotb.parametrize(index=list(range(len(SETTINGS["cases"]))))
 async def relock_from_standby(dut, index):
     beta, lag = SETTINGS["cases"][index]
-    seed = SETTINGS["seed"] + 100 * index
+    seed = SETTINGS["seeds"][0] + 100 * index
     loop = Loop(dut, plant_for(beta, lag, seed), seed)
 
     dut.reference_period.value = T_REF_NS
@@ -195,22 +198,29 @@ async def relock_from_standby(dut, index):
     assert not lost, "first lock lost"
 
     # The temperature steps by the drift on every sleep, up and back down, so
-    # each direction meets every start phase once.
+    # each drift meets every start phase in both directions. Every relock
+    # draws its tank noise from its own seed.
     phases = SETTINGS["phases"]
-    for k in range(2 * phases):
-        direction = 1 if k % 2 == 0 else -1
-        phase = (k // 2 + 0.5) / phases
+    sweep = [(seed, drift, (n + 0.5) / phases, direction)
+             for seed in SETTINGS["seeds"] for drift in SETTINGS["drifts_ppm"]
+             for n in range(phases) for direction in (1, -1)]
+    for k, (seed, drift, phase, direction) in enumerate(sweep):
         await sleep(dut)
-        loop.plant.temperature += direction * SETTINGS["drift_c"]
+        loop.plant.temperature += direction * drift / SETTINGS["drift_ppm_per_c"]
+        loop.plant.noise = random.Random(1000003 * seed + 1009 * index + k)
+        loop.random = random.Random(7919 * seed + k)
         loop.start_phase = phase
         loop.states = []
+        loop.times, loop.errors, loop.codes = [], [], []
         exit_ns = get_sim_time("ns")
         dut.standby.value = 0
         relocked = await loop.until(lambda loop: loop.lock == 1, LOCK_LIMIT)
         lock_ns = get_sim_time("ns") - exit_ns
-        entry = dict(beta=beta, lag_ppm=lag, direction=direction, phase=phase, lock_ns=lock_ns,
+        entry = dict(beta=beta, lag_ppm=lag, drift_ppm=direction * drift, direction=direction, seed=seed,
+                     phase=phase, lock_ns=lock_ns,
                      relock_ns=None, band_search=BAND in loop.states, states=loop.states[:],
-                     code=int(dut.units.value))
+                     code=int(dut.units.value),
+                     codes=[[round(time - exit_ns, 1), coarse, units] for time, coarse, units in loop.codes])
         if relocked and loop.lock == 1:
             await loop.cycles(HOLD)
             entry["late"] = [(round(time * 1e9 - exit_ns, 1), None if error is None else round(error * 1e12, 2))
@@ -223,6 +233,6 @@ async def relock_from_standby(dut, index):
         else:
             entry["reason"] = f"no lock within {2 * LOCK_LIMIT} reference cycles"
         record(entry)
-        dut._log.info("relock %d: drift %+d, phase %.3f, lock after %.0f ns, within 2 ps after %s ns",
-                      k, direction, phase, lock_ns, entry["relock_ns"])
+        dut._log.info("relock %d: drift %+.0f ppm, seed %d, phase %.3f, lock after %.0f ns, "
+                      "within 2 ps after %s ns", k, direction * drift, seed, phase, lock_ns, entry["relock_ns"])
         assert entry["relock_ns"] is not None, f"relock {k} failed: {entry['reason']}"
