@@ -56,6 +56,7 @@ class Loop:
         self.applied = (None, None)
         self.applied_at = 0
         self.collected = 0
+        self.watching = False
         self.follows = []
         self.pending_follow = False
         self.slip_after_step = False
@@ -81,7 +82,8 @@ class Loop:
             self.broken_codes += 1
         if not self.states or self.states[-1] != self.state:
             self.states.append(self.state)
-        self.watch_follow()
+        if self.watching:
+            self.watch_follow()
 
         self.plant.top_ppm += self.ramp_ppm
         running = enables & 0x30 == 0x30
@@ -404,7 +406,7 @@ async def relock_after_small_drift(dut, case):
     loop.plant.temperature += step
     loop.start_phase = start
     loop.states = []
-    loop.follows = []
+    loop.watching = True
     up = loop.drift_ppm() > 0
     await wake(dut, loop)
     woke = loop.cycle
@@ -506,6 +508,7 @@ async def acquisition_from_six_units_off(dut, slips):
     await loop.cycles(4)
     assert loop.coarse == HOME and loop.units == 32
     loop.slip_after_step = slips
+    loop.watching = True
     await write(dut, CONTROL, 0x00)
     released = loop.cycle
     stepped = await loop.until(lambda loop: len(loop.follows) >= 4, 600)
