@@ -19,9 +19,10 @@ SEED = 1
 CASES = (["cold_start"] * 9 + ["cold_start_reference_ends"] * 2
          + ["band_step_measured", "cold_start_plan_windows", "unreachable_above_range",
             "unreachable_below_range", "lock_never_declared", "unreachable_in_a_gap"]
-         + ["wake_from_cold_to_hot"] * 2 + ["relock_after_small_drift"] * 4
+         + ["wake_from_cold_to_hot"] * 2 + ["relock_after_small_drift"] * 10
          + ["standby_hop"] * 2 + ["end_code_hop"]
-         + ["acquisition_from_six_units_off", "polarity_glitch", "reference_stopped",
+         + ["acquisition_from_six_units_off"] * 2
+         + ["polarity_glitch", "reference_stopped",
             "register_access"])
 UNREACHABLE = ("unreachable_above_range", "unreachable_below_range", "lock_never_declared",
                "unreachable_in_a_gap")

@@ -59,8 +59,9 @@ First review
      - serious
      - Oscillator drift at most 25 ppm/C, fine search to 150 ppm.
      - Tuning bench row oscillator_drift (-21, -461 and +306 ppm over 10 C at
-       tt, ss and ff, listed) and the model bench's relock row (556, 665 and 665 ns at tt, ss and ff,
-       model bench of the relock sequence below).
+       tt, ss and ff, listed) and the model bench's relock row (874, 1625
+       and 822 ns at tt, ss and ff over the sweep of V6 below, missed at ss
+       and listed).
    * - R5
      - One unit per decision limit-cycles around the charge-sharing lag.
      - serious
@@ -182,7 +183,8 @@ Second review
      - Logic bench case acquisition_from_six_units_off at beta 0.12. Relock
        by unit steps took 16 cycles a step against the budget's 8, so relock
        now takes an overlapping successive approximation with a follow
-       scaled to the step, and the model's relock row is met.
+       scaled to the step. The model's relock row is met at tt and ff and
+       missed at ss (listed).
    * - C5
      - The relock row assumes the analog wake-up time, which no bench
        measures.
@@ -335,11 +337,12 @@ Review of the changed plan
      - Acquisition decides before the phase has followed a step.
      - serious
      - Follow of 3/beta at cold start. At relock, an overlapping successive
-       approximation of 8, 4, 2, 1, 1 and 1 units with a follow of 1/beta to
+       approximation of 8, 4, 2 and 1 units with a follow of 1/beta to
        2/beta scaled to the step, then half-unit steps.
      - Logic bench cases acquisition_from_six_units_off and
        relock_after_small_drift, the standby exit bench, and the model's
-       relock row (556, 665 and 665 ns).
+       relock row (874, 1625 and 822 ns, missed at ss and
+       listed).
    * - P4
      - The CPU budget is exceeded before the faults and the layout.
      - serious
@@ -371,3 +374,72 @@ Review of the changed plan
      - vt from its own follower at vb's level.
      - Bias bench row bias_tap_tracking, loop bench per-window vt, cell
        bench row tap_level_sensitivity (9.0 ppm/mV at tt).
+
+Review of the changed relock
+----------------------------
+
+Relock by unit steps took 16 reference cycles a step, so it was changed to
+an overlapping successive approximation with a follow scaled to the step,
+and the changed sequence was reviewed from the specification, the plan and
+the logic's document alone. The reviewer ran about 6700 relocks of the logic
+around the locking map at 153.125 and 156.25 MHz, beta 0.12 to 0.18, drifts
+of 105 to 390 ppm, three seeds and noise of 0.06 to 0.2 ps an event.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - At beta 0.12 to 0.126, 12 of 15 drifts from 105 to 390 ppm miss 1 us
+       (worst 1645 ns), because the last of three unit steps overshoots from
+       a remainder of 0.13 unit.
+     - serious
+     - Relock ends its search after 8, 4, 2 and 1 units, then half units.
+     - Model bench's relock sweep. The row is still missed at ss (1625 ns,
+       listed).
+   * - V2
+     - A tank that crosses the unstable point during the capture is stepped
+       8 units the wrong way by a 4-bit vote (beta 0.12, -210 ppm, 1645 ns).
+     - serious
+     - First relock step on 8 bits with the tie rule. Only the first
+       decision after the comparators are enabled is ignored.
+     - Logic bench case relock_after_small_drift, six start phases near
+       both unstable points.
+   * - V3
+     - Near the lock range's edge (beta 0.126, -294 ppm) the 4-unit step
+       goes the wrong way in 16 of 32 relocks, because the phase has not
+       followed the 8-unit step from about 18 ps.
+     - moderate
+     - None found. A follow of 3F, 8-bit votes for the first two steps and
+       an 8-bit vote on a continued step were tried.
+     - Model bench's relock sweep, listed with the relock row.
+   * - V4
+     - Every follow is F-1 cycles, because the timer starts at the decision.
+     - minor
+     - The follow counts from the applied code.
+     - Logic bench's follow monitor in every relock case.
+   * - V5
+     - A slip wait and an end-code hop cut the follow of the step before.
+     - minor
+     - The slip wait has its own timer, and a hop reloads F.
+     - Logic bench case acquisition_from_six_units_off with a polarity read
+       inverted after every step. No case separates the hop's half.
+   * - V6
+     - The model bench ran relock at 156.25 MHz only, with one drift and one
+       seed, so its 665 ns at ss did not show the row.
+     - moderate
+     - Relock at 153.125 MHz, drifts in half units up to the corner's 10 C
+       drift and at least 250 ppm either way, seeds 7 to 9, 16 start phases.
+     - Model bench, relock_ns.
+   * - V7
+     - At 0.2 ps of noise an event, tracking left 2 ps after lock once
+       (beta 0.126).
+     - minor
+     - None, since the corners' noise is near 0.09 ps.
+     - Not covered.
+

@@ -793,7 +793,8 @@ Relock slower than its budget
    and 1394 ns at tt, ss and ff. Votes of 4 bits alone gave 1650 ns at ss.
    Relock now takes an overlapping successive approximation of 8, 4, 2, 1, 1
    and 1 units with a follow scaled to the step, then half-unit steps, and
-   the standby pin starts the oscillator: 556, 665 and 665 ns.
+   the standby pin starts the oscillator: 556, 665 and 665 ns at
+   156.25 MHz with one drift a corner (see the review's sweep below).
 
 Galloping steps overshot
    Steps that doubled from 1 to 4 units while votes agreed and halved after
@@ -838,9 +839,52 @@ Oscillator enabled for a loop never started
    pin now starts it only for a started, calibrated loop, and the standby
    exit bench checks it.
 
-Relock at low beta (open)
-   At beta 0.12 to 0.13, below the 0.15 of every corner today, relock takes
-   1017 to 1420 ns for drifts of 130 to 250 ppm.
+Second unit step overshot
+   An independent review ran the relock at 153.125 MHz, beta 0.12 to 0.126,
+   drifts of 105 to 390 ppm and three seeds, and 12 of 15 drifts missed
+   1 us at beta 0.12 (worst 1645 ns). The second of three unit steps
+   overshot from a remainder of about 0.13 unit, because 7 of 8 bits still
+   agreed, and three half-unit steps followed. Relock now ends its search
+   after 8, 4, 2 and 1 units.
+
+First relock step the wrong way
+   A tank that crossed the unstable point during the capture, where polarity
+   changes were ignored for F cycles as the comparators' start, was stepped
+   8 units the wrong way by a 4-bit vote (1645 ns). The first step is now
+   decided on 8 bits with the tie rule, and only the first decision after
+   the comparators and sharing are enabled is ignored.
+
+Follow one cycle short
+   The step timer was loaded at the decision and the code changed one edge
+   later, so every follow was F-1 cycles. It now counts from the applied
+   code. This cost 13 reference cycles in the 11-unit logic case (164
+   against 156), and a follow of 3F/2 after a 4-unit step instead of 2F
+   brought it to 149.
+
+Follow cut by slips and hops
+   A slip wait that ended set the step timer to 0, and an end-code hop did
+   not reload F. The slip wait now has its own timer and the step's follow
+   keeps running under it, and a hop reloads F.
+
+Relock attempts at low beta
+   On the review's plant (3840 relocks each), the fixes above left 150 over
+   1 us (worst 1481 ns), without the follow fix 128 (1854 ns), with a capture
+   of 2F+1 135 of 1920 at beta 0.12, and with 3F/2 after the 4-unit step
+   136 (1521 ns). Deciding the 4-unit step on 8 bits when it continues the
+   8-unit step's direction gave 9 over 1 us against 10 (1586 ns).
+
+Relock at ss (open)
+   With the drift swept in half units to the corner's 10 C drift at
+   153.125 MHz, three seeds and 16 start phases, relock takes 874, 1625 and
+   822 ns at tt, ss and ff. At ss, beta 0.165 and +159.5 ppm, the codes went
+   32, 40, 44, 42, 41 and then eight half-unit steps: after the 8-unit step
+   the 4-unit step continued the wrong way before the phase had followed,
+   because from about 18 ps the pull is a third of its small-signal value.
+   15 of 4224 relocks at ss exceed 1 us.
+
+Relock sweep grew quadratically
+   The relock run never cleared its error history between relocks, so 3840
+   relocks took 469 CPU s. It is cleared at every exit (107 s).
 
 Relock sent back to band search
    At ss, 11 to 13 unit steps ran past a loss window of four lock windows,
@@ -867,6 +911,12 @@ Logic outputs at zero at the operating point
    delay, so a forced start would have put the whole IP's operating point at
    coarse 0 with every block off. The outputs that the preset image sets
    pass an XOR with their image bit, and the wrapper sends them inverted.
+
+Preset image glitched the oscillator's enable
+   Once en_osc became the OR of its register and the standby pin's term,
+   the preset image still forced the net, and on release en_osc fell until
+   the first clk_half edge reloaded the register. The image now forces the
+   register.
 
 Preset image left flops unknown
    Forcing the clk_half reset synchroniser high from time 0 left that domain

@@ -74,23 +74,30 @@ found. It counts every divider cycle over four times the fine window, because
 one count of the fine window alone is several units.
 
 Acquisition holds the fine code for a capture of 3F+1 cycles and then steps
-it by overlapping successive approximation. After a cold start the steps are
-8, 4, 2, 2, 1 and 1 units, each decided by 8 residue bits after a follow of
-3F+1 cycles, and a tie moves nothing. Relock after standby steps 8, 4, 2, 1,
-1 and 1 units with a follow scaled to the step (F cycles after a unit step,
-3F/2 after 2 units and 2F after 4 or 8 units), so that a step that passes
-the target by about a unit shows in the next vote. A relock step of 2 units
-or more is decided as soon as four residue bits agree, and otherwise on
-eight. After the successive approximation the code moves in half units. The
-unit steps of relock and every half-unit step move only when at least seven
+it by overlapping successive approximation. Every follow is counted from the
+cycle on which the new code is applied. After a cold start the steps are 8,
+4, 2, 2, 1 and 1 units, each decided by 8 residue bits after a follow of
+3F+1 cycles, and a tie moves nothing. Relock after standby steps 8, 4, 2 and
+1 units with a follow scaled to the step (F cycles after the unit step, 3F/2
+after 2 or 4 units and 2F after 8 units), so that a step that passes the
+target by about a unit shows in the next vote. The first relock step is
+decided on 8 bits and a tie moves nothing, because the capture may have left
+the tank near an unstable point. The steps of 4 and 2 units are decided as
+soon as four bits agree, and otherwise on eight. Relock ends its successive
+approximation after the unit step, because a second unit step overshoots
+from a remainder of a few tenths of a unit. After the successive
+approximation the code moves in half units with a follow of F cycles. The
+unit step of relock and every half-unit step move only when at least seven
 of eight bits agree, because a tank held close to its target gives a mixed
 residue and is left in place.
 
 A polarity change during acquisition is taken as a slip to the other
 crossing, whose residue votes the wrong way until the phase has come round.
-The vote then restarts once the residue has turned, or after 8F cycles if it
-does not turn. Changes in the first F cycles of the capture come from the
-comparators starting and are ignored.
+The vote restarts once the residue has turned, or after 8F cycles if it does
+not turn, and never before the follow of the last step has run out. The
+first decisions after the comparators and sharing are enabled are compared
+with the zeros given while off, and are ignored. A coarse hop at an end code
+in acquisition restarts the vote after a follow of F cycles.
 
 Lock windows and the loss window run from the start of acquisition. Lock is
 declared at the end of a window after the capture that held no polarity
@@ -139,10 +146,15 @@ unreachable cases                       a gap between bands, targets above and b
 wake-up 120 C and 145 C away            no lock declared while the tank slips, back through
                                         relock and the band hop or through band search at
                                         -12 ppm/C, through band search at -35 ppm/C
-acquisition 6.25 units off, beta 0.12   lock from acquisition
+acquisition 6.25 units off, beta 0.12   lock from acquisition, also with a polarity read
+                                        inverted after every step, follows of at least 3F+2
+                                        cycles
 relock after a drift                    10 C either way at -12 and -40 ppm/C (3 and 11 units,
                                         the larger beyond the lock range at beta 0.15), no band
-                                        search, error within 2 ps within 156 reference cycles
+                                        search, error within 2 ps within 156 reference cycles,
+                                        and 5 units away at beta 0.12 from start phases near
+                                        both unstable points, first step toward the target,
+                                        every follow at least F+1 cycles from the applied code
 standby hop, end-code hop               one hop and no hop back, at both ends of the fine code
 polarity glitch                         one inverted read holds lock, eight changes lose it
 reference stopped                       lock cleared, reference lost set

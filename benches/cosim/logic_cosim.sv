@@ -95,7 +95,7 @@ module logic_cosim (
             force logic_top.load_pending = 1'b1;
             force logic_top.gear.state = gear_image;
             force logic_top.gear.fine = fine_image;
-            force logic_top.en_osc = 1'b1;
+            force logic_top.en_osc_held = 1'b1;
             force logic_top.en_div = 1'b1;
             force logic_top.en_buf = 1'b1;
             force logic_top.en_pulse = 1'b1;
@@ -117,7 +117,7 @@ module logic_cosim (
             release logic_top.load_pending;
             release logic_top.gear.state;
             release logic_top.gear.fine;
-            release logic_top.en_osc;
+            release logic_top.en_osc_held;
             release logic_top.en_div;
             release logic_top.en_buf;
             release logic_top.en_pulse;
