@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all setup build test loop logic logic_synth signoff clean
+.PHONY: all setup build test loop logic logic_synth noise_plot signoff clean
 
 all: build
 
@@ -37,6 +37,11 @@ logic_synth: $(LOGIC_RTL)
 	mkdir -p /tmp/lacetank_yosys $(BUILD)/logic
 	TMPDIR=/tmp/lacetank_yosys yosys -q -l $(BUILD)/logic/synth.log -p "read_slang $(LOGIC_RTL) --top lacetank_logic; \
 		synth -top lacetank_logic; check -assert; select -assert-none t:\$$dlatch t:\$$_DLATCH*; stat"
+
+# MODEL_LOG is the printed output of a model bench run, for example its command.log
+noise_plot: setup
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements-plots.txt
+	$(PYTHON) model/plot_noise.py $(MODEL_LOG) doc/plots/phase_noise_$(CORNER).png
 
 signoff: build
 	signoff run signoff/lacetank.toml

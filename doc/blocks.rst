@@ -22,12 +22,13 @@ vco         ``tank_p tank_n c0 .. c6 f0 .. f62 fd en ib vcc vdd vss``    ``ck`` 
 share       ``tank_p tank_n win pre vb vt res_p res_n tap_p tap_n vdd    switch drivers inside, taps biased
             vss``                                                        from ``vt``
 pulsegen    ``clk en win pre rclk pclk vdd vss``                         ``clk`` is the squared reference
-strongarm   ``inp inn clk outp outn vdd vss``                            residue comparator, evaluates on
+strongarm   ``inp inn clk en outp outn vdd vss``                         residue comparator, evaluates on
                                                                          ``clk`` rising, output latched until
-                                                                         the next evaluation
-polarity    ``inp inn clk outp outn vdd vss``                            polarity comparator behind a static
+                                                                         the next evaluation, ``en`` low turns
+                                                                         off its currents with ``outp`` low
+polarity    ``inp inn clk en outp outn vdd vss``                         polarity comparator behind a static
                                                                          preamplifier, so its input does not
-                                                                         follow ``clk``
+                                                                         follow ``clk``, ``en`` as above
 deser       ``clk res pol half res0 res1 pol0 pol1 vdd vss``             ``half`` is clk_half
 cmldiv4     ``inp inn en ib outp outn vcc vss``                          tank in, CML out at fout/4
 tspcdiv8    ``inp inn en div vdd vss``                                   CML in, CMOS out at fout/32
@@ -36,7 +37,9 @@ bias        ``en lp vb vt ib_vco ib_div ib_buf vcc vdd vss``             ``ib_*`
                                                                          receiver, ``vb`` and ``vt`` (0.35 V)
                                                                          from followers of their own
 cmlbuf      ``inp inn en ib outp outn vcc vss``                          drives 150 fF a side
-refsq       ``ref_in en clk vdd vss``                                    ``ref_in`` is the pad, 50 ohm source
+refsq       ``ref_in en clk vdd vss``                                    ``ref_in`` is the pad, 50 ohm source,
+                                                                         trip point held by a replica while
+                                                                         ``en`` is low
 =========== ============================================================ =====================================
 
 Timing within one reference period
@@ -52,12 +55,13 @@ signal          timing
 ``win``         follows ``clk`` while sharing is enabled. The cell forms the
                 sharing window from its rising edge in its last two stages,
                 because a pulse under about 60 ps does not survive a buffer
-                chain in this process. The window is 51.4 ps wide at tt,
-                68.2 ps at ss and 36.9 ps at ff (cell bench).
-``pclk``        rises 31 ps after the window centre at tt (21 ps at ss, 36 ps at
-                ff), through an rppd delay from ``win``. With the polarity
-                comparator's own sampling instant the read takes effect 49 to
-                51 ps after the centre at the three corners (cell bench).
+                chain in this process. The window is 50.6 ps wide at tt,
+                67.0 ps at ss and 37.6 ps at ff (cell bench).
+``pclk``        rises 16 ps after the window centre at tt (2 ps before it at ss,
+                24 ps after it at ff), through an rppd delay from ``win``. With
+                the polarity comparator's own sampling instant the read takes
+                effect 45 to 51 ps after the centre at the three corners (cell
+                bench).
 ``rclk``        rises with the falling edge of ``clk``
 ``pre``         high from 1.2 ns after ``rclk`` at tt (1.5 ns at ss) until
                 before the next window, which leaves at least 480 ps after the

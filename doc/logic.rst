@@ -42,16 +42,16 @@ address name         bits                                                       
 ======= ============ ============================================================================ =======
 0       control      0 start (reads 0), 1 standby request, 2 force codes, 3 tracking gear while   0x00
                      forced, 4 keep band step
-1       status       0 lock, 1 cal_fail, 2 reference lost (write 1 to clear), 3 latched          0x00
+1       status       0 lock, 1 cal_fail, 2 reference lost (write 1 to clear), 3 latched           0x00
                      polarity, 7:4 state
 2       coarse       6:0, written only while forced                                               64
 3       fine         5:0 whole units, written only while forced                                   32
-4       gain         3:0 follow of 1/beta in clk_half cycles (3F+1 at cold start), 7:4 tracking   0x44
-                     run length
+4       gain         3:0 follow F of 1/beta in clk_half cycles (3F+1 for the capture and at       0x44
+                     cold start), 7:4 tracking run length
 5       lock         1:0 window of 16 x 2^n clk_half cycles, 3:2 polarity changes tolerated in    0x19
                      lock, 7:4 largest difference of up and down unit steps for lock
 6       band step    5:0 fine units of one coarse step                                            40
-7       count window 3:0 band search 2^n, 7:4 fine search 2^n clk_half cycles                      0xdb
+7       count window 3:0 band search 2^n, 7:4 fine search 2^n clk_half cycles                     0xdb
 8       loss count   loss-of-lock events, saturating, cleared by any write                        0
 ======= ============ ============================================================================ =======
 

@@ -37,19 +37,19 @@ timing within a reference period are in `doc/blocks.rst`. The logic is
 SystemVerilog under `rtl/` (`doc/logic.rst`): start-up sequencer, band search
 by counting with sharing on, acquisition, relock, the tracking gear, lock
 detection, the band hop, standby, the reference watchdog and the register
-block. Its tracking gear runs inside the transistor loop through ngspice's
-d_cosim with Icarus Verilog (`benches/cosim/`), and the whole logic has a
-d_cosim wrapper of its own.
+block. The whole logic runs inside the transistor loop through ngspice's
+d_cosim with Icarus Verilog (`benches/cosim/`), and every output reaches the
+analog blocks through rppd.
 
 | block | file | supply | function |
 |---|---|---|---|
-| reference squarer | `refsq.sp` | vdd | 50 ohm termination, AC coupling, self-biased inverter, buffers |
+| reference squarer | `refsq.sp` | vdd | 50 ohm termination, AC coupling, self-biased inverter with its trip point held by a replica in standby, buffers |
 | pulse generator | `pulsegen.sp` | vdd | window request, preset enable, residue and polarity clocks |
 | charge-sharing cell | `share.sp` | vdd | window former and switch drivers, cap_cmim coupling and preset capacitors, sg13_lv switches |
 | coil | `coil.sp` | | differential pi model, Q 10 at 5 GHz |
 | oscillator | `vco.sp` | vcc | npn13G2 pair, 7-bit cap_cmim coarse bank, 63 MOS varactor fine units and the dither unit |
-| residue comparator | `strongarm.sp` | vdd | static PMOS preamplifier, double-tail latch with reset tails, output latch |
-| polarity comparator | `polarity.sp` | vdd | small static preamplifier on the taps, so their load does not follow the clock, and a latch |
+| residue comparator | `strongarm.sp` | vdd | static PMOS preamplifier, double-tail latch with reset tails, output latch, enable |
+| polarity comparator | `polarity.sp` | vdd | small static preamplifier on the taps, so their load does not follow the clock, a latch, enable |
 | deserialiser | `deser.sp` | vdd | static flip-flops behind rppd input filters, divide-by-2 for clk_half, two lanes for residue and polarity |
 | CML divider | `cmldiv4.sp` | vcc | two CML divide-by-2 stages |
 | CMOS divider | `tspcdiv8.sp` | vdd | AC-coupled CML to CMOS converter, three static divide-by-2 stages with phase-aligned clocks |
@@ -62,87 +62,93 @@ Every figure below is from a simulation of the schematic on the kit's
 transistors, with estimated wire loads and the kit's junction areas, except
 the rows marked model, which come from the model under `model/` with
 parameters that its bench measures on the schematic at that corner. Nothing
-is drawn yet, so no figure comes from an extracted layout. Unless a row names
-another run, the figures come from `.ci/run` on a clean clone of commit
-d6bdc96 (SIGNOFF FAIL, because its loop and offset benches stopped on faults
-that later commits mend). The loop rows come from `signoff sim
-signoff/lacetank.toml loop --corner C` of commit 53314d6, and the nominal
-offset at tt from `signoff sim ... offset --corner tt --samples 0` of commit
-b27d169. Every row of the specification that is not met or not built yet
-stands in `signoff/pending`.
+is drawn yet, so no figure comes from an extracted layout. Every figure
+comes from `.ci/run` on a clean clone of commit 7232613 (SIGNOFF OPEN, exit
+0). Every row of the specification that is not met or not built yet stands
+in `signoff/pending`.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| lowest frequency, GHz | 4.620 | 4.398 | 4.853 | at most 4.9 | tuning bench |
-| highest frequency, GHz | 5.403 | 5.169 | 5.651 | at least 5.1 | tuning bench |
-| smallest overlap of adjacent bands, every pair, band | 0.518 | 0.425 | 0.576 | at least 0.25 | tuning bench |
-| coarse step under 3/4 of the fine range less 250 ppm, margin, ppm | 368 | 108 | 684 | at least 0 | tuning bench |
-| fine unit, ppm | 36.5 to 49.1 | 31.6 to 43.6 | 42.7 to 54.5 | plan: 30 to 55 | tuning bench |
-| tail collector-emitter voltage, V | 0.535 | 0.489 | 0.604 | at least 0.35 | tuning bench |
-| tail current, mA (against 2 mA) | 2.081 (4.0%) | 1.761 (11.9%) | 2.410 (20.5%) | 10%, missed at ss and ff | tuning bench |
-| oscillator drift over 10 C, ppm | -21 | -461 | +306 | at most 250, missed at ss and ff | tuning bench |
-| largest sg13_lv voltage in the oscillator, V | 1.244 | 1.173 | 1.315 | at most 1.32 | tuning bench |
-| oscillator power (vcc), mW | 3.30 | 2.68 | 4.03 | plan: 15 | tuning bench |
-| sharing window, ps | 51.4 | 68.3 | 36.9 | under 100 at ss | cell bench |
-| beta, lowest to highest code | 0.172 to 0.201 | 0.133 to 0.156 | 0.185 to 0.221 | 0.12 to 0.40, plan 0.14 at ss (missed) | cell bench |
-| Cshare/(Cshare+Cosc) less beta, smallest | 0.261 | 0.296 | 0.247 | at least 0 | cell bench |
-| reference spur once tracked, dBc | -51.5 | -50.1 | -57.7 | at most -40 | cell bench |
-| polarity read after the window centre, ps | 67.3 | 68.4 | 61.7 | 35 to 65, missed at tt and ss | cell bench |
-| preset closed after the residue decision, ps | 836 | 1014 | 668 | at least 300 | cell bench |
-| tank capacitance change between pclk phases, fF | 0.087 | 0.066 | 0.114 | at most 0.2 | cell bench |
-| tank frequency against the level of vb and vt, ppm/mV | 8.9 | 8.2 | 10.5 | at most 24 | cell bench |
-| largest sg13_lv voltage in the cell / pulse generator, V | 1.257 / 1.257 | 1.193 / 1.202 | 1.317 / 1.309 | at most 1.32 | cell bench |
-| residue decision for 1 mV, ps | 363 | 502 | 274 | | comparator bench |
-| residue / polarity offset at 3 sigma, mV | 2.90 / 19.2 | 3.34 / 24.2 | 2.67 / 16.1 | plan: 5 / margin 3 | comparator bench |
-| polarity signal of a 30 ps late read over its offset | 5.55 | 3.37 | 7.00 | at least 3 | comparator bench |
-| largest sg13_lv voltage in the comparators, V | 1.282 | 1.209 | 1.350 | at most 1.32, missed at ff | comparator bench |
-| static offset, nominal devices, ps | 2.52 | 1.79 | 2.54 | at most 3 | offset bench (ss and ff from its runs of commit 40682c9, before its rclk path followed the comparator bench) |
-| static offset, worst of 20 mismatch samples at tt, ps | 3.86 | | | at most 3, missed | offset bench, `signoff sim` of commit 40682c9 |
-| vb, V / recovery one period after a preset, mV | 0.350 / 0.31 | 0.349 / 0.39 | 0.350 / 0.30 | 1 mV | bias bench |
-| vt against vb, mV | 0.26 | 0.43 | 0.19 | at most 2 | bias bench |
-| bias current / power / low-power mode | 106 uA / 0.98 mW / 197 uW | 95 uA / 0.84 mW / 167 uW | 121 uA / 1.16 mW / 234 uW | plan: 1 mW, 0.3 mW in standby | bias bench |
+| lowest frequency, GHz | 4.639 | 4.415 | 4.875 | at most 4.9 | tuning bench |
+| highest frequency, GHz | 5.433 | 5.197 | 5.685 | at least 5.1 | tuning bench |
+| smallest overlap of adjacent bands, every pair, band | 0.519 | 0.426 | 0.576 | at least 0.25 | tuning bench |
+| coarse step under 3/4 of the fine range less 250 ppm, margin, ppm | 375 | 112 | 688 | at least 0 | tuning bench |
+| fine unit, ppm | 36.8 to 49.7 | 31.9 to 44.1 | 43.0 to 55.2 | plan: 30 to 55 | tuning bench |
+| tail collector-emitter voltage, V | 0.536 | 0.489 | 0.604 | at least 0.35 | tuning bench |
+| tail current, mA (against 2 mA) | 2.078 (3.9%) | 1.760 (12.0%) | 2.406 (20.3%) | 10%, missed at ss and ff | tuning bench |
+| oscillator drift over 10 C, ppm | -22 | -458 | +302 | at most 250, missed at ss and ff | tuning bench |
+| largest sg13_lv voltage in the oscillator, V | 1.244 | 1.174 | 1.316 | at most 1.32 | tuning bench |
+| oscillator power (vcc), mW | 3.30 | 2.68 | 4.02 | plan: 15 | tuning bench |
+| sharing window, ps | 50.6 | 67.0 | 37.6 | under 100 at ss | cell bench |
+| beta, lowest to highest code | 0.163 to 0.188 | 0.126 to 0.147 | 0.182 to 0.216 | 0.12 to 0.40, plan 0.14 at ss (missed) | cell bench |
+| Cshare/(Cshare+Cosc) less beta, smallest | 0.271 | 0.301 | 0.253 | at least 0 | cell bench |
+| reference spur once tracked, dBc | -54.4 | -53.3 | -63.5 | at most -40 | cell bench |
+| polarity read after the window centre, ps | 50.7 | 45.1 | 49.0 | 35 to 65 | cell bench |
+| preset closed after the residue decision, ps | 830 | 1007 | 665 | at least 300 | cell bench |
+| tank capacitance change between pclk phases, fF | 0.088 | 0.067 | 0.115 | at most 0.2 | cell bench |
+| tank frequency against the level of vb and vt, ppm/mV | 7.9 | 7.2 | 9.4 | at most 24 | cell bench |
+| largest sg13_lv voltage in the cell / pulse generator, V | 1.256 / 1.257 | 1.195 / 1.202 | 1.318 / 1.309 | at most 1.32 | cell bench |
+| residue decision for 1 mV, ps | 364 | 505 | 276 | | comparator bench |
+| residue / polarity offset at 3 sigma, mV | 3.06 / 19.0 | 4.03 / 24.2 | 2.60 / 15.3 | plan: 5 / margin 3 | comparator bench |
+| polarity signal of a 30 ps late read over its offset | 5.59 | 3.36 | 7.35 | at least 3 | comparator bench |
+| comparators disabled, nW | 6.9 | 32.9 | 3.7 | at most 1000 | comparator bench |
+| largest sg13_lv voltage in the comparators, V | 1.264 | 1.204 | 1.321 | at most 1.32, missed at ff | comparator bench |
+| static offset, nominal devices, ps | 1.81 | 1.24 | 2.16 | at most 3 | offset bench |
+| static offset, worst of 20 mismatch samples at tt, ps | 2.86 | | | at most 3 | offset bench |
+| vb, V / recovery one period after a preset, mV | 0.350 / 0.36 | 0.349 / 0.34 | 0.350 / 0.32 | 1 mV | bias bench |
+| vt against vb, mV | 0.25 | 0.42 | 0.19 | at most 2 | bias bench |
+| bias current / power / low-power mode | 106 uA / 1.02 mW / 237 uW | 95 uA / 0.87 mW / 203 uW | 121 uA / 1.20 mW / 279 uW | plan: 1 mW, 0.3 mW in standby | bias bench |
+| vb / vt back within 1 mV after low power, ns | 11.9 / 13.9 | 15.2 / 19.2 | 9.2 / 11.2 | at most 32 | bias bench |
 | divider, exact fout/32, and highest input, GHz | yes, 10 | yes, 6 | yes, 10 | 6 | divider bench |
 | largest sg13_lv voltage in the dividers, V | 1.272 | 1.214 | 1.320 | at most 1.32 | divider bench |
 | largest sg13_lv voltage in the deserialiser, V | 1.274 | 1.208 | 1.318 | at most 1.32 | deser bench |
 | deserialiser nodes off the rails with the clock stopped | 0 | 0 | 0 | 0 | deser bench |
 | buffer swing, Vppd / 20-80% edge, ps | 1.022 / 32.4 | 0.988 / 34.3 | 1.014 / 34.5 | 0.8 / 40 | buffer bench |
-| squarer duty, worst cycle at -6 / +6 dBm, % | 52.0 / 51.1 | 51.5 / 50.7 | 52.0 / 51.2 | 45 to 55 | refsq bench |
-| power in tracking, mW | 18.96 | 13.95 | 25.66 | at most 90 at tt | power bench |
-| power in standby, uW | 1239 | 841 | 1895 | stretch: 1000 | power bench |
-| restart from standby to a settled window, ns | 84.2 | 90.9 | 71.2 | 64 (10 cycles), missed | power bench |
-| random jitter, 10 kHz to 100 MHz, fs (model) | 295.7 | 298.4 | 294.0 | at most 1000, stretch 700 | model bench |
-| dither and limit cycle, printed apart, fs (model) | 174.5 | 174.1 | 187.1 | | model bench |
-| wake-up of squarer, bias and oscillator, ns | 39.0 | 49.0 | 31.2 | | model bench |
-| relock from standby after 10 C, worst of 64, ns (model) | 1081 | 1522 | 1394 | at most 1000, missed | model bench |
-| timing error at the start, before the first window, ps | 29.8 | 29.9 | 29.6 | 30 | loop bench |
-| lock error over the last 16 cycles, ps | 0.29 | 0.69 | 0.35 | at most 2 | loop bench |
-| cycles to stay within 2 ps | 10 | 15 | 8 | | loop bench |
+| squarer duty, worst cycle at -6 / +6 dBm, % | 52.0 / 51.1 | 51.5 / 50.8 | 52.0 / 51.2 | 45 to 55 | refsq bench |
+| largest sg13_lv voltage in the squarer, V | 1.296 | 1.283 | 1.311 | at most 1.32 | refsq bench |
+| power in tracking, mW | 18.98 | 13.94 | 25.71 | at most 90 at tt | power bench |
+| power in standby, uW | 259 | 216 | 320 | plan 500, stretch 1000 | power bench |
+| restart from standby to a settled window, ns | 39.2 | 46.0 | 32.5 | at most 64 (10 cycles) | power bench |
+| random jitter, 10 kHz to 100 MHz, fs (model) | 287.9 | 287.4 | 302.1 | at most 1000, stretch 700 | model bench |
+| dither and limit cycle, printed apart, fs (model) | 147.2 | 181.8 | 191.1 | | model bench |
+| wake-up of squarer, bias and oscillator, ns | 19.4 | 24.1 | 15.2 | | model bench |
+| relock from standby after 10 C, slowest of the sweep, ns (model) | 874 | 1625 | 822 | at most 1000, missed at ss | model bench |
+| 30 ps step to within 2 ps, fitted oscillator and dividers, reference cycles | 11 | 15 | 11 | at most 30 | settle bench |
+| timing error at the start, before the first window, ps | 29.9 | 30.0 | 29.8 | 30 | loop bench |
+| lock error over the last 16 cycles, ps | 0.81 | 0.63 | 0.50 | at most 2 | loop bench |
+| cycles to stay within 2 ps | 11 | 14 | 9 | | loop bench |
 | held cycles with a count other than 32 | 0 | 0 | 0 | 0 | loop bench |
 | windows whose polarity disagrees with the crossing | 0 | 0 | 0 | 0 | loop bench |
-| largest vb change between windows, mV | 0.78 | 1.36 | 0.52 | | loop bench |
-| error at which the residue balances, ps | 1.93 | 1.85 | 1.83 | | loop bench |
-| window lag against the free-running tank, ppm | -295 | -89 | -156 | | loop bench |
+| largest vb change between windows, mV | 1.14 | 1.54 | 0.69 | | loop bench |
+| error at which the residue balances, ps | 1.31 | 1.31 | 1.46 | | loop bench |
+| window lag against the free-running tank, ppm | -331 | -123 | -156 | | loop bench |
+| decay time constant of the step, transistors / model, reference cycles | 3.88 / 3.83 | 5.34 / 4.87 | 3.26 / 3.35 | | loop bench |
+| model against transistors on that decay, % | 1.3 | 9.7 | 2.9 | at most 20 | loop bench |
 
-The clean-clone `.ci/run` of d6bdc96 took 2101 s of wall time on 8 cores,
-against the 30 minute aim, and its benches printed 108 CPU minutes. Its loop,
-offset and settle benches stopped within their first runs, and in a whole
-run they add about 75, 15 and 45 CPU minutes, for about 245 against the
-plan's 200. The loop bench at tt is the longest single run.
+![Phase noise by source at ff](doc/plots/phase_noise_ff.png)
 
-| bench | CPU s at tt / ss / ff in that run |
-|---|---|
-| tuning | 261 / 269 / 321 |
-| cell | 386 / 390 / 417 |
-| comparator | 255 / 242 / 237 |
-| deser | 102 / 101 / 113 |
-| divider | 159 / 147 / 180 |
-| bias | 36 / 33 / 37 |
-| buffer | 3 / 3 / 3 |
-| refsq | 41 / 42 / 39 |
-| model | 290 / 283 / 359 |
-| power | 530 / 536 / 611 |
-| logic, technique | 62, 1 |
-| loop, in the runs of 53314d6 (main run) | 1617 (1126) / 1653 (1167) / 2018 (1416), against the plan's 1500 |
+The plot of phase noise by source is drawn by `model/plot_noise.py` (`make
+noise_plot CORNER=ff MODEL_LOG=...`, with matplotlib from
+`requirements-plots.txt`) from the figures that the model bench printed at
+ff, the corner with the most jitter, in the run above. It is an estimate of
+the model, since ngspice's devices are silent in transient.
+
+That run took 1995 s of wall time on 8 cores, against the 30 minute aim,
+and its benches printed 237 CPU minutes, against the plan's 200.
+
+| bench | CPU s at tt / ss / ff in that run | plan a corner |
+|---|---|---|
+| tuning | 241 / 258 / 304 | 240 |
+| cell | 381 / 394 / 396 | 300 |
+| comparator | 276 / 279 / 254 | 180 |
+| deser, divider, bias, buffer, refsq | 349 / 359 / 397 | 360 |
+| offset, nominal | 36 / 41 / 41 | 36 |
+| offset, 20 mismatch samples at tt | 972 in all | 720 |
+| settle (main run) | 789 (566) / 758 (540) / 879 (629) | 180 |
+| model | 300 / 410 / 442 | 240 |
+| power | 549 / 546 / 617 | 300 |
+| loop (main run) | 1145 (904) / 1299 (1049) / 1437 (1126) | 1500 |
+| logic, technique | 101, 2 | 120, 60 |
 
 The technique bench reproduces the numerical check of A Charge-Sharing
 Locking Technique With a General Phase Noise Theory of Injection Locking,
@@ -155,15 +161,18 @@ and the reset test finds no unknown output.
 
 The loop bench measures the oscillator with all its loads at 50 steps a
 cycle and picks the band whose middle holds 32 fref plus a guess of the
-window's lag. Short runs of the whole IP with sharing on then measure the
-drift a cycle with the code held, the first from 15 ps early on the phase
-map of the technique and the next from the window, until the preset moves by
-less than a unit. The main run starts 30 ps late and lasts 32 reference
-cycles (36 at ss), with the tracking loop of the logic in d_cosim. Its log
-holds a table of every window. The whole IP's operating point converges at
-every corner with no shunt option. The residue balances about 2 ps late, so
-over a run much longer than the bench's the tracking would move the rest
-point there (static offset rows).
+window's lag. A short run of the whole IP with sharing on then starts 10 ps
+late with the code held, and the phase map of the technique fitted to its
+windows gives beta and the drift at no error, from which the preset is
+corrected. A probe whose errors span under 3 ps runs again from its
+corrected aim. The main run starts 30 ps late and lasts 30 reference cycles
+(35 at ss, 28 at ff), with the whole logic in d_cosim, started in its forced
+state on the preset codes as a controller leaves it after writing the
+registers. Its log holds a table of every window. The timestamp model
+(`model/step.py`) then runs the same step with the beta, drift, unit and
+residue zero measured in the same bench, and the two decays are compared as
+time constants fitted between 0.6 and 0.12 of the step. The whole IP's
+operating point converges at every corner with no shunt option.
 
 The model (`model/`) is the multirate timestamp model of the technique.
 Its closed formula gives the locked phase noise from the reference, the
@@ -177,7 +186,10 @@ squarer and the pulse generator. ngspice's devices are silent in transient,
 so the jitter is an estimate from these sensitivities and sources. The same
 bench simulates the wake-up from standby on transistors, and then runs the
 logic in cocotb around the locking map with the corner's parameters for its
-relock figure.
+relock figure, at the lowest reference (153.125 MHz), with the drift swept in
+half units up to the corner's 10 C drift and at least 250 ppm either way,
+three seeds and 16 start phases at both band ends. The slowest relock is the
+figure.
 
 ## Using it
 
@@ -218,7 +230,7 @@ benches/NAME.py`, corner from `LACETANK_CORNER`) and as command benches of
 | offset | as the cell bench | the residue's zero at the lowest and highest beta codes with the comparator's flip and the held-code term |
 | power | every block, tracking loop in d_cosim | power in tracking and in standby, restart from standby to a settled window |
 | settle | oscillator and dividers fitted at the corner, every other block on transistors, tracking loop in d_cosim | cycles for a 30 ps step to settle within 2 ps, the fitted parameters |
-| loop | every block, tracking loop in d_cosim | lock error over the last 16 reference cycles, slips, the window's lag, polarity against the crossing, vb between windows, CPU seconds |
+| loop | every block, the whole logic in d_cosim, then the timestamp model | lock error over the last 16 reference cycles, slips, the window's lag, polarity against the crossing, vb between windows, decay of the step on transistors and in the model, CPU seconds |
 | model | blocks of the cell and the oscillator, squarer, then the model and the logic in cocotb | beta, lag, unit, drift, impulse sensitivity and noise, jitter by source, wake-up, relock |
 | technique | none | the technique's numerical check |
 | logic | none | cocotb cases around the locking map, Icarus reset test |
