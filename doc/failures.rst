@@ -130,7 +130,15 @@ Tail current spread (open)
    at ss, 2.1% high at ff), but only because ss pairs the low resistor with
    105 C and ff the high one with -40 C. At 27 C it gave 17.5% low and 23%
    high, and a bleed ratio chosen to cancel process against temperature
-   gave -438 ppm at -30 C. It was not taken.
+   gave -438 ppm at -30 C. It was not taken. The kit's rsil, rppd and rhigh
+   all move the same way between their corners, so no series mix narrows
+   the spread. A delta-VBE and VBE reference of its own on rppd held
+   temperature within 6% from -40 to 105 C, but gave 15.3% low at ss and
+   16.2% low with the ss models at 27 C, since rppd's 10% and the mirror's 3%
+   already exceed the row. A hv NMOS gate-source voltage over rppd met 0.6,
+   8.5 and 9.0% at tt, ss and ff and 8.8 and 9.5% at 27 C, but only because
+   the kit pairs slow MOS with high resistors, and with the two opposed it
+   gave 17.9% low and 23.6% high. Neither was taken.
 
 Dividers
 --------
