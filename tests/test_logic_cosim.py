@@ -90,9 +90,8 @@ def test_logic_cosim(tmp_path):
     assert np.all(np.diff(units[hold]) >= 0)
 
 
-@pytest.mark.ngspice
-@pytest.mark.parametrize("fine, units, sixteenths", [(40.3125, 40, 5), (39.75, 39, 12)])
-def test_forced_fraction(tmp_path, fine, units, sixteenths):
+def changed_logic_bench(tmp_path, name, changes):
+    """The logic's d_cosim bench with its sources changed, run in ngspice, as a table."""
     need("iverilog")
     ngspice = need("ngspice")
     kit = os.environ.get("PDK_ROOT")
@@ -105,22 +104,27 @@ def test_forced_fraction(tmp_path, fine, units, sixteenths):
     spiceinit = Path(kit, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit").read_text()
     (tmp_path / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
 
-    # the logic bench with tracking off and a fractional fine preset
     deck = (COSIM / "logic_bench.cir").read_text()
-    changes = [(".include logic.cir", f".include {COSIM / 'logic.cir'}"),
-               ("vtrack track 0 pwl(0 0 51.2n 0 51.25n {vdd})", "vtrack track 0 0"),
-               ("coarse=45 fine=40", f"coarse=45 fine={fine}")]
-    for old, new in changes:
+    for old, new in [(".include logic.cir", f".include {COSIM / 'logic.cir'}")] + changes:
         assert old in deck, old
         deck = deck.replace(old, new)
-    (tmp_path / "fraction.cir").write_text(deck)
+    (tmp_path / f"{name}.cir").write_text(deck)
 
-    run = subprocess.run([ngspice, "-b", "fraction.cir"], cwd=tmp_path,
+    run = subprocess.run([ngspice, "-b", f"{name}.cir"], cwd=tmp_path,
                          env=dict(os.environ, PDK="ihp-sg13g2"), capture_output=True, text=True)
     output = tmp_path / "logic_bench.txt"
     assert run.returncode == 0 and output.exists(), run.stdout[-2000:] + run.stderr[-2000:]
+    return np.loadtxt(output, skiprows=1)
 
-    found, dither, coarse, _ = states(np.loadtxt(output, skiprows=1))
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("fine, units, sixteenths", [(40.3125, 40, 5), (39.75, 39, 12)])
+def test_forced_fraction(tmp_path, fine, units, sixteenths):
+    # the logic bench with tracking off and a fractional fine preset
+    table = changed_logic_bench(tmp_path, "fraction", [
+        ("vtrack track 0 pwl(0 0 51.2n 0 51.25n {vdd})", "vtrack track 0 0"),
+        ("coarse=45 fine=40", f"coarse=45 fine={fine}")])
+    found, dither, coarse, _ = states(table)
     held = slice(12, 76)
     assert list(found[held]) == [units] * 64 and list(coarse[held]) == [45] * 64
     # the dither unit adds the fraction over every 16 cycles
@@ -129,35 +133,11 @@ def test_forced_fraction(tmp_path, fine, units, sixteenths):
 
 @pytest.mark.ngspice
 def test_preset_image(tmp_path):
-    need("iverilog")
-    ngspice = need("ngspice")
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        pytest.fail("PDK_ROOT is not set, so the kit's resistor models can't load")
-
-    build = subprocess.run(["sh", str(COSIM / "build_logic.sh"), str(tmp_path)],
-                           capture_output=True, text=True)
-    assert build.returncode == 0, build.stderr
-    spiceinit = Path(kit, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit").read_text()
-    (tmp_path / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
-
     # the logic bench with force and track high from the start and the image set
-    deck = (COSIM / "logic_bench.cir").read_text()
-    changes = [(".include logic.cir", f".include {COSIM / 'logic.cir'}"),
-               ("vforce force 0 pwl(0 0 51.2n 0 51.25n {vdd})", "vforce force 0 {vdd}"),
-               ("vtrack track 0 pwl(0 0 51.2n 0 51.25n {vdd})", "vtrack track 0 {vdd}"),
-               ("coarse=45 fine=40", "coarse=45 fine=40 image=1")]
-    for old, new in changes:
-        assert old in deck, old
-        deck = deck.replace(old, new)
-    (tmp_path / "image.cir").write_text(deck)
-
-    run = subprocess.run([ngspice, "-b", "image.cir"], cwd=tmp_path,
-                         env=dict(os.environ, PDK="ihp-sg13g2"), capture_output=True, text=True,
-                         timeout=600)
-    output = tmp_path / "logic_bench.txt"
-    assert run.returncode == 0 and output.exists(), run.stdout[-2000:] + run.stderr[-2000:]
-    table = np.loadtxt(output, skiprows=1)
+    table = changed_logic_bench(tmp_path, "image", [
+        ("vforce force 0 pwl(0 0 51.2n 0 51.25n {vdd})", "vforce force 0 {vdd}"),
+        ("vtrack track 0 pwl(0 0 51.2n 0 51.25n {vdd})", "vtrack track 0 {vdd}"),
+        ("coarse=45 fine=40", "coarse=45 fine=40 image=1")])
 
     # the operating point already holds the image: coarse 45, fine 40, every block but sharing on
     start = table[0, 1:] > VDD / 2

@@ -73,15 +73,23 @@ def test_rtl_compiles_without_warnings(tmp_path):
 
 @pytest.mark.parametrize("check", CHECKS)
 def test_bench_check(bench, check):
-    results = dict(re.findall(r"^check (\w+) = (pass|fail)$", bench.stdout, re.M))
-    assert results.get(check) == "pass", bench.stdout + bench.stderr
+    check_passed(bench, check)
 
 
 def test_bench_runs_every_check(bench):
-    results = re.findall(r"^check (\w+) = ", bench.stdout, re.M)
-    assert bench.returncode == 0, bench.stderr
-    assert sorted(results) == sorted(CHECKS)
-    assert re.search(r"^failures = 0$", bench.stdout, re.M), bench.stdout
+    every_check_ran(bench, CHECKS)
+
+
+def check_passed(run, check):
+    results = dict(re.findall(r"^check (\w+) = (pass|fail)$", run.stdout, re.M))
+    assert results.get(check) == "pass", run.stdout + run.stderr
+
+
+def every_check_ran(run, checks):
+    results = re.findall(r"^check (\w+) = ", run.stdout, re.M)
+    assert run.returncode == 0, run.stderr
+    assert sorted(results) == sorted(checks)
+    assert re.search(r"^failures = 0$", run.stdout, re.M), run.stdout
 
 
 def bank_states(table, vdd):
@@ -169,17 +177,13 @@ def exit_bench(tmp_path_factory):
         capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
     return subprocess.run([vvp, "-n", str(folder / "bench.vvp")],
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
 
 
 @pytest.mark.parametrize("check", EXIT_CHECKS)
 def test_standby_exit_check(exit_bench, check):
-    results = dict(re.findall(r"^check (\w+) = (pass|fail)$", exit_bench.stdout, re.M))
-    assert results.get(check) == "pass", exit_bench.stdout + exit_bench.stderr
+    check_passed(exit_bench, check)
 
 
 def test_standby_exit_runs_every_check(exit_bench):
-    results = re.findall(r"^check (\w+) = ", exit_bench.stdout, re.M)
-    assert exit_bench.returncode == 0, exit_bench.stderr
-    assert sorted(results) == sorted(EXIT_CHECKS)
-    assert re.search(r"^failures = 0$", exit_bench.stdout, re.M), exit_bench.stdout
+    every_check_ran(exit_bench, EXIT_CHECKS)
