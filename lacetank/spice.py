@@ -13,9 +13,6 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = KIT / "libs.tech" / "ngspice" / "models"
-OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
 
 CORNERS = {
     "tt": dict(mos="mos_tt", res="res_typ", cap="cap_typ", hbt="hbt_typ", dio="dio_tt",
@@ -29,6 +26,25 @@ CORNERS = {
 
 class SimulationError(RuntimeError):
     pass
+
+
+def kit():
+    """The kit's folder under PDK_ROOT, which every bench needs."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set, so the kit's models can't be found")
+    path = Path(root) / "ihp-sg13g2"
+    if not path.is_dir():
+        raise SimulationError(f"PDK_ROOT holds no ihp-sg13g2 kit ({path} is missing)")
+    return path
+
+
+def __getattr__(name):
+    folders = {"KIT": (), "MODELS": ("libs.tech", "ngspice", "models"),
+               "OSDI": ("libs.tech", "ngspice", "osdi")}
+    if name in folders:
+        return kit().joinpath(*folders[name])
+    raise AttributeError(name)
 
 
 def corner():
@@ -66,7 +82,7 @@ def header_text():
     for lib, section in (("cornerMOSlv.lib", c["mos"]), ("cornerMOShv.lib", c["mos"]),
                          ("cornerRES.lib", c["res"]), ("cornerCAP.lib", c["cap"]),
                          ("cornerHBT.lib", c["hbt"]), ("cornerDIO.lib", c["dio"])):
-        lines.append(f".lib {MODELS / lib} {section}")
+        lines.append(f".lib {kit() / 'libs.tech' / 'ngspice' / 'models' / lib} {section}")
     lines += [f".temp {c['temp']}", f".param vdd={c['vdd']}", f".param vcc={c['vcc']}"]
     return "\n".join(lines) + "\n"
 
@@ -123,7 +139,9 @@ def read_raw(path):
         names, points, numbers, complex_data = [], 0, 0, False
         binary = None
         while True:
-            end = data.index(b"\n", position)
+            end = data.find(b"\n", position)
+            if end < 0:
+                raise SimulationError(f"{path} ends inside a header")
             line = data[position:end].decode("latin-1")
             position = end + 1
             key, _, value = line.partition(":")
@@ -136,7 +154,9 @@ def read_raw(path):
                 points = int(value)
             elif key == "variables":
                 for _ in range(numbers):
-                    end = data.index(b"\n", position)
+                    end = data.find(b"\n", position)
+                    if end < 0:
+                        raise SimulationError(f"{path} ends inside its list of variables")
                     fields = data[position:end].decode("latin-1").split()
                     names.append(fields[1].lower())
                     position = end + 1
@@ -146,6 +166,8 @@ def read_raw(path):
         width = 2 if complex_data else 1
         if binary:
             count = points * numbers * width
+            if len(data) - position < count * 8:
+                raise SimulationError(f"{path} is truncated")
             block = np.frombuffer(data, dtype="<f8", count=count, offset=position)
             position += count * 8
             table = block.reshape(points, numbers * width)
@@ -155,6 +177,8 @@ def read_raw(path):
             index = 0
             for _ in range(points * numbers):
                 index += 1 if len(values) % numbers == 0 else 0
+                if index >= len(text):
+                    raise SimulationError(f"{path} is truncated")
                 item = text[index]
                 index += 1
                 values.append([float(x) for x in item.split(",")][:width])
@@ -171,7 +195,7 @@ def read_raw(path):
 
 
 def write_spiceinit(folder):
-    lines = [f"osdi '{OSDI / name}'" for name in
+    lines = [f"osdi '{kit() / 'libs.tech' / 'ngspice' / 'osdi' / name}'" for name in
              ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
     lines.append("set num_threads=1")
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
@@ -188,7 +212,7 @@ def run(deck, name, folder=None, bench=None):
     if raw_path.exists():
         raw_path.unlink()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent), OMP_NUM_THREADS="1")
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit().parent), OMP_NUM_THREADS="1")
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", "-r", raw_path.name, f"{name}.sp"],
                                 cwd=folder, stdout=log, stderr=subprocess.STDOUT,
