@@ -205,6 +205,7 @@ and every open row and part stands in `signoff/pending`.
     make loop         # the closed loop on transistors at tt, about 25 minutes of CPU
     make logic        # the logic bench and the reset test
     make logic_synth  # the logic through Yosys, failing on any latch
+    make signoff      # signoff run on signoff/lacetank.toml, every bench at every corner
 
 `make loop CORNER=ss` runs another corner. CI runs `.ci/run`, which calls
 `make test` and then `signoff run signoff/lacetank.toml` over every bench at
