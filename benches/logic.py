@@ -22,8 +22,9 @@ CASES = (["cold_start"] * 9 + ["cold_start_reference_ends"] * 2
          + ["wake_from_cold_to_hot"] * 2 + ["relock_after_small_drift"] * 10
          + ["standby_hop"] * 2 + ["end_code_hop"]
          + ["acquisition_from_six_units_off"] * 2
+         + ["standby_during_repeated_band_search", "relock_recorded_miss"]
          + ["polarity_glitch", "reference_stopped",
-            "register_access"])
+            "register_access", "zero_follow_refused", "start_refused_in_standby_entry"])
 UNREACHABLE = ("unreachable_above_range", "unreachable_below_range", "lock_never_declared",
                "unreachable_in_a_gap")
 

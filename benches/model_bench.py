@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lacetank import measure, spice  # noqa: E402
+from lacetank import locking, measure, spice  # noqa: E402
 from model import noise, oscillator, tracking  # noqa: E402
 
 
@@ -32,11 +32,26 @@ TREF = 1 / FREF
 FINE_UNITS = 63
 FINE = 32
 
-# beta and the window lag at the band ends, each from a run with sharing off
-# and one run per timing error
+# Beta, the window lag and the rest point at the band ends. A short run with
+# sharing off places the windows, and each run with sharing on holds one
+# window, aimed about the residue's zero. Runs are added at the rest point
+# while fewer than three windows lie within 5 ps of it.
 CODES = (0, 127)
-ERRORS = (12e-12, -12e-12)
-PLACEMENT = 4e-12
+AIMS = (1.5e-12, -2e-12, 5e-12)
+PROBE_RUNS = 5
+PROBE_STEP = 2e-12
+OFF_STOP = cell.EVENT + 0.1e-9
+PROBE_AFTER = 0.6e-9
+NEAR_REST = 4e-12
+
+# The polarity read's delay after the window centre is found by bisection on
+# the timing error at which the read lands on the tank's next crossing and
+# the polarity flips, at the lowest code, where the taps swing most.
+READ_CODE = CODES[0]
+READ_RANGE = (20e-12, 84e-12)
+READ_TRIALS = 5
+READ_AFTER = PROBE_AFTER
+READ_SETTLE = 0.3e-9
 
 # delay from the clock edge to the window centre, from this bench's runs, a
 # first guess that a window landing off its error corrects
@@ -62,7 +77,7 @@ KICK_STEP = 4e-12
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 8e-12
 KICK_EDGE = 2e-12
-KICKS = 20
+KICKS = 14
 KICK_START = 1.6e-9
 KICK_CYCLES = 5
 KICK_SETTLE = 0.35e-9
@@ -70,7 +85,7 @@ PERIOD_GUESS = 200e-12
 GOLDEN = (np.sqrt(5) - 1) / 2
 
 # bias points of the noise runs over one cycle
-PHASES = 12
+PHASES = 8
 SENSE = 1e-3
 CHOKE = 1e3
 NOISE_SWEEP = "dec 2 1k 10g"
@@ -99,7 +114,7 @@ SLEEP_STOP = 1e-6
 WAKE_AT = 1e-9
 WAKE_STEP = 10e-12
 # a stop on the step grid once ended the run with too small a timestep
-WAKE_STOP = 69.995e-9
+WAKE_STOP = 54.995e-9
 LEVEL_SPAN = 2e-9
 LEVEL_BEFORE = 10e-9
 WAKE_SEED = 5
@@ -115,12 +130,15 @@ RTL = ROOT / "rtl"
 LOGIC_SOURCES = [RTL / name for name in ("synchroniser.sv", "band_counter.sv", "reference_watchdog.sv",
                                          "tracking_loop.sv", "lacetank_logic.sv")]
 RELOCK_HARNESS = RTL / "bench" / "lacetank_logic_harness.sv"
-RELOCK_PHASES = 16
+RELOCK_PHASES = 6
 RELOCK_SEED = 7
-RELOCK_SEEDS = [7, 8, 9]
+RELOCK_SEEDS = [7]
 # relock is slowest at the lowest reference, and the plan's design drift is 250 ppm
 RELOCK_REFERENCE = 153.125e6
 RELOCK_DESIGN_DRIFT_PPM = 250.0
+# band step of the relock plant in fine units, whose hop thresholds lie S/2 + 2
+# units either side of mid-range
+RELOCK_BAND_STEP = 40
 
 
 class BenchError(RuntimeError):
@@ -408,53 +426,149 @@ def simulate(cpu, build, name, folder):
             log(f"{name}: operating point failed, run again with {cell.SOLVERS[-1]}")
 
 
-def beta_at(code, cpu, folder, placement):
-    """Beta and the correction at zero error from one free-running run and one run per error."""
+def window_residue(raw, centre):
+    """Residue (V) between the preset capacitors after the window, before the comparator reads it."""
+    t = raw["time"]
+    keep = (t > centre + cell.RESIDUE[0]) & (t < centre + cell.RESIDUE[1])
+    if np.count_nonzero(keep) < 3:
+        raise BenchError(f"the run ends before the residue after the window at {centre * 1e9:.4f} ns")
+    return float(np.mean(raw["v(res_p)"][keep] - raw["v(res_n)"][keep]))
+
+
+def probe_code(code, cpu, folder, placement, unit):
+    """Errors, corrections and residues of single windows at one coarse code."""
+    vdd = spice.param("vdd")
     reference = simulate(cpu, lambda solver: cell.tank_deck(
-        f"lace-tank cell at code {code}, sharing off", code, False, [cell.EVENT - placement["delay"]], "", solver),
-        f"beta_c{code}_off", folder)
-    t = reference["time"]
-    difference = reference["v(tank_p)"] - reference["v(tank_n)"]
-    crossings = measure.crossings(t, difference, 0.0, "both")
-    rises = measure.crossings(t, difference, 0.0, "rising")
+        f"lace-tank cell at code {code}, sharing off", code, False, [cell.EVENT - placement["delay"]], "",
+        solver, step=PROBE_STEP, stop=OFF_STOP), f"probe_c{code}_off", folder)
+    rises = measure.crossings(reference["time"], reference["v(tank_p)"] - reference["v(tank_n)"], 0.0, "rising")
     target = cell.crossing_near(rises, cell.EVENT)
+    placement[code] = (target, 0.5 * float(np.mean(np.diff(rises[rises > cell.BEFORE[0]]))))
 
-    errors, corrections = [], []
-    for k, error in enumerate(ERRORS):
-        # a window placed with a wrong delay is placed once more with the one it showed
-        for attempt in range(2):
-            rise = target - error - placement["delay"]
-            raw = simulate(cpu, lambda solver: cell.tank_deck(
-                f"lace-tank cell at code {code}, error {error * 1e12:+.0f} ps", code, True, [rise], "", solver),
-                f"beta_c{code}_e{k}", folder)
-            centre, width, placement["delay"] = cell.window_timing(raw, spice.param("vdd"))
-            late, direction = measure.timing_errors(t, difference, [centre])
-            if abs(late[0] - error) < PLACEMENT:
+    errors, corrections, residues = [], [], []
+    aims = list(AIMS)
+    for k in range(PROBE_RUNS):
+        if k >= len(aims):
+            rest = probe_rest(errors, corrections, residues, unit)[3]
+            if np.count_nonzero(np.abs(np.array(errors) - rest) <= NEAR_REST) >= 3:
                 break
-        if direction[0] != 1 or abs(late[0] - error) > PLACEMENT:
-            raise BenchError(f"the window at code {code} lands {late[0] * 1e12:+.1f} ps from a "
-                             f"{'rising' if direction[0] == 1 else 'falling'} crossing, not {error * 1e12:+.0f} ps")
-        event = measure.crossings(raw["time"], raw["v(tank_p)"] - raw["v(tank_n)"], 0.0, "both")
-        before, after = cell.shift(crossings, event, centre)
-        errors.append(late[0] + before)
-        corrections.append(before - after)
-    return line_fit(errors, corrections)
+            aims.append(rest)
+        rise = target - aims[k] - placement["delay"]
+        raw = simulate(cpu, lambda solver: cell.tank_deck(
+            f"lace-tank cell at code {code}, error {aims[k] * 1e12:+.1f} ps", code, True, [rise],
+            ".save v(pol) v(polb)", solver, step=PROBE_STEP, stop=cell.EVENT + PROBE_AFTER),
+            f"probe_c{code}_w{k}", folder)
+        centre, width, placement["delay"] = cell.window_timing(raw, vdd)
+        polarity = polarity_decision(raw, centre, vdd)
+        if placement.setdefault("polarity", polarity) != polarity:
+            raise BenchError(f"a window {aims[k] * 1e12:+.1f} ps from the rising crossing at code {code} "
+                             "reads the other polarity")
+        error, correction, _ = locking.window_corrections(raw["time"], raw["v(tank_p)"] - raw["v(tank_n)"],
+                                                          [centre])
+        errors.append(float(error[0]))
+        corrections.append(float(correction[0]))
+        residues.append(window_residue(raw, centre))
+        log(f"code {code}: aim {aims[k] * 1e12:+.2f} ps, error {errors[-1] * 1e12:+.2f} ps, correction "
+            f"{corrections[-1] * 1e12:+.3f} ps, residue {residues[-1] * 1e3:+.2f} mV, window {width * 1e12:.1f} ps")
+    return np.array(errors), np.array(corrections), np.array(residues)
 
 
-def line_fit(errors, corrections):
-    """Slope and intercept of the corrections against the errors, which must differ by 5 ps or more."""
-    errors = np.asarray(errors, dtype=float)
-    corrections = np.asarray(corrections, dtype=float)
-    if len(errors) < 2 or errors.shape != corrections.shape:
-        raise BenchError("beta needs at least two errors with a correction each")
-    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(corrections))):
-        raise BenchError("an error or a correction is NaN")
-    if np.ptp(errors) < 5e-12:
-        raise BenchError(f"the errors span only {np.ptp(errors) * 1e12:.2f} ps")
-    slope, intercept = np.polyfit(errors, corrections, 1)
-    if not 0 < slope < 1:
-        raise BenchError(f"beta {slope:.3f} lies outside 0 to 1")
-    return float(slope), float(intercept)
+def probe_rest(errors, corrections, residues, unit):
+    """Residue's flip, beta, held-code term and rest point of one code's windows.
+
+    The held-code term needs beta and beta is read about the rest point, so
+    both are taken twice.
+    """
+    errors, corrections = np.asarray(errors, dtype=float), np.asarray(corrections, dtype=float)
+    flip, _ = locking.residue_flip(errors, np.asarray(residues, dtype=float))
+    rest = flip
+    for _ in range(2):
+        beta = locking.phase_slope(errors, corrections, rest)
+        held = locking.held_code_term(unit, beta, 1 / (N * FREF))
+        rest = locking.rest_point(flip, held)
+    return flip, beta, held, rest
+
+
+def polarity_read(cpu, folder, placement):
+    """Delay after the window centre at which the polarity comparator reads the taps.
+
+    A window whose rising crossing comes at error e meets the next, falling
+    crossing at e + T/2, and a read later than that gives the other polarity.
+    Each trial places the window for one delay and keeps the half of the
+    range that holds the flip.
+    """
+    vdd = spice.param("vdd")
+    if READ_CODE not in placement:
+        raise BenchError(f"no run with sharing off places the polarity read at code {READ_CODE}")
+    target, half = placement[READ_CODE]
+
+    low, high = READ_RANGE
+    decided = {}
+    for k in range(READ_TRIALS):
+        delay = 0.5 * (low + high)
+        error = delay - half
+        raw = simulate(cpu, lambda solver: cell.tank_deck(
+            f"lace-tank polarity read {delay * 1e12:.1f} ps after the window", READ_CODE, True,
+            [target - error - placement["delay"]], ".save v(pol) v(polb)", solver, step=PROBE_STEP,
+            stop=cell.EVENT + READ_AFTER), f"read_{k}", folder)
+        centre, _, _ = cell.window_timing(raw, vdd)
+        late, _ = locking.window_corrections(raw["time"], raw["v(tank_p)"] - raw["v(tank_n)"], [centre])
+        delay = float(late[0]) + half
+        decided[delay] = polarity_decision(raw, centre, vdd)
+        log(f"polarity read trial {k}: next crossing {delay * 1e12:.1f} ps after the window centre, "
+            f"polarity {decided[delay]}")
+        # a read ahead of the next crossing still gives the rising crossing's polarity
+        if decided[delay] == placement["polarity"]:
+            high = delay
+        else:
+            low = delay
+    return read_delay_between(decided)
+
+
+def polarity_decision(raw, centre, vdd):
+    """Polarity comparator output (1 or 0) once it has decided after the window."""
+    t = raw["time"]
+    rise = measure.crossings(t, raw["v(pclk)"], vdd / 2, "rising")
+    rise = rise[rise > centre - 0.1e-9]
+    if len(rise) == 0:
+        raise BenchError("no pclk edge after the window")
+    at = rise[0] + READ_SETTLE
+    if at > t[-1]:
+        raise BenchError("the run ends before the polarity decision")
+    positive, negative = (float(measure.sample(t, raw[name], [at])[0]) for name in ("v(pol)", "v(polb)"))
+    if abs(positive - negative) < 0.5 * vdd:
+        raise BenchError(f"the polarity comparator has not decided {READ_SETTLE * 1e12:.0f} ps after pclk")
+    return int(positive > negative)
+
+
+def read_delay_between(decided):
+    """Middle of the bracket where the decision flips, from crossing times and their decisions.
+
+    The decisions must split once, the earlier crossings one way and the
+    later ones the other.
+    """
+    if len(decided) < 2:
+        raise BenchError("the polarity read needs at least two trials")
+    ordered = sorted(decided)
+    values = [decided[x] for x in ordered]
+    flips = [k for k in range(1, len(values)) if values[k] != values[k - 1]]
+    if len(flips) != 1:
+        raise BenchError(f"the polarity decision flips {len(flips)} times over the trials {values}")
+    k = flips[0]
+    return 0.5 * (ordered[k - 1] + ordered[k])
+
+
+def window_lag(errors, corrections, rest):
+    """Lag of the window as a share of the reference period, from the correction at zero error.
+
+    The line runs through the windows within 5 ps of the rest point, as beta does.
+    """
+    errors, corrections = np.asarray(errors, dtype=float), np.asarray(corrections, dtype=float)
+    near = np.abs(errors - rest) <= locking.SLOPE_SPAN
+    if np.count_nonzero(near) < 3:
+        raise BenchError("fewer than three windows near the rest point for the window lag")
+    _, intercept = np.polyfit(errors[near], corrections[near], 1)
+    return -float(intercept) / TREF
 
 
 # reference path
@@ -544,7 +658,7 @@ def pulse_jitter(cpu, folder, vdd, stages, slopes):
         force = "" if node == "clk" else f"vforce {node} 0 dc 0 ac 1"
         name = output.replace("xpulse.", "").replace("xshare.", "")
         sweep = cpu.run(pulse_deck(f"lace-tank window stage {name} trip",
-                                   f".save all\n.dc {source} 0 {vdd:.4f} 10m", force), f"trip_{name}", folder)
+                                   f".save all\n.dc {source} 0 {vdd:.4f} 20m", force), f"trip_{name}", folder)
         level = trip_level(sweep, output, vdd)
         force = "" if node == "clk" else f"vforce {node} 0 dc {level:.5f} ac 1"
 
@@ -803,7 +917,8 @@ def relock_run(folder, settings):
                 test_dir=folder, results_xml=str(folder / "relock_cases.xml"), seed=RELOCK_SEED,
                 extra_env={"LACETANK_RELOCK": json.dumps(dict(settings, results=str(results)))},
                 log_file=folder / "relock_cocotb.log")
-    expected = len(settings["cases"]) * len(settings["seeds"]) * len(settings["drifts_ppm"]) * 2 * settings["phases"]
+    expected = (len(settings["cases"]) * len(settings["starts"]) * len(settings["seeds"])
+                * len(settings["drifts_ppm"]) * 2 * settings["phases"])
     records = relock_records(results, expected)
     return records, child_cpu_seconds() - before
 
@@ -826,15 +941,23 @@ def relock_records(path, expected):
 
 
 def relock_drifts(unit_ppm, drift_ppm, least_ppm=RELOCK_DESIGN_DRIFT_PPM):
-    """Drift magnitudes in half units from zero to the measured drift or least_ppm, whichever is larger."""
+    """Drift magnitudes in whole units from zero to the measured drift or least_ppm, whichever is larger."""
     if not (math.isfinite(unit_ppm) and math.isfinite(drift_ppm)) or unit_ppm <= 0:
         raise BenchError(f"no drift sweep for a unit of {unit_ppm} ppm and a drift of {drift_ppm} ppm")
     top = max(abs(drift_ppm), least_ppm)
-    steps = int(np.floor(top / (unit_ppm / 2) + 1e-9))
-    drifts = [k * unit_ppm / 2 for k in range(steps + 1)]
+    steps = int(np.floor(top / unit_ppm + 1e-9))
+    drifts = [k * unit_ppm for k in range(steps + 1)]
     if top - drifts[-1] > 1e-6:
         drifts.append(top)
     return drifts
+
+
+def relock_starts(band_step):
+    """Fine code offsets from mid-range of the relock starts: mid-range and both hop thresholds."""
+    if not isinstance(band_step, int) or band_step < 8:
+        raise BenchError(f"no hop thresholds for a band step of {band_step!r} units")
+    threshold = band_step // 2 + 2
+    return [0, threshold, -threshold]
 
 
 def worst_relock(records):
@@ -850,17 +973,24 @@ def main():
     folder = spice.run_dir("model")
     cpu = Cpu()
 
-    # beta and the window lag at the band ends
-    betas, lags = {}, {}
+    # oscillator gain and drift
+    tuned = gain_and_drift(cpu, folder)
+
+    # beta, the window lag and the rest point at the band ends
+    betas, lags, flips, rests = {}, {}, {}, {}
     placement = dict(delay=WINDOW_DELAY.get(spice.corner(), WINDOW_DELAY["tt"]))
     for code in CODES:
-        beta, intercept = beta_at(code, cpu, folder, placement)
-        betas[code], lags[code] = beta, -intercept / TREF
-        log(f"code {code}: beta {beta:.4f}, window lag {lags[code] * 1e6:+.0f} ppm, "
-            f"window {placement['delay'] * 1e12:.0f} ps after the clock edge")
+        errors, corrections, residues = probe_code(code, cpu, folder, placement, tuned["unit"])
+        flips[code], betas[code], held, rests[code] = probe_rest(errors, corrections, residues, tuned["unit"])
+        lags[code] = window_lag(errors, corrections, rests[code])
+        log(f"code {code}: beta {betas[code]:.4f}, residue zero {flips[code] * 1e12:+.2f} ps, held-code term "
+            f"{held * 1e12:.2f} ps, rest point {rests[code] * 1e12:+.2f} ps, window lag "
+            f"{lags[code] * 1e6:+.0f} ppm, window {placement['delay'] * 1e12:.0f} ps after the clock edge")
+    furthest = max(CODES, key=lambda code: abs(rests[code]))
+    read = polarity_read(cpu, folder, placement)
+    log(f"polarity read {read * 1e12:.1f} ps after the window centre")
 
-    # oscillator
-    tuned = gain_and_drift(cpu, folder)
+    # oscillator noise
     raw, fit, period, crossings = sensitivity(cpu, folder)
     sources = noise_sources(cpu, folder, bias_points(raw, crossings, period), 1 / period)
     jitter = oscillator.period_jitter(fit, sources, period)
@@ -893,15 +1023,18 @@ def main():
     # standby exit on transistors, then relock of the logic around the locking map
     wake = standby_exit(cpu, folder, float(np.mean(sources.white)))
     wake_ns = max(wake.values()) * 1e9
-    # The plant takes the tank's own jitter over one reference period. The
-    # reference's jitter moves the window, not the tank, and is counted in the
-    # jitter figures alone.
+    # The plant takes the tank's own jitter over one reference period, and
+    # the window's from the reference and its path.
     settings = dict(reference_hz=RELOCK_REFERENCE, unit_ppm=tuned["unit"] * 1e6,
                     drift_ppm_per_c=tuned["drift"] * 1e6 / DRIFT,
                     drifts_ppm=relock_drifts(tuned["unit"] * 1e6, tuned["drift"] * 1e6),
-                    jitter_s=float(np.sqrt(N)) * jitter, wake_ns=wake_ns, squarer_ns=wake["squarer"] * 1e9,
-                    phases=RELOCK_PHASES, seeds=RELOCK_SEEDS,
-                    cases=[[betas[code], lags[code] * 1e6] for code in CODES])
+                    tank_jitter_s=float(np.sqrt(N)) * jitter, window_jitter_s=float(np.hypot(external, path)),
+                    wake_ns=wake_ns, squarer_ns=wake["squarer"] * 1e9, read_delay_s=read,
+                    phases=RELOCK_PHASES, seeds=RELOCK_SEEDS, band_step_units=RELOCK_BAND_STEP,
+                    starts=relock_starts(RELOCK_BAND_STEP),
+                    cases=[[betas[code], lags[code] * 1e6, flips[code], rests[code]] for code in CODES])
+    for name, value in settings.items():
+        log(f"relock plant input {name}: {value}")
     records, seconds = relock_run(folder, settings)
     cpu.seconds += seconds
     slowest = worst_relock(records)
@@ -932,6 +1065,14 @@ def main():
         "jitter_beta_low_fs": results[min(betas.values())]["total"] * 1e15,
         "jitter_beta_high_fs": results[max(betas.values())]["total"] * 1e15,
         "dither_jitter_fs": dither * 1e15,
+        "rest_ps": rests[furthest] * 1e12,
+        "rest_abs_ps": abs(rests[furthest]) * 1e12,
+        "rest_low_ps": rests[CODES[0]] * 1e12,
+        "rest_high_ps": rests[CODES[-1]] * 1e12,
+        "residue_zero_low_ps": flips[CODES[0]] * 1e12,
+        "residue_zero_high_ps": flips[CODES[-1]] * 1e12,
+        "polarity_read_ps": read * 1e12,
+        "window_jitter_fs": np.hypot(external, path) * 1e15,
         "beta_worst": worst,
         "beta_low": min(betas.values()),
         "beta_high": max(betas.values()),

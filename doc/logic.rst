@@ -53,7 +53,15 @@ address name         bits                                                       
 6       band step    5:0 fine units of one coarse step                                            40
 7       count window 3:0 band search 2^n, 7:4 fine search 2^n clk_half cycles                     0xdb
 8       loss count   loss-of-lock events, saturating, cleared by any write                        0
+9       refused      0 a gain write with a follow of zero, 1 a start during standby entry or in   0x00
+                     standby, each write 1 to clear
 ======= ============ ============================================================================ =======
+
+A write that the logic cannot use is refused and flagged in register 9. A
+follow of zero would decide every step on bits of the old code, so such a
+gain write leaves register 4 as it was. A start while the loop enters or
+stays in standby is dropped, and the loop resumes as the standby exit would
+have it.
 
 The states read in the status register are 0 off, 1 wake, 2 band search,
 3 fine search, 4 band step, 5 acquisition, 6 tracking, 7 standby entry,
@@ -79,17 +87,20 @@ cycle on which the new code is applied. After a cold start the steps are 8,
 4, 2, 2, 1 and 1 units, each decided by 8 residue bits after a follow of
 3F+1 cycles, and a tie moves nothing. Relock after standby steps 8, 4, 2 and
 1 units with a follow scaled to the step (F cycles after the unit step, 3F/2
-after 2 or 4 units and 2F after 8 units), so that a step that passes the
-target by about a unit shows in the next vote. The first relock step is
-decided on 8 bits and a tie moves nothing, because the capture may have left
-the tank near an unstable point. The steps of 4 and 2 units are decided as
-soon as four bits agree, and otherwise on eight. Relock ends its successive
+after 2 or 4 units and 3F after 8 units), so that a step that passes the
+target by about a unit shows in the next vote. Bits taken while the phase
+still follows a step vote for that step's direction, and from about 18 ps
+the pull of sharing is a third of its small-signal value, so a relock step
+that continues the last step's direction, the first step included, moves
+only when seven of eight bits agree. A step of 4 or 2 units that reverses
+the last one is taken as soon as four bits agree, and otherwise on eight.
+A vote that moves nothing still halves the step. Relock ends its successive
 approximation after the unit step, because a second unit step overshoots
 from a remainder of a few tenths of a unit. After the successive
-approximation the code moves in half units with a follow of F cycles. The
-unit step of relock and every half-unit step move only when at least seven
-of eight bits agree, because a tank held close to its target gives a mixed
-residue and is left in place.
+approximation the code moves in half units with a follow of F cycles. Every
+half-unit step also moves only when at least seven of eight bits agree,
+because a tank held close to its target gives a mixed residue and is left
+in place.
 
 A polarity change during acquisition is taken as a slip to the other
 crossing, whose residue votes the wrong way until the phase has come round.
@@ -105,8 +116,9 @@ change and no step of more than a unit, and whose up and down steps are
 within register 5's bound. The polarity is latched then. In tracking, a
 window with more polarity changes than register 5 allows is a loss of lock,
 which returns the loop to acquisition. If lock has not come within eight lock
-windows of the start of acquisition, band search runs again, and a second
-band search without lock sets cal_fail. Band search also sets cal_fail when code 0
+windows of the start of acquisition, band search runs again with the loop no
+longer calibrated, so that a standby during that search does not relock from
+its trial codes, and a second band search without lock sets cal_fail. Band search also sets cal_fail when code 0
 or 127 is still off by more than 1/512 of the window, and fine search when
 code 0 or 63 is off by more than one count.
 
@@ -123,7 +135,11 @@ falls one edge later, so en_osc does not drop. Every other exit waits 5
 clk_half cycles in wake.
 
 The watchdog, clocked by ``div``, raises reference lost after 15 divider
-cycles without a clk_half heartbeat and clears lock at once.
+cycles without a clk_half heartbeat. Lock is a clk_half flop whose
+asynchronous clear is taken by the reset and by the watchdog, so lock falls
+at once and never glitches. The watchdog keeps reference lost up for eight
+heartbeats after clk_half returns, by which time the sequencer has left
+tracking, so the clear is released with a 0 at the flop's input.
 
 Verification
 ------------
@@ -149,6 +165,13 @@ wake-up 120 C and 145 C away            no lock declared while the tank slips, b
 acquisition 6.25 units off, beta 0.12   lock from acquisition, also with a polarity read
                                         inverted after every step, follows of at least 3F+2
                                         cycles
+relock miss recorded at ss              beta 0.165, 159.5 ppm (4 units) at 153.125 MHz either way,
+                                        from start phases near both unstable points: no step
+                                        moves a code already past its target further away, and
+                                        the error stays within 2 ps of the rest point from 153
+                                        reference cycles after the exit
+standby in a repeated band search       calibrated cleared when the loss window restarts band
+                                        search, and the exit searches again instead of relocking
 relock after a drift                    10 C either way at -12 and -40 ppm/C (3 and 11 units,
                                         the larger beyond the lock range at beta 0.15), no band
                                         search, error within 2 ps within 156 reference cycles,
@@ -160,6 +183,9 @@ polarity glitch                         one inverted read holds lock, eight chan
 reference stopped                       lock cleared, reference lost set
 register access                         reset values, writes read back, codes written only while
                                         forced, status and unused addresses ignore writes
+refused writes                          a follow of zero and a start during standby entry are
+                                        refused and flagged in register 9, and the flags clear
+                                        by a write of 1
 ======================================= ==========================================================
 
 The standby exit bench (``rtl/bench/standby_exit_bench.sv``) runs the logic

@@ -6,6 +6,7 @@ oscillator's phase at the centre of each sharing window, and one call of
 ``LockingPlant.event`` is one reference event.
 """
 
+import json
 import math
 import random
 from dataclasses import dataclass, field
@@ -41,44 +42,61 @@ def rest_error(drift, beta, period):
     return period / (4 * math.pi) * math.asin(drift / reach)
 
 
-@dataclass
+MEASURED = ("reference_hz", "beta", "lag_ppm", "top_ppm", "coarse_step_ppm", "unit_ppm",
+            "drift_ppm_per_c", "read_delay", "residue_zero", "tank_jitter", "window_jitter")
+
+
+@dataclass(kw_only=True)
 class LockingPlant:
     """Oscillator, sharing window and both comparators as the logic sees them.
 
     top_ppm is the free-running offset from 32 fref at coarse 0, fine 0 and
     27 C. gaps maps a coarse code to extra ppm between it and the next one.
-    residue_offset is the comparator's offset as a timing error, at which the
-    residue flips. jitter is the rms timing noise added to the tank at each
-    event, drawn from a generator seeded with seed.
+    residue_zero is the timing error at which the residue flips, and
+    read_delay the polarity read's instant after the window centre.
+    tank_jitter is the rms timing noise that the tank gathers over a
+    reference period, and window_jitter that of the window's place, from the
+    reference and its path. Both are drawn from a generator seeded with seed.
+    Every measured input must be given, so that none can stand at a guess.
     """
 
-    reference_hz: float = 156.25e6
-    beta: float = 0.15
-    lag_ppm: float = 1800.0
-    top_ppm: float = 0.0
-    coarse_step_ppm: float = 1400.0
-    unit_ppm: float = 36.0
-    drift_ppm_per_c: float = -12.0
+    reference_hz: float
+    beta: float
+    lag_ppm: float
+    top_ppm: float
+    coarse_step_ppm: float
+    unit_ppm: float
+    drift_ppm_per_c: float
+    read_delay: float
+    residue_zero: float
+    tank_jitter: float
+    window_jitter: float
     temperature: float = ROOM
-    read_delay: float | None = None
-    residue_offset: float = 0.0
     gaps: dict = field(default_factory=dict)
-    jitter: float = 0.0
     seed: int = 1
     phase: float = 0.0
 
     def __post_init__(self):
+        for name in MEASURED:
+            value = getattr(self, name)
+            if value is None or isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise LockingError(f"plant input {name} is {value!r}, not a number")
+            if not math.isfinite(value):
+                raise LockingError(f"plant input {name} is {value}")
         if not 0 < self.beta <= 1:
             raise LockingError(f"beta {self.beta} is outside (0, 1]")
         if self.reference_hz <= 0 or self.coarse_step_ppm <= 0 or self.unit_ppm <= 0:
             raise LockingError("reference, coarse step and fine unit must be positive")
-        for value in (self.lag_ppm, self.top_ppm, self.temperature, self.phase):
+        for value in (self.temperature, self.phase):
             if not math.isfinite(value):
                 raise LockingError("plant parameters must be finite")
-        if not 0 <= self.jitter < self.period:
-            raise LockingError(f"jitter {self.jitter} s is negative or beyond a period")
-        if self.read_delay is None:
-            self.read_delay = self.period / 4
+        for name in ("tank_jitter", "window_jitter"):
+            if not 0 <= getattr(self, name) < self.period:
+                raise LockingError(f"{name} {getattr(self, name)} s is negative or beyond a period")
+        if not 0 < self.read_delay < self.period:
+            raise LockingError(f"polarity read {self.read_delay} s after the centre lies outside a period")
+        if abs(self.residue_zero) >= self.period / 4:
+            raise LockingError(f"residue zero {self.residue_zero} s lies beyond a quarter period")
         self.noise = random.Random(self.seed)
 
     @property
@@ -116,19 +134,55 @@ class LockingPlant:
         residue = polarity = 0
 
         if sharing:
+            # the window's place moves with the reference and its path
+            shift = self.noise.gauss(0.0, self.window_jitter) / self.period if self.window_jitter else 0.0
+            self.phase += shift
             error = self.error()
-            residue = int(math.sin(2 * math.pi * (self.phase + self.residue_offset / self.period)) > 0)
+            residue = int(math.sin(2 * math.pi * (self.phase + self.residue_zero / self.period)) > 0)
             moved = correct(error, self.beta, self.period)
             self.phase -= (moved - error) / self.period
             polarity = int(math.sin(2 * math.pi * (self.phase + self.read_delay / self.period)) > 0)
+            self.phase -= shift
             offset -= self.lag_ppm
 
         self.phase += RATIO * offset * 1e-6
-        if self.jitter:
-            self.phase += self.noise.gauss(0.0, self.jitter) / self.period
+        if self.tank_jitter:
+            self.phase += self.noise.gauss(0.0, self.tank_jitter) / self.period
         cycles = RATIO + self.phase - start
         self.phase %= 1.0
         return residue, polarity, cycles
+
+
+RELOCK_INPUTS = ("reference_hz", "unit_ppm", "drift_ppm_per_c", "drifts_ppm", "tank_jitter_s", "window_jitter_s",
+                 "wake_ns", "squarer_ns", "read_delay_s", "phases", "seeds", "cases", "band_step_units",
+                 "starts", "results")
+
+
+def relock_settings(text):
+    """Settings of a relock sweep from their JSON text, each of RELOCK_INPUTS and none left out.
+
+    Each case holds beta, the window lag (ppm), the residue's zero (s) and the
+    rest point (s) of one band end.
+    """
+    try:
+        settings = json.loads(text)
+    except (TypeError, json.JSONDecodeError) as error:
+        raise LockingError(f"relock settings are not readable: {error}") from error
+    if not isinstance(settings, dict):
+        raise LockingError("relock settings are not a table")
+    missing = [name for name in RELOCK_INPUTS if settings.get(name) is None]
+    if missing:
+        raise LockingError(f"relock settings lack {', '.join(missing)}")
+    for name, value in settings.items():
+        if isinstance(value, float) and not math.isfinite(value):
+            raise LockingError(f"relock setting {name} is {value}")
+    if not settings["cases"]:
+        raise LockingError("relock settings hold no case")
+    for case in settings["cases"]:
+        if (not isinstance(case, list) or len(case) != 4
+                or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in case)):
+            raise LockingError(f"relock case {case} is not beta, lag, residue zero and rest point")
+    return settings
 
 
 def settle_time(times, errors, start, tolerance=2e-12):

@@ -94,6 +94,7 @@ module lacetank_logic (
     logic [3:0] band_exponent, fine_exponent;
     logic [7:0] loss_count;
     logic       ref_lost_seen;
+    logic       follow_refused, start_refused;
 
     // sequencer
     state_t     state;
@@ -150,6 +151,7 @@ module lacetank_logic (
     logic [7:0] cold_follow;
     logic [3:0] vote;
     logic       searching, vote_done, vote_down, vote_held;
+    logic       stepped, last_down, reversing;
     logic       window_end;
     logic [3:0] step_units;
     logic [7:0] quick_follow, slip_follow;
@@ -179,20 +181,28 @@ module lacetank_logic (
     // second unit step overshoots from a remainder of a few tenths of a unit
     // that still gives seven of eight bits. Its first step is decided on
     // eight bits, where a tie moves nothing, since the capture may still be
-    // on the wrong side of the unstable point. The steps of 4 and 2 units are
-    // decided as soon as four bits agree, and otherwise on eight. Its unit
-    // step and the half-unit steps after every acquisition move only on seven
-    // of eight, so that a tank held close to its target, whose residue is
-    // mixed, is left there.
+    // on the wrong side of the unstable point. Its unit step and the half-unit
+    // steps after every acquisition move only on seven of eight, so that a
+    // tank held close to its target, whose residue is mixed, is left there.
+    //
+    // Bits taken while the phase still follows the last relock step vote for
+    // that step's direction, and far from the stable point the pull is a
+    // third of its small-signal value, so the follow can outlast its count.
+    // A relock step of 4 or 2 units that reverses the last step is taken as
+    // soon as four bits agree. One that continues it waits for eight bits,
+    // of which seven must agree.
     assign searching = acquisition_index == (quick ? 3'd4 : 3'(SAR_STEPS));
     assign window_end = detect && lock_timer == 8'd1;
     assign vote = slow_sum + {2'b0, slow_pair};
+    assign reversing = stepped && ((collected == 2'd1) ? (vote == 4'd4) != last_down
+                                                       : (vote > 4'd4) != last_down);
     assign vote_done = collected == 2'd3
                        || (quick && !searching && acquisition_index != 3'd0 && step_units > 4'd1
-                           && collected == 2'd1 && (vote == 4'd0 || vote == 4'd4));
+                           && collected == 2'd1 && (vote == 4'd0 || vote == 4'd4) && reversing);
     assign vote_down = (collected == 2'd1) ? vote == 4'd4 : vote > 4'd4;
-    assign vote_held = collected == 2'd3 && ((searching || (quick && step_units == 4'd1))
-                                             ? vote > 4'd1 && vote < 4'd7 : vote == 4'd4);
+    assign vote_held = collected == 2'd3
+                       && ((searching || (quick && (step_units == 4'd1 || !reversing)))
+                           ? vote > 4'd1 && vote < 4'd7 : vote == 4'd4);
 
     assign step_units = acquisition_step(acquisition_index, quick);
 
@@ -201,7 +211,7 @@ module lacetank_logic (
     // unit shows in the vote.
     assign quick_follow = {4'b0, follow}
                           + ((step_units > 4'd1) ? {5'b0, follow[3:1]} : 8'd0)
-                          + ((step_units > 4'd4) ? {5'b0, follow[3:1]} : 8'd0);
+                          + ((step_units > 4'd4) ? {4'b0, follow} + {5'b0, follow[3:1]} : 8'd0);
 
     // A polarity change is a slip to the other crossing, whose residue votes
     // the wrong way until the phase has come round to its stable side. The
@@ -310,6 +320,8 @@ module lacetank_logic (
             quick <= 1'b0;
             captured <= 1'b0;
             slipped <= 1'b0;
+            stepped <= 1'b0;
+            last_down <= 1'b0;
             slip_sign <= 1'b0;
             leapt <= 1'b0;
             dormant <= 1'b0;
@@ -326,6 +338,7 @@ module lacetank_logic (
             loss_count <= '0;
             band_step <= 6'd40;
             ref_lost_seen <= 1'b0;
+            start_refused <= 1'b0;
             lost_last <= 1'b0;
         end else begin
             measure_go <= 1'b0;
@@ -360,6 +373,12 @@ module lacetank_logic (
                 loss_count <= '0;
             if (reg_we && reg_addr == 4'd1 && reg_wdata[2])
                 ref_lost_seen <= 1'b0;
+            if (reg_we && reg_addr == 4'd9 && reg_wdata[1])
+                start_refused <= 1'b0;
+
+            // a start cannot wake a loop that is entering or in standby
+            if (start && (state == SLEEP || state == ENTER))
+                start_refused <= 1'b1;
 
             if (start && state != SLEEP && state != ENTER) begin
                 state <= WAKE;
@@ -491,6 +510,7 @@ module lacetank_logic (
                                 calibrated <= 1'b1;
                                 state <= ACQUIRE;
                                 acquisition_index <= '0;
+                                stepped <= 1'b0;
                                 timer <= cold_follow;
                                 collected <= '0;
                                 slow_sum <= '0;
@@ -533,6 +553,7 @@ module lacetank_logic (
                                 calibrated <= 1'b1;
                                 state <= ACQUIRE;
                                 acquisition_index <= '0;
+                                stepped <= 1'b0;
                                 timer <= cold_follow;
                                 collected <= '0;
                                 slow_sum <= '0;
@@ -589,6 +610,8 @@ module lacetank_logic (
                                     ups <= window_end ? 3'd1 : (ups != 3'd7) ? ups + 3'd1 : ups;
                                 if (!searching && step_units > 4'd1)
                                     leapt <= 1'b1;
+                                stepped <= 1'b1;
+                                last_down <= vote_down;
                             end
                             if (!searching)
                                 acquisition_index <= acquisition_index + 3'd1;
@@ -632,8 +655,11 @@ module lacetank_logic (
                                 state <= FAIL;
                                 cal_fail <= 1'b1;
                             end else begin
+                                // the codes are searched again, so a standby in between must not
+                                // relock from them
                                 state <= WAKE;
                                 resume <= 1'b0;
+                                calibrated <= 1'b0;
                                 timer <= '0;
                             end
                         end else if (detect)
@@ -658,6 +684,7 @@ module lacetank_logic (
                             lock_held <= 1'b0;
                             detect <= 1'b0;
                             acquisition_index <= '0;
+                            stepped <= 1'b0;
                             timer <= cold_follow;
                             collected <= '0;
                             slow_sum <= '0;
@@ -693,6 +720,7 @@ module lacetank_logic (
                                 // with the capture
                                 state <= ACQUIRE;
                                 acquisition_index <= '0;
+                                stepped <= 1'b0;
                                 timer <= cold_follow;
                                 collected <= '0;
                                 slow_sum <= '0;
@@ -710,6 +738,7 @@ module lacetank_logic (
                             state <= ACQUIRE;
                             calibrated <= 1'b1;
                             acquisition_index <= '0;
+                            stepped <= 1'b0;
                             timer <= cold_follow;
                             collected <= '0;
                             slow_sum <= '0;
@@ -764,12 +793,20 @@ module lacetank_logic (
             balance <= 4'd1;
             band_exponent <= 4'd11;
             fine_exponent <= 4'd13;
+            follow_refused <= 1'b0;
         end else begin
             start <= reg_we && reg_addr == 4'd0 && reg_wdata[0];
+            if (reg_we && reg_addr == 4'd9 && reg_wdata[0])
+                follow_refused <= 1'b0;
             if (reg_we)
                 case (reg_addr)
                     4'd0: {keep_bit, track_bit, force_bit, standby_bit} <= reg_wdata[4:1];
-                    4'd4: {run_length, follow} <= reg_wdata;
+                    // a follow of zero would decide every step on bits of the old code
+                    4'd4:
+                        if (reg_wdata[3:0] == 4'd0)
+                            follow_refused <= 1'b1;
+                        else
+                            {run_length, follow} <= reg_wdata;
                     4'd5: {balance, change_limit, window_exponent} <= reg_wdata;
                     4'd7: {fine_exponent, band_exponent} <= reg_wdata;
                     default: ;
@@ -787,11 +824,25 @@ module lacetank_logic (
             4'd6: reg_rdata = {2'b0, band_step};
             4'd7: reg_rdata = {fine_exponent, band_exponent};
             4'd8: reg_rdata = loss_count;
+            4'd9: reg_rdata = {6'b0, start_refused, follow_refused};
             default: reg_rdata = 8'd0;
         endcase
 
-    // lock falls at once with the reference, through the divider's own domain
-    assign lock = lock_held & ~lost;
+    // Lock is a flop of its own, cleared at once by the watchdog. Both clears
+    // come from flops, and their AND only drives the asynchronous clear, so a
+    // glitch on it can only clear. The watchdog releases lost only after the
+    // sequencer has dropped lock_held, so the flop leaves the clear with a 0
+    // at its input.
+    logic lock_clear_n;
+
+    assign lock_clear_n = rst_half_n & ~lost;
+
+    always_ff @(posedge clk_half or negedge lock_clear_n)
+        if (!lock_clear_n)
+            lock <= 1'b0;
+        else
+            lock <= lock_held;
+
     assign ref_lost = ref_lost_seen | lost;
 
     // enables

@@ -1,8 +1,9 @@
+import json
 import math
 
 import pytest
 
-from model.locking import (LockingError, LockingPlant, correct, lock_range_ppm, rest_error)
+from model.locking import (LockingError, LockingPlant, correct, lock_range_ppm, relock_settings, rest_error)
 
 REFERENCE = 156.25e6
 PERIOD = 1 / (32 * REFERENCE)
@@ -10,7 +11,9 @@ T_REF = 1 / REFERENCE
 
 
 def plant(**settings):
-    values = dict(reference_hz=REFERENCE, beta=0.12, lag_ppm=0.0, top_ppm=0.0, drift_ppm_per_c=0.0)
+    values = dict(reference_hz=REFERENCE, beta=0.12, lag_ppm=0.0, top_ppm=0.0, coarse_step_ppm=1400.0,
+                  unit_ppm=36.0, drift_ppm_per_c=0.0, read_delay=PERIOD / 4, residue_zero=0.0,
+                  tank_jitter=0.0, window_jitter=0.0)
     values.update(settings)
     return LockingPlant(**values)
 
@@ -60,17 +63,17 @@ def test_lag_sets_the_rest_point():
 
 
 def test_jitter_is_filtered_as_a_first_order_loop():
-    tank = plant(jitter=0.1e-12, seed=5)
+    tank = plant(tank_jitter=0.1e-12, seed=5)
     errors = []
     for _ in range(40000):
         errors.append(tank.error())
         tank.event(0, 0)
     rms = math.sqrt(sum(error * error for error in errors[1000:]) / len(errors[1000:]))
     assert rms == pytest.approx(0.1e-12 / math.sqrt(1 - 0.88 ** 2), rel=0.05)
-    repeat = plant(jitter=0.1e-12, seed=5)
+    repeat = plant(tank_jitter=0.1e-12, seed=5)
     for _ in range(100):
         repeat.event(0, 0)
-    again = plant(jitter=0.1e-12, seed=5)
+    again = plant(tank_jitter=0.1e-12, seed=5)
     for _ in range(100):
         again.event(0, 0)
     assert repeat.phase == again.phase
@@ -96,7 +99,7 @@ def test_fast_tank_reads_fast_on_both_crossings():
 
 def test_residue_flips_at_its_offset():
     for offset, expected in ((0.0, 0), (0.5e-12, 0), (2e-12, 1)):
-        tank = plant(residue_offset=offset, phase=late(1e-12))
+        tank = plant(residue_zero=offset, phase=late(1e-12))
         residue, polarity, _ = tank.event(0, 0)
         assert (residue, polarity) == (expected, 1)
 
@@ -141,8 +144,70 @@ def test_bad_inputs_fail():
     with pytest.raises(LockingError):
         plant(lag_ppm=float("nan"))
     with pytest.raises(LockingError):
-        plant(jitter=-1e-12)
+        plant(tank_jitter=-1e-12)
+    with pytest.raises(LockingError):
+        plant(window_jitter=float("nan"))
+    with pytest.raises(LockingError):
+        plant(read_delay=0.0)
+    with pytest.raises(LockingError):
+        plant(residue_zero=0.3 * PERIOD)
     with pytest.raises(LockingError):
         plant().event(128, 0)
     with pytest.raises(LockingError):
         plant().event(0, -1)
+
+
+def test_window_jitter_is_filtered_like_the_tank_jitter():
+    tank = plant(window_jitter=0.1e-12, seed=6)
+    errors = []
+    for _ in range(40000):
+        errors.append(tank.error())
+        tank.event(0, 0)
+    rms = math.sqrt(sum(error * error for error in errors[1000:]) / len(errors[1000:]))
+    # the window's own shift is pulled in by beta, so the tank follows it by beta
+    expected = 0.12 * 0.1e-12 / math.sqrt(1 - 0.88 ** 2)
+    assert rms == pytest.approx(expected, rel=0.05)
+
+
+@pytest.mark.parametrize("name", ["reference_hz", "beta", "lag_ppm", "top_ppm", "coarse_step_ppm", "unit_ppm",
+                                  "drift_ppm_per_c", "read_delay", "residue_zero", "tank_jitter",
+                                  "window_jitter"])
+def test_a_missing_input_stops_the_plant(name):
+    values = dict(reference_hz=REFERENCE, beta=0.12, lag_ppm=0.0, top_ppm=0.0, coarse_step_ppm=1400.0,
+                  unit_ppm=36.0, drift_ppm_per_c=0.0, read_delay=PERIOD / 4, residue_zero=0.0,
+                  tank_jitter=0.0, window_jitter=0.0)
+    del values[name]
+    with pytest.raises(TypeError):
+        LockingPlant(**values)
+    values[name] = None
+    with pytest.raises(LockingError):
+        LockingPlant(**values)
+
+
+# relock sweep settings
+
+SETTINGS = dict(reference_hz=153.125e6, unit_ppm=40.0, drift_ppm_per_c=-2.2, drifts_ppm=[0.0, 40.0],
+                tank_jitter_s=0.08e-12, window_jitter_s=0.3e-12, wake_ns=19.4, squarer_ns=11.9,
+                read_delay_s=48e-12, phases=6, seeds=[7], cases=[[0.2, 98.0, 1.3e-12, 1.4e-12]],
+                band_step_units=40, starts=[0, 22, -22], results="relock.jsonl")
+
+
+def test_relock_settings_read_back():
+    settings = relock_settings(json.dumps(SETTINGS))
+    assert settings == SETTINGS
+
+
+@pytest.mark.parametrize("name", sorted(SETTINGS))
+def test_relock_settings_stop_on_a_missing_input(name):
+    settings = {key: value for key, value in SETTINGS.items() if key != name}
+    with pytest.raises(LockingError):
+        relock_settings(json.dumps(settings))
+
+
+def test_relock_settings_stop_on_garbled_text_or_cases():
+    for text in (None, "", "{", json.dumps(SETTINGS)[:-5], "[1, 2]"):
+        with pytest.raises(LockingError):
+            relock_settings(text)
+    for cases in ([], [[0.2, 98.0, 1.3e-12]], [[0.2, 98.0, None, 1.4e-12]], [[0.2, float("nan"), 1e-12, 1e-12]]):
+        with pytest.raises(LockingError):
+            relock_settings(json.dumps(dict(SETTINGS, cases=cases)))

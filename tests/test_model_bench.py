@@ -17,24 +17,107 @@ from model import plot_noise  # noqa: E402
 from model.noise import ModelError  # noqa: E402
 
 
-# beta from the corrections
+# beta, rest point and window lag from single windows
 
-def test_line_fit_of_a_known_beta():
-    errors = np.array([12e-12, -12e-12, 3e-12])
-    beta, intercept = bench.line_fit(errors, 0.18 * errors - 1.4e-12)
-    assert beta == pytest.approx(0.18, rel=1e-9)
-    assert intercept == pytest.approx(-1.4e-12, rel=1e-9)
+PERIOD = 1 / (32 * 156.25e6)
 
 
-def test_line_fit_refuses_a_reversed_or_garbled_fit():
+def sine_map(errors, beta, kick=0.0):
+    """Corrections of the technique's map, with a constant kick that stands for the window lag."""
+    errors = np.asarray(errors, dtype=float)
+    return beta * PERIOD / (4 * np.pi) * np.sin(4 * np.pi * errors / PERIOD) + kick
+
+
+def residues_with_zero(errors, zero, gain=-0.4e9):
+    return gain * (np.asarray(errors, dtype=float) - zero)
+
+
+def test_probe_rest_of_a_known_map():
+    errors = np.array([-2.1e-12, 1.4e-12, 4.9e-12])
+    flip, beta, held, rest = bench.probe_rest(errors, sine_map(errors, 0.2), residues_with_zero(errors, 1.3e-12),
+                                              40e-6)
+    assert flip == pytest.approx(1.3e-12, abs=1e-15)
+    assert held == pytest.approx(40e-6 / 16 * 32 * PERIOD / beta, rel=1e-9)
+    assert rest == pytest.approx(1.3e-12 + held, rel=1e-9)
+    # a 12 ps line would read about 0.92 of beta, within 5 ps it reads over 0.97
+    assert 0.194 < beta < 0.2
+
+
+def test_probe_rest_on_the_early_side_and_with_a_reversed_residue():
+    errors = np.array([-5.0e-12, -1.5e-12, 1.5e-12])
+    flip, _, held, rest = bench.probe_rest(errors, sine_map(errors, 0.15), residues_with_zero(errors, -1.8e-12),
+                                           40e-6)
+    assert flip == pytest.approx(-1.8e-12, abs=1e-15)
+    assert rest == pytest.approx(-1.8e-12 - held, rel=1e-9)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.probe_rest(errors, sine_map(errors, 0.15), -residues_with_zero(errors, -1.8e-12), 40e-6)
+
+
+def test_probe_rest_refuses_too_few_or_garbled_windows():
+    errors = np.array([-2e-12, 6e-12])
+    with pytest.raises(bench.measure.MeasureError):
+        bench.probe_rest(errors, sine_map(errors, 0.2), residues_with_zero(errors, 1e-12), 40e-6)
+    errors = np.array([-2e-12, 1e-12, np.nan])
+    with pytest.raises(bench.measure.MeasureError):
+        bench.probe_rest(errors, sine_map(errors, 0.2), residues_with_zero(errors, 1e-12), 40e-6)
+
+
+def test_window_lag_from_the_correction_at_zero_error():
+    errors = np.array([-2e-12, 1.5e-12, 5e-12])
+    kick = -0.6e-12
+    assert bench.window_lag(errors, sine_map(errors, 0.2, kick), 1.5e-12) == pytest.approx(-kick / bench.TREF,
+                                                                                         rel=0.02)
+    assert bench.window_lag(errors, sine_map(errors, 0.2, -kick), 1.5e-12) == pytest.approx(kick / bench.TREF,
+                                                                                          rel=0.02)
     with pytest.raises(bench.BenchError):
-        bench.line_fit([12e-12, -12e-12], [-2e-12, 2e-12])
+        bench.window_lag(errors, sine_map(errors, 0.2, kick), 12e-12)
+
+
+# polarity read
+
+def test_read_delay_between_the_flip():
+    decided = {52e-12: 1, 36e-12: 0, 44e-12: 1, 40e-12: 0, 42e-12: 1}
+    assert bench.read_delay_between(decided) == pytest.approx(41e-12)
+    inverted = {x: 1 - value for x, value in decided.items()}
+    assert bench.read_delay_between(inverted) == pytest.approx(41e-12)
+
+
+def test_read_delay_refuses_no_flip_or_two():
     with pytest.raises(bench.BenchError):
-        bench.line_fit([12e-12, 10e-12], [2e-12, 1.8e-12])
+        bench.read_delay_between({40e-12: 1, 50e-12: 1, 60e-12: 1})
     with pytest.raises(bench.BenchError):
-        bench.line_fit([12e-12, np.nan], [2e-12, 1e-12])
+        bench.read_delay_between({40e-12: 1, 50e-12: 0, 60e-12: 1})
     with pytest.raises(bench.BenchError):
-        bench.line_fit([12e-12], [2e-12])
+        bench.read_delay_between({40e-12: 1})
+
+
+def polarity_record(decision, vdd=1.2):
+    t = np.linspace(0, 2e-9, 2001)
+    pclk = np.where(t > 1.05e-9, vdd, 0.0)
+    settled = t > 1.2e-9
+    high = np.where(settled, vdd, vdd / 2)
+    low = np.where(settled, 0.0, vdd / 2)
+    return {"time": t, "v(pclk)": pclk, "v(pol)": high if decision else low, "v(polb)": low if decision else high}
+
+
+def test_polarity_decision_of_both_outputs():
+    assert bench.polarity_decision(polarity_record(1), 1.0e-9, 1.2) == 1
+    assert bench.polarity_decision(polarity_record(0), 1.0e-9, 1.2) == 0
+
+
+def test_polarity_decision_refuses_an_undecided_or_short_record():
+    record = polarity_record(1)
+    record["v(pol)"] = np.full_like(record["time"], 0.6)
+    record["v(polb)"] = np.full_like(record["time"], 0.6)
+    with pytest.raises(bench.BenchError):
+        bench.polarity_decision(record, 1.0e-9, 1.2)
+    record = {name: values[:1200] for name, values in polarity_record(1).items()}
+    with pytest.raises(bench.BenchError):
+        bench.polarity_decision(record, 1.0e-9, 1.2)
+    record = polarity_record(1)
+    record["v(pclk)"] = np.zeros_like(record["time"])
+    with pytest.raises((bench.BenchError, bench.measure.MeasureError)):
+        bench.polarity_decision(record, 1.0e-9, 1.2)
 
 
 # trip point of a stage

@@ -3,6 +3,7 @@ import random
 import cocotb
 from cocotb.triggers import Event, FallingEdge, First, RisingEdge, Timer
 
+from lacetank.locking import held_code_term, rest_point
 from model.locking import LockingPlant, lock_range_ppm
 
 REFERENCE = 156.25e6
@@ -12,10 +13,16 @@ UNIT = 36.0
 HOME = 60
 KNOWN_STEP = round(COARSE_STEP / UNIT)
 JITTER = 0.2e-12
+WINDOW_JITTER = 0.3e-12
+READ_DELAY = 0.25 / (32 * REFERENCE)
+RESIDUE_ZERO = 1.3e-12
+# errors are taken against the rest point, the residue's zero moved out by the
+# held-code term of the tracking gear
+REST = rest_point(RESIDUE_ZERO, held_code_term(UNIT * 1e-6, 0.15, 1 / (32 * REFERENCE)))
 
 OFF, WAKE, BAND, FINE, STEP, ACQUIRE, TRACK, ENTER, SLEEP, FAIL, FORCED = range(11)
 
-CONTROL, STATUS, COARSE, FINE_CODE, GAIN, LOCK, BAND_STEP, COUNT_WINDOW, LOSS_COUNT = range(9)
+CONTROL, STATUS, COARSE, FINE_CODE, GAIN, LOCK, BAND_STEP, COUNT_WINDOW, LOSS_COUNT, REFUSED = range(10)
 
 # Band search at 2^10 and fine search at 2^12 cycles keep the bench within its time. Most
 # cases start with the band step written and kept, and the case that measures it runs
@@ -24,12 +31,14 @@ SHORT_WINDOWS = (12 << 4) | 10
 PLAN_WINDOWS = (13 << 4) | 11
 
 
-def plant_for(position, lag, beta=0.15, temperature=27.0, reference=REFERENCE, **settings):
+def plant_for(position, lag, beta=0.15, temperature=27.0, reference=REFERENCE, read_delay=READ_DELAY,
+              unit=UNIT, **settings):
     """A plant whose target lies at coarse HOME + position with the fine code at mid-range."""
-    top = lag + COARSE_STEP * (HOME + position) + UNIT * 32
+    top = lag + COARSE_STEP * (HOME + position) + unit * 32
     return LockingPlant(reference_hz=reference, beta=beta, lag_ppm=lag, top_ppm=top,
-                        coarse_step_ppm=COARSE_STEP, unit_ppm=UNIT, drift_ppm_per_c=-12.0,
-                        temperature=temperature, jitter=JITTER, **settings)
+                        coarse_step_ppm=COARSE_STEP, unit_ppm=unit, drift_ppm_per_c=-12.0,
+                        temperature=temperature, read_delay=read_delay, residue_zero=RESIDUE_ZERO,
+                        tank_jitter=JITTER, window_jitter=WINDOW_JITTER, **settings)
 
 
 class Loop:
@@ -105,7 +114,7 @@ class Loop:
                 if self.flips and self.flips.pop(0):
                     polarity ^= 1
                 word |= (residue << lane) | (polarity << (2 + lane))
-                self.errors.append(error if sharing else None)
+                self.errors.append(error - REST if sharing else None)
                 self.instants.append(2 * self.cycle + lane)
             dut.decisions.value = word if comparators else 0
             dut.div_half.value = 32e9 / self.plant.reference_hz / total
@@ -400,9 +409,10 @@ async def relock_after_small_drift(dut, case):
     loop.plant.drift_ppm_per_c = drift
     await cold_lock(dut, loop)
     await settle_in_lock(loop, 100)
-    coarse = loop.coarse
-    code = int(dut.dut.code.value)
+    # the codes are read once frozen, since tracking runs until standby entry
     await sleep(dut, loop)
+    coarse = int(dut.coarse.value)
+    code = int(dut.dut.code.value)
     loop.plant.temperature += step
     loop.start_phase = start
     loop.states = []
@@ -415,7 +425,8 @@ async def relock_after_small_drift(dut, case):
     assert moved, "relock never stepped"
     first = int(dut.dut.code.value)
     if start is not None:
-        assert (first > code) == up, f"first relock step from {code} to {first} with the target {'up' if up else 'down'}"
+        assert (first > code) == up, (f"first relock step from {code} to {first} with the target "
+                                      f"{'up' if up else 'down'}, states {loop.states}")
     relocked = await loop.until(lambda loop: loop.lock == 1 or loop.state == BAND, 800)
     assert relocked and loop.lock == 1, f"states {loop.states}"
     assert BAND not in loop.states and loop.coarse == coarse
@@ -431,6 +442,70 @@ async def relock_after_small_drift(dut, case):
     within = first - 2 * woke
     dut._log.info("error within 2 ps %d reference cycles after waking", within)
     assert within <= RELOCK_CYCLES, f"error beyond 2 ps until {within} reference cycles after waking"
+
+
+# The relock miss recorded at ss: beta 0.165 and a drift of 159.5 ppm, four
+# units of 39.875 ppm, at 153.125 MHz. The miss stepped 8 units up, then 4
+# more the same way, because the first step was decided while the phase was
+# still far out, where the pull is a third of its small-signal value, and the
+# phase had not followed it when the next vote was counted. The start phases
+# lie near both unstable points, where the capture lingers.
+MISS_REFERENCE = 153.125e6
+MISS_UNIT = 39.875
+MISS_DRIFT = 159.5
+MISS_PHASES = [0.235, 0.245, 0.255, 0.265, 0.735, 0.745, 0.755, 0.765]
+MISS_CYCLES = 153
+
+
+def steps_past_target(codes, target):
+    """Steps of a unit or more that move a code already past the target further away."""
+    wrong = []
+    for before, after in zip(codes, codes[1:]):
+        if abs(after - before) < 1:
+            continue
+        if (before - target) * (after - before) > 0 and abs(before - target) > 0.5:
+            wrong.append((before, after))
+    return wrong
+
+
+@cocotb.test()
+async def relock_recorded_miss(dut):
+    plant = plant_for(0.0, 1800, beta=0.165, reference=MISS_REFERENCE, unit=MISS_UNIT)
+    loop = await power_up(dut, plant, seed=81)
+    await cold_lock(dut, loop)
+    await settle_in_lock(loop, 100)
+    misses = []
+    for k, phase in enumerate(MISS_PHASES):
+        for direction in (1, -1):
+            await sleep(dut, loop, 20)
+            loop.plant.temperature -= direction * MISS_DRIFT / 12.0
+            # the code at which the tank rests with its error at the rest point
+            target = 32 + (loop.drift_ppm(units=32) + 1e6 * plant.beta * REST * MISS_REFERENCE) / MISS_UNIT
+            loop.start_phase = phase
+            loop.states = []
+            codes = [int(dut.dut.code.value) / 16]
+            events = len(loop.errors)
+            await wake(dut, loop)
+            woke = loop.cycle
+
+            def record_code(loop):
+                code = int(loop.dut.dut.code.value) / 16
+                if code != codes[-1]:
+                    codes.append(code)
+                return loop.lock == 1 or loop.state == BAND
+
+            relocked = await loop.until(record_code, 1500)
+            assert relocked and loop.lock == 1, f"phase {phase}: states {loop.states}"
+            await settle_in_lock(loop, 100)
+            late = [n for n, error in enumerate(loop.errors[events:]) if error is None or abs(error) > 2e-12]
+            first = loop.instants[events + late[-1] + 1] if late else loop.instants[events]
+            within = first - 2 * woke
+            wrong = steps_past_target(codes, target)
+            dut._log.info("start phase %.3f, drift %+.1f ppm: codes %s toward %.2f, within 2 ps after %d cycles",
+                          phase, direction * MISS_DRIFT, codes, target, within)
+            if wrong or within > MISS_CYCLES:
+                misses.append((phase, direction, wrong, within))
+    assert not misses, f"steps past the target or late relocks: {misses}"
 
 
 async def lock_at(dut, loop, units, target):
@@ -489,6 +564,26 @@ async def end_code_hop(dut):
     assert relocked and await read(dut, LOSS_COUNT) <= 1
     error = await settle_in_lock(loop, 200)
     assert error < 3.0
+
+
+@cocotb.test()
+async def standby_during_repeated_band_search(dut):
+    # every polarity read lands past the next crossing until the loop has gone back to band search
+    plant = plant_for(0.5, 1800, read_delay=0.6 / (32 * REFERENCE))
+    loop = await power_up(dut, plant, seed=25)
+    again = await loop.until(lambda loop: loop.states.count(BAND) == 2, 120000)
+    assert again, f"no second band search, states {loop.states}"
+    assert int(dut.dut.calibrated.value) == 0, "calibrated kept while the band is searched again"
+    await loop.cycles(20)
+    await sleep(dut, loop, 20)
+    loop.plant.read_delay = READ_DELAY
+    loop.states = []
+    await wake(dut, loop)
+    await loop.cycles(10)
+    assert loop.states[:3] == [SLEEP, WAKE, BAND], f"states {loop.states} after the exit"
+    locked = await loop.until(lambda loop: loop.lock == 1 or loop.state == FAIL, 90000)
+    assert locked and loop.lock == 1, f"states {loop.states}"
+    assert await read(dut, STATUS) & 0x02 == 0, "cal_fail set"
 
 
 # acquisition
@@ -608,3 +703,53 @@ async def register_access(dut):
     await write(dut, CONTROL, 0x00)
     await loop.cycles(2)
     assert (await read(dut, STATUS)) >> 4 != SLEEP
+
+
+@cocotb.test()
+async def zero_follow_refused(dut):
+    loop = await power_up(dut, plant_for(0.0, 1800), seed=72, start=False)
+    await write(dut, GAIN, 0x63)
+    await write(dut, GAIN, 0x50)
+    assert await read(dut, GAIN) == 0x63, "a follow of zero was taken"
+    assert await read(dut, REFUSED) == 0x01
+    await write(dut, REFUSED, 0x02)
+    assert await read(dut, REFUSED) == 0x01, "the wrong bit cleared"
+    await write(dut, REFUSED, 0x01)
+    assert await read(dut, REFUSED) == 0x00
+    await write(dut, GAIN, 0x45)
+    assert await read(dut, GAIN) == 0x45 and await read(dut, REFUSED) == 0x00
+
+
+@cocotb.test()
+async def start_refused_in_standby_entry(dut):
+    loop = await power_up(dut, plant_for(0.3, 1800), seed=73)
+    await cold_lock(dut, loop)
+    await settle_in_lock(loop, 50)
+    assert await read(dut, REFUSED) == 0x00
+    coarse, units = loop.coarse, loop.units
+
+    # standby by register keeps clk_half running, and a start in its entry is refused
+    dut.reg_addr.value = CONTROL
+    dut.reg_wdata.value = 0x12
+    dut.reg_we.value = 1
+    await FallingEdge(dut.clk_half)
+    dut.reg_wdata.value = 0x13
+    await FallingEdge(dut.clk_half)
+    dut.reg_we.value = 0
+    await loop.cycles(4)
+    assert loop.state == ENTER or loop.state == SLEEP, f"states {loop.states}"
+    await loop.cycles(10)
+    assert loop.state == SLEEP, f"states {loop.states}"
+    assert await read(dut, REFUSED) == 0x02, "a start during standby entry was not refused"
+    await write(dut, CONTROL, 0x13)
+    await loop.cycles(4)
+    assert loop.state == SLEEP and (loop.coarse, loop.units) == (coarse, units)
+
+    # the loop resumes by relock, and the bit holds until cleared
+    loop.states = []
+    await write(dut, CONTROL, 0x10)
+    relocked = await loop.until(lambda loop: loop.lock == 1, 3000)
+    assert relocked and BAND not in loop.states, f"states {loop.states}"
+    assert await read(dut, REFUSED) == 0x02
+    await write(dut, REFUSED, 0x02)
+    assert await read(dut, REFUSED) == 0x00
