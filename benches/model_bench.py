@@ -48,8 +48,8 @@ NEAR_REST = 4e-12
 # the timing error at which the read lands on the tank's next crossing and
 # the polarity flips, at the lowest code, where the taps swing most.
 READ_CODE = CODES[0]
-READ_RANGE = (20e-12, 84e-12)
-READ_TRIALS = 5
+READ_RANGE = (30e-12, 78e-12)
+READ_TRIALS = 4
 READ_AFTER = PROBE_AFTER
 READ_SETTLE = 0.3e-9
 
@@ -443,23 +443,31 @@ def probe_code(code, cpu, folder, placement, unit):
         solver, step=PROBE_STEP, stop=OFF_STOP), f"probe_c{code}_off", folder)
     rises = measure.crossings(reference["time"], reference["v(tank_p)"] - reference["v(tank_n)"], 0.0, "rising")
     target = cell.crossing_near(rises, cell.EVENT)
-    placement[code] = (target, 0.5 * float(np.mean(np.diff(rises[rises > cell.BEFORE[0]]))))
+    half = 0.5 * float(np.mean(np.diff(rises[rises > cell.BEFORE[0]])))
 
+    # The run with sharing off places the first window only. With sharing on
+    # the pulse generator and the preset load the tank from the start, so
+    # each later window is placed from the crossing that the last run found.
     errors, corrections, residues = [], [], []
     aims = list(AIMS)
     for k in range(PROBE_RUNS):
         if k >= len(aims):
-            rest = probe_rest(errors, corrections, residues, unit)[3]
-            if np.count_nonzero(np.abs(np.array(errors) - rest) <= NEAR_REST) >= 3:
+            flip, _ = locking.residue_flip(errors, residues)
+            if np.count_nonzero(np.abs(np.array(errors) - flip) <= NEAR_REST) >= 3:
                 break
-            aims.append(rest)
+            aims.append(flip)
         rise = target - aims[k] - placement["delay"]
         raw = simulate(cpu, lambda solver: cell.tank_deck(
             f"lace-tank cell at code {code}, error {aims[k] * 1e12:+.1f} ps", code, True, [rise],
             ".save v(pol) v(polb)", solver, step=PROBE_STEP, stop=cell.EVENT + PROBE_AFTER),
             f"probe_c{code}_w{k}", folder)
-        centre, width, placement["delay"] = cell.window_timing(raw, vdd)
+        # the delay is taken from the source's edge, since the clock node lags it by its own RC
+        centre, width, _ = cell.window_timing(raw, vdd)
+        placement["delay"] = centre - rise
         polarity = polarity_decision(raw, centre, vdd)
+        if polarity is None:
+            raise BenchError(f"the polarity comparator has not decided {READ_SETTLE * 1e12:.0f} ps after pclk "
+                             f"on the window aimed {aims[k] * 1e12:+.1f} ps from the rising crossing at code {code}")
         if placement.setdefault("polarity", polarity) != polarity:
             raise BenchError(f"a window {aims[k] * 1e12:+.1f} ps from the rising crossing at code {code} "
                              "reads the other polarity")
@@ -468,6 +476,8 @@ def probe_code(code, cpu, folder, placement, unit):
         errors.append(float(error[0]))
         corrections.append(float(correction[0]))
         residues.append(window_residue(raw, centre))
+        target = centre + errors[-1]
+        placement[code] = (target, half)
         log(f"code {code}: aim {aims[k] * 1e12:+.2f} ps, error {errors[-1] * 1e12:+.2f} ps, correction "
             f"{corrections[-1] * 1e12:+.3f} ps, residue {residues[-1] * 1e3:+.2f} mV, window {width * 1e12:.1f} ps")
     return np.array(errors), np.array(corrections), np.array(residues)
@@ -512,11 +522,15 @@ def polarity_read(cpu, folder, placement):
             [target - error - placement["delay"]], ".save v(pol) v(polb)", solver, step=PROBE_STEP,
             stop=cell.EVENT + READ_AFTER), f"read_{k}", folder)
         centre, _, _ = cell.window_timing(raw, vdd)
-        late, _ = locking.window_corrections(raw["time"], raw["v(tank_p)"] - raw["v(tank_n)"], [centre])
+        late, _, _ = locking.window_corrections(raw["time"], raw["v(tank_p)"] - raw["v(tank_n)"], [centre])
         delay = float(late[0]) + half
-        decided[delay] = polarity_decision(raw, centre, vdd)
+        decision = polarity_decision(raw, centre, vdd)
         log(f"polarity read trial {k}: next crossing {delay * 1e12:.1f} ps after the window centre, "
-            f"polarity {decided[delay]}")
+            f"polarity {decision}")
+        # a read that has not decided lies on the crossing itself
+        if decision is None:
+            return delay
+        decided[delay] = decision
         # a read ahead of the next crossing still gives the rising crossing's polarity
         if decided[delay] == placement["polarity"]:
             high = delay
@@ -526,7 +540,7 @@ def polarity_read(cpu, folder, placement):
 
 
 def polarity_decision(raw, centre, vdd):
-    """Polarity comparator output (1 or 0) once it has decided after the window."""
+    """Polarity comparator output (1 or 0) READ_SETTLE after pclk, or None while it is still undecided."""
     t = raw["time"]
     rise = measure.crossings(t, raw["v(pclk)"], vdd / 2, "rising")
     rise = rise[rise > centre - 0.1e-9]
@@ -537,7 +551,7 @@ def polarity_decision(raw, centre, vdd):
         raise BenchError("the run ends before the polarity decision")
     positive, negative = (float(measure.sample(t, raw[name], [at])[0]) for name in ("v(pol)", "v(polb)"))
     if abs(positive - negative) < 0.5 * vdd:
-        raise BenchError(f"the polarity comparator has not decided {READ_SETTLE * 1e12:.0f} ps after pclk")
+        return None
     return int(positive > negative)
 
 

@@ -685,8 +685,31 @@ Glitches into the watchdog's synchroniser
    decoding. The enables are registered, and standby entry waits two cycles
    so that they are off before the acknowledge stops clk_half.
 
+Calibration kept through a repeated band search
+   When the loss window sent acquisition back to band search, the loop
+   stayed calibrated, so a standby during that search relocked from the
+   half-searched coarse trial and spent a whole loss window, about 3.3 us,
+   before searching again. Calibrated is now cleared on that transition, and
+   a logic case enters standby during the repeated search.
+
+Lock from two clock domains
+   Lock was the AND of a clk_half flop and the watchdog's lost, which can
+   glitch when one rises as the other falls. Lock is now a clk_half flop
+   whose asynchronous clear takes the reset and lost.
+
+Register writes taken or dropped silently
+   A follow of zero was taken, which decides every step on bits of the old
+   code, and a start during standby entry was dropped without a trace. Both
+   are now refused and flagged in a register of their own.
+
 Model
 -----
+
+Beta from a line through 12 ps
+   The model bench read beta from a line through errors of +12 and -12 ps,
+   about 0.92 of the slope of the phase map at the rest point. It now takes
+   the slope within 5 ps of the rest point, which it finds from the
+   residue's zero in the same windows.
 
 Model bench's first window misplaced
    A guessed clock-to-window delay of 60 ps put the window 46 ps off at code
@@ -898,6 +921,13 @@ Relock sent back to band search
    At ss, 11 to 13 unit steps ran past a loss window of four lock windows,
    and 9 of 64 relocks went back to band search. The loss window is now
    eight lock windows.
+
+Relock plant with silent defaults
+   The relock plant was built without the residue's zero, the polarity
+   read's delay and the jitter of the reference and its path, and its
+   defaults (zero and a quarter period) stood in for them. The plant now
+   takes every input that the model bench measures at its corner, has no
+   default for any, and judges relock against the rest point.
 
 Wake-up noise points cost the run
    A seeded noise current at the tank, with a point every 10 ps, forced a

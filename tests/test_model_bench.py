@@ -105,12 +105,14 @@ def test_polarity_decision_of_both_outputs():
     assert bench.polarity_decision(polarity_record(0), 1.0e-9, 1.2) == 0
 
 
-def test_polarity_decision_refuses_an_undecided_or_short_record():
+def test_polarity_decision_of_an_undecided_read_is_none():
     record = polarity_record(1)
     record["v(pol)"] = np.full_like(record["time"], 0.6)
-    record["v(polb)"] = np.full_like(record["time"], 0.6)
-    with pytest.raises(bench.BenchError):
-        bench.polarity_decision(record, 1.0e-9, 1.2)
+    record["v(polb)"] = np.full_like(record["time"], 0.62)
+    assert bench.polarity_decision(record, 1.0e-9, 1.2) is None
+
+
+def test_polarity_decision_refuses_a_short_record_or_no_clock():
     record = {name: values[:1200] for name, values in polarity_record(1).items()}
     with pytest.raises(bench.BenchError):
         bench.polarity_decision(record, 1.0e-9, 1.2)

@@ -253,9 +253,14 @@ async def place(dut, loop, start):
     loop.plant.top_ppm += loop.plant.offset_ppm(HOME, 32 + start + FRACTION) * -1 + loop.plant.lag_ppm
     # a start along with the force, so that the loop resumes by relock after standby
     await write(dut, CONTROL, 0x15)
+    # codes are written only once the loop is in its forced state
+    await loop.cycles(2)
     await write(dut, COARSE, HOME)
     await write(dut, FINE_CODE, 32 + start)
     await write(dut, CONTROL, 0x10)
+    loop.states = []
+    began = loop.cycle
     locked = await loop.until(lambda loop: loop.lock == 1, LOCK_LIMIT)
     assert locked, f"no lock at fine {32 + start}, states {loop.states}"
+    assert loop.coarse == HOME and BAND not in loop.states, f"placed through states {loop.states}"
     await loop.cycles(HOLD)
