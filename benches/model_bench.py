@@ -1053,17 +1053,20 @@ def main():
     cpu.seconds += seconds
     slowest = worst_relock(records)
     log(f"relock at {RELOCK_REFERENCE * 1e-6:.3f} MHz over drifts of 0 to "
-        f"{settings['drifts_ppm'][-1]:.0f} ppm either way, seeds {RELOCK_SEEDS}, {RELOCK_PHASES} start phases, "
-        f"{len(records)} relocks in {seconds:.1f} CPU s")
+        f"{settings['drifts_ppm'][-1]:.0f} ppm either way, starts {settings['starts']} units from mid-range, "
+        f"seeds {RELOCK_SEEDS}, {RELOCK_PHASES} start phases, {len(records)} relocks in {seconds:.1f} CPU s")
     log(f"slowest relock at beta {slowest['beta']:.4f}, window lag {slowest['lag_ppm']:+.0f} ppm, "
-        f"drift {slowest['drift_ppm']:+.1f} ppm, seed {slowest['seed']}, start phase {slowest['phase']:.5f}, "
-        f"lock declared after {slowest['lock_ns']:.0f} ns")
+        f"start {slowest['start']:+d} units (codes {slowest['start_code']}), drift {slowest['drift_ppm']:+.1f} ppm, "
+        f"seed {slowest['seed']}, start phase {slowest['phase']:.5f}, lock declared after {slowest['lock_ns']:.0f} ns")
+    late = sum(1 for entry in records if entry["relock_ns"] > 1000)
+    log(f"{late} of {len(records)} relocks take over 1000 ns")
     log(f"its codes (ns from the exit, coarse, fine with dither): {slowest['codes'][:60]}")
 
     figures = {
         "relock_ns": slowest["relock_ns"],
         "relock_lock_ns": max(entry["lock_ns"] for entry in records),
         "relocks": len(records),
+        "relocks_over_1us": late,
         "wake_ns": wake_ns,
         "wake_squarer_ns": wake["squarer"] * 1e9,
         "wake_vb_ns": wake["vb"] * 1e9,

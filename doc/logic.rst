@@ -92,9 +92,11 @@ target by about a unit shows in the next vote. Bits taken while the phase
 still follows a step vote for that step's direction, and from about 18 ps
 the pull of sharing is a third of its small-signal value, so a relock step
 that continues the last step's direction, the first step included, moves
-only when seven of eight bits agree. A step of 4 or 2 units that reverses
-the last one is taken as soon as four bits agree, and otherwise on eight.
-A vote that moves nothing still halves the step. Relock ends its successive
+only when seven of eight bits agree, and the first step needs two such
+votes in a row, because a capture that started near an unstable point still
+votes for the side that it leaves. A step of 4 or 2 units that reverses the
+last one is taken as soon as four bits agree, and otherwise on eight. A vote
+that moves nothing still halves the step. Relock ends its successive
 approximation after the unit step, because a second unit step overshoots
 from a remainder of a few tenths of a unit. After the successive
 approximation the code moves in half units with a follow of F cycles. Every

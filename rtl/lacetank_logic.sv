@@ -151,7 +151,7 @@ module lacetank_logic (
     logic [7:0] cold_follow;
     logic [3:0] vote;
     logic       searching, vote_done, vote_down, vote_held;
-    logic       stepped, last_down, reversing;
+    logic       stepped, last_down, reversing, confirmed, first_unconfirmed, first_disputed;
     logic       window_end;
     logic [3:0] step_units;
     logic [7:0] quick_follow, slip_follow;
@@ -179,18 +179,19 @@ module lacetank_logic (
 
     // Relock ends its successive approximation after the unit step, because a
     // second unit step overshoots from a remainder of a few tenths of a unit
-    // that still gives seven of eight bits. Its first step is decided on
-    // eight bits, where a tie moves nothing, since the capture may still be
-    // on the wrong side of the unstable point. Its unit step and the half-unit
+    // that still gives seven of eight bits. Its unit step and the half-unit
     // steps after every acquisition move only on seven of eight, so that a
     // tank held close to its target, whose residue is mixed, is left there.
     //
     // Bits taken while the phase still follows the last relock step vote for
     // that step's direction, and far from the stable point the pull is a
     // third of its small-signal value, so the follow can outlast its count.
-    // A relock step of 4 or 2 units that reverses the last step is taken as
-    // soon as four bits agree. One that continues it waits for eight bits,
-    // of which seven must agree.
+    // A relock step that continues the last one's direction moves only on
+    // seven of eight bits, and a vote that moves nothing still halves the
+    // step. A step of 4 or 2 units that reverses the last one is taken as
+    // soon as four bits agree. The first step needs two such votes in a row,
+    // because a capture that started near the unstable point still votes for
+    // the side it leaves.
     assign searching = acquisition_index == (quick ? 3'd4 : 3'(SAR_STEPS));
     assign window_end = detect && lock_timer == 8'd1;
     assign vote = slow_sum + {2'b0, slow_pair};
@@ -200,18 +201,20 @@ module lacetank_logic (
                        || (quick && !searching && acquisition_index != 3'd0 && step_units > 4'd1
                            && collected == 2'd1 && (vote == 4'd0 || vote == 4'd4) && reversing);
     assign vote_down = (collected == 2'd1) ? vote == 4'd4 : vote > 4'd4;
+    assign first_unconfirmed = quick && acquisition_index == 3'd0 && !vote_held && !confirmed;
+    assign first_disputed = quick && acquisition_index == 3'd0 && confirmed && vote_down != last_down;
     assign vote_held = collected == 2'd3
                        && ((searching || (quick && (step_units == 4'd1 || !reversing)))
                            ? vote > 4'd1 && vote < 4'd7 : vote == 4'd4);
 
     assign step_units = acquisition_step(acquisition_index, quick);
 
-    // Relock follows a step of 4 units or more for twice the follow and one of
-    // 2 units for one and a half, so that a step past the target by about a
-    // unit shows in the vote.
+    // Relock follows its 8-unit step for three times the follow and one of 4
+    // or 2 units for one and a half, so that a step past the target by about
+    // a unit shows in the vote.
     assign quick_follow = {4'b0, follow}
-                          + ((step_units > 4'd1) ? {5'b0, follow[3:1]} : 8'd0)
-                          + ((step_units > 4'd4) ? {4'b0, follow} + {5'b0, follow[3:1]} : 8'd0);
+                          + ((step_units > 4'd2) ? {4'b0, follow} : 8'd0)
+                          + ((step_units > 4'd4) ? {4'b0, follow} : 8'd0);
 
     // A polarity change is a slip to the other crossing, whose residue votes
     // the wrong way until the phase has come round to its stable side. The
@@ -321,6 +324,7 @@ module lacetank_logic (
             captured <= 1'b0;
             slipped <= 1'b0;
             stepped <= 1'b0;
+            confirmed <= 1'b0;
             last_down <= 1'b0;
             slip_sign <= 1'b0;
             leapt <= 1'b0;
@@ -511,6 +515,7 @@ module lacetank_logic (
                                 state <= ACQUIRE;
                                 acquisition_index <= '0;
                                 stepped <= 1'b0;
+                                confirmed <= 1'b0;
                                 timer <= cold_follow;
                                 collected <= '0;
                                 slow_sum <= '0;
@@ -554,6 +559,7 @@ module lacetank_logic (
                                 state <= ACQUIRE;
                                 acquisition_index <= '0;
                                 stepped <= 1'b0;
+                                confirmed <= 1'b0;
                                 timer <= cold_follow;
                                 collected <= '0;
                                 slow_sum <= '0;
@@ -591,12 +597,21 @@ module lacetank_logic (
                             slipped <= 1'b0;
                             slow_sum <= vote;
                             collected <= collected + 2'd1;
+                        end else if (first_unconfirmed) begin
+                            // the first relock step waits for a second vote that agrees
+                            captured <= 1'b1;
+                            slipped <= 1'b0;
+                            collected <= '0;
+                            slow_sum <= '0;
+                            confirmed <= 1'b1;
+                            last_down <= vote_down;
                         end else begin
                             captured <= 1'b1;
                             slipped <= 1'b0;
                             collected <= '0;
                             slow_sum <= '0;
-                            if (!vote_held) begin
+                            confirmed <= 1'b0;
+                            if (!vote_held && !first_disputed) begin
                                 coarse_pending <= coarse;
                                 load_pending <= 1'b1;
                                 if (searching)
@@ -615,7 +630,7 @@ module lacetank_logic (
                             end
                             if (!searching)
                                 acquisition_index <= acquisition_index + 3'd1;
-                            if (searching || (quick && vote_held))
+                            if (searching || (quick && (vote_held || first_disputed)))
                                 timer <= {4'b0, follow};
                             else if (quick)
                                 timer <= quick_follow;
@@ -685,6 +700,7 @@ module lacetank_logic (
                             detect <= 1'b0;
                             acquisition_index <= '0;
                             stepped <= 1'b0;
+                            confirmed <= 1'b0;
                             timer <= cold_follow;
                             collected <= '0;
                             slow_sum <= '0;
@@ -721,6 +737,7 @@ module lacetank_logic (
                                 state <= ACQUIRE;
                                 acquisition_index <= '0;
                                 stepped <= 1'b0;
+                                confirmed <= 1'b0;
                                 timer <= cold_follow;
                                 collected <= '0;
                                 slow_sum <= '0;
@@ -739,6 +756,7 @@ module lacetank_logic (
                             calibrated <= 1'b1;
                             acquisition_index <= '0;
                             stepped <= 1'b0;
+                            confirmed <= 1'b0;
                             timer <= cold_follow;
                             collected <= '0;
                             slow_sum <= '0;
