@@ -41,17 +41,20 @@ AIMS = (1.5e-12, -2e-12, 5e-12)
 PROBE_RUNS = 5
 PROBE_STEP = 2e-12
 OFF_STOP = cell.EVENT + 0.1e-9
-PROBE_AFTER = 0.6e-9
+PROBE_AFTER = 0.65e-9
 NEAR_REST = 4e-12
 
 # The polarity read's delay after the window centre is found by bisection on
 # the timing error at which the read lands on the tank's next crossing and
-# the polarity flips, at the lowest code, where the taps swing most.
+# the polarity flips, at the lowest code, where the taps swing most. The range
+# reaches before the centre, since the residue that a window leaves on the
+# taps can decide a read near the crossing.
 READ_CODE = CODES[0]
-READ_RANGE = (30e-12, 78e-12)
-READ_TRIALS = 4
+READ_RANGE = (-30e-12, 98e-12)
+READ_TRIALS = 6
 READ_AFTER = PROBE_AFTER
-READ_SETTLE = 0.3e-9
+READ_SETTLE = 0.35e-9
+LATCH_SAVES = ".save v(xpolarity.latp) v(xpolarity.latn)"
 
 # delay from the clock edge to the window centre, from this bench's runs, a
 # first guess that a window landing off its error corrects
@@ -459,7 +462,7 @@ def probe_code(code, cpu, folder, placement, unit):
         rise = target - aims[k] - placement["delay"]
         raw = simulate(cpu, lambda solver: cell.tank_deck(
             f"lace-tank cell at code {code}, error {aims[k] * 1e12:+.1f} ps", code, True, [rise],
-            ".save v(pol) v(polb)", solver, step=PROBE_STEP, stop=cell.EVENT + PROBE_AFTER),
+            LATCH_SAVES, solver, step=PROBE_STEP, stop=cell.EVENT + PROBE_AFTER),
             f"probe_c{code}_w{k}", folder)
         # the delay is taken from the source's edge, since the clock node lags it by its own RC
         centre, width, _ = cell.window_timing(raw, vdd)
@@ -503,9 +506,9 @@ def polarity_read(cpu, folder, placement):
     """Delay after the window centre at which the polarity comparator reads the taps.
 
     A window whose rising crossing comes at error e meets the next, falling
-    crossing at e + T/2, and a read later than that gives the other polarity.
-    Each trial places the window for one delay and keeps the half of the
-    range that holds the flip.
+    crossing at about e + T/2, and a read later than that gives the other
+    polarity. Each trial places the window for one delay and keeps the half
+    of the range that holds the flip.
     """
     vdd = spice.param("vdd")
     if READ_CODE not in placement:
@@ -519,11 +522,12 @@ def polarity_read(cpu, folder, placement):
         error = delay - half
         raw = simulate(cpu, lambda solver: cell.tank_deck(
             f"lace-tank polarity read {delay * 1e12:.1f} ps after the window", READ_CODE, True,
-            [target - error - placement["delay"]], ".save v(pol) v(polb)", solver, step=PROBE_STEP,
+            [target - error - placement["delay"]], LATCH_SAVES, solver, step=PROBE_STEP,
             stop=cell.EVENT + READ_AFTER), f"read_{k}", folder)
+        # The window pulls the tank toward the falling crossing, so the crossing
+        # is taken from the record after the window, not from the one before.
         centre, _, _ = cell.window_timing(raw, vdd)
-        late, _, _ = locking.window_corrections(raw["time"], raw["v(tank_p)"] - raw["v(tank_n)"], [centre])
-        delay = float(late[0]) + half
+        delay = next_crossing(raw, centre, half)
         decision = polarity_decision(raw, centre, vdd)
         log(f"polarity read trial {k}: next crossing {delay * 1e12:.1f} ps after the window centre, "
             f"polarity {decision}")
@@ -539,17 +543,36 @@ def polarity_read(cpu, folder, placement):
     return read_delay_between(decided)
 
 
+def next_crossing(raw, centre, half):
+    """Time from the window centre to the falling zero crossing that follows the window's rising one.
+
+    That crossing may lie up to a quarter period before the centre.
+    """
+    falling = measure.crossings(raw["time"], raw["v(tank_p)"] - raw["v(tank_n)"], 0.0, "falling")
+    later = falling[falling > centre - half / 2]
+    if len(later) == 0:
+        raise BenchError(f"no falling crossing after the window at {centre * 1e9:.4f} ns")
+    return float(later[0] - centre)
+
+
 def polarity_decision(raw, centre, vdd):
-    """Polarity comparator output (1 or 0) READ_SETTLE after pclk, or None while it is still undecided."""
+    """Polarity decision (1 or 0) of the comparator's latch at the end of the run, None while undecided.
+
+    The latch nodes are reset in every cycle, so unlike the output latch,
+    which holds its last state until a slow decision arrives, they show the
+    decision of this read alone. A falling latp gives pol low.
+    """
     t = raw["time"]
     rise = measure.crossings(t, raw["v(pclk)"], vdd / 2, "rising")
     rise = rise[rise > centre - 0.1e-9]
     if len(rise) == 0:
         raise BenchError("no pclk edge after the window")
-    at = rise[0] + READ_SETTLE
-    if at > t[-1]:
-        raise BenchError("the run ends before the polarity decision")
-    positive, negative = (float(measure.sample(t, raw[name], [at])[0]) for name in ("v(pol)", "v(polb)"))
+    at = t[-1]
+    if at < rise[0] + READ_SETTLE:
+        raise BenchError(f"the run ends {(at - rise[0]) * 1e12:.0f} ps after pclk, before the polarity decision")
+    if raw["v(pclk)"][-1] < vdd / 2:
+        raise BenchError("pclk falls before the end of the run")
+    positive, negative = (float(raw[name][-1]) for name in ("v(xpolarity.latp)", "v(xpolarity.latn)"))
     if abs(positive - negative) < 0.5 * vdd:
         return None
     return int(positive > negative)

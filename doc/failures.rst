@@ -913,6 +913,29 @@ Relock at ss (open)
    because from about 18 ps the pull is a third of its small-signal value.
    15 of 4224 relocks at ss exceed 1 us.
 
+Relock steps on the tail of the last step (open)
+   A plant with beta 0.12 and 0.165, the residue's zero at 1.31 ps, the
+   polarity read at 45 ps and 0.3 ps of window jitter was swept over drifts
+   of 0 to 10 units of 39.875 ppm either way at 153.125 MHz, 8 start phases
+   and two seeds (704 relocks). Before any change 14 relocks at beta 0.12
+   took over 1 us (worst 1286 ns, a 6-unit drift whose codes went 33, 40,
+   44, 42, 41, 40 and 39, the recorded miss's pattern). Deciding a reversing
+   4- or 2-unit step on four bits and a continuing one on eight gave 7 over
+   1 us (1305 ns). Moving a continuing step, the first included, only on
+   seven of eight bits gave 4 (1305 ns), and with a follow of 3F after the
+   8-unit step 2 (1044 ns, at a drift beyond the lock range). A second,
+   confirming vote before every continuing step gave 16 and was dropped.
+   With the model bench's sweep at tt, which now starts at both hop
+   thresholds and from the unstable points, the last of these left 9 of 576
+   relocks over 1 us (1331 ns): a capture from the unstable point voted the
+   first 8-unit step the wrong way. The first step now needs two agreeing
+   votes, and the follows after 4 and 2 units are 2F and F, which left 6 of
+   576 on the tt plant (1168 ns). The model bench at ss then gave 1201 ns,
+   with 13 of 864 relocks over 1 us, every one but two a start from an
+   unstable point with a drift of one unit, whose capture still votes the
+   first step the wrong way. A follow of F between the two first votes gave
+   1325 ns on the ss plant and was dropped.
+
 Relock sweep grew quadratically
    The relock run never cleared its error history between relocks, so 3840
    relocks took 469 CPU s. It is cleared at every exit (107 s).
@@ -921,6 +944,14 @@ Relock sent back to band search
    At ss, 11 to 13 unit steps ran past a loss window of four lock windows,
    and 9 of 64 relocks went back to band search. The loss window is now
    eight lock windows.
+
+Polarity read judged on a held output
+   At ss the polarity comparator's output latch changes about 330 ps after
+   pclk, and until then it holds its state from the operating point, so a
+   decision read at 300 ps gave one polarity for reads from 55 ps after to
+   28 ps before the window centre. The read is now taken from the latch
+   nodes, which are reset in every cycle, at the end of a run that lasts
+   350 ps past pclk.
 
 Relock plant with silent defaults
    The relock plant was built without the residue's zero, the polarity

@@ -86,9 +86,9 @@ it by overlapping successive approximation. Every follow is counted from the
 cycle on which the new code is applied. After a cold start the steps are 8,
 4, 2, 2, 1 and 1 units, each decided by 8 residue bits after a follow of
 3F+1 cycles, and a tie moves nothing. Relock after standby steps 8, 4, 2 and
-1 units with a follow scaled to the step (F cycles after the unit step, 3F/2
-after 2 or 4 units and 3F after 8 units), so that a step that passes the
-target by about a unit shows in the next vote. Bits taken while the phase
+1 units with a follow scaled to the step (F cycles after steps of 1 and 2
+units, 2F after 4 units and 3F after 8 units), so that a step that passes
+the target by about a unit shows in the next vote. Bits taken while the phase
 still follows a step vote for that step's direction, and from about 18 ps
 the pull of sharing is a third of its small-signal value, so a relock step
 that continues the last step's direction, the first step included, moves

@@ -209,9 +209,9 @@ module lacetank_logic (
 
     assign step_units = acquisition_step(acquisition_index, quick);
 
-    // Relock follows its 8-unit step for three times the follow and one of 4
-    // or 2 units for one and a half, so that a step past the target by about
-    // a unit shows in the vote.
+    // Relock follows its steps of 8 and 4 units for three and two times the
+    // follow, so that a step past the target by about a unit shows in the
+    // vote.
     assign quick_follow = {4'b0, follow}
                           + ((step_units > 4'd2) ? {4'b0, follow} : 8'd0)
                           + ((step_units > 4'd4) ? {4'b0, follow} : 8'd0);

@@ -91,35 +91,51 @@ def test_read_delay_refuses_no_flip_or_two():
         bench.read_delay_between({40e-12: 1})
 
 
-def polarity_record(decision, vdd=1.2):
-    t = np.linspace(0, 2e-9, 2001)
+def polarity_record(decision, vdd=1.2, stop=2e-9):
+    t = np.linspace(0, stop, 2001)
     pclk = np.where(t > 1.05e-9, vdd, 0.0)
-    settled = t > 1.2e-9
-    high = np.where(settled, vdd, vdd / 2)
-    low = np.where(settled, 0.0, vdd / 2)
-    return {"time": t, "v(pclk)": pclk, "v(pol)": high if decision else low, "v(polb)": low if decision else high}
+    falling = np.where(t > 1.2e-9, 0.0, vdd)
+    steady = np.full_like(t, vdd)
+    return {"time": t, "v(pclk)": pclk, "v(xpolarity.latp)": steady if decision else falling,
+            "v(xpolarity.latn)": falling if decision else steady}
 
 
-def test_polarity_decision_of_both_outputs():
+def test_polarity_decision_of_both_latch_nodes():
     assert bench.polarity_decision(polarity_record(1), 1.0e-9, 1.2) == 1
     assert bench.polarity_decision(polarity_record(0), 1.0e-9, 1.2) == 0
 
 
 def test_polarity_decision_of_an_undecided_read_is_none():
     record = polarity_record(1)
-    record["v(pol)"] = np.full_like(record["time"], 0.6)
-    record["v(polb)"] = np.full_like(record["time"], 0.62)
+    record["v(xpolarity.latp)"] = np.full_like(record["time"], 0.6)
+    record["v(xpolarity.latn)"] = np.full_like(record["time"], 0.62)
     assert bench.polarity_decision(record, 1.0e-9, 1.2) is None
 
 
 def test_polarity_decision_refuses_a_short_record_or_no_clock():
-    record = {name: values[:1200] for name, values in polarity_record(1).items()}
     with pytest.raises(bench.BenchError):
-        bench.polarity_decision(record, 1.0e-9, 1.2)
+        bench.polarity_decision(polarity_record(1, stop=1.3e-9), 1.0e-9, 1.2)
     record = polarity_record(1)
     record["v(pclk)"] = np.zeros_like(record["time"])
     with pytest.raises((bench.BenchError, bench.measure.MeasureError)):
         bench.polarity_decision(record, 1.0e-9, 1.2)
+    record = polarity_record(1)
+    record["v(pclk)"][-10:] = 0.0
+    with pytest.raises(bench.BenchError):
+        bench.polarity_decision(record, 1.0e-9, 1.2)
+
+
+def test_next_crossing_after_the_window():
+    t = np.linspace(0, 2e-9, 200001)
+    tank = np.sin(2 * np.pi * 5e9 * (t - 1.0e-9 + 40e-12))
+    raw = {"time": t, "v(tank_p)": tank / 2, "v(tank_n)": -tank / 2}
+    # a rising crossing 40 ps before the centre puts the falling one 60 ps after it
+    assert bench.next_crossing(raw, 1.0e-9, 100e-12) == pytest.approx(60e-12, abs=0.05e-12)
+    # a falling crossing up to a quarter period before the centre counts
+    early = {"time": t, "v(tank_p)": -tank / 2, "v(tank_n)": tank / 2}
+    assert bench.next_crossing(early, 1.0e-9, 100e-12) == pytest.approx(-40e-12, abs=0.05e-12)
+    with pytest.raises((bench.BenchError, bench.measure.MeasureError)):
+        bench.next_crossing({name: values[:100000] for name, values in raw.items()}, 1.0e-9, 100e-12)
 
 
 # trip point of a stage
