@@ -1,4 +1,3 @@
-import os
 import sys
 import time
 from pathlib import Path
@@ -7,9 +6,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lacetank import measure, spice  # noqa: E402
+from lacetank import decks, measure, spice  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["bias", "share"]
 OUTPUTS = ("vco", "div", "buf")
 SETTLED = 0.02
@@ -55,11 +53,7 @@ class BenchError(RuntimeError):
 
 
 def netlist_text():
-    """Subcircuits of the cells, as the deck includes them."""
-    path = os.environ.get("SIGNOFF_NETLIST")
-    if path:
-        return Path(path).read_text()
-    return "".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS)
+    return decks.netlist_text(CELLS)
 
 
 def loads():
@@ -78,12 +72,6 @@ def loads():
     return "\n".join(lines)
 
 
-def logic_source(name, points):
-    """A logic level through 2.2 kohm of rppd, as a logic output drives it."""
-    return (f"v{name}_src {name}_src 0 pwl({points})\n"
-            f"xr{name} {name}_src {name} 0 rppd w=0.5u l=4u\n")
-
-
 def still_tank():
     """The tank at rest on its coil's centre tap."""
     return ("vtank tank_mid 0 {vcc}\n"
@@ -98,8 +86,8 @@ SAVES = (".save i(vvcc) i(vvdd) v(vb) v(vt) v(vcc) "
 def operating_deck(lp, guess=""):
     deck = spice.Deck(f"lace-tank bias operating point, lp {int(lp)}", cells=CELLS)
     deck.add(f"""
-vvcc vcc 0 {{vcc}}
-vvdd vdd 0 {{vdd}}
+{decks.supply("vcc")}
+{decks.supply("vdd")}
 ven en 0 {{vdd}}
 vlp lp 0 {'{vdd}' if lp else 0}
 vwin win 0 0
@@ -143,9 +131,9 @@ def startup_deck(vdd):
     deck.add(f"""
 vvcc vcc 0 pwl(0 0 {RAMP:.1e} {{vcc}})
 vvdd vdd 0 pwl(0 0 {RAMP:.1e} {{vdd}})
-{logic_source("en", f"0 0 {RAMP:.1e} {vdd}")}
-{logic_source("lp", lp_points)}
-{logic_source("pre", f"0 0 {RAMP:.1e} {vdd}")}
+{decks.logic_output("en", f"pwl(0 0 {RAMP:.1e} {vdd})")}
+{decks.logic_output("lp", f"pwl({lp_points})")}
+{decks.logic_output("pre", f"pwl(0 0 {RAMP:.1e} {vdd})")}
 vwin win 0 0
 vtank tank_mid 0 pwl(0 0 {RAMP:.1e} {{vcc}})
 rtank_p tank_mid tank_p 5
@@ -201,12 +189,12 @@ rtank_n tank_n_src tank_n 5
 def preset_deck(vdd, guess):
     deck = spice.Deck("lace-tank bias under preset events", cells=CELLS)
     deck.add(f"""
-vvcc vcc 0 {{vcc}}
-vvdd vdd 0 {{vdd}}
+{decks.supply("vcc")}
+{decks.supply("vdd")}
 ven en 0 {{vdd}}
 vlp lp 0 0
 vwin win 0 0
-{logic_source("pre", preset_points(vdd))}
+{decks.logic_output("pre", f"pwl({preset_points(vdd)})")}
 {tank_source()}
 * stand-in for the residue common mode left by a sharing event
 vkick kick_src 0 pwl({kick_points()})
@@ -388,7 +376,7 @@ def main():
     print(f"startup_ok = {int(startup_ok)}")
     print(f"startup_ns = {startup * 1e9:.1f}")
     print(f"wake_ns = {(wake - LP_OFF) * 1e9:.1f}")
-    print(f"lv_max_v = {lv:.3f}")
+    print(f"lv_max_v = {lv:.4f}")
     print(f"cpu_s = {cpu + time.process_time() - started:.1f}")
 
 

@@ -1,4 +1,3 @@
-import os
 import sys
 import time
 from pathlib import Path
@@ -7,9 +6,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lacetank import measure, spice  # noqa: E402
+from lacetank import decks, measure, spice  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["cmlbuf"]
 FOUT = 5.0e9
 SETTLE = 2e-9
@@ -23,11 +21,7 @@ DUT = "x1 inp inn en ib outp outn vcc 0 cmlbuf\n"
 
 
 def netlist_text():
-    """Subcircuits of the cell, as the deck includes them."""
-    path = os.environ.get("SIGNOFF_NETLIST")
-    if path:
-        return Path(path).read_text()
-    return "".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS)
+    return decks.netlist_text(CELLS)
 
 
 def buffer_deck(amplitude, enabled, saves):
@@ -35,8 +29,8 @@ def buffer_deck(amplitude, enabled, saves):
                       cells=CELLS)
     deck.add(f"""
 * supplies, with the bias current apart
-vvcc vcc 0 {{vcc}}
-vvbias bias_supply 0 {{vcc}}
+{decks.supply("vcc")}
+{decks.supply("bias_supply", "vcc")}
 iib bias_supply ib 100u
 xwib ib 0 cparasitic c=20f
 
@@ -49,8 +43,7 @@ vsensep sp_r inp 0
 vsensen sn_r inn 0
 
 * enable from a logic output
-ven en_src 0 {'{vdd}' if enabled else 0}
-xren en_src en 0 rppd w=0.5u l=4u
+{decks.logic_output("en", "{vdd}" if enabled else "0")}
 {DUT}
 * ADC sampler, 150 fF a side, and 20 fF of wire
 xsamplep outp 0 cparasitic c=150f
@@ -151,7 +144,7 @@ def main():
     print(f"input_cap_ff = {max(r['cin'] for r in results.values()) * 1e15:.1f}")
     print(f"power_off_uw = {off_power * 1e6:.2f}")
     print(f"off_swing_mvppd = {off_swing * 1e3:.2f}")
-    print(f"lv_max_v = {lv_worst:.3f}")
+    print(f"lv_max_v = {lv_worst:.4f}")
     print(f"cpu_s = {cpu + time.process_time() - started:.1f}")
 
 

@@ -1,4 +1,3 @@
-import os
 import sys
 import time
 from pathlib import Path
@@ -7,17 +6,20 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lacetank import measure, spice  # noqa: E402
+from lacetank import decks, measure, spice  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["deser"]
-STDCELLS = spice.KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 TREF = 1 / 156.25e6
 CYCLES = 20
 FIRST_EDGE = 1e-9
 EDGE = 40e-12
 STEP = 5e-12
 SEED = 5
+
+# Between edges every node rests, so the step there may grow to MAX_STEP. The
+# truncation error control and the breakpoints of every source edge still cut
+# it to a few ps through each transition.
+MAX_STEP = 20e-12
 
 # res changes at the earliest time the comparators allow, pol just before the
 # next capture, so one run covers the hold and the setup side of the lanes
@@ -29,10 +31,7 @@ OUTPUTS = ["res0", "res1", "pol0", "pol1"]
 
 
 def netlist_text():
-    path = os.environ.get("SIGNOFF_NETLIST")
-    if path:
-        return Path(path).read_text()
-    return "".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS)
+    return decks.netlist_text(CELLS)
 
 
 def pattern():
@@ -40,41 +39,34 @@ def pattern():
     return rng.integers(0, 2, CYCLES), rng.integers(0, 2, CYCLES)
 
 
-def clock_points(vdd):
+def clock_source(vdd):
     # the driver inverts, so the source carries the complement of clk
-    points = [f"0 {vdd}"]
+    changes = []
     for k in range(CYCLES):
         rise = FIRST_EDGE + k * TREF
-        fall = rise + TREF / 2
-        points += [f"{rise:.5e} {vdd}", f"{rise + EDGE:.5e} 0",
-                   f"{fall:.5e} 0", f"{fall + EDGE:.5e} {vdd}"]
-    return " ".join(points)
+        changes += [(rise, 0), (rise + TREF / 2, vdd)]
+    return decks.pwl(decks.steps(vdd, changes, EDGE))
 
 
-def data_points(bits, change, vdd):
+def data_source(bits, change, vdd):
     """bits[k] is the value captured at clk edge k and changes `change` after edge k - 1."""
-    level = vdd * (1 - bits[0])
-    points = [f"0 {level}"]
-    for k in range(1, CYCLES):
-        new = vdd * (1 - bits[k])
-        if new != level:
-            at = FIRST_EDGE + (k - 1) * TREF + change
-            points += [f"{at:.5e} {level}", f"{at + EDGE:.5e} {new}"]
-            level = new
-    return " ".join(points)
+    levels = [vdd * (1 - bit) for bit in bits]
+    changes = [(FIRST_EDGE + (k - 1) * TREF + change, levels[k])
+               for k in range(1, CYCLES) if levels[k] != levels[k - 1]]
+    return decks.pwl(decks.steps(levels[0], changes, EDGE))
 
 
 def deser_deck(vdd, res, pol, saves):
     deck = spice.Deck("lace-tank deserialiser", cells=CELLS)
     deck.add(f"""
-.include {STDCELLS}
-vvdd vdd 0 {{vdd}}
-vvlogic vlogic 0 {{vdd}}
+.include {decks.standard_cells()}
+{decks.supply("vdd")}
+{decks.supply("vlogic", "vdd")}
 
 * squared reference and comparator outputs through kit inverters
-vclk clk_src 0 pwl({clock_points(vdd)})
-vres res_src 0 pwl({data_points(res, RES_CHANGE, vdd)})
-vpol pol_src 0 pwl({data_points(pol, POL_CHANGE, vdd)})
+vclk clk_src 0 {clock_source(vdd)}
+vres res_src 0 {data_source(res, RES_CHANGE, vdd)}
+vpol pol_src 0 {data_source(pol, POL_CHANGE, vdd)}
 xdclk clk clk_src vlogic 0 sg13g2_inv_4
 xdres res res_src vlogic 0 sg13g2_inv_1
 xdpol pol pol_src vlogic 0 sg13g2_inv_1
@@ -94,7 +86,7 @@ xwpol1 pol1 0 cparasitic c=5f
 .save v(clk) v(res) v(pol) v(half) v(res0) v(res1) v(pol0) v(pol1)
 .save v(q_res0) v(q_res1) v(q_pol0) v(q_pol1) i(vvdd)
 {saves}
-.tran {STEP:.0e} {FIRST_EDGE + CYCLES * TREF:.5e} 0 {STEP:.0e}
+.tran {STEP:.0e} {FIRST_EDGE + CYCLES * TREF:.5e} 0 {MAX_STEP:.0e}
 """)
     return deck
 
@@ -104,9 +96,9 @@ def stopped_deck(vdd, clock_level):
     deck = spice.Deck(f"lace-tank deserialiser with clk stopped {'high' if clock_level else 'low'}",
                       cells=CELLS)
     deck.add(f"""
-.include {STDCELLS}
-vvdd vdd 0 {{vdd}}
-vvlogic vlogic 0 {{vdd}}
+.include {decks.standard_cells()}
+{decks.supply("vdd")}
+{decks.supply("vlogic", "vdd")}
 vclk clk_src 0 {vdd - clock_level}
 vres res_src 0 0
 vpol pol_src 0 {vdd}
@@ -206,14 +198,14 @@ def main():
         print(f"# {node} at {value:.3f} V with the clock stopped", file=sys.stderr)
 
     print(f"# {result['words']} words checked, half rises {result['half_delay'] * 1e12:.0f} ps "
-          f"after clk rises, lv {worst[0]:.3f} V at {worst[1]} {worst[2]}, "
+          f"after clk rises, lv {worst[0]:.4f} V at {worst[1]} {worst[2]}, "
           f"{raw.cpu_seconds:.1f} s", file=sys.stderr)
 
     print(f"deser_errors = {result['errors']}")
     print(f"setup_margin_ps = {result['setup'] * 1e12:.0f}")
     print(f"hold_margin_ps = {result['hold'] * 1e12:.0f}")
     print(f"power_uw = {result['power'] * 1e6:.1f}")
-    print(f"lv_max_v = {worst[0]:.3f}")
+    print(f"lv_max_v = {worst[0]:.4f}")
     print(f"stopped_off_rail = {len(stopped)}")
     print(f"cpu_s = {cpu + time.process_time() - started:.1f}")
 

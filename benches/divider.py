@@ -1,4 +1,3 @@
-import os
 import sys
 import time
 from pathlib import Path
@@ -7,9 +6,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lacetank import measure, spice  # noqa: E402
+from lacetank import decks, measure, spice  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["cmldiv4", "tspcdiv8"]
 RATIO = 32
 SETTLE = 1e-9
@@ -17,8 +15,14 @@ PERIODS = 2
 
 # input frequency and tank amplitude (V, single-ended peak) of each run
 RUNS = [(5.0e9, 0.45), (4.6e9, 0.6), (5.45e9, 0.3)]
-FMAX_STEPS = [6e9, 8e9, 10e9]
+STEPS_PER_CYCLE = 100
+
+# Inputs of the speed search at the smallest tank swing, in the order they
+# are tried: the row's own 6 GHz always, then from the top down, so that the
+# search ends at the first that divides.
+FMAX_STEPS = [6e9, 10e9, 8e9]
 FMAX_AMPLITUDE = 0.3
+FMAX_STEPS_PER_CYCLE = 50
 
 DUT = """
 x1 inp inn en ib d4_p d4_n vcc 0 cmldiv4
@@ -27,11 +31,7 @@ x2 d4_p d4_n en div vdd 0 tspcdiv8
 
 
 def netlist_text():
-    """Subcircuits of the two cells, as the deck includes them."""
-    path = os.environ.get("SIGNOFF_NETLIST")
-    if path:
-        return Path(path).read_text()
-    return "".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS)
+    return decks.netlist_text(CELLS)
 
 
 def divider_deck(frequency, amplitude, steps_per_cycle, saves):
@@ -40,10 +40,10 @@ def divider_deck(frequency, amplitude, steps_per_cycle, saves):
     deck = spice.Deck(f"lace-tank divider at {frequency / 1e9:g} GHz", cells=CELLS)
     deck.add(f"""
 * supplies, with the bias current and the load gates apart
-vvcc vcc 0 {{vcc}}
-vvdd vdd 0 {{vdd}}
-vvload vload 0 {{vdd}}
-vvbias bias_supply 0 {{vcc}}
+{decks.supply("vcc")}
+{decks.supply("vdd")}
+{decks.supply("vload", "vdd")}
+{decks.supply("bias_supply", "vcc")}
 iib bias_supply ib 100u
 
 * tank stand-in, a differential sine at vcc through 100 ohm of rppd
@@ -55,8 +55,7 @@ vsense_p feed_p inp 0
 vsense_n feed_n inn 0
 
 * enable from a logic output
-ven en_src 0 {{vdd}}
-xren en_src en 0 rppd w=0.5u l=4u
+{decks.logic_output("en", "{vdd}")}
 {DUT}
 * wires between the blocks and two gates on div
 xwd4p d4_p 0 cparasitic c=15f
@@ -119,6 +118,22 @@ def input_capacitance(raw, frequency, start, stop):
     return float(np.mean(values))
 
 
+def speed_search(frequencies, divides_at, lowest):
+    """The highest of frequencies that divides, lowest when the first of them fails.
+
+    The first is always tried, and the rest from the top down, so the search
+    stops at the first of them that divides.
+    """
+    if list(frequencies[1:]) != sorted(frequencies[1:], reverse=True) or min(frequencies) != frequencies[0]:
+        raise measure.MeasureError("the speed search needs its lowest input first, then the rest from the top")
+    if not divides_at(frequencies[0]):
+        return lowest
+    for frequency in frequencies[1:]:
+        if divides_at(frequency):
+            return frequency
+    return frequencies[0]
+
+
 def main():
     started = time.process_time()
     vdd, vcc = spice.param("vdd"), spice.param("vcc")
@@ -134,8 +149,7 @@ def main():
     lv_worst = (0.0, None, None)
     figures = {}
     for index, (frequency, amplitude) in enumerate(RUNS):
-        steps = 200 if index == 0 else 100
-        raw = spice.run(divider_deck(frequency, amplitude, steps, saves), f"run{index}",
+        raw = spice.run(divider_deck(frequency, amplitude, STEPS_PER_CYCLE, saves), f"run{index}",
                         folder=folder)
         cpu += raw.cpu_seconds
         ok, edges = divides(raw, vdd, frequency)
@@ -143,7 +157,7 @@ def main():
         worst = measure.lv_max(raw, devices)
         lv_worst = max(lv_worst, worst, key=lambda item: item[0])
         log(f"{frequency / 1e9:g} GHz at {amplitude} V: divides {ok}, "
-            f"{len(edges)} div edges, lv {worst[0]:.3f} V at {worst[1]}, "
+            f"{len(edges)} div edges, lv {worst[0]:.4f} V at {worst[1]}, "
             f"{raw.cpu_seconds:.1f} s")
         if index == 0:
             t = raw["time"]
@@ -152,24 +166,24 @@ def main():
             figures["power_tspc_mw"] = -vdd * mean_over(t, raw["i(vvdd)"], start, stop) * 1e3
             figures["input_cap_ff"] = input_capacitance(raw, frequency, start, stop) * 1e15
 
-    # highest of a few fixed inputs that still divides, at the smallest tank swing
-    f_max = max(frequency for frequency, _ in RUNS) if all_divide else 0.0
-    for index, frequency in enumerate(FMAX_STEPS if all_divide else []):
-        raw = spice.run(divider_deck(frequency, FMAX_AMPLITUDE, 50, ""), f"fmax{index}",
-                        folder=folder)
+    # highest of a few fixed inputs that divides, at the smallest tank swing
+    def divides_at(frequency):
+        nonlocal cpu
+        raw = spice.run(divider_deck(frequency, FMAX_AMPLITUDE, FMAX_STEPS_PER_CYCLE, ""),
+                        f"fmax_{frequency / 1e9:g}ghz", folder=folder)
         cpu += raw.cpu_seconds
         ok, _ = divides(raw, vdd, frequency)
-        log(f"{frequency / 1e9:g} GHz at {FMAX_AMPLITUDE} V: divides {ok}, "
-            f"{raw.cpu_seconds:.1f} s")
-        if not ok:
-            break
-        f_max = frequency
+        log(f"{frequency / 1e9:g} GHz at {FMAX_AMPLITUDE} V: divides {ok}, {raw.cpu_seconds:.1f} s")
+        return ok
+
+    lowest = max(frequency for frequency, _ in RUNS)
+    f_max = speed_search(FMAX_STEPS, divides_at, lowest) if all_divide else 0.0
 
     print(f"div_ok = {int(all_divide)}")
     print(f"f_max_ghz = {f_max / 1e9:g}")
     print(f"power_cml_mw = {figures['power_cml_mw']:.3f}")
     print(f"power_tspc_mw = {figures['power_tspc_mw']:.3f}")
-    print(f"lv_max_v = {lv_worst[0]:.3f}")
+    print(f"lv_max_v = {lv_worst[0]:.4f}")
     print(f"input_cap_ff = {figures['input_cap_ff']:.2f}")
     print(f"cpu_s = {cpu + time.process_time() - started:.1f}")
 

@@ -1,4 +1,3 @@
-import os
 import sys
 import time
 from pathlib import Path
@@ -7,19 +6,19 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lacetank import measure, spice  # noqa: E402
+from lacetank import decks, measure, spice  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["refsq"]
 FREF = 156.25e6
 TREF = 1 / FREF
-STEP = 1e-12
+STEP = 2e-12
 EN_ON = 5e-9
 EN_OFF = 60e-9
 STOP = 75e-9
 MEASURE_FROM = 30e-9
 DUTY_LIMITS = (45.0, 55.0)
 SETTLED_EDGE = 2e-12
+EN_EDGE = 20e-12
 
 # reference power at the pad, dBm, into the matched 50 ohm termination
 LEVELS = {"low": -6.0, "high": 6.0}
@@ -28,11 +27,7 @@ DUT = "x1 ref_in en clk vdd 0 refsq\n"
 
 
 def netlist_text():
-    """Subcircuits of the cell, as the deck includes them."""
-    path = os.environ.get("SIGNOFF_NETLIST")
-    if path:
-        return Path(path).read_text()
-    return "".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS)
+    return decks.netlist_text(CELLS)
 
 
 def source_amplitude(dbm):
@@ -41,20 +36,18 @@ def source_amplitude(dbm):
 
 
 def squarer_deck(dbm, vdd, saves):
-    en_points = (f"0 0 {EN_ON:.4e} 0 {EN_ON + 20e-12:.4e} {vdd} "
-                 f"{EN_OFF:.4e} {vdd} {EN_OFF + 20e-12:.4e} 0")
+    enable = decks.pwl(decks.steps(0, [(EN_ON, vdd), (EN_OFF, 0)], EN_EDGE))
     deck = spice.Deck(f"lace-tank reference squarer at {dbm:+g} dBm", cells=CELLS)
     deck.add(f"""
-vvdd vdd 0 {{vdd}}
-vvload vload 0 {{vdd}}
+{decks.supply("vdd")}
+{decks.supply("vload", "vdd")}
 
 * reference from a 50 ohm source
 vref source 0 sin(0 {source_amplitude(dbm):.5f} {FREF:.6e} 0 0 0)
 rsource source ref_in 50
 
 * enable from a logic output through 2.2 kohm of rppd
-ven en_src 0 pwl({en_points})
-xren en_src en 0 rppd w=0.5u l=4u
+{decks.logic_output("en", enable)}
 {DUT}
 * pulse generator and deserialiser inputs, about 30 fF, and 20 fF of wire
 xwclk clk 0 cparasitic c=20f
@@ -74,8 +67,8 @@ def small_signal_deck(analysis):
     """The first stage at its self-biased point, driven from the 50 ohm source."""
     deck = spice.Deck("lace-tank reference squarer, small signal", cells=CELLS)
     deck.add(f"""
-vvdd vdd 0 {{vdd}}
-vvload vload 0 {{vdd}}
+{decks.supply("vdd")}
+{decks.supply("vload", "vdd")}
 ven en 0 {{vdd}}
 vref source 0 dc 0 ac 1
 rsource source ref_in 50
@@ -233,7 +226,7 @@ def main():
         lv_worst = max(lv_worst, worst, key=lambda item: item[0])
         r = results[name]
         print(f"# {dbm:+g} dBm: duty {r['duty_min']:.2f} to {r['duty_max']:.2f} %, "
-              f"edge {r['edge'] * 1e12:.1f} ps, lv {worst[0]:.3f} V at {worst[1]} {worst[2]}, "
+              f"edge {r['edge'] * 1e12:.1f} ps, lv {worst[0]:.4f} V at {worst[1]} {worst[2]}, "
               f"{raw.cpu_seconds:.1f} s", file=sys.stderr)
 
     jitter, seconds = jitter_estimate(folder, LEVELS["low"])
@@ -255,7 +248,7 @@ def main():
     print(f"stop_ok = {int(low['stop_ok'] and high['stop_ok'])}")
     print(f"power_off_uw = {max(low['off_power'], high['off_power']) * 1e6:.1f}")
     print(f"jitter_low_fs = {jitter * 1e15:.0f}")
-    print(f"lv_max_v = {lv_worst[0]:.3f}")
+    print(f"lv_max_v = {lv_worst[0]:.4f}")
     print(f"cpu_s = {cpu + time.process_time() - started:.1f}")
 
 

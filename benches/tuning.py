@@ -1,4 +1,3 @@
-import os
 import sys
 import time
 from pathlib import Path
@@ -7,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lacetank import measure, spice  # noqa: E402
+from lacetank import decks, measure, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["coil", "vco", "share", "polarity", "cmldiv4", "cmlbuf", "bias"]
@@ -38,12 +37,28 @@ RESIDUAL_LIMIT_PPM = 50.0
 
 # Absolute frequencies from 200 steps a cycle at a fixed code and fine state:
 # the top of the range, the bottom with the dither unit on, and the middle,
-# which the loop's presets start from.
+# which the loop's presets start from. The top and the middle also give the
+# swing a side at codes 0 and 64.
 ABSOLUTE = {"highest": (0, 0, False), "lowest": (127, FINE_UNITS, True), "middle": (64, 32, False)}
 
-# drift taken 10 C toward the nearer end of the temperature range
+# The taps swing most at coarse code 0, so their extremes are taken over
+# every window at that code.
+TAP_CODE = 0
+
+# Drift taken 10 C toward the nearer end of the temperature range, at code
+# 64 and fine code 0, against the first window of that code's relative run.
+# A frequency difference needs only 50 steps a cycle, and the run repeats
+# that deck up to its first window.
 DRIFT_SPAN = 10.0
 HOT_LIMIT = 105.0
+DRIFT_CODE = 64
+
+# Parts held at the corner's temperature in the drift split, by their
+# instance temperature offsets.
+SPLIT_PARTS = {
+    "coil": ("@r.xcoil.rp[dtemp]", "@r.xcoil.rn[dtemp]"),
+    "pair": ("@q.xvco.xq1.qnpn13g2[dtemp]", "@q.xvco.xq2.qnpn13g2[dtemp]"),
+}
 
 # The fine range must hold 3/4 of a coarse step less a 10 C drift.
 DRIFT_PPM = 250.0
@@ -75,24 +90,15 @@ REFERENCE = ("i(@q.xvco.xq4.qnpn13g2[ib])", "i(@q.xvco.xq3.qnpn13g2[ic])", "i(@q
 
 
 def netlist_text():
-    """Subcircuits of the listed cells, as the deck includes them."""
-    path = os.environ.get("SIGNOFF_NETLIST")
-    if path:
-        return Path(path).read_text()
-    return "".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS)
+    return decks.netlist_text(CELLS)
 
 
 def step_source(times):
     """A logic level that toggles at the given times, starting low."""
     if not times:
         return "dc 0"
-    points = ["0 0"]
-    level = 0
-    for time in times:
-        points.append(f"{time:.4e} {{{'vdd' if level else 0}}}")
-        level = 1 - level
-        points.append(f"{time + EDGE:.4e} {{{'vdd' if level else 0}}}")
-    return f"pwl({' '.join(points)})"
+    levels = ["{vdd}" if k % 2 == 0 else 0 for k in range(len(times))]
+    return decks.pwl(decks.steps(0, list(zip(times, levels)), EDGE))
 
 
 def tuning_deck(code, units, dither, fine_steps, stop, step, saves, extra=""):
@@ -111,8 +117,8 @@ def tuning_deck(code, units, dither, fine_steps, stop, step, saves, extra=""):
     tail = TAIL_HEATING[0] + share * (TAIL_HEATING[1] - TAIL_HEATING[0])
     deck.add(f"""
 * oscillator supply, which carries the oscillator alone
-vvcc vcc 0 {{vcc}}
-vvdd vdd 0 {{vdd}}
+{decks.supply("vcc")}
+{decks.supply("vdd")}
 
 * control bits from logic outputs, 250 ohm for the wide coarse switch gates
 * and 1 kohm elsewhere
@@ -131,11 +137,8 @@ xcoil tank_p tank_n vcc coil
 * bias cell, which feeds ib, and the real loads: charge-sharing cell with its
 * switches off and the polarity comparator on its taps, CML divider and
 * buffer, on a supply of their own
-vloads loads 0 {{vcc}}
-xbias bias_on lp vb vt ib ib_div ib_buf loads vdd 0 bias
-vbias_on bias_on 0 {{vdd}}
-vlp lp 0 0
-xwib ib 0 cparasitic c=20f
+{decks.supply("loads", "vcc")}
+{decks.bias_cell("loads", ib_vco="ib")}
 vwin win 0 0
 vpre pre 0 {{vdd}}
 xshare tank_p tank_n win pre vb vt res_p res_n tap_p tap_n vdd 0 share
@@ -158,7 +161,7 @@ xwn tank_n 0 cparasitic c=20f
 .ic v(tank_p)={vcc + offset:.4f} v(tank_n)={vcc - offset:.4f}
 .ic v(xvco.xq1.t)={pair:.3f} v(xvco.xq2.t)={pair:.3f} v(xvco.xq4.t)={tail:.3f}
 .options method=trap
-.save v(tank_p) v(tank_n) i(vvcc) i(vvdd) {TAIL_SAVES}
+.save v(tank_p) v(tank_n) v(tap_p) v(tap_n) i(vvcc) i(vvdd) {TAIL_SAVES}
 {saves}
 .tran {step:.3e} {stop:.4e} 0 {step:.3e}
 """)
@@ -181,9 +184,13 @@ def window(raw, bounds):
     def mean(name):
         return np.trapezoid(raw[name][keep], t[keep]) / span
 
+    taps = np.concatenate([raw["v(tap_p)"][keep], raw["v(tap_n)"][keep]])
+
     return dict(
         frequency=(len(rises) - 1) / (rises[-1] - rises[0]),
         amplitude=(tank.max() - tank.min()) / 2,
+        tap_low=float(taps.min()),
+        tap_high=float(taps.max()),
         icc=-mean("i(vvcc)"),
         idd=-mean("i(vvdd)"),
         tail_vce=float(raw["v(xvco.emitter)"][keep].min()),
@@ -280,41 +287,96 @@ def farthest(values, intent):
     return float(values[np.argmax(np.abs(values / intent - 1))])
 
 
-def main():
-    started = time.process_time()
-    vcc, vdd = spice.param("vcc"), spice.param("vdd")
-    folder = spice.run_dir("tuning")
-    devices = measure.lv_devices(netlist_text() + DUT, ["xvco"])
-    saves = measure.save_lines(devices)
-    cpu = 0.0
-    lv_worst = (0.0, None, None)
-    windows = []
+class Runs:
+    """Runs of the tuning deck with their CPU, device voltages and windows."""
 
-    def log(text):
-        print(f"# {text}", file=sys.stderr, flush=True)
+    def __init__(self):
+        self.started = time.process_time()
+        self.folder = spice.run_dir("tuning")
+        self.devices = measure.lv_devices(netlist_text() + DUT, ["xvco"])
+        self.saves = measure.save_lines(self.devices)
+        self.cpu = 0.0
+        self.lv_worst = (0.0, None, None)
+        self.windows = []
+        self.codes = []
 
-    def simulate(name, code, units, dither, fine_steps, spans, steps_per_cycle, extra="", corner_figures=True):
-        nonlocal cpu, lv_worst
+    def simulate(self, name, code, units, dither, fine_steps, spans, steps_per_cycle, extra="",
+                 corner_figures=True):
         stop = max(bounds[1] for bounds in spans.values())
-        deck = tuning_deck(code, units, dither, fine_steps, stop, 1 / (steps_per_cycle * 5e9), saves,
+        deck = tuning_deck(code, units, dither, fine_steps, stop, 1 / (steps_per_cycle * 5e9), self.saves,
                            extra=extra)
-        raw = spice.run(deck, name, folder=folder)
-        cpu += raw.cpu_seconds
-        worst = measure.lv_max(raw, devices)
-        lv_worst = max(lv_worst, worst, key=lambda item: item[0])
+        raw = spice.run(deck, name, folder=self.folder)
+        self.cpu += raw.cpu_seconds
+        worst = measure.lv_max(raw, self.devices)
+        self.lv_worst = max(self.lv_worst, worst, key=lambda item: item[0])
         result = {key: window(raw, bounds) for key, bounds in spans.items()}
         if corner_figures:
-            windows.extend(result.values())
+            self.windows.extend(result.values())
+            self.codes.extend([code] * len(result))
         log(f"{name}: " + ", ".join(f"{key} {item['frequency'] / 1e9:.5f} GHz"
                                     for key, item in result.items())
             + f", tail {min(item['tail_vce'] for item in result.values()):.3f} V, "
-            f"lv {worst[0]:.3f} V at {worst[1]}, {raw.cpu_seconds:.1f} s")
+            f"swing {max(item['amplitude'] for item in result.values()):.4f} V, "
+            f"lv {worst[0]:.4f} V at {worst[1]}, {raw.cpu_seconds:.1f} s")
         return result
+
+    def cpu_seconds(self):
+        return self.cpu + time.process_time() - self.started
+
+
+def log(text):
+    print(f"# {text}", file=sys.stderr, flush=True)
+
+
+def held_lines(parts, offset):
+    """Instance temperature offsets that hold the named parts at the corner's temperature."""
+    lines = [f"alter {name} = {offset:g}" for part in parts for name in SPLIT_PARTS[part]]
+    return ".control\n" + "\n".join(lines) + "\n.endc" if lines else ""
+
+
+def drift_run(runs, other, parts=()):
+    """Code 64 at fine code 0 at the temperature other, with parts held at the corner's own."""
+    temperature = spice.temperature()
+    name = f"c{DRIFT_CODE}_50_at_{other:g}c" + "".join(f"_{part}_held" for part in parts)
+    extra = f".temp {other:g}\n" + held_lines(parts, temperature - other)
+    return runs.simulate(name, DRIFT_CODE, 0, False, [STEP], {"fine0": FINE_0}, 50, extra=extra,
+                         corner_figures=False)["fine0"]
+
+
+def tap_extremes(windows, codes):
+    """Lowest and highest tap voltage over the windows at TAP_CODE."""
+    chosen = [item for item, code in zip(windows, codes) if code == TAP_CODE]
+    if not chosen:
+        raise measure.MeasureError(f"no window at coarse code {TAP_CODE}")
+    return min(item["tap_low"] for item in chosen), max(item["tap_high"] for item in chosen)
+
+
+def split():
+    """The drift with the coil's resistors, the npn pair or both held at the corner's temperature."""
+    runs = Runs()
+    temperature = spice.temperature()
+    other = drift_temperature(temperature)
+    base = runs.simulate(f"c{DRIFT_CODE}_50", DRIFT_CODE, 0, False, [STEP], {"fine0": FINE_0}, 50)["fine0"]
+    scale = DRIFT_SPAN / (other - temperature)
+    cases = {"none": (), "coil": ("coil",), "pair": ("pair",), "both": ("coil", "pair")}
+    for key, parts in cases.items():
+        moved = drift_run(runs, other, parts)
+        drift = (moved["frequency"] / base["frequency"] - 1) * scale
+        swing = (moved["amplitude"] - base["amplitude"]) * scale
+        print(f"split_drift_{key}_held_ppm = {drift * 1e6:.0f}")
+        print(f"split_swing_{key}_held_mv = {swing * 1e3:.2f}")
+    print(f"split_swing_v = {base['amplitude']:.4f}")
+    print(f"cpu_s = {runs.cpu_seconds():.1f}")
+
+
+def main():
+    vcc, vdd = spice.param("vcc"), spice.param("vdd")
+    runs = Runs()
 
     # band edges at 50 steps a cycle
     fine63 = (STEP + SETTLE, STEP + SETTLE + LENGTH)
-    relative = {code: simulate(f"c{code}_50", code, 0, False, [STEP],
-                               {"fine0": FINE_0, "fine63": fine63}, 50) for code in RELATIVE}
+    relative = {code: runs.simulate(f"c{code}_50", code, 0, False, [STEP],
+                                    {"fine0": FINE_0, "fine63": fine63}, 50) for code in RELATIVE}
     top, top_misfit = bank_fit(RELATIVE, [relative[c]["fine0"]["frequency"] for c in RELATIVE])
     bottom, bottom_misfit = bank_fit(RELATIVE, [relative[c]["fine63"]["frequency"] for c in RELATIVE])
     misfit = max(top_misfit, bottom_misfit)
@@ -340,18 +402,17 @@ def main():
         f"{direct_overlap:.3f}, coarse margin down to {direct_margin:.0f} ppm")
 
     # absolute frequencies at 200 steps a cycle
-    absolute = {key: simulate(f"{key}_200", code, units, dither, [], {"held": FINE_0}, 200)["held"]
+    absolute = {key: runs.simulate(f"{key}_200", code, units, dither, [], {"held": FINE_0}, 200)["held"]
                 for key, (code, units, dither) in ABSOLUTE.items()}
 
-    # The drift run repeats the middle one at the other temperature with the
-    # same thermal start, and its figures stay out of the corner's own.
+    # drift, whose run stays out of the corner's own figures
     temperature = spice.temperature()
     other = drift_temperature(temperature)
-    code, units, dither = ABSOLUTE["middle"]
-    moved = simulate(f"middle_200_at_{other:g}c", code, units, dither, [], {"held": FINE_0}, 200,
-                     extra=f".temp {other:g}", corner_figures=False)["held"]["frequency"]
-    drift = (moved / absolute["middle"]["frequency"] - 1) * DRIFT_SPAN / (other - temperature)
+    moved = drift_run(runs, other)["frequency"]
+    drift = (moved / relative[DRIFT_CODE]["fine0"]["frequency"] - 1) * DRIFT_SPAN / (other - temperature)
 
+    windows = runs.windows
+    tap_low, tap_high = tap_extremes(windows, runs.codes)
     tail_current = farthest([item["tail_current"] for item in windows], TAIL_INTENT)
     mirror = farthest([item["tail_current"] / item["ib"] for item in windows], MIRROR)
     ib = [item["ib"] for item in windows]
@@ -364,24 +425,31 @@ def main():
     print(f"fit_misfit_ppm = {misfit:.1f}")
     print(f"unit_ppm_min = {bands['unit'].min():.1f}")
     print(f"unit_ppm_max = {bands['unit'].max():.1f}")
-    print(f"tail_vce_v = {min(item['tail_vce'] for item in windows):.3f}")
+    print(f"tail_vce_v = {min(item['tail_vce'] for item in windows):.4f}")
     print(f"tail_current_ma = {tail_current * 1e3:.3f}")
     print(f"tail_current_error_pct = {abs(tail_current / TAIL_INTENT - 1) * 100:.1f}")
     print(f"tail_mirror_error_pct = {abs(mirror / MIRROR - 1) * 100:.1f}")
     print(f"ib_min_ua = {min(ib) * 1e6:.1f}")
     print(f"ib_max_ua = {max(ib) * 1e6:.1f}")
     print(f"drift_ppm_per_10c = {drift * 1e6:.0f}")
-    print(f"lv_max_v = {lv_worst[0]:.3f}")
+    print(f"lv_max_v = {runs.lv_worst[0]:.4f}")
+    print(f"tap_low_v = {tap_low:.4f}")
+    print(f"tap_high_v = {tap_high:.4f}")
+    print(f"swing_code0_v = {absolute['highest']['amplitude']:.4f}")
+    print(f"swing_code64_v = {absolute['middle']['amplitude']:.4f}")
     print(f"power_mw = {max(item['icc'] for item in windows) * vcc * 1e3:.2f}")
     print(f"power_vdd_mw = {max(item['idd'] for item in windows) * vdd * 1e3:.2f}")
-    print(f"amplitude_v = {min(item['amplitude'] for item in windows):.3f}")
-    print(f"amplitude_max_v = {max(item['amplitude'] for item in windows):.3f}")
-    print(f"cpu_s = {cpu + time.process_time() - started:.1f}")
+    print(f"amplitude_v = {min(item['amplitude'] for item in windows):.4f}")
+    print(f"amplitude_max_v = {max(item['amplitude'] for item in windows):.4f}")
+    print(f"cpu_s = {runs.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        if "--drift-split" in sys.argv[1:]:
+            split()
+        else:
+            main()
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"tuning bench failed: {error}", file=sys.stderr)
         sys.exit(1)

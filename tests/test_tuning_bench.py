@@ -147,7 +147,7 @@ def test_band_figures_reject_garbled_edges(change):
 
 # window figures
 
-def oscillator_record(frequency=5e9, vce=(0.55, 0.1), current=(2.1e-3, 0.4e-3)):
+def oscillator_record(frequency=5e9, vce=(0.55, 0.1), current=(2.1e-3, 0.4e-3), taps=(0.35, 0.4, 0.3)):
     t = np.arange(0, 2.2e-9, 1e-12)
     phase = 2 * np.pi * frequency * t
     emitter = vce[0] + vce[1] * np.cos(2 * phase)
@@ -155,6 +155,8 @@ def oscillator_record(frequency=5e9, vce=(0.55, 0.1), current=(2.1e-3, 0.4e-3)):
         "time": t,
         "v(tank_p)": 1.5 + 0.3 * np.sin(phase),
         "v(tank_n)": 1.5 - 0.3 * np.sin(phase),
+        "v(tap_p)": taps[0] + taps[1] * np.sin(phase),
+        "v(tap_n)": taps[0] - taps[2] * np.sin(phase),
         "i(vvcc)": np.full_like(t, -2.2e-3),
         "i(vvdd)": np.full_like(t, -1e-3),
         "v(xvco.emitter)": emitter,
@@ -173,6 +175,15 @@ def test_window_of_a_known_oscillation():
     assert result["tail_vce"] == pytest.approx(0.45, abs=1e-4)
     assert result["tail_current"] == pytest.approx(2.1e-3, rel=1e-3)
     assert result["ib"] == pytest.approx(98.2e-6, rel=1e-3)
+    assert result["tap_low"] == pytest.approx(-0.05, abs=1e-4)
+    assert result["tap_high"] == pytest.approx(0.75, abs=1e-4)
+
+
+@pytest.mark.parametrize("taps, low, high", [((0.35, 0.4, 0.3), -0.05, 0.75), ((0.35, 0.3, 0.4), -0.05, 0.75),
+                                              ((0.2, 0.1, 0.25), -0.05, 0.45)])
+def test_window_takes_the_extremes_of_either_tap(taps, low, high):
+    result = tuning.window(oscillator_record(taps=taps), (0.2e-9, 2.1e-9))
+    assert (result["tap_low"], result["tap_high"]) == pytest.approx((low, high), abs=1e-4)
 
 
 def test_window_needs_three_crossings():
@@ -180,7 +191,7 @@ def test_window_needs_three_crossings():
         tuning.window(oscillator_record(), (0.2e-9, 0.5e-9))
 
 
-@pytest.mark.parametrize("vector", ["v(xvco.emitter)", "i(@q.xvco.xq3.qnpn13g2[ic])"])
+@pytest.mark.parametrize("vector", ["v(xvco.emitter)", "i(@q.xvco.xq3.qnpn13g2[ic])", "v(tap_n)"])
 def test_window_without_the_tail_vectors_fails(vector):
     raw = oscillator_record()
     del raw[vector]
@@ -211,3 +222,40 @@ def test_farthest_of_garbled_currents_fails(currents):
 @pytest.mark.parametrize("temperature, other", [(27, 37), (-40, -30), (95, 105), (96, 86), (105, 95)])
 def test_drift_goes_toward_the_nearer_end(temperature, other):
     assert tuning.drift_temperature(temperature) == other
+
+
+# taps at coarse code 0
+
+def window_at(low, high):
+    return {"tap_low": low, "tap_high": high}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tap_extremes_keep_code_0_only(order):
+    windows = [window_at(-0.12, 0.70), window_at(-0.30, 0.95), window_at(-0.05, 0.81)][::order]
+    codes = [0, 64, 0][::order]
+    assert tuning.tap_extremes(windows, codes) == (-0.12, 0.81)
+
+
+def test_tap_extremes_without_code_0_fail():
+    with pytest.raises(MeasureError):
+        tuning.tap_extremes([window_at(-0.1, 0.8)], [64])
+
+
+# drift split
+
+def test_held_parts_offset_their_instance_temperature():
+    lines = tuning.held_lines(("coil", "pair"), -10.0).splitlines()
+    assert lines[0] == ".control" and lines[-1] == ".endc"
+    assert "alter @r.xcoil.rp[dtemp] = -10" in lines
+    assert "alter @q.xvco.xq2.qnpn13g2[dtemp] = -10" in lines
+    assert len(lines) == 6
+
+
+def test_nothing_held_adds_no_control_block():
+    assert tuning.held_lines((), 10.0) == ""
+
+
+def test_unknown_part_fails():
+    with pytest.raises(KeyError):
+        tuning.held_lines(("tail",), 10.0)
