@@ -10,16 +10,11 @@ from lacetank import decks, measure, spice  # noqa: E402
 
 CELLS = ["deser"]
 TREF = 1 / 156.25e6
-CYCLES = 20
+CYCLES = 14
 FIRST_EDGE = 1e-9
 EDGE = 40e-12
 STEP = 5e-12
 SEED = 5
-
-# Between edges every node rests, so the step there may grow to MAX_STEP. The
-# truncation error control and the breakpoints of every source edge still cut
-# it to a few ps through each transition.
-MAX_STEP = 20e-12
 
 # res changes at the earliest time the comparators allow, pol just before the
 # next capture, so one run covers the hold and the setup side of the lanes
@@ -86,7 +81,7 @@ xwpol1 pol1 0 cparasitic c=5f
 .save v(clk) v(res) v(pol) v(half) v(res0) v(res1) v(pol0) v(pol1)
 .save v(q_res0) v(q_res1) v(q_pol0) v(q_pol1) i(vvdd)
 {saves}
-.tran {STEP:.0e} {FIRST_EDGE + CYCLES * TREF:.5e} 0 {MAX_STEP:.0e}
+.tran {STEP:.0e} {FIRST_EDGE + CYCLES * TREF:.5e} 0 {STEP:.0e}
 """)
     return deck
 

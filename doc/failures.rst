@@ -113,6 +113,31 @@ Oscillator drift (open)
    diode gave +136, -243 and +453, so ff got worse. No change tried brought
    the ss to ff spread under 500 ppm, and the oscillator is unchanged.
 
+Drift split by holding parts at one temperature
+   The drift was split by moving the tuning deck 10 C toward the nearer end
+   of the range while parts of it stayed at the corner's temperature through
+   their instance temperature offsets, at code 64, fine code 0 and 50 steps
+   a cycle. The runs are made by
+   ``LACETANK_CORNER=ss python3 benches/tuning.py --drift-split`` (and ff),
+   here at commit 4a7d903. Each figure is the change over 10 C upward.
+
+   ========================  ===========  ===========
+   held at the corner        ss, ppm      ff, ppm
+   ========================  ===========  ===========
+   nothing                   -463         +296
+   coil resistors            -377         +9
+   npn pair                  -57          +534
+   coil and pair             +37          +241
+   ========================  ===========  ===========
+
+   At ff the coil's resistance tempco gives +287 of the +296 ppm. It lowers
+   the coil's Q as the temperature rises, and the open-loop swing of 0.469 V
+   a side falls by 7.6 mV, against 0.7 mV with the coil held. At ss the
+   pair's own temperature gives -406 of the -463 ppm, about -41 ppm/C, while
+   the swing of 0.239 V moves by 5.5 mV. An amplitude loop that holds the
+   swing removes the first part, and the pair's part is left for a
+   compensation on the fine bank's bias.
+
 Emitter capacitor rang after a start
    A 2.5 pF tail emitter capacitor gave the amplitude a ring of 3000 ppm
    over about 4 ns after a start or a fine step. Drift probes that read
