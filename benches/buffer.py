@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lacetank import decks, measure, spice  # noqa: E402
 
-CELLS = ["cmlbuf"]
+CELLS = ["cmlbuf", "bias"]
 FOUT = 5.0e9
 SETTLE = 2e-9
 MEASURE = 1.2e-9
@@ -28,11 +28,13 @@ def buffer_deck(amplitude, enabled, saves):
     deck = spice.Deck(f"lace-tank output buffer, tank {amplitude} V, en {int(enabled)}",
                       cells=CELLS)
     deck.add(f"""
-* supplies, with the bias current apart
+* supplies, with the bias cell apart
 {decks.supply("vcc")}
 {decks.supply("bias_supply", "vcc")}
-iib bias_supply ib 100u
-xwib ib 0 cparasitic c=20f
+{decks.supply("bias_logic", "vdd")}
+
+* ib from the bias cell
+{decks.bias_cell("bias_supply", ib_buf="ib", spare=("ib_vco", "ib_div"), logic_node="bias_logic")}
 
 * tank stand-in, a differential sine at vcc through 100 ohm of rppd
 vsp sp 0 sin({{vcc}} {amplitude} {FOUT:.6e} 0 0 0)

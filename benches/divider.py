@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lacetank import decks, measure, spice  # noqa: E402
 
-CELLS = ["cmldiv4", "tspcdiv8"]
+CELLS = ["cmldiv4", "tspcdiv8", "bias"]
 RATIO = 32
 SETTLE = 1e-9
 PERIODS = 2
@@ -39,12 +39,15 @@ def divider_deck(frequency, amplitude, steps_per_cycle, saves):
     step = 1 / (steps_per_cycle * frequency)
     deck = spice.Deck(f"lace-tank divider at {frequency / 1e9:g} GHz", cells=CELLS)
     deck.add(f"""
-* supplies, with the bias current and the load gates apart
+* supplies, with the bias cell and the load gates apart
 {decks.supply("vcc")}
 {decks.supply("vdd")}
 {decks.supply("vload", "vdd")}
 {decks.supply("bias_supply", "vcc")}
-iib bias_supply ib 100u
+{decks.supply("bias_logic", "vdd")}
+
+* ib from the bias cell
+{decks.bias_cell("bias_supply", ib_div="ib", spare=("ib_vco", "ib_buf"), logic_node="bias_logic")}
 
 * tank stand-in, a differential sine at vcc through 100 ohm of rppd
 vsp src_p 0 sin({{vcc}} {amplitude} {frequency:.6e} 0 0 0)

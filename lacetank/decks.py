@@ -49,11 +49,17 @@ def logic_output(node, source):
             f"xr{node} {node}_src {node} 0 rppd w=0.5u l=4u")
 
 
-def bias_cell(supply_node, ib_vco="ib_vco", ib_div="ib_div", ib_buf="ib_buf", vb="vb", vt="vt"):
-    """The bias cell on and out of low power, its outputs on the named nodes with 20 fF of wire each."""
-    outputs = [node for node in (ib_vco, ib_div, ib_buf) if node != "0"]
-    wires = "\n".join(f"xw{node} {node} 0 cparasitic c=20f" for node in outputs)
-    return (f"xbias bias_on bias_lp {vb} {vt} {ib_vco} {ib_div} {ib_buf} {supply_node} vdd 0 bias\n"
-            f"vbias_on bias_on 0 {{vdd}}\n"
-            f"vbias_lp bias_lp 0 0\n"
-            f"{wires}")
+def bias_cell(supply_node, ib_vco="ib_vco", ib_div="ib_div", ib_buf="ib_buf", vb="vb", vt="vt", spare=(),
+              logic_node="vdd"):
+    """The bias cell on and out of low power, its outputs on the named nodes with 20 fF of wire each.
+
+    An output named in spare feeds a diode-connected npn, the input of the
+    mirror that the absent block would have.
+    """
+    outputs = (ib_vco, ib_div, ib_buf)
+    lines = [f"xbias bias_on bias_lp {vb} {vt} {' '.join(outputs)} {supply_node} {logic_node} 0 bias",
+             "vbias_on bias_on 0 {vdd}",
+             "vbias_lp bias_lp 0 0"]
+    lines += [f"xw{node} {node} 0 cparasitic c=20f" for node in outputs]
+    lines += [f"xmirror_{node} {node} {node} 0 0 npn13G2 Nx=1" for node in spare]
+    return "\n".join(lines)
