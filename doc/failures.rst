@@ -195,6 +195,14 @@ Divide-by-8 latch nodes over the rating at ff
    and each stage's outputs now come from one slow and two fast inverters
    behind rppd filters, so they cross together.
 
+Ideal ib in the divider and buffer benches
+   Both benches fed ib from an ideal 100 uA, while the bias cell delivers
+   94.5 uA at ss and 121 uA at ff. They now instance the bias cell, with
+   its two other outputs each into a diode-connected npn. The buffer's swing
+   from a 0.3 V tank went from 0.988 to 0.943 Vppd at ss and from 1.022 to
+   1.068 Vppd at tt, and the dividers still divide at 6 GHz at ss but not at
+   8 GHz.
+
 Comparator and deserialiser
 ---------------------------
 
@@ -1020,3 +1028,44 @@ Benches on renamed helpers
    now drives rclk through the comparator bench's inverting copy of the pulse
    generator's path, with the deserialiser's filtered input as its load, and
    the settle bench takes the loop bench's squarer start.
+
+Block benches over their CPU lines
+   The plan gives the tuning bench 220 CPU s a corner and the deserialiser,
+   divider, squarer, bias and buffer benches 250 together, against 241 to
+   304 and 349 to 397 in the last clean-clone run. Nearly all of it is
+   device evaluation at a fixed maximum step. Each of the tuning bench's 15
+   relative runs spends 1.6 ns on its start, while the frequency at code 0
+   still moves by about 20 ppm a window as the off coarse plates settle, and
+   1.5 ns after the fine step, which settles with a time constant of about
+   0.4 ns, so neither can be shortened without moving the band edges by tens
+   of ppm. The drift, a frequency difference, is now taken at 50 steps a
+   cycle at code 64 and fine code 0 against that code's own relative run,
+   which saves one run at 200 steps a cycle, and reads -30, -463 and
+   +296 ppm at tt, ss and ff. The squarer runs at 2 ps steps, which moved its
+   delays by at most 0.2 ps and its device voltage by under 0.1 mV. The
+   divider runs at 100 steps an input cycle, where its largest device
+   voltage at ff reads 1.3198 V against 1.3199 V at 200, and its speed
+   search stops at the highest input that divides. The deserialiser runs 14
+   reference cycles, five words. A 20 ps maximum step there, with the edges
+   left to the truncation error control, cut its CPU by three quarters but
+   missed the peak of its device voltage (1.2609 against 1.2737 V at tt), so
+   the step stays at 5 ps. The bias cell in the divider and buffer benches
+   added about 45% to the divider and 10 s to the buffer.
+
+   On the same loaded machine the tuning bench went from 417 to 374 CPU s
+   at tt, and the five block benches from 549 to 480, where the clean-clone
+   run had printed 241 and 349 s. Both stay over their lines on this
+   machine. The tuning bench ran at 4a7d903 (ff), e83276d (tt) and ddf34e8
+   (ss), which write the same tuning decks, and the block benches at
+   ddf34e8. They printed, in CPU s:
+
+   ===================  ======  ======  ======
+   bench                tt      ss      ff
+   ===================  ======  ======  ======
+   tuning               374     309     435
+   squarer              27      24      27
+   buffer               17      15      12
+   deserialiser         110     103     91
+   bias                 40      43      35
+   divider              286     295     274
+   ===================  ======  ======  ======
