@@ -8,7 +8,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lacetank import decks, measure, spice  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["coil", "vco", "share", "polarity", "cmldiv4", "cmlbuf", "bias"]
 FINE_UNITS = 63
 CODES = 128
