@@ -1,39 +1,63 @@
-import os
 import sys
+import time
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lacetank import measure, spice  # noqa: E402
+from lacetank import decks, locking, measure, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["pulsegen", "share", "strongarm", "polarity", "bias", "vco", "coil"]
-FINE_UNITS = 63
+LOADED_CELLS = CELLS + ["cmldiv4", "cmlbuf"]
+FINE_UNITS = decks.FINE_UNITS
 FINE = 32
 
-# Beta is measured at the lowest, middle and highest coarse codes, each from
-# one run with sharing disabled and one run per timing error.
-CODES = (0, 64, 127)
-ERRORS = (10e-12, -10e-12, 20e-12, -20e-12)
+# Beta falls from the top of the band (code 0) to its bottom (code 127).
+CODES = (0, 127)
 
 STEP = 1e-12
 TREF = 1 / 156.25e6
 EVENT = 1.1e-9
 STOP = 1.9e-9
 CLK_HIGH = 1e-9
-CLK_RAMP = 37.5e-12
+CLK_RAMP = decks.CLOCK_RAMP
 LEVEL_STEP = 10e-3
 BEFORE = (0.5e-9, 0.05e-9)
 AFTER = 0.25e-9
-RESIDUE = (0.1e-9, 0.3e-9)
 TIMING_START = 0.25e-9
 TIMING_AFTER = 0.6e-9
 
+# Beta windows, one event a run, placed about the rest point that the runs
+# themselves give. The first is aimed from the gain run and lands within a
+# few picoseconds of its aim, every later one from the tank of the run before.
+# The residue is read soon after the window rather than at rclk 3 ns later.
+AIM_ERROR = 1.5e-12
+SLOTS = (0.0, 4e-12, -4e-12)
+WINDOWS = 3
+EXTRA_WINDOWS = 1
+WINDOW_AFTER = 0.45e-9
+RESIDUE = (0.25e-9, 0.4e-9)
+
+# Polarity read at code 0, on the taps through the pulse generator and the
+# cell, by moving the window against the tank until the decision flips. The
+# first window sits at the taps' low point, the search steps outward from it
+# and a bisection closes on the flip. A last window meets the taps' high
+# point. These runs only time edges on the taps, so they take 2 ps steps.
+EXTREME_CODE = 0
+POLARITY_STEP = 2e-12
+POLARITY_AFTER = 0.45e-9
+POLARITY_WAIT = (0.1e-9, 0.4e-9)
+SEARCH_STEP = 16e-12
+SEARCHES = 4
+BISECTIONS = 4
+RESOLVED = 0.3
+
 # Half the differential .ic (V), a DC current in the coil that rings the tank
 # up within a cycle.
-START_OFFSET = 0.0138
+START_OFFSET = decks.START_OFFSET
 
 # At ff the operating point sometimes fails from a NaN in the bias cell's
 # npn devices in the first Newton steps, with either solver, depending on
@@ -52,19 +76,9 @@ RESIDUE_INPUT = (0.2e-3, 1.05e-3)
 # to conduct, both judged at 10% of vdd.
 OFF_LEVEL = 0.1
 
-# Effective sampling instant of the polarity comparator after the 50% rising
-# edge of pclk: the tap zero crossing at which its decision flips, with a
-# 5 GHz sine on the taps, from the comparator bench's bisection transients
-# on the schematic at each corner (polarity_instant_ps of the comparator
-# bench, with pclk through a copy of the pulse generator's own path, on the
-# cells of commit "Polarity comparator: smaller latch resets and a slower
-# pclk fall against overstress at ff"). It must be measured again whenever
-# the comparator or the pclk path changes.
-POLARITY_INSTANT = {"tt": 34.7e-12, "ss": 47.5e-12, "ff": 24.5e-12}
-
-# Fine-unit gain, one run a code with sharing off, the fine code at 0 and
-# then at 63 units. Trap slows both codes alike at 50 steps a cycle, so their
-# ratio holds.
+# Fine-unit gain, one run a code with sharing off, the fine code at FINE and
+# then at 63 units. Trap slows both codes alike at 4 ps steps, so their ratio
+# holds, and the first part aims the beta windows.
 GAIN_STEP = 4e-12
 GAIN_SWITCH = 2.3e-9
 GAIN_WINDOWS = ((0.8e-9, 2.3e-9), (3.7e-9, 5.1e-9))
@@ -79,127 +93,74 @@ SPUR_CYCLES = 2048
 SPUR_POSITIONS = 32
 SUBHARMONICS = 32
 
-DUT = """xbias en_bias lp vb vt ib_vco ib_div ib_buf vcc vdd 0 bias
-xpulse clk en win pre rclk pclk vdd 0 pulsegen
-xshare tank_p tank_n win pre vb vt res_p res_n tap_p tap_n vdd 0 share
-xresidue res_p res_n rclk en_comp res resb vdd 0 strongarm
-xpolarity tap_p tap_n pclk en_comp pol polb vdd 0 polarity
-"""
-VCO = ("xvco tank_p tank_n " + " ".join(f"c{k}" for k in range(7)) + " "
-       + " ".join(f"f{k}" for k in range(FINE_UNITS)) + " fd en_osc ib_vco vcc vdd 0 vco\n")
+DUT = decks.CELL_INSTANCES
+VCO = decks.VCO_INSTANCE
+LV_GROUPS = {"cell": "xshare", "pulse generator": "xpulse", "polarity comparator": "xpolarity"}
 
 
 class BenchError(RuntimeError):
     pass
 
 
+class Read(NamedTuple):
+    rise: float
+    crossing: float
+    pclk: float
+    high: bool
+
+
 def netlist_text():
     """Subcircuits of the listed cells, as the deck includes them."""
-    path = os.environ.get("SIGNOFF_NETLIST")
-    if path:
-        return Path(path).read_text()
-    return "".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS)
+    return decks.netlist_text(LOADED_CELLS)
 
 
 def clock_source(rises, vdd, high=CLK_HIGH, stop=STOP):
-    """PWL clock, 30 ps 10-90% edges, high for a given time after each rise.
+    """PWL clock, 30 ps 10-90% edges, high for a given time after each rise."""
+    return decks.clock_source(rises, vdd, high, stop)
 
-    Times are rounded to whole picoseconds, since a breakpoint a fraction of
-    a step off the time grid once stopped trap with too small a timestep.
+
+def bias_and_loads(real_loads=False):
+    """Bias cell, deserialiser inputs, the tank's CML loads and the wire loads.
+
+    Without real_loads the CML divider and buffer stand as their input
+    capacitors and their bias inputs as resistors.
     """
-    points = [(0.0, 0.0)]
-    for rise in rises:
-        start = round((rise - CLK_RAMP / 2) * 1e12) * 1e-12
-        fall = round((rise + high - CLK_RAMP / 2) * 1e12) * 1e-12
-        points += [(start, 0.0), (start + CLK_RAMP, vdd)]
-        if fall < stop:
-            points += [(fall, vdd), (fall + CLK_RAMP, 0.0)]
-    points.append((stop + 1e-9, points[-1][1]))
-    return "pwl(" + " ".join(f"{t * 1e12:.1f}p {v:g}" for t, v in points) + ")"
-
-
-def bias_and_loads():
-    return """
-* bias cell, with the receivers of ib_div and ib_buf as resistors
-ven_bias en_bias_drive 0 {vdd}
-ren_bias en_bias_drive en_bias 1k
-ven_comp en_comp_drive 0 {vdd}
-ren_comp en_comp_drive en_comp 1k
-vlp lp_drive 0 0
-rlp lp_drive lp 1k
-rib_div ib_div 0 8k
-rib_buf ib_buf 0 8k
-
+    tank = decks.cml_loads() if real_loads else decks.bias_receivers() + decks.tank_loads()
+    return f"""
+* bias cell and comparator enables
+{decks.enable("en_bias")}{decks.enable("en_comp")}{decks.enable("lp", on=False)}
 * deserialiser inputs on the comparator outputs
-xlres_r res res_f 0 rppd w=0.5u l=24u
-xlres_n res_in res_f 0 0 sg13_lv_nmos w=1u l=0.13u
-xlres_p res_in res_f vdd vdd sg13_lv_pmos w=2u l=0.13u
-xlpol_r pol pol_f 0 rppd w=0.5u l=24u
-xlpol_n pol_in pol_f 0 0 sg13_lv_nmos w=1u l=0.13u
-xlpol_p pol_in pol_f vdd vdd sg13_lv_pmos w=2u l=0.13u
-
-* CML divider and buffer inputs
-xlbuf_p tank_p 0 cap_cmim w=5.1u l=5.1u
-xlbuf_n tank_n 0 cap_cmim w=5.1u l=5.1u
-xldiv_p tank_p 0 cap_cmim w=5.1u l=5.1u
-xldiv_n tank_n 0 cap_cmim w=5.1u l=5.1u
-
+{decks.deserialiser_load("res")}{decks.deserialiser_load("pol")}
+* CML divider and buffer
+{tank}
 * estimated wire loads
-xwtank_p tank_p 0 cparasitic c=20f
-xwtank_n tank_n 0 cparasitic c=20f
-xwclk clk 0 cparasitic c=15f
-xwwin win 0 cparasitic c=8f
-xwpre pre 0 cparasitic c=8f
-xwrclk rclk 0 cparasitic c=8f
-xwpclk pclk 0 cparasitic c=8f
-xwres_p res_p 0 cparasitic c=5f
-xwres_n res_n 0 cparasitic c=5f
-xwtap_p tap_p 0 cparasitic c=5f
-xwtap_n tap_n 0 cparasitic c=5f
-xwres res 0 cparasitic c=10f
-xwpol pol 0 cparasitic c=10f
-xwvb vb 0 cparasitic c=20f
-xwvt vt 0 cparasitic c=20f
-xwib_vco ib_vco 0 cparasitic c=20f
-xwib_div ib_div 0 cparasitic c=20f
-xwib_buf ib_buf 0 cparasitic c=20f
-"""
+{decks.wire_loads()}"""
 
 
-def tank_deck(title, code, enable, rises, saves, solver="", fine_switch=None, step=STEP, stop=STOP):
+def tank_deck(title, code, enable, rises, saves, solver="", fine_switch=None, step=STEP, stop=STOP,
+              high=CLK_HIGH, loads=False):
+    """Oscillator, coil, cell, pulse generator, comparators and bias, one clock edge a window.
+
+    With fine_switch the fine code moves from FINE to 63 units at that time.
+    With loads the CML divider and buffer are instanced on the tank.
+    """
     vcc, vdd = spice.param("vcc"), spice.param("vdd")
-    deck = spice.Deck(title, cells=CELLS)
-    coarse = "\n".join(f"vc{k} c{k}_drive 0 {{{'vdd' if code >> k & 1 else 0}}}\n"
-                       f"rc{k} c{k}_drive c{k} 250" for k in range(7))
-    if fine_switch is None:
-        levels = [f"{{{'vdd' if k < FINE else 0}}}" for k in range(FINE_UNITS)]
-    else:
-        levels = [f"pwl(0 0 {fine_switch:.4e} 0 {fine_switch + 30e-12:.4e} {vdd})"] * FINE_UNITS
-    fine = "\n".join(f"vf{k} f{k}_drive 0 {level}\n"
-                     f"rf{k} f{k}_drive f{k} 1k" for k, level in enumerate(levels))
+    deck = spice.Deck(title, cells=LOADED_CELLS if loads else CELLS)
     deck.add(f"""
 * supplies
 vvcc vcc 0 {{vcc}}
 vvdd vdd 0 {{vdd}}
 
 * control bits from logic outputs
-ven en_drive 0 {{{'vdd' if enable else 0}}}
-ren en_drive en 1k
-vosc osc_drive 0 {{vdd}}
-rosc osc_drive en_osc 1k
-vfd fd 0 0
-{coarse}
-{fine}
-
+{decks.enable("en", enable)}{decks.enable("en_osc")}{decks.code_lines(code, FINE, fine_switch)}
 * squared reference from a driver of about 150 ohm
-vclk clk_drive 0 {clock_source(rises, vdd, stop=stop)}
-rclk clk_drive clk 150
-
+{decks.clock_lines(rises, vdd, high, stop)}
 xcoil tank_p tank_n vcc coil
-{VCO}{DUT}{bias_and_loads()}
+{VCO}{DUT}{bias_and_loads(loads)}
 .ic v(tank_p)={vcc + START_OFFSET:.4f} v(tank_n)={vcc - START_OFFSET:.4f}
 .options method=trap {solver}
 .save v(tank_p) v(tank_n) v(res_p) v(res_n) v(xshare.gate) v(clk) v(pclk) v(pre)
+.save v(tap_p) v(tap_n) v(pol) v(polb) v(xpolarity.latp) v(xpolarity.latn)
 {saves}
 .tran {step:.3e} {stop:.4e} 0 {step:.3e}
 """)
@@ -318,6 +279,221 @@ def simulate(build, name):
             print(f"{name}: operating point failed, run again with {SOLVERS[-1]}", file=sys.stderr)
 
 
+def event_run(title, code, rise, saves, name, step=STEP, stop=STOP):
+    """One window on the loaded tank, nudged by a fraction of a picosecond where trap stalls on its edge."""
+    for nudge in (0.0, 0.3e-12, 0.7e-12):
+        try:
+            raw = simulate(lambda solver: tank_deck(title, code, True, [rise + nudge], saves, solver,
+                                                    step=step, stop=stop, loads=True), name)
+            raw.rise = decks.edge_start(rise + nudge) + CLK_RAMP / 2
+            return raw
+        except spice.SimulationError as failure:
+            if "Timestep too small" not in str(failure) or nudge == 0.7e-12:
+                raise
+
+
+def differential(raw, positive, negative):
+    return np.asarray(raw[f"v({positive})"], dtype=float) - np.asarray(raw[f"v({negative})"], dtype=float)
+
+
+def aim(t, tank, at, step):
+    """Rising tank crossing nearest at in a run of the given step, scaled to a run at STEP.
+
+    Trap slows the tank by (omega h)^2 / 12, so a crossing of the coarse run
+    comes late by that share of its time.
+    """
+    rises = measure.crossings(t, tank, 0.0, "rising")
+    rises = rises[rises < at + 0.5e-9]
+    if len(rises) < 3:
+        raise BenchError(f"only {len(rises)} rising tank crossings before {at * 1e9:.2f} ns to aim from")
+    omega = 2 * np.pi / np.mean(np.diff(rises[-3:]))
+    stretch = 1 + ((omega * step) ** 2 - (omega * STEP) ** 2) / 12
+    return crossing_near(rises, at * stretch) / stretch
+
+
+def unit_gain(raw):
+    """Fractional frequency step of one fine unit, from the gain run."""
+    t = raw["time"]
+    difference = differential(raw, "tank_p", "tank_n")
+    rises = measure.crossings(t, difference, 0.0, "rising")
+    frequencies = []
+    for start, stop in GAIN_WINDOWS:
+        chosen = rises[(rises >= start) & (rises <= stop)]
+        if len(chosen) < 5:
+            raise BenchError(f"only {len(chosen)} tank cycles from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+        frequencies.append((len(chosen) - 1) / (chosen[-1] - chosen[0]))
+    unit = (frequencies[0] / frequencies[1] - 1) / (FINE_UNITS - FINE)
+    if unit <= 0:
+        raise BenchError(f"the fine bank moves the tank by {unit * 1e6:+.2f} ppm a unit, up instead of down")
+    return unit
+
+
+def rest_and_beta(errors, corrections, residues, unit, period):
+    """Residue flip, held-code term, rest point and beta of one code's windows.
+
+    The held-code term needs beta and beta needs the rest point, so both are
+    taken twice, starting from the flip. The term is a fraction of a
+    picosecond, so the second pass moves nothing more.
+    """
+    flip, slope = locking.residue_flip(errors, residues)
+    rest = flip
+    for _ in range(2):
+        beta = locking.phase_slope(errors, corrections, rest)
+        held = locking.held_code_term(unit, beta, period)
+        rest = locking.rest_point(flip, held)
+    beta = locking.phase_slope(errors, corrections, rest)
+    return dict(flip=flip, slope=slope, held=held, rest=rest, beta=beta)
+
+
+def next_error(errors, rest):
+    """The slot about the rest point that lies furthest from every window so far."""
+    slots = [rest + offset for offset in SLOTS]
+    return max(slots, key=lambda slot: min(abs(slot - error) for error in errors))
+
+
+def voltages(raw, groups, worst, state):
+    """Fold one run's largest sg13_lv voltage of each group into worst."""
+    for name, devices in groups.items():
+        found = measure.lv_max(raw, devices)
+        if found[0] > worst[name][0]:
+            worst[name] = (*found, state)
+
+
+def beta_windows(code, target, delay, unit, vdd, saves, groups, worst, log):
+    """Windows about the rest point of one code, and the rest point and beta that they give."""
+    rows = []
+    planned = AIM_ERROR
+    for k in range(WINDOWS + EXTRA_WINDOWS):
+        rise = target - planned - delay
+        raw = event_run(f"lace-tank cell at code {code}, window {k}", code, rise, saves,
+                        f"cell_c{code}_w{k}", stop=rise + delay + WINDOW_AFTER)
+        t = raw["time"]
+        # the clock reaches clk through its source resistance, so the delay is
+        # taken from the source's own edge
+        centre, width, _ = window_timing(raw, vdd)
+        delay = centre - raw.rise
+        errors, corrections, halves = locking.window_corrections(t, differential(raw, "tank_p", "tank_n"),
+                                                                 [centre])
+        keep = (t > centre + RESIDUE[0]) & (t < centre + RESIDUE[1])
+        residue = float(np.mean(differential(raw, "res_p", "res_n")[keep]))
+        rows.append((errors[0], corrections[0], residue, halves[0], width, delay, raw.cpu_seconds))
+        voltages(raw, groups, worst, f"code {code} window {k}")
+        log(f"code {code} window {k}: error {errors[0] * 1e12:+7.3f} ps, correction "
+            f"{corrections[0] * 1e12:+6.3f} ps, residue {residue * 1e3:+8.3f} mV, window {width * 1e12:.1f} ps")
+
+        # the free crossing that this window met aims the next one
+        target = centre + errors[0]
+        found = np.array(rows)
+        period = 2 * np.mean(found[:, 3])
+        if len(rows) >= WINDOWS:
+            try:
+                result = rest_and_beta(found[:, 0], found[:, 1], found[:, 2], unit, period)
+                break
+            except measure.MeasureError:
+                if k == WINDOWS + EXTRA_WINDOWS - 1:
+                    raise
+        rest = locking.residue_flip(found[:, 0], found[:, 2])[0] if len(rows) > 1 else AIM_ERROR
+        planned = next_error(found[:, 0], rest)
+
+    # the line about the rest point, for the kick and the tracked loop
+    near = np.abs(found[:, 0] - result["rest"]) <= locking.SLOPE_SPAN
+    intercept = float(np.mean(found[near, 1] - result["beta"] * found[near, 0]))
+    result.update(errors=found[:, 0], corrections=found[:, 1], residues=found[:, 2], period=period,
+                  intercept=intercept, kick=result["beta"] * result["flip"] + intercept,
+                  width=float(np.mean(found[:, 4])), delay=float(np.mean(found[:, 5])),
+                  target=target, cpu=float(np.sum(found[:, 6])))
+    return result
+
+
+def read_polarity(raw, vdd, period):
+    """Window centre, pclk after it, the taps' rising crossing after it and the decision.
+
+    The crossing is the first rising one of tap_p - tap_n after a quarter
+    period ahead of pclk. The decision is read on the comparator's latch,
+    whose nodes are both reset high, because its output latch holds the
+    last decision for about 250 ps more, and it takes longer the closer the
+    crossing lies to the flip. A high decision (latn falling, so pol high)
+    says the crossing came before the comparator read the taps.
+    """
+    t = np.asarray(raw["time"], dtype=float)
+    centre, _, _ = window_timing(raw, vdd)
+    pclk = first_after(measure.crossings(t, raw["v(pclk)"], vdd / 2, "rising"), centre - period / 4, "pclk")
+    rising = measure.crossings(t, differential(raw, "tap_p", "tap_n"), 0.0, "rising")
+    crossing = first_after(rising, pclk - period / 4, "rising tap")
+    latch = differential(raw, "xpolarity.latp", "xpolarity.latn")
+    decided = np.flatnonzero((t > pclk + POLARITY_WAIT[0]) & (np.abs(latch) > RESOLVED * vdd))
+    if len(decided) == 0 or t[decided[0]] > pclk + POLARITY_WAIT[1]:
+        raise BenchError(f"the polarity latch has not decided {POLARITY_WAIT[1] * 1e12:.0f} ps after pclk")
+    return centre, pclk - centre, crossing - centre, bool(latch[decided[0]] > 0)
+
+
+def flip_bracket(reads):
+    """The two reads either side of the flip, the later-placed window first high.
+
+    A later window puts the crossing earlier against pclk, so every low read
+    must lie at an earlier rise than every high one.
+    """
+    low = [read for read in reads if not read.high]
+    high = [read for read in reads if read.high]
+    if not low or not high:
+        raise BenchError(f"the polarity decision is {'high' if high else 'low'} at every window tried")
+    last_low = max(low, key=lambda read: read.rise)
+    first_high = min(high, key=lambda read: read.rise)
+    if last_low.rise >= first_high.rise or last_low.crossing <= first_high.crossing:
+        raise BenchError("the polarity decision does not flip once with the window's place")
+    return last_low, first_high
+
+
+def polarity_windows(target, delay, period, vdd, saves, groups, worst, log):
+    """Polarity read at the extreme code, and the windows at the taps' low and high points."""
+    code = EXTREME_CODE
+    reads, cpu, taps = [], 0.0, [np.inf, -np.inf]
+
+    def run(rise, name, state):
+        nonlocal cpu
+        raw = event_run(f"lace-tank cell at code {code}, {state}", code, rise, saves, name, POLARITY_STEP,
+                        rise + delay + POLARITY_AFTER)
+        cpu += raw.cpu_seconds
+        voltages(raw, groups, worst, f"code {code} {state}")
+        t = np.asarray(raw["time"])
+        late = t > EVENT - 0.5e-9
+        for side in ("tap_p", "tap_n"):
+            taps[0] = min(taps[0], float(np.min(raw[f"v({side})"][late])))
+            taps[1] = max(taps[1], float(np.max(raw[f"v({side})"][late])))
+        return raw
+
+    # the taps' low point (tap_p) opens the search
+    rise = target - period / 4 - delay
+    for k in range(SEARCHES + BISECTIONS):
+        raw = run(rise, f"cell_c{code}_p{k}", "window at the taps' low point" if k == 0 else f"polarity window {k}")
+        centre, pclk, crossing, high = read_polarity(raw, vdd, period)
+        reads.append(Read(rise, crossing, pclk, high))
+        log(f"polarity window {k}: taps cross {crossing * 1e12:+6.2f} ps after the window centre, pclk "
+            f"{pclk * 1e12:+6.2f} ps, decision {'high' if high else 'low'}")
+        if any(r.high for r in reads) and not all(r.high for r in reads):
+            last_low, first_high = flip_bracket(reads)
+            if first_high.rise - last_low.rise <= SEARCH_STEP / 2 ** BISECTIONS * 1.01:
+                break
+            rise = 0.5 * (last_low.rise + first_high.rise)
+        elif len(reads) >= SEARCHES:
+            raise BenchError(f"the polarity decision stays {'high' if high else 'low'} over "
+                             f"{SEARCHES} windows {SEARCH_STEP * 1e12:.0f} ps apart")
+        else:
+            # a high decision wants the crossing later, so an earlier window
+            rise += -SEARCH_STEP if high else SEARCH_STEP
+    else:
+        raise BenchError("the polarity bisection did not close")
+    last_low, first_high = flip_bracket(reads)
+
+    # the taps' high point (tap_p)
+    run(target + period / 4 - delay, f"cell_c{code}_high", "window at the taps' high point")
+
+    read = 0.5 * (last_low.crossing + first_high.crossing)
+    clock = 0.5 * (last_low.pclk + first_high.pclk)
+    return dict(read=read, pclk=clock, instant=read - clock,
+                spread=last_low.crossing - first_high.crossing, taps=taps, cpu=cpu)
+
+
 def crossing_near(times, t):
     return times[np.argmin(np.abs(times - t))]
 
@@ -397,13 +573,6 @@ def admittance(ac, name, frequency, drive=0.5):
     return np.imag(value) / (2 * np.pi * points[index]), np.real(value)
 
 
-def polarity_instant():
-    corner = spice.corner()
-    if corner not in POLARITY_INSTANT:
-        raise BenchError(f"no polarity comparator instant for corner {corner}")
-    return POLARITY_INSTANT[corner]
-
-
 def clock_timing(raw, vdd):
     """Window, polarity clock, residue decision and preset timing of the timing run."""
     t = raw["time"]
@@ -440,81 +609,6 @@ def clock_timing(raw, vdd):
         preset_gap=off_before_on(t, preset, gate, low), preset_overlap=overlap(t, preset, gate, low),
         rclk_after_fall=rclk - clk_fall, pre_after_fall=pre_rise - clk_fall,
         preset_guard=centre - width / 2 - preset_off, pre_win_gap=win - pre_low)
-
-
-def measure_code(code, delay, vdd, saves, devices, drivers, log):
-    """Beta, residue gain, kick and the free-running period at one coarse code."""
-    cpu = 0.0
-    reference = simulate(lambda solver: tank_deck(f"lace-tank cell at code {code}, sharing off", code, False,
-                                                  [EVENT - delay], saves, solver), f"cell_c{code}_off")
-    cpu += reference.cpu_seconds
-    t = reference["time"]
-    difference = reference["v(tank_p)"] - reference["v(tank_n)"]
-    crossings = measure.crossings(t, difference, 0.0, "both")
-    rises = measure.crossings(t, difference, 0.0, "rising")
-    rises = rises[rises > BEFORE[0]]
-    period = (rises[-1] - rises[0]) / (len(rises) - 1)
-    target = crossing_near(rises, EVENT)
-
-    rows, widths, delays = [], [], []
-    worst = [(0.0, None, None), (0.0, None, None)]
-    for k, error in enumerate(ERRORS):
-        # a positive error is a late tank, so the window comes early
-        rise = target - error - delay
-        raw = None
-        for nudge in (0.0, 0.3e-12, 0.7e-12):
-            try:
-                raw = simulate(lambda solver: tank_deck(
-                    f"lace-tank cell at code {code}, error {error * 1e12:+.0f} ps", code, True,
-                    [rise + nudge], saves, solver), f"cell_c{code}_e{k}")
-                break
-            except spice.SimulationError as failure:
-                if "Timestep too small" not in str(failure) or nudge == 0.7e-12:
-                    raise
-        cpu += raw.cpu_seconds
-        centre, width, edge_delay = window_timing(raw, vdd)
-        widths.append(width)
-        delays.append(edge_delay)
-        late, _ = measure.timing_errors(t, difference, [centre])
-        tb = raw["time"]
-        event_crossings = measure.crossings(tb, raw["v(tank_p)"] - raw["v(tank_n)"], 0.0, "both")
-        before, after = shift(crossings, event_crossings, centre)
-        keep = (tb > centre + RESIDUE[0]) & (tb < centre + RESIDUE[1])
-        residue = np.mean(raw["v(res_p)"][keep] - raw["v(res_n)"][keep])
-        # the correction moves the crossing toward the window centre
-        rows.append((late[0] + before, before - after, residue))
-        for group, voltage in enumerate((measure.lv_max(raw, devices), measure.lv_max(raw, drivers))):
-            if voltage[0] > worst[group][0]:
-                worst[group] = voltage
-
-    rows = np.array(rows)
-    fit = np.vstack([rows[:, 0], np.ones(len(rows))]).T
-    (beta, offset), *_ = np.linalg.lstsq(fit, rows[:, 1], rcond=None)
-    gain, residue_offset = np.polyfit(rows[:, 0], rows[:, 2], 1)
-    flip = -residue_offset / gain
-    kick = beta * flip + offset
-    for error, correction, residue in rows:
-        log(f"code {code}: error {error * 1e12:+7.2f} ps, correction {correction * 1e12:+6.3f} ps, "
-            f"residue {residue * 1e3:+7.1f} mV")
-    return dict(beta=beta, offset=-offset, gain=gain, flip=flip, kick=-kick, period=period,
-                width=np.mean(widths), delay=np.mean(delays), lv=worst, cpu=cpu)
-
-
-def unit_gain(raw):
-    """Fractional frequency step of one fine unit, from the gain run."""
-    t = raw["time"]
-    difference = raw["v(tank_p)"] - raw["v(tank_n)"]
-    rises = measure.crossings(t, difference, 0.0, "rising")
-    frequencies = []
-    for start, stop in GAIN_WINDOWS:
-        chosen = rises[(rises >= start) & (rises <= stop)]
-        if len(chosen) < 5:
-            raise BenchError(f"only {len(chosen)} tank cycles from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
-        frequencies.append((len(chosen) - 1) / (chosen[-1] - chosen[0]))
-    unit = (frequencies[0] / frequencies[1] - 1) / FINE_UNITS
-    if unit <= 0:
-        raise BenchError(f"the fine bank moves the tank by {unit * 1e6:+.2f} ppm a unit, up instead of down")
-    return unit
 
 
 def tracked_loop(beta, offset, flip, unit_drift, position, cycles=SPUR_CYCLES, settle=SPUR_SETTLE,
@@ -611,22 +705,37 @@ def complex_vector(raw, name):
     return value
 
 
+def complex_vector(raw, name):
+    value = raw[name]
+    if not np.iscomplexobj(value):
+        raise BenchError(f"{name} is not a complex AC vector")
+    return value
+
+
+def print_figures(figures):
+    """name = value lines, voltages in V to 0.1 mV."""
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise BenchError(f"the figure {name} is not a finite number")
+        print(f"{name} = {value:.4f}" if name.endswith("_v") else f"{name} = {value:.5g}")
+
+
 def main():
+    started = time.process_time()
     vdd = spice.param("vdd")
     log = lambda text: print(text, file=sys.stderr)  # noqa: E731
 
-    devices = measure.lv_devices(netlist_text() + DUT, ["xshare"])
-    drivers = measure.lv_devices(netlist_text() + DUT, ["xpulse"])
-    saves = measure.save_lines(devices + drivers)
-    instant = polarity_instant()
+    netlist = netlist_text()
+    groups = {name: measure.lv_devices(netlist + DUT, [instance]) for name, instance in LV_GROUPS.items()}
+    saves = measure.save_lines([device for devices in groups.values() for device in devices])
+    worst = {name: (0.0, None, None, None) for name in groups}
     cpu = 0.0
 
     # clocks, window, residue decision and preset over two reference periods
     timing = simulate(lambda solver: timing_deck(saves, solver), "cell_timing")
     cpu += timing.cpu_seconds
     clocks = clock_timing(timing, vdd)
-    worst = measure.lv_max(timing, devices)
-    worst_driver = measure.lv_max(timing, drivers)
+    voltages(timing, groups, worst, "timing run")
     log(f"timing run: window {clocks['width'] * 1e12:.1f} ps, {clocks['delay'] * 1e12:.1f} ps after clk, "
         f"pclk {clocks['polarity_clock'] * 1e12:+.1f} ps after its centre and high for "
         f"{clocks['pclk_high'] * 1e12:.0f} ps, residue decision in {clocks['decision'] * 1e12:.0f} ps "
@@ -662,45 +771,59 @@ def main():
         level_change = max(level_change, abs(c_level - c_low) / (LEVEL_STEP * 1e3))
     log(f"tank load moves {level_change * 1e18:.2f} aF/mV with the level of vb and vt")
 
+    # fine unit, rest point and beta at each code
     results = {}
     for code in CODES:
-        result = measure_code(code, clocks["delay"], vdd, saves, devices, drivers, log)
-        cpu += result["cpu"]
-        # single-ended tank capacitance from the oscillation and the coil
-        result["cosc"] = 2 / ((2 * np.pi / result["period"]) ** 2 * inductance)
-        result["ideal"] = share_c / (share_c + result["cosc"])
-        if result["lv"][0][0] > worst[0]:
-            worst = result["lv"][0]
-        if result["lv"][1][0] > worst_driver[0]:
-            worst_driver = result["lv"][1]
-        gain = simulate(lambda solver: tank_deck(f"lace-tank fine unit at code {code}", code, False, [],
-                                                 "", solver, GAIN_SWITCH, GAIN_STEP, GAIN_WINDOWS[1][1]),
+        gain = simulate(lambda solver: tank_deck(f"lace-tank fine unit at code {code}", code, False, [], "",
+                                                 solver, GAIN_SWITCH, GAIN_STEP, GAIN_WINDOWS[1][1], loads=True),
                         f"cell_c{code}_gain")
         cpu += gain.cpu_seconds
-        result["unit"] = unit_gain(gain)
+        unit = unit_gain(gain)
+        target = aim(gain["time"], differential(gain, "tank_p", "tank_n"), EVENT, GAIN_STEP)
+        result = beta_windows(code, target, clocks["delay"], unit, vdd, saves, groups, worst, log)
+        cpu += result["cpu"]
+        # single-ended tank capacitance from the oscillation and the coil
+        result["unit"] = unit
+        result["cosc"] = 2 / ((2 * np.pi / result["period"]) ** 2 * inductance)
+        result["ideal"] = share_c / (share_c + result["cosc"])
         result["spur"], result["subharmonic"] = tracked_spur(
-            result["beta"], -result["offset"], result["flip"], TREF * result["unit"], result["period"])
-        log(f"code {code}: {result['unit'] * 1e6:.2f} ppm a fine unit, tracked spur "
-            f"{result['spur']:.1f} dBc, largest subharmonic line {result['subharmonic']:.1f} dBc")
+            result["beta"], result["intercept"], result["flip"], TREF * unit, result["period"])
         results[code] = result
         log(f"code {code}: {1e-9 / result['period']:.4f} GHz, Cosc {result['cosc'] * 1e12:.3f} pF, "
-            f"beta {result['beta']:.4f} against {result['ideal']:.4f}, kick {result['kick'] * 1e12:.3f} ps, "
-            f"residue zero at {result['flip'] * 1e12:+.2f} ps")
+            f"{unit * 1e6:.2f} ppm a fine unit, residue flip {result['flip'] * 1e12:+.3f} ps, held code "
+            f"{result['held'] * 1e12:.3f} ps, rest point {result['rest'] * 1e12:+.3f} ps, beta "
+            f"{result['beta']:.4f} against {result['ideal']:.4f}, kick {result['kick'] * 1e12:.3f} ps, "
+            f"tracked spur {result['spur']:.1f} dBc, largest subharmonic line {result['subharmonic']:.1f} dBc")
+
+    # polarity read and the taps' extremes at the top of the band
+    extreme = results[EXTREME_CODE]
+    polarity = polarity_windows(extreme["target"], extreme["delay"], extreme["period"], vdd, saves, groups,
+                                worst, log)
+    cpu += polarity["cpu"]
+    log(f"polarity read {polarity['read'] * 1e12:.2f} ps after the window centre, pclk "
+        f"{polarity['pclk'] * 1e12:.2f} ps and the comparator {polarity['instant'] * 1e12:.2f} ps after it, "
+        f"bracket {polarity['spread'] * 1e12:.2f} ps; taps from {polarity['taps'][0]:.4f} to "
+        f"{polarity['taps'][1]:.4f} V")
+    for name, (voltage, device, terminals, state) in worst.items():
+        log(f"worst sg13_lv voltage in the {name}: {voltage:.4f} V on {device} between {terminals}, {state}")
 
     betas = [r["beta"] for r in results.values()]
-    kicks = [abs(r["kick"]) for r in results.values()]
     worst_kick = max(results.values(), key=lambda r: abs(r["kick"]))
-    log(f"worst sg13_lv voltage on {worst[1]} between {worst[2]}, "
-        f"in the pulse generator on {worst_driver[1]} between {worst_driver[2]}")
+    furthest = max(results.values(), key=lambda r: abs(r["rest"]))
     figures = {
-        "window_ps": results[CODES[1]]["width"] * 1e12,
-        "window_delay_ps": results[CODES[1]]["delay"] * 1e12,
+        "window_ps": np.mean([r["width"] for r in results.values()]) * 1e12,
+        "window_delay_ps": np.mean([r["delay"] for r in results.values()]) * 1e12,
         "beta_min": min(betas),
         "beta_max": max(betas),
         "beta_margin": min(r["ideal"] - r["beta"] for r in results.values()),
-        "residue_mv_per_10ps": min(abs(r["gain"]) for r in results.values()) * 10e-12 * 1e3,
-        "kick_ps": max(kicks) * 1e12,
+        **{f"beta_c{code}": r["beta"] for code, r in results.items()},
+        "rest_ps": furthest["rest"] * 1e12,
+        "rest_abs_ps": abs(furthest["rest"]) * 1e12,
+        **{f"rest_c{code}_ps": r["rest"] * 1e12 for code, r in results.items()},
+        **{f"held_c{code}_ps": r["held"] * 1e12 for code, r in results.items()},
         "residue_zero_ps": max((r["flip"] for r in results.values()), key=abs) * 1e12,
+        "residue_mv_per_10ps": min(abs(r["slope"]) for r in results.values()) * 10e-12 * 1e3,
+        "kick_ps": abs(worst_kick["kick"]) * 1e12,
         # the per-event kick taken as a sawtooth, not the spur of a tracked loop
         "kick_spur_dbc": 20 * np.log10(abs(worst_kick["kick"]) / worst_kick["period"]),
         "spur_dbc": max(r["spur"] for r in results.values()),
@@ -709,9 +832,11 @@ def main():
         "unit_ppm_max": max(r["unit"] for r in results.values()) * 1e6,
         "load_pf": c_off * 1e12,
         "cshare_pf": share_c * 1e12,
-        "pclk_after_window_ps": clocks["polarity_clock"] * 1e12,
+        "polarity_read_ps": polarity["read"] * 1e12,
+        "polarity_instant_ps": polarity["instant"] * 1e12,
+        "pclk_after_window_ps": polarity["pclk"] * 1e12,
+        "polarity_bracket_ps": polarity["spread"] * 1e12,
         "polarity_clock_ps": clocks["polarity_clock"] * 1e12,
-        "polarity_read_ps": (clocks["polarity_clock"] + instant) * 1e12,
         "pclk_high_ps": clocks["pclk_high"] * 1e12,
         "rclk_after_clk_fall_ps": clocks["rclk_after_fall"] * 1e12,
         "pre_after_clk_fall_ps": clocks["pre_after_fall"] * 1e12,
@@ -727,12 +852,14 @@ def main():
         "tap_level_ff_per_mv": level_change * 1e15,
         # half the relative capacitance change, on the smallest tank
         "tap_level_ppm_per_mv": level_change / (2 * min(r["cosc"] for r in results.values())) * 1e6,
-        "lv_max_v": worst[0],
-        "pulsegen_lv_max_v": worst_driver[0],
-        "cpu_s": cpu,
+        "tap_min_v": polarity["taps"][0],
+        "tap_max_v": polarity["taps"][1],
+        "lv_max_v": worst["cell"][0],
+        "pulsegen_lv_max_v": worst["pulse generator"][0],
+        "polarity_lv_max_v": worst["polarity comparator"][0],
+        "cpu_s": cpu + time.process_time() - started,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import cell  # noqa: E402
+from lacetank import decks  # noqa: E402
 from lacetank.measure import MeasureError  # noqa: E402
 
 VDD = 1.2
@@ -209,17 +210,187 @@ def test_clock_timing_truncated():
         cell.clock_timing({name: values[keep] for name, values in record.items()}, VDD)
 
 
-# polarity comparator instant
+# aim from the coarse gain run
 
-def test_polarity_instant_per_corner(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
-    monkeypatch.setenv("LACETANK_CORNER", "ss")
-    assert cell.polarity_instant() == cell.POLARITY_INSTANT["ss"]
+def test_aim_scales_out_the_coarse_step():
+    period, step = 200e-12, 4e-12
+    omega = 2 * np.pi / period
+    stretch = 1 + ((omega * step) ** 2 - (omega * cell.STEP) ** 2) / 12
+    t = np.arange(0, 1.6e-9, 0.5e-12)
+    tank = np.sin(2 * np.pi * t / (period * stretch))
+    assert cell.aim(t, tank, 1.05e-9, step) == pytest.approx(1.0e-9, abs=0.05e-12)
 
 
-def test_polarity_instant_missing(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
-    monkeypatch.setenv("LACETANK_CORNER", "ff")
-    monkeypatch.setattr(cell, "POLARITY_INSTANT", {"tt": 18.6e-12})
+def test_aim_needs_crossings():
+    t = np.arange(0, 0.3e-9, 1e-12)
+    with pytest.raises((cell.BenchError, MeasureError)):
+        cell.aim(t, np.sin(2 * np.pi * t / 200e-12), 0.25e-9, 4e-12)
+
+
+# fine unit from the gain run
+
+def gain_record(unit, stop=cell.GAIN_WINDOWS[1][1] + 0.05e-9):
+    t = np.arange(0, stop, 2e-12)
+    fast = 5e9
+    slow = fast / (1 + unit * (cell.FINE_UNITS - cell.FINE))
+    phase = np.where(t < cell.GAIN_SWITCH, fast * t, fast * cell.GAIN_SWITCH + slow * (t - cell.GAIN_SWITCH))
+    tank = np.sin(2 * np.pi * phase)
+    return {"time": t, "v(tank_p)": tank / 2, "v(tank_n)": -tank / 2}
+
+
+def test_unit_gain_known_step():
+    assert cell.unit_gain(gain_record(40e-6)) == pytest.approx(40e-6, rel=0.02)
+
+
+def test_unit_gain_wrong_direction():
     with pytest.raises(cell.BenchError):
-        cell.polarity_instant()
+        cell.unit_gain(gain_record(-40e-6))
+
+
+def test_unit_gain_truncated():
+    with pytest.raises(cell.BenchError):
+        cell.unit_gain(gain_record(40e-6, stop=3.8e-9))
+
+
+# rest point and beta of the windows
+
+MAP_PERIOD = 185e-12
+
+
+def phase_map(errors, beta, centre=0.0):
+    return beta * MAP_PERIOD / (4 * np.pi) * np.sin(4 * np.pi * (np.asarray(errors) - centre) / MAP_PERIOD)
+
+
+@pytest.mark.parametrize("errors", [(-2.6e-12, 2.3e-12, 5.3e-12), (5.3e-12, -2.6e-12, 2.3e-12)])
+def test_rest_and_beta_known_map(errors):
+    beta, flip, unit = 0.25, 1.8e-12, 40e-6
+    residues = -3.6e9 * (np.asarray(errors) - flip)
+    found = cell.rest_and_beta(np.asarray(errors), phase_map(errors, beta, flip), residues, unit, MAP_PERIOD)
+    held = unit / 16 * 32 * MAP_PERIOD / found["beta"]
+    assert found["flip"] == pytest.approx(flip, abs=1e-15)
+    assert found["held"] == pytest.approx(held, rel=1e-9)
+    assert found["rest"] == pytest.approx(flip + held, abs=1e-16)
+    assert found["beta"] == pytest.approx(beta, rel=0.02)
+
+
+def test_rest_and_beta_rest_before_the_centre():
+    errors = np.array([-5.5e-12, -1.5e-12, 2.5e-12])
+    found = cell.rest_and_beta(errors, phase_map(errors, 0.2, -1.5e-12), -3.6e9 * (errors + 1.5e-12),
+                               40e-6, MAP_PERIOD)
+    assert found["rest"] < found["flip"] < 0
+
+
+def test_rest_and_beta_swapped_residue():
+    errors = np.array([-2.6e-12, 2.3e-12, 5.3e-12])
+    with pytest.raises(MeasureError):
+        cell.rest_and_beta(errors, phase_map(errors, 0.25), 3.6e9 * (errors - 1.8e-12), 40e-6, MAP_PERIOD)
+
+
+def test_rest_and_beta_windows_too_far():
+    errors = np.array([-12e-12, 1.8e-12, 14e-12])
+    with pytest.raises(MeasureError):
+        cell.rest_and_beta(errors, phase_map(errors, 0.25, 1.8e-12), -3.6e9 * (errors - 1.8e-12), 40e-6, MAP_PERIOD)
+
+
+@pytest.mark.parametrize("errors", [(-2.6e-12,), (-2.6e-12, 5.3e-12), (5.3e-12, -2.6e-12)])
+def test_next_error_fills_the_emptiest_slot(errors):
+    rest = 1.5e-12 if len(errors) == 1 else 1.8e-12
+    expected = 5.5e-12 if len(errors) == 1 else 1.8e-12
+    assert cell.next_error(np.array(errors), rest) == pytest.approx(expected, abs=1e-18)
+
+
+# polarity read
+
+READ_CENTRE = 1.0e-9
+TAP_PERIOD = 185e-12
+
+
+def polarity_record(crossing, high=True, decision_at=150e-12, stop=READ_CENTRE + 0.45e-9, split=0.6):
+    t = np.arange(0.6e-9, stop, 1e-12)
+    pclk_edge = READ_CENTRE + 16e-12
+    gate = pulse_train(t, [READ_CENTRE - 25e-12, READ_CENTRE + 25e-12])
+    clk = pulse_train(t, [READ_CENTRE - 0.33e-9])
+    pclk = pulse_train(t, [pclk_edge])
+    taps = 0.3 * np.sin(2 * np.pi * (t - READ_CENTRE - crossing) / TAP_PERIOD)
+    settled = np.clip((t - pclk_edge - decision_at) / 50e-12, 0, 1) * split
+    latp = VDD - (0 if high else settled)
+    latn = VDD - (settled if high else 0)
+    return {"time": t, "v(xshare.gate)": gate, "v(clk)": clk, "v(pclk)": pclk, "v(tap_p)": 0.35 + taps / 2,
+            "v(tap_n)": 0.35 - taps / 2, "v(xpolarity.latp)": latp, "v(xpolarity.latn)": latn}
+
+
+@pytest.mark.parametrize("high", [True, False])
+def test_read_polarity_known_record(high):
+    centre, pclk, crossing, decision = cell.read_polarity(polarity_record(48e-12, high), VDD, TAP_PERIOD)
+    assert centre == pytest.approx(READ_CENTRE, abs=0.2e-12)
+    assert pclk == pytest.approx(16e-12, abs=0.2e-12)
+    assert crossing == pytest.approx(48e-12, abs=0.1e-12)
+    assert decision is high
+
+
+def test_read_polarity_crossing_ahead_of_pclk():
+    assert cell.read_polarity(polarity_record(-10e-12), VDD, TAP_PERIOD)[2] == pytest.approx(-10e-12, abs=0.1e-12)
+
+
+def test_read_polarity_undecided():
+    with pytest.raises(cell.BenchError):
+        cell.read_polarity(polarity_record(48e-12, split=0.2), VDD, TAP_PERIOD)
+
+
+def test_read_polarity_late_decision():
+    with pytest.raises(cell.BenchError):
+        cell.read_polarity(polarity_record(48e-12, decision_at=0.4e-9, stop=READ_CENTRE + 0.6e-9), VDD, TAP_PERIOD)
+
+
+def test_read_polarity_truncated():
+    with pytest.raises((cell.BenchError, MeasureError)):
+        cell.read_polarity(polarity_record(48e-12, stop=READ_CENTRE + 0.1e-9), VDD, TAP_PERIOD)
+
+
+def reads(*entries):
+    return [cell.Read(rise, crossing, 16e-12, high) for rise, crossing, high in entries]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_flip_bracket_in_both_orders(order):
+    tried = reads((0.0, 46e-12, True), (-16e-12, 62e-12, False), (-8e-12, 54e-12, False),
+                  (-4e-12, 50e-12, True))[::order]
+    low, high = cell.flip_bracket(tried)
+    assert (low.crossing, high.crossing) == (54e-12, 50e-12)
+
+
+def test_flip_bracket_without_flip():
+    with pytest.raises(cell.BenchError):
+        cell.flip_bracket(reads((0.0, 46e-12, True), (-16e-12, 62e-12, True)))
+
+
+def test_flip_bracket_not_monotonic():
+    with pytest.raises(cell.BenchError):
+        cell.flip_bracket(reads((0.0, 46e-12, False), (-16e-12, 62e-12, True)))
+
+
+# figures and decks
+
+def test_voltages_print_to_a_tenth_of_a_millivolt(capsys):
+    cell.print_figures({"lv_max_v": 1.25581, "beta_min": 0.254538, "rest_ps": 1.87382})
+    assert capsys.readouterr().out.splitlines() == ["lv_max_v = 1.2558", "beta_min = 0.25454", "rest_ps = 1.8738"]
+
+
+def test_figures_must_be_finite():
+    with pytest.raises(cell.BenchError):
+        cell.print_figures({"beta_min": float("nan")})
+
+
+def test_loads_are_the_real_blocks_only_when_asked():
+    real = cell.bias_and_loads(real_loads=True)
+    assert " cmldiv4\n" in real and " cmlbuf\n" in real and "cap_cmim w=5.1u" not in real
+    stand_in = cell.bias_and_loads()
+    assert "cmldiv4" not in stand_in and stand_in.count("cap_cmim w=5.1u") == 4
+
+
+def test_fine_code_switch():
+    lines = decks.code_lines(3, 32, 2.3e-9).splitlines()
+    switched = [line for line in lines if line.startswith("vf") and "pwl" in line]
+    held = [line for line in lines if line.startswith("vf") and "pwl" not in line and " fd " not in line]
+    assert len(switched) == 31 and all("{vdd}" in line for line in held)
+    assert "vc0 c0_drive 0 {vdd}" in lines and "vc2 c2_drive 0 {0}" in lines

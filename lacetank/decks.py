@@ -1,0 +1,129 @@
+import os
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FINE_UNITS = 63
+
+# squared reference edges, 10-90% in 30 ps, from a driver of about 150 ohm
+CLOCK_RAMP = 37.5e-12
+CLOCK_SOURCE = 150
+
+# Half the differential .ic (V), a DC current in the coil that rings the tank
+# up within a cycle.
+START_OFFSET = 0.0138
+
+CELL_INSTANCES = """xbias en_bias lp vb vt ib_vco ib_div ib_buf vcc vdd 0 bias
+xpulse clk en win pre rclk pclk vdd 0 pulsegen
+xshare tank_p tank_n win pre vb vt res_p res_n tap_p tap_n vdd 0 share
+xresidue res_p res_n rclk en_comp res resb vdd 0 strongarm
+xpolarity tap_p tap_n pclk en_comp pol polb vdd 0 polarity
+"""
+VCO_INSTANCE = ("xvco tank_p tank_n " + " ".join(f"c{k}" for k in range(7)) + " "
+                + " ".join(f"f{k}" for k in range(FINE_UNITS)) + " fd en_osc ib_vco vcc vdd 0 vco\n")
+
+# estimated wire loads of the top level
+WIRES = {"tank_p": 20, "tank_n": 20, "clk": 15, "win": 8, "pre": 8, "rclk": 8, "pclk": 8,
+         "res_p": 5, "res_n": 5, "tap_p": 5, "tap_n": 5, "res": 10, "pol": 10, "vb": 20, "vt": 20,
+         "ib_vco": 20, "ib_div": 20, "ib_buf": 20}
+
+
+def netlist_text(cells):
+    """Subcircuits of the listed cells, as the deck includes them."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        return Path(path).read_text()
+    return "".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in cells)
+
+
+def edge_start(time):
+    """Start of an edge centred near time, on a whole picosecond.
+
+    A breakpoint a fraction of a step off the time grid once stopped trap
+    with too small a timestep.
+    """
+    return round((time - CLOCK_RAMP / 2) * 1e12) * 1e-12
+
+
+def clock_source(rises, vdd, high, stop):
+    """PWL squared reference, high for a given time after each rise, edges on whole picoseconds."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        start = edge_start(rise)
+        fall = edge_start(rise + high)
+        points += [(start, 0.0), (start + CLOCK_RAMP, vdd)]
+        if fall < stop:
+            points += [(fall, vdd), (fall + CLOCK_RAMP, 0.0)]
+    points.append((stop + 1e-9, points[-1][1]))
+    return "pwl(" + " ".join(f"{t * 1e12:.1f}p {v:g}" for t, v in points) + ")"
+
+
+def clock_lines(rises, vdd, high, stop):
+    return (f"vclk clk_drive 0 {clock_source(rises, vdd, high, stop)}\n"
+            f"rclk clk_drive clk {CLOCK_SOURCE}\n")
+
+
+def enable(node, on=True):
+    """A logic output driving an enable through 1 kohm."""
+    level = "{vdd}" if on else "0"
+    return f"v{node} {node}_drive 0 {level}\nr{node} {node}_drive {node} 1k\n"
+
+
+def code_lines(code, fine, switch=None, after=FINE_UNITS):
+    """Coarse and fine bank bits from logic outputs.
+
+    With switch given, the fine code moves from fine to after units at that
+    time, with a 30 ps edge.
+    """
+    coarse = "".join(f"vc{k} c{k}_drive 0 {{{'vdd' if code >> k & 1 else 0}}}\n"
+                     f"rc{k} c{k}_drive c{k} 250\n" for k in range(7))
+    levels = []
+    for k in range(FINE_UNITS):
+        before, later = k < fine, k < after
+        if switch is None or before == later:
+            levels.append(f"{{{'vdd' if before else 0}}}")
+        else:
+            start, end = ("vdd", 0) if before else (0, "vdd")
+            levels.append(f"pwl(0 {{{start}}} {switch:.4e} {{{start}}} {switch + 30e-12:.4e} {{{end}}})")
+    units = "".join(f"vf{k} f{k}_drive 0 {level}\nrf{k} f{k}_drive f{k} 1k\n"
+                    for k, level in enumerate(levels))
+    return coarse + units + "vfd fd 0 0\n"
+
+
+def wire_loads(nodes=None):
+    chosen = WIRES if nodes is None else {node: WIRES[node] for node in nodes}
+    return "".join(f"xw{node} {node} 0 cparasitic c={value}f\n" for node, value in chosen.items())
+
+
+def deserialiser_load(node, supply="vdd"):
+    """The deserialiser's input, its rppd and first inverter."""
+    return (f"x{node}_lr {node} {node}_g 0 rppd w=0.5u l=24u\n"
+            f"x{node}_ln {node}_l {node}_g 0 0 sg13_lv_nmos w=1u l=0.13u\n"
+            f"x{node}_lp {node}_l {node}_g {supply} {supply} sg13_lv_pmos w=2u l=0.13u\n")
+
+
+def bias_receivers(nodes=("ib_div", "ib_buf")):
+    """Current inputs of blocks that are not instanced, as resistors."""
+    return "".join(f"r{node} {node} 0 8k\n" for node in nodes)
+
+
+def tank_loads():
+    """Inputs of the CML divider and buffer on the tank, as their coupling capacitance."""
+    return "".join(f"xl{name}_{side} tank_{side} 0 cap_cmim w=5.1u l=5.1u\n"
+                   for name in ("buf", "div") for side in ("p", "n"))
+
+
+def cml_loads():
+    """The CML divider and buffer on the tank, enabled, with their own next stages.
+
+    The divider drives the CMOS divider's input capacitors and the buffer the
+    ADC sampler's 150 fF a side.
+    """
+    return f"""xdiv4 tank_p tank_n en_div ib_div d4_p d4_n vcc 0 cmldiv4
+xd4_p d4_p 0 cap_cmim w=5u l=5u
+xd4_n d4_n 0 cap_cmim w=5u l=5u
+xwd4_p d4_p 0 cparasitic c=15f
+xwd4_n d4_n 0 cparasitic c=15f
+xbuf tank_p tank_n en_buf ib_buf clk_p clk_n vcc 0 cmlbuf
+cload_p clk_p 0 150f
+cload_n clk_n 0 150f
+{enable("en_div")}{enable("en_buf")}"""
