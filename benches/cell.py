@@ -53,7 +53,10 @@ POLARITY_WAIT = (0.1e-9, 0.4e-9)
 SEARCH_STEP = 16e-12
 SEARCHES = 4
 BISECTIONS = 4
+RESOLUTION = 1.01e-12
+CONFIRM_STEP = 2e-12
 RESOLVED = 0.3
+DECISIONS = {True: "high", False: "low", None: "undecided"}
 
 # Half the differential .ic (V), a DC current in the coil that rings the tank
 # up within a cycle.
@@ -411,37 +414,84 @@ def read_polarity(raw, vdd, period):
     The crossing is the first rising one of tap_p - tap_n after a quarter
     period ahead of pclk. The decision is read on the comparator's latch,
     whose nodes are both reset high, because its output latch holds the
-    last decision for about 250 ps more, and it takes longer the closer the
-    crossing lies to the flip. A high decision (latn falling, so pol high)
-    says the crossing came before the comparator read the taps.
+    last decision for about 250 ps more. A high decision (latn falling, so
+    pol high) says the crossing came before the comparator read the taps.
+    A crossing at the flip itself leaves the latch undecided (None), since
+    the taps keep swinging while it regenerates.
     """
     t = np.asarray(raw["time"], dtype=float)
     centre, _, _ = window_timing(raw, vdd)
     pclk = first_after(measure.crossings(t, raw["v(pclk)"], vdd / 2, "rising"), centre - period / 4, "pclk")
     rising = measure.crossings(t, differential(raw, "tap_p", "tap_n"), 0.0, "rising")
     crossing = first_after(rising, pclk - period / 4, "rising tap")
+    if t[-1] < pclk + POLARITY_WAIT[1]:
+        raise BenchError(f"the record ends {(pclk + POLARITY_WAIT[1] - t[-1]) * 1e12:.0f} ps before the "
+                         "polarity decision is due")
     latch = differential(raw, "xpolarity.latp", "xpolarity.latn")
-    decided = np.flatnonzero((t > pclk + POLARITY_WAIT[0]) & (np.abs(latch) > RESOLVED * vdd))
-    if len(decided) == 0 or t[decided[0]] > pclk + POLARITY_WAIT[1]:
-        raise BenchError(f"the polarity latch has not decided {POLARITY_WAIT[1] * 1e12:.0f} ps after pclk")
-    return centre, pclk - centre, crossing - centre, bool(latch[decided[0]] > 0)
+    decided = np.flatnonzero((t > pclk + POLARITY_WAIT[0]) & (t <= pclk + POLARITY_WAIT[1])
+                             & (np.abs(latch) > RESOLVED * vdd))
+    decision = bool(latch[decided[0]] > 0) if len(decided) else None
+    return centre, pclk - centre, crossing - centre, decision
 
 
 def flip_bracket(reads):
-    """The two reads either side of the flip, the later-placed window first high.
+    """The decided reads either side of the flip, and the undecided one between them if any.
 
     A later window puts the crossing earlier against pclk, so every low read
-    must lie at an earlier rise than every high one.
+    must lie at an earlier rise than every undecided one, and those before
+    every high one.
     """
-    low = [read for read in reads if not read.high]
-    high = [read for read in reads if read.high]
+    low = [read for read in reads if read.high is False]
+    high = [read for read in reads if read.high is True]
+    undecided = [read for read in reads if read.high is None]
     if not low or not high:
-        raise BenchError(f"the polarity decision is {'high' if high else 'low'} at every window tried")
+        raise BenchError(f"the polarity decision is {'high' if high else 'low'} at every decided window")
     last_low = max(low, key=lambda read: read.rise)
     first_high = min(high, key=lambda read: read.rise)
-    if last_low.rise >= first_high.rise or last_low.crossing <= first_high.crossing:
+    middle = sorted(undecided, key=lambda read: read.rise)
+    rises = [last_low.rise] + [read.rise for read in middle] + [first_high.rise]
+    crossings = [last_low.crossing] + [read.crossing for read in middle] + [first_high.crossing]
+    if np.any(np.diff(rises) <= 0) or np.any(np.diff(crossings) >= 0):
         raise BenchError("the polarity decision does not flip once with the window's place")
-    return last_low, first_high
+    return last_low, first_high, middle
+
+
+def next_window(reads):
+    """Rise of the next polarity window, or None once the flip is found.
+
+    The search steps away from the first window until the decision changes
+    and then halves the bracket. An undecided read is the flip, once a low
+    and a high read confirm it from either side.
+    """
+    low = [read for read in reads if read.high is False]
+    high = [read for read in reads if read.high is True]
+    undecided = [read for read in reads if read.high is None]
+    if undecided:
+        middle = undecided[0]
+        if not any(read.rise < middle.rise for read in low):
+            return min(read.rise for read in reads) - CONFIRM_STEP
+        if not any(read.rise > middle.rise for read in high):
+            return max(read.rise for read in reads) + CONFIRM_STEP
+        return None
+    if low and high:
+        last_low, first_high, _ = flip_bracket(reads)
+        if first_high.rise - last_low.rise <= RESOLUTION:
+            return None
+        return 0.5 * (last_low.rise + first_high.rise)
+    if len(reads) >= SEARCHES:
+        raise BenchError(f"the polarity decision stays {'high' if high else 'low'} over "
+                         f"{SEARCHES} windows {SEARCH_STEP * 1e12:.0f} ps apart")
+    # a high decision wants the crossing later, so an earlier window
+    return reads[-1].rise + (-SEARCH_STEP if reads[-1].high else SEARCH_STEP)
+
+
+def polarity_flip(reads):
+    """Read and pclk after the window centre at the flip, and the bracket's width."""
+    last_low, first_high, middle = flip_bracket(reads)
+    spread = last_low.crossing - first_high.crossing
+    if middle:
+        return np.mean([read.crossing for read in middle]), np.mean([read.pclk for read in middle]), spread
+    return 0.5 * (last_low.crossing + first_high.crossing), 0.5 * (last_low.pclk + first_high.pclk), spread
 
 
 def polarity_windows(target, delay, period, vdd, saves, groups, worst, log):
@@ -464,34 +514,22 @@ def polarity_windows(target, delay, period, vdd, saves, groups, worst, log):
 
     # the taps' low point (tap_p) opens the search
     rise = target - period / 4 - delay
-    for k in range(SEARCHES + BISECTIONS):
+    for k in range(SEARCHES + BISECTIONS + 2):
         raw = run(rise, f"cell_c{code}_p{k}", "window at the taps' low point" if k == 0 else f"polarity window {k}")
         centre, pclk, crossing, high = read_polarity(raw, vdd, period)
         reads.append(Read(rise, crossing, pclk, high))
         log(f"polarity window {k}: taps cross {crossing * 1e12:+6.2f} ps after the window centre, pclk "
-            f"{pclk * 1e12:+6.2f} ps, decision {'high' if high else 'low'}")
-        if any(r.high for r in reads) and not all(r.high for r in reads):
-            last_low, first_high = flip_bracket(reads)
-            if first_high.rise - last_low.rise <= SEARCH_STEP / 2 ** BISECTIONS * 1.01:
-                break
-            rise = 0.5 * (last_low.rise + first_high.rise)
-        elif len(reads) >= SEARCHES:
-            raise BenchError(f"the polarity decision stays {'high' if high else 'low'} over "
-                             f"{SEARCHES} windows {SEARCH_STEP * 1e12:.0f} ps apart")
-        else:
-            # a high decision wants the crossing later, so an earlier window
-            rise += -SEARCH_STEP if high else SEARCH_STEP
+            f"{pclk * 1e12:+6.2f} ps, decision {DECISIONS[high]}")
+        rise = next_window(reads)
+        if rise is None:
+            break
     else:
-        raise BenchError("the polarity bisection did not close")
-    last_low, first_high = flip_bracket(reads)
+        raise BenchError("the polarity search did not close")
+    read, clock, spread = polarity_flip(reads)
 
     # the taps' high point (tap_p)
     run(target + period / 4 - delay, f"cell_c{code}_high", "window at the taps' high point")
-
-    read = 0.5 * (last_low.crossing + first_high.crossing)
-    clock = 0.5 * (last_low.pclk + first_high.pclk)
-    return dict(read=read, pclk=clock, instant=read - clock,
-                spread=last_low.crossing - first_high.crossing, taps=taps, cpu=cpu)
+    return dict(read=read, pclk=clock, instant=read - clock, spread=spread, taps=taps, cpu=cpu)
 
 
 def crossing_near(times, t):

@@ -333,13 +333,13 @@ def test_read_polarity_crossing_ahead_of_pclk():
 
 
 def test_read_polarity_undecided():
-    with pytest.raises(cell.BenchError):
-        cell.read_polarity(polarity_record(48e-12, split=0.2), VDD, TAP_PERIOD)
+    assert cell.read_polarity(polarity_record(48e-12, split=0.2), VDD, TAP_PERIOD)[3] is None
 
 
 def test_read_polarity_late_decision():
-    with pytest.raises(cell.BenchError):
-        cell.read_polarity(polarity_record(48e-12, decision_at=0.4e-9, stop=READ_CENTRE + 0.6e-9), VDD, TAP_PERIOD)
+    found = cell.read_polarity(polarity_record(48e-12, decision_at=0.4e-9, stop=READ_CENTRE + 0.6e-9), VDD,
+                               TAP_PERIOD)
+    assert found[3] is None
 
 
 def test_read_polarity_truncated():
@@ -351,12 +351,13 @@ def reads(*entries):
     return [cell.Read(rise, crossing, 16e-12, high) for rise, crossing, high in entries]
 
 
+BRACKETED = ((0.0, 46e-12, True), (-16e-12, 62e-12, False), (-8e-12, 54e-12, False), (-4e-12, 50e-12, True))
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_flip_bracket_in_both_orders(order):
-    tried = reads((0.0, 46e-12, True), (-16e-12, 62e-12, False), (-8e-12, 54e-12, False),
-                  (-4e-12, 50e-12, True))[::order]
-    low, high = cell.flip_bracket(tried)
-    assert (low.crossing, high.crossing) == (54e-12, 50e-12)
+    low, high, middle = cell.flip_bracket(reads(*BRACKETED)[::order])
+    assert (low.crossing, high.crossing, middle) == (54e-12, 50e-12, [])
 
 
 def test_flip_bracket_without_flip():
@@ -367,6 +368,37 @@ def test_flip_bracket_without_flip():
 def test_flip_bracket_not_monotonic():
     with pytest.raises(cell.BenchError):
         cell.flip_bracket(reads((0.0, 46e-12, False), (-16e-12, 62e-12, True)))
+
+
+def test_flip_bracket_undecided_outside():
+    with pytest.raises(cell.BenchError):
+        cell.flip_bracket(reads((0.0, 46e-12, True), (-16e-12, 62e-12, False), (4e-12, 42e-12, None)))
+
+
+def test_next_window_search_and_bisection():
+    assert cell.next_window(reads((0.0, 46e-12, True))) == pytest.approx(-16e-12)
+    assert cell.next_window(reads((0.0, 46e-12, False))) == pytest.approx(16e-12)
+    assert cell.next_window(reads(*BRACKETED)) == pytest.approx(-6e-12)
+    assert cell.next_window(reads(*BRACKETED, (-7e-12, 53e-12, True))) is None
+
+
+def test_next_window_gives_up():
+    with pytest.raises(cell.BenchError):
+        cell.next_window(reads(*[(-16e-12 * k, (46 + 16 * k) * 1e-12, True) for k in range(cell.SEARCHES)]))
+
+
+def test_next_window_confirms_an_undecided_read():
+    first = reads((0.0, 46e-12, None))
+    assert cell.next_window(first) == pytest.approx(-cell.CONFIRM_STEP)
+    second = first + reads((-cell.CONFIRM_STEP, 48e-12, False))
+    assert cell.next_window(second) == pytest.approx(cell.CONFIRM_STEP)
+    assert cell.next_window(second + reads((cell.CONFIRM_STEP, 44e-12, True))) is None
+
+
+def test_polarity_flip_bracket_and_undecided():
+    assert cell.polarity_flip(reads(*BRACKETED))[:2] == (pytest.approx(52e-12), pytest.approx(16e-12))
+    found = cell.polarity_flip(reads((0.0, 46e-12, None), (-2e-12, 48e-12, False), (2e-12, 44e-12, True)))
+    assert found == (pytest.approx(46e-12), pytest.approx(16e-12), pytest.approx(4e-12))
 
 
 # figures and decks
