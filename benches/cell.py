@@ -25,10 +25,12 @@ STOP = 1.9e-9
 CLK_HIGH = 1e-9
 CLK_RAMP = decks.CLOCK_RAMP
 LEVEL_STEP = 10e-3
-BEFORE = (0.5e-9, 0.05e-9)
-AFTER = 0.25e-9
 TIMING_START = 0.25e-9
 TIMING_AFTER = 0.6e-9
+
+# crossings either side of a window for shift()
+BEFORE = (0.5e-9, 0.05e-9)
+AFTER = 0.25e-9
 
 # Beta windows, one event a run, placed about the rest point that the runs
 # themselves give. The first is aimed from the gain run and lands within a
@@ -53,13 +55,11 @@ POLARITY_WAIT = (0.1e-9, 0.4e-9)
 SEARCH_STEP = 16e-12
 SEARCHES = 4
 BISECTIONS = 4
-RESOLUTION = 1.01e-12
+RESOLUTION = 1.01 * SEARCH_STEP / 2 ** BISECTIONS
 CONFIRM_STEP = 2e-12
 RESOLVED = 0.3
 DECISIONS = {True: "high", False: "low", None: "undecided"}
 
-# Half the differential .ic (V), a DC current in the coil that rings the tank
-# up within a cycle.
 START_OFFSET = decks.START_OFFSET
 
 # At ff the operating point sometimes fails from a NaN in the bias cell's

@@ -453,6 +453,62 @@ Tank load planned for the cell
    side of fixed capacitance, sized with the polarity comparator's load on
    the taps.
 
+Beta read from errors of 10 and 20 ps
+   Beta was the slope of a line through windows that landed 6 to 24 ps
+   either side of the window centre. The correction follows the phase map's
+   sine, so that line read about 0.8 of beta: 0.163 to 0.188 at tt and 0.126
+   at ss. Beta is now the slope within 5 ps of each code's rest point, from
+   three windows placed about it in the same runs, and reads 0.203 to 0.255
+   at tt and 0.157 to 0.196 at ss.
+
+Sharing switch against the true beta
+   The 40 um switch had been chosen on the low figure. At ss, code 127 gave
+   beta 0.145, 0.157 and 0.170 with switches of 32, 40 and 52 um, and the
+   rest point at code 0 lay 0.84, 1.24 and 1.67 ps late. A wider switch
+   raises beta at the slow corner, which sets the lock range against the
+   drift, but moves the rest point later at every corner, and the static
+   offset with mismatch (2.86 ps at tt against 3) leaves no room for that. A
+   narrower one leaves beta only 0.005 over the plan's 0.14 at ss. The
+   switch stays at 40 um.
+
+Windows placed from the clock node
+   The cell bench's first windows landed 3.2 ps early, because the delay
+   from the clock edge to the window centre was timed at clk, behind the
+   150 ohm source, while the deck places the source's edge. The delay is now
+   taken from the source's edge.
+
+Stand-in loads held the tank slow
+   The cell bench loaded each tank side with a 5.1 um cap_cmim for each of
+   the CML divider and buffer. The real blocks present less, and with them
+   instanced code 0 runs at 5.420 GHz at tt instead of 5.283 GHz. The bench
+   now instances both blocks with their own next stages.
+
+Polarity decision read too early
+   The polarity comparator's output latch holds its last decision for about
+   250 ps after the latch has decided, so pol read 200 ps after pclk still
+   gave the old state. The cell bench reads the decision on the latch nodes,
+   which are both reset high.
+
+Polarity latch undecided near the flip at ss
+   At ss the polarity latch had not decided 400 ps after pclk for tap
+   crossings from 41.3 to 46.2 ps after the window centre, because the taps
+   keep swinging through the static input stage while the latch
+   regenerates. At tt the undecided span is under the bench's 1 ps
+   resolution. The cell bench takes the middle of the span as the read
+   (43.8 ps at ss) once decided windows bound it on both sides, and prints
+   the width of that bracket.
+
+Taps' swing at ff (open)
+   At ff and code 0 the cell bench's windows at the taps' low and high
+   points see the taps swing from -0.189 to 0.871 V. While a window is open
+   the preset capacitor holds its tap near vb, so the sharing switch stays
+   within 1.156 V from gate to tap, and the cell's worst is 1.3176 V on a
+   window driver. Between windows the switch's drain junction is forward
+   biased by 0.19 V, and on the same runs the polarity comparator's input
+   pair sees 1.5043 V from gate to bulk. The swing is to be bounded per
+   corner by the amplitude loop, since a fixed attenuation or a higher tap
+   bias costs the polarity margin or the switches' overdrive at ss.
+
 Loop
 ----
 

@@ -51,7 +51,7 @@ xrbn tap_n vt vss rppd w=1u l=8.3u
 * weights the late part of the window more and balances on a crossing after
 * the window centre. A narrower switch follows more slowly and moves that
 * balance toward the centre, at the cost of beta, most of all at ss.
-xmsp tap_p gate res_p vss sg13_lv_nmos w=40u l=0.13u ng=10  ; balance 1.8 ps late at tt and beta 0.126 at ss, against 2.5 ps and 0.131 at 60 um
+xmsp tap_p gate res_p vss sg13_lv_nmos w=40u l=0.13u ng=10  ; rest point 1.9 ps late at tt, beta 0.157 at ss (0.145 at 32 um, 0.170 at 52 um)
 xmsn tap_n gate res_n vss sg13_lv_nmos w=40u l=0.13u ng=10
 
 * preset capacitors and switches
