@@ -314,8 +314,8 @@ def aim(t, tank, at, step):
     return crossing_near(rises, at * stretch) / stretch
 
 
-def unit_gain(raw):
-    """Fractional frequency step of one fine unit, from the gain run."""
+def unit_gain(raw, units=FINE_UNITS):
+    """Fractional frequency step of one fine unit, from a gain run whose fine code steps up by units."""
     t = raw["time"]
     difference = differential(raw, "tank_p", "tank_n")
     rises = measure.crossings(t, difference, 0.0, "rising")
@@ -325,7 +325,7 @@ def unit_gain(raw):
         if len(chosen) < 5:
             raise BenchError(f"only {len(chosen)} tank cycles from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
         frequencies.append((len(chosen) - 1) / (chosen[-1] - chosen[0]))
-    unit = (frequencies[0] / frequencies[1] - 1) / (FINE_UNITS - FINE)
+    unit = (frequencies[0] / frequencies[1] - 1) / units
     if unit <= 0:
         raise BenchError(f"the fine bank moves the tank by {unit * 1e6:+.2f} ppm a unit, up instead of down")
     return unit
@@ -816,7 +816,7 @@ def main():
                                                  solver, GAIN_SWITCH, GAIN_STEP, GAIN_WINDOWS[1][1], loads=True),
                         f"cell_c{code}_gain")
         cpu += gain.cpu_seconds
-        unit = unit_gain(gain)
+        unit = unit_gain(gain, FINE_UNITS - FINE)
         target = aim(gain["time"], differential(gain, "tank_p", "tank_n"), EVENT, GAIN_STEP)
         result = beta_windows(code, target, clocks["delay"], unit, vdd, saves, groups, worst, log)
         cpu += result["cpu"]

@@ -239,17 +239,17 @@ def gain_record(unit, stop=cell.GAIN_WINDOWS[1][1] + 0.05e-9):
 
 
 def test_unit_gain_known_step():
-    assert cell.unit_gain(gain_record(40e-6)) == pytest.approx(40e-6, rel=0.02)
+    assert cell.unit_gain(gain_record(40e-6), cell.FINE_UNITS - cell.FINE) == pytest.approx(40e-6, rel=0.02)
 
 
 def test_unit_gain_wrong_direction():
     with pytest.raises(cell.BenchError):
-        cell.unit_gain(gain_record(-40e-6))
+        cell.unit_gain(gain_record(-40e-6), cell.FINE_UNITS - cell.FINE)
 
 
 def test_unit_gain_truncated():
     with pytest.raises(cell.BenchError):
-        cell.unit_gain(gain_record(40e-6, stop=3.8e-9))
+        cell.unit_gain(gain_record(40e-6, stop=3.8e-9), cell.FINE_UNITS - cell.FINE)
 
 
 # rest point and beta of the windows
