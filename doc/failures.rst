@@ -1105,8 +1105,10 @@ Block benches over their CPU lines
    reference cycles, five words. A 20 ps maximum step there, with the edges
    left to the truncation error control, cut its CPU by three quarters but
    missed the peak of its device voltage (1.2609 against 1.2737 V at tt), so
-   the step stays at 5 ps. The bias cell in the divider and buffer benches
-   added about 45% to the divider and 10 s to the buffer.
+   the step stays at 5 ps. An 8 ps step in the bias bench's preset run
+   moved vb's recovery from 0.355 to 0.312 mV at tt, so that step stays at
+   6 ps. The bias cell in the divider and buffer benches added about 45% to
+   the divider and 10 s to the buffer.
 
    On the same loaded machine the tuning bench went from 417 to 374 CPU s
    at tt, and the five block benches from 549 to 480, where the clean-clone
