@@ -1022,8 +1022,9 @@ Relock steps on the tail of the last step (open)
    576 on the tt plant (1168 ns). The model bench at ss then gave 1201 ns,
    with 13 of 864 relocks over 1 us, every one but two a start from an
    unstable point with a drift of one unit, whose capture still votes the
-   first step the wrong way. A follow of F between the two first votes gave
-   1325 ns on the ss plant and was dropped.
+   first step the wrong way. A follow of F between the two first votes, and
+   a capture of 4F+1 instead of 3F+1, each gave 1325 ns on the ss plant and
+   were dropped.
 
 Relock sweep grew quadratically
    The relock run never cleared its error history between relocks, so 3840
