@@ -34,8 +34,8 @@ FINE = 32
 
 # Beta, the window lag and the rest point at the band ends. A short run with
 # sharing off places the windows, and each run with sharing on holds one
-# window, aimed about the residue's zero. Runs are added at the rest point
-# while fewer than three windows lie within 5 ps of it.
+# window, aimed about the residue's zero. Runs are added at the residue's zero
+# while fewer than three windows lie within 4 ps of it.
 CODES = (0, 127)
 AIMS = (1.5e-12, -2e-12, 5e-12)
 PROBE_RUNS = 5
@@ -56,8 +56,8 @@ READ_AFTER = PROBE_AFTER
 READ_SETTLE = 0.35e-9
 LATCH_SAVES = ".save v(xpolarity.latp) v(xpolarity.latn)"
 
-# delay from the clock edge to the window centre, from this bench's runs, a
-# first guess that a window landing off its error corrects
+# delay from the clock source's edge to the window centre, from this bench's
+# runs, a first guess that the first window's run corrects
 WINDOW_DELAY = {"tt": 338e-12, "ss": 465e-12, "ff": 254e-12}
 
 # oscillator at mid-band
