@@ -7,155 +7,159 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import cell  # noqa: E402
 import comparator  # noqa: E402
-from lacetank import measure, spice  # noqa: E402
+from lacetank import decks, locking, measure, spice  # noqa: E402
 
-N = 32
-FINE_UNITS = 63
-FRACTION_BITS = 4
+CELLS = ["coil", "vco", "pulsegen", "share", "strongarm", "polarity", "bias"]
 
 # Beta falls from the top of the band (code 0) to its bottom (code 127).
 CODES = (127, 0)
-FINE = 32
+CROSSINGS = ("rising", "falling")
+
+# The two runs of a code sit 16 fine units apart, which gives the fine unit.
+FINE = {"rising": 32, "falling": 48}
 FINE_STEP = 16
 
 # The aiming run has its window late, so its tank is undisturbed up to the
-# event time of the measured runs. It only places their windows, so it runs
-# at a coarse step and its phase is corrected for the step.
+# event time of the measured runs. It runs at their step, because the tank's
+# phase at a coarser one, even corrected for trap's (omega h)^2 / 12, put
+# the first window 2 to 3 ps off.
 EVENT = 1.1e-9
 AIM_EDGE = EVENT - 0.15e-9
-AIM_STEP = 4e-12
-AIM_AFTER = 0.6e-9
-
-# Both windows are aimed either side of the flip, which lies 1 to 2 ps late. The
-# second is placed from the error that the first one met, since the aim
-# from the coarse run lands a few picoseconds off.
-FIRST_ERROR = -2e-12
-SECOND_ERROR = 7e-12
-
-# The residue is read soon after the window rather than at rclk 3 ns later.
-# Reading it at rclk moved the zero by 0.01 ps at tt and doubles the run.
+AIM_AFTER = 1.0e-9
 STEP = 2e-12
-BEFORE = (0.6e-9, 0.06e-9)
-AFTER = (0.1e-9, 0.42e-9)
+
+# Held detune. The clock period is a whole number of tank periods plus the
+# expected lag of an event and RAMP, so that the error climbs by about RAMP
+# a window from FIRST_ERROR through the flip, which lies 1 to 2 ps late.
+WINDOWS = 3
+FIRST_ERROR = -1.0e-12
+RAMP = 2.5e-12
+
+# A run whose windows leave fewer than three within REPLAN_SPAN of the
+# residue's zero is run once more, planned from the errors it met.
+REPLAN_SPAN = 4e-12
+
+# Beta only plans the windows here, the figure is measured.
+PLANNING_BETA = 0.2
+
+# Each window must be read and its preset capacitors erased before the next.
+# The clock stays high until the residue has been read, and low until the
+# preset has closed (1.2 ns after the falling edge at tt) and held for about
+# 3 time constants of the switch with the preset capacitor. Each run checks
+# what is left on the preset capacitors ahead of its windows.
 RESIDUE = (0.25e-9, 0.4e-9)
+HIGH_AFTER_WINDOW = 0.45e-9
+CLOCK_LOW = 2.1e-9
+LEFT_OVER = 0.3e-3
 STOP_AFTER = 0.45e-9
 
-# The flip may lie outside the two errors by at most this share of their
-# distance before the line through them is no longer trusted.
-EXTRAPOLATION = 0.5
-
-# Residue comparator offset run. Under a mismatch sample this deck and the
-# tank runs each draw their own devices, and the comparator's devices are
-# not in the cell, so the sum keeps the sample's spread.
-SAR_CYCLES = 8
+# Residue comparator flip, by successive approximation on the cell's own
+# preset capacitors. The input is written through two small capacitors
+# once the preset has opened and taken off while it is closed again.
+SAR_CYCLES = 6
 SAR_RANGE = 16e-3
-SAR_PERIOD = 2.4e-9
-SAR_OPEN, SAR_CLOCK, SAR_STROBE = 1.2e-9, 1.3e-9, 2.15e-9
+SAR_START = 1e-9
+SAR_RISE = 0.2e-9
+SAR_HIGH = 0.8e-9
+SAR_PERIOD = 3.0e-9
+SAR_INJECT = 0.6e-9
+SAR_STROBE = 0.7e-9
+SAR_WAIT = 0.6e-9
 SAR_STEP = 5e-12
-START = 1e-9
-EDGE = 30e-12
-COMPARATOR_DUT = "xresidue inp inn rclk vdrive res resb vdd 0 strongarm\n"
+INJECTION_SIDE = 5e-6
+INJECTION_SHARE = 0.015
 
 
 class BenchError(RuntimeError):
     pass
 
 
-# measurements
+# aiming
 
-def _crossings_in(t, v, start, stop):
-    """Zero crossings between start and stop as (times, +1 rising or -1 falling)."""
-    rising = measure.crossings(t, v, 0.0, "rising")
-    falling = measure.crossings(t, v, 0.0, "falling")
-    times = np.concatenate([rising, falling])
-    directions = np.concatenate([np.ones(len(rising)), -np.ones(len(falling))])
-    order = np.argsort(times)
-    times, directions = times[order], directions[order]
-    keep = (times >= start) & (times <= stop)
-    return times[keep], directions[keep]
-
-
-def _half_cycle_fit(times, directions, slope=None):
-    """Line through alternating crossings, t = a + b k + c d, with d the direction.
-
-    The term in d takes up a differential offset, which moves rising and
-    falling crossings apart. With slope given, only a and c are fitted.
-    """
-    if len(times) < (3 if slope is not None else 4):
-        raise measure.MeasureError(f"{len(times)} zero crossings are too few for a phase fit")
-    if np.any(directions[1:] == directions[:-1]):
-        raise measure.MeasureError("the zero crossings do not alternate in direction")
-    index = np.arange(len(times), dtype=float)
-    if slope is None:
-        basis = np.column_stack([np.ones(len(times)), index, directions])
-        (a, b, c), *_ = np.linalg.lstsq(basis, times, rcond=None)
-    else:
-        basis = np.column_stack([np.ones(len(times)), directions])
-        (a, c), *_ = np.linalg.lstsq(basis, times - slope * index, rcond=None)
-        b = slope
-    return a, b, c
+def free_crossings(t, tank, start, stop, direction):
+    """First crossing time and period of a line through the crossings of one direction."""
+    times = measure.crossings(t, tank, 0.0, direction)
+    times = times[(times >= start) & (times <= stop)]
+    if len(times) < 3:
+        raise measure.MeasureError(f"{len(times)} {direction} tank crossings from {start * 1e9:.3f} to "
+                                   f"{stop * 1e9:.3f} ns are too few for a phase fit")
+    index = np.arange(len(times))
+    period, first = np.polyfit(index, times, 1)
+    return first, period
 
 
-def _rising_near(fit, directions, centre):
-    a, b, c = fit
-    # index parity of the rising crossings in this fit
-    parity = 0 if directions[0] > 0 else 1
-    k = np.round((centre - a - c) / b)
-    candidates = [k - 1, k, k + 1]
-    candidates = [j + ((j - parity) % 2) for j in candidates]
-    times = [a + b * j + c for j in candidates]
-    return min(times, key=lambda x: abs(x - centre))
+def event_shift(correction, error, period, beta=PLANNING_BETA):
+    """The lag of an event, its correction less the phase map's pull at its error."""
+    return correction - beta * period / (4 * np.pi) * np.sin(4 * np.pi * error / period)
 
 
-def window_error(t, tank, centre, before=BEFORE, after=AFTER):
-    """Timing error of the window, its correction and the tank's half period.
+# decks
 
-    The error is the rising tank crossing expected at the window centre from
-    the crossings before the window, less the centre, so a late tank gives a
-    positive error. The correction is how far the window pulled that
-    crossing, from the crossings after the window with the same half period.
-    """
-    t = np.asarray(t, dtype=float)
-    tank = np.asarray(tank, dtype=float)
-    if len(t) < 4 or centre + after[1] > t[-1] or centre - before[0] < t[0]:
-        raise measure.MeasureError(f"the tank record does not cover the window at {centre * 1e9:.4f} ns "
-                                   "with the crossings around it")
-    times, directions = _crossings_in(t, tank, centre - before[0], centre - before[1])
-    fit = _half_cycle_fit(times, directions)
-    free = _rising_near(fit, directions, centre)
-    times_after, directions_after = _crossings_in(t, tank, centre + after[0], centre + after[1])
-    fit_after = _half_cycle_fit(times_after, directions_after, slope=fit[1])
-    pulled = _rising_near(fit_after, directions_after, free)
-    return free - centre, free - pulled, fit[1]
+def tank_deck(title, code, fine, rises, high, step, stop, saves=""):
+    return decks.oscillator_deck(title, CELLS, code, fine, rises, high, step, stop, f"""
+.save v(tank_p) v(tank_n) v(res_p) v(res_n) v(xshare.gate) v(xshare.preset) v(clk) v(vb)
+{saves}""")
 
 
-def residue_flip(errors, residues, offset):
-    """Timing error at which the residue equals the comparator's offset.
+def sar_deck(vdd):
+    """Residue comparator on the cell's preset capacitors, pulse generator and bias,
+    its input set by successive approximation."""
+    rises = [SAR_START + j * SAR_PERIOD + SAR_RISE for j in range(SAR_CYCLES)]
+    stop = rises[-1] + SAR_PERIOD - SAR_RISE
+    gate = [(0, 0)]
+    for rise in rises:
+        on, off = rise + SAR_INJECT, rise + SAR_PERIOD - SAR_RISE - 0.1e-9
+        gate += [(on, 0), (on + 30e-12, 1), (off, 1), (off + 30e-12, 0)]
+    gain = comparator.sar_gain(SAR_PERIOD, SAR_CYCLES, SAR_RISE + SAR_HIGH + SAR_STROBE, 0.1e-9,
+                               SAR_RANGE / INJECTION_SHARE)
+    start = comparator.sar_start(SAR_RANGE / INJECTION_SHARE)
+    vcc = spice.param("vcc")
+    deck = spice.Deck("lace-tank residue comparator flip", cells=CELLS)
+    deck.add(f"""
+vvdd vdd 0 {{vdd}}
+vvcc vcc 0 {{vcc}}
+vtank_p tank_p 0 {vcc}
+vtank_n tank_n 0 {vcc}
+{decks.enable("en")}{decks.enable("en_comp")}{decks.enable("en_bias")}{decks.enable("lp", on=False)}{decks.clock_lines(rises, vdd, SAR_HIGH, stop)}
+xbias en_bias lp vb vt ib_vco ib_div ib_buf vcc vdd 0 bias
+xpulse clk en win pre rclk pclk vdd 0 pulsegen
+xshare tank_p tank_n win pre vb vt res_p res_n tap_p tap_n vdd 0 share
+xresidue res_p res_n rclk en_comp res resb vdd 0 strongarm
+{decks.bias_receivers(("ib_vco", "ib_div", "ib_buf"))}{decks.deserialiser_load("res")}{decks.wire_loads(("clk", "win", "pre", "rclk", "pclk", "res_p", "res_n", "tap_p", "tap_n", "res", "vb", "vt"))}
+* successive approximation, written through small capacitors
+vgain gain 0 {decks.pwl(gain)}
+vgate gate 0 {decks.pwl(gate)}
+bsar 0 level i={{v(gain)*(v(res)>v(resb) ? -1 : 1)}}
+csar level 0 1
+rsar level 0 1e12
+binjp injp 0 v={{0.5*(v(level)+{start})*v(gate)}}
+binjn injn 0 v={{-0.5*(v(level)+{start})*v(gate)}}
+rinjp injp injp_r 100
+rinjn injn injn_r 100
+xcip injp_r res_p cap_cmim w={INJECTION_SIDE:.3e} l={INJECTION_SIDE:.3e}
+xcin injn_r res_n cap_cmim w={INJECTION_SIDE:.3e} l={INJECTION_SIDE:.3e}
+.options method=trap
+.save v(rclk) v(res_p) v(res_n) v(res) v(resb) v(vb)
+.tran {SAR_STEP:.0e} {stop:.6e} 0 {SAR_STEP:.0e}
+""")
+    return deck
 
-    errors and residues are two windows of the same code. Returns the flip,
-    the residue's own zero and its slope in V/s.
-    """
-    errors = np.asarray(errors, dtype=float)
-    residues = np.asarray(residues, dtype=float)
-    if errors.shape != (2,) or residues.shape != (2,):
-        raise measure.MeasureError("two errors and two residues are needed")
-    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(residues)) and np.isfinite(offset)):
-        raise measure.MeasureError("the errors, residues or offset hold NaN or infinite values")
-    spread = abs(errors[1] - errors[0])
-    if spread < 1e-12:
-        raise measure.MeasureError("the two windows lie less than 1 ps apart")
-    slope = (residues[1] - residues[0]) / (errors[1] - errors[0])
-    if slope >= 0:
-        raise measure.MeasureError("the residue does not fall with a late error")
-    zero = errors[0] - residues[0] / slope
-    flip = zero + offset / slope
-    if flip < errors.min() - EXTRAPOLATION * spread or flip > errors.max() + EXTRAPOLATION * spread:
-        raise measure.MeasureError(f"the flip at {flip * 1e12:+.2f} ps lies too far outside the windows "
-                                   f"at {errors.min() * 1e12:+.2f} and {errors.max() * 1e12:+.2f} ps")
-    return flip, zero, slope
 
+def comparator_offset(raw, vdd, cycles=SAR_CYCLES):
+    """The residue comparator's flip from its successive approximation."""
+    t = np.asarray(raw["time"])
+    reads = measure.crossings(t, raw["v(rclk)"], vdd / 2, "rising")
+    if len(reads) != cycles:
+        raise measure.MeasureError(f"{len(reads)} rclk edges in the approximation run, {cycles} expected")
+    difference = np.asarray(raw["v(res_p)"]) - np.asarray(raw["v(res_n)"])
+    out = np.asarray(raw["v(res)"]) - np.asarray(raw["v(resb)"])
+    inputs = measure.sample(t, difference, reads - 20e-12)
+    settled = measure.sample(t, out, reads + SAR_WAIT)
+    return comparator.flip_point(inputs, settled, vdd)
+
+
+# results
 
 def fine_unit(half_period, half_period_stepped, units):
     """Relative frequency step of one fine unit, from the tank's half periods
@@ -171,217 +175,113 @@ def fine_unit(half_period, half_period_stepped, units):
     return unit
 
 
-def held_code(unit, beta, tank_period, bits=FRACTION_BITS):
-    """Timing offset of a code held one fractional step off the tracked frequency.
+def static_offset(rests):
+    """The rest point furthest from the window centre, with its index."""
+    rests = np.asarray(rests, dtype=float)
+    if rests.ndim != 1 or len(rests) == 0:
+        raise measure.MeasureError("one rest point a code and crossing is needed")
+    if not np.all(np.isfinite(rests)):
+        raise measure.MeasureError("the rest points hold NaN or infinite values")
+    worst = int(np.argmax(np.abs(rests)))
+    return float(rests[worst]), worst
 
-    The frequency error drifts the tank by unit / 2^bits of N tank periods a
-    reference cycle, and sharing pulls back beta of the error, so the error
-    rests at the drift over beta.
+
+def rest_and_beta(errors, corrections, residues, offset, direction, unit, tank_period):
+    """Flip, held-code term, rest point and beta of one run.
+
+    Beta is taken near the flip first, since the held-code term needs it,
+    and again near the rest point.
     """
-    if not (np.isfinite(unit) and np.isfinite(beta) and np.isfinite(tank_period)):
-        raise measure.MeasureError("the unit, beta or period is not finite")
-    if unit <= 0 or tank_period <= 0:
-        raise measure.MeasureError("the unit and the period must be positive")
-    if not 0 < beta < 1:
-        raise measure.MeasureError(f"beta {beta:.3f} lies outside 0 to 1")
-    return unit / 2 ** bits * N * tank_period / beta
-
-
-def static_offset(flips, held):
-    """Worst of the codes, each the flip moved away from the window by its held-code term.
-
-    Returns the magnitude and the index of the code that sets it.
-    """
-    flips = np.asarray(flips, dtype=float)
-    held = np.asarray(held, dtype=float)
-    if flips.ndim != 1 or flips.shape != held.shape or len(flips) == 0:
-        raise measure.MeasureError("one flip and one held-code term a code are needed")
-    if not (np.all(np.isfinite(flips)) and np.all(np.isfinite(held))):
-        raise measure.MeasureError("the flips or held-code terms hold NaN or infinite values")
-    if np.any(held < 0):
-        raise measure.MeasureError("a held-code term is negative")
-    totals = np.abs(flips) + held
-    worst = int(np.argmax(totals))
-    return float(totals[worst]), worst
-
-
-# decks
-
-def code_drive(code, fine):
-    coarse = "\n".join(f"vc{k} c{k}_drive 0 {{{'vdd' if code >> k & 1 else 0}}}\n"
-                       f"rc{k} c{k}_drive c{k} 250" for k in range(7))
-    units = "\n".join(f"vf{k} f{k}_drive 0 {{{'vdd' if k < fine else 0}}}\n"
-                      f"rf{k} f{k}_drive f{k} 1k" for k in range(FINE_UNITS))
-    return coarse + "\n" + units
-
-
-def tank_deck(title, code, fine, rise, step, stop, saves="", high=cell.CLK_HIGH):
-    """The cell bench's tank with sharing enabled and one clock edge."""
-    vcc, vdd = spice.param("vcc"), spice.param("vdd")
-    deck = spice.Deck(title, cells=cell.CELLS)
-    deck.add(f"""
-* supplies
-vvcc vcc 0 {{vcc}}
-vvdd vdd 0 {{vdd}}
-
-* control bits from logic outputs
-ven en_drive 0 {{vdd}}
-ren en_drive en 1k
-vosc osc_drive 0 {{vdd}}
-rosc osc_drive en_osc 1k
-vfd fd 0 0
-{code_drive(code, fine)}
-
-* squared reference from a driver of about 150 ohm
-vclk clk_drive 0 {cell.clock_source([rise], vdd, high, stop)}
-rclk clk_drive clk 150
-
-xcoil tank_p tank_n vcc coil
-{cell.VCO}{cell.DUT}{cell.bias_and_loads()}
-.ic v(tank_p)={vcc + cell.START_OFFSET:.4f} v(tank_n)={vcc - cell.START_OFFSET:.4f}
-.options method=trap
-.save v(tank_p) v(tank_n) v(res_p) v(res_n) v(xshare.gate) v(clk) v(vb)
-{saves}
-.tran {step:.3e} {stop:.4e} 0 {step:.3e}
-""")
-    return deck
-
-
-def sar_deck(vdd, vb):
-    """Residue comparator on copies of the preset capacitors and switches,
-    its input set by successive approximation about vb."""
-    period = SAR_PERIOD
-    clock, preset = [(0, 0)], [(0, vdd)]
-    for j in range(SAR_CYCLES):
-        begin = START + j * period
-        preset += [(begin + SAR_OPEN, vdd), (begin + SAR_OPEN + EDGE, 0),
-                   (begin + period - 0.1e-9, 0), (begin + period - 0.1e-9 + EDGE, vdd)]
-        clock += [(begin + SAR_CLOCK, 0), (begin + SAR_CLOCK + EDGE, vdd),
-                  (begin + period - 0.05e-9, vdd), (begin + period - 0.05e-9 + EDGE, 0)]
-    gain = comparator.sar_gain(period, SAR_CYCLES, SAR_STROBE, 0.1e-9, SAR_RANGE)
-    start = comparator.sar_start(SAR_RANGE)
-    deck = spice.Deck("lace-tank residue comparator flip", cells=["strongarm"])
-    deck.add(f"""
-vvdd vdd 0 {{vdd}}
-vvdrive vdrive 0 {{vdd}}
-
-* rclk through the pulse generator's inverting path, and the preset switch drive as the cell gives it
-vrclk rclk_src 0 {comparator.pwl([(time, vdd - level) for time, level in clock])}
-{comparator.residue_clock_driver("rclk", "rclk_src", "vdrive")}
-vpre pre 0 {comparator.pwl(preset)}
-xpre1n pre_b pre 0 0 sg13_lv_nmos w=2u l=0.13u
-xpre1p pre_b pre vdrive vdrive sg13_lv_pmos w=4u l=0.13u
-xpre2n preset pre_b 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
-xpre2p preset pre_b vdrive vdrive sg13_lv_pmos w=16u l=0.13u ng=4
-
-* successive approximation about vb from the tank runs
-vgain gain 0 {comparator.pwl(gain)}
-bsar 0 level i={{v(gain)*(v(res)>v(resb) ? -1 : 1)}}
-csar level 0 1
-rsar level 0 1e12
-bsp sp 0 v={{{vb:.5f}+0.5*(v(level)+{start})}}
-bsn sn 0 v={{{vb:.5f}-0.5*(v(level)+{start})}}
-
-* preset capacitors and switches of the charge-sharing cell
-xcp inp 0 cap_cmim w=40u l=40u
-xcn inn 0 cap_cmim w=40u l=40u
-xsp inp preset sp 0 sg13_lv_nmos w=20u l=0.13u ng=5
-xsn inn preset sn 0 sg13_lv_nmos w=20u l=0.13u ng=5
-xwp inp 0 cparasitic c=5f
-xwn inn 0 cparasitic c=5f
-
-{COMPARATOR_DUT}
-* deserialiser input on res, as in the top level
-{comparator.deserialiser_load("res", "vdrive")}.options method=trap
-.save v(rclk) v(inp) v(inn) v(res) v(resb)
-.tran {SAR_STEP:.0e} {START + SAR_CYCLES * period:.6e} 0 {SAR_STEP:.0e}
-""")
-    reads = [START + j * period + SAR_CLOCK for j in range(SAR_CYCLES)]
-    return deck, reads, SAR_STROBE - SAR_CLOCK
-
-
-def comparator_offset(raw, reads, wait, vdd):
-    t = np.asarray(raw["time"])
-    difference = np.asarray(raw["v(inp)"]) - np.asarray(raw["v(inn)"])
-    out = np.asarray(raw["v(res)"]) - np.asarray(raw["v(resb)"])
-    inputs = np.interp(np.array(reads) - 20e-12, t, difference)
-    settled = np.interp(np.array(reads) + wait, t, out)
-    return comparator.flip_point(inputs, settled, vdd)
+    flip, slope = locking.residue_flip(errors, residues, offset, direction)
+    beta = locking.phase_slope(errors, corrections, flip)
+    held = locking.held_code_term(unit, beta, tank_period)
+    rest = locking.rest_point(flip, held)
+    beta = locking.phase_slope(errors, corrections, rest)
+    held = locking.held_code_term(unit, beta, tank_period)
+    return dict(flip=flip, slope=slope, beta=beta, held=held, rest=locking.rest_point(flip, held))
 
 
 # runs
 
-def simulate(build, name, folder):
-    for solver in cell.SOLVERS:
-        try:
-            return spice.run(build(solver), name, folder=folder)
-        except spice.SimulationError:
-            log = folder / f"{name}.log"
-            if solver == cell.SOLVERS[-1] or cell.OP_FAILED not in log.read_text(errors="replace"):
-                raise
-            print(f"{name}: operating point failed, run again with {cell.SOLVERS[-1]}", file=sys.stderr)
-
-
-def with_solver(deck, solver):
-    if solver:
-        deck.add(f".options {solver}")
-    return deck
-
-
-def measure_code(code, vdd, folder, log):
-    cpu = 0.0
-
-    # aiming run
+def aim(code, vdd, folder):
+    """Free tank crossings of both directions, window delay and the lag of one event."""
     stop = AIM_EDGE + AIM_AFTER
-    raw = simulate(lambda solver: with_solver(tank_deck(f"lace-tank offset aim at code {code}", code, FINE,
-                                                        AIM_EDGE, AIM_STEP, stop), solver),
-                   f"offset_c{code}_aim", folder)
-    cpu += raw.cpu_seconds
-    t = raw["time"]
-    tank = raw["v(tank_p)"] - raw["v(tank_n)"]
-    centre, _, delay = cell.window_timing(raw, vdd)
+    raw = decks.run(lambda: tank_deck(f"lace-tank offset aim at code {code}", code, FINE["rising"],
+                                      [AIM_EDGE], 2 * AIM_AFTER, STEP, stop), f"offset_c{code}_aim", folder)
+    t = np.asarray(raw["time"])
+    tank = np.asarray(raw["v(tank_p)"]) - np.asarray(raw["v(tank_n)"])
+    centres, widths = measure.pulses(t, raw["v(xshare.gate)"], vdd / 2)
+    centre = centres[0]
     if centre < EVENT + 0.05e-9:
         raise BenchError(f"the aiming window at {centre * 1e9:.4f} ns comes before the event time")
-    times, directions = _crossings_in(t, tank, AIM_EDGE - 0.55e-9, AIM_EDGE)
-    fit = _half_cycle_fit(times, directions)
-    # trap runs the tank slow by (omega h)^2 / 12 at the coarse step
-    omega = np.pi / fit[1]
-    stretch = 1 + ((omega * AIM_STEP) ** 2 - (omega * STEP) ** 2) / 12
-    target = _rising_near(fit, directions, EVENT) / stretch
+    errors, corrections, halves = locking.window_corrections(t, tank, [centre])
+    period = 2 * halves[0]
+    lines = {direction: free_crossings(t, tank, 0.5e-9, centre - 0.06e-9, direction) for direction in CROSSINGS}
+    # from the source's edge, which the plan places, not from the clock node behind it
+    delay = centre - AIM_EDGE
+    high = delay + HIGH_AFTER_WINDOW
+    return dict(lines=lines, delay=delay, high=high, lag=event_shift(corrections[0], errors[0], period),
+                clock_period=high + CLOCK_LOW, cpu=raw.cpu_seconds)
 
-    # the second window is placed from the error that the first one met
-    rows = []
-    rise = target - FIRST_ERROR - delay
-    for k, fine in enumerate((FINE, FINE + FINE_STEP)):
-        if k:
-            rise -= SECOND_ERROR - rows[0][0]
-        stop = rise + delay + STOP_AFTER
-        raw = None
-        for nudge in (0.0, 0.3e-12, 0.7e-12):
-            try:
-                raw = simulate(lambda solver: with_solver(tank_deck(
-                    f"lace-tank offset at code {code}, fine {fine}", code, fine, rise + nudge, STEP, stop),
-                    solver), f"offset_c{code}_e{k}", folder)
-                break
-            except spice.SimulationError as failure:
-                if "Timestep too small" not in str(failure) or nudge == 0.7e-12:
-                    raise
-        cpu += raw.cpu_seconds
-        t = raw["time"]
-        tank = raw["v(tank_p)"] - raw["v(tank_n)"]
-        centre, width, _ = cell.window_timing(raw, vdd)
-        error, correction, half_period = window_error(t, tank, centre)
-        keep = (t > centre + RESIDUE[0]) & (t < centre + RESIDUE[1])
-        residue = float(np.mean(raw["v(res_p)"][keep] - raw["v(res_n)"][keep]))
-        vb = float(np.interp(centre - 0.3e-9, t, raw["v(vb)"]))
-        rows.append((error, correction, residue, half_period, vb, width))
-        log(f"code {code}, fine {fine}: error {error * 1e12:+7.3f} ps, "
-            f"correction {correction * 1e12:+6.3f} ps, residue {residue * 1e3:+8.3f} mV, "
-            f"window {width * 1e12:.1f} ps, vb {vb * 1e3:.1f} mV")
-    (e1, c1, r1, h1, vb, _), (e2, c2, r2, h2, _, _) = rows
-    beta = (c2 - c1) / (e2 - e1)
-    unit = fine_unit(h1, h2, FINE_STEP)
-    return dict(errors=(e1, e2), residues=(r1, r2), beta=beta, unit=unit, period=2 * h1, vb=vb, cpu=cpu)
+
+def effective_lag(errors, corrections, planned, lag, period, beta=PLANNING_BETA):
+    """The lag of an event that explains the errors each window met, given the plan's detunes.
+
+    It takes in whatever moves the tank between windows besides the pull
+    that each window measures.
+    """
+    errors, corrections, planned = (np.asarray(x, dtype=float) for x in (errors, corrections, planned))
+    if len(errors) < 2 or errors.shape != planned.shape or corrections.shape != errors.shape:
+        raise BenchError("two windows or more of one plan are needed")
+
+    def pull(error):
+        return beta * period / (4 * np.pi) * np.sin(4 * np.pi * error / period)
+
+    detunes = planned[1:] - planned[:-1] + pull(planned[:-1]) + lag
+    return float(np.mean(errors[:-1] - pull(errors[:-1]) + detunes - errors[1:]))
+
+
+def near_the_zero(errors, residues, span=REPLAN_SPAN):
+    """The residue's zero from a line through the windows, and how many lie within span of it."""
+    slope, intercept = np.polyfit(errors, residues, 1)
+    zero = -intercept / slope
+    near = np.abs(np.asarray(errors) - zero) <= span
+    spread = np.ptp(np.asarray(errors)[near]) if near.any() else 0.0
+    return zero, int(np.count_nonzero(near)) if spread >= 1e-12 else 0
+
+
+def measure_run(code, direction, plan, vdd, folder, log, first_error=FIRST_ERROR, lag=None, name=""):
+    first, period = plan["lines"][direction]
+    lag = plan["lag"] if lag is None else lag
+    planned = first_error + RAMP * np.arange(WINDOWS)
+    rises = decks.window_edges(first, period, plan["delay"], plan["clock_period"], lag, PLANNING_BETA,
+                               AIM_EDGE, planned)
+    stop = rises[-1] + plan["delay"] + STOP_AFTER
+    raw = decks.run(lambda: tank_deck(f"lace-tank offset at code {code}, {direction} crossing", code,
+                                      FINE[direction], rises, plan["high"], STEP, stop),
+                    f"offset_c{code}_{direction}{name}", folder)
+    t = np.asarray(raw["time"])
+    tank = np.asarray(raw["v(tank_p)"]) - np.asarray(raw["v(tank_n)"])
+    centres, widths = measure.pulses(t, raw["v(xshare.gate)"], vdd / 2)
+    if len(centres) != len(rises):
+        raise BenchError(f"{len(centres)} windows in the {direction} run at code {code}, {len(rises)} expected")
+    errors, corrections, halves = locking.window_corrections(t, tank, centres, direction)
+    residue = np.asarray(raw["v(res_p)"]) - np.asarray(raw["v(res_n)"])
+    residues = np.array([np.mean(residue[(t > c + RESIDUE[0]) & (t < c + RESIDUE[1])]) for c in centres])
+    # the preset must have erased the last residue before each window
+    before = measure.sample(t, residue, centres - 0.1e-9)
+    if np.max(np.abs(before)) > LEFT_OVER:
+        raise BenchError(f"{np.max(np.abs(before)) * 1e3:.3f} mV left on the preset capacitors "
+                         f"ahead of a window")
+    first_centre = centres[0]
+    tank_half = free_crossings(t, tank, 0.5e-9, first_centre - 0.06e-9, direction)[1] / 2
+    for k in range(len(centres)):
+        log(f"code {code} {direction}: planned {planned[k] * 1e12:+6.2f} ps, error {errors[k] * 1e12:+7.3f} ps, "
+            f"correction {corrections[k] * 1e12:+6.3f} ps, residue {residues[k] * 1e3:+8.3f} mV, "
+            f"window {widths[k] * 1e12:.1f} ps")
+    vb = float(np.mean(measure.sample(t, raw["v(vb)"], centres - 0.3e-9)))
+    return dict(errors=errors, corrections=corrections, residues=residues, half=tank_half,
+                period=2 * np.mean(halves), vb=vb, cpu=raw.cpu_seconds, planned=planned, lag=lag)
 
 
 def main():
@@ -391,42 +291,65 @@ def main():
     log = lambda text: print(f"# {text}", file=sys.stderr, flush=True)  # noqa: E731
     cpu = 0.0
 
+    runs = {}
+    for code in CODES:
+        plan = aim(code, vdd, folder)
+        cpu += plan["cpu"]
+        log(f"code {code}: window {plan['delay'] * 1e12:.1f} ps after clk, event lag "
+            f"{plan['lag'] * 1e12:+.2f} ps, clock period {plan['clock_period'] * 1e9:.3f} ns")
+        for direction in CROSSINGS:
+            run = measure_run(code, direction, plan, vdd, folder, log)
+            cpu += run["cpu"]
+            zero, near = near_the_zero(run["errors"], run["residues"])
+            if near < 3:
+                # once more, planned from what this run met, and both runs' windows count
+                lag = effective_lag(run["errors"], run["corrections"], run["planned"], run["lag"], run["period"])
+                log(f"code {code} {direction}: {near} windows near the residue's zero at {zero * 1e12:+.2f} ps, "
+                    f"planned again with a lag of {lag * 1e12:+.2f} ps")
+                again = measure_run(code, direction, plan, vdd, folder, log, zero + FIRST_ERROR - RAMP, lag,
+                                    "_again")
+                cpu += again["cpu"]
+                for key in ("errors", "corrections", "residues"):
+                    run[key] = np.concatenate([run[key], again[key]])
+            runs[code, direction] = run
+
+    raw = decks.run(lambda: sar_deck(vdd), "offset_comparator", folder)
+    cpu += raw.cpu_seconds
+    offset = comparator_offset(raw, vdd)
+    log(f"residue comparator flips at {offset * 1e3:+.4f} mV")
+
     results = {}
     for code in CODES:
-        results[code] = measure_code(code, vdd, folder, log)
-        cpu += results[code]["cpu"]
+        unit = fine_unit(runs[code, "rising"]["half"], runs[code, "falling"]["half"], FINE_STEP)
+        for direction in CROSSINGS:
+            run = runs[code, direction]
+            result = rest_and_beta(run["errors"], run["corrections"], run["residues"], offset, direction,
+                                   unit, run["period"])
+            result["unit"] = unit
+            results[code, direction] = result
+            log(f"code {code} {direction}: flip {result['flip'] * 1e12:+.3f} ps, "
+                f"{abs(result['slope']) * 1e-9:.2f} mV/ps, beta {result['beta']:.4f}, "
+                f"unit {unit * 1e6:.1f} ppm, held code {result['held'] * 1e12:.3f} ps, "
+                f"rest {result['rest'] * 1e12:+.3f} ps")
 
-    # residue comparator offset on the preset capacitors, about the measured vb
-    vb = float(np.mean([r["vb"] for r in results.values()]))
-    deck, reads, wait = sar_deck(vdd, vb)
-    raw = spice.run(deck, "offset_comparator", folder=folder)
-    cpu += raw.cpu_seconds
-    offset = comparator_offset(raw, reads, wait, vdd)
-    log(f"residue comparator flips at {offset * 1e3:+.4f} mV about vb {vb * 1e3:.1f} mV")
-
-    flips, held = [], []
+    keys = list(results)
+    rest, worst = static_offset([results[key]["rest"] for key in keys])
+    print(f"static_ps = {abs(rest) * 1e12:.4f}")
+    print(f"rest_ps = {rest * 1e12:.4f}")
+    print(f"rest_abs_ps = {abs(rest) * 1e12:.4f}")
+    print(f"worst_code = {keys[worst][0]}")
+    print(f"worst_falling = {int(keys[worst][1] == 'falling')}")
     for code in CODES:
-        r = results[code]
-        flip, zero, slope = residue_flip(r["errors"], r["residues"], offset)
-        term = held_code(r["unit"], r["beta"], r["period"])
-        flips.append(flip)
-        held.append(term)
-        r.update(flip=flip, zero=zero, slope=slope, held=term)
-        log(f"code {code}: residue zero {zero * 1e12:+.3f} ps, {-slope * 1e-12 * 1e3:.2f} mV/ps, "
-            f"flip {flip * 1e12:+.3f} ps, beta {r['beta']:.4f}, unit {r['unit'] * 1e6:.1f} ppm, "
-            f"held code {term * 1e12:.3f} ps")
-    worst, index = static_offset(flips, held)
-
-    print(f"static_ps = {worst * 1e12:.4f}")
-    print(f"worst_code = {CODES[index]}")
-    for code in CODES:
-        r = results[code]
-        print(f"flip_c{code}_ps = {r['flip'] * 1e12:.4f}")
-        print(f"residue_zero_c{code}_ps = {r['zero'] * 1e12:.4f}")
-        print(f"held_c{code}_ps = {r['held'] * 1e12:.4f}")
-        print(f"beta_c{code} = {r['beta']:.4f}")
-        print(f"unit_c{code}_ppm = {r['unit'] * 1e6:.2f}")
-        print(f"residue_gain_c{code}_mv_per_ps = {-r['slope'] * 1e-12 * 1e3:.4f}")
+        print(f"beta_c{code} = {min(results[code, d]['beta'] for d in CROSSINGS):.4f}")
+        print(f"unit_c{code}_ppm = {results[code, 'rising']['unit'] * 1e6:.2f}")
+        for direction in CROSSINGS:
+            r = results[code, direction]
+            name = f"c{code}_{direction}"
+            print(f"rest_{name}_ps = {r['rest'] * 1e12:.4f}")
+            print(f"flip_{name}_ps = {r['flip'] * 1e12:.4f}")
+            print(f"held_{name}_ps = {r['held'] * 1e12:.4f}")
+            print(f"beta_{name} = {r['beta']:.4f}")
+            print(f"residue_gain_{name}_mv_per_ps = {abs(r['slope']) * 1e-9:.4f}")
     print(f"comparator_offset_mv = {offset * 1e3:.4f}")
     print(f"cpu_s = {cpu + time.process_time() - started:.1f}")
 
@@ -434,6 +357,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError, BenchError, cell.BenchError) as failure:
+    except (spice.SimulationError, measure.MeasureError, BenchError) as failure:
         print(f"offset bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -9,99 +9,91 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import offset  # noqa: E402
+from lacetank import decks  # noqa: E402
 from lacetank.measure import MeasureError  # noqa: E402
 
 PERIOD = 200e-12
-CENTRE = 1.1e-9
 
 
-def tank(crossing, pull=0.0, dc=0.0, stop=1.6e-9):
-    """Sine with a rising zero crossing at crossing, moved earlier by pull
-    from 50 ps after the window centre on."""
-    t = np.arange(0, stop, 0.5e-12)
-    shift = np.where(t > CENTRE + 50e-12, pull, 0.0)
-    return t, 0.8 * np.sin(2 * np.pi * (t - crossing + shift) / PERIOD) + dc
+def pull(error, beta, lag):
+    return beta * PERIOD / (4 * np.pi) * np.sin(4 * np.pi * error / PERIOD) + lag
 
 
-# window error
-
-def test_late_tank_gives_a_positive_error():
-    t, v = tank(CENTRE + 3e-12)
-    error, correction, half = offset.window_error(t, v, CENTRE)
-    assert error == pytest.approx(3e-12, abs=5e-15)
-    assert correction == pytest.approx(0.0, abs=5e-15)
-    assert half == pytest.approx(PERIOD / 2, rel=1e-6)
-
-
-def test_early_tank_and_its_pull():
-    t, v = tank(CENTRE - 4e-12, pull=-1.5e-12)
-    error, correction, _ = offset.window_error(t, v, CENTRE)
-    assert error == pytest.approx(-4e-12, abs=5e-15)
-    # a pull toward the centre moves an early crossing later
-    assert correction == pytest.approx(-1.5e-12, abs=5e-15)
+def follow(rises, first, delay, beta, lag):
+    """Errors that a tank following the phase map meets at windows from these clock edges."""
+    shift, errors = 0.0, []
+    for rise in rises:
+        centre = rise + delay
+        k = np.round((centre - first + shift) / PERIOD)
+        error = first + k * PERIOD - shift - centre
+        errors.append(error)
+        shift += pull(error, beta, lag)
+    return np.array(errors)
 
 
-def test_offset_between_the_sides_is_taken_out():
-    # the dc offset moves the rising crossing later by asin(dc / 0.8) / omega
-    dc = 0.02
-    t, v = tank(CENTRE + 2e-12, dc=dc)
-    moved = -np.arcsin(-dc / 0.8) / (2 * np.pi / PERIOD)
-    error, _, _ = offset.window_error(t, v, CENTRE)
-    assert error == pytest.approx(2e-12 - moved, abs=5e-15)
+# window plan
+
+def test_plan_meets_its_errors():
+    wanted = [-2.5e-12, -0.3e-12, 1.9e-12, 4.1e-12]
+    rises = decks.window_edges(1.013e-9, PERIOD, 0.33e-9, 2.9e-9, -1.3e-12, 0.2, 0.95e-9, wanted)
+    assert follow(rises, 1.013e-9, 0.33e-9, 0.2, -1.3e-12) == pytest.approx(wanted, abs=1e-16)
+    assert rises[0] + 0.33e-9 > 0.95e-9
+    assert np.all(np.diff(rises) >= 2.9e-9)
 
 
-def test_window_on_a_falling_crossing_is_half_a_period_off():
-    t, v = tank(CENTRE + PERIOD / 2)
-    error, _, _ = offset.window_error(t, v, CENTRE)
-    assert abs(error) == pytest.approx(PERIOD / 2, abs=5e-15)
+def test_plan_with_another_lag_misses_by_it():
+    wanted = [-2.5e-12, -0.3e-12, 1.9e-12]
+    rises = decks.window_edges(1.013e-9, PERIOD, 0.33e-9, 2.9e-9, -1.3e-12, 0.2, 0.95e-9, wanted)
+    met = follow(rises, 1.013e-9, 0.33e-9, 0.2, -2.3e-12)
+    # a lag 1 ps later moves the second window 1 ps later
+    assert met[1] - wanted[1] == pytest.approx(1e-12, abs=1e-15)
 
 
-def test_truncated_tank_record_fails():
-    t, v = tank(CENTRE, stop=CENTRE + 0.2e-9)
+def test_plan_needs_a_window():
+    with pytest.raises(ValueError):
+        decks.window_edges(1e-9, PERIOD, 0.33e-9, 2.9e-9, 0.0, 0.2, 0.95e-9, [])
+    with pytest.raises(ValueError):
+        decks.window_edges(1e-9, -PERIOD, 0.33e-9, 2.9e-9, 0.0, 0.2, 0.95e-9, [0.0])
+
+
+def test_effective_lag_recovers_the_tank_lag():
+    wanted = [-1e-12, 1.5e-12, 4e-12]
+    rises = decks.window_edges(1.013e-9, PERIOD, 0.33e-9, 2.9e-9, -1.3e-12, 0.2, 0.95e-9, wanted)
+    met = follow(rises, 1.013e-9, 0.33e-9, 0.2, -3.1e-12)
+    corrections = pull(met, 0.2, -3.1e-12)
+    assert offset.effective_lag(met, corrections, wanted, -1.3e-12, PERIOD) == pytest.approx(-3.1e-12, abs=1e-16)
+    with pytest.raises(offset.BenchError):
+        offset.effective_lag(met[:1], corrections[:1], wanted[:1], -1.3e-12, PERIOD)
+
+
+def test_windows_near_the_residue_zero():
+    errors = np.array([-0.8e-12, 5.3e-12, 7.8e-12])
+    zero, near = offset.near_the_zero(errors, -2.5e-3 / 1e-12 * (errors - 3.1e-12))
+    assert zero == pytest.approx(3.1e-12)
+    assert near == 2
+    errors = np.array([5.3e-12, -0.5e-12, 2e-12])
+    zero, near = offset.near_the_zero(errors, -2.5e-3 / 1e-12 * (errors - 2e-12))
+    assert near == 3
+
+
+def test_event_shift_removes_the_pull():
+    error = 7e-12
+    assert offset.event_shift(pull(error, 0.2, -1.1e-12), error, PERIOD) == pytest.approx(-1.1e-12)
+
+
+def test_free_crossings_of_each_direction():
+    t = np.arange(0, 2e-9, 0.5e-12)
+    tank = np.sin(2 * np.pi * (t - 0.103e-9) / PERIOD)
+    first, period = offset.free_crossings(t, tank, 0.5e-9, 1.5e-9, "rising")
+    assert period == pytest.approx(PERIOD, rel=1e-6)
+    assert first == pytest.approx(0.503e-9, abs=0.01e-12)
+    first, _ = offset.free_crossings(t, tank, 0.5e-9, 1.5e-9, "falling")
+    assert first == pytest.approx(0.603e-9, abs=0.01e-12)
     with pytest.raises(MeasureError):
-        offset.window_error(t, v, CENTRE)
+        offset.free_crossings(t, tank, 0.5e-9, 0.8e-9, "rising")
 
 
-def test_crossings_that_do_not_alternate_fail():
-    with pytest.raises(MeasureError):
-        offset._half_cycle_fit(np.array([0.0, 1.0, 2.0, 3.0]), np.array([1, -1, -1, 1]))
-
-
-# residue flip
-
-def test_flip_from_two_windows():
-    gain, zero, comparator = -3e-3 / 1e-12, 2e-12, 0.3e-3
-    errors = np.array([-5e-12, 6e-12])
-    residues = gain * (errors - zero)
-    flip, found_zero, slope = offset.residue_flip(errors, residues, comparator)
-    assert found_zero == pytest.approx(zero, abs=1e-16)
-    assert slope == pytest.approx(gain)
-    # a positive comparator offset is reached before the residue's zero
-    assert flip == pytest.approx(1.9e-12, abs=1e-16)
-    swapped = offset.residue_flip(errors[::-1], residues[::-1], comparator)
-    assert swapped[0] == pytest.approx(flip, abs=1e-16)
-
-
-def test_residue_that_rises_with_error_fails():
-    with pytest.raises(MeasureError):
-        offset.residue_flip([-5e-12, 6e-12], [-10e-3, 20e-3], 0.0)
-
-
-def test_flip_far_outside_the_windows_fails():
-    with pytest.raises(MeasureError):
-        offset.residue_flip([-5e-12, 6e-12], [-30e-3, -60e-3], 0.0)
-
-
-def test_garbled_residues_fail():
-    with pytest.raises(MeasureError):
-        offset.residue_flip([-5e-12, np.nan], [10e-3, -20e-3], 0.0)
-    with pytest.raises(MeasureError):
-        offset.residue_flip([-5e-12], [10e-3], 0.0)
-    with pytest.raises(MeasureError):
-        offset.residue_flip([1e-12, 1.5e-12], [10e-3, -20e-3], 0.0)
-
-
-# fine unit and held code
+# fine unit and worst rest point
 
 def test_fine_unit_from_two_half_periods():
     assert offset.fine_unit(100e-12, 100e-12 * (1 + 16 * 40e-6), 16) == pytest.approx(40e-6)
@@ -114,70 +106,80 @@ def test_fine_unit_of_a_faster_tank_fails():
         offset.fine_unit(100e-12, np.nan, 16)
 
 
-def test_held_code_term():
-    # 40 ppm / 16 over 32 periods of 200 ps is 16 fs a cycle, over beta 0.2
-    assert offset.held_code(40e-6, 0.2, 200e-12) == pytest.approx(80e-15)
-    assert offset.held_code(40e-6, 0.4, 200e-12) == pytest.approx(40e-15)
+def test_worst_rest_point_in_both_orders():
+    assert offset.static_offset([2.3e-12, -2.6e-12, 1.0e-12]) == (pytest.approx(-2.6e-12), 1)
+    assert offset.static_offset([-2.6e-12, 2.3e-12, 1.0e-12]) == (pytest.approx(-2.6e-12), 0)
 
 
-def test_held_code_with_a_wrong_beta_fails():
-    for beta in (0.0, -0.2, 1.2, np.nan):
-        with pytest.raises(MeasureError):
-            offset.held_code(40e-6, beta, 200e-12)
-
-
-# worst code
-
-def test_worst_code_in_both_orders():
-    value, index = offset.static_offset([2.3e-12, -2.6e-12], [0.06e-12, 0.05e-12])
-    assert value == pytest.approx(2.65e-12)
-    assert index == 1
-    value, index = offset.static_offset([-2.6e-12, 2.3e-12], [0.05e-12, 0.06e-12])
-    assert value == pytest.approx(2.65e-12)
-    assert index == 0
-
-
-def test_held_term_can_decide_the_worst_code():
-    value, index = offset.static_offset([2.0e-12, 1.9e-12], [0.05e-12, 0.2e-12])
-    assert (value, index) == (pytest.approx(2.1e-12), 1)
-
-
-def test_garbled_offsets_fail():
+def test_garbled_rest_points_fail():
     with pytest.raises(MeasureError):
-        offset.static_offset([], [])
+        offset.static_offset([])
     with pytest.raises(MeasureError):
-        offset.static_offset([1e-12, np.nan], [0.1e-12, 0.1e-12])
+        offset.static_offset([1e-12, np.nan])
+
+
+# rest point and beta of one run
+
+def run_record(beta, zero, gain, lag, direction="rising"):
+    errors = np.array([-4.7e-12, -1.2e-12, 1.5e-12, 3.9e-12])
+    sign = 1 if direction == "rising" else -1
+    return errors, pull(errors, beta, lag), -sign * gain * (errors - zero)
+
+
+def test_rest_and_beta_known():
+    errors, corrections, residues = run_record(0.21, 1.4e-12, 2.6e-3 / 1e-12, -1.3e-12)
+    result = offset.rest_and_beta(errors, corrections, residues, 0.26e-3, "rising", 40e-6, PERIOD)
+    # a positive comparator offset is met 0.1 ps before the residue's zero
+    assert result["flip"] == pytest.approx(1.3e-12, abs=1e-16)
+    assert result["beta"] == pytest.approx(0.21, rel=0.02)
+    held = 40e-6 / 16 * 32 * PERIOD / result["beta"]
+    assert result["held"] == pytest.approx(held)
+    assert result["rest"] == pytest.approx(1.3e-12 + held)
+
+
+def test_rest_on_the_falling_crossing_moves_the_other_way_for_the_offset():
+    errors, corrections, residues = run_record(0.21, 1.4e-12, 2.6e-3 / 1e-12, -1.3e-12, "falling")
+    result = offset.rest_and_beta(errors, corrections, residues, 0.26e-3, "falling", 40e-6, PERIOD)
+    assert result["flip"] == pytest.approx(1.5e-12, abs=1e-16)
+
+
+def test_rest_with_swapped_edges_fails():
+    errors, corrections, residues = run_record(0.21, 1.4e-12, 2.6e-3 / 1e-12, -1.3e-12)
     with pytest.raises(MeasureError):
-        offset.static_offset([1e-12], [-0.1e-12])
-    with pytest.raises(MeasureError):
-        offset.static_offset([1e-12, 2e-12], [0.1e-12])
+        offset.rest_and_beta(errors, corrections, residues, 0.0, "falling", 40e-6, PERIOD)
 
 
 # comparator flip from the approximation run
 
 def approximation_record(flip, vdd=1.2, stuck=False):
-    reads = [1e-9 + k * 2e-9 for k in range(6)]
+    reads = [1.2e-9 + k * 3.4e-9 for k in range(6)]
     inputs = [flip + x for x in (4e-3, -4e-3, 2e-3, -1e-3, 0.5e-3, -0.25e-3)]
-    t = np.arange(0, 14e-9, 5e-12)
+    t = np.arange(0, 22e-9, 5e-12)
     difference = np.zeros_like(t)
     out = np.zeros_like(t)
+    rclk = np.zeros_like(t)
     for read, value in zip(reads, inputs):
         span = (t > read - 0.5e-9) & (t < read + 1.2e-9)
         difference[span] = value
         out[span & (t > read + 0.1e-9)] = vdd if value > flip or stuck else -vdd
-    raw = {"time": t, "v(inp)": 0.35 + difference / 2, "v(inn)": 0.35 - difference / 2,
+        rclk[(t >= read) & (t < read + 1e-9)] = vdd
+    raw = {"time": t, "v(rclk)": rclk, "v(res_p)": 0.35 + difference / 2, "v(res_n)": 0.35 - difference / 2,
            "v(res)": vdd / 2 + out / 2, "v(resb)": vdd / 2 - out / 2}
-    return raw, reads
+    return raw
 
 
 def test_comparator_flip_from_its_decisions():
-    raw, reads = approximation_record(-0.6e-3)
-    found = offset.comparator_offset(raw, reads, 0.8e-9, 1.2)
+    raw = approximation_record(-0.6e-3)
+    found = offset.comparator_offset(raw, 1.2, cycles=6)
     # midway between the closest reads either side, -0.25 and +0.5 mV from the flip
     assert found == pytest.approx(-0.6e-3 + 0.125e-3, abs=1e-9)
 
 
 def test_comparator_that_never_flips_fails():
-    raw, reads = approximation_record(-0.6e-3, stuck=True)
     with pytest.raises(MeasureError):
-        offset.comparator_offset(raw, reads, 0.8e-9, 1.2)
+        offset.comparator_offset(approximation_record(-0.6e-3, stuck=True), 1.2, cycles=6)
+
+
+def test_comparator_run_missing_a_read_fails():
+    with pytest.raises(MeasureError):
+        offset.comparator_offset(approximation_record(-0.6e-3), 1.2, cycles=7)

@@ -1,0 +1,164 @@
+import os
+from pathlib import Path
+
+import numpy as np
+
+from lacetank import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+FINE_UNITS = 63
+
+# squared reference edges, 10-90% in 30 ps, from a driver of about 150 ohm
+CLOCK_RAMP = 37.5e-12
+CLOCK_SOURCE = 150
+
+# Half the differential .ic (V), a DC current in the coil that rings the tank
+# up within a cycle.
+START_OFFSET = 0.0138
+
+CELL_INSTANCES = """xbias en_bias lp vb vt ib_vco ib_div ib_buf vcc vdd 0 bias
+xpulse clk en win pre rclk pclk vdd 0 pulsegen
+xshare tank_p tank_n win pre vb vt res_p res_n tap_p tap_n vdd 0 share
+xresidue res_p res_n rclk en_comp res resb vdd 0 strongarm
+xpolarity tap_p tap_n pclk en_comp pol polb vdd 0 polarity
+"""
+VCO_INSTANCE = ("xvco tank_p tank_n " + " ".join(f"c{k}" for k in range(7)) + " "
+                + " ".join(f"f{k}" for k in range(FINE_UNITS)) + " fd en_osc ib_vco vcc vdd 0 vco\n")
+
+# estimated wire loads of the top level
+WIRES = {"tank_p": 20, "tank_n": 20, "clk": 15, "win": 8, "pre": 8, "rclk": 8, "pclk": 8,
+         "res_p": 5, "res_n": 5, "tap_p": 5, "tap_n": 5, "res": 10, "pol": 10, "vb": 20, "vt": 20,
+         "ib_vco": 20, "ib_div": 20, "ib_buf": 20}
+
+
+def netlist_text(cells):
+    """Subcircuits of the listed cells, as the deck includes them."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        return Path(path).read_text()
+    return "".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in cells)
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def clock_source(rises, vdd, high, stop):
+    """PWL squared reference, high for a given time after each rise.
+
+    Times are rounded to whole picoseconds, since a breakpoint a fraction of
+    a step off the time grid once stopped trap with too small a timestep.
+    """
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        start = round((rise - CLOCK_RAMP / 2) * 1e12) * 1e-12
+        fall = round((rise + high - CLOCK_RAMP / 2) * 1e12) * 1e-12
+        points += [(start, 0.0), (start + CLOCK_RAMP, vdd)]
+        if fall < stop:
+            points += [(fall, vdd), (fall + CLOCK_RAMP, 0.0)]
+    points.append((stop + 1e-9, points[-1][1]))
+    return "pwl(" + " ".join(f"{t * 1e12:.1f}p {v:g}" for t, v in points) + ")"
+
+
+def clock_lines(rises, vdd, high, stop):
+    return (f"vclk clk_drive 0 {clock_source(rises, vdd, high, stop)}\n"
+            f"rclk clk_drive clk {CLOCK_SOURCE}\n")
+
+
+def enable(node, on=True):
+    """A logic output driving an enable through 1 kohm."""
+    level = "{vdd}" if on else "0"
+    return f"v{node} {node}_drive 0 {level}\nr{node} {node}_drive {node} 1k\n"
+
+
+def code_lines(code, fine):
+    """Coarse and fine bank bits from logic outputs."""
+    coarse = "".join(f"vc{k} c{k}_drive 0 {{{'vdd' if code >> k & 1 else 0}}}\n"
+                     f"rc{k} c{k}_drive c{k} 250\n" for k in range(7))
+    units = "".join(f"vf{k} f{k}_drive 0 {{{'vdd' if k < fine else 0}}}\n"
+                    f"rf{k} f{k}_drive f{k} 1k\n" for k in range(FINE_UNITS))
+    return coarse + units + "vfd fd 0 0\n"
+
+
+def wire_loads(nodes=None):
+    chosen = WIRES if nodes is None else {node: WIRES[node] for node in nodes}
+    return "".join(f"xw{node} {node} 0 cparasitic c={value}f\n" for node, value in chosen.items())
+
+
+def deserialiser_load(node, supply="vdd"):
+    """The deserialiser's input, its rppd and first inverter."""
+    return (f"x{node}_lr {node} {node}_g 0 rppd w=0.5u l=24u\n"
+            f"x{node}_ln {node}_l {node}_g 0 0 sg13_lv_nmos w=1u l=0.13u\n"
+            f"x{node}_lp {node}_l {node}_g {supply} {supply} sg13_lv_pmos w=2u l=0.13u\n")
+
+
+def bias_receivers(nodes=("ib_div", "ib_buf")):
+    """Current inputs of blocks that are not instanced, as resistors."""
+    return "".join(f"r{node} {node} 0 8k\n" for node in nodes)
+
+
+def tank_loads():
+    """Inputs of the CML divider and buffer on the tank."""
+    return "".join(f"xl{name}_{side} tank_{side} 0 cap_cmim w=5.1u l=5.1u\n"
+                   for name in ("buf", "div") for side in ("p", "n"))
+
+
+def oscillator_deck(title, cells, code, fine, rises, high, step, stop, saves=""):
+    """Oscillator, coil, cell, pulse generator, both comparators and bias, with sharing on."""
+    vcc = spice.param("vcc")
+    deck = spice.Deck(title, cells=cells)
+    deck.add(f"""
+* supplies
+vvcc vcc 0 {{vcc}}
+vvdd vdd 0 {{vdd}}
+
+* logic outputs
+{enable("en")}{enable("en_osc")}{enable("en_comp")}{enable("en_bias")}{enable("lp", on=False)}{code_lines(code, fine)}
+* squared reference
+{clock_lines(rises, spice.param("vdd"), high, stop)}
+xcoil tank_p tank_n vcc coil
+{VCO_INSTANCE}{CELL_INSTANCES}{bias_receivers()}{tank_loads()}{deserialiser_load("res")}{deserialiser_load("pol")}{wire_loads()}
+.ic v(tank_p)={vcc + START_OFFSET:.4f} v(tank_n)={vcc - START_OFFSET:.4f}
+.options method=trap
+{saves}
+.tran {step:.3e} {stop:.4e} 0 {step:.3e}
+""")
+    return deck
+
+
+# At ff the operating point sometimes fails from a NaN in the bias cell's
+# npn devices in the first Newton steps, depending on nothing but the order of
+# the netlist. A deck whose operating point fails is run once more with klu.
+OP_FAILED = "operating point could not be simulated"
+
+
+def run(build, name, folder):
+    """Run the deck that build() returns, with klu if its operating point fails."""
+    try:
+        return spice.run(build(), name, folder=folder)
+    except spice.SimulationError:
+        log = Path(folder) / f"{name}.log"
+        if not log.exists() or OP_FAILED not in log.read_text(errors="replace"):
+            raise
+    return spice.run(build().add(".options klu"), name, folder=folder)
+
+
+def window_edges(first, period, delay, clock_period, lag, beta, earliest, errors):
+    """Clock edges for windows that meet the tank at the given errors.
+
+    first and period place the free tank's crossings of the locked direction,
+    delay is the window centre after its clock edge, clock_period the
+    shortest time between edges, and lag and beta the expected correction of
+    each event, which moves every later crossing.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if period <= 0 or clock_period <= 0 or errors.ndim != 1 or len(errors) == 0:
+        raise ValueError("the plan needs a positive period, a clock period and one window or more")
+    n = int(np.ceil((earliest + delay + errors[0] - first) / period))
+    rises = [first + n * period - errors[0] - delay]
+    cycles = int(np.ceil((clock_period + 20e-12) / period))
+    for error, following in zip(errors[:-1], errors[1:]):
+        pulled = error - (beta * period / (4 * np.pi) * np.sin(4 * np.pi * error / period) + lag)
+        # a whole number of tank periods less the detune that brings the next error
+        rises.append(rises[-1] + cycles * period - (following - pulled))
+    return np.array(rises)
