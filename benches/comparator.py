@@ -7,100 +7,76 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from lacetank import measure, spice  # noqa: E402
+from lacetank import decks, locking, measure, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["strongarm", "polarity"]
+CELLS = ["coil", "vco", "pulsegen", "share", "strongarm", "polarity", "bias"]
 TREF = 1 / 156.25e6
 EDGE = 30e-12
-VB = 0.35
 START = 1e-9
 
 # residue decision run
-# The preset switches erase the input after every decision, as in the cell,
-# and a charge step through a small capacitor writes the next one. The sign
-# alternates, so a comparator that remembers its last decision is caught.
-RESIDUE_CYCLES = 4
-RESIDUE_INPUT = 1e-3
-INJECT_SIDE = 5e-6          # cap_cmim, about 38 fF against the 2.4 pF preset capacitor
-INJECT_STEP = 0.041         # V on each injection capacitor, 1.07 to 1.2 mV across the inputs
-PRESET_OPEN = 0.2e-9        # after the reference edge, past the window
-INJECT_AT = 0.5e-9
-PRESET_CLOSE = 0.8e-9       # after rclk, the latest decision at ss plus 300 ps
-RESIDUE_STEP = 1e-12
+# The tank is held at vcc and steps before each window, down and then up, so
+# the window leaves a residue of about 1 mV of alternating sign on the
+# preset capacitors, and the preset erases it after the decision. A
+# comparator that remembers its last decision is caught. rclk comes half a
+# reference period after the window, as in the loop, because the
+# preamplifier takes most of a nanosecond to follow its input.
+RESIDUE_CYCLES = 3
+RESIDUE_STEP = 2.2e-3
+RESIDUE_INPUT = (0.15e-3, 1.5e-3)
+RESIDUE_FIRST = 0.8e-9
+RESIDUE_HIGH = TREF / 2
+RESIDUE_PERIOD = RESIDUE_HIGH + 2.0e-9
+RESIDUE_LEAD = 0.6e-9
+RESIDUE_AFTER = 2.0e-9
+RESIDUE_STEP_TIME = 2e-12
+CLOSE_LEVEL = 0.1
 
-# polarity
-# Tap amplitude (V peak a side), half the differential peak of the taps in the
-# cell bench's tank runs with sharing off, the smaller of coarse codes 0 and 64.
-TAP_AMPLITUDE = {"tt": 0.34, "ss": 0.26, "ff": 0.36}
+# polarity comparator on the oscillator's taps
+# An aiming run at the reads' step gives the tank's crossings and the
+# window's delay, and then one run reads the taps at a comb of crossing times
+# after pclk. Its reads come faster than the reference, so the preset stays
+# open between them. The aiming run at code 0, where the taps swing most,
+# gives the largest swing and device voltage.
+POLARITY_CODES = (127, 0)
+POLARITY_FINE = 32
+AIM_EDGE = 0.95e-9
+AIM_AFTER = 1.0e-9
+# The comb lands about 10 ps early and a quarter closer than planned,
+# because the windows pull the tank harder at these errors than the phase
+# map's sine.
+COMB = tuple(np.arange(22e-12, 80e-12, 8e-12))
+COMB_STEP = 2e-12
+READ_HIGH_AFTER_WINDOW = 0.35e-9
+READ_LOW = 0.6e-9
+DECIDED_AFTER = 0.45e-9
+PLANNING_BETA = 0.2
 TAP_FREQUENCY = 5e9
-TAP_SOURCE = 20             # ohm, the tank seen through the 2 pF coupling capacitor
 LATE_READ = 5e-12           # a 30 ps late tank read 35 ps after the window centre
-BISECTION = (50e-12, 250e-12, 10)
-POLARITY_EDGE = 0.5e-9
-POLARITY_HIGH = 1.0e-9
-POLARITY_STEP = 1e-12
-SWING = (-0.5, -0.3, -0.1, 0.1, 0.3, 0.5)
+SWING_POINTS = 6
 
 # mismatch runs, one instance per sample, each set by successive approximation
 SAMPLES = 20
 SEED = 1
-SAR_CYCLES = 8
+SAR_CYCLES = 6
 RESIDUE_RANGE = 16e-3
 POLARITY_RANGE = 64e-3
 RESIDUE_SAR_PERIOD = 2.4e-9
 POLARITY_SAR_PERIOD = 2.4e-9
 SAR_STEP = 5e-12
+TAP_SOURCE = 20             # ohm, the tank seen through the 2 pF coupling capacitor
 
-RESIDUE_DUT = "xresidue inp inn rclk en outp outn vdd 0 strongarm\n"
-POLARITY_DUT = "xpolarity tap_p tap_n pclk en pol polb vdd 0 polarity\n"
 
 
 def netlist_text():
-    path = os.environ.get("SIGNOFF_NETLIST")
-    if path:
-        return Path(path).read_text()
-    return "".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS)
+    return decks.netlist_text(CELLS)
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
-
-
-def deserialiser_load(node, supply):
-    """The deserialiser's input, its rppd and first inverter, and the wire."""
-    return (f"x{node}_lr {node} {node}_g 0 rppd w=0.5u l=24u\n"
-            f"x{node}_ln {node}_l {node}_g 0 0 sg13_lv_nmos w=1u l=0.13u\n"
-            f"x{node}_lp {node}_l {node}_g {supply} {supply} sg13_lv_pmos w=2u l=0.13u\n"
-            f"x{node}_w {node} 0 cparasitic c=10f\n")
-
-
-def residue_clock_driver(name, source, supply):
-    """The pulse generator's rclk path from the squared reference, with the wire.
-
-    Its first inverter also drives the window request, whose gates are the
-    third pair here. The path inverts, so the source carries clk.
-    """
-    return (f"x{name}_an {name}_a {source} 0 0 sg13_lv_nmos w=1u l=0.13u\n"
-            f"x{name}_ap {name}_a {source} {supply} {supply} sg13_lv_pmos w=2u l=0.13u\n"
-            f"x{name}_qn {name}_q {name}_a 0 0 sg13_lv_nmos w=2u l=0.13u\n"
-            f"x{name}_qp {name}_q {name}_a {supply} {supply} sg13_lv_pmos w=4u l=0.13u\n"
-            f"x{name}_bn {name}_b {name}_a 0 0 sg13_lv_nmos w=1u l=0.13u\n"
-            f"x{name}_bp {name}_b {name}_a {supply} {supply} sg13_lv_pmos w=2u l=0.13u\n"
-            f"x{name}_cn {name} {name}_b 0 0 sg13_lv_nmos w=4u l=0.13u\n"
-            f"x{name}_cp {name} {name}_b {supply} {supply} sg13_lv_pmos w=8u l=0.13u ng=2\n"
-            f"x{name}_w {name} 0 cparasitic c=8f\n")
-
-
-def polarity_clock_driver(name, source, supply):
-    """The pulse generator's pclk path from the window, its rppd delay and two inverters, with the wire."""
-    return (f"x{name}_r {source} {name}_r 0 rppd w=0.5u l=22u\n"
-            f"x{name}_an {name}_b {name}_r 0 0 sg13_lv_nmos w=1u l=0.13u\n"
-            f"x{name}_ap {name}_b {name}_r {supply} {supply} sg13_lv_pmos w=2u l=0.13u\n"
-            f"x{name}_bn {name} {name}_b 0 0 sg13_lv_nmos w=1u l=0.13u\n"
-            f"x{name}_bp {name} {name}_b {supply} {supply} sg13_lv_pmos w=8u l=0.13u ng=2\n"
-            f"x{name}_w {name} 0 cparasitic c=8f\n")
+pwl = decks.pwl
+deserialiser_load = decks.deserialiser_load
 
 
 def mismatch_header():
@@ -132,86 +108,61 @@ def cells_include():
 
 # residue comparator
 
-def residue_sources(vdd, cycles):
-    """Squared reference, preset request and the injection level."""
-    clock, preset, inject = [(0, vdd)], [(0, vdd)], [(0, 0)]
-    for k in range(cycles):
-        edge = START + k * TREF
-        rclk = edge + TREF / 2
-        sign = (-1) ** k
-        preset += [(edge + PRESET_OPEN, vdd), (edge + PRESET_OPEN + EDGE, 0),
-                   (rclk + PRESET_CLOSE, 0), (rclk + PRESET_CLOSE + EDGE, vdd)]
-        clock += [(rclk, vdd), (rclk + EDGE, 0), (rclk + TREF / 2, 0), (rclk + TREF / 2 + EDGE, vdd)]
-        # the injection returns to zero while the preset switches are on
-        back = rclk + PRESET_CLOSE + 0.5e-9
-        inject += [(edge + INJECT_AT, 0), (edge + INJECT_AT + EDGE, sign),
-                   (back, sign), (back + EDGE, 0)]
-    return pwl(clock), pwl(preset), pwl(inject)
+def residue_tank(vcc):
+    """Tank levels, stepped before each window, down first."""
+    sources = {}
+    for side, sign in (("p", 1), ("n", -1)):
+        points = [(0.0, vcc)]
+        for k in range(RESIDUE_CYCLES):
+            at = RESIDUE_FIRST + k * RESIDUE_PERIOD - RESIDUE_LEAD
+            level = -1 if k % 2 == 0 else 1
+            points += [(at, points[-1][1]), (at + EDGE, vcc + sign * level * RESIDUE_STEP / 2)]
+        sources[side] = pwl(points)
+    return sources
 
 
 def residue_deck(vdd, saves):
-    clock, preset, inject = residue_sources(vdd, RESIDUE_CYCLES)
+    """Pulse generator, cell, both comparators and bias, tank held by the bench."""
+    vcc = spice.param("vcc")
+    rises = [RESIDUE_FIRST + k * RESIDUE_PERIOD for k in range(RESIDUE_CYCLES)]
+    stop = rises[-1] + RESIDUE_HIGH + RESIDUE_AFTER
+    tank = residue_tank(vcc)
     deck = spice.Deck("lace-tank residue comparator decision", cells=CELLS)
     deck.add(f"""
 vvdd vdd 0 {{vdd}}
-vvdrive vdrive 0 {{vdd}}
-ven en_drive 0 {{vdd}}
-ren en_drive en 1k
-
-* rclk and the preset switch drive
-vclk clk_source 0 {clock}
-rsource clk_source clk_src 150
-{residue_clock_driver("rclk", "clk_src", "vdrive")}
-vpre pre 0 {preset}
-xpre1n pre_b pre 0 0 sg13_lv_nmos w=2u l=0.13u
-xpre1p pre_b pre vdrive vdrive sg13_lv_pmos w=4u l=0.13u
-xpre2n preset pre_b 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
-xpre2p preset pre_b vdrive vdrive sg13_lv_pmos w=16u l=0.13u ng=4
-
-* preset capacitors and switches of the charge-sharing cell, onto vb
-vvb vb_src 0 {VB}
-rvb vb_src vb 100
-xcvb vb 0 cap_cmim w=57.7u l=57.7u
-xcp inp 0 cap_cmim w=40u l=40u
-xcn inn 0 cap_cmim w=40u l=40u
-xsp inp preset vb 0 sg13_lv_nmos w=20u l=0.13u ng=5
-xsn inn preset vb 0 sg13_lv_nmos w=20u l=0.13u ng=5
-xwp inp 0 cparasitic c=5f
-xwn inn 0 cparasitic c=5f
-
-* input written by a charge step, as the sharing window does
-vinj inject 0 {inject}
-binjp injp 0 v={{{INJECT_STEP}*v(inject)}}
-binjn injn 0 v={{{-INJECT_STEP}*v(inject)}}
-rinjp injp injp_r 100
-rinjn injn injn_r 100
-xcip injp_r inp cap_cmim w={INJECT_SIDE:.3e} l={INJECT_SIDE:.3e}
-xcin injn_r inn cap_cmim w={INJECT_SIDE:.3e} l={INJECT_SIDE:.3e}
-
-{RESIDUE_DUT}
-{deserialiser_load("outp", "vdrive")}
-{deserialiser_load("outn", "vdrive")}
+vvcc vcc 0 {{vcc}}
+vtank_p tank_p 0 {tank["p"]}
+vtank_n tank_n 0 {tank["n"]}
+{decks.enable("en")}{decks.enable("en_comp")}{decks.enable("en_bias")}{decks.enable("lp", on=False)}{decks.clock_lines(rises, vdd, RESIDUE_HIGH, stop)}
+{decks.CELL_INSTANCES}{decks.bias_receivers(("ib_vco", "ib_div", "ib_buf"))}{deserialiser_load("res")}{deserialiser_load("pol")}{decks.wire_loads([n for n in decks.WIRES if not n.startswith("tank")])}
 .options method=trap
-.save v(rclk) v(inp) v(inn) v(outp) v(outn) v(preset) i(vvdd)
+.save v(clk) v(rclk) v(res_p) v(res_n) v(res) v(resb) v(xshare.preset) v(vb)
 {saves}
-.tran {RESIDUE_STEP:.0e} {START + RESIDUE_CYCLES * TREF:.6e} 0 {RESIDUE_STEP:.0e}
+.tran {RESIDUE_STEP_TIME:.0e} {stop:.6e} 0 {RESIDUE_STEP_TIME:.0e}
 """)
     return deck
 
 
-def analyse_residue(t, rclk, inp, inn, outp, outn, preset, vdd, cycles):
-    """Decision delay, decisions and preset margin of every rclk edge."""
+def analyse_residue(t, rclk, inp, inn, outp, outn, preset, vdd, cycles, period=TREF, close_level=0.5,
+                    hold=0.3e-9):
+    """Decision delay, decisions and preset margin of every rclk edge.
+
+    The preset closes when it crosses close_level of vdd, and the decision
+    must hold for hold after that.
+    """
     edges = measure.crossings(t, rclk, vdd / 2, "rising")
     if len(edges) != cycles:
         raise measure.MeasureError(f"{len(edges)} rclk edges, {cycles} expected")
-    closes = measure.crossings(t, preset, vdd / 2, "rising")
+    closes = measure.crossings(t, preset, close_level * vdd, "rising")
     inputs, delays, margins, decided = [], [], [], []
     for k, edge in enumerate(edges):
         inputs.append(np.interp(edge - 20e-12, t, inp) - np.interp(edge - 20e-12, t, inn))
         close = closes[closes > edge]
-        if not len(close) or close[0] > edge + TREF / 2:
+        if not len(close) or close[0] > edge + period:
             raise measure.MeasureError(f"the preset does not close after rclk edge {k}")
-        end = edge + 0.45 * TREF
+        end = close[0] + hold
+        if end > t[-1]:
+            raise measure.MeasureError(f"the record ends before the decision after rclk edge {k} was held")
         high = np.interp(end, t, outp) > vdd / 2
         if high == (np.interp(end, t, outn) > vdd / 2):
             raise measure.MeasureError(f"outp and outn agree after rclk edge {k}")
@@ -241,133 +192,158 @@ def analyse_residue(t, rclk, inp, inn, outp, outn, preset, vdd, cycles):
 
 # polarity comparator
 
-def polarity_instant_deck(vdd, amplitude, saves):
-    """Bisection on the tap crossing time for the decision flip, then two reads 5 ps either side."""
-    low, high, steps = BISECTION
-    stop = POLARITY_EDGE + POLARITY_HIGH + 0.4e-9
-    check = POLARITY_EDGE + POLARITY_HIGH - 0.05e-9
-    clock = pwl([(0, 0), (POLARITY_EDGE, 0), (POLARITY_EDGE + EDGE, vdd),
-                 (POLARITY_EDGE + POLARITY_HIGH, vdd), (POLARITY_EDGE + POLARITY_HIGH + EDGE, 0)])
-    phase = f"{{-360*{TAP_FREQUENCY}*({POLARITY_EDGE}+cross)}}"
-    text = f"""lace-tank polarity comparator sampling instant
-{spice.header_text()}{cells_include()}
-.param cross=0 start=0
-vvdd vdd 0 {vdd}
-vvdrive vdrive 0 {vdd}
-ven en_drive 0 {vdd}
-ren en_drive en 1k
-
-* taps, a 5 GHz sine whose rising zero crossing is placed by cross
-vtp tank_p 0 sin({VB} {amplitude} {TAP_FREQUENCY} 0 0 {phase})
-vtn tank_n 0 sin({VB} {-amplitude} {TAP_FREQUENCY} 0 0 {phase})
-rtp tank_p tap_p {TAP_SOURCE}
-rtn tank_n tap_n {TAP_SOURCE}
-xwtp tap_p 0 cparasitic c=5f
-xwtn tap_n 0 cparasitic c=5f
-
-vpclk pclk_src 0 {clock}
-{polarity_clock_driver("pclk", "pclk_src", "vdrive")}
-{POLARITY_DUT}
-{deserialiser_load("pol", "vdrive")}
-{deserialiser_load("polb", "vdrive")}
-.ic v(pol)={{start}} v(polb)={{{vdd}-start}}
-.options method=trap
-.save v(pclk) v(tap_p) v(tap_n) v(pol) v(polb) i(vvdd)
-{saves}
-* the last read runs this analysis, so that ngspice's own raw file holds it
-.tran {POLARITY_STEP:.0e} {stop:.4e} 0 {POLARITY_STEP:.0e}
-.control
-let low = {low}
-let high = {high}
-let step = 0
-while step < {steps}
-  let middle = (low + high) / 2
-  alterparam cross = $&middle
-  alterparam start = 0
-  reset
-  tran {POLARITY_STEP:.0e} {check + 0.01e-9:.4e} 0 {POLARITY_STEP:.0e}
-  meas tran positive find v(pol) at={check:.4e}
-  meas tran negative find v(polb) at={check:.4e}
-  echo "bisection $&middle $&positive $&negative"
-  if positive > negative
-    let low = middle
-  else
-    let high = middle
-  end
-  let step = step + 1
-end
-echo "flip $&low $&high"
-let early = low - {LATE_READ}
-alterparam cross = $&early
-alterparam start = 0
-reset
-tran {POLARITY_STEP:.0e} {stop:.4e} 0 {POLARITY_STEP:.0e}
-write polarity_early.raw
-let late = high + {LATE_READ}
-alterparam cross = $&late
-alterparam start = {vdd}
-reset
-run
-write polarity_late.raw
-.endc
-.end
-"""
-    return text
+def tap_phase(t, tank, tap, start, stop):
+    """Time by which the taps' rising crossings follow the tank's, over the free-running span."""
+    tank_rises = measure.crossings(t, tank, 0.0, "rising")
+    tap_rises = measure.crossings(t, tap, 0.0, "rising")
+    tap_rises = tap_rises[(tap_rises >= start) & (tap_rises <= stop)]
+    if len(tap_rises) < 2:
+        raise measure.MeasureError("too few tap crossings in the free-running span")
+    nearest = tank_rises[np.clip(np.searchsorted(tank_rises, tap_rises), 0, len(tank_rises) - 1)]
+    earlier = tank_rises[np.clip(np.searchsorted(tank_rises, tap_rises) - 1, 0, len(tank_rises) - 1)]
+    delays = np.where(np.abs(tap_rises - nearest) < np.abs(tap_rises - earlier),
+                      tap_rises - nearest, tap_rises - earlier)
+    return float(np.mean(delays))
 
 
-def parse_bisection(log):
-    """Tap crossing times tried and their decisions, and the final bracket."""
-    tried = [(float(a), float(b) > float(c)) for a, b, c in
-             re.findall(r"^bisection\s+(\S+)\s+(\S+)\s+(\S+)\s*$", log, re.M)]
-    flip = re.findall(r"^flip\s+(\S+)\s+(\S+)\s*$", log, re.M)
-    if not tried or len(flip) != 1:
-        raise measure.MeasureError("the polarity bisection did not finish")
-    low, high = (float(x) for x in flip[0])
-    decided_high = [x for x, positive in tried if positive]
-    decided_low = [x for x, positive in tried if not positive]
-    if not decided_high or not decided_low:
-        raise measure.MeasureError("the polarity decision did not flip inside the bisection range")
-    if max(decided_high) >= min(decided_low):
-        raise measure.MeasureError("the polarity decision is not monotonic in the crossing time")
-    return low, high
+def tap_amplitude(t, tap, start, stop):
+    """Half the peak-to-peak of a signal over whole cycles between start and stop."""
+    rises = measure.crossings(t, tap, 0.0, "rising")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if len(rises) < 2:
+        raise measure.MeasureError("less than one whole tap cycle in the free-running span")
+    span = (t >= rises[0]) & (t <= rises[-1])
+    return 0.5 * float(np.ptp(np.asarray(tap)[span]))
 
 
-def sampling_instant(t, pclk, tap, vdd):
-    """First rising tap zero crossing after pclk's 50% rising edge, taken from that edge.
+def read_errors(offsets, pclk_delay, tap_delay, lag, period, beta=PLANNING_BETA):
+    """Window errors that put the taps' rising crossing the given offsets after pclk."""
+    errors = []
+    for offset in offsets:
+        error = offset + pclk_delay - tap_delay
+        for _ in range(4):
+            pull = beta * period / (4 * np.pi) * np.sin(4 * np.pi * error / period) + lag
+            error = offset + pclk_delay - tap_delay + pull
+        errors.append(error)
+    return np.array(errors)
 
-    The crossing may come before the edge by up to a quarter of a tap period.
+
+def read_decisions(t, pclk, tap, high_node, low_node, vdd, period):
+    """Offset of the taps' rising crossing after each pclk edge, the decision and its delay.
+
+    The latch's set and reset outputs both return low in each reset, so
+    every read is timed, whether or not the output latch changes. Near its
+    flip the latch can lift one output past vdd/2 before the other wins, so
+    the decision is the output that stands high DECIDED_AFTER the edge, timed
+    at its last rise.
     """
+    t = np.asarray(t)
+    high_node, low_node = np.asarray(high_node), np.asarray(low_node)
     edges = measure.crossings(t, pclk, vdd / 2, "rising")
-    if len(edges) != 1:
-        raise measure.MeasureError(f"{len(edges)} pclk edges, one expected")
-    rising = measure.crossings(t, tap, 0.0, "rising")
-    quarter = 0.25 / TAP_FREQUENCY
-    rising = rising[rising > edges[0] - quarter]
-    if not len(rising):
-        raise measure.MeasureError("no rising tap crossing near the pclk edge")
-    return rising[0] - edges[0], edges[0]
+    rises = measure.crossings(t, tap, 0.0, "rising")
+    reads = []
+    for edge in edges:
+        after = rises[rises > edge - period / 4]
+        if not len(after):
+            raise measure.MeasureError(f"no rising tap crossing near the pclk edge at {edge * 1e9:.4f} ns")
+        end = edge + DECIDED_AFTER
+        if end > t[-1]:
+            raise measure.MeasureError(f"the record ends before the read at {edge * 1e9:.4f} ns has decided")
+        levels = [np.interp(end, t, node) > vdd / 2 for node in (high_node, low_node)]
+        if levels[0] == levels[1]:
+            state = "both latch outputs stand high" if levels[0] else "the polarity comparator has not decided"
+            raise measure.MeasureError(f"{state} {DECIDED_AFTER * 1e12:.0f} ps after pclk at {edge * 1e9:.4f} ns")
+        high = bool(levels[0])
+        winner = high_node if high else low_node
+        span = (t >= edge) & (t <= end)
+        times = measure.crossings(t[span], winner[span], vdd / 2, "rising")
+        reads.append((after[0] - edge, high, times[-1] - edge))
+    return reads
 
 
-def decision_delay(t, pclk_edge, out, other, vdd):
-    """Time from pclk to the later output of the pair crossing vdd/2."""
-    times = []
-    for signal, direction in ((out, "rising"), (other, "falling")):
-        found = measure.crossings(t, signal, vdd / 2, direction)
-        found = found[found > pclk_edge]
-        if not len(found):
-            raise measure.MeasureError(f"the polarity output did not switch ({direction})")
-        times.append(found[0])
-    return max(times) - pclk_edge
+def sampling_flip(reads):
+    """Crossing offset at which the decision flips, between the closest reads either side.
+
+    A tap that crosses before the comparator samples reads positive, so
+    every read decided high must lie before every read decided low.
+    """
+    highs = [offset for offset, high, _ in reads if high]
+    lows = [offset for offset, high, _ in reads if not high]
+    if not highs or not lows:
+        raise measure.MeasureError("the polarity decisions do not change over the reads")
+    if max(highs) >= min(lows):
+        raise measure.MeasureError(f"a read {max(highs) * 1e12:.1f} ps after pclk decided high while one "
+                                   f"{min(lows) * 1e12:.1f} ps after it decided low")
+    return 0.5 * (max(highs) + min(lows)), min(lows) - max(highs)
 
 
-def admittance_deck(vdd, analysis):
-    """Each tap level and clock state as its own instance, the swept side with an AC source."""
+def oscillator_deck(title, code, rises, high, step, stop, saves):
+    return decks.oscillator_deck(title, CELLS, code, POLARITY_FINE, rises, high, step, stop, f"""
+.save v(tank_p) v(tank_n) v(tap_p) v(tap_n) v(pclk) v(clk) v(vt) v(xshare.gate)
+.save v(xpolarity.set) v(xpolarity.rst)
+{saves}""")
+
+
+def aim_taps(code, vdd, saves, folder):
+    """Free tank, its taps and one window at code: everything the reads are planned from."""
+    stop = AIM_EDGE + AIM_AFTER
+    raw = decks.run(lambda: oscillator_deck(f"lace-tank polarity aim at code {code}", code, [AIM_EDGE],
+                                            2 * AIM_AFTER, COMB_STEP, stop, saves), f"polarity_c{code}_aim", folder)
+    t = np.asarray(raw["time"])
+    tank = np.asarray(raw["v(tank_p)"]) - np.asarray(raw["v(tank_n)"])
+    tap = np.asarray(raw["v(tap_p)"]) - np.asarray(raw["v(tap_n)"])
+    centres, _ = measure.pulses(t, raw["v(xshare.gate)"], vdd / 2)
+    centre = centres[0]
+    pclk = measure.crossings(t, raw["v(pclk)"], vdd / 2, "rising")
+    pclk = pclk[pclk > centre - 0.1e-9]
+    if not len(pclk):
+        raise measure.MeasureError("no pclk edge after the aiming window")
+    errors, corrections, halves = locking.window_corrections(t, tank, [centre])
+    period = 2 * halves[0]
+    free = (0.5e-9, centre - 0.06e-9)
+    rises = measure.crossings(t, tank, 0.0, "rising")
+    rises = rises[(rises >= free[0]) & (rises <= free[1])]
+    first_rise, fitted = np.polyfit(np.arange(len(rises)), rises, 1)[::-1]
+    lag = corrections[0] - PLANNING_BETA * period / (4 * np.pi) * np.sin(4 * np.pi * errors[0] / period)
+    taps = [np.asarray(raw[f"v(tap_{side})"]) for side in ("p", "n")]
+    span = (t >= free[0]) & (t <= free[1])
+    return dict(raw=raw, first=first_rise, period=fitted, tank_period=period,
+                delay=centre - AIM_EDGE, pclk_delay=pclk[0] - centre, lag=lag,
+                tap_delay=tap_phase(t, tank, tap, *free), amplitude=tap_amplitude(t, tap, *free),
+                low=min(float(np.min(v[span])) for v in taps), high=max(float(np.max(v[span])) for v in taps),
+                vt=float(np.mean(np.asarray(raw["v(vt)"])[span])), cpu=raw.cpu_seconds)
+
+
+def polarity_reads(code, aim, vdd, saves, folder):
+    errors = read_errors(COMB, aim["pclk_delay"], aim["tap_delay"], aim["lag"], aim["period"])
+    high = aim["delay"] + READ_HIGH_AFTER_WINDOW
+    rises = decks.window_edges(aim["first"], aim["period"], aim["delay"], high + READ_LOW, aim["lag"],
+                               PLANNING_BETA, AIM_EDGE, errors)
+    stop = rises[-1] + aim["delay"] + aim["pclk_delay"] + DECIDED_AFTER + 0.05e-9
+    raw = decks.run(lambda: oscillator_deck(f"lace-tank polarity reads at code {code}", code, rises, high,
+                                            COMB_STEP, stop, saves), f"polarity_c{code}_reads", folder)
+    t = np.asarray(raw["time"])
+    tap = np.asarray(raw["v(tap_p)"]) - np.asarray(raw["v(tap_n)"])
+    reads = read_decisions(t, raw["v(pclk)"], tap, np.asarray(raw["v(xpolarity.set)"]),
+                           np.asarray(raw["v(xpolarity.rst)"]), vdd, aim["period"])
+    if len(reads) != len(COMB):
+        raise measure.MeasureError(f"{len(reads)} polarity reads, {len(COMB)} planned")
+    return raw, reads
+
+
+def admittance_deck(vdd, analysis, centre, swing):
+    """Each tap level and clock state as its own instance, the swept side with an AC source.
+
+    The taps sit at centre and swing either way by up to swing, the levels
+    of the oscillator's own taps.
+    """
     deck = spice.Deck(f"lace-tank polarity comparator input {analysis}", cells=CELLS)
     cases = []
     lines = [f"vvdd vdd 0 {{vdd}}", f"ven en_drive 0 {{vdd}}", "ren en_drive en 1k"]
+    VB = centre
     k = 0
     for side in ("p", "n"):
-        for swing in SWING:
+        for swing in np.linspace(-swing, swing, SWING_POINTS):
             for state in ("low", "high_p", "high_n"):
                 k += 1
                 acp = " ac 1" if side == "p" else ""
@@ -422,8 +398,9 @@ def admittance_changes(cases, states, admittances, vdd):
 
 # disabled state
 
-def disabled_deck(vdd):
-    """Both comparators disabled, each with its own supply, its clock held low and high."""
+def disabled_deck(vdd, VB):
+    """Both comparators disabled, each with its own supply, its clock held low and high,
+    their inputs 10 mV either side of VB."""
     deck = spice.Deck("lace-tank comparators disabled", cells=CELLS)
     lines = ["ven en_drive 0 0", "ren en_drive en 1k"]
     cases = []
@@ -492,7 +469,8 @@ def sar_start(full_range):
 
 def sar_deck(title, vdd, sources, clock_node, span, samples, period, clock_at, strobe_at):
     """Mismatch deck in which every sample's input follows its own
-    successive approximation, split about vb onto nodes sp and sn."""
+    successive approximation. samples(k, level) gives sample k's lines, with
+    level the expression of the differential input it is to be driven to."""
     gain = sar_gain(period, SAR_CYCLES, strobe_at, 0.1e-9, span)
     lines = [f"""{title}, {SAMPLES} mismatch samples
 {mismatch_header()}{cells_include()}
@@ -507,9 +485,7 @@ xwc{k} {clock_node}{k} 0 cparasitic c=15f
 bsar{k} 0 level{k} i={{v(gain)*(v(outp{k})>v(outn{k}) ? -1 : 1)}}
 csar{k} level{k} 0 1
 rsar{k} level{k} 0 1e12
-bsp{k} sp{k} 0 v={{{VB}+0.5*(v(level{k})+{sar_start(span)})}}
-bsn{k} sn{k} 0 v={{{VB}-0.5*(v(level{k})+{sar_start(span)})}}
-{samples(k)}xwp{k} outp{k} 0 cparasitic c=15f
+{samples(k, f"(v(level{k})+{sar_start(span)})")}xwp{k} outp{k} 0 cparasitic c=15f
 xwn{k} outn{k} 0 cparasitic c=15f
 """)
     saves = " ".join(f"v(inp{k}) v(inn{k}) v(outp{k}) v(outn{k})" for k in range(SAMPLES))
@@ -521,30 +497,30 @@ xwn{k} outn{k} 0 cparasitic c=15f
     return "".join(lines), [START + j * period + clock_at for j in range(SAR_CYCLES)], strobe_at - clock_at
 
 
-def residue_mismatch_deck(vdd):
+def residue_mismatch_deck(vdd, centre):
+    """Each sample's inputs driven about centre through 100 ohm, set while rclk is low."""
     period = RESIDUE_SAR_PERIOD
-    open_at, clock_at, strobe_at = 1.2e-9, 1.3e-9, 2.15e-9
-    clock, preset = [(0, 0)], [(0, vdd)]
+    clock_at, strobe_at = 1.3e-9, 2.15e-9
+    clock = [(0, 0)]
     for j in range(SAR_CYCLES):
         begin = START + j * period
-        preset += [(begin + open_at, vdd), (begin + open_at + EDGE, 0),
-                   (begin + period - 0.1e-9, 0), (begin + period - 0.1e-9 + EDGE, vdd)]
         clock += [(begin + clock_at, 0), (begin + clock_at + EDGE, vdd),
                   (begin + period - 0.05e-9, vdd), (begin + period - 0.05e-9 + EDGE, 0)]
 
-    def sample(k):
-        return f"""xcp{k} inp{k} 0 cap_cmim w=40u l=40u
-xcn{k} inn{k} 0 cap_cmim w=40u l=40u
-xsp{k} inp{k} preset sp{k} 0 sg13_lv_nmos w=20u l=0.13u ng=5
-xsn{k} inn{k} preset sn{k} 0 sg13_lv_nmos w=20u l=0.13u ng=5
+    def sample(k, level):
+        return f"""bsp{k} sp{k} 0 v={{{centre:.5f}+0.5*{level}}}
+bsn{k} sn{k} 0 v={{{centre:.5f}-0.5*{level}}}
+rsp{k} sp{k} inp{k} 100
+rsn{k} sn{k} inn{k} 100
 xdut{k} inp{k} inn{k} rclk{k} en outp{k} outn{k} vdd 0 strongarm
 """
-    sources = f"vclk clk_src 0 {pwl(clock)}\nvpre preset 0 {pwl(preset)}\n"
-    return sar_deck("lace-tank residue comparator offset", vdd, sources, "rclk", RESIDUE_RANGE,
-                    sample, period, clock_at, strobe_at)
+    return sar_deck("lace-tank residue comparator offset", vdd, f"vclk clk_src 0 {pwl(clock)}\n", "rclk",
+                    RESIDUE_RANGE, sample, period, clock_at, strobe_at)
 
 
-def polarity_mismatch_deck(vdd):
+def polarity_mismatch_deck(vdd, centre):
+    """Each sample on taps at centre, driven through the tank's impedance as seen through the
+    coupling capacitors."""
     period = POLARITY_SAR_PERIOD
     clock_at, strobe_at = 0.4e-9, 1.4e-9
     clock = [(0, 0)]
@@ -553,8 +529,10 @@ def polarity_mismatch_deck(vdd):
         clock += [(begin + clock_at, 0), (begin + clock_at + EDGE, vdd),
                   (begin + period - 0.9e-9, vdd), (begin + period - 0.9e-9 + EDGE, 0)]
 
-    def sample(k):
-        return f"""rtp{k} sp{k} inp{k} {TAP_SOURCE}
+    def sample(k, level):
+        return f"""bsp{k} sp{k} 0 v={{{centre:.5f}+0.5*{level}}}
+bsn{k} sn{k} 0 v={{{centre:.5f}-0.5*{level}}}
+rtp{k} sp{k} inp{k} {TAP_SOURCE}
 rtn{k} sn{k} inn{k} {TAP_SOURCE}
 xdut{k} inp{k} inn{k} pclk{k} en outp{k} outn{k} vdd 0 polarity
 """
@@ -618,54 +596,67 @@ def analyse_mismatch(raw, reads, wait, vdd):
 def main():
     started = time.process_time()
     vdd = spice.param("vdd")
-    corner = spice.corner()
     folder = spice.run_dir("comparator")
     netlist = netlist_text()
     cpu = 0.0
+    log = lambda text: print(f"# {text}", file=sys.stderr, flush=True)  # noqa: E731
+    residue_devices = measure.lv_devices(netlist + decks.CELL_INSTANCES, ["xresidue"])
+    polarity_devices = measure.lv_devices(netlist + decks.CELL_INSTANCES, ["xpolarity"])
+    saves = measure.save_lines(residue_devices + polarity_devices)
+    worst = []
 
-    # residue decision on the preset capacitors
-    residue_devices = measure.lv_devices(netlist + RESIDUE_DUT, ["xresidue"])
-    raw = spice.run(residue_deck(vdd, measure.save_lines(residue_devices)), "residue", folder=folder)
+    # residue decision on the cell's preset capacitors
+    raw = decks.run(lambda: residue_deck(vdd, saves), "residue", folder)
     cpu += raw.cpu_seconds
     t = np.asarray(raw["time"])
-    residue = analyse_residue(t, raw["v(rclk)"], raw["v(inp)"], raw["v(inn)"], raw["v(outp)"],
-                              raw["v(outn)"], raw["v(preset)"], vdd, RESIDUE_CYCLES)
+    residue = analyse_residue(t, raw["v(rclk)"], raw["v(res_p)"], raw["v(res_n)"], raw["v(res)"],
+                              raw["v(resb)"], raw["v(xshare.preset)"], vdd, RESIDUE_CYCLES,
+                              RESIDUE_PERIOD, CLOSE_LEVEL)
     if residue["wrong"]:
         raise measure.MeasureError(f"{residue['wrong']} wrong residue decisions")
-    if np.min(np.abs(residue["inputs"])) < RESIDUE_INPUT:
-        raise measure.MeasureError(f"the injected residue input is only "
-                                   f"{np.min(np.abs(residue['inputs'])) * 1e3:.3f} mV")
-    worst = [measure.lv_max(raw, residue_devices)]
-    span = (t >= residue["edges"][1] - TREF / 2) & (t <= residue["edges"][-1] + TREF / 2)
-    residue_power = -np.trapezoid(np.asarray(raw["i(vvdd)"])[span], t[span]) / (t[span][-1] - t[span][0]) * vdd
+    magnitudes = np.abs(residue["inputs"])
+    if magnitudes.min() < RESIDUE_INPUT[0] or magnitudes.max() > RESIDUE_INPUT[1]:
+        raise measure.MeasureError(f"the residue inputs of {magnitudes.min() * 1e3:.3f} to "
+                                   f"{magnitudes.max() * 1e3:.3f} mV lie outside "
+                                   f"{RESIDUE_INPUT[0] * 1e3:.2f} to {RESIDUE_INPUT[1] * 1e3:.2f} mV")
+    vb = float(np.mean(np.asarray(raw["v(vb)"])))
+    worst += [measure.lv_max(raw, residue_devices), measure.lv_max(raw, polarity_devices)]
+    log(f"residue decisions on {magnitudes.min() * 1e3:.3f} to {magnitudes.max() * 1e3:.3f} mV, "
+        f"vb {vb:.4f} V")
 
-    # polarity sampling instant and decision time
-    amplitude = TAP_AMPLITUDE[corner]
-    polarity_devices = measure.lv_devices(netlist + POLARITY_DUT, ["xpolarity"])
-    raw = spice.run(polarity_instant_deck(vdd, amplitude, measure.save_lines(polarity_devices)),
-                    "polarity", folder=folder)
+    # the oscillator's taps at both band ends
+    aims = {}
+    for code in POLARITY_CODES:
+        aims[code] = aim_taps(code, vdd, saves, folder)
+        cpu += aims[code]["cpu"]
+        worst += [measure.lv_max(aims[code]["raw"], devices) for devices in (residue_devices, polarity_devices)]
+        a = aims[code]
+        log(f"code {code}: taps {a['amplitude']:.4f} V differential peak, {a['low']:.4f} to {a['high']:.4f} V, "
+            f"vt {a['vt']:.4f} V, tank {1e-9 / a['tank_period']:.4f} GHz, window {a['delay'] * 1e12:.1f} ps "
+            f"after clk, pclk {a['pclk_delay'] * 1e12:+.1f} ps after its centre, taps "
+            f"{a['tap_delay'] * 1e12:+.2f} ps after the tank")
+
+    # sampling instant from a comb of reads at the narrower band end
+    code = POLARITY_CODES[0]
+    raw, reads = polarity_reads(code, aims[code], vdd, saves, folder)
     cpu += raw.cpu_seconds
-    parse_bisection(raw.log)
-    reads = {}
-    for name, rising in (("early", True), ("late", False)):
-        record = spice.Raw(spice.read_raw(folder / f"polarity_{name}.raw"))
-        tr = np.asarray(record["time"])
-        tap = np.asarray(record["v(tap_p)"]) - np.asarray(record["v(tap_n)"])
-        instant, edge = sampling_instant(tr, record["v(pclk)"], tap, vdd)
-        out, other = (record["v(pol)"], record["v(polb)"]) if rising else (record["v(polb)"], record["v(pol)"])
-        delay = decision_delay(tr, edge, np.asarray(out), np.asarray(other), vdd)
-        reads[name] = (instant, delay)
-        worst.append(measure.lv_max(record, polarity_devices))
-    # the flip lies between the two reads, each LATE_READ from it
-    instant = 0.5 * (reads["early"][0] + reads["late"][0])
-    polarity_delay = max(reads["early"][1], reads["late"][1])
+    worst += [measure.lv_max(raw, residue_devices), measure.lv_max(raw, polarity_devices)]
+    for offset, high, delay in sorted(reads):
+        log(f"read: tap crossing {offset * 1e12:+6.2f} ps after pclk, decided {'high' if high else 'low'} "
+            f"in {delay * 1e12:.1f} ps")
+    instant, resolution = sampling_flip(reads)
+    ordered = sorted(reads)
+    nearest = [read for read in ordered if abs(read[0] - instant) <= resolution / 2 + 1e-15]
+    polarity_delay = max(delay for _, _, delay in nearest)
 
-    # polarity input admittance in both clock phases
-    deck, cases = admittance_deck(vdd, "op")
+    # input load in both clock phases over the taps' own levels
+    centre = np.mean([a["vt"] for a in aims.values()])
+    swing = max(max(a["high"] - centre, centre - a["low"]) for a in aims.values())
+    deck, cases = admittance_deck(vdd, "op", centre, swing)
     raw = spice.run(deck, "admittance_op", folder=folder)
     cpu += raw.cpu_seconds
     states = {k: (float(raw[f"v(x{k}.fn)"][0]), float(raw[f"v(x{k}.fp)"][0])) for k, *_ in cases}
-    deck, cases = admittance_deck(vdd, "ac")
+    deck, cases = admittance_deck(vdd, "ac", centre, swing)
     raw = spice.run(deck, "admittance_ac", folder=folder)
     cpu += raw.cpu_seconds
     admittances = {}
@@ -674,7 +665,7 @@ def main():
     cap_change, conductance_change, cap_low, cap_high = admittance_changes(cases, states, admittances, vdd)
 
     # both comparators disabled
-    deck, cases = disabled_deck(vdd)
+    deck, cases = disabled_deck(vdd, centre)
     raw = spice.run(deck, "disabled", folder=folder)
     cpu += raw.cpu_seconds
     outputs = {name: (float(raw[f"v(op_{name})"][0]), float(raw[f"v(on_{name})"][0])) for name in cases}
@@ -682,35 +673,36 @@ def main():
     disabled = disabled_power(cases, outputs, currents, vdd)
 
     # offsets from the mismatch samples
-    text, reads_at, wait = residue_mismatch_deck(vdd)
+    text, reads_at, wait = residue_mismatch_deck(vdd, vb)
     raw = spice.run(text, "residue_mismatch", folder=folder)
     cpu += raw.cpu_seconds
     residue_offsets = analyse_mismatch(raw, reads_at, wait, vdd)
-    text, reads_at, wait = polarity_mismatch_deck(vdd)
+    text, reads_at, wait = polarity_mismatch_deck(vdd, centre)
     raw = spice.run(text, "polarity_mismatch", folder=folder)
     cpu += raw.cpu_seconds
     polarity_offsets = analyse_mismatch(raw, reads_at, wait, vdd)
     residue_offset = offset_spread(residue_offsets)
     polarity_offset = offset_spread(polarity_offsets)
-    late_signal = 2 * amplitude * np.sin(2 * np.pi * TAP_FREQUENCY * LATE_READ)
+    late_signal = min(2 * a["amplitude"] / 2 * np.sin(2 * np.pi * LATE_READ / a["tank_period"])
+                      for a in aims.values())
 
     device = max(worst, key=lambda entry: entry[0])
-    print(f"# residue input {np.min(np.abs(residue['inputs'])) * 1e3:.3f} mV, tap amplitude "
-          f"{amplitude:.2f} V, polarity input {cap_low * 1e15:.1f} to {cap_high * 1e15:.1f} fF a side, "
-          f"offset means {residue_offsets.mean() * 1e3:.3f} and {polarity_offsets.mean() * 1e3:.3f} mV, "
-          f"lv {device[0]:.3f} V at {device[1]} {device[2]}", file=sys.stderr)
+    log(f"polarity input {cap_low * 1e15:.1f} to {cap_high * 1e15:.1f} fF a side, offset means "
+        f"{residue_offsets.mean() * 1e3:.3f} and {polarity_offsets.mean() * 1e3:.3f} mV, "
+        f"30 ps late read {late_signal * 1e3:.2f} mV, lv {device[0]:.4f} V at {device[1]} {device[2]}")
     print(f"decision_ps = {residue['delay'] * 1e12:.1f}")
     print(f"preset_margin_ps = {residue['margin'] * 1e12:.1f}")
     print(f"residue_offset_mv = {residue_offset * 1e3:.3f}")
-    print(f"residue_power_uw = {residue_power * 1e6:.1f}")
     print(f"polarity_instant_ps = {instant * 1e12:.1f}")
+    print(f"polarity_instant_bracket_ps = {resolution * 1e12:.1f}")
     print(f"polarity_decision_ps = {polarity_delay * 1e12:.1f}")
     print(f"polarity_cap_change_ff = {cap_change * 1e15:.3f}")
     print(f"polarity_conductance_change_ms = {conductance_change * 1e3:.4f}")
     print(f"polarity_offset_mv = {polarity_offset * 1e3:.3f}")
+    print(f"tap_amplitude_v = {min(a['amplitude'] for a in aims.values()):.4f}")
     print(f"polarity_margin = {late_signal / polarity_offset:.3f}")
     print(f"disabled_nw = {disabled * 1e9:.1f}")
-    print(f"lv_max_v = {device[0]:.3f}")
+    print(f"lv_max_v = {device[0]:.4f}")
     print(f"cpu_s = {cpu + time.process_time() - started:.1f}")
 
 

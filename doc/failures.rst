@@ -245,6 +245,24 @@ Comparator overstress at ff (open)
    clkb nmos 1.3245 V, and rppd ahead of clkb 1.321 V with the instant 12 ps
    later. Kicks of about 60 mV above vdd on fn and the latch nodes remain.
 
+Comparator bench on copies and a typed tap swing
+   The comparator bench drove the residue comparator through copies of the
+   pulse generator's clock paths and of the cell's preset driver,
+   capacitors and switches, and the polarity comparator from a 5 GHz sine
+   of a typed amplitude. It now instances the pulse generator, the cell and
+   the bias cell for the residue decision, and the oscillator with its coil
+   for the polarity reads. At tt the taps swing 0.618 V differential peak
+   at code 127 and 0.786 V at code 0, against the 0.68 V that was typed,
+   and the polarity margin is 4.62.
+
+Residue input stepped just ahead of rclk
+   Written through small capacitors 0.2 ns before rclk, the input gave
+   mismatch offsets of 3 to 12 mV, where the same comparators read 0.03 to
+   1.5 mV with their input held for a nanosecond. The static preamplifier
+   takes most of a nanosecond to follow a step, so the latch still saw the
+   old input. Every bench now holds the residue for half a reference period
+   ahead of rclk, as the loop does.
+
 Deserialiser hold violation at ss
    Lanes clocked through NAND-gated clocks captured 62 ps after clk while data
    changed at 106 ps, and 4 of 8 words were wrong. The lanes are clocked
@@ -790,6 +808,30 @@ Comparator offsets follow the order of the mismatch draws
    samples. The polarity comparator's 20-sample offset at tt moves between
    19 and 27.5 mV for an identical circuit with its devices in another
    order, so the polarity margin of 3.36 at ss rests on one draw.
+
+Residue balances later on the falling crossing (open)
+   With both crossings measured, the residue balances 3.08 ps after the
+   window centre on the falling crossing at code 127 and 2.89 ps at code 0
+   at tt, against 2.06 and 2.09 ps on the rising one. The comparator's flip
+   (-0.19 mV) moves each by under 0.1 ps, so the rest point on the falling
+   crossing, 3.155 ps, misses the 3 ps of the static offset rows. It is
+   listed.
+
+Offset windows placed from the clock node
+   The offset bench timed the window from the 50% edge of the clock node,
+   which lags the source behind its 150 ohm by about 4 ps, and placed its
+   windows from the source, so every first window met the tank 3 to 4 ps
+   early. An aiming run at 4 ps corrected for trap's stretch was a further
+   2 to 3 ps off. The window delay is now taken from the source's edge and
+   the aiming run uses the measured runs' step.
+
+Tank drifts between windows on the falling crossing
+   On the falling crossing the second window met the tank 3.5 ps later
+   than the lag of the aiming window predicted, and the third 1 ps later,
+   so only two of three windows fell within 5 ps of the rest point. A run
+   that leaves fewer than three windows within 4 ps of the residue's zero
+   is now run once more, planned with the lag that its own windows show,
+   and the windows of both runs count.
 
 Relock and the whole logic
 --------------------------

@@ -194,89 +194,109 @@ def test_residue_wrong_edge_count_fails():
         comparator.analyse_residue(*record, VDD, 4)
 
 
-# polarity bisection and sampling instant
+# polarity reads on the taps
 
-LOG = """bisection 5.5E-11 1.2 4E-06
-bisection 3.25E-11 1.2 3E-06
-bisection 4.375E-11 -1E-06 1.19
-bisection 3.8125E-11 1.19 2E-06
-flip 3.8125E-11 4.375E-11
-"""
+PERIOD = 200e-12
 
 
-def test_bisection_parsed():
-    low, high = comparator.parse_bisection(LOG.replace("5.5E-11 1.2 4E-06", "5.5E-11 -1E-06 1.2"))
-    assert (low, high) == pytest.approx((3.8125e-11, 4.375e-11))
+def reads_record(offsets, instant, delay=40e-12, swap=False):
+    """pclk edges 1 ns apart, taps crossing rising offsets after each, and the latch's
+    set or reset rising delay after the edge, set when the taps crossed before instant."""
+    t = np.arange(0, (len(offsets) + 1) * 1e-9, 0.5e-12)
+    pclk = np.zeros_like(t)
+    high = np.zeros_like(t)
+    low = np.zeros_like(t)
+    phase = np.zeros_like(t)
+    for k, offset in enumerate(offsets):
+        edge = 0.5e-9 + k * 1e-9
+        pclk = np.maximum(pclk, ramp(t, edge - 10e-12, 0, VDD) - ramp(t, edge + 0.6e-9, 0, VDD))
+        span = (t > edge - 0.4e-9) & (t <= edge + 0.6e-9)
+        phase[span] = edge + offset
+        decided = (offset < instant) != swap
+        pulse = ramp(t, edge + delay - 10e-12, 0, VDD) - ramp(t, edge + 0.6e-9, 0, VDD)
+        if decided:
+            high = np.maximum(high, pulse)
+        else:
+            low = np.maximum(low, pulse)
+    tap = 0.6 * np.sin(2 * np.pi * (t - phase) / PERIOD)
+    return t, pclk, tap, high, low
 
 
-def test_bisection_not_monotonic_fails():
-    # 55 ps decided high although 43.75 ps decided low
+def test_reads_give_offsets_and_decisions():
+    offsets = [20e-12, 45e-12, 30e-12, 38e-12]
+    reads = comparator.read_decisions(*reads_record(offsets, 34e-12), VDD, PERIOD)
+    assert [r[0] for r in reads] == pytest.approx(offsets, abs=0.1e-12)
+    assert [r[1] for r in reads] == [True, False, True, False]
+    assert [r[2] for r in reads] == pytest.approx([40e-12] * 4, abs=0.2e-12)
+
+
+def test_sampling_flip_between_the_closest_reads():
+    reads = comparator.read_decisions(*reads_record([20e-12, 45e-12, 30e-12, 38e-12], 34e-12), VDD, PERIOD)
+    instant, bracket = comparator.sampling_flip(reads)
+    assert instant == pytest.approx(34e-12, abs=0.1e-12)
+    assert bracket == pytest.approx(8e-12, abs=0.1e-12)
+    assert comparator.sampling_flip(reads[::-1]) == pytest.approx((instant, bracket))
+
+
+def test_sampling_flip_of_swapped_decisions_fails():
+    reads = comparator.read_decisions(*reads_record([20e-12, 45e-12, 30e-12, 38e-12], 34e-12, swap=True),
+                                      VDD, PERIOD)
     with pytest.raises(MeasureError):
-        comparator.parse_bisection(LOG)
+        comparator.sampling_flip(reads)
 
 
-def test_bisection_truncated_fails():
-    text = LOG.replace("5.5E-11 1.2 4E-06", "5.5E-11 -1E-06 1.2")
+def test_sampling_flip_without_a_change_fails():
+    reads = comparator.read_decisions(*reads_record([20e-12, 25e-12, 30e-12], 50e-12), VDD, PERIOD)
     with pytest.raises(MeasureError):
-        comparator.parse_bisection(text.replace("flip 3.8125E-11 4.375E-11\n", ""))
+        comparator.sampling_flip(reads)
+
+
+def test_read_without_a_decision_fails():
+    t, pclk, tap, high, low = reads_record([20e-12, 45e-12], 34e-12)
+    low[t > 1.2e-9] = 0.0
     with pytest.raises(MeasureError):
-        comparator.parse_bisection("")
+        comparator.read_decisions(t, pclk, tap, high, low, VDD, PERIOD)
 
 
-def test_bisection_without_a_flip_fails():
-    text = "bisection 5E-11 1.2 0\nbisection 7E-11 1.2 0\nflip 7E-11 9E-11\n"
+def test_read_with_both_outputs_fails():
+    t, pclk, tap, high, low = reads_record([20e-12, 45e-12], 34e-12)
     with pytest.raises(MeasureError):
-        comparator.parse_bisection(text)
+        comparator.read_decisions(t, pclk, tap, high, np.maximum(high, low), VDD, PERIOD)
 
 
-def tap_record(edge, cross):
-    t = np.arange(0, 1.5e-9, 0.5e-12)
-    pclk = ramp(t, edge - 10e-12, 0, VDD)
-    tap = 0.8 * np.sin(2 * np.pi * comparator.TAP_FREQUENCY * (t - cross))
-    return t, pclk, tap
+def test_read_that_lifts_the_loser_first_takes_the_winner():
+    t, pclk, tap, high, low = reads_record([20e-12, 45e-12], 34e-12, delay=150e-12)
+    # ahead of the second read's reset output, the set output rises and falls back
+    edge = 1.5e-9
+    high = np.maximum(high, ramp(t, edge + 60e-12, 0, VDD) - ramp(t, edge + 100e-12, 0, VDD))
+    reads = comparator.read_decisions(t, pclk, tap, high, low, VDD, PERIOD)
+    assert reads[1][1] is False
+    assert reads[1][2] == pytest.approx(150e-12, abs=0.2e-12)
 
 
-def test_sampling_instant_known():
-    t, pclk, tap = tap_record(0.5e-9, 0.52e-9)
-    instant, edge = comparator.sampling_instant(t, pclk, tap, VDD)
-    assert edge == pytest.approx(0.5e-9, abs=0.1e-12)
-    assert instant == pytest.approx(20e-12, abs=0.1e-12)
+def test_read_errors_place_the_crossings():
+    # without a pull the error is the offset plus pclk's delay, less the taps' delay
+    errors = comparator.read_errors([20e-12, 40e-12], 16e-12, 1e-12, 0.0, PERIOD, beta=0.0)
+    assert errors == pytest.approx([35e-12, 55e-12])
+    # a lag that pulls the tank later needs an earlier window
+    later = comparator.read_errors([20e-12], 16e-12, 1e-12, -2e-12, PERIOD, beta=0.0)
+    assert later[0] == pytest.approx(33e-12)
 
 
-def test_sampling_instant_before_the_edge():
-    t, pclk, tap = tap_record(0.5e-9, 0.49e-9)
-    instant, _ = comparator.sampling_instant(t, pclk, tap, VDD)
-    assert instant == pytest.approx(-10e-12, abs=0.1e-12)
+def test_tap_amplitude_and_phase():
+    t = np.arange(0, 1.2e-9, 0.5e-12)
+    tank = 0.9 * np.sin(2 * np.pi * (t - 0.1e-9) / PERIOD)
+    tap = 0.45 * np.sin(2 * np.pi * (t - 0.1e-9 - 1.5e-12) / PERIOD)
+    assert comparator.tap_amplitude(t, tap, 0.2e-9, 1.0e-9) == pytest.approx(0.45, abs=1e-4)
+    assert comparator.tap_phase(t, tank, tap, 0.2e-9, 1.0e-9) == pytest.approx(1.5e-12, abs=0.01e-12)
+    early = 0.45 * np.sin(2 * np.pi * (t - 0.1e-9 + 2e-12) / PERIOD)
+    assert comparator.tap_phase(t, tank, early, 0.2e-9, 1.0e-9) == pytest.approx(-2e-12, abs=0.01e-12)
 
 
-def test_sampling_instant_takes_the_rising_crossing():
-    # a falling crossing comes first, half a tap period before the rising one
-    t, pclk, tap = tap_record(0.5e-9, 0.57e-9)
-    instant, _ = comparator.sampling_instant(t, pclk, tap, VDD)
-    assert instant == pytest.approx(70e-12, abs=0.1e-12)
-
-
-def test_sampling_instant_two_edges_fail():
-    t, pclk, tap = tap_record(0.5e-9, 0.52e-9)
-    pclk = np.where(t > 1.0e-9, 0.0, pclk)
-    pclk = np.where(t > 1.2e-9, VDD, pclk)
+def test_tap_amplitude_of_a_short_record_fails():
+    t = np.arange(0, 0.3e-9, 0.5e-12)
     with pytest.raises(MeasureError):
-        comparator.sampling_instant(t, pclk, tap, VDD)
-
-
-def test_decision_delay_later_output():
-    t = np.arange(0, 1e-9, 0.5e-12)
-    out = ramp(t, 0.59e-9, 0, VDD)
-    other = ramp(t, 0.64e-9, VDD, 0)
-    assert comparator.decision_delay(t, 0.5e-9, out, other, VDD) == pytest.approx(150e-12, abs=0.2e-12)
-    out, other = ramp(t, 0.64e-9, 0, VDD), ramp(t, 0.59e-9, VDD, 0)
-    assert comparator.decision_delay(t, 0.5e-9, out, other, VDD) == pytest.approx(150e-12, abs=0.2e-12)
-
-
-def test_decision_delay_without_a_switch_fails():
-    t = np.arange(0, 1e-9, 0.5e-12)
-    with pytest.raises(MeasureError):
-        comparator.decision_delay(t, 0.5e-9, np.zeros_like(t), ramp(t, 0.6e-9, VDD, 0), VDD)
+        comparator.tap_amplitude(t, np.sin(2 * np.pi * t / PERIOD), 0.2e-9, 0.3e-9)
 
 
 # input admittance in both clock phases
@@ -392,3 +412,20 @@ def test_disabled_missing_or_garbled_fails():
         comparator.disabled_power(CASES, outputs, currents, VDD)
     with pytest.raises(MeasureError):
         comparator.disabled_power([], {}, {}, VDD)
+
+
+# residue run
+
+def test_residue_tank_steps_down_first_and_alternates():
+    sources = comparator.residue_tank(1.5)
+    levels = {}
+    for side in ("p", "n"):
+        values = [float(x) for x in sources[side][4:-1].split()]
+        times, volts = values[0::2], values[1::2]
+        assert times == sorted(times) and times[0] >= 0
+        levels[side] = volts
+    difference = [p - n for p, n in zip(levels["p"], levels["n"])]
+    steps = [d for d in difference if abs(d) > 1e-6]
+    assert steps[0] == pytest.approx(-comparator.RESIDUE_STEP)
+    assert steps[-1] == pytest.approx((-1) ** comparator.RESIDUE_CYCLES * comparator.RESIDUE_STEP)
+    assert [a + b for a, b in zip(levels["p"], levels["n"])] == pytest.approx([3.0] * len(difference))
