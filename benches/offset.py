@@ -56,13 +56,17 @@ STOP_AFTER = 0.45e-9
 
 # Residue comparator flip, by successive approximation on the cell's own
 # preset capacitors. The input is written through two small capacitors
-# once the preset has opened and taken off while it is closed again.
+# after the window and taken off while the preset is closed again. rclk
+# comes half a reference period after the clock edge, as in the loop,
+# because the comparator's preamplifier takes most of a nanosecond to
+# follow its input: read 0.2 ns after the step, the offsets of mismatch
+# samples came out about seven times too large.
 SAR_CYCLES = 6
 SAR_RANGE = 16e-3
 SAR_START = 1e-9
 SAR_RISE = 0.2e-9
-SAR_HIGH = 0.8e-9
-SAR_PERIOD = 3.0e-9
+SAR_HIGH = 1 / 156.25e6 / 2
+SAR_PERIOD = SAR_HIGH + 2.2e-9
 SAR_INJECT = 0.6e-9
 SAR_STROBE = 0.7e-9
 SAR_WAIT = 0.6e-9
