@@ -44,7 +44,7 @@ CLOSE_LEVEL = 0.1
 POLARITY_CODES = (127, 0)
 POLARITY_FINE = 32
 AIM_EDGE = 0.95e-9
-AIM_AFTER = 1.0e-9
+AIM_AFTER = 1.1e-9
 # The comb lands about 10 ps early and a quarter closer than planned,
 # because the windows pull the tank harder at these errors than the phase
 # map's sine.
@@ -298,7 +298,7 @@ def aim_taps(code, vdd, saves, folder):
     pclk = pclk[pclk > centre - 0.1e-9]
     if not len(pclk):
         raise measure.MeasureError("no pclk edge after the aiming window")
-    errors, corrections, halves = locking.window_corrections(t, tank, [centre])
+    errors, corrections, halves = locking.window_corrections(t, tank, [centre], after=(0.1e-9, 0.5e-9))
     period = 2 * halves[0]
     free = (0.5e-9, centre - 0.06e-9)
     rises = measure.crossings(t, tank, 0.0, "rising")

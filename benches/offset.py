@@ -26,12 +26,16 @@ FINE_STEP = 16
 # the first window 2 to 3 ps off.
 EVENT = 1.1e-9
 AIM_EDGE = EVENT - 0.15e-9
-AIM_AFTER = 1.0e-9
+AIM_AFTER = 1.1e-9
 STEP = 2e-12
+
+# Crossings after each window for its correction. The extractor's own span
+# of 0.32 ns holds only two crossings of the slowest band at ss.
+AFTER = (0.1e-9, 0.5e-9)
 
 # Held detune. The clock period is a whole number of tank periods plus the
 # expected lag of an event and RAMP, so that the error climbs by about RAMP
-# a window from FIRST_ERROR through the flip, which lies 1 to 2 ps late.
+# a window from FIRST_ERROR through the flip, which lies 2 to 3 ps late.
 WINDOWS = 3
 FIRST_ERROR = -1.0e-12
 RAMP = 2.5e-12
@@ -45,14 +49,16 @@ PLANNING_BETA = 0.2
 
 # Each window must be read and its preset capacitors erased before the next.
 # The clock stays high until the residue has been read, and low until the
-# preset has closed (1.2 ns after the falling edge at tt) and held for about
-# 3 time constants of the switch with the preset capacitor. Each run checks
-# what is left on the preset capacitors ahead of its windows.
+# preset has closed and held long enough to leave under LEFT_OVER. The
+# preset closes 1.2 ns after the falling edge at tt and 1.76 ns at ss, where
+# the switch's time constant is 0.35 ns, both about as the window's delay
+# from the clock edge grows, so the low time is a multiple of that delay.
+# Each run checks what is left on the preset capacitors ahead of its windows.
 RESIDUE = (0.25e-9, 0.4e-9)
 HIGH_AFTER_WINDOW = 0.45e-9
-CLOCK_LOW = 2.1e-9
+LOW_PER_DELAY = 7
 LEFT_OVER = 0.3e-3
-STOP_AFTER = 0.45e-9
+STOP_AFTER = 0.55e-9
 
 # Residue comparator flip, by successive approximation on the cell's own
 # preset capacitors. The input is written through two small capacitors
@@ -218,14 +224,14 @@ def aim(code, vdd, folder):
     centre = centres[0]
     if centre < EVENT + 0.05e-9:
         raise BenchError(f"the aiming window at {centre * 1e9:.4f} ns comes before the event time")
-    errors, corrections, halves = locking.window_corrections(t, tank, [centre])
+    errors, corrections, halves = locking.window_corrections(t, tank, [centre], after=AFTER)
     period = 2 * halves[0]
     lines = {direction: free_crossings(t, tank, 0.5e-9, centre - 0.06e-9, direction) for direction in CROSSINGS}
     # from the source's edge, which the plan places, not from the clock node behind it
     delay = centre - AIM_EDGE
     high = delay + HIGH_AFTER_WINDOW
     return dict(lines=lines, delay=delay, high=high, lag=event_shift(corrections[0], errors[0], period),
-                clock_period=high + CLOCK_LOW, cpu=raw.cpu_seconds)
+                clock_period=high + LOW_PER_DELAY * delay, cpu=raw.cpu_seconds)
 
 
 def effective_lag(errors, corrections, planned, lag, period, beta=PLANNING_BETA):
@@ -269,11 +275,13 @@ def measure_run(code, direction, plan, vdd, folder, log, first_error=FIRST_ERROR
     centres, widths = measure.pulses(t, raw["v(xshare.gate)"], vdd / 2)
     if len(centres) != len(rises):
         raise BenchError(f"{len(centres)} windows in the {direction} run at code {code}, {len(rises)} expected")
-    errors, corrections, halves = locking.window_corrections(t, tank, centres, direction)
+    errors, corrections, halves = locking.window_corrections(t, tank, centres, direction, after=AFTER)
     residue = np.asarray(raw["v(res_p)"]) - np.asarray(raw["v(res_n)"])
     residues = np.array([np.mean(residue[(t > c + RESIDUE[0]) & (t < c + RESIDUE[1])]) for c in centres])
-    # the preset must have erased the last residue before each window
-    before = measure.sample(t, residue, centres - 0.1e-9)
+    # The preset must have erased the last residue before each window. It is
+    # read just ahead of the clock edge, while the preset still holds the
+    # capacitors, since the tank reaches them through the off sharing switch.
+    before = measure.sample(t, residue, rises - 20e-12)
     if np.max(np.abs(before)) > LEFT_OVER:
         raise BenchError(f"{np.max(np.abs(before)) * 1e3:.3f} mV left on the preset capacitors "
                          f"ahead of a window")

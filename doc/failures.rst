@@ -810,12 +810,13 @@ Comparator offsets follow the order of the mismatch draws
    order, so the polarity margin of 3.36 at ss rests on one draw.
 
 Residue balances later on the falling crossing (open)
-   With both crossings measured, the residue balances 3.08 ps after the
-   window centre on the falling crossing at code 127 and 2.89 ps at code 0
-   at tt, against 2.06 and 2.09 ps on the rising one. The comparator's flip
-   (-0.19 mV) moves each by under 0.1 ps, so the rest point on the falling
-   crossing, 3.155 ps, misses the 3 ps of the static offset rows. It is
-   listed.
+   With both crossings measured, the rest point on the falling crossing at
+   code 127 lies 3.77, 3.17 and 2.89 ps after the window centre at ss, tt
+   and ff, against 1.64, 2.15 and 2.22 ps on the rising one. The
+   comparator's flip (under 0.2 mV) moves each by under 0.1 ps, so the
+   residue itself balances 1 to 2 ps later on the falling crossing, and
+   beta differs as well (0.20 against 0.11 at ss). The falling crossing
+   misses the 3 ps of the static offset rows at ss and tt, and is listed.
 
 Offset windows placed from the clock node
    The offset bench timed the window from the 50% edge of the clock node,
@@ -832,6 +833,14 @@ Tank drifts between windows on the falling crossing
    that leaves fewer than three windows within 4 ps of the residue's zero
    is now run once more, planned with the lag that its own windows show,
    and the windows of both runs count.
+
+Preset not erased between windows at ss
+   The preset closes 1.76 ns after the clock's falling edge at ss, against
+   1.2 ns at tt, and its switch erases with 0.35 ns, so a 2.1 ns low time
+   left 0.9 mV ahead of the next window. The low time is now seven times
+   the window's delay from the clock edge. The check reads the capacitors
+   while the preset still holds them, because the tank reaches them through
+   the off sharing switch by about 0.3 mV once it opens.
 
 Relock and the whole logic
 --------------------------
