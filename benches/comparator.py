@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lacetank import decks, locking, measure, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["coil", "vco", "pulsegen", "share", "strongarm", "polarity", "bias"]
+CELLS = ["coil", "vco", "pulsegen", "share", "strongarm", "polarity", "bias", "cmldiv4", "cmlbuf"]
 TREF = 1 / 156.25e6
 EDGE = 30e-12
 START = 1e-9

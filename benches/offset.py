@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import comparator  # noqa: E402
 from lacetank import decks, locking, measure, spice  # noqa: E402
 
-CELLS = ["coil", "vco", "pulsegen", "share", "strongarm", "polarity", "bias"]
+CELLS = ["coil", "vco", "pulsegen", "share", "strongarm", "polarity", "bias", "cmldiv4", "cmlbuf"]
 
 # Beta falls from the top of the band (code 0) to its bottom (code 127).
 CODES = (127, 0)

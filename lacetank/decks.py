@@ -43,16 +43,21 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
 
-def clock_source(rises, vdd, high, stop):
-    """PWL squared reference, high for a given time after each rise.
+def edge_start(time):
+    """Start of an edge centred near time, on a whole picosecond.
 
-    Times are rounded to whole picoseconds, since a breakpoint a fraction of
-    a step off the time grid once stopped trap with too small a timestep.
+    A breakpoint a fraction of a step off the time grid once stopped trap
+    with too small a timestep.
     """
+    return round((time - CLOCK_RAMP / 2) * 1e12) * 1e-12
+
+
+def clock_source(rises, vdd, high, stop):
+    """PWL squared reference, high for a given time after each rise, edges on whole picoseconds."""
     points = [(0.0, 0.0)]
     for rise in rises:
-        start = round((rise - CLOCK_RAMP / 2) * 1e12) * 1e-12
-        fall = round((rise + high - CLOCK_RAMP / 2) * 1e12) * 1e-12
+        start = edge_start(rise)
+        fall = edge_start(rise + high)
         points += [(start, 0.0), (start + CLOCK_RAMP, vdd)]
         if fall < stop:
             points += [(fall, vdd), (fall + CLOCK_RAMP, 0.0)]
@@ -71,12 +76,24 @@ def enable(node, on=True):
     return f"v{node} {node}_drive 0 {level}\nr{node} {node}_drive {node} 1k\n"
 
 
-def code_lines(code, fine):
-    """Coarse and fine bank bits from logic outputs."""
+def code_lines(code, fine, switch=None, after=FINE_UNITS):
+    """Coarse and fine bank bits from logic outputs.
+
+    With switch given, the fine code moves from fine to after units at that
+    time, with a 30 ps edge.
+    """
     coarse = "".join(f"vc{k} c{k}_drive 0 {{{'vdd' if code >> k & 1 else 0}}}\n"
                      f"rc{k} c{k}_drive c{k} 250\n" for k in range(7))
-    units = "".join(f"vf{k} f{k}_drive 0 {{{'vdd' if k < fine else 0}}}\n"
-                    f"rf{k} f{k}_drive f{k} 1k\n" for k in range(FINE_UNITS))
+    levels = []
+    for k in range(FINE_UNITS):
+        before, later = k < fine, k < after
+        if switch is None or before == later:
+            levels.append(f"{{{'vdd' if before else 0}}}")
+        else:
+            start, end = ("vdd", 0) if before else (0, "vdd")
+            levels.append(f"pwl(0 {{{start}}} {switch:.4e} {{{start}}} {switch + 30e-12:.4e} {{{end}}})")
+    units = "".join(f"vf{k} f{k}_drive 0 {level}\nrf{k} f{k}_drive f{k} 1k\n"
+                    for k, level in enumerate(levels))
     return coarse + units + "vfd fd 0 0\n"
 
 
@@ -98,13 +115,31 @@ def bias_receivers(nodes=("ib_div", "ib_buf")):
 
 
 def tank_loads():
-    """Inputs of the CML divider and buffer on the tank."""
+    """Inputs of the CML divider and buffer on the tank, as their coupling capacitance."""
     return "".join(f"xl{name}_{side} tank_{side} 0 cap_cmim w=5.1u l=5.1u\n"
                    for name in ("buf", "div") for side in ("p", "n"))
 
 
+def cml_loads():
+    """The CML divider and buffer on the tank, enabled, with their own next stages.
+
+    The divider drives the CMOS divider's input capacitors and the buffer the
+    ADC sampler's 150 fF a side.
+    """
+    return f"""xdiv4 tank_p tank_n en_div ib_div d4_p d4_n vcc 0 cmldiv4
+xd4_p d4_p 0 cap_cmim w=5u l=5u
+xd4_n d4_n 0 cap_cmim w=5u l=5u
+xwd4_p d4_p 0 cparasitic c=15f
+xwd4_n d4_n 0 cparasitic c=15f
+xbuf tank_p tank_n en_buf ib_buf clk_p clk_n vcc 0 cmlbuf
+cload_p clk_p 0 150f
+cload_n clk_n 0 150f
+{enable("en_div")}{enable("en_buf")}"""
+
+
 def oscillator_deck(title, cells, code, fine, rises, high, step, stop, saves=""):
-    """Oscillator, coil, cell, pulse generator, both comparators and bias, with sharing on."""
+    """Oscillator, coil, cell, pulse generator, both comparators and bias, with sharing on
+    and the CML divider and buffer on the tank."""
     vcc = spice.param("vcc")
     deck = spice.Deck(title, cells=cells)
     deck.add(f"""
@@ -117,7 +152,7 @@ vvdd vdd 0 {{vdd}}
 * squared reference
 {clock_lines(rises, spice.param("vdd"), high, stop)}
 xcoil tank_p tank_n vcc coil
-{VCO_INSTANCE}{CELL_INSTANCES}{bias_receivers()}{tank_loads()}{deserialiser_load("res")}{deserialiser_load("pol")}{wire_loads()}
+{VCO_INSTANCE}{CELL_INSTANCES}{cml_loads()}{deserialiser_load("res")}{deserialiser_load("pol")}{wire_loads()}
 .ic v(tank_p)={vcc + START_OFFSET:.4f} v(tank_n)={vcc - START_OFFSET:.4f}
 .options method=trap
 {saves}
