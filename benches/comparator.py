@@ -31,7 +31,7 @@ RESIDUE_FIRST = 0.8e-9
 RESIDUE_HIGH = TREF / 2
 RESIDUE_PERIOD = RESIDUE_HIGH + 2.0e-9
 RESIDUE_LEAD = 0.6e-9
-RESIDUE_AFTER = 2.0e-9
+RESIDUE_AFTER = 2.3e-9
 RESIDUE_STEP_TIME = 2e-12
 CLOSE_LEVEL = 0.1
 
@@ -50,9 +50,11 @@ AIM_AFTER = 1.1e-9
 # map's sine.
 COMB = tuple(np.arange(22e-12, 80e-12, 8e-12))
 COMB_STEP = 2e-12
-READ_HIGH_AFTER_WINDOW = 0.35e-9
-READ_LOW = 0.6e-9
-DECIDED_AFTER = 0.45e-9
+READ_HIGH_AFTER_WINDOW = 0.45e-9
+# pclk stays low about 0.1 ns less than the clock, and the latch's small
+# resets take most of a nanosecond to lift its nodes back to vdd at ss.
+READ_LOW = 1.1e-9
+DECIDED_AFTER = 0.4e-9
 PLANNING_BETA = 0.2
 TAP_FREQUENCY = 5e9
 LATE_READ = 5e-12           # a 30 ps late tank read 35 ps after the window centre
@@ -66,7 +68,8 @@ RESIDUE_RANGE = 16e-3
 POLARITY_RANGE = 64e-3
 RESIDUE_SAR_PERIOD = 2.4e-9
 POLARITY_SAR_PERIOD = 2.4e-9
-SAR_STEP = 5e-12
+# 10 ps steps gave the offsets of 5 ps steps within 0.01 mV at tt, in half the time.
+SAR_STEP = 10e-12
 TAP_SOURCE = 20             # ohm, the tank seen through the 2 pF coupling capacitor
 
 
@@ -235,7 +238,8 @@ def read_decisions(t, pclk, tap, high_node, low_node, vdd, period):
     every read is timed, whether or not the output latch changes. Near its
     flip the latch can lift one output past vdd/2 before the other wins, so
     the decision is the output that stands high DECIDED_AFTER the edge, timed
-    at its last rise.
+    at its last rise. A read with neither or both standing high has not
+    decided, and its decision is None.
     """
     t = np.asarray(t)
     high_node, low_node = np.asarray(high_node), np.asarray(low_node)
@@ -251,8 +255,8 @@ def read_decisions(t, pclk, tap, high_node, low_node, vdd, period):
             raise measure.MeasureError(f"the record ends before the read at {edge * 1e9:.4f} ns has decided")
         levels = [np.interp(end, t, node) > vdd / 2 for node in (high_node, low_node)]
         if levels[0] == levels[1]:
-            state = "both latch outputs stand high" if levels[0] else "the polarity comparator has not decided"
-            raise measure.MeasureError(f"{state} {DECIDED_AFTER * 1e12:.0f} ps after pclk at {edge * 1e9:.4f} ns")
+            reads.append((after[0] - edge, None, np.nan))
+            continue
         high = bool(levels[0])
         winner = high_node if high else low_node
         span = (t >= edge) & (t <= end)
@@ -262,19 +266,27 @@ def read_decisions(t, pclk, tap, high_node, low_node, vdd, period):
 
 
 def sampling_flip(reads):
-    """Crossing offset at which the decision flips, between the closest reads either side.
+    """Crossing offset at which the decision flips, between the closest decided reads either side.
 
     A tap that crosses before the comparator samples reads positive, so
-    every read decided high must lie before every read decided low.
+    every read decided high must lie before every read decided low, and a
+    read that has not decided must lie between them. Such a read sat on the
+    flip, and is taken as it.
     """
-    highs = [offset for offset, high, _ in reads if high]
-    lows = [offset for offset, high, _ in reads if not high]
+    highs = [offset for offset, high, _ in reads if high is True]
+    lows = [offset for offset, high, _ in reads if high is False]
     if not highs or not lows:
         raise measure.MeasureError("the polarity decisions do not change over the reads")
     if max(highs) >= min(lows):
         raise measure.MeasureError(f"a read {max(highs) * 1e12:.1f} ps after pclk decided high while one "
                                    f"{min(lows) * 1e12:.1f} ps after it decided low")
-    return 0.5 * (max(highs) + min(lows)), min(lows) - max(highs)
+    open_reads = [offset for offset, high, _ in reads if high is None]
+    for offset in open_reads:
+        if not max(highs) < offset < min(lows):
+            raise measure.MeasureError(f"the read {offset * 1e12:.1f} ps after pclk did not decide, away "
+                                       f"from the flip")
+    flip = float(np.mean(open_reads)) if open_reads else 0.5 * (max(highs) + min(lows))
+    return flip, min(lows) - max(highs)
 
 
 def oscillator_deck(title, code, rises, high, step, stop, saves):
@@ -642,11 +654,10 @@ def main():
     cpu += raw.cpu_seconds
     worst += [measure.lv_max(raw, residue_devices), measure.lv_max(raw, polarity_devices)]
     for offset, high, delay in sorted(reads):
-        log(f"read: tap crossing {offset * 1e12:+6.2f} ps after pclk, decided {'high' if high else 'low'} "
-            f"in {delay * 1e12:.1f} ps")
+        decision = "did not decide" if high is None else f"decided {'high' if high else 'low'} in {delay * 1e12:.1f} ps"
+        log(f"read: tap crossing {offset * 1e12:+6.2f} ps after pclk, {decision}")
     instant, resolution = sampling_flip(reads)
-    ordered = sorted(reads)
-    nearest = [read for read in ordered if abs(read[0] - instant) <= resolution / 2 + 1e-15]
+    nearest = [read for read in reads if abs(read[0] - instant) <= resolution / 2 + 1e-15 and read[1] is not None]
     polarity_delay = max(delay for _, _, delay in nearest)
 
     # input load in both clock phases over the taps' own levels
@@ -683,8 +694,7 @@ def main():
     polarity_offsets = analyse_mismatch(raw, reads_at, wait, vdd)
     residue_offset = offset_spread(residue_offsets)
     polarity_offset = offset_spread(polarity_offsets)
-    late_signal = min(2 * a["amplitude"] / 2 * np.sin(2 * np.pi * LATE_READ / a["tank_period"])
-                      for a in aims.values())
+    late_signal = min(a["amplitude"] * np.sin(2 * np.pi * LATE_READ / a["tank_period"]) for a in aims.values())
 
     device = max(worst, key=lambda entry: entry[0])
     log(f"polarity input {cap_low * 1e15:.1f} to {cap_high * 1e15:.1f} fF a side, offset means "

@@ -250,18 +250,24 @@ Comparator bench on copies and a typed tap swing
    pulse generator's clock paths and of the cell's preset driver,
    capacitors and switches, and the polarity comparator from a 5 GHz sine
    of a typed amplitude. It now instances the pulse generator, the cell and
-   the bias cell for the residue decision, and the oscillator with its coil
-   for the polarity reads. At tt the taps swing 0.618 V differential peak
-   at code 127 and 0.786 V at code 0, against the 0.68 V that was typed,
-   and the polarity margin is 4.62.
+   the bias cell for the residue decision, and the oscillator with its coil,
+   CML divider and buffer for the polarity reads.
+
+Polarity margin at ss on the oscillator's own taps (open)
+   At code 127 the taps swing 0.410 V differential peak at ss and 0.609 V
+   at tt, against the 0.52 and 0.68 V that the comparator bench had typed,
+   so a 30 ps late read gives 56.7 mV at ss over a polarity offset of
+   24.7 mV, a margin of 2.29 against 3 (4.60 at tt). The swing is to be
+   held by the amplitude loop, and the miss is listed.
 
 Residue input stepped just ahead of rclk
    Written through small capacitors 0.2 ns before rclk, the input gave
    mismatch offsets of 3 to 12 mV, where the same comparators read 0.03 to
    1.5 mV with their input held for a nanosecond. The static preamplifier
    takes most of a nanosecond to follow a step, so the latch still saw the
-   old input. Every bench now holds the residue for half a reference period
-   ahead of rclk, as the loop does.
+   old input. The benches now hold the residue for a nanosecond or more
+   ahead of rclk, and the decision and flip runs for half a reference
+   period, as the loop does.
 
 Deserialiser hold violation at ss
    Lanes clocked through NAND-gated clocks captured 62 ps after clk while data

@@ -251,17 +251,25 @@ def test_sampling_flip_without_a_change_fails():
         comparator.sampling_flip(reads)
 
 
-def test_read_without_a_decision_fails():
+def test_read_without_a_decision_is_none():
     t, pclk, tap, high, low = reads_record([20e-12, 45e-12], 34e-12)
     low[t > 1.2e-9] = 0.0
-    with pytest.raises(MeasureError):
-        comparator.read_decisions(t, pclk, tap, high, low, VDD, PERIOD)
+    reads = comparator.read_decisions(t, pclk, tap, high, low, VDD, PERIOD)
+    assert reads[1][1] is None
+    reads = comparator.read_decisions(t, pclk, tap, high, np.maximum(high, low), VDD, PERIOD)
+    assert reads[0][1] is None and reads[1][1] is None
 
 
-def test_read_with_both_outputs_fails():
-    t, pclk, tap, high, low = reads_record([20e-12, 45e-12], 34e-12)
+def test_undecided_read_between_the_decided_ones_is_taken():
+    reads = [(20e-12, True, 1e-10), (33e-12, None, np.nan), (40e-12, False, 1e-10)]
+    assert comparator.sampling_flip(reads) == pytest.approx((33e-12, 20e-12))
+    assert comparator.sampling_flip(reads[::-1]) == pytest.approx((33e-12, 20e-12))
+
+
+def test_undecided_read_away_from_the_flip_fails():
+    reads = [(20e-12, True, 1e-10), (45e-12, None, np.nan), (40e-12, False, 1e-10)]
     with pytest.raises(MeasureError):
-        comparator.read_decisions(t, pclk, tap, high, np.maximum(high, low), VDD, PERIOD)
+        comparator.sampling_flip(reads)
 
 
 def test_read_that_lifts_the_loser_first_takes_the_winner():
