@@ -49,6 +49,7 @@ AIM_AFTER = 1.1e-9
 # because the windows pull the tank harder at these errors than the phase
 # map's sine.
 COMB = tuple(np.arange(22e-12, 80e-12, 8e-12))
+COMB_SPAN = 40e-12
 COMB_STEP = 2e-12
 READ_HIGH_AFTER_WINDOW = 0.45e-9
 # pclk stays low about 0.1 ns less than the clock, and the latch's small
@@ -326,20 +327,40 @@ def aim_taps(code, vdd, saves, folder):
                 vt=float(np.mean(np.asarray(raw["v(vt)"])[span])), cpu=raw.cpu_seconds)
 
 
-def polarity_reads(code, aim, vdd, saves, folder):
-    errors = read_errors(COMB, aim["pclk_delay"], aim["tap_delay"], aim["lag"], aim["period"])
+def comb_again(planned, reads, span=COMB_SPAN):
+    """Offsets to plan for a second comb past the end of a first that did not reach the flip.
+
+    A line through the planned and the met offsets of the first comb maps
+    the wanted span back onto the plan.
+    """
+    met = np.array([offset for offset, _, _ in reads])
+    decided = [high for _, high, _ in reads if high is not None]
+    if len(met) != len(planned) or len(met) < 2 or not decided:
+        raise measure.MeasureError("a comb of two reads or more, each planned, is needed")
+    slope, intercept = np.polyfit(planned, met, 1)
+    if slope <= 0:
+        raise measure.MeasureError("the met offsets do not follow the planned ones")
+    if all(decided):
+        wanted = np.linspace(met.max() + 2e-12, met.max() + span, len(planned))
+    else:
+        wanted = np.linspace(met.min() - span, met.min() - 2e-12, len(planned))
+    return (wanted - intercept) / slope
+
+
+def polarity_reads(code, aim, vdd, saves, folder, comb=COMB, name="reads"):
+    errors = read_errors(comb, aim["pclk_delay"], aim["tap_delay"], aim["lag"], aim["period"])
     high = aim["delay"] + READ_HIGH_AFTER_WINDOW
     rises = decks.window_edges(aim["first"], aim["period"], aim["delay"], high + READ_LOW, aim["lag"],
                                PLANNING_BETA, AIM_EDGE, errors)
     stop = rises[-1] + aim["delay"] + aim["pclk_delay"] + DECIDED_AFTER + 0.05e-9
     raw = decks.run(lambda: oscillator_deck(f"lace-tank polarity reads at code {code}", code, rises, high,
-                                            COMB_STEP, stop, saves), f"polarity_c{code}_reads", folder)
+                                            COMB_STEP, stop, saves), f"polarity_c{code}_{name}", folder)
     t = np.asarray(raw["time"])
     tap = np.asarray(raw["v(tap_p)"]) - np.asarray(raw["v(tap_n)"])
     reads = read_decisions(t, raw["v(pclk)"], tap, np.asarray(raw["v(xpolarity.set)"]),
                            np.asarray(raw["v(xpolarity.rst)"]), vdd, aim["period"])
-    if len(reads) != len(COMB):
-        raise measure.MeasureError(f"{len(reads)} polarity reads, {len(COMB)} planned")
+    if len(reads) != len(comb):
+        raise measure.MeasureError(f"{len(reads)} polarity reads, {len(comb)} planned")
     return raw, reads
 
 
@@ -653,9 +674,18 @@ def main():
     raw, reads = polarity_reads(code, aims[code], vdd, saves, folder)
     cpu += raw.cpu_seconds
     worst += [measure.lv_max(raw, residue_devices), measure.lv_max(raw, polarity_devices)]
+    if len({high for _, high, _ in reads} - {None}) < 2:
+        # once more past the end that the first comb reached, and both combs count
+        comb = comb_again(np.array(COMB), reads)
+        raw, again = polarity_reads(code, aims[code], vdd, saves, folder, comb, "reads_again")
+        cpu += raw.cpu_seconds
+        worst += [measure.lv_max(raw, residue_devices), measure.lv_max(raw, polarity_devices)]
+        reads += again
     for offset, high, delay in sorted(reads):
         decision = "did not decide" if high is None else f"decided {'high' if high else 'low'} in {delay * 1e12:.1f} ps"
         log(f"read: tap crossing {offset * 1e12:+6.2f} ps after pclk, {decision}")
+    # a read whose taps do not cross within half a period of pclk says nothing of the instant
+    reads = [read for read in reads if read[0] < aims[code]["period"] / 2]
     instant, resolution = sampling_flip(reads)
     nearest = [read for read in reads if abs(read[0] - instant) <= resolution / 2 + 1e-15 and read[1] is not None]
     polarity_delay = max(delay for _, _, delay in nearest)

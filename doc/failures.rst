@@ -260,6 +260,14 @@ Polarity margin at ss on the oscillator's own taps (open)
    24.7 mV, a margin of 2.29 against 3 (4.60 at tt). The swing is to be
    held by the amplitude loop, and the miss is listed.
 
+Residue comparator's preamplifier kicked below ground (open)
+   With the oscillator's own taps, windows far from the crossing leave
+   residues of tens of millivolts, and the residue comparator's decision
+   on them kicks its preamplifier output below ground, which puts 1.3361 V
+   from gate to bulk on xm7 at tt. Such windows occur in band search with
+   sharing on and in slips. It is listed beside the polarity comparator's
+   overstress at ff.
+
 Residue input stepped just ahead of rclk
    Written through small capacitors 0.2 ns before rclk, the input gave
    mismatch offsets of 3 to 12 mV, where the same comparators read 0.03 to
@@ -874,7 +882,9 @@ Comparator offsets follow the order of the mismatch draws
 Residue balances later on the falling crossing (open)
    With both crossings measured, the rest point on the falling crossing at
    code 127 lies 3.77, 3.17 and 2.89 ps after the window centre at ss, tt
-   and ff, against 1.64, 2.15 and 2.22 ps on the rising one. The
+   and ff, against 1.64, 2.15 and 2.22 ps on the rising one, with the CML
+   divider and buffer as their input capacitance (3.19 and 2.28 ps at tt
+   with them instanced). The
    comparator's flip (under 0.2 mV) moves each by under 0.1 ps, so the
    residue itself balances 1 to 2 ps later on the falling crossing, and
    beta differs as well (0.20 against 0.11 at ss). The falling crossing

@@ -437,3 +437,21 @@ def test_residue_tank_steps_down_first_and_alternates():
     assert steps[0] == pytest.approx(-comparator.RESIDUE_STEP)
     assert steps[-1] == pytest.approx((-1) ** comparator.RESIDUE_CYCLES * comparator.RESIDUE_STEP)
     assert [a + b for a, b in zip(levels["p"], levels["n"])] == pytest.approx([3.0] * len(difference))
+
+
+def test_second_comb_continues_past_the_first():
+    planned = np.array([20e-12, 30e-12, 40e-12, 50e-12])
+    reads = [(5e-12 + 0.5 * x, True, 1e-10) for x in planned]
+    comb = comparator.comb_again(planned, reads, span=20e-12)
+    # met = 5 ps + planned / 2, so the wanted 32 to 50 ps map back to 54 to 90 ps
+    assert comb == pytest.approx(np.linspace(54e-12, 90e-12, 4))
+    low = [(offset, False, delay) for offset, _, delay in reads]
+    assert comparator.comb_again(planned, low, span=20e-12)[-1] == pytest.approx((13e-12 - 5e-12) / 0.5)
+
+
+def test_second_comb_of_a_garbled_first_fails():
+    planned = np.array([20e-12, 30e-12])
+    with pytest.raises(MeasureError):
+        comparator.comb_again(planned, [(10e-12, True, 1e-10)])
+    with pytest.raises(MeasureError):
+        comparator.comb_again(planned, [(20e-12, True, 1e-10), (10e-12, True, 1e-10)])
