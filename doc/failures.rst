@@ -265,8 +265,10 @@ Residue comparator's preamplifier kicked below ground (open)
    residues of tens of millivolts, and the residue comparator's decision
    on them kicks its preamplifier output below ground, which puts 1.3361 V
    from gate to bulk on xm7 at tt. Such windows occur in band search with
-   sharing on and in slips. It is listed beside the polarity comparator's
-   overstress at ff.
+   sharing on and in slips. At ff the oscillator's own taps reach -0.197 V
+   at code 0 and put 1.5042 V from gate to bulk on the polarity
+   comparator's input pair. Both are listed, and the taps' swing is to be
+   bounded by the amplitude loop.
 
 Residue input stepped just ahead of rclk
    Written through small capacitors 0.2 ns before rclk, the input gave
