@@ -278,6 +278,40 @@ Comparator overstress at ff (open)
    clkb nmos 1.3245 V, and rppd ahead of clkb 1.321 V with the instant 12 ps
    later. Kicks of about 60 mV above vdd on fn and the latch nodes remain.
 
+Comparator bench on copies and a typed tap swing
+   The comparator bench drove the residue comparator through copies of the
+   pulse generator's clock paths and of the cell's preset driver,
+   capacitors and switches, and the polarity comparator from a 5 GHz sine
+   of a typed amplitude. It now instances the pulse generator, the cell and
+   the bias cell for the residue decision, and the oscillator with its coil,
+   CML divider and buffer for the polarity reads.
+
+Polarity margin at ss on the oscillator's own taps (open)
+   At code 127 the taps swing 0.410 V differential peak at ss and 0.609 V
+   at tt, against the 0.52 and 0.68 V that the comparator bench had typed,
+   so a 30 ps late read gives 56.7 mV at ss over a polarity offset of
+   24.7 mV, a margin of 2.29 against 3 (4.60 at tt). The swing is to be
+   held by the amplitude loop, and the miss is listed.
+
+Residue comparator's preamplifier kicked below ground (open)
+   With the oscillator's own taps, windows far from the crossing leave
+   residues of tens of millivolts, and the residue comparator's decision
+   on them kicks its preamplifier output below ground, which puts 1.3361 V
+   from gate to bulk on xm7 at tt. Such windows occur in band search with
+   sharing on and in slips. At ff the oscillator's own taps reach -0.197 V
+   at code 0 and put 1.5042 V from gate to bulk on the polarity
+   comparator's input pair. Both are listed, and the taps' swing is to be
+   bounded by the amplitude loop.
+
+Residue input stepped just ahead of rclk
+   Written through small capacitors 0.2 ns before rclk, the input gave
+   mismatch offsets of 3 to 12 mV, where the same comparators read 0.03 to
+   1.5 mV with their input held for a nanosecond. The static preamplifier
+   takes most of a nanosecond to follow a step, so the latch still saw the
+   old input. The benches now hold the residue for a nanosecond or more
+   ahead of rclk, and the decision and flip runs for half a reference
+   period, as the loop does.
+
 Deserialiser hold violation at ss
    Lanes clocked through NAND-gated clocks captured 62 ps after clk while data
    changed at 106 ps, and 4 of 8 words were wrong. The lanes are clocked
@@ -902,6 +936,41 @@ Comparator offsets follow the order of the mismatch draws
    samples. The polarity comparator's 20-sample offset at tt moves between
    19 and 27.5 mV for an identical circuit with its devices in another
    order, so the polarity margin of 3.36 at ss rests on one draw.
+
+Residue balances later on the falling crossing (open)
+   With both crossings measured, the rest point on the falling crossing at
+   code 127 lies 3.77, 3.17 and 2.89 ps after the window centre at ss, tt
+   and ff, against 1.64, 2.15 and 2.22 ps on the rising one, with the CML
+   divider and buffer as their input capacitance (3.19 and 2.28 ps at tt
+   with them instanced). The
+   comparator's flip (under 0.2 mV) moves each by under 0.1 ps, so the
+   residue itself balances 1 to 2 ps later on the falling crossing, and
+   beta differs as well (0.20 against 0.11 at ss). The falling crossing
+   misses the 3 ps of the static offset rows at ss and tt, and is listed.
+
+Offset windows placed from the clock node
+   The offset bench timed the window from the 50% edge of the clock node,
+   which lags the source behind its 150 ohm by about 4 ps, and placed its
+   windows from the source, so every first window met the tank 3 to 4 ps
+   early. An aiming run at 4 ps corrected for trap's stretch was a further
+   2 to 3 ps off. The window delay is now taken from the source's edge and
+   the aiming run uses the measured runs' step.
+
+Tank drifts between windows on the falling crossing
+   On the falling crossing the second window met the tank 3.5 ps later
+   than the lag of the aiming window predicted, and the third 1 ps later,
+   so only two of three windows fell within 5 ps of the rest point. A run
+   that leaves fewer than three windows within 4 ps of the residue's zero
+   is now run once more, planned with the lag that its own windows show,
+   and the windows of both runs count.
+
+Preset not erased between windows at ss
+   The preset closes 1.76 ns after the clock's falling edge at ss, against
+   1.2 ns at tt, and its switch erases with 0.35 ns, so a 2.1 ns low time
+   left 0.9 mV ahead of the next window. The low time is now seven times
+   the window's delay from the clock edge. The check reads the capacitors
+   while the preset still holds them, because the tank reaches them through
+   the off sharing switch by about 0.3 mV once it opens.
 
 Relock and the whole logic
 --------------------------

@@ -15,7 +15,7 @@ def test_steps_hold_each_level_until_its_edge():
 
 
 def test_pwl_keeps_expressions_and_numbers():
-    assert decks.pwl([(0.0, 1.2), (2e-9, "{vdd}")]) == "pwl(0.00000e+00 1.2 2.00000e-09 {vdd})"
+    assert decks.pwl([(0.0, 1.2), (2e-9, "{vdd}")]) == "pwl(0.000000e+00 1.2 2.000000e-09 {vdd})"
 
 
 def test_supply_takes_its_own_level_or_another():
