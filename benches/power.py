@@ -9,60 +9,58 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import loop  # noqa: E402
-from lacetank import measure, spice  # noqa: E402
+from lacetank import decks, measure, spice  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
 TREF = loop.TREF
 CELLS = loop.CELLS
-PRESET = 32.0
+# starting guesses of the band search, the coarse code nearest 32 fref at mid-range
+COARSE_START = {"tt": 61, "ss": 22, "ff": 98}
+LOADED_CYCLES = 2.5
 
 # Each run powers the IP up into standby from every node at 0 V, with both
 # supplies ramped, since the operating point of the whole IP fails in the
 # npn devices of the bias core, which cannot leave their zero-current state.
-# It leaves standby once the bias has settled. The steps are as long as 1 ns
-# until the exit, and the reference's samples hold them short after it.
+# It leaves standby once the bias has settled, tracks, and enters standby
+# again. The steps are as long as 1 ns until the exit, and the reference's
+# samples hold them short after it. The simulator cuts its step to about a
+# tenth of the spacing after each sample, so 8 ps samples took 3500 steps a
+# reference cycle. Samples 10 ps apart take the oscillator's start, which
+# comes 8 to 20 ns after the exit and stopped a run with 20 ps samples. Once
+# it runs they are 16 ps apart, for steps of 1.6 to 6.4 ps, and 40 ps once it
+# has stopped again.
 RAMP = 10e-9
 POWER_UP_STEP = 1e-9
 EXIT = 2e-6
 REFERENCE_DELAY = 0.3e-9
 STANDBY_CYCLES = 2
+STEP = 10e-12
+START_CYCLES = 4
+# about the band search's 4 ps steps, so that trap slows the tank alike
+TRACKING_SPACING = 1.6
+ASLEEP_SPACING = 4
 
-STEP = 8e-12
-WAKE_CYCLES = 6
+# Ten cycles cover the restart, the oscillator's start and the averaged
+# cycles. The entry falls while clk is low, as the logic changes its outputs
+# after a falling clk edge, and the squarer stops once the logic has
+# acknowledged, two cycles later.
+TRACKING_CYCLES = 10
 AVERAGED_CYCLES = 2
-RESTART_CYCLES = 16
-RESTART_STEP = 20e-12
-RESTART_CELLS = ["bias", "refsq", "pulsegen", "share", "strongarm", "polarity", "deser"]
-
-# the top level's estimated wire loads on the nets of the restart deck
-WIRES = """xw_clk clk 0 cparasitic c=15f
-xw_win win 0 cparasitic c=8f
-xw_pre pre 0 cparasitic c=8f
-xw_rclk rclk 0 cparasitic c=8f
-xw_pclk pclk 0 cparasitic c=8f
-xw_res_p res_p 0 cparasitic c=5f
-xw_res_n res_n 0 cparasitic c=5f
-xw_tap_p tap_p 0 cparasitic c=5f
-xw_tap_n tap_n 0 cparasitic c=5f
-xw_res res 0 cparasitic c=10f
-xw_pol pol 0 cparasitic c=10f
-xw_half half 0 cparasitic c=10f
-xw_res0 res0 0 cparasitic c=5f
-xw_res1 res1 0 cparasitic c=5f
-xw_pol0 pol0 0 cparasitic c=5f
-xw_pol1 pol1 0 cparasitic c=5f
-xw_vb vb 0 cparasitic c=20f
-xw_ib_vco ib_vco 0 cparasitic c=20f
-xw_ib_div ib_div 0 cparasitic c=20f
-xw_ib_buf ib_buf 0 cparasitic c=20f
-"""
+ENTRY = EXIT + REFERENCE_DELAY + (TRACKING_CYCLES + 0.6) * TREF
+ACKNOWLEDGE = 2 * TREF
+ASLEEP_CYCLES = 1
+STOP = ENTRY + ACKNOWLEDGE + ASLEEP_CYCLES * TREF
 
 # A window counts as settled when vb, the tank's amplitude and the window's
 # place against the reference are as close to the last window's as these.
 SETTLED = {"vb": 1e-3, "amplitude": 0.02, "placement": 1e-12}
 
-ENABLES = ("en_bias", "lp", "en_ref", "en_osc", "en_share", "en_div", "en_buf", "en_comp")
+ENABLES = decks.ENABLES
+WINDOW = "v(xlt.xshare.gate)"
 STANDBY = dict(en_bias=1, lp=1, en_ref=0, en_osc=0, en_share=0, en_div=0, en_buf=0, en_comp=0)
 ACTIVE = dict(en_bias=1, lp=0, en_ref=1, en_osc=1, en_share=1, en_div=1, en_buf=1, en_comp=1)
+STATES = (("standby", None, EXIT), ("exit and tracking", EXIT, ENTRY),
+          ("standby entry", ENTRY, ENTRY + ACKNOWLEDGE), ("asleep", ENTRY + ACKNOWLEDGE, None))
 
 
 # measurements
@@ -132,76 +130,27 @@ def amplitude_before(t, tank, centres, span=(1.0e-9, 0.1e-9)):
 
 # decks
 
-def drive(name, value, vdd):
-    """A logic output through a kit resistor of about 2 kohm, static or a
-    list of (time, level) steps with 30 ps edges."""
-    if np.isscalar(value):
-        source = f"{value * vdd:.3f}"
-    else:
-        points = [f"0 {value[0][1] * vdd:.3f}"]
-        for (_, before), (at, after) in zip(value, value[1:]):
-            points.append(f"{at:.4e} {before * vdd:.3f} {at + 30e-12:.4e} {after * vdd:.3f}")
-        source = f"pwl({' '.join(points)})"
-    return (f"v{name}_src {name}_src 0 {source}\n"
-            f"xr{name}_out {name}_src {name} 0 rppd w=0.5u l=3.9u\n")
+drive = decks.drive
 
 
-def ip_deck(title, enables, coarse, stop, saves, step=STEP):
-    """The whole IP with the tracking logic, from power-up through standby
-    into the given state."""
+def ip_deck(title, coarse, preset, stop, saves, step=STEP):
+    """The whole IP with the tracking logic, from power-up through standby,
+    tracking and standby again."""
     vdd = spice.param("vdd")
     deck = spice.Deck(title, cells=CELLS, parents=["lacetank"])
-    coarse_ports = " ".join(f"c{k}" for k in range(7))
-    fine_ports = " ".join(f"f{k}" for k in range(63))
-    deck.add(f"""
-vvcc vcc 0 pwl(0 0 {RAMP:.1e} {{vcc}})
-vvdd vdd 0 pwl(0 0 {RAMP:.1e} {{vdd}})
-xlt ref_in clk_p clk_n half res0 res1 pol0 pol1 div {coarse_ports}
-+ {fine_ports} fd
-+ en_bias lp en_ref en_osc en_share en_div en_buf en_comp vcc vdd 0 lacetank
-cload_p clk_p 0 150f
-cload_n clk_n 0 150f
-cdiv div 0 10f
-""")
+    deck.add(decks.supplies("{vdd}", "{vcc}", RAMP))
+    deck.add(decks.lacetank_instance(ENABLES))
     deck.add(reference(step, stop))
-    deck.add(levels(enables, vdd))
+    deck.add(levels(ACTIVE, vdd))
     deck.add("".join(drive(f"c{k}", [(0.0, 0), (RAMP - 30e-12, (coarse >> k) & 1)], vdd)
                      for k in range(7)))
-    deck.add(loop.tracking_lines(PRESET, vdd, True))
+    # the preset is loaded on the clk_half edges after the exit, and held until then
+    deck.add(decks.tracking_lines(preset, vdd, RAMP, EXIT + REFERENCE_DELAY + LOADED_CYCLES * TREF,
+                                  EXIT))
     deck.add(".options method=trap")
     deck.add(f".save i(vvdd) i(vvcc) {' '.join(saves)}")
     kept = EXIT - (STANDBY_CYCLES + 0.5) * TREF
-    deck.add(f".tran {step:.1e} {stop:.4e} {kept:.4e} {POWER_UP_STEP:.1e} uic")
-    return deck
-
-
-def restart_deck(stop):
-    """The reference path, the cell, the comparators and the bias cell from
-    power-up through standby to the exit, with the tank at rest on vcc."""
-    vdd = spice.param("vdd")
-    deck = spice.Deck("lace-tank restart of the reference path and vb", cells=RESTART_CELLS)
-    deck.add(f"""
-vvcc vcc 0 pwl(0 0 {RAMP:.1e} {{vcc}})
-vvdd vdd 0 pwl(0 0 {RAMP:.1e} {{vdd}})
-vtank_p tank_p 0 pwl(0 0 {RAMP:.1e} {{vcc}})
-vtank_n tank_n 0 pwl(0 0 {RAMP:.1e} {{vcc}})
-xbias en_bias lp vb vt ib_vco ib_div ib_buf vcc vdd 0 bias
-xrefsq ref_in en_ref clk vdd 0 refsq
-xpulse clk en_share win pre rclk pclk vdd 0 pulsegen
-xshare tank_p tank_n win pre vb vt res_p res_n tap_p tap_n vdd 0 share
-xresidue res_p res_n rclk en_comp res resb vdd 0 strongarm
-xpolarity tap_p tap_n pclk en_comp pol polb vdd 0 polarity
-xdeser clk res pol half res0 res1 pol0 pol1 vdd 0 deser
-rib_vco ib_vco 0 8k
-rib_div ib_div 0 8k
-rib_buf ib_buf 0 8k
-""")
-    deck.add(reference(RESTART_STEP, stop))
-    deck.add(levels({name: ACTIVE[name] for name in ("en_bias", "lp", "en_ref", "en_share", "en_comp")}, vdd))
-    deck.add(WIRES)
-    deck.add(".options method=trap")
-    deck.add(".save v(vb) v(xshare.gate) v(clk)")
-    deck.add(f".tran {RESTART_STEP:.1e} {stop:.4e} {EXIT - 1e-9:.4e} {POWER_UP_STEP:.1e} uic")
+    deck.add(f".tran {step:.1e} {stop:.6e} {kept:.6e} {POWER_UP_STEP:.1e} uic")
     return deck
 
 
@@ -215,22 +164,31 @@ def reference_rises(start, stop):
 
 def reference(step, stop):
     """Sine from 50 ohm, held at zero until the exit's delay and then sampled
-    at the step. Its corners hold the simulator's steps short after the exit,
-    where error control alone lets the oscillator's start fail."""
+    at the step while the oscillator starts, further apart while it runs and
+    once it has stopped again. Its corners hold
+    the simulator's steps short after the exit, where error control alone
+    lets the oscillator's start fail."""
     peak = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (loop.AMPLITUDE_DBM / 10))
     start = EXIT + REFERENCE_DELAY
-    times = start + np.arange(0, stop - start + step, step)
+    spans = ((start, start + START_CYCLES * TREF, step),
+             (start + START_CYCLES * TREF, ENTRY + 0.5 * TREF, TRACKING_SPACING * step),
+             (ENTRY + 0.5 * TREF, stop + ASLEEP_SPACING * step, ASLEEP_SPACING * step))
+    times = np.concatenate([np.arange(begin, min(end, stop + spacing) - step / 2, spacing)
+                            for begin, end, spacing in spans if min(end, stop) > begin])
     values = peak * np.sin(2 * np.pi * (times - start) / TREF)
     points = " ".join(f"{t:.6e} {v:.4f}" for t, v in zip(times, values))
     return f"vref ref_src 0 pwl(0 0 {points})\nrref ref_src ref_in 50\n"
 
 
 def levels(enables, vdd):
-    """Enable drives: off during the supply ramp, standby after it, and the
-    given state after the exit."""
+    """Enable drives: off during the supply ramp, standby after it, the given
+    state after the exit, and standby again from the entry, where the
+    squarer stops last."""
     lines = []
     for name in enables:
-        steps = [(0.0, 0), (RAMP - 30e-12, STANDBY[name]), (EXIT, enables[name])]
+        asleep = dict(STANDBY, en_ref=ACTIVE["en_ref"]) if name == "en_ref" else STANDBY
+        steps = [(0.0, 0), (RAMP - 30e-12, STANDBY[name]), (EXIT, enables[name]),
+                 (ENTRY, asleep[name]), (ENTRY + ACKNOWLEDGE, STANDBY[name])]
         lines.append(drive(name, [step for k, step in enumerate(steps)
                                   if k == 0 or step[1] != steps[k - 1][1]], vdd))
     return "".join(lines)
@@ -244,83 +202,135 @@ def window_cycles(centres):
     return cycles
 
 
+def block_devices(devices):
+    """The IP's sg13_lv devices grouped by the cell of their block."""
+    cells = {}
+    for line in decks.logical_lines((ROOT / "spice" / "lacetank.sp").read_text().lower()):
+        fields = line.split()
+        if len(fields) > 2 and fields[0].startswith("x") and "=" not in fields[-1]:
+            cells[fields[0]] = fields[-1]
+    groups = {}
+    for device in devices:
+        path = device.name.split(".")
+        if len(path) < 3 or path[1] not in cells:
+            raise measure.MeasureError(f"{device.name} lies in no block of the top level")
+        groups.setdefault(cells[path[1]], []).append(device)
+    return groups
+
+
+def within(raw, start, stop):
+    """The record's vectors from start to stop."""
+    t = raw["time"]
+    keep = np.ones(len(t), dtype=bool)
+    if start is not None:
+        keep &= t >= start
+    if stop is not None:
+        keep &= t <= stop
+    if np.count_nonzero(keep) < 2:
+        raise measure.MeasureError("the record holds no samples in that span")
+    return {name: values[keep] for name, values in raw.items()}
+
+
+def figures(raw, vdd, vcc, devices, blocks, log):
+    """Printed figures of the run, by name."""
+    window = WINDOW
+    t = raw["time"]
+    if t[-1] < STOP - 0.1e-9:
+        raise measure.MeasureError(f"the run ends at {t[-1] * 1e9:.3f} ns, short of its stop")
+
+    # power in standby and in the last tracked cycles
+    supplies = (("vdd", vdd), ("vcc", vcc))
+    standby = {name: supply_power(t, raw[f"i(v{name})"], volts, EXIT - STANDBY_CYCLES * TREF, EXIT)
+               for name, volts in supplies}
+    active = {name: supply_power(t, raw[f"i(v{name})"], volts, ENTRY - AVERAGED_CYCLES * TREF, ENTRY)
+              for name, volts in supplies}
+    centres, _ = measure.pulses(t, raw[window], vdd / 2)
+    centres = centres[(centres > EXIT) & (centres < ENTRY)]
+    tank = raw["v(xlt.tank_p)"] - raw["v(xlt.tank_n)"]
+    amplitude = amplitude_before(t, tank, centres)
+    rises = reference_rises(EXIT, ENTRY)
+    after = np.searchsorted(rises, centres) - 1
+    if np.any(after < 0):
+        raise measure.MeasureError("a window comes before the reference's first rising crossing")
+    values = dict(vb=measure.sample(t, raw["v(xlt.vb)"], centres - 0.3e-9),
+                  placement=centres - rises[after])
+    for k, c in enumerate(centres):
+        log(f"window {k} at {(c - EXIT) * 1e9:.3f} ns after the exit: amplitude {amplitude[k]:.4f} V, "
+            f"vb {values['vb'][k] * 1e3:.2f} mV, {values['placement'][k] * 1e12:.2f} ps after the "
+            "reference")
+    # the averaged cycles must see the oscillator settled
+    oscillator = first_settled({"amplitude": amplitude},
+                               {"amplitude": SETTLED["amplitude"] * amplitude[-1]})
+    if centres[oscillator] > ENTRY - AVERAGED_CYCLES * TREF:
+        raise measure.MeasureError("the oscillator settles inside the averaged cycles")
+
+    # restart: vb and the window's place against the reference
+    cycles = window_cycles(centres)
+    settled = first_settled(values, {name: SETTLED[name] for name in values})
+    wake = centres[settled] - EXIT
+
+    # largest sg13_lv voltage over every state of the run
+    for state, start, stop in STATES:
+        worst = measure.lv_max(within(raw, start, stop), devices)
+        log(f"{state}: {worst[0]:.4f} V on {worst[1]} ({'-'.join(worst[2])})")
+    worst = {cell: measure.lv_max(raw, group) for cell, group in blocks.items()}
+
+    printed = {f"active_{name}_mw": f"{power * 1e3:.3f}" for name, power in active.items()}
+    printed["active_mw"] = f"{sum(active.values()) * 1e3:.3f}"
+    printed.update({f"standby_{name}_uw": f"{power * 1e6:.2f}" for name, power in standby.items()})
+    printed["standby_uw"] = f"{sum(standby.values()) * 1e6:.2f}"
+    printed["wake_ns"] = f"{wake * 1e9:.3f}"
+    printed["wake_cycles"] = f"{cycles[settled]}"
+    printed["oscillator_settled_window"] = f"{oscillator}"
+    printed["lv_max_v"] = f"{max(value[0] for value in worst.values()):.4f}"
+    printed.update({f"{cell}_lv_max_v": f"{worst[cell][0]:.4f}" for cell in sorted(worst)})
+    return printed
+
+
 def main():
     started = time.process_time()
     corner = spice.corner()
     vdd, vcc = spice.param("vdd"), spice.param("vcc")
     folder = spice.run_dir("power")
     loop.build_logic(folder)
-    coarse = loop.COARSE_START[corner]
     log = lambda text: print(f"# {text}", file=sys.stderr, flush=True)  # noqa: E731
     cpu = {}
 
-    # Standby, then the exit into tracking. The oscillator starts from the
-    # simulator's own imbalance, which is far smaller than device noise, so
-    # its start is late and is left out of the wake-up time.
-    stop = EXIT + REFERENCE_DELAY + WAKE_CYCLES * TREF
-    window = "v(xlt.xshare.gate)"
+    # codes that hold the tank within the lock range, from the free-running
+    # tank at two fine codes and the window lag's starting guess
+    coarse, position, unit_ppm, cpu["band"] = loop.choose_codes(
+        [], vdd, vcc, folder, log, loop.LAG_START_PPM[corner], COARSE_START[corner])
+    preset = round(position * 16) / 16
+
+    # every sg13_lv device of the IP, with its nodes saved
+    netlist = (decks.netlist_text(CELLS) + (ROOT / "spice" / "lacetank.sp").read_text()
+               + decks.lacetank_instance(ENABLES))
+    devices = measure.lv_devices(netlist, ["xlt"])
+    blocks = block_devices(devices)
+    saves = ["v(xlt.tank_p)", "v(xlt.tank_n)", "v(xlt.vb)", WINDOW]
+    saves += [f"v({node})" for node in sorted({n for d in devices for n in d.nodes} - {"0"})]
+
+    # Standby, the exit into tracking and the entry into standby again. The
+    # oscillator starts from the simulator's own imbalance, which is far
+    # smaller than device noise, so its start is late and is left out of
+    # the wake-up time.
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     for step in (STEP, STEP / 2):
         try:
-            raw = spice.run(ip_deck("lace-tank standby and tracking", ACTIVE, coarse, stop,
-                                    ["v(xlt.tank_p)", "v(xlt.tank_n)", "v(xlt.vb)", window], step),
-                            "tracking", folder=folder)
+            raw = spice.run(ip_deck("lace-tank standby, tracking and standby entry", coarse, preset, STOP,
+                                    sorted(set(saves)), step), "tracking", folder=folder)
             break
         except spice.SimulationError as failure:
-            # the oscillator's start at ff once stopped the 8 ps run
+            # the oscillator's start at ff once stopped a run
             if "Timestep too small" not in str(failure) or step < STEP:
                 raise
-            log(f"tracking run failed at a {step * 1e12:.0f} ps step, run again at half of it")
+            log(f"tracking run failed with samples {step * 1e12:.0f} ps apart, run again with "
+                "half of it")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     # a stopped attempt counts too
     cpu["tracking"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    t = raw["time"]
-    supplies = (("vdd", vdd), ("vcc", vcc))
-    standby = {name: supply_power(t, raw[f"i(v{name})"], volts, EXIT - STANDBY_CYCLES * TREF, EXIT)
-               for name, volts in supplies}
-    active = {name: supply_power(t, raw[f"i(v{name})"], volts, t[-1] - AVERAGED_CYCLES * TREF, t[-1])
-              for name, volts in supplies}
-    centres, _ = measure.pulses(t, raw[window], vdd / 2)
-    centres = centres[(centres > EXIT) & (centres < t[-1] - 0.05e-9)]
-    tank = raw["v(xlt.tank_p)"] - raw["v(xlt.tank_n)"]
-    amplitude = amplitude_before(t, tank, centres)
-    for k, c in enumerate(centres):
-        log(f"tracking window {k} at {(c - EXIT) * 1e9:.3f} ns after the exit: amplitude "
-            f"{amplitude[k]:.4f} V, vb {float(measure.sample(t, raw['v(xlt.vb)'], [c - 0.3e-9])[0]) * 1e3:.2f} mV")
-    # the averaged cycles must see the oscillator settled
-    oscillator = first_settled({"amplitude": amplitude},
-                               {"amplitude": SETTLED["amplitude"] * amplitude[-1]})
-    if centres[oscillator] > t[-1] - AVERAGED_CYCLES * TREF:
-        raise measure.MeasureError("the oscillator settles inside the averaged cycles")
-
-    # vb and the window's place against the reference over more cycles
-    stop = EXIT + REFERENCE_DELAY + RESTART_CYCLES * TREF
-    raw = spice.run(restart_deck(stop), "restart", folder=folder)
-    cpu["restart"] = raw.cpu_seconds
-    t = raw["time"]
-    centres, _ = measure.pulses(t, raw["v(xshare.gate)"], vdd / 2)
-    centres = centres[(centres > EXIT) & (centres < t[-1] - 0.05e-9)]
-    rises = reference_rises(EXIT, t[-1])
-    after = np.searchsorted(rises, centres) - 1
-    if np.any(after < 0):
-        raise measure.MeasureError("a window comes before the reference's first rising crossing")
-    values = dict(vb=measure.sample(t, raw["v(vb)"], centres - 0.3e-9), placement=centres - rises[after])
-    for k, c in enumerate(centres):
-        log(f"restart window {k} at {(c - EXIT) * 1e9:.3f} ns after the exit: vb {values['vb'][k] * 1e3:.2f} mV, "
-            f"{values['placement'][k] * 1e12:.2f} ps after the reference")
-    cycles = window_cycles(centres)
-    settled = first_settled(values, {name: SETTLED[name] for name in values})
-    wake = centres[settled] - EXIT
-
-    for name, power in active.items():
-        print(f"active_{name}_mw = {power * 1e3:.3f}")
-    print(f"active_mw = {sum(active.values()) * 1e3:.3f}")
-    for name, power in standby.items():
-        print(f"standby_{name}_uw = {power * 1e6:.2f}")
-    print(f"standby_uw = {sum(standby.values()) * 1e6:.2f}")
-    print(f"wake_ns = {wake * 1e9:.3f}")
-    print(f"wake_cycles = {cycles[settled]}")
-    print(f"oscillator_settled_window = {oscillator}")
+    for name, value in figures(raw, vdd, vcc, devices, blocks, log).items():
+        print(f"{name} = {value}")
     for name, seconds in cpu.items():
         log(f"{name}: {seconds:.1f} CPU s")
     print(f"cpu_s = {sum(cpu.values()) + time.process_time() - started:.1f}")

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import loop  # noqa: E402
-from lacetank import measure, spice  # noqa: E402
+from lacetank import decks, locking, measure, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FREF = loop.FREF
@@ -40,26 +40,41 @@ AMPLITUDE_TOLERANCE = 0.05
 
 # Starting guesses of the band search only: the coarse code and the lag of
 # the sharing window against the free-running tank
-COARSE_START = {"tt": 57, "ss": 22, "ff": 98}
+COARSE_START = {"tt": 61, "ss": 22, "ff": 98}
 LAG_START_PPM = {"tt": 100, "ss": 0, "ff": 0}
 
+# ss runs on the falling crossing, where beta, the polarity margin and the
+# taps' swing are smallest, so the reversed residue and the polarity read are
+# tried where they are thinnest. ff keeps its late step on the rising crossing.
+FALLING_CORNER = "ss"
+
+# the first window comes 0.4 to 0.7 ns after the reference's first rising crossing
+FIRST_STOP = 0.75 * TREF + 1.2e-9
 INITIAL_ERROR = 30e-12
-# aimed a little late, so the placement's scatter never starts the run short of 30 ps
-AIM_MARGIN = 0.5e-12
-AIMED = 0.5e-12
-AIM_ATTEMPTS = 3
+# aimed a little further out, so the placement's scatter never starts the run short of 30 ps
+AIM_MARGIN = 1.5e-12
+AIM_SPREAD = 3e-12
 SETTLED = 2e-12
-PROBE_ERROR = 15e-12
-PROBE_WINDOWS = 7
+
+# The probe holds a whole unit with tracking off and starts 6 ps late, so its
+# windows relax through the flip toward the held code's own rest. Its first
+# window still carries the taps' start-up and is left out.
+PROBE_ERROR = 6e-12
+PROBE_WINDOWS = 5
 PROBE_SKIP = 1
 PRESET_MARGIN = 2
-REST_WINDOWS = 4
-MAIN_RUNS = 2
-REST_HELD = 1e-12
-# the row's 30 reference cycles after the start, and the held windows
-LIMIT = 30
+# The residue is read soon after the window rather than at the residue
+# comparator's clock 3 ns later, which holds the probe's last window short.
+RESIDUE = (0.25e-9, 0.4e-9)
+
+# The main run stops once the settling figure and its held windows are
+# decided: the settling seen at each corner (14 windows at tt), four held
+# windows and one to spare. A run left undecided is run again over the
+# row's 30 reference cycles and the held windows.
 HELD = 4
-WINDOWS = LIMIT + HELD
+LIMIT = 30
+WINDOWS = {"tt": 19, "ss": 24, "ff": 19}
+MAIN_RUNS = 3
 
 
 # describing functions
@@ -216,16 +231,6 @@ def digital_delay(delay, edge, period):
 
 # top level with the fitted blocks
 
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def wrapped(line, width=100):
     words = line.split()
     out, current = [], words[0]
@@ -245,7 +250,7 @@ def fitted_top(text, models):
     its parameters). An instance that is missing or has another model stops
     the bench, so a change of the top level is never run half fitted.
     """
-    lines = logical_lines(text)
+    lines = decks.logical_lines(text)
     found = set()
     for index, line in enumerate(lines):
         words = line.split()
@@ -402,24 +407,14 @@ def settle_deck(title, top, vdd, vcc, coarse, preset, delay, stop, saves, folder
     for name in BEHAVIOURAL:
         deck.add(f".include {ROOT / 'benches' / 'behavioural' / (name + '_fitted.sp')}")
     deck.add(f".include {top}")
-    deck.add(loop.supplies(vdd, vcc))
-    coarse_ports = " ".join(f"c{k}" for k in range(7))
-    fine_ports = " ".join(f"f{k}" for k in range(FINE_UNITS))
-    deck.add(f"""
-xlt ref_in clk_p clk_n half res0 res1 pol0 pol1 div {coarse_ports}
-+ {fine_ports} fd
-+ en_bias lp en_ref en_osc en_share en_div en_buf en_comp vcc vdd 0 lacetank
-cload_p clk_p 0 150f
-cload_n clk_n 0 150f
-cdiv div 0 10f
-""")
+    deck.add(decks.supplies(vdd, vcc))
+    deck.add(decks.lacetank_instance())
     deck.add(loop.reference(delay))
-    for name in ("en_bias", "en_ref", "en_osc", "en_div", "en_buf"):
-        deck.add(loop.level(name, 1, vdd))
-    deck.add(loop.level("en_comp", 1, vdd))
-    deck.add(loop.level("lp", 0, vdd))
-    deck.add(loop.step("en_share", loop.SHARE_ON, vdd))
-    deck.add("".join(loop.level(f"c{k}", (coarse >> k) & 1, vdd) for k in range(7)))
+    deck.add("".join(decks.drive(name, 1, vdd) for name in decks.ENABLES
+                     if name not in ("lp", "en_share")))
+    deck.add(decks.drive("lp", 0, vdd))
+    deck.add(decks.drive("en_share", [(0.0, 0), (loop.SHARE_ON, 1)], vdd))
+    deck.add(decks.coarse_drive(coarse, vdd))
     deck.add(loop.tracking_lines(preset, vdd, tracking))
     deck.add(loop.start_lines("xlt.", coarse, vcc, BEHAVIOURAL))
     # The squarer starts settled for this run's own delay, because its input
@@ -432,13 +427,22 @@ cdiv div 0 10f
     return deck
 
 
-def free_running(raw, first, start=1.2e-9, stop=0.15e-9):
-    """Period and a rising crossing of the free-running tank ahead of the first
-    window, from crossings that the window does not reach yet."""
+def free_running(raw, first, direction="rising", start=1.2e-9, stop=0.15e-9):
+    """Period and a crossing of the given direction of the free-running tank
+    ahead of the first window, from crossings that the window does not reach
+    yet, and the tank's amplitude."""
     t = raw["time"]
     tank = raw["v(xlt.tank_p)"] - raw["v(xlt.tank_n)"]
     rising = loop.tank_crossings(raw, "xlt.", first - start, first - stop)
     period, intercept = np.polyfit(np.arange(len(rising)), rising, 1)
+    if direction == "falling":
+        keep = (t >= first - start) & (t <= first - stop)
+        falling = measure.crossings(t[keep], tank[keep], 0.0, "falling")
+        if len(falling) < 3:
+            raise measure.MeasureError("too few falling crossings ahead of the window")
+        intercept = float(np.mean(falling - period * np.arange(len(falling))))
+    elif direction != "rising":
+        raise measure.MeasureError(f"direction must be rising or falling, not {direction!r}")
     amplitude = abs(phasor(t, tank, rising)[0])
     return period, intercept, amplitude
 
@@ -485,40 +489,76 @@ def placement(probe, target, preset, unit, frequency):
     return probe["delay"] + extra
 
 
-def rest_point(errors, windows=REST_WINDOWS):
-    """Mean of the last windows' errors, an even number to step over the
-    alternation at half the reference rate."""
+def shared_windows(raw, gate, vdd):
+    """Window centres of a run whose record covers the crossings after them."""
+    t = raw["time"]
+    centres, _ = measure.pulses(t, raw[gate], vdd / 2)
+    centres = centres[centres + locking.AFTER[1] < t[-1]]
+    if len(centres) == 0:
+        raise measure.MeasureError("the run holds no whole window")
+    return t, raw["v(xlt.tank_p)"] - raw["v(xlt.tank_n)"], centres
+
+
+def residues_at(t, residue, centres, span=RESIDUE):
+    """Residue held on the preset capacitors soon after each window, as a
+    mean over the span after its centre."""
+    values = []
+    for centre in np.atleast_1d(centres):
+        keep = (t >= centre + span[0]) & (t <= centre + span[1])
+        if np.count_nonzero(keep) < 3:
+            raise measure.MeasureError(f"the record does not hold the residue after the window at "
+                                       f"{centre * 1e9:.3f} ns")
+        values.append(float(np.mean(residue[keep])))
+    return np.array(values)
+
+
+def free_drift(errors, corrections):
+    """Drift a cycle of the tank between windows, e[n+1] = e[n] - c[n] + drift,
+    averaged over the last even number of cycles to step over the alternation
+    at half the reference rate."""
     errors = np.asarray(errors, dtype=float)
-    if windows % 2 or len(errors) < windows + 2 or not np.all(np.isfinite(errors)):
-        raise measure.MeasureError(f"a rest point needs {windows + 2} finite errors and an even "
-                                   "count to average")
-    return float(np.mean(errors[-windows:]))
+    corrections = np.asarray(corrections, dtype=float)
+    if errors.ndim != 1 or errors.shape != corrections.shape or len(errors) < 3:
+        raise measure.MeasureError("a drift needs three or more windows with their corrections")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(corrections))):
+        raise measure.MeasureError("the errors or corrections hold NaN or infinite values")
+    drifts = errors[1:] - errors[:-1] + corrections[:-1]
+    return float(np.mean(drifts[len(drifts) % 2:]))
 
 
-def corrected_preset(preset, drift, drift_per_unit):
-    """Preset that cancels a drift a cycle, in sixteenths of a unit as the
-    logic takes it. One more unit slows the tank, so a late drift takes
-    units off."""
-    if drift_per_unit <= 0 or not np.isfinite(drift) or not np.isfinite(preset):
-        raise measure.MeasureError("a preset correction needs a finite drift and a positive unit")
-    corrected = round((preset - drift / drift_per_unit) * 16) / 16
-    if not PRESET_MARGIN <= corrected <= FINE_UNITS - PRESET_MARGIN:
-        raise measure.MeasureError(f"the corrected preset {corrected:.4f} leaves the band")
-    return corrected
-
-
-def settle_cycles(errors, within=SETTLED, held=HELD):
-    """Windows before the error stays within the bound to the end of the run."""
+def pull_at(errors, corrections, rest, beta, span=locking.SLOPE_SPAN):
+    """Correction at the rest point, from the windows within span of it along
+    the phase map's slope."""
     errors = np.asarray(errors, dtype=float)
-    if errors.ndim != 1 or len(errors) == 0 or not np.all(np.isfinite(errors)):
+    corrections = np.asarray(corrections, dtype=float)
+    near = np.abs(errors - rest) <= span
+    if errors.shape != corrections.shape or not np.any(near):
+        raise measure.MeasureError(f"no window lies within {span * 1e12:.0f} ps of the rest point")
+    return float(np.mean(corrections[near] - beta * (errors[near] - rest)))
+
+
+def tracked_code(code, drift, pull, unit):
+    """Fine code, in sixteenths of a unit as the logic takes it, at which the
+    drift between windows equals the pull at the rest point, so the tank
+    rests there. One more unit slows the tank and makes the drift later."""
+    if not (unit > 0 and np.isfinite(drift) and np.isfinite(pull) and np.isfinite(code)):
+        raise measure.MeasureError("a tracked code needs a finite drift and pull and a positive unit")
+    tracked = round((code + (pull - drift) / (unit * TREF)) * 16) / 16
+    if not PRESET_MARGIN <= tracked <= FINE_UNITS - PRESET_MARGIN:
+        raise measure.MeasureError(f"the tracked code {tracked:.4f} leaves the band")
+    return tracked
+
+
+def settle_cycles(errors, rest, within=SETTLED):
+    """Windows before the error stays within the bound of the rest point to
+    the end of the run, and the windows held there."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) == 0 or not np.all(np.isfinite(errors)) \
+            or not np.isfinite(rest):
         raise measure.MeasureError("the run has no usable window errors")
-    late = np.flatnonzero(np.abs(errors) >= within)
+    late = np.flatnonzero(np.abs(errors - rest) >= within)
     cycles = int(late[-1] + 1) if len(late) else 0
-    if len(errors) - cycles < held:
-        raise measure.MeasureError(
-            f"the error is within {within * 1e12:.1f} ps for only {len(errors) - cycles} of "
-            f"{len(errors)} windows at the end of the run, {held} are needed")
-    return cycles
+    return cycles, len(errors) - cycles
 
 
 def main():
@@ -528,6 +568,7 @@ def main():
     folder = spice.run_dir("settle").resolve()
     loop.build_logic(folder)
     cpu = {"fit": 0.0, "probe": 0.0, "settle": 0.0}
+    direction = "falling" if corner == FALLING_CORNER else "rising"
 
     def log(text):
         print(f"# {text}", file=sys.stderr, flush=True)
@@ -602,7 +643,6 @@ def main():
     log("fitted oscillator: " + ", ".join(f"{k} {v:.4g}" for k, v in oscillator.items()))
     log(f"fitted dividers: input {load['load_r']:.0f} ohm and {load['load_c'] * 1e15:.2f} fF a "
         f"side, delays {quarter['quarter_delay'] * 1e12:.1f} and {eighth_delay * 1e12:.1f} ps")
-    probe_saves = ["v(xlt.xshare.gate)", "v(half)", "v(xlt.xvco.units)"]
     gate = "v(xlt.xshare.gate)"
 
     def deck(title, preset, delay, stop, saves, tracking=True):
@@ -613,15 +653,15 @@ def main():
     preset = float(round(position))
     if not PRESET_MARGIN <= preset <= FINE_UNITS - PRESET_MARGIN:
         raise measure.MeasureError(f"the preset {preset:.0f} leaves the band at coarse {coarse}")
-    stop = loop.SHARE_ON + 0.75 * TREF
-    raw = spice.run(deck("lace-tank first window", preset, 0.0, stop, probe_saves, tracking=False),
-                    "first", folder=folder)
+    stop = FIRST_STOP
+    raw = spice.run(deck("lace-tank first window", preset, 0.0, stop, [gate, "v(half)"],
+                         tracking=False), "first", folder=folder)
     cpu["probe"] += raw.cpu_seconds
     first = measure.pulses(raw["time"], raw[gate], vdd / 2)[0][0]
     if first > stop - 0.3e-9:
         raise measure.MeasureError(f"the first window at {first * 1e9:.3f} ns ends too near the "
                                    "end of its run")
-    period, intercept, _ = free_running(raw, first)
+    period, intercept, _ = free_running(raw, first, direction)
     probe = dict(delay=0.0, preset=preset, first=first, load=load_time(raw, vdd), period=period,
                  intercept=intercept)
     expected = frequencies[0] * (1 - unit * preset)
@@ -631,98 +671,114 @@ def main():
         raise measure.MeasureError(f"the fitted tank runs {fit_error_ppm:+.0f} ppm off the transistor "
                                    "one at the same code")
 
-    # One probe with tracking off starts PROBE_ERROR late and relaxes toward
-    # its rest point. The phase map fitted to its windows gives beta and the
-    # drift a cycle at no error, and the preset is moved until that drift
-    # is gone. A rest point read off a short probe is no use, because the
-    # approach from the start error takes longer than the probe.
+    # The probe gives the rest point, beta and the drift at its held code,
+    # and from them the tracked code, at which the tank rests at the rest point.
     delay = placement(probe, PROBE_ERROR, preset, unit, frequencies[0])
-    stop = probe["first"] + delay + (PROBE_WINDOWS - 0.6) * TREF
-    raw = spice.run(deck("lace-tank settling probe", preset, delay, stop, probe_saves,
+    stop = probe["first"] + delay + (PROBE_WINDOWS - 1) * TREF + locking.AFTER[1] + 0.05e-9
+    raw = spice.run(deck("lace-tank settling probe", preset, delay, stop,
+                         [gate, "v(half)", "v(xlt.res_p)", "v(xlt.res_n)"],
                          tracking=False), "probe", folder=folder)
     cpu["probe"] += raw.cpu_seconds
-    t, tank, centres, _, errors = loop.windows(raw, gate, vdd)
-    period, intercept, _ = free_running(raw, centres[0])
+    t, tank, centres = shared_windows(raw, gate, vdd)
+    errors, corrections, halves = locking.window_corrections(t, tank, centres, direction)
+    residues = residues_at(t, raw["v(xlt.res_p)"] - raw["v(xlt.res_n)"], centres)
+    period, intercept, _ = free_running(raw, centres[0], direction)
     probe = dict(delay=delay, preset=preset, first=centres[0], load=load_time(raw, vdd),
                  period=period, intercept=intercept)
-    # the free-running error that the window table reports, against the grid's
-    offset = (loop.crossing_step(t, tank, centres[0])[0]
-              - grid_error(centres[0], period, intercept))
-    log(f"probe at preset {preset:.0f}: errors " + " ".join(f"{e * 1e12:+.2f}" for e in errors)
-        + f" ps, first crossing {offset * 1e12:+.2f} ps off the grid")
-    drifts, beta, residual = loop.phase_map_fit([errors[PROBE_SKIP:]])
-    drift = float(drifts[0])
-    drift_per_unit = TREF * unit
-    fine = corrected_preset(preset, drift, drift_per_unit)
-    log(f"beta {beta:.3f}, drift {drift * 1e12:+.3f} ps a cycle at no error, fit residual "
-        f"{residual * 1e12:.3f} ps, preset {preset:.0f} -> {fine:.4f}")
+    # the free-running error of the first window, against the grid's
+    offset = errors[0] - grid_error(centres[0], period, intercept)
+    for k in range(len(centres)):
+        log(f"probe window {k}: error {errors[k] * 1e12:+.3f} ps, correction "
+            f"{corrections[k] * 1e12:+.3f} ps, residue {residues[k] * 1e3:+.3f} mV")
+    used = slice(PROBE_SKIP, None)
+    flip, residue_slope = locking.residue_flip(errors[used], residues[used], 0.0, direction)
+    tank_period = 2 * float(np.mean(halves))
+    rest = flip
+    for _ in range(2):
+        beta = locking.phase_slope(errors[used], corrections[used], rest)
+        held = locking.held_code_term(unit, beta, tank_period)
+        rest = locking.rest_point(flip, held)
+    drift = free_drift(errors[used], corrections[used])
+    pull = pull_at(errors[used], corrections[used], rest, beta)
+    fine = tracked_code(preset, drift, pull, unit)
+    log(f"flip {flip * 1e12:+.3f} ps ({residue_slope * 1e-9:+.3f} mV/ps), held code "
+        f"{held * 1e12:.3f} ps, rest point {rest * 1e12:+.3f} ps, beta {beta:.3f}, drift "
+        f"{drift * 1e12:+.3f} ps and pull {pull * 1e12:+.3f} ps a cycle, preset {preset:.0f} -> "
+        f"{fine:.4f}")
 
-    # A main run whose tank comes to rest more than REST_HELD off the window
-    # is taken as a long probe, and the next one starts from the code moved
-    # by its rest point times beta.
+    # The main run starts from the tracked code with the tank 30 ps from the
+    # rest point, on the side away from the window centre. A run that starts
+    # off its aim is placed again, and one left undecided is lengthened.
+    away = 1.0 if rest >= 0 else -1.0
+    delay = placement(probe, rest + away * (INITIAL_ERROR + AIM_MARGIN) - offset, fine, unit,
+                      frequencies[0])
+    windows = WINDOWS[corner]
+    fine_lines = [f"v(f{k})" for k in range(FINE_UNITS)]
+    saves = [gate, "v(half)", "v(div)", "v(xlt.vb)"] + fine_lines
     for main_run in range(MAIN_RUNS):
-        # Short runs of the main deck check the first window's free-running
-        # error and move the delay by what is left.
-        delay = placement(probe, INITIAL_ERROR + AIM_MARGIN - offset, fine, unit, frequencies[0])
-        for attempt in range(AIM_ATTEMPTS):
-            stop = loop.SHARE_ON + delay + 0.75 * TREF
-            raw = spice.run(deck("lace-tank first window", fine, delay, stop, probe_saves),
-                            f"aim{main_run}_{attempt}", folder=folder)
-            cpu["probe"] += raw.cpu_seconds
-            first = measure.pulses(raw["time"], raw[gate], vdd / 2)[0][0]
-            period, intercept, _ = free_running(raw, first)
-            missed = grid_error(first, period, intercept) + offset - INITIAL_ERROR - AIM_MARGIN
-            log(f"main run placed {missed * 1e12:+.2f} ps off its start")
-            if abs(missed) <= AIMED:
-                break
-            delay += missed
-        else:
-            raise measure.MeasureError(f"the first window is still {missed * 1e12:+.2f} ps off "
-                                       f"after {AIM_ATTEMPTS} placements")
-
-        # the main run, started in lock with the tank late
-        stop = first + (WINDOWS - 0.6) * TREF
-        saves = [gate, "v(half)", "v(div)", "v(xlt.xvco.units)"] + loop.DEBUG_SAVES
-        raw = spice.run(deck("lace-tank settling", fine, delay, stop, saves),
-                        f"settle{main_run}", folder=folder)
+        stop = probe["first"] + delay - probe["delay"] + (windows - 1) * TREF + locking.AFTER[1] \
+            + 0.05e-9
+        raw = spice.run(deck("lace-tank settling", fine, delay, stop, saves), f"settle{main_run}",
+                        folder=folder)
         cpu["settle"] += raw.cpu_seconds
-        t, tank, centres, widths, errors = loop.windows(raw, gate, vdd)
-        table = loop.window_table(raw, centres, errors, vdd, log)
-        if table["code"][0] != int(np.floor(fine)):
-            raise measure.MeasureError(f"the first window sees {table['code'][0]} fine units, "
-                                       f"not the preset {fine:.4f}")
-        initial = table["free"][0]
-        if not INITIAL_ERROR - AIMED <= initial <= INITIAL_ERROR + 3e-12:
-            raise measure.MeasureError(f"the run starts {initial * 1e12:.2f} ps late, not "
-                                       f"{INITIAL_ERROR * 1e12:.0f} ps")
-        final = rest_point(errors)
-        log(f"main run {main_run} at fine {fine:.4f} rests at {final * 1e12:+.2f} ps")
-        if abs(final) <= REST_HELD or main_run == MAIN_RUNS - 1:
+        t, tank, centres = shared_windows(raw, gate, vdd)
+        errors, corrections, _ = locking.window_corrections(t, tank, centres, direction)
+        codes = measure.thermometer(t, [raw[line] for line in fine_lines], centres, vdd / 2)
+        vb = measure.sample(t, raw["v(xlt.vb)"], centres - 0.3e-9)
+        for k in range(len(centres)):
+            log(f"window {k}: {(errors[k] - rest) * 1e12:+8.3f} ps from the rest point, correction "
+                f"{corrections[k] * 1e12:+7.3f} ps, {codes[k]} units, vb {vb[k] * 1e3:.2f} mV")
+        if codes[0] != int(np.floor(fine)):
+            raise measure.MeasureError(f"the first window sees {codes[0]} fine units, not the "
+                                       f"tracked code {fine:.4f}")
+        initial = errors[0] - rest
+        missed = away * initial - INITIAL_ERROR - AIM_MARGIN
+        cycles, held_windows = settle_cycles(errors, rest)
+        if abs(missed) > AIM_SPREAD / 2:
+            log(f"main run {main_run} starts {away * initial * 1e12:.2f} ps from the rest point, "
+                "placed again")
+            delay += away * missed
+        elif held_windows < HELD and windows < LIMIT + HELD:
+            log(f"main run {main_run} holds {held_windows} windows within {SETTLED * 1e12:.0f} ps, "
+                f"run again over {LIMIT + HELD} windows")
+            windows = LIMIT + HELD
+        else:
             break
-        fine = corrected_preset(fine, final * beta, drift_per_unit)
-    cycles = settle_cycles(errors)
-    counts = measure.cycle_counts(t, tank, centres + 0.5 / (N * FREF))
+    else:
+        raise measure.MeasureError(f"no main run started within {AIM_SPREAD * 0.5e12:.1f} ps of "
+                                   f"its aim in {MAIN_RUNS} runs")
+    if held_windows < HELD:
+        raise measure.MeasureError(f"the error stays within {SETTLED * 1e12:.0f} ps of the rest point "
+                                   f"for only {held_windows} of {len(errors)} windows")
+    counts = measure.cycle_counts(t, locking.SIGNS[direction] * tank, centres + 0.5 / (N * FREF))
     divided = measure.crossings(t, raw["v(div)"], vdd / 2, "rising")
     divided = divided[divided > centres[0]]
     div_cycles = np.diff(measure.crossings(t, tank, 0.0, "rising").searchsorted(divided))
+    widths = measure.pulses(t, raw[gate], vdd / 2)[1]
 
     print(f"cycles = {cycles}")
     print(f"initial_error_ps = {initial * 1e12:.3f}")
-    print(f"final_error_ps = {np.max(np.abs(errors[cycles:])) * 1e12:.4f}")
+    print(f"final_error_ps = {np.max(np.abs(errors[cycles:] - rest)) * 1e12:.4f}")
+    print(f"rest_ps = {rest * 1e12:.4f}")
+    print(f"rest_abs_ps = {abs(rest) * 1e12:.4f}")
+    print(f"flip_ps = {flip * 1e12:.4f}")
+    print(f"held_code_ps = {held * 1e12:.4f}")
+    print(f"probe_beta = {beta:.4f}")
+    print(f"falling_crossing = {int(direction == 'falling')}")
     print(f"slips = {int(np.sum(counts != N))}")
     print(f"div_errors = {int(np.sum(div_cycles != N))}")
     print(f"window_ps = {np.median(widths) * 1e12:.2f}")
+    print(f"main_windows = {len(errors)}")
     print(f"preset_coarse = {coarse}")
+    print(f"probe_fine = {preset:.0f}")
     print(f"preset_fine = {fine:.4f}")
-    print(f"main_runs = {main_run + 1}")
-    # the free-running tank at the lock code, from the transistor band
+    print(f"probe_drift_ps = {drift * 1e12:.4f}")
+    # the free-running tank at the tracked code, from the transistor band
     lag = frequencies[0] * (1 - unit * fine) / (N * FREF) - 1
     print(f"lag_ppm = {lag * 1e6:.0f}")
     print(f"unit_ppm = {unit * 1e6:.2f}")
     print(f"fit_error_ppm = {max(errors_ppm, key=abs):.1f}")
     print(f"loop_fit_error_ppm = {fit_error_ppm:.1f}")
-    print(f"probe_beta = {beta:.3f}")
-    print(f"probe_drift_ps = {drift * 1e12:.3f}")
     print(f"fit_amplitude_pct = {amplitude_error * 100:.2f}")
     print(f"vco_band_pf = {oscillator['side_c'] * 1e12:.5f}")
     print(f"vco_unit_af = {oscillator['unit_c'] * 1e18:.3f}")

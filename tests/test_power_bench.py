@@ -153,3 +153,46 @@ def test_drive_steps_at_the_given_times():
     assert "pwl(0 0.000 1.0000e-09 0.000 1.0300e-09 1.200 3.0000e-09 1.200 3.0300e-09 0.000)" in text
     assert "rppd" in text
     assert power.drive("lp", 1, 1.2).startswith("vlp_src lp_src 0 1.200\n")
+
+
+def test_reference_samples_spread_once_the_oscillator_runs():
+    text = power.reference(10e-12, power.STOP)
+    points = np.array(text.split("pwl(")[1].split(")")[0].split(), dtype=float).reshape(-1, 2)
+    t = points[1:, 0]
+    spacing = np.diff(t)
+    start = t[:-1] < ORIGIN + power.START_CYCLES * power.TREF - 1e-12
+    assert spacing[start] == pytest.approx(10e-12)
+    assert spacing[~start].min() > 10e-12
+    assert t[-1] >= power.STOP
+    # whole reference periods of samples, so every cycle sees the same steps
+    assert power.TREF / (power.TRACKING_SPACING * 10e-12) == pytest.approx(400)
+
+
+# device voltages by block
+
+def device(name):
+    return power.measure.Device(name, "sg13_lv_nmos", ("a", "b", "0", "0"))
+
+
+def test_devices_grouped_by_their_block():
+    groups = power.block_devices([device("xlt.xpulse.xm1"), device("xlt.xvco.xv3.xm2"),
+                                  device("xlt.xpulse.xm7")])
+    assert {cell: [d.name for d in found] for cell, found in groups.items()} == {
+        "pulsegen": ["xlt.xpulse.xm1", "xlt.xpulse.xm7"], "vco": ["xlt.xvco.xv3.xm2"]}
+
+
+def test_device_outside_every_block_fails():
+    with pytest.raises(MeasureError):
+        power.block_devices([device("xlt.xm9")])
+    with pytest.raises(MeasureError):
+        power.block_devices([device("xlt.xnothere.xm1")])
+
+
+def test_record_within_a_state():
+    t = np.linspace(0, 10e-9, 11)
+    raw = {"time": t, "v(a)": t * 1e9}
+    part = power.within(raw, 2e-9, 5e-9)
+    assert list(part["v(a)"]) == pytest.approx([2, 3, 4, 5])
+    assert list(power.within(raw, None, 1e-9)["v(a)"]) == pytest.approx([0, 1])
+    with pytest.raises(MeasureError):
+        power.within(raw, 20e-9, None)

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
 import settle  # noqa: E402
+from lacetank import decks  # noqa: E402
 from lacetank.measure import MeasureError  # noqa: E402
 
 FREQUENCY = 5e9
@@ -214,11 +215,11 @@ def test_fitted_top_switches_the_named_instances():
               "xdiv4": ("cmldiv4", "cmldiv4_fitted", {}),
               "xdiv8": ("tspcdiv8", "tspcdiv8_fitted", {"delay": 1.3e-10})}
     top = settle.fitted_top(text, models)
-    lines = settle.logical_lines(top)
+    lines = decks.logical_lines(top)
     vco = [line for line in lines if line.startswith("xvco")][0]
     assert vco.split()[-2:] == ["vco_fitted", "side_c=1e-12"]
-    assert len(vco.split()) == len(settle.logical_lines(text)[
-        [line.split()[0] if line.split() else "" for line in settle.logical_lines(text)].index("xvco")
+    assert len(vco.split()) == len(decks.logical_lines(text)[
+        [line.split()[0] if line.split() else "" for line in decks.logical_lines(text)].index("xvco")
     ].split()) + 1
     assert any(line.split()[-2:] == ["tspcdiv8_fitted", "delay=1.3e-10"] for line in lines)
     assert not any(line.split() and line.split()[-1] == "vco" for line in lines)
@@ -234,21 +235,23 @@ def test_fitted_top_fails_on_a_missing_or_other_instance():
 
 # settling count
 
-def test_settle_cycles_counts_to_the_last_late_window():
+def test_settle_cycles_counts_to_the_last_late_window_about_the_rest_point():
     errors = np.array([30, 20, 12, 7, 4, 2.5, 1.5, 2.1, 1.0, 0.5, 0.4, 0.3, 0.2, 0.1]) * 1e-12
-    assert settle.settle_cycles(errors, held=4) == 8
-    assert settle.settle_cycles(-errors, held=4) == 8
-    assert settle.settle_cycles(errors[::-1][:6], held=4) == 0
+    assert settle.settle_cycles(errors, 0.0) == (8, 6)
+    assert settle.settle_cycles(-errors, 0.0) == (8, 6)
+    assert settle.settle_cycles(errors[::-1][:6], 0.0) == (0, 6)
+    # 2.5 ps is within 2 ps of a rest point at 1.5 ps, and 0.1 ps is not of one at -2 ps
+    assert settle.settle_cycles(errors, 1.5e-12) == (5, 9)
+    assert settle.settle_cycles(errors, -2e-12) == (14, 0)
 
 
-def test_settle_cycles_needs_held_windows_and_clean_input():
-    errors = np.array([30, 10, 3, 1.0, 0.5, 2.5]) * 1e-12
+def test_settle_cycles_rejects_garbled_input():
     with pytest.raises(MeasureError):
-        settle.settle_cycles(errors, held=2)
+        settle.settle_cycles(np.array([1e-12, np.nan]), 0.0)
     with pytest.raises(MeasureError):
-        settle.settle_cycles(np.array([1e-12, np.nan]), held=1)
+        settle.settle_cycles(np.array([]), 0.0)
     with pytest.raises(MeasureError):
-        settle.settle_cycles(np.array([]), held=1)
+        settle.settle_cycles(np.array([1e-12, 2e-12]), np.nan)
 
 
 # placement of the first window
@@ -288,6 +291,16 @@ def test_free_running_period_crossing_and_amplitude():
     assert amplitude == pytest.approx(0.7, rel=1e-3)
 
 
+def test_free_running_falling_crossing_lies_half_a_period_after_the_rising_one():
+    t, raw = tank_record()
+    period, rising, _ = settle.free_running(raw, 7e-9)
+    falling_period, falling, _ = settle.free_running(raw, 7e-9, "falling")
+    assert falling_period == pytest.approx(period)
+    assert (falling - rising) / period % 1 == pytest.approx(0.5, abs=1e-4)
+    with pytest.raises(MeasureError):
+        settle.free_running(raw, 7e-9, "both")
+
+
 def test_free_running_needs_cycles_before_the_window():
     t, raw = tank_record()
     with pytest.raises(MeasureError):
@@ -303,49 +316,100 @@ def test_load_time_is_the_first_half_clock_edge_after_reset():
         settle.load_time({"time": t, "v(half)": late}, 1.2)
 
 
-# rest point and the preset that centres it
+# probe: drift, pull at the rest point and the tracked code
 
-def test_rest_point_steps_over_the_alternation():
-    errors = np.array([-6, -1, 2.5, 1.5, 2.5, 1.5]) * 1e-12
-    assert settle.rest_point(errors) == pytest.approx(2e-12)
+PERIOD = 1 / (loop.N * loop.FREF)
+
+
+def phase_map(error, beta, lag=0.0):
+    """Correction of one window: the technique's sine less a lag that does not depend on the phase."""
+    return beta * PERIOD / (4 * np.pi) * np.sin(4 * np.pi * error / PERIOD) - lag
+
+
+def probe_windows(drift, beta=0.24, start=6e-12, windows=5, lag=0.1e-12, alternation=0.0):
+    errors, corrections = [start], []
+    for n in range(windows):
+        corrections.append(phase_map(errors[-1], beta, lag))
+        errors.append(errors[-1] - corrections[-1] + drift + alternation * (-1) ** n)
+    return np.array(errors[:-1]), np.array(corrections)
+
+
+@pytest.mark.parametrize("drift", [-0.86e-12, 0.31e-12])
+def test_free_drift_of_a_known_map(drift):
+    errors, corrections = probe_windows(drift)
+    assert settle.free_drift(errors, corrections) == pytest.approx(drift, abs=1e-16)
+
+
+def test_free_drift_steps_over_the_half_rate_alternation():
+    errors, corrections = probe_windows(0.2e-12, windows=5, alternation=0.05e-12)
+    assert settle.free_drift(errors, corrections) == pytest.approx(0.2e-12, abs=1e-16)
+    errors, corrections = probe_windows(0.2e-12, windows=4, alternation=0.05e-12)
+    assert settle.free_drift(errors[1:], corrections[1:]) == pytest.approx(0.2e-12, abs=1e-16)
+
+
+def test_free_drift_rejects_short_or_garbled_input():
+    errors, corrections = probe_windows(0.2e-12)
     with pytest.raises(MeasureError):
-        settle.rest_point(errors[:4])
+        settle.free_drift(errors[:2], corrections[:2])
     with pytest.raises(MeasureError):
-        settle.rest_point(np.append(errors, np.nan))
-
-
-def probe_errors(drift, beta=0.25, start=15e-12, windows=7):
-    period = 1 / (loop.N * loop.FREF)
-    errors = [start]
-    for _ in range(windows - 1):
-        e = errors[-1]
-        errors.append(e + drift - beta * period / (4 * np.pi) * np.sin(4 * np.pi * e / period))
-    return np.array(errors)
-
-
-def test_corrected_preset_cancels_the_probe_drift():
-    per_unit = 0.256e-12
-    drift_at = lambda preset: (preset - 27.3) * per_unit  # noqa: E731
-    drifts, beta, _ = loop.phase_map_fit([probe_errors(drift_at(24))[1:]])
-    assert beta == pytest.approx(0.25, abs=1e-3)
-    assert settle.corrected_preset(24, drifts[0], per_unit) == pytest.approx(27.3, abs=1 / 32)
-    drifts, _, _ = loop.phase_map_fit([probe_errors(drift_at(31))[1:]])
-    assert settle.corrected_preset(31, drifts[0], per_unit) == pytest.approx(27.3, abs=1 / 32)
-
-
-def test_corrected_preset_takes_units_off_a_late_drift():
-    assert settle.corrected_preset(20, 0.5e-12, 0.25e-12) == 18
-    assert settle.corrected_preset(20, -0.5e-12, 0.25e-12) == 22
-    assert settle.corrected_preset(20, 0.5e-12, 0.5e-12) == 19
-    assert settle.corrected_preset(20, 0.03e-12, 0.25e-12) == 19.875
-
-
-def test_corrected_preset_rejects_a_garbled_drift_or_a_code_off_the_band():
+        settle.free_drift(errors, corrections[:-1])
+    garbled = corrections.copy()
+    garbled[2] = np.nan
     with pytest.raises(MeasureError):
-        settle.corrected_preset(20, np.nan, 0.25e-12)
+        settle.free_drift(errors, garbled)
+
+
+def test_pull_at_the_rest_point_from_nearby_windows():
+    errors = np.array([4.0, 3.1, 2.4, 1.9]) * 1e-12
+    corrections = 0.25 * errors - 0.1e-12
+    assert settle.pull_at(errors, corrections, 1.5e-12, 0.25) == pytest.approx(0.275e-12, abs=1e-17)
+    assert settle.pull_at(errors, corrections, -1.5e-12, 0.25) == pytest.approx(-0.475e-12, abs=1e-17)
     with pytest.raises(MeasureError):
-        settle.corrected_preset(20, 0.5e-12, 0.0)
+        settle.pull_at(errors, corrections, 20e-12, 0.25)
+
+
+def test_tracked_code_rests_the_probe_at_its_rest_point():
+    # a probe two units fast drifts early, and the tracked code adds the units back
+    beta, rest, unit = 0.24, 1.3e-12, 40e-6
+    per_unit = unit * loop.TREF
+    lag = 0.1e-12
+    drift_at = lambda code: (code - 29.3) * per_unit  # noqa: E731
+    errors, corrections = probe_windows(drift_at(27), beta=beta, lag=lag)
+    pull = settle.pull_at(errors[1:], corrections[1:], rest, beta)
+    tracked = settle.tracked_code(27, settle.free_drift(errors[1:], corrections[1:]), pull, unit)
+    # at the tracked code the map holds the error at the rest point
+    assert drift_at(tracked) == pytest.approx(phase_map(rest, beta, lag), abs=per_unit / 16)
+
+
+def test_tracked_code_takes_units_off_a_late_drift():
+    assert settle.tracked_code(20, 0.5e-12, 0.0, 0.25e-12 / loop.TREF) == 18
+    assert settle.tracked_code(20, -0.5e-12, 0.0, 0.25e-12 / loop.TREF) == 22
+    assert settle.tracked_code(20, 0.5e-12, 0.25e-12, 0.25e-12 / loop.TREF) == 19
+    assert settle.tracked_code(20, 0.03e-12, 0.0, 0.25e-12 / loop.TREF) == 19.875
+
+
+def test_tracked_code_rejects_a_garbled_drift_or_a_code_off_the_band():
+    unit = 0.25e-12 / loop.TREF
     with pytest.raises(MeasureError):
-        settle.corrected_preset(20, 5e-12, 0.25e-12)
+        settle.tracked_code(20, np.nan, 0.0, unit)
     with pytest.raises(MeasureError):
-        settle.corrected_preset(58, -3e-12, 0.25e-12)
+        settle.tracked_code(20, 0.5e-12, 0.0, 0.0)
+    with pytest.raises(MeasureError):
+        settle.tracked_code(20, 5e-12, 0.0, unit)
+    with pytest.raises(MeasureError):
+        settle.tracked_code(58, -3e-12, 0.0, unit)
+
+
+# residue at the comparator's decision
+
+def test_residue_is_the_mean_soon_after_each_window():
+    t = np.arange(0, 20e-9, 1e-12)
+    residue = 1e-3 * t / 1e-9
+    values = settle.residues_at(t, residue, [1.0e-9, 7.4e-9])
+    assert values == pytest.approx([1.325e-3, 7.725e-3], abs=2e-6)
+
+
+def test_residue_past_the_record_fails():
+    t = np.arange(0, 20e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        settle.residues_at(t, np.zeros(len(t)), [19.8e-9])
