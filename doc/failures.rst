@@ -757,6 +757,41 @@ Oscillator start stopped the run
    the run on a time step too small in an npn. The reference is sampled
    every 8 ps, with a retry at 4 ps (needed at ff).
 
+Reference samples cut every step
+   The simulator cuts its step to about a tenth of the spacing after each
+   breakpoint, so the reference sampled every 8 ps held the whole IP at a
+   mean step of 1.8 ps, about 3500 steps a reference cycle, and the power
+   bench spent 546 to 617 CPU s. The samples are now 10 ps apart while the
+   oscillator starts, 16 ps apart once it runs and 40 ps apart after the
+   standby entry. Samples 20 ps apart from the exit stopped the run at the
+   oscillator's start at tt.
+
+Restart timed without the oscillator
+   The restart time came from a deck of the reference path, the cell, the
+   comparators and the bias, with the tank held at vcc. It now comes from
+   the whole IP in the same run as the power, which goes on into a standby
+   entry, and every sg13_lv device of the IP is judged over standby, the
+   exit, tracking and the entry.
+
+Power run never tracked (open)
+   The power run held coarse 57 and the fine code at its reset value of 32,
+   about 4600 ppm from 32 fref at tt, so the tank slipped through every
+   window. Band search on the oscillator now sets the codes, and the preset
+   is loaded on the clk_half edges after the exit. The tank still slips by
+   about 8 ps a cycle at tt, because after the exit it runs from 5500 ppm
+   fast at 12 ns to about 1000 ppm slow of 32 fref at 30 ns, against the
+   band search's estimate near zero. vb follows the slipping phase by
+   about 1.4 mV over the last windows, which sets the restart time at tt
+   (58.4 ns, window 9), where the window's place settles at window 6.
+
+Enable edges overstress sg13_lv devices (open)
+   The power run at tt puts 1.480 V across xms1n of the pulse generator at
+   the standby entry: when en_share falls, pre is pulled to vdd and its
+   gate capacitance kicks settled_b, held only by a 1 um PMOS, 0.28 V above
+   vdd. At the exit the rising enable kicks the polarity comparator's tail
+   (xm6, 1.338 V), and 0.66 ns after the entry the residue comparator's
+   xm18 sees 1.339 V.
+
 Residue balances late
    The preset capacitor follows the tap through the sharing switch, so the
    residue weights the late part of the window, and with 60 um switches it
@@ -976,6 +1011,39 @@ Short probes short of their rest point
    time constant is about 1/beta. One probe now starts 15 ps late with
    tracking off, and the phase map fitted to it (residual 0.006 to 0.031 ps)
    gives beta and the drift at no error, from which the preset is corrected.
+
+Settling judged against the window centre
+   The main run started from a preset corrected to zero drift at no error,
+   so the tank came to rest near the window centre while the tracking loop
+   balances the residue elsewhere, and the settling was counted against the
+   centre. The probe now gives the residue's flip, beta within 5 ps of the
+   rest point, the drift between windows and the pull at the rest point.
+   The main run starts from the code at which the tank rests at the rest
+   point, 30 ps beyond it on the side away from the window centre, and the
+   settling is counted against the rest point.
+
+Rest point of the fitted loop beyond 3 ps (open)
+   At tt the residue and the correction both cross zero about 4 ps late
+   (flip +4.07 ps, rest point +4.14 ps), where the window's lag of about
+   1 ps a cycle meets the pull at beta 0.246. The offset bench, on the
+   transistor oscillator and the same error definition, gave a static
+   offset of 1.81 ps at tt in the last clean-clone run. The fitted
+   oscillator's tanh pair shapes the tank differently near the crossing,
+   which is the first suspect. It has not been compared with the transistor
+   loop's own probe yet.
+
+Settle bench over its CPU line
+   The bench spent 758 to 879 CPU s a corner against 400. Band search took
+   three oscillator runs at tt from its starting code, the 15 ps probe ran 7
+   windows, two aiming runs placed the main run, and the main run held 34
+   windows. Band search now starts at a code whose band holds the target,
+   the probe runs 5 windows from 6 ps, the main run is aimed 1.5 ps beyond
+   30 ps and accepted within 1.5 ps of that with no aiming run, and it
+   stops after the settling seen at the corner and 4 held windows. A main
+   run of 16 windows at tt did not hold 4 windows within 2 ps, because the
+   step from the rest point at +4.1 ps starts 34.6 ps from the window
+   centre, where the phase map corrects less than beta times the error, and
+   took 14 windows to settle.
 
 Integration
 -----------
