@@ -40,7 +40,7 @@ AMPLITUDE_TOLERANCE = 0.05
 
 # Starting guesses of the band search only: the coarse code and the lag of
 # the sharing window against the free-running tank
-COARSE_START = {"tt": 61, "ss": 22, "ff": 98}
+COARSE_START = {"tt": 61, "ss": 25, "ff": 98}
 LAG_START_PPM = {"tt": 100, "ss": 0, "ff": 0}
 
 # ss runs on the falling crossing, where beta, the polarity margin and the
@@ -690,6 +690,8 @@ def main():
     for k in range(len(centres)):
         log(f"probe window {k}: error {errors[k] * 1e12:+.3f} ps, correction "
             f"{corrections[k] * 1e12:+.3f} ps, residue {residues[k] * 1e3:+.3f} mV")
+    # The flip is taken where the residue itself crosses zero, since the
+    # comparator's offset is not measured in this bench.
     used = slice(PROBE_SKIP, None)
     flip, residue_slope = locking.residue_flip(errors[used], residues[used], 0.0, direction)
     tank_period = 2 * float(np.mean(halves))

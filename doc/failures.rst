@@ -1025,12 +1025,20 @@ Settling judged against the window centre
 Rest point of the fitted loop beyond 3 ps (open)
    At tt the residue and the correction both cross zero about 4 ps late
    (flip +4.07 ps, rest point +4.14 ps), where the window's lag of about
-   1 ps a cycle meets the pull at beta 0.246. The offset bench, on the
+   1 ps a cycle meets the pull at beta 0.246. At ss, on the falling
+   crossing, the rest point is +4.37 ps at beta 0.182. The offset bench, on the
    transistor oscillator and the same error definition, gave a static
    offset of 1.81 ps at tt in the last clean-clone run. The fitted
    oscillator's tanh pair shapes the tank differently near the crossing,
    which is the first suspect. It has not been compared with the transistor
    loop's own probe yet.
+
+Loop on the falling crossing
+   The transistor loop had only ever locked on the rising crossing. The
+   settle bench now runs ss on the falling crossing, where the residue
+   rises with a late error (1.76 mV/ps) and the polarity read reverses each
+   decision. The 30 ps step settled in 18 cycles with no slip and no wrong
+   divider count.
 
 Settle bench over its CPU line
    The bench spent 758 to 879 CPU s a corner against 400. Band search took
