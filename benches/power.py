@@ -26,19 +26,19 @@ LOADED_CYCLES = 2.5
 # samples hold them short after it. The simulator cuts its step to about a
 # tenth of the spacing after each sample, so 8 ps samples took 3500 steps a
 # reference cycle. Samples 10 ps apart take the oscillator's start, which
-# comes 8 to 20 ns after the exit and stopped a run with 20 ps samples. Once
-# it runs they are 16 ps apart, for steps of 1.6 to 6.4 ps, and 40 ps once it
-# has stopped again.
+# comes 8 to 20 ns after the exit and stopped a run with 20 ps samples at tt
+# (and one with 8 ps samples at ff). Once it runs they are 16 ps apart, for
+# steps of 1.6 to 6.4 ps, and 40 ps once it has stopped again. A run that
+# stops is run again with every spacing halved.
 RAMP = 10e-9
 POWER_UP_STEP = 1e-9
 EXIT = 2e-6
 REFERENCE_DELAY = 0.3e-9
 STANDBY_CYCLES = 2
-STEP = 10e-12
+START_SPACING = {"tt": 10e-12, "ss": 10e-12, "ff": 5e-12}
 START_CYCLES = 4
-# about the band search's 4 ps steps, so that trap slows the tank alike
-TRACKING_SPACING = 1.6
-ASLEEP_SPACING = 4
+TRACKING_SPACING = 16e-12
+ASLEEP_SPACING = 40e-12
 
 # Ten cycles cover the restart, the oscillator's start and the averaged
 # cycles. The entry falls while clk is low, as the logic changes its outputs
@@ -133,14 +133,14 @@ def amplitude_before(t, tank, centres, span=(1.0e-9, 0.1e-9)):
 drive = decks.drive
 
 
-def ip_deck(title, coarse, preset, stop, saves, step=STEP):
+def ip_deck(title, coarse, preset, stop, saves, step, scale=1.0):
     """The whole IP with the tracking logic, from power-up through standby,
     tracking and standby again."""
     vdd = spice.param("vdd")
     deck = spice.Deck(title, cells=CELLS, parents=["lacetank"])
     deck.add(decks.supplies("{vdd}", "{vcc}", RAMP))
     deck.add(decks.lacetank_instance(ENABLES))
-    deck.add(reference(step, stop))
+    deck.add(reference(step, stop, scale))
     deck.add(levels(ACTIVE, vdd))
     deck.add("".join(drive(f"c{k}", [(0.0, 0), (RAMP - 30e-12, (coarse >> k) & 1)], vdd)
                      for k in range(7)))
@@ -162,7 +162,7 @@ def reference_rises(start, stop):
     return origin + TREF * np.arange(max(first, 0), last + 1)
 
 
-def reference(step, stop):
+def reference(step, stop, scale=1.0):
     """Sine from 50 ohm, held at zero until the exit's delay and then sampled
     at the step while the oscillator starts, further apart while it runs and
     once it has stopped again. Its corners hold
@@ -171,8 +171,8 @@ def reference(step, stop):
     peak = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (loop.AMPLITUDE_DBM / 10))
     start = EXIT + REFERENCE_DELAY
     spans = ((start, start + START_CYCLES * TREF, step),
-             (start + START_CYCLES * TREF, ENTRY + 0.5 * TREF, TRACKING_SPACING * step),
-             (ENTRY + 0.5 * TREF, stop + ASLEEP_SPACING * step, ASLEEP_SPACING * step))
+             (start + START_CYCLES * TREF, ENTRY + 0.5 * TREF, TRACKING_SPACING * scale),
+             (ENTRY + 0.5 * TREF, stop + ASLEEP_SPACING * scale, ASLEEP_SPACING * scale))
     times = np.concatenate([np.arange(begin, min(end, stop + spacing) - step / 2, spacing)
                             for begin, end, spacing in spans if min(end, stop) > begin])
     values = peak * np.sin(2 * np.pi * (times - start) / TREF)
@@ -315,17 +315,16 @@ def main():
     # smaller than device noise, so its start is late and is left out of
     # the wake-up time.
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for step in (STEP, STEP / 2):
+    for scale in (1.0, 0.5):
         try:
-            raw = spice.run(ip_deck("lace-tank standby, tracking and standby entry", coarse, preset, STOP,
-                                    sorted(set(saves)), step), "tracking", folder=folder)
+            raw = spice.run(ip_deck("lace-tank standby, tracking and standby entry", coarse, preset,
+                                    STOP, sorted(set(saves)), START_SPACING[corner] * scale, scale),
+                            "tracking", folder=folder)
             break
         except spice.SimulationError as failure:
-            # the oscillator's start at ff once stopped a run
-            if "Timestep too small" not in str(failure) or step < STEP:
+            if "Timestep too small" not in str(failure) or scale < 1:
                 raise
-            log(f"tracking run failed with samples {step * 1e12:.0f} ps apart, run again with "
-                "half of it")
+            log("tracking run stopped on its time step, run again with the samples twice as dense")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     # a stopped attempt counts too
     cpu["tracking"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)

@@ -165,7 +165,7 @@ def test_reference_samples_spread_once_the_oscillator_runs():
     assert spacing[~start].min() > 10e-12
     assert t[-1] >= power.STOP
     # whole reference periods of samples, so every cycle sees the same steps
-    assert power.TREF / (power.TRACKING_SPACING * 10e-12) == pytest.approx(400)
+    assert power.TREF / power.TRACKING_SPACING == pytest.approx(400)
 
 
 # device voltages by block
