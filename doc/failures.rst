@@ -1026,7 +1026,8 @@ Rest point of the fitted loop beyond 3 ps (open)
    At tt the residue and the correction both cross zero about 4 ps late
    (flip +4.07 ps, rest point +4.14 ps), where the window's lag of about
    1 ps a cycle meets the pull at beta 0.246. At ss, on the falling
-   crossing, the rest point is +4.37 ps at beta 0.182. The offset bench, on the
+   crossing, the rest point is +4.37 ps at beta 0.182, and at ff +3.63 ps
+   at beta 0.260. The offset bench, on the
    transistor oscillator and the same error definition, gave a static
    offset of 1.81 ps at tt in the last clean-clone run. The fitted
    oscillator's tanh pair shapes the tank differently near the crossing,
@@ -1051,7 +1052,10 @@ Settle bench over its CPU line
    run of 16 windows at tt did not hold 4 windows within 2 ps, because the
    step from the rest point at +4.1 ps starts 34.6 ps from the window
    centre, where the phase map corrects less than beta times the error, and
-   took 14 windows to settle.
+   took 14 windows to settle. On a shared machine the bench then printed
+   660, 828 and 846 CPU s at tt, ss and ff, where the old bench had spent
+   519 s at tt before its main run on the same machine. ss and ff still
+   searched three bands, and band search now starts at codes 25 and 103.
 
 Integration
 -----------
