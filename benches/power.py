@@ -138,7 +138,7 @@ def ip_deck(title, coarse, preset, stop, saves, step, scale=1.0):
     tracking and standby again."""
     vdd = spice.param("vdd")
     deck = spice.Deck(title, cells=CELLS, parents=["lacetank"])
-    deck.add(decks.supplies("{vdd}", "{vcc}", RAMP))
+    deck.add(decks.supplies(RAMP))
     deck.add(decks.lacetank_instance(ENABLES))
     deck.add(reference(step, stop, scale))
     deck.add(levels(ACTIVE, vdd))

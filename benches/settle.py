@@ -407,7 +407,7 @@ def settle_deck(title, top, vdd, vcc, coarse, preset, delay, stop, saves, folder
     for name in BEHAVIOURAL:
         deck.add(f".include {ROOT / 'benches' / 'behavioural' / (name + '_fitted.sp')}")
     deck.add(f".include {top}")
-    deck.add(decks.supplies(vdd, vcc))
+    deck.add(decks.supplies())
     deck.add(decks.lacetank_instance())
     deck.add(loop.reference(delay))
     deck.add("".join(decks.drive(name, 1, vdd) for name in decks.ENABLES

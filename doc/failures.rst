@@ -113,6 +113,31 @@ Oscillator drift (open)
    diode gave +136, -243 and +453, so ff got worse. No change tried brought
    the ss to ff spread under 500 ppm, and the oscillator is unchanged.
 
+Drift split by holding parts at one temperature
+   The drift was split by moving the tuning deck 10 C toward the nearer end
+   of the range while parts of it stayed at the corner's temperature through
+   their instance temperature offsets, at code 64, fine code 0 and 50 steps
+   a cycle. The runs are made by
+   ``LACETANK_CORNER=ss python3 benches/tuning.py --drift-split`` (and ff),
+   here at commit 4a7d903. Each figure is the change over 10 C upward.
+
+   ========================  ===========  ===========
+   held at the corner        ss, ppm      ff, ppm
+   ========================  ===========  ===========
+   nothing                   -463         +296
+   coil resistors            -377         +9
+   npn pair                  -57          +534
+   coil and pair             +37          +241
+   ========================  ===========  ===========
+
+   At ff the coil's resistance tempco gives +287 of the +296 ppm. It lowers
+   the coil's Q as the temperature rises, and the open-loop swing of 0.469 V
+   a side falls by 7.6 mV, against 0.7 mV with the coil held. At ss the
+   pair's own temperature gives -406 of the -463 ppm, about -41 ppm/C, while
+   the swing of 0.239 V moves by 5.5 mV. An amplitude loop that holds the
+   swing removes the first part, and the pair's part is left for a
+   compensation on the fine bank's bias.
+
 Emitter capacitor rang after a start
    A 2.5 pF tail emitter capacitor gave the amplitude a ring of 3000 ppm
    over about 4 ns after a start or a fine step. Drift probes that read
@@ -169,6 +194,14 @@ Divide-by-8 latch nodes over the rating at ff
    lagged clk by 32 to 36 ps and d lagged q by 22 ps. Each latch's clocks
    and each stage's outputs now come from one slow and two fast inverters
    behind rppd filters, so they cross together.
+
+Ideal ib in the divider and buffer benches
+   Both benches fed ib from an ideal 100 uA, while the bias cell delivers
+   94.5 uA at ss and 121 uA at ff. They now instance the bias cell, with
+   its two other outputs each into a diode-connected npn. The buffer's swing
+   from a 0.3 V tank went from 0.988 to 0.943 Vppd at ss and from 1.022 to
+   1.068 Vppd at tt, and the dividers still divide at 6 GHz at ss but not at
+   8 GHz.
 
 Comparator and deserialiser
 ---------------------------
@@ -453,6 +486,62 @@ Tank load planned for the cell
    side of fixed capacitance, sized with the polarity comparator's load on
    the taps.
 
+Beta read from errors of 10 and 20 ps
+   Beta was the slope of a line through windows that landed 6 to 24 ps
+   either side of the window centre. The correction follows the phase map's
+   sine, so that line read about 0.8 of beta: 0.163 to 0.188 at tt and 0.126
+   at ss. Beta is now the slope within 5 ps of each code's rest point, from
+   three windows placed about it in the same runs, and reads 0.203 to 0.255
+   at tt and 0.157 to 0.196 at ss.
+
+Sharing switch against the true beta
+   The 40 um switch had been chosen on the low figure. At ss, code 127 gave
+   beta 0.145, 0.157 and 0.170 with switches of 32, 40 and 52 um, and the
+   rest point at code 0 lay 0.84, 1.24 and 1.67 ps late. A wider switch
+   raises beta at the slow corner, which sets the lock range against the
+   drift, but moves the rest point later at every corner, and the static
+   offset with mismatch (2.86 ps at tt against 3) leaves no room for that. A
+   narrower one leaves beta only 0.005 over the plan's 0.14 at ss. The
+   switch stays at 40 um.
+
+Windows placed from the clock node
+   The cell bench's first windows landed 3.2 ps early, because the delay
+   from the clock edge to the window centre was timed at clk, behind the
+   150 ohm source, while the deck places the source's edge. The delay is now
+   taken from the source's edge.
+
+Stand-in loads held the tank slow
+   The cell bench loaded each tank side with a 5.1 um cap_cmim for each of
+   the CML divider and buffer. The real blocks present less, and with them
+   instanced code 0 runs at 5.420 GHz at tt instead of 5.283 GHz. The bench
+   now instances both blocks with their own next stages.
+
+Polarity decision read too early
+   The polarity comparator's output latch holds its last decision for about
+   250 ps after the latch has decided, so pol read 200 ps after pclk still
+   gave the old state. The cell bench reads the decision on the latch nodes,
+   which are both reset high.
+
+Polarity latch undecided near the flip at ss
+   At ss the polarity latch had not decided 400 ps after pclk for tap
+   crossings from 41.3 to 46.2 ps after the window centre, because the taps
+   keep swinging through the static input stage while the latch
+   regenerates. At tt the undecided span is under the bench's 1 ps
+   resolution. The cell bench takes the middle of the span as the read
+   (43.8 ps at ss) once decided windows bound it on both sides, and prints
+   the width of that bracket.
+
+Taps' swing at ff (open)
+   At ff and code 0 the cell bench's windows at the taps' low and high
+   points see the taps swing from -0.189 to 0.871 V. While a window is open
+   the preset capacitor holds its tap near vb, so the sharing switch stays
+   within 1.156 V from gate to tap, and the cell's worst is 1.3176 V on a
+   window driver. Between windows the switch's drain junction is forward
+   biased by 0.19 V, and on the same runs the polarity comparator's input
+   pair sees 1.5043 V from gate to bulk. The swing is to be bounded per
+   corner by the amplitude loop, since a fixed attenuation or a higher tap
+   bias costs the polarity margin or the switches' overdrive at ss.
+
 Loop
 ----
 
@@ -685,8 +774,31 @@ Glitches into the watchdog's synchroniser
    decoding. The enables are registered, and standby entry waits two cycles
    so that they are off before the acknowledge stops clk_half.
 
+Calibration kept through a repeated band search
+   When the loss window sent acquisition back to band search, the loop
+   stayed calibrated, so a standby during that search relocked from the
+   half-searched coarse trial and spent a whole loss window, about 3.3 us,
+   before searching again. Calibrated is now cleared on that transition, and
+   a logic case enters standby during the repeated search.
+
+Lock from two clock domains
+   Lock was the AND of a clk_half flop and the watchdog's lost, which can
+   glitch when one rises as the other falls. Lock is now a clk_half flop
+   whose asynchronous clear takes the reset and lost.
+
+Register writes taken or dropped silently
+   A follow of zero was taken, which decides every step on bits of the old
+   code, and a start during standby entry was dropped without a trace. Both
+   are now refused and flagged in a register of their own.
+
 Model
 -----
+
+Beta from a line through 12 ps
+   The model bench read beta from a line through errors of +12 and -12 ps,
+   about 0.92 of the slope of the phase map at the rest point. It now takes
+   the slope within 5 ps of the rest point, which it finds from the
+   residue's zero in the same windows.
 
 Model bench's first window misplaced
    A guessed clock-to-window delay of 60 ps put the window 46 ps off at code
@@ -925,6 +1037,30 @@ Relock at ss (open)
    because from about 18 ps the pull is a third of its small-signal value.
    15 of 4224 relocks at ss exceed 1 us.
 
+Relock steps on the tail of the last step (open)
+   A plant with beta 0.12 and 0.165, the residue's zero at 1.31 ps, the
+   polarity read at 45 ps and 0.3 ps of window jitter was swept over drifts
+   of 0 to 10 units of 39.875 ppm either way at 153.125 MHz, 8 start phases
+   and two seeds (704 relocks). Before any change 14 relocks at beta 0.12
+   took over 1 us (worst 1286 ns, a 6-unit drift whose codes went 33, 40,
+   44, 42, 41, 40 and 39, the recorded miss's pattern). Deciding a reversing
+   4- or 2-unit step on four bits and a continuing one on eight gave 7 over
+   1 us (1305 ns). Moving a continuing step, the first included, only on
+   seven of eight bits gave 4 (1305 ns), and with a follow of 3F after the
+   8-unit step 2 (1044 ns, at a drift beyond the lock range). A second,
+   confirming vote before every continuing step gave 16 and was dropped.
+   With the model bench's sweep at tt, which now starts at both hop
+   thresholds and from the unstable points, the last of these left 9 of 576
+   relocks over 1 us (1331 ns): a capture from the unstable point voted the
+   first 8-unit step the wrong way. The first step now needs two agreeing
+   votes, and the follows after 4 and 2 units are 2F and F, which left 6 of
+   576 on the tt plant (1168 ns). The model bench at ss then gave 1201 ns,
+   with 13 of 864 relocks over 1 us, every one but two a start from an
+   unstable point with a drift of one unit, whose capture still votes the
+   first step the wrong way. A follow of F between the two first votes, and
+   a capture of 4F+1 instead of 3F+1, each gave 1325 ns on the ss plant and
+   were dropped.
+
 Relock sweep grew quadratically
    The relock run never cleared its error history between relocks, so 3840
    relocks took 469 CPU s. It is cleared at every exit (107 s).
@@ -933,6 +1069,21 @@ Relock sent back to band search
    At ss, 11 to 13 unit steps ran past a loss window of four lock windows,
    and 9 of 64 relocks went back to band search. The loss window is now
    eight lock windows.
+
+Polarity read judged on a held output
+   At ss the polarity comparator's output latch changes about 330 ps after
+   pclk, and until then it holds its state from the operating point, so a
+   decision read at 300 ps gave one polarity for reads from 55 ps after to
+   28 ps before the window centre. The read is now taken from the latch
+   nodes, which are reset in every cycle, at the end of a run that lasts
+   350 ps past pclk.
+
+Relock plant with silent defaults
+   The relock plant was built without the residue's zero, the polarity
+   read's delay and the jitter of the reference and its path, and its
+   defaults (zero and a quarter period) stood in for them. The plant now
+   takes every input that the model bench measures at its corner, has no
+   default for any, and judges relock against the rest point.
 
 Wake-up noise points cost the run
    A seeded noise current at the tank, with a point every 10 ps, forced a
@@ -1075,3 +1226,46 @@ Benches on renamed helpers
    now drives rclk through the comparator bench's inverting copy of the pulse
    generator's path, with the deserialiser's filtered input as its load, and
    the settle bench takes the loop bench's squarer start.
+
+Block benches over their CPU lines
+   The plan gives the tuning bench 220 CPU s a corner and the deserialiser,
+   divider, squarer, bias and buffer benches 250 together, against 241 to
+   304 and 349 to 397 in the last clean-clone run. Nearly all of it is
+   device evaluation at a fixed maximum step. Each of the tuning bench's 15
+   relative runs spends 1.6 ns on its start, while the frequency at code 0
+   still moves by about 20 ppm a window as the off coarse plates settle, and
+   1.5 ns after the fine step, which settles with a time constant of about
+   0.4 ns, so neither can be shortened without moving the band edges by tens
+   of ppm. The drift, a frequency difference, is now taken at 50 steps a
+   cycle at code 64 and fine code 0 against that code's own relative run,
+   which saves one run at 200 steps a cycle, and reads -30, -463 and
+   +296 ppm at tt, ss and ff. The squarer runs at 2 ps steps, which moved its
+   delays by at most 0.2 ps and its device voltage by under 0.1 mV. The
+   divider runs at 100 steps an input cycle, where its largest device
+   voltage at ff reads 1.3198 V against 1.3199 V at 200, and its speed
+   search stops at the highest input that divides. The deserialiser runs 14
+   reference cycles, five words. A 20 ps maximum step there, with the edges
+   left to the truncation error control, cut its CPU by three quarters but
+   missed the peak of its device voltage (1.2609 against 1.2737 V at tt), so
+   the step stays at 5 ps. An 8 ps step in the bias bench's preset run
+   moved vb's recovery from 0.355 to 0.312 mV at tt, so that step stays at
+   6 ps. The bias cell in the divider and buffer benches added about 45% to
+   the divider and 10 s to the buffer.
+
+   On the same loaded machine the tuning bench went from 417 to 374 CPU s
+   at tt, and the five block benches from 549 to 480, where the clean-clone
+   run had printed 241 and 349 s. Both stay over their lines on this
+   machine. The tuning bench ran at 4a7d903 (ff), e83276d (tt) and ddf34e8
+   (ss), which write the same tuning decks, and the block benches at
+   ddf34e8. They printed, in CPU s:
+
+   ===================  ======  ======  ======
+   bench                tt      ss      ff
+   ===================  ======  ======  ======
+   tuning               374     309     435
+   squarer              27      24      27
+   buffer               17      15      12
+   deserialiser         110     103     91
+   bias                 40      43      35
+   divider              286     295     274
+   ===================  ======  ======  ======

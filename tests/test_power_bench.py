@@ -128,12 +128,29 @@ def test_reference_is_a_sine_after_the_exit():
     assert np.all(np.diff(t) > 0)
 
 
-def test_enables_step_at_the_ramp_and_the_exit():
-    text = power.levels({"lp": 0, "en_osc": 1, "en_bias": 1}, 1.2)
-    lines = dict(line.split(" ", 1) for line in text.splitlines() if line.startswith("v"))
-    assert f"{power.EXIT:.4e} 1.200 {power.EXIT + 30e-12:.4e} 0.000" in lines["vlp_src"]
-    assert f"{power.EXIT:.4e} 0.000 {power.EXIT + 30e-12:.4e} 1.200" in lines["ven_osc_src"]
-    assert str(f"{power.EXIT:.4e}") not in lines["ven_bias_src"]
+def drive_points(text, name):
+    line = next(line for line in text.splitlines() if line.startswith(f"v{name}_src "))
+    if "pwl(" not in line:
+        return np.array([[0.0, float(line.split()[-1])]])
+    return np.array(line.split("pwl(")[1].split(")")[0].split(), dtype=float).reshape(-1, 2)
+
+
+def level_at(points, time):
+    return float(np.interp(time, points[:, 0], points[:, 1]))
+
+
+def test_enables_step_at_the_ramp_exit_and_entry():
+    text = power.levels({"lp": 0, "en_osc": 1, "en_bias": 1, "en_ref": 1}, 1.2)
+    during = power.EXIT + 1e-9
+    asleep = power.ENTRY + 0.1e-9
+    stopped = power.ENTRY + power.ACKNOWLEDGE + 0.1e-9
+    lp, osc, ref = (drive_points(text, name) for name in ("lp", "en_osc", "en_ref"))
+    assert [level_at(lp, x) for x in (power.EXIT - 1e-9, during, asleep)] == [1.2, 0.0, 1.2]
+    assert [level_at(osc, x) for x in (power.EXIT - 1e-9, during, asleep)] == [0.0, 1.2, 0.0]
+    # the squarer stops only once the logic has acknowledged
+    assert [level_at(ref, x) for x in (during, asleep, stopped)] == [1.2, 1.2, 0.0]
+    bias = drive_points(text, "en_bias")
+    assert level_at(bias, during) == level_at(bias, stopped) == 1.2
 
 
 def test_window_cycles_count_from_the_first_rising_crossing():
@@ -150,7 +167,9 @@ def test_missing_or_doubled_window_fails():
 
 def test_drive_steps_at_the_given_times():
     text = power.drive("en", [(0.0, 0), (1e-9, 1), (3e-9, 0)], 1.2)
-    assert "pwl(0 0.000 1.0000e-09 0.000 1.0300e-09 1.200 3.0000e-09 1.200 3.0300e-09 0.000)" in text
+    points = np.array(text.split("pwl(")[1].split(")")[0].split(), dtype=float).reshape(-1, 2)
+    assert points == pytest.approx(np.array([[0, 0], [1e-9, 0], [1.03e-9, 1.2], [3e-9, 1.2],
+                                             [3.03e-9, 0]]))
     assert "rppd" in text
     assert power.drive("lp", 1, 1.2).startswith("vlp_src lp_src 0 1.200\n")
 
