@@ -894,7 +894,9 @@ Power run never tracked (open)
    fast at 12 ns to about 1000 ppm slow of 32 fref at 30 ns, against the
    band search's estimate near zero. vb follows the slipping phase by
    about 1.4 mV over the last windows, which sets the restart time at tt
-   (58.4 ns, window 9), where the window's place settles at window 6.
+   (58.4 ns, window 9), where the window's place settles at window 6. At
+   ss vb falls by 3 mV over the last five windows and sets 58.8 ns, where
+   the window's place settles at window 7.
 
 Enable edges overstress sg13_lv devices (open)
    The power run at tt puts 1.480 V across xms1n of the pulse generator at
