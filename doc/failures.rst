@@ -904,7 +904,10 @@ Enable edges overstress sg13_lv devices (open)
    gate capacitance kicks settled_b, held only by a 1 um PMOS, 0.28 V above
    vdd. At the exit the rising enable kicks the polarity comparator's tail
    (xm6, 1.338 V), and 0.66 ns after the entry the residue comparator's
-   xm18 sees 1.339 V.
+   xm18 sees 1.339 V. At ff the entry reaches 1.554 V in the pulse
+   generator, and while tracking the taps put 1.391 V from gate to bulk on
+   the polarity comparator's input pair, the open-loop swing that the
+   amplitude loop is to bound.
 
 Residue balances late
    The preset capacitor follows the tap through the sharing switch, so the
