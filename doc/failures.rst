@@ -893,18 +893,19 @@ Power run never tracked (open)
    about 8 ps a cycle at tt, because after the exit it runs from 5500 ppm
    fast at 12 ns to about 1000 ppm slow of 32 fref at 30 ns, against the
    band search's estimate near zero. vb follows the slipping phase by
-   about 1.4 mV over the last windows, which sets the restart time at tt
-   (58.4 ns, window 9), where the window's place settles at window 6. At
-   ss vb falls by 3 mV over the last five windows and sets 58.8 ns, where
-   the window's place settles at window 7.
+   about 1.4 mV over the last windows, which set the restart time at tt to
+   58.4 ns (window 9) in one run and 39.2 ns in the next, after a change of
+   the cell, with the window's place settled at window 6 in both. At ss vb
+   falls by 3 mV over the last five windows and sets 58.8 ns, where the
+   window's place settles at window 7.
 
 Enable edges overstress sg13_lv devices (open)
-   The power run at tt puts 1.480 V across xms1n of the pulse generator at
+   The power run at tt puts 1.478 V across xms1n of the pulse generator at
    the standby entry: when en_share falls, pre is pulled to vdd and its
    gate capacitance kicks settled_b, held only by a 1 um PMOS, 0.28 V above
    vdd. At the exit the rising enable kicks the polarity comparator's tail
-   (xm6, 1.338 V), and 0.66 ns after the entry the residue comparator's
-   xm18 sees 1.339 V. At ff the entry reaches 1.554 V in the pulse
+   (xm6, 1.328 V), and after the entry the residue comparator reaches
+   1.371 V. At ff the entry reaches 1.554 V in the pulse
    generator, and while tracking the taps put 1.391 V from gate to bulk on
    the polarity comparator's input pair, the open-loop swing that the
    amplitude loop is to bound.
