@@ -1,16 +1,6 @@
-"""Closed loop on transistors from a 30 ps timing error.
-
-The oscillator is measured first at this corner, with its real loads and
-charge sharing off, and the preset codes come from that measurement. A short
-run of the whole IP with sharing on then shows how far the sharing window
-slows the tank, and the preset is corrected for it. Every run of the whole
-IP has the whole logic in d_cosim, which starts in its forced state on the
-preset codes and drives the codes and the enables. The main run starts
-30 ps late against the first window and goes on until the error has settled
-and has been held for 16 reference cycles. The timestamp model then runs the
-same step with the beta, drift and unit measured here, and the two decays
-are compared.
-"""
+"""Closed loop on transistors: the whole IP with its logic in d_cosim, a
+30 ps step about the loop's rest point, and the timestamp model on the same
+step."""
 
 import importlib.util
 import os
@@ -24,7 +14,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lacetank import measure, spice  # noqa: E402
+from lacetank import locking, measure, spice  # noqa: E402
+from lacetank.decks import code_lines, level, netlist_text, sine_reference, step, supplies  # noqa: E402,F401
 from model.step import StepError, decay_cycles, phase_step  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -39,14 +30,13 @@ CELLS = ["coil", "vco", "share", "pulsegen", "strongarm", "polarity", "deser",
          "cmldiv4", "tspcdiv8", "bias", "cmlbuf", "refsq"]
 TANK_CELLS = ["bias", "coil", "vco", "share", "polarity", "cmlbuf", "cmldiv4"]
 
-INITIAL_ERROR = 30e-12
-# The first probe starts 10 ps late, so the pull of sharing spreads its
-# errors even when the preset is right, and beta and the drift come from the
-# side where the main run's step decays. It stays within a third of a
-# quarter period, because the pull is not the same on both sides of the
-# window and a drift found far off is wrong near it. Later probes start on
-# the window, where the main run will rest.
-PROBE_ERRORS = (10e-12, 0.0)
+# the main run's step, taken from the rest point away from the window centre
+STEP_SIZE = 30e-12
+# The probe starts 7 ps late with the code held, so its windows pass
+# through the 5 ps about the rest point where beta is read, and the
+# residue's flip lies just past them. Its first crossing lands up to 6 ps
+# off the aim.
+PROBE_ERROR = 7e-12
 RESET_RELEASE = 0.1e-9
 # The tracking loop alone, in other benches: sharing is enabled while clk is
 # low, as the logic does it, because win follows clk and an enable in the
@@ -57,37 +47,31 @@ SHARE_ON = 3.2e-9
 LOAD_RELEASE = 4.2e-9
 RUN_LENGTH = 4
 # the first window comes near 5.1 ns
-FIRST_STOP = 8.0e-9
-# the phase map fits beta and the drift on six windows, the rest fit the
-# drift alone on five
-PROBE_WINDOWS = (7, 6)
+FIRST_STOP = 6.0e-9
+PROBE_WINDOWS = 6
 PROBE_SKIP = 1
 # The first crossing lands up to 6 ps off its aim, and a probe that lands
-# near the rest point leaves beta to a fit over a ps or two, so its fitted
-# errors must span this much or it is run again from the corrected aim. A
-# probe on its aim spans 3.6 ps at tt, where the first window already
-# removes a third of the error.
+# near the rest point leaves beta to a fit over a ps or two, so its errors
+# must span this much or it is run again from the corrected aim.
 PROBE_SPAN = 3e-12
-PROBE_ATTEMPTS = 5
+PROBE_ATTEMPTS = 4
 PRESET_MARGIN = 2
-# a unit is about 40 ppm, and the last correction comes from a probe within
-# a unit of it, so the measured slope leaves it within about 0.2 units
+# a probe held within a unit of the tracked code ends the probes
 PROBE_SETTLED = 1.0
-REST_SPAN = 12e-12
 LAST = 16
 AMPLITUDE_DBM = 0.0
 SQUARER_CYCLES = 30
 WINDOW_NODE = "gate"
 
 # Starting guesses of the band search only: the coarse code nearest 32 fref
-# at mid-range, and the lag of the sharing window
+# at mid-range, and the lag of the sharing window with the tracked code's
+# offset for a rest point near 3 ps
 COARSE_START = {"tt": 57, "ss": 21, "ff": 98}
-LAG_START_PPM = {"tt": -310, "ss": -120, "ff": -115}
+LAG_START_PPM = {"tt": -420, "ss": -210, "ff": -240}
 
-# Windows of the main run: the settling seen at each corner (10, 15 and 8
-# windows to stay within 2 ps), then four more, so that the held 16 see the
-# rest point rather than the tail of the step
-WINDOWS = {"tt": 30, "ss": 35, "ff": 28}
+# Windows of the main run: the step's approach to the rest point (13, 17 and
+# 11 windows in the timestamp model), then the held 16
+WINDOWS = {"tt": 32, "ss": 36, "ff": 30}
 
 
 def oscillator_start():
@@ -134,43 +118,9 @@ class LoopDeck(spice.Deck):
                 self.add(f".include {ROOT / 'benches' / 'behavioural' / (name + '.sp')}")
 
 
-def level(name, value, vdd):
-    """A static logic level through 2 kohm, as a logic output drives it."""
-    return f"v{name}_src {name}_src 0 {value * vdd:.3f}\nr{name}_out {name}_src {name} 2k\n"
-
-
-def step(name, t_on, vdd, falling=False):
-    low, high = (vdd, 0) if falling else (0, vdd)
-    return (f"v{name}_src {name}_src 0 pwl(0 {low} {t_on:.4e} {low} {t_on + 30e-12:.4e} {high})\n"
-            f"r{name}_out {name}_src {name} 2k\n")
-
-
-def code_lines(coarse, fine_segments, vdd):
-    """Coarse code fixed, fine code as (start time, units) segments."""
-    lines = [level(f"c{k}", (coarse >> k) & 1, vdd) for k in range(7)]
-    for k in range(64):
-        name = f"f{k}" if k < 63 else "fd"
-        states = [1 if k < units else 0 for _, units in fine_segments]
-        if all(state == states[0] for state in states):
-            lines.append(level(name, states[0], vdd))
-            continue
-        points = [f"0 {states[0] * vdd:.3f}"]
-        for (t, _), before, after in zip(fine_segments[1:], states, states[1:]):
-            points.append(f"{t:.4e} {before * vdd:.3f} {t + 30e-12:.4e} {after * vdd:.3f}")
-        lines.append(f"v{name}_src {name}_src 0 pwl({' '.join(points)})\n"
-                     f"r{name}_out {name}_src {name} 2k\n")
-    return "".join(lines)
-
-
-def supplies(vdd, vcc):
-    return f"vvcc vcc 0 {vcc}\nvvdd vdd 0 {vdd}\n"
-
-
 def reference(delay):
     """Sine from 50 ohm, held at its crest until the delay so every run starts alike."""
-    peak = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (AMPLITUDE_DBM / 10))
-    return (f"vref ref_src 0 sin(0 {peak:.4f} {FREF:.6e} {delay:.5e} 0 90)\n"
-            "rref ref_src ref_in 50\n")
+    return sine_reference(FREF, AMPLITUDE_DBM, delay)
 
 
 def squarer_deck(blocks, vdd, vcc, delay, stop, start=""):
@@ -379,21 +329,21 @@ def logic_lines(coarse, preset, vdd, tracking):
     ])
 
 
-def loop_deck(title, blocks, vdd, vcc, coarse, preset, delay, stop, saves, folder,
-              tracking=True):
-    deck = LoopDeck(title, CELLS, blocks, parents=["lacetank"])
-    deck.add(supplies(vdd, vcc))
+def ip_instance():
+    """The IP's instance in the loop decks, on one line."""
     coarse_ports = " ".join(f"c{k}" for k in range(7))
     fine_ports = " ".join(f"f{k}" for k in range(63))
     # the logic has no bias enable, so the bias cell is tied on
-    deck.add(f"""
-xlt ref_in clk_p clk_n half res0 res1 pol0 pol1 div {coarse_ports}
-+ {fine_ports} fd
-+ vdd bias_lp en_squarer en_osc en_share en_div en_buf en_comp vcc vdd 0 lacetank
-cload_p clk_p 0 150f
-cload_n clk_n 0 150f
-cdiv div 0 10f
-""")
+    return (f"xlt ref_in clk_p clk_n half res0 res1 pol0 pol1 div {coarse_ports} {fine_ports} fd "
+            "vdd bias_lp en_squarer en_osc en_share en_div en_buf en_comp vcc vdd 0 lacetank")
+
+
+def loop_deck(title, blocks, vdd, vcc, coarse, preset, delay, stop, saves, folder,
+              tracking=True, save_lines=""):
+    deck = LoopDeck(title, CELLS, blocks, parents=["lacetank"])
+    deck.add(supplies(vdd, vcc))
+    deck.add(ip_instance())
+    deck.add("cload_p clk_p 0 150f\ncload_n clk_n 0 150f\ncdiv div 0 10f")
     deck.add(reference(delay))
     deck.add(logic_lines(coarse, preset, vdd, tracking))
     deck.add(start_lines("xlt.", coarse, vcc, blocks))
@@ -401,6 +351,7 @@ cdiv div 0 10f
     deck.add(divider_state(blocks))
     deck.add(deserialiser_state(blocks))
     deck.add(f".save v(xlt.tank_p) v(xlt.tank_n) {' '.join(saves)}")
+    deck.add(save_lines)
     deck.add(f".tran {STEP:.1e} {stop:.3e} 0 {STEP:.1e}")
     return deck
 
@@ -488,34 +439,6 @@ def phase_map_fit(runs):
     return drifts, beta, residual
 
 
-def rest_fit(errors, beta):
-    """Drift a cycle at no error and the rms residual, from two-cycle moves
-    near the window with the restoring slope beta,
-    e[n+2] - e[n] = 2 drift - beta (e[n] + e[n+1]).
-
-    A probe that starts at its rest point moves by a few tenths of a
-    picosecond, less than the half-rate disturbance, so a slope fitted on it
-    is loose and came out negative at tt. The slope is therefore the beta
-    that the phase map of the first probe gives, and only the drift is
-    fitted.
-    """
-    errors = np.asarray(errors, dtype=float)
-    if len(errors) < 5:
-        raise measure.MeasureError(f"{len(errors)} windows are too few to fit the rest point")
-    if np.max(np.abs(errors)) > REST_SPAN:
-        raise measure.MeasureError(f"an error of {np.max(np.abs(errors)) * 1e12:.1f} ps lies too "
-                                   "far from the window for a local fit")
-    if not 0 < beta < 2:
-        raise measure.MeasureError(f"a restoring slope of {beta:.3f} a cycle holds no rest point")
-    moves = errors[2:] - errors[:-2]
-    corrected = moves + beta * (errors[:-2] + errors[1:-1])
-    drift = float(np.mean(corrected)) / 2
-    residual = float(np.sqrt(np.mean((corrected - 2 * drift) ** 2)))
-    if residual > 1e-12:
-        raise measure.MeasureError(f"the rest fit leaves {residual * 1e12:.2f} ps rms")
-    return drift, residual
-
-
 def crossing_step(t, tank, centre):
     """Shift of the rising crossings across one window, from fits on either side."""
     rises = measure.crossings(t, tank, 0.0, "rising")
@@ -532,18 +455,6 @@ def crossing_step(t, tank, centre):
     before, period_before = predicted(-1.2e-9, -0.15e-9)
     after, _ = predicted(0.15e-9, 1.2e-9)
     return before - centre, after - before, period_before
-
-
-def residue_zero(errors, residues, span=10e-12):
-    """Timing error at which the residue crosses zero, from a line through the
-    windows within span of it. The loop's tracking settles there."""
-    keep = np.isfinite(residues) & (np.abs(errors) < span)
-    if np.count_nonzero(keep) < 4 or np.ptp(errors[keep]) < 1e-12:
-        raise measure.MeasureError("too few windows near lock to place the residue's zero")
-    slope, intercept = np.polyfit(errors[keep], residues[keep], 1)
-    if slope >= 0:
-        raise measure.MeasureError("the residue does not fall with a late error")
-    return -intercept / slope
 
 
 def mean_over(t, v, start, stop):
@@ -564,13 +475,113 @@ def applied_coarse(raw, times, vdd):
     return code
 
 
+def window_residues(raw, centres, vdd):
+    """Residue (V) at the first rclk edge within a reference period after
+    each window, NaN where the record ends first."""
+    t = raw["time"]
+    rclk = measure.crossings(t, raw["v(xlt.rclk)"], vdd / 2, "rising")
+    residue = raw["v(xlt.res_p)"] - raw["v(xlt.res_n)"]
+    values = []
+    for centre in centres:
+        after = rclk[(rclk > centre) & (rclk < centre + TREF)]
+        values.append(float(measure.sample(t, residue, [after[0]])[0]) if len(after) else np.nan)
+    return np.array(values)
+
+
+def probe_rest(errors, corrections, residues, unit, tank_period):
+    """Residue's flip, beta, held-code term and rest point from one probe's windows.
+
+    Beta is read about the rest point, and the rest point holds the
+    held-code term, which depends on beta, so the two are taken twice.
+    """
+    usable = np.isfinite(residues)
+    flip, _ = locking.residue_flip(errors[usable], residues[usable])
+    rest = flip
+    for _ in range(2):
+        beta = locking.phase_slope(errors, corrections, rest)
+        held = locking.held_code_term(unit, beta, tank_period)
+        rest = locking.rest_point(flip, held)
+    return flip, beta, held, rest
+
+
+def free_drift(errors, corrections, spread=1e-12):
+    """Drift a cycle between windows at a held code, from e[n+1] = e[n] - c[n] + drift.
+
+    The logic's half-rate clock leaves a disturbance that alternates from
+    one cycle to the next, so the mean is taken over an even number of moves.
+    """
+    errors = np.asarray(errors, dtype=float)
+    corrections = np.asarray(corrections, dtype=float)
+    if errors.ndim != 1 or errors.shape != corrections.shape:
+        raise measure.MeasureError("one correction an error is needed")
+    moves = errors[1:] - errors[:-1] + corrections[:-1]
+    moves = moves[len(moves) % 2:]
+    if len(moves) < 2 or not np.all(np.isfinite(moves)):
+        raise measure.MeasureError(f"{len(errors)} windows are too few for the drift between them")
+    if np.ptp(moves) > spread:
+        raise measure.MeasureError(f"the drift between windows spreads over {np.ptp(moves) * 1e12:.2f} ps")
+    return float(np.mean(moves))
+
+
+def tracked_code(code, errors, corrections, rest, beta, unit_drift):
+    """Fine code (units) at which the probe's tank would rest at the rest
+    point, the code with no drift at no error, and the held code's drift.
+
+    unit_drift is the drift a reference period of one fine unit. The
+    correction at the rest point comes from the line of slope beta through
+    the windows within the phase slope's span of it.
+    """
+    near = np.abs(errors - rest) <= locking.SLOPE_SPAN
+    if not np.any(near):
+        raise measure.MeasureError(f"no window lies within {locking.SLOPE_SPAN * 1e12:.0f} ps "
+                                   f"of the rest point at {rest * 1e12:+.2f} ps")
+    at_rest = np.mean(corrections[near]) + beta * (rest - np.mean(errors[near]))
+    drift = free_drift(errors, corrections)
+    tracked = code + (at_rest - drift) / unit_drift
+    return tracked, tracked - beta * rest / unit_drift, drift
+
+
+def block_instances(text):
+    """Subcircuit of each instance in the lacetank subcircuit."""
+    text = re.sub(r"\n\+", " ", text.lower())
+    body = re.search(r"^\.subckt\s+lacetank\s.*?^\.ends", text, re.M | re.S)
+    if not body:
+        raise measure.MeasureError("no lacetank subcircuit")
+    blocks = {}
+    for line in body.group(0).splitlines():
+        fields = [f for f in line.split() if "=" not in f]
+        if fields and fields[0].startswith("x"):
+            blocks[fields[0]] = fields[-1]
+    return blocks
+
+
+def ip_devices(blocks):
+    """Every sg13_lv device of the IP in the loop deck, grouped by its block's cell."""
+    extra = [ROOT / "benches" / "behavioural" / f"{name}.sp" for name in blocks]
+    top = (ROOT / "spice" / "lacetank.sp").read_text()
+    text = netlist_text([c for c in CELLS if c not in blocks], extra) + top
+    cells = block_instances(top)
+    groups = {}
+    for device in measure.lv_devices(text, [ip_instance()]):
+        instance = device.name.split(".")[1]
+        groups.setdefault(cells[instance], []).append(device)
+    if not groups:
+        raise measure.MeasureError("the IP has no sg13_lv device")
+    return groups
+
+
+def block_voltages(raw, groups):
+    """Largest voltage across two terminals of an sg13_lv device in each
+    block, with the device and its terminals."""
+    return {cell: measure.lv_max(raw, devices) for cell, devices in sorted(groups.items())}
+
+
 def window_table(raw, centres, errors, vdd, log):
     """Per-window figures of the loop: the first place to look when it misbehaves."""
     t = raw["time"]
     tank = raw["v(xlt.tank_p)"] - raw["v(xlt.tank_n)"]
     _, nearest = measure.timing_errors(t, tank, centres)
     half = vdd / 2
-    rclk = measure.crossings(t, raw["v(xlt.rclk)"], half, "rising")
     pclk = measure.crossings(t, raw["v(xlt.pclk)"], half, "rising")
     settled = centres + 0.5 * TREF - 0.6e-9
     usable = settled < t[-1]
@@ -587,19 +598,13 @@ def window_table(raw, centres, errors, vdd, log):
                        else np.nan for c in centres]),
         polarity=measure.sample(t, raw["v(xlt.pol)"], centres + 2.0e-9) > half,
     )
-    residue, decision = [], []
-    for c, ok in zip(centres, usable):
-        after = rclk[rclk > c]
-        if not ok or len(after) == 0 or after[0] > c + TREF:
-            residue.append(np.nan)
-            decision.append(False)
-            continue
-        residue.append(float(measure.sample(t, raw["v(xlt.res_p)"] - raw["v(xlt.res_n)"],
-                                            [after[0]])[0]))
-        decision.append(bool(measure.sample(t, raw["v(xlt.res)"], [c + 0.5 * TREF - 0.6e-9])[0]
-                             > half))
-    table["residue"] = np.array(residue)
-    table["slow"] = np.array(decision) ^ table["polarity"]
+    residue = window_residues(raw, centres, vdd)
+    residue[~usable] = np.nan
+    decision = np.array([bool(measure.sample(t, raw["v(xlt.res)"], [c + 0.5 * TREF - 0.6e-9])[0]
+                              > half) if ok and np.isfinite(r) else False
+                         for c, ok, r in zip(centres, usable, residue)])
+    table["residue"] = residue
+    table["slow"] = decision ^ table["polarity"]
     table["usable"] = usable
     free, steps, periods = np.array([crossing_step(t, tank, c) for c in centres]).T
     table["free"] = free
@@ -662,13 +667,29 @@ def build_logic(folder):
             raise spice.SimulationError(f"logic build failed\n{result.stdout}{result.stderr}")
 
 
+def design_switch(name):
+    """A LACETANK_ switch of design runs, refused under sign-off."""
+    value = os.environ.get(name, "")
+    if value and os.environ.get("SIGNOFF_DIR"):
+        raise SystemExit(f"{name} is for design runs only")
+    return value
+
+
+def main_windows(corner):
+    given = design_switch("LACETANK_LOOP_WINDOWS")
+    return int(given) if given else WINDOWS[corner]
+
+
 def main():
     started = time.process_time()
     blocks = behavioural()
     corner = spice.corner()
+    windows_run = main_windows(corner)
+    given = design_switch("LACETANK_LOOP_PRESET")
     vdd, vcc = spice.param("vdd"), spice.param("vcc")
     folder = spice.run_dir("loop")
     build_logic(folder)
+    groups = ip_devices(blocks)
     cpu = {}
 
     def log(text):
@@ -676,12 +697,9 @@ def main():
 
     log(f"corner {corner}, behavioural blocks: {', '.join(blocks) or 'none'}")
     probe = "v(xlt.win)" if "share" in blocks else f"v(xlt.xshare.{WINDOW_NODE})"
-    given = os.environ.get("LACETANK_LOOP_PRESET", "")
     lag_ppm = LAG_START_PPM[corner]
     if given:
-        # design runs only: codes from an earlier oscillator measurement
-        if os.environ.get("SIGNOFF_DIR"):
-            raise SystemExit("given presets are for design runs only")
+        # codes from an earlier oscillator measurement
         coarse, preset, unit_ppm, lag_ppm = (float(x) for x in given.split(","))
         coarse, cpu["oscillator"] = int(coarse), 0.0
     else:
@@ -689,16 +707,15 @@ def main():
             blocks, vdd, vcc, folder, log, lag_ppm, COARSE_START[corner])
     cpu["probe"] = 0.0
 
-    # The window shifts the tank by a lag that depends on the corner, so short
-    # runs with sharing on measure the drift from the phase map
-    # e' = e + drift - beta (T / 4 pi) sin(4 pi e / T), and the preset is
-    # corrected by it. A correction beyond the band moves the band first.
-    # Probes hold whole units with tracking off, so the dither and the logic
-    # do not move the code under the fit. Beta comes from the first probe
-    # alone, and a correction within PROBE_SETTLED ends the probes.
-    resting = []
+    # Each probe holds a whole fine unit with tracking off, so neither the
+    # dither nor the logic moves the code under its windows, and starts
+    # 10 ps late. Its windows give the residue's flip, beta about the rest
+    # point and the drift between windows, and from them the fractional code
+    # at which the loop rests at the rest point. A probe held more than
+    # PROBE_SETTLED from that code is run again at it, and a code beyond the
+    # band moves the band first.
     free_coarse = None
-    beta = None
+    offset = 0.0
     for attempt in range(PROBE_ATTEMPTS):
         preset = float(round(preset))
         # the free-running tank before the first window is run again only in
@@ -707,87 +724,86 @@ def main():
         if coarse != free_coarse:
             free_run = first_window(blocks, vdd, vcc, coarse, preset, probe, folder, cpu,
                                     f"first{attempt}")
-            free_coarse, free_preset, free_shift, offset = coarse, preset, 0.0, 0.0
+            free_coarse, free_preset, offset = coarse, preset, 0.0
         first = free_run[0]
         free_shift = (preset - free_preset) * unit_ppm * 1e-6 * first
-        mapping = beta is None
-        aim = PROBE_ERRORS[0 if mapping else 1]
-        requested = aim - offset
+        requested = PROBE_ERROR - offset
         delay = delay_for(*free_run, requested, free_shift)
-        # the run ends just past its last window's crossing, as the fits need no more
-        stop = first + delay + (PROBE_WINDOWS[0 if mapping else 1] - 1) * TREF + 0.4e-9
-        raw = spice.run(loop_deck("lace-tank drift probe", blocks, vdd, vcc, coarse, preset,
-                                  delay, stop, [probe, "v(half)", "v(xlt.vb)", "v(xlt.vt)",
-                                                "v(xlt.tap_p)", "v(xlt.tap_n)"], folder,
-                                  tracking=False),
+        # the run ends once the last window's residue is read
+        stop = first + delay + (PROBE_WINDOWS - 0.4) * TREF
+        raw = spice.run(loop_deck("lace-tank phase-map probe", blocks, vdd, vcc, coarse, preset,
+                                  delay, stop, [probe, "v(half)", "v(xlt.res_p)", "v(xlt.res_n)",
+                                                "v(xlt.rclk)"], folder, tracking=False),
                         f"probe{attempt}", folder=folder)
         cpu["probe"] += raw.cpu_seconds
-        t, tank, centres, _, errors = windows(raw, probe, vdd)
+        t, tank, centres, _, _ = windows(raw, probe, vdd, stop_margin=locking.AFTER[1])
+        errors, corrections, halves = locking.window_corrections(t, tank, centres)
+        residues = window_residues(raw, centres, vdd)
         # the free-running crossing before the first window lands a few ps
         # off the aim of the first-window run, and the next probe and the
         # main run are placed with the offset that this probe measures
         landed = crossing_step(t, tank, centres[0])[0]
         offset = landed - requested
-        log(f"probe at coarse {coarse}, preset {preset:.0f}: errors "
-            + " ".join(f"{e * 1e12:+.2f}" for e in errors)
-            + f" ps, first crossing {landed * 1e12:+.2f} ps for an aim of {aim * 1e12:+.2f} ps")
-        # the first shared cycles still carry the taps' start-up, so they are
-        # left out of the fit
-        errors = errors[PROBE_SKIP:]
-        slope = TREF * unit_ppm * 1e-6
-        if mapping:
-            if np.ptp(errors) < PROBE_SPAN:
-                log(f"probe errors span {np.ptp(errors) * 1e12:.2f} ps, too little for beta, "
-                    f"so the probe runs again from the corrected aim")
-                continue
-            drifts, beta, residual = phase_map_fit([errors])
-            drift = drifts[0]
-        else:
-            drift, residual = rest_fit(errors, beta)
-            resting.append((coarse, preset, drift))
-            same = [(p, d) for c, p, d in resting if c == coarse]
-            if len(same) >= 2 and same[-1][0] != same[-2][0]:
-                measured = (same[-1][1] - same[-2][1]) / (same[-1][0] - same[-2][0])
-                if measured > 0:
-                    slope = measured
-        log(f"beta {beta:.3f}, drift {drift * 1e12:+.3f} ps a cycle at no error, "
-            f"fit residual {residual * 1e12:.3f} ps, {slope / TREF * 1e6:.1f} ppm a unit")
-        corrected = preset - drift / slope
-        lag_ppm += drift / TREF * 1e6
-        if abs(corrected - preset) <= PROBE_SETTLED:
-            break
-        if PRESET_MARGIN <= corrected <= 63 - PRESET_MARGIN:
-            preset = corrected
+        log(f"probe at coarse {coarse}, fine {preset:.0f}, first crossing {landed * 1e12:+.2f} ps "
+            f"for an aim of {PROBE_ERROR * 1e12:+.2f} ps")
+        log("window  error ps  correction ps  residue mV")
+        for k in range(len(errors)):
+            log(f"{k:6d}  {errors[k] * 1e12:+8.3f}  {corrections[k] * 1e12:+13.3f}  "
+                f"{residues[k] * 1e3:+10.3f}")
+        # the first shared cycle still carries the taps' start-up
+        errors, corrections = errors[PROBE_SKIP:], corrections[PROBE_SKIP:]
+        residues = residues[PROBE_SKIP:]
+        if np.ptp(errors) < PROBE_SPAN:
+            log(f"probe errors span {np.ptp(errors) * 1e12:.2f} ps, too little for beta, "
+                f"so the probe runs again from the corrected aim")
             continue
-        log(f"corrected preset {corrected:.3f} leaves the band, lag now {lag_ppm:.0f} ppm")
+        tank_period = 2 * float(np.mean(halves))
+        unit_drift = TREF * unit_ppm * 1e-6
+        flip, beta, held, rest = probe_rest(errors, corrections, residues, unit_ppm * 1e-6,
+                                            tank_period)
+        tracked, balance, drift = tracked_code(preset, errors, corrections, rest, beta,
+                                               unit_drift)
+        lag_ppm += (preset - balance) * unit_ppm
+        log(f"flip {flip * 1e12:+.3f} ps, beta {beta:.3f}, held-code term {held * 1e12:.3f} ps, "
+            f"rest {rest * 1e12:+.3f} ps, drift {drift * 1e12:+.3f} ps a cycle, "
+            f"tracked code {tracked:.4f}, balance {balance:.4f}")
+        if abs(tracked - preset) <= PROBE_SETTLED:
+            break
+        if PRESET_MARGIN <= tracked <= 63 - PRESET_MARGIN:
+            preset = tracked
+            continue
+        log(f"tracked code {tracked:.3f} leaves the band, lag now {lag_ppm:.0f} ppm")
         coarse, preset, unit_ppm, seconds = choose_codes(blocks, vdd, vcc, folder, log,
                                                          lag_ppm, coarse)
         cpu["oscillator"] += seconds
     else:
-        raise measure.MeasureError(f"the preset still moved by more than {PROBE_SETTLED} units "
-                                   f"after {PROBE_ATTEMPTS} probes")
-    balance = corrected
-    corrected = round(corrected * 16) / 16
-    log(f"preset {preset:.4f} -> {corrected:.4f}")
+        raise measure.MeasureError(f"the tracked code still lay more than {PROBE_SETTLED} units "
+                                   f"from the probe's after {PROBE_ATTEMPTS} probes")
+    code = round(tracked * 16) / 16
 
-    # the new preset, from the start to the first window, moves the crossing
-    crossing_shift = (corrected - free_preset) * unit_ppm * 1e-6 * first
-    delay = delay_for(*free_run, INITIAL_ERROR - offset, crossing_shift)
-    windows_run = int(os.environ.get("LACETANK_LOOP_WINDOWS", WINDOWS[corner]))
+    # the main run, from the tracked code and a step about the rest point
+    aim = rest + np.copysign(STEP_SIZE, rest)
+    crossing_shift = (code - free_preset) * unit_ppm * 1e-6 * first
+    delay = delay_for(*free_run, aim - offset, crossing_shift)
     stop = first + delay + (windows_run - 0.6) * TREF
-    raw = spice.run(loop_deck("lace-tank closed loop", blocks, vdd, vcc, coarse, corrected,
-                              delay, stop, [probe, "v(div)", "v(half)"] + DEBUG_SAVES, folder),
+    saves = [probe, "v(div)", "v(half)"] + DEBUG_SAVES
+    raw = spice.run(loop_deck("lace-tank closed loop", blocks, vdd, vcc, coarse, code, delay,
+                              stop, saves, folder,
+                              save_lines=measure.save_lines(sum(groups.values(), []))),
                     "loop", folder=folder)
     cpu["loop"] = raw.cpu_seconds
 
-    t, tank, centres, widths, errors = windows(raw, probe, vdd)
+    t, tank, centres, widths, _ = windows(raw, probe, vdd)
+    errors, _, _ = locking.window_corrections(t, tank, centres)
     table = window_table(raw, centres, errors, vdd, log)
+    voltages = block_voltages(raw, groups)
+    for cell, (voltage, device, terminals) in voltages.items():
+        log(f"{cell}: {voltage:.4f} V at {device}, {'-'.join(terminals)}")
 
-    # the applied codes must start at the preset
-    units, fraction = int(np.floor(corrected)), corrected % 1
-    if table["code"][0] != units:
+    # the applied codes must start at the tracked code
+    if table["code"][0] != int(np.floor(code)):
         raise measure.MeasureError(
-            f"the first window sees {table['code'][0]} fine units, not the preset {units}")
+            f"the first window sees {table['code'][0]} fine units, not the code {code:.4f}")
     if table["coarse"][0] != coarse:
         raise measure.MeasureError(
             f"the first window sees coarse {table['coarse'][0]}, not the preset {coarse}")
@@ -798,46 +814,60 @@ def main():
     # crossing, so a crossing that sits on the window centre is never counted twice
     half_period = 0.5 / (N * FREF)
     counts = measure.cycle_counts(t, LOCKED * tank, centres + half_period)
-    held = counts[-(LAST - 1):]
-    late = np.flatnonzero(np.abs(errors) >= 2e-12)
-    settle = int(late[-1] + 1) if len(late) else 0
+    held_counts = counts[-(LAST - 1):]
+    last = errors[-LAST:]
+    away = np.flatnonzero(np.abs(errors - rest) >= 2e-12)
+    settle = int(away[-1] + 1) if len(away) else 0
     vb_steps = np.abs(np.diff(table["vb"]))
     expected_polarity = table["nearest"] > 0
     polarity_errors = int(np.sum(table["polarity"] != expected_polarity))
-    usable = table["usable"] & (np.abs(errors) > 1e-12)
-    wrong_steps = int(np.sum(table["slow"][usable] != (errors[usable] > 0)))
-    zero = residue_zero(errors, table["residue"])
+    usable = table["usable"] & (np.abs(errors - flip) > 1e-12)
+    wrong_steps = int(np.sum(table["slow"][usable] != (errors[usable] > flip)))
 
     # the same step in the timestamp model, with what this bench measured
     events = len(errors) + len(errors) % 2
     try:
-        modelled = phase_step(beta, 1 / (N * FREF), slope, balance, int(round(corrected * 16)),
+        modelled = phase_step(beta, 1 / (N * FREF), unit_drift, balance, int(round(code * 16)),
                               table["free"][0], events, RUN_LENGTH,
-                              decision_offset=zero)[:len(errors)]
+                              decision_offset=flip)[:len(errors)]
     except StepError as error:
         raise measure.MeasureError(f"model step: {error}") from None
     log("model errors " + " ".join(f"{e * 1e12:+.2f}" for e in modelled) + " ps")
     decay, decay_model, decay_error = decay_agreement(table["free"], modelled)
 
-    print(f"initial_error_ps = {table['free'][0] * 1e12:.3f}")
-    print(f"residue_zero_ps = {zero * 1e12:.3f}")
-    print(f"lock_error_ps = {np.max(np.abs(errors[-LAST:])) * 1e12:.4f}")
-    print(f"slips = {int(np.sum(held != N))}")
-    print(f"settle_cycles = {settle}")
-    print(f"window_ps = {np.median(widths) * 1e12:.2f}")
-    print(f"vb_change_mv = {np.max(vb_steps) * 1e3:.3f}")
-    print(f"polarity_errors = {polarity_errors}")
-    print(f"wrong_steps = {wrong_steps}")
-    print(f"preset_coarse = {coarse}")
-    print(f"preset_fine = {corrected:.4f}")
-    print(f"preset_fraction = {fraction:.4f}")
-    print(f"drift_ps = {drift * 1e12:.3f}")
-    print(f"probe_beta = {beta:.3f}")
-    print(f"lag_ppm = {lag_ppm:.0f}")
-    print(f"unit_ppm = {unit_ppm:.2f}")
-    print(f"decay_transistor_cycles = {decay:.3f}")
-    print(f"decay_model_cycles = {decay_model:.3f}")
-    print(f"decay_error_pct = {decay_error:.2f}")
+    figures = {
+        "initial_error_ps": (table["free"][0] - rest) * 1e12,
+        "flip_ps": flip * 1e12,
+        "held_term_ps": held * 1e12,
+        "rest_ps": rest * 1e12,
+        "rest_abs_ps": abs(rest) * 1e12,
+        "lock_error_ps": np.max(np.abs(last - rest)) * 1e12,
+        "lock_error_centre_ps": np.max(np.abs(last)) * 1e12,
+        "rest_mean_error_ps": abs(np.mean(last) - rest) * 1e12,
+        "slips": int(np.sum(held_counts != N)),
+        "settle_cycles": settle,
+        "window_ps": np.median(widths) * 1e12,
+        "vb_change_mv": np.max(vb_steps) * 1e3,
+        "polarity_errors": polarity_errors,
+        "wrong_steps": wrong_steps,
+        "preset_coarse": coarse,
+        "preset_fine": code,
+        "drift_ps": drift * 1e12,
+        "probe_beta": beta,
+        "lag_ppm": lag_ppm,
+        "unit_ppm": unit_ppm,
+        "decay_transistor_cycles": decay,
+        "decay_model_cycles": decay_model,
+        "decay_error_pct": decay_error,
+    }
+    digits = dict(slips=0, settle_cycles=0, polarity_errors=0, wrong_steps=0, preset_coarse=0,
+                  lag_ppm=0, probe_beta=3, preset_fine=4, unit_ppm=2, lock_error_ps=4,
+                  lock_error_centre_ps=4, rest_mean_error_ps=4)
+    for name, value in figures.items():
+        print(f"{name} = {value:.{digits.get(name, 3)}f}")
+    print(f"lv_max_v = {max(v[0] for v in voltages.values()):.4f}")
+    for cell, (voltage, _, _) in voltages.items():
+        print(f"{cell}_lv_max_v = {voltage:.4f}")
     cpu["squarer"] = sum(seconds for _, seconds in squarer_runs.values())
     for name, seconds in cpu.items():
         log(f"{name}: {seconds:.1f} CPU s")

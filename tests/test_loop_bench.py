@@ -67,61 +67,170 @@ def test_fit_rejects_short_and_unphysical_runs():
         loop.phase_map_fit([noisy])
 
 
-# residue zero
+# probe: rest point, beta, drift and the tracked code
 
-def test_residue_zero():
-    errors = np.array([20, 10, 5, 3, 2, 1, 0.5, -0.5]) * 1e-12
-    residues = -3e9 * (errors - 2.5e-12)
-    assert loop.residue_zero(errors, residues) == pytest.approx(2.5e-12, abs=1e-18)
-    assert loop.residue_zero(errors[::-1], residues[::-1]) == pytest.approx(2.5e-12, abs=1e-18)
+def probe_windows(start, drift, beta, lag=-0.8e-12, cycles=7, alternating=0.0):
+    """Errors and corrections of a held code, e[n+1] = e[n] - c[n] + drift."""
+    errors, corrections = [start], []
+    for n in range(cycles):
+        e = errors[-1]
+        corrections.append(lag + beta * T / (4 * np.pi) * np.sin(4 * np.pi * e / T))
+        errors.append(e - corrections[-1] + drift + alternating * (-1) ** n)
+    return np.array(errors[:-1]), np.array(corrections)
 
 
-def test_residue_zero_needs_the_right_sign_and_data():
-    errors = np.array([8, 5, 3, 2, 1, 0.5]) * 1e-12
+def test_probe_rest_reads_flip_beta_and_rest():
+    errors, corrections = probe_windows(8e-12, -0.5e-12, 0.22)
+    residues = -4e9 * (errors - 1.3e-12)
+    residues[-1] = np.nan
+    unit, period = 40e-6, T
+    flip, beta, held, rest = loop.probe_rest(errors, corrections, residues, unit, period)
+    assert flip == pytest.approx(1.3e-12, abs=1e-16)
+    # the sine's chord over the 5 ps about the rest point reads a few % under beta
+    assert beta == pytest.approx(0.22, rel=0.05)
+    assert held == pytest.approx(unit / 16 * 32 * period / beta, rel=1e-9)
+    assert rest == pytest.approx(flip + held, abs=1e-18)
+
+
+def test_probe_rest_moves_an_early_flip_further_out():
+    errors, corrections = probe_windows(-8e-12, 0.5e-12, 0.22, lag=0.8e-12)
+    residues = -4e9 * (errors + 1.3e-12)
+    flip, _, held, rest = loop.probe_rest(errors, corrections, residues, 40e-6, T)
+    assert flip == pytest.approx(-1.3e-12, abs=1e-16)
+    assert rest == pytest.approx(flip - held, abs=1e-18)
+
+
+def test_probe_rest_fails_on_swapped_or_missing_residues():
+    errors, corrections = probe_windows(8e-12, -0.5e-12, 0.22)
     with pytest.raises(MeasureError, match="does not fall"):
-        loop.residue_zero(errors, 3e9 * errors)
+        loop.probe_rest(errors, corrections, 4e9 * (errors - 1.3e-12), 40e-6, T)
+    with pytest.raises(MeasureError):
+        loop.probe_rest(errors, corrections, np.full(len(errors), np.nan), 40e-6, T)
+    with pytest.raises(MeasureError):
+        loop.probe_rest(errors[:2], corrections[:2], -4e9 * errors[:2], 40e-6, T)
+
+
+def test_free_drift():
+    errors, corrections = probe_windows(8e-12, 0.37e-12, 0.22)
+    assert loop.free_drift(errors, corrections) == pytest.approx(0.37e-12, abs=1e-18)
+    errors, corrections = probe_windows(8e-12, -0.37e-12, 0.22, alternating=0.3e-12)
+    assert loop.free_drift(errors, corrections) == pytest.approx(-0.37e-12, abs=1e-18)
+    # corrections a window late give another drift
+    assert loop.free_drift(errors[1:], corrections[:-1]) != pytest.approx(-0.37e-12, abs=0.1e-12)
+
+
+def test_free_drift_fails_on_spread_or_short_records():
+    errors, corrections = probe_windows(8e-12, 0.37e-12, 0.22)
+    with pytest.raises(MeasureError, match="spreads"):
+        loop.free_drift(errors, corrections + np.array([0, 2, 0, 0, 0, 0, 0]) * 1e-12)
     with pytest.raises(MeasureError, match="too few"):
-        loop.residue_zero(errors, np.full(len(errors), np.nan))
+        loop.free_drift(errors[:2], corrections[:2])
+    with pytest.raises(MeasureError, match="one correction"):
+        loop.free_drift(errors, corrections[:-1])
 
 
-# rest point
-
-def rest_map(start, drift, beta, cycles=8, alternating=0.4e-12):
-    errors = [start]
-    for n in range(cycles - 1):
-        errors.append(errors[-1] + drift - beta * errors[-1] + alternating * (-1) ** n)
-    return np.array(errors)
-
-
-def test_rest_fit():
-    errors = rest_map(-5e-12, 0.3e-12, 0.25)
-    drift, residual = loop.rest_fit(errors, 0.25)
-    assert drift == pytest.approx(0.3e-12, abs=0.02e-12)
-    assert residual < 0.1e-12
-    drift, _ = loop.rest_fit(-errors, 0.25)
-    assert drift == pytest.approx(-0.3e-12, abs=0.02e-12)
-    # a beta twice the true one moves the drift by beta times the errors
-    drift, _ = loop.rest_fit(errors, 0.5)
-    assert drift < 0.2e-12
+def test_tracked_code_rests_at_the_rest_point():
+    beta, unit_drift, code, rest = 0.22, 0.25e-12, 30.0, 1.4e-12
+    errors, corrections = probe_windows(8e-12, -0.5e-12, beta, lag=-0.8e-12)
+    tracked, balance, drift = loop.tracked_code(code, errors, corrections, rest, beta, unit_drift)
+    assert drift == pytest.approx(-0.5e-12, abs=1e-18)
+    # at the tracked code the probe's tank would rest where the correction meets the drift
+    at_rest = -0.8e-12 + beta * T / (4 * np.pi) * np.sin(4 * np.pi * rest / T)
+    assert drift + (tracked - code) * unit_drift == pytest.approx(at_rest, abs=0.02e-12)
+    assert tracked - balance == pytest.approx(beta * rest / unit_drift, rel=1e-9)
+    # a faster tank needs a larger code
+    faster, _, _ = loop.tracked_code(code, *probe_windows(8e-12, -0.7e-12, beta), rest, beta,
+                                     unit_drift)
+    assert faster > tracked
 
 
-def test_rest_fit_rejects_far_unstable_and_short_runs():
-    with pytest.raises(MeasureError, match="too far"):
-        loop.rest_fit(np.linspace(-30e-12, -10e-12, 7), 0.25)
-    with pytest.raises(MeasureError, match="no rest point"):
-        loop.rest_fit(rest_map(-1e-12, 0.1e-12, 0.25), -0.1)
-    with pytest.raises(MeasureError, match="too few"):
-        loop.rest_fit([0.0, 1e-12, 0.0, 1e-12], 0.25)
-    noisy = rest_map(-1e-12, 0.1e-12, 0.25) + np.array([0, 3, 0, -3, 0, 3, 0, -3]) * 1e-12
-    with pytest.raises(MeasureError, match="rms"):
-        loop.rest_fit(noisy, 0.25)
+def test_tracked_code_needs_windows_near_the_rest_point():
+    errors, corrections = probe_windows(30e-12, 0.5e-12, 0.22, cycles=4)
+    with pytest.raises(MeasureError, match="rest point"):
+        loop.tracked_code(30.0, errors, corrections, 1.4e-12, 0.22, 0.25e-12)
 
 
-def test_rest_fit_at_the_rest_point():
-    # a probe that starts where it rests only alternates, and its drift is kept
-    errors = rest_map(1.0e-12, 0.05e-12, 0.25, alternating=0.5e-12)
-    drift, _ = loop.rest_fit(errors, 0.25)
-    assert drift == pytest.approx(0.05e-12, abs=0.02e-12)
+# residue at each window
+
+def residue_record(centres, residues, stop):
+    raw = loop.spice.Raw()
+    t = np.arange(0, stop, 5e-12)
+    raw["time"] = t
+    rclk = np.zeros(len(t))
+    residue = np.zeros(len(t))
+    for centre, value in zip(centres, residues):
+        edge = centre + 0.5 * loop.TREF
+        rclk[(t >= edge) & (t < edge + 1e-9)] = 1.2
+        residue[(t >= centre) & (t < centre + loop.TREF)] = value
+    raw["v(xlt.rclk)"] = rclk
+    raw["v(xlt.res_p)"] = residue / 2
+    raw["v(xlt.res_n)"] = -residue / 2
+    return raw
+
+
+def test_window_residues():
+    centres = 5e-9 + loop.TREF * np.arange(4)
+    raw = residue_record(centres, [4e-3, -2e-3, 1e-3, -3e-3], centres[-1] + 1e-9)
+    values = loop.window_residues(raw, centres, 1.2)
+    assert values[:3] == pytest.approx([4e-3, -2e-3, 1e-3], abs=1e-6)
+    # the record ends before the last window's rclk
+    assert np.isnan(values[3])
+    del raw["v(xlt.rclk)"]
+    with pytest.raises(loop.spice.SimulationError, match="rclk"):
+        loop.window_residues(raw, centres, 1.2)
+
+
+# device voltages of every block
+
+def test_ip_devices_group_every_block():
+    groups = loop.ip_devices([])
+    assert {"vco", "share", "polarity", "strongarm", "pulsegen", "deser"} <= set(groups)
+    for devices in groups.values():
+        assert devices and all(d.name.split(".")[0] == "xlt" for d in devices)
+    assert all(".xshare." in d.name for d in groups["share"])
+
+
+def test_block_instances():
+    text = (".subckt lacetank a b vdd vss\nxone a b\n+ vdd vss polarity\n"
+            "xw_a a vss cparasitic c=5f\n.ends lacetank\n")
+    assert loop.block_instances(text) == {"xone": "polarity", "xw_a": "cparasitic"}
+    with pytest.raises(MeasureError, match="lacetank"):
+        loop.block_instances(".subckt other a\n.ends other\n")
+
+
+def test_block_voltages_pick_the_worst_in_each_block():
+    device = loop.measure.Device
+    groups = {"share": [device("xlt.xshare.m1", "sg13_lv_nmos", ("xlt.a", "xlt.b", "0", "0"))],
+              "polarity": [device("xlt.xpolarity.m1", "sg13_lv_nmos", ("xlt.c", "xlt.b", "0", "0"))]}
+    raw = loop.spice.Raw()
+    raw["time"] = np.arange(4.0)
+    raw["v(xlt.a)"] = np.array([0.1, 1.3, 0.2, 0.0])
+    raw["v(xlt.b)"] = np.array([0.0, -0.05, 0.0, 0.0])
+    raw["v(xlt.c)"] = np.array([0.0, 0.0, 0.9, 1.33])
+    voltages = loop.block_voltages(raw, groups)
+    assert voltages["share"][0] == pytest.approx(1.35)
+    assert voltages["polarity"][0] == pytest.approx(1.33)
+    del raw["v(xlt.c)"]
+    with pytest.raises(MeasureError, match="xlt.c"):
+        loop.block_voltages(raw, groups)
+
+
+# design-run switches
+
+def test_design_switches_are_refused_under_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setenv("LACETANK_LOOP_WINDOWS", "8")
+    assert loop.main_windows("tt") == 8
+    monkeypatch.delenv("LACETANK_LOOP_WINDOWS")
+    assert loop.main_windows("ss") == loop.WINDOWS["ss"]
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp/nowhere")
+    assert loop.main_windows("ff") == loop.WINDOWS["ff"]
+    monkeypatch.setenv("LACETANK_LOOP_WINDOWS", "8")
+    with pytest.raises(SystemExit, match="LACETANK_LOOP_WINDOWS"):
+        loop.main_windows("tt")
+    monkeypatch.setenv("LACETANK_LOOP_PRESET", "57,30,40,-300")
+    with pytest.raises(SystemExit, match="LACETANK_LOOP_PRESET"):
+        loop.design_switch("LACETANK_LOOP_PRESET")
 
 
 # state of a stopped dynamic divider
