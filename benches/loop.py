@@ -32,11 +32,20 @@ TANK_CELLS = ["bias", "coil", "vco", "share", "polarity", "cmlbuf", "cmldiv4"]
 
 # the main run's step, taken from the rest point away from the window centre
 STEP_SIZE = 30e-12
-# The probe starts 7 ps late with the code held, so its windows pass
-# through the 5 ps about the rest point where beta is read, and the
-# residue's flip lies just past them. Its first crossing lands up to 6 ps
-# off the aim.
-PROBE_ERROR = 7e-12
+# The probe starts late with the code held, so its windows pass through
+# the 5 ps about the rest point where beta is read, and the residue's flip
+# lies just past them. The first probe's crossing lands up to 6 ps off its
+# aim, and one that leaves fewer than PROBE_NEAR windows within 5 ps of the
+# flip runs again, aimed PROBE_RETRY past the flip with the offset it measured.
+PROBE_ERROR = 5e-12
+PROBE_RETRY = 7e-12
+PROBE_NEAR = 4
+# Held at the tracked code, the probe rests about a picosecond past the flip
+# and approaches it too slowly for the flip to be read within its windows.
+# It is held PROBE_BELOW units under it, where it rests near the window
+# centre, so its windows pass the flip. The flip moved by under 0.01 ps
+# between probes held 0.3 and 2.4 units under the tracked code at tt.
+PROBE_BELOW = 2
 RESET_RELEASE = 0.1e-9
 # The tracking loop alone, in other benches: sharing is enabled while clk is
 # low, as the logic does it, because win follows clk and an enable in the
@@ -708,14 +717,16 @@ def main():
     cpu["probe"] = 0.0
 
     # Each probe holds a whole fine unit with tracking off, so neither the
-    # dither nor the logic moves the code under its windows, and starts
-    # 10 ps late. Its windows give the residue's flip, beta about the rest
-    # point and the drift between windows, and from them the fractional code
-    # at which the loop rests at the rest point. A probe held more than
-    # PROBE_SETTLED from that code is run again at it, and a code beyond the
-    # band moves the band first.
+    # dither nor the logic moves the code under its windows. Its windows give
+    # the residue's flip, beta about the rest point and the drift between
+    # windows, and from them the fractional code at which the loop rests at
+    # the rest point. A probe held more than PROBE_SETTLED from PROBE_BELOW
+    # under that code is run again, and a code beyond the band moves the
+    # band first.
+    preset -= PROBE_BELOW
     free_coarse = None
     offset = 0.0
+    aim = PROBE_ERROR
     for attempt in range(PROBE_ATTEMPTS):
         preset = float(round(preset))
         # the free-running tank before the first window is run again only in
@@ -727,7 +738,7 @@ def main():
             free_coarse, free_preset, offset = coarse, preset, 0.0
         first = free_run[0]
         free_shift = (preset - free_preset) * unit_ppm * 1e-6 * first
-        requested = PROBE_ERROR - offset
+        requested = aim - offset
         delay = delay_for(*free_run, requested, free_shift)
         # the run ends once the last window's residue is read
         stop = first + delay + (PROBE_WINDOWS - 0.4) * TREF
@@ -745,7 +756,7 @@ def main():
         landed = crossing_step(t, tank, centres[0])[0]
         offset = landed - requested
         log(f"probe at coarse {coarse}, fine {preset:.0f}, first crossing {landed * 1e12:+.2f} ps "
-            f"for an aim of {PROBE_ERROR * 1e12:+.2f} ps")
+            f"for an aim of {aim * 1e12:+.2f} ps")
         log("window  error ps  correction ps  residue mV")
         for k in range(len(errors)):
             log(f"{k:6d}  {errors[k] * 1e12:+8.3f}  {corrections[k] * 1e12:+13.3f}  "
@@ -753,9 +764,13 @@ def main():
         # the first shared cycle still carries the taps' start-up
         errors, corrections = errors[PROBE_SKIP:], corrections[PROBE_SKIP:]
         residues = residues[PROBE_SKIP:]
-        if np.ptp(errors) < PROBE_SPAN:
-            log(f"probe errors span {np.ptp(errors) * 1e12:.2f} ps, too little for beta, "
-                f"so the probe runs again from the corrected aim")
+        usable = np.isfinite(residues)
+        flip = locking.residue_flip(errors[usable], residues[usable])[0]
+        near = np.count_nonzero(np.abs(errors - flip) <= locking.SLOPE_SPAN)
+        if np.ptp(errors) < PROBE_SPAN or near < PROBE_NEAR:
+            aim = flip + np.copysign(PROBE_RETRY, flip)
+            log(f"probe errors span {np.ptp(errors) * 1e12:.2f} ps with {near} windows near the "
+                f"flip, too little for beta, so the probe runs again aimed at {aim * 1e12:+.2f} ps")
             continue
         tank_period = 2 * float(np.mean(halves))
         unit_drift = TREF * unit_ppm * 1e-6
@@ -767,14 +782,15 @@ def main():
         log(f"flip {flip * 1e12:+.3f} ps, beta {beta:.3f}, held-code term {held * 1e12:.3f} ps, "
             f"rest {rest * 1e12:+.3f} ps, drift {drift * 1e12:+.3f} ps a cycle, "
             f"tracked code {tracked:.4f}, balance {balance:.4f}")
-        if abs(tracked - preset) <= PROBE_SETTLED:
+        if abs(tracked - PROBE_BELOW - preset) <= PROBE_SETTLED:
             break
-        if PRESET_MARGIN <= tracked <= 63 - PRESET_MARGIN:
-            preset = tracked
+        if PRESET_MARGIN <= tracked - PROBE_BELOW and tracked <= 63 - PRESET_MARGIN:
+            preset = tracked - PROBE_BELOW
             continue
         log(f"tracked code {tracked:.3f} leaves the band, lag now {lag_ppm:.0f} ppm")
         coarse, preset, unit_ppm, seconds = choose_codes(blocks, vdd, vcc, folder, log,
                                                          lag_ppm, coarse)
+        preset -= PROBE_BELOW
         cpu["oscillator"] += seconds
     else:
         raise measure.MeasureError(f"the tracked code still lay more than {PROBE_SETTLED} units "

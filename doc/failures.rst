@@ -636,6 +636,38 @@ Counting cycles against the window centre
    error changed sign, because the locked crossing sits on the centre. Counts
    now run between points half an output period past the locked crossing.
 
+Lock read before tracking reached its rest point
+   The main run started from the code with no drift at no error and stopped
+   after 28 to 35 cycles, while tracking needed about 84 cycles to move the
+   code to where the residue balances, so the lock error was still a
+   transient's. The phase-map probe now gives the residue's flip, beta about
+   the rest point and the drift between its windows, and the main run starts
+   from the fractional code at which the loop rests at the rest point, with
+   a 30 ps step from it away from the window centre.
+
+Two measures of the timing error
+   The loop bench took the error as the crossing nearest the window centre,
+   which the window has already pulled, and the shared extractor takes the
+   free crossing that a fit before the window predicts. At tt the first
+   reads 2.0 to 3.0 ps less than the second over a 30 ps step, so the
+   residue that balanced at 1.31 ps on the first balances at +2.73 ps on
+   the second. The rest point and the lock rows now use the free crossing.
+
+Beta from the sine fit read high
+   The phase-map probe's corrections at tt lie on a line of slope 0.19 from
+   4 to 15 ps, where the sine of the technique would bend by 14%. The sine
+   fitted to the same windows gave 0.229 and 0.248 for two probes, and the
+   slope within 5 ps of the rest point gives 0.191 and 0.194. Beta is now
+   that slope.
+
+Probe held at the tracked code missed the flip
+   A probe held at the tracked code rests about a picosecond past the
+   residue's flip, and from 10 ps its windows came no nearer than 6 ps to
+   it, so the flip lay beyond the reach of a line through them. The probe
+   is now held two units under the tracked code, where it rests near the
+   window centre and its windows pass the flip. Held 2.4 and 0.3 units
+   under, two probes at tt gave flips of +2.746 and +2.750 ps.
+
 Logic and co-simulation
 -----------------------
 
