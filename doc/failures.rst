@@ -668,6 +668,29 @@ Probe held at the tracked code missed the flip
    window centre and its windows pass the flip. Held 2.4 and 0.3 units
    under, two probes at tt gave flips of +2.746 and +2.750 ps.
 
+Model decays slower than the transistors (open)
+   With beta read as the slope within 5 ps of the rest point, the model's
+   sine map pulls less than the transistors from 6 to 30 ps, where their
+   corrections stay on a line. At tt the step about the rest point decays
+   with a time constant of 4.22 cycles on transistors and 5.72 in the model
+   (26.1% against 20). A sine fitted to the probe's windows gave 0.234 in
+   the earlier runs at tt, where the decays agreed within 1.3%, and 0.229
+   and 0.248 on this design's probes, but it is not the map's slope at the
+   rest point.
+
+Loop short of its rest point at the end of the main run (open)
+   The main run's errors held about 0.4 ps past the rest point at tt (3.23
+   ps from window 21 to 29) and 0.65 ps past it at ss (3.51 ps from window
+   24 to 29), with every residue decision still slow, so the code that the
+   probe gave lay 0.4 to 0.5 units above the one at which the loop rests.
+   Tracking moves the code by one sixteenth of a unit every four windows,
+   about 0.09 ps of rest at tt, so the mean of the last 16 cycles lay
+   0.505 ps (tt) and 0.721 ps (ss) past the rest point when the runs ended
+   after 32 and 36 windows. Over the main run vb and the taps fell by 1.6 mV
+   at tt, which the probe over the first 40 ns does not see, and the band's
+   mean unit of 43.1 ppm that moves the probe's code to the tracked one lies
+   under the 47.8 ppm that two probes two units apart measured at tt.
+
 Logic and co-simulation
 -----------------------
 
