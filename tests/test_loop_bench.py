@@ -345,3 +345,34 @@ def test_decay_agreement_names_the_failing_run():
         loop.decay_agreement(decay(0.8)[:12], decay(0.8))
     with pytest.raises(MeasureError, match="model decay"):
         loop.decay_agreement(decay(0.8), -decay(0.8)[::-1])
+
+
+# shared deck text
+
+def test_code_lines_hold_or_switch_each_unit():
+    text = loop.code_lines(5, [(0, 2), (4e-9, 4)], 1.2)
+    assert "vc0_src c0_src 0 1.200" in text and "vc1_src c1_src 0 0.000" in text
+    assert "vf0_src f0_src 0 1.200" in text and "vf5_src f5_src 0 0.000" in text
+    # units 2 and 3 switch on at 4 ns with a 30 ps edge
+    assert "vf2_src f2_src 0 pwl(0 0.000 4.0000e-09 0.000 4.0300e-09 1.200)" in text
+    assert "vf3_src f3_src 0 pwl(" in text and "vfd_src fd_src 0 0.000" in text
+
+
+def test_reference_peak_from_fifty_ohm():
+    text = loop.reference(1e-9)
+    # 0 dBm into 50 ohm is 0.316 V peak, so the open source is 0.632 V
+    assert "sin(0 0.6325 1.562500e+08 1.00000e-09 0 90)" in text
+    assert "rref ref_src ref_in 50" in text
+
+
+def test_netlist_text_follows_the_signoff_netlist(monkeypatch, tmp_path):
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text(".subckt share a b\n.ends share\n")
+    extra = tmp_path / "extra.sp"
+    extra.write_text(".subckt vco a\n.ends vco\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert loop.netlist_text(["share"], [extra]) == netlist.read_text() + extra.read_text()
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    assert ".subckt share" in loop.netlist_text(["share"]).lower()
+    with pytest.raises(FileNotFoundError):
+        loop.netlist_text(["nokit_cell"])
