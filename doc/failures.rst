@@ -673,7 +673,7 @@ Model decays slower than the transistors (open)
    sine map pulls less than the transistors from 6 to 30 ps, where their
    corrections stay on a line. At tt the step about the rest point decays
    with a time constant of 4.22 cycles on transistors and 5.72 in the model
-   (26.1% against 20). A sine fitted to the probe's windows gave 0.234 in
+   (26.1% against 20), and at ff 3.12 against 4.59 (31.9%). A sine fitted to the probe's windows gave 0.234 in
    the earlier runs at tt, where the decays agreed within 1.3%, and 0.229
    and 0.248 on this design's probes, but it is not the map's slope at the
    rest point.
@@ -690,6 +690,14 @@ Loop short of its rest point at the end of the main run (open)
    at tt, which the probe over the first 40 ns does not see, and the band's
    mean unit of 43.1 ppm that moves the probe's code to the tracked one lies
    under the 47.8 ppm that two probes two units apart measured at tt.
+
+Taps overstress the polarity comparator in the whole loop at ff (open)
+   Over the main run at ff the polarity comparator's input pair sees
+   1.4069 V from gate to bulk, because the taps carry the oscillator's
+   open-loop swing. The same run puts the residue comparator at 1.3239 V
+   and the deserialiser at 1.3204 V, and the pulse generator reaches
+   1.3355 V at 2.1 ns, while the IP starts from the logic's forced state.
+   The amplitude loop that bounds the swing is the planned fix.
 
 Logic and co-simulation
 -----------------------
