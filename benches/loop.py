@@ -15,7 +15,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lacetank import locking, measure, spice  # noqa: E402
-from lacetank.decks import code_lines, level, netlist_text, sine_reference, step, supplies  # noqa: E402,F401
+from lacetank.decks import code_drives as code_lines  # noqa: E402,F401
+from lacetank.decks import driven_level as level, driven_step as step  # noqa: E402,F401
+from lacetank.decks import netlist_text, sine_reference, supplies  # noqa: E402,F401
 from model.step import StepError, decay_cycles, phase_step  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent

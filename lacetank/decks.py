@@ -1,39 +1,217 @@
-"""Deck text that several benches share: logic drives, codes, supplies, the
-reference and the cells' netlist."""
-
 import os
 from pathlib import Path
 
 import numpy as np
 
+from lacetank import spice
+
 ROOT = Path(__file__).resolve().parent.parent
-EDGE = 30e-12
+FINE_UNITS = 63
+
+# squared reference edges, 10-90% in 30 ps, from a driver of about 150 ohm
+CLOCK_RAMP = 37.5e-12
+CLOCK_SOURCE = 150
+
+# Half the differential .ic (V), a DC current in the coil that rings the tank
+# up within a cycle.
+START_OFFSET = 0.0138
+
+CELL_INSTANCES = """xbias en_bias lp vb vt ib_vco ib_div ib_buf vcc vdd 0 bias
+xpulse clk en win pre rclk pclk vdd 0 pulsegen
+xshare tank_p tank_n win pre vb vt res_p res_n tap_p tap_n vdd 0 share
+xresidue res_p res_n rclk en_comp res resb vdd 0 strongarm
+xpolarity tap_p tap_n pclk en_comp pol polb vdd 0 polarity
+"""
+VCO_INSTANCE = ("xvco tank_p tank_n " + " ".join(f"c{k}" for k in range(7)) + " "
+                + " ".join(f"f{k}" for k in range(FINE_UNITS)) + " fd en_osc ib_vco vcc vdd 0 vco\n")
+
+# estimated wire loads of the top level
+WIRES = {"tank_p": 20, "tank_n": 20, "clk": 15, "win": 8, "pre": 8, "rclk": 8, "pclk": 8,
+         "res_p": 5, "res_n": 5, "tap_p": 5, "tap_n": 5, "res": 10, "pol": 10, "vb": 20, "vt": 20,
+         "ib_vco": 20, "ib_div": 20, "ib_buf": 20}
 
 
-def level(name, value, vdd):
-    """A static logic level through 2 kohm, as a logic output drives it."""
+def netlist_text(cells, extra=()):
+    """Subcircuits of the listed cells as the deck includes them, then the extra files."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        text = Path(path).read_text()
+    else:
+        text = "".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in cells)
+    return text + "".join(Path(name).read_text() for name in extra)
+
+
+def edge_start(time):
+    """Start of an edge centred near time, on a whole picosecond.
+
+    A breakpoint a fraction of a step off the time grid once stopped trap
+    with too small a timestep.
+    """
+    return round((time - CLOCK_RAMP / 2) * 1e12) * 1e-12
+
+
+def clock_source(rises, vdd, high, stop):
+    """PWL squared reference, high for a given time after each rise, edges on whole picoseconds."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        start = edge_start(rise)
+        fall = edge_start(rise + high)
+        points += [(start, 0.0), (start + CLOCK_RAMP, vdd)]
+        if fall < stop:
+            points += [(fall, vdd), (fall + CLOCK_RAMP, 0.0)]
+    points.append((stop + 1e-9, points[-1][1]))
+    return "pwl(" + " ".join(f"{t * 1e12:.1f}p {v:g}" for t, v in points) + ")"
+
+
+def clock_lines(rises, vdd, high, stop):
+    return (f"vclk clk_drive 0 {clock_source(rises, vdd, high, stop)}\n"
+            f"rclk clk_drive clk {CLOCK_SOURCE}\n")
+
+
+def enable(node, on=True):
+    """A logic output driving an enable through 1 kohm."""
+    level = "{vdd}" if on else "0"
+    return f"v{node} {node}_drive 0 {level}\nr{node} {node}_drive {node} 1k\n"
+
+
+def code_lines(code, fine, switch=None, after=FINE_UNITS):
+    """Coarse and fine bank bits from logic outputs.
+
+    With switch given, the fine code moves from fine to after units at that
+    time, with a 30 ps edge.
+    """
+    coarse = "".join(f"vc{k} c{k}_drive 0 {{{'vdd' if code >> k & 1 else 0}}}\n"
+                     f"rc{k} c{k}_drive c{k} 250\n" for k in range(7))
+    levels = []
+    for k in range(FINE_UNITS):
+        before, later = k < fine, k < after
+        if switch is None or before == later:
+            levels.append(f"{{{'vdd' if before else 0}}}")
+        else:
+            start, end = ("vdd", 0) if before else (0, "vdd")
+            levels.append(f"pwl(0 {{{start}}} {switch:.4e} {{{start}}} {switch + 30e-12:.4e} {{{end}}})")
+    units = "".join(f"vf{k} f{k}_drive 0 {level}\nrf{k} f{k}_drive f{k} 1k\n"
+                    for k, level in enumerate(levels))
+    return coarse + units + "vfd fd 0 0\n"
+
+
+def wire_loads(nodes=None):
+    chosen = WIRES if nodes is None else {node: WIRES[node] for node in nodes}
+    return "".join(f"xw{node} {node} 0 cparasitic c={value}f\n" for node, value in chosen.items())
+
+
+def deserialiser_load(node, supply="vdd"):
+    """The deserialiser's input, its rppd and first inverter."""
+    return (f"x{node}_lr {node} {node}_g 0 rppd w=0.5u l=24u\n"
+            f"x{node}_ln {node}_l {node}_g 0 0 sg13_lv_nmos w=1u l=0.13u\n"
+            f"x{node}_lp {node}_l {node}_g {supply} {supply} sg13_lv_pmos w=2u l=0.13u\n")
+
+
+def bias_receivers(nodes=("ib_div", "ib_buf")):
+    """Current inputs of blocks that are not instanced, as resistors."""
+    return "".join(f"r{node} {node} 0 8k\n" for node in nodes)
+
+
+def tank_loads():
+    """Inputs of the CML divider and buffer on the tank, as their coupling capacitance."""
+    return "".join(f"xl{name}_{side} tank_{side} 0 cap_cmim w=5.1u l=5.1u\n"
+                   for name in ("buf", "div") for side in ("p", "n"))
+
+
+def cml_loads():
+    """The CML divider and buffer on the tank, enabled, with their own next stages.
+
+    The divider drives the CMOS divider's input capacitors and the buffer the
+    ADC sampler's 150 fF a side.
+    """
+    return f"""xdiv4 tank_p tank_n en_div ib_div d4_p d4_n vcc 0 cmldiv4
+xd4_p d4_p 0 cap_cmim w=5u l=5u
+xd4_n d4_n 0 cap_cmim w=5u l=5u
+xwd4_p d4_p 0 cparasitic c=15f
+xwd4_n d4_n 0 cparasitic c=15f
+xbuf tank_p tank_n en_buf ib_buf clk_p clk_n vcc 0 cmlbuf
+cload_p clk_p 0 150f
+cload_n clk_n 0 150f
+{enable("en_div")}{enable("en_buf")}"""
+
+
+def standard_cells():
+    """The kit's standard cells, for logic that loads or drives a block."""
+    return spice.kit() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+
+def supply(node, level=None):
+    """A source on node at the corner's level of vcc or vdd (node's own name by default)."""
+    return f"v{node} {node} 0 {{{level or node}}}"
+
+
+def level(value):
+    return value if isinstance(value, str) else f"{value:g}"
+
+
+def pwl(points):
+    """A PWL source from (time, level) pairs, a level being a number or a deck expression."""
+    return "pwl(" + " ".join(f"{time:.5e} {level(value)}" for time, value in points) + ")"
+
+
+def steps(start, changes, edge):
+    """Points of a level that starts at start and moves to each (time, level) of changes within edge."""
+    points = [(0.0, start)]
+    present = start
+    for time, value in changes:
+        points += [(time, present), (time + edge, value)]
+        present = value
+    return points
+
+
+def logic_output(node, source):
+    """A logic level on node through 2.2 kohm of rppd, as a logic output drives it."""
+    return (f"v{node}_src {node}_src 0 {source}\n"
+            f"xr{node} {node}_src {node} 0 rppd w=0.5u l=4u")
+
+
+def bias_cell(supply_node, ib_vco="ib_vco", ib_div="ib_div", ib_buf="ib_buf", vb="vb", vt="vt", spare=(),
+              logic_node="vdd"):
+    """The bias cell on and out of low power, its outputs on the named nodes with 20 fF of wire each.
+
+    An output named in spare feeds a diode-connected npn, the input of the
+    mirror that the absent block would have.
+    """
+    outputs = (ib_vco, ib_div, ib_buf)
+    lines = [f"xbias bias_on bias_lp {vb} {vt} {' '.join(outputs)} {supply_node} {logic_node} 0 bias",
+             "vbias_on bias_on 0 {vdd}",
+             "vbias_lp bias_lp 0 0"]
+    lines += [f"xw{node} {node} 0 cparasitic c=20f" for node in outputs]
+    lines += [f"xmirror_{node} {node} {node} 0 0 npn13G2 Nx=1" for node in spare]
+    return "\n".join(lines)
+
+
+# logic outputs through 2 kohm, as the loop, settle and power benches drive them
+
+def driven_level(name, value, vdd):
+    """A static logic level through 2 kohm."""
     return f"v{name}_src {name}_src 0 {value * vdd:.3f}\nr{name}_out {name}_src {name} 2k\n"
 
 
-def step(name, t_on, vdd, falling=False):
+def driven_step(name, t_on, vdd, falling=False):
     """A logic output through 2 kohm that switches once, with a 30 ps edge."""
     low, high = (vdd, 0) if falling else (0, vdd)
-    return (f"v{name}_src {name}_src 0 pwl(0 {low} {t_on:.4e} {low} {t_on + EDGE:.4e} {high})\n"
+    return (f"v{name}_src {name}_src 0 pwl(0 {low} {t_on:.4e} {low} {t_on + 30e-12:.4e} {high})\n"
             f"r{name}_out {name}_src {name} 2k\n")
 
 
-def code_lines(coarse, fine_segments, vdd):
-    """Coarse code fixed, fine code as (start time, units) segments."""
-    lines = [level(f"c{k}", (coarse >> k) & 1, vdd) for k in range(7)]
-    for k in range(64):
-        name = f"f{k}" if k < 63 else "fd"
+def code_drives(coarse, fine_segments, vdd):
+    """Coarse code fixed, fine code as (start time, units) segments, each bit through 2 kohm."""
+    lines = [driven_level(f"c{k}", (coarse >> k) & 1, vdd) for k in range(7)]
+    for k in range(FINE_UNITS + 1):
+        name = f"f{k}" if k < FINE_UNITS else "fd"
         states = [1 if k < units else 0 for _, units in fine_segments]
         if all(state == states[0] for state in states):
-            lines.append(level(name, states[0], vdd))
+            lines.append(driven_level(name, states[0], vdd))
             continue
         points = [f"0 {states[0] * vdd:.3f}"]
         for (t, _), before, after in zip(fine_segments[1:], states, states[1:]):
-            points.append(f"{t:.4e} {before * vdd:.3f} {t + EDGE:.4e} {after * vdd:.3f}")
+            points.append(f"{t:.4e} {before * vdd:.3f} {t + 30e-12:.4e} {after * vdd:.3f}")
         lines.append(f"v{name}_src {name}_src 0 pwl({' '.join(points)})\n"
                      f"r{name}_out {name}_src {name} 2k\n")
     return "".join(lines)
@@ -48,13 +226,3 @@ def sine_reference(frequency, power_dbm, delay):
     peak = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (power_dbm / 10))
     return (f"vref ref_src 0 sin(0 {peak:.4f} {frequency:.6e} {delay:.5e} 0 90)\n"
             "rref ref_src ref_in 50\n")
-
-
-def netlist_text(cells, extra=()):
-    """Subcircuits of the listed cells as the deck includes them, then the extra files."""
-    path = os.environ.get("SIGNOFF_NETLIST")
-    if path:
-        text = Path(path).read_text()
-    else:
-        text = "".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in cells)
-    return text + "".join(Path(name).read_text() for name in extra)
