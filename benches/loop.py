@@ -67,7 +67,7 @@ PROBE_SKIP = 1
 PROBE_SPAN = 3e-12
 PROBE_ATTEMPTS = 4
 PRESET_MARGIN = 2
-# a probe held within a unit of the tracked code ends the probes
+# a probe held within a unit of PROBE_BELOW under the tracked code ends the probes
 PROBE_SETTLED = 1.0
 LAST = 16
 AMPLITUDE_DBM = 0.0
@@ -80,8 +80,8 @@ WINDOW_NODE = "gate"
 COARSE_START = {"tt": 57, "ss": 21, "ff": 98}
 LAG_START_PPM = {"tt": -420, "ss": -210, "ff": -240}
 
-# Windows of the main run: the step's approach to the rest point (13, 17 and
-# 11 windows in the timestamp model), then the held 16
+# Windows of the main run: the step's approach to within 2 ps of the rest
+# point (13, 19 and 10 windows on transistors), then the held 16
 WINDOWS = {"tt": 32, "ss": 36, "ff": 30}
 
 
