@@ -280,7 +280,7 @@ def fit_deck(coarse, vdd, vcc, oscillator=None):
     if oscillator is not None:
         deck.add(f".include {ROOT / 'benches' / 'behavioural' / 'vco_fitted.sp'}")
         model = "vco_fitted " + " ".join(f"{key}={value:.6g}" for key, value in oscillator.items())
-    deck.add(loop.supplies(vdd, vcc))
+    deck.add(decks.supplies())
     deck.add(loop.code_lines(coarse, [(0, 0), (FIT_SWITCH, FINE_UNITS)], vdd))
     for name in ("en", "en_osc", "en_div", "en_buf"):
         deck.add(loop.level(name, 1, vdd))

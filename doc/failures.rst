@@ -759,6 +759,69 @@ Counting cycles against the window centre
    error changed sign, because the locked crossing sits on the centre. Counts
    now run between points half an output period past the locked crossing.
 
+Lock read before tracking reached its rest point
+   The main run started from the code with no drift at no error and stopped
+   after 28 to 35 cycles, while tracking needed about 84 cycles to move the
+   code to where the residue balances, so the lock error was still a
+   transient's. The phase-map probe now gives the residue's flip, beta about
+   the rest point and the drift between its windows, and the main run starts
+   from the fractional code at which the loop rests at the rest point, with
+   a 30 ps step from it away from the window centre.
+
+Two measures of the timing error
+   The loop bench took the error as the crossing nearest the window centre,
+   which the window has already pulled, and the shared extractor takes the
+   free crossing that a fit before the window predicts. At tt the first
+   reads 2.0 to 3.0 ps less than the second over a 30 ps step, so the
+   residue that balanced at 1.31 ps on the first balances at +2.73 ps on
+   the second. The rest point and the lock rows now use the free crossing.
+
+Beta from the sine fit read high
+   The phase-map probe's corrections at tt lie on a line of slope 0.19 from
+   4 to 15 ps, where the sine of the technique would bend by 14%. The sine
+   fitted to the same windows gave 0.229 and 0.248 for two probes, and the
+   slope within 5 ps of the rest point gives 0.191 and 0.194. Beta is now
+   that slope.
+
+Probe held at the tracked code missed the flip
+   A probe held at the tracked code rests about a picosecond past the
+   residue's flip, and from 10 ps its windows came no nearer than 6 ps to
+   it, so the flip lay beyond the reach of a line through them. The probe
+   is now held two units under the tracked code, where it rests near the
+   window centre and its windows pass the flip. Held 2.4 and 0.3 units
+   under, two probes at tt gave flips of +2.746 and +2.750 ps.
+
+Model decays slower than the transistors (open)
+   With beta read as the slope within 5 ps of the rest point, the model's
+   sine map pulls less than the transistors from 6 to 30 ps, where their
+   corrections stay on a line. At tt the step about the rest point decays
+   with a time constant of 4.22 cycles on transistors and 5.72 in the model
+   (26.1% against 20), and at ff 3.12 against 4.59 (31.9%). A sine fitted to the probe's windows gave 0.234 in
+   the earlier runs at tt, where the decays agreed within 1.3%, and 0.229
+   and 0.248 on this design's probes, but it is not the map's slope at the
+   rest point.
+
+Loop short of its rest point at the end of the main run (open)
+   The main run's errors held about 0.4 ps past the rest point at tt (3.23
+   ps from window 21 to 29) and 0.65 ps past it at ss (3.51 ps from window
+   24 to 29), with every residue decision still slow, so the code that the
+   probe gave lay 0.4 to 0.5 units above the one at which the loop rests.
+   Tracking moves the code by one sixteenth of a unit every four windows,
+   about 0.09 ps of rest at tt, so the mean of the last 16 cycles lay
+   0.505 ps (tt) and 0.721 ps (ss) past the rest point when the runs ended
+   after 32 and 36 windows. Over the main run vb and the taps fell by 1.6 mV
+   at tt, which the probe over the first 40 ns does not see, and the band's
+   mean unit of 43.1 ppm that moves the probe's code to the tracked one lies
+   under the 47.8 ppm that two probes two units apart measured at tt.
+
+Taps overstress the polarity comparator in the whole loop at ff (open)
+   Over the main run at ff the polarity comparator's input pair sees
+   1.4069 V from gate to bulk, because the taps carry the oscillator's
+   open-loop swing. The same run puts the residue comparator at 1.3239 V
+   and the deserialiser at 1.3204 V, and the pulse generator reaches
+   1.3355 V at 2.1 ns, while the IP starts from the logic's forced state.
+   The amplitude loop that bounds the swing is the planned fix.
+
 Logic and co-simulation
 -----------------------
 

@@ -31,12 +31,14 @@ WIRES = {"tank_p": 20, "tank_n": 20, "clk": 15, "win": 8, "pre": 8, "rclk": 8, "
          "ib_vco": 20, "ib_div": 20, "ib_buf": 20}
 
 
-def netlist_text(cells):
-    """Subcircuits of the listed cells, as the deck includes them."""
+def netlist_text(cells, extra=()):
+    """Subcircuits of the listed cells as the deck includes them, then the extra files."""
     path = os.environ.get("SIGNOFF_NETLIST")
     if path:
-        return Path(path).read_text()
-    return "".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in cells)
+        text = Path(path).read_text()
+    else:
+        text = "".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in cells)
+    return text + "".join(Path(name).read_text() for name in extra)
 
 
 def edge_start(time):
@@ -310,3 +312,42 @@ def tracking_lines(preset, vdd, reset_release, load_release, enable_at=None, run
         f"xlogic half rst_n res0 res1 pol0 pol1 enable load\n+ {fine_ports} fd vdd 0 "
         f"tracking preset={preset:.4f} run_length={run_length}\n",
     ])
+
+
+
+# logic outputs through 2 kohm, as the loop, settle and power benches drive them
+
+def driven_level(name, value, vdd):
+    """A static logic level through 2 kohm."""
+    return f"v{name}_src {name}_src 0 {value * vdd:.3f}\nr{name}_out {name}_src {name} 2k\n"
+
+
+def driven_step(name, t_on, vdd, falling=False):
+    """A logic output through 2 kohm that switches once, with a 30 ps edge."""
+    low, high = (vdd, 0) if falling else (0, vdd)
+    return (f"v{name}_src {name}_src 0 pwl(0 {low} {t_on:.4e} {low} {t_on + 30e-12:.4e} {high})\n"
+            f"r{name}_out {name}_src {name} 2k\n")
+
+
+def code_drives(coarse, fine_segments, vdd):
+    """Coarse code fixed, fine code as (start time, units) segments, each bit through 2 kohm."""
+    lines = [driven_level(f"c{k}", (coarse >> k) & 1, vdd) for k in range(7)]
+    for k in range(FINE_UNITS + 1):
+        name = f"f{k}" if k < FINE_UNITS else "fd"
+        states = [1 if k < units else 0 for _, units in fine_segments]
+        if all(state == states[0] for state in states):
+            lines.append(driven_level(name, states[0], vdd))
+            continue
+        points = [f"0 {states[0] * vdd:.3f}"]
+        for (t, _), before, after in zip(fine_segments[1:], states, states[1:]):
+            points.append(f"{t:.4e} {before * vdd:.3f} {t + 30e-12:.4e} {after * vdd:.3f}")
+        lines.append(f"v{name}_src {name}_src 0 pwl({' '.join(points)})\n"
+                     f"r{name}_out {name}_src {name} 2k\n")
+    return "".join(lines)
+
+
+def sine_reference(frequency, power_dbm, delay):
+    """Reference sine from 50 ohm into ref_in, held at its crest until the delay."""
+    peak = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (power_dbm / 10))
+    return (f"vref ref_src 0 sin(0 {peak:.4f} {frequency:.6e} {delay:.5e} 0 90)\n"
+            "rref ref_src ref_in 50\n")
