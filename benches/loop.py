@@ -77,7 +77,7 @@ WINDOW_NODE = "gate"
 # Starting guesses of the band search only: the coarse code nearest 32 fref
 # at mid-range, and the lag of the sharing window with the tracked code's
 # offset for a rest point near 3 ps
-COARSE_START = {"tt": 57, "ss": 21, "ff": 98}
+COARSE_START = {"tt": 61, "ss": 25, "ff": 103}
 LAG_START_PPM = {"tt": -420, "ss": -210, "ff": -240}
 
 # Windows of the main run: the step's approach to within 2 ps of the rest

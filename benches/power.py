@@ -14,8 +14,7 @@ from lacetank import decks, measure, spice  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 TREF = loop.TREF
 CELLS = loop.CELLS
-# starting guesses of the band search, the coarse code nearest 32 fref at mid-range
-COARSE_START = {"tt": 61, "ss": 25, "ff": 103}
+COARSE_START = loop.COARSE_START
 LOADED_CYCLES = 2.5
 
 # Each run powers the IP up into standby from every node at 0 V, with both

@@ -38,9 +38,8 @@ CALIBRATED_PPM = 30
 FIT_TOLERANCE_PPM = 300
 AMPLITUDE_TOLERANCE = 0.05
 
-# Starting guesses of the band search only: the coarse code and the lag of
-# the sharing window against the free-running tank
-COARSE_START = {"tt": 61, "ss": 25, "ff": 103}
+COARSE_START = loop.COARSE_START
+# starting guess of the window's lag against the free-running tank
 LAG_START_PPM = {"tt": 100, "ss": 0, "ff": 0}
 
 # ss runs on the falling crossing, where beta, the polarity margin and the
