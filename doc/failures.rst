@@ -278,6 +278,40 @@ Comparator overstress at ff (open)
    clkb nmos 1.3245 V, and rppd ahead of clkb 1.321 V with the instant 12 ps
    later. Kicks of about 60 mV above vdd on fn and the latch nodes remain.
 
+Comparator bench on copies and a typed tap swing
+   The comparator bench drove the residue comparator through copies of the
+   pulse generator's clock paths and of the cell's preset driver,
+   capacitors and switches, and the polarity comparator from a 5 GHz sine
+   of a typed amplitude. It now instances the pulse generator, the cell and
+   the bias cell for the residue decision, and the oscillator with its coil,
+   CML divider and buffer for the polarity reads.
+
+Polarity margin at ss on the oscillator's own taps (open)
+   At code 127 the taps swing 0.410 V differential peak at ss and 0.609 V
+   at tt, against the 0.52 and 0.68 V that the comparator bench had typed,
+   so a 30 ps late read gives 56.7 mV at ss over a polarity offset of
+   24.7 mV, a margin of 2.29 against 3 (4.60 at tt). The swing is to be
+   held by the amplitude loop, and the miss is listed.
+
+Residue comparator's preamplifier kicked below ground (open)
+   With the oscillator's own taps, windows far from the crossing leave
+   residues of tens of millivolts, and the residue comparator's decision
+   on them kicks its preamplifier output below ground, which puts 1.3361 V
+   from gate to bulk on xm7 at tt. Such windows occur in band search with
+   sharing on and in slips. At ff the oscillator's own taps reach -0.197 V
+   at code 0 and put 1.5042 V from gate to bulk on the polarity
+   comparator's input pair. Both are listed, and the taps' swing is to be
+   bounded by the amplitude loop.
+
+Residue input stepped just ahead of rclk
+   Written through small capacitors 0.2 ns before rclk, the input gave
+   mismatch offsets of 3 to 12 mV, where the same comparators read 0.03 to
+   1.5 mV with their input held for a nanosecond. The static preamplifier
+   takes most of a nanosecond to follow a step, so the latch still saw the
+   old input. The benches now hold the residue for a nanosecond or more
+   ahead of rclk, and the decision and flip runs for half a reference
+   period, as the loop does.
+
 Deserialiser hold violation at ss
    Lanes clocked through NAND-gated clocks captured 62 ps after clk while data
    changed at 106 ps, and 4 of 8 words were wrong. The lanes are clocked
@@ -869,6 +903,47 @@ Oscillator start stopped the run
    the run on a time step too small in an npn. The reference is sampled
    every 8 ps, with a retry at 4 ps (needed at ff).
 
+Reference samples cut every step
+   The simulator cuts its step to about a tenth of the spacing after each
+   breakpoint, so the reference sampled every 8 ps held the whole IP at a
+   mean step of 1.8 ps, about 3500 steps a reference cycle, and the power
+   bench spent 546 to 617 CPU s. The samples are now 10 ps apart while the
+   oscillator starts, 16 ps apart once it runs and 40 ps apart after the
+   standby entry. Samples 20 ps apart from the exit stopped the run at the
+   oscillator's start at tt.
+
+Restart timed without the oscillator
+   The restart time came from a deck of the reference path, the cell, the
+   comparators and the bias, with the tank held at vcc. It now comes from
+   the whole IP in the same run as the power, which goes on into a standby
+   entry, and every sg13_lv device of the IP is judged over standby, the
+   exit, tracking and the entry.
+
+Power run never tracked (open)
+   The power run held coarse 57 and the fine code at its reset value of 32,
+   about 4600 ppm from 32 fref at tt, so the tank slipped through every
+   window. Band search on the oscillator now sets the codes, and the preset
+   is loaded on the clk_half edges after the exit. The tank still slips by
+   about 8 ps a cycle at tt, because after the exit it runs from 5500 ppm
+   fast at 12 ns to about 1000 ppm slow of 32 fref at 30 ns, against the
+   band search's estimate near zero. vb follows the slipping phase by
+   about 1.4 mV over the last windows, which set the restart time at tt to
+   58.4 ns (window 9) in one run and 39.2 ns in the next, after a change of
+   the cell, with the window's place settled at window 6 in both. At ss vb
+   falls by 3 mV over the last five windows and sets 58.8 ns, where the
+   window's place settles at window 7.
+
+Enable edges overstress sg13_lv devices (open)
+   The power run at tt puts 1.478 V across xms1n of the pulse generator at
+   the standby entry: when en_share falls, pre is pulled to vdd and its
+   gate capacitance kicks settled_b, held only by a 1 um PMOS, 0.28 V above
+   vdd. At the exit the rising enable kicks the polarity comparator's tail
+   (xm6, 1.328 V), and after the entry the residue comparator reaches
+   1.371 V. At ff the entry reaches 1.554 V in the pulse
+   generator, and while tracking the taps put 1.391 V from gate to bulk on
+   the polarity comparator's input pair, the open-loop swing that the
+   amplitude loop is to bound.
+
 Residue balances late
    The preset capacitor follows the tap through the sharing switch, so the
    residue weights the late part of the window, and with 60 um switches it
@@ -902,6 +977,41 @@ Comparator offsets follow the order of the mismatch draws
    samples. The polarity comparator's 20-sample offset at tt moves between
    19 and 27.5 mV for an identical circuit with its devices in another
    order, so the polarity margin of 3.36 at ss rests on one draw.
+
+Residue balances later on the falling crossing (open)
+   With both crossings measured, the rest point on the falling crossing at
+   code 127 lies 3.77, 3.17 and 2.89 ps after the window centre at ss, tt
+   and ff, against 1.64, 2.15 and 2.22 ps on the rising one, with the CML
+   divider and buffer as their input capacitance (3.19 and 2.28 ps at tt
+   with them instanced). The
+   comparator's flip (under 0.2 mV) moves each by under 0.1 ps, so the
+   residue itself balances 1 to 2 ps later on the falling crossing, and
+   beta differs as well (0.20 against 0.11 at ss). The falling crossing
+   misses the 3 ps of the static offset rows at ss and tt, and is listed.
+
+Offset windows placed from the clock node
+   The offset bench timed the window from the 50% edge of the clock node,
+   which lags the source behind its 150 ohm by about 4 ps, and placed its
+   windows from the source, so every first window met the tank 3 to 4 ps
+   early. An aiming run at 4 ps corrected for trap's stretch was a further
+   2 to 3 ps off. The window delay is now taken from the source's edge and
+   the aiming run uses the measured runs' step.
+
+Tank drifts between windows on the falling crossing
+   On the falling crossing the second window met the tank 3.5 ps later
+   than the lag of the aiming window predicted, and the third 1 ps later,
+   so only two of three windows fell within 5 ps of the rest point. A run
+   that leaves fewer than three windows within 4 ps of the residue's zero
+   is now run once more, planned with the lag that its own windows show,
+   and the windows of both runs count.
+
+Preset not erased between windows at ss
+   The preset closes 1.76 ns after the clock's falling edge at ss, against
+   1.2 ns at tt, and its switch erases with 0.35 ns, so a 2.1 ns low time
+   left 0.9 mV ahead of the next window. The low time is now seven times
+   the window's delay from the clock edge. The check reads the capacitors
+   while the preset still holds them, because the tank reaches them through
+   the off sharing switch by about 0.3 mV once it opens.
 
 Relock and the whole logic
 --------------------------
@@ -1127,6 +1237,51 @@ Short probes short of their rest point
    time constant is about 1/beta. One probe now starts 15 ps late with
    tracking off, and the phase map fitted to it (residual 0.006 to 0.031 ps)
    gives beta and the drift at no error, from which the preset is corrected.
+
+Settling judged against the window centre
+   The main run started from a preset corrected to zero drift at no error,
+   so the tank came to rest near the window centre while the tracking loop
+   balances the residue elsewhere, and the settling was counted against the
+   centre. The probe now gives the residue's flip, beta within 5 ps of the
+   rest point, the drift between windows and the pull at the rest point.
+   The main run starts from the code at which the tank rests at the rest
+   point, 30 ps beyond it on the side away from the window centre, and the
+   settling is counted against the rest point.
+
+Rest point of the fitted loop beyond 3 ps (open)
+   At tt the residue and the correction both cross zero about 4 ps late
+   (flip +4.07 ps, rest point +4.14 ps), where the window's lag of about
+   1 ps a cycle meets the pull at beta 0.246. At ss, on the falling
+   crossing, the rest point is +4.37 ps at beta 0.182, and at ff +3.63 ps
+   at beta 0.260. The offset bench, on the
+   transistor oscillator and the same error definition, gave a static
+   offset of 1.81 ps at tt in the last clean-clone run. The fitted
+   oscillator's tanh pair shapes the tank differently near the crossing,
+   which is the first suspect. It has not been compared with the transistor
+   loop's own probe yet.
+
+Loop on the falling crossing
+   The transistor loop had only ever locked on the rising crossing. The
+   settle bench now runs ss on the falling crossing, where the residue
+   rises with a late error (1.76 mV/ps) and the polarity read reverses each
+   decision. The 30 ps step settled in 18 cycles with no slip and no wrong
+   divider count.
+
+Settle bench over its CPU line
+   The bench spent 758 to 879 CPU s a corner against 400. Band search took
+   three oscillator runs at tt from its starting code, the 15 ps probe ran 7
+   windows, two aiming runs placed the main run, and the main run held 34
+   windows. Band search now starts at a code whose band holds the target,
+   the probe runs 5 windows from 6 ps, the main run is aimed 1.5 ps beyond
+   30 ps and accepted within 1.5 ps of that with no aiming run, and it
+   stops after the settling seen at the corner and 4 held windows. A main
+   run of 16 windows at tt did not hold 4 windows within 2 ps, because the
+   step from the rest point at +4.1 ps starts 34.6 ps from the window
+   centre, where the phase map corrects less than beta times the error, and
+   took 14 windows to settle. On a shared machine the bench then printed
+   660, 828 and 846 CPU s at tt, ss and ff, where the old bench had spent
+   519 s at tt before its main run on the same machine. ss and ff still
+   searched three bands, and band search now starts at codes 25 and 103.
 
 Integration
 -----------

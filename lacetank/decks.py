@@ -1,6 +1,8 @@
 import os
 from pathlib import Path
 
+import numpy as np
+
 from lacetank import spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -142,12 +144,12 @@ def supply(node, level=None):
 
 
 def level(value):
-    return value if isinstance(value, str) else f"{value:g}"
+    return value if isinstance(value, str) else f"{value:.6g}"
 
 
 def pwl(points):
     """A PWL source from (time, level) pairs, a level being a number or a deck expression."""
-    return "pwl(" + " ".join(f"{time:.5e} {level(value)}" for time, value in points) + ")"
+    return "pwl(" + " ".join(f"{time:.6e} {level(value)}" for time, value in points) + ")"
 
 
 def steps(start, changes, edge):
@@ -180,3 +182,131 @@ def bias_cell(supply_node, ib_vco="ib_vco", ib_div="ib_div", ib_buf="ib_buf", vb
     lines += [f"xw{node} {node} 0 cparasitic c=20f" for node in outputs]
     lines += [f"xmirror_{node} {node} {node} 0 0 npn13G2 Nx=1" for node in spare]
     return "\n".join(lines)
+
+def oscillator_deck(title, cells, code, fine, rises, high, step, stop, saves=""):
+    """Oscillator, coil, cell, pulse generator, both comparators and bias, with sharing on
+    and the CML divider and buffer on the tank."""
+    vcc = spice.param("vcc")
+    deck = spice.Deck(title, cells=cells)
+    deck.add(f"""
+* supplies
+vvcc vcc 0 {{vcc}}
+vvdd vdd 0 {{vdd}}
+
+* logic outputs
+{enable("en")}{enable("en_osc")}{enable("en_comp")}{enable("en_bias")}{enable("lp", on=False)}{code_lines(code, fine)}
+* squared reference
+{clock_lines(rises, spice.param("vdd"), high, stop)}
+xcoil tank_p tank_n vcc coil
+{VCO_INSTANCE}{CELL_INSTANCES}{cml_loads()}{deserialiser_load("res")}{deserialiser_load("pol")}{wire_loads()}
+.ic v(tank_p)={vcc + START_OFFSET:.4f} v(tank_n)={vcc - START_OFFSET:.4f}
+.options method=trap
+{saves}
+.tran {step:.3e} {stop:.4e} 0 {step:.3e}
+""")
+    return deck
+
+
+# At ff the operating point sometimes fails from a NaN in the bias cell's
+# npn devices in the first Newton steps, depending on nothing but the order of
+# the netlist. A deck whose operating point fails is run once more with klu.
+OP_FAILED = "operating point could not be simulated"
+
+
+def run(build, name, folder):
+    """Run the deck that build() returns, with klu if its operating point fails."""
+    try:
+        return spice.run(build(), name, folder=folder)
+    except spice.SimulationError:
+        log = Path(folder) / f"{name}.log"
+        if not log.exists() or OP_FAILED not in log.read_text(errors="replace"):
+            raise
+    return spice.run(build().add(".options klu"), name, folder=folder)
+
+
+def window_edges(first, period, delay, clock_period, lag, beta, earliest, errors):
+    """Clock edges for windows that meet the tank at the given errors.
+
+    first and period place the free tank's crossings of the locked direction,
+    delay is the window centre after its clock edge, clock_period the
+    shortest time between edges, and lag and beta the expected correction of
+    each event, which moves every later crossing.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if period <= 0 or clock_period <= 0 or errors.ndim != 1 or len(errors) == 0:
+        raise ValueError("the plan needs a positive period, a clock period and one window or more")
+    n = int(np.ceil((earliest + delay + errors[0] - first) / period))
+    rises = [first + n * period - errors[0] - delay]
+    cycles = int(np.ceil((clock_period + 20e-12) / period))
+    for error, following in zip(errors[:-1], errors[1:]):
+        pulled = error - (beta * period / (4 * np.pi) * np.sin(4 * np.pi * error / period) + lag)
+        # a whole number of tank periods less the detune that brings the next error
+        rises.append(rises[-1] + cycles * period - (following - pulled))
+    return np.array(rises)
+
+
+
+ENABLES = ("en_bias", "lp", "en_ref", "en_osc", "en_share", "en_div", "en_buf", "en_comp")
+EDGE = 30e-12
+
+
+def logical_lines(text):
+    """Netlist lines with their continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def supplies(ramp=None):
+    """vcc and vdd at the corner's levels, static or ramped from 0 V."""
+    if ramp is None:
+        return f"{supply('vcc')}\n{supply('vdd')}\n"
+    return "".join(f"v{node} {node} 0 {pwl([(0.0, 0), (ramp, '{' + node + '}')])}\n"
+                   for node in ("vcc", "vdd"))
+
+
+def drive(name, value, vdd):
+    """A logic output, static or a list of (time, level) steps with 30 ps edges."""
+    if np.isscalar(value):
+        source = f"{value * vdd:.3f}"
+    else:
+        source = pwl(steps(value[0][1] * vdd, [(time, after * vdd) for time, after in value[1:]],
+                           EDGE))
+    return logic_output(name, source) + "\n"
+
+
+def coarse_drive(coarse, vdd):
+    """Static coarse code lines."""
+    return "".join(drive(f"c{k}", (coarse >> k) & 1, vdd) for k in range(7))
+
+
+def lacetank_instance(enables=ENABLES):
+    """The top level with the ADC sampler on its output and a gate on the divider."""
+    coarse_ports = " ".join(f"c{k}" for k in range(7))
+    fine_ports = " ".join(f"f{k}" for k in range(FINE_UNITS))
+    return (f"xlt ref_in clk_p clk_n half res0 res1 pol0 pol1 div {coarse_ports}\n"
+            f"+ {fine_ports} fd\n"
+            f"+ {' '.join(enables)} vcc vdd 0 lacetank\n"
+            "cload_p clk_p 0 150f\n"
+            "cload_n clk_n 0 150f\n"
+            "cdiv div 0 10f\n")
+
+
+def tracking_lines(preset, vdd, reset_release, load_release, enable_at=None, run_length=4):
+    """The logic's tracking loop alone in d_cosim, out of reset at reset_release,
+    loading the preset on the clk_half edges until load_release, and
+    tracking from enable_at (never when None)."""
+    fine_ports = " ".join(f"f{k}" for k in range(FINE_UNITS))
+    enable_level = 0 if enable_at is None else [(0.0, 0), (enable_at, 1)]
+    return "".join([
+        f".include {ROOT / 'benches' / 'cosim' / 'tracking.cir'}\n",
+        drive("rst_n", [(0.0, 0), (reset_release, 1)], vdd),
+        drive("load", [(0.0, 1), (load_release, 0)], vdd),
+        drive("enable", enable_level, vdd),
+        f"xlogic half rst_n res0 res1 pol0 pol1 enable load\n+ {fine_ports} fd vdd 0 "
+        f"tracking preset={preset:.4f} run_length={run_length}\n",
+    ])

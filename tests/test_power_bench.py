@@ -128,12 +128,29 @@ def test_reference_is_a_sine_after_the_exit():
     assert np.all(np.diff(t) > 0)
 
 
-def test_enables_step_at_the_ramp_and_the_exit():
-    text = power.levels({"lp": 0, "en_osc": 1, "en_bias": 1}, 1.2)
-    lines = dict(line.split(" ", 1) for line in text.splitlines() if line.startswith("v"))
-    assert f"{power.EXIT:.4e} 1.200 {power.EXIT + 30e-12:.4e} 0.000" in lines["vlp_src"]
-    assert f"{power.EXIT:.4e} 0.000 {power.EXIT + 30e-12:.4e} 1.200" in lines["ven_osc_src"]
-    assert str(f"{power.EXIT:.4e}") not in lines["ven_bias_src"]
+def drive_points(text, name):
+    line = next(line for line in text.splitlines() if line.startswith(f"v{name}_src "))
+    if "pwl(" not in line:
+        return np.array([[0.0, float(line.split()[-1])]])
+    return np.array(line.split("pwl(")[1].split(")")[0].split(), dtype=float).reshape(-1, 2)
+
+
+def level_at(points, time):
+    return float(np.interp(time, points[:, 0], points[:, 1]))
+
+
+def test_enables_step_at_the_ramp_exit_and_entry():
+    text = power.levels({"lp": 0, "en_osc": 1, "en_bias": 1, "en_ref": 1}, 1.2)
+    during = power.EXIT + 1e-9
+    asleep = power.ENTRY + 0.1e-9
+    stopped = power.ENTRY + power.ACKNOWLEDGE + 0.1e-9
+    lp, osc, ref = (drive_points(text, name) for name in ("lp", "en_osc", "en_ref"))
+    assert [level_at(lp, x) for x in (power.EXIT - 1e-9, during, asleep)] == [1.2, 0.0, 1.2]
+    assert [level_at(osc, x) for x in (power.EXIT - 1e-9, during, asleep)] == [0.0, 1.2, 0.0]
+    # the squarer stops only once the logic has acknowledged
+    assert [level_at(ref, x) for x in (during, asleep, stopped)] == [1.2, 1.2, 0.0]
+    bias = drive_points(text, "en_bias")
+    assert level_at(bias, during) == level_at(bias, stopped) == 1.2
 
 
 def test_window_cycles_count_from_the_first_rising_crossing():
@@ -150,6 +167,51 @@ def test_missing_or_doubled_window_fails():
 
 def test_drive_steps_at_the_given_times():
     text = power.drive("en", [(0.0, 0), (1e-9, 1), (3e-9, 0)], 1.2)
-    assert "pwl(0 0.000 1.0000e-09 0.000 1.0300e-09 1.200 3.0000e-09 1.200 3.0300e-09 0.000)" in text
+    points = np.array(text.split("pwl(")[1].split(")")[0].split(), dtype=float).reshape(-1, 2)
+    assert points == pytest.approx(np.array([[0, 0], [1e-9, 0], [1.03e-9, 1.2], [3e-9, 1.2],
+                                             [3.03e-9, 0]]))
     assert "rppd" in text
     assert power.drive("lp", 1, 1.2).startswith("vlp_src lp_src 0 1.200\n")
+
+
+def test_reference_samples_spread_once_the_oscillator_runs():
+    text = power.reference(10e-12, power.STOP)
+    points = np.array(text.split("pwl(")[1].split(")")[0].split(), dtype=float).reshape(-1, 2)
+    t = points[1:, 0]
+    spacing = np.diff(t)
+    start = t[:-1] < ORIGIN + power.START_CYCLES * power.TREF - 1e-12
+    assert spacing[start] == pytest.approx(10e-12)
+    assert spacing[~start].min() > 10e-12
+    assert t[-1] >= power.STOP
+    # whole reference periods of samples, so every cycle sees the same steps
+    assert power.TREF / power.TRACKING_SPACING == pytest.approx(400)
+
+
+# device voltages by block
+
+def device(name):
+    return power.measure.Device(name, "sg13_lv_nmos", ("a", "b", "0", "0"))
+
+
+def test_devices_grouped_by_their_block():
+    groups = power.block_devices([device("xlt.xpulse.xm1"), device("xlt.xvco.xv3.xm2"),
+                                  device("xlt.xpulse.xm7")])
+    assert {cell: [d.name for d in found] for cell, found in groups.items()} == {
+        "pulsegen": ["xlt.xpulse.xm1", "xlt.xpulse.xm7"], "vco": ["xlt.xvco.xv3.xm2"]}
+
+
+def test_device_outside_every_block_fails():
+    with pytest.raises(MeasureError):
+        power.block_devices([device("xlt.xm9")])
+    with pytest.raises(MeasureError):
+        power.block_devices([device("xlt.xnothere.xm1")])
+
+
+def test_record_within_a_state():
+    t = np.linspace(0, 10e-9, 11)
+    raw = {"time": t, "v(a)": t * 1e9}
+    part = power.within(raw, 2e-9, 5e-9)
+    assert list(part["v(a)"]) == pytest.approx([2, 3, 4, 5])
+    assert list(power.within(raw, None, 1e-9)["v(a)"]) == pytest.approx([0, 1])
+    with pytest.raises(MeasureError):
+        power.within(raw, 20e-9, None)
