@@ -1344,3 +1344,24 @@ Block benches over their CPU lines
    bias                 40      43      35
    divider              286     295     274
    ===================  ======  ======  ======
+
+Pulse generator kicked by its own enable
+   At the standby entry the falling enable pulled pre to vdd while settled_b
+   sat high behind the 1 um PMOS alone, and the gate of xmp1n lifted it to
+   1.508 V across xms1n at tt in a short deck of the pulse generator with
+   the cell and both comparators as loads (1.499 V at ff). The same edge
+   drove the floating win_x below ground through the gate of xmw2n, 1.399 V
+   across xmw1n at tt and 1.476 V at ff, and at ff the rising enable put
+   1.325 V on the enable buffer. The settle inverter is now a NOR with
+   enable_b (xms2n, and xms2p over xms1p), so settled_b is held low while
+   disabled and pre rises through xmp1p with it. The enable footer under
+   xmp1n is gone, as a footer whose gate falls under a floating node
+   repeats the fault, and a single 1.5 um xmp1n keeps the preset's opening
+   (145 ps after the clk edge at tt, 152 before). xmw3n ties win_x to
+   request while disabled. A first try held win_x at vdd - vt, and at the
+   exit its fall pulled request 47 mV below ground (1.3197 V at ff). In the
+   short deck the largest voltage is now 1.2561 V at tt, 1.2014 V at ss and
+   1.3093 V at ff, where the devices' own tracking level (pre 49 mV over
+   vdd) sets it. The cell bench at tt kept the window (50.59 ps), the
+   preset margin (830 to 823 ps) and the polarity read (50.99 to 50.34 ps),
+   and the preset-window gap grew from 28.3 to 35.2 ps.
