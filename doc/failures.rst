@@ -1365,3 +1365,7 @@ Pulse generator kicked by its own enable
    vdd) sets it. The cell bench at tt kept the window (50.59 ps), the
    preset margin (830 to 823 ps) and the polarity read (50.99 to 50.34 ps),
    and the preset-window gap grew from 28.3 to 35.2 ps.
+   The power bench at tt then printed 1.2584 V in the pulse generator
+   (1.4777 V before). Its row still misses on the comparators, 1.3660 V
+   from gate to bulk on the residue comparator's xm8 at the entry and
+   1.3243 V on the polarity comparator's xm6 at the exit.
