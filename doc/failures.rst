@@ -1369,3 +1369,6 @@ Pulse generator kicked by its own enable
    (1.4777 V before). Its row still misses on the comparators, 1.3660 V
    from gate to bulk on the residue comparator's xm8 at the entry and
    1.3243 V on the polarity comparator's xm6 at the exit.
+   The cell bench at ff printed a 37.62 ps window, 673.6 ps of preset
+   margin, a 33.57 ps gap, a 50.90 ps polarity read and 1.3094 V in the
+   pulse generator. It was not run at ss.
