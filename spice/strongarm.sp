@@ -9,8 +9,8 @@ xm41 ptail enb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum, these only hold n
 xm42 tail enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xm43 fn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xm44 fp enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm45 latp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  ; as the latch reset, whose job it takes over
-xm46 latn en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xm45 latp en vdd vdd sg13_lv_pmos w=1u l=0.13u  ; overrides a held decision at the entry, whose floating tail fp kicked below ground
+xm46 latn en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xm47 outp enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xm48 outn en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
@@ -33,8 +33,8 @@ xr2 pren vss vss rppd w=2u l=50u
 
 * input stage, integrating on fn and fp after clk rises
 xm6 tail enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
-xm7 fn prep tail vdd sg13_lv_pmos w=12u l=0.3u  ; longer than minimum, the length spread of short devices adds to the offset
-xm8 fp pren tail vdd sg13_lv_pmos w=12u l=0.3u
+xm7 fn prep tail tail sg13_lv_pmos w=12u l=0.3u  ; bulk on the tail, since the reset kicks prep below ground; longer than minimum for the offset
+xm8 fp pren tail tail sg13_lv_pmos w=12u l=0.3u
 xm9 fn clkb vss vss sg13_lv_nmos w=3u l=0.13u  ; 0.15 V at most with the whole tail current
 xm10 fp clkb vss vss sg13_lv_nmos w=3u l=0.13u
 
