@@ -6,7 +6,7 @@
 xm39 enb en vss vss sg13_lv_nmos w=4u l=0.13u  ; holds enb at ground against the kicks of tail, fn and fp
 xm40 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xm41 ptail enb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum, these only hold nodes that carry no current
-xm42 tail tailgate vss vss sg13_lv_nmos w=0.5u l=0.13u  ; released with the slow gate of xm6, not ahead of it
+xm42 tail tailgate vss vss sg13_lv_nmos w=1u l=0.13u  ; released with the slow gate of xm6, not ahead of it
 xm43 fn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xm44 fp enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xm45 latp en vdd vdd sg13_lv_pmos w=1u l=0.13u  ; its fixed capacitance damps the clock's kick on the latch
@@ -29,7 +29,7 @@ xr1 prep vss vss rppd w=4u l=10.5u  ; 700 ohm, 10 ps of delay with the second st
 xr2 pren vss vss rppd w=4u l=10.5u
 
 * input stage, integrating on fn and fp after clk rises
-xr3 enb tailgate vss rppd w=0.5u l=4u  ; 2 kohm, slows the gate's fall, whose kick took the tail below ground at the exit
+xr3 enb tailgate vss rppd w=0.5u l=8u  ; 4 kohm, slows the gate's fall, whose kick took the tail below ground at the exit
 xm6 tail tailgate vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4  ; current for a short integration
 xm7 fn prep tail vdd sg13_lv_pmos w=3u l=0.26u  ; small, its gate load follows the clock and reaches the taps through the preamplifier
 xm8 fp pren tail vdd sg13_lv_pmos w=3u l=0.26u
