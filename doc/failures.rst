@@ -343,6 +343,40 @@ Residue comparator latch kicked past vdd
    The reset devices xm11, xm12 and xm38 kicked the latch nodes to 1.354 V at
    ff. They are now 0.3 um, and clkb's inverter sees rclk through 2 kohm.
 
+Enable edges and large residues past the rating
+   At the exit the polarity comparator's enb fell fast through its 4 um
+   pull-down, xm42 released the tail first, and xm6's gate kicked the tail
+   to -0.148 V. xm6 now sees enb through 4 kohm of rppd, and xm42 hangs on
+   that slow gate, so the tail stays held until xm6 conducts. A 2 kohm
+   gate with the 0.5 um hold still left -0.116 V (1.3162 V at tt). At the
+   entry with rclk high, the residue comparator's 0.3 um pull-ups could
+   not override the held decision, so sn floated low and fp's fall kicked
+   it to -0.111 V (xm18, 1.3399 V). The pull-ups are now 1 um, as in the
+   polarity comparator. PMOS holds of sp and sn to vdd instead kicked latn
+   to 1.345 V. The preamplifier outputs fall below ground when fn and fp
+   reset after a large residue, so xm7 and xm8 have their bulk on the tail.
+   Short decks with the pulse generator, cell and bias cell, 60 mV
+   residues and the enable driven through 2.2 kohm from 30 ps edges gave,
+   before and after:
+
+   ======  ==================  ==================
+   corner  residue, V          polarity, V
+   ======  ==================  ==================
+   tt      1.3399 / 1.3016     1.3481 / 1.2844
+   ss      1.2585 / 1.2231     1.2946 / 1.2261
+   ff      1.4127 / 1.3767     1.3989 / 1.3407
+   ======  ==================  ==================
+
+   At ff the residue comparator's outn is still kicked to -0.117 V by the
+   falling enable through xm48 at the entry, and the output devices xm30
+   and xm48 of both comparators see 1.357 and 1.341 V while running, as
+   before the change. The comparator bench at tt printed 1.3122 V (was
+   1.3361 V) with the decision time, offsets, instant and input load within
+   2 ps, 0.03 mV and 0.004 fF of the run before, except the polarity offset
+   (19.249 to 20.623 mV). That move comes from the mismatch draws, which
+   shift with the added resistor: with it placed last, the same samples
+   gave 22.423 mV both at 4 kohm and at about 30 ohm.
+
 Bias, squarer and buffer
 ------------------------
 
