@@ -159,37 +159,59 @@ and beta = 1, shows its noise 3 dB above free-running first at 0.509 fref,
 runs its cases with no failure, flags 4 cases that calibration can't meet,
 and the reset test finds no unknown output.
 
+The rest point and beta come from one extractor each in
+`lacetank/locking.py`, which every bench that prints them uses. The rest
+point is the timing error at which the residue flips at the held tracked
+code, moved away from the window centre by the held-code term, the drift of
+one fractional step over beta. Beta is the slope of the phase map within
+5 ps of the rest point, never a line through distant errors and never a
+capacitor ratio. Each bench that finds a rest point prints it against the
+window centre, and a row holds it to 3 ps.
+
 The loop bench measures the oscillator with all its loads at 50 steps a
 cycle and picks the band whose middle holds 32 fref plus a guess of the
-window's lag. A short run of the whole IP with sharing on then starts 10 ps
-late with the code held, and the phase map of the technique fitted to its
-windows gives beta and the drift at no error, from which the preset is
-corrected. A probe whose errors span under 3 ps runs again from its
-corrected aim. The main run starts 30 ps late and lasts 30 reference cycles
-(35 at ss, 28 at ff), with the whole logic in d_cosim, started in its forced
-state on the preset codes as a controller leaves it after writing the
-registers. Its log holds a table of every window. The timestamp model
-(`model/step.py`) then runs the same step with the beta, drift, unit and
-residue zero measured in the same bench, and the two decays are compared as
-time constants fitted between 0.6 and 0.12 of the step. The whole IP's
-operating point converges at every corner with no shunt option.
+window's lag. A probe of the whole IP with sharing on, its code held two
+units under the tracked code, gives the residue's flip, beta and the drift
+in its own windows, from which the tracked code is found. The main run
+starts from that code, 30 ps from the rest point on the side away from the
+window centre, with the whole logic in d_cosim started in its forced state
+on the preset codes. It prints the error of the last 16 cycles against the
+rest point and against the window centre, the mean of those cycles against
+the rest point, and the largest sg13_lv voltage of every block over the
+run. The timestamp model (`model/step.py`) then runs the same step with the
+beta, drift, unit and rest point measured in the same bench, and the two
+decays are compared as time constants fitted between 0.6 and 0.12 of the
+step. The whole IP's operating point converges at every corner with no
+shunt option.
+
+The settle bench fits the oscillator and dividers at its corner, finds its
+own rest point from a five-window probe, and steps 30 ps from it. It runs
+ss on the falling crossing, where the residue's sign and the polarity read
+are reversed, and the other corners on the rising one. The power bench runs
+the whole IP on transistors from standby through the exit, tracking and the
+standby entry, and prints the power of each state, the restart time and
+the largest sg13_lv voltage of every block.
 
 The model (`model/`) is the multirate timestamp model of the technique.
 Its closed formula gives the locked phase noise from the reference, the
 oscillator and the oscillator's folded replicas, and a timestamp simulation
 of the same loop runs the oscillator cycle by cycle with its own period
-jitter. The model bench measures its parameters at its corner: beta and the
-window lag at the band ends, the fine unit, the drift, the oscillator's
-impulse sensitivity from 20 charge kicks in one transient and its noise
-sources from .noise at 12 bias points of the cycle, and the noise of the
-squarer and the pulse generator. ngspice's devices are silent in transient,
-so the jitter is an estimate from these sensitivities and sources. The same
-bench simulates the wake-up from standby on transistors, and then runs the
-logic in cocotb around the locking map with the corner's parameters for its
-relock figure, at the lowest reference (153.125 MHz), with the drift swept in
-half units up to the corner's 10 C drift and at least 250 ppm either way,
-three seeds and 16 start phases at both band ends. The slowest relock is the
-figure.
+jitter. The model bench measures its parameters at its corner: beta, the
+window lag and the rest point at the band ends from single windows about
+the residue's zero, the polarity read's delay on the comparator's latch,
+the fine unit, the drift, the oscillator's impulse sensitivity from 20
+charge kicks in one transient and its noise sources from .noise at 8 bias
+points of the cycle, and the noise of the squarer and the pulse generator.
+ngspice's devices are silent in transient, so the jitter is an estimate
+from these sensitivities and sources. The same bench simulates the wake-up
+from standby on transistors, and then runs the logic in cocotb around a
+plant that takes every one of these measurements, with no default for any.
+The relock sweep runs at the lowest reference (153.125 MHz) from mid-range
+fine codes and from codes near both hop thresholds, at six start phases
+that include both unstable points, with drifts in whole units up to the
+corner's 10 C drift either way at both band ends. Relock is the last time
+the error enters 2 ps of the rest point and stays there to the end of a
+run of at least 2 us, and the slowest relock of the sweep is the figure.
 
 ## Using it
 
@@ -221,20 +243,25 @@ benches/NAME.py`, corner from `LACETANK_CORNER`) and as command benches of
 
 | bench | cells | what it prints |
 |---|---|---|
-| tuning | coil, vco and bias, with the real share, polarity, divider and buffer loads | band edges of 15 coarse codes and a bit-weight fit for every code, overlap and coarse margin over every adjacent pair, range ends at 200 steps a cycle, fine unit, tail voltage and current, drift over 10 C, sg13_lv voltage |
-| cell | pulsegen, share, both comparators, bias, vco, coil | window width, beta over coarse codes, tracked spur, preset timing against the residue decision, polarity read, tank load in both pclk phases and at two levels of vb and vt, sg13_lv voltage |
-| comparator | strongarm, polarity, with the pulse generator's clock paths | residue decision on the real preset capacitors, polarity sampling instant, input load in both clock phases, offsets over 20 mismatch samples, sg13_lv voltage |
+| tuning | coil, vco and bias, with the real share, polarity, divider and buffer loads | band edges of 15 coarse codes and a bit-weight fit for every code, overlap and coarse margin over every adjacent pair, range ends at 200 steps a cycle, fine unit, tail voltage and current, drift over 10 C, the taps' extremes and the swing at codes 0 and 64, sg13_lv voltage |
+| cell | pulsegen, share, both comparators, bias, vco, coil, with the real CML divider and buffer | window width, beta and the rest point at the lowest and highest codes, tracked spur, preset timing against the residue decision, polarity read measured on the oscillator's taps, windows at the taps' extremes at code 0, tank load in both pclk phases and at two levels of vb and vt, sg13_lv voltage |
+| comparator | strongarm, polarity, on the pulse generator, the cell, the bias and the oscillator's own taps | residue decision on the real preset capacitors, polarity sampling instant, tap swing and margin, input load in both clock phases, offsets over 20 mismatch samples, sg13_lv voltage |
 | deser | deser | word errors against a pattern, setup and hold margins, nodes off the rails with the clock stopped, sg13_lv voltage |
-| divider | cmldiv4, tspcdiv8 | division from 4.6 to 10 GHz, power, sg13_lv voltage |
+| divider | cmldiv4, tspcdiv8, bias | division from 4.6 to 10 GHz, power, sg13_lv voltage |
 | bias | bias, with the real share cell on vb and vt | currents, vb and vt, recovery after a preset, start-up, wake-up |
-| refsq, buffer | one block each | worst duty cycle and edges; swing and edges |
-| offset | as the cell bench | the residue's zero at the lowest and highest beta codes with the comparator's flip and the held-code term |
-| power | every block, tracking loop in d_cosim | power in tracking and in standby, restart from standby to a settled window |
-| settle | oscillator and dividers fitted at the corner, every other block on transistors, tracking loop in d_cosim | cycles for a 30 ps step to settle within 2 ps, the fitted parameters |
-| loop | every block, the whole logic in d_cosim, then the timestamp model | lock error over the last 16 reference cycles, slips, the window's lag, polarity against the crossing, vb between windows, decay of the step on transistors and in the model, CPU seconds |
-| model | blocks of the cell and the oscillator, squarer, then the model and the logic in cocotb | beta, lag, unit, drift, impulse sensitivity and noise, jitter by source, wake-up, relock |
+| refsq, buffer | one block each, the buffer on the bias cell | worst duty cycle and edges; swing and edges |
+| offset | as the cell bench | the rest point on both crossings at the lowest and highest beta codes, from one run a code and crossing whose windows ramp the error through the flip, with the comparator's flip and the held-code term |
+| power | every block, tracking loop in d_cosim | power in tracking and in standby, restart from standby to a settled window, sg13_lv voltage of every block |
+| settle | oscillator and dividers fitted at the corner, every other block on transistors, tracking loop in d_cosim | cycles for a 30 ps step to settle within 2 ps of its own rest point, the rest point, the fitted parameters |
+| loop | every block, the whole logic in d_cosim, then the timestamp model | lock error over the last 16 reference cycles against the rest point and the window centre, the rest point, slips, the window's lag, polarity against the crossing, vb between windows, sg13_lv voltage of every block, decay of the step on transistors and in the model, CPU seconds |
+| model | blocks of the cell and the oscillator, squarer, then the model and the logic in cocotb | beta, lag, rest point, polarity read, unit, drift, impulse sensitivity and noise, jitter by source, wake-up, each input of the relock plant, relock |
 | technique | none | the technique's numerical check |
 | logic | none | cocotb cases around the locking map, Icarus reset test |
 
-The measurement code (`lacetank/measure.py`) and the model are product code
+Deck text that several benches share (netlists of the listed cells,
+sources with real edges behind a source impedance, supplies, logic drives
+through rppd, the IP's block instances and wire loads) is in
+`lacetank/decks.py`.
+
+The measurement code (`lacetank/measure.py`, `lacetank/locking.py`) and the model are product code
 with their own tests in `tests/`.
