@@ -465,7 +465,8 @@ setup, documents and tests with a clean-clone run of CI.
      - serious
      - Every measured input is passed, a missing one stops the plant, and
        the bench prints each input.
-     - tests/test_relock.py and the model bench's row relock.
+     - tests/test_logic_locking.py (a plant missing an input stops), the
+       model bench's printed inputs, and its row relock.
    * - K5
      - The oscillator's drift at ss reaches the lock range, and its cause was
        misstated.
@@ -500,7 +501,7 @@ setup, documents and tests with a clean-clone run of CI.
        during that search spends a whole loss window.
      - minor
      - calibrated is cleared when the loss window restarts band search.
-     - Logic bench case with standby during a repeated band search.
+     - Logic bench case standby_during_repeated_band_search.
    * - K10
      - The loop never locks on a falling crossing on transistors, lock mixes
        two clock domains, and unusable register values were taken or
@@ -509,7 +510,8 @@ setup, documents and tests with a clean-clone run of CI.
      - The settle bench runs one corner on the falling crossing, lock comes
        from a flop with the watchdog's asynchronous clear, and unusable
        register values are refused with a status bit.
-     - Settle bench row settling, and the logic bench's register cases.
+     - Settle bench row settling at ss, and the logic bench's cases
+       zero_follow_refused and start_refused_in_standby_entry.
    * - K11
      - The review table claimed coverage that no longer held.
      - minor
@@ -553,7 +555,7 @@ Review of the plan changed after the corners
      - serious
      - Budget of 125 cycles with a halving search that never steps against
        a vote before the previous step has been followed.
-     - Logic bench case for +159.5 ppm at ss, and the model bench's row
+     - Logic bench case relock_recorded_miss, and the model bench's row
        relock.
    * - Q4
      - The CPU table could not hold the benches as described.
