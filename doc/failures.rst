@@ -1039,7 +1039,10 @@ Enable edges overstress sg13_lv devices (open)
    1.371 V. At ff the entry reaches 1.554 V in the pulse
    generator, and while tracking the taps put 1.391 V from gate to bulk on
    the polarity comparator's input pair, the open-loop swing that the
-   amplitude loop is to bound.
+   amplitude loop is to bound. The pulse generator's part is mended (see
+   Pulse generator kicked by its own enable), and so are the comparators'
+   enable edges in short decks (see Enable edges and large residues past
+   the rating). The taps' part at ff stays open.
 
 Residue balances late
    The preset capacitor follows the tap through the sharing switch, so the
