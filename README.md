@@ -62,93 +62,98 @@ Every figure below is from a simulation of the schematic on the kit's
 transistors, with estimated wire loads and the kit's junction areas, except
 the rows marked model, which come from the model under `model/` with
 parameters that its bench measures on the schematic at that corner. Nothing
-is drawn yet, so no figure comes from an extracted layout. Every figure
-comes from `.ci/run` on a clean clone of commit 7232613 (SIGNOFF OPEN, exit
-0). Every row of the specification that is not met or not built yet stands
-in `signoff/pending`.
+is drawn yet, so no figure comes from an extracted layout. Each figure names
+its run in the last column:
+
+| run | what it is |
+|---|---|
+| A | `.ci/run` on a clean clone of commit a089f2b, with an empty HOME and CI=true |
+| B | `signoff sim` of one bench at one corner on a branch before its merge (commits in the failure log), on a machine shared by six bench runs, so its CPU seconds read high |
+
+Every row of the specification that is not met or not built yet stands in
+`signoff/pending`.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| lowest frequency, GHz | 4.639 | 4.415 | 4.875 | at most 4.9 | tuning bench |
-| highest frequency, GHz | 5.433 | 5.197 | 5.685 | at least 5.1 | tuning bench |
-| smallest overlap of adjacent bands, every pair, band | 0.519 | 0.426 | 0.576 | at least 0.25 | tuning bench |
-| coarse step under 3/4 of the fine range less 250 ppm, margin, ppm | 375 | 112 | 688 | at least 0 | tuning bench |
-| fine unit, ppm | 36.8 to 49.7 | 31.9 to 44.1 | 43.0 to 55.2 | plan: 30 to 55 | tuning bench |
-| tail collector-emitter voltage, V | 0.536 | 0.489 | 0.604 | at least 0.35 | tuning bench |
-| tail current, mA (against 2 mA) | 2.078 (3.9%) | 1.760 (12.0%) | 2.406 (20.3%) | 10%, missed at ss and ff | tuning bench |
-| oscillator drift over 10 C, ppm | -22 | -458 | +302 | at most 250, missed at ss and ff | tuning bench |
-| largest sg13_lv voltage in the oscillator, V | 1.244 | 1.174 | 1.316 | at most 1.32 | tuning bench |
-| oscillator power (vcc), mW | 3.30 | 2.68 | 4.02 | plan: 15 | tuning bench |
-| sharing window, ps | 50.6 | 67.0 | 37.6 | under 100 at ss | cell bench |
-| beta, lowest to highest code | 0.163 to 0.188 | 0.126 to 0.147 | 0.182 to 0.216 | 0.12 to 0.40, plan 0.14 at ss (missed) | cell bench |
-| Cshare/(Cshare+Cosc) less beta, smallest | 0.271 | 0.301 | 0.253 | at least 0 | cell bench |
-| reference spur once tracked, dBc | -54.4 | -53.3 | -63.5 | at most -40 | cell bench |
-| polarity read after the window centre, ps | 50.7 | 45.1 | 49.0 | 35 to 65 | cell bench |
-| preset closed after the residue decision, ps | 830 | 1007 | 665 | at least 300 | cell bench |
-| tank capacitance change between pclk phases, fF | 0.088 | 0.067 | 0.115 | at most 0.2 | cell bench |
-| tank frequency against the level of vb and vt, ppm/mV | 7.9 | 7.2 | 9.4 | at most 24 | cell bench |
-| largest sg13_lv voltage in the cell / pulse generator, V | 1.256 / 1.257 | 1.195 / 1.202 | 1.318 / 1.309 | at most 1.32 | cell bench |
-| residue decision for 1 mV, ps | 364 | 505 | 276 | | comparator bench |
-| residue / polarity offset at 3 sigma, mV | 3.06 / 19.0 | 4.03 / 24.2 | 2.60 / 15.3 | plan: 5 / margin 3 | comparator bench |
-| polarity signal of a 30 ps late read over its offset | 5.59 | 3.36 | 7.35 | at least 3 | comparator bench |
-| comparators disabled, nW | 6.9 | 32.9 | 3.7 | at most 1000 | comparator bench |
-| largest sg13_lv voltage in the comparators, V | 1.264 | 1.204 | 1.321 | at most 1.32, missed at ff | comparator bench |
-| static offset, nominal devices, ps | 1.81 | 1.24 | 2.16 | at most 3 | offset bench |
-| static offset, worst of 20 mismatch samples at tt, ps | 2.86 | | | at most 3 | offset bench |
-| vb, V / recovery one period after a preset, mV | 0.350 / 0.36 | 0.349 / 0.34 | 0.350 / 0.32 | 1 mV | bias bench |
-| vt against vb, mV | 0.25 | 0.42 | 0.19 | at most 2 | bias bench |
-| bias current / power / low-power mode | 106 uA / 1.02 mW / 237 uW | 95 uA / 0.87 mW / 203 uW | 121 uA / 1.20 mW / 279 uW | plan: 1 mW, 0.3 mW in standby | bias bench |
-| vb / vt back within 1 mV after low power, ns | 11.9 / 13.9 | 15.2 / 19.2 | 9.2 / 11.2 | at most 32 | bias bench |
-| divider, exact fout/32, and highest input, GHz | yes, 10 | yes, 6 | yes, 10 | 6 | divider bench |
-| largest sg13_lv voltage in the dividers, V | 1.272 | 1.214 | 1.320 | at most 1.32 | divider bench |
-| largest sg13_lv voltage in the deserialiser, V | 1.274 | 1.208 | 1.318 | at most 1.32 | deser bench |
-| deserialiser nodes off the rails with the clock stopped | 0 | 0 | 0 | 0 | deser bench |
-| buffer swing, Vppd / 20-80% edge, ps | 1.022 / 32.4 | 0.988 / 34.3 | 1.014 / 34.5 | 0.8 / 40 | buffer bench |
-| squarer duty, worst cycle at -6 / +6 dBm, % | 52.0 / 51.1 | 51.5 / 50.8 | 52.0 / 51.2 | 45 to 55 | refsq bench |
-| largest sg13_lv voltage in the squarer, V | 1.296 | 1.283 | 1.311 | at most 1.32 | refsq bench |
-| power in tracking, mW | 18.98 | 13.94 | 25.71 | at most 90 at tt | power bench |
-| power in standby, uW | 259 | 216 | 320 | plan 500, stretch 1000 | power bench |
-| restart from standby to a settled window, ns | 39.2 | 46.0 | 32.5 | at most 64 (10 cycles) | power bench |
-| random jitter, 10 kHz to 100 MHz, fs (model) | 287.9 | 287.4 | 302.1 | at most 1000, stretch 700 | model bench |
-| dither and limit cycle, printed apart, fs (model) | 147.2 | 181.8 | 191.1 | | model bench |
-| wake-up of squarer, bias and oscillator, ns | 19.4 | 24.1 | 15.2 | | model bench |
-| relock from standby after 10 C, slowest of the sweep, ns (model) | 874 | 1625 | 822 | at most 1000, missed at ss | model bench |
-| 30 ps step to within 2 ps, fitted oscillator and dividers, reference cycles | 11 | 15 | 11 | at most 30 | settle bench |
-| timing error at the start, before the first window, ps | 29.9 | 30.0 | 29.8 | 30 | loop bench |
-| lock error over the last 16 cycles, ps | 0.81 | 0.63 | 0.50 | at most 2 | loop bench |
-| cycles to stay within 2 ps | 11 | 14 | 9 | | loop bench |
-| held cycles with a count other than 32 | 0 | 0 | 0 | 0 | loop bench |
-| windows whose polarity disagrees with the crossing | 0 | 0 | 0 | 0 | loop bench |
-| largest vb change between windows, mV | 1.14 | 1.54 | 0.69 | | loop bench |
-| error at which the residue balances, ps | 1.31 | 1.31 | 1.46 | | loop bench |
-| window lag against the free-running tank, ppm | -331 | -123 | -156 | | loop bench |
-| decay time constant of the step, transistors / model, reference cycles | 3.88 / 3.83 | 5.34 / 4.87 | 3.26 / 3.35 | | loop bench |
-| model against transistors on that decay, % | 1.3 | 9.7 | 2.9 | at most 20 | loop bench |
+| lowest frequency, GHz | 4.639 | 4.415 | 4.875 | at most 4.9 | A, tuning |
+| highest frequency, GHz | 5.433 | 5.197 | 5.685 | at least 5.1 | A, tuning |
+| smallest overlap of adjacent bands, every pair, band | 0.519 | 0.426 | 0.576 | at least 0.25 | A, tuning |
+| coarse step under 3/4 of the fine range less 250 ppm, margin, ppm | 375 | 112 | 688 | at least 0 | A, tuning |
+| fine unit, ppm | 36.8 to 49.7 | 31.9 to 44.1 | 43.0 to 55.2 | plan: 30 to 55 | A, tuning |
+| tail collector-emitter voltage, V | 0.5356 | 0.4895 | 0.6040 | at least 0.35 | A, tuning |
+| tail current, mA (against 2 mA) | 2.078 (3.9%) | 1.760 (12.0%) | 2.406 (20.3%) | 10%, missed at ss and ff | A, tuning |
+| oscillator drift over 10 C, ppm | -30 | -464 | +296 | at most 250, missed at ss and ff | A, tuning |
+| taps' lowest / highest voltage at code 0, V | -0.0612 / 0.7305 | 0.0507 / 0.6266 | -0.1855 / 0.8424 | | A, tuning |
+| swing a side at codes 0 / 64, V | 0.3995 / 0.3503 | 0.2857 / 0.2394 | 0.5207 / 0.4718 | | A, tuning |
+| largest sg13_lv voltage in the oscillator, V | 1.2443 | 1.1737 | 1.3162 | at most 1.32 | A, tuning |
+| sharing window, ps | 50.59 | 66.98 | 37.62 | under 100 at ss | A, cell |
+| beta at codes 127 / 0 | 0.2017 / 0.2519 | 0.1574 / 0.1966 | 0.2346 / 0.2942 | 0.12 to 0.40, plan 0.14 to 0.35 | A, cell |
+| rest point against the window centre, codes 0 / 127, ps | 1.879 / 1.751 | 1.232 / 0.950 | 2.300 / 2.141 | at most 3 | A, cell |
+| Cshare/(Cshare+Cosc) less beta, smallest | 0.2418 | 0.2787 | 0.2095 | at least 0 | A, cell |
+| reference spur once tracked, dBc | -52.5 | -50.7 | -59.7 | at most -40 | A, cell |
+| polarity read after the window centre, ps | 50.34 | 43.47 | 50.89 | 35 to 65 | A, cell |
+| preset closed after the residue decision, ps | 825 | 983 | 675 | at least 300 | A, cell |
+| tank capacitance change between pclk phases, fF | 0.088 | 0.067 | 0.115 | at most 0.2 | A, cell |
+| tank frequency against the level of vb and vt, ppm/mV | 8.3 | 7.6 | 9.9 | at most 24 | A, cell |
+| largest sg13_lv voltage in the cell / pulse generator, V | 1.2558 / 1.2568 | 1.1953 / 1.2017 | 1.3175 / 1.3094 | at most 1.32 | A, cell |
+| residue decision for 1 mV, ps | 379.8 | 545.9 | 282.5 | | B, comparator |
+| residue / polarity offset at 3 sigma, mV | 2.81 / 20.6 | 3.91 / 26.0 | 2.59 / 17.3 | plan: 5 / margin 3 | B, comparator |
+| polarity signal of a 30 ps late read over its offset | 4.29 | 2.19 | 7.49 | at least 3, missed at ss | B, comparator |
+| largest sg13_lv voltage in the comparators, V | 1.3122 | 1.2410 | 1.5042 | at most 1.32, missed at ff | B, comparator |
+| rest point, rising / falling crossing, worst code, ps | 2.277 / 3.190 | 1.932 / 3.768 | 2.294 / 2.895 | at most 3, missed at tt and ss | B, offset |
+| 30 ps step to within 2 ps of the rest point, fitted oscillator and dividers, cycles | 14 | 18 (falling) | 12 | at most 30 | B, settle |
+| settle bench's rest point, ps | 4.140 | 4.373 | 3.631 | at most 3, missed | B, settle |
+| lock error over the last 16 cycles against the rest point / window centre, ps | 1.024 / 3.843 | 1.655 / 4.500 | 0.733 / 3.506 | at most 2 | B, loop |
+| mean of the last 16 cycles less the rest point, ps | 0.505 | 0.721 | 0.459 | at most 0.5, missed at tt and ss | B, loop |
+| loop bench's rest point, ps | 2.819 | 2.845 | 2.772 | at most 3 | B, loop |
+| held cycles with a count other than 32 / polarity errors | 0 / 0 | 0 / 0 | 0 / 0 | 0 | B, loop |
+| decay of the step, transistors / model, cycles | 4.22 / 5.72 | 5.87 / 6.81 | 3.12 / 4.59 | | B, loop |
+| model against transistors on that decay, % | 26.1 | 13.7 | 31.9 | at most 20, missed at tt and ff | B, loop |
+| largest sg13_lv voltage over the whole loop, V | 1.2885 | 1.2344 | 1.4069 | at most 1.32, missed at ff | B, loop |
+| power in tracking, mW | 19.18 | 14.33 | 25.81 | at most 90 at tt | B, power |
+| power in standby, uW | 259 | 216 | 320 | plan 500, stretch 1000 | B, power |
+| restart from standby to a settled window, ns | 39.2 | 58.8 | 32.5 | at most 64 | B, power |
+| random jitter, 10 kHz to 100 MHz, fs (model) | 307.0 | 296.1 | | at most 1000, stretch 700 | B, model |
+| relock from standby after 10 C, slowest of the sweep, ns (model) | 1168 | 1201 | | at most 1000, missed | B, model |
+| model bench's rest point, ps | 1.829 | 1.207 | | at most 3 | B, model |
+
+The B runs at ss and ff of the comparator, offset, settle, power and loop
+benches, and the model bench at tt and ss, predate the last changes to the
+pulse generator and the comparators, and the offset bench's ss and ff runs
+also predate the real CML divider and buffer on its tank. The model bench
+was not run at ff on this design outside CI. The block benches (divider,
+deserialiser, squarer, bias, buffer) meet every row at every corner in
+their B runs, with the divider at 1.3198 V at ff, 0.1 mV under the rating.
+
+The plot of phase noise by source at ff (`doc/plots/phase_noise_ff.png`)
+was drawn by `model/plot_noise.py` (`make noise_plot CORNER=ff
+MODEL_LOG=...`, with matplotlib from `requirements-plots.txt`) from the
+model bench of the clean-clone run of commit 7232613, before the changes
+above, and has not been drawn again. It is an estimate of the model, since
+ngspice's devices are silent in transient.
 
 ![Phase noise by source at ff](doc/plots/phase_noise_ff.png)
 
-The plot of phase noise by source is drawn by `model/plot_noise.py` (`make
-noise_plot CORNER=ff MODEL_LOG=...`, with matplotlib from
-`requirements-plots.txt`) from the figures that the model bench printed at
-ff, the corner with the most jitter, in the run above. It is an estimate of
-the model, since ngspice's devices are silent in transient.
+The CPU seconds that each bench printed, against the plan's CPU table:
 
-That run took 1995 s of wall time on 8 cores, against the 30 minute aim,
-and its benches printed 237 CPU minutes, against the plan's 200.
+| bench | CPU s at tt / ss / ff | run | plan a corner |
+|---|---|---|---|
+| tuning | 381 / 402 / 492 | A | 220 |
+| cell | 455 / 469 / 542 | A | 350 |
+| offset, each of 20 mismatch samples at tt | 507 to 672 | A | 40 a run |
+| comparator | 311 / 384 / 581 | B | 200 |
+| deser, divider, bias, buffer, refsq together | 480 / 479 / 439 | B | 250 |
+| settle | 660 / 828 / 846 | B | 400 |
+| model | 414 / 490 / not run | B | 300 |
+| power | 795 / 609 / 1007 | B | 300 |
+| loop | 1714 / 1750 / 1925 | B | 1300 |
+| logic | 166 | B | 120 |
 
-| bench | CPU s at tt / ss / ff in that run | plan a corner |
-|---|---|---|
-| tuning | 241 / 258 / 304 | 240 |
-| cell | 381 / 394 / 396 | 300 |
-| comparator | 276 / 279 / 254 | 180 |
-| deser, divider, bias, buffer, refsq | 349 / 359 / 397 | 360 |
-| offset, nominal | 36 / 41 / 41 | 36 |
-| offset, 20 mismatch samples at tt | 972 in all | 720 |
-| settle (main run) | 789 (566) / 758 (540) / 879 (629) | 180 |
-| model | 300 / 410 / 442 | 240 |
-| power | 549 / 546 / 617 | 300 |
-| loop (main run) | 1145 (904) / 1299 (1049) / 1437 (1126) | 1500 |
-| logic, technique | 101, 2 | 120, 60 |
+Every bench is over its line. The offset bench erases the preset between
+its three windows, so each of its runs holds about 8.6 ns of the whole
+oscillator, cell and comparators at 2 ps, and its 20 mismatch samples alone
+take more CPU than the plan's whole table. The B runs shared the machine
+with five other bench runs and read 1.3 to 2 times high.
 
 The technique bench reproduces the numerical check of A Charge-Sharing
 Locking Technique With a General Phase Noise Theory of Injection Locking,
