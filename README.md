@@ -100,7 +100,9 @@ Every row of the specification that is not met or not built yet stands in
 | residue / polarity offset at 3 sigma, mV | 2.81 / 20.6 | 3.91 / 26.0 | 2.59 / 17.3 | plan: 5 / margin 3 | B, comparator |
 | polarity signal of a 30 ps late read over its offset | 4.29 | 2.19 | 7.49 | at least 3, missed at ss | B, comparator |
 | largest sg13_lv voltage in the comparators, V | 1.3122 | 1.2410 | 1.5042 | at most 1.32, missed at ff | B, comparator |
-| rest point, rising / falling crossing, worst code, ps | 2.277 / 3.190 | 1.932 / 3.768 | 2.294 / 2.895 | at most 3, missed at tt and ss | B, offset |
+| rest point, rising / falling crossing, worst code, ps | 2.374 / 3.124 | 1.937 / 3.786 | 2.297 / 2.853 | at most 3, missed at tt and ss | A, offset |
+| beta at codes 127 / 0, worst crossing, offset bench | 0.176 / 0.184 | 0.109 / 0.146 | 0.218 / 0.269 | | A, offset |
+| static offset, worst of the mismatch samples at tt, ps | 4.345 (18 of 20 read) | | | at most 3, missed | A, offset |
 | 30 ps step to within 2 ps of the rest point, fitted oscillator and dividers, cycles | 14 | 18 (falling) | 12 | at most 30 | B, settle |
 | settle bench's rest point, ps | 4.140 | 4.373 | 3.631 | at most 3, missed | B, settle |
 | lock error over the last 16 cycles against the rest point / window centre, ps | 1.024 / 3.843 | 1.655 / 4.500 | 0.733 / 3.506 | at most 2 | B, loop |
@@ -117,10 +119,11 @@ Every row of the specification that is not met or not built yet stands in
 | relock from standby after 10 C, slowest of the sweep, ns (model) | 1168 | 1201 | | at most 1000, missed | B, model |
 | model bench's rest point, ps | 1.829 | 1.207 | | at most 3 | B, model |
 
-The B runs at ss and ff of the comparator, offset, settle, power and loop
-benches, and the model bench at tt and ss, predate the last changes to the
-pulse generator and the comparators, and the offset bench's ss and ff runs
-also predate the real CML divider and buffer on its tank. The model bench
+The B runs at ss and ff of the comparator, settle, power and loop benches,
+and the model bench at tt and ss, predate the last changes to the pulse
+generator and the comparators. The offset bench reads beta at ss well
+under the cell bench's figure at the same code (0.109 against 0.157), a
+disagreement that is not explained yet. The model bench
 was not run at ff on this design outside CI. The block benches (divider,
 deserialiser, squarer, bias, buffer) meet every row at every corner in
 their B runs, with the divider at 1.3198 V at ff, 0.1 mV under the rating.
