@@ -1089,6 +1089,15 @@ Residue balances later on the falling crossing (open)
    beta differs as well (0.20 against 0.11 at ss). The falling crossing
    misses the 3 ps of the static offset rows at ss and tt, and is listed.
 
+Beta at ss lower in the offset bench (open)
+   In the clean-clone run of a089f2b the offset bench read beta 0.109 at
+   code 127 at ss on the rising crossing, where the cell bench read 0.157 at
+   the same code and corner with the same extractor. At tt the two read
+   0.176 and 0.202. The offset bench erases the preset between windows and
+   places three windows about the flip, the cell bench one window a run
+   about its own rest point, so the windows' errors and the preset's
+   history differ. Which one holds the true slope at ss is not found yet.
+
 Offset windows placed from the clock node
    The offset bench timed the window from the 50% edge of the clock node,
    which lags the source behind its 150 ohm by about 4 ps, and placed its

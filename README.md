@@ -101,7 +101,7 @@ Every row of the specification that is not met or not built yet stands in
 | polarity signal of a 30 ps late read over its offset | 4.29 | 2.19 | 7.49 | at least 3, missed at ss | B, comparator |
 | largest sg13_lv voltage in the comparators, V | 1.3122 | 1.2410 | 1.5042 | at most 1.32, missed at ff | B, comparator |
 | rest point, rising / falling crossing, worst code, ps | 2.374 / 3.124 | 1.937 / 3.786 | 2.297 / 2.853 | at most 3, missed at tt and ss | A, offset |
-| beta at codes 127 / 0, worst crossing, offset bench | 0.176 / 0.184 | 0.109 / 0.146 | 0.218 / 0.269 | | A, offset |
+| beta at codes 127 / 0, lower of the two crossings, offset bench | 0.176 / 0.184 | 0.109 / 0.146 | 0.218 / 0.269 | | A, offset |
 | static offset, worst of the mismatch samples at tt, ps | 4.345 (18 of 20 read) | | | at most 3, missed | A, offset |
 | 30 ps step to within 2 ps of the rest point, fitted oscillator and dividers, cycles | 14 | 18 (falling) | 12 | at most 30 | B, settle |
 | settle bench's rest point, ps | 4.140 | 4.373 | 3.631 | at most 3, missed | B, settle |
