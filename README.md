@@ -103,8 +103,8 @@ Every row of the specification that is not met or not built yet stands in
 | rest point, rising / falling crossing, worst code, ps | 2.374 / 3.124 | 1.937 / 3.786 | 2.297 / 2.853 | at most 3, missed at tt and ss | A, offset |
 | beta at codes 127 / 0, lower of the two crossings, offset bench | 0.176 / 0.184 | 0.109 / 0.146 | 0.218 / 0.269 | | A, offset |
 | static offset, worst of the mismatch samples at tt, ps | 4.345 (18 of 20 read) | | | at most 3, missed | A, offset |
-| 30 ps step to within 2 ps of the rest point, fitted oscillator and dividers, cycles | 14 | 18 (falling) | 12 | at most 30 | B, settle |
-| settle bench's rest point, ps | 4.140 | 4.373 | 3.631 | at most 3, missed | B, settle |
+| 30 ps step to within 2 ps of the rest point, fitted oscillator and dividers, cycles | 14 | 18 (falling) | 12 | at most 30 | A, settle |
+| settle bench's rest point, ps | 4.140 | 4.378 | 3.630 | at most 3, missed | A, settle |
 | lock error over the last 16 cycles against the rest point / window centre, ps | 1.024 / 3.843 | 1.655 / 4.500 | 0.733 / 3.506 | at most 2 | B, loop |
 | mean of the last 16 cycles less the rest point, ps | 0.505 | 0.721 | 0.459 | at most 0.5, missed at tt and ss | B, loop |
 | loop bench's rest point, ps | 2.819 | 2.845 | 2.772 | at most 3 | B, loop |
@@ -115,9 +115,9 @@ Every row of the specification that is not met or not built yet stands in
 | power in tracking, mW | 19.18 | 14.33 | 25.81 | at most 90 at tt | B, power |
 | power in standby, uW | 259 | 216 | 320 | plan 500, stretch 1000 | B, power |
 | restart from standby to a settled window, ns | 39.2 | 58.8 | 32.5 | at most 64 | B, power |
-| random jitter, 10 kHz to 100 MHz, fs (model) | 307.0 | 296.1 | | at most 1000, stretch 700 | B, model |
-| relock from standby after 10 C, slowest of the sweep, ns (model) | 1168 | 1201 | | at most 1000, missed | B, model |
-| model bench's rest point, ps | 1.829 | 1.207 | | at most 3 | B, model |
+| random jitter, 10 kHz to 100 MHz, fs (model) | 306.1 | 297.0 | | at most 1000, stretch 700 | A, model |
+| relock from standby after 10 C, slowest of the sweep, ns (model) | 1168 | 1201 | | at most 1000, missed | A, model |
+| model bench's rest point, ps | 1.835 | 1.204 | | at most 3 | A, model |
 
 The B runs at ss and ff of the comparator, settle, power and loop benches,
 and the model bench at tt and ss, predate the last changes to the pulse
@@ -146,13 +146,15 @@ The CPU seconds that each bench printed, against the plan's CPU table:
 | offset, each of 20 mismatch samples at tt | 507 to 672 | A | 40 a run |
 | comparator | 311 / 384 / 581 | B | 200 |
 | deser, divider, bias, buffer, refsq together | 480 / 479 / 439 | B | 250 |
-| settle | 660 / 828 / 846 | B | 400 |
-| model | 414 / 490 / not run | B | 300 |
+| settle | 759 / 899 / 923 | A | 400 |
+| model | 468 / 551 / not read | A | 300 |
 | power | 795 / 609 / 1007 | B | 300 |
 | loop | 1714 / 1750 / 1925 | B | 1300 |
-| logic | 166 | B | 120 |
+| logic, technique | 227, 2.9 | A | 120, 10 |
 
-Every bench is over its line. The offset bench erases the preset between
+Every bench is over its line. Run A had not reached the loop, power,
+comparator and block benches, nor the model bench at ff, when these
+figures were read. The offset bench erases the preset between
 its three windows, so each of its runs holds about 8.6 ns of the whole
 oscillator, cell and comparators at 2 ps, and its 20 mismatch samples alone
 take more CPU than the plan's whole table. The B runs shared the machine
