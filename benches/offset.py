@@ -313,7 +313,9 @@ def main():
             run = measure_run(code, direction, plan, vdd, folder, log)
             cpu += run["cpu"]
             zero, near = near_the_zero(run["errors"], run["residues"])
-            if near < 3:
+            low, high = np.min(run["errors"]), np.max(run["errors"])
+            # windows that bunch short of the flip leave it to an extrapolation that the extractor refuses
+            if near < 3 or not low - (high - low) <= zero <= high + (high - low):
                 # once more, planned from what this run met, and both runs' windows count
                 lag = effective_lag(run["errors"], run["corrections"], run["planned"], run["lag"], run["period"])
                 log(f"code {code} {direction}: {near} windows near the residue's zero at {zero * 1e12:+.2f} ps, "

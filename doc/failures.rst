@@ -1098,6 +1098,15 @@ Beta at ss lower in the offset bench (open)
    about its own rest point, so the windows' errors and the preset's
    history differ. Which one holds the true slope at ss is not found yet.
 
+Offset sample with windows short of the flip
+   In the clean-clone run of a089f2b mismatch sample 9 at tt stopped the
+   offset bench: at code 0 on the rising crossing its second and third
+   windows met the same error (+0.15 ps), so all three lay short of the flip
+   at +2.76 ps and the extractor refused the extrapolation. A run whose
+   residue zero lies further outside its windows than their own spread is
+   now planned again from that zero, as a run with too few windows near the
+   zero already was. The change has not been run on that sample yet.
+
 Offset windows placed from the clock node
    The offset bench timed the window from the 50% edge of the clock node,
    which lags the source behind its 150 ohm by about 4 ps, and placed its
