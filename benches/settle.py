@@ -67,12 +67,12 @@ PRESET_MARGIN = 2
 RESIDUE = (0.25e-9, 0.4e-9)
 
 # The main run stops once the settling figure and its held windows are
-# decided: the settling seen at each corner (14 windows at tt), four held
-# windows and one to spare. A run left undecided is run again over the
-# row's 30 reference cycles and the held windows.
+# decided: the settling seen at each corner (14, 18 and 12 windows at tt, ss
+# and ff), four held windows and one to spare. A run left undecided is run
+# again over the row's 30 reference cycles and the held windows.
 HELD = 4
 LIMIT = 30
-WINDOWS = {"tt": 19, "ss": 24, "ff": 19}
+WINDOWS = {"tt": 19, "ss": 23, "ff": 17}
 MAIN_RUNS = 3
 
 
