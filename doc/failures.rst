@@ -1378,6 +1378,28 @@ Rest point of the fitted loop beyond 3 ps (open)
    which is the first suspect. It has not been compared with the transistor
    loop's own probe yet.
 
+   The fit runs at tt show where the two tanks differ. At the fit code the
+   transistor tank carries 23.1 mV of common mode at twice its frequency,
+   driven by the pair's tail current (0.47 mA at 2f into the oscillator),
+   and the fitted tank 0.5 mV. The transistor tank's third harmonic is 9.8
+   mV within 7 degrees of the phase that keeps the waveform odd about its
+   zero crossings, where the fitted tank's is 14.1 mV and 93 degrees from
+   it, so the fitted waveform is skewed about the crossing. As a third
+   attempt the fitted pair drew the measured tail current from both tank
+   nodes, with its second harmonic split into parts even and odd about the
+   crossings. With the band capacitance to ground, as fitted, the common
+   mode reached 2.9 mV and the rest point moved from +4.14 to +4.19 ps. With
+   the band across the tank it reached 13.8 mV and the rest point moved to
+   +5.39 ps (beta 0.260, drift -2.03 ps a cycle). Both moves are later, away
+   from the transistor figures, so the missing common mode does not explain
+   the gap, and the attempt was not kept. An RC lag of 18 ps ahead of the
+   fitted pair, with the pair's admittance fitted through the same lag, put
+   the third harmonic at 15.1 mV and 3 degrees from odd, like the transistor
+   tank's. The residue's zero then moved to about +3.5 ps, but the
+   correction's zero moved out to about +6 ps and beta fell to about 0.19,
+   so the probe held only two windows within 5 ps of the rest point and the
+   bench stopped. Neither change was kept, and the row stays open.
+
 Loop on the falling crossing
    The transistor loop had only ever locked on the rising crossing. The
    settle bench now runs ss on the falling crossing, where the residue
