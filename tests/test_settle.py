@@ -256,14 +256,20 @@ def test_settle_cycles_rejects_garbled_input():
 
 # placement of the first window
 
-def probe(preset, load):
-    return dict(delay=0.0, preset=preset, first=8e-9, load=load, period=200e-12,
+def probe(preset, load, delay=0.0):
+    return dict(delay=delay, preset=preset, first=8e-9, load=load, period=200e-12,
                 intercept=7.03e-9)
 
 
 def test_placement_without_a_code_change_is_the_plain_delay():
     found = settle.placement(probe(32, 4e-9), 30e-12, 32, 40e-6, 5e9)
     assert found == pytest.approx(loop.delay_for(8e-9, 200e-12, 7.03e-9, 30e-12))
+
+
+def test_placement_adds_to_the_delay_of_a_held_run():
+    plain = loop.delay_for(8e-9, 200e-12, 7.03e-9, 30e-12)
+    found = settle.placement(probe(32, 4e-9, delay=0.1e-9), 30e-12, 32, 40e-6, 5e9)
+    assert found == pytest.approx(0.1e-9 + plain)
 
 
 def test_placement_follows_a_slower_preset():
