@@ -49,22 +49,17 @@ FALLING_CORNER = "ss"
 
 # the first window comes 0.4 to 0.7 ns after the reference's first rising crossing
 FIRST_STOP = 0.75 * TREF + 1.2e-9
-# The first-window run holds the reference too. A run held for its delay
-# places its first window 5 to 6 ps early against one that is not held, and
-# that would throw the probe off the windows that it reads.
-FIRST_DELAY = 0.1e-9
 INITIAL_ERROR = 30e-12
 # aimed a little further out, so the placement's scatter never starts the run short of 30 ps
 AIM_MARGIN = 1.5e-12
 AIM_SPREAD = 3e-12
 SETTLED = 2e-12
 
-# The probe holds a whole unit with tracking off and starts 8 ps late, so its
+# The probe holds a whole unit with tracking off and starts 6 ps late, so its
 # windows relax through the flip toward the held code's own rest. Its first
-# window still carries the taps' start-up and is left out, and the three
-# after it lie within 5 ps of the rest point at every corner.
-PROBE_ERROR = 8e-12
-PROBE_WINDOWS = 4
+# window still carries the taps' start-up and is left out.
+PROBE_ERROR = 6e-12
+PROBE_WINDOWS = 5
 PROBE_SKIP = 1
 PRESET_MARGIN = 2
 # The residue is read soon after the window rather than at the residue
@@ -657,8 +652,8 @@ def main():
     preset = float(round(position))
     if not PRESET_MARGIN <= preset <= FINE_UNITS - PRESET_MARGIN:
         raise measure.MeasureError(f"the preset {preset:.0f} leaves the band at coarse {coarse}")
-    stop = FIRST_STOP + FIRST_DELAY
-    raw = spice.run(deck("lace-tank first window", preset, FIRST_DELAY, stop, [gate, "v(half)"],
+    stop = FIRST_STOP
+    raw = spice.run(deck("lace-tank first window", preset, 0.0, stop, [gate, "v(half)"],
                          tracking=False), "first", folder=folder)
     cpu["probe"] += raw.cpu_seconds
     first = measure.pulses(raw["time"], raw[gate], vdd / 2)[0][0]
@@ -666,8 +661,8 @@ def main():
         raise measure.MeasureError(f"the first window at {first * 1e9:.3f} ns ends too near the "
                                    "end of its run")
     period, intercept, _ = free_running(raw, first, direction)
-    probe = dict(delay=FIRST_DELAY, preset=preset, first=first, load=load_time(raw, vdd),
-                 period=period, intercept=intercept)
+    probe = dict(delay=0.0, preset=preset, first=first, load=load_time(raw, vdd), period=period,
+                 intercept=intercept)
     expected = frequencies[0] * (1 - unit * preset)
     fit_error_ppm = (1 / period / expected - 1) * 1e6
     log(f"fitted tank {fit_error_ppm:+.0f} ppm from the transistor one in the loop at fine {preset:.0f}")
@@ -678,8 +673,7 @@ def main():
     # The probe gives the rest point, beta and the drift at its held code,
     # and from them the tracked code, at which the tank rests at the rest point.
     delay = placement(probe, PROBE_ERROR, preset, unit, frequencies[0])
-    stop = probe["first"] + delay - probe["delay"] + (PROBE_WINDOWS - 1) * TREF + locking.AFTER[1] \
-        + 0.05e-9
+    stop = probe["first"] + delay + (PROBE_WINDOWS - 1) * TREF + locking.AFTER[1] + 0.05e-9
     raw = spice.run(deck("lace-tank settling probe", preset, delay, stop,
                          [gate, "v(half)", "v(xlt.res_p)", "v(xlt.res_n)"],
                          tracking=False), "probe", folder=folder)
