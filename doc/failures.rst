@@ -1423,6 +1423,59 @@ Settle bench over its CPU line
    519 s at tt before its main run on the same machine. ss and ff still
    searched three bands, and band search now starts at codes 25 and 103.
 
+Settle bench held by its main run
+   The clean-clone run of a089f2b printed 759, 899 and 923 CPU s at tt, ss
+   and ff. At tt the fits took 95 s (the transistor oscillator 32, three
+   calibration runs 51, the divide-by-8 10), the first-window run 36, the
+   probe 148, the squarer's start 20 and the main run 457. The main run is
+   device evaluation at the plan's coarsest step. Each of its windows holds
+   about 1720 time steps of 4 ps, 50 a tank cycle with the breakpoints of
+   the dividers and the logic, at 3.5 Newton iterations a step (2208
+   equations) over the 339 MOS and npn13G2 devices of the cell, pulse
+   generator, comparators, deserialiser, squarer, bias and buffer. That is
+   about 24 CPU s a window at tt and 25 to 31 s at ss and ff, so the 14, 18
+   and 12 settling windows and 4 held ones alone need about 430, 540 and 500
+   CPU s, more than the line of 400 before any fit or probe.
+
+   The main run now holds each corner's own settling, four held windows and
+   one to spare (19, 23 and 17 windows), one window fewer at ss and two
+   fewer at ff. Its time steps fell from 41222 to 39506 at ss and from 32761
+   to 29297 at ff, about 25 and 63 CPU s at the clean-clone run's rate, and
+   tt keeps its 19 windows. On 7d8e117 the ss and ff runs printed every
+   figure of the clean-clone run unchanged but main_windows. They printed
+   1057 and 1042 CPU s, because the machine was loaded by other runs (a load
+   average of 7 to 9 on 8 cores) and a main window cost 33 to 38 CPU s
+   against 25 to 31 in the clean-clone run.
+
+   A probe of four windows was tried and not kept. Its first window had
+   landed 5 to 6 ps later than aimed, because a run held for its reference
+   delay places its first window that much early against a run with no hold
+   (170.4 ps of window for 175.8 ps of delay at tt), while runs held for
+   different delays agree within about 1 ps. With the first-window run held
+   for 0.1 ns too and the probe aimed 8 ps late, the probe's first window
+   landed within 1 ps of its aim at every corner (at ss in a run of the fits
+   and the probe alone), its time steps fell by 20% at tt, and the three
+   windows read lay within 3 ps of the rest point. Beta then read 0.256,
+   0.179 and 0.280 at tt, ss and ff, against 0.244, 0.181 and 0.262 from
+   windows up to 4.3 ps away, and the tracked code fell by 0.25, 0.31 and
+   0.56 units. At tt the main run settled in 14 cycles as before, with the
+   rest point at +4.076 ps and its last window 0.11 ps from it. At ff the
+   main run started 29.98 ps from the rest point, 1.52 ps short of its aim,
+   and was placed again, which costs a whole main run, so the probe went
+   back to five windows.
+
+   Other cuts were weighed and not kept. With the fitted divide-by-4's
+   output held still, the first-window deck ran 7% fewer time steps and 8%
+   fewer Newton iterations, but those edges carry the divided clock whose
+   cycles the bench counts. A smooth sign in the fitted dividers' input
+   sense and plain resistors for the logic's rppd outputs made no measurable
+   difference. The calibration of the fitted tank needs its third run,
+   because its first correction overshoots by 2 to 3% (the band capacitance
+   moves the frequency as if the tank held 1.15 pF a side, where the fine
+   units' ratio gives 1.17 to 1.19 pF) and leaves 53 to 69 ppm against the
+   bench's 30. The line of 400 CPU s can't hold this bench while a 30 ps
+   step settles at 50 steps a cycle on these transistors.
+
 Integration
 -----------
 
