@@ -15,50 +15,63 @@ CELLS = ["coil", "vco", "pulsegen", "share", "strongarm", "polarity", "bias", "c
 # Beta falls from the top of the band (code 0) to its bottom (code 127).
 CODES = (127, 0)
 CROSSINGS = ("rising", "falling")
-
-# The two runs of a code sit 16 fine units apart, which gives the fine unit.
-FINE = {"rising": 32, "falling": 48}
-FINE_STEP = 16
-
-# The aiming run has its window late, so its tank is undisturbed up to the
-# event time of the measured runs. It runs at their step, because the tank's
-# phase at a coarser one, even corrected for trap's (omega h)^2 / 12, put
-# the first window 2 to 3 ps off.
-EVENT = 1.1e-9
-AIM_EDGE = EVENT - 0.15e-9
-AIM_AFTER = 1.1e-9
 STEP = 2e-12
+
+# One transient a code, every window at FINE. The fine unit comes from the
+# free tank in UNIT_SPAN after the last two windows, the code stepped up by
+# FINE_STEP units at the last pause, so that both spans follow a window and
+# its erase alike. Spans with another history did not agree: a step at the
+# start read 12 ppm, and one right after a window 11 ppm, where gaps between
+# windows read 35 ppm and the tuning bench 37 to 50. Windows at both codes
+# in one set moved the residue by about 0.8 mV between them.
+FINE = 32
+FINE_STEP = 16
+UNIT_SPAN = (2.1e-9, 3.5e-9)
+TRAN_STOP = 100e-9
+
+# The tank runs free up to FIRST_PAUSE, and the run pauses there and after
+# each window so that every next clock edge is placed from the tank's
+# crossings since the last window. The window's delay from the clock edge
+# comes from the comparator run, which goes first, and then from the tank's
+# own first window.
+FREE_FROM = 0.5e-9
+FIRST_PAUSE = 0.9e-9
+PAUSE_AFTER = 0.55e-9
+EDGE_MARGIN = 0.05e-9
 
 # Crossings after each window for its correction. The extractor's own span
 # of 0.32 ns holds only two crossings of the slowest band at ss.
 AFTER = (0.1e-9, 0.5e-9)
 
-# Held detune. The clock period is a whole number of tank periods plus the
-# expected lag of an event and RAMP, so that the error climbs by about RAMP
-# a window from FIRST_ERROR through the flip, which lies 2 to 3 ps late.
+# Windows alternate between the crossings. The first of a crossing aims at
+# FIRST_TARGET, and the others at SPREAD either side of the residue's zero
+# as the windows so far place it, until three or more lie within
+# NEAR_SPAN of it, at most MOST_WINDOWS a crossing.
+FIRST_TARGET = 2e-12
+SPREAD = 1.75e-12
 WINDOWS = 3
-FIRST_ERROR = -1.0e-12
-RAMP = 2.5e-12
+MOST_WINDOWS = 5
+NEAR_SPAN = 4e-12
 
-# A run whose windows leave fewer than three within REPLAN_SPAN of the
-# residue's zero is run once more, planned from the errors it met.
-REPLAN_SPAN = 4e-12
+# The residue's slope only plans the windows here, the figure is measured.
+PLANNING_GAIN = 2.5e-3 / 1e-12
 
-# Beta only plans the windows here, the figure is measured.
-PLANNING_BETA = 0.2
-
-# Each window must be read and its preset capacitors erased before the next.
-# The clock stays high until the residue has been read, and low until the
-# preset has closed and held long enough to leave under LEFT_OVER. The
-# preset closes 1.2 ns after the falling edge at tt and 1.76 ns at ss, where
-# the switch's time constant is 0.35 ns, both about as the window's delay
-# from the clock edge grows, so the low time is a multiple of that delay.
-# Each run checks what is left on the preset capacitors ahead of its windows.
-RESIDUE = (0.25e-9, 0.4e-9)
-HIGH_AFTER_WINDOW = 0.45e-9
-LOW_PER_DELAY = 7
+# The first window on the tank conditions the cell and is not measured.
+# Alone after the operating point it met vb 2 mV under its level ahead of
+# later windows, and its residue lay about 2 mV under the line through them
+# on both codes, which would move a rising flip earlier and a falling one
+# later. Every measured window follows another by one clock period.
+#
+# The clock stays low for half a reference period, as in the loop, so that
+# the preset closes, erases the residue and lets vb recover for as long as
+# in the loop ahead of each window. Only the high time is cut, since the
+# residue has settled 0.05 ns after the window centre and droops by about
+# 0.5% in the next 0.4 ns. It is read before rclk kicks it. The run checks
+# what is left on the preset capacitors ahead of every window.
+HALF_REFERENCE = 1 / 156.25e6 / 2
+RESIDUE = (0.08e-9, 0.16e-9)
+HIGH_AFTER_WINDOW = 0.2e-9
 LEFT_OVER = 0.3e-3
-STOP_AFTER = 0.55e-9
 
 # Residue comparator flip, by successive approximation on the cell's own
 # preset capacitors. The input is written through two small capacitors
@@ -71,7 +84,7 @@ SAR_CYCLES = 6
 SAR_RANGE = 16e-3
 SAR_START = 1e-9
 SAR_RISE = 0.2e-9
-SAR_HIGH = 1 / 156.25e6 / 2
+SAR_HIGH = HALF_REFERENCE
 SAR_PERIOD = SAR_HIGH + 2.2e-9
 SAR_INJECT = 0.6e-9
 SAR_STROBE = 0.7e-9
@@ -80,42 +93,25 @@ SAR_STEP = 5e-12
 INJECTION_SIDE = 5e-6
 INJECTION_SHARE = 0.015
 
+SIGNS = {"rising": 1.0, "falling": -1.0}
+
 
 class BenchError(RuntimeError):
     pass
 
 
-# aiming
-
-def free_crossings(t, tank, start, stop, direction):
-    """First crossing time and period of a line through the crossings of one direction."""
-    times = measure.crossings(t, tank, 0.0, direction)
-    times = times[(times >= start) & (times <= stop)]
-    if len(times) < 3:
-        raise measure.MeasureError(f"{len(times)} {direction} tank crossings from {start * 1e9:.3f} to "
-                                   f"{stop * 1e9:.3f} ns are too few for a phase fit")
-    index = np.arange(len(times))
-    period, first = np.polyfit(index, times, 1)
-    return first, period
-
-
-def event_shift(correction, error, period, beta=PLANNING_BETA):
-    """The lag of an event, its correction less the phase map's pull at its error."""
-    return correction - beta * period / (4 * np.pi) * np.sin(4 * np.pi * error / period)
-
-
 # decks
 
-def tank_deck(title, code, fine, rises, high, step, stop, saves=""):
-    return decks.oscillator_deck(title, CELLS, code, fine, rises, high, step, stop, f"""
+def tank_deck(title, code, saves=""):
+    return decks.oscillator_deck(title, CELLS, code, FINE, [], 0.0, STEP, TRAN_STOP, f"""
 .save v(tank_p) v(tank_n) v(res_p) v(res_n) v(xshare.gate) v(xshare.preset) v(clk) v(vb)
-{saves}""")
+{saves}""", switch=TRAN_STOP, after=FINE + FINE_STEP)
 
 
 def sar_deck(vdd):
     """Residue comparator on the cell's preset capacitors, pulse generator and bias,
     its input set by successive approximation."""
-    rises = [SAR_START + j * SAR_PERIOD + SAR_RISE for j in range(SAR_CYCLES)]
+    rises = sar_rises()
     stop = rises[-1] + SAR_PERIOD - SAR_RISE
     gate = [(0, 0)]
     for rise in rises:
@@ -150,10 +146,26 @@ rinjn injn injn_r 100
 xcip injp_r res_p cap_cmim w={INJECTION_SIDE:.3e} l={INJECTION_SIDE:.3e}
 xcin injn_r res_n cap_cmim w={INJECTION_SIDE:.3e} l={INJECTION_SIDE:.3e}
 .options method=trap
-.save v(rclk) v(res_p) v(res_n) v(res) v(resb) v(vb)
+.save v(rclk) v(res_p) v(res_n) v(res) v(resb) v(vb) v(xshare.gate)
 .tran {SAR_STEP:.0e} {stop:.6e} 0 {SAR_STEP:.0e}
 """)
     return deck
+
+
+def sar_rises():
+    return np.array([SAR_START + j * SAR_PERIOD + SAR_RISE for j in range(SAR_CYCLES)])
+
+
+def window_delay(raw, rises, vdd):
+    """Mean time from each clock edge of the source to its window's centre."""
+    centres, _ = measure.pulses(np.asarray(raw["time"]), raw["v(xshare.gate)"], vdd / 2)
+    if len(centres) != len(rises):
+        raise measure.MeasureError(f"{len(centres)} windows in the comparator run, {len(rises)} expected")
+    delays = centres - np.asarray(rises)
+    if np.any(delays <= 0) or np.ptp(delays) > 2e-12:
+        raise measure.MeasureError("the windows of the comparator run do not follow their clock edges "
+                                   "by one delay")
+    return float(np.mean(delays))
 
 
 def comparator_offset(raw, vdd, cycles=SAR_CYCLES):
@@ -211,47 +223,9 @@ def rest_and_beta(errors, corrections, residues, offset, direction, unit, tank_p
     return dict(flip=flip, slope=slope, beta=beta, held=held, rest=locking.rest_point(flip, held))
 
 
-# runs
+# window plan
 
-def aim(code, vdd, folder):
-    """Free tank crossings of both directions, window delay and the lag of one event."""
-    stop = AIM_EDGE + AIM_AFTER
-    raw = decks.run(lambda: tank_deck(f"lace-tank offset aim at code {code}", code, FINE["rising"],
-                                      [AIM_EDGE], 2 * AIM_AFTER, STEP, stop), f"offset_c{code}_aim", folder)
-    t = np.asarray(raw["time"])
-    tank = np.asarray(raw["v(tank_p)"]) - np.asarray(raw["v(tank_n)"])
-    centres, widths = measure.pulses(t, raw["v(xshare.gate)"], vdd / 2)
-    centre = centres[0]
-    if centre < EVENT + 0.05e-9:
-        raise BenchError(f"the aiming window at {centre * 1e9:.4f} ns comes before the event time")
-    errors, corrections, halves = locking.window_corrections(t, tank, [centre], after=AFTER)
-    period = 2 * halves[0]
-    lines = {direction: free_crossings(t, tank, 0.5e-9, centre - 0.06e-9, direction) for direction in CROSSINGS}
-    # from the source's edge, which the plan places, not from the clock node behind it
-    delay = centre - AIM_EDGE
-    high = delay + HIGH_AFTER_WINDOW
-    return dict(lines=lines, delay=delay, high=high, lag=event_shift(corrections[0], errors[0], period),
-                clock_period=high + LOW_PER_DELAY * delay, cpu=raw.cpu_seconds)
-
-
-def effective_lag(errors, corrections, planned, lag, period, beta=PLANNING_BETA):
-    """The lag of an event that explains the errors each window met, given the plan's detunes.
-
-    It takes in whatever moves the tank between windows besides the pull
-    that each window measures.
-    """
-    errors, corrections, planned = (np.asarray(x, dtype=float) for x in (errors, corrections, planned))
-    if len(errors) < 2 or errors.shape != planned.shape or corrections.shape != errors.shape:
-        raise BenchError("two windows or more of one plan are needed")
-
-    def pull(error):
-        return beta * period / (4 * np.pi) * np.sin(4 * np.pi * error / period)
-
-    detunes = planned[1:] - planned[:-1] + pull(planned[:-1]) + lag
-    return float(np.mean(errors[:-1] - pull(errors[:-1]) + detunes - errors[1:]))
-
-
-def near_the_zero(errors, residues, span=REPLAN_SPAN):
+def near_the_zero(errors, residues, span=NEAR_SPAN):
     """The residue's zero from a line through the windows, and how many lie within span of it."""
     slope, intercept = np.polyfit(errors, residues, 1)
     zero = -intercept / slope
@@ -260,40 +234,162 @@ def near_the_zero(errors, residues, span=REPLAN_SPAN):
     return zero, int(np.count_nonzero(near)) if spread >= 1e-12 else 0
 
 
-def measure_run(code, direction, plan, vdd, folder, log, first_error=FIRST_ERROR, lag=None, name=""):
-    first, period = plan["lines"][direction]
-    lag = plan["lag"] if lag is None else lag
-    planned = first_error + RAMP * np.arange(WINDOWS)
-    rises = decks.window_edges(first, period, plan["delay"], plan["clock_period"], lag, PLANNING_BETA,
-                               AIM_EDGE, planned)
-    stop = rises[-1] + plan["delay"] + STOP_AFTER
-    raw = decks.run(lambda: tank_deck(f"lace-tank offset at code {code}, {direction} crossing", code,
-                                      FINE[direction], rises, plan["high"], STEP, stop),
-                    f"offset_c{code}_{direction}{name}", folder)
+def residue_zero(errors, residues, direction, gain=PLANNING_GAIN):
+    """Where the residue crosses zero, from a line through the windows, or from the
+    window with the smallest residue and the planning slope while the line is
+    missing or has the wrong sign."""
+    sign = SIGNS[direction]
+    errors = np.asarray(errors, dtype=float)
+    residues = np.asarray(residues, dtype=float)
+    if len(errors) == 0:
+        raise BenchError("the residue's zero needs one window or more")
+    if len(errors) >= 2 and np.ptp(errors) >= 0.5e-12:
+        slope, intercept = np.polyfit(errors, residues, 1)
+        if -sign * slope > gain / 4:
+            return float(-intercept / slope)
+    nearest = int(np.argmin(np.abs(residues)))
+    return float(errors[nearest] + sign * residues[nearest] / gain)
+
+
+def next_target(errors, residues, direction):
+    """Error for the next window of a crossing: the place about the residue's zero furthest from every window so far."""
+    if len(errors) == 0:
+        return FIRST_TARGET
+    zero = residue_zero(errors, residues, direction)
+    candidates = zero + SPREAD * np.array([-1.0, 0.0, 1.0])
+    distances = np.min(np.abs(candidates[:, None] - np.asarray(errors, dtype=float)[None, :]), axis=1)
+    return float(candidates[int(np.argmax(distances))])
+
+
+def enough(errors, residues):
+    """Three windows or more near the residue's zero, which lies within their reach."""
+    if len(errors) < WINDOWS:
+        return False
+    zero, near = near_the_zero(errors, residues)
+    low, high = np.min(errors), np.max(errors)
+    return near >= 3 and low - (high - low) <= zero <= high + (high - low)
+
+
+def next_crossing(windows, last):
+    """The crossing of the next window, the other one than last while both need
+    windows, None once both have enough."""
+    wanted = [d for d in CROSSINGS
+              if not enough([w["error"] for w in windows[d]], [w["residue"] for w in windows[d]])]
+    for direction in wanted:
+        if len(windows[direction]) >= MOST_WINDOWS:
+            raise BenchError(f"{MOST_WINDOWS} windows on the {direction} crossing leave fewer than three "
+                             f"within {NEAR_SPAN * 1e12:.0f} ps of the residue's zero")
+    if not wanted:
+        return None
+    others = [d for d in wanted if d != last]
+    return others[0] if others else wanted[0]
+
+
+# run of one code
+
+def tank_record(raw):
     t = np.asarray(raw["time"])
-    tank = np.asarray(raw["v(tank_p)"]) - np.asarray(raw["v(tank_n)"])
+    return t, np.asarray(raw["v(tank_p)"]) - np.asarray(raw["v(tank_n)"])
+
+
+def residue_means(t, residue, centres):
+    return np.array([np.mean(residue[(t > c + RESIDUE[0]) & (t < c + RESIDUE[1])]) for c in centres])
+
+
+def code_run(code, delay, vdd, folder, log):
+    paused = decks.session(lambda: tank_deck(f"lace-tank offset at code {code}", code), f"offset_c{code}", folder)
+    try:
+        result = measure_windows(paused, code, delay, vdd, log)
+    finally:
+        cpu = paused.close()
+    return dict(result, cpu=cpu)
+
+
+def measure_windows(paused, code, delay, vdd, log):
+    raw = paused.run_to(FIRST_PAUSE)
+    t, tank = tank_record(raw)
+    high = delay + HIGH_AFTER_WINDOW
+    free_from = FREE_FROM
+    _, half = locking.crossing_line(t, tank, free_from, t[-1])
+    rises = []
+
+    def window(direction, target):
+        """Place the next window and run past it, giving its centre."""
+        nonlocal t, tank, half, free_from, raw
+        crossing, _ = locking.crossing_line(t, tank, free_from, t[-1], direction, half=half)
+        earliest = max(rises[-1] + high + HALF_REFERENCE if rises else 0.0, t[-1] + EDGE_MARGIN)
+        rise = decks.window_edges(crossing, 2 * half, delay, high + HALF_REFERENCE, 0.0, 0.0, earliest,
+                                  [target])[0]
+        rises.append(float(rise))
+        paused.command(decks.clock_alter(rises, vdd, high, TRAN_STOP))
+        raw = paused.run_to(rise + delay + PAUSE_AFTER)
+        t, tank = tank_record(raw)
+        centres, _ = measure.pulses(t, raw["v(xshare.gate)"], vdd / 2)
+        if len(centres) != len(rises):
+            raise BenchError(f"{len(centres)} windows at code {code}, {len(rises)} expected")
+        _, half = locking.crossing_line(t, tank, free_from, centres[-1] - locking.BEFORE[1])
+        free_from = centres[-1] + AFTER[0]
+        return centres[-1]
+
+    centre = window("rising", FIRST_TARGET)
+    delay = centre - rises[-1]
+    log(f"code {code}: conditioning window {delay * 1e12:.1f} ps after clk")
+
+    # measured windows, each planned from the tank since the last one
+    targets, directions, centres = [], [], []
+    windows = {direction: [] for direction in CROSSINGS}
+    direction = None
+    while (direction := next_crossing(windows, direction)) is not None:
+        target = next_target([w["error"] for w in windows[direction]],
+                             [w["residue"] for w in windows[direction]], direction)
+        centres.append(window(direction, target))
+        targets.append(target)
+        directions.append(direction)
+        errors, _, _ = locking.window_corrections(t, tank, centres[-1:], direction, after=AFTER)
+        residue = residue_means(t, np.asarray(raw["v(res_p)"]) - np.asarray(raw["v(res_n)"]), centres[-1:])[0]
+        windows[direction].append(dict(error=errors[0], residue=residue))
+
+    # fine unit
+    paused.command(*decks.fine_alter(FINE, FINE + FINE_STEP, t[-1] + EDGE_MARGIN, vdd))
+    raw = paused.run_to(centres[-1] + UNIT_SPAN[1])
+    t, tank = tank_record(raw)
+    _, half = locking.crossing_line(t, tank, centres[-2] + UNIT_SPAN[0], centres[-2] + UNIT_SPAN[1])
+    _, stepped = locking.crossing_line(t, tank, centres[-1] + UNIT_SPAN[0], centres[-1] + UNIT_SPAN[1])
+    unit = fine_unit(half, stepped, FINE_STEP)
+    log(f"code {code}: half period {half * 1e12:.4f} ps at fine {FINE} and {stepped * 1e12:.4f} ps at "
+        f"{FINE + FINE_STEP}, unit {unit * 1e6:.2f} ppm")
+    return dict(measure_record(raw, code, vdd, np.array(rises), targets, directions, log), unit=unit)
+
+
+def measure_record(raw, code, vdd, rises, targets, directions, log):
+    """Errors, corrections and residues of every measured window from the whole record."""
+    t, tank = tank_record(raw)
     centres, widths = measure.pulses(t, raw["v(xshare.gate)"], vdd / 2)
     if len(centres) != len(rises):
-        raise BenchError(f"{len(centres)} windows in the {direction} run at code {code}, {len(rises)} expected")
-    errors, corrections, halves = locking.window_corrections(t, tank, centres, direction, after=AFTER)
+        raise BenchError(f"{len(centres)} windows at code {code}, {len(rises)} expected")
     residue = np.asarray(raw["v(res_p)"]) - np.asarray(raw["v(res_n)"])
-    residues = np.array([np.mean(residue[(t > c + RESIDUE[0]) & (t < c + RESIDUE[1])]) for c in centres])
     # The preset must have erased the last residue before each window. It is
     # read just ahead of the clock edge, while the preset still holds the
     # capacitors, since the tank reaches them through the off sharing switch.
     before = measure.sample(t, residue, rises - 20e-12)
     if np.max(np.abs(before)) > LEFT_OVER:
         raise BenchError(f"{np.max(np.abs(before)) * 1e3:.3f} mV left on the preset capacitors "
-                         f"ahead of a window")
-    first_centre = centres[0]
-    tank_half = free_crossings(t, tank, 0.5e-9, first_centre - 0.06e-9, direction)[1] / 2
-    for k in range(len(centres)):
-        log(f"code {code} {direction}: planned {planned[k] * 1e12:+6.2f} ps, error {errors[k] * 1e12:+7.3f} ps, "
-            f"correction {corrections[k] * 1e12:+6.3f} ps, residue {residues[k] * 1e3:+8.3f} mV, "
-            f"window {widths[k] * 1e12:.1f} ps")
-    vb = float(np.mean(measure.sample(t, raw["v(vb)"], centres - 0.3e-9)))
-    return dict(errors=errors, corrections=corrections, residues=residues, half=tank_half,
-                period=2 * np.mean(halves), vb=vb, cpu=raw.cpu_seconds, planned=planned, lag=lag)
+                         f"ahead of a window at code {code}")
+    vb = measure.sample(t, raw["v(vb)"], centres - 0.3e-9)
+
+    directions = np.array(directions)
+    result = {}
+    for direction in CROSSINGS:
+        chosen = np.flatnonzero(directions == direction) + 1
+        errors, corrections, halves = locking.window_corrections(t, tank, centres[chosen], direction, after=AFTER)
+        residues = residue_means(t, residue, centres[chosen])
+        for k, index in enumerate(chosen):
+            log(f"code {code} {direction}: window {index}, target {targets[index - 1] * 1e12:+6.2f} ps, "
+                f"error {errors[k] * 1e12:+7.3f} ps, correction {corrections[k] * 1e12:+6.3f} ps, residue "
+                f"{residues[k] * 1e3:+8.3f} mV, window {widths[index] * 1e12:.1f} ps, vb {vb[index]:.4f} V")
+        result[direction] = dict(errors=errors, corrections=corrections, residues=residues,
+                                 period=2 * np.mean(halves))
+    return result
 
 
 def main():
@@ -303,40 +399,23 @@ def main():
     log = lambda text: print(f"# {text}", file=sys.stderr, flush=True)  # noqa: E731
     cpu = 0.0
 
-    runs = {}
-    for code in CODES:
-        plan = aim(code, vdd, folder)
-        cpu += plan["cpu"]
-        log(f"code {code}: window {plan['delay'] * 1e12:.1f} ps after clk, event lag "
-            f"{plan['lag'] * 1e12:+.2f} ps, clock period {plan['clock_period'] * 1e9:.3f} ns")
-        for direction in CROSSINGS:
-            run = measure_run(code, direction, plan, vdd, folder, log)
-            cpu += run["cpu"]
-            zero, near = near_the_zero(run["errors"], run["residues"])
-            low, high = np.min(run["errors"]), np.max(run["errors"])
-            # windows that bunch short of the flip leave it to an extrapolation that the extractor refuses
-            if near < 3 or not low - (high - low) <= zero <= high + (high - low):
-                # once more, planned from what this run met, and both runs' windows count
-                lag = effective_lag(run["errors"], run["corrections"], run["planned"], run["lag"], run["period"])
-                log(f"code {code} {direction}: {near} windows near the residue's zero at {zero * 1e12:+.2f} ps, "
-                    f"planned again with a lag of {lag * 1e12:+.2f} ps")
-                again = measure_run(code, direction, plan, vdd, folder, log, zero + FIRST_ERROR - RAMP, lag,
-                                    "_again")
-                cpu += again["cpu"]
-                for key in ("errors", "corrections", "residues"):
-                    run[key] = np.concatenate([run[key], again[key]])
-            runs[code, direction] = run
-
     raw = decks.run(lambda: sar_deck(vdd), "offset_comparator", folder)
     cpu += raw.cpu_seconds
     offset = comparator_offset(raw, vdd)
-    log(f"residue comparator flips at {offset * 1e3:+.4f} mV")
+    delay = window_delay(raw, sar_rises(), vdd)
+    log(f"residue comparator flips at {offset * 1e3:+.4f} mV, window {delay * 1e12:.1f} ps after clk, "
+        f"clock period {(delay + HIGH_AFTER_WINDOW + HALF_REFERENCE) * 1e9:.3f} ns")
+
+    runs = {}
+    for code in CODES:
+        runs[code] = code_run(code, delay, vdd, folder, log)
+        cpu += runs[code]["cpu"]
 
     results = {}
     for code in CODES:
-        unit = fine_unit(runs[code, "rising"]["half"], runs[code, "falling"]["half"], FINE_STEP)
+        unit = runs[code]["unit"]
         for direction in CROSSINGS:
-            run = runs[code, direction]
+            run = runs[code][direction]
             result = rest_and_beta(run["errors"], run["corrections"], run["residues"], offset, direction,
                                    unit, run["period"])
             result["unit"] = unit

@@ -1,4 +1,6 @@
 import os
+import resource
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -50,17 +52,29 @@ def edge_start(time):
     return round((time - CLOCK_RAMP / 2) * 1e12) * 1e-12
 
 
-def clock_source(rises, vdd, high, stop):
-    """PWL squared reference, high for a given time after each rise, edges on whole picoseconds."""
+def clock_points(rises, vdd, high, stop):
+    """Corners of the squared reference, high for a given time after each rise
+    (one time for every rise, or one each), edges on whole picoseconds."""
+    highs = np.broadcast_to(np.asarray(high, dtype=float), (len(rises),))
     points = [(0.0, 0.0)]
-    for rise in rises:
+    for rise, length in zip(rises, highs):
         start = edge_start(rise)
-        fall = edge_start(rise + high)
+        fall = edge_start(rise + length)
         points += [(start, 0.0), (start + CLOCK_RAMP, vdd)]
         if fall < stop:
             points += [(fall, vdd), (fall + CLOCK_RAMP, 0.0)]
     points.append((stop + 1e-9, points[-1][1]))
-    return "pwl(" + " ".join(f"{t * 1e12:.1f}p {v:g}" for t, v in points) + ")"
+    return " ".join(f"{t * 1e12:.1f}p {v:g}" for t, v in points)
+
+
+def clock_source(rises, vdd, high, stop):
+    """PWL squared reference, high for a given time after each rise, edges on whole picoseconds."""
+    return f"pwl({clock_points(rises, vdd, high, stop)})"
+
+
+def clock_alter(rises, vdd, high, stop, source="vclk"):
+    """Command that gives a paused run's clock source these edges from time zero on."""
+    return f"alter @{source}[pwl] = [ {clock_points(rises, vdd, high, stop)} ]"
 
 
 def clock_lines(rises, vdd, high, stop):
@@ -93,6 +107,15 @@ def code_lines(code, fine, switch=None, after=FINE_UNITS):
     units = "".join(f"vf{k} f{k}_drive 0 {level}\nrf{k} f{k}_drive f{k} 1k\n"
                     for k, level in enumerate(levels))
     return coarse + units + "vfd fd 0 0\n"
+
+
+def fine_alter(fine, after, time, vdd):
+    """Commands that move a paused run's fine code from fine to after units at time,
+    with a 30 ps edge, for a deck whose code_lines switch beyond its end."""
+    low, high = sorted((fine, after))
+    start, end = (vdd, 0) if after < fine else (0, vdd)
+    return [f"alter @vf{k}[pwl] = [ 0 {start:g} {time:.4e} {start:g} {time + 30e-12:.4e} {end:g} ]"
+            for k in range(low, high)]
 
 
 def wire_loads(nodes=None):
@@ -185,18 +208,22 @@ def bias_cell(supply_node, ib_vco="ib_vco", ib_div="ib_div", ib_buf="ib_buf", vb
     lines += [f"xmirror_{node} {node} {node} 0 0 npn13G2 Nx=1" for node in spare]
     return "\n".join(lines)
 
-def oscillator_deck(title, cells, code, fine, rises, high, step, stop, saves=""):
+def oscillator_deck(title, cells, code, fine, rises, high, step, stop, saves="", switch=None, after=None):
     """Oscillator, coil, cell, pulse generator, both comparators and bias, with sharing on
-    and the CML divider and buffer on the tank."""
+    and the CML divider and buffer on the tank.
+
+    With switch given, the fine code moves to after units at that time.
+    """
     vcc = spice.param("vcc")
     deck = spice.Deck(title, cells=cells)
+    codes = code_lines(code, fine) if switch is None else code_lines(code, fine, switch, after)
     deck.add(f"""
 * supplies
 vvcc vcc 0 {{vcc}}
 vvdd vdd 0 {{vdd}}
 
 * logic outputs
-{enable("en")}{enable("en_osc")}{enable("en_comp")}{enable("en_bias")}{enable("lp", on=False)}{code_lines(code, fine)}
+{enable("en")}{enable("en_osc")}{enable("en_comp")}{enable("en_bias")}{enable("lp", on=False)}{codes}
 * squared reference
 {clock_lines(rises, spice.param("vdd"), high, stop)}
 xcoil tank_p tank_n vcc coil
@@ -224,6 +251,124 @@ def run(build, name, folder):
         if not log.exists() or OP_FAILED not in log.read_text(errors="replace"):
             raise
     return spice.run(build().add(".options klu"), name, folder=folder)
+
+
+# Lines of an interactive ngspice that end a run, besides its own pauses
+SESSION_FAILURES = ("Error:", "error:", "simulation(s) aborted", "Timestep too small", "Unable to open input file",
+                    OP_FAILED)
+SESSION_MARK = "lacetank-session-ready"
+# the first pause, just past the operating point, shows a failed one at once
+FIRST_STOP = 1e-12
+
+
+class Session:
+    """One transient in an interactive ngspice, paused at chosen times so that
+    the bench can read the record so far and change a source before it goes on."""
+
+    def __init__(self, deck, name, folder, program=("ngspice", "-p")):
+        self.folder = Path(folder)
+        self.name = name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        spice.write_spiceinit(self.folder)
+        text = deck.text() if isinstance(deck, spice.Deck) else deck
+        (self.folder / f"{name}.sp").write_text(text)
+        self.log_path = self.folder / f"{name}.log"
+        self.log = open(self.log_path, "w")
+        self.started = False
+        self.cpu_seconds = 0.0
+        self._before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(spice.kit().parent), OMP_NUM_THREADS="1")
+        self.process = subprocess.Popen(list(program), cwd=self.folder, env=env, text=True, bufsize=1,
+                                        errors="replace", stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT)
+        self.command(f"source {name}.sp")
+
+    def command(self, *lines):
+        """Send lines and wait for ngspice to finish them; the text it printed."""
+        try:
+            self.process.stdin.write("".join(f"{line}\n" for line in lines) + f"echo {SESSION_MARK}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            self._fail("ngspice left before its commands were sent")
+        printed = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == SESSION_MARK:
+                break
+            printed.append(line)
+        else:
+            self._fail("ngspice ended before it finished its commands")
+        self.log.flush()
+        text = "".join(printed)
+        if any(marker in text for marker in SESSION_FAILURES):
+            self._fail("ngspice reported an error")
+        return text
+
+    def run_to(self, time):
+        """Run or go on until the first time point past time."""
+        # delete all would drop the deck's .save lines as well
+        stops = [fields[0] for fields in (line.split() for line in self.command("status").splitlines())
+                 if len(fields) > 2 and fields[0].isdigit() and fields[1] == "stop"]
+        self.command(*(f"delete {number}" for number in stops), f"stop when time > {time:.6e}",
+                     "resume" if self.started else "run")
+        self.started = True
+        raw = self.read()
+        if raw["time"][-1] < time:
+            self._fail(f"the transient stopped at {raw['time'][-1] * 1e9:.4f} ns, short of {time * 1e9:.4f} ns")
+        return raw
+
+    def read(self):
+        """The saved vectors up to the present time point."""
+        path = self.folder / f"{self.name}.raw"
+        if path.exists():
+            path.unlink()
+        self.command(f"write {path.name}")
+        return spice.Raw(spice.read_raw(path))
+
+    def close(self):
+        """End ngspice and count its CPU seconds."""
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            for line in self.process.stdout:
+                self.log.write(line)
+            self.process.wait()
+        self.log.close()
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_seconds = (after.ru_utime + after.ru_stime) - (self._before.ru_utime + self._before.ru_stime)
+        return self.cpu_seconds
+
+    def _fail(self, reason):
+        if not self.log.closed:
+            self.log.flush()
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        if not self.log.closed:
+            self.log.close()
+        tail = "\n".join(self.log_path.read_text(errors="replace").splitlines()[-25:])
+        raise spice.SimulationError(f"{reason} on {self.folder / self.name}.sp\n{tail}")
+
+
+def session(build, name, folder):
+    """A Session on the deck that build() returns, with klu if its operating point fails."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        paused = Session(build(), name, folder)
+        paused.run_to(FIRST_STOP)
+        return paused
+    except spice.SimulationError:
+        log = Path(folder) / f"{name}.log"
+        if not log.exists() or OP_FAILED not in log.read_text(errors="replace"):
+            raise
+    paused = Session(build().add(".options klu"), name, folder)
+    # the failed start's CPU counts as well
+    paused._before = before
+    paused.run_to(FIRST_STOP)
+    return paused
 
 
 def window_edges(first, period, delay, clock_period, lag, beta, earliest, errors):

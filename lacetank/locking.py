@@ -80,6 +80,29 @@ def _nearest(fit, directions, centre, sign):
     return min(times, key=lambda x: abs(x - centre))
 
 
+def crossing_line(t, tank, start, stop, direction="rising", half=None):
+    """First crossing of the given direction after start, and the half period,
+    from a line through the tank's crossings between start and stop.
+
+    With half given, only the line's place is fitted, which three crossings
+    allow.
+    """
+    sign = _sign(direction)
+    t = np.asarray(t, dtype=float)
+    tank = np.asarray(tank, dtype=float)
+    if t.ndim != 1 or t.shape != tank.shape or len(t) < 4:
+        raise MeasureError("the tank record is empty or its time and voltage differ in length")
+    _finite(t, tank)
+    if half is not None and not half > 0:
+        raise MeasureError("the half period must be positive")
+    if start < t[0] or stop > t[-1] or stop <= start:
+        raise MeasureError(f"the tank record does not cover {start * 1e9:.4f} to {stop * 1e9:.4f} ns")
+    times, directions = _crossings_in(t, tank, start, stop)
+    a, b, c = _half_cycle_fit(times, directions, slope=half)
+    first = 0 if directions[0] == sign else 1
+    return float(a + b * first + sign * c), float(b)
+
+
 def window_corrections(t, tank, centres, direction="rising", before=BEFORE, after=AFTER):
     """Timing error, correction and half period of the tank at each window.
 

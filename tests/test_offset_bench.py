@@ -56,14 +56,81 @@ def test_plan_needs_a_window():
         decks.window_edges(1e-9, -PERIOD, 0.33e-9, 2.9e-9, 0.0, 0.2, 0.95e-9, [0.0])
 
 
-def test_effective_lag_recovers_the_tank_lag():
-    wanted = [-1e-12, 1.5e-12, 4e-12]
-    rises = decks.window_edges(1.013e-9, PERIOD, 0.33e-9, 2.9e-9, -1.3e-12, 0.2, 0.95e-9, wanted)
-    met = follow(rises, 1.013e-9, 0.33e-9, 0.2, -3.1e-12)
-    corrections = pull(met, 0.2, -3.1e-12)
-    assert offset.effective_lag(met, corrections, wanted, -1.3e-12, PERIOD) == pytest.approx(-3.1e-12, abs=1e-16)
+# windows about the residue's zero
+
+def residue_line(errors, zero, direction="rising", gain=2.5e-3 / 1e-12):
+    sign = 1 if direction == "rising" else -1
+    return -sign * gain * (np.asarray(errors) - zero)
+
+
+def test_first_window_of_a_crossing_takes_the_first_target():
+    assert offset.next_target([], [], "rising") == offset.FIRST_TARGET
+
+
+def test_residue_zero_from_one_window_on_each_crossing():
+    # a late rising crossing leaves a negative residue, a late falling one a positive residue
+    assert offset.residue_zero([3e-12], residue_line([3e-12], 2e-12), "rising") == pytest.approx(2e-12)
+    assert offset.residue_zero([3e-12], residue_line([3e-12], 2e-12, "falling"), "falling") == \
+        pytest.approx(2e-12)
+
+
+def test_residue_zero_from_a_line_with_another_slope():
+    errors = [0.5e-12, 3.5e-12]
+    residues = residue_line(errors, 2.2e-12, gain=4e-3 / 1e-12)
+    assert offset.residue_zero(errors, residues, "rising") == pytest.approx(2.2e-12, abs=1e-16)
+
+
+def test_residue_zero_of_a_line_with_the_wrong_sign_falls_back_to_the_nearest_window():
+    # a falling crossing's residues, -4.25 and +3.25 mV, read as a rising one's
+    errors = [0.5e-12, 3.5e-12]
+    zero = offset.residue_zero(errors, residue_line(errors, 2.2e-12, "falling"), "rising")
+    assert zero == pytest.approx(3.5e-12 + 3.25e-3 / offset.PLANNING_GAIN)
+
+
+def test_next_targets_bracket_the_zero():
+    errors = [3.0e-12]
+    second = offset.next_target(errors, residue_line(errors, 2.2e-12), "rising")
+    assert second == pytest.approx(2.2e-12 - offset.SPREAD)
+    errors.append(second)
+    third = offset.next_target(errors, residue_line(errors, 2.2e-12), "rising")
+    assert third == pytest.approx(2.2e-12 + offset.SPREAD)
+
+
+def test_next_target_in_either_order():
+    early, late = 2.2e-12 - offset.SPREAD, 2.2e-12 + offset.SPREAD
+    for errors, wanted in (([early, 2.4e-12], late), ([late, 2.4e-12], early)):
+        assert offset.next_target(errors, residue_line(errors, 2.2e-12, "falling"), "falling") == \
+            pytest.approx(wanted)
+
+
+def test_enough_windows_need_three_near_the_zero():
+    errors = np.array([0.5e-12, 2.4e-12, 4.0e-12])
+    assert offset.enough(errors, residue_line(errors, 2.2e-12))
+    assert not offset.enough(errors[:2], residue_line(errors[:2], 2.2e-12))
+    far = np.array([0.5e-12, 2.4e-12, 9.0e-12])
+    assert not offset.enough(far, residue_line(far, 2.2e-12))
+
+
+def windows_of(errors, direction):
+    return [dict(error=e, residue=r) for e, r in zip(errors, residue_line(errors, 2.2e-12, direction))]
+
+
+def test_crossings_alternate_until_both_have_enough():
+    done = [0.5e-12, 2.4e-12, 4.0e-12]
+    windows = {"rising": windows_of(done[:1], "rising"), "falling": []}
+    assert offset.next_crossing(windows, "rising") == "falling"
+    assert offset.next_crossing(windows, "falling") == "rising"
+    windows = {"rising": windows_of(done, "rising"), "falling": windows_of(done[:2], "falling")}
+    assert offset.next_crossing(windows, "falling") == "falling"
+    windows["falling"] = windows_of(done, "falling")
+    assert offset.next_crossing(windows, "falling") is None
+
+
+def test_a_crossing_that_never_gets_near_its_zero_stops_the_bench():
+    wide = [-9e-12, 0.5e-12, 9e-12, 18e-12, 27e-12]
+    windows = {"rising": windows_of([0.5e-12, 2.4e-12, 4.0e-12], "rising"), "falling": windows_of(wide, "falling")}
     with pytest.raises(offset.BenchError):
-        offset.effective_lag(met[:1], corrections[:1], wanted[:1], -1.3e-12, PERIOD)
+        offset.next_crossing(windows, "rising")
 
 
 def test_windows_near_the_residue_zero():
@@ -75,25 +142,6 @@ def test_windows_near_the_residue_zero():
     zero, near = offset.near_the_zero(errors, -2.5e-3 / 1e-12 * (errors - 2e-12))
     assert near == 3
 
-
-def test_event_shift_removes_the_pull():
-    error = 7e-12
-    assert offset.event_shift(pull(error, 0.2, -1.1e-12), error, PERIOD) == pytest.approx(-1.1e-12)
-
-
-def test_free_crossings_of_each_direction():
-    t = np.arange(0, 2e-9, 0.5e-12)
-    tank = np.sin(2 * np.pi * (t - 0.103e-9) / PERIOD)
-    first, period = offset.free_crossings(t, tank, 0.5e-9, 1.5e-9, "rising")
-    assert period == pytest.approx(PERIOD, rel=1e-6)
-    assert first == pytest.approx(0.503e-9, abs=0.01e-12)
-    first, _ = offset.free_crossings(t, tank, 0.5e-9, 1.5e-9, "falling")
-    assert first == pytest.approx(0.603e-9, abs=0.01e-12)
-    with pytest.raises(MeasureError):
-        offset.free_crossings(t, tank, 0.5e-9, 0.8e-9, "rising")
-
-
-# fine unit and worst rest point
 
 def test_fine_unit_from_two_half_periods():
     assert offset.fine_unit(100e-12, 100e-12 * (1 + 16 * 40e-6), 16) == pytest.approx(40e-6)
@@ -183,3 +231,31 @@ def test_comparator_that_never_flips_fails():
 def test_comparator_run_missing_a_read_fails():
     with pytest.raises(MeasureError):
         offset.comparator_offset(approximation_record(-0.6e-3), 1.2, cycles=7)
+
+
+# window delay from the comparator run
+
+def gate_record(rises, delay, width=50e-12, vdd=1.2):
+    t = np.arange(0, 40e-9, 2e-12)
+    gate = np.zeros_like(t)
+    for rise in rises:
+        gate[np.abs(t - rise - delay) < width / 2] = vdd
+    return {"time": t, "v(xshare.gate)": gate}
+
+
+def test_window_delay_from_each_edge():
+    rises = offset.sar_rises()
+    assert offset.window_delay(gate_record(rises, 336e-12), rises, 1.2) == pytest.approx(336e-12, abs=1e-12)
+
+
+def test_window_delay_with_a_missing_window_fails():
+    rises = offset.sar_rises()
+    with pytest.raises(MeasureError):
+        offset.window_delay(gate_record(rises[:-1], 336e-12), rises, 1.2)
+
+
+def test_windows_that_do_not_follow_their_edges_fail():
+    rises = offset.sar_rises()
+    shifted = rises + np.where(np.arange(len(rises)) == 2, 20e-12, 0.0)
+    with pytest.raises(MeasureError):
+        offset.window_delay(gate_record(shifted, 336e-12), rises, 1.2)
