@@ -1123,6 +1123,50 @@ Tank drifts between windows on the falling crossing
    is now run once more, planned with the lag that its own windows show,
    and the windows of both runs count.
 
+Offset bench over its CPU line (open)
+   The offset bench spent 361 CPU s at tt on 1f90edc, against the plan's 40
+   a run, in an aiming run and one run a code and crossing. It now runs one
+   transient a code in an interactive ngspice that pauses after every
+   window, so that each next clock edge is placed from the tank's crossings
+   since the last window and the windows bracket the residue's zero on both
+   crossings alternately, so no run is planned again. The window's delay
+   comes from the comparator run, which goes first. The run at tt on 89a935d
+   took 27716 time steps on the tank against 19147 before, and 560 CPU s on
+   a machine with a load of about 8, because of the three changes below,
+   which the old runs did not have. A window on the whole oscillator, cell,
+   comparators, bias, divider and buffer costs about 1900 steps at 2 ps, and
+   the bench needs 7 windows a code, so 40 s a run can't be met with these
+   blocks instanced at this step.
+
+First window after the operating point
+   The first window of a run met vb 2 mV under its level ahead of later
+   windows, and its residue lay about 2 mV under the line through them at
+   both codes, with the correction's slope halved. Every old run began with
+   such a window. A first window that is not measured now conditions the
+   cell, so every measured window follows another by one clock period.
+
+Residue depends on the fine code
+   With measured windows at fine codes 32 and 48 in one run, the residue at
+   48 lay about 0.8 mV under that at 32 at the same error on both crossings.
+   The old bench ran the rising crossing at 32 and the falling one at 48,
+   which moved the falling flip about 0.3 ps later. Every window now runs at
+   32, and the fine unit comes from the free tank after the last two windows
+   with the code stepped to 48 at the last pause. Spans of another history
+   read 11 and 12 ppm where matched ones read 35 ppm.
+
+Window cycle shorter than the loop's
+   The old bench held the clock low for 7 window delays (2.35 ns at tt), so
+   vb met each window 1.3 mV further from its level than with the loop's low
+   time. The clock now stays low for half a reference period as in the loop,
+   and only its high time is cut to 0.2 ns after the window, since the
+   residue has settled 0.05 ns after the centre. With the three changes the
+   rest points at tt moved from 2.261 and 3.124 ps (code 127, rising and
+   falling) and 2.374 and 2.966 ps (code 0) to 2.618, 2.902, 2.517 and 2.761
+   ps, and the falling crossing now rests 0.24 to 0.28 ps later than the
+   rising one instead of 0.59 to 0.86 ps. Beta at code 127 reads 0.192 and
+   0.224 (0.176 and 0.237 before), and the fine unit 35.2 and 48.1 ppm (40.5
+   and 48.8).
+
 Preset not erased between windows at ss
    The preset closes 1.76 ns after the clock's falling edge at ss, against
    1.2 ns at tt, and its switch erases with 0.35 ns, so a 2.1 ns low time

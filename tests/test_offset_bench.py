@@ -259,3 +259,11 @@ def test_windows_that_do_not_follow_their_edges_fail():
     shifted = rises + np.where(np.arange(len(rises)) == 2, 20e-12, 0.0)
     with pytest.raises(MeasureError):
         offset.window_delay(gate_record(shifted, 336e-12), rises, 1.2)
+
+
+def test_window_delay_leaves_out_the_first_window():
+    rises = offset.sar_rises()
+    record = gate_record(rises[1:], 460e-12)
+    first = gate_record(rises[:1], 463.5e-12)
+    record["v(xshare.gate)"] = np.maximum(record["v(xshare.gate)"], first["v(xshare.gate)"])
+    assert offset.window_delay(record, rises, 1.2) == pytest.approx(460e-12, abs=1e-12)
