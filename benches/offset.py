@@ -35,7 +35,7 @@ TRAN_STOP = 100e-9
 # comes from the comparator run, which goes first, and then from the tank's
 # own first window.
 FREE_FROM = 0.5e-9
-FIRST_PAUSE = 0.9e-9
+FIRST_PAUSE = 1.05e-9
 PAUSE_AFTER = 0.55e-9
 EDGE_MARGIN = 0.05e-9
 
