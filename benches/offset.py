@@ -32,8 +32,9 @@ TRAN_STOP = 100e-9
 # The tank runs free up to FIRST_PAUSE, and the run pauses there and after
 # each window so that every next clock edge is placed from the tank's
 # crossings since the last window. The window's delay from the clock edge
-# comes from the comparator run, which goes first, and then from the tank's
-# own first window.
+# comes from the comparator run, which goes first, and then from the last
+# window on the tank, since the first one after the operating point comes
+# 3.4 ps late at ss.
 FREE_FROM = 0.5e-9
 FIRST_PAUSE = 1.05e-9
 PAUSE_AFTER = 0.55e-9
@@ -319,7 +320,7 @@ def measure_windows(paused, code, delay, vdd, log):
 
     def window(direction, target):
         """Place the next window and run past it, giving its centre."""
-        nonlocal t, tank, half, free_from, raw
+        nonlocal t, tank, half, free_from, raw, delay
         crossing, _ = locking.crossing_line(t, tank, free_from, t[-1], direction, half=half)
         earliest = max(rises[-1] + high + HALF_REFERENCE if rises else 0.0, t[-1] + EDGE_MARGIN)
         rise = decks.window_edges(crossing, 2 * half, delay, high + HALF_REFERENCE, 0.0, 0.0, earliest,
@@ -333,10 +334,10 @@ def measure_windows(paused, code, delay, vdd, log):
             raise BenchError(f"{len(centres)} windows at code {code}, {len(rises)} expected")
         _, half = locking.crossing_line(t, tank, free_from, centres[-1] - locking.BEFORE[1])
         free_from = centres[-1] + AFTER[0]
+        delay = centres[-1] - rises[-1]
         return centres[-1]
 
-    centre = window("rising", FIRST_TARGET)
-    delay = centre - rises[-1]
+    window("rising", FIRST_TARGET)
     log(f"code {code}: conditioning window {delay * 1e12:.1f} ps after clk")
 
     # measured windows, each planned from the tank since the last one
