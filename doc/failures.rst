@@ -1130,13 +1130,16 @@ Offset bench over its CPU line (open)
    window, so that each next clock edge is placed from the tank's crossings
    since the last window and the windows bracket the residue's zero on both
    crossings alternately, so no run is planned again. The window's delay
-   comes from the comparator run, which goes first. The run at tt on 89a935d
-   took 27716 time steps on the tank against 19147 before, and 560 CPU s on
-   a machine with a load of about 8, because of the three changes below,
-   which the old runs did not have. A window on the whole oscillator, cell,
-   comparators, bias, divider and buffer costs about 1900 steps at 2 ps, and
-   the bench needs 7 windows a code, so 40 s a run can't be met with these
-   blocks instanced at this step.
+   comes from the comparator run, which goes first. On 04c2c0f the run at tt
+   took 27921 time steps on the tank against 19147 before and spent 551 CPU
+   s, two mismatch samples 559 and 571, ss 607 and ff 692, on a machine with
+   a load of about 8. The rest points at ff are 2.677 and 2.781 ps at code
+   127 and 2.543 and 2.892 ps at code 0 (2.853 ps worst before). The added
+   steps come from the three changes below, which the old runs did not have.
+   A window on the whole oscillator, cell, comparators, bias, divider and
+   buffer costs about 1900 steps at 2 ps, and the bench needs 7 windows a
+   code, so 40 s a run can't be met with these blocks instanced at this
+   step.
 
 First window after the operating point
    The first window of a run met vb 2 mV under its level ahead of later
@@ -1160,12 +1163,25 @@ Window cycle shorter than the loop's
    time. The clock now stays low for half a reference period as in the loop,
    and only its high time is cut to 0.2 ns after the window, since the
    residue has settled 0.05 ns after the centre. With the three changes the
-   rest points at tt moved from 2.261 and 3.124 ps (code 127, rising and
-   falling) and 2.374 and 2.966 ps (code 0) to 2.618, 2.902, 2.517 and 2.761
-   ps, and the falling crossing now rests 0.24 to 0.28 ps later than the
-   rising one instead of 0.59 to 0.86 ps. Beta at code 127 reads 0.192 and
-   0.224 (0.176 and 0.237 before), and the fine unit 35.2 and 48.1 ppm (40.5
-   and 48.8).
+   rest points at tt on 04c2c0f moved from 2.261 and 3.124 ps (code 127,
+   rising and falling) and 2.374 and 2.966 ps (code 0) to 2.653, 2.944,
+   2.491 and 2.617 ps, and the falling crossing now rests 0.13 to 0.29 ps
+   later than the rising one instead of 0.59 to 0.86 ps. Beta at code 127
+   reads 0.191 and 0.226 (0.176 and 0.237 before), and the fine unit 35.3
+   and 48.2 ppm (40.5 and 48.8).
+
+vb settles over the first windows (open)
+   vb climbs by about 0.5 mV over the first three measured windows at ss and
+   by 0.25 mV at tt before it holds, so the conditioning window does not
+   settle it. At ss on 04c2c0f the first measured window of code 127 read
+   its residue about 1.1 mV under the line through the other two rising
+   windows, whose slopes differ by two (1.40 and 2.98 mV/ps). The rest
+   points there are 2.358 and 3.068 ps at code 127 and 2.071 and 2.830 ps at
+   code 0 (1.628 and 3.786 ps at code 127 before), so the falling crossing
+   still rests 0.7 ps later at ss. More conditioning windows would cost
+   about 1900 steps each, and whether the split follows vb's level has not
+   been tried. Beta at code 127 at ss reads 0.217 and 0.172 on the two
+   crossings, where the old bench read 0.109 and the cell bench 0.157.
 
 Preset not erased between windows at ss
    The preset closes 1.76 ns after the clock's falling edge at ss, against

@@ -253,7 +253,7 @@ def run(build, name, folder):
     return spice.run(build().add(".options klu"), name, folder=folder)
 
 
-# Lines of an interactive ngspice that end a run, besides its own pauses
+# what an interactive ngspice prints when a run fails
 SESSION_FAILURES = ("Error:", "error:", "simulation(s) aborted", "Timestep too small", "Unable to open input file",
                     OP_FAILED)
 SESSION_MARK = "lacetank-session-ready"
