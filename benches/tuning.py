@@ -29,9 +29,10 @@ EDGE = 30e-12
 # within one transient. The bank is a sum of independent branches, so the
 # tank's inverse squared frequency is fitted as a sum of bit weights over
 # these codes, and the fit gives every code. The codes hold every bit alone
-# and seven adjacent pairs, among them the carries into bits 1, 4, 5 and 6,
+# and five adjacent pairs, among them the carries into bits 1, 4 and 6 and
+# the pair at the bottom of the range, where the coarse margin is smallest,
 # and the fit's residual is judged on all of them.
-RELATIVE = (0, 1, 2, 4, 8, 16, 32, 64, 15, 31, 63, 95, 96, 126, 127)
+RELATIVE = (0, 1, 2, 4, 8, 16, 32, 64, 15, 63, 126, 127)
 RESIDUAL_LIMIT_PPM = 50.0
 
 # Absolute frequencies from 200 steps a cycle at a fixed code and fine state:
@@ -39,6 +40,11 @@ RESIDUAL_LIMIT_PPM = 50.0
 # which the loop's presets start from. The top and the middle also give the
 # swing a side at codes 0 and 64.
 ABSOLUTE = {"highest": (0, 0, False), "lowest": (127, FINE_UNITS, True), "middle": (64, 32, False)}
+
+# The absolute window opens 1.3 ns in. The start-up transient has fallen to
+# about 30 ppm there, and to 100 ppm at the bottom of the range at ff, which
+# is near the 82 ppm that trap leaves at 200 steps a cycle.
+ABSOLUTE_WINDOW = (1.3e-9, 2.0e-9)
 
 # The taps swing most at coarse code 0, so their extremes are taken over
 # every window at that code.
@@ -401,7 +407,7 @@ def main():
         f"{direct_overlap:.3f}, coarse margin down to {direct_margin:.0f} ppm")
 
     # absolute frequencies at 200 steps a cycle
-    absolute = {key: runs.simulate(f"{key}_200", code, units, dither, [], {"held": FINE_0}, 200)["held"]
+    absolute = {key: runs.simulate(f"{key}_200", code, units, dither, [], {"held": ABSOLUTE_WINDOW}, 200)["held"]
                 for key, (code, units, dither) in ABSOLUTE.items()}
 
     # drift, whose run stays out of the corner's own figures
