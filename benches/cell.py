@@ -27,6 +27,11 @@ CLK_RAMP = decks.CLOCK_RAMP
 LEVEL_STEP = 10e-3
 TIMING_START = 0.25e-9
 TIMING_AFTER = 0.6e-9
+# The timing run holds the tank, so its step resolves gate edges only. At
+# 1.25 ps it gives the window, decision and preset times of a 0.5 ps run
+# within 0.03 ps at tt. At 1 ps trap stalls on the second falling clock edge
+# in the bias cell's npn, so a run that stalls is repeated at 0.5 ps.
+TIMING_STEPS = (1.25e-12, 0.5e-12)
 
 # crossings either side of a window for shift()
 BEFORE = (0.5e-9, 0.05e-9)
@@ -48,8 +53,13 @@ RESIDUE = (0.25e-9, 0.4e-9)
 # first window sits at the taps' low point, the search steps outward from it
 # and a bisection closes on the flip. A last window meets the taps' high
 # point. These runs only time edges on the taps, so they take 2 ps steps.
+# The read is timed against the taps of the same run, so its windows meet
+# the tank two periods earlier than the beta windows. The taps overshoot by
+# 1% in the ring-up, so their extremes are taken from POLARITY_SETTLED on.
 EXTREME_CODE = 0
 POLARITY_STEP = 2e-12
+POLARITY_EVENT = 0.75e-9
+POLARITY_SETTLED = 0.6e-9
 POLARITY_AFTER = 0.45e-9
 POLARITY_WAIT = (0.1e-9, 0.4e-9)
 SEARCH_STEP = 16e-12
@@ -170,7 +180,7 @@ xcoil tank_p tank_n vcc coil
     return deck
 
 
-def timing_deck(saves, solver=""):
+def timing_deck(saves, solver="", step=TIMING_STEPS[0]):
     """Pulse generator, cell and comparators over two reference periods, tank held at vcc.
 
     The tank steps by RESIDUE_STEP before each window, down before the first
@@ -202,7 +212,7 @@ rib_vco ib_vco 0 8k
 .options method=trap {solver}
 .save v(clk) v(win) v(pre) v(rclk) v(pclk) v(res) v(res_p) v(res_n) v(xshare.gate) v(xshare.preset)
 {saves}
-.tran 0.5p {stop:.4e} 0 0.5p
+.tran {step:.3e} {stop:.4e} 0 {step:.3e}
 """)
     return deck
 
@@ -280,6 +290,17 @@ def simulate(build, name):
             if solver == SOLVERS[-1] or OP_FAILED not in log.read_text(errors="replace"):
                 raise
             print(f"{name}: operating point failed, run again with {SOLVERS[-1]}", file=sys.stderr)
+
+
+def timing_run(saves):
+    """The timing run, at the finer step where trap stalls on an edge."""
+    for step in TIMING_STEPS:
+        try:
+            return simulate(lambda solver: timing_deck(saves, solver, step), "cell_timing")
+        except spice.SimulationError as failure:
+            if "Timestep too small" not in str(failure) or step == TIMING_STEPS[-1]:
+                raise
+            print(f"cell_timing: trap stalled at {step * 1e12:.2f} ps steps, run again", file=sys.stderr)
 
 
 def event_run(title, code, rise, saves, name, step=STEP, stop=STOP):
@@ -498,6 +519,7 @@ def polarity_windows(target, delay, period, vdd, saves, groups, worst, log):
     """Polarity read at the extreme code, and the windows at the taps' low and high points."""
     code = EXTREME_CODE
     reads, cpu, taps = [], 0.0, [np.inf, -np.inf]
+    target = crossing_before(target, period, POLARITY_EVENT)
 
     def run(rise, name, state):
         nonlocal cpu
@@ -506,7 +528,7 @@ def polarity_windows(target, delay, period, vdd, saves, groups, worst, log):
         cpu += raw.cpu_seconds
         voltages(raw, groups, worst, f"code {code} {state}")
         t = np.asarray(raw["time"])
-        late = t > EVENT - 0.5e-9
+        late = t > POLARITY_SETTLED
         for side in ("tap_p", "tap_n"):
             taps[0] = min(taps[0], float(np.min(raw[f"v({side})"][late])))
             taps[1] = max(taps[1], float(np.max(raw[f"v({side})"][late])))
@@ -530,6 +552,15 @@ def polarity_windows(target, delay, period, vdd, saves, groups, worst, log):
     # the taps' high point (tap_p)
     run(target + period / 4 - delay, f"cell_c{code}_high", "window at the taps' high point")
     return dict(read=read, pclk=clock, instant=read - clock, spread=spread, taps=taps, cpu=cpu)
+
+
+def crossing_before(target, period, event):
+    """The free tank's crossing a whole number of periods from target that lies nearest event."""
+    if not (np.isfinite(target) and np.isfinite(period) and np.isfinite(event)) or period <= 0:
+        raise BenchError("a crossing needs a finite target and event and a positive period")
+    if event - period / 2 > target:
+        raise BenchError(f"the crossing at {target * 1e9:.4f} ns comes before {event * 1e9:.4f} ns")
+    return target - round((target - event) / period) * period
 
 
 def crossing_near(times, t):
@@ -770,7 +801,7 @@ def main():
     cpu = 0.0
 
     # clocks, window, residue decision and preset over two reference periods
-    timing = simulate(lambda solver: timing_deck(saves, solver), "cell_timing")
+    timing = timing_run(saves)
     cpu += timing.cpu_seconds
     clocks = clock_timing(timing, vdd)
     voltages(timing, groups, worst, "timing run")
