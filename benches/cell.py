@@ -1,3 +1,4 @@
+import resource
 import sys
 import time
 from pathlib import Path
@@ -53,13 +54,8 @@ RESIDUE = (0.25e-9, 0.4e-9)
 # first window sits at the taps' low point, the search steps outward from it
 # and a bisection closes on the flip. A last window meets the taps' high
 # point. These runs only time edges on the taps, so they take 2 ps steps.
-# The read is timed against the taps of the same run, so its windows meet
-# the tank two periods earlier than the beta windows. The taps overshoot by
-# 1% in the ring-up, so their extremes are taken from POLARITY_SETTLED on.
 EXTREME_CODE = 0
 POLARITY_STEP = 2e-12
-POLARITY_EVENT = 0.75e-9
-POLARITY_SETTLED = 0.6e-9
 POLARITY_AFTER = 0.45e-9
 POLARITY_WAIT = (0.1e-9, 0.4e-9)
 SEARCH_STEP = 16e-12
@@ -292,12 +288,22 @@ def simulate(build, name):
             print(f"{name}: operating point failed, run again with {SOLVERS[-1]}", file=sys.stderr)
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def timing_run(saves):
-    """The timing run, at the finer step where trap stalls on an edge."""
+    """The timing run, at the finer step where trap stalls on an edge, with the CPU of a stalled run."""
+    stalled = 0.0
     for step in TIMING_STEPS:
+        started = children_cpu()
         try:
-            return simulate(lambda solver: timing_deck(saves, solver, step), "cell_timing")
+            raw = simulate(lambda solver: timing_deck(saves, solver, step), "cell_timing")
+            raw.cpu_seconds += stalled
+            return raw
         except spice.SimulationError as failure:
+            stalled += children_cpu() - started
             if "Timestep too small" not in str(failure) or step == TIMING_STEPS[-1]:
                 raise
             print(f"cell_timing: trap stalled at {step * 1e12:.2f} ps steps, run again", file=sys.stderr)
@@ -519,7 +525,6 @@ def polarity_windows(target, delay, period, vdd, saves, groups, worst, log):
     """Polarity read at the extreme code, and the windows at the taps' low and high points."""
     code = EXTREME_CODE
     reads, cpu, taps = [], 0.0, [np.inf, -np.inf]
-    target = crossing_before(target, period, POLARITY_EVENT)
 
     def run(rise, name, state):
         nonlocal cpu
@@ -528,7 +533,7 @@ def polarity_windows(target, delay, period, vdd, saves, groups, worst, log):
         cpu += raw.cpu_seconds
         voltages(raw, groups, worst, f"code {code} {state}")
         t = np.asarray(raw["time"])
-        late = t > POLARITY_SETTLED
+        late = t > EVENT - 0.5e-9
         for side in ("tap_p", "tap_n"):
             taps[0] = min(taps[0], float(np.min(raw[f"v({side})"][late])))
             taps[1] = max(taps[1], float(np.max(raw[f"v({side})"][late])))
@@ -552,15 +557,6 @@ def polarity_windows(target, delay, period, vdd, saves, groups, worst, log):
     # the taps' high point (tap_p)
     run(target + period / 4 - delay, f"cell_c{code}_high", "window at the taps' high point")
     return dict(read=read, pclk=clock, instant=read - clock, spread=spread, taps=taps, cpu=cpu)
-
-
-def crossing_before(target, period, event):
-    """The free tank's crossing a whole number of periods from target that lies nearest event."""
-    if not (np.isfinite(target) and np.isfinite(period) and np.isfinite(event)) or period <= 0:
-        raise BenchError("a crossing needs a finite target and event and a positive period")
-    if event - period / 2 > target:
-        raise BenchError(f"the crossing at {target * 1e9:.4f} ns comes before {event * 1e9:.4f} ns")
-    return target - round((target - event) / period) * period
 
 
 def crossing_near(times, t):

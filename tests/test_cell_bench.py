@@ -426,20 +426,3 @@ def test_fine_code_switch():
     held = [line for line in lines if line.startswith("vf") and "pwl" not in line and " fd " not in line]
     assert len(switched) == 31 and all("{vdd}" in line for line in held)
     assert "vc0 c0_drive 0 {vdd}" in lines and "vc2 c2_drive 0 {0}" in lines
-
-
-@pytest.mark.parametrize("target, expected", [(1.1e-9, 0.74e-9), (0.92e-9, 0.74e-9), (0.74e-9, 0.74e-9)])
-def test_crossing_before_moves_by_whole_periods(target, expected):
-    assert cell.crossing_before(target, 0.18e-9, 0.75e-9) == pytest.approx(expected, abs=1e-15)
-
-
-def test_crossing_before_rounds_to_the_nearer_crossing():
-    assert cell.crossing_before(1.0e-9, 0.2e-9, 0.69e-9) == pytest.approx(0.6e-9, abs=1e-15)
-    assert cell.crossing_before(1.0e-9, 0.2e-9, 0.71e-9) == pytest.approx(0.8e-9, abs=1e-15)
-
-
-@pytest.mark.parametrize("target, period", [(0.5e-9, 0.18e-9), (1.1e-9, 0.0), (1.1e-9, -0.18e-9),
-                                            (np.nan, 0.18e-9), (1.1e-9, np.inf)])
-def test_crossing_before_garbled(target, period):
-    with pytest.raises(cell.BenchError):
-        cell.crossing_before(target, period, 0.75e-9)
