@@ -407,7 +407,8 @@ def main():
         f"{direct_overlap:.3f}, coarse margin down to {direct_margin:.0f} ppm")
 
     # absolute frequencies at 200 steps a cycle
-    absolute = {key: runs.simulate(f"{key}_200", code, units, dither, [], {"held": ABSOLUTE_WINDOW}, 200)["held"]
+    absolute = {key: runs.simulate(f"{key}_200", code, units, dither, [], {"held": ABSOLUTE_WINDOW},
+                                   200)["held"]
                 for key, (code, units, dither) in ABSOLUTE.items()}
 
     # drift, whose run stays out of the corner's own figures

@@ -1463,6 +1463,59 @@ Block benches over their CPU lines
    divider              286     295     274
    ===================  ======  ======  ======
 
+Tuning and cell benches over their CPU lines
+   The clean-clone run of a089f2b printed 381, 402 and 492 CPU s at tt, ss
+   and ff for the tuning bench against its line of 220, and 455, 469 and
+   542 for the cell bench against 350. The tuning bench now fits the coarse
+   bank from 12 relative codes instead of 15. They hold every bit alone and
+   the pairs across the carries into bits 1, 4 and 6 and at the bottom of
+   the range, and no set of 11 codes passes the fit's test of a bank that
+   bends with amplitude. Its three absolute runs at 200 steps a cycle stop
+   at 2.0 ns instead of 2.3 ns, with their window from 1.3 ns. The start-up
+   transient there leaves the highest frequency 24 to 33 ppm low at tt and
+   ss and the lowest one 94 ppm high at ff, where the frequency still falls
+   by 44 ppm a cycle at 2 ns, against the 82 ppm that trap leaves at 200
+   steps a cycle. The tuning decks now take 20263 time steps a corner
+   instead of 24577.
+
+   The cell bench's timing run holds the tank, so its step resolves gate
+   edges only. At 1.25 ps instead of 0.5 ps it gave the window, decision,
+   preset and pclk times within 0.03 ps and the device voltages within
+   0.1 mV of the 0.5 ps run at tt, in 69 instead of 156 CPU s. At 1 ps trap
+   stalled on the second falling clock edge in the bias cell's xqsense at
+   tt, also with the clock 1 ps later, so a stalled run is repeated at
+   0.5 ps. A 5 ps maximum step with the edges left to the truncation error
+   control took 22 CPU s but moved the decision by 0.5 ps and read the
+   pulse generator's device voltage 2.8 mV low, so it was not kept. Moving
+   the polarity search two tank periods earlier saved 13 to 26% of its
+   steps but moved the read by 0.69, 0.49 and -1.09 ps at tt, ss and ff,
+   about one bisection bracket, so the search stays where it was. The cell
+   decks now take 28005, 26350 and 28673 time steps at tt, ss and ff
+   instead of 44385, 42730 and 45053.
+
+   What is left cannot be shortened without moving its figures. Read again
+   from the records of the clean-clone run, a fine step settled for 1.2
+   instead of 1.5 ns moved the coarse margin by 18 to 21 ppm, and with the
+   first window 0.4 or 0.6 ns earlier as well by 20 to 98 ppm, because the
+   pair's base bias and the fine bank's bias divider settle with time
+   constants of about 0.4 to 1 ns. Initial conditions on the pair's bases
+   did not shorten the start. The cell bench's beta windows need three runs
+   a code at 1 ps and its polarity bisection six to seven runs. On a machine
+   shared with about eight other runs the benches printed, in CPU s:
+
+   ==================  ======  ======  ======
+   bench               tt      ss      ff
+   ==================  ======  ======  ======
+   tuning, 1f90edc     386
+   tuning, f662973     320     345     464
+   cell, fb39931       461     443     541
+   ==================  ======  ======  ======
+
+   Both stay over their lines there. Its load made every time step dearer
+   than in the clean-clone run: the cell decks' analysis took 426, 438 and
+   513 s at tt, ss and ff, against 426, 442 and 510 s there for 57 to 62%
+   more time steps.
+
 Pulse generator kicked by its own enable
    At the standby entry the falling enable pulled pre to vdd while settled_b
    sat high behind the 1 um PMOS alone, and the gate of xmp1n lifted it to
