@@ -12,14 +12,32 @@ CELLS = ["cmldiv4", "tspcdiv8", "bias"]
 RATIO = 32
 SETTLE = 1e-9
 PERIODS = 2
-
-# input frequency and tank amplitude (V, single-ended peak) of each run
-RUNS = [(5.0e9, 0.45), (4.6e9, 0.6), (5.45e9, 0.3)]
 STEPS_PER_CYCLE = 100
 
+# Division at the band ends and the middle, each at its tank amplitude (V,
+# single-ended peak), then the speed search's lowest input, in one transient
+# whose input steps up in frequency with a continuous phase. The first three
+# give div_ok and the device voltage, and the middle gives the power and the
+# input capacitance. The step is a hundredth of the fastest division input's
+# cycle, where the device voltage at ff reads within 0.1 mV of 200 steps.
+SWEEP = [(4.6e9, 0.6), (5.0e9, 0.45), (5.45e9, 0.3), (6e9, 0.3)]
+DIVISION = 3
+MIDDLE = 1
+
+# The first segment holds the start, whose first div edge is not counted, and
+# every later one PERIODS div periods that end within it, the first of which
+# began at the input before.
+FIRST_PERIODS = PERIODS + 2.2
+LATER_PERIODS = PERIODS + 0.1
+
+# input cycles after the last segment, so that the CML output has an edge
+# after the last div edge and that edge can be counted
+TAIL_CYCLES = 8
+
 # Inputs of the speed search at the smallest tank swing, in the order they
-# are tried: the row's own 6 GHz always, then from the top down, so that the
-# search ends at the first that divides.
+# are tried: the row's own 6 GHz, from the sweep, then from the top down, each
+# from its own start at 50 steps a cycle, so that the search ends at the
+# first that divides.
 FMAX_STEPS = [6e9, 10e9, 8e9]
 FMAX_AMPLITUDE = 0.3
 FMAX_STEPS_PER_CYCLE = 50
@@ -34,10 +52,22 @@ def netlist_text():
     return decks.netlist_text(CELLS)
 
 
-def divider_deck(frequency, amplitude, steps_per_cycle, saves):
-    stop = SETTLE + (PERIODS + 2.2) * RATIO / frequency
-    step = 1 / (steps_per_cycle * frequency)
-    deck = spice.Deck(f"lace-tank divider at {frequency / 1e9:g} GHz", cells=CELLS)
+def schedule(inputs):
+    """(start, frequency, amplitude) segments for the given inputs, and the stop time."""
+    segments = []
+    time = 0.0
+    for index, (frequency, amplitude) in enumerate(inputs):
+        segments.append((time, frequency, amplitude))
+        if index == 0:
+            time = SETTLE + FIRST_PERIODS * RATIO / frequency
+        else:
+            time += LATER_PERIODS * RATIO / frequency
+    return segments, time + TAIL_CYCLES / inputs[-1][0]
+
+
+def divider_deck(title, inputs, step, saves):
+    segments, stop = schedule(inputs)
+    deck = spice.Deck(f"lace-tank divider, {title}", cells=CELLS)
     deck.add(f"""
 * supplies, with the bias cell and the load gates apart
 {decks.supply("vcc")}
@@ -49,14 +79,8 @@ def divider_deck(frequency, amplitude, steps_per_cycle, saves):
 * ib from the bias cell
 {decks.bias_cell("bias_supply", ib_div="ib", spare=("ib_vco", "ib_buf"), logic_node="bias_logic")}
 
-* tank stand-in, a differential sine at vcc through 100 ohm of rppd
-vsp src_p 0 sin({{vcc}} {amplitude} {frequency:.6e} 0 0 0)
-vsn src_n 0 sin({{vcc}} {amplitude} {frequency:.6e} 0 0 180)
-xrsp src_p feed_p 0 rppd w=1u l=0.13u
-xrsn src_n feed_n 0 rppd w=1u l=0.13u
-vsense_p feed_p inp 0
-vsense_n feed_n inn 0
-
+* tank stand-in
+{decks.tank_sweep(segments, stop)}
 * enable from a logic output
 {decks.logic_output("en", "{vdd}")}
 {DUT}
@@ -72,34 +96,79 @@ xwload1 load1 0 cparasitic c=3f
 xwload2 load2 0 cparasitic c=3f
 
 .options method=trap
-.save v(inp) v(inn) v(div) i(vvcc) i(vvdd) i(vsense_p) i(vsense_n)
+.save v(inp) v(inn) v(d4_p) v(d4_n) v(div) i(vvcc) i(vvdd) i(vsense_p) i(vsense_n)
 {saves}
 .tran {step:.3e} {stop:.4e} 0 {step:.3e}
 """)
-    return deck
+    return deck, segments
 
 
-def div_edges(raw, vdd):
-    """Rising div edges after settling, less the first one.
+def rising_edges(raw, node, level):
+    """Rising crossings of node after settling, less the first one.
 
     The simulation starts with the dividers balanced on their trip points, so
-    the first edge of the last stage comes up to half an input cycle off.
+    the first edge of each stage comes up to half an input cycle off.
     """
     t = raw["time"]
+    value = raw[f"v({node}_p)"] - raw[f"v({node}_n)"] if node == "d4" else raw[f"v({node})"]
     try:
-        edges = measure.crossings(t, raw["v(div)"], vdd / 2, "rising")
+        edges = measure.crossings(t, value, level, "rising")
     except measure.MeasureError:
         return np.empty(0)
     return edges[edges > SETTLE][1:]
 
 
-def divides(raw, vdd, frequency):
-    """True when every div period holds exactly 32 input cycles."""
-    edges = div_edges(raw, vdd)
-    if len(edges) < PERIODS + 1:
-        return False, edges
-    cycles = np.diff(edges) * frequency
-    return bool(np.all(np.abs(cycles - RATIO) < 0.5)), edges
+def div_edges(raw, vdd):
+    return rising_edges(raw, "div", vdd / 2)
+
+
+def quarter_edges(raw):
+    return rising_edges(raw, "d4", 0.0)
+
+
+def increasing(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError(f"the {name} edges are not one increasing record")
+    return edges
+
+
+def segment_division(div, quarter, segments, stop):
+    """Whether each segment divides by 32, and the div edges within it.
+
+    Each CML output period must hold 4 input cycles, counted on the input's
+    phase, and each div period 8 CML output periods, counted on their
+    interpolated edges. Counted in two stages, a step of the input moves a
+    period's count by a stage's latency times the step, under 0.3 at ss,
+    where the 1.3 ns of both stages together would move a count of 32 input
+    cycles by 0.5 to 0.7. A period belongs to the segment in which it ends,
+    so a divider that fails above some input fails first in that input's
+    segment, and a segment divides when PERIODS div periods or more end
+    within it and every period that ends there counts right.
+    """
+    div, quarter = increasing(div, "div"), increasing(quarter, "CML output")
+    bounds = [start for start, _, _ in segments[1:]] + [stop]
+    if len(quarter):
+        div = div[div < quarter[-1]]
+    if len(quarter) < 2 or len(div) < 2:
+        return [(False, div[(div >= start) & (div <= end)]) for (start, _, _), end in zip(segments, bounds)]
+    quarter_cycles = np.diff(decks.sweep_cycles(segments, quarter))
+    div_cycles = np.diff(np.interp(div, quarter, np.arange(len(quarter)), left=np.nan, right=np.nan))
+    results = []
+    for (start, _, _), end in zip(segments, bounds):
+        mine = (div[1:] > start) & (div[1:] <= end)
+        quarters = (quarter[1:] > max(start, div[0])) & (quarter[1:] <= end)
+        ok = bool(mine.sum() >= PERIODS
+                  and np.all(np.abs(div_cycles[mine] - RATIO / 4) < 0.5)
+                  and np.all(np.abs(quarter_cycles[quarters] - 4) < 0.5))
+        results.append((ok, div[(div >= start) & (div <= end)]))
+    return results
+
+
+def until(raw, stop):
+    """The record's vectors up to stop."""
+    keep = np.asarray(raw["time"]) <= stop
+    return {name: np.asarray(values)[keep] for name, values in raw.items()}
 
 
 def mean_over(t, values, start, stop):
@@ -142,52 +211,57 @@ def main():
     vdd, vcc = spice.param("vdd"), spice.param("vcc")
     folder = spice.run_dir("divider")
     devices = measure.lv_devices(netlist_text() + DUT, ["x1", "x2"])
-    saves = measure.save_lines(devices)
     cpu = 0.0
 
     def log(text):
         print(f"# {text}", file=sys.stderr, flush=True)
 
-    all_divide = True
-    lv_worst = (0.0, None, None)
-    figures = {}
-    for index, (frequency, amplitude) in enumerate(RUNS):
-        raw = spice.run(divider_deck(frequency, amplitude, STEPS_PER_CYCLE, saves), f"run{index}",
-                        folder=folder)
-        cpu += raw.cpu_seconds
-        ok, edges = divides(raw, vdd, frequency)
-        all_divide &= ok
-        worst = measure.lv_max(raw, devices)
-        lv_worst = max(lv_worst, worst, key=lambda item: item[0])
-        log(f"{frequency / 1e9:g} GHz at {amplitude} V: divides {ok}, "
-            f"{len(edges)} div edges, lv {worst[0]:.4f} V at {worst[1]}, "
-            f"{raw.cpu_seconds:.1f} s")
-        if index == 0:
-            t = raw["time"]
-            start, stop = (edges[0], edges[-1]) if len(edges) >= 2 else (SETTLE, t[-1])
-            figures["power_cml_mw"] = -vcc * mean_over(t, raw["i(vvcc)"], start, stop) * 1e3
-            figures["power_tspc_mw"] = -vdd * mean_over(t, raw["i(vvdd)"], start, stop) * 1e3
-            figures["input_cap_ff"] = input_capacitance(raw, frequency, start, stop) * 1e15
+    step = 1 / (STEPS_PER_CYCLE * max(frequency for frequency, _ in SWEEP[:DIVISION]))
+    deck, segments = divider_deck("division sweep", SWEEP, step, measure.save_lines(devices))
+    raw = spice.run(deck, "sweep", folder=folder)
+    cpu += raw.cpu_seconds
+    results = segment_division(div_edges(raw, vdd), quarter_edges(raw), segments, float(raw["time"][-1]))
+    lv_worst = measure.lv_max(until(raw, segments[DIVISION][0]), devices)
+    for (frequency, amplitude), (ok, edges) in zip(SWEEP, results):
+        log(f"{frequency / 1e9:g} GHz at {amplitude} V: divides {ok}, {len(edges)} div edges")
+    log(f"division: lv {lv_worst[0]:.4f} V at {lv_worst[1]}; sweep {raw.cpu_seconds:.1f} s")
+    all_divide = all(ok for ok, _ in results[:DIVISION])
+
+    # power and input load once the amplitude has moved to the middle's
+    frequency = SWEEP[MIDDLE][0]
+    edges = results[MIDDLE][1]
+    edges = edges[edges >= segments[MIDDLE][0] + 1 / frequency]
+    if len(edges) < 2:
+        raise measure.MeasureError("no whole div period at the middle of the band")
+    t = raw["time"]
+    start, stop = edges[0], edges[-1]
+    power_cml = -vcc * mean_over(t, raw["i(vvcc)"], start, stop)
+    power_tspc = -vdd * mean_over(t, raw["i(vvdd)"], start, stop)
+    input_cap = input_capacitance(raw, frequency, start, stop)
 
     # highest of a few fixed inputs that divides, at the smallest tank swing
     def divides_at(frequency):
         nonlocal cpu
-        raw = spice.run(divider_deck(frequency, FMAX_AMPLITUDE, FMAX_STEPS_PER_CYCLE, ""),
-                        f"fmax_{frequency / 1e9:g}ghz", folder=folder)
+        swept = [index for index, (value, _) in enumerate(SWEEP) if value == frequency]
+        if swept:
+            return results[swept[0]][0]
+        deck, segments = divider_deck(f"speed at {frequency / 1e9:g} GHz", [(frequency, FMAX_AMPLITUDE)],
+                                      1 / (FMAX_STEPS_PER_CYCLE * frequency), "")
+        raw = spice.run(deck, f"fmax_{frequency / 1e9:g}ghz", folder=folder)
         cpu += raw.cpu_seconds
-        ok, _ = divides(raw, vdd, frequency)
+        ok, _ = segment_division(div_edges(raw, vdd), quarter_edges(raw), segments, float(raw["time"][-1]))[0]
         log(f"{frequency / 1e9:g} GHz at {FMAX_AMPLITUDE} V: divides {ok}, {raw.cpu_seconds:.1f} s")
         return ok
 
-    lowest = max(frequency for frequency, _ in RUNS)
+    lowest = max(frequency for frequency, _ in SWEEP[:DIVISION])
     f_max = speed_search(FMAX_STEPS, divides_at, lowest) if all_divide else 0.0
 
     print(f"div_ok = {int(all_divide)}")
     print(f"f_max_ghz = {f_max / 1e9:g}")
-    print(f"power_cml_mw = {figures['power_cml_mw']:.3f}")
-    print(f"power_tspc_mw = {figures['power_tspc_mw']:.3f}")
+    print(f"power_cml_mw = {power_cml * 1e3:.3f}")
+    print(f"power_tspc_mw = {power_tspc * 1e3:.3f}")
     print(f"lv_max_v = {lv_worst[0]:.4f}")
-    print(f"input_cap_ff = {figures['input_cap_ff']:.2f}")
+    print(f"input_cap_ff = {input_cap * 1e15:.2f}")
     print(f"cpu_s = {cpu + time.process_time() - started:.1f}")
 
 

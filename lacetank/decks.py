@@ -351,3 +351,49 @@ def sine_reference(frequency, power_dbm, delay):
     peak = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (power_dbm / 10))
     return (f"vref ref_src 0 sin(0 {peak:.4f} {frequency:.6e} {delay:.5e} 0 90)\n"
             "rref ref_src ref_in 50\n")
+
+
+# tank stand-in for the blocks on the tank, stepped in frequency with a continuous phase
+
+def sweep_cycles(segments, times):
+    """Input cycles elapsed at times, for (start, frequency, amplitude) segments from 0 s on."""
+    starts = np.array([start for start, _, _ in segments], dtype=float)
+    frequencies = np.array([frequency for _, frequency, _ in segments], dtype=float)
+    if len(starts) == 0 or starts[0] != 0 or np.any(np.diff(starts) <= 0) or np.any(frequencies <= 0):
+        raise ValueError("the sweep needs segments from 0 s on, in order, at positive frequencies")
+    at_starts = np.concatenate([[0.0], np.cumsum(np.diff(starts) * frequencies[:-1])])
+    times = np.asarray(times, dtype=float)
+    index = np.clip(np.searchsorted(starts, times, side="right") - 1, 0, None)
+    return at_starts[index] + (times - starts[index]) * frequencies[index]
+
+
+def tank_sweep(segments, stop, ports=("inp", "inn"), sense=True):
+    """A differential sine at vcc through 100 ohm of rppd a side, as the tank, its
+    frequency and amplitude stepped at each segment's start.
+
+    The phase is continuous at every step, and the amplitude moves to its new
+    value over one cycle of the new frequency.
+    """
+    ends = [start for start, _, _ in segments[1:]] + [stop]
+    if ends[-1] <= segments[-1][0]:
+        raise ValueError("the sweep stops before its last segment")
+    beyond = stop + 1e-9
+    phase = [(start, float(sweep_cycles(segments, start))) for start, _, _ in segments]
+    phase.append((beyond, float(sweep_cycles(segments, beyond))))
+    amplitude = [(0.0, segments[0][2])]
+    for (start, frequency, value), (_, _, before) in zip(segments[1:], segments):
+        amplitude += [(start, before), (start + 1 / frequency, value)]
+    amplitude.append((beyond, segments[-1][2]))
+
+    def table(points):
+        return ", ".join(f"{time:.9e}, {value:.9g}" for time, value in points)
+
+    wave = f"pwl(time, {table(amplitude)})*sin(6.283185307*pwl(time, {table(phase)}))"
+    lines = []
+    for side, sign, port in (("p", "+", ports[0]), ("n", "-", ports[1])):
+        feed = f"feed_{side}" if sense else port
+        lines += [f"bsrc_{side} src_{side} 0 v={{vcc}}{sign}{wave}",
+                  f"xrsrc_{side} src_{side} {feed} 0 rppd w=1u l=0.13u"]
+        if sense:
+            lines.append(f"vsense_{side} {feed} {port} 0")
+    return "\n".join(lines) + "\n"

@@ -48,3 +48,36 @@ def test_standard_cells_need_the_kit(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(spice.SimulationError):
         decks.standard_cells()
+
+
+# tank sweep
+
+SWEEP = [(0.0, 5e9, 0.45), (10e-9, 6e9, 0.3)]
+
+
+def test_sweep_counts_cycles_across_a_step():
+    cycles = decks.sweep_cycles(SWEEP, [0.0, 10e-9, 12e-9])
+    assert cycles == pytest.approx([0.0, 50.0, 62.0])
+
+
+@pytest.mark.parametrize("segments", [[(1e-9, 5e9, 0.3)], [(0.0, 5e9, 0.3), (0.0, 6e9, 0.3)],
+                                      [(0.0, 5e9, 0.3), (2e-9, -6e9, 0.3)], []])
+def test_sweep_refuses_a_garbled_schedule(segments):
+    with pytest.raises(ValueError):
+        decks.sweep_cycles(segments, [0.0])
+
+
+def test_tank_sweep_keeps_its_phase_and_steps_its_amplitude():
+    text = decks.tank_sweep(SWEEP, 20e-9)
+    source = next(line for line in text.splitlines() if line.startswith("bsrc_p"))
+    phase = source.split("sin(")[1]
+    assert "1.000000000e-08, 50, 2.100000000e-08, 116)" in phase
+    amplitude = source.split("*sin")[0]
+    # 0.45 V until the step, 0.3 V one cycle of 6 GHz later
+    assert "1.000000000e-08, 0.45, 1.016666667e-08, 0.3" in amplitude
+    assert "bsrc_n src_n 0 v={vcc}-" in text and "vsense_n feed_n inn 0" in text
+
+
+def test_tank_sweep_must_reach_its_last_segment():
+    with pytest.raises(ValueError):
+        decks.tank_sweep(SWEEP, 9e-9)
