@@ -10,14 +10,11 @@ from lacetank import decks, measure, spice  # noqa: E402
 
 CELLS = ["deser"]
 TREF = 1 / 156.25e6
-CYCLES = 13
+CYCLES = 14
 FIRST_EDGE = 1e-9
 EDGE = 40e-12
 STEP = 5e-12
 SEED = 5
-
-# the run ends once half has risen on the last clk fall, which only reads the last word
-TAIL = 1.5e-9
 
 # res changes at the earliest time the comparators allow, pol just before the
 # next capture, so one run covers the hold and the setup side of the lanes
@@ -84,7 +81,7 @@ xwpol1 pol1 0 cparasitic c=5f
 .save v(clk) v(res) v(pol) v(half) v(res0) v(res1) v(pol0) v(pol1)
 .save v(q_res0) v(q_res1) v(q_pol0) v(q_pol1) i(vvdd)
 {saves}
-.tran {STEP:.0e} {FIRST_EDGE + (CYCLES - 0.5) * TREF + TAIL:.5e} 0 {STEP:.0e}
+.tran {STEP:.0e} {FIRST_EDGE + CYCLES * TREF:.5e} 0 {STEP:.0e}
 """)
     return deck
 
