@@ -24,10 +24,10 @@ SWEEP = [(4.6e9, 0.6), (5.0e9, 0.45), (5.45e9, 0.3), (6e9, 0.3)]
 DIVISION = 3
 MIDDLE = 1
 
-# The first segment holds the start, whose first div edge is not counted, and
-# every later one PERIODS div periods that end within it, the first of which
-# began at the input before.
-FIRST_PERIODS = PERIODS + 2.2
+# The first segment holds the start and PERIODS div periods after its first
+# edge, and every later one PERIODS div periods that end within it, the
+# first of which began at the input before.
+FIRST_PERIODS = PERIODS + 1.3
 LATER_PERIODS = PERIODS + 0.1
 
 # input cycles after the last segment, so that the CML output has an edge
@@ -104,10 +104,12 @@ xwload2 load2 0 cparasitic c=3f
 
 
 def rising_edges(raw, node, level):
-    """Rising crossings of node after settling, less the first one.
+    """Rising crossings of node after settling.
 
-    The simulation starts with the dividers balanced on their trip points, so
-    the first edge of each stage comes up to half an input cycle off.
+    The dividers start balanced on their trip points, and their first edges
+    come up to half an input cycle off. The count in two stages allows that,
+    because a div period is counted in CML output periods, and those are
+    counted only from the first div edge on.
     """
     t = raw["time"]
     value = raw[f"v({node}_p)"] - raw[f"v({node}_n)"] if node == "d4" else raw[f"v({node})"]
@@ -115,7 +117,7 @@ def rising_edges(raw, node, level):
         edges = measure.crossings(t, value, level, "rising")
     except measure.MeasureError:
         return np.empty(0)
-    return edges[edges > SETTLE][1:]
+    return edges[edges > SETTLE]
 
 
 def div_edges(raw, vdd):

@@ -1463,6 +1463,39 @@ Block benches over their CPU lines
    divider              286     295     274
    ===================  ======  ======  ======
 
+Divider count across an input step
+   The divider bench now runs its three division inputs and the speed
+   search's 6 GHz as one transient, whose tank stand-in steps from 4.6 to
+   5.0, 5.45 and 6 GHz with a continuous phase, at 100 steps a cycle of
+   5.45 GHz so that the device voltage keeps its resolution. Counted on the
+   input's phase, a div period that spanned a step read 32.53 to 32.66
+   cycles at ss, and division failed at every input after the first. Both
+   stages together lag the input by about 1.3 ns at ss, and a period that
+   spans a step gains that lag times the step. Each CML output period is
+   now counted in input cycles and each div period in CML output periods,
+   where a step moves a count by 0.13 to 0.16 at ss, so no period needs to
+   lie wholly within its input. A period belongs to the input in which it
+   ends, and each input needs two. The first div edge came within 0.01 of a
+   CML output period of its place at ss, so it is counted too. The 10 and
+   8 GHz inputs of the speed search still run from their own starts, at 50
+   steps a cycle.
+
+   The bench now takes about 40 000 time steps at tt and ff and 46 000 at
+   ss, against 56 000 and 63 000 in five and six runs before. The largest
+   device voltage reads 1.3198 V at ff as before, and 1.2660 V at tt
+   against 1.2675 V, whose peak (x2.xmdp) came in the 5.45 GHz run of its
+   own and is not reached in the sweep. The CML power at tt moved from
+   5.693 to 5.684 mW, and the divide-by-8 power and the input capacitance
+   did not move. The sweep at 50 steps a cycle of 6 GHz would take about 40%
+   fewer steps, but read the device voltage 2.1 to 2.4 mV low at tt, where
+   ff lies 0.2 mV under the rating, so it was not taken.
+
+Deserialiser run one cycle shorter
+   Ending the deserialiser's run once clk_half had risen on the thirteenth
+   clk fall kept five words at tt and ss and saved 10% of its CPU, but at
+   ff the divide-by-2 starts in the other phase, clk_half rises on the other
+   falls, and the run read only four words. The run stays at 14 cycles.
+
 Pulse generator kicked by its own enable
    At the standby entry the falling enable pulled pre to vdd while settled_b
    sat high behind the 1 um PMOS alone, and the gate of xmp1n lifted it to

@@ -81,6 +81,15 @@ def test_every_segment_of_a_sweep_divides():
     assert all(len(inside) >= divider.PERIODS for _, inside in results)
 
 
+def test_first_edges_half_an_input_cycle_off_pass():
+    segments, stop = divider.schedule(divider.SWEEP)
+    div, quarter = edges_for([32] * 40, segments)
+    div[0] -= 0.5 / 4.6e9
+    quarter[0] += 0.5 / 4.6e9
+    results = divider.segment_division(div[div < stop], quarter[quarter < stop], segments, stop)
+    assert [ok for ok, _ in results] == [True] * len(divider.SWEEP)
+
+
 def test_one_stage_count_would_fail_at_each_step():
     # 1.3 ns of latency moves a count of 32 input cycles by 0.5 at the step to 5 GHz
     segments, stop = divider.schedule(divider.SWEEP)
