@@ -55,14 +55,12 @@ def netlist_text():
 def schedule(inputs):
     """(start, frequency, amplitude) segments for the given inputs, and the stop time."""
     segments = []
-    time = 0.0
+    end = 0.0
     for index, (frequency, amplitude) in enumerate(inputs):
-        segments.append((time, frequency, amplitude))
-        if index == 0:
-            time = SETTLE + FIRST_PERIODS * RATIO / frequency
-        else:
-            time += LATER_PERIODS * RATIO / frequency
-    return segments, time + TAIL_CYCLES / inputs[-1][0]
+        segments.append((end, frequency, amplitude))
+        end = (SETTLE + FIRST_PERIODS * RATIO / frequency if index == 0
+               else end + LATER_PERIODS * RATIO / frequency)
+    return segments, end + TAIL_CYCLES / inputs[-1][0]
 
 
 def divider_deck(title, inputs, step, saves):

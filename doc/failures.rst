@@ -1485,8 +1485,10 @@ Divider count across an input step
    device voltage reads 1.3198 V at ff as before, and 1.2660 V at tt
    against 1.2675 V, whose peak (x2.xmdp) came in the 5.45 GHz run of its
    own and is not reached in the sweep. The CML power at tt moved from
-   5.693 to 5.684 mW, and the divide-by-8 power and the input capacitance
-   did not move. The sweep at 50 steps a cycle of 6 GHz would take about 40%
+   5.693 to 5.685 mW, and the divide-by-8 power and the input capacitance
+   did not move. With eight runs on the machine the bench printed 278.6,
+   327.6 and 327.7 CPU s at tt, ss and ff, where the old one had printed
+   323.6 s at tt an hour earlier under a lighter load. The sweep at 50 steps a cycle of 6 GHz would take about 40%
    fewer steps, but read the device voltage 2.1 to 2.4 mV low at tt, where
    ff lies 0.2 mV under the rating, so it was not taken.
 
