@@ -403,6 +403,16 @@ Buffer tail in triode at ss
    The hv tail ran in triode and the swing fell to 0.80 Vppd at ss. A
    replica base bias and a ratio of 52 to ib fixed it.
 
+Buffer judged on a stand-in swing (open)
+   The buffer bench drives the buffer from a sine of 0.3 and 0.6 V a side
+   behind rppd, while the tuning bench finds the oscillator's own swing at
+   0.2394 V a side at code 64 at ss. The bench's deck at ss, run by hand
+   with the stand-in at 0.24 V, gave 0.869 Vppd and 35.9 ps edges, and at
+   0.20 V 0.795 Vppd. Driving the buffer from the oscillator instead would
+   take an estimated 25 CPU s a code, about 2500 steps of 1 ps with the
+   oscillator and its loads, which the block benches' CPU line does not
+   hold, so the row still rests on the stand-in.
+
 Follower bias shifted the output currents
    Taking the bias of the vb and vt followers from the core supply raised
    the 100 uA outputs to 162 uA, because the drop across the core supply
