@@ -33,29 +33,36 @@ RESIDUE_PERIOD = RESIDUE_HIGH + 2.0e-9
 RESIDUE_LEAD = 0.6e-9
 RESIDUE_AFTER = 2.3e-9
 RESIDUE_STEP_TIME = 2e-12
+# The tank is held by sources, so the step may grow between the windows and
+# decisions, where nothing moves. 5 ps moved the decision by 0.4 ps and the
+# inputs by 1.3% against 2 ps at tt, and 10 ps moved the inputs by 6%.
+RESIDUE_MAX_STEP = 5e-12
 CLOSE_LEVEL = 0.1
 
 # polarity comparator on the oscillator's taps
-# An aiming run at the reads' step gives the tank's crossings and the
-# window's delay, and then one run reads the taps at a comb of crossing times
-# after pclk. Its reads come faster than the reference, so the preset stays
-# open between them. The aiming run at code 0, where the taps swing most,
+# An aiming run gives the tank's crossings and the window's delay. Each read
+# is then a run of its own with one window on the same free tank, so no
+# window pulls the tank ahead of another, and the reads close in on the flip
+# of the decision. The aiming run at code 0, where the taps swing most,
 # gives the largest swing and device voltage.
 POLARITY_CODES = (127, 0)
 POLARITY_FINE = 32
 AIM_EDGE = 0.95e-9
 AIM_AFTER = 1.1e-9
-# The comb lands about 10 ps early and a quarter closer than planned,
-# because the windows pull the tank harder at these errors than the phase
-# map's sine.
-COMB = tuple(np.arange(22e-12, 80e-12, 8e-12))
-COMB_SPAN = 40e-12
-COMB_STEP = 2e-12
+# A window lands about 10 ps earlier against pclk than planned, because it
+# pulls the tank harder at these errors than the phase map's sine.
+FIRST_READ = 45e-12
+READ_MOVE = 16e-12
+READ_SEARCHES = 4
+READ_CONFIRM = 2e-12
+READ_RESOLUTION = 4e-12
+POLARITY_STEP = 2e-12
 READ_HIGH_AFTER_WINDOW = 0.45e-9
-# pclk stays low about 0.1 ns less than the clock, and the latch's small
-# resets take most of a nanosecond to lift its nodes back to vdd at ss.
-READ_LOW = 1.1e-9
 DECIDED_AFTER = 0.4e-9
+# The first read's window lies near the taps' extreme and leaves about the
+# largest residue, so its run goes on through the residue decision and the
+# preset, where the residue comparator is stressed most.
+FIRST_READ_AFTER_FALL = 1.7e-9
 PLANNING_BETA = 0.2
 TAP_FREQUENCY = 5e9
 LATE_READ = 5e-12           # a 30 ps late tank read 35 ps after the window centre
@@ -69,8 +76,11 @@ RESIDUE_RANGE = 16e-3
 POLARITY_RANGE = 64e-3
 RESIDUE_SAR_PERIOD = 2.4e-9
 POLARITY_SAR_PERIOD = 2.4e-9
-# 10 ps steps gave the offsets of 5 ps steps within 0.01 mV at tt, in half the time.
-SAR_STEP = 10e-12
+# 10 ps steps gave the offsets of 5 ps steps within 0.01 mV at tt. 20 ps
+# moved the residue offset by 0.013 mV and the polarity offset by 0.45 mV,
+# which is close to its last step, so the polarity runs stay at 10 ps.
+RESIDUE_SAR_STEP = 20e-12
+POLARITY_SAR_STEP = 10e-12
 TAP_SOURCE = 20             # ohm, the tank seen through the 2 pF coupling capacitor
 
 
@@ -142,7 +152,7 @@ vtank_n tank_n 0 {tank["n"]}
 .options method=trap
 .save v(clk) v(rclk) v(res_p) v(res_n) v(res) v(resb) v(xshare.preset) v(vb)
 {saves}
-.tran {RESIDUE_STEP_TIME:.0e} {stop:.6e} 0 {RESIDUE_STEP_TIME:.0e}
+.tran {RESIDUE_STEP_TIME:.0e} {stop:.6e} 0 {RESIDUE_MAX_STEP:.0e}
 """)
     return deck
 
@@ -301,7 +311,7 @@ def aim_taps(code, vdd, saves, folder):
     """Free tank, its taps and one window at code: everything the reads are planned from."""
     stop = AIM_EDGE + AIM_AFTER
     raw = decks.run(lambda: oscillator_deck(f"lace-tank polarity aim at code {code}", code, [AIM_EDGE],
-                                            2 * AIM_AFTER, COMB_STEP, stop, saves), f"polarity_c{code}_aim", folder)
+                                            2 * AIM_AFTER, POLARITY_STEP, stop, saves), f"polarity_c{code}_aim", folder)
     t = np.asarray(raw["time"])
     tank = np.asarray(raw["v(tank_p)"]) - np.asarray(raw["v(tank_n)"])
     tap = np.asarray(raw["v(tap_p)"]) - np.asarray(raw["v(tap_n)"])
@@ -327,44 +337,73 @@ def aim_taps(code, vdd, saves, folder):
                 vt=float(np.mean(np.asarray(raw["v(vt)"])[span])), cpu=raw.cpu_seconds)
 
 
-def comb_again(planned, reads, span=COMB_SPAN):
-    """Offsets to plan for a second comb past the end of a first that did not reach the flip.
+def next_read(tried, resolution=READ_RESOLUTION):
+    """Clock edge of the next read, or None once the flip is bracketed.
 
-    A line through the planned and the met offsets of the first comb maps
-    the wanted span back onto the plan.
+    tried holds the clock edge, crossing offset and decision of every read
+    so far. A later window meets the taps' crossing sooner after pclk, so a
+    high decision, which wants the crossing later, moves the window earlier.
+    An undecided read is the flip once a decided read on either side
+    confirms it.
     """
-    met = np.array([offset for offset, _, _ in reads])
-    decided = [high for _, high, _ in reads if high is not None]
-    if len(met) != len(planned) or len(met) < 2 or not decided:
-        raise measure.MeasureError("a comb of two reads or more, each planned, is needed")
-    slope, intercept = np.polyfit(planned, met, 1)
-    if slope <= 0:
-        raise measure.MeasureError("the met offsets do not follow the planned ones")
-    if all(decided):
-        wanted = np.linspace(met.max() + 2e-12, met.max() + span, len(planned))
-    else:
-        wanted = np.linspace(met.min() - span, met.min() - 2e-12, len(planned))
-    return (wanted - intercept) / slope
+    if not tried:
+        raise measure.MeasureError("no read to go on from")
+    highs = [read for read in tried if read[2] is True]
+    lows = [read for read in tried if read[2] is False]
+    opens = [read for read in tried if read[2] is None]
+    if opens:
+        middle = min(opens, key=lambda read: read[0])
+        if not any(read[0] > middle[0] for read in highs):
+            return max(read[0] for read in tried) + READ_CONFIRM
+        if not any(read[0] < middle[0] for read in lows):
+            return min(read[0] for read in tried) - READ_CONFIRM
+        return None
+    if highs and lows:
+        high = min(highs, key=lambda read: read[0])
+        low = max(lows, key=lambda read: read[0])
+        if high[0] <= low[0] or high[1] >= low[1]:
+            raise measure.MeasureError("the polarity decision does not flip once with the window's place")
+        if low[1] - high[1] <= resolution or high[0] - low[0] <= 1.5e-12:
+            return None
+        return 0.5 * (high[0] + low[0])
+    if len(tried) > READ_SEARCHES:
+        raise measure.MeasureError(f"the polarity decision stays {'high' if highs else 'low'} over "
+                                   f"{len(tried)} windows {READ_MOVE * 1e12:.0f} ps apart")
+    if highs:
+        return min(read[0] for read in tried) - READ_MOVE
+    return max(read[0] for read in tried) + READ_MOVE
 
 
-def polarity_reads(code, aim, vdd, saves, folder, comb=COMB, name="reads"):
-    errors = read_errors(comb, aim["pclk_delay"], aim["tap_delay"], aim["lag"], aim["period"])
+def polarity_read(code, aim, rise, vdd, saves, folder, name, through=False):
+    """One window at code from a clock edge at rise, and the read that it gives.
+
+    With through the run goes on past the clock's fall, through the residue
+    decision and the preset.
+    """
     high = aim["delay"] + READ_HIGH_AFTER_WINDOW
-    rises = decks.window_edges(aim["first"], aim["period"], aim["delay"], high + READ_LOW, aim["lag"],
-                               PLANNING_BETA, AIM_EDGE, errors)
-    stop = rises[-1] + aim["delay"] + aim["pclk_delay"] + DECIDED_AFTER + 0.05e-9
-    raw = decks.run(lambda: oscillator_deck(f"lace-tank polarity reads at code {code}", code, rises, high,
-                                            COMB_STEP, stop, saves), f"polarity_c{code}_{name}", folder)
+    stop = rise + aim["delay"] + aim["pclk_delay"] + DECIDED_AFTER + 0.05e-9
+    if through:
+        stop = rise + high + FIRST_READ_AFTER_FALL
+    raw = decks.run(lambda: oscillator_deck(f"lace-tank polarity read at code {code}", code, [rise], high,
+                                            POLARITY_STEP, stop, saves), f"polarity_c{code}_{name}", folder)
     t = np.asarray(raw["time"])
     tap = np.asarray(raw["v(tap_p)"]) - np.asarray(raw["v(tap_n)"])
     reads = read_decisions(t, raw["v(pclk)"], tap, np.asarray(raw["v(xpolarity.set)"]),
                            np.asarray(raw["v(xpolarity.rst)"]), vdd, aim["period"])
-    if len(reads) != len(comb):
-        raise measure.MeasureError(f"{len(reads)} polarity reads, {len(comb)} planned")
-    return raw, reads
+    if len(reads) != 1:
+        raise measure.MeasureError(f"{len(reads)} polarity reads in a run of one window")
+    return raw, reads[0]
 
 
-def admittance_deck(vdd, analysis, centre, swing):
+def first_read(aim):
+    """Clock edge of the window that puts the taps' crossing FIRST_READ after pclk."""
+    errors = read_errors([FIRST_READ], aim["pclk_delay"], aim["tap_delay"], aim["lag"], aim["period"])
+    rises = decks.window_edges(aim["first"], aim["period"], aim["delay"], aim["period"], aim["lag"],
+                               PLANNING_BETA, AIM_EDGE, errors)
+    return float(rises[0])
+
+
+def admittance_deck(vdd, analysis, centre, swing, sides=("p", "n")):
     """Each tap level and clock state as its own instance, the swept side with an AC source.
 
     The taps sit at centre and swing either way by up to swing, the levels
@@ -375,7 +414,7 @@ def admittance_deck(vdd, analysis, centre, swing):
     lines = [f"vvdd vdd 0 {{vdd}}", f"ven en_drive 0 {{vdd}}", "ren en_drive en 1k"]
     VB = centre
     k = 0
-    for side in ("p", "n"):
+    for side in sides:
         for swing in np.linspace(-swing, swing, SWING_POINTS):
             for state in ("low", "high_p", "high_n"):
                 k += 1
@@ -500,7 +539,7 @@ def sar_start(full_range):
     return full_range / 2 ** (SAR_CYCLES + 2)
 
 
-def sar_deck(title, vdd, sources, clock_node, span, samples, period, clock_at, strobe_at):
+def sar_deck(title, vdd, sources, clock_node, span, samples, period, clock_at, strobe_at, step):
     """Mismatch deck in which every sample's input follows its own
     successive approximation. samples(k, level) gives sample k's lines, with
     level the expression of the differential input it is to be driven to."""
@@ -524,7 +563,7 @@ xwn{k} outn{k} 0 cparasitic c=15f
     saves = " ".join(f"v(inp{k}) v(inn{k}) v(outp{k}) v(outn{k})" for k in range(SAMPLES))
     lines.append(f""".options method=trap
 .save v({clock_node}0) {saves}
-.tran {SAR_STEP:.0e} {START + SAR_CYCLES * period:.6e} 0 {SAR_STEP:.0e}
+.tran {step:.0e} {START + SAR_CYCLES * period:.6e} 0 {step:.0e}
 .end
 """)
     return "".join(lines), [START + j * period + clock_at for j in range(SAR_CYCLES)], strobe_at - clock_at
@@ -548,7 +587,7 @@ rsn{k} sn{k} inn{k} 100
 xdut{k} inp{k} inn{k} rclk{k} en outp{k} outn{k} vdd 0 strongarm
 """
     return sar_deck("lace-tank residue comparator offset", vdd, f"vclk clk_src 0 {pwl(clock)}\n", "rclk",
-                    RESIDUE_RANGE, sample, period, clock_at, strobe_at)
+                    RESIDUE_RANGE, sample, period, clock_at, strobe_at, RESIDUE_SAR_STEP)
 
 
 def polarity_mismatch_deck(vdd, centre):
@@ -570,7 +609,7 @@ rtn{k} sn{k} inn{k} {TAP_SOURCE}
 xdut{k} inp{k} inn{k} pclk{k} en outp{k} outn{k} vdd 0 polarity
 """
     return sar_deck("lace-tank polarity comparator offset", vdd, f"vclk clk_src 0 {pwl(clock)}\n",
-                    "pclk", POLARITY_RANGE, sample, period, clock_at, strobe_at)
+                    "pclk", POLARITY_RANGE, sample, period, clock_at, strobe_at, POLARITY_SAR_STEP)
 
 
 def flip_point(inputs, outputs, vdd):
@@ -669,23 +708,25 @@ def main():
             f"after clk, pclk {a['pclk_delay'] * 1e12:+.1f} ps after its centre, taps "
             f"{a['tap_delay'] * 1e12:+.2f} ps after the tank")
 
-    # sampling instant from a comb of reads at the narrower band end
+    # sampling instant from single windows at the narrower band end
     code = POLARITY_CODES[0]
-    raw, reads = polarity_reads(code, aims[code], vdd, saves, folder)
-    cpu += raw.cpu_seconds
-    worst += [measure.lv_max(raw, residue_devices), measure.lv_max(raw, polarity_devices)]
-    if len({high for _, high, _ in reads} - {None}) < 2:
-        # once more past the end that the first comb reached, and both combs count
-        comb = comb_again(np.array(COMB), reads)
-        raw, again = polarity_reads(code, aims[code], vdd, saves, folder, comb, "reads_again")
+    tried, reads = [], []
+    rise = first_read(aims[code])
+    while rise is not None:
+        raw, read = polarity_read(code, aims[code], rise, vdd, saves, folder, f"read{len(tried)}",
+                                  through=not tried)
         cpu += raw.cpu_seconds
         worst += [measure.lv_max(raw, residue_devices), measure.lv_max(raw, polarity_devices)]
-        reads += again
-    for offset, high, delay in sorted(reads):
+        offset, high, delay = read
         decision = "did not decide" if high is None else f"decided {'high' if high else 'low'} in {delay * 1e12:.1f} ps"
-        log(f"read: tap crossing {offset * 1e12:+6.2f} ps after pclk, {decision}")
-    # a read whose taps do not cross within half a period of pclk says nothing of the instant
-    reads = [read for read in reads if read[0] < aims[code]["period"] / 2]
+        log(f"read {len(tried)}: tap crossing {offset * 1e12:+6.2f} ps after pclk, {decision}")
+        # a read whose taps do not cross within half a period of pclk says nothing of the instant
+        if not -aims[code]["period"] / 4 < offset < aims[code]["period"] / 2:
+            raise measure.MeasureError(f"the read at {rise * 1e9:.4f} ns has the taps cross "
+                                       f"{offset * 1e12:.1f} ps after pclk, outside the half period after it")
+        tried.append((rise, offset, high))
+        reads.append(read)
+        rise = next_read(tried)
     instant, resolution = sampling_flip(reads)
     nearest = [read for read in reads if abs(read[0] - instant) <= resolution / 2 + 1e-15 and read[1] is not None]
     polarity_delay = max(delay for _, _, delay in nearest)
@@ -693,11 +734,14 @@ def main():
     # input load in both clock phases over the taps' own levels
     centre = np.mean([a["vt"] for a in aims.values()])
     swing = max(max(a["high"] - centre, centre - a["low"]) for a in aims.values())
-    deck, cases = admittance_deck(vdd, "op", centre, swing)
+    # a case's DC levels do not depend on the side that carries the AC source
+    deck, cases = admittance_deck(vdd, "op", centre, swing, sides=("p",))
     raw = spice.run(deck, "admittance_op", folder=folder)
     cpu += raw.cpu_seconds
-    states = {k: (float(raw[f"v(x{k}.fn)"][0]), float(raw[f"v(x{k}.fp)"][0])) for k, *_ in cases}
+    levels = {(level, state): (float(raw[f"v(x{k}.fn)"][0]), float(raw[f"v(x{k}.fp)"][0]))
+              for k, _, level, state in cases}
     deck, cases = admittance_deck(vdd, "ac", centre, swing)
+    states = {k: levels[(level, state)] for k, _, level, state in cases}
     raw = spice.run(deck, "admittance_ac", folder=folder)
     cpu += raw.cpu_seconds
     admittances = {}

@@ -439,19 +439,58 @@ def test_residue_tank_steps_down_first_and_alternates():
     assert [a + b for a, b in zip(levels["p"], levels["n"])] == pytest.approx([3.0] * len(difference))
 
 
-def test_second_comb_continues_past_the_first():
-    planned = np.array([20e-12, 30e-12, 40e-12, 50e-12])
-    reads = [(5e-12 + 0.5 * x, True, 1e-10) for x in planned]
-    comb = comparator.comb_again(planned, reads, span=20e-12)
-    # met = 5 ps + planned / 2, so the wanted 32 to 50 ps map back to 54 to 90 ps
-    assert comb == pytest.approx(np.linspace(54e-12, 90e-12, 4))
-    low = [(offset, False, delay) for offset, _, delay in reads]
-    assert comparator.comb_again(planned, low, span=20e-12)[-1] == pytest.approx((13e-12 - 5e-12) / 0.5)
+def flipping_reads(rises, flip=30e-12):
+    """Reads of windows at the given edges on a tank whose crossing moves 0.7 ps a ps of edge."""
+    reads = []
+    for rise in rises:
+        offset = 60e-12 - 0.7 * (rise - 1e-9)
+        reads.append((rise, offset, offset < flip))
+    return reads
 
 
-def test_second_comb_of_a_garbled_first_fails():
-    planned = np.array([20e-12, 30e-12])
+def test_next_read_steps_toward_the_flip():
+    # a high decision wants the crossing later, so an earlier window
+    high = flipping_reads([1.06e-9])
+    assert high[0][2] is True
+    assert comparator.next_read(high) == pytest.approx(1.06e-9 - comparator.READ_MOVE)
+    low = flipping_reads([1.0e-9])
+    assert low[0][2] is False
+    assert comparator.next_read(low) == pytest.approx(1.0e-9 + comparator.READ_MOVE)
+
+
+def test_next_read_halves_the_bracket_and_stops():
+    tried = flipping_reads([1.0e-9])
+    for _ in range(8):
+        rise = comparator.next_read(tried)
+        if rise is None:
+            break
+        tried += flipping_reads([rise])
+    else:
+        pytest.fail("the search did not close")
+    highs = [offset for _, offset, high in tried if high]
+    lows = [offset for _, offset, high in tried if not high]
+    assert max(highs) < 30e-12 < min(lows)
+    assert min(lows) - max(highs) <= comparator.READ_RESOLUTION
+    # the same reads in the other order give the same answer
+    assert comparator.next_read(tried[::-1]) is None
+
+
+def test_next_read_confirms_an_undecided_read():
+    tried = [(1.04e-9, 32e-12, None)]
+    assert comparator.next_read(tried) == pytest.approx(1.04e-9 + comparator.READ_CONFIRM)
+    tried.append((1.042e-9, 31e-12, True))
+    assert comparator.next_read(tried) == pytest.approx(1.04e-9 - comparator.READ_CONFIRM)
+    tried.append((1.038e-9, 33e-12, False))
+    assert comparator.next_read(tried) is None
+
+
+def test_next_read_without_a_flip_or_with_swapped_decisions_fails():
+    tried = flipping_reads([1.0e-9 + k * comparator.READ_MOVE for k in range(comparator.READ_SEARCHES + 1)],
+                           flip=-1.0)
     with pytest.raises(MeasureError):
-        comparator.comb_again(planned, [(10e-12, True, 1e-10)])
+        comparator.next_read(tried)
+    # a later window decided low while an earlier one decided high
     with pytest.raises(MeasureError):
-        comparator.comb_again(planned, [(20e-12, True, 1e-10), (10e-12, True, 1e-10)])
+        comparator.next_read([(1.0e-9, 40e-12, True), (1.02e-9, 25e-12, False)])
+    with pytest.raises(MeasureError):
+        comparator.next_read([])
