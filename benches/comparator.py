@@ -56,6 +56,7 @@ READ_MOVE = 16e-12
 READ_SEARCHES = 4
 READ_CONFIRM = 2e-12
 READ_RESOLUTION = 4e-12
+READ_LIMIT = 10
 POLARITY_STEP = 2e-12
 READ_HIGH_AFTER_WINDOW = 0.45e-9
 DECIDED_AFTER = 0.4e-9
@@ -343,20 +344,25 @@ def next_read(tried, resolution=READ_RESOLUTION):
     tried holds the clock edge, crossing offset and decision of every read
     so far. A later window meets the taps' crossing sooner after pclk, so a
     high decision, which wants the crossing later, moves the window earlier.
-    An undecided read is the flip once a decided read on either side
-    confirms it.
+    An undecided read is the flip once a decided read within resolution on
+    either side confirms it.
     """
     if not tried:
         raise measure.MeasureError("no read to go on from")
+    if len(tried) >= READ_LIMIT:
+        raise measure.MeasureError(f"the polarity search did not close in {len(tried)} reads")
     highs = [read for read in tried if read[2] is True]
     lows = [read for read in tried if read[2] is False]
     opens = [read for read in tried if read[2] is None]
     if opens:
-        middle = min(opens, key=lambda read: read[0])
-        if not any(read[0] > middle[0] for read in highs):
-            return max(read[0] for read in tried) + READ_CONFIRM
-        if not any(read[0] < middle[0] for read in lows):
-            return min(read[0] for read in tried) - READ_CONFIRM
+        latest = max(opens, key=lambda read: read[0])
+        earliest = min(opens, key=lambda read: read[0])
+        later = [read for read in highs if read[0] > latest[0]]
+        if not later or latest[1] - min(later, key=lambda read: read[0])[1] > resolution:
+            return latest[0] + READ_CONFIRM
+        earlier = [read for read in lows if read[0] < earliest[0]]
+        if not earlier or max(earlier, key=lambda read: read[0])[1] - earliest[1] > resolution:
+            return earliest[0] - READ_CONFIRM
         return None
     if highs and lows:
         high = min(highs, key=lambda read: read[0])
@@ -403,11 +409,13 @@ def first_read(aim):
     return float(rises[0])
 
 
-def admittance_deck(vdd, analysis, centre, swing, sides=("p", "n")):
+def admittance_deck(vdd, analysis, centre, swing, sides=("p", "n"), guesses=None):
     """Each tap level and clock state as its own instance, the swept side with an AC source.
 
     The taps sit at centre and swing either way by up to swing, the levels
-    of the oscillator's own taps.
+    of the oscillator's own taps. guesses, from operating_points, holds the
+    node voltages of each level and state, which then start every instance
+    of it.
     """
     deck = spice.Deck(f"lace-tank polarity comparator input {analysis}", cells=CELLS)
     cases = []
@@ -425,7 +433,11 @@ def admittance_deck(vdd, analysis, centre, swing, sides=("p", "n")):
                 lines.append(f"vtn{k} tn{k} 0 dc {VB - swing:.4f}{acn}")
                 lines.append(f"vck{k} ck{k} 0 {clock}")
                 lines.append(f"x{k} tp{k} tn{k} ck{k} en op{k} on{k} vdd 0 polarity")
-                if state != "low":
+                if guesses is not None:
+                    lines.append(".nodeset " + " ".join(
+                        f"v({'x' + str(k) + '.' + name if internal else name + str(k)})={value:.6g}"
+                        for (internal, name), value in guesses[(swing, state)].items()))
+                elif state != "low":
                     up, down = (vdd, 0) if state == "high_p" else (0, vdd)
                     lines.append(f".nodeset v(op{k})={up} v(on{k})={down} v(x{k}.latp)={up} "
                                  f"v(x{k}.latn)={down} v(x{k}.set)={up} v(x{k}.rst)={down} "
@@ -439,6 +451,31 @@ def admittance_deck(vdd, analysis, centre, swing, sides=("p", "n")):
     else:
         deck.add(f".ac lin 1 {TAP_FREQUENCY:.3e} {TAP_FREQUENCY:.3e}")
     return deck, cases
+
+
+def operating_points(raw, cases):
+    """Node voltages of each case's instance from an operating point, by tap level and state.
+
+    Each entry is keyed by whether the node lies inside the instance and by
+    its name without the case number.
+    """
+    points = {}
+    for k, _, level, state in cases:
+        nodes = {}
+        for name in raw:
+            if "#" in name:
+                continue
+            inside = re.fullmatch(rf"v\(x{k}\.(.+)\)", name)
+            outside = re.fullmatch(rf"v\((op|on){k}\)", name)
+            if inside or outside:
+                value = float(np.real(raw[name])[0])
+                if not np.isfinite(value):
+                    raise measure.MeasureError(f"the operating point of case {k} holds NaN")
+                nodes[(bool(inside), (inside or outside).group(1))] = value
+        if not nodes:
+            raise measure.MeasureError(f"the operating point holds no node of case {k}")
+        points[(level, state)] = nodes
+    return points
 
 
 def admittance_changes(cases, states, admittances, vdd):
@@ -740,7 +777,7 @@ def main():
     cpu += raw.cpu_seconds
     levels = {(level, state): (float(raw[f"v(x{k}.fn)"][0]), float(raw[f"v(x{k}.fp)"][0]))
               for k, _, level, state in cases}
-    deck, cases = admittance_deck(vdd, "ac", centre, swing)
+    deck, cases = admittance_deck(vdd, "ac", centre, swing, guesses=operating_points(raw, cases))
     states = {k: levels[(level, state)] for k, _, level, state in cases}
     raw = spice.run(deck, "admittance_ac", folder=folder)
     cpu += raw.cpu_seconds

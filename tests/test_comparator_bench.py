@@ -484,6 +484,20 @@ def test_next_read_confirms_an_undecided_read():
     assert comparator.next_read(tried) is None
 
 
+def test_next_read_confirms_an_undecided_read_close_to_it():
+    # decided reads either side, but further than the resolution from the undecided one
+    tried = [(1.048e-9, 37e-12, True), (1.032e-9, 55e-12, False), (1.04e-9, 46e-12, None)]
+    assert comparator.next_read(tried) == pytest.approx(1.04e-9 + comparator.READ_CONFIRM)
+    tried.append((1.042e-9, 44.6e-12, True))
+    assert comparator.next_read(tried) == pytest.approx(1.04e-9 - comparator.READ_CONFIRM)
+    # a second undecided read widens what must be confirmed
+    tried.append((1.038e-9, 47.4e-12, None))
+    assert comparator.next_read(tried) == pytest.approx(1.038e-9 - comparator.READ_CONFIRM)
+    tried.append((1.036e-9, 48.8e-12, False))
+    assert comparator.next_read(tried) is None
+    assert comparator.next_read(tried[::-1]) is None
+
+
 def test_next_read_without_a_flip_or_with_swapped_decisions_fails():
     tried = flipping_reads([1.0e-9 + k * comparator.READ_MOVE for k in range(comparator.READ_SEARCHES + 1)],
                            flip=-1.0)
