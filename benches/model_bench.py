@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lacetank import locking, measure, spice  # noqa: E402
+from lacetank import decks, locking, measure, spice  # noqa: E402
 from model import noise, oscillator, tracking  # noqa: E402
 
 
@@ -41,18 +41,24 @@ AIMS = (1.5e-12, -2e-12, 5e-12)
 PROBE_RUNS = 5
 PROBE_STEP = 2e-12
 OFF_STOP = cell.EVENT + 0.1e-9
-PROBE_AFTER = 0.65e-9
+# the crossings that give the correction end 0.42 ns after the window centre
+PROBE_AFTER = 0.5e-9
 NEAR_REST = 4e-12
 
 # The polarity read's delay after the window centre is found by bisection on
 # the timing error at which the read lands on the tank's next crossing and
 # the polarity flips, at the lowest code, where the taps swing most. The range
 # reaches before the centre, since the residue that a window leaves on the
-# taps can decide a read near the crossing.
+# taps can decide a read near the crossing. The first trial starts near the
+# delay of this bench's earlier runs, and each trial is aimed with the pull
+# that the trials before it met, so the bracket closes in fewer runs.
 READ_CODE = CODES[0]
 READ_RANGE = (-30e-12, 98e-12)
-READ_TRIALS = 6
-READ_AFTER = PROBE_AFTER
+READ_GUESS = 58e-12
+READ_STEP = 6e-12
+READ_TRIALS = 8
+READ_RESOLUTION = 6e-12
+READ_AFTER = 0.65e-9
 READ_SETTLE = 0.35e-9
 LATCH_SAVES = ".save v(xpolarity.latp) v(xpolarity.latn)"
 
@@ -97,6 +103,8 @@ FLICKER_AT = (1e3, 1e6)
 # reference path
 REFERENCE_DBC = -145.0
 REFERENCE_DBM = -6.0
+# every stage trips between 0.4 and 0.6 of vdd at every corner
+TRIP_TOP = 0.75
 PULSE_STAGES = (("clk", "xpulse.clk_b", "falling"), ("xpulse.clk_b", "xpulse.request", "rising"),
                 ("xpulse.request", "xpulse.win_b", "falling"), ("xpulse.win_b", "win", "rising"))
 FORMER_STAGES = (("win", "xshare.lead", "falling"), ("xshare.lead", "xshare.window_open", "rising"),
@@ -117,9 +125,9 @@ SLEEP_STOP = 1e-6
 WAKE_AT = 1e-9
 WAKE_STEP = 10e-12
 # a stop on the step grid once ended the run with too small a timestep
-WAKE_STOP = 54.995e-9
+WAKE_STOP = 46.995e-9
 LEVEL_SPAN = 2e-9
-LEVEL_BEFORE = 10e-9
+LEVEL_BEFORE = 8e-9
 WAKE_SEED = 5
 NOISE_STEP = 25e-12
 NOISE_FOR = 20e-9
@@ -336,28 +344,40 @@ def bias_points(raw, crossings, period):
             for instant in instants]
 
 
-def noise_deck(point, name, bias_last=False):
-    """The oscillator held at one bias point of its cycle.
+HOLDS = (("vhold_p", "tank_p"), ("vhold_n", "tank_n"), ("vbase_p", "base_p"), ("vbase_n", "base_n"),
+         ("vemitter", "emitter"))
+
+
+def noise_deck(points, bias_last=False):
+    """The oscillator held at each bias point of its cycle in turn, one noise analysis a point.
 
     The tank nodes are held through a noiseless sense resistor, so the noise
     across it is each node's short-circuit noise current. The bases and the
     emitter are held through chokes, which set their DC level and leave them
-    free at the noise frequencies.
+    free at the noise frequencies. Every point is one alter of the holds in
+    the same session, so the kit's models load once.
     """
-    vcc = spice.param("vcc")
-    deck = spice.Deck("lace-tank oscillator noise at one bias point", cells=OSCILLATOR_CELLS)
+    first = points[0]
+    deck = spice.Deck("lace-tank oscillator noise at the bias points of its cycle", cells=OSCILLATOR_CELLS)
     deck.add(oscillator_lines(OSCILLATOR_CODE, FINE, bias_last))
+    # the first point is the deck's own analysis, which the batch run writes out
+    analyses = ["run\n"]
+    for k, point in enumerate(points):
+        if k:
+            analyses.append("".join(f"alter {source} dc = {point[key]:.6f}\n" for source, key in HOLDS)
+                            + f"noise v(tank_p) vhold_p {NOISE_SWEEP}\n")
+        analyses.append(f"setplot noise{2 * k + 1}\nwrite {noise_name(k)}_spectrum.raw onoise_spectrum\n")
     deck.add(f"""
-vhold_p hold_p 0 dc {point['tank_p']:.6f} ac 1
+vhold_p hold_p 0 dc {first['tank_p']:.6f} ac 1
 rsense_p tank_p hold_p {SENSE} noisy=0
-vhold_n hold_n 0 dc {point['tank_n']:.6f}
+vhold_n hold_n 0 dc {first['tank_n']:.6f}
 rsense_n tank_n hold_n {SENSE} noisy=0
 lbase_p xvco.base_p choke_base_p {CHOKE}
-vbase_p choke_base_p 0 dc {point['base_p']:.6f}
+vbase_p choke_base_p 0 dc {first['base_p']:.6f}
 lbase_n xvco.base_n choke_base_n {CHOKE}
-vbase_n choke_base_n 0 dc {point['base_n']:.6f}
+vbase_n choke_base_n 0 dc {first['base_n']:.6f}
 lemitter xvco.emitter choke_emitter {CHOKE}
-vemitter choke_emitter 0 dc {point['emitter']:.6f}
+vemitter choke_emitter 0 dc {first['emitter']:.6f}
 
 * The pair and the tail start from their running temperature rise, since
 * from no rise at -40 C their self-heating can reach a NaN and fail the
@@ -365,21 +385,32 @@ vemitter choke_emitter 0 dc {point['emitter']:.6f}
 .nodeset {heating(OSCILLATOR_CODE)}
 .noise v(tank_p) vhold_p {NOISE_SWEEP}
 .control
-run
-setplot noise1
-write {name}_spectrum.raw onoise_spectrum
-.endc
+{"".join(analyses)}.endc
 """)
     return deck
 
 
+NOISE_RUN = "noise_points"
+
+
+def noise_name(k):
+    return f"noise_{k:02d}"
+
+
 def noise_sources(cpu, folder, points, f_osc):
     """Short-circuit noise of tank_p at each bias point, white near f_osc and flicker below 1 MHz."""
+    for k in range(len(points)):
+        spectrum = folder / f"{noise_name(k)}_spectrum.raw"
+        if spectrum.exists():
+            spectrum.unlink()
+    noise_run(cpu, lambda bias_last: noise_deck(points, bias_last), NOISE_RUN, folder)
     white, flicker = [], []
-    for k, point in enumerate(points):
-        name = f"noise_{k:02d}"
-        noise_run(cpu, lambda bias_last: noise_deck(point, name, bias_last), name, folder)
-        raw = spice.Raw(spice.read_raw(folder / f"{name}_spectrum.raw"))
+    for k in range(len(points)):
+        name = noise_name(k)
+        spectrum = folder / f"{name}_spectrum.raw"
+        if not spectrum.exists():
+            raise BenchError(f"the noise run wrote no spectrum at bias point {k}")
+        raw = spice.Raw(spice.read_raw(spectrum))
         frequencies = np.real(raw["frequency"])
         current = (np.abs(raw["onoise_spectrum"]) / SENSE) ** 2
         if len(frequencies) < 4 or frequencies[-1] < f_osc or not np.all(np.isfinite(current)):
@@ -453,6 +484,7 @@ def probe_code(code, cpu, folder, placement, unit):
     # each later window is placed from the crossing that the last run found.
     errors, corrections, residues = [], [], []
     aims = list(AIMS)
+    runs = {}
     for k in range(PROBE_RUNS):
         if k >= len(aims):
             flip, _ = locking.residue_flip(errors, residues)
@@ -460,30 +492,43 @@ def probe_code(code, cpu, folder, placement, unit):
                 break
             aims.append(flip)
         rise = target - aims[k] - placement["delay"]
-        raw = simulate(cpu, lambda solver: cell.tank_deck(
-            f"lace-tank cell at code {code}, error {aims[k] * 1e12:+.1f} ps", code, True, [rise],
-            LATCH_SAVES, solver, step=PROBE_STEP, stop=cell.EVENT + PROBE_AFTER),
-            f"probe_c{code}_w{k}", folder)
+
+        # An aim whose clock edge rounds to one already run gives that run's
+        # window again, so its results are taken over.
+        edge = round(decks.edge_start(rise) * 1e12)
+        if edge not in runs:
+            raw = simulate(cpu, lambda solver: cell.tank_deck(
+                f"lace-tank cell at code {code}, error {aims[k] * 1e12:+.1f} ps", code, True, [rise],
+                LATCH_SAVES, solver, step=PROBE_STEP, stop=cell.EVENT + PROBE_AFTER),
+                f"probe_c{code}_w{k}", folder)
+            runs[edge] = probe_window(raw, vdd, code, aims[k])
+        else:
+            log(f"code {code}: the window aimed {aims[k] * 1e12:+.2f} ps has the clock edge of an earlier run")
+        centre, width, polarity, error, correction, residue = runs[edge]
         # the delay is taken from the source's edge, since the clock node lags it by its own RC
-        centre, width, _ = cell.window_timing(raw, vdd)
         placement["delay"] = centre - rise
-        polarity = polarity_decision(raw, centre, vdd)
-        if polarity is None:
-            raise BenchError(f"the polarity comparator has not decided {READ_SETTLE * 1e12:.0f} ps after pclk "
-                             f"on the window aimed {aims[k] * 1e12:+.1f} ps from the rising crossing at code {code}")
         if placement.setdefault("polarity", polarity) != polarity:
             raise BenchError(f"a window {aims[k] * 1e12:+.1f} ps from the rising crossing at code {code} "
                              "reads the other polarity")
-        error, correction, _ = locking.window_corrections(raw["time"], raw["v(tank_p)"] - raw["v(tank_n)"],
-                                                          [centre])
-        errors.append(float(error[0]))
-        corrections.append(float(correction[0]))
-        residues.append(window_residue(raw, centre))
+        errors.append(error)
+        corrections.append(correction)
+        residues.append(residue)
         target = centre + errors[-1]
         placement[code] = (target, half)
         log(f"code {code}: aim {aims[k] * 1e12:+.2f} ps, error {errors[-1] * 1e12:+.2f} ps, correction "
             f"{corrections[-1] * 1e12:+.3f} ps, residue {residues[-1] * 1e3:+.2f} mV, window {width * 1e12:.1f} ps")
     return np.array(errors), np.array(corrections), np.array(residues)
+
+
+def probe_window(raw, vdd, code, aim):
+    """Window centre, width, polarity decision, error, correction and residue of one probe run."""
+    centre, width, _ = cell.window_timing(raw, vdd)
+    polarity = polarity_decision(raw, centre, vdd)
+    if polarity is None:
+        raise BenchError(f"the polarity comparator has not decided {READ_SETTLE * 1e12:.0f} ps after pclk "
+                         f"on the window aimed {aim * 1e12:+.1f} ps from the rising crossing at code {code}")
+    error, correction, _ = locking.window_corrections(raw["time"], raw["v(tank_p)"] - raw["v(tank_n)"], [centre])
+    return centre, width, polarity, float(error[0]), float(correction[0]), window_residue(raw, centre)
 
 
 def probe_rest(errors, corrections, residues, unit):
@@ -516,12 +561,12 @@ def polarity_read(cpu, folder, placement):
     target, half = placement[READ_CODE]
 
     low, high = READ_RANGE
-    decided = {}
+    decided, trials, sides = {}, [], set()
     for k in range(READ_TRIALS):
-        delay = 0.5 * (low + high)
-        error = delay - half
+        planned = read_plan(read_target(low, high, sides, k), trials) if trials else READ_GUESS
+        error = planned - half
         raw = simulate(cpu, lambda solver: cell.tank_deck(
-            f"lace-tank polarity read {delay * 1e12:.1f} ps after the window", READ_CODE, True,
+            f"lace-tank polarity read {planned * 1e12:.1f} ps after the window", READ_CODE, True,
             [target - error - placement["delay"]], LATCH_SAVES, solver, step=PROBE_STEP,
             stop=cell.EVENT + READ_AFTER), f"read_{k}", folder)
         # The window pulls the tank toward the falling crossing, so the crossing
@@ -529,18 +574,57 @@ def polarity_read(cpu, folder, placement):
         centre, _, _ = cell.window_timing(raw, vdd)
         delay = next_crossing(raw, centre, half)
         decision = polarity_decision(raw, centre, vdd)
-        log(f"polarity read trial {k}: next crossing {delay * 1e12:.1f} ps after the window centre, "
-            f"polarity {decision}")
+        log(f"polarity read trial {k}: aimed at {planned * 1e12:.1f} ps, next crossing {delay * 1e12:.1f} ps "
+            f"after the window centre, polarity {decision}")
         # a read that has not decided lies on the crossing itself
         if decision is None:
             return delay
         decided[delay] = decision
+        trials.append((planned, delay))
         # a read ahead of the next crossing still gives the rising crossing's polarity
         if decided[delay] == placement["polarity"]:
-            high = delay
+            high = min(high, delay)
+            sides.add("high")
         else:
-            low = delay
+            low = max(low, delay)
+            sides.add("low")
+        if high - low <= READ_RESOLUTION:
+            break
     return read_delay_between(decided)
+
+
+def read_target(low, high, sides, count):
+    """Delay that the next trial should meet.
+
+    Once trials lie on both sides of the flip, the target is the middle of
+    the bracket. Until then it lies a step beyond the trials on the found
+    side, the step doubling with every trial, and never past the middle of
+    what is left of the range.
+    """
+    if not low < high or count < 1:
+        raise BenchError("a read target needs a bracket that is not empty and one trial or more")
+    middle = 0.5 * (low + high)
+    step = READ_STEP * 2 ** (count - 1)
+    if sides == {"high"}:
+        return max(middle, high - step)
+    if sides == {"low"}:
+        return min(middle, low + step)
+    return middle
+
+
+def read_plan(wanted, trials):
+    """Delay to aim a trial at, so that its crossing lands on the wanted delay.
+
+    trials holds the aimed and the met delay of every trial so far. The
+    pull, met less aimed, is taken at the wanted delay by interpolation
+    over the met delays, and constant beyond them.
+    """
+    if not trials:
+        raise BenchError("a read plan needs one trial or more")
+    aimed, met = (np.array(values, dtype=float) for values in zip(*sorted(trials, key=lambda trial: trial[1])))
+    if not (np.all(np.isfinite(aimed)) and np.all(np.isfinite(met))):
+        raise BenchError("a read trial holds NaN")
+    return float(wanted - np.interp(wanted, met, met - aimed))
 
 
 def next_crossing(raw, centre, half):
@@ -638,7 +722,7 @@ def pulse_slopes(cpu, folder, vdd, stages):
     """Slope of each window stage's output at half vdd, on the edge that starts a window."""
     clock = cell.clock_source([0.3e-9], vdd, high=1e-9, stop=0.8e-9)
     saves = " ".join(f"v({output})" for _, output, _ in stages)
-    raw = cpu.run(pulse_deck("lace-tank pulse generator edge", f".save {saves}\n.tran 0.5p 0.8n 0 0.5p",
+    raw = cpu.run(pulse_deck("lace-tank pulse generator edge", f".save {saves}\n.tran 1p 0.8n 0 1p",
                              clock=clock), "pulse_edge", folder)
     t = raw["time"]
     slopes = []
@@ -695,7 +779,7 @@ def pulse_jitter(cpu, folder, vdd, stages, slopes):
         force = "" if node == "clk" else f"vforce {node} 0 dc 0 ac 1"
         name = output.replace("xpulse.", "").replace("xshare.", "")
         sweep = cpu.run(pulse_deck(f"lace-tank window stage {name} trip",
-                                   f".save all\n.dc {source} 0 {vdd:.4f} 20m", force), f"trip_{name}", folder)
+                                   f".save all\n.dc {source} 0 {TRIP_TOP * vdd:.4f} 20m", force), f"trip_{name}", folder)
         level = trip_level(sweep, output, vdd)
         force = "" if node == "clk" else f"vforce {node} 0 dc {level:.5f} ac 1"
 

@@ -91,6 +91,41 @@ def test_read_delay_refuses_no_flip_or_two():
         bench.read_delay_between({40e-12: 1})
 
 
+def test_read_plan_aims_with_the_pull_met():
+    # a window that met its crossing 4 ps later than aimed is aimed 4 ps early
+    assert bench.read_plan(60e-12, [(56e-12, 60e-12)]) == pytest.approx(56e-12)
+    # the pull is interpolated between the trials that bracket the wanted delay
+    trials = [(34e-12, 32e-12), (66e-12, 70e-12)]
+    assert bench.read_plan(51e-12, trials) == pytest.approx(50e-12)
+    assert bench.read_plan(51e-12, trials[::-1]) == pytest.approx(50e-12)
+
+
+def test_read_plan_refuses_no_trial_or_nan():
+    with pytest.raises(bench.BenchError):
+        bench.read_plan(40e-12, [])
+    with pytest.raises(bench.BenchError):
+        bench.read_plan(40e-12, [(40e-12, np.nan)])
+
+
+def test_read_target_steps_out_and_then_halves():
+    low, high = bench.READ_RANGE
+    # one trial on the high side: a step below it
+    assert bench.read_target(low, 62e-12, {"high"}, 1) == pytest.approx(62e-12 - bench.READ_STEP)
+    # the step doubles, but never past the middle of what is left
+    assert bench.read_target(low, 56e-12, {"high"}, 2) == pytest.approx(56e-12 - 2 * bench.READ_STEP)
+    assert bench.read_target(low, 20e-12, {"high"}, 5) == pytest.approx(0.5 * (low + 20e-12))
+    assert bench.read_target(50e-12, high, {"low"}, 1) == pytest.approx(50e-12 + bench.READ_STEP)
+    # both sides found: the middle
+    assert bench.read_target(50e-12, 62e-12, {"low", "high"}, 2) == pytest.approx(56e-12)
+
+
+def test_read_target_refuses_an_empty_bracket():
+    with pytest.raises(bench.BenchError):
+        bench.read_target(60e-12, 30e-12, {"low", "high"}, 2)
+    with pytest.raises(bench.BenchError):
+        bench.read_target(30e-12, 60e-12, set(), 0)
+
+
 def polarity_record(decision, vdd=1.2, stop=2e-9):
     t = np.linspace(0, stop, 2001)
     pclk = np.where(t > 1.05e-9, vdd, 0.0)
