@@ -377,6 +377,37 @@ Enable edges and large residues past the rating
    shift with the added resistor: with it placed last, the same samples
    gave 22.423 mV both at 4 kohm and at about 30 ohm.
 
+Comparator bench over its CPU line
+   The plan gives the comparator bench 200 CPU s a corner, and it printed
+   311 to 581. At tt on a loaded machine it printed 388.5 s, of which the
+   comb of eight polarity reads in one run of 15.4 ns took 168 s, the two
+   mismatch runs 127 s, the residue run 47 s, the two aiming runs 40 s and
+   the input load 15 s. Where the comb missed the flip a second comb of the
+   same length followed. Each read is now a run of its own with one window
+   on the free tank of the aiming run, so no window pulls the tank ahead of
+   another, and the reads close in on the flip by steps and halving until
+   decided reads lie within 4 ps of it: 3 runs at tt and 5 at ss and ff.
+   Without the comb's later cycles the residue comparator no longer decided
+   on a large residue, and the largest voltage fell from 1.3123 V on xm48
+   to 1.2860 V at tt, so the first read runs on through the residue
+   decision and the preset, which gives 1.3119 V on xm48. The residue run
+   lets its step grow to 5 ps between events, and the residue offsets run
+   at 20 ps steps (2.814 to 2.827 mV), while the polarity offsets stay at
+   10 ps, because 20 ps moved them by 0.45 mV. The input load's AC run
+   starts from the operating points of a run that holds one side's cases,
+   whose levels are the same for both sides.
+
+   The bench at tt kept its figures within 0.4 ps of the comb's run, except
+   the sampling instant, 32.6 ps (bracket 30.3 to 35.2 ps) against 34.8 ps
+   (32.3 to 37.3 ps), and the polarity decision, 242 against 230 ps, which is
+   read on the reads nearest the flip. On the same loaded machine it printed
+   299.9, 352.6 and 359.7 CPU s at tt, ss and ff, still over its line. Every
+   row kept its verdict, with 1.3119 V (was 1.3123 V), 1.2426 V and 1.5042 V
+   of device voltage and polarity margins of 4.294, 2.186 and 7.486 at tt,
+   ss and ff. The old bench was not run again at ss and ff, and the new one
+   gives the figures of its last runs there where they rest on the same
+   blocks (2.186 at ss, 1.5042 V at ff).
+
 Bias, squarer and buffer
 ------------------------
 
@@ -975,6 +1006,35 @@ Oscillator drift over 25 ppm/C (open)
    The model bench measures -37 ppm/C at ss near 105 C and +39 ppm/C at ff
    near -40 C, with an ideal bias current as well, so the tank itself drifts.
    A 10 C drift at ss is then about the lock range.
+
+Model bench over its CPU line
+   The plan gives the model bench 300 CPU s a corner, and it printed 468 to
+   688. The polarity read now starts near the delay of the earlier runs and
+   aims each trial with the pull that the trials before it met, and it stops
+   once the bracket is within 6 ps, after 2 or 3 trials where 6 had run. It
+   read 59.96, 52.89 and 57.83 ps at tt, ss and ff, where the old search read
+   58.04, 53.49 and 60.17 ps from brackets of 6 to 11 ps. The oscillator's
+   noise at its eight bias points runs in one session, one alter of the holds
+   a point, with the same spectra, so the kit's models load once and not
+   eight times, at about 1.5 CPU s a load. A probe whose clock edge rounds to
+   that of an earlier run takes over its window, as the fourth window at code
+   0 at ff had repeated the first. The probe runs stop 0.5 ns after the
+   event, where the corrections' crossings end at 0.42 ns. The wake run is 47
+   ns long, and its final levels come from means 8 ns apart. That moved the
+   settling of vb, vt and the oscillator by up to 0.3 ns (the slowest, vt,
+   from 19.05 to 19.15 ns at tt, 24.14 to 23.82 ns at ss and 15.31 to 15.21
+   ns at ff, and the oscillator from 14.62 to 14.82 ns at ff). The pulse
+   generator's edge runs at 1 ps steps, which moved the path's jitter by at
+   most 0.1 fs (321.3 to 321.4 fs at ff), and the trip sweeps end at 0.75
+   vdd. A sleep run at 2 ns steps cost as much as at 1 ns and was not kept.
+   On a loaded machine the bench went from 548.9 to 443.8 CPU s at tt, and
+   printed 553.4 and 608.5 at ss and ff, still over its line. A later run at
+   tt, with the probe runs 0.15 ns shorter, printed the same figures and 527
+   CPU s on a busier machine. Jitter, relock, rest points and beta kept their
+   figures at every corner against the old bench's runs. Most of what is left
+   is the probes and their runs with sharing off (123 to 160 s), the charge
+   kicks (66 to 97 s), the wake (60 to 104 s), the relock sweep in Icarus (49
+   to 78 s) and the oscillator runs at code 64 (35 to 45 s).
 
 Offset and power
 ----------------
