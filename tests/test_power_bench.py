@@ -117,15 +117,18 @@ def test_reference_rises():
     assert rises == pytest.approx(ORIGIN + power.TREF * np.array([1, 2, 3]))
 
 
-def test_reference_is_a_sine_after_the_exit():
-    text = power.reference(1e-12, ORIGIN + 2 * power.TREF)
-    points = np.array(text.split("pwl(")[1].split(")")[0].split(), dtype=float).reshape(-1, 2)
-    assert points[0] == pytest.approx([0.0, 0.0])
-    t, v = points[1:, 0], points[1:, 1]
-    assert t[0] == pytest.approx(ORIGIN)
-    quarter = np.argmin(np.abs(t - ORIGIN - power.TREF / 4))
-    assert v[quarter] == pytest.approx(0.6325, abs=1e-3)
-    assert np.all(np.diff(t) > 0)
+def sine_fields(text):
+    line = next(line for line in text.splitlines() if line.startswith("vref "))
+    return [float(field) for field in line.split("sin(")[1].split(")")[0].split()]
+
+
+def test_reference_is_a_sine_from_its_start():
+    offset, peak, frequency, delay, damping, phase = sine_fields(power.reference(ORIGIN))
+    assert (offset, damping, phase) == (0, 0, 0)
+    assert peak == pytest.approx(0.6325, abs=1e-4)
+    assert frequency == pytest.approx(1 / power.TREF, rel=1e-6)
+    assert delay == pytest.approx(ORIGIN, rel=1e-6)
+    assert "rref ref_src ref_in 50" in power.reference(ORIGIN)
 
 
 def drive_points(text, name):
@@ -139,18 +142,36 @@ def level_at(points, time):
     return float(np.interp(time, points[:, 0], points[:, 1]))
 
 
-def test_enables_step_at_the_ramp_exit_and_entry():
-    text = power.levels({"lp": 0, "en_osc": 1, "en_bias": 1, "en_ref": 1}, 1.2)
+def test_enables_step_at_the_exit_and_entry():
+    entered = power.entry(9)
+    text = power.levels({"lp": 0, "en_osc": 1, "en_bias": 1, "en_ref": 1}, 1.2, entered)
     during = power.EXIT + 1e-9
-    asleep = power.ENTRY + 0.1e-9
-    stopped = power.ENTRY + power.ACKNOWLEDGE + 0.1e-9
+    asleep = entered + 0.1e-9
+    stopped = entered + power.ACKNOWLEDGE + 0.1e-9
     lp, osc, ref = (drive_points(text, name) for name in ("lp", "en_osc", "en_ref"))
-    assert [level_at(lp, x) for x in (power.EXIT - 1e-9, during, asleep)] == [1.2, 0.0, 1.2]
-    assert [level_at(osc, x) for x in (power.EXIT - 1e-9, during, asleep)] == [0.0, 1.2, 0.0]
+    assert [level_at(lp, x) for x in (0.0, during, asleep)] == [1.2, 0.0, 1.2]
+    assert [level_at(osc, x) for x in (0.0, during, asleep)] == [0.0, 1.2, 0.0]
     # the squarer stops only once the logic has acknowledged
-    assert [level_at(ref, x) for x in (during, asleep, stopped)] == [1.2, 1.2, 0.0]
-    bias = drive_points(text, "en_bias")
-    assert level_at(bias, during) == level_at(bias, stopped) == 1.2
+    assert [level_at(ref, x) for x in (0.0, during, asleep, stopped)] == [0.0, 1.2, 1.2, 0.0]
+    assert drive_points(text, "en_bias")[0, 1] == 1.2
+
+
+def test_entry_follows_the_last_window_while_clk_is_low():
+    for windows in (8, 11):
+        entered = power.entry(windows)
+        rises = power.reference_rises(power.EXIT, entered)
+        assert len(rises) == windows
+        # past the window near 0.52 ns after the last rise, ahead of the half period
+        assert 0.55 * power.TREF < entered - rises[-1] < 0.65 * power.TREF
+        assert power.stop(windows) - entered == pytest.approx(power.ACKNOWLEDGE + power.ASLEEP)
+
+
+def test_states_cover_the_restart_run_in_order():
+    spans = power.states(9)
+    assert [name for name, _, _ in spans] == ["standby", "exit and tracking", "standby entry", "asleep"]
+    # the co-simulation's start is left out of standby
+    assert 0 < spans[0][1] < power.EXIT and spans[-1][2] is None
+    assert all(spans[k][2] == spans[k + 1][1] for k in range(len(spans) - 1))
 
 
 def test_window_cycles_count_from_the_first_rising_crossing():
@@ -174,17 +195,69 @@ def test_drive_steps_at_the_given_times():
     assert power.drive("lp", 1, 1.2).startswith("vlp_src lp_src 0 1.200\n")
 
 
-def test_reference_samples_spread_once_the_oscillator_runs():
-    text = power.reference(10e-12, power.STOP)
-    points = np.array(text.split("pwl(")[1].split(")")[0].split(), dtype=float).reshape(-1, 2)
-    t = points[1:, 0]
-    spacing = np.diff(t)
-    start = t[:-1] < ORIGIN + power.START_CYCLES * power.TREF - 1e-12
-    assert spacing[start] == pytest.approx(10e-12)
-    assert spacing[~start].min() > 10e-12
-    assert t[-1] >= power.STOP
-    # whole reference periods of samples, so every cycle sees the same steps
-    assert power.TREF / power.TRACKING_SPACING == pytest.approx(400)
+# held state of the restart run
+
+def standby_record(**extra):
+    raw = {"time": np.array([0.0, 1e-9, 2e-9]), "v(xlt.vb)": np.array([0.30, 0.40, 0.4111]),
+           "v(xlt.xbias.xq1.qnpn13g2#collci)": np.array([0.1, 0.2, 0.3]),
+           "v(en_osc_src)": np.zeros(3), "v(rst_n)": np.full(3, 1.2), "v(f3)": np.array([0, 0, 1.2]),
+           "i(vvcc)": np.full(3, -1e-4)}
+    raw.update(extra)
+    return raw
+
+
+def test_held_state_takes_the_last_point_of_each_outer_node():
+    text = power.held_state(standby_record())
+    assert text.startswith(".ic ")
+    assert "v(xlt.vb)=0.4111" in text and "v(f3)=1.2" in text
+    # inner device nodes, source nodes and free nodes are left to the operating point
+    for left in ("#", "_src", "rst_n", "i(vvcc)"):
+        assert left not in text
+
+
+def test_held_state_of_a_broken_record_fails():
+    with pytest.raises(MeasureError):
+        power.held_state(standby_record(**{"v(xlt.vt)": np.array([0.3, np.nan])}))
+    with pytest.raises(MeasureError):
+        power.held_state(standby_record(**{"v(xlt.vt)": np.array([])}))
+    with pytest.raises(MeasureError):
+        power.held_state({"time": np.zeros(2), "v(f3)": np.zeros(2)})
+
+
+def test_state_drift_finds_the_node_that_moved_most():
+    standby = {"time": np.array([0.0, 1e-9]), "v(a)": np.array([0.2, 0.40]), "v(b)": np.array([1.0, 1.2])}
+    t = np.linspace(0, 4e-9, 5)
+    raw = {"time": t, "v(a)": np.array([0.40, 0.41, 0.403, 0.401, 0.40]),
+           "v(b)": np.array([1.2, 1.195, 1.198, 1.2, 1.2]), "v(c)": np.zeros(5)}
+    assert power.state_drift(standby, raw, 2e-9) == (pytest.approx(3e-3), "a")
+    assert power.state_drift(standby, raw, 1e-9) == (pytest.approx(10e-3), "a")
+    raw["v(b)"] = np.array([1.2, 1.17, 1.2, 1.2, 1.2])
+    assert power.state_drift(standby, raw, 1e-9) == (pytest.approx(30e-3), "b")
+
+
+def test_state_drift_of_a_broken_record_fails():
+    standby = {"time": np.array([0.0, 1e-9]), "v(a)": np.array([0.2, 0.4])}
+    raw = {"time": np.linspace(0, 4e-9, 5), "v(a)": np.full(5, 0.4)}
+    with pytest.raises(MeasureError):
+        power.state_drift(standby, raw, 5e-9)
+    with pytest.raises(MeasureError):
+        power.state_drift(standby, {"time": raw["time"], "v(z)": raw["v(a)"]}, 1e-9)
+    raw["v(a)"][1] = np.nan
+    with pytest.raises(MeasureError):
+        power.state_drift(standby, raw, 1e-9)
+
+
+# tank against the windows
+
+def test_tank_offsets_are_late_positive_and_skip_a_quiet_tank():
+    t = np.arange(0, 4e-9, 0.5e-12)
+    tank = 0.4 * np.sin(2 * np.pi * 5e9 * (t - 20e-12))
+    centres = np.array([1.0e-9, 2.0e-9, 3.0e-9])
+    offsets = power.tank_offsets(t, tank, centres, [0.4, 0.4, 0.05])
+    assert offsets[:2] == pytest.approx([20e-12, 20e-12], abs=0.1e-12)
+    assert np.isnan(offsets[2])
+    early = 0.4 * np.sin(2 * np.pi * 5e9 * (t + 30e-12))
+    assert power.tank_offsets(t, early, centres, [0.4] * 3) == pytest.approx([-30e-12] * 3, abs=0.1e-12)
 
 
 # device voltages by block
