@@ -41,12 +41,11 @@ SETTLED_STANDBY = 2e-9
 HELD = 2e-3
 REFERENCE_DELAY = 0.3e-9
 
-# Windows after the exit, enough for the restart to settle and one window
-# more to confirm it (window 6 at tt, 7 to 9 at ss and 5 at ff in earlier
-# runs). The entry falls while clk is low, as the logic changes its outputs
-# after a falling clk edge, and the squarer stops once the logic has
-# acknowledged, two cycles later.
-WINDOWS = {"tt": 8, "ss": 11, "ff": 7}
+# Windows after the exit, enough for the restart to settle (window 6 at tt
+# and ss, 5 at ff) and one window more to confirm it. The entry falls while
+# clk is low, as the logic changes its outputs after a falling clk edge, and
+# the squarer stops once the logic has acknowledged, two cycles later.
+WINDOWS = 8
 AVERAGED_CYCLES = 2
 ACKNOWLEDGE = 2 * TREF
 ASLEEP = 0.25 * TREF
@@ -371,7 +370,7 @@ def main():
     started = time.process_time()
     corner = spice.corner()
     vdd, vcc = spice.param("vdd"), spice.param("vcc")
-    windows = WINDOWS[corner]
+    windows = WINDOWS
     folder = spice.run_dir("power")
     loop.build_logic(folder)
     log = lambda text: print(f"# {text}", file=sys.stderr, flush=True)  # noqa: E731

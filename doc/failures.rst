@@ -1030,6 +1030,74 @@ Power run never tracked (open)
    falls by 3 mV over the last five windows and sets 58.8 ns, where the
    window's place settles at window 7.
 
+Power bench over its time-out at ss
+   In the clean-clone run of a089f2b the power bench took 847 CPU s at tt,
+   and at ss its first run stopped on a time step too small at the
+   oscillator's start, so it ran again with the reference samples twice as
+   dense and had not finished after 30 minutes. In a run of the same bench
+   at ss on 1f90edc the first run stopped after about 7 minutes, and the
+   second, with samples 5 ps apart, had reached 68 ns after the exit, about
+   46000 steps, after 22 minutes, when the time-out stopped it. A copy of
+   the tt deck stopped at the exit took 54 CPU s for the 2 us of power-up
+   and standby, 2410 steps of up to 1 ns. The rest went to about 27000 steps from the
+   exit to the end, 2850 a reference cycle while the samples were 10 ps
+   apart and 1920 at 16 ps, because the step after every sample is cut to
+   a tenth of the spacing and taken at first order. The bench now makes two
+   runs. The standby run powers the IP up as before with steps of up to
+   10 ns. The restart run starts every node at the standby run's last
+   values, held while its operating point solves the devices' inner nodes,
+   takes the reference from a sine with no breakpoints, and runs at the
+   loop's 4 ps step, 1600 steps a reference cycle. It ends one window after
+   the restart has settled, 8 windows after the exit, and a quarter cycle
+   after the squarer stops. The co-simulated logic drives its outputs low
+   for its first 100 ps, which kicked the fine bank and the tank by about
+   20 mV and put 1.2509 V on the oscillator's xi5p, so the restart run
+   stays in standby for 3 ns, checks that every node is back within 2 mV
+   of the standby run (0.49, 0.61 and 0.34 mV at tt, ss and ff), and the
+   devices are judged from 2 ns. The bench then took 542, 591 and 705 CPU s at tt, ss and ff
+   (restart runs of 481, 525 and 631 s), finished at every corner, and is
+   still over the plan's 300 s. The whole IP costs about 46 s a reference
+   cycle at 4 ps on this shared machine, and the restart run must hold the
+   exit, the restart's windows and the entry, about 10 cycles. The tt figures
+   against the clean-clone run: power 19.304 mW (19.195), standby 259.37 uW
+   (259.35), restart 39.214 ns (the same, window 6), largest sg13_lv voltage
+   1.3063 V on the residue comparator at the entry (1.3095 V), the polarity
+   comparator 1.2835 V (1.2744 V) and the oscillator 1.2392 V (1.2384 V).
+   The power and the polarity comparator moved with the step and with the
+   phase at which the slipping tank meets the averaged windows. At ss the
+   restart moved from 58.8 ns to 39.556 ns (window 6), since the tank now
+   passes the window centre in the last windows, so vb no longer follows a
+   slipping phase, and the window's place settles at window 6. The ss
+   power is 14.409 mW and the standby 216.02 uW. At ff the figures are
+   25.978 mW, 320.25 uW and 32.518 ns (window 5).
+
+Slip after the standby exit comes from the oscillator (open)
+   With the band measurement and the restart run at the same 4 ps step,
+   trap slows the tank by the same amount in both, and the tank still
+   slips at tt. Its rising crossing moves from 48 to 92 ps after the window
+   centre between windows 2 and 7, 14 ps a cycle at first and 5 ps at the
+   end, more than the 3 to 4 ps a cycle that beta at tt (0.20 to 0.25 in
+   the cell bench) can pull. At ss it moves from -27 to +7 ps between
+   windows 3 and 7, still 5 ps a cycle at the end, and at ff it is captured
+   within 11 ps of the centre and returns toward it from window 4. An
+   oscillator deck with the band measurement's loads at coarse 61 and fine
+   26, its enable raised 1 ps after an operating point with the oscillator
+   off, runs 2964 ppm under 32 fref at 3 ns and 2264 ppm under it at 38 ns,
+   rising by about 23 ppm/ns, where the band measurement puts the settled
+   tank about 430 ppm under 32 fref. The banks rest at vss in standby, and
+   their bias takes far longer than the restart to settle after the
+   enable (bank_settle), so the slip is the oscillator's and not the
+   bench's stimulus. The tracking loop steps a sixteenth of a unit every
+   four windows and cannot follow it within the run.
+
+Device voltages at ff in the restart run (open)
+   At ff the restart run puts 1.4013 V from gate to bulk on the polarity
+   comparator's xm4 while tracking and 1.3850 V at the entry, where the
+   taps carry the oscillator's open-loop swing. Over the same run the
+   residue comparator reaches 1.3703 V, the squarer 1.3555 V from drain to
+   source on xp2 within the quarter cycle after it stops, the deserialiser
+   1.3217 V and the divide-by-8 1.3192 V.
+
 Enable edges overstress sg13_lv devices (open)
    The power run at tt puts 1.478 V across xms1n of the pulse generator at
    the standby entry: when en_share falls, pre is pulled to vdd and its
