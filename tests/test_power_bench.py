@@ -288,3 +288,31 @@ def test_record_within_a_state():
     assert list(power.within(raw, None, 1e-9)["v(a)"]) == pytest.approx([0, 1])
     with pytest.raises(MeasureError):
         power.within(raw, 20e-9, None)
+
+
+# decks
+
+def tran_fields(deck):
+    line = next(line for line in "".join(deck.body).splitlines() if line.startswith(".tran "))
+    return line.split()[1:]
+
+
+def test_standby_deck_powers_up_with_long_steps():
+    fields = tran_fields(power.standby_deck("standby", 61, 25.75))
+    assert float(fields[0]) == float(fields[3]) == pytest.approx(power.STANDBY_STEP)
+    assert float(fields[1]) == pytest.approx(power.STANDBY_STOP)
+    assert fields[-1] == "uic"
+    assert "vvcc vcc 0 pwl(" in "".join(power.standby_deck("standby", 61, 25.75).body)
+
+
+def test_restart_deck_starts_from_the_held_state_at_the_loop_step():
+    held = ".ic v(xlt.vb)=0.4111\n"
+    deck = power.restart_deck("restart", 61, 25.75, power.WINDOWS, held, ["v(xlt.vb)"])
+    fields = tran_fields(deck)
+    assert float(fields[0]) == float(fields[3]) == pytest.approx(4e-12)
+    assert float(fields[1]) == pytest.approx(power.stop(power.WINDOWS))
+    assert "uic" not in fields
+    body = "".join(deck.body)
+    assert held in body and "sin(" in body
+    # static supplies, since the held state has them up
+    assert "vvcc vcc 0 {vcc}\n" in body and "vvdd vdd 0 {vdd}\n" in body
