@@ -377,6 +377,37 @@ Enable edges and large residues past the rating
    shift with the added resistor: with it placed last, the same samples
    gave 22.423 mV both at 4 kohm and at about 30 ohm.
 
+Comparator bench over its CPU line
+   The plan gives the comparator bench 200 CPU s a corner, and it printed
+   311 to 581. At tt on a loaded machine it printed 388.5 s, of which the
+   comb of eight polarity reads in one run of 15.4 ns took 168 s, the two
+   mismatch runs 127 s, the residue run 47 s, the two aiming runs 40 s and
+   the input load 15 s. Where the comb missed the flip a second comb of the
+   same length followed. Each read is now a run of its own with one window
+   on the free tank of the aiming run, so no window pulls the tank ahead of
+   another, and the reads close in on the flip by steps and halving until
+   decided reads lie within 4 ps of it: 3 runs at tt and 5 at ss and ff.
+   Without the comb's later cycles the residue comparator no longer decided
+   on a large residue, and the largest voltage fell from 1.3123 V on xm48
+   to 1.2860 V at tt, so the first read runs on through the residue
+   decision and the preset, which gives 1.3119 V on xm48. The residue run
+   lets its step grow to 5 ps between events, and the residue offsets run
+   at 20 ps steps (2.814 to 2.827 mV), while the polarity offsets stay at
+   10 ps, because 20 ps moved them by 0.45 mV. The input load's AC run
+   starts from the operating points of a run that holds one side's cases,
+   whose levels are the same for both sides.
+
+   The bench at tt kept its figures within 0.4 ps of the comb's run, except
+   the sampling instant, 32.6 ps (bracket 30.3 to 35.2 ps) against 34.8 ps
+   (32.3 to 37.3 ps), and the polarity decision, 242 against 230 ps, which is
+   read on the reads nearest the flip. On the same loaded machine it printed
+   299.9, 352.6 and 359.7 CPU s at tt, ss and ff, still over its line. Every
+   row kept its verdict, with 1.3119 V (was 1.3123 V), 1.2426 V and 1.5042 V
+   of device voltage and polarity margins of 4.294, 2.186 and 7.486 at tt,
+   ss and ff. The old bench was not run again at ss and ff, and the new one
+   gives the figures of its last runs there where they rest on the same
+   blocks (2.186 at ss, 1.5042 V at ff).
+
 Bias, squarer and buffer
 ------------------------
 
@@ -402,6 +433,16 @@ Narrow-width mirror error
 Buffer tail in triode at ss
    The hv tail ran in triode and the swing fell to 0.80 Vppd at ss. A
    replica base bias and a ratio of 52 to ib fixed it.
+
+Buffer judged on a stand-in swing (open)
+   The buffer bench drives the buffer from a sine of 0.3 and 0.6 V a side
+   behind rppd, while the tuning bench finds the oscillator's own swing at
+   0.2394 V a side at code 64 at ss. The bench's deck at ss, run by hand
+   with the stand-in at 0.24 V, gave 0.869 Vppd and 35.9 ps edges, and at
+   0.20 V 0.795 Vppd. Driving the buffer from the oscillator instead would
+   take an estimated 25 CPU s a code, about 2500 steps of 1 ps with the
+   oscillator and its loads, which the block benches' CPU line does not
+   hold, so the row still rests on the stand-in.
 
 Follower bias shifted the output currents
    Taking the bias of the vb and vt followers from the core supply raised
@@ -976,6 +1017,35 @@ Oscillator drift over 25 ppm/C (open)
    near -40 C, with an ideal bias current as well, so the tank itself drifts.
    A 10 C drift at ss is then about the lock range.
 
+Model bench over its CPU line
+   The plan gives the model bench 300 CPU s a corner, and it printed 468 to
+   688. The polarity read now starts near the delay of the earlier runs and
+   aims each trial with the pull that the trials before it met, and it stops
+   once the bracket is within 6 ps, after 2 or 3 trials where 6 had run. It
+   read 59.96, 52.89 and 57.83 ps at tt, ss and ff, where the old search read
+   58.04, 53.49 and 60.17 ps from brackets of 6 to 11 ps. The oscillator's
+   noise at its eight bias points runs in one session, one alter of the holds
+   a point, with the same spectra, so the kit's models load once and not
+   eight times, at about 1.5 CPU s a load. A probe whose clock edge rounds to
+   that of an earlier run takes over its window, as the fourth window at code
+   0 at ff had repeated the first. The probe runs stop 0.5 ns after the
+   event, where the corrections' crossings end at 0.42 ns. The wake run is 47
+   ns long, and its final levels come from means 8 ns apart. That moved the
+   settling of vb, vt and the oscillator by up to 0.3 ns (the slowest, vt,
+   from 19.05 to 19.15 ns at tt, 24.14 to 23.82 ns at ss and 15.31 to 15.21
+   ns at ff, and the oscillator from 14.62 to 14.82 ns at ff). The pulse
+   generator's edge runs at 1 ps steps, which moved the path's jitter by at
+   most 0.1 fs (321.3 to 321.4 fs at ff), and the trip sweeps end at 0.75
+   vdd. A sleep run at 2 ns steps cost as much as at 1 ns and was not kept.
+   On a loaded machine the bench went from 548.9 to 443.8 CPU s at tt, and
+   printed 553.4 and 608.5 at ss and ff, still over its line. A later run at
+   tt, with the probe runs 0.15 ns shorter, printed the same figures and 527
+   CPU s on a busier machine. Jitter, relock, rest points and beta kept their
+   figures at every corner against the old bench's runs. Most of what is left
+   is the probes and their runs with sharing off (123 to 160 s), the charge
+   kicks (66 to 97 s), the wake (60 to 104 s), the relock sweep in Icarus (49
+   to 78 s) and the oscillator runs at code 64 (35 to 45 s).
+
 Offset and power
 ----------------
 
@@ -1029,6 +1099,74 @@ Power run never tracked (open)
    the cell, with the window's place settled at window 6 in both. At ss vb
    falls by 3 mV over the last five windows and sets 58.8 ns, where the
    window's place settles at window 7.
+
+Power bench over its time-out at ss
+   In the clean-clone run of a089f2b the power bench took 847 CPU s at tt,
+   and at ss its first run stopped on a time step too small at the
+   oscillator's start, so it ran again with the reference samples twice as
+   dense and had not finished after 30 minutes. In a run of the same bench
+   at ss on 1f90edc the first run stopped after about 7 minutes, and the
+   second, with samples 5 ps apart, had reached 68 ns after the exit, about
+   46000 steps, after 22 minutes, when the time-out stopped it. A copy of
+   the tt deck stopped at the exit took 54 CPU s for the 2 us of power-up
+   and standby, 2410 steps of up to 1 ns. The rest went to about 27000 steps from the
+   exit to the end, 2850 a reference cycle while the samples were 10 ps
+   apart and 1920 at 16 ps, because the step after every sample is cut to
+   a tenth of the spacing and taken at first order. The bench now makes two
+   runs. The standby run powers the IP up as before with steps of up to
+   10 ns. The restart run starts every node at the standby run's last
+   values, held while its operating point solves the devices' inner nodes,
+   takes the reference from a sine with no breakpoints, and runs at the
+   loop's 4 ps step, 1600 steps a reference cycle. It ends one window after
+   the restart has settled, 8 windows after the exit, and a quarter cycle
+   after the squarer stops. The co-simulated logic drives its outputs low
+   for its first 100 ps, which kicked the fine bank and the tank by about
+   20 mV and put 1.2509 V on the oscillator's xi5p, so the restart run
+   stays in standby for 3 ns, checks that every node is back within 2 mV
+   of the standby run (0.49, 0.61 and 0.34 mV at tt, ss and ff), and the
+   devices are judged from 2 ns. The bench then took 542, 591 and 705 CPU s at tt, ss and ff
+   (restart runs of 481, 525 and 631 s), finished at every corner, and is
+   still over the plan's 300 s. The whole IP costs about 46 s a reference
+   cycle at 4 ps on this shared machine, and the restart run must hold the
+   exit, the restart's windows and the entry, about 10 cycles. The tt figures
+   against the clean-clone run: power 19.304 mW (19.195), standby 259.37 uW
+   (259.35), restart 39.214 ns (the same, window 6), largest sg13_lv voltage
+   1.3063 V on the residue comparator at the entry (1.3095 V), the polarity
+   comparator 1.2835 V (1.2744 V) and the oscillator 1.2392 V (1.2384 V).
+   The power and the polarity comparator moved with the step and with the
+   phase at which the slipping tank meets the averaged windows. At ss the
+   restart moved from 58.8 ns to 39.556 ns (window 6), since the tank now
+   passes the window centre in the last windows, so vb no longer follows a
+   slipping phase, and the window's place settles at window 6. The ss
+   power is 14.409 mW and the standby 216.02 uW. At ff the figures are
+   25.978 mW, 320.25 uW and 32.518 ns (window 5).
+
+Slip after the standby exit comes from the oscillator (open)
+   With the band measurement and the restart run at the same 4 ps step,
+   trap slows the tank by the same amount in both, and the tank still
+   slips at tt. Its rising crossing moves from 48 to 92 ps after the window
+   centre between windows 2 and 7, 14 ps a cycle at first and 5 ps at the
+   end, more than the 3 to 4 ps a cycle that beta at tt (0.20 to 0.25 in
+   the cell bench) can pull. At ss it moves from -27 to +7 ps between
+   windows 3 and 7, still 5 ps a cycle at the end, and at ff it is captured
+   within 11 ps of the centre and returns toward it from window 4. An
+   oscillator deck with the band measurement's loads at coarse 61 and fine
+   26, its enable raised 1 ps after an operating point with the oscillator
+   off, runs 2964 ppm under 32 fref at 3 ns and 2264 ppm under it at 38 ns,
+   rising by about 23 ppm/ns, where the band measurement puts the settled
+   tank about 430 ppm under 32 fref. The banks rest at vss in standby, and
+   their bias takes far longer than the restart to settle after the
+   enable (bank_settle), so the slip is the oscillator's and not the
+   bench's stimulus. The tracking loop steps a sixteenth of a unit every
+   four windows and cannot follow it within the run.
+
+Device voltages at ff in the restart run (open)
+   At ff the restart run puts 1.4013 V from gate to bulk on the polarity
+   comparator's xm4 while tracking and 1.3850 V at the entry, where the
+   taps carry the oscillator's open-loop swing. Over the same run the
+   residue comparator reaches 1.3703 V, the squarer 1.3555 V from drain to
+   source on xp2 within the quarter cycle after it stops, the deserialiser
+   1.3217 V and the divide-by-8 1.3192 V.
 
 Enable edges overstress sg13_lv devices (open)
    The power run at tt puts 1.478 V across xms1n of the pulse generator at
@@ -1515,6 +1653,41 @@ Tuning and cell benches over their CPU lines
    than in the clean-clone run: the cell decks' analysis took 426, 438 and
    513 s at tt, ss and ff, against 426, 442 and 510 s there for 57 to 62%
    more time steps.
+
+Divider count across an input step
+   The divider bench now runs its three division inputs and the speed
+   search's 6 GHz as one transient, whose tank stand-in steps from 4.6 to
+   5.0, 5.45 and 6 GHz with a continuous phase, at 100 steps a cycle of
+   5.45 GHz so that the device voltage keeps its resolution. Counted on the
+   input's phase, a div period that spanned a step read 32.53 to 32.66
+   cycles at ss, and division failed at every input after the first. Both
+   stages together lag the input by about 1.3 ns at ss, and a period that
+   spans a step gains that lag times the step. Each CML output period is
+   now counted in input cycles and each div period in CML output periods,
+   where a step moves a count by 0.13 to 0.16 at ss, so no period needs to
+   lie wholly within its input. A period belongs to the input in which it
+   ends, and each input needs two. The first div edge came within 0.01 of a
+   CML output period of its place at ss, so it is counted too. The 10 and
+   8 GHz inputs of the speed search still run from their own starts, at 50
+   steps a cycle.
+
+   The bench now takes about 40 000 time steps at tt and ff and 46 000 at
+   ss, against 56 000 and 63 000 in five and six runs before. The largest
+   device voltage reads 1.3198 V at ff as before, and 1.2660 V at tt
+   against 1.2675 V, whose peak (x2.xmdp) came in the 5.45 GHz run of its
+   own and is not reached in the sweep. The CML power at tt moved from
+   5.693 to 5.685 mW, and the divide-by-8 power and the input capacitance
+   did not move. With eight runs on the machine the bench printed 278.6,
+   327.6 and 327.7 CPU s at tt, ss and ff, where the old one had printed
+   323.6 s at tt an hour earlier under a lighter load. The sweep at 50 steps a cycle of 6 GHz would take about 40%
+   fewer steps, but read the device voltage 2.1 to 2.4 mV low at tt, where
+   ff lies 0.2 mV under the rating, so it was not taken.
+
+Deserialiser run one cycle shorter
+   Ending the deserialiser's run once clk_half had risen on the thirteenth
+   clk fall kept five words at tt and ss and saved 10% of its CPU, but at
+   ff the divide-by-2 starts in the other phase, clk_half rises on the other
+   falls, and the run read only four words. The run stays at 14 cycles.
 
 Pulse generator kicked by its own enable
    At the standby entry the falling enable pulled pre to vdd while settled_b
