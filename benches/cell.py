@@ -770,13 +770,6 @@ def complex_vector(raw, name):
     return value
 
 
-def complex_vector(raw, name):
-    value = raw[name]
-    if not np.iscomplexobj(value):
-        raise BenchError(f"{name} is not a complex AC vector")
-    return value
-
-
 def print_figures(figures):
     """name = value lines, voltages in V to 0.1 mV."""
     for name, value in figures.items():
