@@ -253,7 +253,7 @@ benches/NAME.py`, corner from `LACETANK_CORNER`) and as command benches of
 
 | bench | cells | what it prints |
 |---|---|---|
-| tuning | coil, vco and bias, with the real share, polarity, divider and buffer loads | band edges of 15 coarse codes and a bit-weight fit for every code, overlap and coarse margin over every adjacent pair, range ends at 200 steps a cycle, fine unit, tail voltage and current, drift over 10 C, the taps' extremes and the swing at codes 0 and 64, sg13_lv voltage |
+| tuning | coil, vco and bias, with the real share, polarity, divider and buffer loads | band edges of 12 coarse codes and a bit-weight fit for every code, overlap and coarse margin over every adjacent pair, range ends at 200 steps a cycle, fine unit, tail voltage and current, drift over 10 C, the taps' extremes and the swing at codes 0 and 64, sg13_lv voltage |
 | cell | pulsegen, share, both comparators, bias, vco, coil, with the real CML divider and buffer | window width, beta and the rest point at the lowest and highest codes, tracked spur, preset timing against the residue decision, polarity read measured on the oscillator's taps, windows at the taps' extremes at code 0, tank load in both pclk phases and at two levels of vb and vt, sg13_lv voltage |
 | comparator | strongarm, polarity, on the pulse generator, the cell, the bias and the oscillator's own taps | residue decision on the real preset capacitors, polarity sampling instant, tap swing and margin, input load in both clock phases, offsets over 20 mismatch samples, sg13_lv voltage |
 | deser | deser | word errors against a pattern, setup and hold margins, nodes off the rails with the clock stopped, sg13_lv voltage |
