@@ -1,3 +1,4 @@
+import resource
 import sys
 import time
 from pathlib import Path
@@ -27,6 +28,11 @@ CLK_RAMP = decks.CLOCK_RAMP
 LEVEL_STEP = 10e-3
 TIMING_START = 0.25e-9
 TIMING_AFTER = 0.6e-9
+# The timing run holds the tank, so its step resolves gate edges only. At
+# 1.25 ps it gives the window, decision and preset times of a 0.5 ps run
+# within 0.03 ps at tt. At 1 ps trap stalls on the second falling clock edge
+# in the bias cell's npn, so a run that stalls is repeated at 0.5 ps.
+TIMING_STEPS = (1.25e-12, 0.5e-12)
 
 # crossings either side of a window for shift()
 BEFORE = (0.5e-9, 0.05e-9)
@@ -170,7 +176,7 @@ xcoil tank_p tank_n vcc coil
     return deck
 
 
-def timing_deck(saves, solver=""):
+def timing_deck(saves, solver="", step=TIMING_STEPS[0]):
     """Pulse generator, cell and comparators over two reference periods, tank held at vcc.
 
     The tank steps by RESIDUE_STEP before each window, down before the first
@@ -202,7 +208,7 @@ rib_vco ib_vco 0 8k
 .options method=trap {solver}
 .save v(clk) v(win) v(pre) v(rclk) v(pclk) v(res) v(res_p) v(res_n) v(xshare.gate) v(xshare.preset)
 {saves}
-.tran 0.5p {stop:.4e} 0 0.5p
+.tran {step:.3e} {stop:.4e} 0 {step:.3e}
 """)
     return deck
 
@@ -280,6 +286,27 @@ def simulate(build, name):
             if solver == SOLVERS[-1] or OP_FAILED not in log.read_text(errors="replace"):
                 raise
             print(f"{name}: operating point failed, run again with {SOLVERS[-1]}", file=sys.stderr)
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def timing_run(saves):
+    """The timing run, at the finer step where trap stalls on an edge, with the CPU of a stalled run."""
+    stalled = 0.0
+    for step in TIMING_STEPS:
+        started = children_cpu()
+        try:
+            raw = simulate(lambda solver: timing_deck(saves, solver, step), "cell_timing")
+            raw.cpu_seconds += stalled
+            return raw
+        except spice.SimulationError as failure:
+            stalled += children_cpu() - started
+            if "Timestep too small" not in str(failure) or step == TIMING_STEPS[-1]:
+                raise
+            print(f"cell_timing: trap stalled at {step * 1e12:.2f} ps steps, run again", file=sys.stderr)
 
 
 def event_run(title, code, rise, saves, name, step=STEP, stop=STOP):
@@ -743,13 +770,6 @@ def complex_vector(raw, name):
     return value
 
 
-def complex_vector(raw, name):
-    value = raw[name]
-    if not np.iscomplexobj(value):
-        raise BenchError(f"{name} is not a complex AC vector")
-    return value
-
-
 def print_figures(figures):
     """name = value lines, voltages in V to 0.1 mV."""
     for name, value in figures.items():
@@ -770,7 +790,7 @@ def main():
     cpu = 0.0
 
     # clocks, window, residue decision and preset over two reference periods
-    timing = simulate(lambda solver: timing_deck(saves, solver), "cell_timing")
+    timing = timing_run(saves)
     cpu += timing.cpu_seconds
     clocks = clock_timing(timing, vdd)
     voltages(timing, groups, worst, "timing run")
