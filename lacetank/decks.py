@@ -1,4 +1,6 @@
 import os
+import resource
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -50,17 +52,29 @@ def edge_start(time):
     return round((time - CLOCK_RAMP / 2) * 1e12) * 1e-12
 
 
-def clock_source(rises, vdd, high, stop):
-    """PWL squared reference, high for a given time after each rise, edges on whole picoseconds."""
+def clock_points(rises, vdd, high, stop):
+    """Corners of the squared reference, high for a given time after each rise
+    (one time for every rise, or one each), edges on whole picoseconds."""
+    highs = np.broadcast_to(np.asarray(high, dtype=float), (len(rises),))
     points = [(0.0, 0.0)]
-    for rise in rises:
+    for rise, length in zip(rises, highs):
         start = edge_start(rise)
-        fall = edge_start(rise + high)
+        fall = edge_start(rise + length)
         points += [(start, 0.0), (start + CLOCK_RAMP, vdd)]
         if fall < stop:
             points += [(fall, vdd), (fall + CLOCK_RAMP, 0.0)]
     points.append((stop + 1e-9, points[-1][1]))
-    return "pwl(" + " ".join(f"{t * 1e12:.1f}p {v:g}" for t, v in points) + ")"
+    return " ".join(f"{t * 1e12:.1f}p {v:g}" for t, v in points)
+
+
+def clock_source(rises, vdd, high, stop):
+    """PWL squared reference, high for a given time after each rise, edges on whole picoseconds."""
+    return f"pwl({clock_points(rises, vdd, high, stop)})"
+
+
+def clock_alter(rises, vdd, high, stop, source="vclk"):
+    """Command that gives a paused run's clock source these edges from time zero on."""
+    return f"alter @{source}[pwl] = [ {clock_points(rises, vdd, high, stop)} ]"
 
 
 def clock_lines(rises, vdd, high, stop):
@@ -93,6 +107,15 @@ def code_lines(code, fine, switch=None, after=FINE_UNITS):
     units = "".join(f"vf{k} f{k}_drive 0 {level}\nrf{k} f{k}_drive f{k} 1k\n"
                     for k, level in enumerate(levels))
     return coarse + units + "vfd fd 0 0\n"
+
+
+def fine_alter(fine, after, time, vdd):
+    """Commands that move a paused run's fine code from fine to after units at time,
+    with a 30 ps edge, for a deck whose code_lines switch beyond its end."""
+    low, high = sorted((fine, after))
+    start, end = (vdd, 0) if after < fine else (0, vdd)
+    return [f"alter @vf{k}[pwl] = [ 0 {start:g} {time:.4e} {start:g} {time + 30e-12:.4e} {end:g} ]"
+            for k in range(low, high)]
 
 
 def wire_loads(nodes=None):
@@ -185,18 +208,22 @@ def bias_cell(supply_node, ib_vco="ib_vco", ib_div="ib_div", ib_buf="ib_buf", vb
     lines += [f"xmirror_{node} {node} {node} 0 0 npn13G2 Nx=1" for node in spare]
     return "\n".join(lines)
 
-def oscillator_deck(title, cells, code, fine, rises, high, step, stop, saves=""):
+def oscillator_deck(title, cells, code, fine, rises, high, step, stop, saves="", switch=None, after=None):
     """Oscillator, coil, cell, pulse generator, both comparators and bias, with sharing on
-    and the CML divider and buffer on the tank."""
+    and the CML divider and buffer on the tank.
+
+    With switch given, the fine code moves to after units at that time.
+    """
     vcc = spice.param("vcc")
     deck = spice.Deck(title, cells=cells)
+    codes = code_lines(code, fine) if switch is None else code_lines(code, fine, switch, after)
     deck.add(f"""
 * supplies
 vvcc vcc 0 {{vcc}}
 vvdd vdd 0 {{vdd}}
 
 * logic outputs
-{enable("en")}{enable("en_osc")}{enable("en_comp")}{enable("en_bias")}{enable("lp", on=False)}{code_lines(code, fine)}
+{enable("en")}{enable("en_osc")}{enable("en_comp")}{enable("en_bias")}{enable("lp", on=False)}{codes}
 * squared reference
 {clock_lines(rises, spice.param("vdd"), high, stop)}
 xcoil tank_p tank_n vcc coil
@@ -224,6 +251,124 @@ def run(build, name, folder):
         if not log.exists() or OP_FAILED not in log.read_text(errors="replace"):
             raise
     return spice.run(build().add(".options klu"), name, folder=folder)
+
+
+# what an interactive ngspice prints when a run fails
+SESSION_FAILURES = ("Error:", "error:", "simulation(s) aborted", "Timestep too small", "Unable to open input file",
+                    OP_FAILED)
+SESSION_MARK = "lacetank-session-ready"
+# the first pause, just past the operating point, shows a failed one at once
+FIRST_STOP = 1e-12
+
+
+class Session:
+    """One transient in an interactive ngspice, paused at chosen times so that
+    the bench can read the record so far and change a source before it goes on."""
+
+    def __init__(self, deck, name, folder, program=("ngspice", "-p")):
+        self.folder = Path(folder)
+        self.name = name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        spice.write_spiceinit(self.folder)
+        text = deck.text() if isinstance(deck, spice.Deck) else deck
+        (self.folder / f"{name}.sp").write_text(text)
+        self.log_path = self.folder / f"{name}.log"
+        self.log = open(self.log_path, "w")
+        self.started = False
+        self.cpu_seconds = 0.0
+        self._before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(spice.kit().parent), OMP_NUM_THREADS="1")
+        self.process = subprocess.Popen(list(program), cwd=self.folder, env=env, text=True, bufsize=1,
+                                        errors="replace", stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT)
+        self.command(f"source {name}.sp")
+
+    def command(self, *lines):
+        """Send lines and wait for ngspice to finish them; the text it printed."""
+        try:
+            self.process.stdin.write("".join(f"{line}\n" for line in lines) + f"echo {SESSION_MARK}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            self._fail("ngspice left before its commands were sent")
+        printed = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == SESSION_MARK:
+                break
+            printed.append(line)
+        else:
+            self._fail("ngspice ended before it finished its commands")
+        self.log.flush()
+        text = "".join(printed)
+        if any(marker in text for marker in SESSION_FAILURES):
+            self._fail("ngspice reported an error")
+        return text
+
+    def run_to(self, time):
+        """Run or go on until the first time point past time."""
+        # delete all would drop the deck's .save lines as well
+        stops = [fields[0] for fields in (line.split() for line in self.command("status").splitlines())
+                 if len(fields) > 2 and fields[0].isdigit() and fields[1] == "stop"]
+        self.command(*(f"delete {number}" for number in stops), f"stop when time > {time:.6e}",
+                     "resume" if self.started else "run")
+        self.started = True
+        raw = self.read()
+        if raw["time"][-1] < time:
+            self._fail(f"the transient stopped at {raw['time'][-1] * 1e9:.4f} ns, short of {time * 1e9:.4f} ns")
+        return raw
+
+    def read(self):
+        """The saved vectors up to the present time point."""
+        path = self.folder / f"{self.name}.raw"
+        if path.exists():
+            path.unlink()
+        self.command(f"write {path.name}")
+        return spice.Raw(spice.read_raw(path))
+
+    def close(self):
+        """End ngspice and count its CPU seconds."""
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            for line in self.process.stdout:
+                self.log.write(line)
+            self.process.wait()
+        self.log.close()
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_seconds = (after.ru_utime + after.ru_stime) - (self._before.ru_utime + self._before.ru_stime)
+        return self.cpu_seconds
+
+    def _fail(self, reason):
+        if not self.log.closed:
+            self.log.flush()
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        if not self.log.closed:
+            self.log.close()
+        tail = "\n".join(self.log_path.read_text(errors="replace").splitlines()[-25:])
+        raise spice.SimulationError(f"{reason} on {self.folder / self.name}.sp\n{tail}")
+
+
+def session(build, name, folder):
+    """A Session on the deck that build() returns, with klu if its operating point fails."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        paused = Session(build(), name, folder)
+        paused.run_to(FIRST_STOP)
+        return paused
+    except spice.SimulationError:
+        log = Path(folder) / f"{name}.log"
+        if not log.exists() or OP_FAILED not in log.read_text(errors="replace"):
+            raise
+    paused = Session(build().add(".options klu"), name, folder)
+    # the failed start's CPU counts as well
+    paused._before = before
+    paused.run_to(FIRST_STOP)
+    return paused
 
 
 def window_edges(first, period, delay, clock_period, lag, beta, earliest, errors):
@@ -351,3 +496,49 @@ def sine_reference(frequency, power_dbm, delay):
     peak = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (power_dbm / 10))
     return (f"vref ref_src 0 sin(0 {peak:.4f} {frequency:.6e} {delay:.5e} 0 90)\n"
             "rref ref_src ref_in 50\n")
+
+
+# tank stand-in for the blocks on the tank, stepped in frequency with a continuous phase
+
+def sweep_cycles(segments, times):
+    """Input cycles elapsed at times, for (start, frequency, amplitude) segments from 0 s on."""
+    starts = np.array([start for start, _, _ in segments], dtype=float)
+    frequencies = np.array([frequency for _, frequency, _ in segments], dtype=float)
+    if len(starts) == 0 or starts[0] != 0 or np.any(np.diff(starts) <= 0) or np.any(frequencies <= 0):
+        raise ValueError("the sweep needs segments from 0 s on, in order, at positive frequencies")
+    at_starts = np.concatenate([[0.0], np.cumsum(np.diff(starts) * frequencies[:-1])])
+    times = np.asarray(times, dtype=float)
+    index = np.clip(np.searchsorted(starts, times, side="right") - 1, 0, None)
+    return at_starts[index] + (times - starts[index]) * frequencies[index]
+
+
+def tank_sweep(segments, stop, ports=("inp", "inn"), sense=True):
+    """A differential sine at vcc through 100 ohm of rppd a side, as the tank, its
+    frequency and amplitude stepped at each segment's start.
+
+    The phase is continuous at every step, and the amplitude moves to its new
+    value over one cycle of the new frequency.
+    """
+    ends = [start for start, _, _ in segments[1:]] + [stop]
+    if ends[-1] <= segments[-1][0]:
+        raise ValueError("the sweep stops before its last segment")
+    beyond = stop + 1e-9
+    phase = [(start, float(sweep_cycles(segments, start))) for start, _, _ in segments]
+    phase.append((beyond, float(sweep_cycles(segments, beyond))))
+    amplitude = [(0.0, segments[0][2])]
+    for (start, frequency, value), (_, _, before) in zip(segments[1:], segments):
+        amplitude += [(start, before), (start + 1 / frequency, value)]
+    amplitude.append((beyond, segments[-1][2]))
+
+    def table(points):
+        return ", ".join(f"{time:.9e}, {value:.9g}" for time, value in points)
+
+    wave = f"pwl(time, {table(amplitude)})*sin(6.283185307*pwl(time, {table(phase)}))"
+    lines = []
+    for side, sign, port in (("p", "+", ports[0]), ("n", "-", ports[1])):
+        feed = f"feed_{side}" if sense else port
+        lines += [f"bsrc_{side} src_{side} 0 v={{vcc}}{sign}{wave}",
+                  f"xrsrc_{side} src_{side} {feed} 0 rppd w=1u l=0.13u"]
+        if sense:
+            lines.append(f"vsense_{side} {feed} {port} 0")
+    return "\n".join(lines) + "\n"
