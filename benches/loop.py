@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lacetank import locking, measure, spice  # noqa: E402
+from lacetank import decks, locking, measure, spice  # noqa: E402
 from lacetank.decks import code_drives as code_lines  # noqa: E402,F401
 from lacetank.decks import driven_level as level, driven_step as step  # noqa: E402,F401
 from lacetank.decks import netlist_text, sine_reference, supplies  # noqa: E402,F401
@@ -648,11 +648,20 @@ def decay_agreement(transistor, model, held=LAST):
     return measured, modelled, 100 * abs(measured - modelled) / modelled
 
 
+def whole_ip_run(build, name, folder):
+    """A deck of the whole IP on KLU, or on Sparse where its operating point fails.
+
+    KLU factors this matrix in about two thirds of Sparse's time with the same
+    iterations, which takes about 7% off each transient.
+    """
+    return decks.run(build, name, folder, solvers=(decks.KLU, ""))
+
+
 def first_window(blocks, vdd, vcc, coarse, preset, probe, folder, cpu, name):
     """First window and the free-running tank's rising crossings before it."""
     stop = FIRST_STOP
-    raw = spice.run(loop_deck("lace-tank first window", blocks, vdd, vcc, coarse, preset, 0.0,
-                              stop, [probe], folder), name, folder=folder)
+    raw = whole_ip_run(lambda: loop_deck("lace-tank first window", blocks, vdd, vcc, coarse,
+                                         preset, 0.0, stop, [probe], folder), name, folder)
     cpu["probe"] += raw.cpu_seconds
     first = measure.pulses(raw["time"], raw[probe], vdd / 2)[0][0]
     if first > stop - 0.3e-9:
@@ -744,10 +753,10 @@ def main():
         delay = delay_for(*free_run, requested, free_shift)
         # the run ends once the last window's residue is read
         stop = first + delay + (PROBE_WINDOWS - 0.4) * TREF
-        raw = spice.run(loop_deck("lace-tank phase-map probe", blocks, vdd, vcc, coarse, preset,
-                                  delay, stop, [probe, "v(half)", "v(xlt.res_p)", "v(xlt.res_n)",
-                                                "v(xlt.rclk)"], folder, tracking=False),
-                        f"probe{attempt}", folder=folder)
+        saves = [probe, "v(half)", "v(xlt.res_p)", "v(xlt.res_n)", "v(xlt.rclk)"]
+        raw = whole_ip_run(lambda: loop_deck("lace-tank phase-map probe", blocks, vdd, vcc, coarse,
+                                             preset, delay, stop, saves, folder, tracking=False),
+                           f"probe{attempt}", folder)
         cpu["probe"] += raw.cpu_seconds
         t, tank, centres, _, _ = windows(raw, probe, vdd, stop_margin=locking.AFTER[1])
         errors, corrections, halves = locking.window_corrections(t, tank, centres)
@@ -805,10 +814,10 @@ def main():
     delay = delay_for(*free_run, aim - offset, crossing_shift)
     stop = first + delay + (windows_run - 0.6) * TREF
     saves = [probe, "v(div)", "v(half)"] + DEBUG_SAVES
-    raw = spice.run(loop_deck("lace-tank closed loop", blocks, vdd, vcc, coarse, code, delay,
-                              stop, saves, folder,
-                              save_lines=measure.save_lines(sum(groups.values(), []))),
-                    "loop", folder=folder)
+    device_saves = measure.save_lines(sum(groups.values(), []))
+    raw = whole_ip_run(lambda: loop_deck("lace-tank closed loop", blocks, vdd, vcc, coarse, code,
+                                         delay, stop, saves, folder, save_lines=device_saves),
+                       "loop", folder)
     cpu["loop"] = raw.cpu_seconds
 
     t, tank, centres, widths, _ = windows(raw, probe, vdd)

@@ -213,17 +213,20 @@ xcoil tank_p tank_n vcc coil
 # npn devices in the first Newton steps, depending on nothing but the order of
 # the netlist. A deck whose operating point fails is run once more with klu.
 OP_FAILED = "operating point could not be simulated"
+KLU = ".options klu"
 
 
-def run(build, name, folder):
-    """Run the deck that build() returns, with klu if its operating point fails."""
-    try:
-        return spice.run(build(), name, folder=folder)
-    except spice.SimulationError:
-        log = Path(folder) / f"{name}.log"
-        if not log.exists() or OP_FAILED not in log.read_text(errors="replace"):
-            raise
-    return spice.run(build().add(".options klu"), name, folder=folder)
+def run(build, name, folder, solvers=("", KLU)):
+    """Run the deck that build() returns with each solver in turn while its
+    operating point fails."""
+    for solver in solvers[:-1]:
+        try:
+            return spice.run(build().add(solver), name, folder=folder)
+        except spice.SimulationError:
+            log = Path(folder) / f"{name}.log"
+            if not log.exists() or OP_FAILED not in log.read_text(errors="replace"):
+                raise
+    return spice.run(build().add(solvers[-1]), name, folder=folder)
 
 
 def window_edges(first, period, delay, clock_period, lag, beta, earliest, errors):

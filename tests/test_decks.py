@@ -48,3 +48,55 @@ def test_standard_cells_need_the_kit(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(spice.SimulationError):
         decks.standard_cells()
+
+
+def fake_runs(monkeypatch, tmp_path, failing):
+    """spice.run replaced by one that records each deck's solver line and fails
+    the operating point with the solvers in failing."""
+    tried = []
+
+    def run(deck, name, folder=None):
+        solver = deck.body[-1].strip()
+        tried.append(solver)
+        if solver in failing:
+            (tmp_path / f"{name}.log").write_text(f"Error: {decks.OP_FAILED}\n")
+            raise spice.SimulationError("ngspice failed")
+        return solver
+
+    monkeypatch.setattr(decks.spice, "run", run)
+    return tried
+
+
+def test_run_falls_back_to_klu_on_a_failed_operating_point(monkeypatch, tmp_path):
+    tried = fake_runs(monkeypatch, tmp_path, failing={""})
+    assert decks.run(lambda: spice.Deck("t"), "deck", tmp_path) == decks.KLU
+    assert tried == ["", decks.KLU]
+
+
+def test_run_tries_the_given_solvers_in_order(monkeypatch, tmp_path):
+    tried = fake_runs(monkeypatch, tmp_path, failing=set())
+    assert decks.run(lambda: spice.Deck("t"), "deck", tmp_path, solvers=(decks.KLU, "")) == decks.KLU
+    assert tried == [decks.KLU]
+    tried = fake_runs(monkeypatch, tmp_path, failing={decks.KLU})
+    assert decks.run(lambda: spice.Deck("t"), "deck", tmp_path, solvers=(decks.KLU, "")) == ""
+    assert tried == [decks.KLU, ""]
+
+
+def test_run_raises_when_every_solver_fails_or_the_cause_differs(monkeypatch, tmp_path):
+    tried = fake_runs(monkeypatch, tmp_path, failing={"", decks.KLU})
+    with pytest.raises(spice.SimulationError):
+        decks.run(lambda: spice.Deck("t"), "deck", tmp_path)
+    assert tried == ["", decks.KLU]
+
+    # a deck that fails for another reason is not run again
+    broken = []
+
+    def run(deck, name, folder=None):
+        broken.append(name)
+        (tmp_path / f"{name}.log").write_text("Error: unknown subckt\n")
+        raise spice.SimulationError("ngspice failed")
+
+    monkeypatch.setattr(decks.spice, "run", run)
+    with pytest.raises(spice.SimulationError):
+        decks.run(lambda: spice.Deck("t"), "other", tmp_path)
+    assert broken == ["other"]
