@@ -689,6 +689,25 @@ Held windows caught the step's tail
    still carried the decay. The main run now lasts four windows past the
    settling seen at each corner (30, 35 and 28 windows at tt, ss and ff).
 
+Loop bench over its CPU line on a shared machine (open)
+   At tt, on a machine whose load stood at 7 to 9 on its 8 cores, the
+   bench took 2022 CPU s against its line of 1300 (commit 1f90edc). The
+   main run of 32 windows took 1588 s, the first-window deck and the one
+   phase-map probe 381 s, the band 22 s and the squarer 18 s. The whole IP
+   cost 30 ms a time step at 3.5 Newton iterations, and 85% of that was
+   device evaluation. No window of the main run can go, because its last
+   16 windows already hold the mean error 0.4999 ps from the rest point
+   against the 0.5 ps of loop_rest_mean, and fewer windows would put more
+   of the step's tail into them. The whole-IP decks now run on KLU, and on
+   Sparse only where an operating point fails. Side by side on 3 ns of the
+   first-window deck, KLU took the same 2703 iterations and 5 to 7% less
+   CPU in the transient, 5 to 13% less in all, and moved the tank by under
+   0.1 nV. The bench on KLU (commit 87ac2b9) printed every figure and every
+   window of its tables unchanged at tt, and 2120 CPU s, because the
+   machine was busier during that run (its band and squarer decks, which
+   are unchanged, took 46% and 32% more CPU than in the run before). The
+   line is not met on this machine.
+
 Every preset needed two probes
    The first probe started 15 ps early and its drift was never trusted, so a
    rest probe of about 200 CPU s always followed. It now starts 10 ps late,
@@ -847,6 +866,14 @@ Loop short of its rest point at the end of the main run (open)
    at tt, which the probe over the first 40 ns does not see, and the band's
    mean unit of 43.1 ppm that moves the probe's code to the tracked one lies
    under the 47.8 ppm that two probes two units apart measured at tt.
+   The probe takes one drift between windows for every error. In the main
+   run at tt, with the code held at 25 units and no dither from window 10
+   to 21, the drift from the shared extractor's corrections rose from
+   -0.439 ps at 6.66 ps of error to -0.325 ps at 3.33 ps, about 0.4 of a
+   unit, while the probe gave -0.445 ps for that code from windows at 4.2
+   to 8.5 ps. Over the same windows the taps fell by 1.3 mV and vb by
+   0.7 mV. Whether the tank speeds up as the taps settle or the window's
+   pull goes on past the extractor's fit after it is not told apart yet.
 
 Taps overstress the polarity comparator in the whole loop at ff (open)
    Over the main run at ff the polarity comparator's input pair sees

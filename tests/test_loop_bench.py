@@ -376,3 +376,20 @@ def test_netlist_text_follows_the_signoff_netlist(monkeypatch, tmp_path):
     assert ".subckt share" in loop.netlist_text(["share"]).lower()
     with pytest.raises(FileNotFoundError):
         loop.netlist_text(["nokit_cell"])
+
+
+# solvers of the whole-IP decks
+
+def test_whole_ip_runs_start_on_klu(monkeypatch, tmp_path):
+    tried = []
+
+    def run(deck, name, folder=None):
+        tried.append(deck.body[-1].strip())
+        if len(tried) == 1:
+            (tmp_path / f"{name}.log").write_text(f"Error: {loop.decks.OP_FAILED}\n")
+            raise loop.spice.SimulationError("ngspice failed")
+        return name
+
+    monkeypatch.setattr(loop.decks.spice, "run", run)
+    assert loop.whole_ip_run(lambda: loop.spice.Deck("t"), "probe0", tmp_path) == "probe0"
+    assert tried == [".options klu", ""]
