@@ -736,8 +736,10 @@ Loop bench over its CPU line on a shared machine (open)
    0.1 nV. The bench on KLU (commit 87ac2b9) printed every figure and every
    window of its tables unchanged at tt, and 2120 CPU s, because the
    machine was busier during that run (its band and squarer decks, which
-   are unchanged, took 46% and 32% more CPU than in the run before). The
-   line is not met on this machine.
+   are unchanged, took 46% and 32% more CPU than in the run before). At ff
+   the bench on KLU took 2401 CPU s, 1826 s of them in the main run of 30
+   windows at 38 ms a time step, and every row stood where it stood in the
+   runs before. The line is not met on this machine.
 
 Every preset needed two probes
    The first probe started 15 ps early and its drift was never trusted, so a
