@@ -488,9 +488,10 @@ setup, documents and tests with a clean-clone run of CI.
      - CI needed 180 to 237 CPU minutes before the faults, the flow and the
        layout.
      - serious
-     - A CPU line for every bench, re-costed from a quiet run.
+     - A CPU line for every bench, re-costed from a quiet run. Not met
+       yet.
      - Each bench's CPU seconds and the whole run's CPU minutes in the
-       README at every landing.
+       README at every landing, and the pending item cpu_budget.
    * - K8
      - The relock sweep never starts near a coarse hop.
      - minor
@@ -560,9 +561,11 @@ Review of the plan changed after the corners
    * - Q4
      - The CPU table could not hold the benches as described.
      - serious
-     - Lines re-costed, the offset bench as one transient a code with a held
-       detune ramping the error through the flip point.
-     - Each bench's CPU seconds in the README.
+     - Lines re-costed, the offset bench as one transient a code. The
+       bench places each window from the tank's own crossings instead of a
+       held detune, and is still over its line.
+     - Each bench's CPU seconds in the README, and the pending item
+       cpu_budget.
    * - Q5
      - The overstress could pass unsimulated, since no bench ran windows
        away from the crossing at code 0.

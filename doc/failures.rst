@@ -1880,3 +1880,20 @@ Pulse generator kicked by its own enable
    The cell bench at ff printed a 37.62 ps window, 673.6 ps of preset
    margin, a 33.57 ps gap, a 50.90 ps polarity read and 1.3094 V in the
    pulse generator. It was not run at ss.
+
+Whole run over the CPU table (open)
+   The clean-clone run of 1815d8f spent 510 CPU minutes in 72 minutes of
+   wall time on 8 cores, against the plan's table of about 184 CPU minutes
+   for what is built. The 20 offset samples took 192 CPU minutes, the loop
+   bench 95, settle 50 and the other benches 173. Every bench is over its
+   line. Before it, the benches were cut one by one (the entries above:
+   fewer fine codes in the tuning bench, a coarser timing step in the cell
+   bench, single-window polarity reads, one sweep in the divider bench, the
+   power run restarted from the standby run's state, windows sized per
+   corner in the settle bench, KLU on the loop bench's whole-IP decks).
+   Those cuts saved 5 to 36 % a bench where they kept every figure, and
+   the offset bench grew by half when it was rebuilt on one transient a
+   code. The main runs of the loop, settle, offset and power benches hold
+   the windows that their rows need at the plan's steps, and the whole IP
+   costs 30 to 38 ms a time step here under that load against the plan's
+   20, so the table is not met by cuts alone.

@@ -62,71 +62,66 @@ Every figure below is from a simulation of the schematic on the kit's
 transistors, with estimated wire loads and the kit's junction areas, except
 the rows marked model, which come from the model under `model/` with
 parameters that its bench measures on the schematic at that corner. Nothing
-is drawn yet, so no figure comes from an extracted layout. Each figure names
-its run in the last column:
+is drawn yet, so no figure comes from an extracted layout. Every figure
+comes from run C, `.ci/run` on a clean clone of commit 1815d8f with an
+empty HOME and CI=true, which ended SIGNOFF OPEN with every failed row on
+the pending list. Every row of the specification that is not met or not
+built yet stands in `signoff/pending`.
 
-| run | what it is |
-|---|---|
-| A | `.ci/run` on a clean clone of commit a089f2b, with an empty HOME and CI=true |
-| B | `signoff sim` of one bench at one corner on a branch before its merge (commits in the failure log), on a machine shared by six bench runs, so its CPU seconds read high |
-
-Every row of the specification that is not met or not built yet stands in
-`signoff/pending`.
-
-| figure | tt | ss | ff | limit | run |
+| figure | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
-| lowest frequency, GHz | 4.639 | 4.415 | 4.875 | at most 4.9 | A, tuning |
-| highest frequency, GHz | 5.433 | 5.197 | 5.685 | at least 5.1 | A, tuning |
-| smallest overlap of adjacent bands, every pair, band | 0.519 | 0.426 | 0.576 | at least 0.25 | A, tuning |
-| coarse step under 3/4 of the fine range less 250 ppm, margin, ppm | 375 | 112 | 688 | at least 0 | A, tuning |
-| fine unit, ppm | 36.8 to 49.7 | 31.9 to 44.1 | 43.0 to 55.2 | plan: 30 to 55 | A, tuning |
-| tail collector-emitter voltage, V | 0.5356 | 0.4895 | 0.6040 | at least 0.35 | A, tuning |
-| tail current, mA (against 2 mA) | 2.078 (3.9%) | 1.760 (12.0%) | 2.406 (20.3%) | 10%, missed at ss and ff | A, tuning |
-| oscillator drift over 10 C, ppm | -30 | -464 | +296 | at most 250, missed at ss and ff | A, tuning |
-| taps' lowest / highest voltage at code 0, V | -0.0612 / 0.7305 | 0.0507 / 0.6266 | -0.1855 / 0.8424 | | A, tuning |
-| swing a side at codes 0 / 64, V | 0.3995 / 0.3503 | 0.2857 / 0.2394 | 0.5207 / 0.4718 | | A, tuning |
-| largest sg13_lv voltage in the oscillator, V | 1.2443 | 1.1737 | 1.3162 | at most 1.32 | A, tuning |
-| sharing window, ps | 50.59 | 66.98 | 37.62 | under 100 at ss | A, cell |
-| beta at codes 127 / 0 | 0.2017 / 0.2519 | 0.1574 / 0.1966 | 0.2346 / 0.2942 | 0.12 to 0.40, plan 0.14 to 0.35 | A, cell |
-| rest point against the window centre, codes 0 / 127, ps | 1.879 / 1.751 | 1.232 / 0.950 | 2.300 / 2.141 | at most 3 | A, cell |
-| Cshare/(Cshare+Cosc) less beta, smallest | 0.2418 | 0.2787 | 0.2095 | at least 0 | A, cell |
-| reference spur once tracked, dBc | -52.5 | -50.7 | -59.7 | at most -40 | A, cell |
-| polarity read after the window centre, ps | 50.34 | 43.47 | 50.89 | 35 to 65 | A, cell |
-| preset closed after the residue decision, ps | 825 | 983 | 675 | at least 300 | A, cell |
-| tank capacitance change between pclk phases, fF | 0.088 | 0.067 | 0.115 | at most 0.2 | A, cell |
-| tank frequency against the level of vb and vt, ppm/mV | 8.3 | 7.6 | 9.9 | at most 24 | A, cell |
-| largest sg13_lv voltage in the cell / pulse generator, V | 1.2558 / 1.2568 | 1.1953 / 1.2017 | 1.3175 / 1.3094 | at most 1.32 | A, cell |
-| residue decision for 1 mV, ps | 379.8 | 545.9 | 282.5 | | B, comparator |
-| residue / polarity offset at 3 sigma, mV | 2.81 / 20.6 | 3.91 / 26.0 | 2.59 / 17.3 | plan: 5 / margin 3 | B, comparator |
-| polarity signal of a 30 ps late read over its offset | 4.29 | 2.19 | 7.49 | at least 3, missed at ss | B, comparator |
-| largest sg13_lv voltage in the comparators, V | 1.3122 | 1.2410 | 1.5042 | at most 1.32, missed at ff | B, comparator |
-| rest point, rising / falling crossing, worst code, ps | 2.374 / 3.124 | 1.937 / 3.786 | 2.297 / 2.853 | at most 3, missed at tt and ss | A, offset |
-| beta at codes 127 / 0, lower of the two crossings, offset bench | 0.176 / 0.184 | 0.109 / 0.146 | 0.218 / 0.269 | | A, offset |
-| static offset, worst of the mismatch samples at tt, ps | 4.345 (18 of 20 read) | | | at most 3, missed | A, offset |
-| 30 ps step to within 2 ps of the rest point, fitted oscillator and dividers, cycles | 14 | 18 (falling) | 12 | at most 30 | A, settle |
-| settle bench's rest point, ps | 4.140 | 4.378 | 3.630 | at most 3, missed | A, settle |
-| lock error over the last 16 cycles against the rest point / window centre, ps | 1.024 / 3.843 | 1.655 / 4.500 | 0.733 / 3.506 | at most 2 | B, loop |
-| mean of the last 16 cycles less the rest point, ps | 0.505 | 0.721 | 0.459 | at most 0.5, missed at tt and ss | B, loop |
-| loop bench's rest point, ps | 2.819 | 2.845 | 2.772 | at most 3 | B, loop |
-| held cycles with a count other than 32 / polarity errors | 0 / 0 | 0 / 0 | 0 / 0 | 0 | B, loop |
-| decay of the step, transistors / model, cycles | 4.22 / 5.72 | 5.87 / 6.81 | 3.12 / 4.59 | | B, loop |
-| model against transistors on that decay, % | 26.1 | 13.7 | 31.9 | at most 20, missed at tt and ff | B, loop |
-| largest sg13_lv voltage over the whole loop, V | 1.2885 | 1.2344 | 1.4069 | at most 1.32, missed at ff | B, loop |
-| power in tracking, mW | 19.18 | 14.33 | 25.81 | at most 90 at tt | B, power |
-| power in standby, uW | 259 | 216 | 320 | plan 500, stretch 1000 | B, power |
-| restart from standby to a settled window, ns | 39.2 | 58.8 | 32.5 | at most 64 | B, power |
-| random jitter, 10 kHz to 100 MHz, fs (model) | 306.1 | 297.0 | | at most 1000, stretch 700 | A, model |
-| relock from standby after 10 C, slowest of the sweep, ns (model) | 1168 | 1201 | | at most 1000, missed | A, model |
-| model bench's rest point, ps | 1.835 | 1.204 | | at most 3 | A, model |
+| lowest frequency, GHz | 4.639 | 4.415 | 4.875 | at most 4.9 | tuning |
+| highest frequency, GHz | 5.433 | 5.197 | 5.685 | at least 5.1 | tuning |
+| smallest overlap of adjacent bands, every pair, band | 0.518 | 0.431 | 0.576 | at least 0.25 | tuning |
+| coarse step under 3/4 of the fine range less 250 ppm, margin, ppm | 373 | 113 | 688 | at least 0 | tuning |
+| fine unit, ppm | 36.8 to 49.7 | 31.9 to 44.1 | 43.1 to 55.2 | plan: 30 to 55 | tuning |
+| tail collector-emitter voltage, V | 0.5356 | 0.4895 | 0.6040 | at least 0.35 | tuning |
+| tail current, mA (against 2 mA) | 2.078 (3.9%) | 1.760 (12.0%) | 2.406 (20.3%) | 10%, missed at ss and ff | tuning |
+| oscillator drift over 10 C, ppm | -30 | -464 | +296 | at most 250, missed at ss and ff | tuning |
+| taps' lowest / highest voltage at code 0, V | -0.0615 / 0.7305 | 0.0500 / 0.6269 | -0.1855 / 0.8424 | | tuning |
+| swing a side at codes 0 / 64, V | 0.3994 / 0.3501 | 0.2861 / 0.2405 | 0.5198 / 0.4706 | | tuning |
+| largest sg13_lv voltage in the oscillator, V | 1.2443 | 1.1737 | 1.3162 | at most 1.32 | tuning |
+| sharing window, ps | 50.59 | 66.98 | 37.62 | under 100 at ss | cell |
+| beta at codes 127 / 0 | 0.2017 / 0.2519 | 0.1574 / 0.1966 | 0.2346 / 0.2942 | 0.12 to 0.40, plan 0.14 to 0.35 | cell |
+| rest point against the window centre, codes 0 / 127, ps | 1.879 / 1.751 | 1.232 / 0.950 | 2.300 / 2.141 | at most 3 | cell |
+| Cshare/(Cshare+Cosc) less beta, smallest | 0.2418 | 0.2787 | 0.2095 | at least 0 | cell |
+| reference spur once tracked, dBc | -52.5 | -50.7 | -59.7 | at most -40 | cell |
+| polarity read after the window centre, ps | 50.34 | 43.47 | 50.89 | 35 to 65 | cell |
+| preset closed after the residue decision, ps | 825 | 983 | 675 | at least 300 | cell |
+| tank capacitance change between pclk phases, fF | 0.088 | 0.067 | 0.115 | at most 0.2 | cell |
+| tank frequency against the level of vb and vt, ppm/mV | 8.3 | 7.6 | 9.9 | at most 24 | cell |
+| largest sg13_lv voltage in the cell / pulse generator, V | 1.2558 / 1.2568 | 1.1953 / 1.2017 | 1.3175 / 1.3094 | at most 1.32 | cell |
+| residue decision for 1 mV, ps | 380.2 | 546.0 | 282.9 | | comparator |
+| residue / polarity offset at 3 sigma, mV | 2.83 / 20.6 | 3.94 / 26.0 | 2.59 / 17.3 | plan: 5 / margin 3 | comparator |
+| polarity signal of a 30 ps late read over its offset | 4.29 | 2.19 | 7.49 | at least 3, missed at ss | comparator |
+| largest sg13_lv voltage in the comparators, V | 1.3119 | 1.2426 | 1.5042 | at most 1.32, missed at ff | comparator |
+| rest point, rising / falling crossing, worst code, ps | 2.653 / 2.944 | 2.359 / 3.069 | 2.677 / 2.892 | at most 3, missed at ss | offset |
+| beta at codes 127 / 0, lower of the two crossings, offset bench | 0.191 / 0.224 | 0.172 / 0.179 | 0.218 / 0.276 | | offset |
+| static offset, worst of the 20 mismatch samples at tt, ps | 4.966 (13 over 3) | | | at most 3, missed | offset |
+| largest sg13_lv voltage in the divider / deserialiser / squarer, V | 1.2660 / 1.2733 / 1.2957 | 1.2142 / 1.2086 / 1.2827 | 1.3198 / 1.3175 / 1.3115 | at most 1.32 | divider, deser, refsq |
+| 30 ps step to within 2 ps of the rest point, fitted oscillator and dividers, cycles | 14 | 18 (falling) | 12 | at most 30 | settle |
+| settle bench's rest point, ps | 4.140 | 4.378 | 3.630 | at most 3, missed | settle |
+| lock error over the last 16 cycles against the rest point / window centre, ps | 1.020 / 3.842 | 1.662 / 4.517 | 0.734 / 3.499 | at most 2 | loop |
+| mean of the last 16 cycles less the rest point, ps | 0.4999 | 0.719 | 0.455 | at most 0.5, missed at ss | loop |
+| loop bench's rest point, ps | 2.823 | 2.855 | 2.764 | at most 3 | loop |
+| slips (held cycles with a count other than 32) / polarity errors | 0 / 0 | 0 / 0 | 0 / 0 | 0 | loop |
+| decay of the step, transistors / model, cycles | 4.22 / 5.73 | 5.88 / 6.82 | 3.13 / 4.61 | | loop |
+| model against transistors on that decay, % | 26.3 | 13.7 | 32.1 | at most 20, missed at tt and ff | loop |
+| largest sg13_lv voltage over the whole loop, V | 1.2735 | 1.2133 | 1.4069 | at most 1.32, missed at ff | loop |
+| power in tracking, mW | 19.30 | 14.41 | 25.98 | at most 90 at tt | power |
+| power in standby, uW | 259 | 216 | 320 | plan 500, stretch 1000 | power |
+| restart from standby to a settled window, ns | 39.2 | 39.6 | 32.5 | at most 64 | power |
+| largest sg13_lv voltage over standby, restart and entry, V | 1.3063 | 1.2304 | 1.4013 | at most 1.32, missed at ff | power |
+| random jitter, 10 kHz to 100 MHz, fs (model) | 306.1 | 297.0 | 324.6 | at most 1000, stretch 700 | model |
+| relock from standby after 10 C, slowest of the sweep, ns (model) | 1168 | 1201 | 1162 | at most 1000, missed | model |
+| model bench's rest point, ps | 1.835 | 1.204 | 2.268 | at most 3 | model |
 
-The B runs at ss and ff of the comparator, settle, power and loop benches,
-and the model bench at tt and ss, predate the last changes to the pulse
-generator and the comparators. The offset bench reads beta at ss well
-under the cell bench's figure at the same code (0.109 against 0.157), a
-disagreement that is not explained yet. The model bench
-was not run at ff on this design outside CI. The block benches (divider,
-deserialiser, squarer, bias, buffer) meet every row at every corner in
-their B runs, with the divider at 1.3198 V at ff, 0.1 mV under the rating.
+The offset bench now reads beta at ss close to the cell bench at code 127
+(0.172 against 0.157), where its earlier form read 0.109. The buffer's
+swing row is judged on a sine stand-in that swings more than the
+oscillator at ss. At the oscillator's own swing at code 64 at ss (0.24 V a
+side) a run by hand gave 0.869 Vppd, and at 0.20 V a side 0.795 Vppd
+(failure log).
 
 The plot of phase noise by source at ff (`doc/plots/phase_noise_ff.png`)
 was drawn by `model/plot_noise.py` (`make noise_plot CORNER=ff
@@ -137,28 +132,29 @@ ngspice's devices are silent in transient.
 
 ![Phase noise by source at ff](doc/plots/phase_noise_ff.png)
 
-The CPU seconds that each bench printed, against the plan's CPU table:
+Run C took 72 minutes of wall time on 8 cores and 510 CPU minutes in all,
+`make test` included, against the plan's table of about 184 CPU minutes
+for what is built; on 2 cores it would not finish within CI's 120
+minutes. The CPU seconds that each bench printed in run C, with eight
+benches side by side, against the plan's line:
 
-| bench | CPU s at tt / ss / ff | run | plan a corner |
-|---|---|---|---|
-| tuning | 381 / 402 / 492 | A | 220 |
-| cell | 455 / 469 / 542 | A | 350 |
-| offset, each of 20 mismatch samples at tt | 507 to 672 | A | 40 a run |
-| comparator | 311 / 384 / 581 | B | 200 |
-| deser, divider, bias, buffer, refsq together | 480 / 479 / 439 | B | 250 |
-| settle | 759 / 899 / 923 | A | 400 |
-| model | 468 / 551 / not read | A | 300 |
-| power | 795 / 609 / 1007 | B | 300 |
-| loop | 1714 / 1750 / 1925 | B | 1300 |
-| logic, technique | 227, 2.9 | A | 120, 10 |
+| bench | CPU s at tt / ss / ff | plan a corner |
+|---|---|---|
+| tuning | 354 / 383 / 480 | 220 |
+| cell | 464 / 435 / 549 | 350 |
+| comparator | 259 / 281 / 282 | 200 |
+| deser, divider, bias, buffer, refsq together | 464 / 495 / 494 | 250 |
+| offset, a corner | 559 / 583 / 711 | 40 a run |
+| offset, each of 20 mismatch samples at tt | 553 to 609, 192 CPU minutes in all | 40 a run |
+| settle | 960 / 1049 / 993 | 400 |
+| model | 482 / 515 / 550 | 300 |
+| loop | 1832 / 1834 / 2057 | 1300 |
+| power | 545 / 510 / 606 | 300 |
+| logic, technique | 216, 3 | 120, 10 |
 
-Every bench is over its line. Run A had not reached the loop, power,
-comparator and block benches, nor the model bench at ff, when these
-figures were read. The offset bench erases the preset between
-its three windows, so each of its runs holds about 8.6 ns of the whole
-oscillator, cell and comparators at 2 ps, and its 20 mismatch samples alone
-take more CPU than the plan's whole table. The B runs shared the machine
-with five other bench runs and read 1.3 to 2 times high.
+Every bench is over its line. The failure log gives what was cut in each
+bench and why the main runs of the loop, settle, offset and power benches
+do not fit their lines at the plan's steps.
 
 The technique bench reproduces the numerical check of A Charge-Sharing
 Locking Technique With a General Phase Noise Theory of Injection Locking,
@@ -198,9 +194,12 @@ The settle bench fits the oscillator and dividers at its corner, finds its
 own rest point from a five-window probe, and steps 30 ps from it. It runs
 ss on the falling crossing, where the residue's sign and the polarity read
 are reversed, and the other corners on the rising one. The power bench runs
-the whole IP on transistors from standby through the exit, tracking and the
-standby entry, and prints the power of each state, the restart time and
-the largest sg13_lv voltage of every block.
+the whole IP on transistors in two runs. The first powers up into standby
+and gives the standby power. The second starts from the first run's last
+state at the loop's 4 ps step, holds standby for 3 ns, checks that every
+node is still within 2 mV of the standby run, then runs the exit, eight
+windows of tracking and the standby entry. It prints the power of each
+state, the restart time and the largest sg13_lv voltage of every block.
 
 The model (`model/`) is the multirate timestamp model of the technique.
 Its closed formula gives the locked phase noise from the reference, the
@@ -260,8 +259,8 @@ benches/NAME.py`, corner from `LACETANK_CORNER`) and as command benches of
 | divider | cmldiv4, tspcdiv8, bias | division from 4.6 to 10 GHz, power, sg13_lv voltage |
 | bias | bias, with the real share cell on vb and vt | currents, vb and vt, recovery after a preset, start-up, wake-up |
 | refsq, buffer | one block each, the buffer on the bias cell | worst duty cycle and edges; swing and edges |
-| offset | as the cell bench | the rest point on both crossings at the lowest and highest beta codes, from one run a code and crossing whose windows ramp the error through the flip, with the comparator's flip and the held-code term |
-| power | every block, tracking loop in d_cosim | power in tracking and in standby, restart from standby to a settled window, sg13_lv voltage of every block |
+| offset | as the cell bench | the rest point on both crossings at the lowest and highest beta codes, from one transient a code that ngspice pauses after each window, so that the next window is placed from the tank's own crossings and the windows of both crossings close in on their flips, with the comparator's flip, the fine unit and the held-code term |
+| power | every block, tracking loop in d_cosim | power in standby from a power-up run, then a restart run that starts from the standby run's last state: restart to a settled window, power in tracking, standby entry, sg13_lv voltage of every block |
 | settle | oscillator and dividers fitted at the corner, every other block on transistors, tracking loop in d_cosim | cycles for a 30 ps step to settle within 2 ps of its own rest point, the rest point, the fitted parameters |
 | loop | every block, the whole logic in d_cosim, then the timestamp model | lock error over the last 16 reference cycles against the rest point and the window centre, the rest point, slips, the window's lag, polarity against the crossing, vb between windows, sg13_lv voltage of every block, decay of the step on transistors and in the model, CPU seconds |
 | model | blocks of the cell and the oscillator, squarer, then the model and the logic in cocotb | beta, lag, rest point, polarity read, unit, drift, impulse sensitivity and noise, jitter by source, wake-up, each input of the relock plant, relock |
@@ -270,7 +269,8 @@ benches/NAME.py`, corner from `LACETANK_CORNER`) and as command benches of
 
 Deck text that several benches share (netlists of the listed cells,
 sources with real edges behind a source impedance, supplies, logic drives
-through rppd, the IP's block instances and wire loads) is in
+through rppd, the IP's block instances and wire loads, and a paused
+ngspice session that a bench steers window by window) is in
 `lacetank/decks.py`.
 
 The measurement code (`lacetank/measure.py`, `lacetank/locking.py`) and the model are product code
