@@ -233,7 +233,7 @@ last line of `signoff run` is a sign-off. Today the verdict is SIGNOFF OPEN,
 and every open row and part stands in `signoff/pending`.
 
     make test         # the tests that CI runs, then nothing else
-    make loop         # the closed loop on transistors at tt, about 25 minutes of CPU
+    make loop         # the closed loop on transistors at tt, about 30 minutes of CPU
     make logic        # the logic bench and the reset test
     make logic_synth  # the logic through Yosys, failing on any latch
     make signoff      # signoff run on signoff/lacetank.toml, every bench at every corner
