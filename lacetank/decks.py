@@ -243,6 +243,11 @@ OP_FAILED = "operating point could not be simulated"
 KLU = ".options klu"
 
 
+def operating_point_failed(folder, name):
+    log = Path(folder) / f"{name}.log"
+    return log.exists() and OP_FAILED in log.read_text(errors="replace")
+
+
 def run(build, name, folder, solvers=("", KLU)):
     """Run the deck that build() returns with each solver in turn while its
     operating point fails."""
@@ -250,8 +255,7 @@ def run(build, name, folder, solvers=("", KLU)):
         try:
             return spice.run(build().add(solver), name, folder=folder)
         except spice.SimulationError:
-            log = Path(folder) / f"{name}.log"
-            if not log.exists() or OP_FAILED not in log.read_text(errors="replace"):
+            if not operating_point_failed(folder, name):
                 raise
     return spice.run(build().add(solvers[-1]), name, folder=folder)
 
@@ -364,10 +368,9 @@ def session(build, name, folder):
         paused.run_to(FIRST_STOP)
         return paused
     except spice.SimulationError:
-        log = Path(folder) / f"{name}.log"
-        if not log.exists() or OP_FAILED not in log.read_text(errors="replace"):
+        if not operating_point_failed(folder, name):
             raise
-    paused = Session(build().add(".options klu"), name, folder)
+    paused = Session(build().add(KLU), name, folder)
     # the failed start's CPU counts as well
     paused._before = before
     paused.run_to(FIRST_STOP)
