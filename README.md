@@ -152,13 +152,14 @@ benches side by side, against the plan's line:
 | power | 545 / 510 / 606 | 300 |
 | logic, technique | 216, 3 | 120, 10 |
 
-Every bench is over its line. Run side by side with only two others
-(`signoff sim` of 1815d8f at tt on an otherwise idle machine), the settle,
-power and model benches printed 692, 456 and 386 CPU s, 16 to 28 % under
-run C and still over their lines, with every figure as in run C. The
-failure log gives what was cut in each bench and why the main runs of the
-loop, settle, offset and power benches do not fit their lines at the
-plan's steps.
+Every bench is over its line in run C. Run side by side with only two
+others (`signoff sim` of 1815d8f at tt on an otherwise idle machine), the
+settle, power and model benches printed 692, 456 and 386 CPU s, 16 to 28 %
+under run C and still over their lines, with every figure as in run C. The
+comparator bench alone at tt on e07f5a0 printed 184.8 CPU s, within its
+line of 200, with the figures of run C. The failure log gives what was cut
+in each bench and why the main runs of the loop, settle, offset and power
+benches do not fit their lines at the plan's steps.
 
 The technique bench reproduces the numerical check of A Charge-Sharing
 Locking Technique With a General Phase Noise Theory of Injection Locking,
