@@ -210,8 +210,18 @@ def frequency(rising):
 
 # oscillator with every load it has in the loop, sharing off
 
-def tank_deck(title, blocks, vdd, vcc, coarse, fine_segments, stop):
-    deck = LoopDeck(title, TANK_CELLS, blocks)
+DIVIDER_INPUT = """xd4_p d4_p 0 cap_cmim w=5u l=5u
+xd4_n d4_n 0 cap_cmim w=5u l=5u"""
+DIVIDE_BY_8 = """xdiv8 d4_p d4_n en_div div vdd 0 tspcdiv8
+xw_div div 0 cparasitic c=10f
+cdiv div 0 10f"""
+
+
+def tank_deck(title, blocks, vdd, vcc, coarse, fine_segments, stop, divider=False, passives=None):
+    """The tank with its loads, the divide-by-8 as two capacitors or, with
+    divider, itself with its own load."""
+    deck = LoopDeck(title, TANK_CELLS + ["tspcdiv8"] * divider, blocks)
+    deck.passives = passives
     deck.add(supplies())
     deck.add(code_lines(coarse, fine_segments, vdd))
     for name in ("en", "en_osc", "en_div", "en_buf"):
@@ -232,8 +242,7 @@ xdiv4 tank_p tank_n en_div ib_div d4_p d4_n vcc 0 cmldiv4
 xbuf tank_p tank_n en_buf ib_buf clk_p clk_n vcc 0 cmlbuf
 cload_p clk_p 0 150f
 cload_n clk_n 0 150f
-xd4_p d4_p 0 cap_cmim w=5u l=5u
-xd4_n d4_n 0 cap_cmim w=5u l=5u
+{DIVIDE_BY_8 if divider else DIVIDER_INPUT}
 xw_tank_p tank_p 0 cparasitic c=20f
 xw_tank_n tank_n 0 cparasitic c=20f
 xw_d4_p d4_p 0 cparasitic c=15f
@@ -242,7 +251,7 @@ xw_tap_p tap_p 0 cparasitic c=5f
 xw_tap_n tap_n 0 cparasitic c=5f
 """)
     deck.add(start_lines("", coarse, vcc, blocks))
-    deck.add(".save v(tank_p) v(tank_n)")
+    deck.add(".save v(tank_p) v(tank_n)" + " v(d4_p) v(d4_n) v(div)" * divider)
     deck.add(f".tran {STEP:.1e} {stop:.3e} 0 {STEP:.1e}")
     return deck
 

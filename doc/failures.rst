@@ -203,6 +203,20 @@ Ideal ib in the divider and buffer benches
    1.068 Vppd at tt, and the dividers still divide at 6 GHz at ss but not at
    8 GHz.
 
+Second CML stage passed its clock through at fast passives
+   With ss transistors and rppd and cap_cmim at bcs (105 C, low supplies),
+   the divide-by-4 gave fout/2 and div no edge at every code from 4.840 to
+   5.236 GHz on the oscillator's own tank (divider_crossing bench). The
+   divider bench had not seen it, because it runs only at the three
+   corners, whose passives follow the transistors, and drives its lowest
+   input at twice the oscillator's swing at ss. At ss itself the lowest
+   code (4.41 GHz) failed the same way. The second stage's master latch stayed in
+   one state while its output followed the clock. The 38 fF interstage
+   capacitors against the clock bases passed only 0.55 to 0.63 of the
+   first stage's swing at fout/2, 0.115 V differential peak at 4.84 GHz at
+   the crossing and 0.105 V at 4.41 GHz at ss, where 0.11 to 0.12 V is
+   needed.
+
 Comparator and deserialiser
 ---------------------------
 

@@ -6,6 +6,7 @@ built from LACETANK_CORNER (default tt) and the files under spice/.
 """
 
 import os
+import re
 import resource
 import subprocess
 from pathlib import Path
@@ -73,10 +74,14 @@ def run_dir(bench):
     return path
 
 
-def header_text():
+def header_text(passives=None):
+    """Models, temperature and supplies of the corner, with its resistors and
+    capacitors moved to passives (bcs or wcs) when given."""
     path = os.environ.get("SIGNOFF_HEADER")
-    if path:
+    if path and passives is None:
         return f".include {path}\n"
+    if path:
+        return passive_corner(Path(path).read_text(), passives)
     c = CORNERS[corner()]
     lines = [f"* {corner()}"]
     for lib, section in (("cornerMOSlv.lib", c["mos"]), ("cornerMOShv.lib", c["mos"]),
@@ -84,7 +89,20 @@ def header_text():
                          ("cornerHBT.lib", c["hbt"]), ("cornerDIO.lib", c["dio"])):
         lines.append(f".lib {kit() / 'libs.tech' / 'ngspice' / 'models' / lib} {section}")
     lines += [f".temp {c['temp']}", f".param vdd={c['vdd']}", f".param vcc={c['vcc']}"]
-    return "\n".join(lines) + "\n"
+    text = "\n".join(lines) + "\n"
+    return text if passives is None else passive_corner(text, passives)
+
+
+def passive_corner(header, passives):
+    """A model header with its resistor and capacitor sections moved to passives."""
+    if passives not in ("bcs", "wcs"):
+        raise SimulationError(f"passives are at bcs or wcs, not {passives!r}")
+    for library, kind in (("cornerRES.lib", "res"), ("cornerCAP.lib", "cap")):
+        pattern = rf"({re.escape(library)}\s+){kind}_(typ|bcs|wcs)\b"
+        header, count = re.subn(pattern, rf"\g<1>{kind}_{passives}", header)
+        if count != 1:
+            raise SimulationError(f"the model header loads {library} {count} times, not once")
+    return header if header.endswith("\n") else header + "\n"
 
 
 def cells_text(cells):
@@ -99,8 +117,9 @@ def cells_text(cells):
 
 
 class Deck:
-    def __init__(self, title, cells=(), parents=()):
+    def __init__(self, title, cells=(), parents=(), passives=None):
         self.title = title
+        self.passives = passives
         self.cells = list(cells)
         self.parents = list(parents)
         self.body = []
@@ -110,7 +129,7 @@ class Deck:
         return self
 
     def text(self):
-        parts = [self.title.strip() + "\n", header_text(), cells_text(self.cells)]
+        parts = [self.title.strip() + "\n", header_text(self.passives), cells_text(self.cells)]
         parts += [f".include {ROOT / 'spice' / (name + '.sp')}\n" for name in self.parents]
         parts += self.body
         parts.append(".end\n")

@@ -98,6 +98,7 @@ built yet stands in `signoff/pending`.
 | rest point, rising / falling crossing, worst code, ps | 2.653 / 2.944 | 2.359 / 3.069 | 2.677 / 2.892 | at most 3, missed at ss | offset |
 | beta at codes 127 / 0, lower of the two crossings, offset bench | 0.191 / 0.224 | 0.172 / 0.179 | 0.218 / 0.276 | | offset |
 | static offset, worst of the 20 mismatch samples at tt, ps | 4.966 (13 over 3) | | | at most 3, missed | offset |
+| codes of five from 4.840 to 5.236 GHz that divide by 32, ss transistors with fast rppd and cap_cmim | | 0 | | 5, missed | divider_crossing |
 | largest sg13_lv voltage in the divider / deserialiser / squarer, V | 1.2660 / 1.2733 / 1.2957 | 1.2142 / 1.2086 / 1.2827 | 1.3198 / 1.3175 / 1.3115 | at most 1.32 | divider, deser, refsq |
 | 30 ps step to within 2 ps of the rest point, fitted oscillator and dividers, cycles | 14 | 18 (falling) | 12 | at most 30 | settle |
 | settle bench's rest point, ps | 4.140 | 4.378 | 3.630 | at most 3, missed | settle |
@@ -115,6 +116,13 @@ built yet stands in `signoff/pending`.
 | random jitter, 10 kHz to 100 MHz, fs (model) | 306.1 | 297.0 | 324.6 | at most 1000, stretch 700 | model |
 | relock from standby after 10 C, slowest of the sweep, ns (model) | 1168 | 1201 | 1162 | at most 1000, missed | model |
 | model bench's rest point, ps | 1.835 | 1.204 | 2.268 | at most 3 | model |
+
+The dividers stop dividing at the crossing of ss transistors with rppd and
+cap_cmim at their fast corner (105 C, low supplies). At every code of the
+divider_crossing bench, 4.840 to 5.236 GHz, the CML divide-by-4 gives fout/2
+and div gives no edge, so calibration cannot find the band there. That row
+comes from `signoff sim` of the bench at ss on the commit that adds it, not
+from run C.
 
 The offset bench now reads beta at ss close to the cell bench at code 127
 (0.172 against 0.157), where its earlier form read 0.109. The buffer's
@@ -262,6 +270,7 @@ benches/NAME.py`, corner from `LACETANK_CORNER`) and as command benches of
 | comparator | strongarm, polarity, on the pulse generator, the cell, the bias and the oscillator's own taps | residue decision on the real preset capacitors, polarity sampling instant, tap swing and margin, input load in both clock phases, offsets over 20 mismatch samples, sg13_lv voltage |
 | deser | deser | word errors against a pattern, setup and hold margins, nodes off the rails with the clock stopped, sg13_lv voltage |
 | divider | cmldiv4, tspcdiv8, bias | division from 4.6 to 10 GHz, power, sg13_lv voltage |
+| divider_crossing | coil, vco, bias, cmldiv4, tspcdiv8, with the share, polarity and buffer loads, at ss only | division by 32 on the oscillator's own tank at five codes from below to above the band, with ss transistors and rppd and cap_cmim at their fast corner |
 | bias | bias, with the real share cell on vb and vt | currents, vb and vt, recovery after a preset, start-up, wake-up |
 | refsq, buffer | one block each, the buffer on the bias cell | worst duty cycle and edges; swing and edges |
 | offset | as the cell bench | the rest point on both crossings at the lowest and highest beta codes, from one transient a code that ngspice pauses after each window, so that the next window is placed from the tank's own crossings and the windows of both crossings close in on their flips, with the comparator's flip, the fine unit and the held-code term |
