@@ -573,6 +573,12 @@ Review of the plan changed after the corners
      - The cell bench at code 0 places windows at the taps' low and high
        points.
      - Row cell_device_voltage.
+   * - Q7
+     - With ss transistors and fast rppd and cap_cmim, the second CML stage
+       passed its clock through at every band code.
+     - serious
+     - Interstage capacitors of 97 fF.
+     - Row divider_count_crossing.
    * - Q6
      - The step, the relock end and beta were loosely defined.
      - minor

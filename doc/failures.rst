@@ -215,7 +215,14 @@ Second CML stage passed its clock through at fast passives
    capacitors against the clock bases passed only 0.55 to 0.63 of the
    first stage's swing at fout/2, 0.115 V differential peak at 4.84 GHz at
    the crossing and 0.105 V at 4.41 GHz at ss, where 0.11 to 0.12 V is
-   needed.
+   needed. In runs by hand at the lowest code, 300 ohm loads in the first
+   stage, 520 ohm loads or more current in the second stage, and 50 fF
+   interstage capacitors still failed, and 55 fF divided with little
+   margin. Doubling the second stage's base resistors also divided (0.111 V
+   at ss) but would break their match with the reference's base resistor.
+   The interstage capacitors are now 97 fF, which pass 0.78 to 0.83 of the
+   first stage's swing: 0.158 V at 4.84 GHz at the crossing and 0.134 V at
+   4.41 GHz at ss, and every code divides there.
 
 Comparator and deserialiser
 ---------------------------

@@ -47,8 +47,10 @@ xrs1p vcc s1p vss rppd w=1u l=0.71u
 xrs1n vcc s1n vss rppd w=1u l=0.71u
 
 * interstage coupling
-xc2p ck2p s1p cap_cmim w=5u l=5u  ; 38 fF, 0.8x of the first-stage swing
-xc2n ck2n s1n cap_cmim w=5u l=5u
+* The clock bases load these capacitors, and with slow HBT the second
+* stage's latches need about 0.12 V of differential clock at fout/2.
+xc2p ck2p s1p cap_cmim w=8u l=8u  ; 97 fF, 0.78 to 0.83 of the first-stage swing at fout/2
+xc2n ck2n s1n cap_cmim w=8u l=8u
 
 * second stage
 xq13 mt2 ck2p t3 vss npn13G2 Nx=1

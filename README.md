@@ -98,7 +98,7 @@ built yet stands in `signoff/pending`.
 | rest point, rising / falling crossing, worst code, ps | 2.653 / 2.944 | 2.359 / 3.069 | 2.677 / 2.892 | at most 3, missed at ss | offset |
 | beta at codes 127 / 0, lower of the two crossings, offset bench | 0.191 / 0.224 | 0.172 / 0.179 | 0.218 / 0.276 | | offset |
 | static offset, worst of the 20 mismatch samples at tt, ps | 4.966 (13 over 3) | | | at most 3, missed | offset |
-| codes of five from 4.840 to 5.236 GHz that divide by 32, ss transistors with fast rppd and cap_cmim | | 0 | | 5, missed | divider_crossing |
+| codes of five from 4.840 to 5.236 GHz that divide by 32, ss transistors with fast rppd and cap_cmim | | 5 | | 5 | divider_crossing |
 | largest sg13_lv voltage in the divider / deserialiser / squarer, V | 1.2660 / 1.2733 / 1.2957 | 1.2142 / 1.2086 / 1.2827 | 1.3198 / 1.3175 / 1.3115 | at most 1.32 | divider, deser, refsq |
 | 30 ps step to within 2 ps of the rest point, fitted oscillator and dividers, cycles | 14 | 18 (falling) | 12 | at most 30 | settle |
 | settle bench's rest point, ps | 4.140 | 4.378 | 3.630 | at most 3, missed | settle |
@@ -117,12 +117,12 @@ built yet stands in `signoff/pending`.
 | relock from standby after 10 C, slowest of the sweep, ns (model) | 1168 | 1201 | 1162 | at most 1000, missed | model |
 | model bench's rest point, ps | 1.835 | 1.204 | 2.268 | at most 3 | model |
 
-The dividers stop dividing at the crossing of ss transistors with rppd and
-cap_cmim at their fast corner (105 C, low supplies). At every code of the
-divider_crossing bench, 4.840 to 5.236 GHz, the CML divide-by-4 gives fout/2
-and div gives no edge, so calibration cannot find the band there. That row
-comes from `signoff sim` of the bench at ss on the commit that adds it, not
-from run C.
+The divider_crossing row comes from `signoff sim` of that bench at ss on
+the commit that sets the CML divider's interstage capacitors to 97 fF, not
+from run C. On the same commit the divider bench divides by 32 from 4.6 to
+5.45 GHz at every corner, its speed search ends at 6, 10 and 10 GHz at ss,
+tt and ff, its largest sg13_lv voltage is as in run C, and the CML divider
+takes 4.104, 5.956 and 8.180 mW at ss, tt and ff.
 
 The offset bench now reads beta at ss close to the cell bench at code 127
 (0.172 against 0.157), where its earlier form read 0.109. The buffer's
@@ -152,6 +152,7 @@ benches side by side, against the plan's line:
 | cell | 464 / 435 / 549 | 350 |
 | comparator | 259 / 281 / 282 | 200 |
 | deser, divider, bias, buffer, refsq together | 464 / 495 / 494 | 250 |
+| divider_crossing, at ss only, on the commit that adds it | 113.7 (signoff sim) | no line |
 | offset, a corner | 559 / 583 / 711 | 40 a run |
 | offset, each of 20 mismatch samples at tt | 553 to 609, 192 CPU minutes in all | 40 a run |
 | settle | 960 / 1049 / 993 | 400 |
