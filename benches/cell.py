@@ -748,8 +748,10 @@ def line_amplitudes(after, drifts, frequencies):
 
 
 def tracked_spur(beta, offset, flip, unit_drift, output_period):
-    """Reference spur and the largest subharmonic line of the tracked loop,
-    in dBc, the worst over the tank's position within a fine unit."""
+    """Phase spur at fref and the largest subharmonic line of the tracked
+    loop, in dBc, the worst over the tank's position within a fine unit.
+    They count the timing error's phase alone, not the window's modulation
+    of the tank's amplitude."""
     if output_period <= 0:
         raise BenchError("the output period must be positive")
     subharmonics = np.arange(1, SUBHARMONICS) / SUBHARMONICS

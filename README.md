@@ -2,7 +2,8 @@
 
 lace-tank is the sampling clock of a 5 GS/s RF-sampling ADC in IHP SG13G2. A
 cross-coupled npn13G2 LC oscillator runs at 32 times a 153.125 to 159.375 MHz
-reference, so the output lies between 4.9 and 5.1 GHz. On every rising
+reference, so the output lies between 4.9 and 5.1 GHz. The reference at
+ref_in is a sine of -6 to +6 dBm available from a 50 ohm source. On every rising
 reference edge a preset capacitor is connected to the tank for a window of
 about 50 ps around the expected zero crossing. The charge that moves pulls
 the crossing toward the window centre, so every event removes a fraction beta
@@ -56,6 +57,11 @@ analog blocks through rppd.
 | bias | `bias.sp` | vcc | delta-VBE reference with start-up, 100 uA outputs, vb and vt from followers of their own, low-power mode |
 | output buffer | `cmlbuf.sp` | vcc | npn CML stage into 150 fF a side |
 
+The top level's en_bias enables the bias cell and is held high whenever the
+IP is powered, standby included. No logic output drives it. Standby lowers
+the bias through lp, which bias_low_power drives, and keeps the delta-VBE
+core running, so no wake-up has to wait for the core's start-up.
+
 ## Results
 
 Every figure below is from a simulation of the schematic on the kit's
@@ -85,7 +91,7 @@ built yet stands in `signoff/pending`.
 | beta at codes 127 / 0 | 0.2017 / 0.2519 | 0.1574 / 0.1966 | 0.2346 / 0.2942 | 0.12 to 0.40, plan 0.14 to 0.35 | cell |
 | rest point against the window centre, codes 0 / 127, ps | 1.879 / 1.751 | 1.232 / 0.950 | 2.300 / 2.141 | at most 3 | cell |
 | Cshare/(Cshare+Cosc) less beta, smallest | 0.2418 | 0.2787 | 0.2095 | at least 0 | cell |
-| reference spur once tracked, dBc | -52.5 | -50.7 | -59.7 | at most -40 | cell |
+| phase spur at fref once tracked (amplitude modulation not included), dBc | -52.5 | -50.7 | -59.7 | at most -40 | cell |
 | polarity read after the window centre, ps | 50.34 | 43.47 | 50.89 | 35 to 65 | cell |
 | preset closed after the residue decision, ps | 825 | 983 | 675 | at least 300 | cell |
 | tank capacitance change between pclk phases, fF | 0.088 | 0.067 | 0.115 | at most 0.2 | cell |
@@ -100,7 +106,7 @@ built yet stands in `signoff/pending`.
 | static offset, worst of the 20 mismatch samples at tt, ps | 4.966 (13 over 3) | | | at most 3, missed | offset |
 | codes of five from 4.840 to 5.236 GHz that divide by 32, ss transistors with fast rppd and cap_cmim | | 5 | | 5 | divider_crossing |
 | largest sg13_lv voltage in the divider / deserialiser / squarer, V | 1.2660 / 1.2733 / 1.2957 | 1.2142 / 1.2086 / 1.2827 | 1.3198 / 1.3175 / 1.3115 | at most 1.32 | divider, deser, refsq |
-| 30 ps step to within 2 ps of the rest point, fitted oscillator and dividers, cycles | 14 | 18 (falling) | 12 | at most 30 | settle |
+| 30 ps late step (away from the window centre) to within 2 ps of the rest point, fitted oscillator and dividers, cycles | 14 | 18 (falling) | 12 | at most 30 | settle |
 | settle bench's rest point, ps | 4.140 | 4.378 | 3.630 | at most 3, missed | settle |
 | lock error over the last 16 cycles against the rest point / window centre, ps | 1.020 / 3.842 | 1.662 / 4.517 | 0.734 / 3.499 | at most 2 | loop |
 | mean of the last 16 cycles less the rest point, ps | 0.4999 | 0.719 | 0.455 | at most 0.5, missed at ss | loop |
@@ -205,7 +211,8 @@ step. The whole IP's operating point converges at every corner with no
 shunt option.
 
 The settle bench fits the oscillator and dividers at its corner, finds its
-own rest point from a five-window probe, and steps 30 ps from it. It runs
+own rest point from a five-window probe, and steps 30 ps from it, away
+from the window centre. An early step, toward the centre, is not run. It runs
 ss on the falling crossing, where the residue's sign and the polarity read
 are reversed, and the other corners on the rising one. The power bench runs
 the whole IP on transistors in two runs. The first powers up into standby
@@ -267,7 +274,7 @@ benches/NAME.py`, corner from `LACETANK_CORNER`) and as command benches of
 | bench | cells | what it prints |
 |---|---|---|
 | tuning | coil, vco and bias, with the real share, polarity, divider and buffer loads | band edges of 12 coarse codes and a bit-weight fit for every code, overlap and coarse margin over every adjacent pair, range ends at 200 steps a cycle, fine unit, tail voltage and current, drift over 10 C, the taps' extremes and the swing at codes 0 and 64, sg13_lv voltage |
-| cell | pulsegen, share, both comparators, bias, vco, coil, with the real CML divider and buffer | window width, beta and the rest point at the lowest and highest codes, tracked spur, preset timing against the residue decision, polarity read measured on the oscillator's taps, windows at the taps' extremes at code 0, tank load in both pclk phases and at two levels of vb and vt, sg13_lv voltage |
+| cell | pulsegen, share, both comparators, bias, vco, coil, with the real CML divider and buffer | window width, beta and the rest point at the lowest and highest codes, phase spur at fref once tracked (amplitude modulation not included), preset timing against the residue decision, polarity read measured on the oscillator's taps, windows at the taps' extremes at code 0, tank load in both pclk phases and at two levels of vb and vt, sg13_lv voltage |
 | comparator | strongarm, polarity, on the pulse generator, the cell, the bias and the oscillator's own taps | residue decision on the real preset capacitors, polarity sampling instant, tap swing and margin, input load in both clock phases, offsets over 20 mismatch samples, sg13_lv voltage |
 | deser | deser | word errors against a pattern, setup and hold margins, nodes off the rails with the clock stopped, sg13_lv voltage |
 | divider | cmldiv4, tspcdiv8, bias | division from 4.6 to 10 GHz, power, sg13_lv voltage |
@@ -276,7 +283,7 @@ benches/NAME.py`, corner from `LACETANK_CORNER`) and as command benches of
 | refsq, buffer | one block each, the buffer on the bias cell | worst duty cycle and edges; swing and edges |
 | offset | as the cell bench | the rest point on both crossings at the lowest and highest beta codes, from one transient a code that ngspice pauses after each window, so that the next window is placed from the tank's own crossings and the windows of both crossings close in on their flips, with the comparator's flip, the fine unit and the held-code term |
 | power | every block, tracking loop in d_cosim | power in standby from a power-up run, then a restart run that starts from the standby run's last state: restart to a settled window, power in tracking, standby entry, sg13_lv voltage of every block |
-| settle | oscillator and dividers fitted at the corner, every other block on transistors, tracking loop in d_cosim | cycles for a 30 ps step to settle within 2 ps of its own rest point, the rest point, the fitted parameters |
+| settle | oscillator and dividers fitted at the corner, every other block on transistors, tracking loop in d_cosim | cycles for a 30 ps late step (away from the window centre) to settle within 2 ps of its own rest point, the rest point, the fitted parameters |
 | loop | every block, the whole logic in d_cosim, then the timestamp model | lock error over the last 16 reference cycles against the rest point and the window centre, the rest point, slips, the window's lag, polarity against the crossing, vb between windows, sg13_lv voltage of every block, decay of the step on transistors and in the model, CPU seconds |
 | model | blocks of the cell and the oscillator, squarer, then the model and the logic in cocotb | beta, lag, rest point, polarity read, unit, drift, impulse sensitivity and noise, jitter by source, wake-up, each input of the relock plant, relock |
 | technique | none | the technique's numerical check |
