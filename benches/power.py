@@ -156,7 +156,9 @@ def standby_deck(title, coarse, preset):
     deck.add("".join(drive(f"c{k}", [(0.0, 0), (RAMP - 30e-12, (coarse >> k) & 1)], vdd)
                      for k in range(7)))
     deck.add(decks.tracking_lines(preset, vdd, RAMP, STANDBY_STOP + 1e-9))
-    deck.add(".options method=trap")
+    # Gear, because trap at these long steps once rang the self-heating of the
+    # buffer's npn into a NaN at ss, 64 ns after the ramp.
+    deck.add(".options method=gear")
     deck.add(".save all")
     kept = STANDBY_STOP - STANDBY_CYCLES * TREF - 3 * STANDBY_STEP
     deck.add(f".tran {STANDBY_STEP:.1e} {STANDBY_STOP:.6e} {kept:.6e} {STANDBY_STEP:.1e} uic")

@@ -1183,6 +1183,28 @@ Power bench over its time-out at ss
    (259.35), restart 39.214 ns (the same, window 6), largest sg13_lv voltage
    1.3063 V on the residue comparator at the entry (1.3095 V), the polarity
    comparator 1.2835 V (1.2744 V) and the oscillator 1.2392 V (1.2384 V).
+
+Residue comparator's tails kicked below ground at the standby entry
+   The entry drops en_comp while the residue comparator holds a decision.
+   enb then pulled fn and fp down within 0.25 ns, and their gate-drain
+   charge kicked the floating latch tail sn to -81 mV just as latp rose,
+   1.3287 V from drain to source on xm18 at tt (power bench). With the
+   first CML divider it had been 1.3063 V, because the tank's phase at the
+   entry differed. The enable inverter's pull-up is now 0.3 um wide, so fn
+   and fp fall over about 0.4 ns and sn stays within 16 mV of ground, and
+   the largest voltage at the entry at tt is 1.2865 V, on the divide-by-8.
+   In the comparator bench only the preset margin moved, to 820.5, 972.6
+   and 671.7 ps at tt, ss and ff (825.3, 983.2 and 675.3 ps before).
+
+Power-up run stopped at ss with the larger interstage capacitors
+   The standby run, a power-up with steps of up to 10 ns under trap, stopped
+   at ss 64 ns after the ramp with a time step too small and a NaN in the
+   self-heating of the buffer's npn. The same deck with the earlier CML
+   divider, or under gear, or with klu, ran through. The standby run now
+   integrates with gear, which damps the ringing that trap leaves at steps
+   far longer than the circuit's time constants. Standby power moved by
+   under 0.7 uW (259.37, 216.04 and 320.04 uW at tt, ss and ff) and the
+   restart not at all.
    The power and the polarity comparator moved with the step and with the
    phase at which the slipping tank meets the averaged windows. At ss the
    restart moved from 58.8 ns to 39.556 ns (window 6), since the tank now

@@ -4,7 +4,7 @@
 * Disabled, both current sources are off and every internal node is held,
 * whatever the clock does, with the outputs resting at outp low.
 xm39 enb en vss vss sg13_lv_nmos w=2u l=0.13u  ; holds the source gates at ground against the tail's kick
-xm40 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm40 enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  ; weak, so fn and fp fall slowly at the entry and kick sn and sp no more than 20 mV below ground
 xm41 ptail enb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum, these only hold nodes that carry no current
 xm42 tail enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xm43 fn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
