@@ -1193,8 +1193,8 @@ Residue comparator's tails kicked below ground at the standby entry
    entry differed. The enable inverter's pull-up is now 0.3 um wide, so fn
    and fp fall over about 0.4 ns and sn stays within 16 mV of ground, and
    the largest voltage at the entry at tt is 1.2865 V, on the divide-by-8.
-   In the comparator bench only the preset margin moved, to 820.5, 972.6
-   and 671.7 ps at tt, ss and ff (825.3, 983.2 and 675.3 ps before).
+   The comparator bench printed the same figures in the clean-clone runs
+   before and after.
 
 Power-up run stopped at ss with the larger interstage capacitors
    The standby run, a power-up with steps of up to 10 ns under trap, stopped

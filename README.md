@@ -69,7 +69,7 @@ transistors, with estimated wire loads and the kit's junction areas, except
 the rows marked model, which come from the model under `model/` with
 parameters that its bench measures on the schematic at that corner. Nothing
 is drawn yet, so no figure comes from an extracted layout. Every figure
-comes from run C, `.ci/run` on a clean clone of commit 1815d8f with an
+comes from run E, `.ci/run` on a clean clone of commit 7cd71bb with an
 empty HOME and CI=true, which ended SIGNOFF OPEN with every failed row on
 the pending list. Every row of the specification that is not met or not
 built yet stands in `signoff/pending`.
@@ -79,20 +79,20 @@ built yet stands in `signoff/pending`.
 | lowest frequency, GHz | 4.639 | 4.415 | 4.875 | at most 4.9 | tuning |
 | highest frequency, GHz | 5.433 | 5.197 | 5.685 | at least 5.1 | tuning |
 | smallest overlap of adjacent bands, every pair, band | 0.518 | 0.431 | 0.576 | at least 0.25 | tuning |
-| coarse step under 3/4 of the fine range less 250 ppm, margin, ppm | 373 | 113 | 688 | at least 0 | tuning |
-| fine unit, ppm | 36.8 to 49.7 | 31.9 to 44.1 | 43.1 to 55.2 | plan: 30 to 55 | tuning |
+| coarse step under 3/4 of the fine range less 250 ppm, margin, ppm | 373 | 115 | 684 | at least 0 | tuning |
+| fine unit, ppm | 36.8 to 49.7 | 31.9 to 44.1 | 43.0 to 55.2 | plan: 30 to 55 | tuning |
 | tail collector-emitter voltage, V | 0.5356 | 0.4895 | 0.6040 | at least 0.35 | tuning |
-| tail current, mA (against 2 mA) | 2.078 (3.9%) | 1.760 (12.0%) | 2.406 (20.3%) | 10%, missed at ss and ff | tuning |
-| oscillator drift over 10 C, ppm | -30 | -464 | +296 | at most 250, missed at ss and ff | tuning |
-| taps' lowest / highest voltage at code 0, V | -0.0615 / 0.7305 | 0.0500 / 0.6269 | -0.1855 / 0.8424 | | tuning |
-| swing a side at codes 0 / 64, V | 0.3994 / 0.3501 | 0.2861 / 0.2405 | 0.5198 / 0.4706 | | tuning |
+| tail current, mA (against 2 mA) | 2.078 (3.9%) | 1.760 (12.0%) | 2.405 (20.3%) | 10%, missed at ss and ff | tuning |
+| oscillator drift over 10 C, ppm | -29 | -463 | +296 | at most 250, missed at ss and ff | tuning |
+| taps' lowest / highest voltage at code 0, V | -0.0616 / 0.7304 | 0.0500 / 0.6270 | -0.1854 / 0.8422 | | tuning |
+| swing a side at codes 0 / 64, V | 0.3994 / 0.3501 | 0.2862 / 0.2406 | 0.5197 / 0.4706 | | tuning |
 | largest sg13_lv voltage in the oscillator, V | 1.2443 | 1.1737 | 1.3162 | at most 1.32 | tuning |
 | sharing window, ps | 50.59 | 66.98 | 37.62 | under 100 at ss | cell |
 | beta at codes 127 / 0 | 0.2017 / 0.2519 | 0.1574 / 0.1966 | 0.2346 / 0.2942 | 0.12 to 0.40, plan 0.14 to 0.35 | cell |
-| rest point against the window centre, codes 0 / 127, ps | 1.879 / 1.751 | 1.232 / 0.950 | 2.300 / 2.141 | at most 3 | cell |
+| rest point against the window centre, codes 0 / 127, ps | 1.877 / 1.750 | 1.231 / 0.950 | 2.298 / 2.138 | at most 3 | cell |
 | Cshare/(Cshare+Cosc) less beta, smallest | 0.2418 | 0.2787 | 0.2095 | at least 0 | cell |
-| phase spur at fref once tracked (amplitude modulation not included), dBc | -52.5 | -50.7 | -59.7 | at most -40 | cell |
-| polarity read after the window centre, ps | 50.34 | 43.47 | 50.89 | 35 to 65 | cell |
+| phase spur at fref once tracked (amplitude modulation not included), dBc | -52.4 | -50.6 | -59.3 | at most -40 | cell |
+| polarity read after the window centre, ps | 50.98 | 43.45 | 50.83 | 35 to 65 | cell |
 | preset closed after the residue decision, ps | 825 | 983 | 675 | at least 300 | cell |
 | tank capacitance change between pclk phases, fF | 0.088 | 0.067 | 0.115 | at most 0.2 | cell |
 | tank frequency against the level of vb and vt, ppm/mV | 8.3 | 7.6 | 9.9 | at most 24 | cell |
@@ -100,35 +100,28 @@ built yet stands in `signoff/pending`.
 | residue decision for 1 mV, ps | 380.2 | 546.0 | 282.9 | | comparator |
 | residue / polarity offset at 3 sigma, mV | 2.83 / 20.6 | 3.94 / 26.0 | 2.59 / 17.3 | plan: 5 / margin 3 | comparator |
 | polarity signal of a 30 ps late read over its offset | 4.29 | 2.19 | 7.49 | at least 3, missed at ss | comparator |
-| largest sg13_lv voltage in the comparators, V | 1.3119 | 1.2426 | 1.5042 | at most 1.32, missed at ff | comparator |
-| rest point, rising / falling crossing, worst code, ps | 2.653 / 2.944 | 2.359 / 3.069 | 2.677 / 2.892 | at most 3, missed at ss | offset |
-| beta at codes 127 / 0, lower of the two crossings, offset bench | 0.191 / 0.224 | 0.172 / 0.179 | 0.218 / 0.276 | | offset |
-| static offset, worst of the 20 mismatch samples at tt, ps | 4.966 (13 over 3) | | | at most 3, missed | offset |
+| largest sg13_lv voltage in the comparators, V | 1.3119 | 1.2426 | 1.5043 | at most 1.32, missed at ff | comparator |
+| rest point, rising / falling crossing, worst code, ps | 2.670 / 2.790 | 2.352 / 3.068 | 2.666 / 2.749 | at most 3, missed at ss | offset |
+| beta at codes 127 / 0, lower of the two crossings, offset bench | 0.1899 / 0.2245 | 0.1721 / 0.1745 | 0.2085 / 0.2742 | | offset |
+| static offset, worst of the 20 mismatch samples at tt, ps | 4.852 (13 over 3) | | | at most 3, missed | offset |
 | codes of five from 4.840 to 5.236 GHz that divide by 32, ss transistors with fast rppd and cap_cmim | | 5 | | 5 | divider_crossing |
 | largest sg13_lv voltage in the divider / deserialiser / squarer, V | 1.2660 / 1.2733 / 1.2957 | 1.2142 / 1.2086 / 1.2827 | 1.3198 / 1.3175 / 1.3115 | at most 1.32 | divider, deser, refsq |
 | 30 ps late step (away from the window centre) to within 2 ps of the rest point, fitted oscillator and dividers, cycles | 14 | 18 (falling) | 12 | at most 30 | settle |
-| settle bench's rest point, ps | 4.140 | 4.378 | 3.630 | at most 3, missed | settle |
-| lock error over the last 16 cycles against the rest point / window centre, ps | 1.020 / 3.842 | 1.662 / 4.517 | 0.734 / 3.499 | at most 2 | loop |
-| mean of the last 16 cycles less the rest point, ps | 0.4999 | 0.719 | 0.455 | at most 0.5, missed at ss | loop |
-| loop bench's rest point, ps | 2.823 | 2.855 | 2.764 | at most 3 | loop |
+| settle bench's rest point, ps | 4.126 | 4.305 | 3.652 | at most 3, missed | settle |
+| lock error over the last 16 cycles against the rest point / window centre, ps | 0.991 / 3.811 | 1.511 / 4.385 | 0.815 / 3.583 | at most 2 | loop |
+| mean of the last 16 cycles less the rest point, ps | 0.529 | 0.753 | 0.438 | at most 0.5, missed at tt and ss | loop |
+| loop bench's rest point, ps | 2.820 | 2.874 | 2.767 | at most 3 | loop |
 | slips (held cycles with a count other than 32) / polarity errors | 0 / 0 | 0 / 0 | 0 / 0 | 0 | loop |
-| decay of the step, transistors / model, cycles | 4.22 / 5.73 | 5.88 / 6.82 | 3.13 / 4.61 | | loop |
-| model against transistors on that decay, % | 26.3 | 13.7 | 32.1 | at most 20, missed at tt and ff | loop |
-| largest sg13_lv voltage over the whole loop, V | 1.2735 | 1.2133 | 1.4069 | at most 1.32, missed at ff | loop |
-| power in tracking, mW | 19.30 | 14.41 | 25.98 | at most 90 at tt | power |
+| decay of the step, transistors / model, cycles | 4.06 / 5.37 | 5.77 / 6.60 | 3.26 / 4.71 | | loop |
+| model against transistors on that decay, % | 24.5 | 12.6 | 30.9 | at most 20, missed at tt and ff | loop |
+| largest sg13_lv voltage over the whole loop, V | 1.2736 | 1.2132 | 1.4069 | at most 1.32, missed at ff | loop |
+| power in tracking, mW | 19.47 | 14.49 | 26.41 | at most 90 at tt | power |
 | power in standby, uW | 259 | 216 | 320 | plan 500, stretch 1000 | power |
 | restart from standby to a settled window, ns | 39.2 | 39.6 | 32.5 | at most 64 | power |
-| largest sg13_lv voltage over standby, restart and entry, V | 1.3063 | 1.2304 | 1.4013 | at most 1.32, missed at ff | power |
+| largest sg13_lv voltage over standby, restart and entry, V | 1.2953 | 1.2304 | 1.3975 | at most 1.32, missed at ff | power |
 | random jitter, 10 kHz to 100 MHz, fs (model) | 306.1 | 297.0 | 324.6 | at most 1000, stretch 700 | model |
 | relock from standby after 10 C, slowest of the sweep, ns (model) | 1168 | 1201 | 1162 | at most 1000, missed | model |
 | model bench's rest point, ps | 1.835 | 1.204 | 2.268 | at most 3 | model |
-
-The divider_crossing row comes from `signoff sim` of that bench at ss on
-the commit that sets the CML divider's interstage capacitors to 97 fF, not
-from run C. On the same commit the divider bench divides by 32 from 4.6 to
-5.45 GHz at every corner, its speed search ends at 6, 10 and 10 GHz at ss,
-tt and ff, its largest sg13_lv voltage is as in run C, and the CML divider
-takes 4.104, 5.956 and 8.180 mW at ss, tt and ff.
 
 The offset bench now reads beta at ss close to the cell bench at code 127
 (0.172 against 0.157), where its earlier form read 0.109. The buffer's
@@ -146,35 +139,33 @@ ngspice's devices are silent in transient.
 
 ![Phase noise by source at ff](doc/plots/phase_noise_ff.png)
 
-Run C took 72 minutes of wall time on 8 cores and 510 CPU minutes in all,
-`make test` included, against the plan's table of about 184 CPU minutes
-for what is built; on 2 cores it would not finish within CI's 120
-minutes. The CPU seconds that each bench printed in run C, with eight
+Run E took 16 minutes of wall time on 8 cores and 113 CPU minutes in all,
+`make test` included, within the plan's table of about 184 CPU minutes
+for what is built. On 2 cores it would take about an hour, an estimate
+that was not run. Run C, on the machine used before this one, took 510
+CPU minutes for the same benches, so these figures hold for this
+machine. The CPU seconds that each bench printed in run E, with eight
 benches side by side, against the plan's line:
 
 | bench | CPU s at tt / ss / ff | plan a corner |
 |---|---|---|
-| tuning | 354 / 383 / 480 | 220 |
-| cell | 464 / 435 / 549 | 350 |
-| comparator | 259 / 281 / 282 | 200 |
-| deser, divider, bias, buffer, refsq together | 464 / 495 / 494 | 250 |
-| divider_crossing, at ss only, on the commit that adds it | 113.7 (signoff sim) | no line |
-| offset, a corner | 559 / 583 / 711 | 40 a run |
-| offset, each of 20 mismatch samples at tt | 553 to 609, 192 CPU minutes in all | 40 a run |
-| settle | 960 / 1049 / 993 | 400 |
-| model | 482 / 515 / 550 | 300 |
-| loop | 1832 / 1834 / 2057 | 1300 |
-| power | 545 / 510 / 606 | 300 |
-| logic, technique | 216, 3 | 120, 10 |
+| tuning | 72.9 / 77.1 / 104.2 | 220 |
+| cell | 85.3 / 97.0 / 122.8 | 350 |
+| comparator | 56.2 / 65.8 / 70.2 | 200 |
+| deser, divider, bias, buffer, refsq together | 113.1 / 121.2 / 119.9 | 250 |
+| divider_crossing, at ss only | 105.2 | no line |
+| offset, a corner | 111.7 / 113.8 / 143.6 | 40 a run |
+| offset, each of 20 mismatch samples at tt | 109.7 to 135.8, 40 CPU minutes in all | 40 a run |
+| settle | 194.3 / 213.0 / 202.4 | 400 |
+| model | 97.3 / 107.5 / 126.5 | 300 |
+| loop | 426.7 / 490.6 / 498.2 | 1300 |
+| power | 130.3 / 121.5 / 138.2 | 300 |
+| logic, technique | 35.9, 0.7 | 120, 10 |
 
-Every bench is over its line in run C. Run side by side with only two
-others (`signoff sim` of 1815d8f at tt on an otherwise idle machine), the
-settle, power and model benches printed 692, 456 and 386 CPU s, 16 to 28 %
-under run C and still over their lines, with every figure as in run C. The
-comparator bench alone at tt on e07f5a0 printed 184.8 CPU s, within its
-line of 200, with the figures of run C. The failure log gives what was cut
-in each bench and why the main runs of the loop, settle, offset and power
-benches do not fit their lines at the plan's steps.
+Every bench is within its line in run E except the offset bench, at 111.7
+to 143.6 CPU s a run against 40. The failure log gives what was cut in
+each bench and why the offset bench's transient a code does not fit its
+line at the plan's steps.
 
 The technique bench reproduces the numerical check of A Charge-Sharing
 Locking Technique With a General Phase Noise Theory of Injection Locking,
