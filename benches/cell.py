@@ -853,7 +853,8 @@ def main():
             f"{unit * 1e6:.2f} ppm a fine unit, residue flip {result['flip'] * 1e12:+.3f} ps, held code "
             f"{result['held'] * 1e12:.3f} ps, rest point {result['rest'] * 1e12:+.3f} ps, beta "
             f"{result['beta']:.4f} against {result['ideal']:.4f}, kick {result['kick'] * 1e12:.3f} ps, "
-            f"phase spur at fref once tracked (amplitude modulation not included) {result['spur']:.1f} dBc, largest subharmonic line {result['subharmonic']:.1f} dBc")
+            f"phase spur at fref once tracked (amplitude modulation not included) {result['spur']:.1f} dBc, "
+            f"largest subharmonic line {result['subharmonic']:.1f} dBc")
 
     # polarity read and the taps' extremes at the top of the band
     extreme = results[EXTREME_CODE]

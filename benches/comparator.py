@@ -98,20 +98,16 @@ def mismatch_header():
     """The corner's header with the sg13_lv and resistor models that carry mismatch."""
     path = os.environ.get("SIGNOFF_HEADER")
     text = Path(path).read_text() if path else spice.header_text()
-    changed = 0
-    lines = []
-    for line in text.splitlines():
-        match = re.match(r"(\s*\.lib\s+\S*(?:cornerMOSlv|cornerRES)\.lib\s+)(\w+)\s*$", line, re.I)
-        if match and not match.group(2).lower().endswith("_mismatch"):
-            line = f"{match.group(1)}{match.group(2)}_mismatch"
-            changed += 1
-        lines.append(line)
-    if changed != 2:
-        raise spice.SimulationError("the corner header does not load cornerMOSlv.lib and cornerRES.lib "
-                                    "once each, so the mismatch models can't be chosen")
+
+    def mismatch(section):
+        if section.lower().endswith("_mismatch"):
+            raise spice.SimulationError(f"the corner header already loads {section}")
+        return f"{section}_mismatch"
+
+    text = spice.move_sections(text, {"cornerMOSlv.lib": mismatch, "cornerRES.lib": mismatch})
     if not re.search(r"\bseed\s*=", text, re.I):
-        lines.append(f".option seed={SEED}")
-    return "\n".join(lines) + "\n"
+        text += f".option seed={SEED}\n"
+    return text
 
 
 def cells_include():

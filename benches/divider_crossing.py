@@ -1,6 +1,5 @@
-"""Dividers on the oscillator's own tank at the corner's transistors with the
-passives at the other extreme, the crossing of slow transistors and fast
-passives where the band sits highest against the weakest HBT swing."""
+"""Dividers on the oscillator's own tank with the slow corner's transistors
+and fast passives, where the band sits highest against the weakest HBT swing."""
 
 import sys
 import time
@@ -15,7 +14,7 @@ import loop  # noqa: E402
 from lacetank import measure, spice  # noqa: E402
 
 RATIO = 32
-PASSIVES = {"ss": "bcs", "ff": "wcs"}
+PASSIVES = "bcs"
 
 # Codes from below to above the band at this crossing, each a free-running
 # run of its own, so a divider that stops at one code can't carry into the
@@ -42,7 +41,7 @@ def cycles_between(edges, reference):
 
 def division(tank, quarter, div, start):
     """Whether the dividers give exactly fout/32 after start, the tank's
-    frequency over the counted span, and the whole div periods counted.
+    frequency after start, and the whole div periods counted.
 
     Each div period must hold 32 tank cycles and each CML output period
     within it 4. A record with fewer than PERIODS whole div periods after
@@ -65,9 +64,6 @@ def division(tank, quarter, div, start):
     quarter_cycles = cycles_between(quarter, tank) if len(quarter) > 1 else np.array([np.nan])
     divides = bool(np.all(np.abs(div_cycles - RATIO) < 0.5) and len(quarter) > 1
                    and np.all(np.abs(quarter_cycles - 4) < 0.5))
-    counted = tank[(tank >= div[0]) & (tank <= div[-1])]
-    if len(counted) >= 5:
-        frequency = 1 / np.polyfit(np.arange(len(counted)), counted, 1)[0]
     return divides, frequency, len(div) - 1
 
 
@@ -89,17 +85,15 @@ def rising(raw, node, level):
 
 def main():
     started = time.process_time()
-    corner = spice.corner()
-    if corner not in PASSIVES:
-        raise measure.MeasureError(f"the crossing needs a slow or fast corner, not {corner}")
-    passives = PASSIVES[corner]
+    if spice.corner() != "ss":
+        raise measure.MeasureError(f"the crossing takes the slow corner's transistors, not {spice.corner()}'s")
     vdd, vcc = spice.param("vdd"), spice.param("vcc")
     folder = spice.run_dir("divider_crossing")
     cpu = 0.0
     frequencies, divided = [], 0
     for coarse, fine in CODES:
-        deck = loop.tank_deck(f"lace-tank dividers on the tank at coarse {coarse} fine {fine}, passives {passives}",
-                              (), vdd, vcc, coarse, [(0, fine)], stop_time(), divider=True, passives=passives)
+        deck = loop.tank_deck(f"lace-tank dividers on the tank at coarse {coarse} fine {fine}, passives {PASSIVES}",
+                              (), vdd, vcc, coarse, [(0, fine)], stop_time(), divider=True, passives=PASSIVES)
         raw = spice.run(deck, f"code_{coarse}_{fine}", folder=folder)
         cpu += raw.cpu_seconds
         tank = rising(raw, raw["v(tank_p)"] - raw["v(tank_n)"], 0.0)

@@ -121,9 +121,9 @@ def behavioural():
 class LoopDeck(spice.Deck):
     """A deck of the listed blocks, some of them replaced by behavioural ones."""
 
-    def __init__(self, title, cells, behavioural_blocks, parents=()):
+    def __init__(self, title, cells, behavioural_blocks, parents=(), passives=None):
         transistors = [c for c in cells if c not in behavioural_blocks]
-        super().__init__(title, cells=transistors, parents=parents)
+        super().__init__(title, cells=transistors, parents=parents, passives=passives)
         for name in cells:
             if name in behavioural_blocks:
                 self.add(f".include {ROOT / 'benches' / 'behavioural' / (name + '.sp')}")
@@ -220,8 +220,7 @@ cdiv div 0 10f"""
 def tank_deck(title, blocks, vdd, vcc, coarse, fine_segments, stop, divider=False, passives=None):
     """The tank with its loads, the divide-by-8 as two capacitors or, with
     divider, itself with its own load."""
-    deck = LoopDeck(title, TANK_CELLS + ["tspcdiv8"] * divider, blocks)
-    deck.passives = passives
+    deck = LoopDeck(title, TANK_CELLS + ["tspcdiv8"] * divider, blocks, passives=passives)
     deck.add(supplies())
     deck.add(code_lines(coarse, fine_segments, vdd))
     for name in ("en", "en_osc", "en_div", "en_buf"):

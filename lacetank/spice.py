@@ -93,16 +93,36 @@ def header_text(passives=None):
     return text if passives is None else passive_corner(text, passives)
 
 
+def move_sections(header, changes):
+    """A model header whose .lib lines of the named files load another section.
+
+    changes maps a library file to a function from its section to the new
+    one, and each of those files must be loaded exactly once.
+    """
+    lines = header.splitlines()
+    for library, change in changes.items():
+        pattern = rf"(\s*\.lib\s+\S*{re.escape(library)}\s+)(\w+)\s*$"
+        found = [k for k, line in enumerate(lines) if re.match(pattern, line, re.I)]
+        if len(found) != 1:
+            raise SimulationError(f"the model header loads {library} {len(found)} times, not once")
+        match = re.match(pattern, lines[found[0]], re.I)
+        lines[found[0]] = match.group(1) + change(match.group(2))
+    return "\n".join(lines) + "\n"
+
+
 def passive_corner(header, passives):
     """A model header with its resistor and capacitor sections moved to passives."""
     if passives not in ("bcs", "wcs"):
         raise SimulationError(f"passives are at bcs or wcs, not {passives!r}")
-    for library, kind in (("cornerRES.lib", "res"), ("cornerCAP.lib", "cap")):
-        pattern = rf"({re.escape(library)}\s+){kind}_(typ|bcs|wcs)\b"
-        header, count = re.subn(pattern, rf"\g<1>{kind}_{passives}", header)
-        if count != 1:
-            raise SimulationError(f"the model header loads {library} {count} times, not once")
-    return header if header.endswith("\n") else header + "\n"
+
+    def moved(kind):
+        def change(section):
+            if not re.fullmatch(rf"{kind}_(typ|bcs|wcs)", section, re.I):
+                raise SimulationError(f"the model header's section {section} has no passive corner to move")
+            return f"{kind}_{passives}"
+        return change
+
+    return move_sections(header, {"cornerRES.lib": moved("res"), "cornerCAP.lib": moved("cap")})
 
 
 def cells_text(cells):
